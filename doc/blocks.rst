@@ -1,0 +1,149 @@
+Blocks and interfaces
+=====================
+
+Every analog block runs from ``vdd`` and ``vss`` (1.71 to 1.89 V). Buses are
+written bit by bit, most significant bit first, as ``band4 band3 ... band0``.
+Every digital input of an analog block is driven by a ``sky130_fd_sc_hd__buf_2``
+from the logic and switches rail to rail. Leaf cells are xschem schematics in
+``xschem/``; the levels above them are SPICE subcircuits in ``spice/``.
+
+Subcircuits
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subcircuit
+     - File
+     - Ports, in order
+   * - ``bias_core``
+     - xschem/bias_core.sch
+     - ``vdd vss en ibias_dco``
+   * - ``ref_buf``
+     - xschem/ref_buf.sch
+     - ``vdd vss ref_in ref``
+   * - ``dco``
+     - spice/dco.spice
+     - ``vdd vss en ibias band4..band0 dac9..dac0 ck``
+   * - ``divider``
+     - spice/divider.spice
+     - ``vdd vss ck mod3..mod0 div``
+   * - ``tdc``
+     - spice/tdc.spice
+     - ``vdd vss start stop dith2..dith0 bank fine11..fine0 coarse_a4..coarse_a0 coarse_b4..coarse_b0 done``
+   * - ``out_buf``
+     - xschem/out_buf.sch
+     - ``vdd vss ck clk_out``
+   * - ``pll_analog``
+     - spice/pll_analog.spice
+     - the blocks above, wired as in the block diagram
+
+``en`` is active high. ``ibias_dco`` is a current that ``bias_core`` sources
+into the diode-connected NMOS input of the DCO's mirrors.
+
+Divider
+-------
+
+``mod3..mod0`` is the modulus in binary, 4 to 15. ``div`` is the divided
+output, retimed by a TSPC flop on ``ck``, and rises once a cycle. The word
+present from 1.5 ns after a rising edge of ``div`` until the next edge sets the
+number of ``ck`` cycles to that next edge. The logic changes the word right
+after each rising edge of ``div``.
+
+TDC
+---
+
+The TDC measures the time from the rising edge of ``start`` (the buffered
+reference) to the rising edge of ``stop`` (``div``). The looped line has 24
+interpolated nodes a ring period. Node ``k`` rises at phase ``k`` (in steps of
+a ring period over 24) and falls at phase ``k + 12``, and node ``k + 12`` is
+its complement. Comparator ``k`` (0 to 11) gives ``fine[k] = 1`` when node
+``k`` lies above node ``k + 12`` at the stop edge, so at position ``p``
+(0 to 23) of the ring
+
+* ``fine[k] = 1`` for ``k <= p < k + 12`` (modulo 24),
+* ``p = ones - 1`` when ``fine[0] = 1``, else ``p = 23 - ones``, where
+  ``ones`` is the number of ones in ``fine``.
+
+Counter A counts rising edges of node 0 and counter B rising edges of node 12,
+both from the start edge, five bits each and wrapping. The first rising edge
+of node 0 after start is position 0 of period 0 and counts. The period ``m``
+is
+
+* ``coarse_a - 1`` for ``p`` in 6 to 17,
+* ``coarse_b - 1`` for ``p`` in 18 to 23,
+* ``coarse_b`` for ``p`` in 0 to 5,
+
+taken modulo 32, and the code is ``c = 24 m + p``. A constant latency between
+start and position 0 adds to every code and is left in it.
+
+``bank`` selects the hold bank that drives ``fine``, ``coarse_a``,
+``coarse_b`` and ``done``. The TDC samples ``bank`` at the start edge and
+writes that conversion into the other bank, so the logic, which toggles
+``bank`` on every reference edge, reads at reference edge ``n + 1`` the
+conversion started at edge ``n``. ``bank`` must hold for 100 ps after the
+start edge. ``done`` of a bank is cleared when a conversion into it starts and
+set when its stop arrives, so a missing stop reads as ``done = 0``.
+
+``dith2..dith0`` adds ``d`` steps of the dither delay to the start edge. It is
+taken at the start edge, so the logic sets it for conversion ``n + 1`` right
+after edge ``n``.
+
+Logic ports
+-----------
+
+The logic's top module is ``barley_core`` in ``rtl/``. In the transistor loop
+it runs in ngspice's ``d_cosim`` under Icarus, wrapped by
+``benches/cosim/pll_cosim.sv`` with one input vector and one output vector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - ``clk_ref``
+     - in
+     - reference
+     - buffered 100 MHz reference
+   * - ``clk_div``
+     - in
+     - divider
+     - ``div``, the retimed divided edge
+   * - ``rst_n``
+     - in
+     - both
+     - asynchronous reset, synchronised release
+   * - ``addr[5:0] wdata[15:0] write read``
+     - in
+     - reference
+     - register bus
+   * - ``rdata[15:0]``
+     - out
+     - reference
+     - register read data
+   * - ``fine[11:0] coarse_a[4:0] coarse_b[4:0] done``
+     - in
+     - reference
+     - TDC hold bank
+   * - ``bank``
+     - out
+     - reference
+     - TDC bank select
+   * - ``dith[2:0]``
+     - out
+     - reference
+     - start dither word
+   * - ``band[4:0] dac[9:0]``
+     - out
+     - reference
+     - DCO band and fine code
+   * - ``mod[3:0]``
+     - out
+     - divider
+     - divider modulus
+   * - ``lock``
+     - out
+     - reference
+     - lock flag
