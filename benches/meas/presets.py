@@ -1,0 +1,133 @@
+import math
+from pathlib import Path
+
+BANDWIDTH_HZ = 2e6
+SAMPLED_LOOP_FACTOR = 0.73
+INTEGRAL_RATIO = 64
+
+N_MIN = 6.0
+N_MAX = 12.0
+
+TC_SCALE = 256
+GP_SCALE = 4096
+GI_SCALE = 65536
+GD_SCALE = 256
+
+CONTROL_LOOP = 0x1
+CONTROL_START_DITHER = 0x2
+CONTROL_MASH_DITHER = 0x4
+CONTROL_DAC_OVERRIDE = 0x8
+
+ORDER = ("control", "n_integer", "fraction", "band", "dac_start", "tc", "gp", "gi", "gd")
+
+
+def loop_gains(tc_codes, kdco_hz_per_code):
+    """Proportional and integral gains in DAC codes a TDC code."""
+    tc_codes = _positive(tc_codes, "tc_codes")
+    kdco_hz_per_code = _positive(kdco_hz_per_code, "kdco_hz_per_code")
+    gp = SAMPLED_LOOP_FACTOR * 2 * math.pi * BANDWIDTH_HZ / (tc_codes * kdco_hz_per_code)
+    return gp, gp / INTEGRAL_RATIO
+
+
+def split_n(n):
+    """Integer part and 16-bit fraction word nearest to a division ratio."""
+    n = float(n)
+    if not math.isfinite(n):
+        raise ValueError(f"N is not finite: {n}")
+    word = round(n * 65536)
+    n_integer, fraction = divmod(word, 65536)
+    _check_n(n_integer, fraction)
+    return n_integer, fraction
+
+
+def register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
+                   gd_codes_per_step, dither=True, mash_dither=True, loop=True,
+                   dac_override=False):
+    """Register values, by preset name, in the register encodings."""
+    band = _word(band, "band", 31)
+    dac_start = _word(dac_start, "dac_start", 1023)
+    n_int = _word(n_int, "n_int", 15)
+    frac = _word(frac, "frac", 0xFFFF)
+    _check_n(n_int, frac)
+
+    gp, gi = loop_gains(tc_codes, kdco_hz_per_code)
+    gd = float(gd_codes_per_step)
+    if not math.isfinite(gd):
+        raise ValueError(f"gd_codes_per_step is not finite: {gd}")
+
+    control = CONTROL_LOOP if loop else 0
+    control |= CONTROL_START_DITHER if dither else 0
+    control |= CONTROL_MASH_DITHER if mash_dither else 0
+    control |= CONTROL_DAC_OVERRIDE if dac_override else 0
+
+    return {
+        "control": control,
+        "n_integer": n_int,
+        "fraction": frac,
+        "band": band,
+        "dac_start": dac_start,
+        "tc": _fixed(tc_codes, TC_SCALE, "tc_codes"),
+        "gp": _fixed(gp, GP_SCALE, "gp"),
+        "gi": _fixed(gi, GI_SCALE, "gi"),
+        "gd": _fixed(gd, GD_SCALE, "gd_codes_per_step", signed=True),
+    }
+
+
+def write_presets(path, band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
+                  gd_codes_per_step, dither=True, mash_dither=True, loop=True,
+                  dac_override=False):
+    """Write presets.txt (into path when it is a folder) and return the words written.
+
+    gd_codes_per_step is the change of code a dither step. The dither delays the
+    start edge, so the physical value is negative.
+    """
+    words = register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
+                           gd_codes_per_step, dither, mash_dither, loop, dac_override)
+    path = Path(path)
+    if path.is_dir():
+        path = path / "presets.txt"
+    path.write_text("".join(f"{name} {words[name]}\n" for name in ORDER))
+    return words
+
+
+def read_presets(path):
+    """Register words from a presets file, by name."""
+    words = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in ORDER or fields[0] in words:
+            raise ValueError(f"{path}:{number}: bad preset line {line!r}")
+        words[fields[0]] = int(fields[1])
+    missing = [name for name in ORDER if name not in words]
+    if missing:
+        raise ValueError(f"{path}: missing presets {', '.join(missing)}")
+    return words
+
+
+def _check_n(n_integer, fraction):
+    n = n_integer + fraction / 65536
+    if not N_MIN <= n <= N_MAX:
+        raise ValueError(f"N = {n} is outside {N_MIN} to {N_MAX}")
+
+
+def _word(value, name, top):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise TypeError(f"{name} must be an integer word, not {value!r}")
+    if not 0 <= value <= top:
+        raise ValueError(f"{name} = {value} is outside 0 to {top}")
+    return value
+
+
+def _positive(value, name):
+    value = float(value)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive and finite, not {value}")
+    return value
+
+
+def _fixed(value, scale, name, signed=False):
+    word = round(value * scale)
+    low, high = (-0x8000, 0x7FFF) if signed else (1, 0xFFFF)
+    if not low <= word <= high:
+        raise ValueError(f"{name} = {value} does not fit its register")
+    return word & 0xFFFF

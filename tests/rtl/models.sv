@@ -1,0 +1,158 @@
+`timescale 1ps/1fs
+
+module dco_model #(
+    parameter real F_BAND_HZ      = 1.08e9,
+    parameter real KDCO_HZ        = 230e3,
+    parameter real FIRST_EDGE_PS  = 1000.0
+) (
+    input  logic [9:0] dac,
+    output logic       ck
+);
+
+    realtime period;
+
+    initial begin
+        ck = 1'b0;
+        #(FIRST_EDGE_PS);
+        forever begin
+            period = 1.0e12 / (F_BAND_HZ + KDCO_HZ * dac);
+            ck = 1'b1;
+            #(period / 2.0);
+            ck = 1'b0;
+            #(period / 2.0);
+        end
+    end
+
+endmodule
+
+// divided edge on the ck edge after the count, retimed; the modulus is taken 1.5 ns after each edge
+module divider_model #(
+    parameter real RETIME_PS = 80.0
+) (
+    input  logic       ck,
+    input  logic [3:0] mod,
+    output logic       div
+);
+
+    integer  count = 0;
+    integer  target = 0;
+    integer  completed = 0;
+    integer  edges = 0;
+    integer  violations = 0;
+    realtime last_edge = -1.0e9;
+
+    initial div = 1'b0;
+
+    always @(posedge ck) begin
+        count = count + 1;
+        if (edges == 0 || count == target) begin
+            completed = count;
+            count = 0;
+            div <= #(RETIME_PS) 1'b1;
+            div <= #(RETIME_PS + 1000.0) 1'b0;
+        end
+    end
+
+    always @(posedge div) begin
+        edges = edges + 1;
+        last_edge = $realtime;
+        #1500.0;
+        target = mod;
+    end
+
+    always @(mod)
+        if (edges > 0 && $realtime > last_edge + 1500.0)
+            violations = violations + 1;
+
+endmodule
+
+// conversions into two hold banks; the counter that is not read is left unsettled
+module tdc_model #(
+    parameter real STEP_PS        = 20.0,
+    parameter real LATENCY_PS     = 50.0,
+    parameter real DITHER_STEP_PS = 5.0
+) (
+    input  logic        start,
+    input  logic        stop,
+    input  logic [2:0]  dith,
+    input  logic        bank,
+    output logic [11:0] fine,
+    output logic [4:0]  coarse_a,
+    output logic [4:0]  coarse_b,
+    output logic        done
+);
+
+    logic [11:0] bank_fine[0:1];
+    logic [4:0]  bank_coarse_a[0:1];
+    logic [4:0]  bank_coarse_b[0:1];
+    logic        bank_done[0:1];
+    logic        target;
+    logic        armed = 1'b0;
+    realtime     start_time;
+    realtime     reference_time;
+    integer      conversion = -1;
+    integer      seed = 7;
+
+    // last completed conversion, for the testbench
+    integer      last_conversion = -1;
+    integer      last_code;
+    realtime     last_interval;
+    realtime     last_reference;
+    realtime     last_stop;
+
+    initial begin
+        bank_fine[0] = 12'd0;   bank_fine[1] = 12'd0;
+        bank_coarse_a[0] = 5'd0; bank_coarse_a[1] = 5'd0;
+        bank_coarse_b[0] = 5'd0; bank_coarse_b[1] = 5'd0;
+        bank_done[0] = 1'b0;    bank_done[1] = 1'b0;
+    end
+
+    assign fine     = bank_fine[bank];
+    assign coarse_a = bank_coarse_a[bank];
+    assign coarse_b = bank_coarse_b[bank];
+    assign done     = bank_done[bank];
+
+    always @(posedge start) begin
+        target = ~bank;
+        bank_done[target] = 1'b0;
+        reference_time = $realtime;
+        start_time = $realtime + dith * DITHER_STEP_PS;
+        conversion = conversion + 1;
+        armed = 1'b1;
+    end
+
+    always @(posedge stop)
+        if (armed && $realtime > start_time) begin : convert
+            integer total;
+            integer period;
+            integer position;
+            integer count_a;
+            integer count_b;
+            total    = $rtoi(($realtime - start_time + LATENCY_PS) / STEP_PS);
+            period   = total / 24;
+            position = total % 24;
+            for (int k = 0; k < 12; k++)
+                bank_fine[target][k] = position >= k && position < k + 12;
+
+            count_a = period + 1;
+            count_b = position >= 12 ? period + 1 : period;
+            if (position <= 5)
+                count_a = period + ($random(seed) & 1);
+            else if (position >= 18)
+                count_a = period + 1 + ($random(seed) & 1);
+            else
+                count_b = period + ($random(seed) & 1);
+
+            bank_coarse_a[target] = count_a[4:0];
+            bank_coarse_b[target] = count_b[4:0];
+            bank_done[target] = 1'b1;
+            armed = 1'b0;
+
+            last_conversion = conversion;
+            last_code = (period % 32) * 24 + position;
+            last_interval = $realtime - reference_time;
+            last_reference = reference_time;
+            last_stop = $realtime;
+        end
+
+endmodule

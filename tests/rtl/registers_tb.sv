@@ -1,0 +1,227 @@
+`timescale 1ns/1ps
+
+module registers_tb;
+
+    logic        clk_ref = 1'b0;
+    logic        clk_div = 1'b0;
+    logic        rst_n;
+    logic [5:0]  addr = 6'd0;
+    logic [15:0] wdata = 16'd0;
+    logic        write = 1'b0;
+    logic        read = 1'b0;
+    logic [15:0] rdata;
+    logic        bank;
+    logic [2:0]  dith;
+    logic [4:0]  band;
+    logic [9:0]  dac;
+    logic [3:0]  mod;
+    logic        lock;
+
+    barley_core core (
+        .clk_ref (clk_ref),
+        .clk_div (clk_div),
+        .rst_n   (rst_n),
+        .addr    (addr),
+        .wdata   (wdata),
+        .write   (write),
+        .read    (read),
+        .rdata   (rdata),
+        .fine    (12'd0),
+        .coarse_a(5'd0),
+        .coarse_b(5'd0),
+        .done    (1'b0),
+        .bank    (bank),
+        .dith    (dith),
+        .band    (band),
+        .dac     (dac),
+        .mod     (mod),
+        .lock    (lock)
+    );
+
+    always #5 clk_ref = ~clk_ref;
+    always #5.47 clk_div = ~clk_div;
+
+    localparam logic [5:0] CONTROL   = 6'h00;
+    localparam logic [5:0] N_INTEGER = 6'h01;
+    localparam logic [5:0] FRACTION  = 6'h02;
+    localparam logic [5:0] BAND      = 6'h03;
+    localparam logic [5:0] DAC_START = 6'h04;
+    localparam logic [5:0] TC        = 6'h05;
+    localparam logic [5:0] GP        = 6'h06;
+    localparam logic [5:0] GI        = 6'h07;
+    localparam logic [5:0] GD        = 6'h08;
+    localparam logic [5:0] STATUS    = 6'h09;
+    localparam logic [5:0] BAND_READ = 6'h0a;
+    localparam logic [5:0] DAC_READ  = 6'h0b;
+
+    integer passed = 0;
+    integer failed = 0;
+
+    task automatic check(input string name, input logic ok);
+        if (ok)
+            passed = passed + 1;
+        else begin
+            failed = failed + 1;
+            $display("FAIL %s", name);
+        end
+    endtask
+
+    task automatic bus_write(input logic [5:0] where, input logic [15:0] value);
+        @(negedge clk_ref);
+        addr  = where;
+        wdata = value;
+        write = 1'b1;
+        @(negedge clk_ref);
+        write = 1'b0;
+    endtask
+
+    task automatic bus_read(input logic [5:0] where, output logic [15:0] value);
+        @(negedge clk_ref);
+        addr = where;
+        read = 1'b1;
+        @(negedge clk_ref);
+        read = 1'b0;
+        value = rdata;
+    endtask
+
+    task automatic expect_read(input logic [5:0] where, input logic [15:0] expected, input string name);
+        logic [15:0] value;
+        bus_read(where, value);
+        check($sformatf("%s reads %h, expected %h", name, value, expected), value === expected);
+    endtask
+
+    // divider words after the transfer has had time to settle
+    task automatic expect_divider(input logic [3:0] n_integer, input logic [15:0] fraction, input string name);
+        repeat (12) @(posedge clk_div);
+        #1;
+        check($sformatf("%s: divider holds %0d + %h", name, core.divider.n_integer, core.divider.fraction),
+              core.divider.n_integer == n_integer && core.divider.fraction == fraction);
+    endtask
+
+    // modulus stays within N_int - 1 .. N_int + 2 of the running word
+    integer  modulus_errors = 0;
+    logic    watch = 1'b0;
+
+    always @(posedge clk_div) begin : watch_modulus
+        logic [3:0] running;
+        running = core.divider.n_integer;
+        #1;
+        if (watch && (mod < running - 4'd1 || mod > running + 4'd2))
+            modulus_errors = modulus_errors + 1;
+    end
+
+    initial begin
+        rst_n = 1'b0;
+        #23 rst_n = 1'b1;
+        repeat (4) @(posedge clk_ref);
+
+        // reset values
+        expect_read(CONTROL,   16'h0006, "control after reset");
+        expect_read(N_INTEGER, 16'd12,   "n integer after reset");
+        expect_read(FRACTION,  16'd0,    "fraction after reset");
+        expect_read(BAND,      16'd16,   "band after reset");
+        expect_read(DAC_START, 16'd512,  "dac start after reset");
+        expect_read(TC,        16'h2a00, "tc after reset");
+        expect_read(GP,        16'h1000, "gp after reset");
+        expect_read(GI,        16'h0400, "gi after reset");
+        expect_read(GD,        16'hffc0, "gd after reset");
+        expect_read(STATUS,    16'd0,    "status after reset");
+        expect_read(6'h3f,     16'd0,    "reserved address");
+
+        // plain registers
+        bus_write(BAND, 16'd9);
+        bus_write(DAC_START, 16'd700);
+        bus_write(TC, 16'h29b3);
+        bus_write(GP, 16'h0f4e);
+        bus_write(GI, 16'h03d3);
+        bus_write(GD, 16'hffb0);
+        expect_read(BAND,      16'd9,    "band");
+        expect_read(DAC_START, 16'd700,  "dac start");
+        expect_read(TC,        16'h29b3, "tc");
+        expect_read(GP,        16'h0f4e, "gp");
+        expect_read(GI,        16'h03d3, "gi");
+        expect_read(GD,        16'hffb0, "gd");
+        expect_read(BAND_READ, 16'd9,    "band readback");
+        expect_read(DAC_READ,  16'd700,  "dac readback with the loop off");
+        check("band and dac outputs follow with the loop off", band == 5'd9 && dac == 10'd700);
+
+        watch = 1'b1;
+
+        // an integer write alone is only staged
+        bus_write(N_INTEGER, 16'd7);
+        expect_read(N_INTEGER, 16'd12, "n integer before its fraction");
+        expect_divider(4'd12, 16'd0, "integer staged only");
+
+        // the fraction write commits the pair
+        bus_write(FRACTION, 16'h8000);
+        expect_read(N_INTEGER, 16'd7,    "n integer committed");
+        expect_read(FRACTION,  16'h8000, "fraction committed");
+        expect_divider(4'd7, 16'h8000, "pair committed");
+        expect_read(STATUS, 16'd0, "status after an accepted N");
+
+        // refused pairs leave the running word alone
+        bus_write(N_INTEGER, 16'd12);
+        bus_write(FRACTION, 16'd1);
+        expect_read(STATUS, 16'h0004, "refused 12 + 1/65536");
+        expect_read(FRACTION, 16'h8000, "fraction kept after refusal");
+        expect_divider(4'd7, 16'h8000, "12 + 1/65536 refused");
+
+        bus_write(STATUS, 16'h0004);
+        expect_read(STATUS, 16'd0, "refusal flag cleared");
+
+        bus_write(N_INTEGER, 16'd5);
+        bus_write(FRACTION, 16'hffff);
+        expect_read(STATUS, 16'h0004, "refused 5 + 65535/65536");
+        expect_divider(4'd7, 16'h8000, "5.99998 refused");
+        bus_write(STATUS, 16'h0004);
+
+        bus_write(N_INTEGER, 16'h0016);
+        bus_write(FRACTION, 16'h0000);
+        expect_read(STATUS, 16'h0004, "refused 22");
+        expect_read(N_INTEGER, 16'd7, "n integer kept after refusal");
+        expect_divider(4'd7, 16'h8000, "22 refused");
+        bus_write(STATUS, 16'h0004);
+
+        // both ends of the range are taken
+        bus_write(N_INTEGER, 16'd12);
+        bus_write(FRACTION, 16'd0);
+        expect_divider(4'd12, 16'd0, "12.0 accepted");
+        bus_write(N_INTEGER, 16'd6);
+        bus_write(FRACTION, 16'd0);
+        expect_divider(4'd6, 16'd0, "6.0 accepted");
+        bus_write(N_INTEGER, 16'd11);
+        bus_write(FRACTION, 16'hfd71);
+        expect_divider(4'd11, 16'hfd71, "11.99 accepted");
+        expect_read(STATUS, 16'd0, "no refusal in range");
+
+        // back-to-back commits end on the last pair
+        bus_write(N_INTEGER, 16'd8);
+        bus_write(FRACTION, 16'h1234);
+        bus_write(N_INTEGER, 16'd9);
+        bus_write(FRACTION, 16'h4321);
+        expect_divider(4'd9, 16'h4321, "last of two quick commits");
+
+        check("modulus always within the running word's offsets", modulus_errors == 0);
+
+        // override drives the start code whatever the loop does
+        bus_write(CONTROL, 16'h0009);
+        repeat (3) @(posedge clk_ref);
+        #1;
+        check("override drives dac start", dac == 10'd700);
+
+        // loop on with no stops: missing stops are flagged and lock stays low
+        bus_write(CONTROL, 16'h0001);
+        repeat (10) @(posedge clk_ref);
+        expect_read(STATUS, 16'h0002, "missing stop flagged");
+        check("no lock without stops", lock == 1'b0);
+        bus_write(CONTROL, 16'h0000);
+        bus_write(STATUS, 16'h0002);
+        expect_read(STATUS, 16'h0000, "missing stop cleared");
+
+        $display("registers: %0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "register test failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,193 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from meas import presets
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCHES = ROOT / "tests" / "rtl"
+WRAPPER = ROOT / "benches" / "cosim" / "pll_cosim.sv"
+SUMMARY = re.compile(r"^(\w+): (\d+) passed, (\d+) failed$", re.MULTILINE)
+
+PERIOD_CODES = 1e12 / 1199e6 / 20.0
+KDCO = 230e3
+
+
+def compile_bench(folder, top, sources):
+    assert RTL, "no rtl sources"
+    image = folder / f"{top}.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, RTL), *map(str, sources)],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return image
+
+
+def run_bench(folder, top, sources):
+    image = compile_bench(folder, top, sources)
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    return result
+
+
+def check_summary(result):
+    output = result.stdout + result.stderr
+    summaries = SUMMARY.findall(output)
+    assert len(summaries) == 1, output
+    _, passed, failed = summaries[0]
+    assert result.returncode == 0, output
+    assert int(failed) == 0 and int(passed) > 0, output
+    return output
+
+
+@pytest.mark.parametrize("top", ["decode_tb", "mash_tb", "registers_tb", "reset_tb"])
+def test_block_bench(tmp_path, top):
+    check_summary(run_bench(tmp_path, top, [BENCHES / f"{top}.sv"]))
+
+
+def write_loop_presets(folder):
+    return presets.write_presets(folder, band=16, dac_start=500, n_int=11, frac=0xFD71,
+                                 tc_codes=PERIOD_CODES, kdco_hz_per_code=KDCO,
+                                 gd_codes_per_step=-0.25)
+
+
+def loop_sources():
+    return [WRAPPER, BENCHES / "models.sv", BENCHES / "loop_tb.sv"]
+
+
+def test_closed_loop(tmp_path):
+    write_loop_presets(tmp_path)
+    output = check_summary(run_bench(tmp_path, "loop_tb", loop_sources()))
+    assert "lock at cycle" in output
+
+    lines = [line.split() for line in (tmp_path / "cosim.log").read_text().splitlines()
+             if not line.startswith("#")]
+    assert len(lines) > 1400
+    assert [int(line[0]) for line in lines] == list(range(len(lines)))
+    assert all(line[6] == "1" for line in lines)
+    assert lines[-1][5] == "1"
+
+
+def test_wrapper_refuses_missing_presets(tmp_path):
+    result = run_bench(tmp_path, "loop_tb", loop_sources())
+    assert result.returncode != 0
+    assert "presets.txt not found" in result.stdout + result.stderr
+
+
+def test_wrapper_refuses_unknown_preset(tmp_path):
+    write_loop_presets(tmp_path)
+    with open(tmp_path / "presets.txt", "a") as file:
+        file.write("gain 12\n")
+    result = run_bench(tmp_path, "loop_tb", loop_sources())
+    assert result.returncode != 0
+    assert "unknown register gain" in result.stdout + result.stderr
+
+
+def test_wrapper_refuses_garbled_preset(tmp_path):
+    write_loop_presets(tmp_path)
+    with open(tmp_path / "presets.txt", "a") as file:
+        file.write("tc\n")
+    result = run_bench(tmp_path, "loop_tb", loop_sources())
+    assert result.returncode != 0
+
+
+def test_loop_gains_known_answer():
+    gp, gi = presets.loop_gains(41.70, 230e3)
+    assert gp == pytest.approx(0.73 * 2 * math.pi * 2e6 / (41.70 * 230e3), rel=1e-12)
+    assert gp == pytest.approx(0.9564, abs=2e-4)
+    assert gi == pytest.approx(gp / 64, rel=1e-12)
+
+
+def test_loop_gains_scale_inversely():
+    gp, _ = presets.loop_gains(41.70, 230e3)
+    assert presets.loop_gains(83.40, 230e3)[0] == pytest.approx(gp / 2)
+    assert presets.loop_gains(41.70, 115e3)[0] == pytest.approx(gp * 2)
+
+
+def test_write_presets_encodings(tmp_path):
+    words = write_loop_presets(tmp_path)
+    assert words == presets.read_presets(tmp_path / "presets.txt")
+    assert words["control"] == 0b0111
+    assert words["n_integer"] == 11 and words["fraction"] == 0xFD71
+    assert words["tc"] == 10676
+    assert words["gp"] == 3918
+    assert words["gi"] == 979
+    assert words["gd"] == 0x10000 - 64
+    assert (tmp_path / "presets.txt").read_text().splitlines()[0] == "control 7"
+
+
+def test_write_presets_to_a_file(tmp_path):
+    path = tmp_path / "other.txt"
+    words = presets.write_presets(path, 3, 900, 6, 0, 100.0, 50e3, 0.5, dither=False,
+                                  mash_dither=False, loop=False, dac_override=True)
+    assert presets.read_presets(path) == words
+    assert words["control"] == 0b1000
+    assert words["gd"] == 128
+
+
+def test_split_n():
+    assert presets.split_n(11.99) == (11, 0xFD71)
+    assert presets.split_n(6.0) == (6, 0)
+    assert presets.split_n(12.0) == (12, 0)
+    for n in (5.99, 12.00002, math.nan):
+        with pytest.raises(ValueError):
+            presets.split_n(n)
+
+
+@pytest.mark.parametrize("change", [
+    {"n_int": 12, "frac": 1},
+    {"n_int": 5, "frac": 0xFFFF},
+    {"band": 32},
+    {"dac_start": 1024},
+    {"dac_start": -1},
+    {"tc_codes": 0.0},
+    {"tc_codes": 300.0},
+    {"kdco_hz_per_code": -230e3},
+    {"kdco_hz_per_code": math.nan},
+    {"kdco_hz_per_code": 1.0},
+    {"gd_codes_per_step": 200.0},
+    {"gd_codes_per_step": math.inf},
+])
+def test_write_presets_refuses(tmp_path, change):
+    arguments = dict(band=16, dac_start=500, n_int=11, frac=0xFD71, tc_codes=PERIOD_CODES,
+                     kdco_hz_per_code=KDCO, gd_codes_per_step=-0.25)
+    arguments.update(change)
+    with pytest.raises(ValueError):
+        presets.write_presets(tmp_path, **arguments)
+    assert not (tmp_path / "presets.txt").exists()
+
+
+def test_write_presets_needs_integer_words(tmp_path):
+    with pytest.raises(TypeError):
+        presets.write_presets(tmp_path, 16, 500, 11, 0.99, PERIOD_CODES, KDCO, -0.25)
+    with pytest.raises(TypeError):
+        presets.write_presets(tmp_path, 16, 500.0, 11, 0xFD71, PERIOD_CODES, KDCO, -0.25)
+
+
+@pytest.mark.parametrize("garble", ["drop", "repeat", "word", "extra", "unknown"])
+def test_read_presets_refuses_garbled(tmp_path, garble):
+    write_loop_presets(tmp_path)
+    path = tmp_path / "presets.txt"
+    lines = path.read_text().splitlines()
+    if garble == "drop":
+        lines = lines[1:]
+    elif garble == "repeat":
+        lines.append(lines[0])
+    elif garble == "word":
+        lines[0] = "control seven"
+    elif garble == "extra":
+        lines[0] += " 8"
+    else:
+        lines.append("gain 12")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        presets.read_presets(path)
+
+
+def test_read_presets_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        presets.read_presets(tmp_path / "presets.txt")
