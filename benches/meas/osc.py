@@ -1,0 +1,159 @@
+import numpy as np
+
+DAC_CODES = 1024
+CAL_LOW = 128
+CAL_HIGH = 895
+MID_CODE = (DAC_CODES - 1) / 2
+
+
+class TooFewEdges(ValueError):
+    pass
+
+
+def read_wrdata(path, columns):
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * columns:
+                raise ValueError(f'{path}:{number}: expected {2 * columns} fields, got {len(fields)}')
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise ValueError(f'{path}:{number}: {error}') from None
+    if len(rows) < 2:
+        raise ValueError(f'{path}: no waveform')
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f'{path}: time does not increase')
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def rising_crossings(time, value, level):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise ValueError('time and value must be equal vectors of two or more points')
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError('waveform holds a non-finite value')
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = np.nonzero(below & above)[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency_mhz(time, value, level, skip=3, periods=6):
+    edges = rising_crossings(time, value, level)
+    if edges.size < skip + periods + 1:
+        raise TooFewEdges(f'{edges.size} rising edges, need {skip + periods + 1}')
+    edges = edges[skip:]
+    return (edges.size - 1) / (edges[-1] - edges[0]) / 1e6
+
+
+def mean_over_periods(time, value, level, signal, skip=3):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = rising_crossings(time, value, level)[skip:]
+    if edges.size < 2:
+        raise ValueError('too few edges to average over')
+    start, stop = edges[0], edges[-1]
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    s = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.sum((s[1:] + s[:-1]) / 2 * np.diff(t)) / (stop - start))
+
+
+def band_range(points, low=0, high=DAC_CODES - 1):
+    chosen = [mhz for code, mhz in points.items() if low <= code <= high]
+    if not chosen:
+        raise ValueError(f'no code between {low} and {high}')
+    return min(chosen), max(chosen)
+
+
+# overlap of two (low, high) ranges as a share of the wider one
+def overlap_pct(first, second):
+    for low, high in (first, second):
+        if not high > low:
+            raise ValueError(f'empty range {low} to {high}')
+    shared = min(first[1], second[1]) - max(first[0], second[0])
+    wider = max(first[1] - first[0], second[1] - second[0])
+    return 100 * shared / wider
+
+
+def plan_figures(table, low=0, high=DAC_CODES - 1):
+    bands = sorted(table)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
+        raise ValueError(f'bands must be consecutive, got {bands}')
+    ranges = {band: band_range(table[band], low, high) for band in bands}
+    overlaps = [overlap_pct(ranges[band], ranges[band + 1]) for band in bands[:-1]]
+    return (min(low_mhz for low_mhz, _ in ranges.values()),
+            max(high_mhz for _, high_mhz in ranges.values()),
+            min(overlaps))
+
+
+def predicted_code(points, target_mhz):
+    codes = sorted(points)
+    if len(codes) < 2:
+        raise ValueError('a band needs two or more codes')
+    mhz = [points[code] for code in codes]
+    if any(b <= a for a, b in zip(mhz, mhz[1:])):
+        raise ValueError(f'frequency does not rise with code: {mhz}')
+
+    # linear between neighbouring codes, extrapolated past the ends
+    k = 0
+    while k < len(codes) - 2 and target_mhz > mhz[k + 1]:
+        k += 1
+    slope = (mhz[k + 1] - mhz[k]) / (codes[k + 1] - codes[k])
+    return codes[k] + (target_mhz - mhz[k]) / slope
+
+
+def choose_band(table, target_mhz):
+    candidates = []
+    for band, points in table.items():
+        code = predicted_code(points, target_mhz)
+        if CAL_LOW <= code <= CAL_HIGH:
+            candidates.append((abs(code - MID_CODE), band))
+    if not candidates:
+        raise ValueError(f'no band reaches {target_mhz} MHz between codes {CAL_LOW} and {CAL_HIGH}')
+    return min(candidates)[1]
+
+
+def bracket(points, code):
+    codes = sorted(points)
+    if len(codes) < 2:
+        raise ValueError('a band needs two or more codes')
+    for k in range(len(codes) - 1):
+        if code <= codes[k + 1]:
+            return codes[k], codes[k + 1]
+    return codes[-2], codes[-1]
+
+
+def kdco_khz_per_code(points, target_mhz):
+    low, high = bracket(points, predicted_code(points, target_mhz))
+    return (points[high] - points[low]) / (high - low) * 1e3
+
+
+def interpolate(points, code):
+    low, high = bracket(points, code)
+    share = (code - low) / (high - low)
+    return points[low] + share * (points[high] - points[low])
+
+
+# taken from the lower frequency, because calibration may have run at either end
+def drift_pct(first_mhz, second_mhz):
+    if first_mhz <= 0 or second_mhz <= 0:
+        raise ValueError('frequencies must be positive')
+    return 100 * (max(first_mhz, second_mhz) / min(first_mhz, second_mhz) - 1)
+
+
+def drift_room_pct(points, drift):
+    for code in (0, CAL_LOW, CAL_HIGH, DAC_CODES - 1):
+        if code not in points:
+            raise ValueError(f'code {code} missing')
+    upper = points[DAC_CODES - 1] / points[CAL_HIGH] - 1
+    lower = 1 - points[0] / points[CAL_LOW]
+    return 100 * min(upper, lower) - drift

@@ -1,0 +1,192 @@
+import numpy as np
+import pytest
+
+from meas import osc
+
+
+def sine(mhz, periods=20, points=100):
+    time = np.linspace(0, periods / (mhz * 1e6), periods * points + 1)
+    return time, 0.9 + 0.9 * np.sin(2 * np.pi * mhz * 1e6 * time + 0.3)
+
+
+def square(mhz, periods=20, points=60, duty=0.3):
+    time = np.linspace(0, periods / (mhz * 1e6), periods * points + 1)
+    phase = (time * mhz * 1e6) % 1
+    return time, np.where(phase < duty, 1.8, 0.0)
+
+
+# frequency
+
+def test_sine_frequency():
+    time, value = sine(1234.5)
+    assert osc.frequency_mhz(time, value, 0.9) == pytest.approx(1234.5, rel=1e-3)
+
+
+def test_square_frequency_counts_rising_edges_only():
+    time, value = square(800)
+    assert osc.frequency_mhz(time, value, 0.9) == pytest.approx(800, rel=1e-3)
+
+
+def test_half_frequency_is_caught():
+    time, value = sine(600)
+    assert osc.frequency_mhz(time, value, 0.9) == pytest.approx(600, rel=1e-3)
+    time, value = sine(300, periods=10)
+    assert osc.frequency_mhz(time, value, 0.9) == pytest.approx(300, rel=1e-3)
+
+
+def test_start_up_is_skipped():
+    time, value = sine(1000)
+    slow = time < 3e-9
+    value = np.where(slow, 0.9 + 0.9 * np.sin(2 * np.pi * 500e6 * time), value)
+    assert osc.frequency_mhz(time, value, 0.9, skip=4) == pytest.approx(1000, rel=1e-3)
+
+
+def test_too_few_edges_raises():
+    time, value = sine(1000, periods=5)
+    with pytest.raises(osc.TooFewEdges):
+        osc.frequency_mhz(time, value, 0.9)
+
+
+def test_flat_waveform_raises():
+    time = np.linspace(0, 1e-8, 1000)
+    with pytest.raises(ValueError):
+        osc.frequency_mhz(time, np.full_like(time, 1.8), 0.9)
+
+
+def test_non_finite_waveform_raises():
+    time, value = sine(1000)
+    value[50] = np.nan
+    with pytest.raises(ValueError):
+        osc.frequency_mhz(time, value, 0.9)
+
+
+def test_mean_over_periods():
+    time, value = sine(1000)
+    current = np.where((time * 1e9) % 1 < 0.25, -4e-4, 0.0)
+    assert osc.mean_over_periods(time, value, 0.9, current) == pytest.approx(-1e-4, rel=1e-2)
+
+
+# wrdata files
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / 'run.txt'
+    path.write_text(' 0.0 0.1 0.0 -1e-3\n 1e-12 0.2 1e-12 -2e-3\n 2e-12 0.3 2e-12 -3e-3\n')
+    time, (ck, current) = osc.read_wrdata(path, 2)
+    assert list(time) == [0.0, 1e-12, 2e-12]
+    assert list(ck) == [0.1, 0.2, 0.3]
+    assert list(current) == [-1e-3, -2e-3, -3e-3]
+
+
+def test_missing_wrdata_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        osc.read_wrdata(tmp_path / 'absent.txt', 2)
+
+
+@pytest.mark.parametrize('text', [
+    '',
+    ' 0.0 0.1 0.0\n 1e-12 0.2 1e-12\n',
+    ' 0.0 0.1 0.0 1e-3\n 1e-12 nan? 1e-12 2e-3\n',
+    ' 1e-12 0.1 1e-12 1e-3\n 0.0 0.2 0.0 2e-3\n',
+])
+def test_garbled_wrdata_raises(tmp_path, text):
+    path = tmp_path / 'run.txt'
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        osc.read_wrdata(path, 2)
+
+
+# bands
+
+def test_overlap_either_order():
+    upper = (1000.0, 1300.0)
+    lower = (900.0, 1100.0)
+    assert osc.overlap_pct(upper, lower) == pytest.approx(100 / 3)
+    assert osc.overlap_pct(lower, upper) == pytest.approx(100 / 3)
+
+
+def test_gap_gives_negative_overlap():
+    assert osc.overlap_pct((1000.0, 1200.0), (800.0, 900.0)) == pytest.approx(-50)
+    assert osc.overlap_pct((800.0, 900.0), (1000.0, 1200.0)) == pytest.approx(-50)
+
+
+def test_empty_range_raises():
+    with pytest.raises(ValueError):
+        osc.overlap_pct((1000.0, 1000.0), (900.0, 1100.0))
+
+
+def table_of(*ranges):
+    return {band: {0: low, 512: (low + high) / 2, 1023: high} for band, (low, high) in enumerate(ranges)}
+
+
+def test_plan_figures_pick_the_worst_pair():
+    table = table_of((1400, 1800), (1200, 1500), (1100, 1300))
+    low, high, overlap = osc.plan_figures(table)
+    assert (low, high) == (1100, 1800)
+    assert overlap == pytest.approx(100 * 100 / 400)
+    table = table_of((1400, 1800), (1300, 1600), (1000, 1350))
+    assert osc.plan_figures(table)[2] == pytest.approx(100 * 50 / 350)
+
+
+def test_plan_figures_within_calibration_window():
+    table = {0: {0: 1000, 128: 1100, 895: 1400, 1023: 1500},
+             1: {0: 800, 128: 900, 895: 1200, 1023: 1300}}
+    low, high, overlap = osc.plan_figures(table, osc.CAL_LOW, osc.CAL_HIGH)
+    assert (low, high) == (900, 1400)
+    assert overlap == pytest.approx(100 * 100 / 300)
+
+
+def test_plan_figures_need_consecutive_bands():
+    with pytest.raises(ValueError):
+        osc.plan_figures({0: {0: 1, 1023: 2}, 2: {0: 1, 1023: 2}})
+
+
+# band choice
+
+def test_predicted_code():
+    points = {0: 1000.0, 512: 1200.0, 1023: 1300.0}
+    assert osc.predicted_code(points, 1100) == pytest.approx(256)
+    assert osc.predicted_code(points, 1250) == pytest.approx(767.5)
+    assert osc.predicted_code(points, 900) == pytest.approx(-256)
+
+
+def test_predicted_code_needs_rising_frequency():
+    with pytest.raises(ValueError):
+        osc.predicted_code({0: 1200.0, 1023: 1000.0}, 1100)
+
+
+def test_choose_band_nearest_mid_code():
+    table = {4: {0: 1000.0, 1023: 1250.0},
+             5: {0: 1100.0, 1023: 1350.0}}
+    assert osc.choose_band(table, 1200) == 5
+    assert osc.choose_band({5: table[5], 4: table[4]}, 1200) == 5
+    assert osc.choose_band(table, 1140) == 4
+
+
+def test_choose_band_outside_window_raises():
+    with pytest.raises(ValueError):
+        osc.choose_band({0: {0: 1000.0, 1023: 1250.0}}, 1240)
+
+
+def test_kdco_from_bracketing_codes():
+    points = {0: 1000.0, 128: 1030.0, 512: 1100.0, 895: 1160.0, 1023: 1180.0}
+    assert osc.kdco_khz_per_code(points, 1050) == pytest.approx(70 / 384 * 1e3)
+    assert osc.kdco_khz_per_code(points, 1170) == pytest.approx(20 / 128 * 1e3)
+
+
+# drift
+
+def test_drift_either_order():
+    assert osc.drift_pct(1000, 1100) == pytest.approx(10)
+    assert osc.drift_pct(1100, 1000) == pytest.approx(10)
+    with pytest.raises(ValueError):
+        osc.drift_pct(0, 1000)
+
+
+def test_drift_room():
+    points = {0: 900.0, 128: 1000.0, 895: 1300.0, 1023: 1339.0}
+    assert osc.drift_room_pct(points, 2.0) == pytest.approx(1.0)
+    points[0] = 980.0
+    assert osc.drift_room_pct(points, 2.0) == pytest.approx(0.0)
+    del points[895]
+    with pytest.raises(ValueError):
+        osc.drift_room_pct(points, 2.0)
