@@ -51,12 +51,21 @@ module reset_tb;
     // every output known on every edge once reset has been applied
     integer unknown_edges = 0;
     logic   watching = 1'b0;
+    logic [39:0] unknown_bits = '0;
 
     always @(clk_ref or clk_div) begin
         #0.1;
         if (watching && !outputs_known())
             unknown_edges = unknown_edges + 1;
+        if (watching)
+            mark_unknown({rdata, bank, dith, band, dac, mod, lock});
     end
+
+    task automatic mark_unknown(input logic [39:0] outputs);
+        for (int bit_index = 0; bit_index < 40; bit_index++)
+            if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+                unknown_bits[bit_index] = 1'b1;
+    endtask
 
     // a plausible conversion each cycle, so that the loop path runs too
     always @(posedge clk_ref) begin
@@ -111,6 +120,7 @@ module reset_tb;
         repeat (50) @(posedge clk_ref);
         check("no unknown output on any edge after reset", unknown_edges == 0);
 
+        $display("unknown output bits after reset: %0d", $countones(unknown_bits));
         $display("reset: %0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "reset test failed");
