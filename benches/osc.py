@@ -15,8 +15,15 @@ TARGET_MHZ = 1200
 DRIFT_CORNERS = ((1.89, -40), (1.71, 125))
 WORKERS = 2
 SKIP = 2
-PERIODS = 5
+PERIODS = 4
 STEPS_PER_PERIOD = 50
+
+# dac steps around mid-code at the band for 1200 MHz
+STEP_SIZES = (1, 5, 64, 512)
+STEP_TIME = 3e-9
+SETTLE_DELAY = 5e-9
+STEP_PERIODS = 4
+EDGE_TIME = 50e-12
 
 # first pass spans every corner, later passes the fit of the first
 WIDE_WINDOW = (0.6, 1.5)
@@ -136,6 +143,96 @@ def run_set(run_dir, tag, header, netlist, points, vdd, temp, loads, estimates=N
     return result
 
 
+# The dac bits come through kit buffers from a PWL with real edges, as the loop's
+# logic drives them, and each run holds one code or makes one step at STEP_TIME.
+def step_deck(header, netlist, runs, prefix, vdd, band, loads):
+    lines = [f'osc bench dac steps, {len(runs)} runs',
+             f'.include {header}',
+             f'.include {netlist}',
+             f'.include {STANDARD_CELLS}',
+             f'.include {ROOT}/spice/dco.spice',
+             '.option method=trap',
+             f'vvdd vdd 0 {vdd}',
+             f'vvdco vdco 0 {vdd}',
+             'vvss vss 0 0',
+             f'ven_in en_in 0 {vdd}',
+             'xen en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_2']
+    for name, level in bits(band, 5, 'band'):
+        lines.append(f'v{name}_in {name}_in 0 {vdd * level}')
+        lines.append(f'x{name} {name}_in vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2')
+    for name, _ in bits(0, 10, 'dac'):
+        lines.append(f'v{name}_in {name}_in 0 dc 0 pwl(0 0 1 0)')
+        lines.append(f'x{name} {name}_in vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2')
+
+    ports = ' '.join(name for name, _ in bits(0, 5, 'band') + bits(0, 10, 'dac'))
+    lines += ['',
+              'xbias vdd vss en ibias bias_core',
+              f'xdco vdco vss en ibias {ports} ck dco',
+              loads,
+              f'.ic v(xdco.xring.n1)=0 v(xdco.xring.n2)={vdd} v(xdco.osc)=0',
+              '.control',
+              'set num_threads=1',
+              'save v(ck)']
+    for start, end, step, stop in runs:
+        for (name, first), (_, second) in zip(bits(start, 10, 'dac'), bits(end, 10, 'dac')):
+            lines.append(f'alter v{name}_in dc={vdd * first}')
+            lines.append(f'alter @v{name}_in[pwl] = [ 0 {vdd * first} {STEP_TIME:.4g} {vdd * first} '
+                         f'{STEP_TIME + EDGE_TIME:.4g} {vdd * second} ]')
+        lines.append(f'tran {step:.4g} {stop:.4g} 0 {step:.4g}')
+        lines.append(f'wrdata {prefix}_{start}_{end}.txt v(ck)')
+    lines += ['.endc', '.end', '']
+    return '\n'.join(lines)
+
+
+def step_edges(prefix, header, netlist, runs, vdd, band, loads):
+    with open(prefix + '.sp', 'w') as handle:
+        handle.write(step_deck(header, netlist, runs, prefix, vdd, band, loads))
+    for start, end, _, _ in runs:
+        if os.path.exists(f'{prefix}_{start}_{end}.txt'):
+            os.remove(f'{prefix}_{start}_{end}.txt')
+    done = subprocess.run(['ngspice', '-b', prefix + '.sp'], capture_output=True, text=True,
+                          cwd=os.path.dirname(prefix))
+    with open(prefix + '.log', 'w') as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode != 0 or 'aborted' in done.stdout or 'too small' in done.stdout:
+        raise RuntimeError(f'ngspice failed on {prefix}.sp, see {prefix}.log')
+
+    edges = {}
+    for start, end, _, _ in runs:
+        time, (ck,) = meas.read_wrdata(f'{prefix}_{start}_{end}.txt', 1)
+        edges[start, end] = meas.rising_crossings(time, ck, vdd / 2)
+    return edges
+
+
+def dac_steps(run_dir, header, netlist, points, band, vdd, loads):
+    pairs = [meas.step_codes(size) for size in STEP_SIZES]
+    codes = sorted({code for pair in pairs for code in pair})
+    runs = [(code, code) for code in codes] + [pair for low, high in pairs for pair in ((low, high), (high, low))]
+
+    fastest = max(meas.interpolate(points, code) for code in codes) * 1e6 * NARROW_WINDOW[1]
+    slowest = min(meas.interpolate(points, code) for code in codes) * 1e6 * NARROW_WINDOW[0]
+    step = 1 / fastest / STEPS_PER_PERIOD
+    stop = STEP_TIME + SETTLE_DELAY + (STEP_PERIODS + 2) / slowest
+    timed = [(start, end, step, stop) for start, end in runs]
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(step_edges, os.path.join(run_dir, f'steps{worker}'), header, netlist,
+                            timed[worker::WORKERS], vdd, band, loads)
+                for worker in range(WORKERS)]
+        edges = {}
+        for job in jobs:
+            edges.update(job.result())
+
+    settle, overshoot = [], []
+    for low, high in pairs:
+        for start, end in ((low, high), (high, low)):
+            settle.append(meas.settle_pct(edges[start, end], edges[end, end],
+                                          STEP_TIME + SETTLE_DELAY, STEP_PERIODS))
+            overshoot.append(meas.overshoot_ratio(edges[start, end], edges[end, end], edges[start, start],
+                                                  STEP_TIME, STEP_TIME + SETTLE_DELAY, 2))
+    return settle, overshoot
+
+
 def tuning(run_dir, header, netlist, band, codes, vdd=None, temp=None):
     tag = f'tuning{band}' if temp is None else f'tuning{band}_{temp:g}c'
     result = run_set(run_dir, tag, header, netlist, [(band, code) for code in codes], vdd, temp, LOADS)
@@ -203,6 +300,7 @@ def main():
 
     fixed = min(max(round(code), 0), meas.DAC_CODES - 1)
     cold, hot = drift(run_dir, header, netlist, band, fixed, LOADS)
+    settle, overshoot = dac_steps(run_dir, header, netlist, table[band], band, vdd, LOADS)
     drift_pct = meas.drift_pct(cold, hot)
     room = meas.drift_room_pct(table[band], drift_pct)
 
@@ -220,6 +318,8 @@ def main():
                ('band_1200', band), ('code_1200', code), ('kdco_khz_per_code', kdco),
                ('dco_power_mw', dco_power), ('drift_cold_mhz', cold), ('drift_hot_mhz', hot),
                ('drift_pct', drift_pct), ('drift_room_pct', room),
+               ('dac_step_settle_pct', meas.largest_magnitude(settle)),
+               ('dac_step_overshoot_ratio', max(overshoot)),
                ('cpu_s', cpu)]
     for name, value in figures:
         print(f'{name} = {value:.6g}')

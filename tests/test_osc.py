@@ -190,3 +190,95 @@ def test_drift_room():
     del points[895]
     with pytest.raises(ValueError):
         osc.drift_room_pct(points, 2.0)
+
+
+# dac steps
+
+def edges_of(mhz, stop=20e-9, start=0.0):
+    return np.arange(start, stop, 1e-6 / mhz)
+
+
+def stepped_edges(before_mhz, after_mhz, step_time, stop=20e-9):
+    first = edges_of(before_mhz, step_time)
+    return np.concatenate((first, edges_of(after_mhz, stop, first[-1] + 1e-6 / after_mhz)))
+
+
+def test_step_codes_around_mid_code():
+    assert osc.step_codes(1) == (511, 512)
+    assert osc.step_codes(5) == (509, 514)
+    assert osc.step_codes(64) == (480, 544)
+    assert osc.step_codes(512) == (256, 768)
+    for step in (0, 1024):
+        with pytest.raises(ValueError):
+            osc.step_codes(step)
+
+
+def test_window_frequency():
+    edges = edges_of(1250)
+    assert osc.window_mhz(edges, 5e-9, 4) == pytest.approx(1250)
+    assert osc.window_mhz(edges_of(625), 5e-9, 4) == pytest.approx(625)
+
+
+def test_window_past_the_run_raises():
+    with pytest.raises(osc.TooFewEdges):
+        osc.window_mhz(edges_of(1000, 10e-9), 8e-9, 4)
+    with pytest.raises(ValueError):
+        osc.window_mhz(edges_of(1000), 1e-9, 0)
+
+
+def test_settle_against_the_held_run():
+    held = edges_of(1200)
+    assert osc.settle_pct(stepped_edges(1100, 1212, 4e-9), held, 9e-9, 4) == pytest.approx(1, abs=1e-6)
+    assert osc.settle_pct(stepped_edges(1300, 1188, 4e-9), held, 9e-9, 4) == pytest.approx(-1, abs=1e-6)
+
+
+def test_settle_reads_after_the_step():
+    # the old frequency before the window must not count
+    held = edges_of(1200)
+    assert osc.settle_pct(stepped_edges(600, 1200, 4e-9), held, 9e-9, 4) == pytest.approx(0, abs=1e-6)
+    assert osc.settle_pct(stepped_edges(600, 1200, 8.5e-9), held, 9e-9, 4) == pytest.approx(0, abs=1e-6)
+
+
+def kicked_edges(old_mhz, kick_mhz, new_mhz, step_time, kick_time, stop=20e-9):
+    first = edges_of(old_mhz, step_time)
+    kick = edges_of(kick_mhz, step_time + kick_time, first[-1] + 1e-6 / kick_mhz)
+    return np.concatenate((first, kick, edges_of(new_mhz, stop, kick[-1] + 1e-6 / new_mhz)))
+
+
+def test_overshoot_ratio_of_an_upward_step():
+    old, new = edges_of(1000), edges_of(1010)
+    clean = stepped_edges(1000, 1010, 4e-9)
+    assert osc.overshoot_ratio(clean, new, old, 4e-9, 9e-9, 2) == pytest.approx(0, abs=1e-6)
+    kicked = kicked_edges(1000, 1030, 1010, 4e-9, 4e-9)
+    assert osc.overshoot_ratio(kicked, new, old, 4e-9, 9e-9, 2) == pytest.approx(2, rel=1e-3)
+
+
+def test_overshoot_ratio_follows_the_step_sign():
+    old, new = edges_of(1010), edges_of(1000)
+    kicked = kicked_edges(1010, 980, 1000, 4e-9, 4e-9)
+    assert osc.overshoot_ratio(kicked, new, old, 4e-9, 9e-9, 2) == pytest.approx(2, rel=1e-3)
+
+    # a kick against the step is lag, not overshoot
+    kicked = kicked_edges(1010, 1030, 1000, 4e-9, 4e-9)
+    assert osc.overshoot_ratio(kicked, new, old, 4e-9, 9e-9, 2) == pytest.approx(0, abs=1e-6)
+
+
+def test_overshoot_without_a_change_raises():
+    same = edges_of(1000)
+    with pytest.raises(ValueError):
+        osc.overshoot_ratio(same, same, same, 4e-9, 9e-9, 2)
+
+
+def test_largest_magnitude_either_order():
+    assert osc.largest_magnitude([0.05, -0.08]) == pytest.approx(0.08)
+    assert osc.largest_magnitude([-0.08, 0.05]) == pytest.approx(0.08)
+    assert osc.largest_magnitude([0.09, -0.02]) == pytest.approx(0.09)
+    with pytest.raises(ValueError):
+        osc.largest_magnitude([])
+
+
+def test_step_figures_without_edges_raise():
+    with pytest.raises(osc.TooFewEdges):
+        osc.settle_pct([], edges_of(1000), 9e-9, 4)
+    with pytest.raises(osc.TooFewEdges):
+        osc.overshoot_ratio(edges_of(1000, 3e-9), edges_of(1010), edges_of(1000), 4e-9, 9e-9, 2)

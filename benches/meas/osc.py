@@ -157,3 +157,50 @@ def drift_room_pct(points, drift):
     upper = points[DAC_CODES - 1] / points[CAL_HIGH] - 1
     lower = 1 - points[0] / points[CAL_LOW]
     return 100 * min(upper, lower) - drift
+
+
+# DAC steps
+
+def step_codes(step, middle=DAC_CODES // 2):
+    if not 0 < step < DAC_CODES:
+        raise ValueError(f'step {step} outside the DAC')
+    low = middle - (step + 1) // 2
+    if low < 0 or low + step >= DAC_CODES:
+        raise ValueError(f'step {step} around {middle} leaves the DAC')
+    return low, low + step
+
+
+def window_mhz(edges, start, periods):
+    edges = np.asarray(edges, dtype=float)
+    if periods < 1:
+        raise ValueError('a window needs one or more periods')
+    first = int(np.searchsorted(edges, start))
+    if first + periods >= edges.size:
+        raise TooFewEdges(f'{edges.size - first} edges after {start:.4g} s, need {periods + 1}')
+    return periods / (edges[first + periods] - edges[first]) / 1e6
+
+
+# The settled frequency is read from a run held at the new code over the same window,
+# because the ring itself still drifts slowly after its start.
+def settle_pct(step_edges, settled_edges, start, periods):
+    return 100 * (window_mhz(step_edges, start, periods) / window_mhz(settled_edges, start, periods) - 1)
+
+
+def overshoot_ratio(step_edges, new_edges, old_edges, step_time, stop, periods):
+    change = window_mhz(new_edges, step_time, periods) - window_mhz(old_edges, step_time, periods)
+    if change == 0:
+        raise ValueError('the step does not change the frequency')
+    step_edges = np.asarray(step_edges, dtype=float)
+    starts = step_edges[(step_edges >= step_time) & (step_edges < stop)]
+    if starts.size == 0:
+        raise TooFewEdges('no edge between the step and the end of the window')
+    beyond = [np.sign(change) * (window_mhz(step_edges, start, periods) - window_mhz(new_edges, start, periods))
+              for start in starts]
+    return max(0.0, max(beyond)) / abs(change)
+
+
+def largest_magnitude(values):
+    values = list(values)
+    if not values:
+        raise ValueError('nothing to pick from')
+    return max(abs(value) for value in values)

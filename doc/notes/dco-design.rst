@@ -31,16 +31,32 @@ starve devices off and ``ck`` rests low.
 Fine tuning
 -----------
 
-``ibias`` (about 11 uA from ``bias_core``) enters MREF, 240 NMOS units of
-1 x 2 um. A base source of 1000 units and the DAC's binary sources of 1 to
-512 units sink the control current from the PMOS diode on ``vbp``, so the
-control current runs from 46 uA (code 0) to 93 uA (code 1023). A 1:1 PMOS
-copy feeds the NMOS diode on ``vbn``. Each ring starve device mirrors its
-diode at 5:1. The DAC switches are in series with their sources and see a
-static code, so their size is not critical.
+``ibias`` (about 11 uA from ``bias_core``) enters MREF, 120 NMOS units of
+1 x 2 um. A base source of 1000 units and the DAC's binary sources of 1 to 512
+units sink the control current from the PMOS diode on ``vbp``, so the control
+current runs from about 92 uA (code 0) to 186 uA (code 1023). A 1:1 PMOS copy
+feeds the NMOS diode on ``vbn``. Each ring starve device mirrors its diode at
+2.5:1.
 
-The DAC code changes the frequency by about 1.4 (band 0) to 1.53 (band 31)
-times at tt, which is above the 1.25 that the band plan asks for.
+The DAC steers its current, because the loop changes the code on every
+reference cycle. Every unit has its own NMOS cascode (``vk``, 1.68/1 um for 32
+units), and above it a pair of 0.84/0.15 um switches sends the current into
+``vbp`` or into the dummy node ``vdum``. The unit drains therefore stay at about
+0.19 V whatever the code, nothing couples into ``ibias``, and ``vbp`` sees only
+the cascode and switch drains. The base current and the reference diode are
+cascoded the same way, so every unit works at the reference's drain voltage.
+``vk`` comes from a wide-swing bias (``MQN`` to ``MQB``) fed from ``ibias`` and
+holds a 20 x 20 um cap_mim_m3_1.
+
+``vdum`` is a PMOS diode sized to sit on ``vbp`` at mid-code. Away from
+mid-code the two nodes part (by up to 0.1 V at the ends of the calibration
+range), and a cascode drain that moves between them carries that difference
+into ``vbp`` when its bit switches. The switch pair is driven by an inverter and
+two drivers with a fast rise and a slow fall, so it makes before it breaks in
+both directions.
+
+The DAC code changes the frequency by about 1.4 (band 0) to 1.5 (band 31) times
+at tt, which is above the 1.25 that the band plan asks for.
 
 Clock buffer
 ------------
@@ -86,7 +102,8 @@ one ``div23_cell`` dividing by two on ``ck`` and ``out_buf`` into 100 fF.
 The clock input of the retime flop stands as a 6 fF wire estimate. The ring
 is started by ``.ic`` (``n1`` low, ``n2`` high, ``osc`` low), the first two
 rising crossings of ``ck`` at half the supply are skipped, and the frequency
-is the mean over the whole periods that follow (at least five), with about 50 time steps a period.
+is the mean over the whole periods that follow (at least four), with about 50
+time steps a period.
 
 Every band is run at codes 0, 128, 512, 895 and 1023. Overlap of two
 adjacent bands is the shared part of their frequency ranges over the wider
@@ -103,86 +120,121 @@ because calibration may have been taken at either end.
 ``drift_room_pct`` is the smaller of f(1023)/f(895) - 1 and
 1 - f(0)/f(128) at the corner's own supply and temperature, less the drift.
 
+For the DAC steps, that band is run with the DAC bits driven through
+``sky130_fd_sc_hd__buf_2`` from a PWL with 50 ps edges, as the loop's logic
+drives them. Each step size of 1, 5, 64 and 512 codes is taken around mid-code
+(511 to 512, 509 to 514, 480 to 544, 256 to 768), up and down, 3 ns after the
+start. Every code is also held alone for a whole run, because the ring itself
+still drifts by about 0.1% in the first 20 ns after its start, and the new
+frequency is read from that held run over the same window.
+``dac_step_settle_pct`` is the largest error, over the eight steps, of the mean
+frequency over four periods from the first rising edge 5 ns after the step, as a
+percent of the held run's. ``dac_step_overshoot_ratio`` is the largest excursion
+beyond the held run in the direction of the step, over two-period windows that
+start at each edge within those 5 ns, divided by the step's own frequency
+change.
+
 Results
 -------
 
 Schematic (transistors) with junction areas and wire estimates, from
-``signoff sim signoff/barley.toml osc --corner CORNER``. The ss and ff runs
-were made before the 0.5 fF wire estimates on the band switch nodes
-(``cb``) were added, which lowered band 0 by 7% at tt and left band 31
-unchanged. They must be run again.
+``signoff sim signoff/barley.toml osc --corner CORNER`` with the cascoded
+steering DAC.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss, before ``cb`` estimates
-     - ff, before ``cb`` estimates
+     - ss
+     - ff
    * - ``f_low_mhz``
-     - 267.8
-     - 214.0
-     - 350.9
+     - 256.8
+     - 203.8
+     - 340.3
    * - ``f_high_mhz``
-     - 1794.2
-     - 1567.0
-     - 2382.6
+     - 1773.4
+     - 1451.4
+     - 2183.9
    * - ``overlap_pct``
-     - 70.8
-     - 48.0
-     - 73.4
+     - 72.5
+     - 59.8
+     - 78.7
    * - ``f_low_cal_mhz``
-     - 292.0
-     - 229.7
-     - 385.3
+     - 280.9
+     - 220.1
+     - 374.7
    * - ``f_high_cal_mhz``
-     - 1750.6
-     - 1541.7
-     - 2308.3
+     - 1725.8
+     - 1425.2
+     - 2108.9
    * - ``overlap_cal_pct``
-     - 61.3
-     - 29.0
-     - 65.0
+     - 63.8
+     - 45.6
+     - 72.2
+   * - DAC range of a band, f(1023) / f(0)
+     - 1.45 to 1.58
+     - 1.32 to 1.42
+     - 1.54 to 1.68
    * - band and code for 1200 MHz
-     - 3, 475
-     - 1, 291
-     - 7, 543
+     - 3, 544
+     - 1, 544
+     - 6, 516
    * - ``kdco_khz_per_code``
-     - 488
-     - 357
-     - 459
+     - 380
+     - 246
+     - 489
    * - ``dco_power_mw``
-     - 0.93
-     - 0.78
-     - 1.08
+     - 1.29
+     - 1.17
+     - 1.42
    * - ``drift_cold_mhz`` (1.89 V, -40 °C)
-     - 1047.3
-     - not printed
-     - not printed
+     - 1041.3
+     - 945.1
+     - 1201.0
    * - ``drift_hot_mhz`` (1.71 V, 125 °C)
-     - 1301.8
-     - not printed
-     - not printed
+     - 1306.1
+     - 1201.8
+     - 1454.2
    * - ``drift_pct``
-     - 24.3
-     - 29.6
-     - 18.7
+     - 25.4
+     - 27.2
+     - 21.1
    * - ``drift_room_pct``
-     - -21.6
-     - -27.9
-     - -15.0
+     - -22.5
+     - -25.3
+     - -17.1
+   * - ``dac_step_settle_pct``
+     - 0.016
+     - 0.103
+     - 0.022
+   * - ``dac_step_overshoot_ratio``
+     - 3.6
+     - 6.9
+     - 15.0
    * - ``cpu_s``
-     - 287
-     - 324
-     - 508
+     - 620
+     - 673
+     - 1207
 
-The drift of a fixed band and code over supply and temperature is far
-larger than the DAC range left outside codes 128 to 895, so a loop
-calibrated at one end of the range can run out of DAC codes at the other.
-The cause has not been analysed, and the design is not yet changed for it.
+All three corners meet the rows of the band plan (``osc_low``, ``osc_high``,
+``band_overlap`` and their ``_cal`` rows), and every band keeps a DAC range
+above 1.25. The drift of a fixed band and code
+over supply and temperature is far larger than the DAC range left outside codes
+128 to 895, so a loop calibrated at one end of the range can run out of DAC
+codes at the other. The cause has not been analysed, and the design is not yet
+changed for it.
 
-The bench takes 4.8 to 8.5 CPU minutes a corner against an aim of 3, about 40%
-of it in the toggling divider cell and output buffer on ``ck``.
+Every DAC step settles within 0.025% 5 ns after the step at tt and ff. At ss
+the 512-code steps leave a slow tail of about 0.1% (see the note on DAC step
+settling). A 1-code step moves the frequency by 0.1% (tt) to 0.33% (ff) for two
+periods, more than its own change, so ``dac_step_overshoot_ratio`` stays above
+1.
+
+The bench took 10 to 20 CPU minutes a corner against an aim of 3, of which the
+DAC steps take about 1.5. The CPU time was measured on a shared machine, and the
+same deck ran about 1.1 times slower with the new DAC than with the old one
+when run alone.
 
 Not run
 -------

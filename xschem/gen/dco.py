@@ -8,6 +8,16 @@ UNIT_LENGTH = 2
 MIRROR_LENGTH = 0.3
 CORE_NMOS = (2, 1)
 CORE_PMOS = (8, 1)
+SWITCH_WIDTH = 0.84
+DRIVER_FALL_LENGTH = 1
+UNITS_PER_SWITCH = 128
+REFERENCE_UNITS = 120
+MIRROR_WIDTH = 8
+CASCODE_WIDTH = 1.68
+CASCODE_LENGTH = 1
+UNITS_PER_CASCODE = 32
+CASCODE_BIAS_LENGTH = 1.5
+CASCODE_CAP = 20
 
 
 def new_sheet():
@@ -97,27 +107,66 @@ def dac(folder):
     sheet.mos("p", "MOFFP", 0.42, 0.15, "vbp", "en", "vdd", "vdd", "min size, off clamp")
 
     # reference and base current
-    sheet.mos("n", "MREF", UNIT_WIDTH, UNIT_LENGTH, "ibias", "ibias", "vss", "vss", "long, unit for dac", mult=240)
-    sheet.mos("n", "MBASE", UNIT_WIDTH, UNIT_LENGTH, "vbp", "ibias", "vss", "vss", "base, about dac full scale",
+    sheet.mos("n", "MREF", UNIT_WIDTH, UNIT_LENGTH, "dref", "ibias", "vss", "vss", "long, unit for dac",
+              mult=REFERENCE_UNITS)
+    sheet.mos("n", "MKR", CASCODE_WIDTH, CASCODE_LENGTH, "ibias", "vk", "dref", "vss",
+              "cascode, density of MK", mult=round(REFERENCE_UNITS / UNITS_PER_CASCODE))
+    sheet.mos("n", "MBASE", UNIT_WIDTH, UNIT_LENGTH, "dbase", "ibias", "vss", "vss", "base, about dac full scale",
               mult=1000)
+    sheet.mos("n", "MKB", CASCODE_WIDTH, CASCODE_LENGTH, "vbp", "vk", "dbase", "vss",
+              "cascode, density of MK", mult=round(1000 / UNITS_PER_CASCODE))
 
-    # binary units and switches
+    # cascode bias, wide swing
+    sheet.mos("n", "MQN", UNIT_WIDTH, UNIT_LENGTH, "vq", "ibias", "vss", "vss", "long, units for bias",
+              mult=UNITS_PER_CASCODE)
+    sheet.mos("p", "MQP", 0.42, 1, "vq", "vq", "vdd", "vdd", "long, 1:1")
+    sheet.mos("p", "MQM", 0.42, 1, "vk", "vq", "vdd", "vdd", "long, 1:1")
+    sheet.mos("n", "MQT", CASCODE_WIDTH, CASCODE_LENGTH, "vk", "vk", "dq", "vss", "same density as cascodes")
+    sheet.mos("n", "MQB", 0.42, CASCODE_BIAS_LENGTH, "dq", "vk", "vss", "vss", "long, triode, sets unit drain")
+    sheet.mim("CQ", CASCODE_CAP, CASCODE_CAP, "vk", "vss", "holds vk")
+
+    # Drivers rise fast and fall slowly, so the pair makes before it breaks in both
+    # directions and dk never floats while a switch lets go of its charge.
+    for bit in range(10):
+        drivers = max(1, (1 << bit) // UNITS_PER_SWITCH)
+        sheet.mos("p", f"MIP{bit}", 0.42, 0.15, f"dacb{bit}", f"dac{bit}", "vdd", "vdd", "min size")
+        sheet.mos("n", f"MIN{bit}", 0.42, 0.15, f"dacb{bit}", f"dac{bit}", "vss", "vss", "min size")
+        for name, node_in, node_out in [("A", f"dacb{bit}", f"ga{bit}"), ("B", f"dac{bit}", f"gb{bit}")]:
+            sheet.mos("p", f"MD{name}P{bit}", 0.84, 0.15, node_out, node_in, "vdd", "vdd", "fast rise", mult=drivers)
+            sheet.mos("n", f"MD{name}N{bit}", 0.42, DRIVER_FALL_LENGTH, node_out, node_in, "vss", "vss",
+                      "long, slow fall", mult=drivers)
+
+    # Each unit keeps its own cascode, so its drain stays put while the pair above
+    # steers its current to vbp or to the dummy node.
     for bit in range(10):
         weight = 1 << bit
         sheet.mos("n", f"MU{bit}", UNIT_WIDTH, UNIT_LENGTH, f"du{bit}", "ibias", "vss", "vss",
                   f"long, unit x{weight}", mult=weight)
-        sheet.mos("n", f"MS{bit}", 0.42, 0.15, "vbp", f"dac{bit}", f"du{bit}", "vss", "small switch, ron not critical",
-                  mult=max(1, weight // 16))
+        sheet.mos("n", f"MK{bit}", CASCODE_WIDTH, CASCODE_LENGTH, f"dk{bit}", "vk", f"du{bit}", "vss",
+                  f"cascode, {UNITS_PER_CASCODE} units a finger", mult=max(1, weight // UNITS_PER_CASCODE))
+        switches = max(1, weight // UNITS_PER_SWITCH)
+        sheet.mos("n", f"MS{bit}", SWITCH_WIDTH, 0.15, "vbp", f"ga{bit}", f"dk{bit}", "vss",
+                  "small, low charge", mult=switches)
+        sheet.mos("n", f"MSD{bit}", SWITCH_WIDTH, 0.15, "vdum", f"gb{bit}", f"dk{bit}", "vss", "matches MS",
+                  mult=switches)
+
+    # The dummy diode is 10% wider than the current ratio at mid-code, which puts vdum
+    # on vbp in the running ring. A cascode drain that moves between the two nodes
+    # carries their difference into vbp, and that sets the kick of a small step.
+    sheet.mos("p", "MPX", round(MIRROR_WIDTH * 511 / 1512 * 1.1, 2), MIRROR_LENGTH, "vdum", "vdum", "vdd", "vdd",
+              "MPD x 511/1512, +10%")
 
     # mirrors to the ring
-    sheet.mos("p", "MPD", 4, MIRROR_LENGTH, "vbp", "vbp", "vdd", "vdd", "2x min length, 1:5 to ring")
-    sheet.mos("p", "MPN", 4, MIRROR_LENGTH, "vbn", "vbp", "vdd", "vdd", "2x min length, 1:1")
-    sheet.mos("n", "MND", 2, MIRROR_LENGTH, "vbn", "vbn", "vss", "vss", "2x min length, 1:5 to ring")
+    sheet.mos("p", "MPD", MIRROR_WIDTH, MIRROR_LENGTH, "vbp", "vbp", "vdd", "vdd", "2x min length, sets vbp speed")
+    sheet.mos("p", "MPN", MIRROR_WIDTH, MIRROR_LENGTH, "vbn", "vbp", "vdd", "vdd", "2x min length, 1:1")
+    sheet.mos("n", "MND", MIRROR_WIDTH / 2, MIRROR_LENGTH, "vbn", "vbn", "vss", "vss", "2x min length, matches MPD")
 
-    for net, value in [("enb", "1f"), ("vbp", "5f"), ("vbn", "5f"), ("ibias", "5f")]:
+    for net, value in [("enb", "1f"), ("vbp", "5f"), ("vbn", "5f"), ("ibias", "5f"), ("dbase", "2f"),
+                       ("vq", "1f"), ("vk", "2f"), ("dref", "2f"), ("dq", "0.5f"), ("vdum", "2f")]:
         sheet.wire(net, value)
     for bit in range(10):
-        sheet.wire(f"du{bit}", "0.5f")
+        for net in ("du", "dk", "dacb", "ga", "gb"):
+            sheet.wire(f"{net}{bit}", "0.5f")
     sheet.write(folder, "dco_dac")
 
 
