@@ -23,6 +23,7 @@ tools:
 schematics:
 	$(PYTHON) xschem/gen/dco.py
 	$(PYTHON) xschem/gen/divider.py
+	$(PYTHON) xschem/gen/tdc.py
 
 netlist: $(NETLISTS)
 

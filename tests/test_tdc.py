@@ -102,3 +102,31 @@ def test_transitions_refuse_a_dead_ring():
         tdc.linearity(np.arange(24) * STEP)
     with pytest.raises(ValueError):
         tdc.crossings(time, np.full(time.size + 1, 0.1), 1)
+
+
+def test_code_window_brackets_the_code():
+    time, pairs = ramp_pairs()
+    edges = tdc.transitions(time, pairs, 1)
+    low, high = tdc.code_window(time, pairs, 24 + 5, 0.0, 24 * STEP)
+    assert low == pytest.approx(edges[5], abs=1e-14)
+    assert high == pytest.approx(edges[6], abs=1e-14)
+    assert high - low == pytest.approx(STEP, rel=1e-3)
+
+
+def test_code_window_needs_the_lap():
+    time, pairs = ramp_pairs(laps=2)
+    with pytest.raises(ValueError):
+        tdc.code_window(time, pairs, 24 * 2 + 3, 0.0, 24 * STEP)
+    with pytest.raises(ValueError):
+        tdc.code_window(time, pairs[:11], 3, 0.0, 24 * STEP)
+
+
+def test_intersect_in_both_orders():
+    assert tdc.intersect([(0.0, 2.0), (1.0, 3.0)]) == (1.0, 2.0)
+    assert tdc.intersect([(1.0, 3.0), (0.0, 2.0)]) == (1.0, 2.0)
+    with pytest.raises(ValueError):
+        tdc.intersect([(0.0, 1.0), (2.0, 3.0)])
+    with pytest.raises(ValueError):
+        tdc.intersect([(1.0, 1.0)])
+    with pytest.raises(ValueError):
+        tdc.intersect([])

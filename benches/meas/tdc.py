@@ -71,34 +71,68 @@ def crossings(time, value, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def transitions(time, pairs, lap, after=0.0):
-    """Transition times of codes 24 lap + 0 .. 24 lap + 24.
-
-    pairs[k] is node k less node k + 12. Position 0 of lap 0 is the first upward
-    crossing of pair 0 after the time given. Position p < 12 starts at the upward
-    crossing of pair p, and p >= 12 at the downward crossing of pair p - 12.
-    """
+def lap_starts(time, pairs, after=0.0):
+    """Upward crossings of pair 0 after the time given, the start of each lap."""
     if len(pairs) != FINE_BITS:
         raise ValueError(f'need {FINE_BITS} pairs, got {len(pairs)}')
     starts = crossings(time, pairs[0], 1)
-    starts = starts[starts > after]
+    return starts[starts > after]
+
+
+def transition(time, pairs, p, lap_start, ring):
+    """Time at which position p of the lap that starts at lap_start begins (p = 24 ends the lap).
+
+    Position p < 12 starts at the upward crossing of pair p, and p >= 12 at the
+    downward crossing of pair p - 12.
+    """
+    if not 0 <= p <= POSITIONS:
+        raise ValueError(f'position {p} outside 0..24')
+    if ring <= 0:
+        raise ValueError('ring period is not positive')
+    k, direction = (p % POSITIONS, 1) if p % POSITIONS < FINE_BITS else (p - FINE_BITS, -1)
+    candidates = crossings(time, pairs[k], direction)
+    nominal = lap_start + p * ring / POSITIONS
+    if len(candidates) == 0:
+        raise ValueError(f'pair {k} never crosses')
+    nearest = candidates[np.argmin(np.abs(candidates - nominal))]
+    if abs(nearest - nominal) > ring / 4:
+        raise ValueError(f'position {p} has no crossing near {nominal:.4g} s')
+    return float(nearest)
+
+
+def transitions(time, pairs, lap, after=0.0):
+    """Transition times of codes 24 lap + 0 .. 24 lap + 24.
+
+    pairs[k] is node k less node k + 12, and position 0 of lap 0 is the first
+    upward crossing of pair 0 after the time given.
+    """
+    starts = lap_starts(time, pairs, after)
     if len(starts) < lap + 2:
         raise ValueError(f'ring shows {len(starts)} laps, lap {lap} needs {lap + 2}')
     first, last = starts[lap], starts[lap + 1]
-    ring = last - first
-    edges = []
-    for p in range(POSITIONS):
-        k, direction = (p, 1) if p < FINE_BITS else (p - FINE_BITS, -1)
-        candidates = crossings(time, pairs[k], direction)
-        if len(candidates) == 0:
-            raise ValueError(f'pair {k} never crosses')
-        nominal = first + p * ring / POSITIONS
-        nearest = candidates[np.argmin(np.abs(candidates - nominal))]
-        if abs(nearest - nominal) > ring / 4:
-            raise ValueError(f'position {p} has no crossing near {nominal:.4g} s')
-        edges.append(nearest)
-    edges.append(last)
-    return np.array(edges)
+    edges = [transition(time, pairs, p, first, last - first) for p in range(POSITIONS)]
+    return np.array(edges + [last])
+
+
+def code_window(time, pairs, code, after, ring):
+    """Times between which the line shows code c, laps counted from the time given."""
+    lap, p = divmod(int(code), POSITIONS)
+    starts = lap_starts(time, pairs, after)
+    if lap >= len(starts):
+        raise ValueError(f'code {code} lies in lap {lap}, the line shows {len(starts)}')
+    return (transition(time, pairs, p, starts[lap], ring), transition(time, pairs, p + 1, starts[lap], ring))
+
+
+def intersect(windows):
+    """Common part of (low, high) intervals."""
+    windows = [(float(low), float(high)) for low, high in windows]
+    if not windows or any(not high > low for low, high in windows):
+        raise ValueError('need one or more non-empty intervals')
+    low = max(low for low, _ in windows)
+    high = min(high for _, high in windows)
+    if not high > low:
+        raise ValueError(f'intervals do not overlap ({low:.4g} to {high:.4g})')
+    return low, high
 
 
 def linearity(edges):

@@ -34,8 +34,9 @@ Comparators
 Comparator ``k`` is a StrongARM stage with a low-threshold input pair and a
 NAND set-reset latch, clocked by ``sclk``, with node ``k`` on its positive
 input and node ``k + 12`` on its negative input. Every node drives exactly one
-comparator input. The comparator decides about 90 ps after ``sclk`` crosses
-mid-rail at tt, a constant that only adds to the latency.
+comparator input. The comparator samples its inputs 63 ps after ``sclk``
+crosses mid-rail at tt (39 ps at ff, 91 ps at ss), a constant that only adds
+to the latency.
 
 Counters
 --------
@@ -50,7 +51,8 @@ Control
 -------
 
 ``tdc_ctrl`` is built from its own transistors (see the note on the setup
-time of the control cell).
+time of the control cell). The four schematics are written by
+``xschem/gen/tdc.py``, which holds every device size.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +62,8 @@ time of the control cell).
    * - ``start_d``
      - ``start`` through the dither delay, three switched MIM loads of 1, 2 and
        4 units on a small inverter, set by ``dith`` held in latches that close
-       at the start edge
+       at the start edge (a load whose bit is 0 is shorted by a transmission
+       gate)
    * - ``run``
      - set by ``start_d``, turns the line header on (``power_n``)
    * - ``en``, ``enb``
@@ -90,47 +93,127 @@ must be discarded. A stop edge with no conversion running clears it.
 Results
 -------
 
-Figures from the first transient of the tdc bench (``benches/tdc.py``) on the
-schematic netlists with estimated wire loads, at tt, before any trim. ss and
-ff have not been run with the bench, and the confirming conversions have not
-yet run to the end (see below).
+Figures from the tdc bench (``benches/tdc.py``) under
+``signoff sim signoff/barley.toml tdc --corner tt,ss,ff --samples 0``, on the
+schematic netlists with estimated wire loads, before any trim.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
+     - ff
    * - step_ps
-     - 17.5
+     - 17.58
+     - 22.57
+     - 13.25
    * - dnl_lsb
      - 0.30
+     - 0.30
+     - 0.33
    * - missing_codes
      - 0
+     - 0
+     - 0
    * - ring_period_ps
-     - 420
+     - 421.9
+     - 541.7
+     - 317.9
    * - dither_step_ps
-     - 4.9
+     - 4.17
+     - 7.27
+     - 2.11
+   * - latency_codes
+     - -38.1
+     - -39.7
+     - -38.4
+   * - confirm_errors
+     - 0
+     - 2
+     - 0
    * - tdc_power_mw
-     - 1.75
+     - 1.61
+     - 1.53
+     - 1.79
+   * - cpu_s
+     - 296
+     - 324
+     - 316
 
-The power figure comes from an earlier full run with a larger dither load. In
-that run three of the 26 confirming conversions read a code one to five codes
-from the prediction, because the stops were then placed from the mid-rail
-crossing of ``sclk``. The second transient of the present bench stops with a
-time step too small in ngspice about 50 ns into its run.
+Two mismatch samples at ss were run by hand, with the ss header of signoff
+set to ``MC_MM_SWITCH=1``, seeds 11 and 12, and signoff's ngspice settings.
+They gave dnl_lsb 0.29 and 0.30, missing_codes 0 and 0, step_ps 22.59 in both
+and confirm_errors 2 and 19. The 19 errors of seed 12 all read one code low
+(see the known limits).
 
-The ring alone (``tdc_line`` with 3 fF on every node) ran with periods of
-431 ps at tt, 552 ps at ss and 308 ps at ff, a step of 23 ps at ss and a range
-of 9.9 ns at ff.
+The step meets the 35 ps limit at every corner and the 22 ps stretch target
+at tt. The two ss errors are discussed under the known limits.
 
 Bench
 -----
 
-The bench runs one ngspice session in two transients. The first holds a
-conversion with the largest dither word and then a 3.2 ns conversion, from
-which the transition times of lap 2 are taken as the crossings of each node
-pair, with comparators, counters and stop tree in place. The code that this
-conversion reads places the comparators' sampling instant. The second
-transient converts at the centre of each code of lap 2 and at position 0 of
-lap 3, with the stop placed from that instant, and reads every result from the
-bank as the logic would. ``tdc_step()`` runs the first transient alone.
+The bench runs one ngspice session with two transients. The first holds a
+conversion with dither word 7 and a 1.6 ns interval, then three 3 ns
+conversions with dither word 0, stopped 8 ps apart. The transition times of
+lap 1 are the crossings of each node pair in the first 3 ns conversion, with
+comparators, counters and stop tree in place. The codes that the three 3 ns
+conversions read bound the comparators' sampling instant, and the first
+crossing of each conversion after its start gives the dither step. The
+second transient converts at the centre of each code of lap 1 and at
+position 0 of lap 2 (the wrap, where both counters step), with each stop
+placed from the sampling instant, and reads every result from the bank as the
+logic would. The centre conversions follow one conversion that is not
+checked, and each starts as soon as the control cell has cleared (the
+settling time found in the first transient plus 0.25 ns). ``tdc_step()`` runs
+the first transient alone.
+
+``latency_codes`` is the code at zero interval between the start and stop
+ports, rounded down by the conversion, so a port interval of ``t`` reads
+``floor(t / step + latency_codes)``. It is negative because the ring starts
+about 0.9 ns after the start edge at tt, so intervals below 0.67 ns at tt and
+0.90 ns at ss do not convert.
+
+Hand runs of the bench must use the ngspice settings that signoff gives it
+(``SPICE_USERINIT_DIR``, with ``ngbehavior=hsa``). Without them the ring
+period came out 0.3 % shorter and the comparator sampled about 30 ps later at
+tt.
+
+The bench uses a 20 ps maximum step. In hand runs at tt, a 5 ps step moved
+the transition times of one ring period against each other by no more than
+0.3 ps, but gave a ring period 0.7 % shorter.
+
+Known limits
+------------
+
+The comparator samples 39 to 91 ps after ``sclk``, three to four codes
+depending on the corner. This adds only to the latency, but the latency then
+follows the comparator's delay over corners.
+
+The line swings only from 0.13 to 1.38 V around 0.75 V, so the comparator
+inputs sit near mid-rail with little overdrive. This needs the low-threshold
+input pair and is part of the comparator's delay.
+
+The dither step follows the start inverter rather than the line, so the seven
+steps of the word cover 1.7 codes at tt, 2.3 at ss and 1.1 at ff.
+
+The transitions are taken from the crossing times of each node pair. The
+code edges that comparator 0 produces (positions 0 and 12, nodes 0 and 12,
+which also drive the counter taps) lag those crossings by at least 4 ps
+(0.18 LSB) at ss, which is why two ss centre conversions read one code low.
+The DNL of the codes on either side of those edges is larger than the
+crossing times show. The lag has not been measured more closely.
+
+The crossing times hold the mismatch of the line and its loads but not the
+comparators' input offsets, which only the centre conversions see. The
+sampling instant is bounded by three conversions that read neighbouring codes,
+so it carries the offset of the one or two comparators at those codes. In the
+seed 12 sample this moved the centre conversions by more than half a code, and
+19 of 25 read one code low. A calibration over codes spread across the ring
+period would average the comparators, and the centre conversions would then
+show each comparator's own offset.
+
+The bench takes about 300 CPU-s a run, of which about 45 s is the setup of
+the netlist in ngspice (see the note on the setup time of the control cell)
+and most of the rest is the 26 conversions of the second transient at a 20 ps
+step.

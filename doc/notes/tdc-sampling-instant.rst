@@ -13,9 +13,10 @@ Cause
   the source edge that the bench controls.
 
 Fix
-  The bench places the sampling instant at the centre of the code that the
-  3.2 ns conversion reads and refers every stop to the source edges. The
-  instant found is 91 to 98 ps after ``sclk`` at tt.
-
-  This has not yet been confirmed, because the second transient of the bench
-  stops with a time step too small in ngspice before its last conversions.
+  Every stop is referred to the source edge. The bench bounds the sampling
+  instant by the codes that three 3 ns conversions read, stopped 8 ps apart,
+  and places the centre conversions from the middle of that bound. A single
+  conversion bounds it only to a whole code, which left ten of the 25 centre
+  conversions at ss one code low. The first conversion of a transient starts
+  the ring up to 11 ps late, so the centre conversions follow one conversion
+  that is not checked.
