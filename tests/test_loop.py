@@ -1,0 +1,231 @@
+import numpy as np
+import pytest
+
+from meas import loop
+from meas.loop import MeasurementError
+
+RATIO = 11.99
+REFERENCE = 10e-9
+PERIOD = REFERENCE / RATIO
+
+
+def write_raw(path, names, rows, binary=True):
+    rows = np.asarray(rows, dtype=float)
+    header = [
+        "Title: test",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(rows)}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    with open(path, "wb") as handle:
+        if binary:
+            handle.write(("\n".join(header) + "\nBinary:\n").encode())
+            handle.write(rows.astype("<f8").tobytes())
+        else:
+            lines = []
+            for point, row in enumerate(rows):
+                lines.append(f"{point}\t{row[0]:.12e}")
+                lines += [f"\t{value:.12e}" for value in row[1:]]
+            handle.write(("\n".join(header) + "\nValues:\n" + "\n".join(lines) + "\n").encode())
+
+
+def locked_run(words, start=2.0):
+    """Reference and divided edges of an ideal loop, with the divided edges
+    placed by the modulus words."""
+    divided = [start * PERIOD]
+    for word in words:
+        divided.append(divided[-1] + word * PERIOD)
+    reference = np.arange(len(divided)) * REFERENCE
+    return reference, np.array(divided)
+
+
+def mash_words(count, fraction=0.99):
+    words, accumulator = [], 0.0
+    for _ in range(count):
+        accumulator += fraction
+        carry = int(accumulator >= 1.0)
+        accumulator -= carry
+        words.append(11 + carry)
+    return np.array(words)
+
+
+# raw files
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_round_trip(tmp_path, binary):
+    path = tmp_path / "run.raw"
+    rows = [[0.0, 0.1, -1e-3], [1e-9, 1.7, -2e-3], [2e-9, 0.2, -1e-3]]
+    write_raw(path, ["time", "v(div)", "i(vana)"], rows, binary)
+    waves = loop.read_raw(path)
+    assert np.allclose(loop.signal(waves, "V(DIV)"), [0.1, 1.7, 0.2])
+    assert np.allclose(waves["i(vana)"], [-1e-3, -2e-3, -1e-3])
+
+
+def test_raw_truncated(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(div)"], [[0, 0], [1, 1], [2, 0]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(MeasurementError):
+        loop.read_raw(path)
+
+
+def test_raw_missing_or_garbled(tmp_path):
+    with pytest.raises(OSError):
+        loop.read_raw(tmp_path / "none.raw")
+    path = tmp_path / "text.raw"
+    path.write_text("ngspice aborted\n")
+    with pytest.raises(MeasurementError):
+        loop.read_raw(path)
+    with pytest.raises(MeasurementError):
+        loop.signal({"v(div)": np.zeros(2)}, "v(ref)")
+
+
+# edges
+
+def test_crossings_rise_and_fall():
+    time = np.linspace(0, 4e-9, 4001)
+    value = 0.9 + 0.9 * np.sin(2 * np.pi * (time - 0.5e-9) / 2e-9)
+    rise = loop.crossings(time, value, 0.9, "rise")
+    fall = loop.crossings(time, value, 0.9, "fall")
+    assert np.allclose(rise, [0.5e-9, 2.5e-9], atol=1e-13)
+    assert np.allclose(fall, [1.5e-9, 3.5e-9], atol=1e-13)
+    with pytest.raises(MeasurementError):
+        loop.crossings(time[::-1], value, 0.9)
+
+
+# pairing and counts
+
+def test_pairing_flags_missing_stop():
+    reference = [0.0, 10e-9, 20e-9]
+    divided = [1.7e-9, 21.6e-9]
+    pairs = loop.pair_edges(reference, divided, REFERENCE)
+    assert pairs[0].divided == pytest.approx(1.7e-9)
+    assert pairs[1] is None
+    assert pairs[2].divided == pytest.approx(21.6e-9)
+
+
+def test_counts_and_words():
+    words = mash_words(30)
+    _, divided = locked_run(words)
+    clock = np.arange(-3, int(divided[-1] / PERIOD) + 2) * PERIOD - 0.3 * PERIOD
+    counts = loop.cycle_counts(clock, divided)
+    assert np.array_equal(counts, words)
+    assert loop.count_error(counts, words) == 0
+
+    short = counts.copy()
+    short[4] -= 1
+    long = counts.copy()
+    long[7] += 2
+    assert loop.count_error(short, words) == 1
+    assert loop.count_error(long, words) == 2
+    unsettled = words.copy()
+    unsettled[3] = -1
+    assert loop.count_error(counts, unsettled) == 1
+    with pytest.raises(MeasurementError):
+        loop.count_error(counts[:-1], words)
+
+
+def test_modulus_words_from_nets():
+    divided = np.array([2e-9, 12e-9, 22e-9])
+    time = np.linspace(0, 25e-9, 25001)
+    # 9 set 0.3 ns after the first edge, then 10 that turns into 11 late in the second interval
+    bits = [np.full_like(time, 1.8), np.zeros_like(time), np.where(time < 12.3e-9, 0.0, 1.8),
+            np.where((time < 2.3e-9) | ((time > 12.3e-9) & (time < 20e-9)), 0.0, 1.8)]
+    words = loop.modulus_words(time, bits, divided, 0.9)
+    assert words[0] == 9
+    assert words[1] == -1
+
+
+# phase error
+
+def test_phase_error_zero_when_ideal():
+    words = mash_words(40)
+    reference, divided = locked_run(words)
+    cycles = loop.pair_edges(reference, divided, REFERENCE)
+    errors = loop.phase_errors(cycles, words[: len(cycles) - 1], RATIO)
+    assert loop.largest_magnitude(errors) < 1e-9
+
+
+def test_phase_error_sign_and_size():
+    words = mash_words(40)
+    reference, divided = locked_run(words)
+    late = divided.copy()
+    late[10] += 0.2 * PERIOD
+    cycles = loop.pair_edges(reference, late, REFERENCE)
+    errors = loop.phase_errors(cycles, words[: len(cycles) - 1], RATIO)
+    assert errors[10] == pytest.approx(0.2 * (1 - 1 / len(cycles)), rel=1e-6)
+    assert errors[9] < 0
+    # a wrong word in the cancellation shows as a one-period step
+    wrong = words.copy()
+    wrong[20] += 1
+    errors = loop.phase_errors(cycles, wrong[: len(cycles) - 1], RATIO)
+    assert loop.cycle_slips(errors) == 1
+
+
+def test_phase_error_needs_every_edge():
+    words = mash_words(10)
+    reference, divided = locked_run(words)
+    cycles = loop.pair_edges(reference, np.delete(divided, 4), REFERENCE)
+    with pytest.raises(MeasurementError):
+        loop.phase_errors(cycles, words[: len(cycles) - 1], RATIO)
+
+
+@pytest.mark.parametrize("values", [[0.03, -0.05, 0.01], [0.01, -0.05, 0.03], [-0.03, 0.05], [0.05, -0.03]])
+def test_largest_magnitude_either_order(values):
+    assert loop.largest_magnitude(values) == pytest.approx(0.05)
+
+
+# lock
+
+def test_lock_held():
+    time = np.linspace(0, 1e-6, 1001)
+    lock = np.where(time > 0.2e-6, 1.8, 0.0)
+    assert loop.lock_held(time, lock, 0.8e-6, 1e-6, 0.9, 0, 0) == 1
+    assert loop.lock_held(time, lock, 0.8e-6, 1e-6, 0.9, 1, 0) == 0
+    assert loop.lock_held(time, lock, 0.8e-6, 1e-6, 0.9, 0, 1) == 0
+    dropped = lock.copy()
+    dropped[900] = 0.0
+    assert loop.lock_held(time, dropped, 0.8e-6, 1e-6, 0.9, 0, 0) == 0
+    assert loop.lock_held(time, lock, 0.1e-6, 1e-6, 0.9, 0, 0) == 0
+    with pytest.raises(MeasurementError):
+        loop.lock_held(time, lock, 0.8e-6, 1.2e-6, 0.9, 0, 0)
+
+
+# power
+
+def test_supply_power():
+    time = np.linspace(0, 200e-9, 2001)
+    current = np.where(time < 100.05e-9, -1e-3, -3e-3)
+    assert loop.supply_power(time, current, 100.1e-9, 200e-9, 1.8) == pytest.approx(5.4e-3, rel=1e-6)
+    assert loop.supply_power(time, current, 0, 100e-9, 1.8) == pytest.approx(1.8e-3, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        loop.supply_power(time, -current, 0, 100e-9, 1.8)
+    with pytest.raises(MeasurementError):
+        loop.supply_power(time, current, 100e-9, 300e-9, 1.8)
+
+
+# code check
+
+def test_code_check():
+    step, latency, dither_step = 20e-12, 1.5, 5e-12
+    intervals = np.array([1.70e-9, 2.51e-9, 3.33e-9, 2.02e-9])
+    dither = np.array([0, 3, 7, 5])
+    codes = np.floor((intervals - dither * dither_step) / step + latency + 0.5)
+    offsets = loop.code_offsets(codes, intervals, dither, step, dither_step)
+    assert np.all((offsets > latency - 0.5) & (offsets <= latency + 0.5))
+    assert loop.code_check_errors(offsets, latency) == 0
+
+    wrong = codes.copy()
+    wrong[2] += 2
+    assert loop.code_check_errors(loop.code_offsets(wrong, intervals, dither, step, dither_step), latency) == 1
+    # dither taken with the wrong sign
+    assert loop.code_check_errors(loop.code_offsets(codes, intervals, dither, step, -dither_step), latency) == 3
+    # a step off by two
+    assert loop.code_check_errors(loop.code_offsets(codes, intervals, dither, 2 * step, dither_step), latency) == 4
+    with pytest.raises(MeasurementError):
+        loop.code_offsets(codes[:-1], intervals, dither, step, dither_step)
+    with pytest.raises(MeasurementError):
+        loop.code_check_errors([], latency)
