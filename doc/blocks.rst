@@ -36,7 +36,7 @@ Subcircuits
      - ``vdd vss ck clk_out``
    * - ``pll_analog``
      - spice/pll_analog.spice
-     - the blocks above, wired as in the block diagram
+     - ``vdd vss en ref_in band4..band0 dac9..dac0 mod3..mod0 dith2..dith0 bank ref div fine11..fine0 coarse_a4..coarse_a0 coarse_b4..coarse_b0 done clk_out``
 
 ``en`` is active high. ``ibias_dco`` is a current that ``bias_core`` sources
 into the diode-connected NMOS input of the DCO's mirrors.
