@@ -25,6 +25,13 @@ units switched in, so band 0 is the fastest and band 31 the slowest. An off
 switch leaves its drain junction in series with the MIM, which sets part
 of the fixed node load.
 
+While a unit is off, its plate is held at ``vdd`` by a PMOS of 0.42/1 um
+gated by the same band bit. Left floating, the plate was pumped by the
+switch's junction and the frequency crept by about 1 MHz/us (see the note on
+DCO bank plates held while off). The device is long enough that an off unit
+still loads its stage mainly through the junctions, and short enough that
+its gate does not.
+
 When ``en`` is low, a small PMOS holds ``osc`` high, ``dco_dac`` turns the
 starve devices off and ``ck`` rests low.
 
@@ -124,9 +131,9 @@ For the DAC steps, that band is run with the DAC bits driven through
 ``sky130_fd_sc_hd__buf_2`` from a PWL with 50 ps edges, as the loop's logic
 drives them. Each step size of 1, 5, 64 and 512 codes is taken around mid-code
 (511 to 512, 509 to 514, 480 to 544, 256 to 768), up and down, 3 ns after the
-start. Every code is also held alone for a whole run, because the ring itself
-still drifts by about 0.1% in the first 20 ns after its start, and the new
-frequency is read from that held run over the same window.
+start. Every code is also held alone for a whole run, and the new frequency
+is read from that held run over the same window, so any settling of the ring
+after its start cancels.
 ``dac_step_settle_pct`` is the largest error, over the eight steps, of the mean
 frequency over four periods from the first rising edge 5 ns after the step, as a
 percent of the held run's. ``dac_step_overshoot_ratio`` is the largest excursion
@@ -139,7 +146,9 @@ Results
 
 Schematic (transistors) with junction areas and wire estimates, from
 ``signoff sim signoff/barley.toml osc --corner CORNER`` with the cascoded
-steering DAC.
+steering DAC. The tt column is from the ring with held bank plates. The ss and
+ff columns are from the ring before that change (floating plates) and have not
+been rerun.
 
 .. list-table::
    :header-rows: 1
@@ -153,11 +162,11 @@ steering DAC.
      - 203.8
      - 340.3
    * - ``f_high_mhz``
-     - 1773.4
+     - 1822.3
      - 1451.4
      - 2183.9
    * - ``overlap_pct``
-     - 72.5
+     - 63.3
      - 59.8
      - 78.7
    * - ``f_low_cal_mhz``
@@ -165,71 +174,81 @@ steering DAC.
      - 220.1
      - 374.7
    * - ``f_high_cal_mhz``
-     - 1725.8
+     - 1783.1
      - 1425.2
      - 2108.9
    * - ``overlap_cal_pct``
-     - 63.8
+     - 51.6
      - 45.6
      - 72.2
    * - DAC range of a band, f(1023) / f(0)
-     - 1.45 to 1.58
+     - 1.33 to 1.61
      - 1.32 to 1.42
      - 1.54 to 1.68
    * - band and code for 1200 MHz
-     - 3, 544
+     - 3, 337
      - 1, 544
      - 6, 516
    * - ``kdco_khz_per_code``
-     - 380
+     - 466
      - 246
      - 489
    * - ``dco_power_mw``
-     - 1.29
+     - 1.25
      - 1.17
      - 1.42
    * - ``drift_cold_mhz`` (1.89 V, -40 °C)
-     - 1041.3
+     - 1081.5
      - 945.1
      - 1201.0
    * - ``drift_hot_mhz`` (1.71 V, 125 °C)
-     - 1306.1
+     - 1301.2
      - 1201.8
      - 1454.2
    * - ``drift_pct``
-     - 25.4
+     - 20.3
      - 27.2
      - 21.1
    * - ``drift_room_pct``
-     - -22.5
+     - -17.8
      - -25.3
      - -17.1
    * - ``dac_step_settle_pct``
-     - 0.016
+     - 0.019
      - 0.103
      - 0.022
    * - ``dac_step_overshoot_ratio``
-     - 3.6
+     - 34.7
      - 6.9
      - 15.0
    * - ``cpu_s``
-     - 620
+     - 760
      - 673
      - 1207
 
-All three corners meet the rows of the band plan (``osc_low``, ``osc_high``,
-``band_overlap`` and their ``_cal`` rows), and every band keeps a DAC range
-above 1.25. The drift of a fixed band and code
-over supply and temperature is far larger than the DAC range left outside codes
-128 to 895, so a loop calibrated at one end of the range can run out of DAC
-codes at the other. The cause has not been analysed, and the design is not yet
-changed for it.
+At tt the ring with held plates meets the rows of the band plan (``osc_low``,
+``osc_high``, ``band_overlap`` and their ``_cal`` rows), and every band keeps a
+DAC range above 1.25. Holding the plates made the fast bands faster (band 0
+from 1773 to 1822 MHz at code 1023) and narrowed the DAC range of band 0 from
+1.45 to 1.33, so the range of band 0 at ss, which was 1.32 with floating
+plates, must be checked again. The DCO alone at band 3 no longer drifts after
+start (see the note on DCO bank plates held while off).
+
+The drift of a fixed band and code over supply and temperature is far larger
+than the DAC range left outside codes 128 to 895, so a loop calibrated at one
+end of the range can run out of DAC codes at the other. The cause has not been
+analysed, and the design is not yet changed for it.
 
 Every DAC step settles within 0.025% 5 ns after the step at tt and ff. At ss
 the 512-code steps leave a slow tail of about 0.1% (see the note on DAC step
-settling). A 1-code step moves the frequency by 0.1% (tt) to 0.33% (ff) for two
-periods, more than its own change, so ``dac_step_overshoot_ratio`` stays above
-1.
+settling). In the 512 to 511 step, where every bit switches, ``vbp`` rises by
+up to 24 mV for about 0.3 ns and the ring falls behind by 11 ps with held
+plates and 12 ps with floating plates. The two-period windows that contain
+this kick read about 9 MHz low at tt in both directions of the step, against a
+step of 0.26 MHz.
+Whether the first window after the step contains the kick depends on the
+ring's phase at the step, which is why ``dac_step_overshoot_ratio`` moved from
+3.6 to 34.7 when the plates were held.
 
 The bench took 10 to 20 CPU minutes a corner against an aim of 3, of which the
 DAC steps take about 1.5. The CPU time was measured on a shared machine, and the

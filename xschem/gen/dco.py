@@ -18,6 +18,7 @@ CASCODE_LENGTH = 1
 UNITS_PER_CASCODE = 32
 CASCODE_BIAS_LENGTH = 1.5
 CASCODE_CAP = 20
+HOLD_LENGTH = 1
 
 
 def new_sheet():
@@ -80,6 +81,11 @@ def ring(folder):
                       f"band unit, 3.6 fF x{weight}", mf=weight)
             sheet.mos("n", f"MB{stage}{bit}", 0.5, 0.15, f"cb{stage}{bit}", f"band{bit}", "vss", "vss",
                       f"min length, ron x{weight}", mult=weight)
+
+            # An off plate left floating is pumped by its switch's junction and the
+            # frequency creeps for microseconds, so a weak PMOS holds it at vdd.
+            sheet.mos("p", f"MH{stage}{bit}", 0.42, HOLD_LENGTH, f"cb{stage}{bit}", f"band{bit}", "vdd", "vdd",
+                      "long, weak, holds off plate at vdd")
 
     # enable clamp
     sheet.mos("p", "MEN", 0.42, 0.15, "osc", "en", "vdd", "vdd", "min size, holds osc high when off")
