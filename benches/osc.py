@@ -95,18 +95,23 @@ def deck(header, netlist, runs, prefix, vdd, temp, loads):
     return '\n'.join(lines)
 
 
-def simulate(prefix, header, netlist, runs, vdd, temp, loads):
+def run_ngspice(prefix, text, outputs):
     with open(prefix + '.sp', 'w') as handle:
-        handle.write(deck(header, netlist, runs, prefix, vdd, temp, loads))
-    for band, code, _, _ in runs:
-        if os.path.exists(f'{prefix}_{band}_{code}.txt'):
-            os.remove(f'{prefix}_{band}_{code}.txt')
+        handle.write(text)
+    for output in outputs:
+        if os.path.exists(output):
+            os.remove(output)
     done = subprocess.run(['ngspice', '-b', prefix + '.sp'], capture_output=True, text=True,
                           cwd=os.path.dirname(prefix))
     with open(prefix + '.log', 'w') as handle:
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0 or 'aborted' in done.stdout or 'too small' in done.stdout:
         raise RuntimeError(f'ngspice failed on {prefix}.sp, see {prefix}.log')
+
+
+def simulate(prefix, header, netlist, runs, vdd, temp, loads):
+    run_ngspice(prefix, deck(header, netlist, runs, prefix, vdd, temp, loads),
+                [f'{prefix}_{band}_{code}.txt' for band, code, _, _ in runs])
 
     result, short = {}, []
     for band, code, _, _ in runs:
@@ -185,17 +190,8 @@ def step_deck(header, netlist, runs, prefix, vdd, band, loads):
 
 
 def step_edges(prefix, header, netlist, runs, vdd, band, loads):
-    with open(prefix + '.sp', 'w') as handle:
-        handle.write(step_deck(header, netlist, runs, prefix, vdd, band, loads))
-    for start, end, _, _ in runs:
-        if os.path.exists(f'{prefix}_{start}_{end}.txt'):
-            os.remove(f'{prefix}_{start}_{end}.txt')
-    done = subprocess.run(['ngspice', '-b', prefix + '.sp'], capture_output=True, text=True,
-                          cwd=os.path.dirname(prefix))
-    with open(prefix + '.log', 'w') as handle:
-        handle.write(done.stdout + done.stderr)
-    if done.returncode != 0 or 'aborted' in done.stdout or 'too small' in done.stdout:
-        raise RuntimeError(f'ngspice failed on {prefix}.sp, see {prefix}.log')
+    run_ngspice(prefix, step_deck(header, netlist, runs, prefix, vdd, band, loads),
+                [f'{prefix}_{start}_{end}.txt' for start, end, _, _ in runs])
 
     edges = {}
     for start, end, _, _ in runs:
