@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import time as clock
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -22,15 +23,22 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 BLOCKS = ("bias_core", "ref_buf", "dco", "divider", "tdc", "out_buf")
 UPPER_LEVELS = ("dco", "divider", "tdc")
+STAND_INS = {"dco", "divider", "tdc"}
 DCO_CODES = (0, 128, 512, 895, 1023)
 
 REFERENCE_HZ = 100e6
 RATIO = 11.99
+LOGIC_DELAY = 300e-12
+CLOCK_LOAD = 100e-15
+
+# settling run
 CYCLES = 150
 WINDOW = 20
 PHASE_STEP = 0.25
-LOGIC_DELAY = 300e-12
-CLOCK_LOAD = 100e-15
+
+# transistor run: one discarded conversion, then the cycles that count
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_STEP = 0.125
 
 BANDS = [f"band{k}" for k in range(4, -1, -1)]
 DACS = [f"dac{k}" for k in range(9, -1, -1)]
@@ -39,9 +47,10 @@ DITHERS = [f"dith{k}" for k in range(2, -1, -1)]
 FINES = [f"fine{k}" for k in range(11, -1, -1)]
 COARSE_A = [f"coarse_a{k}" for k in range(4, -1, -1)]
 COARSE_B = [f"coarse_b{k}" for k in range(4, -1, -1)]
+TDC_OUTPUTS = FINES + COARSE_A + COARSE_B + ["done"]
 
 # order of the wrapper's vectors, most significant bit first
-LOGIC_INPUTS = ["ref", "div"] + FINES + COARSE_A + COARSE_B + ["done"]
+LOGIC_INPUTS = ["ref", "div"] + TDC_OUTPUTS
 LOGIC_OUTPUTS = BANDS + DACS + MODS + DITHERS + ["bank", "lock"]
 
 
@@ -57,11 +66,11 @@ class Setup:
     netlist: Path | None
     folder: Path
     behavioural: set = field(default_factory=set)
-    fitted: bool = False
 
-    @property
-    def mode(self):
-        return 1 if self.behavioural else 0
+    def run(self, name, behavioural=()):
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        return replace(self, folder=folder, behavioural=set(behavioural))
 
 
 @dataclass
@@ -86,28 +95,8 @@ class Blocks:
 
 # blocks
 
-def predicted_code(codes, frequencies, target):
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise BenchError(f"{target / 1e6:.1f} MHz is outside the band, "
-                         f"{frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz")
-    return int(round(np.interp(target, frequencies, codes)))
-
-
 def gain_codes(code, span=128):
     return max(code - span, 0), min(code + span, 1023)
-
-
-def standin_blocks():
-    """Parameters of the stand-ins as they stand in spice/behav. The latency is
-    the mean code less the interval over the step, so it sits half a code below
-    the stand-in's own latency, which is that of a rounding down."""
-    frequencies = [1.05e9, 1.0875e9, 1.2e9, 1.3125e9, 1.35e9]
-    target = RATIO * REFERENCE_HZ
-    code = predicted_code(DCO_CODES, frequencies, target)
-    low, high = gain_codes(code)
-    kdco = (np.interp(high, DCO_CODES, frequencies) - np.interp(low, DCO_CODES, frequencies)) / (high - low)
-    return Blocks(band=16, table_hz=frequencies, code=code, kdco=kdco,
-                  step=20e-12, latency=1.5, dither_step=5e-12)
 
 
 def measure_dco(setup):
@@ -141,17 +130,12 @@ def measure_dco(setup):
 
 def measure_blocks(setup):
     """Tuning table, DAC gain and TDC step at the corner."""
-    blocks = standin_blocks()
-    if setup.fitted or "dco" not in setup.behavioural:
-        blocks.band, blocks.table_hz, blocks.code, blocks.kdco = measure_dco(setup)
-    if setup.fitted or "tdc" not in setup.behavioural:
-        found = tdc.tdc_step(str(setup.folder / "tdc"), str(setup.header), str(setup.netlist))
-        blocks.step = found["step_ps"] * 1e-12
-        blocks.dither_step = found["dither_step_ps"] * 1e-12
+    band, table, code, kdco = measure_dco(setup)
+    found = tdc.tdc_step(str(setup.folder / "tdc"), str(setup.header), str(setup.netlist))
 
-        # the TDC bench gives the latency of a rounding down, the bench uses the mean
-        blocks.latency = found["latency_codes"] - 0.5
-    return blocks
+    # the TDC bench gives the latency of a rounding down, the loop uses the mean
+    return Blocks(band=band, table_hz=table, code=code, kdco=kdco, step=found["step_ps"] * 1e-12,
+                  latency=found["latency_codes"] - 0.5, dither_step=found["dither_step_ps"] * 1e-12)
 
 
 def make_presets(setup, blocks):
@@ -344,7 +328,7 @@ def run_ngspice(setup, deck, raw, stop):
         if pattern.lower() in text.lower():
             raise BenchError(f"ngspice: {pattern}, see {log}")
     waves = meas.read_raw(setup.folder / raw)
-    if waves["time"][-1] < stop - 1e-12:
+    if stop is not None and waves["time"][-1] < stop - 1e-12:
         raise BenchError(f"{deck.name} stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
     return waves, cpu
 
@@ -355,184 +339,315 @@ def time_step(blocks):
     return blocks.period / 50
 
 
-def prerun(setup, blocks, presets, length=60e-9, guess=()):
-    """Blocks running at the preset words, the logic held by constant drivers.
-    The last window keeps every node, for the loop's initial conditions. The
-    stand-ins keep their state in XSPICE, which .ic can't set, so their phase
-    and count at that instant are returned as parameters. guess holds the
-    conditions of an earlier prerun, given as node sets to help the operating
-    point."""
-    window = 2.5 * (presets["n_integer"] + 2) * blocks.period
-    length = max(length, window + 30e-9)
-    body = includes(setup) + standin_parameters(setup, blocks) + [""]
-    body += analog_part(setup, blocks, "0") + [""] + constant_part(preset_levels(presets))
-    if "dco" not in setup.behavioural:
-        body += ["", "* ring start"]
-        body += [f".ic v(xpll.{node})={value:.4g}" for node, value in osc.start_voltages(setup.vdd).items()]
-    if guess:
-        body += ["", "* operating point from the last prerun"]
-        body += [line.replace(".ic", ".nodeset", 1) for line in guess if "xpll.xdco.xring" not in line]
-    step = time_step(blocks)
-    control = [f"tran {step:.4e} {length:.4e} {length - window:.4e} {step:.4e}", "write prerun.raw"]
-    deck = write_deck(setup, "prerun", f"* loop prerun at {setup.corner}", body, control)
-    waves, _ = run_ngspice(setup, deck, "prerun.raw", length)
-
-    time = waves["time"]
-    divided = meas.crossings(time, meas.signal(waves, "div"), setup.vdd / 2)
-    clock = meas.crossings(time, meas.signal(waves, "xpll.ck"), setup.vdd / 2)
-    if len(divided) < 2 or len(clock) < 10:
-        raise BenchError(f"{len(divided)} divided and {len(clock)} clock edges in the prerun window")
-
-    # state halfway between divided edges, so that the next edge is well clear of t = 0
-    target = divided[-2] + 0.5 * (divided[-1] - divided[-2])
-    index = int(np.argmin(np.abs(time - target)))
-    instant = time[index]
-    conditions = []
+def node_conditions(waves, index, skip=("a_", "en_src", "ref_src", "vdd")):
+    """Every node voltage at one point of a run, by node."""
+    conditions = {}
     for name, values in waves.items():
         match = re.fullmatch(r"v\((.+)\)", name) or re.fullmatch(r"([^()]+)", name)
         if not match or name == "time" or "#" in name or name.startswith(("i(", "m.")):
             continue
         node = match.group(1)
-        if node.startswith(("a_", "en_src", "ref_src", "vdd")):
-            continue
-        conditions.append(f".ic v({node})={values[index]:.6g}")
+        if not node.startswith(skip):
+            conditions[node] = float(values[index])
+    return conditions
 
-    # the stand-in oscillator has run at one frequency from phase 0
+
+def ic_lines(conditions):
+    return [f".ic v({node})={value:.6g}" for node, value in conditions.items()]
+
+
+@dataclass
+class Start:
+    conditions: dict
+    state: dict
+    frequency: float
+    drift: float
+    divider_delay: float
+    next_divided: float
+    reference_delay: float | None = None
+
+
+def prerun(setup, blocks, presets, name="prerun", length=60e-9, conditions=None, guess=None,
+           probe=False):
+    """Blocks running at the preset words, the logic held by constant drivers.
+    The last window keeps every node, for the loop's initial conditions.
+    conditions start it from an earlier prerun. guess holds the conditions of an
+    earlier prerun, given as node sets to help the operating point. A probe sends
+    one reference pulse through ref_buf early in the window to time it."""
+    window = 2.5 * (presets["n_integer"] + 2) * blocks.period
+    length = max(length, window + 10e-9)
+    begin = length - window
+    reference = f"pulse(0 {{vdd}} {begin + 1e-9:.4e} 100p 100p 3n 20n 1)" if probe else "0"
+    body = includes(setup) + standin_parameters(setup, blocks) + [""]
+    body += analog_part(setup, blocks, reference) + [""] + constant_part(preset_levels(presets))
+    if conditions:
+        body += ["", "* state of an earlier prerun"] + ic_lines(conditions)
+    elif "dco" not in setup.behavioural:
+        body += ["", "* ring start"]
+        body += [f".ic v(xpll.{node})={value:.4g}" for node, value in osc.start_voltages(setup.vdd).items()]
+    if guess:
+        body += ["", "* operating point from the last prerun"]
+        body += [f".nodeset v({node})={value:.6g}" for node, value in guess.items()
+                 if "xpll.xdco.xring" not in node]
+    step = time_step(blocks)
+    control = [f"tran {step:.4e} {length:.4e} {begin:.4e} {step:.4e}",
+               f"write {name}.raw"]
+    deck = write_deck(setup, name, f"* loop prerun at {setup.corner}", body, control)
+    waves, cpu = run_ngspice(setup, deck, f"{name}.raw", length)
+
+    time = waves["time"]
+    threshold = setup.vdd / 2
+    divided = meas.crossings(time, meas.signal(waves, "div"), threshold)
+    clock = meas.crossings(time, meas.signal(waves, "xpll.ck"), threshold)
+    if len(divided) < 3 or len(clock) < 20:
+        raise BenchError(f"{len(divided)} divided and {len(clock)} clock edges in the {name} window")
+
+    # quiet instant halfway between divided edges, with ref and div low
+    references = meas.crossings(time, meas.signal(waves, "ref"), threshold)
+    clear = begin + 5e-9 if probe else begin
+    for later in range(len(divided) - 1, 0, -1):
+        instant = divided[later - 1] + 0.5 * (divided[later] - divided[later - 1])
+        index = int(np.argmin(np.abs(time - instant)))
+        low = all(meas.signal(waves, net)[index] < threshold for net in ("div", "ref"))
+        if low and time[index] > clear:
+            break
+    else:
+        raise BenchError(f"no quiet instant in the {name} window")
+    instant = time[index]
+
+    # frequency over the window and its change from the first half to the second
     frequency = (len(clock) - 1) / (clock[-1] - clock[0])
+    half = len(clock) // 2
+    drift = (half / (clock[-1] - clock[-1 - half])) - (half / (clock[half] - clock[0]))
+
+    # the stand-ins keep their state in XSPICE, which .ic can't set, so their phase
+    # and count at the instant go in as parameters
     state = {}
     if "dco" in setup.behavioural:
         state["dco_phase_init"] = 360 * ((frequency * instant) % 1)
     if "divider" in setup.behavioural:
-        state["div_count_init"] = int(np.sum((clock > divided[-2]) & (clock <= instant)))
+        state["div_count_init"] = int(np.sum((clock > divided[later - 1]) & (clock <= instant)))
 
     # divider delay, from the clock edge that launches each divided edge
-    launch = clock[np.searchsorted(clock, divided[divided > clock[0]]) - 1]
-    delay = float(np.median(divided[divided > clock[0]] - launch))
-    return (conditions, state), frequency, delay
+    launched = divided[divided > clock[0]]
+    delay = float(np.median(launched - clock[np.searchsorted(clock, launched) - 1]))
+
+    start = Start(conditions=node_conditions(waves, index), state=state, frequency=frequency, drift=drift,
+                  divider_delay=delay, next_divided=divided[later] - instant)
+    if probe:
+        if len(references) != 1:
+            raise BenchError(f"{len(references)} reference edges from one probe pulse")
+        start.reference_delay = references[0] - (begin + 1e-9)
+    return start, cpu
 
 
-def loop_deck(setup, blocks, presets, start, name, first, count, stop, saves):
-    conditions, state = start
+def corrected_start(setup, blocks, presets, **options):
+    """Prerun, then the preset code corrected from the prerun's own frequency,
+    because the tuning table is linear between codes up to 384 apart and misses
+    a curved band by several MHz. Returns the start, the presets and the CPU
+    seconds."""
+    start, cpu = prerun(setup, blocks, presets, **options)
+    for attempt in range(2):
+        correction = int(round((RATIO * REFERENCE_HZ - start.frequency) / blocks.kdco))
+        if correction == 0:
+            break
+        blocks.code = min(max(blocks.code + correction, 0), 1023)
+        presets = make_presets(setup, blocks)
+        if "dco" in setup.behavioural:
+            options["guess"] = start.conditions
+        else:
+            options.update(conditions=start.conditions, length=0)
+        start, more = prerun(setup, blocks, presets, name=f"prerun{attempt + 1}", **options)
+        cpu += more
+    return start, presets, cpu
+
+
+def loop_deck(setup, blocks, presets, conditions, state, name, first, count, stop, saves):
     body = includes(setup) + standin_parameters(setup, blocks)
     body += [f".param {key}={value:.6g}" for key, value in state.items()] + [""]
     body += analog_part(setup, blocks, pulse_train(first, count)) + [""] + logic_part(preset_levels(presets))
-    body += ["", "* state from the prerun"] + conditions
+    body += ["", "* state from the prerun"] + ic_lines(conditions)
     body += ["", ".save " + " ".join(saves)]
     step = time_step(blocks)
     control = [f"tran {step:.4e} {stop:.9e} 0 {step:.4e}", f"write {name}.raw"]
     return write_deck(setup, name, f"* loop {name} at {setup.corner}", body, control)
 
 
-def run_loop(setup, blocks, presets, cycles=CYCLES, phase_step=PHASE_STEP):
-    if setup.fitted and "divider" in setup.behavioural:
-        transistors = replace(setup, behavioural=setup.behavioural - {"divider"})
-        _, _, blocks.divider_delay = prerun(transistors, blocks, presets)
+def lock_point(blocks):
+    """Interval from the reference edge to the divided edge at q = 0 in lock,
+    2 T less the TDC latency, where the code meets 2 Tc."""
+    return 2 * blocks.period - blocks.latency * blocks.step
 
-    # The tuning table is linear between codes up to 384 apart and misses a curved
-    # band by several MHz, so the preset code is corrected from the prerun's own
-    # frequency to leave the phase step alone at the start.
-    start, frequency, _ = prerun(setup, blocks, presets)
-    for _ in range(2):
-        correction = int(round((RATIO * REFERENCE_HZ - frequency) / blocks.kdco))
-        if correction == 0:
-            break
-        blocks.code = min(max(blocks.code + correction, 0), 1023)
-        presets = make_presets(setup, blocks)
-        start, frequency, _ = prerun(setup, blocks, presets, guess=start[0])
 
-    probe = 0.5e-9
-    saves = ["v(ref)", "v(div)", "v(ref_in)"]
+LOOP_SAVES = (["v(ref)", "v(div)", "v(xpll.ck)", "v(lock)", "i(vana)"]
+              + [f"v({name})" for name in MODS + DITHERS])
+
+
+def settling_run(setup, blocks, presets):
+    """Stand-ins for DCO, divider and TDC fitted to their benches, from preset
+    codes with a phase error of T/4, CYCLES reference cycles."""
+    start, presets, cpu = corrected_start(setup, blocks, presets)
+    conditions = start.conditions
 
     # dry run: first divided edge and the reference buffer's delay
+    probe = 0.5e-9
     stop = (presets["n_integer"] + 2) * blocks.period + 2e-9
-    deck = loop_deck(setup, blocks, presets, start, "dry", probe, 1, stop, saves)
-    waves, _ = run_ngspice(setup, deck, "dry.raw", stop)
+    deck = loop_deck(setup, blocks, presets, conditions, start.state, "dry", probe, 1, stop,
+                     ["v(ref)", "v(div)", "v(ref_in)"])
+    waves, more = run_ngspice(setup, deck, "dry.raw", stop)
+    cpu += more
     time = waves["time"]
     divided = meas.crossings(time, meas.signal(waves, "div"), setup.vdd / 2)
     reference = meas.crossings(time, meas.signal(waves, "ref"), setup.vdd / 2)
     if len(divided) == 0 or len(reference) == 0:
         raise BenchError("no divided or reference edge in the dry run")
-    first_divided = divided[0]
     delay = reference[0] - probe
 
-    # first interval is the lock point plus the phase step; at q = 0 the lock point
-    # is 2 T less the TDC latency, where the code meets 2 Tc
-    lock_point = 2 * blocks.period - blocks.latency * blocks.step
-    first = first_divided - lock_point - phase_step * blocks.period - delay
+    first = divided[0] - lock_point(blocks) - PHASE_STEP * blocks.period - delay
     if first < 0.2e-9:
-        raise BenchError(f"first divided edge at {first_divided:.3g} s leaves no room for the reference")
-    stop = first + delay + cycles / REFERENCE_HZ + 1e-9
-    saves = (["v(ref)", "v(div)", "v(xpll.ck)", "v(lock)", "i(vana)"]
-             + [f"v({name})" for name in MODS + DITHERS])
-    deck = loop_deck(setup, blocks, presets, start, "loop", first, cycles + 1, stop, saves)
-    waves, cpu = run_ngspice(setup, deck, "loop.raw", stop)
-    return waves, cpu
+        raise BenchError(f"first divided edge at {divided[0]:.3g} s leaves no room for the reference")
+    stop = first + delay + CYCLES / REFERENCE_HZ + 1e-9
+    deck = loop_deck(setup, blocks, presets, conditions, start.state, "loop", first, CYCLES + 1, stop,
+                     LOOP_SAVES)
+    waves, more = run_ngspice(setup, deck, "loop.raw", stop)
+    return waves, presets, cpu + more
+
+
+def tdc_rest(setup):
+    """Node voltages of the transistor TDC at rest, start and stop low, from an
+    operating point of the TDC alone."""
+    body = [f".include {setup.header}", f".include {STANDARD_CELLS}", f".include {cell_netlist(setup)}",
+            f".include {ROOT / 'spice' / 'tdc.spice'}", "", "vana vdd_ana 0 {vdd}", "vlog vdd_log 0 {vdd}"]
+    for name in ["ref", "div"] + DITHERS + ["bank"]:
+        body += [f"v_{name} a_{name} 0 0", f"xb_{name} a_{name} 0 0 vdd_log vdd_log {name} sky130_fd_sc_hd__buf_2"]
+    body.append("xtdc vdd_ana 0 ref div " + " ".join(DITHERS + ["bank"] + TDC_OUTPUTS) + " tdc")
+    body += [f"cin_{name} {name} 0 2f" for name in TDC_OUTPUTS]
+    deck = write_deck(setup, "tdc_rest", f"* tdc at rest at {setup.corner}", body,
+                      ["op", "write tdc_rest.raw"])
+    waves, cpu = run_ngspice(setup, deck, "tdc_rest.raw", None)
+    conditions = {}
+    for node, value in node_conditions(waves, 0).items():
+        if node.startswith("xtdc."):
+            conditions["xpll." + node] = value
+        elif node in TDC_OUTPUTS:
+            conditions[node] = value
+    if len(conditions) < 100:
+        raise BenchError(f"only {len(conditions)} TDC nodes in the rest operating point")
+    return conditions, cpu
+
+
+def transistor_start(setup, blocks, presets):
+    """State of the transistor loop in lock, from a prerun with the stand-in TDC,
+    whose state is then replaced by the transistor TDC's own rest state. The
+    operating point of the whole loop on transistors does not converge, that of
+    the TDC alone and that of the rest do. Returns the start, the presets with
+    the corrected code and the CPU seconds."""
+    standin = replace(setup, behavioural={"tdc"})
+    start, presets, cpu = corrected_start(standin, blocks, presets, length=40e-9, probe=True)
+    rest, more = tdc_rest(setup)
+    start.conditions = {node: value for node, value in start.conditions.items()
+                        if not node.startswith("xpll.xtdc.") and node not in TDC_OUTPUTS}
+    start.conditions.update(rest)
+    record(setup, [f"prerun_mhz {start.frequency / 1e6:.3f}", f"prerun_drift_mhz {start.drift / 1e6:.3f}",
+                   f"dac_start {presets['dac_start']}", f"divider_delay_ps {start.divider_delay * 1e12:.1f}",
+                   f"reference_delay_ps {start.reference_delay * 1e12:.1f}",
+                   f"prerun_cpu_s {cpu:.1f}", f"tdc_rest_cpu_s {more:.1f}"])
+    return start, presets, cpu + more
+
+
+def transistor_run(setup, blocks, presets, start):
+    """Every analog block on transistors, started in lock with a phase step of
+    T/8, for the discarded first conversion and TRANSISTOR_CYCLES more."""
+    first = start.next_divided - lock_point(blocks) - TRANSISTOR_STEP * blocks.period - start.reference_delay
+    if first < LOGIC_DELAY + 0.2e-9:
+        raise BenchError(f"first divided edge at {start.next_divided:.3g} s leaves no room for the reference")
+
+    # the wrapper logs a conversion at the second reference edge after it
+    count = TRANSISTOR_CYCLES + 3
+    stop = first + start.reference_delay + (count - 1) / REFERENCE_HZ + 0.5e-9
+    deck = loop_deck(setup, blocks, presets, start.conditions, {}, "loop", first, count, stop, LOOP_SAVES)
+    record(setup, [f"first_reference_ns {first * 1e9:.4f}"])
+    return run_ngspice(setup, deck, "loop.raw", stop)
+
+
+def record(setup, lines):
+    with open(setup.folder / "blocks.txt", "a") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def record_blocks(setup, blocks):
-    lines = [f"band {blocks.band}", f"dac_start {blocks.code}",
-             "table_mhz " + " ".join(f"{f / 1e6:.2f}" for f in blocks.table_hz),
-             f"kdco_khz_per_code {blocks.kdco / 1e3:.2f}", f"step_ps {blocks.step * 1e12:.3f}",
-             f"latency_codes {blocks.latency:.3f}", f"dither_step_ps {blocks.dither_step * 1e12:.3f}",
-             f"tc_codes {blocks.tc:.3f}", f"divider_delay_ps {blocks.divider_delay * 1e12:.1f}"]
-    (setup.folder / "blocks.txt").write_text("\n".join(lines) + "\n")
+    record(setup, [f"band {blocks.band}", f"dac_start {blocks.code}",
+                   "table_mhz " + " ".join(f"{f / 1e6:.2f}" for f in blocks.table_hz),
+                   f"kdco_khz_per_code {blocks.kdco / 1e3:.2f}", f"step_ps {blocks.step * 1e12:.3f}",
+                   f"latency_codes {blocks.latency:.3f}", f"dither_step_ps {blocks.dither_step * 1e12:.3f}",
+                   f"tc_codes {blocks.tc:.3f}", f"divider_delay_ps {blocks.divider_delay * 1e12:.1f}"])
 
 
 # analysis
 
-def read_log(path):
-    """Captured conversions from cosim.log, by cycle."""
-    if not path.exists():
-        raise BenchError(f"{path} is missing")
-    lines = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
+def edges(setup, waves, name):
+    return meas.crossings(waves["time"], meas.signal(waves, name), setup.vdd / 2)
+
+
+def divider_counts(setup, waves, divided):
+    """Count error over the intervals between the divided edges given, against
+    the words on the mod nets."""
+    clock = edges(setup, waves, "xpll.ck")
+    mods = [meas.signal(waves, name) for name in MODS]
+    words = meas.modulus_words(waves["time"], mods, divided, setup.vdd / 2)
+    return meas.count_error(meas.cycle_counts(clock, divided), words), words
+
+
+def code_check(setup, blocks, waves, pairs, reference, log, first, needed):
+    """Captured codes from cycle first on against the waveforms. The TDC bench
+    drives start and stop with its own edges, and the latency moves by a
+    fraction of a code with the edges of ref_buf and the divider. The check is
+    aimed at wrong captures, which miss by many codes, so it is centred on the
+    run's own median offset."""
+    dithers = [meas.signal(waves, name) for name in DITHERS]
+    codes, intervals, dither, failed = [], [], [], 0
+    for number, cycle in enumerate(pairs):
+        entry = log.get(number)
+        if entry is None or number < first:
             continue
-        fields = line.split()
-        if len(fields) != 8:
-            raise BenchError(f"{path}:{number}: unreadable line {line!r}")
-        try:
-            cycle, code = int(fields[0]), int(fields[1])
-            done = int(fields[6])
-            start = float(fields[7]) * 1e-9
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: {error}")
-        lines[cycle] = dict(code=code, done=done, start=start)
-    if not lines:
-        raise BenchError(f"{path} holds no conversion")
-    return lines
+        if abs(entry["start"] - reference[number]) > 1e-9:
+            raise BenchError(f"cosim.log cycle {number} starts at {entry['start']:.4g} s, "
+                             f"the waveform at {reference[number]:.4g} s")
+        if cycle is None or not entry["done"]:
+            failed += 1
+            continue
+        codes.append(entry["code"])
+        intervals.append(cycle.divided - cycle.reference)
+        dither.append(meas.word_at(waves["time"], dithers, [cycle.reference - 50e-12], setup.vdd / 2)[0])
+    if len(codes) < needed:
+        raise BenchError(f"only {len(codes)} conversions in cosim.log, {needed} needed")
+    offsets = meas.code_offsets(codes, intervals, dither, blocks.step, blocks.dither_step)
+    latency = float(np.median(offsets))
+    record(setup, [f"latency_in_loop_codes {latency:.3f}"])
+    return failed + meas.code_check_errors(offsets, latency)
 
 
-def analyse(setup, blocks, waves, log, cycles=CYCLES):
+def analyse_settling(setup, waves, cycles=CYCLES):
     vdd, threshold = setup.vdd, setup.vdd / 2
     time = waves["time"]
-    reference = meas.crossings(time, meas.signal(waves, "ref"), threshold)
-    divided = meas.crossings(time, meas.signal(waves, "div"), threshold)
-    clock = meas.crossings(time, meas.signal(waves, "xpll.ck"), threshold)
+    reference = edges(setup, waves, "ref")[:cycles]
+    divided = edges(setup, waves, "div")
     period = 1 / REFERENCE_HZ
-
-    # last reference cycles, each with its divided edge
-    reference = reference[:cycles]
     if len(reference) < cycles:
         raise BenchError(f"{len(reference)} reference edges, {cycles} expected")
-    pairs = meas.pair_edges(reference, divided, period)
-    window = meas.last_cycles(pairs, min(WINDOW, cycles // 2))
-    missing = sum(cycle is None for cycle in window)
 
-    # divider count over the window, one interval ending at each divided edge
-    figures = {}
-    edges = np.array([cycle.divided for cycle in window if cycle is not None])
-    if len(edges) < 2:
+    # last reference cycles, each with its divided edge
+    pairs = meas.pair_edges(reference, divided, period)
+    window = meas.last_cycles(pairs, WINDOW)
+    missing = sum(cycle is None for cycle in window)
+    inside = np.array([cycle.divided for cycle in window if cycle is not None])
+    if len(inside) < 2:
         raise BenchError("fewer than two divided edges in the last cycles")
-    index = np.searchsorted(divided, edges[0])
-    span = divided[max(index - 1, 0): index + len(edges)]
-    mods = [meas.signal(waves, name) for name in MODS]
-    words = meas.modulus_words(time, mods, span, threshold)
-    counts = meas.cycle_counts(clock, span)
-    figures["count_error"] = meas.count_error(counts, words) + missing
+    index = np.searchsorted(divided, inside[0])
+    _, words = divider_counts(setup, waves, divided[max(index - 1, 0): index + len(inside)])
 
     # phase error and slips
-    slips = 0
+    figures, slips = {}, 0
     if missing == 0:
         inner = words[-(len(window) - 1):]
         if np.any(inner < 0):
@@ -548,37 +663,39 @@ def analyse(setup, blocks, waves, log, cycles=CYCLES):
     start, stop = window[0 if window[0] else 1].reference, reference[-1] + period
     figures["lock_held"] = meas.lock_held(time, meas.signal(waves, "lock"), start, stop, threshold,
                                           slips, missing)
+    return figures
+
+
+def analyse_transistor(setup, blocks, waves, log, dac_start):
+    time = waves["time"]
+    reference = edges(setup, waves, "ref")
+    divided = edges(setup, waves, "div")
+    period = 1 / REFERENCE_HZ
+    if len(reference) != TRANSISTOR_CYCLES + 3:
+        raise BenchError(f"{len(reference)} reference edges, {TRANSISTOR_CYCLES + 3} expected")
+    pairs = meas.pair_edges(reference, divided, period)
+
+    # every divided interval from the first reference edge to the last
+    counted = divided[(divided > reference[0]) & (divided < reference[-1])]
+    if len(counted) < TRANSISTOR_CYCLES:
+        raise BenchError(f"{len(counted)} divided edges in {TRANSISTOR_CYCLES + 2} reference cycles")
+    figures = {}
+    error, words = divider_counts(setup, waves, counted)
+    missing = sum(cycle is None for cycle in pairs[:-1])
+    figures["count_error"] = error + missing
+
+    # conversions after the discarded first, in cycle order
+    after = [log[number] for number in range(1, TRANSISTOR_CYCLES + 1) if number in log]
+    if len(after) != TRANSISTOR_CYCLES:
+        raise BenchError(f"{len(after)} of {TRANSISTOR_CYCLES} conversions in cosim.log")
+    figures["correction_ok"] = meas.correction_ok(after, dac_start, sign=1)
+    figures["code_check_errors"] = code_check(setup, blocks, waves, pairs, reference, log, 1,
+                                              TRANSISTOR_CYCLES)
+
     figures["analog_power_mw"] = 1e3 * meas.supply_power(time, meas.signal(waves, "i(vana)"),
-                                                         start, stop, vdd)
-
-    # captured codes against the waveforms
-    dithers = [meas.signal(waves, name) for name in DITHERS]
-    codes, intervals, dither, failed = [], [], [], 0
-    for number, cycle in enumerate(pairs):
-        entry = log.get(number)
-        if entry is None:
-            continue
-        if abs(entry["start"] - reference[number]) > 1e-9:
-            raise BenchError(f"cosim.log cycle {number} starts at {entry['start']:.4g} s, "
-                             f"the waveform at {reference[number]:.4g} s")
-        if cycle is None or not entry["done"]:
-            failed += 1
-            continue
-        codes.append(entry["code"])
-        intervals.append(cycle.divided - cycle.reference)
-        dither.append(meas.word_at(time, dithers, [cycle.reference - 50e-12], threshold)[0])
-    if len(codes) < cycles - 5:
-        raise BenchError(f"only {len(codes)} conversions in cosim.log")
-
-    # The TDC bench drives start and stop with its own edges, and the latency moves
-    # by a fraction of a code with the edges of ref_buf and the divider. The check
-    # is aimed at wrong captures, which miss by many codes, so it is centred on the
-    # run's own median offset and the bench's latency is only recorded beside it.
-    offsets = meas.code_offsets(codes, intervals, dither, blocks.step, blocks.dither_step)
-    latency = float(np.median(offsets))
-    with open(setup.folder / "blocks.txt", "a") as handle:
-        handle.write(f"latency_in_loop_codes {latency:.3f}\n")
-    figures["code_check_errors"] = failed + meas.code_check_errors(offsets, latency)
+                                                         reference[0], reference[-1], setup.vdd)
+    record(setup, ["cycle e dac"] + [f"{entry['cycle']} {entry['e']:.3f} {entry['dac']}" for entry in after]
+           + ["words " + " ".join(str(word) for word in words)])
     return figures
 
 
@@ -586,55 +703,73 @@ def analyse(setup, blocks, waves, log, cycles=CYCLES):
 
 def parse_arguments():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="",
-                        help="blocks to run as stand-ins, comma separated, or all")
-    parser.add_argument("--fitted", action="store_true",
-                        help="fit the stand-ins to the transistor blocks' benches")
-    parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--phase-step", type=float, default=PHASE_STEP,
-                        help="phase error at the first edge, in oscillator periods")
+    parser.add_argument("--only", choices=("settling", "transistor"),
+                        help="make one of the two runs alone")
     return parser.parse_args()
 
 
-def setup_from_environment(arguments):
-    names = {name.strip() for name in arguments.behavioural.split(",") if name.strip()}
-    if names == {"all"}:
-        names = set(BLOCKS)
-    unknown = names - set(BLOCKS)
-    if unknown:
-        raise BenchError(f"unknown blocks {', '.join(sorted(unknown))}")
+def setup_from_environment():
     header = os.environ.get("SIGNOFF_HEADER")
     if not header:
         raise BenchError("SIGNOFF_HEADER is not set")
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise BenchError("SIGNOFF_NETLIST is not set")
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return Setup(corner=os.environ.get("SIGNOFF_CORNER", "tt"), vdd=float(os.environ.get("SIGNOFF_VDD", 1.8)),
-                 header=Path(header).resolve(), netlist=Path(netlist).resolve() if netlist else None,
-                 folder=folder, behavioural=names, fitted=arguments.fitted)
+                 header=Path(header).resolve(), netlist=Path(netlist).resolve(), folder=folder)
+
+
+def cpu_seconds(began):
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime + clock.process_time() - began
 
 
 def main():
+    began = clock.process_time()
     arguments = parse_arguments()
+    figures = {}
     try:
-        setup = setup_from_environment(arguments)
+        setup = setup_from_environment()
         if not VVP.exists():
             raise BenchError(f"{VVP} is missing, run make rtl")
         blocks = measure_blocks(setup)
         record_blocks(setup, blocks)
-        presets = make_presets(setup, blocks)
-        waves, cpu = run_loop(setup, blocks, presets, arguments.cycles, arguments.phase_step)
-        record_blocks(setup, blocks)
-        figures = analyse(setup, blocks, waves, read_log(setup.folder / "cosim.log"), arguments.cycles)
+
+        # the transistor start also gives the divider's delay for its stand-in
+        transistors = setup.run("transistor")
+        measured = replace(blocks)
+        start, presets, start_cpu = transistor_start(transistors, measured, make_presets(transistors, measured))
+
+        if arguments.only != "transistor":
+            settling = setup.run("settling", STAND_INS)
+            fitted = replace(blocks, divider_delay=start.divider_delay)
+            waves, _, cpu = settling_run(settling, fitted, make_presets(settling, fitted))
+            record_blocks(settling, fitted)
+            figures.update(analyse_settling(settling, waves))
+            figures["settle_cpu_s"] = cpu
+
+        if arguments.only != "settling":
+            waves, cpu = transistor_run(transistors, measured, presets, start)
+            log = meas.read_cosim_log(transistors.folder / "cosim.log")
+            figures.update(analyse_transistor(transistors, measured, waves, log, presets["dac_start"]))
+            figures["transistor_cpu_s"] = start_cpu + cpu
+            record(transistors, [f"loop_cpu_s {cpu:.1f}"])
     except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    figures["cpu_s"] = cpu
-    figures["mode"] = setup.mode
-    for name in ("lock_held", "phase_error_pct", "count_error", "analog_power_mw",
-                 "code_check_errors", "cpu_s", "mode"):
-        print(f"{name} = {figures[name]:.6g}")
+    figures["cpu_s"] = cpu_seconds(began)
+    figures["mode"] = 2
+
+    # lock_held and phase_error_pct come from the settling run on stand-ins,
+    # count_error, correction_ok, code_check_errors and analog_power_mw from the
+    # transistor run
+    for name in ("lock_held", "phase_error_pct", "settle_cpu_s", "count_error", "correction_ok",
+                 "code_check_errors", "analog_power_mw", "transistor_cpu_s", "cpu_s", "mode"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}")
     return 0
 
 

@@ -229,3 +229,73 @@ def test_code_check():
         loop.code_offsets(codes[:-1], intervals, dither, step, dither_step)
     with pytest.raises(MeasurementError):
         loop.code_check_errors([], latency)
+
+
+# cosim.log and the correction after a phase step
+
+LOG_HEADER = "# cycle code q e dac lock done t_start_ns\n"
+
+
+def step_response(sign=1, cycles=10, start=6.0, dac_start=300, gain=0.447, decay=0.93):
+    entries = []
+    for cycle in range(1, cycles + 1):
+        error = sign * start * decay ** (cycle - 1)
+        entries.append(dict(cycle=cycle, e=error, dac=dac_start + int(round(gain * error)), done=1))
+    return entries
+
+
+def test_cosim_log(tmp_path):
+    path = tmp_path / "cosim.log"
+    path.write_text(LOG_HEADER + "0 107 0.000000 11.8203 544 0 1 2.0660\n1 60 -0.990013 11.9336 543 1 0 12.0640\n")
+    entries = loop.read_cosim_log(path)
+    assert entries[0]["e"] == pytest.approx(11.8203)
+    assert entries[1]["dac"] == 543 and entries[1]["done"] == 0 and entries[1]["lock"] == 1
+    assert entries[1]["start"] == pytest.approx(12.064e-9)
+
+
+@pytest.mark.parametrize("text", ["", LOG_HEADER, LOG_HEADER + "0 107 0.0 11.8 544 0 1\n",
+                                  LOG_HEADER + "0 107 0.0 x 544 0 1 2.0\n",
+                                  LOG_HEADER + "0 107 0.0 nan 544 0 1 2.0\n",
+                                  LOG_HEADER + "0 107 0.0 1.0 544 0 1 2.0\n0 107 0.0 1.0 544 0 1 12.0\n"])
+def test_cosim_log_garbled(tmp_path, text):
+    path = tmp_path / "cosim.log"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        loop.read_cosim_log(path)
+
+
+def test_cosim_log_missing(tmp_path):
+    with pytest.raises(MeasurementError):
+        loop.read_cosim_log(tmp_path / "cosim.log")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_right_sign(sign):
+    assert loop.correction_ok(step_response(sign), 300, sign) == 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_swapped_sign(sign):
+    swapped = step_response(sign)
+    for entry in swapped:
+        entry["dac"] = 600 - entry["dac"]
+    assert loop.correction_ok(swapped, 300, sign) == 0
+    # an error of the wrong sign for the step
+    assert loop.correction_ok(step_response(-sign), 300, sign) == 0
+
+
+def test_correction_needs_a_fall_and_a_visible_step():
+    assert loop.correction_ok(step_response(decay=1.0), 300, 1) == 0
+    assert loop.correction_ok(step_response(start=1.5), 300, 1) == 0
+    growing = step_response(decay=1.05)
+    assert loop.correction_ok(growing, 300, 1) == 0
+
+
+def test_correction_needs_every_conversion():
+    entries = step_response()
+    entries[4]["done"] = 0
+    assert loop.correction_ok(entries, 300, 1) == 0
+    with pytest.raises(MeasurementError):
+        loop.correction_ok(entries[:3], 300, 1)
+    with pytest.raises(MeasurementError):
+        loop.correction_ok(step_response(), 300, 0)

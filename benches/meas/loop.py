@@ -266,3 +266,68 @@ def code_check_errors(offsets, latency, tolerance=1.0):
     if len(offsets) == 0:
         raise MeasurementError("no code offsets")
     return int(np.sum(np.abs(offsets - latency) > tolerance))
+
+
+# cosim.log
+
+LOG_FIELDS = ("cycle", "code", "q", "e", "dac", "lock", "done", "start")
+
+
+def read_cosim_log(path):
+    """Conversions logged by the cosimulation wrapper, by cycle. Times in
+    seconds, e in TDC codes."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}")
+    entries = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(LOG_FIELDS):
+            raise MeasurementError(f"{path}:{number}: unreadable line {line!r}")
+        try:
+            cycle, code = int(fields[0]), int(fields[1])
+            q, e = float(fields[2]), float(fields[3])
+            dac, lock, done = int(fields[4]), int(fields[5]), int(fields[6])
+            start = float(fields[7]) * 1e-9
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}")
+        if cycle in entries or not np.isfinite(e) or not 0 <= dac <= 1023:
+            raise MeasurementError(f"{path}:{number}: bad entry {line!r}")
+        entries[cycle] = dict(cycle=cycle, code=code, q=q, e=e, dac=dac, lock=lock, done=done, start=start)
+    if not entries:
+        raise MeasurementError(f"{path} holds no conversion")
+    return entries
+
+
+# correction after a phase step
+
+def correction_ok(entries, dac_start, sign, visible=2.0, fall=1.0):
+    """1 when the loop answers a phase step of the given sign as its
+    proportional path must, else 0.
+
+    entries are the conversions after the step in order, each with e (codes),
+    dac (the word after that conversion) and done. The run passes when every
+    conversion is done, the first error has the step's sign and at least
+    visible codes, every error of at least visible codes has the DAC word on
+    the side of dac_start that its sign asks for (a positive e, a late divided
+    edge, asks for a higher word), and the mean |e| of the last three
+    conversions lies at least fall codes below that of the first three.
+    """
+    if sign not in (-1, 1):
+        raise MeasurementError(f"step sign {sign} is not +1 or -1")
+    if len(entries) < 4:
+        raise MeasurementError(f"{len(entries)} conversions, at least 4 needed")
+    errors = np.array([entry["e"] for entry in entries], dtype=float)
+    words = np.array([entry["dac"] for entry in entries], dtype=float)
+    if not all(entry["done"] for entry in entries):
+        return 0
+    if np.sign(errors[0]) != sign or abs(errors[0]) < visible:
+        return 0
+    large = np.abs(errors) >= visible
+    if np.any(np.sign(words[large] - dac_start) != np.sign(errors[large])):
+        return 0
+    magnitude = np.abs(errors)
+    return int(np.mean(magnitude[-3:]) <= np.mean(magnitude[:3]) - fall)

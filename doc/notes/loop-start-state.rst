@@ -12,6 +12,6 @@ DAC and modulus buffers fell towards zero, so the oscillator ran fast and the
 divider took a wrong word.
 
 Each logic output now passes an XSPICE gate that holds it at its preset level
-until 350 ps, after which the logic drives it. The dry run of
-``python3 benches/loop.py --behavioural dco,tdc`` at tt then puts the
-oscillator edges and the first divided edge within 8 ps of the prerun.
+until 350 ps, after which the logic drives it. The dry run with the stand-in
+oscillator and TDC and the transistor divider at tt then puts the oscillator
+edges and the first divided edge within 8 ps of the prerun.
