@@ -66,7 +66,7 @@ yet, and otherwise it waits for the part named.
        and the model asserts on a capture inside a bank's write window.
      - Transistor loop run, which compares the captured code with the interval measured on the waveforms every cycle,
        and the model assertion
-     - open
+     - waits for the model (the transistor run's code check passes at tt)
    * - 5
      - Loaded inverters run at 1.32 to 1.36 times their tt speed at ff and 0.70 to 0.75 at ss, and the MIM moves by up
        to 18% with the capacitor corner. A 4-bit bank then bottoms at 609 to 667 MHz at ff, and its top pair overlaps
@@ -74,7 +74,7 @@ yet, and otherwise it waits for the part named.
      - Misses osc_low, and band_overlap is at its limit
      - The bank has 5 bits and spans 390 to 1750 MHz at tt, with 40% overlap between adjacent bands at tt.
      - osc rows at every corner, and the crossing runs (ss cold, ff hot at low supply, passives against transistors)
-     - open
+     - waits for the crossing runs (the osc rows are met at every corner)
    * - 6
      - At tt, with adjacent bands of 1160 to 1450 MHz and 986 to 1232.5 MHz, the binary search for N = 11.20 keeps the
        upper band although the target lies 40 MHz below its code 0. For N = 11.80 the gain codes come out at -57 and
@@ -111,7 +111,7 @@ yet, and otherwise it waits for the part named.
        and confirmed by one conversion at each code's centre and one wrap, within 2 CPU-minutes a sample. Faults are
        aimed at short benches.
      - Measured CPU time of each bench and the CI wall time, given in the README
-     - open
+     - open (the tdc bench takes about 5 CPU-minutes a sample)
    * - 10
      - About 600 flip-flops at 100 MHz on sky130_fd_sc_hd draw 2.8 mW of clock power alone (0.046 pJ each a cycle).
        The logic then needs 4 to 5 mW instead of the 2 mW planned, and the total reaches 12.8 mW.
@@ -135,8 +135,8 @@ yet, and otherwise it waits for the part named.
      - Loses lock in operation after a supply or temperature drift
      - Each band's DAC range is widened until every accepted code leaves room for the full drift. This is checked with
        process and band fixed while supply and temperature go from one end to the other.
-     - osc bench figures drift_pct and drift_room_pct (project rows)
-     - open
+     - osc bench figures drift_pct and drift_room_pct (project row drift_room)
+     - open (drift_room missed at every corner)
    * - 13
      - The osc rows are measured at the DAC ends, but calibration accepts codes 128 to 895 only. At ss the top band can
        need code 919 for 1200 MHz. The excluded codes take 12.5% from each end of a band, so adjacent bands need 25%
@@ -144,8 +144,9 @@ yet, and otherwise it waits for the part named.
      - Calibration refuses frequencies that the osc rows count as covered
      - The low and high frequencies and the overlap are also measured over codes 128 to 895, and the planned span and
        overlap are raised to suit.
-     - osc bench figures f_low_cal_mhz, f_high_cal_mhz and overlap_cal_pct (project rows)
-     - open
+     - osc bench figures f_low_cal_mhz, f_high_cal_mhz and overlap_cal_pct (project rows osc_low_cal,
+       osc_high_cal and band_overlap_cal)
+     - covered
    * - 14
      - N takes two register writes, and the loop acts on the value between them. From 7.98 to 8.02, writing the integer
        part first asks for 8.98 and writing the fraction first asks for 7.02. From 11.5 to 12.0, the integer part first
@@ -153,5 +154,5 @@ yet, and otherwise it waits for the part named.
      - A frequency excursion of nearly 100 MHz, or a legal N refused
      - A write of the integer part only stages it. The fraction write commits both, and the range check applies to the
        pair.
-     - A register case in the logic tests (tests/rtl)
-     - open
+     - The staging cases of the register test (tests/rtl/registers_tb.sv)
+     - covered
