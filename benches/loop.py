@@ -5,7 +5,7 @@ import re
 import resource
 import subprocess
 import sys
-import time as clock
+from time import process_time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -723,11 +723,11 @@ def setup_from_environment():
 
 def cpu_seconds(began):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime + clock.process_time() - began
+    return children.ru_utime + children.ru_stime + process_time() - began
 
 
 def main():
-    began = clock.process_time()
+    began = process_time()
     arguments = parse_arguments()
     figures = {}
     try:

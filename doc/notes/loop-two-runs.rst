@@ -40,7 +40,11 @@ for this scheme.
 
 The settling run uses the TDC stand-in as well as the oscillator and divider
 stand-ins. The transistor TDC alone costs about 54 CPU-s a reference cycle
-(about 1175 devices), so 150 cycles would take about 2.3 CPU-hours.
+(about 1175 devices), so 150 cycles would take about 2.3 CPU-hours. The
+transistor run at tt took 1448 CPU-s for its preruns and about 12 reference
+cycles, so 150 cycles with every block on transistors would take more than
+3 CPU-hours. The whole bench took 2330 CPU-s at tt on a loaded machine, above
+the aim of 30 minutes a corner.
 
 Fitting the stand-ins
 ---------------------
@@ -86,8 +90,8 @@ point plus T/8, where the lock point is 2 T less the TDC latency. A start from
 started 60 ns later (``ibias`` at 0.07 V).
 
 The state of the TDC after power-up is undefined (see the TDC design note),
-so the first conversion is discarded. At tt it read 76 where the waveform
-interval gives 101, one ring period low. The logic acts on it, so the DAC sits
+so the first conversion is discarded. At tt it read 75 where the waveform
+interval gives 100, about one ring period (24 codes) low. The logic acts on it, so the DAC sits
 8 codes low for one cycle and the error of the next conversions is about 5
 codes instead of 6.
 
@@ -106,4 +110,70 @@ below that of the first three. The proportional path moves the DAC by about
 Results
 -------
 
-TT_RESULTS
+Schematic (transistors) for every block of the transistor run, stand-ins for
+the DCO, divider and TDC in the settling run, as in the table above. Runs of
+``signoff sim signoff/barley.toml loop`` at tt and ss with the DCO netlist
+after the fix of its bank plates. CPU seconds were taken while the machine ran
+about ten other ngspice processes. A run of the transistor part alone at tt
+under lighter load took 975 CPU-s with the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - ss
+   * - ``lock_held``
+     - settling
+     - 1
+     - 1
+   * - ``phase_error_pct``
+     - settling
+     - 0.63
+     - 1.20
+   * - ``count_error``
+     - transistor
+     - 0
+     - 0
+   * - ``correction_ok``
+     - transistor
+     - 1
+     - 0
+   * - ``code_check_errors``
+     - transistor
+     - 0
+     - 0
+   * - ``analog_power_mw``
+     - transistor
+     - 4.67
+     - 4.19
+   * - ``settle_cpu_s``
+     - settling
+     - 689
+     - 551
+   * - ``transistor_cpu_s``
+     - transistor
+     - 1448
+     - 1166
+   * - ``cpu_s``
+     - whole bench
+     - 2330
+     - 1887
+
+At tt the band is 3, the preset code 335 from the table and 326 after the
+transistor prerun (1199.06 MHz), Kdco 462 kHz a code, the TDC step 17.58 ps
+and Tc 47.4 codes. After the discarded conversion the error of the transistor
+run fell from 5.1 to 2.6 codes over 10 cycles with the DAC 1 to 2 codes above
+the preset code, and the divider counted the words 11, 13 and then 12 in
+every interval without a miss.
+
+At ss the DAC stayed on the right side of the preset code through the run,
+but the error fell by only 0.7 codes from the first three conversions to the
+last three, short of the 1 code asked, because the discarded first conversion
+kicked the DAC (see the note on the first TDC conversion).
+
+The ff run was stopped in its settling run at cycle 100. By then the error had
+fallen from 16.1 codes to between -0.8 and -3.0 codes (Tc is 63 codes at ff)
+and stayed there from cycle 30 on, about the 2-code threshold of the lock
+detector, which had not yet asserted.
