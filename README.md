@@ -32,7 +32,36 @@ cancellation of its phase error are synthesisable SystemVerilog.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of `signoff run signoff/barley.toml` (each bench at
+tt, ss and ff as the limits file sets them; ss is 1.71 V and 125 °C with
+resistors and capacitors high, ff is 1.89 V and -40 °C with them low). All are
+from the schematics (transistors) unless the block column says otherwise.
+
+| Figure | Limit | tt | ss | ff | Block, run |
+|---|---|---|---|---|---|
+| lowest frequency, slowest band (MHz) | at most 600 | 256.8 | 203.8 | 340.3 | DCO with its loads, osc |
+| highest frequency, fastest band (MHz) | at least 1200 | 1822.3 | 1457.7 | 2290.5 | DCO, osc |
+| least band overlap (%) | at least 10 | 63.3 | 51.6 | 66.4 | DCO, osc |
+| band overlap over codes 128 to 895 (%) | at least 10 | 51.6 | 34.3 | 56.9 | DCO, osc |
+| DAC room left for drift (%) | at least 0 | -17.8 | -13.3 | -14.1 | DCO, osc (missed) |
+| DAC step error 5 ns after a step (%) | | 0.019 | 0.123 | 0.010 | DCO, osc |
+| DCO power at 1200 MHz (mW) | | 1.25 | 1.15 | 1.43 | DCO, osc |
+| TDC step (ps) | at most 35 | 17.58 | 22.57 | 13.25 | TDC, tdc |
+| TDC DNL, before trim (LSB) | under 1 | 0.30 | 0.30 (0.32 worst of 20 mismatch samples) | 0.33 | TDC, tdc, from crossing times |
+| TDC missing codes | 0 | 0 | 0 (20 samples) | 0 | TDC, tdc |
+| TDC conversions off the crossing times | 0 | 0 | 2 (up to 19 of 26 over the samples) | 0 | TDC, tdc (missed at ss) |
+| TDC dither step (ps) | | 4.17 | 7.27 | 2.11 | TDC, tdc |
+| TDC power, a conversion every 10 ns (mW) | | 1.61 | 1.53 | 1.79 | TDC, tdc |
+| divider count errors, word changing every cycle | 0 | 0 | 0 | 0 | divider, div |
+| divider highest clean input (MHz) | at least 1500 | 2400 | 2000 | 2800 | divider, div |
+| output buffer power at 1.2 GHz (mW) | | 0.69 | 0.63 | 0.75 | out_buf, div |
+| loop reaches and holds lock | at least 1 | 1 | 1 | LOOPFF_LOCK | settling run: DCO, divider and TDC as fitted stand-ins, loop |
+| phase error in lock, last 20 cycles (% of T) | at most 10 | 0.63 | 1.20 | LOOPFF_PHASE | settling run, loop |
+| cycles counted less the modulus words | 0 | 0 | 0 | LOOPFF_COUNT | transistor run, every block on transistors, loop |
+| correction of the right sign | 1 | 1 | 0 | LOOPFF_CORR | transistor run, loop (missed at ss) |
+| captured codes off the waveform interval | 0 | 0 | 0 | LOOPFF_CODE | transistor run, loop |
+| analog power at 1.2 GHz (mW) | at most 14 | 4.67 | 4.19 | LOOPFF_POWER | transistor run, loop |
+| logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus, logic |
 
 Every figure above comes from `signoff run signoff/barley.toml` in CI unless
 the run column says otherwise. "Transistors" means the xschem schematics with
@@ -78,7 +107,12 @@ The tests, as CI runs them (netlists, logic, measurement tests, then
     make check
 
 Both install the Python packages they need. `.ci/run` calls `make check`.
-CI_TIME
+
+CI took about 80 minutes of wall time on 8 cores for its run of this tree,
+against an aim of 30 minutes. The loop bench is the longest path, at about
+40 CPU-minutes a corner (its transistor run alone takes about 20), and the
+oscillator bench takes 16 to 22 CPU-minutes a corner. The TDC bench takes
+about 5 CPU-minutes a sample, against the 2 planned, and runs 23 times.
 
 ## Layout
 
