@@ -55,12 +55,12 @@ from the schematics (transistors) unless the block column says otherwise.
 | divider count errors, word changing every cycle | 0 | 0 | 0 | 0 | divider, div |
 | divider highest clean input (MHz) | at least 1500 | 2400 | 2000 | 2800 | divider, div |
 | output buffer power at 1.2 GHz (mW) | | 0.69 | 0.63 | 0.75 | out_buf, div |
-| loop reaches and holds lock | at least 1 | 1 | 1 | not run | settling run: DCO, divider and TDC as fitted stand-ins, loop |
-| phase error in lock, last 20 cycles (% of T) | at most 10 | 0.63 | 1.20 | not run | settling run, loop |
-| cycles counted less the modulus words | 0 | 0 | 0 | not run | transistor run, every block on transistors, loop |
-| correction of the right sign | 1 | 1 | 0 | not run | transistor run, loop (missed at ss) |
-| captured codes off the waveform interval | 0 | 0 | 0 | not run | transistor run, loop |
-| analog power at 1.2 GHz (mW) | at most 14 | 4.67 | 4.19 | not run | transistor run, loop |
+| loop reaches and holds lock | at least 1 | 1 | 1 | 0 | settling run: DCO, divider and TDC as fitted stand-ins, loop (missed at ff) |
+| phase error in lock, last 20 cycles (% of T) | at most 10 | 0.63 | 1.20 | 2.04 | settling run, loop |
+| cycles counted less the modulus words | 0 | 0 | 0 | 0 | transistor run, every block on transistors, loop |
+| correction of the right sign | 1 | 1 | 0 | 0 | transistor run, loop (missed at ss and ff) |
+| captured codes off the waveform interval | 0 | 0 | 0 | 1 | transistor run, loop (missed at ff) |
+| analog power at 1.2 GHz (mW) | at most 14 | 4.67 | 4.19 | 5.35 | transistor run, loop |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus, logic |
 
 Every figure above comes from `signoff run signoff/barley.toml` in CI unless
