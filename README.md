@@ -73,7 +73,9 @@ that corner. What is not met yet, and every part not built yet, is listed in
 ## Closed loop on transistors
 
 The whole loop on transistors costs about 54 CPU-s a reference cycle, almost
-all of it in the TDC, so 150 cycles would take about 2.3 CPU-hours a corner.
+all of it in the TDC (a 12-cycle development run of the loop bench at tt,
+schematic, with the DCO as a stand-in), so 150 cycles would take about
+2.3 CPU-hours a corner.
 The loop bench therefore uses two runs at every corner, as the specification
 allows where the whole run takes over 30 minutes. The settling run has the
 DCO, divider and TDC as stand-ins fitted to their benches at that corner
@@ -108,9 +110,10 @@ The tests, as CI runs them (netlists, logic, measurement tests, then
 
 Both install the Python packages they need. `.ci/run` calls `make check`.
 
-CI took about 80 minutes of wall time on 8 cores for its run of this tree,
+CI took about 80 minutes of wall time on 8 cores for its whole run of the
+tree just before the last configuration changes,
 against an aim of 30 minutes. The loop bench is the longest path, at about
-40 CPU-minutes a corner (its transistor run alone takes about 20), and the
+40 CPU-minutes a corner (its transistor run alone takes 21 to 29), and the
 oscillator bench takes 16 to 22 CPU-minutes a corner. The TDC bench takes
 about 5 CPU-minutes a sample, against the 2 planned, and runs 23 times.
 
