@@ -19,12 +19,6 @@ tools:
 	@for tool in ngspice xschem iverilog vvp signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
-.PHONY: schematics
-schematics:
-	$(PYTHON) xschem/gen/dco.py
-	$(PYTHON) xschem/gen/divider.py
-	$(PYTHON) xschem/gen/tdc.py
-
 netlist: $(NETLISTS)
 
 $(NETLIST_DIR)/%.spice: xschem/%.sch $(XSCHEM_RC)
