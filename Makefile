@@ -6,6 +6,7 @@ NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 PYTHON ?= python3
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup tools netlist rtl test loop check clean
 
@@ -38,10 +39,27 @@ test: setup all
 loop: setup all
 	signoff sim signoff/barley.toml loop --corner tt
 
+# run every configuration even after one fails, and fail a run whose last line is no verdict
 check: test
-	signoff run signoff/barley.toml
-	@echo "pending (signoff/pending):"
-	@cat signoff/pending
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p build/check; status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/check/$$(basename $$config .toml).log; \
+	  { signoff run $$config; echo "signoff exit $$?"; } 2>&1 | tee $$log; \
+	  verdict=$$(tail -n 2 $$log | head -n 1); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) grep -qx 'signoff exit 0' $$log || status=1 ;; \
+	    *) status=1 ;; \
+	  esac; \
+	done; \
+	echo; echo "verdicts:"; \
+	for config in $(CONFIGS); do \
+	  verdict=$$(tail -n 2 build/check/$$(basename $$config .toml).log | head -n 1); \
+	  case "$$verdict" in SIGNOFF*) ;; *) verdict="no verdict" ;; esac; \
+	  echo "  $$config: $$verdict"; \
+	done; \
+	echo "pending (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build
