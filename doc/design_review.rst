@@ -6,12 +6,22 @@ had no part in it and were given only the requirements and the plan. They
 worked concrete cases through it by hand calculation and small numerical
 models of the loop and the modulator, and ran no circuit simulation. The
 plan was then fixed (Barley-synth architecture, sections Loop, Blocks and
-Logic), and no requirement was eased. Rows 12 to 14 come from a second
+Logic), and no requirement was eased. Rows P1 to P3 come from a further
 reading of the fixed plan, done the same way with nothing simulated.
+
+The first closed loop on transistors was then reviewed as a whole (rows 12
+to 32). The oscillator with its bias and divider, the TDC and the loop logic
+were each read from their netlists, benches, notes and the waveforms of the
+CI run, with short single-corner simulations or synthesis estimates where a
+figure was needed. The plan was revised, and the revised plan was read once
+more against the requirements alone by a reviewer who had no part in it.
+The gain and latency figures of rows 12 and 27 were recomputed with a
+separate sampled-loop script. No requirement was eased.
 
 A row is covered when its covering test or run exists in the project and
 passes. It is open when the part is built but the covering row is not met
-yet, and otherwise it waits for the part named.
+yet, and otherwise it waits for the part named. Keys in the status column
+are those of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +137,7 @@ yet, and otherwise it waits for the part named.
      - The flow constrains the divider domain at 5 ns.
      - Flow slack rows at the slow and fast corners
      - waits for the flow
-   * - 12
+   * - P1
      - Calibrated at 1.89 V and -40 °C with a predicted code of 890 (accepted), a 1.25:1 band has 133 codes left, which
        raise the frequency by only about 2.7%. A lightly starved ring slows by about 1% for each 1% of supply, so a
        drift to 1.71 V and 125 °C saturates the DAC and lock is lost. Even a start at mid-code has only about 11% in
@@ -137,7 +147,7 @@ yet, and otherwise it waits for the part named.
        process and band fixed while supply and temperature go from one end to the other.
      - osc bench figures drift_pct and drift_room_pct (project row drift_room)
      - open (drift_room missed at every corner)
-   * - 13
+   * - P2
      - The osc rows are measured at the DAC ends, but calibration accepts codes 128 to 895 only. At ss the top band can
        need code 919 for 1200 MHz. The excluded codes take 12.5% from each end of a band, so adjacent bands need 25%
        overlap before their usable ranges even touch.
@@ -147,7 +157,7 @@ yet, and otherwise it waits for the part named.
      - osc bench figures f_low_cal_mhz, f_high_cal_mhz and overlap_cal_pct (project rows osc_low_cal,
        osc_high_cal and band_overlap_cal)
      - covered
-   * - 14
+   * - P3
      - N takes two register writes, and the loop acts on the value between them. From 7.98 to 8.02, writing the integer
        part first asks for 8.98 and writing the fraction first asks for 7.02. From 11.5 to 12.0, the integer part first
        gives 12.5, which is refused.
@@ -156,3 +166,179 @@ yet, and otherwise it waits for the part named.
        pair.
      - The staging cases of the register test (tests/rtl/registers_tb.sv)
      - covered
+   * - 12
+     - At 1199 MHz and tt (Tc 41.7 codes, Kdco 230 kHz a code), conversion n starts at edge n, is captured at n+1 and
+       moves the DAC at n+2. The 0.73 rule then gives 2.16 MHz and 1.1 dB, and the registers that timing needs (row 13)
+       would raise it to 2.5 MHz with no calibration error at all.
+     - loop_bandwidth at its edge
+     - Three cycles from capture to DAC, one product P = Gp sat(e) with Gi = Gp/64 taken as P shifted right by 6, and
+       Gp = 0.55 × 2π × 2 MHz / (Tc × Kdco) as set in row 27.
+     - Model rows loop_bandwidth and loop_peaking at every corner, and a logic bench case on the gains of three corners
+     - open: the RTL still has separate gp and gi products (logic-pipeline, model, logic-bench)
+   * - 13
+     - Synthesised onto sky130_fd_sc_hd and timed at ss_100C_1v60, capture to DAC takes 18.8 ns at tt and 38.8 ns slow,
+       start phase to Tc × (2 + q) 8.5 and 16.8 ns, and the divider domain's phase adder about 14 ns slow against 5 ns.
+     - Flow setup rows, and the loop would not close on silicon
+     - A register after a transition-encoder decode and one after the single product, then integration and clamp. q is
+       built in the reference domain from the divider domain's registers, with two cycles for Tc × (2 + q).
+     - A synthesis estimate as a make target (every path within 8 ns, 4 ns in the divider domain), then the flow's slack
+       rows
+     - open (logic-pipeline, flow, barley:spec:flow_setup_slow)
+   * - 14
+     - A fraction step before the feed-forward exists lets the divided edge cross the reference edge. start_phase is then
+       sampled while it changes, and the error is wrong by up to 2 Tc (84 codes at tt).
+     - False loss of lock and longer relock
+     - Cancellation and the integral path act only after frequency lock.
+     - Model cold starts and relock cases, with an assertion on the settling time of the phase word
+     - waits for the model (model, logic-pipeline, barley:spec:relock)
+   * - 15
+     - At tt, band 3 and code 337 run at 930 MHz at 1.71 V and -40 °C and at 1473 MHz at 1.89 V and 125 °C (58%). The
+       osc bench's pair of opposite extremes cancels the two effects and shows 20%. The bias current rises 56% over
+       temperature, and with an ideal bias the ring still moves 12% over supply and 11% over temperature, while the DAC
+       leaves only 1.6 to 9% of frequency outside the accepted codes.
+     - A locked loop leaves its band within the specified conditions, and drift_room misses at every corner
+     - Bias current falling with temperature, saturated cascoded starving sources, drift of a fixed code at most 8%, a
+       DAC of at least 1.5:1, and accepted codes 320 to 700 with at least 10% of room above and below.
+     - The osc bench's drift at the four supply and temperature extremes of each process corner, with room above and
+       below as separate rows, and model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
+     - open (barley:spec:drift_room, dco-revision)
+   * - 16
+     - At ss, 1.71 V and -40 °C, band 0 reaches 1155 MHz at code 895 and 1193 MHz at code 1023 on 7.35 µA of bias. The
+       wire estimate is light (0.5 fF on a plate net of 16 MIM units).
+     - osc_high missed at a crossing, so no lock at 1.2 GHz there
+     - The reach rule of row 29, with wire loads estimated for every bank net.
+     - The crossing run at ss and -40 °C, and the osc rows over the accepted codes
+     - open (crossings, dco-revision)
+   * - 17
+     - An off bank plate swings from 0.91 to 2.33 V at tt. The off switch sees about 2.3 V from gate to drain and from
+       drain to source, and the hold PMOS clamps the plate into the n-well through its drain junction every cycle.
+     - Device reliability and latch-up
+     - An off plate is held at about vdd/2 through a long NMOS gated by the inverted band bit.
+     - The osc bench's largest device voltage over a cycle, held by a project row at the kit's 1.8 V device limit
+     - open (dco-plate-overstress, dco-revision)
+   * - 18
+     - At ss, 125 °C, 1.71 V, band 0 and code 1023, vbp is 0.41 V and the PMOS starving device leaves saturation. Its
+       peak current is 262 µA where its mirror asks for 479 µA, and the DAC gain halves across a band (0.54 to 0.28 MHz a
+       code at tt).
+     - loop_bandwidth across a band, and error in the Kdco calibration
+     - Saturated, cascoded starving sources, checked at ss and 1.71 V.
+     - The DAC gain at codes 320 and 700 in the osc bench, and the model's bandwidth at both ends of the accepted codes
+     - open (dco-revision, model)
+   * - 19
+     - Over 20 mismatch samples at tt (DC), the step from code 511 to 512 spreads by 2.35 LSB and goes backwards in 8
+       samples. With the carries at 128, 256 and 768 counted too, 11 of 20 samples go backwards somewhere.
+     - A limit cycle around a carry in lock, and jitter
+     - The five MSBs become 31 equal thermometer-decoded segments with larger units, and the reference node is held by a
+       replica.
+     - A project row of DAC monotonicity over 20 mismatch samples
+     - open (dco-revision)
+   * - 20
+     - DNL and missing codes come from the crossing times of node pairs, which leave out the comparators' offsets and
+       sampling instants. At ss 2 conversions read the wrong code, and over mismatch up to 19 of 26.
+     - tdc_dnl and tdc_missing are not shown for the converter that the specification names
+     - A comb of stops around each transition in one run of the ring, with the comparators read, gives each comparator's
+       own transitions within 1 CPU-minute a sample.
+     - tdc_dnl, tdc_missing and the confirm rows, on the converter
+     - open (barley:spec:tdc_confirm, barley:spec:tdc_confirm_mismatch, tdc-revision)
+   * - 21
+     - One stage of 4/8 µm drives twelve 6 µm tails and 48 precharge gates. sclk takes about 200 ps from 10 to 90% at
+       tt and 270 ps at ss, which is eleven steps, so each comparator's threshold sets its own sampling instant.
+     - DNL and missing codes over mismatch
+     - A tapered clock tree with local drivers, 40 ps or less at every comparator.
+     - The converter rows of row 20 at ss over mismatch
+     - open (barley:spec:tdc_confirm_mismatch, tdc-revision)
+   * - 22
+     - The decode takes the half from comparator 0 alone, on nodes 0 and 12, which also carry the enable devices and the
+       counter taps. That pair crosses at the lowest common mode (0.71 V against 0.72 to 0.76 V at tt) and lags about
+       4 ps at ss. A wrong half away from positions 0 and 12 is an error of about 11 codes.
+     - Large code errors in lock
+     - The same enable devices and loads on all six phase nodes, buffered counter taps, and the half decided by the
+       first and last comparators together, with a flag when they disagree.
+     - The confirm rows at ss over mismatch, and the transistor run's code check
+     - open (barley:spec:tdc_confirm, barley:spec:loop_code_check, tdc-revision)
+   * - 23
+     - Strings of 0.8 kΩ have a time constant near 1.5 ps, far below what interpolation needs. Their cross current
+       forced 28 µm inverters, 50 fF node capacitors, a supply header with 0.9 ns of start latency and 3.85 mA while
+       running, so a 3 ns interval costs 26 pJ (2.6 mW at 100 MHz against 2.0 mW).
+     - Power budget and start latency
+     - Strings of 2.5 to 3.5 kΩ, with smaller inverters and capacitors.
+     - The TDC's power at 3 ns intervals in the tdc bench, analog_power, and line_dnl on the extracted layout
+     - open (tdc-revision, layout, tdc_line:spec:line_dnl)
+   * - 24
+     - The transistor TDC costs about 54 CPU-seconds a reference cycle in the loop (1181 devices, 714 of them in
+       tdc_ctrl, and a step capped at T/50 for the whole cycle), so the settling run used a TDC stand-in. The
+       specification's two-run scheme allows only a behavioural oscillator and dividers.
+     - The lock rows are not shown as the specification asks
+     - The TDC takes at most 15 CPU-seconds a cycle, with the counters cleared before the next start so that the hold
+       banks can go, tdc_ctrl as a sequencer and a bit cell, and a step limit that follows the blocks on transistors. It
+       runs on transistors in the settling run.
+     - The loop bench's CPU figures and its settling run
+     - open (tdc-revision, loop-settling-tdc)
+   * - 25
+     - Every .sch carried a note that it was generated by a script under ``xschem/gen`` and was not to be edited, so the
+       drawn schematic was not the source of the design.
+     - The usual form of leaf cells in the field
+     - The generators and their regeneration test are removed, and the schematics are edited in xschem with each size's
+       reason beside the device.
+     - Reading
+     - covered for the divider, buffer and TDC cells. bias_core, dco_ring and dco_dac keep the old note until the
+       oscillator revision redraws them (dco-revision).
+   * - 26
+     - The loop takes about 40 CPU-minutes a corner, osc 16 to 22 and tdc about 5 a sample over 23 runs. The sum is
+       about 300 CPU-minutes, which exceeds the 120-minute limit on a 2-core machine before the model, layout and flow
+       are added.
+     - No later part could land
+     - The budget table of the plan, 200 CPU-minutes in all.
+     - Each bench's CPU time and the CI wall time in the README
+     - open (ci-budget)
+   * - 27
+     - With three cycles of latency and a factor of 0.565, Tc and Kdco both read 7% low raise the gain by 15.6% and the
+       bandwidth to 2.5 to 2.6 MHz.
+     - loop_bandwidth
+     - A factor of 0.55, which gives 1.6 to 2.4 MHz and at most 1.7 dB with each estimate 7% off either way.
+     - The model's bandwidth and peaking at every corner, and a logic bench case with the estimates 7% off
+     - open (logic-pipeline, model, logic-bench)
+   * - 28
+     - At 1.2 GHz, N moves 14% inside one band after the temperature has moved since calibration. A table slope 10% off
+       leaves 1.4% of frequency error, the phase error peaks near 2 T and stays above Tc/4 for 16 cycles after the
+       100-cycle hold-off, and the sequence restarts with 287 µs of band search.
+     - relock
+     - The move is scaled from the present code, c_new = (c_old + c0) × N_new / N_old - c0.
+     - Model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
+     - waits for the sequencer and the model (sequencer, model, barley:spec:relock)
+   * - 29
+     - A fastest band that reaches 1320 MHz at code 1023 gives 1181 MHz at code 700 with a linear 1.5:1 DAC. 1200 MHz
+       then needs code 744, and calibration fails at the slow corner, where the jitter row is measured.
+     - No lock at 1.2 GHz at ss
+     - The fastest band reaches 1320 MHz at code 700, and the slowest band 540 MHz at code 320, at the slowest and
+       fastest conditions. The osc bench reads codes 320 and 700.
+     - Project rows over the accepted codes at every corner, and the crossing runs
+     - open: the project rows still use codes 128 to 895 (dco-revision, crossings)
+   * - 30
+     - A ring starved by a fixed current runs at about I / (3 C Vdd). Locked at code 700 at 1.71 V, it needs 10.5% more
+       current at 1.89 V, which leaves 1.3% of room for temperature.
+     - The loop leaves its band within the supply range
+     - A regulated rail of about 1.5 V for the ring and DAC, or a share of the starving current in proportion to the
+       supply.
+     - The drift rows of row 15
+     - open (barley:spec:drift_room, dco-revision)
+   * - 31
+     - Six benches at three corners, the flow, the faults (the DAC fault rerunning a 12-minute model bench at every
+       corner) and a settling run of about 99 cycles come to about 270 CPU-minutes, 135 minutes on 2 cores.
+     - The CI time limit
+     - The settling run stops once the error has stayed within the detector's threshold for 20 cycles (about 35 cycles),
+       and the model shows the detector's 64-cycle count. The DAC fault runs a 2-minute model case. The analog
+       configuration's row runs without mismatch samples, which the TDC rows of the models configuration carry on the
+       extracted line.
+     - Each bench's CPU time in the README
+     - open (ci-budget). The configuration of kind analog (``signoff/tdc_line.toml``) has no mismatch samples.
+   * - 32
+     - The loop bench's stand-in took +50 ps where the TDC bench measures a start latency of about -0.9 ns, so on
+       silicon the loop locks about 0.9 ns later. At 600 MHz with q = +1 the stop comes near 5.9 ns, and the phase word
+       settles only about 3.6 ns before the next reference edge while the flow treats that path as false.
+     - Cancellation errors at 600 MHz
+     - The measured latency in every stand-in, a 600 MHz case in the model, and the phase word's path constrained with
+       set_max_delay and set_min_delay in the flow.
+     - The model's 600 MHz cold starts and the flow's timing rows
+     - waits for the model and the flow (model, flow). The loop bench's stand-in already takes the latency that the tdc
+       bench measures at its corner.
