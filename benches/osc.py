@@ -2,6 +2,7 @@ import os
 import resource
 import subprocess
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 from meas import osc as meas
@@ -10,25 +11,27 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STANDARD_CELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
                               'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 BANDS = range(32)
-CODES = (0, 128, 512, 895, 1023)
+CODES = (0, 320, 700, 1023)
 TARGET_MHZ = 1200
-DRIFT_CORNERS = ((1.89, -40), (1.71, 125))
+EXTREMES = ((1.71, -40), (1.71, 125), (1.89, -40), (1.89, 125))
+FASTEST = (0, 700)
+SLOWEST = (31, 320)
 WORKERS = 2
-SKIP = 2
-PERIODS = 4
-STEPS_PER_PERIOD = 50
+SKIP = 1
+PERIODS = 2
+STEPS_PER_PERIOD = 30
 
-# dac steps around mid-code at the band for 1200 MHz
-STEP_SIZES = (1, 5, 64, 512)
+# Each run is sized from an estimate of its frequency. The window covers the estimate's
+# error, and a run that still ends too early is repeated once, three times as long.
+WINDOW = (0.8, 1.25)
+PROCESS_SPEED = {'tt': 1.0, 'ss': 0.77, 'ff': 1.3}
+
+# dac step around mid-code at the band for 1200 MHz
+STEP_PAIR = (511, 512)
 STEP_TIME = 3e-9
 SETTLE_DELAY = 5e-9
 STEP_PERIODS = 4
 EDGE_TIME = 50e-12
-
-# first pass spans every corner, later passes the fit of the first
-WIDE_WINDOW = (0.6, 1.5)
-NARROW_WINDOW = (0.93, 1.07)
-DRIFT_WINDOW = (0.7, 1.4)
 
 # The retime flop's clock input is left out and stands as a wire estimate, because
 # ck load does not reach the ring and the flop would double the devices of a run.
@@ -39,58 +42,64 @@ cout clk_out vss 100f
 cwretime ck vss 6f
 """
 
+Run = namedtuple('Run', 'name band start end vdd temp step stop')
+
 
 def bits(value, width, prefix):
     return [(f'{prefix}{k}', value >> k & 1) for k in range(width - 1, -1, -1)]
 
 
-def estimate_mhz(band, code):
-    return 1700 / (1 + 0.125 * band) * (0.85 + 0.3 * code / 1023)
+def estimate_mhz(band, code, process):
+    return PROCESS_SPEED[process] * 1380 * (1 + 0.55 * code / 1023) / (1 + 0.11 * band)
 
 
-def deck(header, netlist, runs, prefix, vdd, temp, loads):
+def sized(name, band, start, end, vdd, temp, mhz, length=SKIP + PERIODS + 1):
+    step = 1 / (mhz * 1e6 * WINDOW[1]) / STEPS_PER_PERIOD
+    stop = length / (mhz * 1e6 * WINDOW[0])
+    return Run(name, band, start, end, vdd, temp, step, stop)
+
+
+# The band and dac bits come through kit buffers as the logic drives them. A dac bit
+# either holds its level or steps at STEP_TIME with a real edge.
+def deck(header, netlist, runs, prefix, probe=()):
     lines = [f'osc bench, {len(runs)} runs',
              f'.include {header}',
              f'.include {netlist}',
              f'.include {STANDARD_CELLS}',
              f'.include {ROOT}/spice/dco.spice',
              '.option method=trap',
-             f'vvdd vdd 0 {vdd}',
-             f'vvdco vdco 0 {vdd}',
+             'vvdd vdd 0 1.8',
+             'vvdco vdco 0 1.8',
              'vvss vss 0 0',
-             '',
-             '* enable and band through the logic buffer',
-             f'ven_in en_in 0 {vdd}',
+             'ven_in en_in 0 1.8',
              'xen en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_2']
-    for name, _ in bits(0, 5, 'band'):
-        lines.append(f'v{name}_in {name}_in 0 0')
+    for name, _ in bits(0, 5, 'band') + bits(0, 10, 'dac'):
+        lines.append(f'v{name}_in {name}_in 0 dc 0 pwl(0 0 1 0)')
         lines.append(f'x{name} {name}_in vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2')
-
-    # The dac bits stay static through a run, so a kit inverter with the same output
-    # stage stands in for each buffer to save two thirds of the driver devices.
-    lines.append('* dac bits, inverted drive')
-    for name, _ in bits(0, 10, 'dac'):
-        lines.append(f'v{name}_in {name}_in 0 {vdd}')
-        lines.append(f'x{name} {name}_in vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1')
 
     ports = ' '.join(name for name, _ in bits(0, 5, 'band') + bits(0, 10, 'dac'))
     lines += ['',
               'xbias vdd vss en ibias bias_core',
               f'xdco vdco vss en ibias {ports} ck dco',
-              loads,
-              f'.ic v(xdco.xring.n1)=0 v(xdco.xring.n2)={vdd} v(xdco.osc)=0',
+              LOADS,
+              '.ic v(xdco.xring.n1)=0 v(xdco.xring.n2)=1.8 v(xdco.osc)=0',
               '.control',
               'set num_threads=1',
-              'save v(ck) i(vvdco)']
-    if temp is not None:
-        lines.append(f'option temp={temp}')
-    for band, code, step, stop in runs:
-        for name, level in bits(band, 5, 'band'):
-            lines.append(f'alter v{name}_in dc={vdd * level}')
-        for name, level in bits(code, 10, 'dac'):
-            lines.append(f'alter v{name}_in dc={vdd * (1 - level)}')
-        lines.append(f'tran {step:.4g} {stop:.4g} 0 {step:.4g}')
-        lines.append(f'wrdata {prefix}_{band}_{code}.txt v(ck) i(vvdco)')
+              'save v(ck) i(vvdco) ' + ' '.join(f'v({node})' for node in probe)]
+    for run in runs:
+        lines += [f'option temp={run.temp:g}',
+                  f'alter vvdd dc={run.vdd}', f'alter vvdco dc={run.vdd}', f'alter ven_in dc={run.vdd}']
+        levels = [(name, level, level) for name, level in bits(run.band, 5, 'band')]
+        levels += [(name, first, second) for (name, first), (_, second)
+                   in zip(bits(run.start, 10, 'dac'), bits(run.end, 10, 'dac'))]
+        for name, first, second in levels:
+            low, high = run.vdd * first, run.vdd * second
+            lines.append(f'alter @v{name}_in[pwl] = [ 0 {low} {STEP_TIME:.4g} {low} '
+                         f'{STEP_TIME + EDGE_TIME:.4g} {high} ]')
+        lines.append(f'tran {run.step:.4g} {run.stop:.4g} 0 {run.step:.4g}')
+        lines.append(f'wrdata {prefix}_{run.name}.txt v(ck) i(vvdco)')
+    if probe:
+        lines.append(f'wrdata {prefix}_probe.txt ' + ' '.join(f'v({node})' for node in probe))
     lines += ['.endc', '.end', '']
     return '\n'.join(lines)
 
@@ -109,174 +118,165 @@ def run_ngspice(prefix, text, outputs):
         raise RuntimeError(f'ngspice failed on {prefix}.sp, see {prefix}.log')
 
 
-def simulate(prefix, header, netlist, runs, vdd, temp, loads):
-    run_ngspice(prefix, deck(header, netlist, runs, prefix, vdd, temp, loads),
-                [f'{prefix}_{band}_{code}.txt' for band, code, _, _ in runs])
-
-    result, short = {}, []
-    for band, code, _, _ in runs:
-        time, (ck, current) = meas.read_wrdata(f'{prefix}_{band}_{code}.txt', 2)
-        try:
-            mhz = meas.frequency_mhz(time, ck, vdd / 2, SKIP, PERIODS)
-        except meas.TooFewEdges:
-            short.append((band, code))
-            continue
-        power = -vdd * meas.mean_over_periods(time, ck, vdd / 2, current, SKIP) * 1e3
-        result[band, code] = (mhz, power)
-    return result, short
-
-
-def run_set(run_dir, tag, header, netlist, points, vdd, temp, loads, estimates=None, window=NARROW_WINDOW):
-    vdd = float(os.environ['SIGNOFF_VDD']) if vdd is None else vdd
-    low, high = window if estimates else WIDE_WINDOW
-    estimates = estimates or {point: estimate_mhz(*point) for point in points}
-    runs = []
-    for band, code in points:
-        mhz = estimates[band, code]
-        step = 1 / (mhz * 1e6 * high) / STEPS_PER_PERIOD
-        stop = (SKIP + PERIODS + 1) / (mhz * 1e6 * low)
-        runs.append((band, code, step, stop))
-    result, short = simulate(os.path.join(run_dir, tag), header, netlist, runs, vdd, temp, loads)
-
-    # a run that ended before enough edges is repeated once, three times as long
-    if short:
-        runs = [(band, code, step, 3 * stop) for band, code, step, stop in runs if (band, code) in short]
-        again, short = simulate(os.path.join(run_dir, tag + '_long'), header, netlist, runs, vdd, temp, loads)
-        if short:
-            raise RuntimeError(f'{tag}: too few edges at band and code {short}')
-        result.update(again)
+def simulate(prefix, header, netlist, runs, probe=()):
+    """Rising edges of ck and the DCO's mean power in mW for each run, by name."""
+    outputs = [f'{prefix}_{run.name}.txt' for run in runs] + ([prefix + '_probe.txt'] if probe else [])
+    run_ngspice(prefix, deck(header, netlist, runs, prefix, probe), outputs)
+    result = {}
+    for run in runs:
+        time, (ck, current) = meas.read_wrdata(f'{prefix}_{run.name}.txt', 2)
+        edges = meas.rising_crossings(time, ck, run.vdd / 2)
+        power = None
+        if edges.size > SKIP + 1:
+            power = -run.vdd * meas.mean_over_periods(time, ck, run.vdd / 2, current, SKIP) * 1e3
+        result[run.name] = (edges, power)
     return result
 
 
-# The dac bits come through kit buffers from a PWL with real edges, as the loop's
-# logic drives them, and each run holds one code or makes one step at STEP_TIME.
-def step_deck(header, netlist, runs, prefix, vdd, band, loads):
-    lines = [f'osc bench dac steps, {len(runs)} runs',
-             f'.include {header}',
-             f'.include {netlist}',
-             f'.include {STANDARD_CELLS}',
-             f'.include {ROOT}/spice/dco.spice',
-             '.option method=trap',
-             f'vvdd vdd 0 {vdd}',
-             f'vvdco vdco 0 {vdd}',
-             'vvss vss 0 0',
-             f'ven_in en_in 0 {vdd}',
-             'xen en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_2']
-    for name, level in bits(band, 5, 'band'):
-        lines.append(f'v{name}_in {name}_in 0 {vdd * level}')
-        lines.append(f'x{name} {name}_in vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2')
-    for name, _ in bits(0, 10, 'dac'):
-        lines.append(f'v{name}_in {name}_in 0 dc 0 pwl(0 0 1 0)')
-        lines.append(f'x{name} {name}_in vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2')
-
-    ports = ' '.join(name for name, _ in bits(0, 5, 'band') + bits(0, 10, 'dac'))
-    lines += ['',
-              'xbias vdd vss en ibias bias_core',
-              f'xdco vdco vss en ibias {ports} ck dco',
-              loads,
-              f'.ic v(xdco.xring.n1)=0 v(xdco.xring.n2)={vdd} v(xdco.osc)=0',
-              '.control',
-              'set num_threads=1',
-              'save v(ck)']
-    for start, end, step, stop in runs:
-        for (name, first), (_, second) in zip(bits(start, 10, 'dac'), bits(end, 10, 'dac')):
-            lines.append(f'alter v{name}_in dc={vdd * first}')
-            lines.append(f'alter @v{name}_in[pwl] = [ 0 {vdd * first} {STEP_TIME:.4g} {vdd * first} '
-                         f'{STEP_TIME + EDGE_TIME:.4g} {vdd * second} ]')
-        lines.append(f'tran {step:.4g} {stop:.4g} 0 {step:.4g}')
-        lines.append(f'wrdata {prefix}_{start}_{end}.txt v(ck)')
-    lines += ['.endc', '.end', '']
-    return '\n'.join(lines)
-
-
-def step_edges(prefix, header, netlist, runs, vdd, band, loads):
-    run_ngspice(prefix, step_deck(header, netlist, runs, prefix, vdd, band, loads),
-                [f'{prefix}_{start}_{end}.txt' for start, end, _, _ in runs])
-
-    edges = {}
-    for start, end, _, _ in runs:
-        time, (ck,) = meas.read_wrdata(f'{prefix}_{start}_{end}.txt', 1)
-        edges[start, end] = meas.rising_crossings(time, ck, vdd / 2)
-    return edges
-
-
-def dac_steps(run_dir, header, netlist, points, band, vdd, loads):
-    pairs = [meas.step_codes(size) for size in STEP_SIZES]
-    codes = sorted({code for pair in pairs for code in pair})
-    runs = [(code, code) for code in codes] + [pair for low, high in pairs for pair in ((low, high), (high, low))]
-
-    fastest = max(meas.interpolate(points, code) for code in codes) * 1e6 * NARROW_WINDOW[1]
-    slowest = min(meas.interpolate(points, code) for code in codes) * 1e6 * NARROW_WINDOW[0]
-    step = 1 / fastest / STEPS_PER_PERIOD
-    stop = STEP_TIME + SETTLE_DELAY + (STEP_PERIODS + 2) / slowest
-    timed = [(start, end, step, stop) for start, end in runs]
-
+def frequencies(run_dir, tag, header, netlist, runs):
+    """Frequency in MHz and power in mW of static runs, spread over the workers."""
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(step_edges, os.path.join(run_dir, f'steps{worker}'), header, netlist,
-                            timed[worker::WORKERS], vdd, band, loads)
-                for worker in range(WORKERS)]
+        jobs = [pool.submit(simulate, os.path.join(run_dir, f'{tag}{worker}'), header, netlist,
+                            runs[worker::WORKERS]) for worker in range(WORKERS)]
         edges = {}
         for job in jobs:
             edges.update(job.result())
 
-    settle, overshoot = [], []
-    for low, high in pairs:
-        for start, end in ((low, high), (high, low)):
-            settle.append(meas.settle_pct(edges[start, end], edges[end, end],
-                                          STEP_TIME + SETTLE_DELAY, STEP_PERIODS))
-            overshoot.append(meas.overshoot_ratio(edges[start, end], edges[end, end], edges[start, start],
-                                                  STEP_TIME, STEP_TIME + SETTLE_DELAY, 2))
-    return settle, overshoot
+    result, short = {}, []
+    for run in runs:
+        try:
+            result[run.name] = (meas.edges_mhz(edges[run.name][0], SKIP, PERIODS), edges[run.name][1])
+        except meas.TooFewEdges:
+            short.append(run._replace(stop=3 * run.stop))
+    if short:
+        again = simulate(os.path.join(run_dir, tag + '_long'), header, netlist, short)
+        for run in short:
+            result[run.name] = (meas.edges_mhz(again[run.name][0], SKIP, PERIODS), again[run.name][1])
+    return result
+
+
+def static_runs(points, vdd, temp, process, estimates=None):
+    runs = []
+    for band, code in points:
+        mhz = estimates[band, code] if estimates else estimate_mhz(band, code, process)
+        runs.append(sized(f'{band}_{code}_{vdd:g}v_{temp:g}c', band, code, code, vdd, temp, mhz))
+    return runs
 
 
 def tuning(run_dir, header, netlist, band, codes, vdd=None, temp=None):
-    tag = f'tuning{band}' if temp is None else f'tuning{band}_{temp:g}c'
-    result = run_set(run_dir, tag, header, netlist, [(band, code) for code in codes], vdd, temp, LOADS)
-    return [result[band, code][0] for code in codes]
+    vdd = float(os.environ['SIGNOFF_VDD']) if vdd is None else vdd
+    temp = float(os.environ['SIGNOFF_TEMP']) if temp is None else temp
+    runs = static_runs([(band, code) for code in codes], vdd, temp, os.environ['SIGNOFF_PROCESS'])
+    result = frequencies(run_dir, f'tuning{band}_', header, netlist, runs)
+    return [result[run.name][0] for run in runs]
 
 
 def start_voltages(vdd, instance='xdco'):
     return {f'{instance}.xring.n1': 0.0, f'{instance}.xring.n2': vdd, f'{instance}.osc': 0.0}
 
 
-def fitted(ends, band, code):
-    # f = f0 / (1 + a band) through the end bands at each code
-    first, last = ends[BANDS[0], code][0], ends[BANDS[-1], code][0]
-    a = (first / last - 1) / BANDS[-1]
-    return first / (1 + a * band)
-
-
-def sweep(run_dir, header, netlist, vdd, loads):
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_set, run_dir, f'band{band}', header, netlist,
-                            [(band, code) for code in CODES], vdd, None, loads)
-                for band in (BANDS[0], BANDS[-1])]
-        results = {}
-        for job in jobs:
-            results.update(job.result())
-
-        # the middle bands in as many decks as workers, to pay the start-up of ngspice once each
-        middle = [band for band in BANDS if band not in (BANDS[0], BANDS[-1])]
-        jobs = []
-        for worker in range(WORKERS):
-            points = [(band, code) for band in middle[worker::WORKERS] for code in CODES]
-            estimates = {(band, code): fitted(results, band, code) for band, code in points}
-            jobs.append(pool.submit(run_set, run_dir, f'bands{worker}', header, netlist,
-                                    points, vdd, None, loads, estimates))
-        for job in jobs:
-            results.update(job.result())
-    table = {band: {code: results[band, code][0] for code in CODES} for band in BANDS}
-    power = {band: {code: results[band, code][1] for code in CODES} for band in BANDS}
+def sweep(run_dir, header, netlist, vdd, temp, process):
+    runs = static_runs([(band, code) for band in BANDS for code in CODES], vdd, temp, process)
+    result = frequencies(run_dir, 'table', header, netlist, runs)
+    named = {run.name: (run.band, run.start) for run in runs}
+    table = {band: {} for band in BANDS}
+    power = {band: {} for band in BANDS}
+    for name, (mhz, mw) in result.items():
+        band, code = named[name]
+        table[band][code] = mhz
+        power[band][code] = mw
     return table, power
 
 
-def drift(run_dir, header, netlist, band, code, loads):
+def dco_devices():
+    """Every MOS device of the DCO as (name, nets), with nets named as the bench saves them."""
+    with open(os.environ['SIGNOFF_NETLIST']) as handle:
+        text = handle.read()
+    leaves = {}
+    for cell in ('dco_ring', 'dco_dac', 'dco_buf'):
+        start = text.lower().find(f'.subckt {cell} ')
+        if start < 0:
+            raise RuntimeError(f'{cell} missing from the netlist')
+        leaves[cell] = meas.subckt_devices(text[start:])
+
+    # ports of the dco subcircuit as the bench connects them
+    outer = {'vdd': 'vdco', 'vss': 'vss', 'en': 'en', 'ibias': 'ibias', 'ck': 'ck'}
+    outer.update({f'band{bit}': f'band{bit}' for bit in range(5)})
+    outer.update({f'dac{bit}': f'dac{bit}' for bit in range(10)})
+    devices = []
+    with open(os.path.join(ROOT, 'spice/dco.spice')) as handle:
+        for line in meas.joined_lines(handle.read()):
+            fields = line.split()
+            if not fields or fields[0][0] not in 'xX' or fields[-1] not in leaves:
+                continue
+            instance, nets, cell = fields[0], fields[1:-1], fields[-1]
+            ports, inner = leaves[cell]
+            if len(ports) != len(nets):
+                raise RuntimeError(f'{instance}: {len(nets)} nets for {len(ports)} ports of {cell}')
+            upper = {port: outer.get(net, f'xdco.{net}') for port, net in zip(ports, nets)}
+            for name, terminals in inner:
+                devices.append((f'xdco.{instance}.{name}',
+                                [upper.get(net, f'xdco.{instance}.{net}') for net in terminals]))
+    if not devices:
+        raise RuntimeError('no DCO device found')
+    return devices
+
+
+def corner_runs(band, code, temp, process, table):
+    """Drift and reach at the four extremes, the stress run, and the dac step runs."""
+    estimates = {(band, code): TARGET_MHZ, FASTEST: estimate_mhz(*FASTEST, process),
+                 SLOWEST: estimate_mhz(*SLOWEST, process)}
+    points = list(dict.fromkeys([(band, code), FASTEST, SLOWEST]))
+    extremes = [static_runs(points, vdd, level, process, estimates) for vdd, level in EXTREMES]
+
+    # All bank plates are off in the fastest band, and the highest supply gives the largest swing.
+    stress = sized('stress', *FASTEST, FASTEST[1], max(vdd for vdd, _ in EXTREMES), temp,
+                   estimates[FASTEST])
+
+    low, high = STEP_PAIR
+    mhz = meas.interpolate(table, (low + high) / 2)
+    length = (STEP_TIME + SETTLE_DELAY) * mhz * 1e6 * WINDOW[1] + STEP_PERIODS + 2
+    vdd = float(os.environ['SIGNOFF_VDD'])
+    steps = [sized(f'step_{start}_{end}', band, start, end, vdd, temp, mhz, length)
+             for start, end in ((low, low), (high, high), (low, high), (high, low))]
+    return extremes[0] + extremes[1] + [stress], extremes[2] + extremes[3] + steps
+
+
+def run_corners(run_dir, header, netlist, band, code, temp, process, table):
+    first, second = corner_runs(band, code, temp, process, table)
+    devices = dco_devices()
+    probe = sorted({net for _, nets in devices for net in nets} - {'vss'})
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_set, run_dir, f'drift_{vdd:g}v_{temp:g}c', header, netlist,
-                            [(band, code)], vdd, temp, loads, {(band, code): TARGET_MHZ}, DRIFT_WINDOW)
-                for vdd, temp in DRIFT_CORNERS]
-        first, second = (job.result()[band, code][0] for job in jobs)
-    return first, second
+        jobs = [pool.submit(simulate, os.path.join(run_dir, 'corners0'), header, netlist, first, probe),
+                pool.submit(simulate, os.path.join(run_dir, 'corners1'), header, netlist, second)]
+        edges = {}
+        for job in jobs:
+            edges.update(job.result())
+
+    reach = {}
+    for run in first[:-1] + [run for run in second if not run.name.startswith('step')]:
+        reach[run.vdd, run.temp, run.band, run.start] = meas.edges_mhz(edges[run.name][0], SKIP, PERIODS)
+
+    # device voltage over the first whole cycle after the skipped edges
+    stress = first[-1]
+    prefix = os.path.join(run_dir, 'corners0')
+    time, values = meas.read_wrdata(prefix + '_probe.txt', len(probe))
+    ck_edges = edges[stress.name][0]
+    if ck_edges.size < SKIP + 2:
+        raise RuntimeError('too few cycles for the device voltage')
+    cycle = (time >= ck_edges[SKIP]) & (time <= ck_edges[SKIP + 1])
+    waves = {node: value[cycle] for node, value in zip(probe, values)}
+    waves['vss'] = [0.0] * int(cycle.sum())
+    stress_v, stressed = meas.largest_device_voltage(waves, devices)
+
+    low, high = STEP_PAIR
+    settle, overshoot = [], []
+    for start, end in ((low, high), (high, low)):
+        stepped, held, old = (edges[f'step_{start}_{end}'][0], edges[f'step_{end}_{end}'][0],
+                              edges[f'step_{start}_{start}'][0])
+        settle.append(meas.settle_pct(stepped, held, STEP_TIME + SETTLE_DELAY, STEP_PERIODS))
+        overshoot.append(meas.overshoot_ratio(stepped, held, old, STEP_TIME, STEP_TIME + SETTLE_DELAY, 2))
+    return reach, (stress_v, stressed), settle, overshoot
 
 
 def main():
@@ -284,8 +284,10 @@ def main():
     header = os.environ['SIGNOFF_HEADER']
     netlist = os.environ['SIGNOFF_NETLIST']
     vdd = float(os.environ['SIGNOFF_VDD'])
+    temp = float(os.environ['SIGNOFF_TEMP'])
+    process = os.environ['SIGNOFF_PROCESS']
 
-    table, power = sweep(run_dir, header, netlist, vdd, LOADS)
+    table, power = sweep(run_dir, header, netlist, vdd, temp, process)
     f_low, f_high, overlap = meas.plan_figures(table)
     cal = meas.plan_figures(table, meas.CAL_LOW, meas.CAL_HIGH)
 
@@ -293,30 +295,40 @@ def main():
     code = meas.predicted_code(table[band], TARGET_MHZ)
     kdco = meas.kdco_khz_per_code(table[band], TARGET_MHZ)
     dco_power = meas.interpolate(power[band], code)
-
     fixed = min(max(round(code), 0), meas.DAC_CODES - 1)
-    cold, hot = drift(run_dir, header, netlist, band, fixed, LOADS)
-    settle, overshoot = dac_steps(run_dir, header, netlist, table[band], band, vdd, LOADS)
-    drift_pct = meas.drift_pct(cold, hot)
-    room = meas.drift_room_pct(table[band], drift_pct)
+
+    reach, (stress, stressed), settle, overshoot = run_corners(run_dir, header, netlist, band, fixed, temp,
+                                                               process, table[band])
+    drift = [reach[level, heat, band, fixed] for level, heat in EXTREMES]
+    f_low_cal = max([cal[0]] + [reach[level, heat, *SLOWEST] for level, heat in EXTREMES])
+    f_high_cal = min([cal[1]] + [reach[level, heat, *FASTEST] for level, heat in EXTREMES])
 
     with open(os.path.join(run_dir, 'tuning.csv'), 'w') as handle:
         handle.write('band,' + ','.join(f'code{code}_mhz' for code in CODES) + '\n')
         for row in BANDS:
             handle.write(f'{row},' + ','.join(f'{table[row][code]:.2f}' for code in CODES) + '\n')
+    with open(os.path.join(run_dir, 'stress.txt'), 'w') as handle:
+        handle.write(f'largest device voltage {stress:.4f} V across {stressed}\n')
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
     figures = [('f_low_mhz', f_low), ('f_high_mhz', f_high), ('overlap_pct', overlap),
-               ('f_low_cal_mhz', cal[0]), ('f_high_cal_mhz', cal[1]), ('overlap_cal_pct', cal[2]),
+               ('f_low_cal_mhz', f_low_cal), ('f_high_cal_mhz', f_high_cal), ('overlap_cal_pct', cal[2]),
                ('band_1200', band), ('code_1200', code), ('kdco_khz_per_code', kdco),
-               ('dco_power_mw', dco_power), ('drift_cold_mhz', cold), ('drift_hot_mhz', hot),
-               ('drift_pct', drift_pct), ('drift_room_pct', room),
-               ('dac_step_settle_pct', meas.largest_magnitude(settle)),
-               ('dac_step_overshoot_ratio', max(overshoot)),
-               ('cpu_s', cpu)]
+               ('dco_power_mw', dco_power)]
+    for (level, heat), mhz in zip(EXTREMES, drift):
+        tag = f'{level:.2f}'.replace('.', 'v') + ('_m' if heat < 0 else '_') + f'{abs(heat):g}c'
+        figures.append((f'drift_mhz_{tag}', mhz))
+    figures += [('drift_pct', meas.drift_pct(drift)),
+                ('room_up_pct', meas.room_up_pct(table[band])),
+                ('room_down_pct', meas.room_down_pct(table[band])),
+                ('dac_range', table[band][meas.DAC_CODES - 1] / table[band][0]),
+                ('device_v_max', stress),
+                ('dac_step_settle_pct', meas.largest_magnitude(settle)),
+                ('dac_step_overshoot_ratio', max(overshoot)),
+                ('cpu_s', cpu)]
     for name, value in figures:
         print(f'{name} = {value:.6g}')
 

@@ -41,6 +41,24 @@ Subcircuits
 ``en`` is active high. ``ibias_dco`` is a current that ``bias_core`` sources
 into the diode-connected NMOS input of the DCO's mirrors.
 
+Bias
+----
+
+``bias_core`` sources about 11 uA at tt into ``ibias``. The current falls with
+temperature and with supply by design, so that a fixed band and code of the DCO
+holds its frequency. It is not a reference for any other block.
+
+DCO
+---
+
+``band4..band0`` chooses the number of bank units on each ring node, so band 0
+is the fastest and band 31 the slowest. ``dac9..dac0`` is the fine code, and
+the frequency rises with it. The five MSBs drive 31 equal segments and the five
+LSBs binary units, so the output is monotonic in the code. Calibration accepts
+a band only when its predicted code for the target lies within 320 to 700,
+which leaves DAC range above and below for drift. A new code takes effect
+within about 5 ns. ``ck`` rests low while ``en`` is low.
+
 Divider
 -------
 

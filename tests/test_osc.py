@@ -128,8 +128,8 @@ def test_plan_figures_pick_the_worst_pair():
 
 
 def test_plan_figures_within_calibration_window():
-    table = {0: {0: 1000, 128: 1100, 895: 1400, 1023: 1500},
-             1: {0: 800, 128: 900, 895: 1200, 1023: 1300}}
+    table = {0: {0: 1000, 320: 1100, 700: 1400, 1023: 1500},
+             1: {0: 800, 320: 900, 700: 1200, 1023: 1300}}
     low, high, overlap = osc.plan_figures(table, osc.CAL_LOW, osc.CAL_HIGH)
     assert (low, high) == (900, 1400)
     assert overlap == pytest.approx(100 * 100 / 300)
@@ -175,21 +175,81 @@ def test_kdco_from_bracketing_codes():
 
 # drift
 
-def test_drift_either_order():
-    assert osc.drift_pct(1000, 1100) == pytest.approx(10)
-    assert osc.drift_pct(1100, 1000) == pytest.approx(10)
-    with pytest.raises(ValueError):
-        osc.drift_pct(0, 1000)
+def test_drift_over_every_extreme():
+    assert osc.drift_pct([1000, 1100, 1050, 1020]) == pytest.approx(10)
+    assert osc.drift_pct([1100, 1000]) == pytest.approx(10)
+    assert osc.drift_pct([1050, 1000, 1100, 1020]) == pytest.approx(10)
 
 
-def test_drift_room():
-    points = {0: 900.0, 128: 1000.0, 895: 1300.0, 1023: 1339.0}
-    assert osc.drift_room_pct(points, 2.0) == pytest.approx(1.0)
-    points[0] = 980.0
-    assert osc.drift_room_pct(points, 2.0) == pytest.approx(0.0)
-    del points[895]
+def test_drift_needs_two_positive_frequencies():
     with pytest.raises(ValueError):
-        osc.drift_room_pct(points, 2.0)
+        osc.drift_pct([1000])
+    with pytest.raises(ValueError):
+        osc.drift_pct([0, 1000])
+
+
+def test_room_above_and_below_the_window():
+    points = {0: 800.0, 320: 1000.0, 700: 1200.0, 1023: 1380.0}
+    assert osc.room_up_pct(points) == pytest.approx(15)
+    assert osc.room_down_pct(points) == pytest.approx(20)
+    points[1023], points[0] = 1200.0, 1000.0
+    assert osc.room_up_pct(points) == pytest.approx(0)
+    assert osc.room_down_pct(points) == pytest.approx(0)
+
+
+def test_room_needs_its_codes():
+    with pytest.raises(ValueError):
+        osc.room_up_pct({0: 800.0, 320: 1000.0, 1023: 1380.0})
+    with pytest.raises(ValueError):
+        osc.room_down_pct({320: 1000.0, 700: 1200.0, 1023: 1380.0})
+
+
+# device voltages
+
+NETLIST = """** sch_path: cell.sch
+.subckt cell vdd vss a y
+XM1 y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ mult=1 m=1
+XM2 y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
+XC1 y p sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1
+Cw y vss 1f m=1
+.ends
+"""
+
+
+def test_subckt_devices():
+    ports, devices = osc.subckt_devices(NETLIST)
+    assert ports == ['vdd', 'vss', 'a', 'y']
+    assert devices == [('XM1', ['y', 'a', 'vss', 'vss']), ('XM2', ['y', 'a', 'vdd', 'vdd'])]
+
+
+def test_subckt_without_devices_raises():
+    with pytest.raises(ValueError):
+        osc.subckt_devices('* nothing here\n')
+    with pytest.raises(ValueError):
+        osc.subckt_devices('.subckt cell a b\nR1 a b 1k\n.ends\n')
+
+
+def test_largest_device_voltage_picks_the_worst_device():
+    time = np.linspace(0, 1, 101)
+    waves = {'vdd': np.full_like(time, 1.8), 'vss': np.zeros_like(time),
+             'a': 0.9 + 0.9 * np.sin(2 * np.pi * time), 'y': 0.9 + 1.4 * np.sin(2 * np.pi * time + np.pi)}
+    first = ('XN', ['y', 'a', 'vss', 'vss'])
+    second = ('XP', ['a', 'a', 'vdd', 'vdd'])
+    for devices in ([first, second], [second, first]):
+        value, name = osc.largest_device_voltage(waves, devices)
+        assert name == 'XN'
+        assert value == pytest.approx(2.3, abs=0.01)
+
+
+def test_largest_device_voltage_needs_every_net():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        osc.largest_device_voltage({'a': time}, [('XM1', ['a', 'b', 'a', 'a'])])
+    with pytest.raises(ValueError):
+        osc.largest_device_voltage({'a': time}, [])
+    with pytest.raises(ValueError):
+        osc.largest_device_voltage({'a': np.full(3, np.nan)}, [('XM1', ['a', 'a', 'a', 'a'])])
 
 
 # dac steps
@@ -282,3 +342,11 @@ def test_step_figures_without_edges_raise():
         osc.settle_pct([], edges_of(1000), 9e-9, 4)
     with pytest.raises(osc.TooFewEdges):
         osc.overshoot_ratio(edges_of(1000, 3e-9), edges_of(1010), edges_of(1000), 4e-9, 9e-9, 2)
+
+
+def test_edges_frequency():
+    edges = edges_of(1250)
+    assert osc.edges_mhz(edges, 1, 2) == pytest.approx(1250)
+    assert osc.edges_mhz(edges_of(625), 1, 2) == pytest.approx(625)
+    with pytest.raises(osc.TooFewEdges):
+        osc.edges_mhz(edges[:3], 1, 2)

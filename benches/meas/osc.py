@@ -1,8 +1,8 @@
 import numpy as np
 
 DAC_CODES = 1024
-CAL_LOW = 128
-CAL_HIGH = 895
+CAL_LOW = 320
+CAL_HIGH = 700
 MID_CODE = (DAC_CODES - 1) / 2
 
 
@@ -143,20 +143,28 @@ def interpolate(points, code):
     return points[low] + share * (points[high] - points[low])
 
 
-# taken from the lower frequency, because calibration may have run at either end
-def drift_pct(first_mhz, second_mhz):
-    if first_mhz <= 0 or second_mhz <= 0:
+# Calibration may have run at any of the conditions, so the drift is the whole spread.
+def drift_pct(frequencies):
+    frequencies = list(frequencies)
+    if len(frequencies) < 2:
+        raise ValueError('drift needs two or more frequencies')
+    if min(frequencies) <= 0:
         raise ValueError('frequencies must be positive')
-    return 100 * (max(first_mhz, second_mhz) / min(first_mhz, second_mhz) - 1)
+    return 100 * (max(frequencies) / min(frequencies) - 1)
 
 
-def drift_room_pct(points, drift):
-    for code in (0, CAL_LOW, CAL_HIGH, DAC_CODES - 1):
+def room_up_pct(points):
+    for code in (CAL_HIGH, DAC_CODES - 1):
         if code not in points:
             raise ValueError(f'code {code} missing')
-    upper = points[DAC_CODES - 1] / points[CAL_HIGH] - 1
-    lower = 1 - points[0] / points[CAL_LOW]
-    return 100 * min(upper, lower) - drift
+    return 100 * (points[DAC_CODES - 1] / points[CAL_HIGH] - 1)
+
+
+def room_down_pct(points):
+    for code in (0, CAL_LOW):
+        if code not in points:
+            raise ValueError(f'code {code} missing')
+    return 100 * (1 - points[0] / points[CAL_LOW])
 
 
 # DAC steps
@@ -204,3 +212,67 @@ def largest_magnitude(values):
     if not values:
         raise ValueError('nothing to pick from')
     return max(abs(value) for value in values)
+
+
+# device voltages
+
+MOS_MODELS = ('sky130_fd_pr__nfet_01v8', 'sky130_fd_pr__pfet_01v8', 'sky130_fd_pr__nfet_01v8_lvt')
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith('+') and lines:
+            lines[-1] += ' ' + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_devices(text):
+    """Ports and MOS terminals (drain, gate, source, body) of the first subcircuit in a netlist."""
+    ports, devices = None, []
+    for line in joined_lines(text):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == '.subckt':
+            ports = fields[2:]
+        elif ports is not None and fields[0].lower() == '.ends':
+            break
+        elif ports is not None and fields[0][0] in 'xX':
+            if len(fields) > 5 and fields[5] in MOS_MODELS:
+                devices.append((fields[0], fields[1:5]))
+    if ports is None:
+        raise ValueError('no subcircuit in the netlist')
+    if not devices:
+        raise ValueError('no MOS device in the subcircuit')
+    return ports, devices
+
+
+def largest_device_voltage(waves, devices):
+    """Largest voltage between any two terminals of any device over the waveforms given."""
+    worst, name = None, None
+    for device, nets in devices:
+        try:
+            values = [np.asarray(waves[net], dtype=float) for net in nets]
+        except KeyError as error:
+            raise ValueError(f'{device}: no waveform for net {error}') from None
+        stack = np.vstack(values)
+        if not np.all(np.isfinite(stack)):
+            raise ValueError(f'{device}: waveform holds a non-finite value')
+        span = float(np.max(stack.max(axis=0) - stack.min(axis=0)))
+        if worst is None or span > worst:
+            worst, name = span, device
+    if worst is None:
+        raise ValueError('no device to judge')
+    return worst, name
+
+
+def edges_mhz(edges, skip, periods):
+    """Mean frequency over every whole period after the skipped edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < skip + periods + 1:
+        raise TooFewEdges(f'{edges.size} rising edges, need {skip + periods + 1}')
+    edges = edges[skip:]
+    return (edges.size - 1) / (edges[-1] - edges[0]) / 1e6
