@@ -201,7 +201,7 @@ are those of ``signoff/pending``.
        DAC of at least 1.5:1, and accepted codes 320 to 700 with at least 10% of room above and below.
      - The osc bench's drift at the four supply and temperature extremes of each process corner, with room above and
        below as separate rows, and model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
-     - open (barley:spec:drift_room, dco-revision)
+     - open: the revised DCO has the rows drift, room_up and room_down, which no CI run has judged yet
    * - 16
      - At ss, 1.71 V and -40 °C, band 0 reaches 1155 MHz at code 895 and 1193 MHz at code 1023 on 7.35 µA of bias. The
        wire estimate is light (0.5 fF on a plate net of 16 MIM units).
@@ -215,7 +215,8 @@ are those of ``signoff/pending``.
      - Device reliability and latch-up
      - An off plate is held at about vdd/2 through a long NMOS gated by the inverted band bit.
      - The osc bench's largest device voltage over a cycle, held by a project row at the kit's 1.8 V device limit
-     - open (dco-plate-overstress, dco-revision)
+     - open: the revised DCO holds off plates at vdd/2 and has the row device_voltage, which no CI run has judged
+       yet (dco-plate-overstress)
    * - 18
      - At ss, 125 °C, 1.71 V, band 0 and code 1023, vbp is 0.41 V and the PMOS starving device leaves saturation. Its
        peak current is 262 µA where its mirror asks for 479 µA, and the DAC gain halves across a band (0.54 to 0.28 MHz a
@@ -223,7 +224,8 @@ are those of ``signoff/pending``.
      - loop_bandwidth across a band, and error in the Kdco calibration
      - Saturated, cascoded starving sources, checked at ss and 1.71 V.
      - The DAC gain at codes 320 and 700 in the osc bench, and the model's bandwidth at both ends of the accepted codes
-     - open (dco-revision, model)
+     - open: the revised DCO has cascoded starving sources, and the osc bench reads codes 320 and 700, which no
+       CI run has judged yet (model)
    * - 19
      - Over 20 mismatch samples at tt (DC), the step from code 511 to 512 spreads by 2.35 LSB and goes backwards in 8
        samples. With the carries at 128, 256 and 768 counted too, 11 of 20 samples go backwards somewhere.
@@ -231,7 +233,7 @@ are those of ``signoff/pending``.
      - The five MSBs become 31 equal thermometer-decoded segments with larger units, and the reference node is held by a
        replica.
      - A project row of DAC monotonicity over 20 mismatch samples
-     - open (dco-revision)
+     - open: the revised DAC has the row dac_monotonic (dac bench), which no CI run has judged yet
    * - 20
      - DNL and missing codes come from the crossing times of node pairs, which leave out the comparators' offsets and
        sampling instants. At ss 2 conversions read the wrong code, and over mismatch up to 19 of 26.
@@ -281,8 +283,7 @@ are those of ``signoff/pending``.
      - The generators and their regeneration test are removed, and the schematics are edited in xschem with each size's
        reason beside the device.
      - Reading
-     - covered for the divider, buffer and TDC cells. bias_core, dco_ring and dco_dac keep the old note until the
-       oscillator revision redraws them (dco-revision).
+     - covered
    * - 26
      - The loop takes about 40 CPU-minutes a corner, osc 16 to 22 and tdc about 5 a sample over 23 runs. The sum is
        about 300 CPU-minutes, which exceeds the 120-minute limit on a 2-core machine before the model, layout and flow
@@ -313,7 +314,8 @@ are those of ``signoff/pending``.
      - The fastest band reaches 1320 MHz at code 700, and the slowest band 540 MHz at code 320, at the slowest and
        fastest conditions. The osc bench reads codes 320 and 700.
      - Project rows over the accepted codes at every corner, and the crossing runs
-     - open: the project rows still use codes 128 to 895 (dco-revision, crossings)
+     - open: the rows osc_low_cal and osc_high_cal hold 540 MHz at code 320 and 1320 MHz at code 700 at the corner
+       and its four extremes, which no CI run has judged yet (crossings)
    * - 30
      - A ring starved by a fixed current runs at about I / (3 C Vdd). Locked at code 700 at 1.71 V, it needs 10.5% more
        current at 1.89 V, which leaves 1.3% of room for temperature.
@@ -321,7 +323,8 @@ are those of ``signoff/pending``.
      - A regulated rail of about 1.5 V for the ring and DAC, or a share of the starving current in proportion to the
        supply.
      - The drift rows of row 15
-     - open (barley:spec:drift_room, dco-revision)
+     - open: the revised bias takes a share of its current in proportion to the supply, judged by the rows of
+       row 15
    * - 31
      - Six benches at three corners, the flow, the faults (the DAC fault rerunning a 12-minute model bench at every
        corner) and a settling run of about 99 cycles come to about 270 CPU-minutes, 135 minutes on 2 cores.
