@@ -11,13 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all setup tools netlist rtl test loop check clean crossings
 
 # crossings of the specified ranges, each block's shortest bench, outside CI
-CROSSING_BLOCKS := div tdc osc
+CROSSING_BENCHES := div tdc reach
 CROSSING_CASES := ss_cold ff_hot_low tt_rc_high tt_rc_low
-CROSSING_RUNS := $(foreach block,$(CROSSING_BLOCKS),$(foreach case,$(CROSSING_CASES),crossing-$(block)-$(case)))
-crossing_ss_cold := signoff/barley.toml --corner ss --at vdd=1.71 --at temp=-40
-crossing_ff_hot_low := signoff/barley.toml --corner ff --at vdd=1.71 --at temp=125
-crossing_tt_rc_high := tests/crossings/crossings.toml --corner tt_rc_high
-crossing_tt_rc_low := tests/crossings/crossings.toml --corner tt_rc_low
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach case,$(CROSSING_CASES),crossing-$(bench)-$(case)))
 
 all: netlist rtl
 
@@ -74,7 +70,7 @@ crossings: $(CROSSING_RUNS)
 
 crossing-%: setup all
 	@mkdir -p build/crossings
-	{ signoff sim $(crossing_$(word 2,$(subst -, ,$*))) $(word 1,$(subst -, ,$*)) --samples 0 -j 1 \
+	{ signoff sim tests/crossings/crossings.toml --corner $(word 2,$(subst -, ,$*)) $(word 1,$(subst -, ,$*)) -j 1 \
 	  --out build/crossings/$*; echo "signoff exit $$?"; } 2>&1 | tee build/crossings/$*.log
 	@grep -qx 'signoff exit 0' build/crossings/$*.log
 

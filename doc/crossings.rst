@@ -37,13 +37,15 @@ schematics (transistors with junction areas and estimated wire loads).
      - 27
      - low
 
-The first two keep the ss and ff corners of ``signoff/barley.toml`` and move
-supply and temperature with ``--at``. The passives cases are corners of
-``tests/crossings/crossings.toml``, which holds only corners and benches, so
-CI never runs it. ``make crossings`` runs every block at every crossing, and
-``make crossing-BLOCK-CROSSING`` (for example ``crossing-tdc-ss_cold``) runs
-one. Each run leaves its log in ``build/crossings/BLOCK-CROSSING.log``. The TDC
-runs without mismatch samples.
+The crossings are corners of ``tests/crossings/crossings.toml``, which holds
+only corners and benches, so CI never runs it. ``make crossings`` runs the
+div, tdc and reach benches at every crossing, and
+``make crossing-BENCH-CROSSING`` (for example ``crossing-tdc-ss_cold``) runs
+one, the osc bench included. Each run leaves its log in
+``build/crossings/BENCH-CROSSING.log``. The TDC runs without mismatch samples.
+The div and tdc runs at ss_cold and ff_hot_low below were made from the ss
+and ff corners of ``signoff/barley.toml`` with supply and temperature set by
+``--at``, which gives the same models, supply and temperature.
 
 Divider and buffers
 -------------------
@@ -191,3 +193,103 @@ current, so the crossing must be run again on it. The case stays listed in
 
 The passives move the step by 16% between tt_rc_high and tt_rc_low, through
 the node capacitors and the strings, and the TDC holds its rows at both.
+
+Oscillator and bias
+-------------------
+
+The osc bench sweeps every band at four codes at the crossing and then runs
+the chosen band at the four supply and temperature extremes of the process.
+At ss_cold every run of its band sweep ended with too few edges at the first
+length and was repeated three times as long, so the sweep alone would take
+over an hour. That run of the revised DCO (``crossing-osc-ss_cold``) was
+stopped after 25 minutes with no figures. The reach bench
+(``benches/reach.py``) runs only the two points that the rows osc_high_cal
+and osc_low_cal hold, the fastest band at code 700 and the slowest band at
+code 320, with the osc bench's loads and measurement. Its runs
+(``crossing-reach-*``) are on the revised DCO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - tt_rc_high
+     - tt_rc_low
+   * - band 0 at code 700 (MHz)
+     - at least 1320
+     - 1334.7
+     - 2178.2
+     - 1700.1
+     - 1964.8
+   * - band 31 at code 320 (MHz)
+     - at most 540
+     - 183.3
+     - 485.3
+     - 205.8
+     - 430.5
+   * - bench CPU (s)
+     -
+     - 243
+     - 42
+     - 66
+     - 43
+
+The revised DCO keeps its reach at every crossing. At ss_cold the fastest
+band has only 1.1% above the 1320 MHz that the reach rule asks at code 700,
+and at ff_hot_low the slowest band has 10% below 540 MHz. The passives move
+the slowest band by a factor of 2.1 between tt_rc_high and tt_rc_low, and
+the fastest by 16%. Both the bias resistors and the MIM bank take part, and
+their shares were not analysed. Band overlap and
+drift were not run at the crossings on the revised DCO.
+
+The first-cut DCO, before the revision, was run through the whole osc bench
+at two crossings (runs ``crossing-osc-ss_cold`` and ``crossing-osc-ff_hot_low``
+on the tree before the revision). Its accepted codes were then 128 to 895.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit then
+     - ss_cold
+     - ff_hot_low
+   * - lowest frequency, slowest band (MHz)
+     - at most 600
+     - 122.1
+     - 497.8
+   * - highest frequency, fastest band (MHz)
+     - at least 1200
+     - 1194.2 (missed)
+     - 2246.8
+   * - least band overlap (%)
+     - at least 10
+     - 64.2
+     - 50.0
+   * - highest frequency over codes 128 to 895 (MHz)
+     - at least 1200
+     - 1155.5 (missed)
+     - 2220.9
+   * - band overlap over codes 128 to 895 (%)
+     - at least 10
+     - 53.5
+     - 31.2
+   * - drift of a fixed band and code (%)
+     -
+     -
+     - 18.8
+   * - DAC room left for drift (%)
+     - at least 0
+     -
+     - -17.3 (missed)
+   * - bench CPU (s)
+     -
+     -
+     - 1250
+
+At ss_cold the first-cut bench stopped because no band reached 1200 MHz
+within codes 128 to 895, so it printed no figures. The figures in that
+column were taken from the run's own waveforms with the bench's measurement
+functions (``benches/meas/osc.py``). This is the case of the design review's
+row 16, and the revised DCO's reach above answers it.
