@@ -84,7 +84,8 @@ are those of ``signoff/pending``.
      - Misses osc_low, and band_overlap is at its limit
      - The bank has 5 bits and spans 390 to 1750 MHz at tt, with 40% overlap between adjacent bands at tt.
      - osc rows at every corner, and the crossing runs (ss cold, ff hot at low supply, passives against transistors)
-     - waits for the crossing runs (the osc rows are met at every corner)
+     - covered for reach (the crossing runs meet 1320 MHz at code 700 and 540 MHz at code 320 on the revised DCO).
+       Band overlap was not run at the crossings (crossings)
    * - 6
      - At tt, with adjacent bands of 1160 to 1450 MHz and 986 to 1232.5 MHz, the binary search for N = 11.20 keeps the
        upper band although the target lies 40 MHz below its code 0. For N = 11.80 the gain codes come out at -57 and
@@ -208,7 +209,8 @@ are those of ``signoff/pending``.
      - osc_high missed at a crossing, so no lock at 1.2 GHz there
      - The reach rule of row 29, with wire loads estimated for every bank net.
      - The crossing run at ss and -40 °C, and the osc rows over the accepted codes
-     - open (crossings, dco-revision)
+     - covered: the revised DCO's fastest band reaches 1334.7 MHz at code 700 at ss, 1.71 V and -40 °C (schematic,
+       crossing-reach-ss_cold), where the first cut gave 1155.5 MHz at code 895
    * - 17
      - An off bank plate swings from 0.91 to 2.33 V at tt. The off switch sees about 2.3 V from gate to drain and from
        drain to source, and the hold PMOS clamps the plate into the n-well through its drain junction every cycle.
