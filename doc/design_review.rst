@@ -84,8 +84,8 @@ are those of ``signoff/pending``.
      - Misses osc_low, and band_overlap is at its limit
      - The bank has 5 bits and spans 390 to 1750 MHz at tt, with 40% overlap between adjacent bands at tt.
      - osc rows at every corner, and the crossing runs (ss cold, ff hot at low supply, passives against transistors)
-     - covered for reach (the crossing runs meet 1320 MHz at code 700 and 540 MHz at code 320 on the revised DCO).
-       Band overlap was not run at the crossings (crossings)
+     - open: the crossing runs meet 1320 MHz at code 700 and 540 MHz at code 320 on the revised DCO, but band overlap
+       was not run at the crossings, and no CI run has judged the revised DCO's osc rows yet
    * - 6
      - At tt, with adjacent bands of 1160 to 1450 MHz and 986 to 1232.5 MHz, the binary search for N = 11.20 keeps the
        upper band although the target lies 40 MHz below its code 0. For N = 11.80 the gain codes come out at -57 and
