@@ -199,9 +199,9 @@ Oscillator and bias
 
 The osc bench sweeps every band at four codes at the crossing and then runs
 the chosen band at the four supply and temperature extremes of the process.
-At ss_cold every run of its band sweep ended with too few edges at the first
-length and was repeated three times as long, so the sweep alone would take
-over an hour. That run of the revised DCO (``crossing-osc-ss_cold``) was
+At ss_cold each of the first 32 runs of its band sweep ended with too few
+edges at the first length and had to be repeated three times as long, so the
+sweep alone would take over an hour. That run of the revised DCO (``crossing-osc-ss_cold``) was
 stopped after 25 minutes with no figures. The reach bench
 (``benches/reach.py``) runs only the two points that the rows osc_high_cal
 and osc_low_cal hold, the fastest band at code 700 and the slowest band at
