@@ -146,8 +146,9 @@ are those of ``signoff/pending``.
      - Loses lock in operation after a supply or temperature drift
      - Each band's DAC range is widened until every accepted code leaves room for the full drift. This is checked with
        process and band fixed while supply and temperature go from one end to the other.
-     - osc bench figures drift_pct and drift_room_pct (project row drift_room)
-     - open (drift_room missed at every corner)
+     - osc bench figures drift_pct, room_up_pct and room_down_pct (project rows drift, room_up and room_down since
+       the DCO revision, which replace drift_room)
+     - open: drift_room missed at every corner on the first-cut DCO, and no CI run has judged the new rows yet
    * - P2
      - The osc rows are measured at the DAC ends, but calibration accepts codes 128 to 895 only. At ss the top band can
        need code 919 for 1200 MHz. The excluded codes take 12.5% from each end of a band, so adjacent bands need 25%
