@@ -318,7 +318,7 @@ are those of ``signoff/pending``.
        fastest conditions. The osc bench reads codes 320 and 700.
      - Project rows over the accepted codes at every corner, and the crossing runs
      - open: the rows osc_low_cal and osc_high_cal hold 540 MHz at code 320 and 1320 MHz at code 700 at the corner
-       and its four extremes, which no CI run has judged yet (crossings)
+       and its four extremes, which no CI run has judged yet. The crossing runs meet both (crossing-osc-overlap lists what they left out)
    * - 30
      - A ring starved by a fixed current runs at about I / (3 C Vdd). Locked at code 700 at 1.71 V, it needs 10.5% more
        current at 1.89 V, which leaves 1.3% of room for temperature.
