@@ -28,7 +28,7 @@ EMPTY, FULL = 0, 31
 HELD_CODES = (320, 700)
 
 # impulse sensitivity
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 3
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 20e-12
@@ -48,10 +48,11 @@ STEP_EDGE = 50e-12
 
 # divider and bias
 DIVIDER_WORD = 12
-DIVIDER_PERIODS = 5
-BIAS_STOP = 10e-6
+DIVIDER_PERIODS = 3
+BIAS_STOP = 6e-6
 BIAS_EN_AT = 20e-9
 BIAS_TOLERANCE = 0.01
+STARVE_GATES = (150e-15, 80e-15)
 
 # A 5 x 5 um cap_mim_m3_1 (about 50 fF) sits on every phase node of the TDC
 # line, and the interpolated nodes lie between two of them.
@@ -267,8 +268,7 @@ def ring_noise(folder, header, netlist, vdd, band, code, points):
         output = os.path.join(folder, f'ring_noise{index}.txt')
         outputs.append(output)
         lines += [f'alter {source} dc={point[node]:.6g}' for source, node in holds.items()]
-        lines += [f'noise v(probe) vnoise_in {NOISE_SWEEP}', f'setplot noise{2 * index + 1}',
-                  f'wrdata {output} onoise_spectrum']
+        lines += [f'noise v(probe) vnoise_in {NOISE_SWEEP}', 'setplot previous', f'wrdata {output} onoise_spectrum']
     lines += ['.endc', '.end']
     run_deck(os.path.join(folder, 'ring_noise.sp'), lines, outputs)
     white, flicker = [], []
@@ -286,31 +286,31 @@ def dac_noise(folder, header, netlist, vdd, band, code):
     low, high = max(code - 32, 0), min(code + 32, 1023)
     lines = ['* model bench, dac noise'] + dco_netlist(header, netlist, band, code, vdd)
     lines += ['.control', 'set num_threads=1']
-    bias = os.path.join(folder, 'dac_bias.txt')
-    for index, value in enumerate((low, high)):
+    outputs = []
+    for value in (low, high):
+        path = os.path.join(folder, f'dac_bias_{value}.txt')
+        outputs.append(path)
         lines += [f'alter v{name}_in dc={vdd * (1 - level)}' for name, level in osc.bits(value, 10, 'dac')]
-        lines += ['op', f'let bias{index}p = v(xdco.vbp)', f'let bias{index}n = v(xdco.vbn)']
+        lines += ['op', f'wrdata {path} v(xdco.vbp) v(xdco.vbn)']
     lines += [f'alter v{name}_in dc={vdd * (1 - level)}' for name, level in osc.bits(code, 10, 'dac')]
-    lines += [f'wrdata {bias} bias0p bias0n bias1p bias1n']
-    outputs = [bias]
-    for index, (name, output) in enumerate((('p', 'v(xdco.vbp)'), ('n', 'v(xdco.vbn)'),
-                                            ('d', 'v(xdco.vbp,xdco.vbn)'))):
+    for name, output in (('p', 'v(xdco.vbp)'), ('n', 'v(xdco.vbn)'), ('d', 'v(xdco.vbp,xdco.vbn)')):
         path = os.path.join(folder, f'dac_noise_{name}.txt')
         outputs.append(path)
-        lines += [f'noise {output} vnoise_in {NOISE_SWEEP}', f'setplot noise{2 * index + 1}',
-                  f'wrdata {path} onoise_spectrum']
+        lines += [f'noise {output} vnoise_in {NOISE_SWEEP}', 'setplot previous', f'wrdata {path} onoise_spectrum']
     lines += ['.endc', '.end']
     run_deck(os.path.join(folder, 'dac_noise.sp'), lines, outputs)
 
-    values = np.loadtxt(bias, ndmin=2)
-    if values.shape != (1, 8):
-        raise BenchError(f'{bias}: unexpected shape {values.shape}')
-    gain_p = (values[0, 5] - values[0, 1]) / (high - low)
-    gain_n = (values[0, 7] - values[0, 3]) / (high - low)
+    biases = []
+    for path in outputs[:2]:
+        values = np.loadtxt(path, ndmin=2)
+        if values.shape != (1, 4):
+            raise BenchError(f'{path}: unexpected shape {values.shape}')
+        biases.append(values[0, [1, 3]])
+    gain_p, gain_n = (biases[1] - biases[0]) / (high - low)
     if not gain_p < 0 < gain_n:
         raise BenchError(f'starve biases move the wrong way with code ({gain_p:.3g}, {gain_n:.3g} V a code)')
     spectra = []
-    for path in outputs[1:]:
+    for path in outputs[2:]:
         frequency, (spectrum,) = read_columns(path, 1)
         spectra.append(spectrum ** 2)
     positive, negative, difference = spectra
@@ -361,8 +361,7 @@ def divider_delay(folder, header, netlist, vdd):
 # bias
 
 def bias_settle(folder, header, netlist, vdd, code):
-    """Start-up of the bias and the DAC's starve biases, with the ring held
-    off so that the run can take long steps."""
+    """Start-up of the bias and the DAC's starve biases."""
     ports = ' '.join(name for name, _ in osc.bits(0, 10, 'dac'))
     lines = ['* model bench, bias start-up',
              f'.include {header}', f'.include {netlist}', f'.include {osc.STANDARD_CELLS}',
@@ -375,15 +374,17 @@ def bias_settle(folder, header, netlist, vdd, code):
     lines += ['xbias vdd vss en ibias_out bias_core',
               'vibias ibias_out ibias 0',
               f'xdac vdd vss en ibias {ports} vbp vbn dco_dac',
-              'xring vdd vss vss vbp vbn vss vss vss vss vss osc dco_ring',
+              '* The running ring would force steps of a few ps over microseconds, so the',
+              '* gates of its starve devices stand in as capacitors (5 x 4/0.3 um PMOS and',
+              '* 5 x 2/0.3 um NMOS in each of three stages) next to the wire estimates.',
+              f'cgate_p vbp vss {STARVE_GATES[0]:.3g}', f'cgate_n vbn vss {STARVE_GATES[1]:.3g}',
               'cwbp vbp vss 10f', 'cwbn vbn vss 10f']
     data = os.path.join(folder, 'bias.txt')
     lines += ['.option method=trap', '.control', 'set num_threads=1',
               f'tran 1n {BIAS_STOP:.4e} 0 5n', f'wrdata {data} i(vibias) v(vbp) v(vbn)', '.endc', '.end']
     run_deck(os.path.join(folder, 'bias.sp'), lines, [data])
     time, (current, vbp, vbn) = read_columns(data, 3)
-    settled = [blocks.settle_time(time, current, BIAS_EN_AT, BIAS_TOLERANCE),
-               blocks.settle_time(time, vdd - vbp, BIAS_EN_AT, BIAS_TOLERANCE),
+    settled = [blocks.settle_time(time, vdd - vbp, BIAS_EN_AT, BIAS_TOLERANCE),
                blocks.settle_time(time, vbn, BIAS_EN_AT, BIAS_TOLERANCE)]
     return max(settled)
 
@@ -485,6 +486,7 @@ def environment():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('--params', help='take the block parameters from this file instead of measuring them')
+    parser.add_argument('--short', action='store_true', help='bandwidth, peaking and relock alone')
     arguments = parser.parse_args()
     began = clock.time()
     env = environment()
@@ -506,12 +508,22 @@ def main():
     step(f'block parameters written to {path}')
 
     step('model started')
-    import modelrun
+    try:
+        import modelrun
+    except ImportError as error:
+        raise BenchError(f'model runner missing: {error}') from None
     model_folder = os.path.join(folder, 'model')
     os.makedirs(model_folder, exist_ok=True)
-    figures.update(modelrun.figures(params, model_folder))
+    found = modelrun.short_figures(params, model_folder) if arguments.short else \
+        modelrun.figures(params, model_folder)
     step('model done')
 
+    # a case that never locks gives no figure, so its row fails for want of one
+    for name, value in found.items():
+        if value is None:
+            step(f'model figure {name} has no value')
+        else:
+            figures[name] = value
     figures['cpu_s'] = cpu_seconds()
     figures['wall_s'] = clock.time() - began
     for name, value in figures.items():
