@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
 
-.PHONY: all setup tools netlist rtl test loop check clean
+.PHONY: all setup tools netlist rtl test loop check clean model
 
 all: netlist rtl
 
@@ -43,6 +43,9 @@ test: setup all
 
 loop: setup all
 	signoff sim signoff/barley.toml loop --corner tt
+
+model: setup
+	PYTHONPATH=benches $(PYTHON) benches/modelrun.py tests/cases/model/params_tt.json build/model
 
 check: test
 	signoff run signoff/barley.toml

@@ -1,0 +1,691 @@
+import json
+import math
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from meas import model as meas
+from meas.presets import read_presets, register_words, split_n
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+MODEL = [ROOT / "model" / name for name in
+         ("barley_dco_model.sv", "barley_divider_model.sv", "barley_tdc_model.sv", "barley_model_tb.sv")]
+TOP = "barley_model_tb"
+
+REFERENCE_HZ = 100e6
+SEED = 1
+
+# register map of barley_core
+ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "band": 0x03, "dac_start": 0x04,
+           "tc": 0x05, "gp": 0x06, "gi": 0x07, "gd": 0x08}
+BUS_ORDER = ("band", "dac_start", "tc", "gp", "gi", "gd", "n_integer", "fraction", "control")
+
+# calibration stand-in, as the logic's band search and gain measurement choose
+CODE_LOW, CODE_HIGH = 320, 700
+GAIN_SPAN = 128
+TC_LIMIT = 0.005
+
+SIMULATORS = ("verilator", "icarus")
+BUS_START = 6
+
+
+class ModelError(Exception):
+    pass
+
+
+# parameters
+
+SCALARS = {
+    ("dco", "step_tau_s"): "dco_step_tau_s",
+    ("dco", "period_jitter_s"): "dco_period_jitter_s",
+    ("dco", "flicker_corner_hz"): "dco_flicker_corner_hz",
+    ("dco", "dac_freq_noise_hz2_per_hz"): "dco_dac_freq_noise_hz2_per_hz",
+    ("divider", "delay_s"): "divider_delay_s",
+    ("tdc", "step_s"): "tdc_step_s",
+    ("tdc", "latency_s"): "tdc_latency_s",
+    ("tdc", "dither_step_s"): "tdc_dither_step_s",
+    ("tdc", "noise_s"): "tdc_noise_s",
+    ("tdc", "range_s"): "tdc_range_s",
+    ("bias", "settle_s"): "bias_settle_s",
+}
+POSITIVE = {"dco_step_tau_s", "tdc_step_s", "tdc_range_s", "dco_flicker_corner_hz", "bias_settle_s"}
+
+
+def load_params(params):
+    """Parameter dict from a dict or a JSON file, checked for every value the model needs."""
+    if isinstance(params, (str, Path)):
+        try:
+            params = json.loads(Path(params).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ModelError(f"model parameters unreadable: {error}") from error
+    if not isinstance(params, dict):
+        raise ModelError("model parameters must be a JSON object")
+    for group in ("dco", "divider", "tdc", "bias"):
+        if not isinstance(params.get(group), dict):
+            raise ModelError(f"model parameters: group {group} missing")
+    for (group, key), name in SCALARS.items():
+        _number(params[group].get(key), f"{group}.{key}", positive=name in POSITIVE)
+
+    dco = params["dco"]
+    bands, codes, table = dco.get("bands"), dco.get("codes"), dco.get("f_hz")
+    if not isinstance(bands, list) or not bands or len(bands) > 32:
+        raise ModelError("model parameters: dco.bands must list 1 to 32 bands")
+    if any(not isinstance(b, int) or isinstance(b, bool) or not 0 <= b <= 31 for b in bands):
+        raise ModelError("model parameters: dco.bands holds a word outside 0 to 31")
+    if len(set(bands)) != len(bands):
+        raise ModelError("model parameters: dco.bands repeats a band")
+    if not isinstance(codes, list) or not 2 <= len(codes) <= 16:
+        raise ModelError("model parameters: dco.codes must list 2 to 16 codes")
+    codes = [_number(c, "dco.codes") for c in codes]
+    if any(b <= a for a, b in zip(codes, codes[1:])) or codes[0] < 0 or codes[-1] > 1023:
+        raise ModelError("model parameters: dco.codes must rise within 0 to 1023")
+    if not isinstance(table, list) or len(table) != len(bands):
+        raise ModelError("model parameters: dco.f_hz needs a row for each band")
+    for row in table:
+        if not isinstance(row, list) or len(row) != len(codes):
+            raise ModelError("model parameters: a dco.f_hz row does not match dco.codes")
+        for value in row:
+            _number(value, "dco.f_hz", positive=True)
+
+    transitions = params["tdc"].get("transitions_s")
+    if not isinstance(transitions, list) or len(transitions) != 24:
+        raise ModelError("model parameters: tdc.transitions_s needs 24 values")
+    for value in transitions:
+        _number(value, "tdc.transitions_s")
+    return params
+
+
+def _number(value, name, positive=False):
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"model parameters: {name} missing or not a number ({value!r})")
+    value = float(value)
+    if not math.isfinite(value) or (positive and value <= 0) or value < 0 and positive:
+        raise ModelError(f"model parameters: {name} = {value} is not allowed")
+    return value
+
+
+def parameter_text(params):
+    """Flat text for the testbench: a key, a count and the values on each line."""
+    params = load_params(params)
+    lines = [f"reference_hz 1 {REFERENCE_HZ:.17g}"]
+    for (group, key), name in SCALARS.items():
+        lines.append(f"{name} 1 {float(params[group][key]):.17g}")
+    dco = params["dco"]
+    lines.append(f"dco_bands {len(dco['bands'])} " + " ".join(str(b) for b in dco["bands"]))
+    lines.append(f"dco_codes {len(dco['codes'])} " + " ".join(f"{float(c):.17g}" for c in dco["codes"]))
+    flat = [float(v) for row in dco["f_hz"] for v in row]
+    lines.append(f"dco_f_hz {len(flat)} " + " ".join(f"{v:.17g}" for v in flat))
+    lines.append("tdc_transitions_s 24 " + " ".join(f"{float(v):.17g}" for v in params["tdc"]["transitions_s"]))
+    return "\n".join(lines) + "\n"
+
+
+# build
+
+def build(folder, simulator="verilator"):
+    """Compile the logic and the block models into folder; returns the path of the executable."""
+    if simulator not in SIMULATORS:
+        raise ModelError(f"unknown simulator {simulator}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(path) for path in RTL + MODEL]
+    if simulator == "verilator":
+        objects = folder / "obj_verilator"
+        command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--x-initial", "unique", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "--top-module", TOP, "--Mdir", str(objects), "-o", "barley_model"] + sources
+        target = objects / "barley_model"
+    else:
+        target = folder / "barley_model.vvp"
+        command = ["iverilog", "-g2012", "-s", TOP, "-o", str(target)] + sources
+    if shutil.which(command[0]) is None:
+        raise ModelError(f"{command[0]} is not installed")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"build_{simulator}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.exists():
+        raise ModelError(f"{simulator} build failed, see {folder / f'build_{simulator}.log'}")
+    (folder / "simulator").write_text(simulator + "\n")
+    return target
+
+
+def built(folder):
+    folder = Path(folder).resolve()
+    marker = folder / "simulator"
+    if not marker.exists():
+        return None
+    simulator = marker.read_text().strip()
+    target = folder / "obj_verilator" / "barley_model" if simulator == "verilator" else folder / "barley_model.vvp"
+    return (simulator, target) if target.exists() else None
+
+
+# cases
+
+@dataclass
+class Case:
+    name: str
+    commands: list = field(default_factory=list)
+
+    def add(self, cycle, *words):
+        self.commands.append((int(cycle), words))
+
+    def text(self):
+        lines = []
+        for cycle, words in sorted(self.commands, key=lambda item: item[0]):
+            lines.append(" ".join([str(cycle)] + [_word(w) for w in words]))
+        return "\n".join(lines) + "\n"
+
+
+def _word(value):
+    if isinstance(value, float):
+        return f"{value:.17g}"
+    return str(value)
+
+
+@dataclass
+class Run:
+    cycles: np.ndarray
+    theta: np.ndarray
+    lock: np.ndarray
+    band: np.ndarray
+    dac: np.ndarray
+    missing: np.ndarray
+    samples: np.ndarray
+    reads: list
+    assertions: list
+    tc_errors: list
+    end_cycle: int
+    cpu_s: float
+
+
+def read_log(path):
+    """Parse model.log; a log without its end line is a failed run."""
+    cycles, samples, reads, assertions, tc_errors = [], [], [], [], []
+    end = None
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"model log unreadable: {error}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] == "#":
+            continue
+        try:
+            if fields[0] == "c" and len(fields) == 7:
+                cycles.append([float(f) for f in fields[1:]])
+            elif fields[0] == "p" and len(fields) == 3:
+                samples.append(float(fields[2]))
+            elif fields[0] == "r" and len(fields) == 3:
+                reads.append((int(fields[1]), int(fields[2])))
+            elif fields[0] == "t" and len(fields) == 3:
+                tc_errors.append((int(fields[1]), float(fields[2])))
+            elif fields[0] == "a" and len(fields) >= 3:
+                assertions.append((int(fields[1]), fields[2], " ".join(fields[3:])))
+            elif fields[0] == "end" and len(fields) == 3:
+                end = (int(fields[1]), int(fields[2]))
+            else:
+                raise ValueError("unknown line")
+        except ValueError as error:
+            raise ModelError(f"{path}:{number}: unreadable line {line!r}") from error
+    if end is None:
+        raise ModelError(f"{path}: the run did not reach its end")
+    if end[1] != len(assertions):
+        raise ModelError(f"{path}: {end[1]} assertions counted, {len(assertions)} logged")
+    table = np.array(cycles, dtype=float).reshape(-1, 6)
+    return Run(cycles=table[:, 0].astype(int), theta=table[:, 1], lock=table[:, 2].astype(int),
+               band=table[:, 3].astype(int), dac=table[:, 4].astype(int), missing=table[:, 5].astype(int),
+               samples=np.array(samples), reads=reads, assertions=assertions, tc_errors=tc_errors,
+               end_cycle=end[0], cpu_s=0.0)
+
+
+def run_case(folder, params, case):
+    """Run one case in its own folder below folder and return its parsed log."""
+    found = built(folder)
+    if found is None:
+        raise ModelError(f"no model build in {folder}")
+    simulator, target = found
+    work = Path(folder).resolve() / case.name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "model_params.txt").write_text(parameter_text(params))
+    (work / "model_case.txt").write_text(case.text())
+    log = work / "model.log"
+    if log.exists():
+        log.unlink()
+    # Verilator starts every flop at one, so the first fall of rst_n reaches both reset synchronisers
+    # as an edge, as it does from the unknown state in Icarus.
+    command = [str(target), "+verilator+rand+reset+1"] if simulator == "verilator" else ["vvp", "-n", str(target)]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (work / "simulator.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"case {case.name} failed in {simulator}: {_last_line(result)}")
+    run = read_log(log)
+    run.cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return run
+
+
+def _last_line(result):
+    lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+    return lines[-1] if lines else f"exit {result.returncode}"
+
+
+# calibration stand-in
+
+def band_table(params):
+    dco = params["dco"]
+    codes = np.array(dco["codes"], dtype=float)
+    return {band: (codes, np.array(row, dtype=float)) for band, row in zip(dco["bands"], dco["f_hz"])}
+
+
+def frequency_at(curve, code):
+    codes, hz = curve
+    return float(np.interp(code, codes, hz))
+
+
+def predicted_code(curve, target_hz):
+    codes, hz = curve
+    if np.any(np.diff(hz) <= 0):
+        raise ModelError("a band's tuning curve does not rise with the code")
+    return float(np.interp(target_hz, hz, codes, left=-1.0, right=2048.0))
+
+
+def calibrate(params, ratio):
+    """Band, start code, Tc and DAC gain as the band search and calibrations find them."""
+    target = ratio * REFERENCE_HZ
+    choices = []
+    for band, curve in band_table(params).items():
+        code = predicted_code(curve, target)
+        if CODE_LOW <= code <= CODE_HIGH:
+            choices.append((abs(code - 512), band, code))
+    if not choices:
+        raise ModelError(f"no band holds {target / 1e6:.2f} MHz within codes {CODE_LOW} to {CODE_HIGH}")
+    _, band, code = min(choices)
+    curve = band_table(params)[band]
+    low, high = max(round(code) - GAIN_SPAN, 0), min(round(code) + GAIN_SPAN, 1023)
+    kdco = (frequency_at(curve, high) - frequency_at(curve, low)) / (high - low)
+    tc = 1.0 / (target * params["tdc"]["step_s"])
+    return dict(band=band, code=int(round(code)), kdco=kdco, tc=tc,
+                gd=-params["tdc"]["dither_step_s"] / params["tdc"]["step_s"])
+
+
+def calibrated_words(params, ratio, dither=True):
+    found = calibrate(params, ratio)
+    n_integer, fraction = split_n(ratio)
+    return register_words(found["band"], found["code"], n_integer, fraction, found["tc"], found["kdco"],
+                          found["gd"], dither=dither)
+
+
+def bus_writes(case, cycle, words):
+    """One register write a cycle, the control word last; returns the cycle after the last."""
+    for name in BUS_ORDER:
+        case.add(cycle, "write", ADDRESS[name], int(words[name]))
+        cycle += 1
+    return cycle
+
+
+def noise(case, cycle, on=True, seed=SEED):
+    case.add(cycle, "seed", seed)
+    for source in ("white", "flicker", "dac", "tdc"):
+        case.add(cycle, "noise", source, 1 if on else 0)
+
+
+def start_cycle(params):
+    """First reference cycle after the DCO runs."""
+    return int(math.ceil(params["bias"]["settle_s"] * REFERENCE_HZ)) + 4
+
+
+def ratio_of(words):
+    return words["n_integer"] + words["fraction"] / 65536
+
+
+# settling after a phase step, for the loop bench
+
+SETTLE_LOCK_CYCLES = 400
+SETTLE_REFERENCE = 20
+
+
+def settle(params, presets, phase_step_s, cycles, folder):
+    """Phase error in seconds at each reference cycle after a DCO phase step of phase_step_s,
+    from the preset state in closed loop, noise off; the first value is the cycle of the step."""
+    params = load_params(params)
+    words = read_presets(presets) if isinstance(presets, (str, Path)) else dict(presets)
+    if int(cycles) < 2:
+        raise ModelError("settle needs two or more cycles")
+    if built(folder) is None:
+        build(folder)
+    case = Case("settle")
+    noise(case, 0, on=False)
+    ratio = ratio_of(words)
+    case.add(0, "target", ratio)
+    loop_words = dict(words)
+    control = words["control"]
+    loop_words["control"] = control & ~0x1
+    bus_writes(case, BUS_START, loop_words)
+    closed = start_cycle(params)
+    case.add(closed, "write", ADDRESS["control"], control)
+    step_cycle = closed + SETTLE_LOCK_CYCLES
+    case.add(step_cycle, "dco_step", float(phase_step_s))
+    case.add(step_cycle + int(cycles) + 1, "finish")
+    run = run_case(folder, params, case)
+    _no_assertions(run, case)
+
+    period = 1.0 / (ratio * REFERENCE_HZ)
+    before = (run.cycles > step_cycle - SETTLE_REFERENCE) & (run.cycles <= step_cycle)
+    if not np.all(run.lock[before]):
+        raise ModelError("settle: the loop is not in lock before the step")
+    reference = np.mean(run.theta[before])
+    after = run.cycles > step_cycle
+    errors = -(run.theta[after] - reference) * period
+    return [float(e) for e in errors[:int(cycles)]]
+
+
+def _no_assertions(run, case):
+    if run.assertions:
+        cycle, name, detail = run.assertions[0]
+        raise ModelError(f"case {case.name}: assertion {name} at cycle {cycle} ({detail})")
+
+
+# figures
+
+COLD_RATIOS = (6.02, 6.99, 11.02, 11.99)
+JITTER_RATIO = 11.99
+LOCK_LIMIT_CYCLES = 3000
+TRACK_CYCLES = 400
+STEP_CYCLES = 500
+STEP_COUNT = 4
+RECORD_CYCLES = 40000
+SAMPLES_A_CYCLE = 4
+SPUR_INTEGER = 11
+SPUR_FRACTIONS = (2 ** -12, 0.5 - 2 ** -12, 0.5 + 2 ** -12, 1 - 2 ** -12, 0.2, 0.37)
+SPUR_NEAR = (2 ** -12, 0.5 + 2 ** -12, 1 - 2 ** -12)
+RELOCK_STEPS_HZ = (1e6, -1e6, 50e6, -50e6, 100e6, -100e6)
+RELOCK_SEGMENT = 1500
+RELOCK_HOLD = 64
+RELOCK_GAINS = (1.0, 0.9, 1.1)
+GAIN_SETTLE = 1000
+RESET_RELEASE = 2
+
+
+def _name(value):
+    return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+def closed_case(params, name, ratio, random_noise, dither=True, seed=SEED):
+    """Case that calibrates for ratio over the bus and closes the loop; returns it and the closing cycle."""
+    case = Case(name)
+    noise(case, 0, on=random_noise, seed=seed)
+    case.add(0, "target", ratio)
+    words = calibrated_words(params, ratio, dither=dither)
+    control = words["control"]
+    words["control"] = control & ~0x1
+    bus_writes(case, BUS_START, words)
+    closed = start_cycle(params)
+    case.add(closed, "write", ADDRESS["control"], control)
+    case.add(closed, "tc_check", ADDRESS["tc"], TC_LIMIT)
+    return case, closed
+
+
+def first_lock(run):
+    locked = np.nonzero(run.lock > 0)[0]
+    return int(run.cycles[locked[0]]) if locked.size else None
+
+
+def cold_start(params, folder, ratio):
+    """Reference cycles from reset release to the lock flag, and whether lock held to the end."""
+    case, closed = closed_case(params, f"cold_{_name(ratio)}", ratio, random_noise=True)
+    case.add(closed + LOCK_LIMIT_CYCLES, "finish")
+    run = run_case(folder, params, case)
+    locked = first_lock(run)
+    held = locked is not None and bool(np.all(run.lock[run.cycles >= locked]))
+    return run, (None if locked is None else locked - RESET_RELEASE), held
+
+
+def bandwidth(params, folder, ratio=JITTER_RATIO):
+    """Closed-loop bandwidth and peaking from reference phase steps, noise off."""
+    period = 1.0 / (ratio * REFERENCE_HZ)
+    step = 0.5 * period
+    case, closed = closed_case(params, "bandwidth", ratio, random_noise=False)
+    first = closed + TRACK_CYCLES
+    for k in range(STEP_COUNT):
+        case.add(first + k * STEP_CYCLES, "ref_step", step if k % 2 == 0 else -step)
+    case.add(first + STEP_COUNT * STEP_CYCLES + 1, "finish")
+    run = run_case(folder, params, case)
+
+    responses = []
+    for k in range(STEP_COUNT):
+        at = first + k * STEP_CYCLES
+        before = (run.cycles > at - 20) & (run.cycles <= at)
+        after = (run.cycles > at) & (run.cycles <= at + STEP_CYCLES)
+        sign = 1.0 if k % 2 == 0 else -1.0
+        responses.append(-(run.theta[after] - np.mean(run.theta[before])) * period / (sign * step))
+    response = np.mean(responses, axis=0)
+    freq = np.logspace(4, math.log10(REFERENCE_HZ / 2), 400)
+    transfer = meas.step_transfer(response, REFERENCE_HZ, freq)
+    found, peaking = meas.bandwidth_peaking(freq, transfer)
+    return run, found, peaking, (freq, transfer)
+
+
+def record_case(params, name, ratio, sources, dither=True, nonlinear=True, seed=SEED):
+    """Phase record of RECORD_CYCLES in lock with the named noise sources on."""
+    case, closed = closed_case(params, name, ratio, random_noise=False, dither=dither, seed=seed)
+    for source in sources:
+        case.add(0, "noise", source, 1)
+    case.add(0, "nonlinear", 1 if nonlinear else 0)
+    start = closed + TRACK_CYCLES
+    case.add(start, "record", 1)
+    case.add(start + RECORD_CYCLES, "finish")
+    return case
+
+
+def phase_seconds(run, ratio):
+    if run.samples.size < RECORD_CYCLES * SAMPLES_A_CYCLE - 8:
+        raise ModelError(f"phase record holds {run.samples.size} samples")
+    return run.samples / (ratio * REFERENCE_HZ)
+
+
+def analytic_jitter(params, ratio, freq, transfer, tc_error):
+    """Estimates of the TDC quantisation, DAC code step and cancellation residue through the loop."""
+    f0 = ratio * REFERENCE_HZ
+    step = params["tdc"]["step_s"]
+    calibration = calibrate(params, ratio)
+    kdco = calibration["kdco"]
+    s = 2j * np.pi * freq
+    z = np.exp(s / REFERENCE_HZ)
+    closed = np.abs(transfer) ** 2
+    open_share = np.abs(1.0 - transfer) ** 2
+    hold = np.abs(np.sinc(freq / REFERENCE_HZ)) ** 2
+
+    # quantisation of the TDC, white at the reference rate, input referred
+    tdc = 2.0 * step ** 2 / 12.0 / REFERENCE_HZ * closed
+
+    # DAC code step: a uniform code error held each cycle, integrated to phase
+    dac = 2.0 * (kdco ** 2 / 12.0) / REFERENCE_HZ * hold / (f0 * 2 * np.pi * freq) ** 2 * open_share
+
+    # cancellation residue: the Tc error times the first-order shaped MASH phase
+    shaped = np.abs(1.0 - 1.0 / z) ** 2
+    cancel = 2.0 * (tc_error / f0) ** 2 / 12.0 / REFERENCE_HZ * shaped * closed
+
+    def rms(psd):
+        band = (freq >= 10e3) & (freq <= 50e6)
+        width = np.diff(freq[band])
+        return math.sqrt(float(np.sum(0.5 * (psd[band][1:] + psd[band][:-1]) * width)))
+
+    return rms(tdc), rms(dac), rms(cancel)
+
+
+def jitter(params, folder, freq, transfer, ratio=JITTER_RATIO):
+    """Integrated jitter with every source on, and each source's share."""
+    runs = {}
+    for name, sources in (("all", ("white", "flicker", "dac", "tdc")), ("none", ()),
+                          ("dco", ("white", "flicker")), ("dac", ("dac",)), ("tdc", ("tdc",))):
+        run = run_case(folder, params, record_case(params, f"jitter_{name}", ratio, sources))
+        runs[name] = (run, meas.jitter_rms(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ))
+
+    floor = runs["none"][1]
+
+    def above_floor(name):
+        return math.sqrt(max(runs[name][1] ** 2 - floor ** 2, 0.0))
+
+    tc_errors = [error for _, error in runs["none"][0].tc_errors]
+    if not tc_errors:
+        raise ModelError("jitter: the Tc check never ran")
+    quantisation, dac_step, cancel = analytic_jitter(params, ratio, freq, transfer, tc_errors[-1])
+
+    # the noiseless run holds the TDC's quantisation and INL, the DAC code step and the residue
+    tdc_deterministic = math.sqrt(max(floor ** 2 - dac_step ** 2 - cancel ** 2, quantisation ** 2))
+    figures = dict(jitter_ps=runs["all"][1] * 1e12,
+                   jitter_dco_ps=above_floor("dco") * 1e12,
+                   jitter_tdc_ps=math.sqrt(tdc_deterministic ** 2 + above_floor("tdc") ** 2) * 1e12,
+                   jitter_dac_ps=above_floor("dac") * 1e12,
+                   jitter_dac_step_ps=dac_step * 1e12,
+                   jitter_cancel_ps=cancel * 1e12,
+                   jitter_floor_ps=floor * 1e12)
+    return [run for run, _ in runs.values()], figures
+
+
+def spur_sweep(params, folder):
+    """Worst spur over the fraction sweep, and without the dither on the fractions near 0, 1/2 and 1."""
+    levels, no_dither, runs = {}, {}, []
+    for fraction in SPUR_FRACTIONS:
+        ratio = SPUR_INTEGER + fraction
+        run = run_case(folder, params, record_case(params, f"spur_{_name(fraction)}", ratio, ()))
+        runs.append(run)
+        levels[fraction] = meas.worst_spur(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ,
+                                           ratio * REFERENCE_HZ)[1]
+        if fraction in SPUR_NEAR:
+            run = run_case(folder, params, record_case(params, f"spur_nodither_{_name(fraction)}", ratio, (),
+                                                       dither=False))
+            runs.append(run)
+            no_dither[fraction] = meas.worst_spur(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ,
+                                                  ratio * REFERENCE_HZ)[1]
+    worst_fraction, worst = meas.worst_case(levels)
+    return runs, dict(spur_dbc=worst, spur_fraction=worst_fraction,
+                      spur_no_dither_dbc=meas.worst_case(no_dither)[1])
+
+
+def relock_base(params):
+    """Highest N whose band holds every relock step between codes 128 and 895, from mid-code."""
+    span = max(abs(step) for step in RELOCK_STEPS_HZ)
+    bases = []
+    for band, curve in band_table(params).items():
+        middle = frequency_at(curve, 512)
+        if (frequency_at(curve, 128) <= middle - span and frequency_at(curve, 895) >= middle + span
+                and 6.0 * REFERENCE_HZ <= middle - span and middle + span <= 12.0 * REFERENCE_HZ):
+            bases.append(middle)
+    if not bases:
+        raise ModelError("no band holds the relock steps between codes 128 and 895")
+    return round(max(bases) / REFERENCE_HZ * 65536) / 65536
+
+
+def relock(params, folder, gain=1.0):
+    """Worst time in microseconds to settle within T/16 and hold it after each fraction step."""
+    base = relock_base(params)
+    case, closed = closed_case(params, f"relock_{_name(gain)}", base, random_noise=True)
+    at = closed + TRACK_CYCLES
+    if gain != 1.0:
+        case.add(at, "dac_gain", float(gain))
+        at += GAIN_SETTLE
+    segments = []
+    for step_hz in RELOCK_STEPS_HZ:
+        for ratio in (base + step_hz / REFERENCE_HZ, base):
+            n_integer, fraction = split_n(ratio)
+            case.add(at, "write", ADDRESS["n_integer"], n_integer)
+            case.add(at + 1, "write", ADDRESS["fraction"], fraction)
+            case.add(at + 1, "target", n_integer + fraction / 65536)
+            segments.append((at, n_integer + fraction / 65536))
+            at += RELOCK_SEGMENT
+    case.add(at, "finish")
+    run = run_case(folder, params, case)
+
+    times = []
+    for begin, ratio in segments:
+        inside = (run.cycles > begin) & (run.cycles <= begin + RELOCK_SEGMENT)
+        theta = run.theta[inside]
+        final = np.mean(theta[-RELOCK_HOLD:])
+        settled = meas.settled_after(theta - final, 1.0 / 16.0, RELOCK_HOLD)
+        if settled is None or not run.lock[inside][-1]:
+            times.append(None)
+        else:
+            times.append(settled / REFERENCE_HZ * 1e6)
+    return run, times
+
+
+def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "relock")):
+    """Model figures at the parameter file's corner; builds the model into folder if needed."""
+    params = load_params(params)
+    folder = Path(folder).resolve()
+    if built(folder) is None:
+        build(folder)
+    found, runs = {}, []
+
+    if "cold" in cases:
+        locked = 0
+        for ratio in COLD_RATIOS:
+            run, cycles, held = cold_start(params, folder, ratio)
+            runs.append(run)
+            found[f"lock_us_{_name(ratio)}"] = None if cycles is None else cycles / REFERENCE_HZ * 1e6
+            locked += cycles is not None and held
+        found["cold_locks"] = locked
+
+    transfer = None
+    if "bandwidth" in cases or "jitter" in cases:
+        run, found["bandwidth_mhz"], found["peaking_db"], transfer = bandwidth(params, folder)
+        found["bandwidth_mhz"] /= 1e6
+        runs.append(run)
+        tc_errors = [error for _, error in run.tc_errors]
+        if tc_errors:
+            found["tc_error_pct"] = 100 * tc_errors[-1]
+
+    if "jitter" in cases:
+        more, figures_found = jitter(params, folder, *transfer)
+        runs += more
+        found.update(figures_found)
+
+    if "spur" in cases:
+        more, figures_found = spur_sweep(params, folder)
+        runs += more
+        found.update(figures_found)
+
+    if "relock" in cases:
+        worst = []
+        for gain in RELOCK_GAINS:
+            run, times = relock(params, folder, gain)
+            runs.append(run)
+            value = None if any(t is None for t in times) else max(times)
+            found[f"relock_us_gain_{_name(gain)}"] = value
+            worst.append(value)
+        found["relock_us"] = None if any(v is None for v in worst) else max(worst)
+
+    found["assertions"] = sum(len(run.assertions) for run in runs)
+    found["model_cpu_s"] = sum(run.cpu_s for run in runs)
+    return found
+
+
+def short_figures(params, folder):
+    """Bandwidth, peaking and relock alone, the short case for a planted DAC fault."""
+    return figures(params, folder, cases=("bandwidth", "relock"))
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="real-number model figures from a parameter file")
+    parser.add_argument("params")
+    parser.add_argument("folder")
+    parser.add_argument("--simulator", choices=SIMULATORS, default="verilator")
+    parser.add_argument("--short", action="store_true", help="bandwidth and relock alone")
+    arguments = parser.parse_args()
+    build(arguments.folder, arguments.simulator)
+    found = short_figures(arguments.params, arguments.folder) if arguments.short else \
+        figures(arguments.params, arguments.folder)
+    for name, value in found.items():
+        print(f"{name} = {'none' if value is None else f'{value:.6g}'}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, meas.MeasurementError, ValueError, OSError) as error:
+        raise SystemExit(f"model failed: {error}")
