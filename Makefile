@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
 
-.PHONY: all setup tools netlist rtl test loop check clean
+.PHONY: all setup tools netlist rtl estimate test loop check clean
 
 all: netlist rtl
 
@@ -37,6 +37,11 @@ rtl: build/rtl/pll_cosim.vvp
 build/rtl/pll_cosim.vvp: $(RTL_SOURCES) benches/cosim/pll_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s pll_cosim $(RTL_SOURCES) benches/cosim/pll_cosim.sv
+
+estimate: $(RTL_SOURCES) flow/estimate.ys flow/estimate.tcl
+	@mkdir -p build/estimate
+	yosys -q -l build/estimate/yosys.log flow/estimate.ys
+	sta -no_splash -exit flow/estimate.tcl | tee build/estimate/sta.log
 
 test: setup all
 	PYTHONPATH=benches $(PYTHON) -m pytest -q tests

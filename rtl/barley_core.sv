@@ -26,7 +26,17 @@ module barley_core (
     localparam logic [4:0] RESET_BAND      = 5'd16;
     localparam logic [9:0] RESET_DAC       = 10'd512;
 
+    localparam integer OVERRIDE_BAND  = 0;
+    localparam integer OVERRIDE_DAC   = 1;
+    localparam integer OVERRIDE_TC    = 2;
+    localparam integer OVERRIDE_KDCO  = 3;
+    localparam integer OVERRIDE_GAIN  = 4;
+    localparam integer OVERRIDE_GD    = 5;
+    localparam integer OVERRIDE_TABLE = 6;
+
     logic rst_n_ref;
+    logic clk_calibration;
+    logic calibration_clock_on;
 
     barley_reset_sync reset_sync (
         .clk       (clk_ref),
@@ -34,23 +44,94 @@ module barley_core (
         .rst_n_sync(rst_n_ref)
     );
 
-    logic               loop_enable;
+    // configuration and status
+    logic               enable;
     logic               start_dither_enable;
-    logic               dac_override;
-    logic [4:0]         band_setting;
-    logic [9:0]         dac_start;
-    logic [15:0]        tc;
-    logic [15:0]        gp;
-    logic [15:0]        gi;
-    logic [15:0]        gd;
-    logic [3:0]         n_integer_held;
-    logic [15:0]        fraction_held;
-    logic               mash_dither_held;
-    logic               update_request;
-    logic               update_ack;
+    logic               mash_dither_enable;
+    logic               inl_enable;
+    logic               auto_relock;
+    logic               tc_trim_enable;
+    logic               gd_learn_enable;
+    logic [3:0]         n_integer;
+    logic [15:0]        fraction;
+    logic               n_commit;
+    logic [6:0]         override;
+    logic [4:0]         band_value;
+    logic [9:0]         dac_value;
+    logic [3:0]         integral_shift;
+    logic [3:0]         lock_shift;
+    logic [3:0]         loss_shift;
+    logic [3:0]         tc_step_shift;
+    logic [3:0]         gd_step_shift;
+    logic [3:0]         count_length;
+    logic [3:0]         calibration_length;
+    logic [7:0]         dac_offset;
+    logic [9:0]         window_low;
+    logic [9:0]         window_high;
+    logic [5:0]         inl_index;
+    logic               tc_write;
+    logic               kdco_write;
+    logic               c0_write;
+    logic               gp_write;
+    logic               gd_write;
+    logic               inl_write;
+
+    // sequencer and loop
     logic               missing_stop;
     logic               lock_lost;
-    logic signed [18:0] phase;
+    logic               calibration_fail;
+    logic               frequency_locked;
+    logic               calibrating;
+    logic [3:0]         state;
+    logic [15:0]        tc;
+    logic signed [15:0] gd;
+    logic [15:0]        gp;
+    logic [15:0]        kdco;
+    logic [15:0]        c0;
+    logic [15:0]        count_target;
+    logic [13:0]        count_last;
+    logic [4:0]         bracket_low;
+    logic [4:0]         bracket_high;
+    logic [3:0][13:0]   bracket_counts;
+    logic [1:0][9:0]    predicted;
+    logic [9:0]         chosen_code;
+    logic [1:0][13:0]   table_counts;
+    logic [15:0]        tc_samples;
+    logic [15:0]        tc_measured;
+    logic [623:0]       inl_table;
+    logic               tdc_clear;
+    logic               tdc_run;
+    logic               tdc_compute;
+    logic               tdc_busy;
+
+    logic               closed;
+    logic               cancel;
+    logic               holdoff;
+    logic [9:0]         dac_open;
+    logic               integral_load;
+    logic [13:0]        integral_load_value;
+    logic [13:0]        integral_code;
+    logic               sequencer_tc_load;
+    logic [15:0]        sequencer_tc_value;
+    logic               trims;
+    logic               conversion_valid;
+    logic [9:0]         conversion_code;
+    logic [4:0]         conversion_position;
+    logic               conversion_first_lap;
+    logic signed [21:0] error;
+    logic               error_valid;
+
+    // divider domain words
+    logic [3:0]         divider_n_integer;
+    logic [15:0]        divider_fraction;
+    logic               divider_dither;
+    logic [1:0]         divider_mode;
+    logic signed [3:0]  divider_adjust;
+    logic               divider_request;
+    logic               divider_ack;
+    logic [16:0]        first_accumulator;
+    logic               second_carry;
+    logic [13:0]        count_gray;
 
     barley_registers #(
         .RESET_N_INTEGER(RESET_N_INTEGER),
@@ -64,68 +145,238 @@ module barley_core (
         .write              (write),
         .read               (read),
         .rdata              (rdata),
-        .loop_enable        (loop_enable),
+        .enable             (enable),
         .start_dither_enable(start_dither_enable),
-        .dac_override       (dac_override),
-        .band_setting       (band_setting),
-        .dac_start          (dac_start),
-        .tc                 (tc),
-        .gp                 (gp),
-        .gi                 (gi),
-        .gd                 (gd),
-        .n_integer_held     (n_integer_held),
-        .fraction_held      (fraction_held),
-        .mash_dither_held   (mash_dither_held),
-        .update_request     (update_request),
-        .update_ack         (update_ack),
+        .mash_dither_enable (mash_dither_enable),
+        .inl_enable         (inl_enable),
+        .auto_relock        (auto_relock),
+        .tc_trim_enable     (tc_trim_enable),
+        .gd_learn_enable    (gd_learn_enable),
+        .n_integer          (n_integer),
+        .fraction           (fraction),
+        .n_commit           (n_commit),
+        .override           (override),
+        .band_value         (band_value),
+        .dac_value          (dac_value),
+        .integral_shift     (integral_shift),
+        .lock_shift         (lock_shift),
+        .loss_shift         (loss_shift),
+        .tc_step_shift      (tc_step_shift),
+        .gd_step_shift      (gd_step_shift),
+        .count_length       (count_length),
+        .calibration_length (calibration_length),
+        .dac_offset         (dac_offset),
+        .window_low         (window_low),
+        .window_high        (window_high),
+        .inl_index          (inl_index),
+        .tc_write           (tc_write),
+        .kdco_write         (kdco_write),
+        .c0_write           (c0_write),
+        .gp_write           (gp_write),
+        .gd_write           (gd_write),
+        .inl_write          (inl_write),
         .lock               (lock),
         .missing_stop       (missing_stop),
         .lock_lost          (lock_lost),
+        .calibration_fail   (calibration_fail),
+        .frequency_locked   (frequency_locked),
+        .calibrating        (calibrating),
+        .state              (state),
         .band               (band),
-        .dac                (dac)
+        .dac                (dac),
+        .tc                 (tc),
+        .kdco               (kdco),
+        .c0                 (c0),
+        .gp                 (gp),
+        .gd                 (gd),
+        .count_target       (count_target),
+        .count_last         (count_last),
+        .bracket_low        (bracket_low),
+        .bracket_high       (bracket_high),
+        .bracket_counts     (bracket_counts),
+        .predicted          (predicted),
+        .chosen_code        (chosen_code),
+        .table_counts       (table_counts),
+        .tc_samples         (tc_samples),
+        .inl_table          (inl_table)
+    );
+
+    // calibration logic is clocked only while it works
+    assign calibration_clock_on = calibrating || tdc_busy || inl_write;
+
+    barley_clock_gate calibration_gate (
+        .clk      (clk_ref),
+        .enable   (calibration_clock_on),
+        .clk_gated(clk_calibration)
+    );
+
+    barley_sequencer #(
+        .RESET_BAND     (RESET_BAND),
+        .RESET_DAC      (RESET_DAC),
+        .RESET_N_INTEGER(RESET_N_INTEGER)
+    ) sequencer (
+        .clk                (clk_ref),
+        .clk_gated          (clk_calibration),
+        .rst_n              (rst_n_ref),
+        .enable             (enable),
+        .auto_relock        (auto_relock),
+        .mash_dither_enable (mash_dither_enable),
+        .n_integer          (n_integer),
+        .fraction           (fraction),
+        .n_commit           (n_commit),
+        .band_override      (override[OVERRIDE_BAND]),
+        .band_value         (band_value),
+        .dac_override       (override[OVERRIDE_DAC]),
+        .dac_value          (dac_value),
+        .kdco_override      (override[OVERRIDE_KDCO]),
+        .kdco_write         (kdco_write),
+        .kdco_value         (wdata),
+        .c0_write           (c0_write),
+        .c0_value           (wdata),
+        .tc_override        (override[OVERRIDE_TC]),
+        .gain_override      (override[OVERRIDE_GAIN]),
+        .gp_write           (gp_write),
+        .gp_value           (wdata),
+        .count_length       (count_length),
+        .calibration_length (calibration_length),
+        .dac_offset         (dac_offset),
+        .count_gray         (count_gray),
+        .divider_n_integer  (divider_n_integer),
+        .divider_fraction   (divider_fraction),
+        .divider_dither     (divider_dither),
+        .divider_mode       (divider_mode),
+        .divider_adjust     (divider_adjust),
+        .divider_request    (divider_request),
+        .divider_ack        (divider_ack),
+        .lock               (lock),
+        .lock_lost          (lock_lost),
+        .error              (error),
+        .error_valid        (error_valid),
+        .conversion_code    (conversion_code),
+        .window_low         (window_low),
+        .window_high        (window_high),
+        .integral_code      (integral_code),
+        .tc                 (tc),
+        .tdc_clear          (tdc_clear),
+        .tdc_run            (tdc_run),
+        .tdc_compute        (tdc_compute),
+        .tdc_busy           (tdc_busy),
+        .tc_measured        (tc_measured),
+        .tdc_samples        (tc_samples),
+        .band               (band),
+        .dac_open           (dac_open),
+        .closed             (closed),
+        .cancel             (cancel),
+        .holdoff            (holdoff),
+        .integral_load      (integral_load),
+        .integral_load_value(integral_load_value),
+        .tc_load            (sequencer_tc_load),
+        .tc_load_value      (sequencer_tc_value),
+        .trims              (trims),
+        .gp                 (gp),
+        .kdco               (kdco),
+        .c0                 (c0),
+        .state              (state),
+        .calibration_fail   (calibration_fail),
+        .frequency_locked   (frequency_locked),
+        .busy               (calibrating),
+        .count_last         (count_last),
+        .count_target       (count_target),
+        .bracket_low        (bracket_low),
+        .bracket_high       (bracket_high),
+        .bracket_counts     (bracket_counts),
+        .predicted          (predicted),
+        .chosen_code        (chosen_code),
+        .table_counts       (table_counts)
+    );
+
+    barley_tdc_calibration tdc_calibration (
+        .clk                 (clk_calibration),
+        .rst_n               (rst_n_ref),
+        .clear               (tdc_clear),
+        .run                 (tdc_run),
+        .compute             (tdc_compute),
+        .table_override      (override[OVERRIDE_TABLE]),
+        .window_low          (window_low),
+        .window_high         (window_high),
+        .conversion_valid    (conversion_valid),
+        .conversion_code     (conversion_code),
+        .conversion_position (conversion_position),
+        .conversion_first_lap(conversion_first_lap),
+        .table_write         (inl_write),
+        .table_index         (inl_index),
+        .table_data          (wdata[12:0]),
+        .busy                (tdc_busy),
+        .tc_measured         (tc_measured),
+        .samples             (tc_samples),
+        .inl_table           (inl_table)
+    );
+
+    barley_loop #(
+        .RESET_DAC(RESET_DAC)
+    ) loop (
+        .clk                 (clk_ref),
+        .rst_n               (rst_n_ref),
+        .closed              (closed),
+        .cancel              (cancel),
+        .holdoff             (holdoff),
+        .dac_open            (dac_open),
+        .integral_load       (integral_load),
+        .integral_load_value (integral_load_value),
+        .tc_load             (sequencer_tc_load || tc_write),
+        .tc_load_value       (tc_write ? wdata : sequencer_tc_value),
+        .tc_trim             (trims && tc_trim_enable && !override[OVERRIDE_TC]),
+        .tc_step_shift       (tc_step_shift),
+        .gd_load             (gd_write),
+        .gd_load_value       (wdata),
+        .gd_learn            (trims && gd_learn_enable && !override[OVERRIDE_GD]),
+        .gd_step_shift       (gd_step_shift),
+        .gp                  (gp),
+        .integral_shift      (integral_shift),
+        .lock_shift          (lock_shift),
+        .loss_shift          (loss_shift),
+        .start_dither_enable (start_dither_enable),
+        .inl_enable          (inl_enable),
+        .inl_table           (inl_table),
+        .first_accumulator   (first_accumulator),
+        .second_carry        (second_carry),
+        .fine                (fine),
+        .coarse_a            (coarse_a),
+        .coarse_b            (coarse_b),
+        .done                (done),
+        .bank                (bank),
+        .dith                (dith),
+        .dac                 (dac),
+        .integral_code       (integral_code),
+        .tc                  (tc),
+        .gd                  (gd),
+        .lock                (lock),
+        .lock_lost           (lock_lost),
+        .missing_stop        (missing_stop),
+        .conversion_valid    (conversion_valid),
+        .conversion_code     (conversion_code),
+        .conversion_position (conversion_position),
+        .conversion_first_lap(conversion_first_lap),
+        .error               (error),
+        .error_valid         (error_valid)
     );
 
     barley_divider_control #(
         .RESET_N_INTEGER(RESET_N_INTEGER)
     ) divider (
-        .clk_div        (clk_div),
-        .rst_n          (rst_n),
-        .n_integer_word (n_integer_held),
-        .fraction_word  (fraction_held),
-        .dither_word    (mash_dither_held),
-        .update_request (update_request),
-        .update_ack     (update_ack),
-        .modulus        (mod),
-        .phase          (phase)
-    );
-
-    barley_loop #(
-        .RESET_BAND(RESET_BAND),
-        .RESET_DAC (RESET_DAC)
-    ) loop (
-        .clk                (clk_ref),
-        .rst_n              (rst_n_ref),
-        .loop_enable        (loop_enable),
-        .start_dither_enable(start_dither_enable),
-        .dac_override       (dac_override),
-        .band_setting       (band_setting),
-        .dac_start          (dac_start),
-        .tc                 (tc),
-        .gp                 (gp),
-        .gi                 (gi),
-        .gd                 (gd),
-        .phase              (phase),
-        .fine               (fine),
-        .coarse_a           (coarse_a),
-        .coarse_b           (coarse_b),
-        .done               (done),
-        .bank               (bank),
-        .dith               (dith),
-        .band               (band),
-        .dac                (dac),
-        .lock               (lock),
-        .missing_stop       (missing_stop),
-        .lock_lost          (lock_lost)
+        .clk_div          (clk_div),
+        .rst_n            (rst_n),
+        .n_integer_word   (divider_n_integer),
+        .fraction_word    (divider_fraction),
+        .dither_word      (divider_dither),
+        .mode_word        (divider_mode),
+        .adjust_word      (divider_adjust),
+        .update_request   (divider_request),
+        .update_ack       (divider_ack),
+        .modulus          (mod),
+        .first_accumulator(first_accumulator),
+        .second_carry     (second_carry),
+        .count_gray       (count_gray)
     );
 
 endmodule

@@ -3,70 +3,122 @@ module barley_registers #(
     parameter logic [4:0] RESET_BAND      = 5'd16,
     parameter logic [9:0] RESET_DAC       = 10'd512
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
+    input  logic               clk,
+    input  logic               rst_n,
 
-    input  logic [5:0]  addr,
-    input  logic [15:0] wdata,
-    input  logic        write,
-    input  logic        read,
-    output logic [15:0] rdata,
+    input  logic [5:0]         addr,
+    input  logic [15:0]        wdata,
+    input  logic               write,
+    input  logic               read,
+    output logic [15:0]        rdata,
 
-    output logic        loop_enable,
-    output logic        start_dither_enable,
-    output logic        dac_override,
-    output logic [4:0]  band_setting,
-    output logic [9:0]  dac_start,
-    output logic [15:0] tc,
-    output logic [15:0] gp,
-    output logic [15:0] gi,
-    output logic [15:0] gd,
+    // configuration
+    output logic               enable,
+    output logic               start_dither_enable,
+    output logic               mash_dither_enable,
+    output logic               inl_enable,
+    output logic               auto_relock,
+    output logic               tc_trim_enable,
+    output logic               gd_learn_enable,
+    output logic [3:0]         n_integer,
+    output logic [15:0]        fraction,
+    output logic               n_commit,
+    output logic [6:0]         override,
+    output logic [4:0]         band_value,
+    output logic [9:0]         dac_value,
+    output logic [3:0]         integral_shift,
+    output logic [3:0]         lock_shift,
+    output logic [3:0]         loss_shift,
+    output logic [3:0]         tc_step_shift,
+    output logic [3:0]         gd_step_shift,
+    output logic [3:0]         count_length,
+    output logic [3:0]         calibration_length,
+    output logic [7:0]         dac_offset,
+    output logic [9:0]         window_low,
+    output logic [9:0]         window_high,
+    output logic [5:0]         inl_index,
 
-    output logic [3:0]  n_integer_held,
-    output logic [15:0] fraction_held,
-    output logic        mash_dither_held,
-    output logic        update_request,
-    input  logic        update_ack,
+    // words the logic writes, loaded over the bus only under their override bit
+    output logic               tc_write,
+    output logic               kdco_write,
+    output logic               c0_write,
+    output logic               gp_write,
+    output logic               gd_write,
+    output logic               inl_write,
 
-    input  logic        lock,
-    input  logic        missing_stop,
-    input  logic        lock_lost,
-    input  logic [4:0]  band,
-    input  logic [9:0]  dac
+    // readback
+    input  logic               lock,
+    input  logic               missing_stop,
+    input  logic               lock_lost,
+    input  logic               calibration_fail,
+    input  logic               frequency_locked,
+    input  logic               calibrating,
+    input  logic [3:0]         state,
+    input  logic [4:0]         band,
+    input  logic [9:0]         dac,
+    input  logic [15:0]        tc,
+    input  logic [15:0]        kdco,
+    input  logic [15:0]        c0,
+    input  logic [15:0]        gp,
+    input  logic [15:0]        gd,
+    input  logic [15:0]        count_target,
+    input  logic [13:0]        count_last,
+    input  logic [4:0]         bracket_low,
+    input  logic [4:0]         bracket_high,
+    input  logic [3:0][13:0]   bracket_counts,
+    input  logic [1:0][9:0]    predicted,
+    input  logic [9:0]         chosen_code,
+    input  logic [1:0][13:0]   table_counts,
+    input  logic [15:0]        tc_samples,
+    input  logic [623:0]       inl_table
 );
 
-    localparam logic [5:0] ADDR_CONTROL   = 6'h00;
-    localparam logic [5:0] ADDR_N_INTEGER = 6'h01;
-    localparam logic [5:0] ADDR_FRACTION  = 6'h02;
-    localparam logic [5:0] ADDR_BAND      = 6'h03;
-    localparam logic [5:0] ADDR_DAC_START = 6'h04;
-    localparam logic [5:0] ADDR_TC        = 6'h05;
-    localparam logic [5:0] ADDR_GP        = 6'h06;
-    localparam logic [5:0] ADDR_GI        = 6'h07;
-    localparam logic [5:0] ADDR_GD        = 6'h08;
-    localparam logic [5:0] ADDR_STATUS    = 6'h09;
-    localparam logic [5:0] ADDR_BAND_READ = 6'h0a;
-    localparam logic [5:0] ADDR_DAC_READ  = 6'h0b;
+    localparam logic [5:0] ADDR_CONTROL         = 6'h00;
+    localparam logic [5:0] ADDR_N_INTEGER       = 6'h01;
+    localparam logic [5:0] ADDR_FRACTION        = 6'h02;
+    localparam logic [5:0] ADDR_OVERRIDE        = 6'h03;
+    localparam logic [5:0] ADDR_STATUS          = 6'h04;
+    localparam logic [5:0] ADDR_STATE           = 6'h05;
+    localparam logic [5:0] ADDR_BAND            = 6'h06;
+    localparam logic [5:0] ADDR_DAC             = 6'h07;
+    localparam logic [5:0] ADDR_TC              = 6'h08;
+    localparam logic [5:0] ADDR_KDCO            = 6'h09;
+    localparam logic [5:0] ADDR_C0              = 6'h0a;
+    localparam logic [5:0] ADDR_GP              = 6'h0b;
+    localparam logic [5:0] ADDR_GD              = 6'h0c;
+    localparam logic [5:0] ADDR_FILTER          = 6'h0d;
+    localparam logic [5:0] ADDR_LOCK_THRESHOLDS = 6'h0e;
+    localparam logic [5:0] ADDR_LMS             = 6'h0f;
+    localparam logic [5:0] ADDR_CALIBRATION     = 6'h10;
+    localparam logic [5:0] ADDR_WINDOW_LOW      = 6'h11;
+    localparam logic [5:0] ADDR_WINDOW_HIGH     = 6'h12;
+    localparam logic [5:0] ADDR_COUNT_TARGET    = 6'h13;
+    localparam logic [5:0] ADDR_COUNT_LAST      = 6'h14;
+    localparam logic [5:0] ADDR_BRACKET         = 6'h15;
+    localparam logic [5:0] ADDR_BRACKET_COUNT   = 6'h16;
+    localparam logic [5:0] ADDR_PREDICTED_LOW   = 6'h1a;
+    localparam logic [5:0] ADDR_PREDICTED_HIGH  = 6'h1b;
+    localparam logic [5:0] ADDR_CHOSEN_CODE     = 6'h1c;
+    localparam logic [5:0] ADDR_TABLE_LOW       = 6'h1d;
+    localparam logic [5:0] ADDR_TABLE_HIGH      = 6'h1e;
+    localparam logic [5:0] ADDR_TC_SAMPLES      = 6'h1f;
+    localparam logic [5:0] ADDR_INL_INDEX       = 6'h20;
+    localparam logic [5:0] ADDR_INL_DATA        = 6'h21;
 
-    logic        mash_dither_enable;
-    logic [3:0]  n_integer;
-    logic [15:0] fraction;
-    logic [3:0]  n_integer_staged;
-    logic        staged_too_large;
-    logic        n_refused;
-    logic        missing_stop_seen;
-    logic        lock_lost_seen;
-    logic        ack_synced;
-    logic        transfer_pending;
-    logic        transfer_busy;
-    logic        fraction_accepted;
+    localparam integer OVERRIDE_BAND  = 0;
+    localparam integer OVERRIDE_DAC   = 1;
+    localparam integer OVERRIDE_TC    = 2;
+    localparam integer OVERRIDE_KDCO  = 3;
+    localparam integer OVERRIDE_GAIN  = 4;
+    localparam integer OVERRIDE_GD    = 5;
+    localparam integer OVERRIDE_TABLE = 6;
 
-    barley_sync ack_sync (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .data  (update_ack),
-        .synced(ack_synced)
-    );
+    logic [3:0] n_integer_staged;
+    logic       staged_too_large;
+    logic       n_refused;
+    logic       missing_stop_seen;
+    logic       lock_lost_seen;
+    logic       fraction_accepted;
 
     // N is 6.0 to 12.0 inclusive
     always_comb begin
@@ -79,44 +131,66 @@ module barley_registers #(
         end
     end
 
-    assign transfer_busy = update_request != ack_synced;
+    logic selected;
+    assign selected = write;
 
-    // register writes
+    assign tc_write   = selected && addr == ADDR_TC       && override[OVERRIDE_TC];
+    assign kdco_write = selected && addr == ADDR_KDCO     && override[OVERRIDE_KDCO];
+    assign c0_write   = selected && addr == ADDR_C0       && override[OVERRIDE_KDCO];
+    assign gp_write   = selected && addr == ADDR_GP       && override[OVERRIDE_GAIN];
+    assign gd_write   = selected && addr == ADDR_GD       && override[OVERRIDE_GD];
+    assign inl_write  = selected && addr == ADDR_INL_DATA && override[OVERRIDE_TABLE];
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            loop_enable         <= 1'b0;
+            enable              <= 1'b0;
             start_dither_enable <= 1'b1;
             mash_dither_enable  <= 1'b1;
-            dac_override        <= 1'b0;
+            inl_enable          <= 1'b1;
+            auto_relock         <= 1'b1;
+            tc_trim_enable      <= 1'b1;
+            gd_learn_enable     <= 1'b1;
             n_integer           <= RESET_N_INTEGER;
             fraction            <= 16'd0;
             n_integer_staged    <= RESET_N_INTEGER;
             staged_too_large    <= 1'b0;
-            band_setting        <= RESET_BAND;
-            dac_start           <= RESET_DAC;
-            tc                  <= 16'h2a00;
-            gp                  <= 16'h1000;
-            gi                  <= 16'h0400;
-            gd                  <= 16'hffc0;
+            n_commit            <= 1'b0;
+            override            <= 7'd0;
+            band_value          <= RESET_BAND;
+            dac_value           <= RESET_DAC;
+            integral_shift      <= 4'd6;
+            lock_shift          <= 4'd4;
+            loss_shift          <= 4'd2;
+            tc_step_shift       <= 4'd8;
+            gd_step_shift       <= 4'd8;
+            count_length        <= 4'd12;
+            calibration_length  <= 4'd9;
+            dac_offset          <= 8'd12;
+            window_low          <= 10'd112;
+            window_high         <= 10'd400;
+            inl_index           <= 6'd0;
             n_refused           <= 1'b0;
             missing_stop_seen   <= 1'b0;
             lock_lost_seen      <= 1'b0;
-            transfer_pending    <= 1'b0;
         end else begin
+            n_commit <= 1'b0;
             if (missing_stop)
                 missing_stop_seen <= 1'b1;
             if (lock_lost)
                 lock_lost_seen <= 1'b1;
 
-            if (write) begin
+            if (write)
                 case (addr)
                     ADDR_CONTROL: begin
-                        loop_enable         <= wdata[0];
+                        enable              <= wdata[0];
                         start_dither_enable <= wdata[1];
                         mash_dither_enable  <= wdata[2];
-                        dac_override        <= wdata[3];
+                        inl_enable          <= wdata[3];
+                        auto_relock         <= wdata[4];
+                        tc_trim_enable      <= wdata[5];
+                        gd_learn_enable     <= wdata[6];
                         if (wdata[2] != mash_dither_enable)
-                            transfer_pending <= 1'b1;
+                            n_commit <= 1'b1;
                     end
                     ADDR_N_INTEGER: begin
                         n_integer_staged <= wdata[3:0];
@@ -124,18 +198,36 @@ module barley_registers #(
                     end
                     ADDR_FRACTION:
                         if (fraction_accepted) begin
-                            n_integer        <= n_integer_staged;
-                            fraction         <= wdata;
-                            transfer_pending <= 1'b1;
+                            n_integer <= n_integer_staged;
+                            fraction  <= wdata;
+                            n_commit  <= 1'b1;
                         end else begin
                             n_refused <= 1'b1;
                         end
-                    ADDR_BAND:      band_setting <= wdata[4:0];
-                    ADDR_DAC_START: dac_start    <= wdata[9:0];
-                    ADDR_TC:        tc           <= wdata;
-                    ADDR_GP:        gp           <= wdata;
-                    ADDR_GI:        gi           <= wdata;
-                    ADDR_GD:        gd           <= wdata;
+                    ADDR_OVERRIDE: override <= wdata[6:0];
+                    ADDR_BAND:
+                        if (override[OVERRIDE_BAND])
+                            band_value <= wdata[4:0];
+                    ADDR_DAC:
+                        if (override[OVERRIDE_DAC])
+                            dac_value <= wdata[9:0];
+                    ADDR_FILTER:          integral_shift <= wdata[3:0];
+                    ADDR_LOCK_THRESHOLDS: begin
+                        lock_shift <= wdata[3:0];
+                        loss_shift <= wdata[7:4];
+                    end
+                    ADDR_LMS: begin
+                        tc_step_shift <= wdata[3:0];
+                        gd_step_shift <= wdata[7:4];
+                    end
+                    ADDR_CALIBRATION: begin
+                        count_length       <= wdata[3:0];
+                        calibration_length <= wdata[7:4];
+                        dac_offset         <= wdata[15:8];
+                    end
+                    ADDR_WINDOW_LOW:  window_low  <= wdata[9:0];
+                    ADDR_WINDOW_HIGH: window_high <= wdata[9:0];
+                    ADDR_INL_INDEX:   inl_index   <= wdata[5:0];
                     ADDR_STATUS: begin
                         if (wdata[1]) missing_stop_seen <= missing_stop;
                         if (wdata[2]) n_refused         <= 1'b0;
@@ -143,46 +235,59 @@ module barley_registers #(
                     end
                     default: ;
                 endcase
-            end
-
-            if (transfer_pending && !transfer_busy && !write)
-                transfer_pending <= 1'b0;
-        end
-
-    // held words for the divider domain, changed only while no transfer is in flight
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            n_integer_held   <= RESET_N_INTEGER;
-            fraction_held    <= 16'd0;
-            mash_dither_held <= 1'b1;
-            update_request   <= 1'b0;
-        end else if (transfer_pending && !transfer_busy && !write) begin
-            n_integer_held   <= n_integer;
-            fraction_held    <= fraction;
-            mash_dither_held <= mash_dither_enable;
-            update_request   <= ~update_request;
         end
 
     // read data, one cycle after read
+    logic [15:0] read_word;
+    logic [12:0] inl_entry;
+
+    assign inl_entry = inl_index < 6'd48 ? inl_table[13 * inl_index +: 13] : 13'd0;
+
+    always_comb
+        case (addr)
+            ADDR_CONTROL:         read_word = {9'd0, gd_learn_enable, tc_trim_enable, auto_relock, inl_enable,
+                                               mash_dither_enable, start_dither_enable, enable};
+            ADDR_N_INTEGER:       read_word = {12'd0, n_integer};
+            ADDR_FRACTION:        read_word = fraction;
+            ADDR_OVERRIDE:        read_word = {9'd0, override};
+            ADDR_STATUS:          read_word = {8'd0, calibrating, frequency_locked, calibration_fail, 1'b0,
+                                               lock_lost_seen, n_refused, missing_stop_seen, lock};
+            ADDR_STATE:           read_word = {12'd0, state};
+            ADDR_BAND:            read_word = {11'd0, band};
+            ADDR_DAC:             read_word = {6'd0, dac};
+            ADDR_TC:              read_word = tc;
+            ADDR_KDCO:            read_word = kdco;
+            ADDR_C0:              read_word = c0;
+            ADDR_GP:              read_word = gp;
+            ADDR_GD:              read_word = gd;
+            ADDR_FILTER:          read_word = {12'd0, integral_shift};
+            ADDR_LOCK_THRESHOLDS: read_word = {8'd0, loss_shift, lock_shift};
+            ADDR_LMS:             read_word = {8'd0, gd_step_shift, tc_step_shift};
+            ADDR_CALIBRATION:     read_word = {dac_offset, calibration_length, count_length};
+            ADDR_WINDOW_LOW:      read_word = {6'd0, window_low};
+            ADDR_WINDOW_HIGH:     read_word = {6'd0, window_high};
+            ADDR_COUNT_TARGET:    read_word = count_target;
+            ADDR_COUNT_LAST:      read_word = {2'd0, count_last};
+            ADDR_BRACKET:         read_word = {3'd0, bracket_high, 3'd0, bracket_low};
+            ADDR_BRACKET_COUNT,
+            ADDR_BRACKET_COUNT + 6'd1,
+            ADDR_BRACKET_COUNT + 6'd2,
+            ADDR_BRACKET_COUNT + 6'd3: read_word = {2'd0, bracket_counts[addr[1:0] - 2'd2]};
+            ADDR_PREDICTED_LOW:   read_word = {6'd0, predicted[0]};
+            ADDR_PREDICTED_HIGH:  read_word = {6'd0, predicted[1]};
+            ADDR_CHOSEN_CODE:     read_word = {6'd0, chosen_code};
+            ADDR_TABLE_LOW:       read_word = {2'd0, table_counts[0]};
+            ADDR_TABLE_HIGH:      read_word = {2'd0, table_counts[1]};
+            ADDR_TC_SAMPLES:      read_word = tc_samples;
+            ADDR_INL_INDEX:       read_word = {10'd0, inl_index};
+            ADDR_INL_DATA:        read_word = {3'd0, inl_entry};
+            default:              read_word = 16'd0;
+        endcase
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             rdata <= 16'd0;
         else if (read)
-            case (addr)
-                ADDR_CONTROL:   rdata <= {12'd0, dac_override, mash_dither_enable, start_dither_enable, loop_enable};
-                ADDR_N_INTEGER: rdata <= {12'd0, n_integer};
-                ADDR_FRACTION:  rdata <= fraction;
-                ADDR_BAND:      rdata <= {11'd0, band_setting};
-                ADDR_DAC_START: rdata <= {6'd0, dac_start};
-                ADDR_TC:        rdata <= tc;
-                ADDR_GP:        rdata <= gp;
-                ADDR_GI:        rdata <= gi;
-                ADDR_GD:        rdata <= gd;
-                ADDR_STATUS:    rdata <= {11'd0, transfer_busy | transfer_pending, lock_lost_seen,
-                                          n_refused, missing_stop_seen, lock};
-                ADDR_BAND_READ: rdata <= {11'd0, band};
-                ADDR_DAC_READ:  rdata <= {6'd0, dac};
-                default:        rdata <= 16'd0;
-            endcase
+            rdata <= read_word;
 
 endmodule

@@ -2,17 +2,31 @@ module barley_tdc_decode (
     input  logic [11:0] fine,
     input  logic [4:0]  coarse_a,
     input  logic [4:0]  coarse_b,
+    output logic [4:0]  position,
+    output logic [4:0]  period,
     output logic [9:0]  code
 );
 
-    logic [3:0] ones;
-    logic [4:0] position;
-    logic [4:0] period;
+    // transition encoder over the cyclic code
+    logic [10:0] transition;
+    logic [3:0]  index;
+    logic        flat;
 
-    assign ones = 4'($countones(fine));
+    assign transition = fine[10:0] ^ fine[11:1];
+    assign flat       = ~|transition;
 
-    // ring position
-    assign position = fine[0] ? {1'b0, ones} - 5'd1 : 5'd23 - {1'b0, ones};
+    always_comb begin
+        index = 4'd0;
+        for (int k = 0; k < 11; k++)
+            if (transition[k])
+                index = index | 4'(k);
+    end
+
+    always_comb
+        if (fine[0])
+            position = flat ? 5'd11 : {1'b0, index};
+        else
+            position = flat ? 5'd23 : {1'b0, index} + 5'd12;
 
     // counter that was quiet at the stop
     always_comb

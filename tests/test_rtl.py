@@ -97,8 +97,8 @@ def test_wrapper_refuses_garbled_preset(tmp_path):
 
 def test_loop_gains_known_answer():
     gp, gi = presets.loop_gains(41.70, 230e3)
-    assert gp == pytest.approx(0.73 * 2 * math.pi * 2e6 / (41.70 * 230e3), rel=1e-12)
-    assert gp == pytest.approx(0.9564, abs=2e-4)
+    assert gp == pytest.approx(0.55 * 2 * math.pi * 2e6 / (41.70 * 230e3), rel=1e-12)
+    assert gp == pytest.approx(0.7206, abs=2e-4)
     assert gi == pytest.approx(gp / 64, rel=1e-12)
 
 
@@ -108,24 +108,39 @@ def test_loop_gains_scale_inversely():
     assert presets.loop_gains(41.70, 115e3)[0] == pytest.approx(gp * 2)
 
 
+def test_gain_word_matches_the_rule():
+    tc_word = round(41.70 * 256)
+    kdco_word = round(230e3 * presets.KDCO_SCALE)
+    expected = 4096 * 0.55 * 2 * math.pi * 2e6 / ((tc_word / 256) * (kdco_word / presets.KDCO_SCALE))
+    assert presets.gain_word(tc_word, kdco_word) == pytest.approx(expected, abs=1)
+    assert presets.gain_word(tc_word, 2 * kdco_word) == pytest.approx(expected / 2, abs=1)
+    with pytest.raises(ValueError):
+        presets.gain_word(0, kdco_word)
+
+
 def test_write_presets_encodings(tmp_path):
     words = write_loop_presets(tmp_path)
     assert words == presets.read_presets(tmp_path / "presets.txt")
-    assert words["control"] == 0b0111
+    assert words["control"] == 0b1101111
+    assert words["override"] == 0
     assert words["n_integer"] == 11 and words["fraction"] == 0xFD71
     assert words["tc"] == 10676
-    assert words["gp"] == 3918
-    assert words["gi"] == 979
+    assert words["gp"] == 2952
+    assert words["integral_shift"] == 6
     assert words["gd"] == 0x10000 - 64
-    assert (tmp_path / "presets.txt").read_text().splitlines()[0] == "control 7"
+    assert words["kdco"] == 201
+    assert words["c0"] == round(1199e6 / 230e3) - 500
+    assert (tmp_path / "presets.txt").read_text().splitlines()[0] == "control 111"
 
 
 def test_write_presets_to_a_file(tmp_path):
     path = tmp_path / "other.txt"
     words = presets.write_presets(path, 3, 900, 6, 0, 100.0, 50e3, 0.5, dither=False,
-                                  mash_dither=False, loop=False, dac_override=True)
+                                  mash_dither=False, loop=False, dac_override=True, trims=False,
+                                  inl_table=False)
     assert presets.read_presets(path) == words
-    assert words["control"] == 0b1000
+    assert words["control"] == 0
+    assert words["override"] == 0b10
     assert words["gd"] == 128
 
 
@@ -149,6 +164,7 @@ def test_split_n():
     {"kdco_hz_per_code": -230e3},
     {"kdco_hz_per_code": math.nan},
     {"kdco_hz_per_code": 1.0},
+    {"kdco_hz_per_code": 2e8},
     {"gd_codes_per_step": 200.0},
     {"gd_codes_per_step": math.inf},
 ])

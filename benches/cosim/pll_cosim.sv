@@ -45,37 +45,57 @@ module pll_cosim (
 
     task automatic preset(input string key, input integer word);
         if (key == "control") begin
-            core.registers.loop_enable         = word[0];
+            core.registers.enable              = word[0];
             core.registers.start_dither_enable = word[1];
             core.registers.mash_dither_enable  = word[2];
-            core.registers.dac_override        = word[3];
-            core.registers.mash_dither_held    = word[2];
+            core.registers.inl_enable          = word[3];
+            core.registers.auto_relock         = word[4];
+            core.registers.tc_trim_enable      = word[5];
+            core.registers.gd_learn_enable     = word[6];
+            core.sequencer.divider_dither      = word[2];
             core.divider.dither_enable         = word[2];
+            if (word[0]) begin
+                core.sequencer.step             = core.sequencer.PRESET_STEP;
+                core.sequencer.closed           = 1'b1;
+                core.sequencer.cancel           = 1'b1;
+                core.sequencer.trims            = 1'b1;
+                core.sequencer.frequency_locked = 1'b1;
+            end
+        end else if (key == "override") begin
+            core.registers.override = word[6:0];
         end else if (key == "n_integer") begin
-            core.registers.n_integer        = word[3:0];
-            core.registers.n_integer_staged = word[3:0];
-            core.registers.n_integer_held   = word[3:0];
-            core.divider.n_integer          = word[3:0];
-            core.divider.modulus            = word[3:0];
+            core.registers.n_integer          = word[3:0];
+            core.registers.n_integer_staged   = word[3:0];
+            core.sequencer.divider_n_integer  = word[3:0];
+            core.sequencer.n_running[19:16]   = word[3:0];
+            core.divider.n_integer            = word[3:0];
+            core.divider.modulus              = word[3:0];
         end else if (key == "fraction") begin
-            core.registers.fraction      = word[15:0];
-            core.registers.fraction_held = word[15:0];
-            core.divider.fraction        = word[15:0];
+            core.registers.fraction          = word[15:0];
+            core.sequencer.divider_fraction  = word[15:0];
+            core.sequencer.n_running[15:0]   = word[15:0];
+            core.divider.fraction            = word[15:0];
         end else if (key == "band") begin
-            core.registers.band_setting = word[4:0];
-            core.loop.band              = word[4:0];
+            core.registers.band_value = word[4:0];
+            core.sequencer.band       = word[4:0];
         end else if (key == "dac_start") begin
-            core.registers.dac_start = word[9:0];
-            core.loop.dac            = word[9:0];
-            core.loop.integral       = $signed({12'd0, word[9:0], 16'd0});
+            core.registers.dac_value    = word[9:0];
+            core.sequencer.dac_open     = word[9:0];
+            core.sequencer.chosen_code  = word[9:0];
+            core.loop.dac               = word[9:0];
+            core.loop.integral          = $signed({2'd0, word[9:0], 16'd0});
         end else if (key == "tc") begin
-            core.registers.tc = word[15:0];
+            core.loop.tc = word[15:0];
         end else if (key == "gp") begin
-            core.registers.gp = word[15:0];
-        end else if (key == "gi") begin
-            core.registers.gi = word[15:0];
+            core.sequencer.gp = word[15:0];
+        end else if (key == "integral_shift") begin
+            core.registers.integral_shift = word[3:0];
         end else if (key == "gd") begin
-            core.registers.gd = word[15:0];
+            core.loop.gd = word[15:0];
+        end else if (key == "kdco") begin
+            core.sequencer.kdco = word[15:0];
+        end else if (key == "c0") begin
+            core.sequencer.c0_fine = {word[15:0], 4'd0};
         end else begin
             $fatal(1, "presets.txt: unknown register %s", key);
         end
@@ -107,36 +127,43 @@ module pll_cosim (
     // one line a conversion, written when its dac word and lock flag are out
     integer      log_file;
     integer      cycle = 0;
-    logic        line_ready = 1'b0;
-    integer      line_cycle;
-    realtime     line_start;
-    integer      line_code;
-    logic        line_done;
-    real         line_phase;
-    real         line_error;
-    realtime     start_time[0:1];
+    logic        line_ready [0:7];
+    integer      line_code [0:7];
+    logic        line_done [0:7];
+    real         line_phase [0:7];
+    real         line_error [0:7];
+    realtime     line_start [0:7];
     logic signed [18:0] phase_held;
 
     initial begin
         log_file = $fopen("cosim.log", "w");
         $fdisplay(log_file, "# cycle code q e dac lock done t_start_ns");
+        for (int k = 0; k < 8; k++)
+            line_ready[k] = 1'b0;
     end
 
+    // conversion c starts at edge c, is captured at c+1, decoded at c+2, gives e at c+3
+    // and its dac word at c+4
     always @(posedge din[24]) begin
         phase_held = core.loop.start_phase;
-        start_time[cycle % 2] = $realtime;
+        line_start[cycle % 8] = $realtime;
         #1;
-        if (line_ready)
-            $fdisplay(log_file, "%0d %0d %.6f %.4f %0d %0d %0d %.4f", line_cycle, line_code,
-                      line_phase, line_error, dac, lock, line_done, line_start / 1000.0);
-        line_ready = core.loop.captured_valid;
-        line_cycle = cycle - 1;
-        line_start = start_time[(cycle + 1) % 2];
-        line_code  = core.loop.code;
-        line_done  = core.loop.captured_done;
-        line_phase = $itor(phase_held) / 131072.0;
-        line_error = $itor(core.loop.error) / 256.0;
-        cycle      = cycle + 1;
+        if (cycle >= 4 && line_ready[(cycle - 4) % 8]) begin
+            $fdisplay(log_file, "%0d %0d %.6f %.4f %0d %0d %0d %.4f", cycle - 4, line_code[(cycle - 4) % 8],
+                      line_phase[(cycle - 4) % 8], line_error[(cycle - 4) % 8], dac, lock,
+                      line_done[(cycle - 4) % 8], line_start[(cycle - 4) % 8] / 1000.0);
+            line_ready[(cycle - 4) % 8] = 1'b0;
+        end
+        if (cycle >= 3)
+            line_error[(cycle - 3) % 8] = $itor(core.loop.error) / 256.0;
+        if (cycle >= 2)
+            line_code[(cycle - 2) % 8] = core.loop.conversion_code;
+        if (cycle >= 1) begin
+            line_ready[(cycle - 1) % 8] = core.loop.valid_1;
+            line_done[(cycle - 1) % 8]  = core.loop.captured_done;
+            line_phase[(cycle - 1) % 8] = $itor(phase_held) / 131072.0;
+        end
+        cycle = cycle + 1;
         $fflush(log_file);
     end
 

@@ -2,23 +2,35 @@ import math
 from pathlib import Path
 
 BANDWIDTH_HZ = 2e6
-SAMPLED_LOOP_FACTOR = 0.73
-INTEGRAL_RATIO = 64
+SAMPLED_LOOP_FACTOR = 0.55
+INTEGRAL_SHIFT = 6
+REFERENCE_HZ = 100e6
+COUNT_MODULUS = 12
+COUNT_LENGTH = 12
 
 N_MIN = 6.0
 N_MAX = 12.0
 
 TC_SCALE = 256
 GP_SCALE = 4096
-GI_SCALE = 65536
 GD_SCALE = 256
+KDCO_SCALE = 2 ** (COUNT_LENGTH + 8) / (COUNT_MODULUS * REFERENCE_HZ)
 
-CONTROL_LOOP = 0x1
-CONTROL_START_DITHER = 0x2
-CONTROL_MASH_DITHER = 0x4
-CONTROL_DAC_OVERRIDE = 0x8
+# the logic's own constant, 0.55 x 2 pi x 2 MHz x 2^28 / (12 x 100 MHz)
+GAIN_CONSTANT = 1546077
 
-ORDER = ("control", "n_integer", "fraction", "band", "dac_start", "tc", "gp", "gi", "gd")
+CONTROL_ENABLE = 0x01
+CONTROL_START_DITHER = 0x02
+CONTROL_MASH_DITHER = 0x04
+CONTROL_INL_TABLE = 0x08
+CONTROL_AUTO_RELOCK = 0x10
+CONTROL_TC_TRIM = 0x20
+CONTROL_GD_LEARN = 0x40
+
+OVERRIDE_DAC = 0x02
+
+ORDER = ("control", "override", "n_integer", "fraction", "band", "dac_start", "tc", "gp",
+         "integral_shift", "gd", "kdco", "c0")
 
 
 def loop_gains(tc_codes, kdco_hz_per_code):
@@ -26,7 +38,14 @@ def loop_gains(tc_codes, kdco_hz_per_code):
     tc_codes = _positive(tc_codes, "tc_codes")
     kdco_hz_per_code = _positive(kdco_hz_per_code, "kdco_hz_per_code")
     gp = SAMPLED_LOOP_FACTOR * 2 * math.pi * BANDWIDTH_HZ / (tc_codes * kdco_hz_per_code)
-    return gp, gp / INTEGRAL_RATIO
+    return gp, gp / 2 ** INTEGRAL_SHIFT
+
+
+def gain_word(tc_word, kdco_word, count_length=COUNT_LENGTH):
+    """GP word that the sequencer computes from its TC and KDCO words."""
+    if tc_word <= 0 or kdco_word <= 0:
+        raise ValueError("tc_word and kdco_word must be positive")
+    return min(0xFFFF, (GAIN_CONSTANT << count_length) // (tc_word * kdco_word))
 
 
 def split_n(n):
@@ -42,47 +61,61 @@ def split_n(n):
 
 def register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
                    gd_codes_per_step, dither=True, mash_dither=True, loop=True,
-                   dac_override=False):
-    """Register values, by preset name, in the register encodings."""
+                   dac_override=False, trims=True, inl_table=True, auto_relock=False):
+    """Register values, by preset name, in the register encodings.
+
+    With loop set, the sequencer starts in closed-loop tracking, frequency
+    lock taken as reached, so the cancellation and the integral path act from
+    the first conversion.
+    """
     band = _word(band, "band", 31)
     dac_start = _word(dac_start, "dac_start", 1023)
     n_int = _word(n_int, "n_int", 15)
     frac = _word(frac, "frac", 0xFFFF)
     _check_n(n_int, frac)
 
-    gp, gi = loop_gains(tc_codes, kdco_hz_per_code)
+    gp, _ = loop_gains(tc_codes, kdco_hz_per_code)
     gd = float(gd_codes_per_step)
     if not math.isfinite(gd):
         raise ValueError(f"gd_codes_per_step is not finite: {gd}")
 
-    control = CONTROL_LOOP if loop else 0
+    control = CONTROL_ENABLE if loop else 0
     control |= CONTROL_START_DITHER if dither else 0
     control |= CONTROL_MASH_DITHER if mash_dither else 0
-    control |= CONTROL_DAC_OVERRIDE if dac_override else 0
+    control |= CONTROL_INL_TABLE if inl_table else 0
+    control |= CONTROL_AUTO_RELOCK if auto_relock else 0
+    control |= (CONTROL_TC_TRIM | CONTROL_GD_LEARN) if trims else 0
+
+    target_hz = (n_int + frac / 65536) * REFERENCE_HZ
+    c0 = round(target_hz / kdco_hz_per_code) - dac_start
 
     return {
         "control": control,
+        "override": OVERRIDE_DAC if dac_override else 0,
         "n_integer": n_int,
         "fraction": frac,
         "band": band,
         "dac_start": dac_start,
         "tc": _fixed(tc_codes, TC_SCALE, "tc_codes"),
         "gp": _fixed(gp, GP_SCALE, "gp"),
-        "gi": _fixed(gi, GI_SCALE, "gi"),
+        "integral_shift": INTEGRAL_SHIFT,
         "gd": _fixed(gd, GD_SCALE, "gd_codes_per_step", signed=True),
+        "kdco": _fixed(kdco_hz_per_code, KDCO_SCALE, "kdco_hz_per_code"),
+        "c0": _word(c0, "c0", 0xFFFF),
     }
 
 
 def write_presets(path, band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
                   gd_codes_per_step, dither=True, mash_dither=True, loop=True,
-                  dac_override=False):
+                  dac_override=False, trims=True, inl_table=True, auto_relock=False):
     """Write presets.txt (into path when it is a folder) and return the words written.
 
     gd_codes_per_step is the change of code a dither step. The dither delays the
     start edge, so the physical value is negative.
     """
     words = register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
-                           gd_codes_per_step, dither, mash_dither, loop, dac_override)
+                           gd_codes_per_step, dither, mash_dither, loop, dac_override,
+                           trims, inl_table, auto_relock)
     path = Path(path)
     if path.is_dir():
         path = path / "presets.txt"

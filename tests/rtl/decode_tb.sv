@@ -5,12 +5,16 @@ module decode_tb;
     logic [11:0] fine;
     logic [4:0]  coarse_a;
     logic [4:0]  coarse_b;
+    logic [4:0]  position;
+    logic [4:0]  period;
     logic [9:0]  code;
 
     barley_tdc_decode decode (
         .fine    (fine),
         .coarse_a(coarse_a),
         .coarse_b(coarse_b),
+        .position(position),
+        .period  (period),
         .code    (code)
     );
 
@@ -23,7 +27,7 @@ module decode_tb;
         coarse_a = a;
         coarse_b = b;
         #1;
-        if (code === expected[9:0]) begin
+        if (code === expected[9:0] && position === 5'(expected % 24) && period === 5'(expected / 24)) begin
             passed = passed + 1;
         end else begin
             failed = failed + 1;

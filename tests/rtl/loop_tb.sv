@@ -121,7 +121,7 @@ module loop_tb;
     realtime setup_margin = 1.0e9;
     realtime hold_margin = 1.0e9;
 
-    always @(dut.core.divider.phase) begin
+    always @(dut.core.divider.first_accumulator or dut.core.divider.second_carry) begin
         phase_change = $realtime;
         if (reference_edge > 0.0 && $realtime - reference_edge < hold_margin)
             hold_margin = $realtime - reference_edge;
@@ -142,7 +142,7 @@ module loop_tb;
 
     always @(posedge clk_ref) begin
         #1;
-        if (dut.core.loop.captured_valid) begin
+        if (dut.core.loop.valid_1) begin
             captures = captures + 1;
             if (tdc.last_conversion != cycle - 1) begin
                 if (dut.core.loop.captured_done)

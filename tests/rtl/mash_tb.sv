@@ -9,8 +9,15 @@ module mash_tb;
     logic               dither_word = 1'b1;
     logic               update_request = 1'b0;
     logic               update_ack;
+    logic [1:0]         mode_word = 2'd0;
+    logic signed [3:0]  adjust_word = 4'sd0;
     logic [3:0]         modulus;
+    logic [16:0]        first_accumulator;
+    logic               second_carry;
+    logic [13:0]        count_gray;
     logic signed [18:0] phase;
+
+    assign phase = $signed({1'b0, second_carry, 17'd0}) - $signed({2'b00, first_accumulator});
 
     barley_divider_control divider (
         .clk_div       (clk_div),
@@ -18,10 +25,14 @@ module mash_tb;
         .n_integer_word(n_integer_word),
         .fraction_word (fraction_word),
         .dither_word   (dither_word),
+        .mode_word     (mode_word),
+        .adjust_word   (adjust_word),
         .update_request(update_request),
         .update_ack    (update_ack),
         .modulus       (modulus),
-        .phase         (phase)
+        .first_accumulator(first_accumulator),
+        .second_carry  (second_carry),
+        .count_gray    (count_gray)
     );
 
     always #5 clk_div = ~clk_div;

@@ -41,18 +41,27 @@ module registers_tb;
     always #5 clk_ref = ~clk_ref;
     always #5.47 clk_div = ~clk_div;
 
-    localparam logic [5:0] CONTROL   = 6'h00;
-    localparam logic [5:0] N_INTEGER = 6'h01;
-    localparam logic [5:0] FRACTION  = 6'h02;
-    localparam logic [5:0] BAND      = 6'h03;
-    localparam logic [5:0] DAC_START = 6'h04;
-    localparam logic [5:0] TC        = 6'h05;
-    localparam logic [5:0] GP        = 6'h06;
-    localparam logic [5:0] GI        = 6'h07;
-    localparam logic [5:0] GD        = 6'h08;
-    localparam logic [5:0] STATUS    = 6'h09;
-    localparam logic [5:0] BAND_READ = 6'h0a;
-    localparam logic [5:0] DAC_READ  = 6'h0b;
+    localparam logic [5:0] CONTROL         = 6'h00;
+    localparam logic [5:0] N_INTEGER       = 6'h01;
+    localparam logic [5:0] FRACTION        = 6'h02;
+    localparam logic [5:0] OVERRIDE        = 6'h03;
+    localparam logic [5:0] STATUS          = 6'h04;
+    localparam logic [5:0] STATE           = 6'h05;
+    localparam logic [5:0] BAND            = 6'h06;
+    localparam logic [5:0] DAC             = 6'h07;
+    localparam logic [5:0] TC              = 6'h08;
+    localparam logic [5:0] KDCO            = 6'h09;
+    localparam logic [5:0] C0              = 6'h0a;
+    localparam logic [5:0] GP              = 6'h0b;
+    localparam logic [5:0] GD              = 6'h0c;
+    localparam logic [5:0] FILTER          = 6'h0d;
+    localparam logic [5:0] LOCK_THRESHOLDS = 6'h0e;
+    localparam logic [5:0] LMS             = 6'h0f;
+    localparam logic [5:0] CALIBRATION     = 6'h10;
+    localparam logic [5:0] WINDOW_LOW      = 6'h11;
+    localparam logic [5:0] WINDOW_HIGH     = 6'h12;
+    localparam logic [5:0] INL_INDEX       = 6'h20;
+    localparam logic [5:0] INL_DATA        = 6'h21;
 
     integer passed = 0;
     integer failed = 0;
@@ -116,34 +125,64 @@ module registers_tb;
         repeat (4) @(posedge clk_ref);
 
         // reset values
-        expect_read(CONTROL,   16'h0006, "control after reset");
-        expect_read(N_INTEGER, 16'd12,   "n integer after reset");
-        expect_read(FRACTION,  16'd0,    "fraction after reset");
-        expect_read(BAND,      16'd16,   "band after reset");
-        expect_read(DAC_START, 16'd512,  "dac start after reset");
-        expect_read(TC,        16'h2a00, "tc after reset");
-        expect_read(GP,        16'h1000, "gp after reset");
-        expect_read(GI,        16'h0400, "gi after reset");
-        expect_read(GD,        16'hffc0, "gd after reset");
-        expect_read(STATUS,    16'd0,    "status after reset");
-        expect_read(6'h3f,     16'd0,    "reserved address");
+        expect_read(CONTROL,         16'h007e, "control after reset");
+        expect_read(N_INTEGER,       16'd12,   "n integer after reset");
+        expect_read(FRACTION,        16'd0,    "fraction after reset");
+        expect_read(OVERRIDE,        16'd0,    "override after reset");
+        expect_read(STATUS,          16'd0,    "status after reset");
+        expect_read(STATE,           16'd0,    "sequencer idle after reset");
+        expect_read(BAND,            16'd16,   "band after reset");
+        expect_read(DAC,             16'd512,  "dac after reset");
+        expect_read(TC,              16'h2a00, "tc after reset");
+        expect_read(GP,              16'h0f4e, "gp after reset");
+        expect_read(GD,              16'hffc0, "gd after reset");
+        expect_read(FILTER,          16'd6,    "integral shift after reset");
+        expect_read(LOCK_THRESHOLDS, 16'h0024, "lock thresholds after reset");
+        expect_read(LMS,             16'h0088, "lms steps after reset");
+        expect_read(CALIBRATION,     16'h0c9c, "calibration settings after reset");
+        expect_read(WINDOW_LOW,      16'd112,  "window low after reset");
+        expect_read(WINDOW_HIGH,     16'd400,  "window high after reset");
+        expect_read(6'h3f,           16'd0,    "reserved address");
 
-        // plain registers
+        // words the logic writes are read-only without their override bit
         bus_write(BAND, 16'd9);
-        bus_write(DAC_START, 16'd700);
+        bus_write(DAC, 16'd700);
         bus_write(TC, 16'h29b3);
-        bus_write(GP, 16'h0f4e);
-        bus_write(GI, 16'h03d3);
+        bus_write(KDCO, 16'd201);
+        bus_write(C0, 16'd4700);
+        bus_write(GP, 16'h0b88);
         bus_write(GD, 16'hffb0);
-        expect_read(BAND,      16'd9,    "band");
-        expect_read(DAC_START, 16'd700,  "dac start");
-        expect_read(TC,        16'h29b3, "tc");
-        expect_read(GP,        16'h0f4e, "gp");
-        expect_read(GI,        16'h03d3, "gi");
-        expect_read(GD,        16'hffb0, "gd");
-        expect_read(BAND_READ, 16'd9,    "band readback");
-        expect_read(DAC_READ,  16'd700,  "dac readback with the loop off");
-        check("band and dac outputs follow with the loop off", band == 5'd9 && dac == 10'd700);
+        bus_write(INL_INDEX, 16'd5);
+        bus_write(INL_DATA, 16'h0123);
+        expect_read(BAND, 16'd16,   "band kept without override");
+        expect_read(DAC,  16'd512,  "dac kept without override");
+        expect_read(TC,   16'h2a00, "tc kept without override");
+        expect_read(KDCO, 16'd0,    "kdco kept without override");
+        expect_read(C0,   16'd0,    "c0 kept without override");
+        expect_read(GP,   16'h0f4e, "gp kept without override");
+        expect_read(GD,   16'hffc0, "gd kept without override");
+        expect_read(INL_DATA, 16'd1408, "inl entry 5 kept without override");
+
+        // and writable with it
+        bus_write(OVERRIDE, 16'h007d);
+        bus_write(BAND, 16'd9);
+        bus_write(TC, 16'h29b3);
+        bus_write(KDCO, 16'd201);
+        bus_write(C0, 16'd4700);
+        bus_write(GP, 16'h0b88);
+        bus_write(GD, 16'hffb0);
+        bus_write(INL_DATA, 16'h0123);
+        expect_read(BAND, 16'd9,    "band under override");
+        expect_read(TC,   16'h29b3, "tc under override");
+        expect_read(KDCO, 16'd201,  "kdco under override");
+        expect_read(C0,   16'd4700, "c0 under override");
+        expect_read(GP,   16'h0b88, "gp under override");
+        expect_read(GD,   16'hffb0, "gd under override");
+        expect_read(INL_DATA, 16'h0123, "inl entry 5 under override");
+        bus_write(INL_INDEX, 16'd29);
+        expect_read(INL_DATA, 16'd1408, "first-lap inl entry 5 untouched");
+        check("band output follows the override", band == 5'd9);
+        bus_write(OVERRIDE, 16'h0000);
 
         watch = 1'b1;
 
@@ -203,20 +242,23 @@ module registers_tb;
 
         check("modulus always within the running word's offsets", modulus_errors == 0);
 
-        // override drives the start code whatever the loop does
-        bus_write(CONTROL, 16'h0009);
+        // the dac override drives its word and holds the sequencer
+        bus_write(OVERRIDE, 16'h0002);
+        bus_write(DAC, 16'd700);
+        bus_write(CONTROL, 16'h007f);
         repeat (3) @(posedge clk_ref);
         #1;
-        check("override drives dac start", dac == 10'd700);
+        check("override drives the dac word", dac == 10'd700);
+        expect_read(STATE, 16'd0, "sequencer held under the dac override");
 
-        // loop on with no stops: missing stops are flagged and lock stays low
-        bus_write(CONTROL, 16'h0001);
+        // enabled without stops: the sequence runs, the loop never closes
+        bus_write(OVERRIDE, 16'h0000);
         repeat (10) @(posedge clk_ref);
-        expect_read(STATUS, 16'h0002, "missing stop flagged");
-        check("no lock without stops", lock == 1'b0);
-        bus_write(CONTROL, 16'h0000);
-        bus_write(STATUS, 16'h0002);
-        expect_read(STATUS, 16'h0000, "missing stop cleared");
+        expect_read(STATE, 16'd1, "bias settling after enable");
+        check("no lock during calibration", lock == 1'b0);
+        bus_write(CONTROL, 16'h007e);
+        repeat (3) @(posedge clk_ref);
+        expect_read(STATE, 16'd0, "idle once disabled");
 
         $display("registers: %0d passed, %0d failed", passed, failed);
         if (failed != 0)

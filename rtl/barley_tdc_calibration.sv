@@ -1,0 +1,242 @@
+module barley_tdc_calibration (
+    input  logic         clk,
+    input  logic         rst_n,
+
+    input  logic         clear,
+    input  logic         run,
+    input  logic         compute,
+    input  logic         table_override,
+    input  logic [9:0]   window_low,
+    input  logic [9:0]   window_high,
+
+    input  logic         conversion_valid,
+    input  logic [9:0]   conversion_code,
+    input  logic [4:0]   conversion_position,
+    input  logic         conversion_first_lap,
+
+    input  logic         table_write,
+    input  logic [5:0]   table_index,
+    input  logic [12:0]  table_data,
+
+    output logic         busy,
+    output logic [15:0]  tc_measured,
+    output logic [15:0]  samples,
+    output logic [623:0] inl_table
+);
+
+    localparam integer FIRST_LAP_MINIMUM = 64;
+
+    // table storage, which holds the code-density counts while they are gathered
+    logic [12:0] entry [0:47];
+
+    genvar slot;
+    generate
+        for (slot = 0; slot < 48; slot++) begin : flatten
+            assign inl_table[13 * slot +: 13] = entry[slot];
+        end
+    endgenerate
+
+    // second differences of successive codes inside the window
+    logic [9:0]  previous_code;
+    logic [9:0]  older_code;
+    logic        previous_ok;
+    logic        older_ok;
+    logic        code_ok;
+    logic signed [10:0] difference_new;
+    logic signed [10:0] difference_old;
+    logic signed [11:0] second;
+    logic [11:0] second_magnitude;
+    logic        alternating;
+    logic [27:0] second_sum;
+    logic [15:0] main_total;
+    logic [15:0] first_total;
+
+    assign code_ok          = conversion_valid && conversion_code >= window_low && conversion_code <= window_high;
+    assign difference_new   = $signed({1'b0, conversion_code}) - $signed({1'b0, previous_code});
+    assign difference_old   = $signed({1'b0, previous_code}) - $signed({1'b0, older_code});
+    assign second           = 12'(difference_new) - 12'(difference_old);
+    assign second_magnitude = second[11] ? 12'(-second) : 12'(second);
+    assign alternating      = difference_new != 11'sd0 && difference_old != 11'sd0
+                           && difference_new[10] != difference_old[10];
+
+    // density sums and table arithmetic
+    typedef enum logic [2:0] {
+        IDLE, PERIOD, RECIPROCAL, ENTRY, STORE, COPY
+    } step_t;
+
+    step_t       step;
+    logic [5:0]  index;
+    logic [15:0] cumulative;
+    logic [31:0] reciprocal;
+    logic        first_lap_table;
+    logic        arith_start;
+    logic        arith_divide;
+    logic [47:0] arith_a;
+    logic [31:0] arith_b;
+    logic        arith_busy;
+    logic [47:0] arith_result;
+    logic        launched;
+
+    barley_arith arith (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (arith_start),
+        .divide   (arith_divide),
+        .operand_a(arith_a),
+        .operand_b(arith_b),
+        .busy     (arith_busy),
+        .result   (arith_result)
+    );
+
+    logic [15:0] lap_total;
+    logic [5:0]  lap_base;
+
+    logic [5:0] density_slot;
+
+    assign density_slot = conversion_first_lap ? 6'd24 + {1'b0, conversion_position} : {1'b0, conversion_position};
+    assign lap_total = first_lap_table ? first_total : main_total;
+    assign lap_base  = first_lap_table ? 6'd24 : 6'd0;
+    assign busy      = step != IDLE;
+
+    always_comb begin
+        arith_start  = 1'b0;
+        arith_divide = 1'b1;
+        arith_a      = 48'd0;
+        arith_b      = 32'd1;
+        if (!launched)
+            case (step)
+                PERIOD: begin
+                    arith_start = 1'b1;
+                    arith_a     = {13'd0, second_sum, 7'd0};
+                    arith_b     = {16'd0, samples};
+                end
+                RECIPROCAL: begin
+                    arith_start = 1'b1;
+                    arith_a     = 48'd24 << 23;
+                    arith_b     = {16'd0, lap_total};
+                end
+                ENTRY: begin
+                    arith_start  = 1'b1;
+                    arith_divide = 1'b0;
+                    arith_a      = {31'd0, cumulative, 1'b0} + {35'd0, entry[lap_base + index]};
+                    arith_b      = reciprocal;
+                end
+                default: ;
+            endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            previous_code   <= 10'd0;
+            older_code      <= 10'd0;
+            previous_ok     <= 1'b0;
+            older_ok        <= 1'b0;
+            second_sum      <= 28'd0;
+            samples         <= 16'd0;
+            main_total      <= 16'd0;
+            first_total     <= 16'd0;
+            tc_measured     <= 16'd0;
+            step            <= IDLE;
+            index           <= 6'd0;
+            cumulative      <= 16'd0;
+            reciprocal      <= 32'd0;
+            first_lap_table <= 1'b0;
+            launched        <= 1'b0;
+            for (int k = 0; k < 48; k++)
+                entry[k] <= 13'(256 * (k % 24) + 128);
+        end else if (clear) begin
+            previous_ok <= 1'b0;
+            older_ok    <= 1'b0;
+            second_sum  <= 28'd0;
+            samples     <= 16'd0;
+            main_total  <= 16'd0;
+            first_total <= 16'd0;
+            step        <= IDLE;
+            launched    <= 1'b0;
+            if (!table_override)
+                for (int k = 0; k < 48; k++)
+                    entry[k] <= 13'd0;
+        end else if (run) begin
+            if (conversion_valid) begin
+                previous_code <= conversion_code;
+                older_code    <= previous_code;
+            end
+            previous_ok <= code_ok;
+            older_ok    <= previous_ok;
+
+            if (code_ok && previous_ok && older_ok && alternating && samples != 16'hffff) begin
+                second_sum <= second_sum + {16'd0, second_magnitude};
+                samples    <= samples + 16'd1;
+            end
+
+            if (conversion_valid && !table_override && entry[density_slot] != 13'h1fff) begin
+                entry[density_slot] <= entry[density_slot] + 13'd1;
+                if (conversion_first_lap)
+                    first_total <= first_total + 16'd1;
+                else
+                    main_total <= main_total + 16'd1;
+            end
+        end else if (table_write) begin
+            entry[table_index] <= table_data;
+        end else begin
+            if (arith_start)
+                launched <= 1'b1;
+
+            case (step)
+                IDLE:
+                    if (compute) begin
+                        step     <= PERIOD;
+                        launched <= 1'b0;
+                    end
+                PERIOD:
+                    if (launched && !arith_busy) begin
+                        tc_measured     <= arith_result[47:16] != 32'd0 ? 16'hffff : arith_result[15:0];
+                        first_lap_table <= 1'b0;
+                        launched        <= 1'b0;
+                        if (table_override)
+                            step <= IDLE;
+                        else
+                            step <= RECIPROCAL;
+                    end
+                RECIPROCAL:
+                    if (first_lap_table && first_total < 16'(FIRST_LAP_MINIMUM)) begin
+                        index <= 6'd0;
+                        step  <= COPY;
+                    end else if (launched && !arith_busy) begin
+                        reciprocal <= arith_result[31:0];
+                        index      <= 6'd0;
+                        cumulative <= 16'd0;
+                        launched   <= 1'b0;
+                        step       <= ENTRY;
+                    end
+                ENTRY:
+                    if (launched && !arith_busy)
+                        step <= STORE;
+                STORE: begin
+                    cumulative            <= cumulative + {3'd0, entry[lap_base + index]};
+                    entry[lap_base + index] <= arith_result[28:16];
+                    launched              <= 1'b0;
+                    if (index == 6'd23) begin
+                        index <= 6'd0;
+                        if (first_lap_table)
+                            step <= IDLE;
+                        else begin
+                            first_lap_table <= 1'b1;
+                            step            <= RECIPROCAL;
+                        end
+                    end else begin
+                        index <= index + 6'd1;
+                        step  <= ENTRY;
+                    end
+                end
+                COPY: begin
+                    entry[6'd24 + index] <= entry[index];
+                    index                <= index + 6'd1;
+                    if (index == 6'd23)
+                        step <= IDLE;
+                end
+                default: step <= IDLE;
+            endcase
+        end
+
+endmodule
