@@ -127,8 +127,10 @@ module barley_sequencer #(
 
     step_t step;
 
-    // entry point of the closed-loop presets used by the cosimulation
+    // read only by the cosimulation's presets, which enter closed-loop tracking here
+    /* verilator lint_off UNUSEDPARAM */
     localparam step_t PRESET_STEP = TRACK;
+    /* verilator lint_on UNUSEDPARAM */
 
     // divider words, sent with a toggle handshake
     logic ack_synced;
@@ -237,6 +239,7 @@ module barley_sequencer #(
     logic [9:0]  table_high;
     logic [2:0]  tries;
     logic [15:0] timer;
+    logic [12:0] track_timer;
     logic        frequency_good;
     logic [19:0] retune_code;
     logic [15:0] retune_tc;
@@ -246,6 +249,12 @@ module barley_sequencer #(
     logic        code_delayed_ok;
     logic        n_pending;
 
+    // counts are kept in their own window, Kdco and c0 as for 4096 cycles
+    logic [3:0] length;
+    logic [3:0] length_short;
+
+    assign length       = count_length > 4'd12 ? 4'd12 : count_length < 4'd6 ? 4'd6 : count_length;
+    assign length_short = 4'd12 - length;
     assign n_word = {n_integer, fraction};
     assign candidate_next = {3'd0, count_last, 4'd0} >= target ? band : candidate;
 
@@ -288,7 +297,7 @@ module barley_sequencer #(
             case (step)
                 TARGET: begin
                     arith_start = 1'b1;
-                    arith_a     = {12'd0, n_word, 16'd0} << count_length >> 12;
+                    arith_a     = {12'd0, n_word, 16'd0} << length >> 12;
                     arith_b     = 32'd786432;
                 end
                 PREDICT_MULTIPLY: begin
@@ -304,12 +313,12 @@ module barley_sequencer #(
                 end
                 KDCO_DIVIDE: begin
                     arith_start = 1'b1;
-                    arith_a     = {26'd0, table_counts[1] - table_counts[0], 8'd0};
+                    arith_a     = {26'd0, table_counts[1] - table_counts[0], 8'd0} << length_short;
                     arith_b     = {22'd0, table_high - table_low};
                 end
                 C0_DIVIDE: begin
                     arith_start = 1'b1;
-                    arith_a     = {22'd0, table_counts[0], 12'd0};
+                    arith_a     = {22'd0, table_counts[0], 12'd0} << length_short;
                     arith_b     = {16'd0, kdco};
                 end
                 GAIN_MULTIPLY: begin
@@ -320,7 +329,7 @@ module barley_sequencer #(
                 end
                 GAIN_DIVIDE: begin
                     arith_start = 1'b1;
-                    arith_a     = {25'd0, GAIN_CONSTANT} << count_length;
+                    arith_a     = {13'd0, GAIN_CONSTANT, 12'd0};
                     arith_b     = arith_result[31:0];
                 end
                 ALIGN_DIVIDE: begin
@@ -455,6 +464,7 @@ module barley_sequencer #(
             table_high          <= 10'd0;
             tries               <= 3'd0;
             timer               <= 16'd0;
+            track_timer         <= 13'd0;
             frequency_good      <= 1'b0;
             retune_code         <= 20'd0;
             retune_tc           <= 16'd0;
@@ -508,6 +518,7 @@ module barley_sequencer #(
                 case (step)
                     IDLE: begin
                         calibration_fail <= 1'b0;
+                        track_timer      <= 13'd0;
                         timer            <= 16'(BIAS_CYCLES);
                         step             <= BIAS;
                     end
@@ -544,7 +555,7 @@ module barley_sequencer #(
                     SEARCH_SET: begin
                         band           <= candidate | (5'd1 << search_bit);
                         dac_open       <= SEARCH_CODE;
-                        count_exponent <= {1'b0, count_length};
+                        count_exponent <= {1'b0, length};
                         count_request  <= 1'b1;
                         step           <= SEARCH_WAIT;
                     end
@@ -568,7 +579,7 @@ module barley_sequencer #(
                     BRACKET_SET: begin
                         band           <= side ? bracket_high : bracket_low;
                         dac_open       <= measurement ? WINDOW_HIGH_CODE : WINDOW_LOW_CODE;
-                        count_exponent <= {1'b0, count_length};
+                        count_exponent <= {1'b0, length};
                         count_request  <= 1'b1;
                         step           <= BRACKET_WAIT;
                     end
@@ -644,7 +655,7 @@ module barley_sequencer #(
                         dac_open       <= measurement
                                         ? (chosen_code < 10'd1023 - TABLE_SPAN ? chosen_code + TABLE_SPAN : 10'd1023)
                                         : (chosen_code > TABLE_SPAN ? chosen_code - TABLE_SPAN : 10'd0);
-                        count_exponent <= {1'b0, count_length};
+                        count_exponent <= {1'b0, length};
                         count_request  <= 1'b1;
                         step           <= TABLE_WAIT;
                     end
@@ -809,11 +820,21 @@ module barley_sequencer #(
                     TRACK: begin
                         if (timer == 16'd0)
                             holdoff <= 1'b0;
+                        if (!lock)
+                            track_timer <= track_timer + 13'd1;
                         if (n_pending) begin
                             launched <= 1'b0;
                             step     <= RETUNE_MULTIPLY;
-                        end else if (lock)
-                            step <= LOCKED;
+                        end else if (lock) begin
+                            track_timer <= 13'd0;
+                            step        <= LOCKED;
+                        end else if (auto_relock && (lock_lost || &track_timer)) begin
+                            closed           <= 1'b0;
+                            cancel           <= 1'b0;
+                            trims            <= 1'b0;
+                            frequency_locked <= 1'b0;
+                            step             <= IDLE;
+                        end
                     end
 
                     LOCKED: begin
@@ -906,7 +927,7 @@ module barley_sequencer #(
                 endcase
 
             // a new N during calibration restarts the sequence
-            if (enable && !dac_override && n_pending && busy
+            if (enable && !dac_override && n_pending && busy && step != BIAS
                 && !(step == RETUNE_MULTIPLY || step == RETUNE_DIVIDE || step == RETUNE_TC_MULTIPLY
                      || step == RETUNE_TC_DIVIDE || step == RETUNE_SEND || step == RETUNE_LOAD)) begin
                 closed           <= 1'b0;

@@ -49,6 +49,27 @@ def test_block_bench(tmp_path, top):
     check_summary(run_bench(tmp_path, top, [BENCHES / f"{top}.sv"]))
 
 
+@pytest.mark.parametrize("top", ["sequencer_tb", "gains_tb"])
+def test_sequence_bench(tmp_path, top):
+    check_summary(run_bench(tmp_path, top, [BENCHES / "models.sv", BENCHES / f"{top}.sv"]))
+
+
+def test_verilator_lint():
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "barley_core",
+                             *map(str, RTL)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_gain_words_of_three_corners():
+    # the hand values of gains_tb, from the rule and the register scales
+    for tc_codes, kdco_hz, word in [(41.70, 230e3, 2951), (36.92, 160e3, 4786), (62.89, 330e3, 1366)]:
+        tc_word = round(tc_codes * 256)
+        kdco_word = round(kdco_hz * presets.KDCO_SCALE)
+        gp = presets.loop_gains(tc_word / 256, kdco_word / presets.KDCO_SCALE)[0]
+        assert round(gp * 4096) == word
+        assert abs(presets.gain_word(tc_word, kdco_word) - word) <= 1
+
+
 def write_loop_presets(folder):
     return presets.write_presets(folder, band=16, dac_start=500, n_int=11, frac=0xFD71,
                                  tc_codes=PERIOD_CODES, kdco_hz_per_code=KDCO,

@@ -41,11 +41,11 @@ def loop_gains(tc_codes, kdco_hz_per_code):
     return gp, gp / 2 ** INTEGRAL_SHIFT
 
 
-def gain_word(tc_word, kdco_word, count_length=COUNT_LENGTH):
+def gain_word(tc_word, kdco_word):
     """GP word that the sequencer computes from its TC and KDCO words."""
     if tc_word <= 0 or kdco_word <= 0:
         raise ValueError("tc_word and kdco_word must be positive")
-    return min(0xFFFF, (GAIN_CONSTANT << count_length) // (tc_word * kdco_word))
+    return min(0xFFFF, (GAIN_CONSTANT << COUNT_LENGTH) // (tc_word * kdco_word))
 
 
 def split_n(n):

@@ -25,6 +25,41 @@ module dco_model #(
 
 endmodule
 
+// 32 bands, band 0 fastest, each tuned 0.8 to 1.2 times its centre over the DAC codes
+module dco_bands_model #(
+    parameter real F_TOP_HZ      = 1.75e9,
+    parameter real BAND_RATIO    = 1.047,
+    parameter real CURVE         = 0.05,
+    parameter real FIRST_EDGE_PS = 1000.0
+) (
+    input  logic [4:0] band,
+    input  logic [9:0] dac,
+    output logic       ck
+);
+
+    real     scale = 1.0;
+    realtime period;
+
+    function automatic real frequency(input integer band_word, input integer code);
+        real x;
+        x = code / 1023.0;
+        return scale * F_TOP_HZ / (BAND_RATIO ** band_word) * (0.8 + 0.4 * x + CURVE * x * (1.0 - x));
+    endfunction
+
+    initial begin
+        ck = 1'b0;
+        #(FIRST_EDGE_PS);
+        forever begin
+            period = 1.0e12 / frequency(band, dac);
+            ck = 1'b1;
+            #(period / 2.0);
+            ck = 1'b0;
+            #(period / 2.0);
+        end
+    end
+
+endmodule
+
 // divided edge on the ck edge after the count, retimed; the modulus is taken 1.5 ns after each edge
 module divider_model #(
     parameter real RETIME_PS = 80.0
@@ -129,6 +164,8 @@ module tdc_model #(
             integer count_a;
             integer count_b;
             total    = $rtoi(($realtime - start_time + LATENCY_PS) / STEP_PS);
+            if (total < 0)
+                total = 0;
             period   = total / 24;
             position = total % 24;
             for (int k = 0; k < 12; k++)

@@ -1,0 +1,293 @@
+`timescale 1ps/1fs
+
+module sequencer_tb;
+
+    localparam real    F_REF_HZ       = 100.0e6;
+    localparam real    STEP_PS        = 20.0;
+    localparam real    LATENCY_PS     = 50.0;
+    localparam real    DITHER_STEP_PS = 5.0;
+    localparam real    RETIME_PS      = 80.0;
+    localparam real    F_TOP_HZ       = 1.75e9;
+    localparam real    BAND_RATIO     = 1.047;
+    localparam real    CURVE          = 0.05;
+    localparam integer COUNT_LENGTH   = 10;
+
+    localparam logic [5:0] CONTROL     = 6'h00;
+    localparam logic [5:0] N_INTEGER   = 6'h01;
+    localparam logic [5:0] FRACTION    = 6'h02;
+    localparam logic [5:0] STATUS      = 6'h04;
+    localparam logic [5:0] STATE       = 6'h05;
+    localparam logic [5:0] BAND        = 6'h06;
+    localparam logic [5:0] TC          = 6'h08;
+    localparam logic [5:0] KDCO        = 6'h09;
+    localparam logic [5:0] GP          = 6'h0b;
+    localparam logic [5:0] CALIBRATION = 6'h10;
+    localparam logic [5:0] CHOSEN_CODE = 6'h1c;
+
+    logic        clk_ref = 1'b0;
+    logic        rst_n;
+    logic        ck;
+    logic        div;
+    logic [5:0]  addr = 6'd0;
+    logic [15:0] wdata = 16'd0;
+    logic        write = 1'b0;
+    logic        read = 1'b0;
+    logic [15:0] rdata;
+    logic [11:0] fine;
+    logic [4:0]  coarse_a;
+    logic [4:0]  coarse_b;
+    logic        done;
+    logic        bank;
+    logic [2:0]  dith;
+    logic [4:0]  band;
+    logic [9:0]  dac;
+    logic [3:0]  mod;
+    logic        lock;
+
+    barley_core core (
+        .clk_ref (clk_ref),
+        .clk_div (div),
+        .rst_n   (rst_n),
+        .addr    (addr),
+        .wdata   (wdata),
+        .write   (write),
+        .read    (read),
+        .rdata   (rdata),
+        .fine    (fine),
+        .coarse_a(coarse_a),
+        .coarse_b(coarse_b),
+        .done    (done),
+        .bank    (bank),
+        .dith    (dith),
+        .band    (band),
+        .dac     (dac),
+        .mod     (mod),
+        .lock    (lock)
+    );
+
+    dco_bands_model #(
+        .F_TOP_HZ  (F_TOP_HZ),
+        .BAND_RATIO(BAND_RATIO),
+        .CURVE     (CURVE)
+    ) dco (
+        .band(band),
+        .dac (dac),
+        .ck  (ck)
+    );
+
+    divider_model #(
+        .RETIME_PS(RETIME_PS)
+    ) divider (
+        .ck (ck),
+        .mod(mod),
+        .div(div)
+    );
+
+    tdc_model #(
+        .STEP_PS       (STEP_PS),
+        .LATENCY_PS    (LATENCY_PS),
+        .DITHER_STEP_PS(DITHER_STEP_PS)
+    ) tdc (
+        .start   (clk_ref),
+        .stop    (div),
+        .dith    (dith),
+        .bank    (bank),
+        .fine    (fine),
+        .coarse_a(coarse_a),
+        .coarse_b(coarse_b),
+        .done    (done)
+    );
+
+    always #(0.5e12 / F_REF_HZ) clk_ref = ~clk_ref;
+
+    integer passed = 0;
+    integer failed = 0;
+
+    task automatic check(input string name, input logic ok);
+        if (ok)
+            passed = passed + 1;
+        else
+            failed = failed + 1;
+        $display("%s %s", ok ? "pass" : "FAIL", name);
+    endtask
+
+    task automatic bus_write(input logic [5:0] where, input logic [15:0] value);
+        @(negedge clk_ref);
+        addr  = where;
+        wdata = value;
+        write = 1'b1;
+        @(negedge clk_ref);
+        write = 1'b0;
+    endtask
+
+    task automatic bus_read(input logic [5:0] where, output logic [15:0] value);
+        @(negedge clk_ref);
+        addr = where;
+        read = 1'b1;
+        @(negedge clk_ref);
+        read = 1'b0;
+        value = rdata;
+    endtask
+
+    task automatic write_n(input real n);
+        integer word;
+        word = $rtoi(n * 65536.0 + 0.5);
+        bus_write(N_INTEGER, 16'(word / 65536));
+        bus_write(FRACTION, 16'(word % 65536));
+    endtask
+
+    // sequencer states in the order they are entered, and flags never seen together
+    logic [3:0] state_log [0:63];
+    integer     states = 0;
+    logic [3:0] last_state = 4'd0;
+    integer     fail_with_lock = 0;
+    integer     lock_drops = 0;
+    logic       watch_drops = 1'b0;
+
+    always @(posedge clk_ref) begin
+        #1;
+        if (core.state != last_state && states < 64) begin
+            state_log[states] = core.state;
+            states = states + 1;
+        end
+        last_state = core.state;
+        if (core.calibration_fail && lock)
+            fail_with_lock = fail_with_lock + 1;
+        if (watch_drops && !lock)
+            lock_drops = lock_drops + 1;
+    end
+
+    function automatic real true_frequency(input integer band_word, input integer code);
+        real x;
+        x = code / 1023.0;
+        return dco.scale * F_TOP_HZ / (BAND_RATIO ** band_word) * (0.8 + 0.4 * x + CURVE * x * (1.0 - x));
+    endfunction
+
+    task automatic wait_lock(input integer cycles, output integer taken);
+        taken = -1;
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+            @(posedge clk_ref);
+            if (lock && taken < 0) begin
+                taken = cycle;
+                break;
+            end
+        end
+    endtask
+
+    task automatic wait_state(input logic [3:0] wanted, input integer cycles, output integer taken);
+        taken = -1;
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+            @(posedge clk_ref);
+            if (core.state == wanted) begin
+                taken = cycle;
+                break;
+            end
+        end
+    endtask
+
+    initial begin
+        logic [15:0] value;
+        integer      taken;
+        integer      chosen_band;
+        integer      chosen_code;
+        real         target_hz;
+        real         code_fraction;
+        real         tc_true;
+        real         tc_read;
+        real         kdco_true;
+        real         gp_read;
+        real         gp_rule;
+        logic [3:0]  expected_order [0:10];
+        logic        order_ok;
+
+        rst_n = 1'b0;
+        #20000 rst_n = 1'b1;
+        repeat (4) @(posedge clk_ref);
+
+        // cold start at N = 11.99
+        target_hz = 11.99 * F_REF_HZ;
+        bus_write(CALIBRATION, {8'd12, 4'd9, 4'(COUNT_LENGTH)});
+        write_n(11.99);
+        bus_write(CONTROL, 16'h007f);
+        wait_lock(40000, taken);
+        $display("cold start: lock after %0d cycles", taken);
+        check("cold start reaches lock", taken >= 0);
+        repeat (4) @(posedge clk_ref);
+
+        expected_order = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd10};
+        order_ok = states >= 10;
+        for (int k = 0; k < 10 && k < states; k++)
+            order_ok = order_ok && state_log[k] == expected_order[k];
+        for (int k = 0; k < states; k++)
+            $write("%0d ", state_log[k]);
+        $display("");
+        check("states in order: bias, search, bracket, table, tdc, gains, align, close, track, locked",
+              order_ok);
+
+        // the band holds the target with its predicted code in 320 to 700
+        bus_read(BAND, value);
+        chosen_band = value;
+        bus_read(CHOSEN_CODE, value);
+        chosen_code = value;
+        $display("band %0d, predicted code %0d, band covers %.1f to %.1f MHz at 320 and 700",
+                 chosen_band, chosen_code, true_frequency(chosen_band, 320) / 1e6,
+                 true_frequency(chosen_band, 700) / 1e6);
+        check("chosen band holds the target within codes 320 to 700",
+              true_frequency(chosen_band, 320) <= target_hz && true_frequency(chosen_band, 700) >= target_hz);
+        check("predicted code within 320 to 700", chosen_code >= 320 && chosen_code <= 700);
+
+        // the tdc period against the oscillator period, after the trim has run
+        repeat (2000) @(posedge clk_ref);
+        tc_true = 1.0e12 / target_hz / STEP_PS;
+        bus_read(TC, value);
+        tc_read = value / 256.0;
+        $display("tc %.3f codes against %.3f", tc_read, tc_true);
+        check("tc within 0.5% after calibration and trim", tc_read / tc_true - 1.0 < 0.005
+                                                         && 1.0 - tc_read / tc_true < 0.005);
+
+        // the proportional gain against the rule, with the secant between the table codes
+        kdco_true = (true_frequency(chosen_band, chosen_code + 128)
+                     - true_frequency(chosen_band, chosen_code - 128)) / 256.0;
+        bus_read(GP, value);
+        gp_read = value / 4096.0;
+        gp_rule = 0.55 * 2.0 * 3.14159265 * 2.0e6 / (tc_true * kdco_true);
+        $display("gp %.4f against %.4f (Kdco %.1f kHz a code)", gp_read, gp_rule, kdco_true / 1e3);
+        check("gp within 3% of the rule", gp_read / gp_rule - 1.0 < 0.03 && 1.0 - gp_read / gp_rule < 0.03);
+
+        // fraction step of 30 MHz inside the band, lock held through the hold-off
+        watch_drops = 1'b1;
+        write_n(11.69);
+        wait_state(4'd10, 200, taken);
+        repeat (600) @(posedge clk_ref);
+        watch_drops = 1'b0;
+        $display("fraction step: %0d cycles without lock, state %0d", lock_drops, core.state);
+        check("fraction step inside the band keeps lock", lock && core.state == 4'd10);
+        check("lock lost for at most 5 us after the step", lock_drops <= 500);
+
+        // a refused N leaves the locked loop alone
+        lock_drops = 0;
+        watch_drops = 1'b1;
+        write_n(12.5);
+        repeat (300) @(posedge clk_ref);
+        watch_drops = 1'b0;
+        bus_read(STATUS, value);
+        check("N = 12.5 refused and flagged", value[2] == 1'b1);
+        check("refused N leaves lock", lock_drops == 0 && lock);
+
+        // an oscillator too slow for the target: calibration fails, never locks
+        dco.scale = 0.3;
+        write_n(11.0);
+        wait_state(4'd15, 40000, taken);
+        repeat (500) @(posedge clk_ref);
+        bus_read(STATUS, value);
+        $display("slow oscillator: fail state after %0d cycles, status %h", taken, value);
+        check("unreachable target ends in the calibration-fail flag", taken >= 0 && value[5] == 1'b1);
+        check("no lock with the calibration-fail flag", fail_with_lock == 0 && !lock);
+
+        $display("sequencer: %0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "sequencer test failed");
+        $finish;
+    end
+
+endmodule
