@@ -21,9 +21,11 @@ REFERENCE_HZ = 100e6
 SEED = 1
 
 # register map of barley_core
-ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "band": 0x03, "dac_start": 0x04,
-           "tc": 0x05, "gp": 0x06, "gi": 0x07, "gd": 0x08}
-BUS_ORDER = ("band", "dac_start", "tc", "gp", "gi", "gd", "n_integer", "fraction", "control")
+ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "status": 0x04, "state": 0x05, "tc": 0x08}
+CONTROL_ENABLE = 0x01
+CONTROL_START_DITHER = 0x02
+CONTROL_INL_TABLE = 0x08
+CONTROL_ALL = 0x7F
 
 # calibration stand-in, as the logic's band search and gain measurement choose
 CODE_LOW, CODE_HIGH = 320, 700
@@ -165,15 +167,22 @@ def built(folder):
 
 @dataclass
 class Case:
+    """Commands by reference cycle. After wait_lock, cycles count from the cycle of the lock."""
     name: str
     commands: list = field(default_factory=list)
+    segment: int = 0
+    presets: dict = None
 
     def add(self, cycle, *words):
-        self.commands.append((int(cycle), words))
+        self.commands.append((self.segment, int(cycle), len(self.commands), words))
+
+    def wait_lock(self, cycle, limit):
+        self.add(cycle, "wait_lock", int(limit))
+        self.segment += 1
 
     def text(self):
         lines = []
-        for cycle, words in sorted(self.commands, key=lambda item: item[0]):
+        for _, cycle, _, words in sorted(self.commands):
             lines.append(" ".join([str(cycle)] + [_word(w) for w in words]))
         return "\n".join(lines) + "\n"
 
@@ -196,13 +205,15 @@ class Run:
     reads: list
     assertions: list
     tc_errors: list
+    locks: list
     end_cycle: int
+    holds: int
     cpu_s: float
 
 
 def read_log(path):
     """Parse model.log; a log without its end line is a failed run."""
-    cycles, samples, reads, assertions, tc_errors = [], [], [], [], []
+    cycles, samples, reads, assertions, tc_errors, locks = [], [], [], [], [], []
     end = None
     try:
         text = Path(path).read_text()
@@ -221,10 +232,12 @@ def read_log(path):
                 reads.append((int(fields[1]), int(fields[2])))
             elif fields[0] == "t" and len(fields) == 3:
                 tc_errors.append((int(fields[1]), float(fields[2])))
+            elif fields[0] == "l" and len(fields) == 2:
+                locks.append(int(fields[1]))
             elif fields[0] == "a" and len(fields) >= 3:
                 assertions.append((int(fields[1]), fields[2], " ".join(fields[3:])))
-            elif fields[0] == "end" and len(fields) == 3:
-                end = (int(fields[1]), int(fields[2]))
+            elif fields[0] == "end" and len(fields) == 4:
+                end = (int(fields[1]), int(fields[2]), int(fields[3]))
             else:
                 raise ValueError("unknown line")
         except ValueError as error:
@@ -237,7 +250,7 @@ def read_log(path):
     return Run(cycles=table[:, 0].astype(int), theta=table[:, 1], lock=table[:, 2].astype(int),
                band=table[:, 3].astype(int), dac=table[:, 4].astype(int), missing=table[:, 5].astype(int),
                samples=np.array(samples), reads=reads, assertions=assertions, tc_errors=tc_errors,
-               end_cycle=end[0], cpu_s=0.0)
+               locks=locks, end_cycle=end[0], holds=end[2], cpu_s=0.0)
 
 
 def run_case(folder, params, case):
@@ -250,6 +263,8 @@ def run_case(folder, params, case):
     work.mkdir(parents=True, exist_ok=True)
     (work / "model_params.txt").write_text(parameter_text(params))
     (work / "model_case.txt").write_text(case.text())
+    if case.presets is not None:
+        (work / "presets.txt").write_text("".join(f"{name} {int(word)}\n" for name, word in case.presets.items()))
     log = work / "model.log"
     if log.exists():
         log.unlink()
@@ -312,29 +327,17 @@ def calibrate(params, ratio):
 
 
 def calibrated_words(params, ratio, dither=True):
+    """Preset words for ratio from the parameter file, as a perfect calibration would set them."""
     found = calibrate(params, ratio)
     n_integer, fraction = split_n(ratio)
     return register_words(found["band"], found["code"], n_integer, fraction, found["tc"], found["kdco"],
                           found["gd"], dither=dither)
 
 
-def bus_writes(case, cycle, words):
-    """One register write a cycle, the control word last; returns the cycle after the last."""
-    for name in BUS_ORDER:
-        case.add(cycle, "write", ADDRESS[name], int(words[name]))
-        cycle += 1
-    return cycle
-
-
 def noise(case, cycle, on=True, seed=SEED):
     case.add(cycle, "seed", seed)
     for source in ("white", "flicker", "dac", "tdc"):
         case.add(cycle, "noise", source, 1 if on else 0)
-
-
-def start_cycle(params):
-    """First reference cycle after the DCO runs."""
-    return int(math.ceil(params["bias"]["settle_s"] * REFERENCE_HZ)) + 4
 
 
 def ratio_of(words):
@@ -349,35 +352,29 @@ SETTLE_REFERENCE = 20
 
 def settle(params, presets, phase_step_s, cycles, folder):
     """Phase error in seconds at each reference cycle after a DCO phase step of phase_step_s,
-    from the preset state in closed loop, noise off; the first value is the cycle of the step."""
+    from the preset state in closed-loop tracking, noise off; the first value is the cycle of the step."""
     params = load_params(params)
     words = read_presets(presets) if isinstance(presets, (str, Path)) else dict(presets)
     if int(cycles) < 2:
         raise ModelError("settle needs two or more cycles")
     if built(folder) is None:
         build(folder)
-    case = Case("settle")
+    case = Case("settle", presets=words)
+    case.add(0, "preset")
     noise(case, 0, on=False)
     ratio = ratio_of(words)
     case.add(0, "target", ratio)
-    loop_words = dict(words)
-    control = words["control"]
-    loop_words["control"] = control & ~0x1
-    bus_writes(case, BUS_START, loop_words)
-    closed = start_cycle(params)
-    case.add(closed, "write", ADDRESS["control"], control)
-    step_cycle = closed + SETTLE_LOCK_CYCLES
-    case.add(step_cycle, "dco_step", float(phase_step_s))
-    case.add(step_cycle + int(cycles) + 1, "finish")
+    case.add(SETTLE_LOCK_CYCLES, "dco_step", float(phase_step_s))
+    case.add(SETTLE_LOCK_CYCLES + int(cycles) + 1, "finish")
     run = run_case(folder, params, case)
     _no_assertions(run, case)
 
     period = 1.0 / (ratio * REFERENCE_HZ)
-    before = (run.cycles > step_cycle - SETTLE_REFERENCE) & (run.cycles <= step_cycle)
+    before = (run.cycles > SETTLE_LOCK_CYCLES - SETTLE_REFERENCE) & (run.cycles <= SETTLE_LOCK_CYCLES)
     if not np.all(run.lock[before]):
         raise ModelError("settle: the loop is not in lock before the step")
     reference = np.mean(run.theta[before])
-    after = run.cycles > step_cycle
+    after = run.cycles > SETTLE_LOCK_CYCLES
     errors = -(run.theta[after] - reference) * period
     return [float(e) for e in errors[:int(cycles)]]
 
@@ -392,7 +389,7 @@ def _no_assertions(run, case):
 
 COLD_RATIOS = (6.02, 6.99, 11.02, 11.99)
 JITTER_RATIO = 11.99
-LOCK_LIMIT_CYCLES = 3000
+LOCK_LIMIT_CYCLES = 200000
 TRACK_CYCLES = 400
 STEP_CYCLES = 500
 STEP_COUNT = 4
@@ -407,25 +404,27 @@ RELOCK_HOLD = 64
 RELOCK_GAINS = (1.0, 0.9, 1.1)
 GAIN_SETTLE = 1000
 RESET_RELEASE = 2
+LOCK_HOLD_CYCLES = 200
 
 
 def _name(value):
     return f"{value:g}".replace(".", "p").replace("-", "m")
 
 
-def closed_case(params, name, ratio, random_noise, dither=True, seed=SEED):
-    """Case that calibrates for ratio over the bus and closes the loop; returns it and the closing cycle."""
+def cold_case(params, name, ratio, random_noise, dither=True, inl=True, seed=SEED):
+    """Case from reset: N over the bus, then the sequencer enabled, waiting for its lock.
+    Cycles added afterwards count from the lock."""
     case = Case(name)
     noise(case, 0, on=random_noise, seed=seed)
     case.add(0, "target", ratio)
-    words = calibrated_words(params, ratio, dither=dither)
-    control = words["control"]
-    words["control"] = control & ~0x1
-    bus_writes(case, BUS_START, words)
-    closed = start_cycle(params)
-    case.add(closed, "write", ADDRESS["control"], control)
-    case.add(closed, "tc_check", ADDRESS["tc"], TC_LIMIT)
-    return case, closed
+    n_integer, fraction = split_n(ratio)
+    control = CONTROL_ALL & ~(0 if dither else CONTROL_START_DITHER) & ~(0 if inl else CONTROL_INL_TABLE)
+    case.add(BUS_START, "write", ADDRESS["n_integer"], n_integer)
+    case.add(BUS_START + 1, "write", ADDRESS["fraction"], fraction)
+    case.add(BUS_START + 2, "write", ADDRESS["control"], control)
+    case.add(BUS_START + 2, "tc_check", ADDRESS["tc"], TC_LIMIT)
+    case.wait_lock(BUS_START + 3, LOCK_LIMIT_CYCLES)
+    return case
 
 
 def first_lock(run):
@@ -435,9 +434,11 @@ def first_lock(run):
 
 def cold_start(params, folder, ratio):
     """Reference cycles from reset release to the lock flag, and whether lock held to the end."""
-    case, closed = closed_case(params, f"cold_{_name(ratio)}", ratio, random_noise=True)
-    case.add(closed + LOCK_LIMIT_CYCLES, "finish")
+    case = cold_case(params, f"cold_{_name(ratio)}", ratio, random_noise=True)
+    case.add(LOCK_HOLD_CYCLES, "finish")
     run = run_case(folder, params, case)
+    if not run.locks or run.assertions and run.assertions[0][1] == "no_lock":
+        return run, None, False
     locked = first_lock(run)
     held = locked is not None and bool(np.all(run.lock[run.cycles >= locked]))
     return run, (None if locked is None else locked - RESET_RELEASE), held
@@ -447,16 +448,18 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     """Closed-loop bandwidth and peaking from reference phase steps, noise off."""
     period = 1.0 / (ratio * REFERENCE_HZ)
     step = 0.5 * period
-    case, closed = closed_case(params, "bandwidth", ratio, random_noise=False)
-    first = closed + TRACK_CYCLES
+    case = cold_case(params, "bandwidth", ratio, random_noise=False)
+    first = TRACK_CYCLES
     for k in range(STEP_COUNT):
         case.add(first + k * STEP_CYCLES, "ref_step", step if k % 2 == 0 else -step)
     case.add(first + STEP_COUNT * STEP_CYCLES + 1, "finish")
     run = run_case(folder, params, case)
 
+    if not run.locks:
+        raise ModelError("bandwidth: no lock")
     responses = []
     for k in range(STEP_COUNT):
-        at = first + k * STEP_CYCLES
+        at = run.locks[0] + first + k * STEP_CYCLES
         before = (run.cycles > at - 20) & (run.cycles <= at)
         after = (run.cycles > at) & (run.cycles <= at + STEP_CYCLES)
         sign = 1.0 if k % 2 == 0 else -1.0
@@ -468,13 +471,12 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     return run, found, peaking, (freq, transfer)
 
 
-def record_case(params, name, ratio, sources, dither=True, nonlinear=True, seed=SEED):
+def record_case(params, name, ratio, sources, dither=True, nonlinear=True, inl=True, seed=SEED):
     """Phase record of RECORD_CYCLES in lock with the named noise sources on."""
-    case, closed = closed_case(params, name, ratio, random_noise=False, dither=dither, seed=seed)
-    for source in sources:
-        case.add(0, "noise", source, 1)
-    case.add(0, "nonlinear", 1 if nonlinear else 0)
-    start = closed + TRACK_CYCLES
+    case = cold_case(params, name, ratio, random_noise=False, dither=dither, inl=inl, seed=seed)
+    for words in [("noise", source, 1) for source in sources] + [("nonlinear", 1 if nonlinear else 0)]:
+        case.commands.append((0, 0, len(case.commands), words))
+    start = TRACK_CYCLES
     case.add(start, "record", 1)
     case.add(start + RECORD_CYCLES, "finish")
     return case
@@ -546,23 +548,29 @@ def jitter(params, folder, freq, transfer, ratio=JITTER_RATIO):
     return [run for run, _ in runs.values()], figures
 
 
+def spur_level(params, folder, name, ratio, **options):
+    run = run_case(folder, params, record_case(params, name, ratio, (), **options))
+    return run, meas.worst_spur(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ, ratio * REFERENCE_HZ)
+
+
 def spur_sweep(params, folder):
-    """Worst spur over the fraction sweep, and without the dither on the fractions near 0, 1/2 and 1."""
-    levels, no_dither, runs = {}, {}, []
+    """Worst spur over the fraction sweep, and without the INL table or the dither on the fractions
+    near 0, 1/2 and 1."""
+    levels, no_inl, no_dither, runs = {}, {}, {}, []
     for fraction in SPUR_FRACTIONS:
         ratio = SPUR_INTEGER + fraction
-        run = run_case(folder, params, record_case(params, f"spur_{_name(fraction)}", ratio, ()))
+        run, (_, levels[fraction]) = spur_level(params, folder, f"spur_{_name(fraction)}", ratio)
         runs.append(run)
-        levels[fraction] = meas.worst_spur(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ,
-                                           ratio * REFERENCE_HZ)[1]
         if fraction in SPUR_NEAR:
-            run = run_case(folder, params, record_case(params, f"spur_nodither_{_name(fraction)}", ratio, (),
-                                                       dither=False))
+            run, (_, no_inl[fraction]) = spur_level(params, folder, f"spur_noinl_{_name(fraction)}", ratio,
+                                                    inl=False)
             runs.append(run)
-            no_dither[fraction] = meas.worst_spur(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ,
-                                                  ratio * REFERENCE_HZ)[1]
+            run, (_, no_dither[fraction]) = spur_level(params, folder, f"spur_nodither_{_name(fraction)}",
+                                                       ratio, dither=False)
+            runs.append(run)
     worst_fraction, worst = meas.worst_case(levels)
     return runs, dict(spur_dbc=worst, spur_fraction=worst_fraction,
+                      spur_no_inl_dbc=meas.worst_case(no_inl)[1],
                       spur_no_dither_dbc=meas.worst_case(no_dither)[1])
 
 
@@ -583,8 +591,8 @@ def relock_base(params):
 def relock(params, folder, gain=1.0):
     """Worst time in microseconds to settle within T/16 and hold it after each fraction step."""
     base = relock_base(params)
-    case, closed = closed_case(params, f"relock_{_name(gain)}", base, random_noise=True)
-    at = closed + TRACK_CYCLES
+    case = cold_case(params, f"relock_{_name(gain)}", base, random_noise=True)
+    at = TRACK_CYCLES
     if gain != 1.0:
         case.add(at, "dac_gain", float(gain))
         at += GAIN_SETTLE
@@ -599,9 +607,12 @@ def relock(params, folder, gain=1.0):
             at += RELOCK_SEGMENT
     case.add(at, "finish")
     run = run_case(folder, params, case)
+    if not run.locks:
+        raise ModelError(f"relock: no lock at N = {base}")
 
     times = []
     for begin, ratio in segments:
+        begin += run.locks[0]
         inside = (run.cycles > begin) & (run.cycles <= begin + RELOCK_SEGMENT)
         theta = run.theta[inside]
         final = np.mean(theta[-RELOCK_HOLD:])

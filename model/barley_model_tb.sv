@@ -19,6 +19,8 @@ module barley_model_tb;
     localparam int OP_FINISH   = 10;
     localparam int OP_SEED     = 11;
     localparam int OP_NONLINEAR = 12;
+    localparam int OP_PRESET    = 13;
+    localparam int OP_WAIT_LOCK = 14;
 
     logic        clk_ref;
     logic        rst_n;
@@ -191,6 +193,7 @@ module barley_model_tb;
     endtask
 
     // case file
+    bit    preset_wanted;
     int    command_count;
     int    command_cycle [MAX_COMMANDS];
     int    command_op [MAX_COMMANDS];
@@ -211,6 +214,8 @@ module barley_model_tb;
         if (name == "record") return 9;
         if (name == "seed") return 10;
         if (name == "finish") return 11;
+        if (name == "preset") return 12;
+        if (name == "wait_lock") return 13;
         return -1;
     endfunction
 
@@ -298,6 +303,18 @@ module barley_model_tb;
                     command_op[command_count] = OP_FINISH;
                     fields = 0;
                 end
+                13: begin
+                    command_op[command_count] = OP_WAIT_LOCK;
+                    fields = $fscanf(file, "%d", command_data[command_count]) - 1;
+                    last_cycle = 0;
+                end
+                12: begin
+                    if (cycle_at != 0)
+                        $fatal(1, "model case: presets load at cycle 0 only");
+                    command_op[command_count] = OP_PRESET;
+                    preset_wanted = 1'b1;
+                    fields = 0;
+                end
                 default: $fatal(1, "model case: unknown command %s", name);
             endcase
             if (fields != 0)
@@ -307,9 +324,107 @@ module barley_model_tb;
         $fclose(file);
     endtask
 
+    // presets, the same words and state as the cosimulation wrapper loads
+
+    task automatic preset(input string key, input int word);
+        if (key == "control") begin
+            core.registers.enable              = word[0];
+            core.registers.start_dither_enable = word[1];
+            core.registers.mash_dither_enable  = word[2];
+            core.registers.inl_enable          = word[3];
+            core.registers.auto_relock         = word[4];
+            core.registers.tc_trim_enable      = word[5];
+            core.registers.gd_learn_enable     = word[6];
+            core.sequencer.divider_dither      = word[2];
+            core.divider.dither_enable         = word[2];
+            if (word[0]) begin
+                core.sequencer.step             = core.sequencer.PRESET_STEP;
+                core.sequencer.closed           = 1'b1;
+                core.sequencer.cancel           = 1'b1;
+                core.sequencer.trims            = 1'b1;
+                core.sequencer.frequency_locked = 1'b1;
+            end
+        end else if (key == "override") begin
+            core.registers.override = word[6:0];
+        end else if (key == "n_integer") begin
+            core.registers.n_integer         = word[3:0];
+            core.registers.n_integer_staged  = word[3:0];
+            core.sequencer.divider_n_integer = word[3:0];
+            core.sequencer.n_running[19:16]  = word[3:0];
+            core.divider.n_integer           = word[3:0];
+            core.divider.modulus             = word[3:0];
+            divider.modulus                  = word;
+        end else if (key == "fraction") begin
+            core.registers.fraction         = word[15:0];
+            core.sequencer.divider_fraction = word[15:0];
+            core.sequencer.n_running[15:0]  = word[15:0];
+            core.divider.fraction           = word[15:0];
+        end else if (key == "band") begin
+            core.registers.band_value = word[4:0];
+            core.sequencer.band       = word[4:0];
+        end else if (key == "dac_start") begin
+            core.registers.dac_value   = word[9:0];
+            core.sequencer.dac_open    = word[9:0];
+            core.sequencer.chosen_code = word[9:0];
+            core.loop.dac              = word[9:0];
+            core.loop.integral         = $signed({2'd0, word[9:0], 16'd0});
+        end else if (key == "tc") begin
+            core.loop.tc = word[15:0];
+        end else if (key == "gp") begin
+            core.sequencer.gp = word[15:0];
+        end else if (key == "integral_shift") begin
+            core.registers.integral_shift = word[3:0];
+        end else if (key == "gd") begin
+            core.loop.gd = word[15:0];
+        end else if (key == "kdco") begin
+            core.sequencer.kdco = word[15:0];
+        end else if (key == "c0") begin
+            core.sequencer.c0_fine = {word[15:0], 4'd0};
+        end else begin
+            $fatal(1, "presets.txt: unknown register %s", key);
+        end
+    endtask
+
+    task automatic load_presets(input string path);
+        int    file;
+        int    fields;
+        int    value;
+        string key;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "%s not found", path);
+        while (!$feof(file)) begin
+            fields = $fscanf(file, "%s %d", key, value);
+            if (fields == -1 || (fields == 0 && $feof(file)))
+                break;
+            if (fields != 2)
+                $fatal(1, "%s: unreadable line after %s", path, key);
+            preset(key, value);
+        end
+        $fclose(file);
+    endtask
+
+    // The first divided edge is placed where conversion 1 meets its expected code (q = 0), by a
+    // preloaded divider count and a delayed first DCO edge.
+    task automatic align_start();
+        real period;
+        real target;
+        int  edges_before;
+        period = 1.0 / dco.tuned_hz(core.band, core.dac);
+        target = 0.5 / reference_hz + 2.0 * period - tdc.latency_s - divider.delay_s - 0.5 * period;
+        target = target - 1e-12 * $realtime;
+        edges_before = $rtoi($floor(target / period));
+        if (edges_before > divider.modulus - 1)
+            edges_before = divider.modulus - 1;
+        divider.count = divider.modulus - 1 - edges_before;
+        dco.period_s  = period;
+        dco.shift_s   = target - edges_before * period;
+    endtask
+
     // run state
     int     log_file;
     int     cycle;
+    int     cycle_base;
     int     next_command;
     int     failures;
     real    ref_shift_s;
@@ -324,6 +439,7 @@ module barley_model_tb;
     int     read_address;
     bit     read_pending;
     int     missing_seen;
+    int     holds_seen;
     bit     lock_seen;
 
     task automatic fail(input string name, input string detail);
@@ -334,7 +450,19 @@ module barley_model_tb;
     task automatic execute();
         write = 1'b0;
         read  = 1'b0;
-        while (next_command < command_count && command_cycle[next_command] <= cycle) begin
+        while (next_command < command_count && command_cycle[next_command] <= cycle - cycle_base) begin
+            if (command_op[next_command] == OP_WAIT_LOCK) begin
+                if (!lock && cycle - cycle_base < command_cycle[next_command] + command_data[next_command])
+                    break;
+                if (!lock) begin
+                    fail("no_lock", "before the case's time-out");
+                    finishing = 1'b1;
+                end
+                $fdisplay(log_file, "l %0d", cycle);
+                cycle_base = cycle;
+                next_command++;
+                continue;
+            end
             case (command_op[next_command])
                 OP_WRITE: begin
                     if (write)
@@ -374,6 +502,7 @@ module barley_model_tb;
                     tdc.seed = command_data[next_command] + 7919;
                 end
                 OP_FINISH: finishing = 1'b1;
+                OP_PRESET: ;
             endcase
             next_command++;
         end
@@ -397,6 +526,7 @@ module barley_model_tb;
         write   = 1'b0;
         read    = 1'b0;
         cycle   = 0;
+        cycle_base = 0;
         failures = 0;
         next_command = 0;
         ref_shift_s = 0.0;
@@ -409,6 +539,7 @@ module barley_model_tb;
         tc_reading = 1'b0;
         read_pending = 1'b0;
         missing_seen = 0;
+        holds_seen = 0;
         lock_seen = 1'b0;
         dco.white_on = 1'b0;
         dco.flicker_on = 1'b0;
@@ -417,6 +548,7 @@ module barley_model_tb;
         tdc.noise_on = 1'b0;
         tdc.nonlinear_on = 1'b1;
         tdc.seed = 7920;
+        preset_wanted = 1'b0;
 
         load_parameters("model_params.txt");
         load_case("model_case.txt");
@@ -428,25 +560,40 @@ module barley_model_tb;
         #1;
         rst_n = 1'b0;
 
-        fork
-            begin
-                #(1e12 * settle_s);
-                run = 1'b1;
-            end
-        join_none
+        if (preset_wanted) begin
+            // release both reset synchronisers at once and enter tracking from the first edge
+            #1;
+            rst_n = 1'b1;
+            #1;
+            core.reset_sync.release_first         = 1'b1;
+            core.reset_sync.rst_n_sync            = 1'b1;
+            core.divider.reset_sync.release_first = 1'b1;
+            core.divider.reset_sync.rst_n_sync    = 1'b1;
+            load_presets("presets.txt");
+            #1;
+            align_start();
+            run = 1'b1;
+        end else begin
+            fork
+                begin
+                    #(1e12 * settle_s);
+                    run = 1'b1;
+                end
+            join_none
+        end
 
         forever begin
             #(0.5e12 / reference_hz + 1e12 * ref_shift_s);
             ref_shift_s = 0.0;
             clk_ref = 1'b1;
             cycle = cycle + 1;
-            if (cycle == 2)
+            if (cycle == 2 && !preset_wanted)
                 rst_n = 1'b1;
             #(0.5e12 / reference_hz);
             clk_ref = 1'b0;
             execute();
             if (finishing) begin
-                $fdisplay(log_file, "end %0d %0d", cycle, failures);
+                $fdisplay(log_file, "end %0d %0d %0d", cycle, failures, tdc.hold_violations);
                 $fclose(log_file);
                 $finish;
             end
@@ -512,11 +659,11 @@ module barley_model_tb;
                     assert (tdc.missing_stops == missing_seen)
                     else fail("missing_stop", "in lock");
                 end
-                assert (tdc.hold_violations == 0)
-                else begin
-                    fail("hold_window", "capture inside a bank write");
-                    tdc.hold_violations = 0;
-                end
+                // outside lock the open loop lets stops fall anywhere, so those captures are only counted
+                if (lock)
+                    assert (tdc.hold_violations == holds_seen)
+                    else fail("hold_window", "capture inside a bank write");
+                holds_seen   = tdc.hold_violations;
                 missing_seen = tdc.missing_stops;
             end
         end

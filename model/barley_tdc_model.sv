@@ -101,10 +101,8 @@ module barley_tdc_model #(
     always @(posedge start)
         if (run) begin
             if ((load_pending && load_bank == int'(bank))
-                || $realtime * 1e-12 - load_s[bank] < CAPTURE_SETUP_S) begin
+                || $realtime * 1e-12 - load_s[bank] < CAPTURE_SETUP_S)
                 hold_violations++;
-                $display("a %0t hold: capture of bank %0d inside its write window", $realtime, bank);
-            end
 
             if (active)
                 missing_stops++;

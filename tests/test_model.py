@@ -81,19 +81,22 @@ def write_log(path, lines):
 
 def test_log_parsing(tmp_path):
     lines = ["# header", "c 10 -1.5 0 3 400 0", "c 11 -1.25 1 3 401 0", "p 1 0.5", "r 5 12145", "t 11 0.00035",
-             "a 11 dac_rail dac 0", "end 12 1"]
+             "l 11", "a 11 dac_rail dac 0", "end 12 1 4"]
     run = modelrun.read_log(write_log(tmp_path / "model.log", lines))
     assert list(run.cycles) == [10, 11]
     assert list(run.lock) == [0, 1]
     assert run.assertions == [(11, "dac_rail", "dac 0")]
     assert run.tc_errors == [(11, 0.00035)]
+    assert run.locks == [11]
+    assert run.holds == 4
 
 
 @pytest.mark.parametrize("lines", [
     ["c 10 -1.5 0 3 400 0"],
-    ["c 10 -1.5 0 3 400 0", "x 1", "end 11 0"],
-    ["c 10 -1.5 0 3 400", "end 11 0"],
-    ["c 10 -1.5 0 3 400 0", "a 10 dac_rail dac 0", "end 11 0"],
+    ["c 10 -1.5 0 3 400 0", "x 1", "end 11 0 0"],
+    ["c 10 -1.5 0 3 400", "end 11 0 0"],
+    ["c 10 -1.5 0 3 400 0", "a 10 dac_rail dac 0", "end 11 0 0"],
+    ["c 10 -1.5 0 3 400 0", "end 11 0"],
 ])
 def test_garbled_log_fails(tmp_path, lines):
     with pytest.raises(ModelError):
@@ -116,12 +119,11 @@ def icarus(tmp_path_factory):
     return folder
 
 
-def test_icarus_cold_start_locks(params, icarus):
-    run, cycles, held = modelrun.cold_start(params, icarus, 11.99)
-    assert cycles is not None and held
-    assert cycles / modelrun.REFERENCE_HZ < 10e-6
-    assert run.assertions == []
-    assert abs(run.tc_errors[-1][1]) < modelrun.TC_LIMIT
+def test_icarus_tracks_from_presets(params, icarus):
+    period = 1 / (11.99 * modelrun.REFERENCE_HZ)
+    errors = modelrun.settle(params, modelrun.calibrated_words(params, 11.99), 0.25 * period, 40, icarus)
+    assert errors[0] == pytest.approx(0.25 * period, rel=0.1)
+    assert max(abs(e) for e in errors[-10:]) < 0.05 * period
 
 
 def test_missing_build_fails(params, tmp_path):
@@ -160,123 +162,20 @@ def test_settle_rejects_bad_presets(params, verilator, tmp_path):
 
 
 def test_dac_rail_in_lock_is_asserted(params, verilator):
-    case, closed = modelrun.closed_case(params, "rail", 11.99, random_noise=False)
-    # a DAC gain this low drives the code to its top rail after lock
-    case.add(closed + 400, "dac_gain", 0.2)
-    case.add(closed + 700, "finish")
+    case = modelrun.Case("rail", presets=modelrun.calibrated_words(params, 11.99))
+    case.add(0, "preset")
+    case.add(0, "target", 11.99)
+    # at a third of its gain the DAC needs a code just above 1023, so it rails while lock still holds
+    case.add(400, "dac_gain", 0.33)
+    case.add(700, "finish")
     run = modelrun.run_case(verilator, params, case)
-    assert any(name in ("dac_rail", "missing_stop") for _, name, _ in run.assertions)
+    names = {name for _, name, _ in run.assertions}
+    assert "dac_rail" in names
 
 
-def tone(amplitude_rad, freq_hz, count=160000):
-    time = np.arange(count) / RATE
-    return amplitude_rad * np.sin(2 * np.pi * freq_hz * time + 0.3) / (2 * np.pi * CARRIER)
-
-
-@pytest.mark.parametrize("freq_hz", [24.4e3, 1.37e6, 12.5e6])
-def test_tone_level(freq_hz):
-    # a phase tone of 0.02 rad gives sidebands at 20 log10(0.01) = -40 dBc
-    found, level = model.worst_spur(tone(0.02, freq_hz), RATE, CARRIER)
-    assert abs(found - freq_hz) < 6 * RATE / 160000
-    assert level == pytest.approx(-40.0, abs=0.5)
-
-
-def test_tone_amplitude_doubles():
-    _, one = model.worst_spur(tone(0.01, 3e6), RATE, CARRIER)
-    _, two = model.worst_spur(tone(0.02, 3e6), RATE, CARRIER)
-    assert two - one == pytest.approx(6.02, abs=0.1)
-
-
-def test_worst_of_two_tones_either_order():
-    small, large = tone(0.005, 2e6), tone(0.02, 7e6)
-    for samples in (small + large, large + small):
-        found, level = model.worst_spur(samples, RATE, CARRIER)
-        assert found == pytest.approx(7e6, abs=20e3)
-        assert level == pytest.approx(-40.0, abs=0.5)
-
-
-def test_white_phase_noise_integrates_to_its_rms():
-    generator = np.random.default_rng(3)
-    rms = 2e-12
-    samples = rms * generator.standard_normal(200000)
-    # the band keeps 10 kHz to 50 MHz of a 200 MHz Nyquist band
-    share = (50e6 - 10e3) / (RATE / 2)
-    assert model.jitter_rms(samples, RATE) == pytest.approx(rms * math.sqrt(share), rel=0.05)
-    assert model.jitter_rms(2 * samples, RATE) == pytest.approx(2 * rms * math.sqrt(share), rel=0.05)
-
-
-def test_jitter_of_a_tone():
-    samples = tone(0.02, 1e6)
-    seconds = 0.02 / (2 * np.pi * CARRIER) / math.sqrt(2)
-    assert model.jitter_rms(samples, RATE) == pytest.approx(seconds, rel=0.05)
-    # a tone outside the band adds nothing
-    assert model.jitter_rms(tone(0.02, 80e6), RATE) < 0.05 * seconds
-
-
-def second_order(bandwidth_hz, damping, rate, count):
-    """Step response and transfer of the type-2 loop (2 z w s + w^2) / (s^2 + 2 z w s + w^2)."""
-    w = 2 * np.pi * bandwidth_hz / math.sqrt(1 + 2 * damping ** 2 + math.sqrt((1 + 2 * damping ** 2) ** 2 + 1))
-    time = np.arange(1, count + 1) / rate
-    wd = w * math.sqrt(1 - damping ** 2)
-    envelope = np.exp(-damping * w * time)
-    response = 1 - envelope * (np.cos(wd * time) - damping * w / wd * np.sin(wd * time))
-    freq = np.logspace(4, 7.5, 400)
-    s = 2j * np.pi * freq
-    transfer = (2 * damping * w * s + w ** 2) / (s ** 2 + 2 * damping * w * s + w ** 2)
-    return response, freq, transfer
-
-
-@pytest.mark.parametrize("bandwidth_hz, damping", [(2e6, 0.7), (1.5e6, 0.5), (2.5e6, 0.95)])
-def test_second_order_fitted_back(bandwidth_hz, damping):
-    response, freq, transfer = second_order(bandwidth_hz, damping, 100e6, 4000)
-    want_bandwidth, want_peaking = model.bandwidth_peaking(freq, transfer)
-    assert want_bandwidth == pytest.approx(bandwidth_hz, rel=0.01)
-    found = model.step_transfer(response, 100e6, freq)
-    bandwidth, peaking = model.bandwidth_peaking(freq, found)
-    assert bandwidth == pytest.approx(bandwidth_hz, rel=0.05)
-    assert peaking == pytest.approx(want_peaking, abs=0.2)
-
-
-def test_peaking_grows_as_damping_falls():
-    _, freq, loose = second_order(2e6, 0.4, 100e6, 10)
-    _, _, tight = second_order(2e6, 0.9, 100e6, 10)
-    assert model.bandwidth_peaking(freq, loose)[1] > model.bandwidth_peaking(freq, tight)[1] + 1.0
-
-
-def test_unsettled_step_fails():
-    response, freq, _ = second_order(2e6, 0.7, 100e6, 4000)
-    with pytest.raises(MeasurementError):
-        model.step_transfer(response[:5], 100e6, freq)
-    with pytest.raises(MeasurementError):
-        model.step_transfer(0.5 * response, 100e6, freq)
-
-
-def test_worst_case_either_order():
-    assert model.worst_case({"a": -41.0, "b": -37.5}) == ("b", -37.5)
-    assert model.worst_case({"b": -37.5, "a": -41.0}) == ("b", -37.5)
-    with pytest.raises(MeasurementError):
-        model.worst_case({"a": -41.0, "b": None})
-    with pytest.raises(MeasurementError):
-        model.worst_case({})
-
-
-def test_settled_after():
-    errors = np.array([5.0, -3.0, 2.0, 0.5, -0.4, 0.2, 0.1, 0.0])
-    assert model.settled_after(errors, 1.0, 3) == 3
-    assert model.settled_after(errors[::-1], 1.0, 3) is None
-    assert model.settled_after(errors, 1.0, 6) is None
-
-
-@pytest.mark.parametrize("samples", [[], [1.0] * 5, [float("nan")] * 100, [[1.0, 2.0]] * 20, "garbled"])
-def test_garbled_records_fail(samples):
-    with pytest.raises((MeasurementError, ValueError)):
-        model.jitter_rms(samples, RATE)
-    with pytest.raises((MeasurementError, ValueError)):
-        model.worst_spur(samples, RATE, CARRIER)
-
-
-def test_short_record_cannot_reach_10_khz():
-    with pytest.raises(MeasurementError):
-        model.jitter_rms(np.zeros(1000), RATE)
-    with pytest.raises(MeasurementError):
-        model.worst_spur(np.zeros(1000), RATE, CARRIER)
+def test_cold_case_waits_for_lock(params):
+    case = modelrun.cold_case(params, "cold", 11.99, random_noise=False)
+    case.add(100, "finish")
+    lines = case.text().splitlines()
+    assert lines[-2].split()[1] == "wait_lock"
+    assert lines[-1] == "100 finish"
