@@ -17,7 +17,6 @@ from meas import blocks  # noqa: E402
 from meas import osc as osc_meas  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-WORKERS = 2
 TARGET_HZ = 1.2e9
 REFERENCE_HZ = 100e6
 
@@ -136,13 +135,9 @@ def estimate(results, band, code):
 
 def table_runs(folder, header, netlist, vdd, points, results, tag, wide=False):
     estimates = None if wide else {point: estimate(results, *point) for point in points}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(osc.run_set, folder, f'{tag}{worker}', header, netlist, points[worker::WORKERS],
-                            vdd, None, osc.LOADS, estimates)
-                for worker in range(WORKERS) if points[worker::WORKERS]]
-        for job in jobs:
-            for point, (mhz, _) in job.result().items():
-                results[point] = mhz
+    found = osc.run_set(folder, tag, header, netlist, points, vdd, None, osc.LOADS, estimates)
+    for point, (mhz, _) in found.items():
+        results[point] = mhz
 
 
 def dco_table(folder, header, netlist, vdd):
@@ -417,6 +412,7 @@ def cpu_seconds():
 
 def measure(folder, header, netlist, corner, vdd, temp):
     figures = {}
+    # the tdc runs beside the rest, which takes one ngspice at a time
     with ThreadPoolExecutor(1) as side:
         step('tdc started (crossing times of the tdc bench)')
         tdc_job = side.submit(tdc_parameters, os.path.join(folder, 'tdc'), header, netlist, vdd, temp)
@@ -435,24 +431,21 @@ def measure(folder, header, netlist, corner, vdd, temp):
         phases, isf, grid, points, measured = ring_isf(folder, header, netlist, vdd, band, code, period)
         step('ring impulse sensitivity done')
 
-        with ThreadPoolExecutor(1) as pool:
-            step('ring device noise and dac noise started')
-            dac_job = pool.submit(dac_noise, folder, header, netlist, vdd, band, code)
-            white, flicker = ring_noise(folder, header, netlist, vdd, band, code, points)
-            code_white, code_flicker = dac_job.result()
+        step('ring device noise and dac noise started')
+        white, flicker = ring_noise(folder, header, netlist, vdd, band, code, points)
+        code_white, code_flicker = dac_noise(folder, header, netlist, vdd, band, code)
         jitter, corner_hz = blocks.ring_noise(phases, isf, grid, white, flicker, measured)
         dac_hz2 = blocks.dac_frequency_noise(code_white, kdco)
+        dac_flicker_hz2 = kdco ** 2 * code_flicker
         figures.update(dco_period_jitter_fs=jitter * 1e15, dco_flicker_corner_mhz=corner_hz / 1e6,
                        dco_isf_peak_ps_per_fc=np.max(np.abs(isf)) * 1e-3,
-                       dac_freq_noise_hz2_per_hz=dac_hz2)
+                       dac_freq_noise_hz2_per_hz=dac_hz2, dac_freq_flicker_hz2=dac_flicker_hz2)
         step('ring device noise and dac noise done')
 
-        with ThreadPoolExecutor(1) as pool:
-            step('dac step, divider and bias started')
-            divider_job = pool.submit(divider_delay, folder, header, netlist, vdd)
-            tau = dac_step(folder, header, netlist, vdd, band, code, measured)
-            delay = divider_job.result()
-            settle = bias_settle(folder, header, netlist, vdd, code)
+        step('dac step, divider and bias started')
+        tau = dac_step(folder, header, netlist, vdd, band, code, measured)
+        delay = divider_delay(folder, header, netlist, vdd)
+        settle = bias_settle(folder, header, netlist, vdd, code)
         figures.update(dco_step_tau_ps=tau * 1e12, divider_delay_ps=delay * 1e12, bias_settle_us=settle * 1e6)
         step('dac step, divider and bias done')
 
@@ -466,7 +459,7 @@ def measure(folder, header, netlist, corner, vdd, temp):
                    'comparator noise estimated from kT/C',
         'dco': {'bands': list(range(32)), 'codes': CODES, 'f_hz': table, 'fitted': fitted,
                 'step_tau_s': tau, 'period_jitter_s': jitter, 'flicker_corner_hz': corner_hz,
-                'dac_freq_noise_hz2_per_hz': dac_hz2},
+                'dac_freq_noise_hz2_per_hz': dac_hz2, 'dac_freq_flicker_hz2': dac_flicker_hz2},
         'divider': {'delay_s': delay},
         'tdc': found,
         'bias': {'settle_s': settle},

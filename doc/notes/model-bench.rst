@@ -1,0 +1,152 @@
+Model bench
+===========
+
+``benches/model.py`` is the command bench ``model``, with every leaf cell in
+its ``cell`` list. At each corner it measures the blocks through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with every block on
+transistors, junction areas and the wire estimates that the schematics
+carry. It writes the model parameter file ``model_params_CORNER.json`` in
+the run folder, checks it (``blocks.check_params``), then runs the
+real-number model through ``benches/modelrun.py`` and prints every figure as
+``name = number``. Each step is announced on stderr as it starts and ends,
+and the bench exits non-zero when a simulation, a fit or the model fails. A
+model figure that has no value (a case that never locks) is not printed, so
+its row fails.
+
+The TDC runs beside the other measurements, which take one ngspice at a
+time, so the bench never holds more than two simulators.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Measurement
+   * - ``dco.f_hz``, ``dco.fitted``
+     - every band at codes 0, 128, 320, 512, 700, 895 and 1023, from the
+       runs and the bank fit below
+   * - ``dco.step_tau_s``
+     - DAC step of 128 codes around the operating code
+   * - ``dco.period_jitter_s``, ``dco.flicker_corner_hz``
+     - ring impulse sensitivity and device noise (see the note on DCO and
+       DAC noise for the model)
+   * - ``dco.dac_freq_noise_hz2_per_hz``
+     - ``.noise`` of the starve biases, referred to the code, times Kdco²
+   * - ``divider.delay_s``
+     - divider at 1200 MHz with the word at 12
+   * - ``tdc.step_s``, ``latency_s``, ``transitions_s``, ``dither_step_s``
+     - the tdc bench's crossing-time measurement (``tdc.characterise``)
+   * - ``tdc.noise_s``
+     - estimate from kT/C of the interpolated nodes
+   * - ``tdc.range_s``
+     - 768 codes of the step, plus the latency
+   * - ``bias.settle_s``
+     - start-up of ``bias_core`` and ``dco_dac`` after ``en``
+
+DCO table
+---------
+
+The DCO deck is the osc bench's, with ``bias_core``, kit buffers on ``en``
+and the band bits, kit inverters on the DAC bits, and the divider's first
+cell and ``out_buf`` with 100 fF on ``ck``. Its frequency is read as in the
+osc bench.
+
+Bands 0 and 31 are run at all seven codes, and each band bit alone (bands 1,
+2, 4, 8 and 16) at codes 0, 512 and 1023, which is 29 runs. The period is
+taken as linear in switched capacitance. A bit's share of the period step
+from band 0 to band 31 is measured at each of its codes and interpolated
+linearly in code between them, and the shares are scaled to add up to one.
+Any other band's period is that of band 0 plus the sum of its bits' shares
+times the step. Fitted points are listed in ``dco.fitted``.
+
+The fit is checked against two held-out runs at codes 320 and 700 in the
+band for 1200 MHz (or the next slower band when that band was already run).
+``dco_fit_error_pct`` is the larger error of the fit against those runs, in
+percent, and the held-out runs then replace their fitted points. The band
+for 1200 MHz is the one whose linear prediction lies nearest mid-code within
+codes 320 to 700, and ``kdco_khz_per_code`` is the table's secant over
+128 codes either side of the predicted code.
+
+DAC step
+--------
+
+The band for 1200 MHz is started 64 codes below the predicted code, and the
+bits that differ step 5 ns into the run to the code 64 above it, through the
+same kit inverters with 50 ps source edges. The step instant is the median
+crossing of the stepped bits at the DCO's ports. Lines through the rising
+edges of ``ck`` over the five periods before the step, and from 4 ns after
+it to the end, give the old and new frequency and phase. The new phase lags
+a step at that instant by Δf τ, so τ is that lag over the change of
+frequency. The DAC's own delay is part of τ.
+
+Divider
+-------
+
+The divider runs at 1200 MHz from a kit clkbuf_4, with the modulus word 12
+held by kit buffers, and its output carries the TDC stop and the logic
+clock (two kit inv_4, a buf_2 and 10 fF), as in the div bench. The first
+divided edge is dropped, every later interval must count 12 clock periods,
+and ``divider.delay_s`` is the median delay from the clock's rising edge
+before each divided edge to that edge.
+
+TDC
+---
+
+The TDC parameters come from the tdc bench's crossing-time run, with the
+comparators, stop tree and counters in place. The latency follows the
+convention of the TDC stand-in: a conversion reads the interval plus
+``latency_s``, over the step, rounded down. ``transitions_s`` is the start
+of each position within the lap that the bench measures (lap 1), from
+position 0, so the first lap is taken as equal to it. The comparators'
+own offsets and sampling instants are not in these times. The tdc bench is
+being rewritten as a comb of stops around each transition, which will give
+the converter's own transitions.
+
+``tdc.noise_s`` is an estimate, not a simulation. The kT/C noise of the two
+nodes that a comparator compares (50 fF, the MIM on every phase node) is
+doubled in power for the comparator's own input pair and divided by the
+slope of the node pair, taken as vdd over four steps.
+
+Bias start-up
+-------------
+
+``bias_core`` feeds ``dco_dac`` at the operating code, and ``en`` rises
+20 ns into a run of 6 us through a kit buffer. The running ring would hold
+the time step to a few ps for microseconds, so the starve devices' gates
+stand in as 150 fF on ``vbp`` and 80 fF on ``vbn`` beside the wire
+estimates. ``bias.settle_s`` is the time from ``en`` until ``vdd - vbp``
+and ``vbn`` stay within 1% of their final values.
+
+Printed figures
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``dco_fit_error_pct``
+     - bank fit against the held-out runs
+   * - ``dco_runs``
+     - DCO runs in the table
+   * - ``band_1200``, ``code_1200``, ``kdco_khz_per_code``
+     - operating point of the noise, step and model runs
+   * - ``dco_period_jitter_fs``, ``dco_flicker_corner_mhz``
+     - ring noise estimates
+   * - ``dco_isf_peak_ps_per_fc``
+     - largest measured sensitivity
+   * - ``dac_freq_noise_hz2_per_hz``, ``dac_freq_flicker_hz2``
+     - DAC frequency noise, white part and 1/f coefficient
+   * - ``dco_step_tau_ps``, ``divider_delay_ps``, ``bias_settle_us``
+     - block timing
+   * - ``tdc_step_ps``, ``tdc_latency_ps``
+     - TDC
+   * - ``measure_cpu_s``
+     - CPU seconds of the measurements
+   * - the model's figures
+     - from ``modelrun.figures``, among them ``bandwidth_mhz``,
+       ``peaking_db``, ``jitter_ps``, ``spur_dbc`` and ``relock_us``
+   * - ``cpu_s``, ``wall_s``
+     - the whole bench
