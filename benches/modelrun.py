@@ -25,6 +25,7 @@ ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "status": 0x04,
 CONTROL_ENABLE = 0x01
 CONTROL_START_DITHER = 0x02
 CONTROL_INL_TABLE = 0x08
+CONTROL_TRIMS = 0x60
 CONTROL_ALL = 0x7F
 
 # calibration stand-in, as the logic's band search and gain measurement choose
@@ -201,6 +202,7 @@ class Run:
     band: np.ndarray
     dac: np.ndarray
     missing: np.ndarray
+    interval_s: np.ndarray
     samples: np.ndarray
     reads: list
     assertions: list
@@ -224,7 +226,7 @@ def read_log(path):
         if not fields or fields[0] == "#":
             continue
         try:
-            if fields[0] == "c" and len(fields) == 7:
+            if fields[0] == "c" and len(fields) == 8:
                 cycles.append([float(f) for f in fields[1:]])
             elif fields[0] == "p" and len(fields) == 3:
                 samples.append(float(fields[2]))
@@ -246,9 +248,10 @@ def read_log(path):
         raise ModelError(f"{path}: the run did not reach its end")
     if end[1] != len(assertions):
         raise ModelError(f"{path}: {end[1]} assertions counted, {len(assertions)} logged")
-    table = np.array(cycles, dtype=float).reshape(-1, 6)
+    table = np.array(cycles, dtype=float).reshape(-1, 7)
     return Run(cycles=table[:, 0].astype(int), theta=table[:, 1], lock=table[:, 2].astype(int),
                band=table[:, 3].astype(int), dac=table[:, 4].astype(int), missing=table[:, 5].astype(int),
+               interval_s=table[:, 6] * 1e-12,
                samples=np.array(samples), reads=reads, assertions=assertions, tc_errors=tc_errors,
                locks=locks, end_cycle=end[0], holds=end[2], cpu_s=0.0)
 
@@ -411,14 +414,14 @@ def _name(value):
     return f"{value:g}".replace(".", "p").replace("-", "m")
 
 
-def cold_case(params, name, ratio, random_noise, dither=True, inl=True, seed=SEED):
+def cold_case(params, name, ratio, random_noise, dither=True, inl=True, seed=SEED, control=CONTROL_ALL):
     """Case from reset: N over the bus, then the sequencer enabled, waiting for its lock.
     Cycles added afterwards count from the lock."""
     case = Case(name)
     noise(case, 0, on=random_noise, seed=seed)
     case.add(0, "target", ratio)
     n_integer, fraction = split_n(ratio)
-    control = CONTROL_ALL & ~(0 if dither else CONTROL_START_DITHER) & ~(0 if inl else CONTROL_INL_TABLE)
+    control = control & ~(0 if dither else CONTROL_START_DITHER) & ~(0 if inl else CONTROL_INL_TABLE)
     case.add(BUS_START, "write", ADDRESS["n_integer"], n_integer)
     case.add(BUS_START + 1, "write", ADDRESS["fraction"], fraction)
     case.add(BUS_START + 2, "write", ADDRESS["control"], control)
@@ -449,6 +452,9 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     period = 1.0 / (ratio * REFERENCE_HZ)
     step = 0.5 * period
     case = cold_case(params, "bandwidth", ratio, random_noise=False)
+    # The background trims would answer the steps themselves and move the lock point, so they are
+    # frozen at their calibrated values while the steps are applied.
+    case.add(TRACK_CYCLES - 100, "write", ADDRESS["control"], CONTROL_ALL & ~CONTROL_TRIMS)
     first = TRACK_CYCLES
     for k in range(STEP_COUNT):
         case.add(first + k * STEP_CYCLES, "ref_step", step if k % 2 == 0 else -step)
@@ -471,9 +477,10 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     return run, found, peaking, (freq, transfer)
 
 
-def record_case(params, name, ratio, sources, dither=True, nonlinear=True, inl=True, seed=SEED):
+def record_case(params, name, ratio, sources, dither=True, nonlinear=True, inl=True, seed=SEED,
+                control=CONTROL_ALL):
     """Phase record of RECORD_CYCLES in lock with the named noise sources on."""
-    case = cold_case(params, name, ratio, random_noise=False, dither=dither, inl=inl, seed=seed)
+    case = cold_case(params, name, ratio, random_noise=False, dither=dither, inl=inl, seed=seed, control=control)
     for words in [("noise", source, 1) for source in sources] + [("nonlinear", 1 if nonlinear else 0)]:
         case.commands.append((0, 0, len(case.commands), words))
     start = TRACK_CYCLES

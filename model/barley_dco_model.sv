@@ -22,6 +22,7 @@ module barley_dco_model #(
     real flicker_corner_hz;
     real dac_noise_hz2_per_hz;
     real dac_gain;
+    real offset_hz;
     int  seed;
     bit  white_on;
     bit  flicker_on;
@@ -44,6 +45,7 @@ module barley_dco_model #(
         period_s    = 1e-9;
         shift_s     = 0.0;
         dac_gain    = 1.0;
+        offset_hz   = 0.0;
         started     = 1'b0;
         for (int k = 0; k < OCTAVES; k++)
             flicker[k] = 0.0;
@@ -72,7 +74,7 @@ module barley_dco_model #(
         if (row < 0)
             $fatal(1, "dco model: band %0d is not in the tuning table", word);
         base = f_hz[row * MAX_CODES];
-        return base + dac_gain * (table_at(row, $itor(code)) - base);
+        return base + dac_gain * (table_at(row, $itor(code)) - base) + offset_hz;
     endfunction
 
     // The octave sources sum to a 1/f spectrum of fractional frequency. Their share is set so that

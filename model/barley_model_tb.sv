@@ -21,6 +21,7 @@ module barley_model_tb;
     localparam int OP_NONLINEAR = 12;
     localparam int OP_PRESET    = 13;
     localparam int OP_WAIT_LOCK = 14;
+    localparam int OP_DRIFT     = 15;
 
     logic        clk_ref;
     logic        rst_n;
@@ -216,6 +217,7 @@ module barley_model_tb;
         if (name == "finish") return 11;
         if (name == "preset") return 12;
         if (name == "wait_lock") return 13;
+        if (name == "drift") return 14;
         return -1;
     endfunction
 
@@ -302,6 +304,10 @@ module barley_model_tb;
                 11: begin
                     command_op[command_count] = OP_FINISH;
                     fields = 0;
+                end
+                14: begin
+                    command_op[command_count] = OP_DRIFT;
+                    fields = $fscanf(file, "%f", command_value[command_count]) - 1;
                 end
                 13: begin
                     command_op[command_count] = OP_WAIT_LOCK;
@@ -428,6 +434,7 @@ module barley_model_tb;
     int     next_command;
     int     failures;
     real    ref_shift_s;
+    real    drift_hz;
     real    target_ratio;
     real    expected_periods;
     bit     recording;
@@ -479,6 +486,7 @@ module barley_model_tb;
                 OP_REF_STEP: ref_shift_s = command_value[next_command];
                 OP_DCO_STEP: dco.shift_s = command_value[next_command];
                 OP_DAC_GAIN: dco.dac_gain = command_value[next_command];
+                OP_DRIFT:    drift_hz = command_value[next_command];
                 OP_TARGET:   target_ratio = command_value[next_command];
                 OP_TC_CHECK: begin
                     tc_address = command_word[next_command];
@@ -530,6 +538,7 @@ module barley_model_tb;
         failures = 0;
         next_command = 0;
         ref_shift_s = 0.0;
+        drift_hz = 0.0;
         target_ratio = 0.0;
         expected_periods = 0.0;
         recording = 1'b0;
@@ -554,7 +563,7 @@ module barley_model_tb;
         load_case("model_case.txt");
         tdc.prepare();
         log_file = $fopen("model.log", "w");
-        $fdisplay(log_file, "# c cycle theta lock band dac missing; p sample theta; r address data; a cycle name detail");
+        $fdisplay(log_file, "# c cycle theta lock band dac missing interval_ps; p sample theta; r address data; a cycle name detail");
 
         // an edge on rst_n, because a reset that starts low is no event in Verilator
         #1;
@@ -587,6 +596,7 @@ module barley_model_tb;
             ref_shift_s = 0.0;
             clk_ref = 1'b1;
             cycle = cycle + 1;
+            dco.offset_hz += drift_hz;
             if (cycle == 2 && !preset_wanted)
                 rst_n = 1'b1;
             #(0.5e12 / reference_hz);
@@ -646,7 +656,8 @@ module barley_model_tb;
             if (recording)
                 $fdisplay(log_file, "p %0d %.9f", sample, theta);
             if (sample % 4 == 0) begin
-                $fdisplay(log_file, "c %0d %.9f %0d %0d %0d %0d", cycle, theta, lock, band, dac, tdc.missing_stops);
+                $fdisplay(log_file, "c %0d %.9f %0d %0d %0d %0d %.2f", cycle, theta, lock, band, dac,
+                          tdc.missing_stops, 1e12 * tdc.last_interval_s);
 
                 // checks in lock
                 if (lock) begin

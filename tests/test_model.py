@@ -80,7 +80,7 @@ def write_log(path, lines):
 
 
 def test_log_parsing(tmp_path):
-    lines = ["# header", "c 10 -1.5 0 3 400 0", "c 11 -1.25 1 3 401 0", "p 1 0.5", "r 5 12145", "t 11 0.00035",
+    lines = ["# header", "c 10 -1.5 0 3 400 0 2400.5", "c 11 -1.25 1 3 401 0 2410.0", "p 1 0.5", "r 5 12145", "t 11 0.00035",
              "l 11", "a 11 dac_rail dac 0", "end 12 1 4"]
     run = modelrun.read_log(write_log(tmp_path / "model.log", lines))
     assert list(run.cycles) == [10, 11]
@@ -92,11 +92,11 @@ def test_log_parsing(tmp_path):
 
 
 @pytest.mark.parametrize("lines", [
-    ["c 10 -1.5 0 3 400 0"],
-    ["c 10 -1.5 0 3 400 0", "x 1", "end 11 0 0"],
-    ["c 10 -1.5 0 3 400", "end 11 0 0"],
-    ["c 10 -1.5 0 3 400 0", "a 10 dac_rail dac 0", "end 11 0 0"],
-    ["c 10 -1.5 0 3 400 0", "end 11 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "x 1", "end 11 0 0"],
+    ["c 10 -1.5 0 3 400 0", "end 11 0 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "a 10 dac_rail dac 0", "end 11 0 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "end 11 0"],
 ])
 def test_garbled_log_fails(tmp_path, lines):
     with pytest.raises(ModelError):
@@ -162,15 +162,21 @@ def test_settle_rejects_bad_presets(params, verilator, tmp_path):
 
 
 def test_dac_rail_in_lock_is_asserted(params, verilator):
-    case = modelrun.Case("rail", presets=modelrun.calibrated_words(params, 11.99))
+    # band 4 near the top of its DAC, and a falling DCO, as with temperature, walks the code to its rail
+    curve = modelrun.band_table(params)[4]
+    ratio = round(modelrun.frequency_at(curve, 950) / modelrun.REFERENCE_HZ * 65536) / 65536
+    n_integer, fraction = modelrun.split_n(ratio)
+    kdco = (modelrun.frequency_at(curve, 1023) - modelrun.frequency_at(curve, 895)) / 128
+    words = modelrun.register_words(4, 950, n_integer, fraction, 1 / (ratio * 1e8 * params["tdc"]["step_s"]),
+                                    kdco, -0.24)
+    case = modelrun.Case("rail", presets=words)
     case.add(0, "preset")
-    case.add(0, "target", 11.99)
-    # at a third of its gain the DAC needs a code just above 1023, so it rails while lock still holds
-    case.add(400, "dac_gain", 0.33)
-    case.add(700, "finish")
+    case.add(0, "target", ratio)
+    case.add(400, "drift", -20e3)
+    case.add(2000, "finish")
     run = modelrun.run_case(verilator, params, case)
-    names = {name for _, name, _ in run.assertions}
-    assert "dac_rail" in names
+    assert "dac_rail" in {name for _, name, _ in run.assertions}
+    assert run.dac.max() == 1023
 
 
 def test_cold_case_waits_for_lock(params):
