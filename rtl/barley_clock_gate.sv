@@ -5,7 +5,7 @@ module barley_clock_gate (
 );
 
 `ifdef BARLEY_SYNTHESIS
-    sky130_fd_sc_hd__dlclkp gate (
+    sky130_fd_sc_hd__dlclkp_4 gate (
         .CLK (clk),
         .GATE(enable),
         .GCLK(clk_gated)

@@ -98,7 +98,7 @@ module barley_core (
     logic [1:0][13:0]   table_counts;
     logic [15:0]        tc_samples;
     logic [15:0]        tc_measured;
-    logic [623:0]       inl_table;
+    logic [47:0][12:0]  inl_table;
     logic               tdc_clear;
     logic               tdc_run;
     logic               tdc_compute;

@@ -71,27 +71,33 @@ module barley_divider_control #(
             adjust_pending <= 1'b0;
         end
 
-    // mash 1-1 on 17 bits, the fraction and one lfsr bit
+    // mash 1-1 on 17 bits, the fraction and one lfsr bit; the second stage adds the
+    // first stage's registered word, so no path holds more than one adder
     logic [22:0]       lfsr;
     logic [16:0]       second_accumulator;
+    logic [16:0]       first_previous;
+    logic [16:0]       first_delayed;
+    logic              first_carry;
+    logic              first_carry_previous;
+    logic              second_carry_now;
+    logic              second_carry_previous;
     logic [16:0]       increment;
     logic [17:0]       first_sum;
-    logic [18:0]       three_sum;
-    logic              second_carry_next;
+    logic [17:0]       second_sum;
     logic              running;
     logic signed [2:0] offset;
 
-    assign running   = mode == MODE_FRACTIONAL;
-    assign increment = {fraction, dither_enable & lfsr[0]};
-    assign first_sum = {1'b0, first_accumulator} + {1'b0, increment};
+    logic [15:0]       preload_fraction;
 
-    // both carry chains side by side: the second stage adds all three words and
-    // removes the first carry afterwards
-    assign three_sum         = {2'b00, second_accumulator} + {2'b00, first_accumulator} + {2'b00, increment};
-    assign second_carry_next = three_sum[18] | (three_sum[17] & ~first_sum[17]);
+    assign running          = mode == MODE_FRACTIONAL;
+    assign preload_fraction = load ? fraction_word : fraction;
+    assign increment  = {fraction, dither_enable & lfsr[0]};
+    assign first_sum  = {1'b0, first_previous} + {1'b0, increment};
+    assign second_sum = {1'b0, second_accumulator} + {1'b0, first_previous};
 
-    assign offset = $signed({2'b00, first_sum[17]}) + $signed({2'b00, second_carry_next})
-                  - $signed({2'b00, second_carry});
+    // y[n] = c1[n-1] + c2[n] - c2[n-1], all from registers
+    assign offset = $signed({2'b00, first_carry_previous}) + $signed({2'b00, second_carry_now})
+                  - $signed({2'b00, second_carry_previous});
 
     // modulus for the coming interval
     logic              alternate_high;
@@ -111,26 +117,47 @@ module barley_divider_control #(
             modulus_next = modulus_next + adjust;
     end
 
+    // the phase word of the edge that the new modulus ends, q = c2[n] - a1[n-1]
     always_ff @(posedge clk_div or negedge rst_n_div)
         if (!rst_n_div) begin
-            lfsr               <= 23'd1;
-            first_accumulator  <= 17'd0;
-            second_accumulator <= 17'd0;
-            second_carry       <= 1'b0;
-            alternate_high     <= 1'b0;
-            modulus            <= RESET_N_INTEGER;
+            lfsr                  <= 23'd2;
+            first_previous        <= 17'd0;
+            first_delayed         <= 17'd0;
+            second_accumulator    <= 17'd0;
+            first_carry           <= 1'b0;
+            first_carry_previous  <= 1'b0;
+            second_carry_now      <= 1'b0;
+            second_carry_previous <= 1'b0;
+            first_accumulator     <= 17'd0;
+            second_carry          <= 1'b0;
+            alternate_high        <= 1'b0;
+            modulus               <= RESET_N_INTEGER;
         end else begin
             lfsr           <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
             alternate_high <= ~alternate_high;
             modulus        <= modulus_next;
             if (running) begin
-                first_accumulator  <= first_sum[16:0];
-                second_accumulator <= three_sum[16:0];
-                second_carry       <= second_carry_next;
+                first_previous        <= first_sum[16:0];
+                first_carry           <= first_sum[17];
+                second_accumulator    <= second_sum[16:0];
+                second_carry_now      <= second_sum[17];
+                first_carry_previous  <= first_carry;
+                second_carry_previous <= second_carry_now;
+                first_delayed         <= first_previous;
+                first_accumulator     <= first_delayed;
+                second_carry          <= second_carry_now;
             end else begin
-                first_accumulator  <= 17'd0;
-                second_accumulator <= 17'd0;
-                second_carry       <= 1'b0;
+                // state of a modulator that has run with this fraction for ever, so the
+                // phase word starts on the divider's real phase rather than 2x periods off
+                first_previous        <= {preload_fraction[14:0], 2'b00};
+                first_delayed         <= {preload_fraction, 1'b0};
+                first_carry           <= preload_fraction[15];
+                second_accumulator    <= 17'd0;
+                second_carry_now      <= 1'b0;
+                first_carry_previous  <= 1'b0;
+                second_carry_previous <= 1'b0;
+                first_accumulator     <= 17'd0;
+                second_carry          <= 1'b0;
             end
         end
 

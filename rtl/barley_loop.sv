@@ -25,7 +25,7 @@ module barley_loop #(
     input  logic [3:0]         loss_shift,
     input  logic               start_dither_enable,
     input  logic               inl_enable,
-    input  logic [623:0]       inl_table,
+    input  logic [47:0][12:0]  inl_table,
 
     input  logic [16:0]        first_accumulator,
     input  logic               second_carry,
@@ -153,7 +153,14 @@ module barley_loop #(
     );
 
     assign first_lap     = period == 5'd0;
-    assign table_entry   = inl_table[13 * {first_lap, position} +: 13];
+    // one-hot select, which maps to a shallow and-or tree rather than a shifter
+    always_comb begin
+        table_entry = 13'd0;
+        for (int k = 0; k < 24; k++)
+            if (position == 5'(k))
+                table_entry = table_entry | (first_lap ? inl_table[k + 24] : inl_table[k]);
+    end
+
     assign phase_product = {part_high, 9'd0} + {10'd0, part_low};
 
     logic signed [21:0] measured_code;
@@ -196,10 +203,10 @@ module barley_loop #(
             conversion_first_lap <= first_lap;
         end
 
-    // stage 3: error and the single product P = Gp sat(e)
+    // stage 3: error, saturated
     logic signed [21:0] error_next;
     logic signed [15:0] error_limited;
-    logic signed [31:0] product;
+    logic signed [15:0] error_saturated;
     logic               valid_3;
     logic               done_3;
     logic               cancel_3;
@@ -219,7 +226,7 @@ module barley_loop #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             error            <= 22'sd0;
-            product          <= 32'sd0;
+            error_saturated  <= 16'sd0;
             valid_3          <= 1'b0;
             done_3           <= 1'b0;
             cancel_3         <= 1'b0;
@@ -227,7 +234,7 @@ module barley_loop #(
             dither_high_3    <= 1'b0;
         end else begin
             error            <= error_next;
-            product          <= $signed({1'b0, gp}) * error_limited;
+            error_saturated  <= error_limited;
             valid_3          <= valid_2;
             done_3           <= done_2;
             cancel_3         <= cancel_2;
@@ -237,7 +244,26 @@ module barley_loop #(
 
     assign error_valid = done_3;
 
-    // stage 4: integrate and clamp, integral with 16 fractional bits
+    // stage 4: the single product P = Gp sat(e)
+    logic signed [31:0] product;
+    logic               valid_4;
+    logic               done_4;
+    logic               cancel_4;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            product  <= 32'sd0;
+            valid_4  <= 1'b0;
+            done_4   <= 1'b0;
+            cancel_4 <= 1'b0;
+        end else begin
+            product  <= $signed({1'b0, gp}) * error_saturated;
+            valid_4  <= valid_3;
+            done_4   <= done_3;
+            cancel_4 <= cancel_3;
+        end
+
+    // stage 5: integrate and clamp, integral with 16 fractional bits
     logic signed [27:0] integral;
     logic signed [27:0] proportional;
     logic signed [27:0] increment;
@@ -246,9 +272,9 @@ module barley_loop #(
     logic [9:0]         dac_next;
     logic               measured;
 
-    assign measured     = closed && valid_3 && done_3;
+    assign measured     = closed && valid_4 && done_4;
     assign proportional = 28'(product >>> 4);
-    assign increment    = cancel_3 ? proportional >>> integral_shift : 28'sd0;
+    assign increment    = cancel_4 ? proportional >>> integral_shift : 28'sd0;
     assign sum          = integral + proportional;
 
     always_comb begin
@@ -294,7 +320,7 @@ module barley_loop #(
     logic signed [15:0] gd_step;
     logic               trimmed;
 
-    assign trimmed = measured && cancel_3 && cancel;
+    assign trimmed = closed && valid_3 && done_3 && cancel_3 && cancel;
     assign tc_step = 16'(error >>> tc_step_shift);
     assign gd_step = 16'(error >>> gd_step_shift);
 
@@ -351,7 +377,7 @@ module barley_loop #(
                     lock      <= 1'b0;
                     lock_lost <= 1'b1;
                 end
-            end else if (measured && cancel_3) begin
+            end else if (closed && valid_3 && done_3 && cancel_3) begin
                 missed_last <= 1'b0;
 
                 if (!error_small)

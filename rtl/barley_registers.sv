@@ -70,7 +70,7 @@ module barley_registers #(
     input  logic [9:0]         chosen_code,
     input  logic [1:0][13:0]   table_counts,
     input  logic [15:0]        tc_samples,
-    input  logic [623:0]       inl_table
+    input  logic [47:0][12:0]  inl_table
 );
 
     localparam logic [5:0] ADDR_CONTROL         = 6'h00;
@@ -158,7 +158,7 @@ module barley_registers #(
             override            <= 7'd0;
             band_value          <= RESET_BAND;
             dac_value           <= RESET_DAC;
-            integral_shift      <= 4'd6;
+            integral_shift      <= 4'd7;
             lock_shift          <= 4'd4;
             loss_shift          <= 4'd2;
             tc_step_shift       <= 4'd8;
@@ -241,7 +241,12 @@ module barley_registers #(
     logic [15:0] read_word;
     logic [12:0] inl_entry;
 
-    assign inl_entry = inl_index < 6'd48 ? inl_table[13 * inl_index +: 13] : 13'd0;
+    always_comb begin
+        inl_entry = 13'd0;
+        for (int k = 0; k < 48; k++)
+            if (inl_index == 6'(k))
+                inl_entry = inl_entry | inl_table[k];
+    end
 
     always_comb
         case (addr)

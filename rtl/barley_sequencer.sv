@@ -114,7 +114,7 @@ module barley_sequencer #(
     localparam logic [9:0] TABLE_SPAN       = 10'd128;
     localparam logic [9:0] SEARCH_CODE      = 10'd512;
     localparam logic [4:0] FREQUENCY_WINDOW = 5'd7;
-    localparam logic [22:0] GAIN_CONSTANT   = 23'd1546077;
+    localparam logic [22:0] GAIN_CONSTANT   = 23'd1461746;
 
     typedef enum logic [5:0] {
         IDLE, BIAS, TARGET, SEARCH_SET, SEARCH_WAIT, BRACKET_SET, BRACKET_WAIT,
@@ -732,7 +732,7 @@ module barley_sequencer #(
                         end
                     end
 
-                    // Gp = 0.55 x 2 pi x 2 MHz / (Tc Kdco)
+                    // Gp = 0.52 x 2 pi x 2 MHz / (Tc Kdco)
                     GAIN_MULTIPLY:
                         if (arith_ready) begin
                             launched <= 1'b0;

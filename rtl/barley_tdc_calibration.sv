@@ -21,7 +21,7 @@ module barley_tdc_calibration (
     output logic         busy,
     output logic [15:0]  tc_measured,
     output logic [15:0]  samples,
-    output logic [623:0] inl_table
+    output logic [47:0][12:0] inl_table
 );
 
     localparam integer FIRST_LAP_MINIMUM = 64;
@@ -32,7 +32,7 @@ module barley_tdc_calibration (
     genvar slot;
     generate
         for (slot = 0; slot < 48; slot++) begin : flatten
-            assign inl_table[13 * slot +: 13] = entry[slot];
+            assign inl_table[slot] = entry[slot];
         end
     endgenerate
 
@@ -48,6 +48,8 @@ module barley_tdc_calibration (
     logic [11:0] second_magnitude;
     logic        alternating;
     logic [27:0] second_sum;
+    logic        accepted;
+    logic [11:0] accepted_size;
     logic [15:0] main_total;
     logic [15:0] first_total;
 
@@ -132,6 +134,8 @@ module barley_tdc_calibration (
             previous_ok     <= 1'b0;
             older_ok        <= 1'b0;
             second_sum      <= 28'd0;
+            accepted        <= 1'b0;
+            accepted_size   <= 12'd0;
             samples         <= 16'd0;
             main_total      <= 16'd0;
             first_total     <= 16'd0;
@@ -148,6 +152,7 @@ module barley_tdc_calibration (
             previous_ok <= 1'b0;
             older_ok    <= 1'b0;
             second_sum  <= 28'd0;
+            accepted    <= 1'b0;
             samples     <= 16'd0;
             main_total  <= 16'd0;
             first_total <= 16'd0;
@@ -164,8 +169,10 @@ module barley_tdc_calibration (
             previous_ok <= code_ok;
             older_ok    <= previous_ok;
 
-            if (code_ok && previous_ok && older_ok && alternating && samples != 16'hffff) begin
-                second_sum <= second_sum + {16'd0, second_magnitude};
+            accepted      <= code_ok && previous_ok && older_ok && alternating;
+            accepted_size <= second_magnitude;
+            if (accepted && samples != 16'hffff) begin
+                second_sum <= second_sum + {16'd0, accepted_size};
                 samples    <= samples + 16'd1;
             end
 

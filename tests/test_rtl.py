@@ -62,7 +62,7 @@ def test_verilator_lint():
 
 def test_gain_words_of_three_corners():
     # the hand values of gains_tb, from the rule and the register scales
-    for tc_codes, kdco_hz, word in [(41.70, 230e3, 2951), (36.92, 160e3, 4786), (62.89, 330e3, 1366)]:
+    for tc_codes, kdco_hz, word in [(41.70, 230e3, 2790), (36.92, 160e3, 4525), (62.89, 330e3, 1291)]:
         tc_word = round(tc_codes * 256)
         kdco_word = round(kdco_hz * presets.KDCO_SCALE)
         gp = presets.loop_gains(tc_word / 256, kdco_word / presets.KDCO_SCALE)[0]
@@ -118,9 +118,9 @@ def test_wrapper_refuses_garbled_preset(tmp_path):
 
 def test_loop_gains_known_answer():
     gp, gi = presets.loop_gains(41.70, 230e3)
-    assert gp == pytest.approx(0.55 * 2 * math.pi * 2e6 / (41.70 * 230e3), rel=1e-12)
-    assert gp == pytest.approx(0.7206, abs=2e-4)
-    assert gi == pytest.approx(gp / 64, rel=1e-12)
+    assert gp == pytest.approx(0.52 * 2 * math.pi * 2e6 / (41.70 * 230e3), rel=1e-12)
+    assert gp == pytest.approx(0.6813, abs=2e-4)
+    assert gi == pytest.approx(gp / 128, rel=1e-12)
 
 
 def test_loop_gains_scale_inversely():
@@ -132,7 +132,7 @@ def test_loop_gains_scale_inversely():
 def test_gain_word_matches_the_rule():
     tc_word = round(41.70 * 256)
     kdco_word = round(230e3 * presets.KDCO_SCALE)
-    expected = 4096 * 0.55 * 2 * math.pi * 2e6 / ((tc_word / 256) * (kdco_word / presets.KDCO_SCALE))
+    expected = 4096 * 0.52 * 2 * math.pi * 2e6 / ((tc_word / 256) * (kdco_word / presets.KDCO_SCALE))
     assert presets.gain_word(tc_word, kdco_word) == pytest.approx(expected, abs=1)
     assert presets.gain_word(tc_word, 2 * kdco_word) == pytest.approx(expected / 2, abs=1)
     with pytest.raises(ValueError):
@@ -146,8 +146,8 @@ def test_write_presets_encodings(tmp_path):
     assert words["override"] == 0
     assert words["n_integer"] == 11 and words["fraction"] == 0xFD71
     assert words["tc"] == 10676
-    assert words["gp"] == 2952
-    assert words["integral_shift"] == 6
+    assert words["gp"] == 2791
+    assert words["integral_shift"] == 7
     assert words["gd"] == 0x10000 - 64
     assert words["kdco"] == 201
     assert words["c0"] == round(1199e6 / 230e3) - 500

@@ -75,6 +75,9 @@ module pll_cosim (
             core.sequencer.divider_fraction  = word[15:0];
             core.sequencer.n_running[15:0]   = word[15:0];
             core.divider.fraction            = word[15:0];
+            core.divider.first_previous      = {word[14:0], 2'b00};
+            core.divider.first_delayed       = {word[15:0], 1'b0};
+            core.divider.first_carry         = word[15];
         end else if (key == "band") begin
             core.registers.band_value = word[4:0];
             core.sequencer.band       = word[4:0];
@@ -142,17 +145,17 @@ module pll_cosim (
             line_ready[k] = 1'b0;
     end
 
-    // conversion c starts at edge c, is captured at c+1, decoded at c+2, gives e at c+3
-    // and its dac word at c+4
+    // conversion c starts at edge c, is captured at c+1, decoded at c+2, gives e at c+3,
+    // its product at c+4 and its dac word at c+5
     always @(posedge din[24]) begin
         phase_held = core.loop.start_phase;
         line_start[cycle % 8] = $realtime;
         #1;
-        if (cycle >= 4 && line_ready[(cycle - 4) % 8]) begin
-            $fdisplay(log_file, "%0d %0d %.6f %.4f %0d %0d %0d %.4f", cycle - 4, line_code[(cycle - 4) % 8],
-                      line_phase[(cycle - 4) % 8], line_error[(cycle - 4) % 8], dac, lock,
-                      line_done[(cycle - 4) % 8], line_start[(cycle - 4) % 8] / 1000.0);
-            line_ready[(cycle - 4) % 8] = 1'b0;
+        if (cycle >= 5 && line_ready[(cycle - 5) % 8]) begin
+            $fdisplay(log_file, "%0d %0d %.6f %.4f %0d %0d %0d %.4f", cycle - 5, line_code[(cycle - 5) % 8],
+                      line_phase[(cycle - 5) % 8], line_error[(cycle - 5) % 8], dac, lock,
+                      line_done[(cycle - 5) % 8], line_start[(cycle - 5) % 8] / 1000.0);
+            line_ready[(cycle - 5) % 8] = 1'b0;
         end
         if (cycle >= 3)
             line_error[(cycle - 3) % 8] = $itor(core.loop.error) / 256.0;

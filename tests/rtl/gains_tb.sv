@@ -137,13 +137,13 @@ module gains_tb;
         bus_write(FRACTION, 16'(word % 65536));
     endtask
 
-    // Gp words worked by hand from 0.55 x 2 pi x 2 MHz / (Tc Kdco), with
+    // Gp words worked by hand from 0.52 x 2 pi x 2 MHz / (Tc Kdco), with
     // Tc = TC / 256 codes and Kdco = KDCO x 1.2 GHz / 2^20 Hz a code
     localparam integer CORNERS = 3;
 
     integer tc_words [0:2]   = '{10675, 9452, 16100};
     integer kdco_words [0:2] = '{201, 140, 288};
-    integer gp_words [0:2]   = '{2951, 4786, 1366};
+    integer gp_words [0:2]   = '{2790, 4525, 1291};
     string  names [0:2]      = '{"tt", "ss", "ff"};
 
     initial begin

@@ -80,10 +80,11 @@ module mash_tb;
             offset = modulus - n_integer;
             offset_sum = offset_sum + offset;
 
-            // phase moves by y - x each edge, x with its dither bit
+            // phase moves by y - x each edge, x with its dither bit, once the
+            // previous word has left the pipeline
             step = phase - previous;
             expected_step = offset * 131072 - 2 * fraction;
-            if (!(step == expected_step || (dither && step == expected_step - 1)))
+            if (cycle >= 2 && !(step == expected_step || (dither && step == expected_step - 1)))
                 step_errors = step_errors + 1;
 
             if (offset < -1 || offset > 2 || modulus < 4 || phase <= -131072 || phase > 131072)
@@ -94,6 +95,28 @@ module mash_tb;
               step_errors == 0);
         check($sformatf("y, q and modulus in range, N %0d + %0d/65536, dither %0d", n_integer, fraction, dither),
               range_errors == 0);
+    endtask
+
+    // from a restart out of count mode the phase word is the divider's own phase,
+    // the sum of (modulus - N) over the edges since the restart
+    task automatic restart(input integer n_integer, input integer fraction, input integer cycles);
+        integer phase_sum;
+        integer errors;
+        mode_word = 2'd1;
+        load(n_integer, fraction, 1'b0);
+        repeat (4) @(posedge clk_div);
+        mode_word = 2'd0;
+        load(n_integer, fraction, 1'b0);
+        phase_sum = (modulus - n_integer) * 131072 - 2 * fraction;
+        errors = phase != phase_sum;
+        for (int cycle = 1; cycle < cycles; cycle++) begin
+            @(posedge clk_div);
+            #1;
+            phase_sum = phase_sum + (modulus - n_integer) * 131072 - 2 * fraction;
+            if (phase != phase_sum)
+                errors = errors + 1;
+        end
+        check($sformatf("phase word from a restart, N %0d + %0d/65536", n_integer, fraction), errors == 0);
     endtask
 
     localparam integer CYCLES = 8192;
@@ -118,6 +141,10 @@ module mash_tb;
                 check($sformatf("mean y %.6f for fraction %.6f, dither %0d", mean, fraction, dither),
                       mean - fraction < 3.0 / CYCLES && fraction - mean < 3.0 / CYCLES);
             end
+
+        restart(11, 16'hfd71, 2000);
+        restart(7, 16'h8001, 2000);
+        restart(6, 16'h0003, 2000);
 
         // one known answer: a quarter gives 2048 carries in 8192 edges
         run(7, 16'h4000, 1'b0, CYCLES, mean);

@@ -136,7 +136,7 @@ module registers_tb;
         expect_read(TC,              16'h2a00, "tc after reset");
         expect_read(GP,              16'h0f4e, "gp after reset");
         expect_read(GD,              16'hffc0, "gd after reset");
-        expect_read(FILTER,          16'd6,    "integral shift after reset");
+        expect_read(FILTER,          16'd7,    "integral shift after reset");
         expect_read(LOCK_THRESHOLDS, 16'h0024, "lock thresholds after reset");
         expect_read(LMS,             16'h0088, "lms steps after reset");
         expect_read(CALIBRATION,     16'h0c9c, "calibration settings after reset");

@@ -250,7 +250,7 @@ module sequencer_tb;
                      - true_frequency(chosen_band, chosen_code - 128)) / 256.0;
         bus_read(GP, value);
         gp_read = value / 4096.0;
-        gp_rule = 0.55 * 2.0 * 3.14159265 * 2.0e6 / (tc_true * kdco_true);
+        gp_rule = 0.52 * 2.0 * 3.14159265 * 2.0e6 / (tc_true * kdco_true);
         $display("gp %.4f against %.4f (Kdco %.1f kHz a code)", gp_read, gp_rule, kdco_true / 1e3);
         check("gp within 3% of the rule", gp_read / gp_rule - 1.0 < 0.03 && 1.0 - gp_read / gp_rule < 0.03);
 
