@@ -152,7 +152,8 @@ def dco_table(folder, header, netlist, vdd):
 
     # held-out check in the band for the target, or next to it if that band was run
     band, _ = blocks.band_for(table, CODES, TARGET_HZ)
-    check = band if band not in [EMPTY, FULL] + blocks.bit_bands() else band + 1
+    run = [EMPTY, FULL] + blocks.bit_bands()
+    check = next(b for b in (band, band + 1, band - 1) if 0 <= b <= FULL and b not in run)
     held = [(check, code) for code in HELD_CODES]
     table_runs(folder, header, netlist, vdd, held, results, 'held')
     checks = {point: results[point] * 1e6 for point in held}
