@@ -18,15 +18,24 @@ CELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
 EDGE = 45e-12
 TIME_STEP = '5p'
 MAX_STEP = '20p'
-WARM_STOP = 0.2e-9
-GAP = 3.0e-9
-FIRST_START = WARM_STOP + GAP
-MARGIN = 0.25e-9
-DITHER_STOP = 1.6e-9
-CROSSING_STOP = 3.0e-9
-APERTURE_OFFSETS = (0.0, 8e-12, 16e-12)
-LAP = 1
+RAMP = 0.5e-9
+CLEAR_STOP = 0.8e-9
+FORCE_ON = 3.0e-9
+FIRST_START = 3.5e-9
+GAP = 3.5e-9
+WARM_INTERVAL = 1.3e-9
+DITHER_INTERVAL = 1.3e-9
 DITHER_WORD = 7
+LONG_INTERVAL = 3.0e-9
+STOP_FALL = 0.75e-9
+
+# A comparator clocked again within about 0.3 ns of its last decision read up
+# to four positions early at tt, so every stop of the comb follows a long low
+# sclk, as a plain conversion does.
+QUIET = 0.4e-9
+RESOLUTION = 0.2
+PASSES = 5
+CHECKED = (0, 11, 12, 23)
 OUTPUT_LOAD = '2f'
 
 FINE = ['fine%d' % k for k in range(11, -1, -1)]
@@ -34,7 +43,9 @@ COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
 COARSE_B = ['coarse_b%d' % k for k in range(4, -1, -1)]
 OUTPUTS = FINE + COARSE_A + COARSE_B + ['done']
 NODES = ['xdut.node%d' % k for k in range(24)]
-PROBES = ['start', 'stop', 'xdut.sclk', 'xdut.en', 'xdut.clear'] + OUTPUTS + NODES
+COMPARATORS = ['xdut.sfine%d' % k for k in range(12)]
+PROBES = ['start', 'stop', 'xdut.sclk', 'xdut.en', 'xdut.clear'] + OUTPUTS + NODES + COMPARATORS
+SOURCES = ('vst', 'vsp', 'vbk', 'vd2', 'vd1', 'vd0', 'vtm')
 
 
 class SimulationFailed(RuntimeError):
@@ -53,10 +64,6 @@ def pwl(edges, vdd, level=0):
     return ' '.join('%.6fn %g' % (at * 1e9, vdd if value else 0) for at, value in points)
 
 
-def alter(source, edges, vdd, level=0):
-    return 'alter @%s[pwl] = [ %s ]' % (source, pwl(edges, vdd, level))
-
-
 def standard_cell(name):
     lines, inside = [], False
     with open(CELLS) as handle:
@@ -70,27 +77,34 @@ def standard_cell(name):
     raise SimulationFailed('%s not found in %s' % (name, CELLS))
 
 
-def deck(header, netlist):
+def deck(header, netlist, vdd):
     lines = ['* tdc bench',
              '.include %s' % header,
              '.include %s' % netlist,
              '.include %s' % os.path.join(ROOT, 'spice/tdc.spice')]
     lines += standard_cell('sky130_fd_sc_hd__buf_2')
-    lines += ['.option method=trap klu',
-              'vtdc vdd 0 {vdd}',
-              'vbuf vdb 0 {vdd}',
-              'vss vss 0 0']
-    inputs = [('vst', 'st_in'), ('vsp', 'sp_in'), ('vbk', 'bk_in'), ('vd2', 'd2_in'), ('vd1', 'd1_in'),
-              ('vd0', 'd0_in')]
-    for source, net in inputs:
-        lines.append('%s %s 0 pwl(0 0 1n 0)' % (source, net))
+
+    # Device bypass cuts the run time by 40 %, and moved the line's crossings by
+    # 0.3 ps against a run without it (tt).
+    lines += ['.option method=trap klu bypass=1']
+
+    # supplies ramp from zero, every transient starts with uic
+    ramp = 'pwl(0 0 %.4fn %g)' % (RAMP * 1e9, vdd)
+    lines += ['vtdc vdd 0 %s' % ramp, 'vbuf vdb 0 %s' % ramp, 'vss vss 0 0']
+    for source in SOURCES:
+        lines.append('%s %s_in 0 pwl(0 0 1n 0)' % (source, source[1:]))
     lines += ['xref vdb vss st_in start ref_buf',
               'xsp sp_in vss vss vdb vdb stop sky130_fd_sc_hd__buf_2',
               'xbk bk_in vss vss vdb vdb bank sky130_fd_sc_hd__buf_2',
               'xd2 d2_in vss vss vdb vdb dith2 sky130_fd_sc_hd__buf_2',
               'xd1 d1_in vss vss vdb vdb dith1 sky130_fd_sc_hd__buf_2',
               'xd0 d0_in vss vss vdb vdb dith0 sky130_fd_sc_hd__buf_2',
+              'xtm tm_in vss vss vdb vdb test sky130_fd_sc_hd__buf_2',
               'xdut vdd vss start stop dith2 dith1 dith0 bank %s tdc' % ' '.join(OUTPUTS)]
+
+    # The comb holds halt low through this kit device, so the ring keeps running
+    # through a train of stops. Load and clear then never fire.
+    lines.append('xforce xdut.xctrl.halt test vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15')
 
     # logic inputs as the next stage
     for name in OUTPUTS:
@@ -134,8 +148,45 @@ class Spice:
         self.process.wait(timeout=60)
 
 
-def transient(spice, stop, path, vdd):
-    spice.run('tran %s %.6fn 0 %s' % (TIME_STEP, stop * 1e9, MAX_STEP),
+class Program:
+    """Source edges of one transient, which starts from power-up."""
+
+    def __init__(self):
+        self.edges = {source: [] for source in SOURCES}
+        self.levels = {source: 0 for source in SOURCES}
+        self.add('vsp', CLEAR_STOP, 0.4e-9)
+
+    def add(self, source, at, width=None):
+        self.edges[source].append((at, 1))
+        if width is not None:
+            self.edges[source].append((at + width, 0))
+
+    def commands(self, vdd):
+        return ['alter @%s[pwl] = [ %s ]' % (source, pwl(self.edges[source], vdd, self.levels[source]))
+                for source in SOURCES]
+
+
+def conversions(program, first, items):
+    """Conversions of (interval, dither word), each started GAP after the last stop."""
+    spans, at, word = [], first, 0
+    program.levels.update({'vd2': (items[0][1] >> 2) & 1, 'vd1': (items[0][1] >> 1) & 1, 'vd0': items[0][1] & 1})
+    for index, (interval, dither) in enumerate(items):
+        if index and dither != word:
+            for bit, source in ((2, 'vd2'), (1, 'vd1'), (0, 'vd0')):
+                if (dither >> bit) & 1 != (word >> bit) & 1:
+                    program.edges[source].append((spans[-1][0] + 0.5e-9, (dither >> bit) & 1))
+        word = dither
+        program.add('vst', at, interval + 0.3e-9)
+        program.add('vsp', at + interval, 1e-9)
+        program.edges['vbk'].append((at + 0.3e-9, (index + 1) % 2))
+        spans.append((at, at + interval + GAP))
+        at += interval + GAP
+    return spans
+
+
+def transient(spice, program, stop, path, vdd):
+    spice.run(*program.commands(vdd))
+    spice.run('tran %s %.6fn 0 %s uic' % (TIME_STEP, stop * 1e9, MAX_STEP),
               'wrdata %s %s i(vtdc)' % (path, ' '.join('v(%s)' % name for name in PROBES)))
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2 * (len(PROBES) + 1) or data.shape[0] < 100:
@@ -149,194 +200,297 @@ def transient(spice, stop, path, vdd):
     return wave
 
 
+def edges_of(wave, name, direction=1, level=0.5):
+    return meas.crossings(wave['time'], wave[name] - level * wave['vdd'], direction)
+
+
 def edge_after(wave, name, after, direction=1):
-    found = meas.crossings(wave['time'], wave[name] - wave['vdd'] / 2, direction)
+    found = edges_of(wave, name, direction)
     found = found[found > after]
     if len(found) == 0:
         raise SimulationFailed('no edge on %s after %.4g s' % (name, after))
     return found[0]
 
 
+def sample(wave, name, at):
+    return float(np.interp(at, wave['time'], wave[name]))
+
+
+def logic(wave, name, at, undecided=False):
+    value = sample(wave, name, at) / wave['vdd']
+    if 0.2 < value < 0.8:
+        if undecided:
+            return None
+        raise SimulationFailed('%s at %.1f %% of vdd at %.4g s' % (name, 100 * value, at))
+    return int(value > 0.5)
+
+
 def read_code(wave, at):
-    index = int(np.searchsorted(wave['time'], at))
-    bits = {name: int(wave[name][index] > wave['vdd'] / 2) for name in OUTPUTS}
+    bits = {name: logic(wave, name, at) for name in OUTPUTS}
     fine = [bits['fine%d' % k] for k in range(12)]
     coarse_a = sum(bits['coarse_a%d' % k] << k for k in range(5))
     coarse_b = sum(bits['coarse_b%d' % k] << k for k in range(5))
     return meas.decode(fine, coarse_a, coarse_b), meas.is_thermometer(fine), bits['done']
 
 
-def pairs(wave):
-    return [wave['xdut.node%d' % k] - wave['xdut.node%d' % (k + 12)] for k in range(12)]
+def pairs(wave, inside=None):
+    inside = slice(None) if inside is None else inside
+    return [wave['xdut.node%d' % k][inside] - wave['xdut.node%d' % (k + 12)][inside] for k in range(12)]
 
 
-def schedule(intervals, gap):
-    """Source edges for conversions of the given intervals, one every interval plus gap."""
-    start, stop, bank, spans = [], [(WARM_STOP, 1), (WARM_STOP + 0.5e-9, 0)], [], []
-    at = FIRST_START
-    for index, interval in enumerate(intervals):
-        start += [(at, 1), (at + interval + 0.3e-9, 0)]
-        stop += [(at + interval, 1), (at + interval + 1e-9, 0)]
-        bank.append((at + 0.3e-9, (index + 1) % 2))
-        spans.append((at, at + interval + gap))
-        at += interval + gap
-    return start, stop, bank, spans
-
-
-def dither_edges(words, spans):
-    """Dither bits set before each start and held to 0.5 ns after it."""
-    bits = []
-    for bit in (2, 1, 0):
-        level = (words[0] >> bit) & 1
-        edges = []
-        for index in range(1, len(words)):
-            new = (words[index] >> bit) & 1
-            if new != level:
-                edges.append((spans[index - 1][0] + 0.5e-9, new))
-                level = new
-        bits.append((edges, (words[0] >> bit) & 1))
-    return bits
-
-
-def run_schedule(spice, path, vdd, intervals, gap, words):
-    start, stop, bank, spans = schedule(intervals, gap)
-    commands = [alter('vst', start, vdd), alter('vsp', stop, vdd), alter('vbk', bank, vdd)]
-    for source, (edges, level) in zip(('vd2', 'vd1', 'vd0'), dither_edges(words, spans)):
-        commands.append(alter(source, edges, vdd, level))
-    spice.run(*commands)
-    return transient(spice, spans[-1][1], path, vdd), spans
-
-
-def conversion(wave, span, interval):
-    """Port edges, ring start and code of the conversion started at span[0]."""
+def conversion(wave, span):
+    """Port edges, lap starts and code of the conversion started at span[0]."""
     at, end = span
     port_start = edge_after(wave, 'start', at - 0.1e-9)
-    port_stop = edge_after(wave, 'stop', at + interval - 0.1e-9)
+    port_stop = edge_after(wave, 'stop', port_start)
     enable = edge_after(wave, 'xdut.en', port_start)
+    cleared = edge_after(wave, 'xdut.clear', port_stop, -1)
+    if cleared > end - 0.2e-9:
+        raise SimulationFailed('clear ends %.3g s after the stop, too late for the next start' % (cleared - port_stop))
     inside = wave['time'] <= end
-    window = {name: wave[name][inside] for name in ['time'] + NODES}
-    laps = meas.lap_starts(window['time'], pairs(window), enable)
+    time = wave['time'][inside]
+    laps = meas.lap_starts(time, pairs(wave, inside), enable)
     if len(laps) == 0:
         raise SimulationFailed('ring did not start after %.4g s' % enable)
     code, clean, done = read_code(wave, end - 0.1e-9)
-    return dict(at=at, stop=at + interval, port_start=port_start, port_stop=port_stop, enable=enable,
-                laps=laps, wave=window, code=code, clean=clean, done=done,
-                sclk=edge_after(wave, 'xdut.sclk', port_stop),
-                cleared=edge_after(wave, 'xdut.clear', port_stop, -1))
+    return dict(source=at, start=port_start, stop=port_stop, interval=port_stop - port_start, enable=enable,
+                laps=laps, time=time, pairs=pairs(wave, inside), code=code, clean=clean, done=done, end=end)
 
 
-def characterise(spice, workdir, vdd):
-    intervals = [DITHER_STOP] + [CROSSING_STOP + offset for offset in APERTURE_OFFSETS]
-    words = [DITHER_WORD] + [0] * len(APERTURE_OFFSETS)
-    wave, spans = run_schedule(spice, os.path.join(workdir, 'tdc_crossing.txt'), vdd, intervals, GAP, words)
-    runs = [conversion(wave, span, interval) for span, interval in zip(spans, intervals)]
-    crossing = runs[1]
-
-    # transitions from the line's crossings with everything in place
-    edges = meas.transitions(crossing['wave']['time'], pairs(crossing['wave']), LAP, crossing['enable'])
-    step, dnl, missing = meas.linearity(edges)
-    ring = step * meas.POSITIONS
-
-    # The comparators sample several codes after sclk, so the sampling instant is
-    # bounded by the codes that the crossing runs read, their stops a fraction of a code apart.
-    windows = []
-    for run in runs[1:]:
-        if not run['clean'] or not run['done']:
-            raise SimulationFailed('crossing run read code %d clean %d done %d'
-                                   % (run['code'], run['clean'], run['done']))
-        low, high = meas.code_window(run['wave']['time'], pairs(run['wave']), run['code'], run['enable'], ring)
-        windows.append((low - run['stop'], high - run['stop']))
-    low, high = meas.intersect(windows)
-    sample_delay = 0.5 * (low + high)
-
-    first = [run['laps'][0] - run['port_start'] for run in runs]
-    latency = ((crossing['stop'] + sample_delay - crossing['port_stop']) - first[1]) / step
-    settle = max(run['cleared'] - run['stop'] for run in runs)
-    return dict(step=step, dnl=dnl, missing=missing, edges=edges - crossing['at'],
-                sample_delay=sample_delay, sample_window=high - low,
-                aperture=crossing['stop'] + sample_delay - crossing['sclk'],
-                dither_step=(first[0] - first[1]) / DITHER_WORD, latency=latency, settle=settle)
+def energy(wave, begin, end):
+    inside = (wave['time'] >= begin) & (wave['time'] <= end)
+    time, current = wave['time'][inside], -wave['supply'][inside]
+    return wave['vdd'] * float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))
 
 
-def confirm(spice, workdir, vdd, found):
-    targets = list(meas.centres(found['edges'])) + [found['edges'][-1] + found['step'] / 2]
-    expected = [meas.POSITIONS * LAP + p for p in range(meas.POSITIONS)] + [meas.POSITIONS * (LAP + 1)]
-    intervals = [target - found['sample_delay'] for target in targets]
-    gap = found['settle'] + MARGIN
+def characterise(spice, folder, vdd):
+    """Line and ports of plain conversions: ring shape, buffer delays, dither step and power."""
+    program = Program()
+    items = [(WARM_INTERVAL, 0), (DITHER_INTERVAL, DITHER_WORD), (LONG_INTERVAL, 0)]
+    spans = conversions(program, FIRST_START, items)
+    wave = transient(spice, program, spans[-1][1], os.path.join(folder, 'tdc_plain.txt'), vdd)
+    warm, dithered, plain = [conversion(wave, span) for span in spans]
+    if not plain['clean'] or not plain['done']:
+        raise SimulationFailed('3 ns conversion read code %d clean %d done %d'
+                               % (plain['code'], plain['clean'], plain['done']))
 
-    # The first conversion of a transient starts the ring a few ps late, so a
-    # conversion like the crossing runs' first one leads and is not checked.
-    wave, spans = run_schedule(spice, os.path.join(workdir, 'tdc_confirm.txt'), vdd, [DITHER_STOP] + intervals,
-                               gap, [0] * (len(intervals) + 1))
-    spans = spans[1:]
-    errors = 0
-    for (at, end), want in zip(spans, expected):
-        code, clean, done = read_code(wave, end - 0.1e-9)
-        if code != want or not clean or not done:
+    # ring shape of lap 1 and where the comparators sample
+    shape = meas.transitions(plain['time'], plain['pairs'], 1, plain['enable'])
+    ring = shape[-1] - shape[0]
+    times, places = meas.line_events(plain['time'], plain['pairs'])
+    p = plain['code'] % meas.POSITIONS
+    reached = times[(places == p) & (times > plain['stop'])]
+    left = times[(places == (p + 1) % meas.POSITIONS) & (times > plain['stop'])]
+    if len(reached) == 0 or not np.any(left > reached[0]):
+        raise SimulationFailed('the line never shows position %d after the stop' % p)
+    window = (reached[0] - plain['stop'], left[left > reached[0]][0] - plain['stop'])
+    delay = 0.5 * (window[0] + window[1])
+
+    first = [run['laps'][0] - run['start'] for run in (warm, dithered, plain)]
+    idle = vdd * np.mean(-wave['supply'][(wave['time'] > plain['end'] - 0.3e-9) & (wave['time'] <= plain['end'])])
+    used = energy(wave, plain['source'], plain['end'])
+    power = (used + idle * (10e-9 - (plain['end'] - plain['source']))) / 10e-9
+    print('plain: ring %.2f ps, comparators sample %.1f to %.1f ps after the stop port, first lap %.2f %.2f %.2f ps'
+          % (ring * 1e12, window[0] * 1e12, window[1] * 1e12, first[0] * 1e12, first[1] * 1e12, first[2] * 1e12),
+          file=sys.stderr)
+    return dict(shape=shape - plain['start'], ring=ring, lap0=plain['laps'][0] - plain['start'],
+                predicted=shape[:meas.POSITIONS] - plain['start'] - delay, delay=delay,
+                start_buffer=plain['start'] - plain['source'],
+                stop_buffer=plain['stop'] - (plain['source'] + LONG_INTERVAL),
+                dither_step=(first[1] - first[2]) / DITHER_WORD, power=power, plain=plain)
+
+
+def plan(targets, found, drift):
+    """Stop port times that read each target interval, spaced so that sclk stays low for QUIET."""
+    ring = found['ring']
+    spacing = found['delay'] + STOP_FALL
+    start = FIRST_START + found['start_buffer']
+    earliest = start + found['shape'][0] + 0.1e-9
+    pending = [(p, x) for p, x in enumerate(targets) if x is not None]
+    stops, last = [], earliest - spacing
+    while pending:
+        offset = drift[0] + drift[1] * len(stops)
+        best = None
+        for index, (p, x) in enumerate(pending):
+            at = start + offset + x
+            at += ring * np.ceil((last + spacing - at) / ring)
+            if best is None or at < best[0]:
+                best = (at, index)
+        stops.append((best[0], pending.pop(best[1])[0]))
+        last = best[0]
+    return stops
+
+
+def comb(spice, folder, vdd, found, targets, drift, tag):
+    """One run of the ring with halt held low and a stop at each planned time."""
+    stops = plan(targets, found, drift)
+    program = Program()
+    program.add('vtm', FORCE_ON)
+    program.add('vst', FIRST_START)
+    # each stop is held until its comparators have decided
+    for at, _ in stops:
+        program.add('vsp', at - found['stop_buffer'], found['delay'])
+    end = stops[-1][0] + found['delay'] + STOP_FALL
+    wave = transient(spice, program, end, os.path.join(folder, 'tdc_comb%s.txt' % tag), vdd)
+
+    start = edge_after(wave, 'start', FIRST_START - 0.1e-9)
+    enable = edge_after(wave, 'xdut.en', start)
+    laps = meas.lap_starts(wave['time'], pairs(wave), enable)
+    times, places = meas.line_events(wave['time'], pairs(wave))
+    ports = edges_of(wave, 'stop')
+    ports = ports[ports > FORCE_ON]
+    rising = edges_of(wave, 'xdut.sclk', 1, 0.1)
+    falling = edges_of(wave, 'xdut.sclk', -1, 0.1)
+    if len(ports) != len(stops) or len(laps) < 2:
+        raise SimulationFailed('comb %s: %d stops seen of %d, %d laps' % (tag, len(ports), len(stops), len(laps)))
+
+    reads, delays = [], []
+    reference = found['shape'][:meas.POSITIONS]
+    for index, port in enumerate(ports):
+        if not np.any(rising > port):
+            raise SimulationFailed('comb %s: no sclk edge after the stop at %.4g s' % (tag, port))
+        sclk = rising[rising > port][0]
+        quiet = falling[falling < sclk]
+        if len(quiet) and sclk - quiet[-1] < QUIET:
+            raise SimulationFailed('comb %s: sclk low for only %.0f ps before the stop at %.4g s'
+                                   % (tag, (sclk - quiet[-1]) * 1e12, port))
+        anchored, r = meas.anchor(times, places, laps[1], sclk - 5e-12)
+        interval = port - anchored + reference[r]
+        until = ports[index + 1] - 10e-12 if index + 1 < len(ports) else end - 10e-12
+        fine = [logic(wave, name, until, True) for name in COMPARATORS]
+        reads.append((interval, fine))
+        delays.append(anchored - meas.nearest(start + reference[r], anchored, found['ring']))
+    delays = np.array(delays)
+    slope, offset = np.polyfit(np.arange(len(delays)), delays, 1) if len(delays) > 1 else (0.0, delays[0])
+    print('comb %s: %d stops, ring delayed %.2f ps at the first stop and %.2f ps a stop'
+          % (tag, len(ports), offset * 1e12, slope * 1e12), file=sys.stderr)
+    return reads, (offset, slope)
+
+
+def converter(header, netlist, folder, vdd):
+    """Step, latency, dither step and the 24 edges of one ring period of the converter, comparators included."""
+    spice, began = session(folder, header, netlist, vdd)
+    try:
+        found = characterise(spice, folder, vdd)
+        result = locate(spice, folder, vdd, found)
+    finally:
+        spice.close()
+        with open(os.path.join(folder, 'tdc_spice.log'), 'w') as handle:
+            handle.write(''.join(spice.log))
+    result['cpu_s'] = cpu() - began
+    return result
+
+
+def locate(spice, folder, vdd, found):
+    ring = found['ring']
+    step = ring / meas.POSITIONS
+    predicted = np.array(found['predicted'])
+    reads, stops = [], 0
+
+    # Each pass reads every edge not yet located once and halves its bracket.
+    # The ring slows by a few ps at each stop, so a pass is planned with the
+    # delay the last pass measured.
+    drift = (0.0, 0.015 * ring)
+    for number in range(PASSES):
+        before, after = meas.brackets(reads, predicted, ring)
+        targets = meas.probes(before, after, predicted, step, RESOLUTION)
+        if all(target is None for target in targets):
+            break
+        more, drift = comb(spice, folder, vdd, found, targets, drift, str(number))
+        reads += more
+        stops += len(more)
+        before, after = meas.brackets(reads, predicted, ring)
+        both = np.isfinite(before) & np.isfinite(after)
+        if np.any(both):
+            predicted = predicted + np.median(0.5 * (before + after)[both] - predicted[both])
+
+    before, after = meas.brackets(reads, predicted, ring)
+    edges, widths = meas.located(before, after)
+    step, dnl, missing = meas.linearity(edges, ring)
+    code0 = edges[0] - (found['shape'][0] - found['lap0'])
+    return dict(step_s=step, ring_period_s=ring, transitions_s=[float(edge) for edge in edges],
+                code0_interval_s=code0, latency_s=-code0, dither_step_s=found['dither_step'],
+                dnl=dnl, missing=missing, uncertainty=float(np.max(np.abs(widths)) / step), stops=stops,
+                power_w=found['power'])
+
+
+def confirm(spice, folder, vdd, found, result):
+    """Plain conversions at code centres, read from the banks, against the comb's edges."""
+    ring, edges = result['ring_period_s'], np.array(result['transitions_s'])
+    targets = [meas.centre(p, edges, ring) for p in CHECKED]
+    long_code = meas.code_at(LONG_INTERVAL, edges, ring, 1)
+    laps, p = divmod(long_code, meas.POSITIONS)
+    targets.append(meas.centre(p, edges, ring) + (laps - 1) * ring)
+
+    # a warm conversion first, as after power-up
+    items = [(WARM_INTERVAL, 0)] + [(target + found['start_buffer'] - found['stop_buffer'], 0) for target in targets]
+    program = Program()
+    spans = conversions(program, FIRST_START, items)
+    wave = transient(spice, program, spans[-1][1], os.path.join(folder, 'tdc_confirm.txt'), vdd)
+    errors, margins = 0, []
+    step = result['step_s']
+    for span in spans[1:]:
+        run = conversion(wave, span)
+        want = meas.code_at(run['interval'], edges, ring, 1)
+        local = meas.nearest(run['interval'], edges, ring)
+        margins.append(float(np.min(np.abs(local - edges))) / step)
+        if run['code'] != want or not run['clean'] or not run['done']:
             errors += 1
-            print('confirm: expected %d, read %d clean %d done %d' % (want, code, clean, done),
-                  file=sys.stderr)
-
-    # energy of one conversion, with the idle floor spread over 10 ns
-    time, current = wave['time'], -wave['supply']
-    energies, idles = [], []
-    for begin, end in spans:
-        inside = (time >= begin) & (time <= end)
-        chunk, span = current[inside], time[inside]
-        energies.append(vdd * float(np.sum(0.5 * (chunk[1:] + chunk[:-1]) * np.diff(span))))
-        tail = (time >= end - 0.2e-9) & (time <= end)
-        idles.append(vdd * np.mean(current[tail]))
-    idle = float(np.median(idles))
-    cycle = float(np.median([end - begin for begin, end in spans]))
-    power = (float(np.median(energies)) + idle * (10e-9 - cycle)) / 10e-9
-    return errors, power
+            print('confirm: interval %.2f ps expected %d, read %d clean %d done %d'
+                  % (run['interval'] * 1e12, want, run['code'], run['clean'], run['done']), file=sys.stderr)
+    return errors, min(margins)
 
 
-def session(run_dir, header, netlist):
-    os.makedirs(run_dir, exist_ok=True)
-    vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
-    path = os.path.join(run_dir, 'tdc.sp')
+def session(folder, header, netlist, vdd):
+    began = cpu()
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, 'tdc.sp')
     with open(path, 'w') as handle:
-        handle.write(deck(header, netlist))
-    return Spice(path, run_dir), vdd
+        handle.write(deck(header, netlist, vdd))
+    return Spice(path, folder), began
+
+
+def cpu():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime + clock.process_time()
 
 
 def tdc_step(run_dir, header, netlist):
-    spice, vdd = session(run_dir, header, netlist)
-    try:
-        found = characterise(spice, run_dir, vdd)
-    finally:
-        spice.close()
-    return dict(step_ps=found['step'] * 1e12, ring_period_ps=found['step'] * 24e12,
-                dither_step_ps=found['dither_step'] * 1e12, latency_codes=found['latency'])
+    """Older form of converter() for the loop bench."""
+    found = converter(header, netlist, run_dir, float(os.environ.get('SIGNOFF_VDD', '1.8')))
+    return dict(step_ps=found['step_s'] * 1e12, ring_period_ps=found['ring_period_s'] * 1e12,
+                dither_step_ps=found['dither_step_s'] * 1e12, latency_codes=found['latency_s'] / found['step_s'])
 
 
 def main():
-    began = clock.process_time()
-    run_dir = os.environ.get('SIGNOFF_DIR', os.getcwd())
+    began = cpu()
+    folder = os.environ.get('SIGNOFF_DIR', os.getcwd())
     header = os.environ['SIGNOFF_HEADER']
     netlist = os.environ['SIGNOFF_NETLIST']
-    spice, vdd = session(run_dir, header, netlist)
+    vdd = float(os.environ['SIGNOFF_VDD'])
+    spice, _ = session(folder, header, netlist, vdd)
     try:
-        found = characterise(spice, run_dir, vdd)
-        print('sampling instant %.1f ps after sclk, window %.1f ps, settle %.2f ns'
-              % (found['aperture'] * 1e12, found['sample_window'] * 1e12, found['settle'] * 1e9), file=sys.stderr)
-        errors, power = confirm(spice, run_dir, vdd, found)
+        found = characterise(spice, folder, vdd)
+        result = locate(spice, folder, vdd, found)
+        errors, margin = confirm(spice, folder, vdd, found, result)
     finally:
         spice.close()
-        with open(os.path.join(run_dir, 'tdc_spice.log'), 'w') as handle:
+        with open(os.path.join(folder, 'tdc_spice.log'), 'w') as handle:
             handle.write(''.join(spice.log))
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = dict(step_ps=found['step'] * 1e12,
-                   dnl_lsb=meas.worst(found['dnl']),
-                   missing_codes=found['missing'],
-                   dither_step_ps=found['dither_step'] * 1e12,
-                   ring_period_ps=found['step'] * 24e12,
-                   latency_codes=found['latency'],
+    figures = dict(step_ps=result['step_s'] * 1e12,
+                   dnl_lsb=meas.worst(result['dnl']),
+                   missing_codes=result['missing'],
                    confirm_errors=errors,
-                   tdc_power_mw=power * 1e3,
-                   cpu_s=children.ru_utime + children.ru_stime + clock.process_time() - began)
-    print('dnl by code: ' + ' '.join('%.3f' % value for value in found['dnl']), file=sys.stderr)
+                   confirm_margin_lsb=margin,
+                   comb_uncertainty_lsb=result['uncertainty'],
+                   comb_stops=result['stops'],
+                   ring_period_ps=result['ring_period_s'] * 1e12,
+                   dither_step_ps=result['dither_step_s'] * 1e12,
+                   latency_ps=result['latency_s'] * 1e12,
+                   tdc_power_mw=result['power_w'] * 1e3,
+                   cpu_s=cpu() - began)
+    print('edges (ps): ' + ' '.join('%.2f' % (edge * 1e12) for edge in result['transitions_s']), file=sys.stderr)
+    print('dnl by code: ' + ' '.join('%.3f' % value for value in result['dnl']), file=sys.stderr)
     for name, value in figures.items():
         print('%s = %.6g' % (name, value))
 

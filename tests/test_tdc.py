@@ -4,18 +4,43 @@ import pytest
 from meas import tdc
 
 STEP = 20e-12
+RING = 24 * STEP
+OFFSET = 1.3e-9
 
 
-def ramp_pairs(period=24 * STEP, laps=4, swap=None, dt=0.5e-12):
-    """Node k minus node k + 12 for an ideal ring: a sine of the ring period, shifted by k steps."""
-    time = np.arange(0.0, laps * period, dt)
-    pairs = []
+def converter_edges(widths=None):
+    widths = np.ones(24) if widths is None else np.asarray(widths, dtype=float)
+    widths = widths * 24 / widths.sum()
+    return OFFSET + np.concatenate([[0.0], np.cumsum(widths)[:-1]]) * STEP
+
+
+def read(edges, interval):
+    """Comparator bits of a converter whose comparator k rises at edges[k] and falls at edges[k + 12]."""
+    fine = []
     for k in range(12):
-        tap = k
-        if swap and k in swap:
-            tap = swap[k]
-        pairs.append(np.sin(2 * np.pi * (time - tap * period / 24) / period - 1e-3))
-    return time, pairs
+        rise = tdc.nearest(edges[k], interval, RING)
+        if rise > interval:
+            rise -= RING
+        fall = rise + (edges[k + 12] - edges[k]) % RING
+        fine.append(1 if interval < fall else 0)
+    return fine
+
+
+def comb(edges, spacing=0.05, around=0.6, bits_of=None):
+    bits_of = edges if bits_of is None else bits_of
+    reads = []
+    for edge in edges:
+        for offset in np.arange(-around, around + 1e-9, spacing):
+            interval = edge + offset * STEP
+            reads.append((interval, read(bits_of, interval)))
+    return reads
+
+
+def measure(edges, predicted=None):
+    predicted = edges if predicted is None else predicted
+    before, after = tdc.brackets(comb(edges), predicted, RING)
+    found, widths = tdc.located(before, after)
+    return found, widths, tdc.linearity(found, RING)
 
 
 def test_position_follows_contract():
@@ -53,80 +78,139 @@ def test_bubble_is_not_a_thermometer():
     assert not tdc.is_thermometer(fine)
 
 
-def test_uniform_ring_has_no_dnl():
-    time, pairs = ramp_pairs()
-    edges = tdc.transitions(time, pairs, 1)
-    step, dnl, missing = tdc.linearity(edges)
-    assert step == pytest.approx(STEP, rel=1e-3)
-    assert tdc.worst(dnl) < 0.01
+def test_ideal_comb_has_no_dnl_and_no_missing_code():
+    edges = converter_edges()
+    found, widths, (step, dnl, missing) = measure(edges, edges + 0.3 * STEP)
+    assert step == pytest.approx(STEP)
+    assert tdc.worst(dnl) < 0.06
     assert missing == 0
-    assert edges[5] - edges[0] == pytest.approx(5 * STEP, rel=1e-3)
+    assert np.all(np.abs(found - edges) <= 0.03 * STEP)
+    assert np.all(widths <= 0.051 * STEP)
 
 
-def test_doubled_and_missing_codes_in_either_order():
-    for wide, gone in ((4, 15), (15, 4)):
+def test_double_width_code_in_either_place():
+    for wide, narrow in ((4, 15), (15, 4)):
         widths = np.ones(24)
-        widths[wide], widths[gone] = 2.0, 0.0
-        edges = np.concatenate([[0.0], np.cumsum(widths)]) * STEP
-        step, dnl, missing = tdc.linearity(edges)
+        widths[wide], widths[narrow] = 2.0, 0.5
+        widths[(wide + 7) % 24] = 0.5
+        edges = converter_edges(widths)
+        found, _, (step, dnl, missing) = measure(edges)
         assert step == pytest.approx(STEP)
-        assert missing == 1
-        assert dnl[wide] == pytest.approx(1.0)
-        assert dnl[gone] == pytest.approx(-1.0)
-        assert tdc.worst(dnl) == pytest.approx(1.0)
+        assert dnl[wide] == pytest.approx(1.0, abs=0.06)
+        assert dnl[narrow] == pytest.approx(-0.5, abs=0.06)
+        assert tdc.worst(dnl) == pytest.approx(1.0, abs=0.06)
+        assert missing == 0
 
 
-def test_swapped_tap_is_caught():
-    time, pairs = ramp_pairs(swap={5: 7, 7: 5})
-    edges = tdc.transitions(time, pairs, 1)
-    step, dnl, missing = tdc.linearity(edges)
-    assert missing >= 1
-    assert tdc.worst(dnl) > 1.0
+def test_swapped_transitions_are_a_missing_code():
+    edges = converter_edges()
+    swapped = edges.copy()
+    swapped[7], swapped[8] = edges[8], edges[7]
+    found, _, (step, dnl, missing) = measure(swapped, edges)
+    assert missing == 1
+    assert dnl[7] < -1.5
+    assert dnl[8] > 0.9
+
+
+def test_wrap_closes_the_period():
+    widths = np.ones(24)
+    widths[23] = 1.6
+    edges = converter_edges(widths)
+    _, _, (step, dnl, missing) = measure(edges)
+    assert dnl[23] == pytest.approx(0.6 * 24 / 24.6, abs=0.06)
+
+
+def test_garbled_or_missing_read_fails():
+    edges = converter_edges()
+    reads = comb(edges)
+    garbled = list(reads)
+    garbled[5] = (garbled[5][0], [1] * 11)
+    with pytest.raises(ValueError):
+        tdc.brackets(garbled, edges, RING)
+    garbled[5] = (reads[5][0], [0.5] + [0] * 11)
+    with pytest.raises(ValueError):
+        tdc.brackets(garbled, edges, RING)
+    garbled[5] = (float('nan'), reads[5][1])
+    with pytest.raises(ValueError):
+        tdc.brackets(garbled, edges, RING)
+
+    # no read within a quarter period after edge 14
+    kept = [edge for p, edge in enumerate(edges) if not 9 <= p <= 20]
+    before, after = tdc.brackets(comb(kept, bits_of=edges), edges, RING)
+    assert np.isfinite(before[14]) and not np.isfinite(after[14])
+    with pytest.raises(ValueError):
+        tdc.located(before, after)
+
+
+def test_bisection_converges_from_a_shifted_guess():
+    widths = np.ones(24)
+    widths[3], widths[17] = 1.4, 0.7
+    edges = converter_edges(widths)
+    guess = edges + 0.4 * STEP
+    reads = []
+    for _ in range(6):
+        before, after = tdc.brackets(reads, guess, RING)
+        targets = tdc.probes(before, after, guess, STEP, 0.1)
+        if all(target is None for target in targets):
+            break
+        reads += [(x, read(edges, x)) for x in targets if x is not None]
+    found, widths_found = tdc.located(*tdc.brackets(reads, guess, RING))
+    assert np.all(np.abs(widths_found) <= 0.1 * STEP + 1e-18)
+    assert np.all(np.abs(found - edges) <= 0.05 * STEP + 1e-18)
+
+
+def test_code_at_counts_laps_and_positions():
+    edges = converter_edges()
+    assert tdc.code_at(edges[5] + 0.5 * STEP, edges, RING, 1) == 24 + 5
+    assert tdc.code_at(edges[0] - 0.5 * STEP, edges, RING, 1) == 23
+    assert tdc.code_at(edges[3] + 0.5 * STEP + 2 * RING, edges, RING, 1) == 3 * 24 + 3
+    assert tdc.centre(23, edges, RING) == pytest.approx(edges[23] + 0.5 * STEP)
+
+
+def test_anchor_takes_the_last_crossing_inside():
+    times = np.array([1.0, 2.0, 3.0, 4.0])
+    places = np.array([5, 6, 7, 8])
+    assert tdc.anchor(times, places, 1.5, 3.5) == (3.0, 7)
+    assert tdc.anchor(times, places, 0.0, 1.5) == (1.0, 5)
+    with pytest.raises(ValueError):
+        tdc.anchor(times, places, 2.1, 2.9)
+
+
+def test_line_events_order_both_directions():
+    time = np.linspace(0, 2 * RING, 4000)
+    pairs = [np.sin(2 * np.pi * (time - k * STEP) / RING - 1e-3) for k in range(12)]
+    times, places = tdc.line_events(time, pairs)
+    assert list(places[:24]) == list(range(24))
+    assert np.allclose(np.diff(times[:24]), STEP, rtol=0.02)
+    with pytest.raises(ValueError):
+        tdc.line_events(time, pairs[:11])
+
+
+def test_uniform_ring_crossings():
+    time = np.arange(0.0, 4 * RING, 0.5e-12)
+    pairs = [np.sin(2 * np.pi * (time - k * STEP) / RING - 1e-3) for k in range(12)]
+    shape = tdc.transitions(time, pairs, 1)
+    assert shape[-1] - shape[0] == pytest.approx(RING, rel=1e-3)
+    assert shape[5] - shape[0] == pytest.approx(5 * STEP, rel=1e-3)
+    with pytest.raises(ValueError):
+        tdc.transitions(time[:100], [p[:100] for p in pairs], 1)
 
 
 def test_worst_picks_magnitude_in_both_orders():
     assert tdc.worst([0.2, -0.7]) == pytest.approx(0.7)
     assert tdc.worst([-0.7, 0.2]) == pytest.approx(0.7)
     assert tdc.worst([0.7, -0.2]) == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        tdc.worst([])
 
 
-def test_transitions_refuse_a_dead_ring():
-    time = np.linspace(0, 1e-9, 200)
-    flat = [np.full_like(time, -0.5) for _ in range(12)]
+def test_undecided_comparator_closes_its_own_edge():
+    edges = converter_edges()
+    fine = read(edges, edges[4] + 0.01 * STEP)
+    fine[4] = None
+    before, after = tdc.brackets([(edges[4], fine)], edges, RING)
+    assert before[4] == after[4] == pytest.approx(edges[4])
+    far = read(edges, edges[4] + 0.01 * STEP)
+    far[9] = None
     with pytest.raises(ValueError):
-        tdc.transitions(time, flat, 0)
-    time, pairs = ramp_pairs()
-    with pytest.raises(ValueError):
-        tdc.transitions(time, pairs[:11], 0)
-    with pytest.raises(ValueError):
-        tdc.linearity(np.arange(24) * STEP)
-    with pytest.raises(ValueError):
-        tdc.crossings(time, np.full(time.size + 1, 0.1), 1)
-
-
-def test_code_window_brackets_the_code():
-    time, pairs = ramp_pairs()
-    edges = tdc.transitions(time, pairs, 1)
-    low, high = tdc.code_window(time, pairs, 24 + 5, 0.0, 24 * STEP)
-    assert low == pytest.approx(edges[5], abs=1e-14)
-    assert high == pytest.approx(edges[6], abs=1e-14)
-    assert high - low == pytest.approx(STEP, rel=1e-3)
-
-
-def test_code_window_needs_the_lap():
-    time, pairs = ramp_pairs(laps=2)
-    with pytest.raises(ValueError):
-        tdc.code_window(time, pairs, 24 * 2 + 3, 0.0, 24 * STEP)
-    with pytest.raises(ValueError):
-        tdc.code_window(time, pairs[:11], 3, 0.0, 24 * STEP)
-
-
-def test_intersect_in_both_orders():
-    assert tdc.intersect([(0.0, 2.0), (1.0, 3.0)]) == (1.0, 2.0)
-    assert tdc.intersect([(1.0, 3.0), (0.0, 2.0)]) == (1.0, 2.0)
-    with pytest.raises(ValueError):
-        tdc.intersect([(0.0, 1.0), (2.0, 3.0)])
-    with pytest.raises(ValueError):
-        tdc.intersect([(1.0, 1.0)])
-    with pytest.raises(ValueError):
-        tdc.intersect([])
+        tdc.brackets([(edges[4], far)], edges, RING)

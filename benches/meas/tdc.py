@@ -13,11 +13,16 @@ def _bit(value, name):
     return int(value)
 
 
-def position(fine):
-    """Ring position 0..23 from fine[0..11], fine[k] being comparator k."""
+def bits(fine):
     fine = [_bit(bit, 'fine') for bit in fine]
     if len(fine) != FINE_BITS:
         raise ValueError(f'fine needs {FINE_BITS} bits, got {len(fine)}')
+    return fine
+
+
+def position(fine):
+    """Ring position 0..23 from fine[0..11], fine[k] being comparator k."""
+    fine = bits(fine)
     ones = sum(fine)
     return ones - 1 if fine[0] == 1 else POSITIONS - 1 - ones
 
@@ -79,12 +84,28 @@ def lap_starts(time, pairs, after=0.0):
     return starts[starts > after]
 
 
-def transition(time, pairs, p, lap_start, ring):
-    """Time at which position p of the lap that starts at lap_start begins (p = 24 ends the lap).
+def line_events(time, pairs):
+    """Every crossing of the line as (time, position), in time order.
 
-    Position p < 12 starts at the upward crossing of pair p, and p >= 12 at the
-    downward crossing of pair p - 12.
+    Position p < 12 is an upward crossing of pair p, and p >= 12 a downward
+    crossing of pair p - 12.
     """
+    if len(pairs) != FINE_BITS:
+        raise ValueError(f'need {FINE_BITS} pairs, got {len(pairs)}')
+    times, places = [], []
+    for k in range(FINE_BITS):
+        for direction, p in ((1, k), (-1, k + FINE_BITS)):
+            found = crossings(time, pairs[k], direction)
+            times.append(found)
+            places.append(np.full(found.size, p))
+    times = np.concatenate(times)
+    places = np.concatenate(places)
+    order = np.argsort(times)
+    return times[order], places[order]
+
+
+def transition(time, pairs, p, lap_start, ring):
+    """Time at which the line reaches position p of the lap that starts at lap_start (p = 24 ends the lap)."""
     if not 0 <= p <= POSITIONS:
         raise ValueError(f'position {p} outside 0..24')
     if ring <= 0:
@@ -101,10 +122,10 @@ def transition(time, pairs, p, lap_start, ring):
 
 
 def transitions(time, pairs, lap, after=0.0):
-    """Transition times of codes 24 lap + 0 .. 24 lap + 24.
+    """Line crossing times of positions 0..23 of the given lap and the start of the next.
 
-    pairs[k] is node k less node k + 12, and position 0 of lap 0 is the first
-    upward crossing of pair 0 after the time given.
+    pairs[k] is node k less node k + 12, and lap 0 begins at the first upward
+    crossing of pair 0 after the time given.
     """
     starts = lap_starts(time, pairs, after)
     if len(starts) < lap + 2:
@@ -114,44 +135,128 @@ def transitions(time, pairs, lap, after=0.0):
     return np.array(edges + [last])
 
 
-def code_window(time, pairs, code, after, ring):
-    """Times between which the line shows code c, laps counted from the time given."""
-    lap, p = divmod(int(code), POSITIONS)
-    starts = lap_starts(time, pairs, after)
-    if lap >= len(starts):
-        raise ValueError(f'code {code} lies in lap {lap}, the line shows {len(starts)}')
-    return (transition(time, pairs, p, starts[lap], ring), transition(time, pairs, p + 1, starts[lap], ring))
+def anchor(times, places, after, before):
+    """Last line crossing strictly between two times, as (time, position)."""
+    times = np.asarray(times, dtype=float)
+    inside = np.nonzero((times > after) & (times < before))[0]
+    if inside.size == 0:
+        raise ValueError(f'no line crossing between {after:.4g} and {before:.4g} s')
+    last = inside[-1]
+    return float(times[last]), int(places[last])
 
 
-def intersect(windows):
-    """Common part of (low, high) intervals."""
-    windows = [(float(low), float(high)) for low, high in windows]
-    if not windows or any(not high > low for low, high in windows):
-        raise ValueError('need one or more non-empty intervals')
-    low = max(low for low, _ in windows)
-    high = min(high for _, high in windows)
-    if not high > low:
-        raise ValueError(f'intervals do not overlap ({low:.4g} to {high:.4g})')
-    return low, high
-
-
-def linearity(edges):
-    """Step, DNL of each code and count of missing codes from transition times."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size != POSITIONS + 1 or not np.all(np.isfinite(edges)):
-        raise ValueError(f'need {POSITIONS + 1} finite transition times')
-    step = (edges[-1] - edges[0]) / POSITIONS
-    if step <= 0:
+def _check_edges(predicted, ring):
+    predicted = np.asarray(predicted, dtype=float)
+    if predicted.shape != (POSITIONS,) or not np.all(np.isfinite(predicted)):
+        raise ValueError(f'need {POSITIONS} finite edge times')
+    if not ring > 0:
         raise ValueError('ring period is not positive')
-    widths = np.diff(edges)
+    return predicted
+
+
+def nearest(value, centre, ring):
+    """value moved by whole ring periods to lie within half a period of centre."""
+    return value + ring * np.round((centre - value) / ring)
+
+
+def brackets(reads, predicted, ring):
+    """Latest read before and earliest read after each of the 24 edges.
+
+    reads holds (interval, fine) pairs. Edge p is the interval at which
+    position p begins, so comparator p % 12 rises there for p < 12 and falls
+    for p >= 12. A read counts for an edge when it lies within a quarter of the
+    ring period of that edge's predicted interval, where the comparator's own
+    bit alone tells the side. A comparator still undecided at the read (None)
+    sampled at its own edge, so the read then closes that edge's bracket. It
+    must lie within two steps of the predicted edge.
+    """
+    predicted = _check_edges(predicted, ring)
+    before = np.full(POSITIONS, -np.inf)
+    after = np.full(POSITIONS, np.inf)
+    for interval, fine in reads:
+        if len(fine) != FINE_BITS:
+            raise ValueError(f'fine needs {FINE_BITS} bits, got {len(fine)}')
+        fine = [None if bit is None else _bit(bit, 'fine') for bit in fine]
+        if not np.isfinite(interval):
+            raise ValueError('read at a non-finite interval')
+        used = set()
+        for p in range(POSITIONS):
+            moved = nearest(interval, predicted[p], ring)
+            if abs(moved - predicted[p]) > ring / 4:
+                continue
+            bit = fine[p % FINE_BITS]
+            if bit is None:
+                if abs(moved - predicted[p]) > ring / 12:
+                    continue
+                used.add(p % FINE_BITS)
+                after[p] = min(after[p], moved)
+                before[p] = max(before[p], moved)
+            elif bit == (1 if p < FINE_BITS else 0):
+                after[p] = min(after[p], moved)
+            else:
+                before[p] = max(before[p], moved)
+        stray = [k for k in range(FINE_BITS) if fine[k] is None and k not in used]
+        if stray:
+            raise ValueError(f'comparators {stray} undecided far from their edges')
+    return before, after
+
+
+def located(before, after):
+    """Edge intervals as the middle of each bracket, and each bracket's width.
+
+    A width below zero means that reads on either side of an edge overlap.
+    """
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if before.shape != (POSITIONS,) or after.shape != (POSITIONS,):
+        raise ValueError(f'need {POSITIONS} brackets')
+    lost = [p for p in range(POSITIONS) if not (np.isfinite(before[p]) and np.isfinite(after[p]))]
+    if lost:
+        raise ValueError(f'edges {lost} lack a read on one side')
+    return 0.5 * (before + after), after - before
+
+
+def probes(before, after, predicted, step, resolution):
+    """Next interval to read for each edge, None where the bracket is narrow enough."""
+    targets = []
+    for low, high, guess in zip(before, after, predicted):
+        if np.isfinite(low) and np.isfinite(high):
+            targets.append(None if abs(high - low) <= resolution * step else 0.5 * (low + high))
+        elif np.isfinite(low):
+            targets.append(low + 0.5 * step)
+        elif np.isfinite(high):
+            targets.append(high - 0.5 * step)
+        else:
+            targets.append(float(guess))
+    return targets
+
+
+def linearity(edges, ring):
+    """Step, DNL of each position and the count of missing positions over one ring period.
+
+    The last position ends at the first edge of the next period (the wrap).
+    """
+    edges = _check_edges(edges, ring)
+    step = ring / POSITIONS
+    widths = np.diff(np.append(edges, edges[0] + ring))
     dnl = widths / step - 1.0
     missing = int(np.sum(widths <= 0))
     return step, dnl, missing
 
 
-def centres(edges):
-    edges = np.asarray(edges, dtype=float)
-    return 0.5 * (edges[:-1] + edges[1:])
+def code_at(interval, edges, ring, lap):
+    """Code of an interval from the edges of ring lap 'lap', repeated every ring period."""
+    edges = _check_edges(edges, ring)
+    laps = int(np.floor((interval - edges[0]) / ring))
+    local = interval - laps * ring
+    p = max(q for q in range(POSITIONS) if edges[q] <= local)
+    return POSITIONS * (lap + laps) + p
+
+
+def centre(p, edges, ring):
+    edges = _check_edges(edges, ring)
+    ends = np.append(edges, edges[0] + ring)
+    return 0.5 * (ends[p] + ends[p + 1])
 
 
 def worst(values):
