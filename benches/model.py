@@ -389,18 +389,13 @@ def bias_settle(folder, header, netlist, vdd, code):
 
 def tdc_parameters(folder, header, netlist, vdd, temp):
     os.makedirs(folder, exist_ok=True)
-    spice, _ = tdc.session(folder, header, netlist)
-    try:
-        found = tdc.characterise(spice, folder, vdd)
-    finally:
-        spice.close()
-    step_s = float(found['step'])
-    latency_s = float(found['latency']) * step_s
-    return dict(step_s=step_s, latency_s=latency_s,
-                transitions_s=blocks.tdc_transitions(found['edges']),
-                dither_step_s=float(found['dither_step']),
+    found = tdc.converter(header, netlist, folder, vdd)
+    step_s = float(found['step_s'])
+    latency_s = float(found['latency_s'])
+    return dict(step_s=step_s, latency_s=latency_s, transitions_s=[float(edge) for edge in found['transitions_s']],
+                dither_step_s=float(found['dither_step_s']),
                 noise_s=blocks.comparator_noise(TDC_NODE_CAPACITANCE, vdd, step_s, temp),
-                range_s=tdc.meas.CODES * step_s + latency_s)
+                range_s=tdc.meas.CODES * step_s - latency_s)
 
 
 # bench
@@ -415,7 +410,7 @@ def measure(folder, header, netlist, corner, vdd, temp):
     figures = {}
     # the tdc runs beside the rest, which takes one ngspice at a time
     with ThreadPoolExecutor(1) as side:
-        step('tdc started (crossing times of the tdc bench)')
+        step('tdc started (comb of stops of the tdc bench)')
         tdc_job = side.submit(tdc_parameters, os.path.join(folder, 'tdc'), header, netlist, vdd, temp)
 
         step('dco table started')
@@ -456,8 +451,7 @@ def measure(folder, header, netlist, corner, vdd, temp):
 
     params = {
         'corner': corner, 'vdd': vdd, 'temp': temp,
-        'netlist': 'schematic; tdc transitions from the crossing times of the line (tdc bench), '
-                   'comparator noise estimated from kT/C',
+        'netlist': 'schematic; tdc comparator noise estimated from kT/C',
         'dco': {'bands': list(range(32)), 'codes': CODES, 'f_hz': table, 'fitted': fitted,
                 'step_tau_s': tau, 'period_jitter_s': jitter, 'flicker_corner_hz': corner_hz,
                 'dac_freq_noise_hz2_per_hz': dac_hz2, 'dac_freq_flicker_hz2': dac_flicker_hz2},

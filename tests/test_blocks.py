@@ -197,18 +197,6 @@ def test_dac_frequency_noise():
 
 # tdc
 
-def test_tdc_transitions_start_the_lap():
-    edges = 3e-9 + 20e-12 * np.arange(25) + 1e-12 * np.sin(np.arange(25))
-    found = blocks.tdc_transitions(edges)
-    assert len(found) == 24
-    assert found[0] == 0
-    assert found[5] == pytest.approx(100e-12 + 1e-12 * (np.sin(5) - np.sin(0)))
-    with pytest.raises(blocks.MeasurementError):
-        blocks.tdc_transitions(edges[:24])
-    with pytest.raises(blocks.MeasurementError):
-        blocks.tdc_transitions(edges[::-1])
-
-
 def test_comparator_noise_estimate():
     noise = blocks.comparator_noise(50e-15, 1.8, 20e-12, 27)
     assert noise == pytest.approx(math.sqrt(4 * 1.380649e-23 * 300.15 / 50e-15) * 80e-12 / 1.8, rel=1e-9)

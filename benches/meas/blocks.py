@@ -263,15 +263,6 @@ def dac_frequency_noise(code_noise, kdco):
 
 # tdc
 
-def tdc_transitions(edges):
-    """Start of each of the 24 positions within a lap, from the crossing times
-    of one measured lap (25 edges, the last one closing the lap)."""
-    edges = _vector(edges, 'transition times', 25)
-    if np.any(np.diff(edges) <= 0):
-        raise MeasurementError('transition times do not increase')
-    return [float(edge - edges[0]) for edge in edges[:24]]
-
-
 def comparator_noise(node_capacitance, vdd, step, temperature_c):
     """Time noise of one comparator decision, estimated from the kT/C noise
     of both interpolated nodes, doubled in power for the comparator's own

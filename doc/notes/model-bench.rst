@@ -37,11 +37,11 @@ Parameters
    * - ``divider.delay_s``
      - divider at 1200 MHz with the word at 12
    * - ``tdc.step_s``, ``latency_s``, ``transitions_s``, ``dither_step_s``
-     - the tdc bench's crossing-time measurement (``tdc.characterise``)
+     - the tdc bench's converter measurement (``tdc.converter``)
    * - ``tdc.noise_s``
      - estimate from kT/C of the interpolated nodes
    * - ``tdc.range_s``
-     - 768 codes of the step, plus the latency
+     - 768 steps less the latency
    * - ``bias.settle_s``
      - start-up of ``bias_core`` and ``dco_dac`` after ``en``
 
@@ -94,15 +94,15 @@ before each divided edge to that edge.
 TDC
 ---
 
-The TDC parameters come from the tdc bench's crossing-time run, with the
-comparators, stop tree and counters in place. The latency follows the
-convention of the TDC stand-in: a conversion reads the interval plus
-``latency_s``, over the step, rounded down. ``transitions_s`` is the start
-of each position within the lap that the bench measures (lap 1), from
-position 0, so the first lap is taken as equal to it. The comparators'
-own offsets and sampling instants are not in these times. The tdc bench is
-being rewritten as a comb of stops around each transition, which will give
-the converter's own transitions.
+The TDC parameters come from the tdc bench's converter measurement
+(``tdc.converter``), a comb of stops around each transition read at the
+comparators, with the stop tree and counters in place. ``transitions_s``
+holds the interval at which each position of one ring period begins, so
+every comparator's own offset and sampling instant count. The latency
+follows the convention of the TDC stand-in and the model: a conversion
+reads the interval plus ``latency_s``, over the step, rounded down.
+``range_s`` is the longest interval before the 5-bit counters wrap, 768
+steps less the latency.
 
 ``tdc.noise_s`` is an estimate, not a simulation. The kT/C noise of the two
 nodes that a comparator compares (50 fF, the MIM on every phase node) is
