@@ -452,6 +452,7 @@ def measure(folder, header, netlist, corner, vdd, temp):
     params = {
         'corner': corner, 'vdd': vdd, 'temp': temp,
         'netlist': 'schematic; tdc comparator noise estimated from kT/C',
+        'source': f'written by benches/model.py at corner {corner}',
         'dco': {'bands': list(range(32)), 'codes': CODES, 'f_hz': table, 'fitted': fitted,
                 'step_tau_s': tau, 'period_jitter_s': jitter, 'flicker_corner_hz': corner_hz,
                 'dac_freq_noise_hz2_per_hz': dac_hz2, 'dac_freq_flicker_hz2': dac_flicker_hz2},
