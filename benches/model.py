@@ -495,6 +495,7 @@ def main():
         json.dump(params, handle, indent=1)
     figures['measure_cpu_s'] = cpu_seconds()
     step(f'block parameters written to {path}')
+    report(figures)
 
     step('model started')
     try:
@@ -508,6 +509,7 @@ def main():
     step('model done')
 
     # a case that never locks gives no figure, so its row fails for want of one
+    figures = {}
     for name, value in found.items():
         if value is None:
             step(f'model figure {name} has no value')
@@ -515,8 +517,12 @@ def main():
             figures[name] = value
     figures['cpu_s'] = cpu_seconds()
     figures['wall_s'] = clock.time() - began
+    report(figures)
+
+
+def report(figures):
     for name, value in figures.items():
-        print(f'{name} = {float(value):.6g}')
+        print(f'{name} = {float(value):.6g}', flush=True)
 
 
 if __name__ == '__main__':
