@@ -259,3 +259,18 @@ def test_settle_time_needs_a_settled_end():
         blocks.settle_time(time, slow, 0.0, 0.01)
     with pytest.raises(blocks.MeasurementError):
         blocks.settle_time(time, np.ones_like(time), 0.0, 0.01)
+
+
+# model bench decks
+
+def test_kick_pulses_carry_the_charge_and_spread_over_the_period():
+    import model
+    period = 0.8e-9
+    times = model.kick_times(period)
+    assert len(times) == model.KICKS
+    assert min(np.diff(times)) > (model.KICK_SPACING - 1) * period
+    phases = sorted((at / period) % 1 for at in times)
+    assert max(np.diff(phases + [phases[0] + 1])) < 0.15
+    fields = [float(value) for value in model.kick_pwl(times[:1], 1e-15).split()]
+    time, current = np.array(fields[0::2]), np.array(fields[1::2])
+    assert float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time))) == pytest.approx(1e-15, rel=1e-9)
