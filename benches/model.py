@@ -150,10 +150,10 @@ def dco_table(folder, header, netlist, vdd):
     simulated = {point: mhz * 1e6 for point, mhz in results.items()}
     table, fitted = blocks.fit_bank(simulated, CODES)
 
-    # held-out check in the band for the target, or next to it if that band was run
+    # held-out check in the band for the target, or the nearest one not run
     band, _ = blocks.band_for(table, CODES, TARGET_HZ)
     run = [EMPTY, FULL] + blocks.bit_bands()
-    check = next(b for b in (band, band + 1, band - 1) if 0 <= b <= FULL and b not in run)
+    check = min((b for b in range(FULL + 1) if b not in run), key=lambda b: (abs(b - band), b))
     held = [(check, code) for code in HELD_CODES]
     table_runs(folder, header, netlist, vdd, held, results, 'held')
     checks = {point: results[point] * 1e6 for point in held}

@@ -12,19 +12,17 @@ CODES = [0, 128, 320, 512, 700, 895, 1023]
 UNIT_S = 0.05e-9
 
 
-def ring_hz(band, code):
-    """Period linear in switched capacitance, weights 1, 2, 4, 8 and 16 units."""
-    return 1 / (0.55e-9 * (1.6 - 0.5 * code / 1023) + UNIT_S * band * (1.2 - 0.3 * code / 1023))
+def ring_hz(band, code, interaction=0.0):
+    """Period step (1 - r) C + r C^2 of the full bank's, weights 1, 2, 4, 8 and 16 units."""
+    share = band / 31
+    step = UNIT_S * 31 * (1.2 - 0.3 * code / 1023) * ((1 - interaction) * share + interaction * share ** 2)
+    return 1 / (0.55e-9 * (1.6 - 0.5 * code / 1023) + step)
 
 
-def runs(points):
-    return {(band, code): ring_hz(band, code) for band, code in points}
-
-
-def bank_runs():
+def bank_runs(interaction=0.0):
     points = [(band, code) for band in (0, 31) for code in CODES]
     points += [(bit, code) for bit in blocks.bit_bands() for code in (0, 512, 1023)]
-    return runs(points)
+    return {(band, code): ring_hz(band, code, interaction) for band, code in points}
 
 
 # band bank
@@ -34,9 +32,29 @@ def test_bank_fit_recovers_every_band():
     assert len(table) == 32 and all(len(row) == len(CODES) for row in table)
     for band in (3, 13, 22, 30):
         for k, code in enumerate(CODES):
-            assert table[band][k] == pytest.approx(ring_hz(band, code), rel=2e-3)
+            assert table[band][k] == pytest.approx(ring_hz(band, code), rel=1e-9)
     assert [5, 320] in fitted and [0, 320] not in fitted and [4, 512] not in fitted
     assert len(fitted) == 32 * 7 - len(bank_runs())
+
+
+@pytest.mark.parametrize('interaction', [0.08, -0.05])
+def test_bank_fit_with_interaction(interaction):
+    table, _ = blocks.fit_bank(bank_runs(interaction), CODES)
+    for band in (3, 13, 22, 30):
+        for k, code in enumerate(CODES):
+            assert table[band][k] == pytest.approx(ring_hz(band, code, interaction), rel=1e-6)
+
+
+def test_bank_weights_known_answer():
+    c = np.array([1, 2, 4, 8, 16]) / 31
+    shares = 0.9 * c + 0.1 * c ** 2
+    r, found = blocks.bank_weights(shares)
+    assert r == pytest.approx(0.1, abs=1e-9)
+    assert found == pytest.approx(c, rel=1e-9)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.bank_weights(shares * 2)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.bank_weights([0.1, 0.2, -0.1, 0.3, 0.4])
 
 
 def test_bank_fit_follows_the_bit_weights():
@@ -62,7 +80,7 @@ def test_bank_fit_needs_its_runs():
     del partial[31, 320]
     with pytest.raises(blocks.MeasurementError):
         blocks.fit_bank(partial, CODES)
-    single = {key: hz for key, hz in bank_runs().items() if not (key[0] == 4 and key[1] != 512)}
+    single = {key: hz for key, hz in bank_runs().items() if not (key[0] == 4 and key[1] == 1023)}
     with pytest.raises(blocks.MeasurementError):
         blocks.fit_bank(single, CODES)
     garbled = bank_runs()

@@ -32,14 +32,40 @@ def bit_bands(bits=BAND_BITS):
     return [1 << k for k in range(bits)]
 
 
+def bank_weights(shares):
+    """Interaction r and bit capacitances c (adding up to one) of a bank whose
+    period step is (1 - r) C + r C^2 of the full bank's, for C the sum of the
+    switched bits' c. shares are the single bits' measured steps."""
+    shares = _vector(shares, 'bit shares')
+    if np.any(shares <= 0) or np.any(shares >= 1):
+        raise MeasurementError(f'bit shares {shares.round(4).tolist()} must lie between 0 and 1')
+
+    def capacitances(r):
+        return 2 * shares / ((1 - r) + np.sqrt((1 - r) ** 2 + 4 * r * shares))
+
+    low, high = -0.5, 0.5
+    if not capacitances(low).sum() <= 1 <= capacitances(high).sum():
+        raise MeasurementError(f'bit shares adding up to {shares.sum():.3f} are too far from additive')
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if capacitances(middle).sum() > 1:
+            high = middle
+        else:
+            low = middle
+    r = 0.5 * (low + high)
+    return r, capacitances(r)
+
+
 def fit_bank(simulated, codes, bits=BAND_BITS):
     """Every band at the given codes from the empty bank, the full bank and each
-    bit alone, with the period linear in the switched capacitance.
+    bit alone.
 
     simulated maps (band, code) to Hz. The empty and full banks are needed at
-    every code, and each bit alone at two or more codes. A bit's share of the
-    full bank's period step is interpolated linearly in code between the codes
-    where it was run, and held beyond them.
+    every code, and each bit alone at the same two or more codes. The period
+    step of a band from the empty bank is (1 - r) C + r C^2 times the full
+    bank's, C being the sum of its bits' capacitances (bank_weights). r and the
+    capacitances are interpolated linearly in code between the codes where the
+    bits were run, and held beyond them.
     """
     full = (1 << bits) - 1
     codes = sorted(int(code) for code in codes)
@@ -57,23 +83,25 @@ def fit_bank(simulated, codes, bits=BAND_BITS):
     if np.any(span <= 0):
         raise MeasurementError('the full bank does not slow the ring at every code')
 
-    shares = []
+    runs = sorted(code for band, code in simulated if band == 1)
     for bit in bit_bands(bits):
-        runs = sorted(code for band, code in simulated if band == bit)
-        if len(runs) < 2:
-            raise MeasurementError(f'band {bit} needs two or more codes, got {runs}')
-        share = [(1 / simulated[bit, code] - 1 / simulated[0, code])
-                 / (1 / simulated[full, code] - 1 / simulated[0, code]) for code in runs]
-        shares.append(np.interp(codes, runs, share))
-    shares = np.array(shares)
-    total = shares.sum(axis=0)
-    if np.any(shares <= 0) or np.any(np.abs(total - 1) > 0.2):
-        raise MeasurementError(f'bit shares {shares.round(3).tolist()} do not add up to the full bank')
-    shares = shares / total
+        found = sorted(code for band, code in simulated if band == bit)
+        if found != runs or len(runs) < 2:
+            raise MeasurementError(f'band {bit} run at codes {found}, the bits need the same two or more')
+    interaction, capacitance = [], []
+    for code in runs:
+        step = 1 / simulated[full, code] - 1 / simulated[0, code]
+        shares = [(1 / simulated[bit, code] - 1 / simulated[0, code]) / step for bit in bit_bands(bits)]
+        r, c = bank_weights(shares)
+        interaction.append(r)
+        capacitance.append(c)
+    interaction = np.interp(codes, runs, interaction)
+    capacitance = np.array([np.interp(codes, runs, [c[k] for c in capacitance]) for k in range(bits)])
 
     table, fitted = [], []
     for band in range(full + 1):
-        weight = sum((shares[k] for k in range(bits) if band >> k & 1), np.zeros(len(codes)))
+        switched = sum((capacitance[k] for k in range(bits) if band >> k & 1), np.zeros(len(codes)))
+        weight = (1 - interaction) * switched + interaction * switched ** 2
         row = []
         for index, code in enumerate(codes):
             if (band, code) in simulated:

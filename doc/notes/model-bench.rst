@@ -54,15 +54,19 @@ cell and ``out_buf`` with 100 fF on ``ck``. Its frequency is read as in the
 osc bench.
 
 Bands 0 and 31 are run at all seven codes, and each band bit alone (bands 1,
-2, 4, 8 and 16) at codes 0, 512 and 1023, which is 29 runs. The period is
-taken as linear in switched capacitance. A bit's share of the period step
-from band 0 to band 31 is measured at each of its codes and interpolated
-linearly in code between them, and the shares are scaled to add up to one.
-Any other band's period is that of band 0 plus the sum of its bits' shares
-times the step. Fitted points are listed in ``dco.fitted``.
+2, 4, 8 and 16) at codes 0, 512 and 1023, which is 29 runs. A band's period
+is that of band 0 plus (1 - r) C + r C² times the step from band 0 to band
+31, where C is the sum of its bits' capacitances, scaled so that the five
+add up to one. At each bit code, r and the five capacitances are solved so
+that every single bit and the full bank are met exactly, and both are
+interpolated linearly in code in between. The bank is not quite additive
+(at tt the single bits add up to 0.95 to 0.98 of the full step, and r is
+0.03 to 0.08), and scaling the single bits' shares to one instead left an
+error of 0.9% at the held-out runs, with kinks in the bit bands' rows where
+runs and fitted points meet. Fitted points are listed in ``dco.fitted``.
 
 The fit is checked against two held-out runs at codes 320 and 700 in the
-band for 1200 MHz (or the next slower band when that band was already run).
+band for 1200 MHz (or the nearest band that was not run).
 ``dco_fit_error_pct`` is the larger error of the fit against those runs, in
 percent, and the held-out runs then replace their fitted points. The band
 for 1200 MHz is the one whose linear prediction lies nearest mid-code within
