@@ -63,7 +63,7 @@ class BenchError(RuntimeError):
 
 
 def step(name):
-    print(f'model bench: {name}', file=sys.stderr, flush=True)
+    print(f'model bench: {name} ({cpu_seconds():.0f} CPU-s so far)', file=sys.stderr, flush=True)
 
 
 # decks
