@@ -44,6 +44,7 @@ STEP_AT = 5e-9
 STEP_SETTLE = 4e-9
 STEP_PERIODS = 8
 STEP_EDGE = 50e-12
+STEP_STEPS = 50
 
 # divider and bias
 DIVIDER_WORD = 12
@@ -51,7 +52,7 @@ DIVIDER_PERIODS = 3
 BIAS_STOP = 6e-6
 BIAS_EN_AT = 20e-9
 BIAS_TOLERANCE = 0.01
-STARVE_GATES = (150e-15, 80e-15)
+STARVE_GATES = (560e-15, 140e-15)
 
 # A 5 x 5 um cap_mim_m3_1 (about 50 fF) sits on every phase node of the TDC
 # line, and the interpolated nodes lie between two of them.
@@ -121,32 +122,46 @@ def read_columns(path, count):
 
 # dco table
 
-def estimate(results, band, code):
+def estimate(results, band, code, process):
     """Frequency guess from the runs so far, for the time step of the next run."""
     if (band, code) in results:
         return results[band, code]
     known = sorted(c for b, c in results if b == EMPTY and (FULL, c) in results)
     if not known:
-        return osc.estimate_mhz(band, code)
+        return osc.estimate_mhz(band, code, process)
     fast = np.interp(code, known, [results[EMPTY, c] for c in known])
     slow = np.interp(code, known, [results[FULL, c] for c in known])
     return 1 / (1 / fast + (1 / slow - 1 / fast) * band / FULL)
 
 
-def table_runs(folder, header, netlist, vdd, points, results, tag, wide=False):
-    estimates = None if wide else {point: estimate(results, *point) for point in points}
-    found = osc.run_set(folder, tag, header, netlist, points, vdd, None, osc.LOADS, estimates)
-    for point, (mhz, _) in found.items():
-        results[point] = mhz
+def table_runs(folder, header, netlist, corner, points, results, tag, wide=False):
+    vdd, temp, process = corner
+    estimates = None if wide else {point: estimate(results, *point, process) for point in points}
+    runs = osc.static_runs(points, vdd, temp, process, estimates)
+
+    # a run that ended before enough edges is repeated once, three times as long
+    for attempt in ('', '_long'):
+        found = osc.simulate(os.path.join(folder, tag + attempt), header, netlist, runs)
+        short = []
+        for run in runs:
+            point = (run.band, run.start)
+            try:
+                results[point] = osc.meas.edges_mhz(found[run.name][0], osc.SKIP, osc.PERIODS)
+            except osc.meas.TooFewEdges:
+                short.append(run._replace(stop=3 * run.stop))
+        if not short:
+            return
+        runs = short
+    raise BenchError(f'{tag}: too few edges at {[(run.band, run.start) for run in runs]}')
 
 
-def dco_table(folder, header, netlist, vdd):
+def dco_table(folder, header, netlist, corner):
     results = {}
-    table_runs(folder, header, netlist, vdd, [(band, code) for band in (EMPTY, FULL) for code in BIT_CODES],
+    table_runs(folder, header, netlist, corner, [(band, code) for band in (EMPTY, FULL) for code in BIT_CODES],
                results, 'ends', wide=True)
     points = [(band, code) for band in (EMPTY, FULL) for code in CODES if code not in BIT_CODES]
     points += [(bit, code) for bit in blocks.bit_bands() for code in BIT_CODES]
-    table_runs(folder, header, netlist, vdd, points, results, 'bits')
+    table_runs(folder, header, netlist, corner, points, results, 'bits')
     simulated = {point: mhz * 1e6 for point, mhz in results.items()}
     table, fitted = blocks.fit_bank(simulated, CODES)
 
@@ -155,7 +170,7 @@ def dco_table(folder, header, netlist, vdd):
     run = [EMPTY, FULL] + blocks.bit_bands()
     check = min((b for b in range(FULL + 1) if b not in run), key=lambda b: (abs(b - band), b))
     held = [(check, code) for code in HELD_CODES]
-    table_runs(folder, header, netlist, vdd, held, results, 'held')
+    table_runs(folder, header, netlist, corner, held, results, 'held')
     checks = {point: results[point] * 1e6 for point in held}
     error = blocks.fit_error_pct(table, CODES, checks)
     for (held_band, code), hz in checks.items():
@@ -176,7 +191,7 @@ def dac_step(folder, header, netlist, vdd, band, code, period):
                              f'{STEP_AT + STEP_EDGE:.4g} {vdd * (1 - second)})')
     lines = ['* model bench, dac step'] + dco_netlist(header, netlist, band, low, vdd, sources=sources)
     stop = STEP_AT + STEP_SETTLE + (STEP_PERIODS + 2) * period * 1.1
-    max_step = period / 0.9 / osc.STEPS_PER_PERIOD
+    max_step = period / 0.9 / STEP_STEPS
     data = os.path.join(folder, 'dac_step.txt')
     lines += [f'.ic ' + ' '.join(f'v({node})={value:.4g}' for node, value in osc.start_voltages(vdd).items()),
               '.control', 'set num_threads=1', f'save v(ck) ' + ' '.join(f'v({name})' for name in toggled),
@@ -371,8 +386,8 @@ def bias_settle(folder, header, netlist, vdd, code):
               'vibias ibias_out ibias 0',
               f'xdac vdd vss en ibias {ports} vbp vbn dco_dac',
               '* The running ring would force steps of a few ps over microseconds, so the',
-              '* gates of its starve devices stand in as capacitors (5 x 4/0.3 um PMOS and',
-              '* 5 x 2/0.3 um NMOS in each of three stages) next to the wire estimates.',
+              '* gates of its starve devices stand in as capacitors (18 x 4/0.3 um PMOS and',
+              '* 9 x 2/0.3 um NMOS in each of three stages) next to the wire estimates.',
               f'cgate_p vbp vss {STARVE_GATES[0]:.3g}', f'cgate_n vbn vss {STARVE_GATES[1]:.3g}',
               'cwbp vbp vss 10f', 'cwbn vbn vss 10f']
     data = os.path.join(folder, 'bias.txt')
@@ -406,7 +421,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def measure(folder, header, netlist, corner, vdd, temp):
+def measure(folder, header, netlist, corner, vdd, temp, process):
     figures = {}
     # the tdc runs beside the rest, which takes one ngspice at a time
     with ThreadPoolExecutor(1) as side:
@@ -414,7 +429,7 @@ def measure(folder, header, netlist, corner, vdd, temp):
         tdc_job = side.submit(tdc_parameters, os.path.join(folder, 'tdc'), header, netlist, vdd, temp)
 
         step('dco table started')
-        table, fitted, error, runs = dco_table(folder, header, netlist, vdd)
+        table, fitted, error, runs = dco_table(folder, header, netlist, (vdd, temp, process))
         band, code = blocks.band_for(table, CODES, TARGET_HZ)
         kdco = blocks.slope_hz_per_code(table[band], CODES, round(code))
         figures.update(dco_fit_error_pct=error, dco_runs=runs, band_1200=band, code_1200=code,
@@ -465,7 +480,8 @@ def measure(folder, header, netlist, corner, vdd, temp):
 
 
 def environment():
-    names = ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_CORNER', 'SIGNOFF_VDD', 'SIGNOFF_TEMP')
+    names = ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_CORNER', 'SIGNOFF_PROCESS',
+             'SIGNOFF_VDD', 'SIGNOFF_TEMP')
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f'{", ".join(missing)} not set')
@@ -489,7 +505,7 @@ def main():
     else:
         params, figures = measure(folder, os.path.abspath(env['SIGNOFF_HEADER']),
                                   os.path.abspath(env['SIGNOFF_NETLIST']), env['SIGNOFF_CORNER'],
-                                  float(env['SIGNOFF_VDD']), float(env['SIGNOFF_TEMP']))
+                                  float(env['SIGNOFF_VDD']), float(env['SIGNOFF_TEMP']), env['SIGNOFF_PROCESS'])
     path = os.path.join(folder, f'model_params_{env["SIGNOFF_CORNER"]}.json')
     with open(path, 'w') as handle:
         json.dump(params, handle, indent=1)

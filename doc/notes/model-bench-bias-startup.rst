@@ -16,7 +16,7 @@ Cause
 
 Fix
   The run holds ``bias_core`` and ``dco_dac`` alone, and the gates of the
-  ring's starve devices stand in as 150 fF on ``vbp`` and 80 fF on ``vbn``.
+  ring's starve devices stand in as capacitors on ``vbp`` and ``vbn``.
   It takes about 6 CPU-seconds, and the biases settle within 1% in 1.1 us at
   tt. In the same run the current into ``ibias`` still falls by about 4%
   between 1 and 10 us while the biases stay put. That slow tail is not

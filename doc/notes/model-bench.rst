@@ -119,7 +119,7 @@ Bias start-up
 ``bias_core`` feeds ``dco_dac`` at the operating code, and ``en`` rises
 20 ns into a run of 6 us through a kit buffer. The running ring would hold
 the time step to a few ps for microseconds, so the starve devices' gates
-stand in as 150 fF on ``vbp`` and 80 fF on ``vbn`` beside the wire
+stand in as 560 fF on ``vbp`` and 140 fF on ``vbn`` beside the wire
 estimates. ``bias.settle_s`` is the time from ``en`` until ``vdd - vbp``
 and ``vbn`` stay within 1% of their final values.
 
