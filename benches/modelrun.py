@@ -495,64 +495,52 @@ def phase_seconds(run, ratio):
     return run.samples / (ratio * REFERENCE_HZ)
 
 
-def analytic_jitter(params, ratio, freq, transfer, tc_error):
-    """Estimates of the TDC quantisation, DAC code step and cancellation residue through the loop."""
+def source_jitter(params, ratio, freq, transfer, tc_error):
+    """Each source's share of the integrated jitter, from its noise through the measured loop response.
+
+    The DCO and DAC sources pass through 1 - H, the TDC's through H. The DAC code step and the
+    cancellation residue are taken as white at the reference rate, which their patterns need not be.
+    """
     f0 = ratio * REFERENCE_HZ
-    step = params["tdc"]["step_s"]
-    calibration = calibrate(params, ratio)
-    kdco = calibration["kdco"]
-    s = 2j * np.pi * freq
-    z = np.exp(s / REFERENCE_HZ)
-    closed = np.abs(transfer) ** 2
-    open_share = np.abs(1.0 - transfer) ** 2
-    hold = np.abs(np.sinc(freq / REFERENCE_HZ)) ** 2
+    dco, tdc = params["dco"], params["tdc"]
+    kdco = calibrate(params, ratio)["kdco"]
+    omega = 2 * np.pi * freq
+    high_pass = np.abs(1.0 - transfer) ** 2
+    low_pass = np.abs(transfer) ** 2
+    hold = np.sinc(freq / REFERENCE_HZ) ** 2
 
-    # quantisation of the TDC, white at the reference rate, input referred
-    tdc = 2.0 * step ** 2 / 12.0 / REFERENCE_HZ * closed
-
-    # DAC code step: a uniform code error held each cycle, integrated to phase
-    dac = 2.0 * (kdco ** 2 / 12.0) / REFERENCE_HZ * hold / (f0 * 2 * np.pi * freq) ** 2 * open_share
-
-    # cancellation residue: the Tc error times the first-order shaped MASH phase
-    shaped = np.abs(1.0 - 1.0 / z) ** 2
-    cancel = 2.0 * (tc_error / f0) ** 2 / 12.0 / REFERENCE_HZ * shaped * closed
+    shares = {
+        "dco": 2 * dco["period_jitter_s"] ** 2 * f0 / omega ** 2 * (1 + dco["flicker_corner_hz"] / freq)
+               * high_pass,
+        "dac": dco["dac_freq_noise_hz2_per_hz"] / (f0 * omega) ** 2 * high_pass,
+        "tdc": 2 * (tdc["step_s"] ** 2 / 12 + tdc["noise_s"] ** 2) / REFERENCE_HZ * low_pass,
+        "dac_step": 2 * kdco ** 2 / 12 / REFERENCE_HZ * hold / (f0 * omega) ** 2 * high_pass,
+        "cancel": 2 * (tc_error / f0) ** 2 / 12 / REFERENCE_HZ * np.abs(1 - np.exp(-1j * omega / REFERENCE_HZ)) ** 2
+                  * low_pass,
+    }
+    band = (freq >= 10e3) & (freq <= 50e6)
+    width = np.diff(freq[band])
 
     def rms(psd):
-        band = (freq >= 10e3) & (freq <= 50e6)
-        width = np.diff(freq[band])
         return math.sqrt(float(np.sum(0.5 * (psd[band][1:] + psd[band][:-1]) * width)))
 
-    return rms(tdc), rms(dac), rms(cancel)
+    return {name: rms(psd) for name, psd in shares.items()}
 
 
 def jitter(params, folder, freq, transfer, ratio=JITTER_RATIO):
-    """Integrated jitter with every source on, and each source's share."""
-    runs = {}
-    for name, sources in (("all", ("white", "flicker", "dac", "tdc")), ("none", ()),
-                          ("dco", ("white", "flicker")), ("dac", ("dac",)), ("tdc", ("tdc",))):
+    """Integrated jitter with every source on, the deterministic part with none, and each source's share."""
+    found, runs = {}, []
+    for name, sources in (("all", ("white", "flicker", "dac", "tdc")), ("none", ())):
         run = run_case(folder, params, record_case(params, f"jitter_{name}", ratio, sources))
-        runs[name] = (run, meas.jitter_rms(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ))
-
-    floor = runs["none"][1]
-
-    def above_floor(name):
-        return math.sqrt(max(runs[name][1] ** 2 - floor ** 2, 0.0))
-
-    tc_errors = [error for _, error in runs["none"][0].tc_errors]
+        runs.append(run)
+        found[name] = meas.jitter_rms(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ)
+    tc_errors = [error for _, error in runs[0].tc_errors]
     if not tc_errors:
         raise ModelError("jitter: the Tc check never ran")
-    quantisation, dac_step, cancel = analytic_jitter(params, ratio, freq, transfer, tc_errors[-1])
-
-    # the noiseless run holds the TDC's quantisation and INL, the DAC code step and the residue
-    tdc_deterministic = math.sqrt(max(floor ** 2 - dac_step ** 2 - cancel ** 2, quantisation ** 2))
-    figures = dict(jitter_ps=runs["all"][1] * 1e12,
-                   jitter_dco_ps=above_floor("dco") * 1e12,
-                   jitter_tdc_ps=math.sqrt(tdc_deterministic ** 2 + above_floor("tdc") ** 2) * 1e12,
-                   jitter_dac_ps=above_floor("dac") * 1e12,
-                   jitter_dac_step_ps=dac_step * 1e12,
-                   jitter_cancel_ps=cancel * 1e12,
-                   jitter_floor_ps=floor * 1e12)
-    return [run for run, _ in runs.values()], figures
+    shares = source_jitter(params, ratio, freq, transfer, tc_errors[-1])
+    figures = dict(jitter_ps=found["all"] * 1e12, jitter_deterministic_ps=found["none"] * 1e12)
+    figures.update({f"jitter_{name}_ps": value * 1e12 for name, value in shares.items()})
+    return runs, figures
 
 
 def spur_level(params, folder, name, ratio, **options):

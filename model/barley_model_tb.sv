@@ -365,6 +365,9 @@ module barley_model_tb;
             core.sequencer.divider_fraction = word[15:0];
             core.sequencer.n_running[15:0]  = word[15:0];
             core.divider.fraction           = word[15:0];
+            core.divider.first_previous     = {word[14:0], 2'b00};
+            core.divider.first_delayed      = {word[15:0], 1'b0};
+            core.divider.first_carry        = word[15];
         end else if (key == "band") begin
             core.registers.band_value = word[4:0];
             core.sequencer.band       = word[4:0];
