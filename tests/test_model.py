@@ -164,16 +164,16 @@ def test_settle_rejects_bad_presets(params, verilator, tmp_path):
 def test_dac_rail_in_lock_is_asserted(params, verilator):
     # band 4 near the top of its DAC, and a falling DCO, as with temperature, walks the code to its rail
     curve = modelrun.band_table(params)[4]
-    ratio = round(modelrun.frequency_at(curve, 950) / modelrun.REFERENCE_HZ * 65536) / 65536
+    ratio = round(modelrun.frequency_at(curve, 1000) / modelrun.REFERENCE_HZ * 65536) / 65536
     n_integer, fraction = modelrun.split_n(ratio)
     kdco = (modelrun.frequency_at(curve, 1023) - modelrun.frequency_at(curve, 895)) / 128
-    words = modelrun.register_words(4, 950, n_integer, fraction, 1 / (ratio * 1e8 * params["tdc"]["step_s"]),
+    words = modelrun.register_words(4, 1000, n_integer, fraction, 1 / (ratio * 1e8 * params["tdc"]["step_s"]),
                                     kdco, -0.24)
     case = modelrun.Case("rail", presets=words)
     case.add(0, "preset")
     case.add(0, "target", ratio)
-    case.add(400, "drift", -20e3)
-    case.add(2000, "finish")
+    case.add(400, "drift", -5e3)
+    case.add(3000, "finish")
     run = modelrun.run_case(verilator, params, case)
     assert "dac_rail" in {name for _, name, _ in run.assertions}
     assert run.dac.max() == 1023
