@@ -402,7 +402,7 @@ SPUR_INTEGER = 11
 SPUR_FRACTIONS = (2 ** -12, 0.5 - 2 ** -12, 0.5 + 2 ** -12, 1 - 2 ** -12, 0.2, 0.37)
 SPUR_NEAR = (2 ** -12, 0.5 + 2 ** -12, 1 - 2 ** -12)
 RELOCK_STEPS_HZ = (1e6, -1e6, 50e6, -50e6, 100e6, -100e6)
-RELOCK_SEGMENT = 1500
+RELOCK_SEGMENT = 1200
 RELOCK_HOLD = 64
 RELOCK_GAINS = (1.0, 0.9, 1.1)
 GAIN_SETTLE = 1000
@@ -583,43 +583,35 @@ def relock_base(params):
     return round(max(bases) / REFERENCE_HZ * 65536) / 65536
 
 
-def relock(params, folder, gain=1.0):
-    """Worst time in microseconds to settle within T/16 and hold it after each fraction step."""
+def relock(params, folder, step_hz, gain=1.0):
+    """Time in microseconds to settle within T/16 and hold it after a fraction step from lock,
+    None when the loop has not relocked by the end of the segment."""
     base = relock_base(params)
-    case = cold_case(params, f"relock_{_name(gain)}", base, random_noise=True)
+    case = cold_case(params, f"relock_{_name(step_hz / 1e6)}_{_name(gain)}", base, random_noise=True)
     at = TRACK_CYCLES
     if gain != 1.0:
         case.add(at, "dac_gain", float(gain))
         at += GAIN_SETTLE
-    segments = []
-    for step_hz in RELOCK_STEPS_HZ:
-        for ratio in (base + step_hz / REFERENCE_HZ, base):
-            n_integer, fraction = split_n(ratio)
-            case.add(at, "write", ADDRESS["n_integer"], n_integer)
-            case.add(at + 1, "write", ADDRESS["fraction"], fraction)
-            case.add(at + 1, "target", n_integer + fraction / 65536)
-            segments.append((at, n_integer + fraction / 65536))
-            at += RELOCK_SEGMENT
-    case.add(at, "finish")
+    n_integer, fraction = split_n(base + step_hz / REFERENCE_HZ)
+    case.add(at, "write", ADDRESS["n_integer"], n_integer)
+    case.add(at + 1, "write", ADDRESS["fraction"], fraction)
+    case.add(at + 1, "target", n_integer + fraction / 65536)
+    case.add(at + RELOCK_SEGMENT, "finish")
     run = run_case(folder, params, case)
     if not run.locks:
         raise ModelError(f"relock: no lock at N = {base}")
 
-    times = []
-    for begin, ratio in segments:
-        begin += run.locks[0]
-        inside = (run.cycles > begin) & (run.cycles <= begin + RELOCK_SEGMENT)
-        theta = run.theta[inside]
-        final = np.mean(theta[-RELOCK_HOLD:])
-        settled = meas.settled_after(theta - final, 1.0 / 16.0, RELOCK_HOLD)
-        if settled is None or not run.lock[inside][-1]:
-            times.append(None)
-        else:
-            times.append(settled / REFERENCE_HZ * 1e6)
-    return run, times
+    begin = run.locks[0] + at
+    inside = run.cycles > begin
+    theta = run.theta[inside]
+    final = np.mean(theta[-RELOCK_HOLD:])
+    settled = meas.settled_after(theta - final, 1.0 / 16.0, RELOCK_HOLD)
+    if settled is None or not run.lock[inside][-1]:
+        return run, None
+    return run, settled / REFERENCE_HZ * 1e6
 
 
-def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "relock")):
+def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "relock"), gains=RELOCK_GAINS):
     """Model figures at the parameter file's corner; builds the model into folder if needed."""
     params = load_params(params)
     folder = Path(folder).resolve()
@@ -656,14 +648,16 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
         found.update(figures_found)
 
     if "relock" in cases:
-        worst = []
-        for gain in RELOCK_GAINS:
-            run, times = relock(params, folder, gain)
-            runs.append(run)
-            value = None if any(t is None for t in times) else max(times)
-            found[f"relock_us_gain_{_name(gain)}"] = value
-            worst.append(value)
-        found["relock_us"] = None if any(v is None for v in worst) else max(worst)
+        times = []
+        for gain in gains:
+            for step_hz in RELOCK_STEPS_HZ:
+                run, time = relock(params, folder, step_hz, gain)
+                runs.append(run)
+                found[f"relock_us_{_name(step_hz / 1e6)}mhz_gain_{_name(gain)}"] = time
+                times.append(time)
+        # a step that never relocks leaves the row without a figure, so the row fails
+        found["relock_failures"] = sum(time is None for time in times)
+        found["relock_us"] = None if found["relock_failures"] else max(times)
 
     found["assertions"] = sum(len(run.assertions) for run in runs)
     found["model_cpu_s"] = sum(run.cpu_s for run in runs)
@@ -672,7 +666,7 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
 
 def short_figures(params, folder):
     """Bandwidth, peaking and relock alone, the short case for a planted DAC fault."""
-    return figures(params, folder, cases=("bandwidth", "relock"))
+    return figures(params, folder, cases=("bandwidth", "relock"), gains=(1.0,))
 
 
 def main():

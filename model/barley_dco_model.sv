@@ -22,6 +22,7 @@ module barley_dco_model #(
     real flicker_corner_hz;
     real dac_noise_hz2_per_hz;
     real dac_gain;
+    real dac_pivot;
     real offset_hz;
     int  seed;
     bit  white_on;
@@ -45,6 +46,7 @@ module barley_dco_model #(
         period_s    = 1e-9;
         shift_s     = 0.0;
         dac_gain    = 1.0;
+        dac_pivot   = 0.0;
         offset_hz   = 0.0;
         started     = 1'b0;
         for (int k = 0; k < OCTAVES; k++)
@@ -73,7 +75,7 @@ module barley_dco_model #(
                 row = i;
         if (row < 0)
             $fatal(1, "dco model: band %0d is not in the tuning table", word);
-        base = f_hz[row * MAX_CODES];
+        base = table_at(row, dac_pivot);
         return base + dac_gain * (table_at(row, $itor(code)) - base) + offset_hz;
     endfunction
 

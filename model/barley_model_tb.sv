@@ -488,7 +488,11 @@ module barley_model_tb;
                 end
                 OP_REF_STEP: ref_shift_s = command_value[next_command];
                 OP_DCO_STEP: dco.shift_s = command_value[next_command];
-                OP_DAC_GAIN: dco.dac_gain = command_value[next_command];
+                // the gain turns about the present code, so the frequency does not jump
+                OP_DAC_GAIN: begin
+                    dco.dac_gain  = command_value[next_command];
+                    dco.dac_pivot = $itor(dac);
+                end
                 OP_DRIFT:    drift_hz = command_value[next_command];
                 OP_TARGET:   target_ratio = command_value[next_command];
                 OP_TC_CHECK: begin
