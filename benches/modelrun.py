@@ -22,7 +22,6 @@ SEED = 1
 
 # register map of barley_core
 ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "status": 0x04, "state": 0x05, "tc": 0x08}
-CONTROL_ENABLE = 0x01
 CONTROL_START_DITHER = 0x02
 CONTROL_INL_TABLE = 0x08
 CONTROL_TRIMS = 0x60
@@ -392,6 +391,8 @@ def _no_assertions(run, case):
 
 COLD_RATIOS = (6.02, 6.99, 11.02, 11.99)
 JITTER_RATIO = 11.99
+BANDWIDTH_RATIOS = (11.99, 6.02)
+BANDWIDTH_TARGET_HZ = 2e6
 LOCK_LIMIT_CYCLES = 200000
 TRACK_CYCLES = 400
 STEP_CYCLES = 500
@@ -451,7 +452,7 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     """Closed-loop bandwidth and peaking from reference phase steps, noise off."""
     period = 1.0 / (ratio * REFERENCE_HZ)
     step = 0.5 * period
-    case = cold_case(params, "bandwidth", ratio, random_noise=False)
+    case = cold_case(params, f"bandwidth_{_name(ratio)}", ratio, random_noise=False)
     # The background trims would answer the steps themselves and move the lock point, so they are
     # frozen at their calibrated values while the steps are applied.
     case.add(TRACK_CYCLES - 100, "write", ADDRESS["control"], CONTROL_ALL & ~CONTROL_TRIMS)
@@ -630,12 +631,23 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
 
     transfer = None
     if "bandwidth" in cases or "jitter" in cases:
-        run, found["bandwidth_mhz"], found["peaking_db"], transfer = bandwidth(params, folder)
-        found["bandwidth_mhz"] /= 1e6
-        runs.append(run)
-        tc_errors = [error for _, error in run.tc_errors]
-        if tc_errors:
-            found["tc_error_pct"] = 100 * tc_errors[-1]
+        # the row takes the point farthest from its target, at both ends of the output range
+        spread, peaks = {}, {}
+        for ratio in BANDWIDTH_RATIOS:
+            run, bandwidth_hz, peaking, response = bandwidth(params, folder, ratio)
+            runs.append(run)
+            found[f"bandwidth_mhz_{_name(ratio)}"] = bandwidth_hz / 1e6
+            found[f"peaking_db_{_name(ratio)}"] = peaking
+            spread[ratio] = abs(math.log(bandwidth_hz / BANDWIDTH_TARGET_HZ))
+            peaks[ratio] = peaking
+            if ratio == JITTER_RATIO:
+                transfer = response
+                tc_errors = [error for _, error in run.tc_errors]
+                if tc_errors:
+                    found["tc_error_pct"] = 100 * tc_errors[-1]
+        farthest, _ = meas.worst_case(spread)
+        found["bandwidth_mhz"] = found[f"bandwidth_mhz_{_name(farthest)}"]
+        found["peaking_db"] = meas.worst_case(peaks)[1]
 
     if "jitter" in cases:
         more, figures_found = jitter(params, folder, *transfer)

@@ -1,0 +1,21 @@
+Relock failures after large fraction steps
+==========================================
+
+The relock case (each step from its own cold start at N = 10.3966, band 4 at
+mid-code, tt example parameters, model) relocked within 1.5 to 1.6 us after
+steps of 1 MHz either way and 50 MHz up, in 3.4 us after 100 MHz up and in
+9.7 us after 100 MHz down. After 50 MHz down the loop lost lock: missing stops
+came in lock about 170 cycles after the write, when the retuned code and the
+new N took effect, and the sequencer restarted the calibration.
+
+With the DAC's gain scaled by 0.9 or 1.1 after calibration (about the code in
+use, so the frequency does not jump), steps of 1 MHz still relock in 1.6 us,
+but every step of 50 or 100 MHz loses lock once the hold-off of 100 cycles
+ends. The feed-forward then leaves 5 to 10 MHz of frequency error, which gives
+more than Tc / 4 of phase error for longer than 16 cycles.
+
+Most of each relock time is the retune itself. About 160 cycles of serial
+arithmetic pass between the fraction write and the new N and code, and the
+model counts the relock time from the write. The causes of the failures lie in the sequencer (the timing of the divider restart
+against the integral load, the hold-off length and the loss threshold while a
+step settles), so the relock row stays missed until the sequencer changes.
