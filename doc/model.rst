@@ -304,8 +304,9 @@ Verilator), model, at the RTL of this tree.
        3.4 and 9.7 for 100 MHz up and down, unscaled DAC
    * - ``assertions``
      -
-     - 53 (``tc_error`` near an integer, ``missing_stop`` and ``hold_window``
-       in the steps that lose lock)
+     - 53: ``tc_error`` 22 times (-0.68% at the first lock of every relock
+       case at N = 10.40, and the three cases at 11 + 2^-12), ``missing_stop``
+       17 and ``hold_window`` 14 times in the steps that lose lock
    * - ``model_cpu_s``
      -
      - 175, and about 30 for the Verilator build
