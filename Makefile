@@ -38,10 +38,10 @@ build/rtl/pll_cosim.vvp: $(RTL_SOURCES) benches/cosim/pll_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s pll_cosim $(RTL_SOURCES) benches/cosim/pll_cosim.sv
 
-estimate: $(RTL_SOURCES) flow/estimate.ys flow/estimate.tcl
+estimate: $(RTL_SOURCES) flow/estimate.synth.tcl flow/estimate.sta.tcl
 	@mkdir -p build/estimate
-	yosys -q -l build/estimate/yosys.log flow/estimate.ys
-	sta -no_splash -exit flow/estimate.tcl | tee build/estimate/sta.log
+	yosys -q -l build/estimate/yosys.log -c flow/estimate.synth.tcl
+	sta -no_splash -exit flow/estimate.sta.tcl | tee build/estimate/sta.log
 
 test: setup all
 	PYTHONPATH=benches $(PYTHON) -m pytest -q tests

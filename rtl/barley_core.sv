@@ -58,7 +58,6 @@ module barley_core (
     logic [6:0]         override;
     logic [4:0]         band_value;
     logic [9:0]         dac_value;
-    logic [3:0]         integral_shift;
     logic [3:0]         lock_shift;
     logic [3:0]         loss_shift;
     logic [3:0]         tc_step_shift;
@@ -158,7 +157,6 @@ module barley_core (
         .override           (override),
         .band_value         (band_value),
         .dac_value          (dac_value),
-        .integral_shift     (integral_shift),
         .lock_shift         (lock_shift),
         .loss_shift         (loss_shift),
         .tc_step_shift      (tc_step_shift),
@@ -332,7 +330,6 @@ module barley_core (
         .gd_learn            (trims && gd_learn_enable && !override[OVERRIDE_GD]),
         .gd_step_shift       (gd_step_shift),
         .gp                  (gp),
-        .integral_shift      (integral_shift),
         .lock_shift          (lock_shift),
         .loss_shift          (loss_shift),
         .start_dither_enable (start_dither_enable),

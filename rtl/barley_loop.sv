@@ -20,7 +20,6 @@ module barley_loop #(
     input  logic               gd_learn,
     input  logic [3:0]         gd_step_shift,
     input  logic [15:0]        gp,
-    input  logic [3:0]         integral_shift,
     input  logic [3:0]         lock_shift,
     input  logic [3:0]         loss_shift,
     input  logic               start_dither_enable,
@@ -56,13 +55,15 @@ module barley_loop #(
     localparam logic signed [27:0] DAC_TOP = 28'sd1023 <<< 16;
     localparam logic [15:0]        RESET_TC = 16'h2a00;
     localparam logic [15:0]        RESET_GD = 16'hffc0;
+    localparam integer             INTEGRAL_SHIFT = 7;
 
     // conversion start: bank toggle, dither word, phase of the coming stop
     logic [14:0]        dither_lfsr;
     logic [14:0]        dither_lfsr_next;
     logic               started;
     logic               started_cancel;
-    logic signed [18:0] start_phase;
+    logic [16:0]        start_accumulator;
+    logic               start_carry;
     logic [2:0]         start_dither;
 
     function automatic logic [14:0] advance(input logic [14:0] state);
@@ -72,7 +73,8 @@ module barley_loop #(
     assign dither_lfsr_next = advance(advance(advance(dither_lfsr)));
 
     // the divider registers change only at divided edges, which in lock come at least
-    // 3 ns before this edge and hold until the stop of the conversion it starts
+    // 3 ns before this edge and hold until the stop of the conversion it starts, so they
+    // are sampled with no logic in front of the flops
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             bank           <= 1'b0;
@@ -80,58 +82,60 @@ module barley_loop #(
             dith           <= 3'd0;
             started        <= 1'b0;
             started_cancel <= 1'b0;
-            start_phase    <= 19'sd0;
-            start_dither   <= 3'd0;
+            start_accumulator <= 17'd0;
+            start_carry       <= 1'b0;
+            start_dither      <= 3'd0;
         end else begin
             bank           <= ~bank;
             dither_lfsr    <= dither_lfsr_next;
             dith           <= start_dither_enable ? dither_lfsr_next[2:0] : 3'd0;
             started        <= closed;
             started_cancel <= cancel;
-            start_phase    <= $signed({1'b0, second_carry, 17'd0}) - $signed({2'b00, first_accumulator});
-            start_dither   <= dith;
+            start_accumulator <= first_accumulator;
+            start_carry       <= second_carry;
+            start_dither      <= dith;
         end
 
-    // stage 1: capture, and the two halves of Tc * (2 + q)
-    logic [18:0]        phase_offset;
-    logic [25:0]        part_high;
-    logic [24:0]        part_low;
-    logic signed [19:0] dither_product;
+    // stage 1: capture, and Tc a1 in two halves, with q = c2 - a1
+    logic [24:0]        part_high;
+    logic [23:0]        part_low;
+    logic signed [17:0] dither_low;
+    logic               dither_high;
+    logic               carry_1;
     logic [11:0]        captured_fine;
     logic [4:0]         captured_coarse_a;
     logic [4:0]         captured_coarse_b;
     logic               captured_done;
     logic               valid_1;
     logic               cancel_1;
-    logic               phase_positive_1;
     logic               dither_high_1;
-
-    assign phase_offset = started_cancel ? $unsigned(start_phase) + 19'd262144 : 19'd262144;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            part_high         <= 26'd0;
-            part_low          <= 25'd0;
-            dither_product    <= 20'sd0;
+            part_high         <= 25'd0;
+            part_low          <= 24'd0;
+            dither_low        <= 18'sd0;
+            dither_high       <= 1'b0;
+            carry_1           <= 1'b0;
             captured_fine     <= 12'd0;
             captured_coarse_a <= 5'd0;
             captured_coarse_b <= 5'd0;
             captured_done     <= 1'b0;
             valid_1           <= 1'b0;
             cancel_1          <= 1'b0;
-            phase_positive_1  <= 1'b0;
             dither_high_1     <= 1'b0;
         end else begin
-            part_high         <= tc * phase_offset[18:9];
-            part_low          <= tc * phase_offset[8:0];
-            dither_product    <= gd * $signed({1'b0, start_dither});
+            part_high         <= tc * start_accumulator[16:8];
+            part_low          <= tc * start_accumulator[7:0];
+            dither_low        <= gd * $signed({1'b0, start_dither[1:0]});
+            dither_high       <= start_dither[2];
+            carry_1           <= start_carry;
             captured_fine     <= fine;
             captured_coarse_a <= coarse_a;
             captured_coarse_b <= coarse_b;
             captured_done     <= done;
             valid_1           <= started;
             cancel_1          <= started_cancel;
-            phase_positive_1  <= start_phase > 19'sd0;
             dither_high_1     <= start_dither[2];
         end
 
@@ -141,7 +145,10 @@ module barley_loop #(
     logic [9:0]  code;
     logic        first_lap;
     logic [12:0] table_entry;
-    logic [34:0] phase_product;
+    logic [33:0] accumulator_product;
+    logic [17:0] phase_base;
+    logic [17:0] phase_correction;
+    logic signed [19:0] dither_codes;
 
     barley_tdc_decode decode (
         .fine    (captured_fine),
@@ -161,7 +168,10 @@ module barley_loop #(
                 table_entry = table_entry | (first_lap ? inl_table[k + 24] : inl_table[k]);
     end
 
-    assign phase_product = {part_high, 9'd0} + {10'd0, part_low};
+    assign accumulator_product = {1'b0, part_high, 8'd0} + {10'd0, part_low};
+    assign phase_base          = cancel_1 && carry_1 ? {2'b00, tc} + {1'b0, tc, 1'b0} : {1'b0, tc, 1'b0};
+    assign phase_correction    = cancel_1 ? 18'((accumulator_product + 34'd65536) >> 17) : 18'd0;
+    assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
 
     logic signed [21:0] measured_code;
     logic signed [21:0] expected;
@@ -190,12 +200,12 @@ module barley_loop #(
                                - 22'sd128;
             else
                 measured_code <= $signed({4'd0, code, 8'd0});
-            expected             <= $signed({4'd0, 18'((phase_product + 35'd65536) >> 17)})
-                                  + 22'(dither_product);
+            expected             <= $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
+                                  + 22'(dither_codes);
             valid_2              <= valid_1;
             done_2               <= captured_done;
             cancel_2             <= cancel_1;
-            phase_positive_2     <= phase_positive_1;
+            phase_positive_2     <= carry_1;
             dither_high_2        <= dither_high_1;
             conversion_valid     <= captured_done;
             conversion_code      <= code;
@@ -203,10 +213,10 @@ module barley_loop #(
             conversion_first_lap <= first_lap;
         end
 
-    // stage 3: error, saturated
+    // stage 3: error, saturated at 64 codes with 4 fractional bits for the product
     logic signed [21:0] error_next;
-    logic signed [15:0] error_limited;
-    logic signed [15:0] error_saturated;
+    logic signed [10:0] error_limited;
+    logic signed [10:0] error_saturated;
     logic               valid_3;
     logic               done_3;
     logic               cancel_3;
@@ -216,17 +226,17 @@ module barley_loop #(
     assign error_next = measured_code - expected;
 
     always_comb
-        if (error_next > 22'sd32767)
-            error_limited = 16'sd32767;
-        else if (error_next < -22'sd32767)
-            error_limited = -16'sd32767;
+        if (error_next > 22'sd16383)
+            error_limited = 11'sd1023;
+        else if (error_next < -22'sd16383)
+            error_limited = -11'sd1023;
         else
-            error_limited = 16'(error_next);
+            error_limited = 11'(error_next >>> 4);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             error            <= 22'sd0;
-            error_saturated  <= 16'sd0;
+            error_saturated  <= 11'sd0;
             valid_3          <= 1'b0;
             done_3           <= 1'b0;
             cancel_3         <= 1'b0;
@@ -244,23 +254,26 @@ module barley_loop #(
 
     assign error_valid = done_3;
 
-    // stage 4: the single product P = Gp sat(e)
-    logic signed [31:0] product;
+    // stage 4: the single product P = Gp sat(e), in two halves that stage 5 adds
+    logic signed [22:0] product_high;
+    logic [22:0]        product_low;
     logic               valid_4;
     logic               done_4;
     logic               cancel_4;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            product  <= 32'sd0;
-            valid_4  <= 1'b0;
-            done_4   <= 1'b0;
-            cancel_4 <= 1'b0;
+            product_high <= 23'sd0;
+            product_low  <= 23'd0;
+            valid_4      <= 1'b0;
+            done_4       <= 1'b0;
+            cancel_4     <= 1'b0;
         end else begin
-            product  <= $signed({1'b0, gp}) * error_saturated;
-            valid_4  <= valid_3;
-            done_4   <= done_3;
-            cancel_4 <= cancel_3;
+            product_high <= $signed({1'b0, gp}) * $signed(error_saturated[10:6]);
+            product_low  <= gp * error_saturated[5:0];
+            valid_4      <= valid_3;
+            done_4       <= done_3;
+            cancel_4     <= cancel_3;
         end
 
     // stage 5: integrate and clamp, integral with 16 fractional bits
@@ -273,8 +286,8 @@ module barley_loop #(
     logic               measured;
 
     assign measured     = closed && valid_4 && done_4;
-    assign proportional = 28'(product >>> 4);
-    assign increment    = cancel_4 ? proportional >>> integral_shift : 28'sd0;
+    assign proportional = 28'(product_high) * 28'sd64 + $signed({5'd0, product_low});
+    assign increment    = cancel_4 ? proportional >>> INTEGRAL_SHIFT : 28'sd0;
     assign sum          = integral + proportional;
 
     always_comb begin

@@ -26,7 +26,6 @@ module barley_registers #(
     output logic [6:0]         override,
     output logic [4:0]         band_value,
     output logic [9:0]         dac_value,
-    output logic [3:0]         integral_shift,
     output logic [3:0]         lock_shift,
     output logic [3:0]         loss_shift,
     output logic [3:0]         tc_step_shift,
@@ -86,7 +85,6 @@ module barley_registers #(
     localparam logic [5:0] ADDR_C0              = 6'h0a;
     localparam logic [5:0] ADDR_GP              = 6'h0b;
     localparam logic [5:0] ADDR_GD              = 6'h0c;
-    localparam logic [5:0] ADDR_FILTER          = 6'h0d;
     localparam logic [5:0] ADDR_LOCK_THRESHOLDS = 6'h0e;
     localparam logic [5:0] ADDR_LMS             = 6'h0f;
     localparam logic [5:0] ADDR_CALIBRATION     = 6'h10;
@@ -158,7 +156,6 @@ module barley_registers #(
             override            <= 7'd0;
             band_value          <= RESET_BAND;
             dac_value           <= RESET_DAC;
-            integral_shift      <= 4'd7;
             lock_shift          <= 4'd4;
             loss_shift          <= 4'd2;
             tc_step_shift       <= 4'd8;
@@ -211,7 +208,6 @@ module barley_registers #(
                     ADDR_DAC:
                         if (override[OVERRIDE_DAC])
                             dac_value <= wdata[9:0];
-                    ADDR_FILTER:          integral_shift <= wdata[3:0];
                     ADDR_LOCK_THRESHOLDS: begin
                         lock_shift <= wdata[3:0];
                         loss_shift <= wdata[7:4];
@@ -265,7 +261,6 @@ module barley_registers #(
             ADDR_C0:              read_word = c0;
             ADDR_GP:              read_word = gp;
             ADDR_GD:              read_word = gd;
-            ADDR_FILTER:          read_word = {12'd0, integral_shift};
             ADDR_LOCK_THRESHOLDS: read_word = {8'd0, loss_shift, lock_shift};
             ADDR_LMS:             read_word = {8'd0, gd_step_shift, tc_step_shift};
             ADDR_CALIBRATION:     read_word = {dac_offset, calibration_length, count_length};

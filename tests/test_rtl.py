@@ -147,7 +147,6 @@ def test_write_presets_encodings(tmp_path):
     assert words["n_integer"] == 11 and words["fraction"] == 0xFD71
     assert words["tc"] == 10676
     assert words["gp"] == 2791
-    assert words["integral_shift"] == 7
     assert words["gd"] == 0x10000 - 64
     assert words["kdco"] == 201
     assert words["c0"] == round(1199e6 / 230e3) - 500

@@ -91,8 +91,6 @@ module pll_cosim (
             core.loop.tc = word[15:0];
         end else if (key == "gp") begin
             core.sequencer.gp = word[15:0];
-        end else if (key == "integral_shift") begin
-            core.registers.integral_shift = word[3:0];
         end else if (key == "gd") begin
             core.loop.gd = word[15:0];
         end else if (key == "kdco") begin
@@ -136,7 +134,7 @@ module pll_cosim (
     real         line_phase [0:7];
     real         line_error [0:7];
     realtime     line_start [0:7];
-    logic signed [18:0] phase_held;
+    real         phase_held;
 
     initial begin
         log_file = $fopen("cosim.log", "w");
@@ -148,7 +146,7 @@ module pll_cosim (
     // conversion c starts at edge c, is captured at c+1, decoded at c+2, gives e at c+3,
     // its product at c+4 and its dac word at c+5
     always @(posedge din[24]) begin
-        phase_held = core.loop.start_phase;
+        phase_held = core.loop.start_carry - $itor(core.loop.start_accumulator) / 131072.0;
         line_start[cycle % 8] = $realtime;
         #1;
         if (cycle >= 5 && line_ready[(cycle - 5) % 8]) begin
@@ -164,7 +162,7 @@ module pll_cosim (
         if (cycle >= 1) begin
             line_ready[(cycle - 1) % 8] = core.loop.valid_1;
             line_done[(cycle - 1) % 8]  = core.loop.captured_done;
-            line_phase[(cycle - 1) % 8] = $itor(phase_held) / 131072.0;
+            line_phase[(cycle - 1) % 8] = phase_held;
         end
         cycle = cycle + 1;
         $fflush(log_file);

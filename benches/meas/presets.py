@@ -30,7 +30,7 @@ CONTROL_GD_LEARN = 0x40
 OVERRIDE_DAC = 0x02
 
 ORDER = ("control", "override", "n_integer", "fraction", "band", "dac_start", "tc", "gp",
-         "integral_shift", "gd", "kdco", "c0")
+         "gd", "kdco", "c0")
 
 
 def loop_gains(tc_codes, kdco_hz_per_code):
@@ -98,7 +98,6 @@ def register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
         "dac_start": dac_start,
         "tc": _fixed(tc_codes, TC_SCALE, "tc_codes"),
         "gp": _fixed(gp, GP_SCALE, "gp"),
-        "integral_shift": INTEGRAL_SHIFT,
         "gd": _fixed(gd, GD_SCALE, "gd_codes_per_step", signed=True),
         "kdco": _fixed(kdco_hz_per_code, KDCO_SCALE, "kdco_hz_per_code"),
         "c0": _word(c0, "c0", 0xFFFF),
