@@ -3,8 +3,8 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 
 read_liberty -lib $liberty
-read_slang -D BARLEY_SYNTHESIS --top barley_core {*}[lsort [glob rtl/*.sv]]
-synth -top barley_core -flatten -booth
+read_slang -D BARLEY_SYNTHESIS --keep-hierarchy --top barley_core {*}[lsort [glob rtl/*.sv]]
+synth -top barley_core -booth
 dfflibmap -liberty $liberty
 
 # delay-driven mapping with upsizing; the default script keeps ripple carries

@@ -173,7 +173,8 @@ module barley_loop #(
     assign phase_correction    = cancel_1 ? 18'((accumulator_product + 34'd65536) >> 17) : 18'd0;
     assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
 
-    logic signed [21:0] measured_code;
+    logic [9:0]         measured_period;
+    logic [12:0]        measured_entry;
     logic signed [21:0] expected;
     logic               valid_2;
     logic               done_2;
@@ -183,7 +184,8 @@ module barley_loop #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            measured_code        <= 22'sd0;
+            measured_period      <= 10'd0;
+            measured_entry       <= 13'd0;
             expected             <= 22'sd0;
             valid_2              <= 1'b0;
             done_2               <= 1'b0;
@@ -195,11 +197,8 @@ module barley_loop #(
             conversion_position  <= 5'd0;
             conversion_first_lap <= 1'b0;
         end else begin
-            if (inl_enable)
-                measured_code <= $signed({4'd0, 10'(period * 5'd24), 8'd0}) + $signed({9'd0, table_entry})
-                               - 22'sd128;
-            else
-                measured_code <= $signed({4'd0, code, 8'd0});
+            measured_period      <= 10'(period * 5'd24);
+            measured_entry       <= inl_enable ? table_entry : {position, 8'd128};
             expected             <= $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
                                   + 22'(dither_codes);
             valid_2              <= valid_1;
@@ -223,7 +222,9 @@ module barley_loop #(
     logic               phase_positive_3;
     logic               dither_high_3;
 
-    assign error_next = measured_code - expected;
+    // a table entry holds the centre of its position, half a code above the code
+    assign error_next = $signed({4'd0, measured_period, 8'd0}) + $signed({9'd0, measured_entry}) - 22'sd128
+                      - expected;
 
     always_comb
         if (error_next > 22'sd16383)
@@ -333,9 +334,17 @@ module barley_loop #(
     logic signed [15:0] gd_step;
     logic               trimmed;
 
-    assign trimmed = closed && valid_3 && done_3 && cancel_3 && cancel;
-    assign tc_step = 16'(error >>> tc_step_shift);
-    assign gd_step = 16'(error >>> gd_step_shift);
+    // steps are registered a cycle before they are applied, which the trims do not notice
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            trimmed <= 1'b0;
+            tc_step <= 16'sd0;
+            gd_step <= 16'sd0;
+        end else begin
+            trimmed <= closed && valid_3 && done_3 && cancel_3 && cancel;
+            tc_step <= phase_positive_3 ? 16'(error >>> tc_step_shift) : -16'(error >>> tc_step_shift);
+            gd_step <= dither_high_3 ? 16'(error >>> gd_step_shift) : -16'(error >>> gd_step_shift);
+        end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -345,12 +354,12 @@ module barley_loop #(
             if (tc_load)
                 tc <= tc_load_value;
             else if (tc_trim && trimmed)
-                tc <= phase_positive_3 ? tc + tc_step : tc - tc_step;
+                tc <= tc + tc_step;
 
             if (gd_load)
                 gd <= gd_load_value;
             else if (gd_learn && trimmed && start_dither_enable)
-                gd <= dither_high_3 ? gd + gd_step : gd - gd_step;
+                gd <= gd + gd_step;
         end
 
     // lock detector, thresholds scaled by Tc

@@ -29,10 +29,10 @@ module barley_tdc_calibration (
     // table storage, which holds the code-density counts while they are gathered
     logic [12:0] entry [0:47];
 
-    genvar slot;
+    genvar position;
     generate
-        for (slot = 0; slot < 48; slot++) begin : flatten
-            assign inl_table[slot] = entry[slot];
+        for (position = 0; position < 48; position++) begin : flatten
+            assign inl_table[position] = entry[position];
         end
     endgenerate
 
@@ -63,11 +63,13 @@ module barley_tdc_calibration (
 
     // density sums and table arithmetic
     typedef enum logic [2:0] {
-        IDLE, PERIOD, RECIPROCAL, ENTRY, STORE, COPY
+        IDLE, PERIOD, RECIPROCAL, FETCH, ENTRY, STORE, COPY
     } step_t;
 
     step_t       step;
     logic [5:0]  index;
+    logic [5:0]  slot;
+    logic [12:0] fetched;
     logic [15:0] cumulative;
     logic [31:0] reciprocal;
     logic        first_lap_table;
@@ -120,7 +122,7 @@ module barley_tdc_calibration (
                 ENTRY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
-                    arith_a      = {31'd0, cumulative, 1'b0} + {35'd0, entry[lap_base + index]};
+                    arith_a      = {31'd0, cumulative, 1'b0} + {35'd0, fetched};
                     arith_b      = reciprocal;
                 end
                 default: ;
@@ -142,6 +144,8 @@ module barley_tdc_calibration (
             tc_measured     <= 16'd0;
             step            <= IDLE;
             index           <= 6'd0;
+            slot            <= 6'd0;
+            fetched         <= 13'd0;
             cumulative      <= 16'd0;
             reciprocal      <= 32'd0;
             first_lap_table <= 1'b0;
@@ -176,15 +180,19 @@ module barley_tdc_calibration (
                 samples    <= samples + 16'd1;
             end
 
-            if (conversion_valid && !table_override && entry[density_slot] != 13'h1fff) begin
-                entry[density_slot] <= entry[density_slot] + 13'd1;
+            for (int k = 0; k < 48; k++)
+                if (conversion_valid && !table_override && density_slot == 6'(k) && entry[k] != 13'h1fff)
+                    entry[k] <= entry[k] + 13'd1;
+            if (conversion_valid && !table_override) begin
                 if (conversion_first_lap)
                     first_total <= first_total + 16'd1;
                 else
                     main_total <= main_total + 16'd1;
             end
         end else if (table_write) begin
-            entry[table_index] <= table_data;
+            for (int k = 0; k < 48; k++)
+                if (table_index == 6'(k))
+                    entry[k] <= table_data;
         end else begin
             if (arith_start)
                 launched <= 1'b1;
@@ -212,17 +220,25 @@ module barley_tdc_calibration (
                     end else if (launched && !arith_busy) begin
                         reciprocal <= arith_result[31:0];
                         index      <= 6'd0;
+                        slot       <= lap_base;
                         cumulative <= 16'd0;
                         launched   <= 1'b0;
-                        step       <= ENTRY;
+                        step       <= FETCH;
                     end
+                FETCH: begin
+                    fetched  <= entry[slot];
+                    launched <= 1'b0;
+                    step     <= ENTRY;
+                end
                 ENTRY:
                     if (launched && !arith_busy)
                         step <= STORE;
                 STORE: begin
-                    cumulative            <= cumulative + {3'd0, entry[lap_base + index]};
-                    entry[lap_base + index] <= arith_result[28:16];
-                    launched              <= 1'b0;
+                    cumulative <= cumulative + {3'd0, fetched};
+                    for (int k = 0; k < 48; k++)
+                        if (slot == 6'(k))
+                            entry[k] <= arith_result[28:16];
+                    launched   <= 1'b0;
                     if (index == 6'd23) begin
                         index <= 6'd0;
                         if (first_lap_table)
@@ -233,14 +249,14 @@ module barley_tdc_calibration (
                         end
                     end else begin
                         index <= index + 6'd1;
-                        step  <= ENTRY;
+                        slot  <= slot + 6'd1;
+                        step  <= FETCH;
                     end
                 end
                 COPY: begin
-                    entry[6'd24 + index] <= entry[index];
-                    index                <= index + 6'd1;
-                    if (index == 6'd23)
-                        step <= IDLE;
+                    for (int k = 0; k < 24; k++)
+                        entry[k + 24] <= entry[k];
+                    step <= IDLE;
                 end
                 default: step <= IDLE;
             endcase
