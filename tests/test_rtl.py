@@ -129,6 +129,31 @@ def test_loop_gains_scale_inversely():
     assert presets.loop_gains(41.70, 115e3)[0] == pytest.approx(gp * 2)
 
 
+def test_sampled_loop_of_the_rtl_latency():
+    bandwidth, peaking = presets.sampled_loop(presets.SAMPLED_LOOP_FACTOR)
+    assert 1.85e6 < bandwidth < 2.0e6
+    assert 0.8 < peaking < 0.95
+    for error in (1.07 ** 2, 1.07 ** -2):
+        bandwidth, peaking = presets.sampled_loop(presets.SAMPLED_LOOP_FACTOR, error)
+        assert 1.5e6 < bandwidth < 2.5e6 and peaking < 2.0
+
+
+def test_sampled_loop_known_cases():
+    # the plan's factor at its own latency (DAC at edge n+4) and at the first RTL's (n+2)
+    assert presets.sampled_loop(0.55, integral_shift=6, dac_edge=4)[0] == pytest.approx(2.0e6, rel=0.03)
+    assert presets.sampled_loop(0.55, integral_shift=6, dac_edge=4)[1] == pytest.approx(1.49, abs=0.05)
+    low, _ = presets.sampled_loop(0.52, gain_error=0.5)
+    high, _ = presets.sampled_loop(0.52, gain_error=2.0)
+    assert high > 2 * low
+    slow, _ = presets.sampled_loop(0.52, dac_edge=1, edge_share=0.0)
+    fast, _ = presets.sampled_loop(0.52, dac_edge=5, edge_share=0.0)
+    assert fast > slow
+    with pytest.raises(ValueError):
+        presets.sampled_loop(0.0)
+    with pytest.raises(ValueError):
+        presets.sampled_loop(0.52, dac_edge=0)
+
+
 def test_gain_word_matches_the_rule():
     tc_word = round(41.70 * 256)
     kdco_word = round(230e3 * presets.KDCO_SCALE)

@@ -1,12 +1,19 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 BANDWIDTH_HZ = 2e6
 SAMPLED_LOOP_FACTOR = 0.52
 INTEGRAL_SHIFT = 7
 REFERENCE_HZ = 100e6
 COUNT_MODULUS = 12
 COUNT_LENGTH = 12
+
+# reference edges from the start of a conversion to the DAC word it moves, and the
+# share of a reference period from the reference edge to the divided edge in lock
+DAC_EDGE = 5
+EDGE_SHARE = 0.17
 
 N_MIN = 6.0
 N_MAX = 12.0
@@ -39,6 +46,28 @@ def loop_gains(tc_codes, kdco_hz_per_code):
     kdco_hz_per_code = _positive(kdco_hz_per_code, "kdco_hz_per_code")
     gp = SAMPLED_LOOP_FACTOR * 2 * math.pi * BANDWIDTH_HZ / (tc_codes * kdco_hz_per_code)
     return gp, gp / 2 ** INTEGRAL_SHIFT
+
+
+def sampled_loop(factor, gain_error=1.0, integral_shift=INTEGRAL_SHIFT, dac_edge=DAC_EDGE,
+                 edge_share=EDGE_SHARE, points=6000):
+    """Closed-loop bandwidth (Hz) and peaking (dB) of the sampled loop.
+
+    The DAC word from conversion n is driven from reference edge n + dac_edge,
+    so it moves divided edge n + dac_edge by edge_share of a full step and
+    edge n + dac_edge + 1 by the whole step. gain_error scales Gp x Tc x Kdco, so an estimate of Tc or Kdco 7%
+    low is gain_error = 1.07.
+    """
+    if not (factor > 0 and gain_error > 0 and dac_edge >= 1 and 0 <= edge_share < 1):
+        raise ValueError("factor and gain_error must be positive, dac_edge at least 1")
+    f = np.logspace(4, math.log10(REFERENCE_HZ / 2), points)
+    z = np.exp(1j * 2 * np.pi * f / REFERENCE_HZ)
+    proportional = factor * gain_error * 2 * np.pi * BANDWIDTH_HZ / REFERENCE_HZ
+    filter_ = proportional * (1 + 2.0 ** -integral_shift / (1 - 1 / z))
+    plant = ((1 - edge_share) * z ** -(dac_edge + 1) + edge_share * z ** -dac_edge) / (1 - 1 / z)
+    loop = filter_ * plant
+    closed = np.abs(loop / (1 + loop))
+    above = np.nonzero(closed >= 1 / math.sqrt(2))[0]
+    return float(f[above[-1]]), float(20 * np.log10(closed.max()))
 
 
 def gain_word(tc_word, kdco_word):
