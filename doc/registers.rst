@@ -1,12 +1,17 @@
-Logic registers and loop timing
-===============================
+Logic registers
+===============
 
 The logic (``barley_core``) is programmed through a synchronous 16-bit bus in
 the reference domain. A write takes ``wdata`` into the register at ``addr`` on
 the rising edge of ``clk_ref`` where ``write`` is high. A read loads ``rdata``
 on the rising edge where ``read`` is high, so the data is valid one cycle after
-the request. Addresses not listed read zero and ignore writes. They are kept
-for the sequencer, the band search, the calibrations and the INL table.
+the request. Addresses not listed read zero and ignore writes.
+
+Words that the logic measures or computes itself (band, DAC code, Tc, Kdco,
+c0, Gp, Gd and the INL table) are read-only on the bus. Each has an override
+bit in ``OVERRIDE``. While the bit is set the word can be written, the logic
+uses the written value, and neither the sequencer nor the background trims
+change it. A write to such a word without its override bit is ignored.
 
 Register map
 ------------
@@ -18,74 +23,247 @@ Register map
      - Name
      - Bits
      - Reset
+     - Access
      - Function
    * - 0x00
      - ``CONTROL``
-     - 3:0
-     - 0x6
-     - bit 0 closes the loop, bit 1 enables the start dither (``dith``), bit 2
-       enables the LSB dither of the MASH, bit 3 drives ``DAC_START`` onto
-       ``dac`` and opens the loop
+     - 6:0
+     - 0x7E
+     - read, write
+     - bit 0 runs the start-up sequence, bit 1 enables the start dither
+       (``dith``), bit 2 enables the LSB dither of the MASH, bit 3 enables
+       the INL table, bit 4 enables auto-relock, bit 5 enables the background
+       trim of Tc, bit 6 enables the learning of Gd
    * - 0x01
      - ``N_INTEGER``
      - 3:0
      - 12
+     - read, write
      - integer part of N. A write only stages the value, and a read returns
        the integer part in use
    * - 0x02
      - ``FRACTION``
      - 15:0
      - 0
+     - read, write
      - fraction of N. A write commits the staged integer and this fraction
        together when 6.0 <= N <= 12.0, and is refused otherwise
    * - 0x03
+     - ``OVERRIDE``
+     - 6:0
+     - 0
+     - read, write
+     - bit 0 band, bit 1 DAC code (the loop opens and the sequencer stops),
+       bit 2 Tc, bit 3 Kdco and c0, bit 4 Gp, bit 5 Gd, bit 6 INL table
+   * - 0x04
+     - ``STATUS``
+     - 7:0
+     - 0
+     - read, write 1 to clear bits 1 to 3
+     - bit 0 lock, bit 1 missing stop seen, bit 2 N refused, bit 3 lock lost
+       seen, bit 5 calibration failed, bit 6 frequency lock, bit 7
+       calibration running
+   * - 0x05
+     - ``STATE``
+     - 3:0
+     - 0
+     - read
+     - sequencer state, see below
+   * - 0x06
      - ``BAND``
      - 4:0
      - 16
-     - DCO band
-   * - 0x04
-     - ``DAC_START``
+     - read, write under bit 0
+     - band driven on ``band``
+   * - 0x07
+     - ``DAC``
      - 9:0
      - 512
-     - DAC code while the loop is open, and the integrator's value when it
-       closes
-   * - 0x05
+     - read, write under bit 1
+     - reads ``dac`` as driven. The written word drives ``dac`` while bit 1
+       is set
+   * - 0x08
      - ``TC``
      - 15:0
      - 0x2A00
-     - oscillator period in TDC codes
-   * - 0x06
+     - read, write under bit 2
+     - oscillator period in TDC codes, as measured and trimmed
+   * - 0x09
+     - ``KDCO``
+     - 15:0
+     - 0
+     - read, write under bit 3
+     - DAC gain from the tuning table
+   * - 0x0A
+     - ``C0``
+     - 15:0
+     - 0
+     - read, write under bit 3
+     - fixed base of the DAC in codes, f = Kdco (code + c0)
+   * - 0x0B
      - ``GP``
      - 15:0
-     - 0x1000
-     - proportional gain, DAC codes a TDC code
-   * - 0x07
-     - ``GI``
-     - 15:0
-     - 0x0400
-     - integral gain, DAC codes a TDC code each cycle
-   * - 0x08
+     - 0x0F4E
+     - read, write under bit 4
+     - proportional gain
+   * - 0x0C
      - ``GD``
      - 15:0
      - 0xFFC0
-     - change of TDC code for one step of the start dither
-   * - 0x09
-     - ``STATUS``
-     - 4:0
-     - 0
-     - bit 0 lock, bit 1 missing stop seen, bit 2 N refused, bit 3 lock lost,
-       bit 4 N transfer in progress. Bits 1 to 3 hold until a 1 is written
-       to them
-   * - 0x0A
-     - ``BAND_READ``
-     - 4:0
-     - 16
-     - ``band`` as driven
-   * - 0x0B
-     - ``DAC_READ``
+     - read, write under bit 5
+     - change of TDC code for one step of the start dither, as learned
+   * - 0x0E
+     - ``LOCK_THRESHOLDS``
+     - 7:0
+     - 0x24
+     - read, write
+     - bits 3:0 lock shift (lock below Tc / 2^shift, 4), bits 7:4 loss
+       shift (loss above Tc / 2^shift, 2)
+   * - 0x0F
+     - ``LMS``
+     - 7:0
+     - 0x88
+     - read, write
+     - bits 3:0 step shift of the Tc trim, bits 7:4 step shift of the Gd
+       learning
+   * - 0x10
+     - ``CALIBRATION``
+     - 15:0
+     - 0x0C9C
+     - read, write
+     - bits 3:0 frequency count of 2^L reference cycles (L from 6 to 12),
+       bits 7:4 TDC calibration of 2^M cycles, bits 15:8 DAC offset in codes
+       during the TDC calibration
+   * - 0x11
+     - ``WINDOW_LOW``
      - 9:0
-     - 512
-     - ``dac`` as driven
+     - 112
+     - read, write
+     - lowest TDC code used by the period measurement and the alignment
+   * - 0x12
+     - ``WINDOW_HIGH``
+     - 9:0
+     - 400
+     - read, write
+     - highest TDC code used by the period measurement and the alignment
+   * - 0x13
+     - ``COUNT_TARGET``
+     - 15:0
+     - 0
+     - read
+     - divided edges expected in 2^L cycles at modulus 12
+   * - 0x14
+     - ``COUNT_LAST``
+     - 13:0
+     - 0
+     - read
+     - last frequency count
+   * - 0x15
+     - ``BRACKET``
+     - 12:0
+     - 0
+     - read
+     - bits 4:0 faster bracketing band, bits 12:8 slower bracketing band
+   * - 0x16 to 0x19
+     - ``BRACKET_COUNT``
+     - 13:0
+     - 0
+     - read
+     - counts of the faster band at codes 320 and 700, then of the slower
+       band at codes 320 and 700
+   * - 0x1A, 0x1B
+     - ``PREDICTED``
+     - 9:0
+     - 0
+     - read
+     - predicted code of the faster and of the slower bracketing band
+   * - 0x1C
+     - ``CHOSEN_CODE``
+     - 9:0
+     - 0
+     - read
+     - predicted code of the band kept
+   * - 0x1D, 0x1E
+     - ``TABLE_COUNT``
+     - 13:0
+     - 0
+     - read
+     - counts at the chosen code less 128 and plus 128
+   * - 0x1F
+     - ``TC_SAMPLES``
+     - 15:0
+     - 0
+     - read
+     - second differences accepted by the period measurement
+   * - 0x20
+     - ``INL_INDEX``
+     - 5:0
+     - 0
+     - read, write
+     - INL table entry that ``INL_DATA`` reaches (0 to 23 for later laps,
+       24 to 47 for the first lap)
+   * - 0x21
+     - ``INL_DATA``
+     - 12:0
+     - 256 p + 128
+     - read, write under bit 6
+     - centre of ring position p in codes, 8 fractional bits
+
+Sequencer states
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``STATE``
+     - Name
+     - Action
+   * - 0
+     - idle
+     - ``CONTROL`` bit 0 clear, or the DAC override set
+   * - 1
+     - bias
+     - 256 reference cycles for the bias to settle
+   * - 2
+     - search
+     - binary search over the 32 bands at code 512, modulus 12
+   * - 3
+     - bracket
+     - counts of both bracketing bands at codes 320 and 700, predicted codes
+   * - 4
+     - table
+     - counts at the chosen code less and plus 128, Kdco and c0
+   * - 5
+     - TDC
+     - open-loop period measurement and code density, modulus alternating
+       about N
+   * - 6
+     - gains
+     - Gp from Tc and Kdco
+   * - 7
+     - align
+     - divided edge moved by whole periods towards t0 = 2 T
+   * - 8
+     - close
+     - proportional path alone until two frequency counts agree within 1%
+   * - 9
+     - track
+     - cancellation, integral path and trims on, waiting for lock
+   * - 10
+     - locked
+     - lock flag set
+   * - 11
+     - retune
+     - feed-forward of a fraction written in lock
+   * - 15
+     - fail
+     - no band holds the target with a predicted code within 320 to 700, a
+       slope of the wrong sign, or too few period samples. The loop stays
+       open and lock is never set
+
+Loss of lock with auto-relock set, or 8192 cycles in tracking without lock,
+restarts the sequence at the bias state. Without auto-relock the loop keeps
+tracking. A new N committed during a calibration restarts the sequence.
 
 Fixed-point formats
 -------------------
@@ -101,24 +279,28 @@ Fixed-point formats
      - unsigned, 8 fractional bits
      - TDC codes
      - 41.70 (0x29B4)
+   * - ``KDCO``
+     - unsigned, 8 fractional bits
+     - counts a code in a 4096-cycle window, 1144.4 Hz a unit
+     - 201
+   * - ``C0``
+     - unsigned integer
+     - DAC codes
+     - 4713 at code 500
    * - ``GP``
      - unsigned, 12 fractional bits
      - DAC code a TDC code
-     - 0.9564 (0x0F4E)
-   * - ``GI``
-     - unsigned, 16 fractional bits
-     - DAC code a TDC code
-     - 0.01494 (0x03D3)
+     - 0.6813 (0x0AE6)
    * - ``GD``
      - two's complement, 8 fractional bits
      - TDC codes a dither step
      - -0.25 (0xFFC0)
-   * - phase ``q``
-     - two's complement, 19 bits, 17 fractional bits
+   * - phase ``q = c2 - a1``
+     - carry and 17-bit accumulator from the divider domain
      - oscillator periods
      - -1 < q <= 1
    * - phase error ``e``
-     - two's complement, 21 bits, 8 fractional bits
+     - two's complement, 22 bits, 8 fractional bits
      - TDC codes
      -
    * - integrator
@@ -126,10 +308,10 @@ Fixed-point formats
      - DAC codes
      -
 
-The gains follow the sampled-loop rule ``GP = 0.73 * 2 pi * 2 MHz / (TC * Kdco)``
-and ``GI = GP / 64``, which holds for the latency given below. ``GD`` is
-negative in normal use because the dither delays the start edge and so
-shortens the measured interval.
+The sequencer computes ``GP = 0.52 x 2 pi x 2 MHz / (TC x Kdco)`` and the
+integral path uses ``GP / 128``. Both follow from the latency of the pipeline
+(see the timing reference). ``GD`` is negative in normal use because the
+dither delays the start edge and so shortens the measured interval.
 
 Division ratio
 --------------
@@ -140,62 +322,20 @@ it lies within 6.0 to 12.0, makes both words current in the same cycle. A
 refused pair sets ``STATUS`` bit 2 and leaves the current N, the divider and
 the loop as they were.
 
-The current pair and the MASH dither enable reach the divider domain as held
-words. The reference domain changes them only while no transfer is in
-progress, then toggles a request, which the divider domain synchronises in two
-flip-flops before it loads the words on its next edge and toggles an
-acknowledge back. Pairs committed faster than a transfer are merged, so the
-last pair written is the one that takes effect.
+In lock a committed pair is taken as a retune. The sequencer scales the
+integrator to ``(c_old + c0) N_new / N_old - c0`` and Tc to
+``Tc N_old / N_new``, sends the words to the divider, loads the integrator two
+cycles after the request, and holds off loss of lock for 100 cycles. A code
+outside the DAC range restarts the sequence instead.
 
-The MASH 1-1 runs on 17 bits, the fraction followed by one bit from a 23-bit
-LFSR. With the dither on, the mean ratio is N + 2^-18, which puts the output
-381 Hz high with a 100 MHz reference. The modulus word is ``N_INTEGER + y``
-with y from -1 to +2, so it stays within 5 to 14.
-
-Loop timing
------------
-
-The words move through the pipeline on rising edges of ``clk_ref`` (reference
-edge n starts conversion n) and of ``clk_div``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Edge
-     - Action
-   * - divided edge k
-     - ``mod`` takes the count to edge k+1, and the phase word takes q of edge
-       k+1
-   * - reference edge n
-     - ``bank`` toggles, ``dith`` is set for conversion n+1, and the phase word
-       (q of the edge that stops conversion n) and the dither word used by
-       conversion n are sampled
-   * - reference edge n+1
-     - the bank holding conversion n is captured, and the expected code
-       ``TC * (2 + q) + GD * d`` of conversion n is registered beside it
-   * - reference edge n+2
-     - ``dac`` takes the word computed from e[n]
-
-The latency from the capture to the DAC word is therefore one reference
-cycle, as the gains assume. The phase word is sampled on the start edge of
-its conversion rather than on the capture edge. Both edges see the same
-margins, because the word changes only at the divided edges that stop the
-conversions, and the earlier sample gives the ``TC * (2 + q)`` product a
-cycle of its own, so the capture-to-DAC path contains one multiplier. The
-crossing is mesochronous and is valid only in lock. In the closed-loop test
-at 1199 MHz the word settles 7.6 ns before the sampling edge and holds for
-0.84 ns after it. The flow must treat the phase word, the held N words and
-the request and acknowledge as asynchronous paths.
-
-A conversion counts as measured when the loop was closed at its start edge
-and ``done`` is set in its bank. An unmeasured cycle holds the integrator and
-drives its value alone onto ``dac``. The integrator does not move further
-into a rail while the sum is clamped.
-
-Lock is set after 64 consecutive measured cycles with ``|e|`` below 2 codes.
-It is cleared after 16 consecutive cycles with ``|e|`` above ``TC / 4``, or
-after two missing stops in a row, and ``STATUS`` bit 3 records the loss.
-Opening the loop clears lock and the counts.
+The words reach the divider domain as held words with a toggle request, which
+the divider domain synchronises in two flip-flops before it loads them on its
+next edge and toggles an acknowledge back. The MASH 1-1 runs on 17 bits, the
+fraction followed by one bit from a 23-bit LFSR. With the dither on, the mean
+ratio is N + 2^-18, which puts the output 381 Hz high with a 100 MHz
+reference. The modulus word is ``N_INTEGER + y`` with y from -1 to +2, so it
+stays within 5 to 14, and an alignment step adds at most the range that keeps
+it within 4 to 15.
 
 Cosimulation wrapper
 --------------------
@@ -216,49 +356,67 @@ nodes map to vector bits most significant bit first.
 
 At time zero the wrapper pulses the reset, releases both reset synchronisers
 and loads ``presets.txt`` from the working folder by hierarchical assignment.
-Each line holds a name and a decimal register word (``control``,
-``n_integer``, ``fraction``, ``band``, ``dac_start``, ``tc``, ``gp``, ``gi``,
-``gd``), and ``write_presets`` in ``benches/meas/presets.py`` writes the file
-from physical values. The MASH starts from zero, so the first ``mod`` is the
-integer part of N. The first reference edge must come at 5 ns or later. A
-missing file or an unreadable line stops the simulation with an error.
+Each line holds a name and a decimal word (``control``, ``override``,
+``n_integer``, ``fraction``, ``band``, ``dac_start``, ``tc``, ``gp``, ``gd``,
+``kdco``, ``c0``), and ``write_presets`` in ``benches/meas/presets.py`` writes
+the file from physical values. With ``CONTROL`` bit 0 set the sequencer starts
+in tracking with frequency lock taken as reached, so the cancellation, the
+integral path and the trims act from the first conversion. The MASH starts in
+the state of a modulator that has run with the preset fraction, so the first
+divided edge has phase 0. The first reference edge must come at 5 ns or
+later. A missing file, an unreadable line or an unknown name stops the
+simulation with an error.
 
 The wrapper writes ``cosim.log`` with one line a conversion, once its DAC
 word and lock flag are out: cycle, code, q (periods), e (codes), dac, lock,
-done and the time of its start edge in ns. The code is the decoded capture,
-so it can be compared with the interval measured on the waveforms.
+done and the time of its start edge in ns. The code is the raw decoded
+capture, so it can be compared with the interval measured on the waveforms.
 
 Verification
 ------------
 
-``tests/test_rtl.py`` compiles and runs the benches in ``tests/rtl`` with
-Icarus. The loop bench uses real-number stand-ins for the DCO
-(f = f_band + Kdco * dac), the divider and the TDC, so its figures come from
-behavioural models and not from transistors.
+``tests/test_rtl.py`` compiles and runs the testbenches in ``tests/rtl`` with
+Icarus and lints the RTL with Verilator (``-Wall``, no waiver file). The DCO,
+divider and TDC in these testbenches are behavioural stand-ins, so the figures
+below come from behavioural models and not from transistors.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Testbench
      - What it checks
      - Result
    * - ``decode_tb``
-     - code against the TDC contract for every period and position, with the
-       unread counter at both unsettled values, wraps included
+     - code, position and period against the TDC contract for every period
+       and position, with the unread counter at both unsettled values
      - 1544 of 1544
    * - ``mash_tb``
      - phase step y - x on every edge, y, q and ``mod`` in range, mean of y
-       for seven words with and without dither
-     - 46 of 46
+       for seven words with and without dither, phase word against the
+       divider's phase after three restarts
+     - 49 of 49
    * - ``registers_tb``
-     - map, N staging, refused pairs at 5.99998, 12.00002 and 22, transfer to
-       the divider, status flags, override
-     - 45 of 45
+     - map and reset values, read-only words with and without override, N
+       staging, refused pairs at 5.99998, 12.00002 and 22, transfer to the
+       divider, status flags, DAC override, sequencer start and stop
+     - 60 of 60
    * - ``reset_tb``
      - no unknown output with or without clocks, through release and a second
        reset
      - 8 of 8
    * - ``loop_tb``
-     - 1500 cycles at N = 11.99 from a quarter-period phase error; phase and
-       code pairing on every conversion, modulus timing, lock, final error
-     - 9 of 9, lock at cycle 138, last 20 cycles within 0.008 T
+     - 1500 cycles at N = 11.99 from presets and a quarter-period phase
+       error; phase and code pairing on every conversion, modulus timing,
+       lock, final error
+     - 9 of 9, lock at cycle 293, last 20 cycles within 0.02 T
+   * - ``sequencer_tb``
+     - cold start at N = 11.99 through every state, band and predicted code,
+       Tc within 0.5%, Gp within 3% of the rule, a 30 MHz fraction step in
+       lock, a refused N in lock, a target no band reaches
+     - 12 of 12, lock after 14691 cycles with 1024-cycle counts, Tc 0.26%
+       high and Gp 0.9% low after the trim, no cycle without lock after the
+       fraction step
+   * - ``gains_tb``
+     - Gp from the sequencer against hand-worked words for the Tc and Kdco
+       of tt, ss and ff
+     - 3 of 3, each within one LSB

@@ -9,12 +9,18 @@ Seen
   against 5 ns.
 
 Cause
-  The capture, decode, cancellation, both filter products and the clamp sit
-  in one cycle so that the loop keeps the single cycle of latency that the
-  gain rule (0.73 and Gi = Gp/64) assumes.
+  The capture, decode, cancellation, both filter products and the clamp sat
+  in one cycle so that the loop kept the single cycle of latency that the
+  first gain rule (0.73 and Gi = Gp/16) assumed.
 
 Fix
-  Not done yet. Either a second pipeline stage, with the gain factor
-  derived again for two cycles of latency in the model, or a narrower
-  datapath that saturates e near 64 codes. The divider domain needs a fast
-  adder mapping in the flow. The OpenROAD flow rows stay pending until then.
+  The datapath is now a pipeline of five registers from the start edge to the
+  DAC: the sampled divider words, the capture with Tc a1 in two halves, the
+  decode with the INL entry and the expected code, the saturated error, the
+  product in two halves, then the integrator and clamp. The DAC moves four
+  cycles after the capture, and the gain factor was derived again for that
+  latency (0.52 with Gi = Gp/128). The MASH was rebuilt so that each
+  divider-domain path holds one adder. ``make estimate`` now gives 9.74 ns in
+  the reference domain and 4.49 ns in the divider domain at ss_100C_1v60,
+  still over the 8 ns and 4 ns aimed at. The remaining paths are listed in
+  the timing reference.

@@ -1,0 +1,199 @@
+Logic timing
+============
+
+The logic runs in two clock domains. The reference domain (``clk_ref``,
+100 MHz) holds the registers, the sequencer, the TDC decoder and INL table,
+the cancellation, the PI filter, the calibrations and the lock detector. The
+divider domain (``clk_div``, the retimed divided edge) holds the MASH, the
+modulus register and the count of divided edges. Its shortest cycle is 5 ns
+(modulus 12 on the fastest band at ff during the band search).
+
+Loop pipeline
+-------------
+
+Conversion n starts at reference edge n. Every step below is a register on
+``clk_ref``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Registered
+   * - n
+     - ``bank`` toggles, ``dith`` is set for conversion n+1, the divider's
+       accumulator a1 and carry c2 (the phase q = c2 - a1 of the edge that
+       stops conversion n) and the dither word of conversion n are sampled
+   * - n+1
+     - capture of the bank loaded by conversion n, and Tc a1 as two partial
+       products (a1 bits 16:8 and 7:0)
+   * - n+2
+     - transition-encoder decode with the INL table entry, and the expected
+       code Tc (2 + q) + Gd d
+   * - n+3
+     - phase error e, and e saturated at 64 codes with 4 fractional bits
+   * - n+4
+     - the single product P = Gp sat(e), as two partial products
+   * - n+5
+     - integrator (P shifted right by 7) and the clamped DAC word on ``dac``
+
+The DAC therefore moves four cycles after the capture. Cancellation and the
+integral path act only after frequency lock (two successive counts of divided
+edges over 128 reference cycles within one count of 128). Until then the
+expected code is 2 Tc and the integrator holds, so a phase word sampled while
+the divided edge crosses the reference edge never reaches the DAC.
+
+The lock detector and the trims of Tc and Gd work on e at edge n+3. Lock is
+set after 64 measured cycles in a row with ``|e|`` below Tc / 16, and cleared
+after 16 in a row above Tc / 4 or after two missing stops in a row. The trims
+step Tc by ``e sign(q) / 2^8`` and Gd by ``e sign(d - 3.5) / 2^8`` one cycle
+later.
+
+Filter gains
+------------
+
+The gains are set for the sampled loop at the latency above. The DAC word of
+conversion n is driven from edge n+5. In lock the divided edge comes about
+0.17 of a reference period after its reference edge, so that word moves divided
+edge n+5 by 0.17 of a full step and edge n+6 by the whole step. With
+``u = Gp e + Gi sum(e)`` and ``e`` in TDC codes, the open-loop gain is
+
+    L(z) = F 2 pi (2 MHz / f_ref) (1 + 2^-k / (1 - z^-1)) (0.83 z^-6 + 0.17 z^-5) / (1 - z^-1)
+
+with ``Gp = F 2 pi 2 MHz / (Tc Kdco)`` and ``Gi = Gp / 2^k``. The function
+``sampled_loop`` in ``benches/meas/presets.py`` evaluates the closed loop
+L / (1 + L) and gives its -3 dB bandwidth and peaking. It reproduces the
+figures of the first RTL (F = 0.73, DAC at n+2, 2.23 MHz and 1.06 dB against
+2.16 MHz and 1.1 dB from the design review) and of the plan (F = 0.55, k = 6,
+DAC at n+4, 2.00 MHz and 1.49 dB against 1.9 MHz and 1.5 dB).
+
+With the DAC at n+5 the plan's gains give 2.24 MHz and 1.62 dB, and 1.85 to
+2.74 MHz when Tc and Kdco are each 7% off either way. The factor and the
+integral shift were therefore chosen again for this latency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - F, k
+     - Tc and Kdco 7% high
+     - nominal
+     - Tc and Kdco 7% low
+   * - 0.55, 6
+     - 1.85 MHz, 1.73 dB
+     - 2.24 MHz, 1.62 dB
+     - 2.74 MHz, 1.53 dB
+   * - 0.50, 6
+     - 1.63 MHz, 1.83 dB
+     - 1.96 MHz, 1.70 dB
+     - 2.38 MHz, 1.59 dB
+   * - 0.52, 7 (used)
+     - 1.57 MHz, 0.94 dB
+     - 1.93 MHz, 0.86 dB
+     - 2.40 MHz, 0.80 dB
+
+The RTL uses F = 0.52 and k = 7. The sequencer computes
+``GP = 1461746 x 2^12 / (TC x KDCO)`` in its own register units, which is the
+rule above with Kdco in units of 1144.4 Hz a code. These figures come from the
+sampled-loop formula, not from a simulation, and the model shows the
+bandwidth and peaking that the loop really has.
+
+Clock-domain crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Scheme
+     - Constraint for the flow
+   * - TDC code to reference domain
+     - the bank loaded by the previous conversion, selected by ``bank``;
+       ``done`` flags a missing stop
+     - input delay of the bank outputs against ``clk_ref``
+   * - a1 and c2 to reference domain
+     - raw register bits sampled with no logic in front, used only after
+       frequency lock; in lock they change at least 3 ns before the sampling
+       edge
+     - ``set_max_delay`` and ``set_min_delay`` between the divider registers
+       and the sampling flops
+   * - count of divided edges
+     - 14-bit Gray count, two-flop synchroniser
+     - asynchronous
+   * - N, fraction, mode and adjustment words
+     - held words with a toggle request and acknowledge, each synchronised in
+       two flip-flops
+     - asynchronous
+
+The MASH adds the first stage's registered word into the second stage, so no
+divider-domain path holds more than one 17-bit adder. The modulus is built from
+registered carries, y[n] = c1[n-1] + c2[n] - c2[n-1], and the phase word of
+the edge that a modulus ends is q = c2[n] - a1[n-1]. When the MASH is held
+(band search, TDC calibration) its registers hold the state of a modulator
+that has run with the current fraction, so after a restart the phase word is
+the divider's own phase.
+
+The calibration logic (the TDC period and INL table arithmetic, the table
+itself and both serial arithmetic units) is clocked through
+``barley_clock_gate``, which instantiates ``sky130_fd_sc_hd__dlclkp_4`` when
+``BARLEY_SYNTHESIS`` is defined and a latch and an AND gate otherwise. The
+gate is open while the sequencer calibrates or retunes and on a bus write to
+the INL table.
+
+Synthesis estimate
+------------------
+
+``make estimate`` runs ``flow/estimate.synth.tcl`` (Yosys with ``read_slang``
+onto sky130_fd_sc_hd, hierarchy kept, delay-driven ABC mapping with upsizing)
+and ``flow/estimate.sta.tcl`` (OpenSTA with ideal clocks of 8 ns on
+``clk_ref`` and 4 ns on ``clk_div``, the two domains asynchronous, no wire
+load). It is an estimate of the synthesised netlist before placement, so a
+path that misses here misses in the flow too, while one that meets can still
+miss after placement.
+
+The figures below are from one run of ``make estimate`` on the RTL of this
+revision, taken from ``build/estimate/sta.log``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Reference domain, worst path
+     - Divider domain, worst path
+   * - ss_100C_1v60
+     - 9.74 ns (limit 8 ns, missed)
+     - 4.49 ns (limit 4 ns, missed)
+   * - ff_n40C_1v95
+     - 3.21 ns
+     - 1.36 ns
+
+The synthesised logic holds 25707 cells, 2378 of them flip-flops, and
+192600 um2 of cell area. At ss_100C_1v60 these paths exceed 8 ns and 4 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Slack at ss (ns)
+   * - sampled a1 to the partial products of Tc a1
+     - -1.74
+   * - frequency-lock flag to the integrator
+     - -1.63
+   * - serial arithmetic, 48-bit shift and add, 33-bit trial subtraction
+     - -1.63
+   * - saturated e to the partial products of P
+     - -1.54
+   * - Tc to the expected code
+     - -1.06
+   * - integrator to the DAC word
+     - -0.85
+   * - e to the lock counters
+     - -0.80
+   * - MASH: dither bit to the first accumulator
+     - -0.49
+   * - MASH: first accumulator to the second
+     - -0.24
+
+The design review's estimate of the earlier RTL, with the capture, decode,
+cancellation, both filter products and the clamp in one cycle, gave 38.8 ns
+from capture to DAC and 16.8 ns for the start-phase product at the same
+library. The steps that brought the paths down are kept in the note on the
+capture path.
