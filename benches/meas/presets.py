@@ -36,6 +36,22 @@ CONTROL_GD_LEARN = 0x40
 
 OVERRIDE_DAC = 0x02
 
+# Preset words, one a line of presets.txt, in the register encodings of
+# doc/registers.rst. benches/cosim/pll_cosim.sv loads them at time zero.
+#   control    CONTROL; with bit 0 set the sequencer starts in closed-loop
+#              tracking with frequency lock taken as reached
+#   override   OVERRIDE; bit 1 drives dac_start onto the DAC with the loop open
+#   n_integer  integer part of N, also the first modulus
+#   fraction   16-bit fraction of N; the MASH starts as if it had run with it
+#   band       DCO band
+#   dac_start  DAC code, and the integrator's value
+#   tc         oscillator period in TDC codes, 8 fractional bits
+#   gp         proportional gain, 12 fractional bits; the integral path is Gp/128
+#   gd         TDC codes a step of the start dither, signed, 8 fractional bits
+#   kdco       DAC gain in units of 1144.4 Hz a code, for a retune in lock
+#   c0         fixed base of the DAC in codes, f = Kdco (code + c0)
+# The divided edge sits where the bench's own start state puts it; the logic
+# expects it at t0 = 2 T, Tc (2 + q) codes after the reference edge.
 ORDER = ("control", "override", "n_integer", "fraction", "band", "dac_start", "tc", "gp",
          "gd", "kdco", "c0")
 
