@@ -4,55 +4,55 @@ module barley_arith (
     input  logic        start,
     input  logic        divide,
     input  logic [47:0] operand_a,
-    input  logic [31:0] operand_b,
+    input  logic [23:0] operand_b,
     output logic        busy,
     output logic [47:0] result
 );
 
-    // one bit a cycle: a x b on 24 bits each, or a / b with a 48-bit quotient
+    // one bit a cycle: a x b on 24 bits each, or a / b with a 48-bit quotient and a
+    // divisor below 2^24
     logic [5:0]  steps;
     logic        dividing;
-    logic [47:0] shifted;
-    logic [31:0] factor;
-    logic [31:0] remainder;
-    logic [32:0] trial;
+    logic [47:0] numerator;
+    logic [23:0] factor;
+    logic [23:0] remainder;
+    logic [24:0] trial;
+    logic [24:0] partial;
 
-    assign trial = {remainder, shifted[47]} - {1'b0, factor};
+    assign trial   = {remainder, numerator[47]} - {1'b0, factor};
+    assign partial = {1'b0, result[47:24]} + (result[0] ? {1'b0, factor} : 25'd0);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             steps     <= 6'd0;
             busy      <= 1'b0;
             dividing  <= 1'b0;
-            shifted   <= 48'd0;
-            factor    <= 32'd0;
-            remainder <= 32'd0;
+            numerator <= 48'd0;
+            factor    <= 24'd0;
+            remainder <= 24'd0;
             result    <= 48'd0;
         end else if (start) begin
             busy      <= 1'b1;
             dividing  <= divide;
             steps     <= divide ? 6'd48 : 6'd24;
-            shifted   <= divide ? operand_a : {24'd0, operand_a[23:0]};
-            factor    <= operand_b;
-            remainder <= 32'd0;
-            result    <= 48'd0;
+            numerator <= operand_a;
+            factor    <= divide ? operand_b : operand_a[23:0];
+            remainder <= 24'd0;
+            result    <= divide ? 48'd0 : {24'd0, operand_b};
         end else if (busy) begin
             steps <= steps - 6'd1;
             busy  <= steps != 6'd1;
             if (dividing) begin
-                shifted <= shifted << 1;
-                if (!trial[32]) begin
-                    remainder <= trial[31:0];
+                numerator <= numerator << 1;
+                if (!trial[24]) begin
+                    remainder <= trial[23:0];
                     result    <= {result[46:0], 1'b1};
                 end else begin
-                    remainder <= {remainder[30:0], shifted[47]};
+                    remainder <= {remainder[22:0], numerator[47]};
                     result    <= {result[46:0], 1'b0};
                 end
             end else begin
-                shifted <= shifted << 1;
-                factor  <= factor >> 1;
-                if (factor[0])
-                    result <= result + shifted;
+                result <= {partial, result[23:1]};
             end
         end
 

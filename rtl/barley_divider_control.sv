@@ -44,7 +44,7 @@ module barley_divider_control #(
     logic [15:0]       fraction;
     logic              dither_enable;
     logic [1:0]        mode;
-    logic signed [3:0] adjust;
+    logic [3:0]        n_adjusted;
     logic              adjust_pending;
     logic              load;
 
@@ -56,7 +56,7 @@ module barley_divider_control #(
             fraction       <= 16'd0;
             dither_enable  <= 1'b1;
             mode           <= MODE_FRACTIONAL;
-            adjust         <= 4'sd0;
+            n_adjusted     <= RESET_N_INTEGER;
             adjust_pending <= 1'b0;
             update_ack     <= 1'b0;
         end else if (load) begin
@@ -64,7 +64,7 @@ module barley_divider_control #(
             fraction       <= fraction_word;
             dither_enable  <= dither_word;
             mode           <= mode_word;
-            adjust         <= adjust_word;
+            n_adjusted     <= n_integer_word + adjust_word;
             adjust_pending <= adjust_word != 4'sd0;
             update_ack     <= request_synced;
         end else begin
@@ -74,6 +74,7 @@ module barley_divider_control #(
     // mash 1-1 on 17 bits, the fraction and one lfsr bit; the second stage adds the
     // first stage's registered word, so no path holds more than one adder
     logic [22:0]       lfsr;
+    logic              dither_bit;
     logic [16:0]       second_accumulator;
     logic [16:0]       first_previous;
     logic [16:0]       first_delayed;
@@ -91,7 +92,7 @@ module barley_divider_control #(
 
     assign running          = mode == MODE_FRACTIONAL;
     assign preload_fraction = load ? fraction_word : fraction;
-    assign increment  = {fraction, dither_enable & lfsr[0]};
+    assign increment  = {fraction, dither_bit};
     assign first_sum  = {1'b0, first_previous} + {1'b0, increment};
     assign second_sum = {1'b0, second_accumulator} + {1'b0, first_previous};
 
@@ -106,21 +107,21 @@ module barley_divider_control #(
 
     assign base = n_integer + {3'd0, fraction[15]};
 
-    always_comb begin
+    // an alignment step changes one modulus in fractional mode, and its sum with N
+    // is formed when the words are loaded
+    always_comb
         case (mode)
-            MODE_FRACTIONAL: modulus_next = n_integer + {offset[2], offset};
+            MODE_FRACTIONAL: modulus_next = (adjust_pending ? n_adjusted : n_integer) + {offset[2], offset};
             MODE_ALTERNATE:  modulus_next = alternate_high ? base + 4'd1 : base - 4'd1;
             MODE_COUNT:      modulus_next = COUNT_MODULUS;
             default:         modulus_next = n_integer;
         endcase
-        if (adjust_pending)
-            modulus_next = modulus_next + adjust;
-    end
 
     // the phase word of the edge that the new modulus ends, q = c2[n] - a1[n-1]
     always_ff @(posedge clk_div or negedge rst_n_div)
         if (!rst_n_div) begin
             lfsr                  <= 23'd2;
+            dither_bit            <= 1'b0;
             first_previous        <= 17'd0;
             first_delayed         <= 17'd0;
             second_accumulator    <= 17'd0;
@@ -134,6 +135,7 @@ module barley_divider_control #(
             modulus               <= RESET_N_INTEGER;
         end else begin
             lfsr           <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+            dither_bit     <= dither_enable & lfsr[0];
             alternate_high <= ~alternate_high;
             modulus        <= modulus_next;
             if (running) begin

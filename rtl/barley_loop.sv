@@ -26,7 +26,10 @@ module barley_loop #(
     input  logic               inl_enable,
     input  logic [47:0][12:0]  inl_table,
 
+    // the five low bits are not sampled, see stage 1
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [16:0]        first_accumulator,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic               second_carry,
 
     input  logic [11:0]        fine,
@@ -55,14 +58,13 @@ module barley_loop #(
     localparam logic signed [27:0] DAC_TOP = 28'sd1023 <<< 16;
     localparam logic [15:0]        RESET_TC = 16'h2a00;
     localparam logic [15:0]        RESET_GD = 16'hffc0;
-    localparam integer             INTEGRAL_SHIFT = 7;
 
     // conversion start: bank toggle, dither word, phase of the coming stop
     logic [14:0]        dither_lfsr;
     logic [14:0]        dither_lfsr_next;
     logic               started;
     logic               started_cancel;
-    logic [16:0]        start_accumulator;
+    logic [11:0]        start_accumulator;
     logic               start_carry;
     logic [2:0]         start_dither;
 
@@ -82,7 +84,7 @@ module barley_loop #(
             dith           <= 3'd0;
             started        <= 1'b0;
             started_cancel <= 1'b0;
-            start_accumulator <= 17'd0;
+            start_accumulator <= 12'd0;
             start_carry       <= 1'b0;
             start_dither      <= 3'd0;
         end else begin
@@ -91,14 +93,15 @@ module barley_loop #(
             dith           <= start_dither_enable ? dither_lfsr_next[2:0] : 3'd0;
             started        <= closed;
             started_cancel <= cancel;
-            start_accumulator <= first_accumulator;
+            start_accumulator <= first_accumulator[16:5];
             start_carry       <= second_carry;
             start_dither      <= dith;
         end
 
-    // stage 1: capture, and Tc a1 in two halves, with q = c2 - a1
-    logic [24:0]        part_high;
-    logic [23:0]        part_low;
+    // stage 1: capture, and Tc a1 in two halves, with q = c2 - a1; the five low bits
+    // of a1 are dropped, at most 0.03 codes with the longest period
+    logic [21:0]        part_high;
+    logic [21:0]        part_low;
     logic signed [17:0] dither_low;
     logic               dither_high;
     logic               carry_1;
@@ -112,8 +115,8 @@ module barley_loop #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            part_high         <= 25'd0;
-            part_low          <= 24'd0;
+            part_high         <= 22'd0;
+            part_low          <= 22'd0;
             dither_low        <= 18'sd0;
             dither_high       <= 1'b0;
             carry_1           <= 1'b0;
@@ -125,8 +128,8 @@ module barley_loop #(
             cancel_1          <= 1'b0;
             dither_high_1     <= 1'b0;
         end else begin
-            part_high         <= tc * start_accumulator[16:8];
-            part_low          <= tc * start_accumulator[7:0];
+            part_high         <= tc * start_accumulator[11:6];
+            part_low          <= tc * start_accumulator[5:0];
             dither_low        <= gd * $signed({1'b0, start_dither[1:0]});
             dither_high       <= start_dither[2];
             carry_1           <= start_carry;
@@ -145,7 +148,7 @@ module barley_loop #(
     logic [9:0]  code;
     logic        first_lap;
     logic [12:0] table_entry;
-    logic [33:0] accumulator_product;
+    logic [27:0] accumulator_product;
     logic [17:0] phase_base;
     logic [17:0] phase_correction;
     logic signed [19:0] dither_codes;
@@ -168,9 +171,9 @@ module barley_loop #(
                 table_entry = table_entry | (first_lap ? inl_table[k + 24] : inl_table[k]);
     end
 
-    assign accumulator_product = {1'b0, part_high, 8'd0} + {10'd0, part_low};
+    assign accumulator_product = {part_high, 6'd0} + {6'd0, part_low};
     assign phase_base          = cancel_1 && carry_1 ? {2'b00, tc} + {1'b0, tc, 1'b0} : {1'b0, tc, 1'b0};
-    assign phase_correction    = cancel_1 ? 18'((accumulator_product + 34'd65536) >> 17) : 18'd0;
+    assign phase_correction    = cancel_1 ? 18'((accumulator_product + 28'd2048) >> 12) : 18'd0;
     assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
 
     logic [9:0]         measured_period;
@@ -279,17 +282,20 @@ module barley_loop #(
 
     // stage 5: integrate and clamp, integral with 16 fractional bits
     logic signed [27:0] integral;
-    logic signed [27:0] proportional;
-    logic signed [27:0] increment;
     logic signed [27:0] sum;
+    logic signed [27:0] integral_sum;
     logic signed [27:0] integral_next;
     logic [9:0]         dac_next;
     logic               measured;
+    logic               rail_high;
+    logic               rail_low;
+    logic               rising;
 
+    // both sums in one adder tree each; the increment is P shifted right by 7
     assign measured     = closed && valid_4 && done_4;
-    assign proportional = 28'(product_high) * 28'sd64 + $signed({5'd0, product_low});
-    assign increment    = cancel_4 ? proportional >>> INTEGRAL_SHIFT : 28'sd0;
-    assign sum          = integral + proportional;
+    assign sum          = integral + 28'(product_high) * 28'sd64 + $signed({5'd0, product_low});
+    assign integral_sum = integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
+    assign rising       = !product_high[22];
 
     always_comb begin
         if (sum < 0)
@@ -299,27 +305,33 @@ module barley_loop #(
         else
             dac_next = 10'((sum + 28'sd32768) >>> 16);
 
-        // no integration further into a rail
-        integral_next = integral;
-        if (!(sum > DAC_TOP && increment > 0) && !(sum < 0 && increment < 0))
-            integral_next = integral + increment;
-        if (integral_next < 0)
+        if (integral_sum < 0)
             integral_next = 28'sd0;
-        else if (integral_next > DAC_TOP)
+        else if (integral_sum > DAC_TOP)
             integral_next = DAC_TOP;
+        else
+            integral_next = integral_sum;
     end
 
     assign integral_code = 14'((integral + 28'sd2048) >>> 12);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            integral <= $signed({2'd0, RESET_DAC, 16'd0});
-            dac      <= RESET_DAC;
+            integral  <= $signed({2'd0, RESET_DAC, 16'd0});
+            dac       <= RESET_DAC;
+            rail_high <= 1'b0;
+            rail_low  <= 1'b0;
         end else begin
+            // no integration further into a rail, judged on the previous sum
             if (integral_load)
                 integral <= $signed({2'd0, integral_load_value, 12'd0});
-            else if (measured)
+            else if (measured && cancel_4 && !(rail_high && rising) && !(rail_low && !rising))
                 integral <= integral_next;
+
+            if (measured) begin
+                rail_high <= sum > DAC_TOP;
+                rail_low  <= sum < 0;
+            end
 
             if (!closed)
                 dac <= dac_open;

@@ -204,7 +204,7 @@ module barley_sequencer #(
     logic        arith_start;
     logic        arith_divide;
     logic [47:0] arith_a;
-    logic [31:0] arith_b;
+    logic [23:0] arith_b;
     logic        arith_busy;
     logic [47:0] arith_result;
     logic        launched;
@@ -292,72 +292,72 @@ module barley_sequencer #(
         arith_start  = 1'b0;
         arith_divide = 1'b1;
         arith_a      = 48'd0;
-        arith_b      = 32'd1;
+        arith_b      = 24'd1;
         if (!launched)
             case (step)
                 TARGET: begin
                     arith_start = 1'b1;
                     arith_a     = {12'd0, n_word, 16'd0} << length >> 12;
-                    arith_b     = 32'd786432;
+                    arith_b     = 24'd786432;
                 end
                 PREDICT_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
                     arith_a      = {27'd0, target - side_low_scaled};
-                    arith_b      = 32'd380;
+                    arith_b      = 24'd380;
                 end
                 PREDICT_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = arith_result;
-                    arith_b     = {11'd0, side_high_scaled - side_low_scaled};
+                    arith_b     = {3'd0, side_high_scaled - side_low_scaled};
                 end
                 KDCO_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = {26'd0, table_counts[1] - table_counts[0], 8'd0} << length_short;
-                    arith_b     = {22'd0, table_high - table_low};
+                    arith_b     = {14'd0, table_high - table_low};
                 end
                 C0_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = {22'd0, table_counts[0], 12'd0} << length_short;
-                    arith_b     = {16'd0, kdco};
+                    arith_b     = {8'd0, kdco};
                 end
                 GAIN_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
                     arith_a      = {32'd0, tc};
-                    arith_b      = {16'd0, kdco};
+                    arith_b      = {8'd0, kdco};
                 end
                 GAIN_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = {13'd0, GAIN_CONSTANT, 12'd0};
-                    arith_b     = arith_result[31:0];
+                    arith_b     = arith_result[47:24] != 24'd0 ? 24'hff_ffff : arith_result[23:0];
                 end
                 ALIGN_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = {26'd0, align_magnitude} + {33'd0, tc[15:1]};
-                    arith_b     = {16'd0, tc};
+                    arith_b     = {8'd0, tc};
                 end
                 RETUNE_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
                     arith_a      = {28'd0, c0_retune_sum};
-                    arith_b      = {12'd0, n_word};
+                    arith_b      = {4'd0, n_word};
                 end
                 RETUNE_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = arith_result;
-                    arith_b     = {12'd0, n_running};
+                    arith_b     = {4'd0, n_running};
                 end
                 RETUNE_TC_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
                     arith_a      = {32'd0, tc};
-                    arith_b      = {12'd0, n_running};
+                    arith_b      = {4'd0, n_running};
                 end
                 RETUNE_TC_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = arith_result;
-                    arith_b     = {12'd0, n_word};
+                    arith_b     = {4'd0, n_word};
                 end
                 default: ;
             endcase

@@ -71,12 +71,12 @@ module barley_tdc_calibration (
     logic [5:0]  slot;
     logic [12:0] fetched;
     logic [15:0] cumulative;
-    logic [31:0] reciprocal;
+    logic [23:0] reciprocal;
     logic        first_lap_table;
     logic        arith_start;
     logic        arith_divide;
     logic [47:0] arith_a;
-    logic [31:0] arith_b;
+    logic [23:0] arith_b;
     logic        arith_busy;
     logic [47:0] arith_result;
     logic        launched;
@@ -106,18 +106,18 @@ module barley_tdc_calibration (
         arith_start  = 1'b0;
         arith_divide = 1'b1;
         arith_a      = 48'd0;
-        arith_b      = 32'd1;
+        arith_b      = 24'd1;
         if (!launched)
             case (step)
                 PERIOD: begin
                     arith_start = 1'b1;
                     arith_a     = {13'd0, second_sum, 7'd0};
-                    arith_b     = {16'd0, samples};
+                    arith_b     = {8'd0, samples};
                 end
                 RECIPROCAL: begin
                     arith_start = 1'b1;
                     arith_a     = 48'd24 << 23;
-                    arith_b     = {16'd0, lap_total};
+                    arith_b     = {8'd0, lap_total};
                 end
                 ENTRY: begin
                     arith_start  = 1'b1;
@@ -147,7 +147,7 @@ module barley_tdc_calibration (
             slot            <= 6'd0;
             fetched         <= 13'd0;
             cumulative      <= 16'd0;
-            reciprocal      <= 32'd0;
+            reciprocal      <= 24'd0;
             first_lap_table <= 1'b0;
             launched        <= 1'b0;
             for (int k = 0; k < 48; k++)
@@ -218,7 +218,7 @@ module barley_tdc_calibration (
                         index <= 6'd0;
                         step  <= COPY;
                     end else if (launched && !arith_busy) begin
-                        reciprocal <= arith_result[31:0];
+                        reciprocal <= arith_result[47:24] != 24'd0 ? 24'hff_ffff : arith_result[23:0];
                         index      <= 6'd0;
                         slot       <= lap_base;
                         cumulative <= 16'd0;

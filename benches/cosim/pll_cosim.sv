@@ -146,7 +146,7 @@ module pll_cosim (
     // conversion c starts at edge c, is captured at c+1, decoded at c+2, gives e at c+3,
     // its product at c+4 and its dac word at c+5
     always @(posedge din[24]) begin
-        phase_held = core.loop.start_carry - $itor(core.loop.start_accumulator) / 131072.0;
+        phase_held = core.loop.start_carry - $itor(core.loop.start_accumulator) / 4096.0;
         line_start[cycle % 8] = $realtime;
         #1;
         if (cycle >= 5 && line_ready[(cycle - 5) % 8]) begin

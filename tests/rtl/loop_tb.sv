@@ -100,7 +100,7 @@ module loop_tb;
         #1;
         if (tdc.last_stop == $realtime - 1.0) begin
             real phase_logic;
-            phase_logic = dut.core.loop.start_carry - $itor(dut.core.loop.start_accumulator) / 131072.0;
+            phase_logic = dut.core.loop.start_carry - $itor(dut.core.loop.start_accumulator) / 4096.0;
             if (phase_logic - phase_model > 0.02 || phase_model - phase_logic > 0.02) begin
                 if (pairing_errors < 5)
                     $display("conversion %0d: logic phase %.4f, divider phase %.4f",
