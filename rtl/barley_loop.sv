@@ -20,14 +20,16 @@ module barley_loop #(
     input  logic               gd_learn,
     input  logic [3:0]         gd_step_shift,
     input  logic [15:0]        gp,
-    input  logic [3:0]         integral_shift,
     input  logic [3:0]         lock_shift,
     input  logic [3:0]         loss_shift,
     input  logic               start_dither_enable,
     input  logic               inl_enable,
     input  logic [47:0][12:0]  inl_table,
 
+    // the five low bits are not sampled, see stage 1
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [16:0]        first_accumulator,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic               second_carry,
 
     input  logic [11:0]        fine,
@@ -62,7 +64,8 @@ module barley_loop #(
     logic [14:0]        dither_lfsr_next;
     logic               started;
     logic               started_cancel;
-    logic signed [18:0] start_phase;
+    logic [11:0]        start_accumulator;
+    logic               start_carry;
     logic [2:0]         start_dither;
 
     function automatic logic [14:0] advance(input logic [14:0] state);
@@ -72,7 +75,8 @@ module barley_loop #(
     assign dither_lfsr_next = advance(advance(advance(dither_lfsr)));
 
     // the divider registers change only at divided edges, which in lock come at least
-    // 3 ns before this edge and hold until the stop of the conversion it starts
+    // 3 ns before this edge and hold until the stop of the conversion it starts, so they
+    // are sampled with no logic in front of the flops
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             bank           <= 1'b0;
@@ -80,58 +84,61 @@ module barley_loop #(
             dith           <= 3'd0;
             started        <= 1'b0;
             started_cancel <= 1'b0;
-            start_phase    <= 19'sd0;
-            start_dither   <= 3'd0;
+            start_accumulator <= 12'd0;
+            start_carry       <= 1'b0;
+            start_dither      <= 3'd0;
         end else begin
             bank           <= ~bank;
             dither_lfsr    <= dither_lfsr_next;
             dith           <= start_dither_enable ? dither_lfsr_next[2:0] : 3'd0;
             started        <= closed;
             started_cancel <= cancel;
-            start_phase    <= $signed({1'b0, second_carry, 17'd0}) - $signed({2'b00, first_accumulator});
-            start_dither   <= dith;
+            start_accumulator <= first_accumulator[16:5];
+            start_carry       <= second_carry;
+            start_dither      <= dith;
         end
 
-    // stage 1: capture, and the two halves of Tc * (2 + q)
-    logic [18:0]        phase_offset;
-    logic [25:0]        part_high;
-    logic [24:0]        part_low;
-    logic signed [19:0] dither_product;
+    // stage 1: capture, and Tc a1 in two halves, with q = c2 - a1; the five low bits
+    // of a1 are dropped, at most 0.03 codes with the longest period
+    logic [21:0]        part_high;
+    logic [21:0]        part_low;
+    logic signed [17:0] dither_low;
+    logic               dither_high;
+    logic               carry_1;
     logic [11:0]        captured_fine;
     logic [4:0]         captured_coarse_a;
     logic [4:0]         captured_coarse_b;
     logic               captured_done;
     logic               valid_1;
     logic               cancel_1;
-    logic               phase_positive_1;
     logic               dither_high_1;
-
-    assign phase_offset = started_cancel ? $unsigned(start_phase) + 19'd262144 : 19'd262144;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            part_high         <= 26'd0;
-            part_low          <= 25'd0;
-            dither_product    <= 20'sd0;
+            part_high         <= 22'd0;
+            part_low          <= 22'd0;
+            dither_low        <= 18'sd0;
+            dither_high       <= 1'b0;
+            carry_1           <= 1'b0;
             captured_fine     <= 12'd0;
             captured_coarse_a <= 5'd0;
             captured_coarse_b <= 5'd0;
             captured_done     <= 1'b0;
             valid_1           <= 1'b0;
             cancel_1          <= 1'b0;
-            phase_positive_1  <= 1'b0;
             dither_high_1     <= 1'b0;
         end else begin
-            part_high         <= tc * phase_offset[18:9];
-            part_low          <= tc * phase_offset[8:0];
-            dither_product    <= gd * $signed({1'b0, start_dither});
+            part_high         <= tc * start_accumulator[11:6];
+            part_low          <= tc * start_accumulator[5:0];
+            dither_low        <= gd * $signed({1'b0, start_dither[1:0]});
+            dither_high       <= start_dither[2];
+            carry_1           <= start_carry;
             captured_fine     <= fine;
             captured_coarse_a <= coarse_a;
             captured_coarse_b <= coarse_b;
             captured_done     <= done;
             valid_1           <= started;
             cancel_1          <= started_cancel;
-            phase_positive_1  <= start_phase > 19'sd0;
             dither_high_1     <= start_dither[2];
         end
 
@@ -141,7 +148,10 @@ module barley_loop #(
     logic [9:0]  code;
     logic        first_lap;
     logic [12:0] table_entry;
-    logic [34:0] phase_product;
+    logic [27:0] accumulator_product;
+    logic [17:0] phase_base;
+    logic [17:0] phase_correction;
+    logic signed [19:0] dither_codes;
 
     barley_tdc_decode decode (
         .fine    (captured_fine),
@@ -161,9 +171,13 @@ module barley_loop #(
                 table_entry = table_entry | (first_lap ? inl_table[k + 24] : inl_table[k]);
     end
 
-    assign phase_product = {part_high, 9'd0} + {10'd0, part_low};
+    assign accumulator_product = {part_high, 6'd0} + {6'd0, part_low};
+    assign phase_base          = cancel_1 && carry_1 ? {2'b00, tc} + {1'b0, tc, 1'b0} : {1'b0, tc, 1'b0};
+    assign phase_correction    = cancel_1 ? 18'((accumulator_product + 28'd2048) >> 12) : 18'd0;
+    assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
 
-    logic signed [21:0] measured_code;
+    logic [9:0]         measured_period;
+    logic [12:0]        measured_entry;
     logic signed [21:0] expected;
     logic               valid_2;
     logic               done_2;
@@ -173,7 +187,8 @@ module barley_loop #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            measured_code        <= 22'sd0;
+            measured_period      <= 10'd0;
+            measured_entry       <= 13'd0;
             expected             <= 22'sd0;
             valid_2              <= 1'b0;
             done_2               <= 1'b0;
@@ -185,17 +200,14 @@ module barley_loop #(
             conversion_position  <= 5'd0;
             conversion_first_lap <= 1'b0;
         end else begin
-            if (inl_enable)
-                measured_code <= $signed({4'd0, 10'(period * 5'd24), 8'd0}) + $signed({9'd0, table_entry})
-                               - 22'sd128;
-            else
-                measured_code <= $signed({4'd0, code, 8'd0});
-            expected             <= $signed({4'd0, 18'((phase_product + 35'd65536) >> 17)})
-                                  + 22'(dither_product);
+            measured_period      <= 10'(period * 5'd24);
+            measured_entry       <= inl_enable ? table_entry : {position, 8'd128};
+            expected             <= $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
+                                  + 22'(dither_codes);
             valid_2              <= valid_1;
             done_2               <= captured_done;
             cancel_2             <= cancel_1;
-            phase_positive_2     <= phase_positive_1;
+            phase_positive_2     <= carry_1;
             dither_high_2        <= dither_high_1;
             conversion_valid     <= captured_done;
             conversion_code      <= code;
@@ -203,30 +215,32 @@ module barley_loop #(
             conversion_first_lap <= first_lap;
         end
 
-    // stage 3: error, saturated
+    // stage 3: error, saturated at 64 codes with 4 fractional bits for the product
     logic signed [21:0] error_next;
-    logic signed [15:0] error_limited;
-    logic signed [15:0] error_saturated;
+    logic signed [10:0] error_limited;
+    logic signed [10:0] error_saturated;
     logic               valid_3;
     logic               done_3;
     logic               cancel_3;
     logic               phase_positive_3;
     logic               dither_high_3;
 
-    assign error_next = measured_code - expected;
+    // a table entry holds the centre of its position, half a code above the code
+    assign error_next = $signed({4'd0, measured_period, 8'd0}) + $signed({9'd0, measured_entry}) - 22'sd128
+                      - expected;
 
     always_comb
-        if (error_next > 22'sd32767)
-            error_limited = 16'sd32767;
-        else if (error_next < -22'sd32767)
-            error_limited = -16'sd32767;
+        if (error_next > 22'sd16383)
+            error_limited = 11'sd1023;
+        else if (error_next < -22'sd16383)
+            error_limited = -11'sd1023;
         else
-            error_limited = 16'(error_next);
+            error_limited = 11'(error_next >>> 4);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             error            <= 22'sd0;
-            error_saturated  <= 16'sd0;
+            error_saturated  <= 11'sd0;
             valid_3          <= 1'b0;
             done_3           <= 1'b0;
             cancel_3         <= 1'b0;
@@ -244,38 +258,44 @@ module barley_loop #(
 
     assign error_valid = done_3;
 
-    // stage 4: the single product P = Gp sat(e)
-    logic signed [31:0] product;
+    // stage 4: the single product P = Gp sat(e), in two halves that stage 5 adds
+    logic signed [22:0] product_high;
+    logic [22:0]        product_low;
     logic               valid_4;
     logic               done_4;
     logic               cancel_4;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            product  <= 32'sd0;
-            valid_4  <= 1'b0;
-            done_4   <= 1'b0;
-            cancel_4 <= 1'b0;
+            product_high <= 23'sd0;
+            product_low  <= 23'd0;
+            valid_4      <= 1'b0;
+            done_4       <= 1'b0;
+            cancel_4     <= 1'b0;
         end else begin
-            product  <= $signed({1'b0, gp}) * error_saturated;
-            valid_4  <= valid_3;
-            done_4   <= done_3;
-            cancel_4 <= cancel_3;
+            product_high <= $signed({1'b0, gp}) * $signed(error_saturated[10:6]);
+            product_low  <= gp * error_saturated[5:0];
+            valid_4      <= valid_3;
+            done_4       <= done_3;
+            cancel_4     <= cancel_3;
         end
 
     // stage 5: integrate and clamp, integral with 16 fractional bits
     logic signed [27:0] integral;
-    logic signed [27:0] proportional;
-    logic signed [27:0] increment;
     logic signed [27:0] sum;
+    logic signed [27:0] integral_sum;
     logic signed [27:0] integral_next;
     logic [9:0]         dac_next;
     logic               measured;
+    logic               rail_high;
+    logic               rail_low;
+    logic               rising;
 
+    // both sums in one adder tree each; the increment is P shifted right by 7
     assign measured     = closed && valid_4 && done_4;
-    assign proportional = 28'(product >>> 4);
-    assign increment    = cancel_4 ? proportional >>> integral_shift : 28'sd0;
-    assign sum          = integral + proportional;
+    assign sum          = integral + 28'(product_high) * 28'sd64 + $signed({5'd0, product_low});
+    assign integral_sum = integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
+    assign rising       = !product_high[22];
 
     always_comb begin
         if (sum < 0)
@@ -285,27 +305,33 @@ module barley_loop #(
         else
             dac_next = 10'((sum + 28'sd32768) >>> 16);
 
-        // no integration further into a rail
-        integral_next = integral;
-        if (!(sum > DAC_TOP && increment > 0) && !(sum < 0 && increment < 0))
-            integral_next = integral + increment;
-        if (integral_next < 0)
+        if (integral_sum < 0)
             integral_next = 28'sd0;
-        else if (integral_next > DAC_TOP)
+        else if (integral_sum > DAC_TOP)
             integral_next = DAC_TOP;
+        else
+            integral_next = integral_sum;
     end
 
     assign integral_code = 14'((integral + 28'sd2048) >>> 12);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            integral <= $signed({2'd0, RESET_DAC, 16'd0});
-            dac      <= RESET_DAC;
+            integral  <= $signed({2'd0, RESET_DAC, 16'd0});
+            dac       <= RESET_DAC;
+            rail_high <= 1'b0;
+            rail_low  <= 1'b0;
         end else begin
+            // no integration further into a rail, judged on the previous sum
             if (integral_load)
                 integral <= $signed({2'd0, integral_load_value, 12'd0});
-            else if (measured)
+            else if (measured && cancel_4 && !(rail_high && rising) && !(rail_low && !rising))
                 integral <= integral_next;
+
+            if (measured) begin
+                rail_high <= sum > DAC_TOP;
+                rail_low  <= sum < 0;
+            end
 
             if (!closed)
                 dac <= dac_open;
@@ -320,9 +346,17 @@ module barley_loop #(
     logic signed [15:0] gd_step;
     logic               trimmed;
 
-    assign trimmed = closed && valid_3 && done_3 && cancel_3 && cancel;
-    assign tc_step = 16'(error >>> tc_step_shift);
-    assign gd_step = 16'(error >>> gd_step_shift);
+    // steps are registered a cycle before they are applied, which the trims do not notice
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            trimmed <= 1'b0;
+            tc_step <= 16'sd0;
+            gd_step <= 16'sd0;
+        end else begin
+            trimmed <= closed && valid_3 && done_3 && cancel_3 && cancel;
+            tc_step <= phase_positive_3 ? 16'(error >>> tc_step_shift) : -16'(error >>> tc_step_shift);
+            gd_step <= dither_high_3 ? 16'(error >>> gd_step_shift) : -16'(error >>> gd_step_shift);
+        end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -332,12 +366,12 @@ module barley_loop #(
             if (tc_load)
                 tc <= tc_load_value;
             else if (tc_trim && trimmed)
-                tc <= phase_positive_3 ? tc + tc_step : tc - tc_step;
+                tc <= tc + tc_step;
 
             if (gd_load)
                 gd <= gd_load_value;
             else if (gd_learn && trimmed && start_dither_enable)
-                gd <= dither_high_3 ? gd + gd_step : gd - gd_step;
+                gd <= gd + gd_step;
         end
 
     // lock detector, thresholds scaled by Tc
