@@ -381,8 +381,6 @@ module barley_model_tb;
             core.loop.tc = word[15:0];
         end else if (key == "gp") begin
             core.sequencer.gp = word[15:0];
-        end else if (key == "integral_shift") begin
-            core.registers.integral_shift = word[3:0];
         end else if (key == "gd") begin
             core.loop.gd = word[15:0];
         end else if (key == "kdco") begin
