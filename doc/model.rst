@@ -275,41 +275,41 @@ Verilator), model, at the RTL of this tree.
      - Value
    * - ``lock_us_6p02`` / ``6p99`` / ``11p02`` / ``11p99``
      -
-     - 481.9 / 482.0 / 482.1 / 484.3 (all four hold lock)
+     - 482.8 / 482.0 / 482.5 / 483.9 (all four hold lock)
    * - ``bandwidth_mhz`` (N = 11.99, 6.02)
      - 1.5 to 2.5
-     - 2.39, 5.43 (missed, see the note on the loop gain set from the reset Tc)
+     - 2.44, 5.36 (missed, see the note on the loop gain set from the reset Tc)
    * - ``peaking_db`` (N = 11.99, 6.02)
      - at most 2
-     - 1.02, 3.61 (missed)
+     - 0.95, 3.48 (missed)
    * - ``tc_error_pct`` at the first lock
      -
-     - -0.19
+     - -0.08
    * - ``jitter_ps``, estimate
      - at most 12
-     - 11.41, of which 11.04 with no random source
+     - 11.23, of which 11.03 with no random source
    * - ``jitter_dco_ps`` / ``dac`` / ``tdc`` / ``dac_step`` / ``cancel``, estimates
      -
-     - 3.78 / 6.04 / 1.30 / 2.83 / 0.07
+     - 3.51 / 5.99 / 1.29 / 2.80 / 0.01
    * - ``spur_dbc`` (worst at 11 + 2^-12)
      - at most -35
      - -20.3 (missed, see the note on fractional spurs)
    * - ``spur_no_inl_dbc``, ``spur_no_dither_dbc``
      -
-     - -20.1, -20.4
+     - -20.7, -20.5
    * - ``relock_us``
      - at most 5
-     - no value: 9 of 18 steps do not relock (see the note on relock
-       failures); 1.5 to 1.6 for 1 MHz steps at every gain, 1.6 for 50 MHz up,
-       3.4 and 9.7 for 100 MHz up and down, unscaled DAC
+     - no value: 8 of 18 steps do not relock (see the note on relock
+       failures); 1.5 to 1.6 for 1 MHz steps at every gain, 1.6 and 3.3 for
+       50 and 100 MHz up, 10.0 and 9.8 for 50 and 100 MHz down, unscaled DAC
    * - ``assertions``
      -
-     - 53: ``tc_error`` 22 times (-0.68% at the first lock of every relock
-       case at N = 10.40, and the three cases at 11 + 2^-12), ``missing_stop``
-       17 and ``hold_window`` 14 times in the steps that lose lock
+     - 39: ``tc_error`` 6 times (down to -1.36% at the first lock, in the
+       cases at 11 + 2^-12, 11 + 1 - 2^-12, 11.02 and 6.02), ``missing_stop``
+       18 and ``hold_window`` 15 times in the steps that lose lock
    * - ``model_cpu_s``
      -
-     - 175, and about 30 for the Verilator build
+     - 167, and about 30 for the Verilator build
 
 The jitter split uses the example file's placeholder noise figures, so only
 the total and the deterministic part say something about the logic at this

@@ -3,10 +3,11 @@ Relock failures after large fraction steps
 
 The relock case (each step from its own cold start at N = 10.3966, band 4 at
 mid-code, tt example parameters, model) relocked within 1.5 to 1.6 us after
-steps of 1 MHz either way and 50 MHz up, in 3.4 us after 100 MHz up and in
-9.7 us after 100 MHz down. After 50 MHz down the loop lost lock: missing stops
-came in lock about 170 cycles after the write, when the retuned code and the
-new N took effect, and the sequencer restarted the calibration.
+steps of 1 MHz either way and 50 MHz up, in 3.3 us after 100 MHz up, and in
+10.0 and 9.8 us after 50 and 100 MHz down. On the steps down a stop went
+missing in lock about 170 cycles after the write, when the retuned code and
+the new N took effect. With the logic before its latest path changes, the
+50 MHz step down lost lock there and the sequencer restarted the calibration.
 
 With the DAC's gain scaled by 0.9 or 1.1 after calibration (about the code in
 use, so the frequency does not jump), steps of 1 MHz still relock in 1.6 us,
