@@ -185,3 +185,16 @@ def test_cold_case_waits_for_lock(params):
     lines = case.text().splitlines()
     assert lines[-2].split()[1] == "wait_lock"
     assert lines[-1] == "100 finish"
+
+
+@pytest.mark.parametrize("step_s, name", [(9.9e-9, "missing_stop"), (7.3e-9, "hold_window")])
+def test_late_stop_in_lock_is_asserted(params, verilator, step_s, name):
+    # a DCO phase step that puts the stop after the next start, or into the capture of its bank
+    case = modelrun.Case(f"late_{name}", presets=modelrun.calibrated_words(params, 11.99))
+    case.add(0, "preset")
+    case.add(0, "target", 11.99)
+    case.add(400, "dco_step", step_s)
+    case.add(420, "finish")
+    run = modelrun.run_case(verilator, params, case)
+    assert name in {found for _, found, _ in run.assertions}
+    assert all(cycle > 400 for cycle, _, _ in run.assertions)
