@@ -209,6 +209,7 @@ class Run:
     locks: list
     end_cycle: int
     holds: int
+    out_of_range: int
     cpu_s: float
 
 
@@ -237,8 +238,8 @@ def read_log(path):
                 locks.append(int(fields[1]))
             elif fields[0] == "a" and len(fields) >= 3:
                 assertions.append((int(fields[1]), fields[2], " ".join(fields[3:])))
-            elif fields[0] == "end" and len(fields) == 4:
-                end = (int(fields[1]), int(fields[2]), int(fields[3]))
+            elif fields[0] == "end" and len(fields) == 5:
+                end = (int(fields[1]), int(fields[2]), int(fields[3]), int(fields[4]))
             else:
                 raise ValueError("unknown line")
         except ValueError as error:
@@ -252,7 +253,7 @@ def read_log(path):
                band=table[:, 3].astype(int), dac=table[:, 4].astype(int), missing=table[:, 5].astype(int),
                interval_s=table[:, 6] * 1e-12,
                samples=np.array(samples), reads=reads, assertions=assertions, tc_errors=tc_errors,
-               locks=locks, end_cycle=end[0], holds=end[2], cpu_s=0.0)
+               locks=locks, end_cycle=end[0], holds=end[2], out_of_range=end[3], cpu_s=0.0)
 
 
 def run_case(folder, params, case):

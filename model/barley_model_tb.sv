@@ -608,7 +608,7 @@ module barley_model_tb;
             clk_ref = 1'b0;
             execute();
             if (finishing) begin
-                $fdisplay(log_file, "end %0d %0d %0d", cycle, failures, tdc.hold_violations);
+                $fdisplay(log_file, "end %0d %0d %0d %0d", cycle, failures, tdc.hold_violations, tdc.out_of_range);
                 $fclose(log_file);
                 $finish;
             end

@@ -30,12 +30,10 @@ module barley_tdc_model #(
     bit  nonlinear_on;
 
     // counts read by the testbench
-    int  conversions;
     int  missing_stops;
     int  hold_violations;
     int  out_of_range;
     real last_interval_s;
-    real last_error_s;
 
     logic [11:0] bank_fine [2];
     logic [4:0]  bank_coarse_a [2];
@@ -51,14 +49,21 @@ module barley_tdc_model #(
     real edge_s [POSITIONS];
 
     task automatic prepare();
+        real slope;
         real mean;
+        real spread;
+        slope  = 0.0;
+        spread = 0.0;
+        for (int p = 0; p < POSITIONS; p++) begin
+            slope  += (p - 0.5 * (POSITIONS - 1)) * (transitions_s[p] - transitions_s[0]);
+            spread += (p - 0.5 * (POSITIONS - 1)) * (p - 0.5 * (POSITIONS - 1));
+        end
+        slope /= spread;
         mean = 0.0;
         for (int p = 0; p < POSITIONS; p++)
-            mean += transitions_s[p] - transitions_s[0] - p * step_s;
-        mean /= POSITIONS;
+            mean += (transitions_s[p] - transitions_s[0] - p * slope) / POSITIONS;
         for (int p = 0; p < POSITIONS; p++)
-            edge_s[p] = nonlinear_on ? p * step_s + transitions_s[p] - transitions_s[0] - p * step_s - mean
-                                     : p * step_s;
+            edge_s[p] = p * step_s + (nonlinear_on ? transitions_s[p] - transitions_s[0] - p * slope - mean : 0.0);
     endtask
 
     function automatic real gauss();
@@ -73,7 +78,6 @@ module barley_tdc_model #(
             bank_coarse_b[b] = 5'd0;
             bank_done[b]     = 1'b0;
         end
-        conversions     = 0;
         missing_stops   = 0;
         hold_violations = 0;
         out_of_range    = 0;
@@ -123,7 +127,6 @@ module barley_tdc_model #(
     always @(posedge stop)
         if (run && active) begin
             active = 1'b0;
-            conversions++;
             last_interval_s = $realtime * 1e-12 - start_s;
             if (last_interval_s > range_s)
                 out_of_range++;
@@ -144,7 +147,6 @@ module barley_tdc_model #(
             for (int p = 1; p < POSITIONS; p++)
                 if (rest >= edge_s[p])
                     position = p;
-            last_error_s = (lap * POSITIONS + position + 0.5) * step_s - interval;
 
             if (interval < 0.0) begin
                 load_fine     = 12'd0;

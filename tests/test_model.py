@@ -81,7 +81,7 @@ def write_log(path, lines):
 
 def test_log_parsing(tmp_path):
     lines = ["# header", "c 10 -1.5 0 3 400 0 2400.5", "c 11 -1.25 1 3 401 0 2410.0", "p 1 0.5", "r 5 12145", "t 11 0.00035",
-             "l 11", "a 11 dac_rail dac 0", "end 12 1 4"]
+             "l 11", "a 11 dac_rail dac 0", "end 12 1 4 2"]
     run = modelrun.read_log(write_log(tmp_path / "model.log", lines))
     assert list(run.cycles) == [10, 11]
     assert list(run.lock) == [0, 1]
@@ -89,14 +89,15 @@ def test_log_parsing(tmp_path):
     assert run.tc_errors == [(11, 0.00035)]
     assert run.locks == [11]
     assert run.holds == 4
+    assert run.out_of_range == 2
 
 
 @pytest.mark.parametrize("lines", [
     ["c 10 -1.5 0 3 400 0 2400.5"],
-    ["c 10 -1.5 0 3 400 0 2400.5", "x 1", "end 11 0 0"],
-    ["c 10 -1.5 0 3 400 0", "end 11 0 0"],
-    ["c 10 -1.5 0 3 400 0 2400.5", "a 10 dac_rail dac 0", "end 11 0 0"],
-    ["c 10 -1.5 0 3 400 0 2400.5", "end 11 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "x 1", "end 11 0 0 0"],
+    ["c 10 -1.5 0 3 400 0", "end 11 0 0 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "a 10 dac_rail dac 0", "end 11 0 0 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "end 11 0 0"],
 ])
 def test_garbled_log_fails(tmp_path, lines):
     with pytest.raises(ModelError):

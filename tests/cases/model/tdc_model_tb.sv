@@ -95,6 +95,15 @@ module tdc_model_tb;
             $display("hold violations counted %0d, expected 1", tdc.hold_violations);
         end
 
+        // position 5 begins half a step late in every lap, so its first half reads as position 4
+        tdc.nonlinear_on = 1'b1;
+        tdc.transitions_s[5] = 110e-12;
+        tdc.prepare();
+        convert(900.0 + 105.0, 0, 4, 1'b1);
+        convert(900.0 + 112.0, 0, 5, 1'b1);
+        convert(900.0 + 20.0 * 29 + 5.0, 0, 28, 1'b1);
+        convert(900.0 + 20.0 * 29 + 12.0, 0, 29, 1'b1);
+
         $display("errors %0d", errors);
         $finish;
     end
