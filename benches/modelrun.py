@@ -3,6 +3,7 @@ import math
 import resource
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -394,7 +395,7 @@ COLD_RATIOS = (6.02, 6.99, 11.02, 11.99)
 JITTER_RATIO = 11.99
 BANDWIDTH_RATIOS = (11.99, 6.02)
 BANDWIDTH_TARGET_HZ = 2e6
-LOCK_LIMIT_CYCLES = 200000
+LOCK_LIMIT_CYCLES = 150000
 TRACK_CYCLES = 400
 STEP_CYCLES = 500
 STEP_COUNT = 4
@@ -621,7 +622,16 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
         build(folder)
     found, runs = {}, []
 
-    if "cold" in cases:
+    # A case that fails leaves its own figures without a value and the others still run.
+    def attempt(names, work):
+        try:
+            work()
+        except (ModelError, meas.MeasurementError) as error:
+            print(f"model case failed: {error}", file=sys.stderr)
+            for name in names:
+                found.setdefault(name, None)
+
+    def cold():
         locked = 0
         for ratio in COLD_RATIOS:
             run, cycles, held = cold_start(params, folder, ratio)
@@ -630,8 +640,9 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
             locked += cycles is not None and held
         found["cold_locks"] = locked
 
-    transfer = None
-    if "bandwidth" in cases or "jitter" in cases:
+    transfer = []
+
+    def loop_response():
         # the row takes the point farthest from its target, at both ends of the output range
         spread, peaks = {}, {}
         for ratio in BANDWIDTH_RATIOS:
@@ -642,7 +653,7 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
             spread[ratio] = abs(math.log(bandwidth_hz / BANDWIDTH_TARGET_HZ))
             peaks[ratio] = peaking
             if ratio == JITTER_RATIO:
-                transfer = response
+                transfer.extend(response)
                 tc_errors = [error for _, error in run.tc_errors]
                 if tc_errors:
                     found["tc_error_pct"] = 100 * tc_errors[-1]
@@ -650,17 +661,19 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
         found["bandwidth_mhz"] = found[f"bandwidth_mhz_{_name(farthest)}"]
         found["peaking_db"] = meas.worst_case(peaks)[1]
 
-    if "jitter" in cases:
+    def integrated_jitter():
+        if not transfer:
+            raise ModelError("jitter needs the loop response of the bandwidth case")
         more, figures_found = jitter(params, folder, *transfer)
-        runs += more
+        runs.extend(more)
         found.update(figures_found)
 
-    if "spur" in cases:
+    def spurs():
         more, figures_found = spur_sweep(params, folder)
-        runs += more
+        runs.extend(more)
         found.update(figures_found)
 
-    if "relock" in cases:
+    def relocks():
         times = []
         for gain in gains:
             for step_hz in RELOCK_STEPS_HZ:
@@ -671,6 +684,17 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
         # a step that never relocks leaves the row without a figure, so the row fails
         found["relock_failures"] = sum(time is None for time in times)
         found["relock_us"] = None if found["relock_failures"] else max(times)
+
+    if "cold" in cases:
+        attempt(["cold_locks"], cold)
+    if "bandwidth" in cases or "jitter" in cases:
+        attempt(["bandwidth_mhz", "peaking_db"], loop_response)
+    if "jitter" in cases:
+        attempt(["jitter_ps"], integrated_jitter)
+    if "spur" in cases:
+        attempt(["spur_dbc", "spur_no_inl_dbc", "spur_no_dither_dbc"], spurs)
+    if "relock" in cases:
+        attempt(["relock_us"], relocks)
 
     found["assertions"] = sum(len(run.assertions) for run in runs)
     found["model_cpu_s"] = sum(run.cpu_s for run in runs)

@@ -460,10 +460,11 @@ module barley_model_tb;
         read  = 1'b0;
         while (next_command < command_count && command_cycle[next_command] <= cycle - cycle_base) begin
             if (command_op[next_command] == OP_WAIT_LOCK) begin
-                if (!lock && cycle - cycle_base < command_cycle[next_command] + command_data[next_command])
+                if (!lock && !core.sequencer.calibration_fail
+                    && cycle - cycle_base < command_cycle[next_command] + command_data[next_command])
                     break;
                 if (!lock) begin
-                    fail("no_lock", "before the case's time-out");
+                    fail("no_lock", core.sequencer.calibration_fail ? "calibration failed" : "time-out");
                     finishing = 1'b1;
                 end
                 $fdisplay(log_file, "l %0d", cycle);

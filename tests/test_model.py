@@ -199,3 +199,13 @@ def test_late_stop_in_lock_is_asserted(params, verilator, step_s, name):
     run = modelrun.run_case(verilator, params, case)
     assert name in {found for _, found, _ in run.assertions}
     assert all(cycle > 400 for cycle, _, _ in run.assertions)
+
+
+def test_calibration_failure_ends_the_cold_start(params, verilator):
+    # every band at half its frequency leaves 1.2 GHz out of reach
+    slow = copy.deepcopy(params)
+    slow["dco"]["f_hz"] = [[value / 2 for value in row] for row in params["dco"]["f_hz"]]
+    run, cycles, held = modelrun.cold_start(slow, verilator, 11.99)
+    assert cycles is None and not held
+    assert run.assertions[-1][1:] == ("no_lock", "calibration failed")
+    assert run.end_cycle < modelrun.LOCK_LIMIT_CYCLES
