@@ -47,7 +47,7 @@ A conversion of interval ``t`` with dither word ``d`` reads the ring time
 ``u = t + latency_s - d * dither_step_s``, plus comparator noise. The lap
 ``m`` and position ``p`` are found from the position edges ``p * step_s +
 inl[p]`` of one ring period of ``24 * step_s``, where ``inl`` is
-``transitions_s`` less its mean slope and mean. For a linear line the code
+``transitions_s`` less its fitted slope and its mean. For a linear line the code
 ``24 m + p`` is ``floor(u / step_s)``, so code 0 begins at the interval
 ``-latency_s``.
 
@@ -66,9 +66,9 @@ inl[p]`` of one ring period of ``24 * step_s``, where ``inl`` is
      - cleared in the bank that a conversion writes when it starts, set when
        that bank is written
    * - bank
-     - the start edge samples ``bank`` and the conversion writes the other
-       bank 0.5 ns after its stop; the outputs show the bank that ``bank``
-       selects
+     - The start edge samples ``bank``, and the conversion writes the other
+       bank 0.5 ns after its stop. The outputs show the bank that ``bank``
+       selects.
    * - rest state
      - a conversion whose ``u`` is negative writes position 23 with both
        counters clear
@@ -88,8 +88,8 @@ testbench as one key a line. Every key below is required.
    * - Key
      - Use in the model
    * - ``dco.bands``, ``dco.codes``, ``dco.f_hz``
-     - tuning table; a band that the sequencer selects and the table lacks
-       stops the run
+     - Tuning table. A band that the sequencer selects and the table lacks
+       stops the run.
    * - ``dco.step_tau_s``
      - first-order settling of the frequency after a code step
    * - ``dco.period_jitter_s``
@@ -129,14 +129,14 @@ holds one command a line, with the reference cycle at which it acts.
    * - Command
      - Action
    * - ``write A D``, ``read A``
-     - one bus access; read data is logged a cycle later
+     - One bus access. Read data is logged a cycle later.
    * - ``preset``
      - load ``presets.txt`` (the words of ``benches/meas/presets.py``) as the
        cosimulation wrapper does, start in closed-loop tracking and place the
        first divided edge at its lock point
    * - ``wait_lock L``
-     - hold the later commands until lock, or fail after ``L`` cycles; later
-       cycles count from the lock
+     - Hold the later commands until lock, or fail after ``L`` cycles or on a
+       calibration failure. Later cycles count from the lock.
    * - ``ref_step S``, ``dco_step S``
      - delay every later reference or DCO edge by ``S`` seconds
    * - ``dac_gain G``
@@ -231,18 +231,19 @@ cycles before the step taken off.
      - cold start from reset with all noise on, time from reset release to
        the lock flag, and the number of starts that lock and hold it
    * - ``bandwidth_mhz``, ``peaking_db`` (and each point's own figure)
-     - at N = 11.99 and 6.02, four reference steps of half a DCO period,
+     - At N = 11.99 and 6.02, four reference steps of half a DCO period,
        alternately up and down, 500 cycles apart, with the background trims
-       frozen; the averaged step response gives the closed-loop transfer, and
-       the rows take the point farther from 2 MHz and the larger peaking
+       frozen. The averaged step response gives the closed-loop transfer, and
+       the rows take the point farther from 2 MHz and the larger peaking.
    * - ``jitter_ps``, ``jitter_deterministic_ps``
-     - 400 us of phase at N = 11.99, 400 cycles after lock, with every noise
-       source on and with none; Hann PSD integrated from 10 kHz to 50 MHz
+     - 400 us of phase at N = 11.99, from 400 cycles after lock, with every
+       noise source on and with none, as a Hann PSD integrated from 10 kHz to
+       50 MHz
    * - ``jitter_dco_ps``, ``jitter_dac_ps``, ``jitter_tdc_ps``,
        ``jitter_dac_step_ps``, ``jitter_cancel_ps``
-     - each source's noise through the measured transfer (1 - H for the DCO
-       and DAC, H for the TDC), integrated over the same band; the DAC step
-       and cancellation residue are taken as white
+     - Each source's noise through the measured transfer (1 - H for the DCO
+       and DAC, H for the TDC), integrated over the same band. The DAC step
+       and the cancellation residue are taken as white.
    * - ``spur_dbc``, ``spur_fraction``
      - worst tone from 20 kHz to 50 MHz (flat-top window, 400 us, no random
        noise) over N = 11 plus 2^-12, 1/2 - 2^-12, 1/2 + 2^-12, 1 - 2^-12,
@@ -251,12 +252,12 @@ cycles before the step taken off.
      - the same over the three fractions near 0, 1/2 and 1, with the INL table
        or the start dither off
    * - ``relock_us``, ``relock_failures`` (and each step's own figure)
-     - from lock at mid-code of the highest band that holds the steps
-       between codes 128 and 895, a fraction step of 1, 50 and 100 MHz up and
-       down, with the DAC's gain scaled by 1, 0.9 and 1.1; time from the write
-       until the phase stays within T / 16 to the end of a 12 us segment, with
-       lock set at its end; a step that does not relock leaves ``relock_us``
-       without a value
+     - A fraction step of 1, 50 and 100 MHz up and down from lock at
+       mid-code of the highest band that holds the steps between codes 128
+       and 895, with the DAC's gain scaled by 1, 0.9 and 1.1. The time runs
+       from the write until the phase stays within T / 16 to the end of a
+       12 us segment, and lock must be set at its end. A step that does not
+       relock leaves ``relock_us`` without a value.
    * - ``tc_error_pct``, ``assertions``, ``model_cpu_s``
      - Tc error at the first lock of the 11.99 bandwidth case, failed
        assertions over every case, and simulator CPU time
