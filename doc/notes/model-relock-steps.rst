@@ -15,6 +15,14 @@ but every step of 50 or 100 MHz loses lock once the hold-off of 100 cycles
 ends. The feed-forward then leaves 5 to 10 MHz of frequency error, which gives
 more than Tc / 4 of phase error for longer than 16 cycles.
 
+On the steps down the retuned code is right (353 against 352 from the
+table), but the divided edge lands up to 1.6 T early in the first cycles after
+the retune. With q near -1 that puts the stop below the TDC's dead zone (the
+interval -latency_s, 0.67 ns at tt), and 8 or 9 of the first 30 conversions
+read the rest state (intervals down to 0.12 ns). The loop then takes about
+1000 cycles to pull the last period of phase in. The steps up keep every
+interval above 1.4 ns and settle within 20 cycles of the retune.
+
 Most of each relock time is the retune itself. About 160 cycles of serial
 arithmetic pass between the fraction write and the new N and code, and the
 model counts the relock time from the write. The causes of the failures lie in the sequencer (the timing of the divider restart
