@@ -28,7 +28,7 @@ CONTROL_INL_TABLE = 0x08
 CONTROL_TRIMS = 0x60
 CONTROL_ALL = 0x7F
 
-# calibration stand-in, as the logic's band search and gain measurement choose
+# ideal calibration, for presets and the jitter shares
 CODE_LOW, CODE_HIGH = 320, 700
 GAIN_SPAN = 128
 TC_LIMIT = 0.005
@@ -272,8 +272,8 @@ def run_case(folder, params, case):
     log = work / "model.log"
     if log.exists():
         log.unlink()
-    # Verilator starts every flop at one, so the first fall of rst_n reaches both reset synchronisers
-    # as an edge, as it does from the unknown state in Icarus.
+    # Verilator starts every flop at one, so that the first fall of rst_n reaches both reset
+    # synchronisers as an edge, as it does from the unknown state in Icarus
     command = [str(target), "+verilator+rand+reset+1"] if simulator == "verilator" else ["vvp", "-n", str(target)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
@@ -291,7 +291,7 @@ def _last_line(result):
     return lines[-1] if lines else f"exit {result.returncode}"
 
 
-# calibration stand-in
+# ideal calibration
 
 def band_table(params):
     dco = params["dco"]
@@ -455,8 +455,8 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     period = 1.0 / (ratio * REFERENCE_HZ)
     step = 0.5 * period
     case = cold_case(params, f"bandwidth_{_name(ratio)}", ratio, random_noise=False)
-    # The background trims would answer the steps themselves and move the lock point, so they are
-    # frozen at their calibrated values while the steps are applied.
+    # the background trims would answer the steps themselves and move the lock point, so they are
+    # frozen at their calibrated values while the steps are applied
     case.add(TRACK_CYCLES - 100, "write", ADDRESS["control"], CONTROL_ALL & ~CONTROL_TRIMS)
     first = TRACK_CYCLES
     for k in range(STEP_COUNT):
@@ -622,7 +622,7 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
         build(folder)
     found, runs = {}, []
 
-    # A case that fails leaves its own figures without a value and the others still run.
+    # a case that fails leaves its own figures without a value, and the others still run
     def attempt(names, work):
         try:
             work()

@@ -79,8 +79,8 @@ module barley_dco_model #(
         return base + dac_gain * (table_at(row, $itor(code)) - base) + offset_hz;
     endfunction
 
-    // The octave sources sum to a 1/f spectrum of fractional frequency. Their share is set so that
-    // the flicker term meets the white term at flicker_corner_hz.
+    // the octave sources sum to a 1/f spectrum of fractional frequency, scaled so that the flicker
+    // term meets the white term at flicker_corner_hz
     function automatic real flicker_step(real frequency, real period);
         real total;
         real octave_rms;
@@ -105,7 +105,7 @@ module barley_dco_model #(
     always begin
         wait (run);
 
-        // dac step settling
+        // code step settling
         target_hz = tuned_hz(band, dac);
         if (!started) begin
             settled_hz = target_hz;

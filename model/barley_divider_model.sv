@@ -17,8 +17,8 @@ module barley_divider_model (
         modulus = 12;
     end
 
-    // The word is taken on the third clock after the divided edge, as in the divider's own
-    // pipeline, so the logic has the time of three DCO periods to change it.
+    // the word is taken on the third clock after the divided edge, as in the divider's own
+    // pipeline, so the logic has three DCO periods to change it
     always @(posedge ck)
         if (run) begin
             count = count + 1;

@@ -411,8 +411,8 @@ module barley_model_tb;
         $fclose(file);
     endtask
 
-    // The first divided edge is placed where conversion 1 meets its expected code (q = 0), by a
-    // preloaded divider count and a delayed first DCO edge.
+    // the first divided edge is placed where conversion 1 meets its expected code (q = 0), by a
+    // preloaded divider count and a delayed first DCO edge
     task automatic align_start();
         real period;
         real target;
@@ -530,7 +530,7 @@ module barley_model_tb;
         end
     endtask
 
-    // reference clock; bus inputs change on its falling edge
+    // reference clock, bus inputs on its falling edge
     initial begin
         clk_ref = 1'b0;
         rst_n   = 1'b1;
@@ -645,8 +645,8 @@ module barley_model_tb;
         else fail("tc_error", detail);
     endtask
 
-    // Phase is sampled four times a reference period, an eighth of a period after the nominal
-    // edges so that no sample shares a time step with a clock edge.
+    // phase is sampled four times a reference period, an eighth of a period after the nominal
+    // edges, so that no sample shares a time step with a clock edge
     int    sample;
     real   theta;
     string detail;

@@ -14,8 +14,8 @@ module barley_tdc_model #(
     output logic        done
 );
 
-    // The bank is written this long after the stop, and the capture edge must not come
-    // within CAPTURE_SETUP_S of that write.
+    // the bank is written this long after the stop, and the capture edge must not come
+    // within CAPTURE_SETUP_S of that write
     localparam real LOAD_DELAY_S    = 0.5e-9;
     localparam real CAPTURE_SETUP_S = 0.1e-9;
 
@@ -45,7 +45,7 @@ module barley_tdc_model #(
     assign coarse_b = bank_coarse_b[bank];
     assign done     = bank_done[bank];
 
-    // position edges within a ring period, mean slope removed
+    // position edges within a ring period
     real edge_s [POSITIONS];
 
     task automatic prepare();
@@ -70,7 +70,7 @@ module barley_tdc_model #(
         return $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
     endfunction
 
-    // rest state of a line that never ran: position 23, counters clear
+    // rest state, position 23 with both counters clear
     initial begin
         for (int b = 0; b < 2; b++) begin
             bank_fine[b]     = 12'd0;
@@ -101,7 +101,7 @@ module barley_tdc_model #(
         load_s[1]    = -1.0;
     end
 
-    // conversion start; the bank read at this edge belongs to the previous conversion
+    // conversion start, while this edge captures the previous conversion's bank
     always @(posedge start)
         if (run) begin
             if ((load_pending && load_bank == int'(bank))
@@ -135,7 +135,7 @@ module barley_tdc_model #(
             if (noise_on)
                 interval += noise_s * gauss();
 
-            // lap and position, the lap rounded so that the first edge is its start
+            // lap and position
             ring = POSITIONS * step_s;
             lap  = $rtoi($floor(interval / ring));
             rest = interval - lap * ring;
