@@ -22,6 +22,26 @@ module barley_arith (
     assign trial   = {remainder, numerator[47]} - {1'b0, factor};
     assign partial = {1'b0, result[47:24]} + (result[0] ? {1'b0, factor} : 25'd0);
 
+    // the request is registered first and the operands on every cycle, so that start
+    // drives two flops rather than every operand register
+    logic        requested;
+    logic        request_divide;
+    logic [47:0] request_a;
+    logic [23:0] request_b;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            requested      <= 1'b0;
+            request_divide <= 1'b0;
+            request_a      <= 48'd0;
+            request_b      <= 24'd0;
+        end else begin
+            requested      <= start;
+            request_divide <= divide;
+            request_a      <= operand_a;
+            request_b      <= operand_b;
+        end
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             steps     <= 6'd0;
@@ -32,13 +52,14 @@ module barley_arith (
             remainder <= 24'd0;
             result    <= 48'd0;
         end else if (start) begin
-            busy      <= 1'b1;
-            dividing  <= divide;
-            steps     <= divide ? 6'd48 : 6'd24;
-            numerator <= operand_a;
-            factor    <= divide ? operand_b : operand_a[23:0];
+            busy <= 1'b1;
+        end else if (requested) begin
+            dividing  <= request_divide;
+            steps     <= request_divide ? 6'd48 : 6'd24;
+            numerator <= request_a;
+            factor    <= request_divide ? request_b : request_a[23:0];
             remainder <= 24'd0;
-            result    <= divide ? 48'd0 : {24'd0, operand_b};
+            result    <= request_divide ? 48'd0 : {24'd0, request_b};
         end else if (busy) begin
             steps <= steps - 6'd1;
             busy  <= steps != 6'd1;

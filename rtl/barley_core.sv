@@ -291,9 +291,9 @@ module barley_core (
     barley_tdc_calibration tdc_calibration (
         .clk                 (clk_calibration),
         .rst_n               (rst_n_ref),
-        .clear               (tdc_clear),
-        .run                 (tdc_run),
-        .compute             (tdc_compute),
+        .clear_request       (tdc_clear),
+        .run_request         (tdc_run),
+        .compute_request     (tdc_compute),
         .table_override      (override[OVERRIDE_TABLE]),
         .window_low          (window_low),
         .window_high         (window_high),

@@ -293,7 +293,7 @@ module barley_loop #(
 
     // both sums in one adder tree each; the increment is P shifted right by 7
     assign measured     = closed && valid_4 && done_4;
-    assign sum          = integral + 28'(product_high) * 28'sd64 + $signed({5'd0, product_low});
+    assign sum          = integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low});
     assign integral_sum = integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
     assign rising       = !product_high[22];
 

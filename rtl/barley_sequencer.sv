@@ -240,6 +240,8 @@ module barley_sequencer #(
     logic [2:0]  tries;
     logic [15:0] timer;
     logic [12:0] track_timer;
+    logic [19:0] table_delta;
+    logic [19:0] table_base;
     logic        frequency_good;
     logic [19:0] retune_code;
     logic [15:0] retune_tc;
@@ -297,7 +299,7 @@ module barley_sequencer #(
             case (step)
                 TARGET: begin
                     arith_start = 1'b1;
-                    arith_a     = {12'd0, n_word, 16'd0} << length >> 12;
+                    arith_a     = {12'd0, n_word, 16'd0};
                     arith_b     = 24'd786432;
                 end
                 PREDICT_MULTIPLY: begin
@@ -313,12 +315,12 @@ module barley_sequencer #(
                 end
                 KDCO_DIVIDE: begin
                     arith_start = 1'b1;
-                    arith_a     = {26'd0, table_counts[1] - table_counts[0], 8'd0} << length_short;
+                    arith_a     = {20'd0, table_delta, 8'd0};
                     arith_b     = {14'd0, table_high - table_low};
                 end
                 C0_DIVIDE: begin
                     arith_start = 1'b1;
-                    arith_a     = {22'd0, table_counts[0], 12'd0} << length_short;
+                    arith_a     = {16'd0, table_base, 12'd0};
                     arith_b     = {8'd0, kdco};
                 end
                 GAIN_MULTIPLY: begin
@@ -465,6 +467,8 @@ module barley_sequencer #(
             tries               <= 3'd0;
             timer               <= 16'd0;
             track_timer         <= 13'd0;
+            table_delta         <= 20'd0;
+            table_base          <= 20'd0;
             frequency_good      <= 1'b0;
             retune_code         <= 20'd0;
             retune_tc           <= 16'd0;
@@ -535,8 +539,8 @@ module barley_sequencer #(
                     // band search at mid-code, fastest band first
                     TARGET:
                         if (arith_ready) begin
-                            target       <= arith_result[20:0];
-                            count_target <= arith_result[19:4];
+                            target       <= 21'(arith_result[24:0] >> length_short);
+                            count_target <= 16'(arith_result[24:0] >> (length_short + 4'd4));
                             launched     <= 1'b0;
                             candidate    <= 5'd0;
                             search_bit   <= 3'd4;
@@ -663,6 +667,8 @@ module barley_sequencer #(
                     TABLE_WAIT:
                         if (count_done) begin
                             table_counts[measurement] <= count_last;
+                            table_delta               <= 20'(count_last - table_counts[0]) << length_short;
+                            table_base                <= 20'(table_counts[0]) << length_short;
                             if (measurement) begin
                                 launched <= 1'b0;
                                 step     <= KDCO_DIVIDE;

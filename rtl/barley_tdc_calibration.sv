@@ -2,9 +2,9 @@ module barley_tdc_calibration (
     input  logic         clk,
     input  logic         rst_n,
 
-    input  logic         clear,
-    input  logic         run,
-    input  logic         compute,
+    input  logic         clear_request,
+    input  logic         run_request,
+    input  logic         compute_request,
     input  logic         table_override,
     input  logic [9:0]   window_low,
     input  logic [9:0]   window_high,
@@ -25,6 +25,22 @@ module barley_tdc_calibration (
 );
 
     localparam integer FIRST_LAP_MINIMUM = 64;
+
+    // requests are taken a cycle late, from local flops that drive the whole table
+    logic clear;
+    logic run;
+    logic compute;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            clear   <= 1'b0;
+            run     <= 1'b0;
+            compute <= 1'b0;
+        end else begin
+            clear   <= clear_request;
+            run     <= run_request;
+            compute <= compute_request;
+        end
 
     // table storage, which holds the code-density counts while they are gathered
     logic [12:0] entry [0:47];
@@ -100,7 +116,7 @@ module barley_tdc_calibration (
     assign density_slot = conversion_first_lap ? 6'd24 + {1'b0, conversion_position} : {1'b0, conversion_position};
     assign lap_total = first_lap_table ? first_total : main_total;
     assign lap_base  = first_lap_table ? 6'd24 : 6'd0;
-    assign busy      = step != IDLE;
+    assign busy      = step != IDLE || compute;
 
     always_comb begin
         arith_start  = 1'b0;
