@@ -105,12 +105,6 @@ module barley_loop #(
     logic signed [17:0] dither_low;
     logic               dither_high;
     logic               carry_1;
-    logic [17:0]        tc_triple;
-    logic [5:0]         accumulator_high;
-    logic [5:0]         accumulator_low;
-
-    assign accumulator_high = started_cancel ? start_accumulator[11:6] : 6'd0;
-    assign accumulator_low  = started_cancel ? start_accumulator[5:0] : 6'd0;
     logic [11:0]        captured_fine;
     logic [4:0]         captured_coarse_a;
     logic [4:0]         captured_coarse_b;
@@ -126,7 +120,6 @@ module barley_loop #(
             dither_low        <= 18'sd0;
             dither_high       <= 1'b0;
             carry_1           <= 1'b0;
-            tc_triple         <= 18'd0;
             captured_fine     <= 12'd0;
             captured_coarse_a <= 5'd0;
             captured_coarse_b <= 5'd0;
@@ -135,12 +128,11 @@ module barley_loop #(
             cancel_1          <= 1'b0;
             dither_high_1     <= 1'b0;
         end else begin
-            part_high         <= tc * accumulator_high;
-            part_low          <= tc * accumulator_low;
-            tc_triple         <= {2'b00, tc} + {1'b0, tc, 1'b0};
+            part_high         <= tc * start_accumulator[11:6];
+            part_low          <= tc * start_accumulator[5:0];
             dither_low        <= gd * $signed({1'b0, start_dither[1:0]});
             dither_high       <= start_dither[2];
-            carry_1           <= start_carry && started_cancel;
+            carry_1           <= start_carry;
             captured_fine     <= fine;
             captured_coarse_a <= coarse_a;
             captured_coarse_b <= coarse_b;
@@ -180,8 +172,8 @@ module barley_loop #(
     end
 
     assign accumulator_product = {part_high, 6'd0} + {6'd0, part_low};
-    assign phase_base          = carry_1 ? tc_triple : {1'b0, tc, 1'b0};
-    assign phase_correction    = 18'((accumulator_product + 28'd2048) >> 12);
+    assign phase_base          = cancel_1 && carry_1 ? {2'b00, tc} + {1'b0, tc, 1'b0} : {1'b0, tc, 1'b0};
+    assign phase_correction    = cancel_1 ? 18'((accumulator_product + 28'd2048) >> 12) : 18'd0;
     assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
 
     logic [9:0]         measured_period;
