@@ -413,8 +413,8 @@ below come from behavioural models and not from transistors.
      - cold start at N = 11.99 through every state, band and predicted code,
        Tc within 0.5%, Gp within 3% of the rule, a 30 MHz fraction step in
        lock, a refused N in lock, a target no band reaches
-     - 12 of 12, lock after 14691 cycles with 1024-cycle counts, Tc 0.26%
-       high and Gp 0.9% low after the trim, no cycle without lock after the
+     - 12 of 12, lock after 14690 cycles with 1024-cycle counts, Tc 0.01%
+       low and Gp 0.9% low after the trim, no cycle without lock after the
        fraction step
    * - ``gains_tb``
      - Gp from the sequencer against hand-worked words for the Tc and Kdco

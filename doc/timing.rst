@@ -159,38 +159,36 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 9.74 ns (limit 8 ns, missed)
-     - 4.49 ns (limit 4 ns, missed)
+     - 8.93 ns (limit 8 ns, missed)
+     - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 3.21 ns
+     - 2.96 ns
      - 1.36 ns
 
-The synthesised logic holds 25707 cells, 2378 of them flip-flops, and
-192600 um2 of cell area. At ss_100C_1v60 these paths exceed 8 ns and 4 ns:
+The synthesised logic holds 25684 cells, 2524 of them flip-flops, and
+195000 um2 of cell area. At ss_100C_1v60, 47 endpoints miss, in three groups:
 
 .. list-table::
    :header-rows: 1
 
    * - Path
-     - Slack at ss (ns)
-   * - sampled a1 to the partial products of Tc a1
-     - -1.74
-   * - frequency-lock flag to the integrator
-     - -1.63
-   * - serial arithmetic, 48-bit shift and add, 33-bit trial subtraction
-     - -1.63
-   * - saturated e to the partial products of P
-     - -1.54
-   * - Tc to the expected code
-     - -1.06
-   * - integrator to the DAC word
-     - -0.85
-   * - e to the lock counters
-     - -0.80
-   * - MASH: dither bit to the first accumulator
-     - -0.49
-   * - MASH: first accumulator to the second
-     - -0.24
+     - Endpoints
+     - Worst slack at ss (ns)
+   * - stage 2, cancellation flag (fan-out 37 from one flop) through Tc a1 to
+       the expected code
+     - 35
+     - -0.93
+   * - MASH, first accumulator to the second accumulator and its carry
+     - 8
+     - -0.35
+   * - sequencer, operand selection
+     - 4
+     - -0.04
+
+The estimate maps each module on its own and does not buffer across module
+ports or resize after mapping, so the fan-out in the first row is left as
+one minimum flop. The flow's repair steps are expected to take that path, but
+the estimate does not show it, and the 8 ns and 4 ns aims are not met here.
 
 The design review's estimate of the earlier RTL, with the capture, decode,
 cancellation, both filter products and the clamp in one cycle, gave 38.8 ns
