@@ -25,7 +25,8 @@ Conversion n starts at reference edge n. Every step below is a register on
        stops conversion n) and the dither word of conversion n are sampled
    * - n+1
      - capture of the bank loaded by conversion n, and Tc a1 as two partial
-       products (a1 bits 16:8 and 7:0)
+       products of six bits of a1 each (a1 bits 16:5, the five low bits are
+       not sampled and change the expected code by at most 0.03 codes)
    * - n+2
      - transition-encoder decode with the INL table entry, and the expected
        code Tc (2 + q) + Gd d
