@@ -411,11 +411,12 @@ below come from behavioural models and not from transistors.
      - 9 of 9, lock at cycle 293, last 20 cycles within 0.02 T
    * - ``sequencer_tb``
      - cold start at N = 11.99 through every state, band and predicted code,
-       Tc within 0.5%, Gp within 3% of the rule, a 30 MHz fraction step in
-       lock, a refused N in lock, a target no band reaches
-     - 12 of 12, lock after 14690 cycles with 1024-cycle counts, Tc 0.01%
-       low and Gp 0.9% low after the trim, no cycle without lock after the
-       fraction step
+       open-loop Tc within 1%, INL table of an ideal converter, Tc within
+       0.5% after the trim, Gp within 3% of the rule, a 30 MHz fraction step
+       in lock, a refused N in lock, a target no band reaches
+     - 14 of 14, lock after 14690 cycles with 1024-cycle counts, open-loop
+       Tc 0.57% low, table within 0.22 codes, Tc 0.01% low and Gp 0.9% low
+       after the trim, no cycle without lock after the fraction step
    * - ``gains_tb``
      - Gp from the sequencer against hand-worked words for the Tc and Kdco
        of tt, ss and ff

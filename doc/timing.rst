@@ -43,6 +43,11 @@ edges over 128 reference cycles within one count of 128). Until then the
 expected code is 2 Tc and the integrator holds, so a phase word sampled while
 the divided edge crosses the reference edge never reaches the DAC.
 
+The open-loop period measurement runs with the DAC a few MHz above the
+target (12 codes by default), so it reads Tc low by the same share, 0.57% in
+``sequencer_tb``, and the background trim removes the rest once the loop
+tracks.
+
 The lock detector and the trims of Tc and Gd work on e at edge n+3. Lock is
 set after 64 measured cycles in a row with ``|e|`` below Tc / 16, and cleared
 after 16 in a row above Tc / 4 or after two missing stops in a row. The trims

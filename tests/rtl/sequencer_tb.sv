@@ -23,6 +23,8 @@ module sequencer_tb;
     localparam logic [5:0] GP          = 6'h0b;
     localparam logic [5:0] CALIBRATION = 6'h10;
     localparam logic [5:0] CHOSEN_CODE = 6'h1c;
+    localparam logic [5:0] INL_INDEX   = 6'h20;
+    localparam logic [5:0] INL_DATA    = 6'h21;
 
     logic        clk_ref = 1'b0;
     logic        rst_n;
@@ -144,8 +146,12 @@ module sequencer_tb;
     integer     lock_drops = 0;
     logic       watch_drops = 1'b0;
 
+    real tc_open_loop = 0.0;
+
     always @(posedge clk_ref) begin
         #1;
+        if (core.state == 4'd6 && last_state == 4'd5)
+            tc_open_loop = core.tc_measured / 256.0;
         if (core.state != last_state && states < 64) begin
             state_log[states] = core.state;
             states = states + 1;
@@ -244,6 +250,24 @@ module sequencer_tb;
         $display("tc %.3f codes against %.3f", tc_read, tc_true);
         check("tc within 0.5% after calibration and trim", tc_read / tc_true - 1.0 < 0.005
                                                          && 1.0 - tc_read / tc_true < 0.005);
+
+        // the open-loop measurement alone, and the code density of an ideal converter
+        $display("tc %.3f codes from the open-loop measurement", tc_open_loop);
+        check("open-loop tc within 1%", tc_open_loop / tc_true - 1.0 < 0.01 && 1.0 - tc_open_loop / tc_true < 0.01);
+        begin : table_check
+            real worst;
+            worst = 0.0;
+            for (int position = 0; position < 24; position++) begin
+                bus_write(INL_INDEX, 16'(position));
+                bus_read(INL_DATA, value);
+                if (value / 256.0 - position - 0.5 > worst)
+                    worst = value / 256.0 - position - 0.5;
+                if (position + 0.5 - value / 256.0 > worst)
+                    worst = position + 0.5 - value / 256.0;
+            end
+            $display("inl table within %.3f codes of an ideal converter", worst);
+            check("inl table of an ideal converter within 0.5 codes", worst < 0.5);
+        end
 
         // the proportional gain against the rule, with the secant between the table codes
         kdco_true = (true_frequency(chosen_band, chosen_code + 128)
