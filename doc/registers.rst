@@ -27,13 +27,14 @@ Register map
      - Function
    * - 0x00
      - ``CONTROL``
-     - 6:0
+     - 7:0
      - 0x7E
      - read, write
      - bit 0 runs the start-up sequence, bit 1 enables the start dither
        (``dith``), bit 2 enables the LSB dither of the MASH, bit 3 enables
        the INL table, bit 4 enables auto-relock, bit 5 enables the background
-       trim of Tc, bit 6 enables the learning of Gd
+       trim of Tc, bit 6 enables the learning of Gd, bit 7 sets the integral
+       path to Gp/64 instead of Gp/128
    * - 0x01
      - ``N_INTEGER``
      - 3:0
@@ -309,8 +310,9 @@ Fixed-point formats
      -
 
 The sequencer computes ``GP = 0.52 x 2 pi x 2 MHz / (TC x Kdco)`` and the
-integral path uses ``GP / 128``. Both follow from the latency of the pipeline
-(see the timing reference). ``GD`` is negative in normal use because the
+integral path uses ``GP / 128``. With ``CONTROL`` bit 7 set the factor is 0.50
+and the integral path ``GP / 64``. Both pairs follow from the latency of the
+pipeline (see the timing reference). ``GD`` is negative in normal use because the
 dither delays the start edge and so shortens the measured interval.
 
 Division ratio
@@ -419,5 +421,5 @@ below come from behavioural models and not from transistors.
        after the trim, no cycle without lock after the fraction step
    * - ``gains_tb``
      - Gp from the sequencer against hand-worked words for the Tc and Kdco
-       of tt, ss and ff
-     - 3 of 3, each within one LSB
+       of tt, ss and ff, and at tt with the integral path at Gp/64
+     - 4 of 4, each within one LSB

@@ -96,7 +96,12 @@ integral shift were therefore chosen again for this latency.
      - 1.93 MHz, 0.86 dB
      - 2.40 MHz, 0.80 dB
 
-The RTL uses F = 0.52 and k = 7. The sequencer computes
+The RTL uses F = 0.52 and k = 7 by default. The integral path then settles a
+frequency error with a time constant of about 128 reference cycles, so
+``loop_tb`` (1.2 MHz of initial error) reaches lock at cycle 293. ``CONTROL``
+bit 7 selects k = 6 with F = 0.50 (1.63 to 2.38 MHz, at most 1.83 dB with
+the 7% errors, 1.96 MHz and 1.70 dB nominal), which halves that time constant
+and gives lock at cycle 188 in the same testbench, at the cost of peaking. The sequencer computes
 ``GP = 1461746 x 2^12 / (TC x KDCO)`` in its own register units, which is the
 rule above with Kdco in units of 1144.4 Hz a code. These figures come from the
 sampled-loop formula, not from a simulation, and the model shows the

@@ -52,6 +52,7 @@ module barley_core (
     logic               auto_relock;
     logic               tc_trim_enable;
     logic               gd_learn_enable;
+    logic               integral_fast;
     logic [3:0]         n_integer;
     logic [15:0]        fraction;
     logic               n_commit;
@@ -151,6 +152,7 @@ module barley_core (
         .auto_relock        (auto_relock),
         .tc_trim_enable     (tc_trim_enable),
         .gd_learn_enable    (gd_learn_enable),
+        .integral_fast      (integral_fast),
         .n_integer          (n_integer),
         .fraction           (fraction),
         .n_commit           (n_commit),
@@ -219,6 +221,7 @@ module barley_core (
         .enable             (enable),
         .auto_relock        (auto_relock),
         .mash_dither_enable (mash_dither_enable),
+        .integral_fast      (integral_fast),
         .n_integer          (n_integer),
         .fraction           (fraction),
         .n_commit           (n_commit),
@@ -330,6 +333,7 @@ module barley_core (
         .gd_learn            (trims && gd_learn_enable && !override[OVERRIDE_GD]),
         .gd_step_shift       (gd_step_shift),
         .gp                  (gp),
+        .integral_fast       (integral_fast),
         .lock_shift          (lock_shift),
         .loss_shift          (loss_shift),
         .start_dither_enable (start_dither_enable),

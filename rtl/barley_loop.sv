@@ -20,6 +20,7 @@ module barley_loop #(
     input  logic               gd_learn,
     input  logic [3:0]         gd_step_shift,
     input  logic [15:0]        gp,
+    input  logic               integral_fast,
     input  logic [3:0]         lock_shift,
     input  logic [3:0]         loss_shift,
     input  logic               start_dither_enable,
@@ -291,10 +292,11 @@ module barley_loop #(
     logic               rail_low;
     logic               rising;
 
-    // both sums in one adder tree each; the increment is P shifted right by 7
+    // both sums in one adder tree each; the increment is P shifted right by 7, or by 6
     assign measured     = closed && valid_4 && done_4;
     assign sum          = integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low});
-    assign integral_sum = integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
+    assign integral_sum = integral_fast ? integral + 28'(product_high) + $signed({11'd0, product_low[22:6]})
+                                        : integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
     assign rising       = !product_high[22];
 
     always_comb begin

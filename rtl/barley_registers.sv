@@ -20,6 +20,7 @@ module barley_registers #(
     output logic               auto_relock,
     output logic               tc_trim_enable,
     output logic               gd_learn_enable,
+    output logic               integral_fast,
     output logic [3:0]         n_integer,
     output logic [15:0]        fraction,
     output logic               n_commit,
@@ -148,6 +149,7 @@ module barley_registers #(
             auto_relock         <= 1'b1;
             tc_trim_enable      <= 1'b1;
             gd_learn_enable     <= 1'b1;
+            integral_fast       <= 1'b0;
             n_integer           <= RESET_N_INTEGER;
             fraction            <= 16'd0;
             n_integer_staged    <= RESET_N_INTEGER;
@@ -186,6 +188,7 @@ module barley_registers #(
                         auto_relock         <= wdata[4];
                         tc_trim_enable      <= wdata[5];
                         gd_learn_enable     <= wdata[6];
+                        integral_fast       <= wdata[7];
                         if (wdata[2] != mash_dither_enable)
                             n_commit <= 1'b1;
                     end
@@ -246,7 +249,7 @@ module barley_registers #(
 
     always_comb
         case (addr)
-            ADDR_CONTROL:         read_word = {9'd0, gd_learn_enable, tc_trim_enable, auto_relock, inl_enable,
+            ADDR_CONTROL:         read_word = {8'd0, integral_fast, gd_learn_enable, tc_trim_enable, auto_relock, inl_enable,
                                                mash_dither_enable, start_dither_enable, enable};
             ADDR_N_INTEGER:       read_word = {12'd0, n_integer};
             ADDR_FRACTION:        read_word = fraction;

@@ -10,6 +10,7 @@ module barley_sequencer #(
     input  logic               enable,
     input  logic               auto_relock,
     input  logic               mash_dither_enable,
+    input  logic               integral_fast,
     input  logic [3:0]         n_integer,
     input  logic [15:0]        fraction,
     input  logic               n_commit,
@@ -115,6 +116,7 @@ module barley_sequencer #(
     localparam logic [9:0] SEARCH_CODE      = 10'd512;
     localparam logic [4:0] FREQUENCY_WINDOW = 5'd7;
     localparam logic [22:0] GAIN_CONSTANT   = 23'd1461746;
+    localparam logic [22:0] GAIN_FAST       = 23'd1405525;
 
     typedef enum logic [5:0] {
         IDLE, BIAS, TARGET, SEARCH_SET, SEARCH_WAIT, BRACKET_SET, BRACKET_WAIT,
@@ -331,7 +333,7 @@ module barley_sequencer #(
                 end
                 GAIN_DIVIDE: begin
                     arith_start = 1'b1;
-                    arith_a     = {13'd0, GAIN_CONSTANT, 12'd0};
+                    arith_a     = {13'd0, integral_fast ? GAIN_FAST : GAIN_CONSTANT, 12'd0};
                     arith_b     = arith_result[47:24] != 24'd0 ? 24'hff_ffff : arith_result[23:0];
                 end
                 ALIGN_DIVIDE: begin
@@ -738,7 +740,7 @@ module barley_sequencer #(
                         end
                     end
 
-                    // Gp = 0.52 x 2 pi x 2 MHz / (Tc Kdco)
+                    // Gp = 0.52 x 2 pi x 2 MHz / (Tc Kdco), 0.50 with the integral path at Gp/64
                     GAIN_MULTIPLY:
                         if (arith_ready) begin
                             launched <= 1'b0;

@@ -154,6 +154,17 @@ def test_sampled_loop_known_cases():
         presets.sampled_loop(0.52, dac_edge=0)
 
 
+def test_fast_integral_gains():
+    gp, gi = presets.loop_gains(41.70, 230e3, integral_fast=True)
+    assert gp == pytest.approx(0.50 * 2 * math.pi * 2e6 / (41.70 * 230e3), rel=1e-12)
+    assert gi == pytest.approx(gp / 64, rel=1e-12)
+    assert presets.gain_word(10675, 201, integral_fast=True) == 2683
+    for error in (1.07 ** 2, 1.0, 1.07 ** -2):
+        bandwidth, peaking = presets.sampled_loop(presets.FAST_LOOP_FACTOR, error,
+                                                  integral_shift=presets.FAST_INTEGRAL_SHIFT)
+        assert 1.5e6 < bandwidth < 2.5e6 and peaking < 2.0
+
+
 def test_gain_word_matches_the_rule():
     tc_word = round(41.70 * 256)
     kdco_word = round(230e3 * presets.KDCO_SCALE)

@@ -6,6 +6,10 @@ import numpy as np
 BANDWIDTH_HZ = 2e6
 SAMPLED_LOOP_FACTOR = 0.52
 INTEGRAL_SHIFT = 7
+
+# CONTROL bit 7 puts the integral path at Gp/64, with its own factor
+FAST_LOOP_FACTOR = 0.50
+FAST_INTEGRAL_SHIFT = 6
 REFERENCE_HZ = 100e6
 COUNT_MODULUS = 12
 COUNT_LENGTH = 12
@@ -25,6 +29,7 @@ KDCO_SCALE = 2 ** (COUNT_LENGTH + 8) / (COUNT_MODULUS * REFERENCE_HZ)
 
 # the logic's own constant, 0.52 x 2 pi x 2 MHz x 2^28 / (12 x 100 MHz)
 GAIN_CONSTANT = 1461746
+GAIN_FAST = 1405525
 
 CONTROL_ENABLE = 0x01
 CONTROL_START_DITHER = 0x02
@@ -33,6 +38,7 @@ CONTROL_INL_TABLE = 0x08
 CONTROL_AUTO_RELOCK = 0x10
 CONTROL_TC_TRIM = 0x20
 CONTROL_GD_LEARN = 0x40
+CONTROL_INTEGRAL_FAST = 0x80
 
 OVERRIDE_DAC = 0x02
 
@@ -46,7 +52,8 @@ OVERRIDE_DAC = 0x02
 #   band       DCO band
 #   dac_start  DAC code, and the integrator's value
 #   tc         oscillator period in TDC codes, 8 fractional bits
-#   gp         proportional gain, 12 fractional bits; the integral path is Gp/128
+#   gp         proportional gain, 12 fractional bits; the integral path is Gp/128,
+#              or Gp/64 with CONTROL bit 7
 #   gd         TDC codes a step of the start dither, signed, 8 fractional bits
 #   kdco       DAC gain in units of 1144.4 Hz a code, for a retune in lock
 #   c0         fixed base of the DAC in codes, f = Kdco (code + c0)
@@ -56,12 +63,14 @@ ORDER = ("control", "override", "n_integer", "fraction", "band", "dac_start", "t
          "gd", "kdco", "c0")
 
 
-def loop_gains(tc_codes, kdco_hz_per_code):
+def loop_gains(tc_codes, kdco_hz_per_code, integral_fast=False):
     """Proportional and integral gains in DAC codes a TDC code."""
     tc_codes = _positive(tc_codes, "tc_codes")
     kdco_hz_per_code = _positive(kdco_hz_per_code, "kdco_hz_per_code")
-    gp = SAMPLED_LOOP_FACTOR * 2 * math.pi * BANDWIDTH_HZ / (tc_codes * kdco_hz_per_code)
-    return gp, gp / 2 ** INTEGRAL_SHIFT
+    factor, shift = ((FAST_LOOP_FACTOR, FAST_INTEGRAL_SHIFT) if integral_fast
+                     else (SAMPLED_LOOP_FACTOR, INTEGRAL_SHIFT))
+    gp = factor * 2 * math.pi * BANDWIDTH_HZ / (tc_codes * kdco_hz_per_code)
+    return gp, gp / 2 ** shift
 
 
 def sampled_loop(factor, gain_error=1.0, integral_shift=INTEGRAL_SHIFT, dac_edge=DAC_EDGE,
@@ -86,11 +95,12 @@ def sampled_loop(factor, gain_error=1.0, integral_shift=INTEGRAL_SHIFT, dac_edge
     return float(f[above[-1]]), float(20 * np.log10(closed.max()))
 
 
-def gain_word(tc_word, kdco_word):
+def gain_word(tc_word, kdco_word, integral_fast=False):
     """GP word that the sequencer computes from its TC and KDCO words."""
     if tc_word <= 0 or kdco_word <= 0:
         raise ValueError("tc_word and kdco_word must be positive")
-    return min(0xFFFF, (GAIN_CONSTANT << COUNT_LENGTH) // (tc_word * kdco_word))
+    constant = GAIN_FAST if integral_fast else GAIN_CONSTANT
+    return min(0xFFFF, (constant << COUNT_LENGTH) // (tc_word * kdco_word))
 
 
 def split_n(n):
@@ -106,7 +116,8 @@ def split_n(n):
 
 def register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
                    gd_codes_per_step, dither=True, mash_dither=True, loop=True,
-                   dac_override=False, trims=True, inl_table=True, auto_relock=False):
+                   dac_override=False, trims=True, inl_table=True, auto_relock=False,
+                   integral_fast=False):
     """Register values, by preset name, in the register encodings.
 
     With loop set, the sequencer starts in closed-loop tracking, frequency
@@ -119,7 +130,7 @@ def register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
     frac = _word(frac, "frac", 0xFFFF)
     _check_n(n_int, frac)
 
-    gp, _ = loop_gains(tc_codes, kdco_hz_per_code)
+    gp, _ = loop_gains(tc_codes, kdco_hz_per_code, integral_fast)
     gd = float(gd_codes_per_step)
     if not math.isfinite(gd):
         raise ValueError(f"gd_codes_per_step is not finite: {gd}")
@@ -130,6 +141,7 @@ def register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
     control |= CONTROL_INL_TABLE if inl_table else 0
     control |= CONTROL_AUTO_RELOCK if auto_relock else 0
     control |= (CONTROL_TC_TRIM | CONTROL_GD_LEARN) if trims else 0
+    control |= CONTROL_INTEGRAL_FAST if integral_fast else 0
 
     target_hz = (n_int + frac / 65536) * REFERENCE_HZ
     c0 = round(target_hz / kdco_hz_per_code) - dac_start
@@ -151,7 +163,8 @@ def register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
 
 def write_presets(path, band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
                   gd_codes_per_step, dither=True, mash_dither=True, loop=True,
-                  dac_override=False, trims=True, inl_table=True, auto_relock=False):
+                  dac_override=False, trims=True, inl_table=True, auto_relock=False,
+                  integral_fast=False):
     """Write presets.txt (into path when it is a folder) and return the words written.
 
     gd_codes_per_step is the change of code a dither step. The dither delays the
@@ -159,7 +172,7 @@ def write_presets(path, band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code
     """
     words = register_words(band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code,
                            gd_codes_per_step, dither, mash_dither, loop, dac_override,
-                           trims, inl_table, auto_relock)
+                           trims, inl_table, auto_relock, integral_fast)
     path = Path(path)
     if path.is_dir():
         path = path / "presets.txt"

@@ -173,6 +173,23 @@ module gains_tb;
                   core.state == 4'd7 && gp_logic - gp_words[corner] <= 1 && gp_words[corner] - gp_logic <= 1);
         end
 
+        // the integral path at Gp/64 takes the factor 0.50
+        rst_n = 1'b0;
+        #20000 rst_n = 1'b1;
+        repeat (4) @(posedge clk_ref);
+        bus_write(CALIBRATION, {8'd12, 4'd9, 4'(COUNT_LENGTH)});
+        bus_write(OVERRIDE, 16'h000d);
+        bus_write(BAND, 16'd8);
+        bus_write(TC, 16'd10675);
+        bus_write(KDCO, 16'd201);
+        write_n(11.99);
+        bus_write(CONTROL, 16'h0081);
+        for (int cycle = 0; cycle < 20000 && core.state != 4'd7 && core.state != 4'd15; cycle++)
+            @(posedge clk_ref);
+        bus_read(GP, value);
+        $display("tt with the integral at Gp/64: gp %0d against 2683 worked by hand", value);
+        check("gp at tt with the integral at Gp/64", core.state == 4'd7 && value >= 16'd2682 && value <= 16'd2684);
+
         $display("gains: %0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "gain test failed");
