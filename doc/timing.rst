@@ -170,14 +170,14 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 8.93 ns (limit 8 ns, missed)
+     - 9.40 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 2.96 ns
+     - 3.06 ns
      - 1.36 ns
 
-The synthesised logic holds 25684 cells, 2524 of them flip-flops, and
-195000 um2 of cell area. At ss_100C_1v60, 47 endpoints miss, in three groups:
+The synthesised logic holds 25567 cells, 2525 of them flip-flops, and
+193400 um2 of cell area. At ss_100C_1v60, 88 endpoints miss:
 
 .. list-table::
    :header-rows: 1
@@ -187,14 +187,31 @@ The synthesised logic holds 25684 cells, 2524 of them flip-flops, and
      - Worst slack at ss (ns)
    * - stage 2, cancellation flag (fan-out 37 from one flop) through Tc a1 to
        the expected code
-     - 35
-     - -0.93
-   * - MASH, first accumulator to the second accumulator and its carry
+     - 8
+     - -1.40
+   * - stage 4, saturated e to the partial products of P
+     - 11
+     - -1.17
+   * - stage 1, sampled a1 to the partial products of Tc a1
+     - 13
+     - -1.12
+   * - stage 5, integrator to the DAC word, the rail flags and itself
+     - 38
+     - -0.59
+   * - e to the lock counters
+     - 4
+     - -0.41
+   * - MASH, first accumulator to itself, to the second accumulator and to
+       the carries
      - 8
      - -0.35
-   * - sequencer, operand selection
-     - 4
-     - -0.04
+   * - sequencer, operand selection to its state
+     - 6
+     - -0.05
+
+Runs of the estimate on RTL that differs only in unrelated logic moved the
+worst reference-domain path between 8.9 and 9.7 ns, because ABC maps the
+multipliers differently each time.
 
 The estimate maps each module on its own and does not buffer across module
 ports or resize after mapping, so the fan-out in the first row is left as
