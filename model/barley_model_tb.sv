@@ -341,6 +341,7 @@ module barley_model_tb;
             core.registers.auto_relock         = word[4];
             core.registers.tc_trim_enable      = word[5];
             core.registers.gd_learn_enable     = word[6];
+            core.registers.integral_fast       = word[7];
             core.sequencer.divider_dither      = word[2];
             core.divider.dither_enable         = word[2];
             if (word[0]) begin
