@@ -276,41 +276,73 @@ Verilator), model, at the RTL of this tree.
      - Value
    * - ``lock_us_6p02`` / ``6p99`` / ``11p02`` / ``11p99``
      -
-     - 482.8 / 482.0 / 482.5 / 483.9 (all four hold lock)
+     - 483.1 / 484.6 / 481.7 / 482.2 (all four hold lock)
    * - ``bandwidth_mhz`` (N = 11.99, 6.02)
      - 1.5 to 2.5
-     - 2.44, 5.36 (missed, see the note on the loop gain set from the reset Tc)
+     - 2.39, 5.43 (missed, see the note on the loop gain set from the reset Tc)
    * - ``peaking_db`` (N = 11.99, 6.02)
      - at most 2
-     - 0.95, 3.48 (missed)
-   * - ``tc_error_pct`` at the first lock
-     -
-     - -0.08
+     - 0.81, 3.56 (missed)
+   * - ``tc_error_pct`` at the first lock (N = 11.99)
+     - 0.5 (assertion)
+     - -0.71
    * - ``jitter_ps``, estimate
      - at most 12
-     - 11.23, of which 11.03 with no random source
+     - 10.03, of which 7.93 with no random source
    * - ``jitter_dco_ps`` / ``dac`` / ``tdc`` / ``dac_step`` / ``cancel``, estimates
      -
-     - 3.51 / 5.99 / 1.29 / 2.80 / 0.01
-   * - ``spur_dbc`` (worst at 11 + 2^-12)
+     - 3.21 / 5.90 / 1.28 / 2.76 / 0.07
+   * - ``spur_dbc`` (worst at 11 + 1/2 + 2^-12)
      - at most -35
-     - -20.3 (missed, see the note on fractional spurs)
+     - -20.5 (missed, see the note on fractional spurs)
    * - ``spur_no_inl_dbc``, ``spur_no_dither_dbc``
      -
-     - -20.7, -20.5
+     - -21.8, -19.0
    * - ``relock_us``
      - at most 5
-     - no value: 8 of 18 steps do not relock (see the note on relock
-       failures); 1.5 to 1.6 for 1 MHz steps at every gain, 1.6 and 3.3 for
-       50 and 100 MHz up, 10.0 and 9.8 for 50 and 100 MHz down, unscaled DAC
+     - no value: 5 of 18 steps do not relock (see the note on relock
+       failures). With the DAC unscaled, 1.6 for 1 MHz steps, 1.7 and 5.9
+       for 50 and 100 MHz up, 9.9 and 8.1 for 50 and 100 MHz down.
    * - ``assertions``
      -
-     - 39: ``tc_error`` 6 times (down to -1.36% at the first lock, in the
-       cases at 11 + 2^-12, 11 + 1 - 2^-12, 11.02 and 6.02), ``missing_stop``
-       18 and ``hold_window`` 15 times in the steps that lose lock
+     - 54: ``tc_error`` 29 times (the first lock reads Tc 0.3 to 1.0% low),
+       ``missing_stop`` 15 and ``hold_window`` 10 times in the steps that lose
+       lock
    * - ``model_cpu_s``
      -
-     - 167, and about 30 for the Verilator build
+     - 121, and about 30 for the Verilator build
+
+.. list-table:: Worst tone of each spur case (dBc)
+   :header-rows: 1
+
+   * - N - 11
+     - INL table and dither on
+     - INL table off
+     - dither off
+   * - 2^-12
+     - -21.1
+     - -23.2
+     - -21.1
+   * - 1/2 - 2^-12
+     - -37.0
+     -
+     -
+   * - 1/2 + 2^-12
+     - -20.5
+     - -36.3
+     - -19.0
+   * - 1 - 2^-12
+     - -22.7
+     - -21.8
+     - -22.0
+   * - 0.2
+     - -50.1
+     -
+     -
+   * - 0.37
+     - -49.3
+     -
+     -
 
 The jitter split uses the example file's placeholder noise figures, so only
 the total and the deterministic part say something about the logic at this

@@ -2,9 +2,12 @@ Fractional spurs from the Tc trim and the DAC step
 ==================================================
 
 The spur sweep gave -20.3 dBc at a fraction of 2^-12 and -25.8 dBc at N =
-11.99 (tt example parameters, model), against the specification's -35 dBc.
-Neither spur moves with the TDC's nonlinearity: with a linear TDC, no random
-noise and the start dither on, the levels stay within 0.5 dB.
+11.99 (tt example parameters, model, logic before its integral option),
+against the specification's -35 dBc. Neither spur moves with the TDC's
+nonlinearity: with a linear TDC, no random noise and the start dither on, the
+levels stay within 0.5 dB. With the latest logic the worst tone is -20.5 dBc
+at 11 + 1/2 + 2^-12, where the INL table makes it worse (-36.3 dBc with the
+table off), and the fractions near 0 and 1 still give -21 to -23 dBc.
 
 Near an integer the phase word q creeps through its whole range once in 4096
 cycles, so it keeps one sign for about 2000 cycles. The background Tc trim
@@ -23,6 +26,11 @@ about 0.09 rad, which accounts for the level. The plan already names this
 source and its remedy (two more DAC bits, or a noise-shaped LSB clocked faster
 than the reference).
 
-Both are faults of the logic and the DAC, which the model only shows. The Tc
-trim needs a step that is much smaller, or a correlation with the mean of q
-removed, and the spur row stays missed until then.
+Near a half fraction the table is filled from a code density that the slow
+creep of the edge does not spread evenly over the ring, which would explain
+why the correction hurts there. This has not been followed further.
+
+These are faults of the logic and the DAC, which the model only shows. The Tc
+trim needs a much smaller step, or a correlation with the mean of q removed,
+the INL table needs a check of its fill near a half fraction, and the spur row
+stays missed until then.
