@@ -26,9 +26,7 @@ about 0.09 rad, which accounts for the level. The plan already names this
 source and its remedy (two more DAC bits, or a noise-shaped LSB clocked faster
 than the reference).
 
-Near a half fraction the table is filled from a code density that the slow
-creep of the edge does not spread evenly over the ring, which would explain
-why the correction hurts there. This has not been followed further.
+Why the INL table hurts near the half fraction has not been found.
 
 These are faults of the logic and the DAC, which the model only shows. The Tc
 trim needs a much smaller step, or a correlation with the mean of q removed,
