@@ -26,7 +26,13 @@ about 0.09 rad, which accounts for the level. The plan already names this
 source and its remedy (two more DAC bits, or a noise-shaped LSB clocked faster
 than the reference).
 
-Why the INL table hurts near the half fraction has not been found.
+Why the INL table hurts near the half fraction has not been found. Read over
+the bus after calibration, its 24 main entries lie up to 1.7 codes (N = 11.2)
+and 2.3 codes (N = 11.500244) from the centres of the model's positions,
+whose own INL is at most 0.4 codes, so the table adds more error than it
+removes. A longer TDC calibration (``CALIBRATION`` bits 7:4 at 12 or 14
+instead of 9) only moved the tone at 1/2 + 2^-12 from -20.5 to -22.9 and
+-23.5 dBc, and left the one at 2^-12 at -21 dBc.
 
 These are faults of the logic and the DAC, which the model only shows. The Tc
 trim needs a much smaller step, or a correlation with the mean of q removed,
