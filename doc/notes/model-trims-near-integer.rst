@@ -1,40 +1,52 @@
-Fractional spurs from the Tc trim and the DAC step
-==================================================
+Fractional spurs from the Tc trim and the INL table
+===================================================
 
-The spur sweep gave -20.3 dBc at a fraction of 2^-12 and -25.8 dBc at N =
-11.99 (tt example parameters, model, logic before its integral option),
-against the specification's -35 dBc. Neither spur moves with the TDC's
-nonlinearity: with a linear TDC, no random noise and the start dither on, the
-levels stay within 0.5 dB. With the latest logic the worst tone is -20.5 dBc
-at 11 + 1/2 + 2^-12, where the INL table makes it worse (-36.3 dBc with the
-table off), and the fractions near 0 and 1 still give -21 to -23 dBc.
+The spur sweep gives -20.5 dBc at 11 + 1/2 + 2^-12, -21.1 dBc at 11 + 2^-12
+and -22.7 dBc at 11 + 1 - 2^-12 (tt example parameters, model), against the
+specification's -35 dBc. The fractions 0.2 and 0.37 give -50 and -49 dBc.
 
-Near an integer the phase word q creeps through its whole range once in 4096
-cycles, so it keeps one sign for about 2000 cycles. The background Tc trim
+The same cases with the background Tc trim or the INL table turned off over
+``CONTROL`` show where the tones come from (no random noise, start dither on).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - everything on
+     - Tc trim off
+     - Tc trim and INL table off
+   * - 11 + 2^-12
+     - -21.1 dBc, 24.4 ps
+     - -28.8 dBc, 8.9 ps
+     - -42.2 dBc, 4.3 ps
+   * - 11 + 1/2 + 2^-12
+     - -20.5 dBc, 19.2 ps
+     - -25.3 dBc, 11.5 ps
+     - -43.5 dBc, 4.7 ps
+   * - 11.99
+     - -29.3 dBc, 7.9 ps
+     - -28.8 dBc, 8.1 ps
+     - -39.7 dBc, 4.7 ps
+
+The picoseconds are the record's integrated jitter from 10 kHz to 50 MHz.
+
+Near an integer or a half fraction the phase word q creeps through its range
+once in 4096 cycles, so it keeps one sign for about 2000 cycles. The Tc trim
 correlates the error with the sign of q and moves ``TC`` by ``e / 256`` codes
 a cycle, so it follows the loop's own residue for the whole half period and
-sets up a limit cycle at the fractional rate. With the trim off the same run
-gives -29.8 dBc, and the record's jitter falls from 25.6 to 8.1 ps. The trim
-also answers a reference phase step of half a period by moving ``TC`` about 2%,
-which shifts the lock point by 15% of the step (for this reason the bandwidth
-case freezes both trims while it applies its steps).
+sets up a limit cycle at the fractional rate. The trim also answers a
+reference phase step of half a period by moving ``TC`` about 2%, which shifts
+the lock point by 15% of the step (for this reason the bandwidth case freezes
+both trims while it applies its steps).
 
-At N = 11.99 the worst tone lies at 2 MHz and is the same with the trims off.
-It is the DAC's last bit toggling in a pattern set by the fraction. One code
-is about 360 kHz here, and a toggle of half a code at 2 MHz is a phase tone of
-about 0.09 rad, which accounts for the level. The plan already names this
-source and its remedy (two more DAC bits, or a noise-shaped LSB clocked faster
-than the reference).
+Read over the bus after calibration, the 24 main entries of the INL table lie
+up to 1.7 codes (N = 11.2) and 2.3 codes (N = 11.500244) from the centres of
+the model's positions, whose own INL is at most 0.4 codes, so the table adds
+more error than it removes. A longer TDC calibration (``CALIBRATION`` bits 7:4
+at 12 or 14 instead of 9) moved the tone at 1/2 + 2^-12 only to -22.9 and
+-23.5 dBc. Why the fill goes wrong has not been found.
 
-Why the INL table hurts near the half fraction has not been found. Read over
-the bus after calibration, its 24 main entries lie up to 1.7 codes (N = 11.2)
-and 2.3 codes (N = 11.500244) from the centres of the model's positions,
-whose own INL is at most 0.4 codes, so the table adds more error than it
-removes. A longer TDC calibration (``CALIBRATION`` bits 7:4 at 12 or 14
-instead of 9) only moved the tone at 1/2 + 2^-12 from -20.5 to -22.9 and
--23.5 dBc, and left the one at 2^-12 at -21 dBc.
-
-These are faults of the logic and the DAC, which the model only shows. The Tc
-trim needs a much smaller step, or a correlation with the mean of q removed,
-the INL table needs a check of its fill near a half fraction, and the spur row
-stays missed until then.
+These are faults of the logic, which the model only shows. The Tc trim needs a
+much smaller step, or a correlation with the mean of q removed, and the INL
+table's fill needs checking against a known converter. The spur row stays
+missed until then.
