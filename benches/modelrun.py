@@ -433,21 +433,16 @@ def cold_case(params, name, ratio, random_noise, dither=True, inl=True, seed=SEE
     return case
 
 
-def first_lock(run):
-    locked = np.nonzero(run.lock > 0)[0]
-    return int(run.cycles[locked[0]]) if locked.size else None
-
-
 def cold_start(params, folder, ratio):
     """Reference cycles from reset release to the lock flag, and whether lock held to the end."""
     case = cold_case(params, f"cold_{_name(ratio)}", ratio, random_noise=True)
     case.add(LOCK_HOLD_CYCLES, "finish")
     run = run_case(folder, params, case)
-    if not run.locks or run.assertions and run.assertions[0][1] == "no_lock":
+    if not run.locks or any(name == "no_lock" for _, name, _ in run.assertions):
         return run, None, False
-    locked = first_lock(run)
-    held = locked is not None and bool(np.all(run.lock[run.cycles >= locked]))
-    return run, (None if locked is None else locked - RESET_RELEASE), held
+    locked = run.locks[0]
+    held = bool(np.all(run.lock[run.cycles >= locked]))
+    return run, locked - RESET_RELEASE, held
 
 
 def bandwidth(params, folder, ratio=JITTER_RATIO):

@@ -195,6 +195,7 @@ module barley_model_tb;
 
     // case file
     bit    preset_wanted;
+    bit    waits;
     int    command_count;
     int    command_cycle [MAX_COMMANDS];
     int    command_op [MAX_COMMANDS];
@@ -311,6 +312,7 @@ module barley_model_tb;
                 end
                 13: begin
                     command_op[command_count] = OP_WAIT_LOCK;
+                    waits = 1'b1;
                     fields = $fscanf(file, "%d", command_data[command_count]) - 1;
                     last_cycle = 0;
                 end
@@ -440,6 +442,7 @@ module barley_model_tb;
     real    target_ratio;
     real    expected_periods;
     bit     recording;
+    bit     logging;
     bit     finishing;
     int     tc_address;
     real    tc_limit;
@@ -449,7 +452,6 @@ module barley_model_tb;
     bit     read_pending;
     int     missing_seen;
     int     holds_seen;
-    bit     lock_seen;
 
     task automatic fail(input string name, input string detail);
         failures++;
@@ -470,6 +472,7 @@ module barley_model_tb;
                 end
                 $fdisplay(log_file, "l %0d", cycle);
                 cycle_base = cycle;
+                logging    = 1'b1;
                 next_command++;
                 continue;
             end
@@ -549,6 +552,7 @@ module barley_model_tb;
         target_ratio = 0.0;
         expected_periods = 0.0;
         recording = 1'b0;
+        logging = 1'b0;
         finishing = 1'b0;
         tc_address = -1;
         tc_checked = 1'b0;
@@ -556,7 +560,6 @@ module barley_model_tb;
         read_pending = 1'b0;
         missing_seen = 0;
         holds_seen = 0;
-        lock_seen = 1'b0;
         dco.white_on = 1'b0;
         dco.flicker_on = 1'b0;
         dco.dac_noise_on = 1'b0;
@@ -565,10 +568,12 @@ module barley_model_tb;
         tdc.nonlinear_on = 1'b1;
         tdc.seed = 7920;
         preset_wanted = 1'b0;
+        waits = 1'b0;
 
         load_parameters("model_params.txt");
         load_case("model_case.txt");
         tdc.prepare();
+        logging = !waits;
         log_file = $fopen("model.log", "w");
         $fdisplay(log_file, "# c cycle theta lock band dac missing interval_ps; p sample theta; r address data; a cycle name detail");
 
@@ -663,12 +668,12 @@ module barley_model_tb;
             if (recording)
                 $fdisplay(log_file, "p %0d %.9f", sample, theta);
             if (sample % 4 == 0) begin
-                $fdisplay(log_file, "c %0d %.9f %0d %0d %0d %0d %.2f", cycle, theta, lock, band, dac,
-                          tdc.missing_stops, 1e12 * tdc.last_interval_s);
+                if (logging)
+                    $fdisplay(log_file, "c %0d %.9f %0d %0d %0d %0d %.2f", cycle, theta, lock, band, dac,
+                              tdc.missing_stops, 1e12 * tdc.last_interval_s);
 
                 // checks in lock
                 if (lock) begin
-                    lock_seen = 1'b1;
                     assert (dac != 10'd0 && dac != 10'd1023)
                     else begin
                         $sformat(detail, "dac %0d", dac);
