@@ -107,7 +107,7 @@ def _number(value, name, positive=False):
     if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ModelError(f"model parameters: {name} missing or not a number ({value!r})")
     value = float(value)
-    if not math.isfinite(value) or (positive and value <= 0) or value < 0 and positive:
+    if not math.isfinite(value) or (positive and value <= 0):
         raise ModelError(f"model parameters: {name} = {value} is not allowed")
     return value
 
