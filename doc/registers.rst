@@ -327,7 +327,10 @@ the loop as they were.
 In lock a committed pair is taken as a retune. The sequencer scales the
 integrator to ``(c_old + c0) N_new / N_old - c0`` and Tc to
 ``Tc N_old / N_new``, sends the words to the divider, loads the integrator two
-cycles after the request, and holds off loss of lock for 100 cycles. A code
+cycles after the request, and holds off loss of lock for 100 cycles. Two
+cycles is the load that disturbs the phase least: in ``sequencer_tb`` a
+30 MHz step leaves at most 2.8 codes of error, against 13 to 38 codes with
+one to three cycles more or fewer. A code
 outside the DAC range restarts the sequence instead.
 
 The words reach the divider domain as held words with a toggle request, which
@@ -378,7 +381,9 @@ Verification
 ------------
 
 ``tests/test_rtl.py`` compiles and runs the testbenches in ``tests/rtl`` with
-Icarus and lints the RTL with Verilator (``-Wall``, no waiver file). The DCO,
+Icarus, runs ``sequencer_tb`` again in Verilator (``--timing``), and lints the
+RTL with Verilator (``-Wall``, no waiver file; two ``lint_off`` comments in the
+RTL give their reason). The DCO,
 divider and TDC in these testbenches are behavioural stand-ins, so the figures
 below come from behavioural models and not from transistors.
 
@@ -416,9 +421,10 @@ below come from behavioural models and not from transistors.
        open-loop Tc within 1%, INL table of an ideal converter, Tc within
        0.5% after the trim, Gp within 3% of the rule, a 30 MHz fraction step
        in lock, a refused N in lock, a target no band reaches
-     - 14 of 14, lock after 14690 cycles with 1024-cycle counts, open-loop
+     - 15 of 15, lock after 14690 cycles with 1024-cycle counts, open-loop
        Tc 0.57% low, table within 0.22 codes, Tc 0.01% low and Gp 0.9% low
-       after the trim, no cycle without lock after the fraction step
+       after the trim, no cycle without lock and at most 2.8 codes of error
+       after the fraction step
    * - ``gains_tb``
      - Gp from the sequencer against hand-worked words for the Tc and Kdco
        of tt, ss and ff, and at tt with the integral path at Gp/64

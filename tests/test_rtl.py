@@ -54,6 +54,18 @@ def test_sequence_bench(tmp_path, top):
     check_summary(run_bench(tmp_path, top, [BENCHES / "models.sv", BENCHES / f"{top}.sv"]))
 
 
+def test_sequence_bench_in_verilator(tmp_path):
+    build = subprocess.run(
+        ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "--top-module", "sequencer_tb", "--Mdir", str(tmp_path / "obj"), "-o", "sequencer",
+         *map(str, RTL), str(BENCHES / "models.sv"), str(BENCHES / "sequencer_tb.sv")],
+        capture_output=True, text=True, timeout=900)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = subprocess.run([str(tmp_path / "obj" / "sequencer")], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    check_summary(result)
+
+
 def test_verilator_lint():
     result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "barley_core",
                              *map(str, RTL)], capture_output=True, text=True, timeout=300)

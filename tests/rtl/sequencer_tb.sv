@@ -148,8 +148,16 @@ module sequencer_tb;
 
     real tc_open_loop = 0.0;
 
+    real step_error = 0.0;
+
     always @(posedge clk_ref) begin
         #1;
+        if (watch_drops && core.loop.error_valid && core.loop.closed) begin
+            if ($itor(core.loop.error) / 256.0 > step_error)
+                step_error = $itor(core.loop.error) / 256.0;
+            if (-$itor(core.loop.error) / 256.0 > step_error)
+                step_error = -$itor(core.loop.error) / 256.0;
+        end
         if (core.state == 4'd6 && last_state == 4'd5)
             tc_open_loop = core.tc_measured / 256.0;
         if (core.state != last_state && states < 64) begin
@@ -284,9 +292,11 @@ module sequencer_tb;
         wait_state(4'd10, 200, taken);
         repeat (600) @(posedge clk_ref);
         watch_drops = 1'b0;
-        $display("fraction step: %0d cycles without lock, state %0d", lock_drops, core.state);
+        $display("fraction step: %0d cycles without lock, state %0d, largest error %.2f codes",
+                 lock_drops, core.state, step_error);
         check("fraction step inside the band keeps lock", lock && core.state == 4'd10);
         check("lock lost for at most 5 us after the step", lock_drops <= 500);
+        check("phase error after the fraction step below Tc / 4", step_error < tc_true / 4.0);
 
         // a refused N leaves the locked loop alone
         lock_drops = 0;
