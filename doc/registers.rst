@@ -398,9 +398,9 @@ below come from behavioural models and not from transistors.
        and position, with the unread counter at both unsettled values
      - 1544 of 1544
    * - ``mash_tb``
-     - phase step y - x on every edge, y, q and ``mod`` in range, mean of y
-       for seven words with and without dither, phase word against the
-       divider's phase after three restarts
+     - phase step y - x on every edge from the third after a word change, y,
+       q and ``mod`` in range, mean of y for seven words with and without
+       dither, phase word against the divider's phase after three restarts
      - 49 of 49
    * - ``registers_tb``
      - map and reset values, read-only words with and without override, N

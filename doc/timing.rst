@@ -44,8 +44,8 @@ expected code is 2 Tc and the integrator holds, so a phase word sampled while
 the divided edge crosses the reference edge never reaches the DAC.
 
 The open-loop period measurement runs with the DAC a few MHz above the
-target (12 codes by default), so it reads Tc low by the same share, 0.57% in
-``sequencer_tb``, and the background trim removes the rest once the loop
+target (12 codes by default), so it reads Tc low by about that share, 0.57%
+in ``sequencer_tb``, and the background trim removes the rest once the loop
 tracks.
 
 The lock detector and the trims of Tc and Gd work on e at edge n+3. Lock is
