@@ -4,7 +4,7 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 
 read_liberty -lib $liberty
 read_slang -D BARLEY_SYNTHESIS --keep-hierarchy --top barley_core {*}[lsort [glob rtl/*.sv]]
-synth -top barley_core -booth
+synth -top barley_core
 dfflibmap -liberty $liberty
 
 # delay-driven mapping with upsizing; the default script keeps ripple carries

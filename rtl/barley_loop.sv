@@ -153,6 +153,8 @@ module barley_loop #(
     logic [17:0] phase_base;
     logic [17:0] phase_correction;
     logic signed [19:0] dither_codes;
+    logic signed [21:0] expected_cancelled;
+    logic signed [21:0] expected_plain;
 
     barley_tdc_decode decode (
         .fine    (captured_fine),
@@ -173,8 +175,11 @@ module barley_loop #(
     end
 
     assign accumulator_product = {part_high, 6'd0} + {6'd0, part_low};
-    assign phase_base          = cancel_1 && carry_1 ? {2'b00, tc} + {1'b0, tc, 1'b0} : {1'b0, tc, 1'b0};
-    assign phase_correction    = cancel_1 ? 18'((accumulator_product + 28'd2048) >> 12) : 18'd0;
+    assign phase_base          = carry_1 ? {2'b00, tc} + {1'b0, tc, 1'b0} : {1'b0, tc, 1'b0};
+    assign phase_correction    = 18'((accumulator_product + 28'd2048) >> 12);
+    assign expected_cancelled  = $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
+                               + 22'(dither_codes);
+    assign expected_plain      = $signed({5'd0, tc, 1'b0}) + 22'(dither_codes);
     assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
 
     logic [9:0]         measured_period;
@@ -203,8 +208,7 @@ module barley_loop #(
         end else begin
             measured_period      <= 10'(period * 5'd24);
             measured_entry       <= inl_enable ? table_entry : {position, 8'd128};
-            expected             <= $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
-                                  + 22'(dither_codes);
+            expected             <= cancel_1 ? expected_cancelled : expected_plain;
             valid_2              <= valid_1;
             done_2               <= captured_done;
             cancel_2             <= cancel_1;
