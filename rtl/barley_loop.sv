@@ -99,6 +99,26 @@ module barley_loop #(
             start_dither      <= dith;
         end
 
+    // local copies of the slowly changing words, a cycle late, so that each drives
+    // few loads
+    logic [15:0] tc_copy;
+    logic [15:0] gp_copy;
+    logic [15:0] lock_threshold;
+    logic [15:0] loss_threshold;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            tc_copy        <= RESET_TC;
+            gp_copy        <= 16'd0;
+            lock_threshold <= 16'd0;
+            loss_threshold <= 16'd0;
+        end else begin
+            tc_copy        <= tc;
+            gp_copy        <= gp;
+            lock_threshold <= tc >> lock_shift;
+            loss_threshold <= tc >> loss_shift;
+        end
+
     // stage 1: capture, and Tc a1 in two halves, with q = c2 - a1; the five low bits
     // of a1 are dropped, at most 0.03 codes with the longest period
     logic [21:0]        part_high;
@@ -129,8 +149,8 @@ module barley_loop #(
             cancel_1          <= 1'b0;
             dither_high_1     <= 1'b0;
         end else begin
-            part_high         <= tc * start_accumulator[11:6];
-            part_low          <= tc * start_accumulator[5:0];
+            part_high         <= tc_copy * start_accumulator[11:6];
+            part_low          <= tc_copy * start_accumulator[5:0];
             dither_low        <= gd * $signed({1'b0, start_dither[1:0]});
             dither_high       <= start_dither[2];
             carry_1           <= start_carry;
@@ -175,11 +195,11 @@ module barley_loop #(
     end
 
     assign accumulator_product = {part_high, 6'd0} + {6'd0, part_low};
-    assign phase_base          = carry_1 ? {2'b00, tc} + {1'b0, tc, 1'b0} : {1'b0, tc, 1'b0};
+    assign phase_base          = carry_1 ? {2'b00, tc_copy} + {1'b0, tc_copy, 1'b0} : {1'b0, tc_copy, 1'b0};
     assign phase_correction    = 18'((accumulator_product + 28'd2048) >> 12);
     assign expected_cancelled  = $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
                                + 22'(dither_codes);
-    assign expected_plain      = $signed({5'd0, tc, 1'b0}) + 22'(dither_codes);
+    assign expected_plain      = $signed({5'd0, tc_copy, 1'b0}) + 22'(dither_codes);
     assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
 
     logic [9:0]         measured_period;
@@ -278,8 +298,8 @@ module barley_loop #(
             done_4       <= 1'b0;
             cancel_4     <= 1'b0;
         end else begin
-            product_high <= $signed({1'b0, gp}) * $signed(error_saturated[10:6]);
-            product_low  <= gp * error_saturated[5:0];
+            product_high <= $signed({1'b0, gp_copy}) * $signed(error_saturated[10:6]);
+            product_low  <= gp_copy * error_saturated[5:0];
             valid_4      <= valid_3;
             done_4       <= done_3;
             cancel_4     <= cancel_3;
@@ -389,8 +409,8 @@ module barley_loop #(
     logic        missed_last;
 
     assign error_magnitude = error[21] ? 21'(-error) : 21'(error);
-    assign error_small     = error_magnitude < {5'd0, tc >> lock_shift};
-    assign error_large     = error_magnitude > {5'd0, tc >> loss_shift};
+    assign error_small     = error_magnitude < {5'd0, lock_threshold};
+    assign error_large     = error_magnitude > {5'd0, loss_threshold};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
