@@ -279,19 +279,19 @@ Verilator), model, at the RTL of this tree.
      - 483.1 / 484.6 / 481.7 / 482.2 (all four hold lock)
    * - ``bandwidth_mhz`` (N = 11.99, 6.02)
      - 1.5 to 2.5
-     - 2.39, 5.43 (missed, see the note on the loop gain set from the reset Tc)
+     - 2.52, 5.42 (missed, see the note on the loop gain set from the reset Tc)
    * - ``peaking_db`` (N = 11.99, 6.02)
      - at most 2
-     - 0.81, 3.56 (missed)
+     - 0.77, 3.47 (missed)
    * - ``tc_error_pct`` at the first lock (N = 11.99)
      - 0.5 (assertion)
      - -0.71
    * - ``jitter_ps``, estimate
      - at most 12
-     - 10.03, of which 7.93 with no random source
+     - 10.19, of which 8.01 with no random source
    * - ``jitter_dco_ps`` / ``dac`` / ``tdc`` / ``dac_step`` / ``cancel``, estimates
      -
-     - 3.21 / 5.90 / 1.28 / 2.76 / 0.07
+     - 3.24 / 5.90 / 1.27 / 2.76 / 0.07
    * - ``spur_dbc`` (worst at 11 + 1/2 + 2^-12)
      - at most -35
      - -20.5 (missed, see the note on fractional spurs)
@@ -302,15 +302,15 @@ Verilator), model, at the RTL of this tree.
      - at most 5
      - no value: 5 of 18 steps do not relock (see the note on relock
        failures). With the DAC unscaled, 1.6 for 1 MHz steps, 1.7 and 5.9
-       for 50 and 100 MHz up, 9.9 and 8.1 for 50 and 100 MHz down.
+       for 50 and 100 MHz up, 10.0 and 10.3 for 50 and 100 MHz down.
    * - ``assertions``
      -
-     - 54: ``tc_error`` 29 times (the first lock reads Tc 0.3 to 1.0% low),
-       ``missing_stop`` 15 and ``hold_window`` 10 times in the steps that lose
+     - 51: ``tc_error`` 29 times (the first lock reads Tc 0.3 to 1.0% low),
+       ``missing_stop`` 10 and ``hold_window`` 12 times in the steps that lose
        lock
    * - ``model_cpu_s``
      -
-     - 121, and about 30 for the Verilator build
+     - 109, and about 30 for the Verilator build
 
 .. list-table:: Worst tone of each spur case (dBc)
    :header-rows: 1
@@ -320,27 +320,27 @@ Verilator), model, at the RTL of this tree.
      - INL table off
      - dither off
    * - 2^-12
-     - -21.1
+     - -20.8
      - -23.2
-     - -21.1
+     - -21.0
    * - 1/2 - 2^-12
-     - -37.0
+     - -36.8
      -
      -
    * - 1/2 + 2^-12
      - -20.5
-     - -36.3
+     - -36.6
      - -19.0
    * - 1 - 2^-12
-     - -22.7
+     - -22.6
      - -21.8
-     - -22.0
+     - -22.1
    * - 0.2
-     - -50.1
+     - -47.3
      -
      -
    * - 0.37
-     - -49.3
+     - -49.4
      -
      -
 
