@@ -1,9 +1,9 @@
 Fractional spurs from the Tc trim and the INL table
 ===================================================
 
-The spur sweep gives -20.5 dBc at 11 + 1/2 + 2^-12, -21.1 dBc at 11 + 2^-12
-and -22.7 dBc at 11 + 1 - 2^-12 (tt example parameters, model), against the
-specification's -35 dBc. The fractions 0.2 and 0.37 give -50 and -49 dBc.
+The spur sweep gives -20.5 dBc at 11 + 1/2 + 2^-12, -20.8 dBc at 11 + 2^-12
+and -22.6 dBc at 11 + 1 - 2^-12 (tt example parameters, model), against the
+specification's -35 dBc. The fractions 0.2 and 0.37 give -47 and -49 dBc.
 
 The same cases with the background Tc trim or the INL table turned off over
 ``CONTROL`` show where the tones come from (no random noise, start dither on).
@@ -16,7 +16,7 @@ The same cases with the background Tc trim or the INL table turned off over
      - Tc trim off
      - Tc trim and INL table off
    * - 11 + 2^-12
-     - -21.1 dBc, 24.4 ps
+     - -20.8 dBc, 24.5 ps
      - -28.8 dBc, 8.9 ps
      - -42.2 dBc, 4.3 ps
    * - 11 + 1/2 + 2^-12
@@ -24,7 +24,7 @@ The same cases with the background Tc trim or the INL table turned off over
      - -25.3 dBc, 11.5 ps
      - -43.5 dBc, 4.7 ps
    * - 11.99
-     - -29.3 dBc, 7.9 ps
+     - -29.1 dBc, 8.0 ps
      - -28.8 dBc, 8.1 ps
      - -39.7 dBc, 4.7 ps
 
