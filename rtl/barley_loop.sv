@@ -123,8 +123,7 @@ module barley_loop #(
     // of a1 are dropped, at most 0.03 codes with the longest period
     logic [21:0]        part_high;
     logic [21:0]        part_low;
-    logic signed [17:0] dither_low;
-    logic               dither_high;
+    logic signed [19:0] dither_codes;
     logic               carry_1;
     logic [11:0]        captured_fine;
     logic [4:0]         captured_coarse_a;
@@ -138,8 +137,7 @@ module barley_loop #(
         if (!rst_n) begin
             part_high         <= 22'd0;
             part_low          <= 22'd0;
-            dither_low        <= 18'sd0;
-            dither_high       <= 1'b0;
+            dither_codes      <= 20'sd0;
             carry_1           <= 1'b0;
             captured_fine     <= 12'd0;
             captured_coarse_a <= 5'd0;
@@ -151,8 +149,7 @@ module barley_loop #(
         end else begin
             part_high         <= tc_copy * start_accumulator[11:6];
             part_low          <= tc_copy * start_accumulator[5:0];
-            dither_low        <= gd * $signed({1'b0, start_dither[1:0]});
-            dither_high       <= start_dither[2];
+            dither_codes      <= gd * $signed({1'b0, start_dither});
             carry_1           <= start_carry;
             captured_fine     <= fine;
             captured_coarse_a <= coarse_a;
@@ -172,7 +169,6 @@ module barley_loop #(
     logic [27:0] accumulator_product;
     logic [17:0] phase_base;
     logic [17:0] phase_correction;
-    logic signed [19:0] dither_codes;
     logic signed [21:0] expected_cancelled;
     logic signed [21:0] expected_plain;
 
@@ -200,7 +196,6 @@ module barley_loop #(
     assign expected_cancelled  = $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
                                + 22'(dither_codes);
     assign expected_plain      = $signed({5'd0, tc_copy, 1'b0}) + 22'(dither_codes);
-    assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
 
     logic [9:0]         measured_period;
     logic [12:0]        measured_entry;
