@@ -56,7 +56,7 @@ module barley_loop #(
     output logic               error_valid
 );
 
-    localparam logic signed [27:0] DAC_TOP = 28'sd1023 <<< 16;
+    localparam logic signed [27:0] INTEGRAL_TOP = (28'sd1024 <<< 16) - 28'sd1;
     localparam logic [15:0]        RESET_TC = 16'h2a00;
     localparam logic [15:0]        RESET_GD = 16'hffc0;
 
@@ -302,7 +302,7 @@ module barley_loop #(
 
     // stage 5: integrate and clamp, integral with 16 fractional bits
     logic signed [27:0] integral;
-    logic signed [27:0] sum;
+    logic signed [11:0] sum;
     logic signed [27:0] integral_sum;
     logic signed [27:0] integral_next;
     logic [9:0]         dac_next;
@@ -311,25 +311,28 @@ module barley_loop #(
     logic               rail_low;
     logic               rising;
 
-    // both sums in one adder tree each; the increment is P shifted right by 7, or by 6
+    // both sums in one adder tree each, the DAC word rounded in the same tree; the
+    // increment is P shifted right by 7, or by 6; the clamps test the top bits alone,
+    // which holds the integrator below 1024 codes
     assign measured     = closed && valid_4 && done_4;
-    assign sum          = integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low});
+    assign sum          = 12'((integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low}) + 28'sd32768)
+                               >>> 16);
     assign integral_sum = integral_fast ? integral + 28'(product_high) + $signed({11'd0, product_low[22:6]})
                                         : integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
     assign rising       = !product_high[22];
 
     always_comb begin
-        if (sum < 0)
+        if (sum[11])
             dac_next = 10'd0;
-        else if (sum + 28'sd32768 > DAC_TOP)
+        else if (sum[10])
             dac_next = 10'd1023;
         else
-            dac_next = 10'((sum + 28'sd32768) >>> 16);
+            dac_next = sum[9:0];
 
-        if (integral_sum < 0)
+        if (integral_sum[27])
             integral_next = 28'sd0;
-        else if (integral_sum > DAC_TOP)
-            integral_next = DAC_TOP;
+        else if (integral_sum[26])
+            integral_next = INTEGRAL_TOP;
         else
             integral_next = integral_sum;
     end
@@ -350,8 +353,8 @@ module barley_loop #(
                 integral <= integral_next;
 
             if (measured) begin
-                rail_high <= sum > DAC_TOP;
-                rail_low  <= sum < 0;
+                rail_high <= !sum[11] && sum[10];
+                rail_low  <= sum[11];
             end
 
             if (!closed)
