@@ -329,8 +329,8 @@ integrator to ``(c_old + c0) N_new / N_old - c0`` and Tc to
 ``Tc N_old / N_new``, sends the words to the divider, loads the integrator two
 cycles after the request, and holds off loss of lock for 100 cycles. Two
 cycles is the load that disturbs the phase least: in ``sequencer_tb`` a
-30 MHz step leaves at most 2.8 codes of error, against 13 to 38 codes with
-one to three cycles more or fewer. A code
+30 MHz step leaves at most 3.4 codes of error, against 13 codes with one
+cycle more or fewer. A code
 outside the DAC range restarts the sequence instead.
 
 The words reach the divider domain as held words with a toggle request, which
@@ -415,7 +415,8 @@ below come from behavioural models and not from transistors.
      - 1500 cycles at N = 11.99 from presets and a quarter-period phase
        error; phase and code pairing on every conversion, modulus timing,
        lock, final error
-     - 9 of 9, lock at cycle 293, last 20 cycles within 0.02 T
+     - 9 of 9, lock at cycle 293 (168 with ``CONTROL`` bit 7), last 20
+       cycles within 0.03 T
    * - ``sequencer_tb``
      - cold start at N = 11.99 through every state, band and predicted code,
        open-loop Tc within 1%, INL table of an ideal converter, Tc within
@@ -423,7 +424,7 @@ below come from behavioural models and not from transistors.
        in lock, a refused N in lock, a target no band reaches
      - 15 of 15, lock after 14690 cycles with 1024-cycle counts, open-loop
        Tc 0.57% low, table within 0.22 codes, Tc 0.01% low and Gp 0.9% low
-       after the trim, no cycle without lock and at most 2.8 codes of error
+       after the trim, no cycle without lock and at most 3.4 codes of error
        after the fraction step
    * - ``gains_tb``
      - Gp from the sequencer against hand-worked words for the Tc and Kdco

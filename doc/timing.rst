@@ -24,9 +24,10 @@ Conversion n starts at reference edge n. Every step below is a register on
        accumulator a1 and carry c2 (the phase q = c2 - a1 of the edge that
        stops conversion n) and the dither word of conversion n are sampled
    * - n+1
-     - capture of the bank loaded by conversion n, and Tc a1 as two partial
+     - capture of the bank loaded by conversion n, Tc a1 as two partial
        products of six bits of a1 each (a1 bits 16:5, the five low bits are
-       not sampled and change the expected code by at most 0.03 codes)
+       not sampled and change the expected code by at most 0.03 codes), and
+       the dither term Gd d
    * - n+2
      - transition-encoder decode with the INL table entry, and the expected
        code Tc (2 + q) + Gd d
@@ -35,13 +36,17 @@ Conversion n starts at reference edge n. Every step below is a register on
    * - n+4
      - the single product P = Gp sat(e), as two partial products
    * - n+5
-     - integrator (P shifted right by 7) and the clamped DAC word on ``dac``
+     - integrator (P shifted right by 7) and the clamped DAC word on ``dac``,
+       both clamps on the top bits of their sums, which holds the integrator
+       below 1024 codes
 
 The DAC therefore moves four cycles after the capture. Cancellation and the
 integral path act only after frequency lock (two successive counts of divided
 edges over 128 reference cycles within one count of 128). Until then the
 expected code is 2 Tc and the integrator holds, so a phase word sampled while
-the divided edge crosses the reference edge never reaches the DAC.
+the divided edge crosses the reference edge never reaches the DAC. Tc, Gp and
+the lock thresholds reach the datapath through local registers a cycle late,
+so that each drives few loads.
 
 The open-loop period measurement runs with the DAC a few MHz above the
 target (12 codes by default), so it reads Tc low by about that share, 0.57%
@@ -101,7 +106,7 @@ frequency error with a time constant of about 128 reference cycles, so
 ``loop_tb`` (1.2 MHz of initial error) reaches lock at cycle 293. ``CONTROL``
 bit 7 selects k = 6 with F = 0.50 (1.63 to 2.38 MHz, at most 1.83 dB with
 the 7% errors, 1.96 MHz and 1.70 dB nominal), which halves that time constant
-and gives lock at cycle 188 in the same testbench, at the cost of peaking. The sequencer computes
+and gives lock at cycle 168 in the same testbench, at the cost of peaking. The sequencer computes
 ``GP = 1461746 x 2^12 / (TC x KDCO)`` in its own register units, which is the
 rule above with Kdco in units of 1144.4 Hz a code. These figures come from the
 sampled-loop formula, not from a simulation, and the model shows the
@@ -170,14 +175,14 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 9.40 ns (limit 8 ns, missed)
+     - 8.25 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 3.06 ns
+     - 2.81 ns
      - 1.36 ns
 
-The synthesised logic holds 25567 cells, 2525 of them flip-flops, and
-193400 um2 of cell area. At ss_100C_1v60, 88 endpoints miss:
+The synthesised logic holds 24912 cells, 2591 of them flip-flops, and
+191800 um2 of cell area. At ss_100C_1v60, 47 endpoints miss:
 
 .. list-table::
    :header-rows: 1
@@ -185,38 +190,35 @@ The synthesised logic holds 25567 cells, 2525 of them flip-flops, and
    * - Path
      - Endpoints
      - Worst slack at ss (ns)
-   * - stage 2, cancellation flag (fan-out 37 from one flop) through Tc a1 to
-       the expected code
-     - 8
-     - -1.40
+   * - stage 5, product to the integrator
+     - 22
+     - -0.25
+   * - stage 2, Tc to the expected code
+     - 5
+     - -0.21
+   * - stage 1, Tc to the partial products of Tc a1
+     - 3
+     - -0.14
+   * - sequencer, bracket side to its next step
+     - 6
+     - -0.13
    * - stage 4, saturated e to the partial products of P
-     - 11
-     - -1.17
-   * - stage 1, sampled a1 to the partial products of Tc a1
-     - 13
-     - -1.12
-   * - stage 5, integrator to the DAC word, the rail flags and itself
-     - 38
-     - -0.59
-   * - e to the lock counters
-     - 4
-     - -0.41
+     - 3
+     - -0.11
    * - MASH, first accumulator to itself, to the second accumulator and to
        the carries
      - 8
      - -0.35
-   * - sequencer, operand selection to its state
-     - 6
-     - -0.05
 
 Runs of the estimate on RTL that differs only in unrelated logic moved the
-worst reference-domain path between 8.9 and 9.7 ns, because ABC maps the
-multipliers differently each time.
+worst reference-domain path by up to 1.2 ns, because ABC maps the adders and
+multipliers differently each time, so a change was kept only where the run
+after it was faster.
 
 The estimate maps each module on its own and does not buffer across module
-ports or resize after mapping, so the fan-out in the first row is left as
-one minimum flop. The flow's repair steps are expected to take that path, but
-the estimate does not show it, and the 8 ns and 4 ns aims are not met here.
+ports or resize after mapping. Whether the flow's buffering and resizing
+recover the remaining 0.25 ns and 0.35 ns is not shown here, and the 8 ns and
+4 ns aims are not met by this estimate.
 
 The design review's estimate of the earlier RTL, with the capture, decode,
 cancellation, both filter products and the clamp in one cycle, gave 38.8 ns

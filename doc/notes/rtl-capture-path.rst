@@ -20,7 +20,7 @@ Fix
   product in two halves, then the integrator and clamp. The DAC moves four
   cycles after the capture, and the gain factor was derived again for that
   latency (0.52 with Gi = Gp/128). The MASH was rebuilt so that each
-  divider-domain path holds one adder. ``make estimate`` now gives 9.40 ns in
+  divider-domain path holds one adder. ``make estimate`` now gives 8.25 ns in
   the reference domain and 4.35 ns in the divider domain at ss_100C_1v60,
   still over the 8 ns and 4 ns aimed at. The remaining paths are listed in
   the timing reference.

@@ -21,6 +21,8 @@ Fix
   4.49 ns. With the hierarchy kept, a start or clear signal that crosses a
   module port into a hundred flops is left unbuffered (4 ns on one gate), so
   the serial arithmetic and the TDC calibration now take their requests
-  through local flops, which gives 8.93 ns and 4.35 ns. The first-lap
+  through local flops, which gives 8.93 ns and 4.35 ns. Local copies of Tc
+  and Gp, the dither term a stage earlier and clamps on the top bits of the
+  integrator's sum then gave 8.25 ns. The first-lap
   entries were also found to be read at index 32 + p rather than 24 + p,
   which the one-hot select corrected.
