@@ -56,7 +56,7 @@ module barley_loop #(
     output logic               error_valid
 );
 
-    localparam logic signed [27:0] DAC_TOP = 28'sd1023 <<< 16;
+    localparam logic signed [27:0] INTEGRAL_TOP = (28'sd1024 <<< 16) - 28'sd1;
     localparam logic [15:0]        RESET_TC = 16'h2a00;
     localparam logic [15:0]        RESET_GD = 16'hffc0;
 
@@ -123,8 +123,7 @@ module barley_loop #(
     // of a1 are dropped, at most 0.03 codes with the longest period
     logic [21:0]        part_high;
     logic [21:0]        part_low;
-    logic signed [17:0] dither_low;
-    logic               dither_high;
+    logic signed [19:0] dither_codes;
     logic               carry_1;
     logic [11:0]        captured_fine;
     logic [4:0]         captured_coarse_a;
@@ -138,8 +137,7 @@ module barley_loop #(
         if (!rst_n) begin
             part_high         <= 22'd0;
             part_low          <= 22'd0;
-            dither_low        <= 18'sd0;
-            dither_high       <= 1'b0;
+            dither_codes      <= 20'sd0;
             carry_1           <= 1'b0;
             captured_fine     <= 12'd0;
             captured_coarse_a <= 5'd0;
@@ -151,8 +149,7 @@ module barley_loop #(
         end else begin
             part_high         <= tc_copy * start_accumulator[11:6];
             part_low          <= tc_copy * start_accumulator[5:0];
-            dither_low        <= gd * $signed({1'b0, start_dither[1:0]});
-            dither_high       <= start_dither[2];
+            dither_codes      <= gd * $signed({1'b0, start_dither});
             carry_1           <= start_carry;
             captured_fine     <= fine;
             captured_coarse_a <= coarse_a;
@@ -172,7 +169,6 @@ module barley_loop #(
     logic [27:0] accumulator_product;
     logic [17:0] phase_base;
     logic [17:0] phase_correction;
-    logic signed [19:0] dither_codes;
     logic signed [21:0] expected_cancelled;
     logic signed [21:0] expected_plain;
 
@@ -200,7 +196,6 @@ module barley_loop #(
     assign expected_cancelled  = $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
                                + 22'(dither_codes);
     assign expected_plain      = $signed({5'd0, tc_copy, 1'b0}) + 22'(dither_codes);
-    assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
 
     logic [9:0]         measured_period;
     logic [12:0]        measured_entry;
@@ -307,7 +302,7 @@ module barley_loop #(
 
     // stage 5: integrate and clamp, integral with 16 fractional bits
     logic signed [27:0] integral;
-    logic signed [27:0] sum;
+    logic signed [11:0] sum;
     logic signed [27:0] integral_sum;
     logic signed [27:0] integral_next;
     logic [9:0]         dac_next;
@@ -316,25 +311,28 @@ module barley_loop #(
     logic               rail_low;
     logic               rising;
 
-    // both sums in one adder tree each; the increment is P shifted right by 7, or by 6
+    // both sums in one adder tree each, the DAC word rounded in the same tree; the
+    // increment is P shifted right by 7, or by 6; the clamps test the top bits alone,
+    // which holds the integrator below 1024 codes
     assign measured     = closed && valid_4 && done_4;
-    assign sum          = integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low});
+    assign sum          = 12'((integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low}) + 28'sd32768)
+                               >>> 16);
     assign integral_sum = integral_fast ? integral + 28'(product_high) + $signed({11'd0, product_low[22:6]})
                                         : integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
     assign rising       = !product_high[22];
 
     always_comb begin
-        if (sum < 0)
+        if (sum[11])
             dac_next = 10'd0;
-        else if (sum + 28'sd32768 > DAC_TOP)
+        else if (sum[10])
             dac_next = 10'd1023;
         else
-            dac_next = 10'((sum + 28'sd32768) >>> 16);
+            dac_next = sum[9:0];
 
-        if (integral_sum < 0)
+        if (integral_sum[27])
             integral_next = 28'sd0;
-        else if (integral_sum > DAC_TOP)
-            integral_next = DAC_TOP;
+        else if (integral_sum[26])
+            integral_next = INTEGRAL_TOP;
         else
             integral_next = integral_sum;
     end
@@ -355,8 +353,8 @@ module barley_loop #(
                 integral <= integral_next;
 
             if (measured) begin
-                rail_high <= sum > DAC_TOP;
-                rail_low  <= sum < 0;
+                rail_high <= !sum[11] && sum[10];
+                rail_low  <= sum[11];
             end
 
             if (!closed)
