@@ -279,30 +279,30 @@ Verilator), model, at the RTL of this tree.
      - 483.1 / 484.6 / 481.7 / 482.2 (all four hold lock)
    * - ``bandwidth_mhz`` (N = 11.99, 6.02)
      - 1.5 to 2.5
-     - 2.52, 5.42 (missed, see the note on the loop gain set from the reset Tc)
+     - 1.95, 5.37 (missed, see the note on the loop gain set from the reset Tc)
    * - ``peaking_db`` (N = 11.99, 6.02)
      - at most 2
-     - 0.77, 3.47 (missed)
+     - 0.76, 3.52 (missed)
    * - ``tc_error_pct`` at the first lock (N = 11.99)
      - 0.5 (assertion)
      - -0.71
    * - ``jitter_ps``, estimate
      - at most 12
-     - 10.19, of which 8.01 with no random source
+     - 10.04, of which 8.03 with no random source
    * - ``jitter_dco_ps`` / ``dac`` / ``tdc`` / ``dac_step`` / ``cancel``, estimates
      -
-     - 3.24 / 5.90 / 1.27 / 2.76 / 0.07
+     - 3.24 / 5.90 / 1.27 / 2.77 / 0.07
    * - ``spur_dbc`` (worst at 11 + 1/2 + 2^-12)
      - at most -35
-     - -20.5 (missed, see the note on fractional spurs)
+     - -20.3 (missed, see the note on fractional spurs)
    * - ``spur_no_inl_dbc``, ``spur_no_dither_dbc``
      -
-     - -21.8, -19.0
+     - -22.0, -19.0
    * - ``relock_us``
      - at most 5
      - no value: 5 of 18 steps do not relock (see the note on relock
        failures). With the DAC unscaled, 1.6 for 1 MHz steps, 1.7 and 5.9
-       for 50 and 100 MHz up, 10.0 and 10.3 for 50 and 100 MHz down.
+       for 50 and 100 MHz up, 9.9 for 50 and 100 MHz down.
    * - ``assertions``
      -
      - 51: ``tc_error`` 29 times (the first lock reads Tc 0.3 to 1.0% low),
@@ -310,7 +310,7 @@ Verilator), model, at the RTL of this tree.
        lock
    * - ``model_cpu_s``
      -
-     - 109, and about 30 for the Verilator build
+     - 115, and about 30 for the Verilator build
 
 .. list-table:: Worst tone of each spur case (dBc)
    :header-rows: 1
@@ -320,7 +320,7 @@ Verilator), model, at the RTL of this tree.
      - INL table off
      - dither off
    * - 2^-12
-     - -20.8
+     - -21.1
      - -23.2
      - -21.0
    * - 1/2 - 2^-12
@@ -328,19 +328,19 @@ Verilator), model, at the RTL of this tree.
      -
      -
    * - 1/2 + 2^-12
-     - -20.5
-     - -36.6
+     - -20.3
+     - -37.0
      - -19.0
    * - 1 - 2^-12
-     - -22.6
-     - -21.8
+     - -22.2
+     - -22.0
      - -22.1
    * - 0.2
-     - -47.3
+     - -47.9
      -
      -
    * - 0.37
-     - -49.4
+     - -48.7
      -
      -
 

@@ -1,13 +1,13 @@
 Loop gain set from the reset Tc
 ===============================
 
-The model's bandwidth after calibration came out at 2.44 MHz at N = 11.99 but
-5.36 MHz with 3.5 dB of peaking at N = 6.02 (tt example parameters, model).
+The model's bandwidth after calibration came out at 1.95 MHz at N = 11.99 but
+5.37 MHz with 3.5 dB of peaking at N = 6.02 (tt example parameters, model).
 
 Reading the registers after lock showed that ``GP`` does not follow the
 sequencer's own rule ``GP = 1461746 * 2^12 / (TC * KDCO)`` for the ``TC`` and
-``KDCO`` it measured. At N = 11.99 the rule gives 1551 and the register holds
-1751, and at N = 6.02 the rule gives 1338 and the register holds 2993. Both values
+``KDCO`` it measured. At N = 11.99 the rule gives 1561 and the register holds
+1751, and at N = 6.02 the rule gives 1335 and the register holds 2993. Both values
 are what the rule gives with ``TC`` at its reset value 0x2A00 (42 codes). A
 watch on ``TC``, ``GP`` and ``STATE`` through a cold start at N = 6.99 showed
 ``TC`` loaded with the measured 81.3 codes when the TDC calibration ends, and

@@ -1,9 +1,11 @@
 Fractional spurs from the Tc trim and the INL table
 ===================================================
 
-The spur sweep gives -20.5 dBc at 11 + 1/2 + 2^-12, -20.8 dBc at 11 + 2^-12
-and -22.6 dBc at 11 + 1 - 2^-12 (tt example parameters, model), against the
-specification's -35 dBc. The fractions 0.2 and 0.37 give -47 and -49 dBc.
+The spur sweep gives -20.3 dBc at 11 + 1/2 + 2^-12, -21.1 dBc at 11 + 2^-12
+and -22.2 dBc at 11 + 1 - 2^-12 (tt example parameters, model), against the
+specification's -35 dBc. The fractions 0.2 and 0.37 give -48 and -49 dBc.
+The table below comes from the logic one revision earlier, whose tones were
+within 0.4 dB of these.
 
 The same cases with the background Tc trim or the INL table turned off over
 ``CONTROL`` show where the tones come from (no random noise, start dither on).
