@@ -3,6 +3,7 @@ import math
 import resource
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,13 +23,12 @@ SEED = 1
 
 # register map of barley_core
 ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "status": 0x04, "state": 0x05, "tc": 0x08}
-CONTROL_ENABLE = 0x01
 CONTROL_START_DITHER = 0x02
 CONTROL_INL_TABLE = 0x08
 CONTROL_TRIMS = 0x60
 CONTROL_ALL = 0x7F
 
-# calibration stand-in, as the logic's band search and gain measurement choose
+# ideal calibration, for presets and the jitter shares
 CODE_LOW, CODE_HIGH = 320, 700
 GAIN_SPAN = 128
 TC_LIMIT = 0.005
@@ -107,7 +107,7 @@ def _number(value, name, positive=False):
     if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ModelError(f"model parameters: {name} missing or not a number ({value!r})")
     value = float(value)
-    if not math.isfinite(value) or (positive and value <= 0) or value < 0 and positive:
+    if not math.isfinite(value) or (positive and value <= 0):
         raise ModelError(f"model parameters: {name} = {value} is not allowed")
     return value
 
@@ -210,6 +210,7 @@ class Run:
     locks: list
     end_cycle: int
     holds: int
+    out_of_range: int
     cpu_s: float
 
 
@@ -238,8 +239,8 @@ def read_log(path):
                 locks.append(int(fields[1]))
             elif fields[0] == "a" and len(fields) >= 3:
                 assertions.append((int(fields[1]), fields[2], " ".join(fields[3:])))
-            elif fields[0] == "end" and len(fields) == 4:
-                end = (int(fields[1]), int(fields[2]), int(fields[3]))
+            elif fields[0] == "end" and len(fields) == 5:
+                end = (int(fields[1]), int(fields[2]), int(fields[3]), int(fields[4]))
             else:
                 raise ValueError("unknown line")
         except ValueError as error:
@@ -253,7 +254,7 @@ def read_log(path):
                band=table[:, 3].astype(int), dac=table[:, 4].astype(int), missing=table[:, 5].astype(int),
                interval_s=table[:, 6] * 1e-12,
                samples=np.array(samples), reads=reads, assertions=assertions, tc_errors=tc_errors,
-               locks=locks, end_cycle=end[0], holds=end[2], cpu_s=0.0)
+               locks=locks, end_cycle=end[0], holds=end[2], out_of_range=end[3], cpu_s=0.0)
 
 
 def run_case(folder, params, case):
@@ -271,8 +272,8 @@ def run_case(folder, params, case):
     log = work / "model.log"
     if log.exists():
         log.unlink()
-    # Verilator starts every flop at one, so the first fall of rst_n reaches both reset synchronisers
-    # as an edge, as it does from the unknown state in Icarus.
+    # Verilator starts every flop at one, so that the first fall of rst_n reaches both reset
+    # synchronisers as an edge, as it does from the unknown state in Icarus
     command = [str(target), "+verilator+rand+reset+1"] if simulator == "verilator" else ["vvp", "-n", str(target)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
@@ -290,7 +291,7 @@ def _last_line(result):
     return lines[-1] if lines else f"exit {result.returncode}"
 
 
-# calibration stand-in
+# ideal calibration
 
 def band_table(params):
     dco = params["dco"]
@@ -392,7 +393,9 @@ def _no_assertions(run, case):
 
 COLD_RATIOS = (6.02, 6.99, 11.02, 11.99)
 JITTER_RATIO = 11.99
-LOCK_LIMIT_CYCLES = 200000
+BANDWIDTH_RATIOS = (11.99, 6.02)
+BANDWIDTH_TARGET_HZ = 2e6
+LOCK_LIMIT_CYCLES = 150000
 TRACK_CYCLES = 400
 STEP_CYCLES = 500
 STEP_COUNT = 4
@@ -402,7 +405,7 @@ SPUR_INTEGER = 11
 SPUR_FRACTIONS = (2 ** -12, 0.5 - 2 ** -12, 0.5 + 2 ** -12, 1 - 2 ** -12, 0.2, 0.37)
 SPUR_NEAR = (2 ** -12, 0.5 + 2 ** -12, 1 - 2 ** -12)
 RELOCK_STEPS_HZ = (1e6, -1e6, 50e6, -50e6, 100e6, -100e6)
-RELOCK_SEGMENT = 1500
+RELOCK_SEGMENT = 1200
 RELOCK_HOLD = 64
 RELOCK_GAINS = (1.0, 0.9, 1.1)
 GAIN_SETTLE = 1000
@@ -430,30 +433,25 @@ def cold_case(params, name, ratio, random_noise, dither=True, inl=True, seed=SEE
     return case
 
 
-def first_lock(run):
-    locked = np.nonzero(run.lock > 0)[0]
-    return int(run.cycles[locked[0]]) if locked.size else None
-
-
 def cold_start(params, folder, ratio):
     """Reference cycles from reset release to the lock flag, and whether lock held to the end."""
     case = cold_case(params, f"cold_{_name(ratio)}", ratio, random_noise=True)
     case.add(LOCK_HOLD_CYCLES, "finish")
     run = run_case(folder, params, case)
-    if not run.locks or run.assertions and run.assertions[0][1] == "no_lock":
+    if not run.locks or any(name == "no_lock" for _, name, _ in run.assertions):
         return run, None, False
-    locked = first_lock(run)
-    held = locked is not None and bool(np.all(run.lock[run.cycles >= locked]))
-    return run, (None if locked is None else locked - RESET_RELEASE), held
+    locked = run.locks[0]
+    held = bool(np.all(run.lock[run.cycles >= locked]))
+    return run, locked - RESET_RELEASE, held
 
 
 def bandwidth(params, folder, ratio=JITTER_RATIO):
     """Closed-loop bandwidth and peaking from reference phase steps, noise off."""
     period = 1.0 / (ratio * REFERENCE_HZ)
     step = 0.5 * period
-    case = cold_case(params, "bandwidth", ratio, random_noise=False)
-    # The background trims would answer the steps themselves and move the lock point, so they are
-    # frozen at their calibrated values while the steps are applied.
+    case = cold_case(params, f"bandwidth_{_name(ratio)}", ratio, random_noise=False)
+    # the background trims would answer the steps themselves and move the lock point, so they are
+    # frozen at their calibrated values while the steps are applied
     case.add(TRACK_CYCLES - 100, "write", ADDRESS["control"], CONTROL_ALL & ~CONTROL_TRIMS)
     first = TRACK_CYCLES
     for k in range(STEP_COUNT):
@@ -495,64 +493,52 @@ def phase_seconds(run, ratio):
     return run.samples / (ratio * REFERENCE_HZ)
 
 
-def analytic_jitter(params, ratio, freq, transfer, tc_error):
-    """Estimates of the TDC quantisation, DAC code step and cancellation residue through the loop."""
+def source_jitter(params, ratio, freq, transfer, tc_error):
+    """Each source's share of the integrated jitter, from its noise through the measured loop response.
+
+    The DCO and DAC sources pass through 1 - H, the TDC's through H. The DAC code step and the
+    cancellation residue are taken as white at the reference rate, which their patterns need not be.
+    """
     f0 = ratio * REFERENCE_HZ
-    step = params["tdc"]["step_s"]
-    calibration = calibrate(params, ratio)
-    kdco = calibration["kdco"]
-    s = 2j * np.pi * freq
-    z = np.exp(s / REFERENCE_HZ)
-    closed = np.abs(transfer) ** 2
-    open_share = np.abs(1.0 - transfer) ** 2
-    hold = np.abs(np.sinc(freq / REFERENCE_HZ)) ** 2
+    dco, tdc = params["dco"], params["tdc"]
+    kdco = calibrate(params, ratio)["kdco"]
+    omega = 2 * np.pi * freq
+    high_pass = np.abs(1.0 - transfer) ** 2
+    low_pass = np.abs(transfer) ** 2
+    hold = np.sinc(freq / REFERENCE_HZ) ** 2
 
-    # quantisation of the TDC, white at the reference rate, input referred
-    tdc = 2.0 * step ** 2 / 12.0 / REFERENCE_HZ * closed
-
-    # DAC code step: a uniform code error held each cycle, integrated to phase
-    dac = 2.0 * (kdco ** 2 / 12.0) / REFERENCE_HZ * hold / (f0 * 2 * np.pi * freq) ** 2 * open_share
-
-    # cancellation residue: the Tc error times the first-order shaped MASH phase
-    shaped = np.abs(1.0 - 1.0 / z) ** 2
-    cancel = 2.0 * (tc_error / f0) ** 2 / 12.0 / REFERENCE_HZ * shaped * closed
+    shares = {
+        "dco": 2 * dco["period_jitter_s"] ** 2 * f0 / omega ** 2 * (1 + dco["flicker_corner_hz"] / freq)
+               * high_pass,
+        "dac": dco["dac_freq_noise_hz2_per_hz"] / (f0 * omega) ** 2 * high_pass,
+        "tdc": 2 * (tdc["step_s"] ** 2 / 12 + tdc["noise_s"] ** 2) / REFERENCE_HZ * low_pass,
+        "dac_step": 2 * kdco ** 2 / 12 / REFERENCE_HZ * hold / (f0 * omega) ** 2 * high_pass,
+        "cancel": 2 * (tc_error / f0) ** 2 / 12 / REFERENCE_HZ * np.abs(1 - np.exp(-1j * omega / REFERENCE_HZ)) ** 2
+                  * low_pass,
+    }
+    band = (freq >= 10e3) & (freq <= 50e6)
+    width = np.diff(freq[band])
 
     def rms(psd):
-        band = (freq >= 10e3) & (freq <= 50e6)
-        width = np.diff(freq[band])
         return math.sqrt(float(np.sum(0.5 * (psd[band][1:] + psd[band][:-1]) * width)))
 
-    return rms(tdc), rms(dac), rms(cancel)
+    return {name: rms(psd) for name, psd in shares.items()}
 
 
 def jitter(params, folder, freq, transfer, ratio=JITTER_RATIO):
-    """Integrated jitter with every source on, and each source's share."""
-    runs = {}
-    for name, sources in (("all", ("white", "flicker", "dac", "tdc")), ("none", ()),
-                          ("dco", ("white", "flicker")), ("dac", ("dac",)), ("tdc", ("tdc",))):
+    """Integrated jitter with every source on, the deterministic part with none, and each source's share."""
+    found, runs = {}, []
+    for name, sources in (("all", ("white", "flicker", "dac", "tdc")), ("none", ())):
         run = run_case(folder, params, record_case(params, f"jitter_{name}", ratio, sources))
-        runs[name] = (run, meas.jitter_rms(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ))
-
-    floor = runs["none"][1]
-
-    def above_floor(name):
-        return math.sqrt(max(runs[name][1] ** 2 - floor ** 2, 0.0))
-
-    tc_errors = [error for _, error in runs["none"][0].tc_errors]
+        runs.append(run)
+        found[name] = meas.jitter_rms(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ)
+    tc_errors = [error for _, error in runs[0].tc_errors]
     if not tc_errors:
         raise ModelError("jitter: the Tc check never ran")
-    quantisation, dac_step, cancel = analytic_jitter(params, ratio, freq, transfer, tc_errors[-1])
-
-    # the noiseless run holds the TDC's quantisation and INL, the DAC code step and the residue
-    tdc_deterministic = math.sqrt(max(floor ** 2 - dac_step ** 2 - cancel ** 2, quantisation ** 2))
-    figures = dict(jitter_ps=runs["all"][1] * 1e12,
-                   jitter_dco_ps=above_floor("dco") * 1e12,
-                   jitter_tdc_ps=math.sqrt(tdc_deterministic ** 2 + above_floor("tdc") ** 2) * 1e12,
-                   jitter_dac_ps=above_floor("dac") * 1e12,
-                   jitter_dac_step_ps=dac_step * 1e12,
-                   jitter_cancel_ps=cancel * 1e12,
-                   jitter_floor_ps=floor * 1e12)
-    return [run for run, _ in runs.values()], figures
+    shares = source_jitter(params, ratio, freq, transfer, tc_errors[-1])
+    figures = dict(jitter_ps=found["all"] * 1e12, jitter_deterministic_ps=found["none"] * 1e12)
+    figures.update({f"jitter_{name}_ps": value * 1e12 for name, value in shares.items()})
+    return runs, figures
 
 
 def spur_level(params, folder, name, ratio, **options):
@@ -595,43 +581,35 @@ def relock_base(params):
     return round(max(bases) / REFERENCE_HZ * 65536) / 65536
 
 
-def relock(params, folder, gain=1.0):
-    """Worst time in microseconds to settle within T/16 and hold it after each fraction step."""
+def relock(params, folder, step_hz, gain=1.0):
+    """Time in microseconds to settle within T/16 and hold it after a fraction step from lock,
+    None when the loop has not relocked by the end of the segment."""
     base = relock_base(params)
-    case = cold_case(params, f"relock_{_name(gain)}", base, random_noise=True)
+    case = cold_case(params, f"relock_{_name(step_hz / 1e6)}_{_name(gain)}", base, random_noise=True)
     at = TRACK_CYCLES
     if gain != 1.0:
         case.add(at, "dac_gain", float(gain))
         at += GAIN_SETTLE
-    segments = []
-    for step_hz in RELOCK_STEPS_HZ:
-        for ratio in (base + step_hz / REFERENCE_HZ, base):
-            n_integer, fraction = split_n(ratio)
-            case.add(at, "write", ADDRESS["n_integer"], n_integer)
-            case.add(at + 1, "write", ADDRESS["fraction"], fraction)
-            case.add(at + 1, "target", n_integer + fraction / 65536)
-            segments.append((at, n_integer + fraction / 65536))
-            at += RELOCK_SEGMENT
-    case.add(at, "finish")
+    n_integer, fraction = split_n(base + step_hz / REFERENCE_HZ)
+    case.add(at, "write", ADDRESS["n_integer"], n_integer)
+    case.add(at + 1, "write", ADDRESS["fraction"], fraction)
+    case.add(at + 1, "target", n_integer + fraction / 65536)
+    case.add(at + RELOCK_SEGMENT, "finish")
     run = run_case(folder, params, case)
     if not run.locks:
         raise ModelError(f"relock: no lock at N = {base}")
 
-    times = []
-    for begin, ratio in segments:
-        begin += run.locks[0]
-        inside = (run.cycles > begin) & (run.cycles <= begin + RELOCK_SEGMENT)
-        theta = run.theta[inside]
-        final = np.mean(theta[-RELOCK_HOLD:])
-        settled = meas.settled_after(theta - final, 1.0 / 16.0, RELOCK_HOLD)
-        if settled is None or not run.lock[inside][-1]:
-            times.append(None)
-        else:
-            times.append(settled / REFERENCE_HZ * 1e6)
-    return run, times
+    begin = run.locks[0] + at
+    inside = run.cycles > begin
+    theta = run.theta[inside]
+    final = np.mean(theta[-RELOCK_HOLD:])
+    settled = meas.settled_after(theta - final, 1.0 / 16.0, RELOCK_HOLD)
+    if settled is None or not run.lock[inside][-1]:
+        return run, None
+    return run, settled / REFERENCE_HZ * 1e6
 
 
-def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "relock")):
+def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "relock"), gains=RELOCK_GAINS):
     """Model figures at the parameter file's corner; builds the model into folder if needed."""
     params = load_params(params)
     folder = Path(folder).resolve()
@@ -639,7 +617,16 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
         build(folder)
     found, runs = {}, []
 
-    if "cold" in cases:
+    # a case that fails leaves its own figures without a value, and the others still run
+    def attempt(names, work):
+        try:
+            work()
+        except (ModelError, meas.MeasurementError) as error:
+            print(f"model case failed: {error}", file=sys.stderr)
+            for name in names:
+                found.setdefault(name, None)
+
+    def cold():
         locked = 0
         for ratio in COLD_RATIOS:
             run, cycles, held = cold_start(params, folder, ratio)
@@ -648,34 +635,61 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
             locked += cycles is not None and held
         found["cold_locks"] = locked
 
-    transfer = None
-    if "bandwidth" in cases or "jitter" in cases:
-        run, found["bandwidth_mhz"], found["peaking_db"], transfer = bandwidth(params, folder)
-        found["bandwidth_mhz"] /= 1e6
-        runs.append(run)
-        tc_errors = [error for _, error in run.tc_errors]
-        if tc_errors:
-            found["tc_error_pct"] = 100 * tc_errors[-1]
+    transfer = []
 
-    if "jitter" in cases:
-        more, figures_found = jitter(params, folder, *transfer)
-        runs += more
-        found.update(figures_found)
-
-    if "spur" in cases:
-        more, figures_found = spur_sweep(params, folder)
-        runs += more
-        found.update(figures_found)
-
-    if "relock" in cases:
-        worst = []
-        for gain in RELOCK_GAINS:
-            run, times = relock(params, folder, gain)
+    def loop_response():
+        # the row takes the point farthest from its target, at both ends of the output range
+        spread, peaks = {}, {}
+        for ratio in BANDWIDTH_RATIOS:
+            run, bandwidth_hz, peaking, response = bandwidth(params, folder, ratio)
             runs.append(run)
-            value = None if any(t is None for t in times) else max(times)
-            found[f"relock_us_gain_{_name(gain)}"] = value
-            worst.append(value)
-        found["relock_us"] = None if any(v is None for v in worst) else max(worst)
+            found[f"bandwidth_mhz_{_name(ratio)}"] = bandwidth_hz / 1e6
+            found[f"peaking_db_{_name(ratio)}"] = peaking
+            spread[ratio] = abs(math.log(bandwidth_hz / BANDWIDTH_TARGET_HZ))
+            peaks[ratio] = peaking
+            if ratio == JITTER_RATIO:
+                transfer.extend(response)
+                tc_errors = [error for _, error in run.tc_errors]
+                if tc_errors:
+                    found["tc_error_pct"] = 100 * tc_errors[-1]
+        farthest, _ = meas.worst_case(spread)
+        found["bandwidth_mhz"] = found[f"bandwidth_mhz_{_name(farthest)}"]
+        found["peaking_db"] = meas.worst_case(peaks)[1]
+
+    def integrated_jitter():
+        if not transfer:
+            raise ModelError("jitter needs the loop response of the bandwidth case")
+        more, figures_found = jitter(params, folder, *transfer)
+        runs.extend(more)
+        found.update(figures_found)
+
+    def spurs():
+        more, figures_found = spur_sweep(params, folder)
+        runs.extend(more)
+        found.update(figures_found)
+
+    def relocks():
+        times = []
+        for gain in gains:
+            for step_hz in RELOCK_STEPS_HZ:
+                run, time = relock(params, folder, step_hz, gain)
+                runs.append(run)
+                found[f"relock_us_{_name(step_hz / 1e6)}mhz_gain_{_name(gain)}"] = time
+                times.append(time)
+        # a step that never relocks leaves the row without a figure, so the row fails
+        found["relock_failures"] = sum(time is None for time in times)
+        found["relock_us"] = None if found["relock_failures"] else max(times)
+
+    if "cold" in cases:
+        attempt(["cold_locks"], cold)
+    if "bandwidth" in cases or "jitter" in cases:
+        attempt(["bandwidth_mhz", "peaking_db"], loop_response)
+    if "jitter" in cases:
+        attempt(["jitter_ps"], integrated_jitter)
+    if "spur" in cases:
+        attempt(["spur_dbc", "spur_no_inl_dbc", "spur_no_dither_dbc"], spurs)
+    if "relock" in cases:
+        attempt(["relock_us"], relocks)
 
     found["assertions"] = sum(len(run.assertions) for run in runs)
     found["model_cpu_s"] = sum(run.cpu_s for run in runs)
@@ -684,7 +698,7 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
 
 def short_figures(params, folder):
     """Bandwidth, peaking and relock alone, the short case for a planted DAC fault."""
-    return figures(params, folder, cases=("bandwidth", "relock"))
+    return figures(params, folder, cases=("bandwidth", "relock"), gains=(1.0,))
 
 
 def main():

@@ -195,6 +195,7 @@ module barley_model_tb;
 
     // case file
     bit    preset_wanted;
+    bit    waits;
     int    command_count;
     int    command_cycle [MAX_COMMANDS];
     int    command_op [MAX_COMMANDS];
@@ -311,6 +312,7 @@ module barley_model_tb;
                 end
                 13: begin
                     command_op[command_count] = OP_WAIT_LOCK;
+                    waits = 1'b1;
                     fields = $fscanf(file, "%d", command_data[command_count]) - 1;
                     last_cycle = 0;
                 end
@@ -341,6 +343,7 @@ module barley_model_tb;
             core.registers.auto_relock         = word[4];
             core.registers.tc_trim_enable      = word[5];
             core.registers.gd_learn_enable     = word[6];
+            core.registers.integral_fast       = word[7];
             core.sequencer.divider_dither      = word[2];
             core.divider.dither_enable         = word[2];
             if (word[0]) begin
@@ -365,6 +368,9 @@ module barley_model_tb;
             core.sequencer.divider_fraction = word[15:0];
             core.sequencer.n_running[15:0]  = word[15:0];
             core.divider.fraction           = word[15:0];
+            core.divider.first_previous     = {word[14:0], 2'b00};
+            core.divider.first_delayed      = {word[15:0], 1'b0};
+            core.divider.first_carry        = word[15];
         end else if (key == "band") begin
             core.registers.band_value = word[4:0];
             core.sequencer.band       = word[4:0];
@@ -378,8 +384,6 @@ module barley_model_tb;
             core.loop.tc = word[15:0];
         end else if (key == "gp") begin
             core.sequencer.gp = word[15:0];
-        end else if (key == "integral_shift") begin
-            core.registers.integral_shift = word[3:0];
         end else if (key == "gd") begin
             core.loop.gd = word[15:0];
         end else if (key == "kdco") begin
@@ -410,8 +414,8 @@ module barley_model_tb;
         $fclose(file);
     endtask
 
-    // The first divided edge is placed where conversion 1 meets its expected code (q = 0), by a
-    // preloaded divider count and a delayed first DCO edge.
+    // the first divided edge is placed where conversion 1 meets its expected code (q = 0), by a
+    // preloaded divider count and a delayed first DCO edge
     task automatic align_start();
         real period;
         real target;
@@ -438,6 +442,7 @@ module barley_model_tb;
     real    target_ratio;
     real    expected_periods;
     bit     recording;
+    bit     logging;
     bit     finishing;
     int     tc_address;
     real    tc_limit;
@@ -447,7 +452,6 @@ module barley_model_tb;
     bit     read_pending;
     int     missing_seen;
     int     holds_seen;
-    bit     lock_seen;
 
     task automatic fail(input string name, input string detail);
         failures++;
@@ -459,14 +463,16 @@ module barley_model_tb;
         read  = 1'b0;
         while (next_command < command_count && command_cycle[next_command] <= cycle - cycle_base) begin
             if (command_op[next_command] == OP_WAIT_LOCK) begin
-                if (!lock && cycle - cycle_base < command_cycle[next_command] + command_data[next_command])
+                if (!lock && !core.sequencer.calibration_fail
+                    && cycle - cycle_base < command_cycle[next_command] + command_data[next_command])
                     break;
                 if (!lock) begin
-                    fail("no_lock", "before the case's time-out");
+                    fail("no_lock", core.sequencer.calibration_fail ? "calibration failed" : "time-out");
                     finishing = 1'b1;
                 end
                 $fdisplay(log_file, "l %0d", cycle);
                 cycle_base = cycle;
+                logging    = 1'b1;
                 next_command++;
                 continue;
             end
@@ -485,7 +491,11 @@ module barley_model_tb;
                 end
                 OP_REF_STEP: ref_shift_s = command_value[next_command];
                 OP_DCO_STEP: dco.shift_s = command_value[next_command];
-                OP_DAC_GAIN: dco.dac_gain = command_value[next_command];
+                // the gain turns about the present code, so the frequency does not jump
+                OP_DAC_GAIN: begin
+                    dco.dac_gain  = command_value[next_command];
+                    dco.dac_pivot = $itor(dac);
+                end
                 OP_DRIFT:    drift_hz = command_value[next_command];
                 OP_TARGET:   target_ratio = command_value[next_command];
                 OP_TC_CHECK: begin
@@ -524,7 +534,7 @@ module barley_model_tb;
         end
     endtask
 
-    // reference clock; bus inputs change on its falling edge
+    // reference clock, bus inputs on its falling edge
     initial begin
         clk_ref = 1'b0;
         rst_n   = 1'b1;
@@ -542,6 +552,7 @@ module barley_model_tb;
         target_ratio = 0.0;
         expected_periods = 0.0;
         recording = 1'b0;
+        logging = 1'b0;
         finishing = 1'b0;
         tc_address = -1;
         tc_checked = 1'b0;
@@ -549,7 +560,6 @@ module barley_model_tb;
         read_pending = 1'b0;
         missing_seen = 0;
         holds_seen = 0;
-        lock_seen = 1'b0;
         dco.white_on = 1'b0;
         dco.flicker_on = 1'b0;
         dco.dac_noise_on = 1'b0;
@@ -558,10 +568,12 @@ module barley_model_tb;
         tdc.nonlinear_on = 1'b1;
         tdc.seed = 7920;
         preset_wanted = 1'b0;
+        waits = 1'b0;
 
         load_parameters("model_params.txt");
         load_case("model_case.txt");
         tdc.prepare();
+        logging = !waits;
         log_file = $fopen("model.log", "w");
         $fdisplay(log_file, "# c cycle theta lock band dac missing interval_ps; p sample theta; r address data; a cycle name detail");
 
@@ -603,7 +615,7 @@ module barley_model_tb;
             clk_ref = 1'b0;
             execute();
             if (finishing) begin
-                $fdisplay(log_file, "end %0d %0d %0d", cycle, failures, tdc.hold_violations);
+                $fdisplay(log_file, "end %0d %0d %0d %0d", cycle, failures, tdc.hold_violations, tdc.out_of_range);
                 $fclose(log_file);
                 $finish;
             end
@@ -639,8 +651,8 @@ module barley_model_tb;
         else fail("tc_error", detail);
     endtask
 
-    // Phase is sampled four times a reference period, an eighth of a period after the nominal
-    // edges so that no sample shares a time step with a clock edge.
+    // phase is sampled four times a reference period, an eighth of a period after the nominal
+    // edges, so that no sample shares a time step with a clock edge
     int    sample;
     real   theta;
     string detail;
@@ -656,12 +668,12 @@ module barley_model_tb;
             if (recording)
                 $fdisplay(log_file, "p %0d %.9f", sample, theta);
             if (sample % 4 == 0) begin
-                $fdisplay(log_file, "c %0d %.9f %0d %0d %0d %0d %.2f", cycle, theta, lock, band, dac,
-                          tdc.missing_stops, 1e12 * tdc.last_interval_s);
+                if (logging)
+                    $fdisplay(log_file, "c %0d %.9f %0d %0d %0d %0d %.2f", cycle, theta, lock, band, dac,
+                              tdc.missing_stops, 1e12 * tdc.last_interval_s);
 
                 // checks in lock
                 if (lock) begin
-                    lock_seen = 1'b1;
                     assert (dac != 10'd0 && dac != 10'd1023)
                     else begin
                         $sformat(detail, "dac %0d", dac);

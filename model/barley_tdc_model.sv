@@ -14,8 +14,8 @@ module barley_tdc_model #(
     output logic        done
 );
 
-    // The bank is written this long after the stop, and the capture edge must not come
-    // within CAPTURE_SETUP_S of that write.
+    // the bank is written this long after the stop, and the capture edge must not come
+    // within CAPTURE_SETUP_S of that write
     localparam real LOAD_DELAY_S    = 0.5e-9;
     localparam real CAPTURE_SETUP_S = 0.1e-9;
 
@@ -30,12 +30,10 @@ module barley_tdc_model #(
     bit  nonlinear_on;
 
     // counts read by the testbench
-    int  conversions;
     int  missing_stops;
     int  hold_violations;
     int  out_of_range;
     real last_interval_s;
-    real last_error_s;
 
     logic [11:0] bank_fine [2];
     logic [4:0]  bank_coarse_a [2];
@@ -47,25 +45,32 @@ module barley_tdc_model #(
     assign coarse_b = bank_coarse_b[bank];
     assign done     = bank_done[bank];
 
-    // position edges within a ring period, mean slope removed
+    // position edges within a ring period
     real edge_s [POSITIONS];
 
     task automatic prepare();
+        real slope;
         real mean;
+        real spread;
+        slope  = 0.0;
+        spread = 0.0;
+        for (int p = 0; p < POSITIONS; p++) begin
+            slope  += (p - 0.5 * (POSITIONS - 1)) * (transitions_s[p] - transitions_s[0]);
+            spread += (p - 0.5 * (POSITIONS - 1)) * (p - 0.5 * (POSITIONS - 1));
+        end
+        slope /= spread;
         mean = 0.0;
         for (int p = 0; p < POSITIONS; p++)
-            mean += transitions_s[p] - transitions_s[0] - p * step_s;
-        mean /= POSITIONS;
+            mean += (transitions_s[p] - transitions_s[0] - p * slope) / POSITIONS;
         for (int p = 0; p < POSITIONS; p++)
-            edge_s[p] = nonlinear_on ? p * step_s + transitions_s[p] - transitions_s[0] - p * step_s - mean
-                                     : p * step_s;
+            edge_s[p] = p * step_s + (nonlinear_on ? transitions_s[p] - transitions_s[0] - p * slope - mean : 0.0);
     endtask
 
     function automatic real gauss();
         return $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
     endfunction
 
-    // rest state of a line that never ran: position 23, counters clear
+    // rest state, position 23 with both counters clear
     initial begin
         for (int b = 0; b < 2; b++) begin
             bank_fine[b]     = 12'd0;
@@ -73,7 +78,6 @@ module barley_tdc_model #(
             bank_coarse_b[b] = 5'd0;
             bank_done[b]     = 1'b0;
         end
-        conversions     = 0;
         missing_stops   = 0;
         hold_violations = 0;
         out_of_range    = 0;
@@ -97,7 +101,7 @@ module barley_tdc_model #(
         load_s[1]    = -1.0;
     end
 
-    // conversion start; the bank read at this edge belongs to the previous conversion
+    // conversion start, while this edge captures the previous conversion's bank
     always @(posedge start)
         if (run) begin
             if ((load_pending && load_bank == int'(bank))
@@ -123,7 +127,6 @@ module barley_tdc_model #(
     always @(posedge stop)
         if (run && active) begin
             active = 1'b0;
-            conversions++;
             last_interval_s = $realtime * 1e-12 - start_s;
             if (last_interval_s > range_s)
                 out_of_range++;
@@ -132,7 +135,7 @@ module barley_tdc_model #(
             if (noise_on)
                 interval += noise_s * gauss();
 
-            // lap and position, the lap rounded so that the first edge is its start
+            // lap and position
             ring = POSITIONS * step_s;
             lap  = $rtoi($floor(interval / ring));
             rest = interval - lap * ring;
@@ -144,7 +147,6 @@ module barley_tdc_model #(
             for (int p = 1; p < POSITIONS; p++)
                 if (rest >= edge_s[p])
                     position = p;
-            last_error_s = (lap * POSITIONS + position + 0.5) * step_s - interval;
 
             if (interval < 0.0) begin
                 load_fine     = 12'd0;

@@ -52,13 +52,13 @@ module barley_core (
     logic               auto_relock;
     logic               tc_trim_enable;
     logic               gd_learn_enable;
+    logic               integral_fast;
     logic [3:0]         n_integer;
     logic [15:0]        fraction;
     logic               n_commit;
     logic [6:0]         override;
     logic [4:0]         band_value;
     logic [9:0]         dac_value;
-    logic [3:0]         integral_shift;
     logic [3:0]         lock_shift;
     logic [3:0]         loss_shift;
     logic [3:0]         tc_step_shift;
@@ -152,13 +152,13 @@ module barley_core (
         .auto_relock        (auto_relock),
         .tc_trim_enable     (tc_trim_enable),
         .gd_learn_enable    (gd_learn_enable),
+        .integral_fast      (integral_fast),
         .n_integer          (n_integer),
         .fraction           (fraction),
         .n_commit           (n_commit),
         .override           (override),
         .band_value         (band_value),
         .dac_value          (dac_value),
-        .integral_shift     (integral_shift),
         .lock_shift         (lock_shift),
         .loss_shift         (loss_shift),
         .tc_step_shift      (tc_step_shift),
@@ -221,6 +221,7 @@ module barley_core (
         .enable             (enable),
         .auto_relock        (auto_relock),
         .mash_dither_enable (mash_dither_enable),
+        .integral_fast      (integral_fast),
         .n_integer          (n_integer),
         .fraction           (fraction),
         .n_commit           (n_commit),
@@ -293,9 +294,9 @@ module barley_core (
     barley_tdc_calibration tdc_calibration (
         .clk                 (clk_calibration),
         .rst_n               (rst_n_ref),
-        .clear               (tdc_clear),
-        .run                 (tdc_run),
-        .compute             (tdc_compute),
+        .clear_request       (tdc_clear),
+        .run_request         (tdc_run),
+        .compute_request     (tdc_compute),
         .table_override      (override[OVERRIDE_TABLE]),
         .window_low          (window_low),
         .window_high         (window_high),
@@ -332,7 +333,7 @@ module barley_core (
         .gd_learn            (trims && gd_learn_enable && !override[OVERRIDE_GD]),
         .gd_step_shift       (gd_step_shift),
         .gp                  (gp),
-        .integral_shift      (integral_shift),
+        .integral_fast       (integral_fast),
         .lock_shift          (lock_shift),
         .loss_shift          (loss_shift),
         .start_dither_enable (start_dither_enable),

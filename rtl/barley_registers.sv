@@ -20,13 +20,13 @@ module barley_registers #(
     output logic               auto_relock,
     output logic               tc_trim_enable,
     output logic               gd_learn_enable,
+    output logic               integral_fast,
     output logic [3:0]         n_integer,
     output logic [15:0]        fraction,
     output logic               n_commit,
     output logic [6:0]         override,
     output logic [4:0]         band_value,
     output logic [9:0]         dac_value,
-    output logic [3:0]         integral_shift,
     output logic [3:0]         lock_shift,
     output logic [3:0]         loss_shift,
     output logic [3:0]         tc_step_shift,
@@ -86,7 +86,6 @@ module barley_registers #(
     localparam logic [5:0] ADDR_C0              = 6'h0a;
     localparam logic [5:0] ADDR_GP              = 6'h0b;
     localparam logic [5:0] ADDR_GD              = 6'h0c;
-    localparam logic [5:0] ADDR_FILTER          = 6'h0d;
     localparam logic [5:0] ADDR_LOCK_THRESHOLDS = 6'h0e;
     localparam logic [5:0] ADDR_LMS             = 6'h0f;
     localparam logic [5:0] ADDR_CALIBRATION     = 6'h10;
@@ -150,6 +149,7 @@ module barley_registers #(
             auto_relock         <= 1'b1;
             tc_trim_enable      <= 1'b1;
             gd_learn_enable     <= 1'b1;
+            integral_fast       <= 1'b0;
             n_integer           <= RESET_N_INTEGER;
             fraction            <= 16'd0;
             n_integer_staged    <= RESET_N_INTEGER;
@@ -158,7 +158,6 @@ module barley_registers #(
             override            <= 7'd0;
             band_value          <= RESET_BAND;
             dac_value           <= RESET_DAC;
-            integral_shift      <= 4'd7;
             lock_shift          <= 4'd4;
             loss_shift          <= 4'd2;
             tc_step_shift       <= 4'd8;
@@ -189,6 +188,7 @@ module barley_registers #(
                         auto_relock         <= wdata[4];
                         tc_trim_enable      <= wdata[5];
                         gd_learn_enable     <= wdata[6];
+                        integral_fast       <= wdata[7];
                         if (wdata[2] != mash_dither_enable)
                             n_commit <= 1'b1;
                     end
@@ -211,7 +211,6 @@ module barley_registers #(
                     ADDR_DAC:
                         if (override[OVERRIDE_DAC])
                             dac_value <= wdata[9:0];
-                    ADDR_FILTER:          integral_shift <= wdata[3:0];
                     ADDR_LOCK_THRESHOLDS: begin
                         lock_shift <= wdata[3:0];
                         loss_shift <= wdata[7:4];
@@ -250,7 +249,7 @@ module barley_registers #(
 
     always_comb
         case (addr)
-            ADDR_CONTROL:         read_word = {9'd0, gd_learn_enable, tc_trim_enable, auto_relock, inl_enable,
+            ADDR_CONTROL:         read_word = {8'd0, integral_fast, gd_learn_enable, tc_trim_enable, auto_relock, inl_enable,
                                                mash_dither_enable, start_dither_enable, enable};
             ADDR_N_INTEGER:       read_word = {12'd0, n_integer};
             ADDR_FRACTION:        read_word = fraction;
@@ -265,7 +264,6 @@ module barley_registers #(
             ADDR_C0:              read_word = c0;
             ADDR_GP:              read_word = gp;
             ADDR_GD:              read_word = gd;
-            ADDR_FILTER:          read_word = {12'd0, integral_shift};
             ADDR_LOCK_THRESHOLDS: read_word = {8'd0, loss_shift, lock_shift};
             ADDR_LMS:             read_word = {8'd0, gd_step_shift, tc_step_shift};
             ADDR_CALIBRATION:     read_word = {dac_offset, calibration_length, count_length};

@@ -10,6 +10,7 @@ module barley_sequencer #(
     input  logic               enable,
     input  logic               auto_relock,
     input  logic               mash_dither_enable,
+    input  logic               integral_fast,
     input  logic [3:0]         n_integer,
     input  logic [15:0]        fraction,
     input  logic               n_commit,
@@ -115,6 +116,7 @@ module barley_sequencer #(
     localparam logic [9:0] SEARCH_CODE      = 10'd512;
     localparam logic [4:0] FREQUENCY_WINDOW = 5'd7;
     localparam logic [22:0] GAIN_CONSTANT   = 23'd1461746;
+    localparam logic [22:0] GAIN_FAST       = 23'd1405525;
 
     typedef enum logic [5:0] {
         IDLE, BIAS, TARGET, SEARCH_SET, SEARCH_WAIT, BRACKET_SET, BRACKET_WAIT,
@@ -204,7 +206,7 @@ module barley_sequencer #(
     logic        arith_start;
     logic        arith_divide;
     logic [47:0] arith_a;
-    logic [31:0] arith_b;
+    logic [23:0] arith_b;
     logic        arith_busy;
     logic [47:0] arith_result;
     logic        launched;
@@ -240,6 +242,8 @@ module barley_sequencer #(
     logic [2:0]  tries;
     logic [15:0] timer;
     logic [12:0] track_timer;
+    logic [19:0] table_delta;
+    logic [19:0] table_base;
     logic        frequency_good;
     logic [19:0] retune_code;
     logic [15:0] retune_tc;
@@ -292,72 +296,72 @@ module barley_sequencer #(
         arith_start  = 1'b0;
         arith_divide = 1'b1;
         arith_a      = 48'd0;
-        arith_b      = 32'd1;
+        arith_b      = 24'd1;
         if (!launched)
             case (step)
                 TARGET: begin
                     arith_start = 1'b1;
-                    arith_a     = {12'd0, n_word, 16'd0} << length >> 12;
-                    arith_b     = 32'd786432;
+                    arith_a     = {12'd0, n_word, 16'd0};
+                    arith_b     = 24'd786432;
                 end
                 PREDICT_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
                     arith_a      = {27'd0, target - side_low_scaled};
-                    arith_b      = 32'd380;
+                    arith_b      = 24'd380;
                 end
                 PREDICT_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = arith_result;
-                    arith_b     = {11'd0, side_high_scaled - side_low_scaled};
+                    arith_b     = {3'd0, side_high_scaled - side_low_scaled};
                 end
                 KDCO_DIVIDE: begin
                     arith_start = 1'b1;
-                    arith_a     = {26'd0, table_counts[1] - table_counts[0], 8'd0} << length_short;
-                    arith_b     = {22'd0, table_high - table_low};
+                    arith_a     = {20'd0, table_delta, 8'd0};
+                    arith_b     = {14'd0, table_high - table_low};
                 end
                 C0_DIVIDE: begin
                     arith_start = 1'b1;
-                    arith_a     = {22'd0, table_counts[0], 12'd0} << length_short;
-                    arith_b     = {16'd0, kdco};
+                    arith_a     = {16'd0, table_base, 12'd0};
+                    arith_b     = {8'd0, kdco};
                 end
                 GAIN_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
                     arith_a      = {32'd0, tc};
-                    arith_b      = {16'd0, kdco};
+                    arith_b      = {8'd0, kdco};
                 end
                 GAIN_DIVIDE: begin
                     arith_start = 1'b1;
-                    arith_a     = {13'd0, GAIN_CONSTANT, 12'd0};
-                    arith_b     = arith_result[31:0];
+                    arith_a     = {13'd0, integral_fast ? GAIN_FAST : GAIN_CONSTANT, 12'd0};
+                    arith_b     = arith_result[47:24] != 24'd0 ? 24'hff_ffff : arith_result[23:0];
                 end
                 ALIGN_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = {26'd0, align_magnitude} + {33'd0, tc[15:1]};
-                    arith_b     = {16'd0, tc};
+                    arith_b     = {8'd0, tc};
                 end
                 RETUNE_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
                     arith_a      = {28'd0, c0_retune_sum};
-                    arith_b      = {12'd0, n_word};
+                    arith_b      = {4'd0, n_word};
                 end
                 RETUNE_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = arith_result;
-                    arith_b     = {12'd0, n_running};
+                    arith_b     = {4'd0, n_running};
                 end
                 RETUNE_TC_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
                     arith_a      = {32'd0, tc};
-                    arith_b      = {12'd0, n_running};
+                    arith_b      = {4'd0, n_running};
                 end
                 RETUNE_TC_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = arith_result;
-                    arith_b     = {12'd0, n_word};
+                    arith_b     = {4'd0, n_word};
                 end
                 default: ;
             endcase
@@ -465,6 +469,8 @@ module barley_sequencer #(
             tries               <= 3'd0;
             timer               <= 16'd0;
             track_timer         <= 13'd0;
+            table_delta         <= 20'd0;
+            table_base          <= 20'd0;
             frequency_good      <= 1'b0;
             retune_code         <= 20'd0;
             retune_tc           <= 16'd0;
@@ -535,8 +541,8 @@ module barley_sequencer #(
                     // band search at mid-code, fastest band first
                     TARGET:
                         if (arith_ready) begin
-                            target       <= arith_result[20:0];
-                            count_target <= arith_result[19:4];
+                            target       <= 21'(arith_result[24:0] >> length_short);
+                            count_target <= 16'(arith_result[24:0] >> (length_short + 4'd4));
                             launched     <= 1'b0;
                             candidate    <= 5'd0;
                             search_bit   <= 3'd4;
@@ -663,6 +669,8 @@ module barley_sequencer #(
                     TABLE_WAIT:
                         if (count_done) begin
                             table_counts[measurement] <= count_last;
+                            table_delta               <= 20'(count_last - table_counts[0]) << length_short;
+                            table_base                <= 20'(table_counts[0]) << length_short;
                             if (measurement) begin
                                 launched <= 1'b0;
                                 step     <= KDCO_DIVIDE;
@@ -732,7 +740,7 @@ module barley_sequencer #(
                         end
                     end
 
-                    // Gp = 0.52 x 2 pi x 2 MHz / (Tc Kdco)
+                    // Gp = 0.52 x 2 pi x 2 MHz / (Tc Kdco), 0.50 with the integral path at Gp/64
                     GAIN_MULTIPLY:
                         if (arith_ready) begin
                             launched <= 1'b0;
