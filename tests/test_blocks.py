@@ -231,6 +231,13 @@ def test_parameter_case_passes():
     blocks.check_params(case())
 
 
+def test_recorded_bench_output_passes():
+    # written by benches/model.py at tt on the schematic
+    params = json.loads((CASES / 'params_tt_schematic.json').read_text())
+    blocks.check_params(params)
+    assert len(params['dco']['f_hz']) == 32 and len(params['dco']['fitted']) == 32 * 7 - 31
+
+
 @pytest.mark.parametrize('group, key, value', [
     ('dco', 'period_jitter_s', None), ('dco', 'step_tau_s', -1e-9), ('tdc', 'noise_s', 'small'),
     ('divider', 'delay_s', float('nan')), ('bias', 'settle_s', True)])

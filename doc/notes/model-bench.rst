@@ -154,3 +154,54 @@ Printed figures
        ``peaking_db``, ``jitter_ps``, ``spur_dbc`` and ``relock_us``
    * - ``cpu_s``, ``wall_s``
      - the whole bench
+
+The bench can also take a stored parameter file (``--params FILE``) in
+place of the measurements, and ``--short`` runs the model's bandwidth,
+peaking and relock cases alone.
+
+Results
+-------
+
+Block figures from ``signoff sim signoff/barley.toml model --corner tt``, on
+the schematics with junction areas and estimated wire loads, with the
+revised DCO (CTAT bias, thermometer DAC). The parameter file of this run is
+kept as ``tests/cases/blocks/params_tt_schematic.json``. The noise figures
+are estimates from simulated sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - band and code for 1200 MHz
+     - 4, 606
+   * - ``kdco_khz_per_code``
+     - 382
+   * - ``dco_fit_error_pct`` (held-out band 5, codes 320 and 700)
+     - 0.38
+   * - ``dco_period_jitter_fs`` (estimate)
+     - 406
+   * - ``dco_flicker_corner_mhz`` (estimate)
+     - 1.69
+   * - ``dco_isf_peak_ps_per_fc``
+     - 2.65
+   * - ``dac_freq_noise_hz2_per_hz`` (estimate)
+     - 329
+   * - ``dac_freq_flicker_hz2`` (estimate)
+     - 5.3e10
+   * - ``dco_step_tau_ps``
+     - 2010
+   * - ``divider_delay_ps``
+     - 108.5
+   * - ``bias_settle_us``
+     - 2.49
+   * - ``tdc_step_ps``
+     - 17.58
+   * - ``tdc_latency_ps``
+     - -674
+   * - ``measure_cpu_s``
+     - 1774
+
+The measurements take about 30 CPU-minutes at tt against the 7 planned (see
+the note on the model bench's CPU time), so ss and ff have not been run with
+the revised DCO.
