@@ -524,16 +524,13 @@ def main():
         modelrun.figures(params, model_folder)
     step('model done')
 
-    # a case that never locks gives no figure, so its row fails for want of one
-    figures = {}
-    for name, value in found.items():
-        if value is None:
-            step(f'model figure {name} has no value')
-        else:
-            figures[name] = value
+    figures = {name: value for name, value in found.items() if value is not None}
     figures['cpu_s'] = cpu_seconds()
     figures['wall_s'] = clock.time() - began
     report(figures)
+    missing = [name for name, value in found.items() if value is None]
+    if missing:
+        raise BenchError(f'the model gave no value for {", ".join(missing)}')
 
 
 def report(figures):

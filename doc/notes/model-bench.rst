@@ -9,9 +9,9 @@ carry. It writes the model parameter file ``model_params_CORNER.json`` in
 the run folder, checks it (``blocks.check_params``), then runs the
 real-number model through ``benches/modelrun.py`` and prints every figure as
 ``name = number``. Each step is announced on stderr as it starts and ends,
-and the bench exits non-zero when a simulation, a fit or the model fails. A
-model figure that has no value (a case that never locks) is not printed, so
-its row fails.
+and the bench exits non-zero when a simulation, a fit or the model fails,
+or when a model figure has no value (a case that never locks). The figures
+that do have values are printed first.
 
 The TDC runs beside the other measurements, which take one ngspice at a
 time, so the bench never holds more than two simulators.
@@ -201,6 +201,35 @@ are estimates from simulated sensitivities and device noise.
      - -674
    * - ``measure_cpu_s``
      - 1774
+
+The same run gave these model figures from that parameter file (model,
+parameters from the schematic). The whole bench took 1905 CPU-seconds, of
+which the model took 131.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+   * - ``bandwidth_mhz`` (worst of N = 6.02 and 11.99)
+     - 1.5 to 2.5
+     - 5.72 (2.40 at N = 11.99)
+   * - ``peaking_db``
+     - at most 2
+     - 4.84 (1.20 at N = 11.99)
+   * - ``jitter_ps`` (estimate)
+     - at most 12
+     - 12.68
+   * - ``spur_dbc``
+     - at most -35
+     - -21.5
+   * - ``relock_us``
+     - at most 5
+     - no value (the model's relock case stopped with an empty error record)
+   * - ``cold_locks``
+     -
+     - 4 of 4
 
 The measurements take about 30 CPU-minutes at tt against the 7 planned (see
 the note on the model bench's CPU time), so ss and ff have not been run with
