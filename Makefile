@@ -8,7 +8,7 @@ PYTHON ?= python3
 RTL_SOURCES := $(wildcard rtl/*.sv)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tools netlist rtl test loop check clean crossings
+.PHONY: all setup tools netlist rtl estimate test loop model check clean crossings
 
 # crossings of the specified ranges, each block's shortest bench, outside CI
 CROSSING_BENCHES := div tdc reach
@@ -38,11 +38,19 @@ build/rtl/pll_cosim.vvp: $(RTL_SOURCES) benches/cosim/pll_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s pll_cosim $(RTL_SOURCES) benches/cosim/pll_cosim.sv
 
+estimate: $(RTL_SOURCES) flow/estimate.synth.tcl flow/estimate.sta.tcl
+	@mkdir -p build/estimate
+	yosys -q -l build/estimate/yosys.log -c flow/estimate.synth.tcl
+	sta -no_splash -exit flow/estimate.sta.tcl | tee build/estimate/sta.log
+
 test: setup all
 	PYTHONPATH=benches $(PYTHON) -m pytest -q tests
 
 loop: setup all
 	signoff sim signoff/barley.toml loop --corner tt
+
+model: setup
+	PYTHONPATH=benches $(PYTHON) benches/modelrun.py tests/cases/model/params_tt.json build/model
 
 # run every configuration even after one fails, and fail a run whose last line is no verdict
 check: test

@@ -49,6 +49,39 @@ def test_block_bench(tmp_path, top):
     check_summary(run_bench(tmp_path, top, [BENCHES / f"{top}.sv"]))
 
 
+@pytest.mark.parametrize("top", ["sequencer_tb", "gains_tb"])
+def test_sequence_bench(tmp_path, top):
+    check_summary(run_bench(tmp_path, top, [BENCHES / "models.sv", BENCHES / f"{top}.sv"]))
+
+
+def test_sequence_bench_in_verilator(tmp_path):
+    build = subprocess.run(
+        ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "--top-module", "sequencer_tb", "--Mdir", str(tmp_path / "obj"), "-o", "sequencer",
+         *map(str, RTL), str(BENCHES / "models.sv"), str(BENCHES / "sequencer_tb.sv")],
+        capture_output=True, text=True, timeout=900)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = subprocess.run([str(tmp_path / "obj" / "sequencer")], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    check_summary(result)
+
+
+def test_verilator_lint():
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "barley_core",
+                             *map(str, RTL)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_gain_words_of_three_corners():
+    # the hand values of gains_tb, from the rule and the register scales
+    for tc_codes, kdco_hz, word in [(41.70, 230e3, 2790), (36.92, 160e3, 4525), (62.89, 330e3, 1291)]:
+        tc_word = round(tc_codes * 256)
+        kdco_word = round(kdco_hz * presets.KDCO_SCALE)
+        gp = presets.loop_gains(tc_word / 256, kdco_word / presets.KDCO_SCALE)[0]
+        assert round(gp * 4096) == word
+        assert abs(presets.gain_word(tc_word, kdco_word) - word) <= 1
+
+
 def write_loop_presets(folder):
     return presets.write_presets(folder, band=16, dac_start=500, n_int=11, frac=0xFD71,
                                  tc_codes=PERIOD_CODES, kdco_hz_per_code=KDCO,
@@ -97,9 +130,9 @@ def test_wrapper_refuses_garbled_preset(tmp_path):
 
 def test_loop_gains_known_answer():
     gp, gi = presets.loop_gains(41.70, 230e3)
-    assert gp == pytest.approx(0.73 * 2 * math.pi * 2e6 / (41.70 * 230e3), rel=1e-12)
-    assert gp == pytest.approx(0.9564, abs=2e-4)
-    assert gi == pytest.approx(gp / 64, rel=1e-12)
+    assert gp == pytest.approx(0.52 * 2 * math.pi * 2e6 / (41.70 * 230e3), rel=1e-12)
+    assert gp == pytest.approx(0.6813, abs=2e-4)
+    assert gi == pytest.approx(gp / 128, rel=1e-12)
 
 
 def test_loop_gains_scale_inversely():
@@ -108,24 +141,74 @@ def test_loop_gains_scale_inversely():
     assert presets.loop_gains(41.70, 115e3)[0] == pytest.approx(gp * 2)
 
 
+def test_sampled_loop_of_the_rtl_latency():
+    bandwidth, peaking = presets.sampled_loop(presets.SAMPLED_LOOP_FACTOR)
+    assert 1.85e6 < bandwidth < 2.0e6
+    assert 0.8 < peaking < 0.95
+    for error in (1.07 ** 2, 1.07 ** -2):
+        bandwidth, peaking = presets.sampled_loop(presets.SAMPLED_LOOP_FACTOR, error)
+        assert 1.5e6 < bandwidth < 2.5e6 and peaking < 2.0
+
+
+def test_sampled_loop_known_cases():
+    # the plan's factor at its own latency (DAC at edge n+4) and at the first RTL's (n+2)
+    assert presets.sampled_loop(0.55, integral_shift=6, dac_edge=4)[0] == pytest.approx(2.0e6, rel=0.03)
+    assert presets.sampled_loop(0.55, integral_shift=6, dac_edge=4)[1] == pytest.approx(1.49, abs=0.05)
+    low, _ = presets.sampled_loop(0.52, gain_error=0.5)
+    high, _ = presets.sampled_loop(0.52, gain_error=2.0)
+    assert high > 2 * low
+    slow, _ = presets.sampled_loop(0.52, dac_edge=1, edge_share=0.0)
+    fast, _ = presets.sampled_loop(0.52, dac_edge=5, edge_share=0.0)
+    assert fast > slow
+    with pytest.raises(ValueError):
+        presets.sampled_loop(0.0)
+    with pytest.raises(ValueError):
+        presets.sampled_loop(0.52, dac_edge=0)
+
+
+def test_fast_integral_gains():
+    gp, gi = presets.loop_gains(41.70, 230e3, integral_fast=True)
+    assert gp == pytest.approx(0.50 * 2 * math.pi * 2e6 / (41.70 * 230e3), rel=1e-12)
+    assert gi == pytest.approx(gp / 64, rel=1e-12)
+    assert presets.gain_word(10675, 201, integral_fast=True) == 2683
+    for error in (1.07 ** 2, 1.0, 1.07 ** -2):
+        bandwidth, peaking = presets.sampled_loop(presets.FAST_LOOP_FACTOR, error,
+                                                  integral_shift=presets.FAST_INTEGRAL_SHIFT)
+        assert 1.5e6 < bandwidth < 2.5e6 and peaking < 2.0
+
+
+def test_gain_word_matches_the_rule():
+    tc_word = round(41.70 * 256)
+    kdco_word = round(230e3 * presets.KDCO_SCALE)
+    expected = 4096 * 0.52 * 2 * math.pi * 2e6 / ((tc_word / 256) * (kdco_word / presets.KDCO_SCALE))
+    assert presets.gain_word(tc_word, kdco_word) == pytest.approx(expected, abs=1)
+    assert presets.gain_word(tc_word, 2 * kdco_word) == pytest.approx(expected / 2, abs=1)
+    with pytest.raises(ValueError):
+        presets.gain_word(0, kdco_word)
+
+
 def test_write_presets_encodings(tmp_path):
     words = write_loop_presets(tmp_path)
     assert words == presets.read_presets(tmp_path / "presets.txt")
-    assert words["control"] == 0b0111
+    assert words["control"] == 0b1101111
+    assert words["override"] == 0
     assert words["n_integer"] == 11 and words["fraction"] == 0xFD71
     assert words["tc"] == 10676
-    assert words["gp"] == 3918
-    assert words["gi"] == 979
+    assert words["gp"] == 2791
     assert words["gd"] == 0x10000 - 64
-    assert (tmp_path / "presets.txt").read_text().splitlines()[0] == "control 7"
+    assert words["kdco"] == 201
+    assert words["c0"] == round(1199e6 / 230e3) - 500
+    assert (tmp_path / "presets.txt").read_text().splitlines()[0] == "control 111"
 
 
 def test_write_presets_to_a_file(tmp_path):
     path = tmp_path / "other.txt"
     words = presets.write_presets(path, 3, 900, 6, 0, 100.0, 50e3, 0.5, dither=False,
-                                  mash_dither=False, loop=False, dac_override=True)
+                                  mash_dither=False, loop=False, dac_override=True, trims=False,
+                                  inl_table=False)
     assert presets.read_presets(path) == words
-    assert words["control"] == 0b1000
+    assert words["control"] == 0
+    assert words["override"] == 0b10
     assert words["gd"] == 128
 
 
@@ -149,6 +232,7 @@ def test_split_n():
     {"kdco_hz_per_code": -230e3},
     {"kdco_hz_per_code": math.nan},
     {"kdco_hz_per_code": 1.0},
+    {"kdco_hz_per_code": 2e8},
     {"gd_codes_per_step": 200.0},
     {"gd_codes_per_step": math.inf},
 ])

@@ -1,0 +1,211 @@
+import copy
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import modelrun
+from meas import model
+from meas.model import MeasurementError
+from modelrun import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+PARAMS = CASES / "params_tt.json"
+RATE = 400e6
+CARRIER = 1.2e9
+
+
+@pytest.fixture(scope="module")
+def params():
+    return modelrun.load_params(PARAMS)
+
+
+def test_example_parameters_load(params):
+    text = modelrun.parameter_text(params)
+    assert len(text.splitlines()) == 16
+    assert "dco_f_hz 224 " in text
+
+
+@pytest.mark.parametrize("group, key", [("dco", "step_tau_s"), ("tdc", "latency_s"), ("divider", "delay_s"),
+                                        ("bias", "settle_s"), ("tdc", "transitions_s"), ("dco", "f_hz")])
+def test_missing_or_null_parameter_fails(params, group, key):
+    for broken in (None, "missing"):
+        changed = copy.deepcopy(params)
+        if broken is None:
+            changed[group][key] = None
+        else:
+            del changed[group][key]
+        with pytest.raises(ModelError):
+            modelrun.load_params(changed)
+
+
+def test_garbled_parameters_fail(params, tmp_path):
+    changed = copy.deepcopy(params)
+    changed["dco"]["f_hz"][3] = changed["dco"]["f_hz"][3][:-1]
+    with pytest.raises(ModelError):
+        modelrun.load_params(changed)
+    changed = copy.deepcopy(params)
+    changed["dco"]["codes"] = [0, 512, 320]
+    with pytest.raises(ModelError):
+        modelrun.load_params(changed)
+    path = tmp_path / "params.json"
+    path.write_text("{ not json")
+    with pytest.raises(ModelError):
+        modelrun.load_params(path)
+
+
+def test_calibration_keeps_band_nearest_mid_code(params):
+    found = modelrun.calibrate(params, 11.99)
+    assert 320 <= found["code"] <= 700
+    curve = modelrun.band_table(params)[found["band"]]
+    assert modelrun.frequency_at(curve, found["code"]) == pytest.approx(1199e6, rel=1e-3)
+    assert found["tc"] == pytest.approx(1 / (1199e6 * params["tdc"]["step_s"]))
+
+
+def test_calibration_fails_without_a_band(params):
+    changed = copy.deepcopy(params)
+    keep = [0, 1]
+    changed["dco"]["bands"] = keep
+    changed["dco"]["f_hz"] = [params["dco"]["f_hz"][b] for b in keep]
+    with pytest.raises(ModelError):
+        modelrun.calibrate(modelrun.load_params(changed), 6.02)
+
+
+def write_log(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_log_parsing(tmp_path):
+    lines = ["# header", "c 10 -1.5 0 3 400 0 2400.5", "c 11 -1.25 1 3 401 0 2410.0", "p 1 0.5", "r 5 12145", "t 11 0.00035",
+             "l 11", "a 11 dac_rail dac 0", "end 12 1 4 2"]
+    run = modelrun.read_log(write_log(tmp_path / "model.log", lines))
+    assert list(run.cycles) == [10, 11]
+    assert list(run.lock) == [0, 1]
+    assert run.assertions == [(11, "dac_rail", "dac 0")]
+    assert run.tc_errors == [(11, 0.00035)]
+    assert run.locks == [11]
+    assert run.holds == 4
+    assert run.out_of_range == 2
+
+
+@pytest.mark.parametrize("lines", [
+    ["c 10 -1.5 0 3 400 0 2400.5"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "x 1", "end 11 0 0 0"],
+    ["c 10 -1.5 0 3 400 0", "end 11 0 0 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "a 10 dac_rail dac 0", "end 11 0 0 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "end 11 0 0"],
+])
+def test_garbled_log_fails(tmp_path, lines):
+    with pytest.raises(ModelError):
+        modelrun.read_log(write_log(tmp_path / "model.log", lines))
+
+
+def test_tdc_model_matches_the_decoder(tmp_path):
+    target = tmp_path / "tdc.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "tdc_model_tb", "-o", str(target),
+                    str(CASES / "tdc_model_tb.sv"), str(ROOT / "model" / "barley_tdc_model.sv"),
+                    str(ROOT / "rtl" / "barley_tdc_decode.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, check=True)
+    assert "errors 0" in result.stdout, result.stdout
+
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icarus")
+    modelrun.build(folder, "icarus")
+    return folder
+
+
+def test_icarus_tracks_from_presets(params, icarus):
+    period = 1 / (11.99 * modelrun.REFERENCE_HZ)
+    errors = modelrun.settle(params, modelrun.calibrated_words(params, 11.99), 0.25 * period, 40, icarus)
+    assert errors[0] == pytest.approx(0.25 * period, rel=0.1)
+    assert max(abs(e) for e in errors[-10:]) < 0.05 * period
+
+
+def test_missing_build_fails(params, tmp_path):
+    with pytest.raises(ModelError):
+        modelrun.run_case(tmp_path, params, modelrun.Case("empty"))
+
+
+def test_unknown_simulator_fails(tmp_path):
+    with pytest.raises(ModelError):
+        modelrun.build(tmp_path, "nosim")
+
+
+@pytest.fixture(scope="module")
+def verilator(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("verilator")
+    modelrun.build(folder, "verilator")
+    return folder
+
+
+def test_settle_from_a_phase_step(params, verilator):
+    period = 1 / (11.99 * modelrun.REFERENCE_HZ)
+    words = modelrun.calibrated_words(params, 11.99)
+    errors = modelrun.settle(params, words, 0.25 * period, 60, verilator)
+    assert len(errors) == 60
+    assert errors[0] == pytest.approx(0.25 * period, rel=0.1)
+    assert max(abs(e) for e in errors[-20:]) < 0.05 * period
+    falling = modelrun.settle(params, words, -0.25 * period, 60, verilator)
+    assert falling[0] == pytest.approx(-0.25 * period, rel=0.1)
+
+
+def test_settle_rejects_bad_presets(params, verilator, tmp_path):
+    path = tmp_path / "presets.txt"
+    path.write_text("control 7\nband 2\n")
+    with pytest.raises(ValueError):
+        modelrun.settle(params, path, 1e-10, 20, verilator)
+
+
+def test_dac_rail_in_lock_is_asserted(params, verilator):
+    # band 4 near the top of its DAC, and a falling DCO, as with temperature, walks the code to its rail
+    curve = modelrun.band_table(params)[4]
+    ratio = round(modelrun.frequency_at(curve, 1000) / modelrun.REFERENCE_HZ * 65536) / 65536
+    n_integer, fraction = modelrun.split_n(ratio)
+    kdco = (modelrun.frequency_at(curve, 1023) - modelrun.frequency_at(curve, 895)) / 128
+    words = modelrun.register_words(4, 1000, n_integer, fraction, 1 / (ratio * 1e8 * params["tdc"]["step_s"]),
+                                    kdco, -0.24)
+    case = modelrun.Case("rail", presets=words)
+    case.add(0, "preset")
+    case.add(0, "target", ratio)
+    case.add(400, "drift", -5e3)
+    case.add(3000, "finish")
+    run = modelrun.run_case(verilator, params, case)
+    assert "dac_rail" in {name for _, name, _ in run.assertions}
+    assert run.dac.max() == 1023
+
+
+def test_cold_case_waits_for_lock(params):
+    case = modelrun.cold_case(params, "cold", 11.99, random_noise=False)
+    case.add(100, "finish")
+    lines = case.text().splitlines()
+    assert lines[-2].split()[1] == "wait_lock"
+    assert lines[-1] == "100 finish"
+
+
+@pytest.mark.parametrize("step_s, name", [(9.9e-9, "missing_stop"), (7.3e-9, "hold_window")])
+def test_late_stop_in_lock_is_asserted(params, verilator, step_s, name):
+    # a DCO phase step that puts the stop after the next start, or into the capture of its bank
+    case = modelrun.Case(f"late_{name}", presets=modelrun.calibrated_words(params, 11.99))
+    case.add(0, "preset")
+    case.add(0, "target", 11.99)
+    case.add(400, "dco_step", step_s)
+    case.add(420, "finish")
+    run = modelrun.run_case(verilator, params, case)
+    assert name in {found for _, found, _ in run.assertions}
+    assert all(cycle > 400 for cycle, _, _ in run.assertions)
+
+
+def test_calibration_failure_ends_the_cold_start(params, verilator):
+    # every band at half its frequency leaves 1.2 GHz out of reach
+    slow = copy.deepcopy(params)
+    slow["dco"]["f_hz"] = [[value / 2 for value in row] for row in params["dco"]["f_hz"]]
+    run, cycles, held = modelrun.cold_start(slow, verilator, 11.99)
+    assert cycles is None and not held
+    assert run.assertions[-1][1:] == ("no_lock", "calibration failed")
+    assert run.end_cycle < modelrun.LOCK_LIMIT_CYCLES
