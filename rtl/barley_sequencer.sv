@@ -325,10 +325,11 @@ module barley_sequencer #(
                     arith_a     = {16'd0, table_base, 12'd0};
                     arith_b     = {8'd0, kdco};
                 end
+                // the loop's tc takes tc_measured a cycle after TDC_CHECK, too late for this operand
                 GAIN_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
-                    arith_a      = {32'd0, tc};
+                    arith_a      = {32'd0, tc_override ? tc : tc_measured};
                     arith_b      = {8'd0, kdco};
                 end
                 GAIN_DIVIDE: begin
