@@ -125,16 +125,17 @@ Register map
      - 7:0
      - 0x88
      - read, write
-     - bits 3:0 step shift of the Tc trim, bits 7:4 step shift of the Gd
-       learning
+     - bits 3:0 step shift S of the Tc trim (Tc steps by e q / 2^(S+4)),
+       bits 7:4 step shift of the Gd learning
    * - 0x10
      - ``CALIBRATION``
      - 15:0
      - 0x0C9C
      - read, write
      - bits 3:0 frequency count of 2^L reference cycles (L from 6 to 12),
-       bits 7:4 TDC calibration of 2^M cycles, bits 15:8 DAC offset in codes
-       during the TDC calibration
+       bits 7:4 TDC calibration of 2^M cycles on each side of the target,
+       bits 15:8 DAC offset in codes above and below the chosen code during
+       the TDC calibration
    * - 0x11
      - ``WINDOW_LOW``
      - 9:0
@@ -309,7 +310,9 @@ Fixed-point formats
      - DAC codes
      -
 
-The sequencer computes ``GP = 0.52 x 2 pi x 2 MHz / (TC x Kdco)`` and the
+The sequencer computes ``GP = 0.52 x 2 pi x 2 MHz / (TC x Kdco)`` from the Tc
+that the TDC calibration has just measured, or from ``TC`` when it is
+overridden, and the
 integral path uses ``GP / 128``. With ``CONTROL`` bit 7 set the factor is 0.50
 and the integral path ``GP / 64``. Both pairs follow from the latency of the
 pipeline (see the timing reference). ``GD`` is negative in normal use because the
@@ -419,14 +422,16 @@ below come from behavioural models and not from transistors.
        cycles within 0.03 T
    * - ``sequencer_tb``
      - cold start at N = 11.99 through every state, band and predicted code,
-       open-loop Tc within 1%, INL table of an ideal converter, Tc within
+       open-loop Tc within 0.2%, INL table of an ideal converter, Tc within
        0.5% after the trim, Gp within 3% of the rule, a 30 MHz fraction step
-       in lock, a refused N in lock, a target no band reaches
-     - 15 of 15, lock after 14690 cycles with 1024-cycle counts, open-loop
-       Tc 0.57% low, table within 0.22 codes, Tc 0.01% low and Gp 0.9% low
-       after the trim, no cycle without lock and at most 3.4 codes of error
-       after the fraction step
+       in lock, a refused N in lock, Tc within 0.3% for 12288 cycles at
+       N = 11.500244, a target no band reaches
+     - 16 of 16, lock after 15267 cycles with 1024-cycle counts, open-loop
+       Tc 0.02% low, table within 0.21 codes, Gp 0.1% low, no cycle without
+       lock and at most 3.1 codes of error after the fraction step, Tc from
+       0.04% to 0.02% low at N = 11.500244
    * - ``gains_tb``
      - Gp from the sequencer against hand-worked words for the Tc and Kdco
-       of tt, ss and ff, and at tt with the integral path at Gp/64
-     - 4 of 4, each within one LSB
+       of tt, ss and ff, at tt with the integral path at Gp/64, and against
+       the rule for the Tc that the calibration measures at N = 6.02
+     - 6 of 6, each within one LSB, measured Tc 82.4 codes

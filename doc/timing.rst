@@ -48,16 +48,22 @@ the divided edge crosses the reference edge never reaches the DAC. Tc, Gp and
 the lock thresholds reach the datapath through local registers a cycle late,
 so that each drives few loads.
 
-The open-loop period measurement runs with the DAC a few MHz above the
-target (12 codes by default), so it reads Tc low by about that share, 0.57%
-in ``sequencer_tb``, and the background trim removes the rest once the loop
-tracks.
+The open-loop period measurement runs for 2^M cycles with the DAC a few MHz
+above the target (12 codes by default) and then for 2^M cycles as far below,
+each after 64 cycles of settling. The mean of the two periods is the period at
+the target within 0.03% in ``sequencer_tb``. Conversions are not paired across
+the pause between the two runs.
 
 The lock detector and the trims of Tc and Gd work on e at edge n+3. Lock is
 set after 64 measured cycles in a row with ``|e|`` below Tc / 16, and cleared
 after 16 in a row above Tc / 4 or after two missing stops in a row. The trims
-step Tc by ``e sign(q) / 2^8`` and Gd by ``e sign(d - 3.5) / 2^8`` one cycle
-later.
+step Tc by ``e q / 2^12`` and Gd by ``e sign(d - 3.5) / 2^8`` two cycles
+later, with the default shifts. Tc is held with 16 more fractional bits than
+``TC`` shows, and the Tc step is rounded, because a truncated step of this
+size would drift by half an LSB a cycle. The trim is weighted by q itself
+rather than its sign, because near an integer or a half fraction q keeps one
+sign for about 2000 cycles and a sign-weighted trim follows the loop's own
+residue into a limit cycle at the fractional rate.
 
 Filter gains
 ------------

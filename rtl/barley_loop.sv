@@ -132,6 +132,7 @@ module barley_loop #(
     logic               valid_1;
     logic               cancel_1;
     logic               dither_high_1;
+    logic [11:0]        phase_low_1;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -146,6 +147,7 @@ module barley_loop #(
             valid_1           <= 1'b0;
             cancel_1          <= 1'b0;
             dither_high_1     <= 1'b0;
+            phase_low_1       <= 12'd0;
         end else begin
             part_high         <= tc_copy * start_accumulator[11:6];
             part_low          <= tc_copy * start_accumulator[5:0];
@@ -158,6 +160,7 @@ module barley_loop #(
             valid_1           <= started;
             cancel_1          <= started_cancel;
             dither_high_1     <= start_dither[2];
+            phase_low_1       <= start_accumulator;
         end
 
     // stage 2: decode with the INL table, and the expected code
@@ -205,6 +208,7 @@ module barley_loop #(
     logic               cancel_2;
     logic               phase_positive_2;
     logic               dither_high_2;
+    logic [11:0]        phase_low_2;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -216,6 +220,7 @@ module barley_loop #(
             cancel_2             <= 1'b0;
             phase_positive_2     <= 1'b0;
             dither_high_2        <= 1'b0;
+            phase_low_2          <= 12'd0;
             conversion_valid     <= 1'b0;
             conversion_code      <= 10'd0;
             conversion_position  <= 5'd0;
@@ -229,6 +234,7 @@ module barley_loop #(
             cancel_2             <= cancel_1;
             phase_positive_2     <= carry_1;
             dither_high_2        <= dither_high_1;
+            phase_low_2          <= phase_low_1;
             conversion_valid     <= captured_done;
             conversion_code      <= code;
             conversion_position  <= position;
@@ -242,8 +248,8 @@ module barley_loop #(
     logic               valid_3;
     logic               done_3;
     logic               cancel_3;
-    logic               phase_positive_3;
     logic               dither_high_3;
+    logic signed [13:0] phase_word_3;
 
     // a table entry holds the centre of its position, half a code above the code
     assign error_next = $signed({4'd0, measured_period, 8'd0}) + $signed({9'd0, measured_entry}) - 22'sd128
@@ -264,16 +270,17 @@ module barley_loop #(
             valid_3          <= 1'b0;
             done_3           <= 1'b0;
             cancel_3         <= 1'b0;
-            phase_positive_3 <= 1'b0;
             dither_high_3    <= 1'b0;
+            phase_word_3     <= 14'sd0;
         end else begin
             error            <= error_next;
             error_saturated  <= error_limited;
             valid_3          <= valid_2;
             done_3           <= done_2;
             cancel_3         <= cancel_2;
-            phase_positive_3 <= phase_positive_2;
             dither_high_3    <= dither_high_2;
+            phase_word_3     <= phase_positive_2 ? 14'sd4096 - $signed({2'b00, phase_low_2})
+                                                 : -$signed({2'b00, phase_low_2});
         end
 
     assign error_valid = done_3;
@@ -366,31 +373,46 @@ module barley_loop #(
         end
 
     // background trims: Tc from the correlation of e with q, Gd from e with the dither
-    logic signed [15:0] tc_step;
+    logic signed [24:0] tc_product;
+    logic signed [15:0] gd_term;
+    logic signed [28:0] tc_step;
+    logic [31:0]        tc_long;
     logic signed [15:0] gd_step;
     logic               trimmed;
+    logic               trim_ready;
 
-    // steps are registered a cycle before they are applied, which the trims do not notice
+    // the Tc trim weighs e by q itself and runs 16 times slower than the Gd trim. With
+    // the sign of q alone, a fraction near an integer or a half keeps q on one side for
+    // thousands of cycles, and the trim follows the loop's own residue into a limit cycle
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            trimmed <= 1'b0;
-            tc_step <= 16'sd0;
-            gd_step <= 16'sd0;
+            trim_ready <= 1'b0;
+            trimmed    <= 1'b0;
+            tc_product <= 25'sd0;
+            gd_term    <= 16'sd0;
+            tc_step    <= 29'sd0;
+            gd_step    <= 16'sd0;
         end else begin
-            trimmed <= closed && valid_3 && done_3 && cancel_3 && cancel;
-            tc_step <= phase_positive_3 ? 16'(error >>> tc_step_shift) : -16'(error >>> tc_step_shift);
-            gd_step <= dither_high_3 ? 16'(error >>> gd_step_shift) : -16'(error >>> gd_step_shift);
+            trim_ready <= closed && valid_3 && done_3 && cancel_3 && cancel;
+            trimmed    <= trim_ready && closed && cancel;
+            tc_product <= error_saturated * phase_word_3;
+            tc_step    <= ($signed({tc_product, 4'd0}) + $signed({13'd0, 16'(17'd1 << tc_step_shift) >> 1}))
+                          >>> tc_step_shift;
+            gd_term    <= dither_high_3 ? 16'(error >>> gd_step_shift) : -16'(error >>> gd_step_shift);
+            gd_step    <= gd_term;
         end
 
+    assign tc = tc_long[31:16];
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            tc <= RESET_TC;
-            gd <= RESET_GD;
+            tc_long <= {RESET_TC, 16'd0};
+            gd      <= RESET_GD;
         end else begin
             if (tc_load)
-                tc <= tc_load_value;
+                tc_long <= {tc_load_value, 16'd0};
             else if (tc_trim && trimmed)
-                tc <= tc + tc_step;
+                tc_long <= tc_long + 32'(tc_step);
 
             if (gd_load)
                 gd <= gd_load_value;

@@ -240,6 +240,7 @@ module barley_sequencer #(
     logic [9:0]  table_low;
     logic [9:0]  table_high;
     logic [2:0]  tries;
+    logic        tdc_low_side;
     logic [15:0] timer;
     logic [12:0] track_timer;
     logic [19:0] table_delta;
@@ -418,9 +419,11 @@ module barley_sequencer #(
 
     logic [10:0] offset_code;
     logic [9:0]  chosen_plus_offset;
+    logic [9:0]  chosen_minus_offset;
 
-    assign offset_code        = {1'b0, chosen_code} + {3'd0, dac_offset};
-    assign chosen_plus_offset = offset_code[10] ? 10'd1023 : offset_code[9:0];
+    assign offset_code         = {1'b0, chosen_code} + {3'd0, dac_offset};
+    assign chosen_plus_offset  = offset_code[10] ? 10'd1023 : offset_code[9:0];
+    assign chosen_minus_offset = chosen_code < {2'd0, dac_offset} ? 10'd0 : chosen_code - {2'd0, dac_offset};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -479,6 +482,7 @@ module barley_sequencer #(
             tdc_clear           <= 1'b0;
             tdc_run             <= 1'b0;
             tdc_compute         <= 1'b0;
+            tdc_low_side        <= 1'b0;
         end else begin
             count_request <= 1'b0;
             integral_load <= 1'b0;
@@ -698,10 +702,12 @@ module barley_sequencer #(
                             step     <= TDC_SET;
                         end
 
-                    // open-loop TDC period and code density, DAC a few MHz off target
+                    // open-loop TDC period and code density, with the DAC a few MHz above the
+                    // target and then as far below, so that the mean period is the target's own
                     TDC_SET:
                         if (!divider_busy) begin
-                            dac_open <= chosen_plus_offset;
+                            dac_open     <= chosen_plus_offset;
+                            tdc_low_side <= 1'b0;
                             send_divider(MODE_ALTERNATE, 4'sd0);
                             tdc_clear <= 1'b1;
                             timer     <= 16'(SETTLE_CYCLES);
@@ -717,9 +723,16 @@ module barley_sequencer #(
 
                     TDC_RUN:
                         if (timer == 16'd0) begin
-                            tdc_run     <= 1'b0;
-                            tdc_compute <= 1'b1;
-                            step        <= TDC_COMPUTE;
+                            tdc_run <= 1'b0;
+                            if (!tdc_low_side) begin
+                                dac_open     <= chosen_minus_offset;
+                                tdc_low_side <= 1'b1;
+                                timer        <= 16'(SETTLE_CYCLES);
+                                step         <= TDC_SETTLE;
+                            end else begin
+                                tdc_compute <= 1'b1;
+                                step        <= TDC_COMPUTE;
+                            end
                         end
 
                     TDC_COMPUTE:

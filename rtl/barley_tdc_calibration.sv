@@ -210,6 +210,10 @@ module barley_tdc_calibration (
                 if (table_index == 6'(k))
                     entry[k] <= table_data;
         end else begin
+            // a pause in the run must not join codes from either side of it
+            previous_ok <= 1'b0;
+            older_ok    <= 1'b0;
+            accepted    <= 1'b0;
             if (arith_start)
                 launched <= 1'b1;
 

@@ -261,7 +261,7 @@ module sequencer_tb;
 
         // the open-loop measurement alone, and the code density of an ideal converter
         $display("tc %.3f codes from the open-loop measurement", tc_open_loop);
-        check("open-loop tc within 1%", tc_open_loop / tc_true - 1.0 < 0.01 && 1.0 - tc_open_loop / tc_true < 0.01);
+        check("open-loop tc within 0.2%", tc_open_loop / tc_true - 1.0 < 0.002 && 1.0 - tc_open_loop / tc_true < 0.002);
         begin : table_check
             real worst;
             worst = 0.0;
@@ -307,6 +307,30 @@ module sequencer_tb;
         bus_read(STATUS, value);
         check("N = 12.5 refused and flagged", value[2] == 1'b1);
         check("refused N leaves lock", lock_drops == 0 && lock);
+
+        // tc trim held near a half fraction, where q keeps one sign for 2000 cycles
+        write_n(11.5 + 1.0 / 4096.0);
+        wait_state(4'd10, 2000, taken);
+        repeat (2000) @(posedge clk_ref);
+        begin : half_fraction
+            real tc_lowest;
+            real tc_highest;
+            real tc_half;
+            tc_half    = 1.0e12 / ((11.5 + 1.0 / 4096.0) * F_REF_HZ) / STEP_PS;
+            tc_lowest  = 1.0e9;
+            tc_highest = 0.0;
+            for (int cycle = 0; cycle < 12288; cycle++) begin
+                @(posedge clk_ref);
+                if (core.tc / 256.0 < tc_lowest)
+                    tc_lowest = core.tc / 256.0;
+                if (core.tc / 256.0 > tc_highest)
+                    tc_highest = core.tc / 256.0;
+            end
+            $display("near the half fraction: tc %.3f to %.3f codes against %.3f, lock %0d", tc_lowest,
+                     tc_highest, tc_half, lock);
+            check("tc trim near the half fraction within 0.3% of the period",
+                  lock && tc_highest / tc_half - 1.0 < 0.003 && 1.0 - tc_lowest / tc_half < 0.003);
+        end
 
         // an oscillator too slow for the target: calibration fails, never locks
         dco.scale = 0.3;
