@@ -332,9 +332,9 @@ integrator to ``(c_old + c0) N_new / N_old - c0`` and Tc to
 ``Tc N_old / N_new``, sends the words to the divider, loads the integrator two
 cycles after the request, and holds off loss of lock for 100 cycles. Two
 cycles is the load that disturbs the phase least: in ``sequencer_tb`` a
-30 MHz step leaves at most 3.4 codes of error, against 13 codes with one
-cycle more or fewer. A code
-outside the DAC range restarts the sequence instead.
+30 MHz step left at most 3.4 codes of error with the sign-weighted Tc trim,
+against 13 codes with one cycle more or fewer, and leaves 4.0 codes with the
+present trim. A code outside the DAC range restarts the sequence instead.
 
 The words reach the divider domain as held words with a toggle request, which
 the divider domain synchronises in two flip-flops before it loads them on its
@@ -428,10 +428,10 @@ below come from behavioural models and not from transistors.
        N = 11.500244, a target no band reaches
      - 16 of 16, lock after 15267 cycles with 1024-cycle counts, open-loop
        Tc 0.02% low, table within 0.21 codes, Gp 0.1% low, no cycle without
-       lock and at most 3.1 codes of error after the fraction step, Tc from
-       0.04% to 0.02% low at N = 11.500244
+       lock and at most 4.0 codes of error after the fraction step, Tc from
+       0.06% to 0.04% low at N = 11.500244
    * - ``gains_tb``
      - Gp from the sequencer against hand-worked words for the Tc and Kdco
        of tt, ss and ff, at tt with the integral path at Gp/64, and against
        the rule for the Tc that the calibration measures at N = 6.02
-     - 6 of 6, each within one LSB, measured Tc 82.4 codes
+     - 6 of 6, each within one LSB, measured Tc 82.6 codes

@@ -249,7 +249,11 @@ module barley_loop #(
     logic               done_3;
     logic               cancel_3;
     logic               dither_high_3;
-    logic signed [13:0] phase_word_3;
+    logic signed [6:0]  phase_word_3;
+
+    logic [5:0]         phase_rounded_2;
+
+    assign phase_rounded_2 = 6'(({1'b0, phase_low_2} + 13'd64) >> 7);
 
     // a table entry holds the centre of its position, half a code above the code
     assign error_next = $signed({4'd0, measured_period, 8'd0}) + $signed({9'd0, measured_entry}) - 22'sd128
@@ -271,7 +275,7 @@ module barley_loop #(
             done_3           <= 1'b0;
             cancel_3         <= 1'b0;
             dither_high_3    <= 1'b0;
-            phase_word_3     <= 14'sd0;
+            phase_word_3     <= 7'sd0;
         end else begin
             error            <= error_next;
             error_saturated  <= error_limited;
@@ -279,8 +283,8 @@ module barley_loop #(
             done_3           <= done_2;
             cancel_3         <= cancel_2;
             dither_high_3    <= dither_high_2;
-            phase_word_3     <= phase_positive_2 ? 14'sd4096 - $signed({2'b00, phase_low_2})
-                                                 : -$signed({2'b00, phase_low_2});
+            phase_word_3     <= phase_positive_2 ? 7'sd32 - $signed({1'b0, phase_rounded_2})
+                                                 : -$signed({1'b0, phase_rounded_2});
         end
 
     assign error_valid = done_3;
@@ -373,46 +377,41 @@ module barley_loop #(
         end
 
     // background trims: Tc from the correlation of e with q, Gd from e with the dither
-    logic signed [24:0] tc_product;
-    logic signed [15:0] gd_term;
-    logic signed [28:0] tc_step;
-    logic [31:0]        tc_long;
+    logic signed [24:0] tc_step;
     logic signed [15:0] gd_step;
     logic               trimmed;
-    logic               trim_ready;
+    logic [11:0]        tc_fraction;
+    logic [27:0]        tc_trimmed;
 
-    // the Tc trim weighs e by q itself and runs 16 times slower than the Gd trim. With
-    // the sign of q alone, a fraction near an integer or a half keeps q on one side for
-    // thousands of cycles, and the trim follows the loop's own residue into a limit cycle
+    barley_trim trim (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .measured     (valid_3 && done_3 && cancel_3),
+        .active       (closed && cancel),
+        .error_limited(error_limited),
+        .phase_word   (phase_word_3),
+        .error        (error),
+        .dither_high  (dither_high_3),
+        .tc_step_shift(tc_step_shift),
+        .gd_step_shift(gd_step_shift),
+        .tc_step      (tc_step),
+        .gd_step      (gd_step),
+        .trimmed      (trimmed)
+    );
+
+    assign tc_trimmed = {tc, tc_fraction} + 28'(tc_step);
+
+    // tc is loaded by name from the presets, so its fraction lives in its own register
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            trim_ready <= 1'b0;
-            trimmed    <= 1'b0;
-            tc_product <= 25'sd0;
-            gd_term    <= 16'sd0;
-            tc_step    <= 29'sd0;
-            gd_step    <= 16'sd0;
-        end else begin
-            trim_ready <= closed && valid_3 && done_3 && cancel_3 && cancel;
-            trimmed    <= trim_ready && closed && cancel;
-            tc_product <= error_saturated * phase_word_3;
-            tc_step    <= ($signed({tc_product, 4'd0}) + $signed({13'd0, 16'(17'd1 << tc_step_shift) >> 1}))
-                          >>> tc_step_shift;
-            gd_term    <= dither_high_3 ? 16'(error >>> gd_step_shift) : -16'(error >>> gd_step_shift);
-            gd_step    <= gd_term;
-        end
-
-    assign tc = tc_long[31:16];
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            tc_long <= {RESET_TC, 16'd0};
-            gd      <= RESET_GD;
+            tc          <= RESET_TC;
+            tc_fraction <= 12'd0;
+            gd          <= RESET_GD;
         end else begin
             if (tc_load)
-                tc_long <= {tc_load_value, 16'd0};
+                {tc, tc_fraction} <= {tc_load_value, 12'd0};
             else if (tc_trim && trimmed)
-                tc_long <= tc_long + 32'(tc_step);
+                {tc, tc_fraction} <= tc_trimmed;
 
             if (gd_load)
                 gd <= gd_load_value;
