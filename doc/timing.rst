@@ -57,7 +57,7 @@ the pause between the two runs.
 The lock detector and the trims of Tc and Gd work on e at edge n+3. Lock is
 set after 64 measured cycles in a row with ``|e|`` below Tc / 16, and cleared
 after 16 in a row above Tc / 4 or after two missing stops in a row. The trims
-step Tc by ``e q / 2^12`` and Gd by ``e sign(d - 3.5) / 2^8`` three cycles
+step Tc by ``e q / 2^12`` and Gd by ``e sign(d - 3.5) / 2^8`` two cycles
 later, with the default shifts. The Tc trim takes q rounded to 1/32 and a
 local copy of the saturated error, and Tc is held with 12 more fractional
 bits than ``TC`` shows. The truncation of the step then biases Tc by less

@@ -132,7 +132,6 @@ module barley_loop #(
     logic               valid_1;
     logic               cancel_1;
     logic               dither_high_1;
-    logic [11:0]        phase_low_1;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -147,7 +146,6 @@ module barley_loop #(
             valid_1           <= 1'b0;
             cancel_1          <= 1'b0;
             dither_high_1     <= 1'b0;
-            phase_low_1       <= 12'd0;
         end else begin
             part_high         <= tc_copy * start_accumulator[11:6];
             part_low          <= tc_copy * start_accumulator[5:0];
@@ -160,7 +158,6 @@ module barley_loop #(
             valid_1           <= started;
             cancel_1          <= started_cancel;
             dither_high_1     <= start_dither[2];
-            phase_low_1       <= start_accumulator;
         end
 
     // stage 2: decode with the INL table, and the expected code
@@ -206,9 +203,7 @@ module barley_loop #(
     logic               valid_2;
     logic               done_2;
     logic               cancel_2;
-    logic               phase_positive_2;
     logic               dither_high_2;
-    logic [11:0]        phase_low_2;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -218,9 +213,7 @@ module barley_loop #(
             valid_2              <= 1'b0;
             done_2               <= 1'b0;
             cancel_2             <= 1'b0;
-            phase_positive_2     <= 1'b0;
             dither_high_2        <= 1'b0;
-            phase_low_2          <= 12'd0;
             conversion_valid     <= 1'b0;
             conversion_code      <= 10'd0;
             conversion_position  <= 5'd0;
@@ -232,9 +225,7 @@ module barley_loop #(
             valid_2              <= valid_1;
             done_2               <= captured_done;
             cancel_2             <= cancel_1;
-            phase_positive_2     <= carry_1;
             dither_high_2        <= dither_high_1;
-            phase_low_2          <= phase_low_1;
             conversion_valid     <= captured_done;
             conversion_code      <= code;
             conversion_position  <= position;
@@ -249,11 +240,6 @@ module barley_loop #(
     logic               done_3;
     logic               cancel_3;
     logic               dither_high_3;
-    logic signed [6:0]  phase_word_3;
-
-    logic [5:0]         phase_rounded_2;
-
-    assign phase_rounded_2 = 6'(({1'b0, phase_low_2} + 13'd64) >> 7);
 
     // a table entry holds the centre of its position, half a code above the code
     assign error_next = $signed({4'd0, measured_period, 8'd0}) + $signed({9'd0, measured_entry}) - 22'sd128
@@ -275,7 +261,6 @@ module barley_loop #(
             done_3           <= 1'b0;
             cancel_3         <= 1'b0;
             dither_high_3    <= 1'b0;
-            phase_word_3     <= 7'sd0;
         end else begin
             error            <= error_next;
             error_saturated  <= error_limited;
@@ -283,8 +268,6 @@ module barley_loop #(
             done_3           <= done_2;
             cancel_3         <= cancel_2;
             dither_high_3    <= dither_high_2;
-            phase_word_3     <= phase_positive_2 ? 7'sd32 - $signed({1'b0, phase_rounded_2})
-                                                 : -$signed({1'b0, phase_rounded_2});
         end
 
     assign error_valid = done_3;
@@ -389,7 +372,8 @@ module barley_loop #(
         .measured     (valid_3 && done_3 && cancel_3),
         .active       (closed && cancel),
         .error_limited(error_limited),
-        .phase_word   (phase_word_3),
+        .phase_low    (start_accumulator),
+        .phase_carry  (start_carry),
         .error        (error),
         .dither_high  (dither_high_3),
         .tc_step_shift(tc_step_shift),

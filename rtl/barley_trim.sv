@@ -5,7 +5,8 @@ module barley_trim (
     input  logic               measured,
     input  logic               active,
     input  logic signed [10:0] error_limited,
-    input  logic signed [6:0]  phase_word,
+    input  logic [11:0]        phase_low,
+    input  logic               phase_carry,
     input  logic signed [21:0] error,
     input  logic               dither_high,
     input  logic [3:0]         tc_step_shift,
@@ -16,10 +17,21 @@ module barley_trim (
     output logic               trimmed
 );
 
+    logic [5:0]         phase_rounded;
+    logic [2:0][6:0]    phase_word;
     logic signed [10:0] trim_error;
     logic signed [17:0] tc_product;
     logic signed [15:0] gd_term;
     logic [1:0]         trim_valid;
+
+    // q = c2 - a1 to 1/32, taken at the conversion start and delayed to meet its error
+    assign phase_rounded = 6'(({1'b0, phase_low} + 13'd64) >> 7);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            phase_word <= '0;
+        else
+            phase_word <= {phase_word[1:0], phase_carry ? 7'd32 - {1'b0, phase_rounded} : -{1'b0, phase_rounded}};
 
     // the Tc trim weighs e by q to 1/32 and runs 16 times slower than the Gd trim. With
     // the sign of q alone, a fraction near an integer or a half keeps q on one side for
@@ -36,7 +48,7 @@ module barley_trim (
         end else begin
             trim_valid <= {trim_valid[0] && active, measured && active};
             trim_error <= error_limited;
-            tc_product <= trim_error * phase_word;
+            tc_product <= trim_error * $signed(phase_word[2]);
             tc_step    <= $signed({tc_product, 7'd0}) >>> tc_step_shift;
             gd_term    <= dither_high ? 16'(error >>> gd_step_shift) : -16'(error >>> gd_step_shift);
             gd_step    <= gd_term;

@@ -36,6 +36,7 @@ Fix
   version with the full 12-bit q, a rounded step and 16 more bits put a
   multiplier and two long adders behind a flop with 30 loads and took the
   reference-domain estimate from 8.25 to 10.69 ns. The trim now takes its
-  own copy of the error and three pipeline stages. ``sequencer_tb`` checks the open-loop Tc within 0.2%
+  own copy of the error, sits in its own module (``barley_trim``) and applies
+  its steps two cycles after the error. ``sequencer_tb`` checks the open-loop Tc within 0.2%
   and Tc within 0.3% for 12288 cycles at N = 11.500244 (0.06 to 0.04% low), and both checks fail
   on the earlier logic.
