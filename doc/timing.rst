@@ -60,8 +60,8 @@ after 16 in a row above Tc / 4 or after two missing stops in a row. The trims
 step Tc by ``e q / 2^12`` and Gd by ``e sign(d - 3.5) / 2^8`` two cycles
 later, with the default shifts. The Tc trim takes q rounded to 1/32 and a
 local copy of the saturated error, and Tc is held with 12 more fractional
-bits than ``TC`` shows. The truncation of the step then biases Tc by less
-than 0.001 codes. The trim is weighted by q itself rather than its sign,
+bits than ``TC`` shows. The truncation of the step then biases Tc by about
+0.006 codes. The trim is weighted by q itself rather than its sign,
 because near an integer or a half fraction q keeps one sign for about 2000
 cycles and a sign-weighted trim follows the loop's own residue into a limit
 cycle at the fractional rate.

@@ -360,15 +360,16 @@ module barley_loop #(
         end
 
     // background trims: Tc from the correlation of e with q, Gd from e with the dither
-    logic signed [24:0] tc_step;
+    logic [15:0]        tc_trimmed;
     logic signed [15:0] gd_step;
     logic               trimmed;
-    logic [11:0]        tc_fraction;
-    logic [27:0]        tc_trimmed;
 
     barley_trim trim (
         .clk          (clk),
         .rst_n        (rst_n),
+        .tc           (tc),
+        .tc_load      (tc_load),
+        .tc_trim      (tc_trim),
         .measured     (valid_3 && done_3 && cancel_3),
         .active       (closed && cancel),
         .error_limited(error_limited),
@@ -378,24 +379,20 @@ module barley_loop #(
         .dither_high  (dither_high_3),
         .tc_step_shift(tc_step_shift),
         .gd_step_shift(gd_step_shift),
-        .tc_step      (tc_step),
+        .tc_trimmed   (tc_trimmed),
         .gd_step      (gd_step),
         .trimmed      (trimmed)
     );
 
-    assign tc_trimmed = {tc, tc_fraction} + 28'(tc_step);
-
-    // tc is loaded by name from the presets, so its fraction lives in its own register
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            tc          <= RESET_TC;
-            tc_fraction <= 12'd0;
-            gd          <= RESET_GD;
+            tc <= RESET_TC;
+            gd <= RESET_GD;
         end else begin
             if (tc_load)
-                {tc, tc_fraction} <= {tc_load_value, 12'd0};
+                tc <= tc_load_value;
             else if (tc_trim && trimmed)
-                {tc, tc_fraction} <= tc_trimmed;
+                tc <= tc_trimmed;
 
             if (gd_load)
                 gd <= gd_load_value;

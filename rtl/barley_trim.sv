@@ -2,6 +2,10 @@ module barley_trim (
     input  logic               clk,
     input  logic               rst_n,
 
+    input  logic [15:0]        tc,
+    input  logic               tc_load,
+    input  logic               tc_trim,
+
     input  logic               measured,
     input  logic               active,
     input  logic signed [10:0] error_limited,
@@ -12,7 +16,7 @@ module barley_trim (
     input  logic [3:0]         tc_step_shift,
     input  logic [3:0]         gd_step_shift,
 
-    output logic signed [24:0] tc_step,
+    output logic [15:0]        tc_trimmed,
     output logic signed [15:0] gd_step,
     output logic               trimmed
 );
@@ -20,6 +24,9 @@ module barley_trim (
     logic [5:0]         phase_rounded;
     logic [2:0][6:0]    phase_word;
     logic signed [10:0] trim_error;
+    logic signed [24:0] tc_step;
+    logic [11:0]        tc_fraction;
+    logic [27:0]        tc_sum;
     logic signed [17:0] tc_product;
     logic signed [15:0] gd_term;
     logic [1:0]         trim_valid;
@@ -55,5 +62,18 @@ module barley_trim (
         end
 
     assign trimmed = trim_valid[1] && active;
+
+    // the loop holds the top 16 bits of Tc, which the presets load by name, and the 12
+    // bits below them are kept here
+    assign tc_sum     = {tc, tc_fraction} + 28'(tc_step);
+    assign tc_trimmed = tc_sum[27:12];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            tc_fraction <= 12'd0;
+        else if (tc_load)
+            tc_fraction <= 12'd0;
+        else if (tc_trim && trimmed)
+            tc_fraction <= tc_sum[11:0];
 
 endmodule

@@ -32,11 +32,13 @@ Fix
   The trim weighs e by q rounded to 1/32 (``e q / 2^(S+4)``, S from ``LMS``
   bits 3:0), which removes the bias of a slow q and gives a time constant of
   about 12000 cycles at the default shift. Tc is held with 12 more fractional
-  bits, so the truncated step biases it by less than 0.001 codes. A first
+  bits, so the truncated step biases it by about 0.006 codes. A first
   version with the full 12-bit q, a rounded step and 16 more bits put a
   multiplier and two long adders behind a flop with 30 loads and took the
   reference-domain estimate from 8.25 to 10.69 ns. The trim now takes its
   own copy of the error, sits in its own module (``barley_trim``) and applies
-  its steps two cycles after the error. ``sequencer_tb`` checks the open-loop Tc within 0.2%
-  and Tc within 0.3% for 12288 cycles at N = 11.500244 (0.06 to 0.04% low), and both checks fail
-  on the earlier logic.
+  its steps two cycles after the error.
+
+  ``sequencer_tb`` checks the open-loop Tc within 0.2% and Tc within 0.3% for
+  12288 cycles at N = 11.500244 (0.06 to 0.04% low), and both checks fail on
+  the earlier logic.
