@@ -182,14 +182,16 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 8.25 ns (limit 8 ns, missed)
+     - 8.19 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 2.81 ns
+     - 2.68 ns
      - 1.36 ns
 
-The synthesised logic holds 24912 cells, 2591 of them flip-flops, and
-191800 um2 of cell area. At ss_100C_1v60, 47 endpoints miss:
+The synthesised logic holds 26013 cells, 2678 of them flip-flops, and
+200300 um2 of cell area. The endpoint table below was taken on the revision
+before the Tc trim and the two-sided TDC calibration, and it has not been
+redone. At ss_100C_1v60, 47 endpoints missed:
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +226,7 @@ after it was faster.
 
 The estimate maps each module on its own and does not buffer across module
 ports or resize after mapping. Whether the flow's buffering and resizing
-recover the remaining 0.25 ns and 0.35 ns is not shown here, and the 8 ns and
+recover the remaining 0.19 ns and 0.35 ns is not shown here, and the 8 ns and
 4 ns aims are not met by this estimate.
 
 The design review's estimate of the earlier RTL, with the capture, decode,
