@@ -422,7 +422,7 @@ below come from behavioural models and not from transistors.
        cycles within 0.03 T
    * - ``sequencer_tb``
      - cold start at N = 11.99 through every state, band and predicted code,
-       open-loop Tc within 0.2%, INL table of an ideal converter, Tc within
+       open-loop Tc within 0.3%, INL table of an ideal converter, Tc within
        0.5% after the trim, Gp within 3% of the rule, a 30 MHz fraction step
        in lock, a refused N in lock, Tc within 0.3% for 12288 cycles at
        N = 11.500244, a target no band reaches

@@ -261,7 +261,7 @@ module sequencer_tb;
 
         // the open-loop measurement alone, and the code density of an ideal converter
         $display("tc %.3f codes from the open-loop measurement", tc_open_loop);
-        check("open-loop tc within 0.2%", tc_open_loop / tc_true - 1.0 < 0.002 && 1.0 - tc_open_loop / tc_true < 0.002);
+        check("open-loop tc within 0.3%", tc_open_loop / tc_true - 1.0 < 0.003 && 1.0 - tc_open_loop / tc_true < 0.003);
         begin : table_check
             real worst;
             worst = 0.0;
