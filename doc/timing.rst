@@ -48,16 +48,23 @@ the divided edge crosses the reference edge never reaches the DAC. Tc, Gp and
 the lock thresholds reach the datapath through local registers a cycle late,
 so that each drives few loads.
 
-The open-loop period measurement runs with the DAC a few MHz above the
-target (12 codes by default), so it reads Tc low by about that share, 0.57%
-in ``sequencer_tb``, and the background trim removes the rest once the loop
-tracks.
+The open-loop period measurement runs for 2^M cycles with the DAC a few MHz
+above the target (12 codes by default) and then for 2^M cycles as far below,
+each after 64 cycles of settling. The mean of the two periods is the period at
+the target within 0.03% in ``sequencer_tb``. Conversions are not paired across
+the pause between the two runs.
 
 The lock detector and the trims of Tc and Gd work on e at edge n+3. Lock is
 set after 64 measured cycles in a row with ``|e|`` below Tc / 16, and cleared
 after 16 in a row above Tc / 4 or after two missing stops in a row. The trims
-step Tc by ``e sign(q) / 2^8`` and Gd by ``e sign(d - 3.5) / 2^8`` one cycle
-later.
+step Tc by ``e q / 2^12`` and Gd by ``e sign(d - 3.5) / 2^8`` two cycles
+later, with the default shifts. The Tc trim takes q rounded to 1/32 and a
+local copy of the saturated error, and Tc is held with 12 more fractional
+bits than ``TC`` shows. The truncation of the step then biases Tc by about
+0.006 codes. The trim is weighted by q itself rather than its sign,
+because near an integer or a half fraction q keeps one sign for about 2000
+cycles and a sign-weighted trim follows the loop's own residue into a limit
+cycle at the fractional rate.
 
 Filter gains
 ------------
@@ -175,14 +182,16 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 8.25 ns (limit 8 ns, missed)
+     - 8.19 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 2.81 ns
+     - 2.68 ns
      - 1.36 ns
 
-The synthesised logic holds 24912 cells, 2591 of them flip-flops, and
-191800 um2 of cell area. At ss_100C_1v60, 47 endpoints miss:
+The synthesised logic holds 26013 cells, 2678 of them flip-flops, and
+200300 um2 of cell area. The endpoint table below was taken on the revision
+before the Tc trim and the two-sided TDC calibration, and it has not been
+redone. At ss_100C_1v60, 47 endpoints missed:
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +226,7 @@ after it was faster.
 
 The estimate maps each module on its own and does not buffer across module
 ports or resize after mapping. Whether the flow's buffering and resizing
-recover the remaining 0.25 ns and 0.35 ns is not shown here, and the 8 ns and
+recover the remaining 0.19 ns and 0.35 ns is not shown here, and the 8 ns and
 4 ns aims are not met by this estimate.
 
 The design review's estimate of the earlier RTL, with the capture, decode,

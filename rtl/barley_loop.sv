@@ -203,7 +203,6 @@ module barley_loop #(
     logic               valid_2;
     logic               done_2;
     logic               cancel_2;
-    logic               phase_positive_2;
     logic               dither_high_2;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -214,7 +213,6 @@ module barley_loop #(
             valid_2              <= 1'b0;
             done_2               <= 1'b0;
             cancel_2             <= 1'b0;
-            phase_positive_2     <= 1'b0;
             dither_high_2        <= 1'b0;
             conversion_valid     <= 1'b0;
             conversion_code      <= 10'd0;
@@ -227,7 +225,6 @@ module barley_loop #(
             valid_2              <= valid_1;
             done_2               <= captured_done;
             cancel_2             <= cancel_1;
-            phase_positive_2     <= carry_1;
             dither_high_2        <= dither_high_1;
             conversion_valid     <= captured_done;
             conversion_code      <= code;
@@ -242,7 +239,6 @@ module barley_loop #(
     logic               valid_3;
     logic               done_3;
     logic               cancel_3;
-    logic               phase_positive_3;
     logic               dither_high_3;
 
     // a table entry holds the centre of its position, half a code above the code
@@ -264,7 +260,6 @@ module barley_loop #(
             valid_3          <= 1'b0;
             done_3           <= 1'b0;
             cancel_3         <= 1'b0;
-            phase_positive_3 <= 1'b0;
             dither_high_3    <= 1'b0;
         end else begin
             error            <= error_next;
@@ -272,7 +267,6 @@ module barley_loop #(
             valid_3          <= valid_2;
             done_3           <= done_2;
             cancel_3         <= cancel_2;
-            phase_positive_3 <= phase_positive_2;
             dither_high_3    <= dither_high_2;
         end
 
@@ -366,21 +360,29 @@ module barley_loop #(
         end
 
     // background trims: Tc from the correlation of e with q, Gd from e with the dither
-    logic signed [15:0] tc_step;
+    logic [15:0]        tc_trimmed;
     logic signed [15:0] gd_step;
     logic               trimmed;
 
-    // steps are registered a cycle before they are applied, which the trims do not notice
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            trimmed <= 1'b0;
-            tc_step <= 16'sd0;
-            gd_step <= 16'sd0;
-        end else begin
-            trimmed <= closed && valid_3 && done_3 && cancel_3 && cancel;
-            tc_step <= phase_positive_3 ? 16'(error >>> tc_step_shift) : -16'(error >>> tc_step_shift);
-            gd_step <= dither_high_3 ? 16'(error >>> gd_step_shift) : -16'(error >>> gd_step_shift);
-        end
+    barley_trim trim (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .tc           (tc),
+        .tc_load      (tc_load),
+        .tc_trim      (tc_trim),
+        .measured     (valid_3 && done_3 && cancel_3),
+        .active       (closed && cancel),
+        .error_limited(error_limited),
+        .phase_low    (start_accumulator),
+        .phase_carry  (start_carry),
+        .error        (error),
+        .dither_high  (dither_high_3),
+        .tc_step_shift(tc_step_shift),
+        .gd_step_shift(gd_step_shift),
+        .tc_trimmed   (tc_trimmed),
+        .gd_step      (gd_step),
+        .trimmed      (trimmed)
+    );
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -390,7 +392,7 @@ module barley_loop #(
             if (tc_load)
                 tc <= tc_load_value;
             else if (tc_trim && trimmed)
-                tc <= tc + tc_step;
+                tc <= tc_trimmed;
 
             if (gd_load)
                 gd <= gd_load_value;
