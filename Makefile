@@ -41,8 +41,20 @@ build/rtl/pll_cosim.vvp: $(RTL_SOURCES) benches/cosim/pll_cosim.sv
 test: setup all
 	PYTHONPATH=benches $(PYTHON) -m pytest -q tests
 
+# The bench's progress goes to its command.log, which signoff keeps to itself
+# until the end, so it is followed here while the run lasts.
+LOOP_OUT := build/signoff/loop-tt
+LOOP_LOG := $(LOOP_OUT)/spec/loop/tt/command.log
+
 loop: setup all
-	signoff sim signoff/barley.toml loop --corner tt
+	@rm -rf $(LOOP_OUT) $(LOOP_OUT).txt; mkdir -p $(dir $(LOOP_OUT))
+	@echo "loop bench at tt, about 25 CPU-minutes; signoff's own output goes to $(LOOP_OUT).txt"
+	@signoff sim signoff/barley.toml loop --corner tt --out $(LOOP_OUT) > $(LOOP_OUT).txt 2>&1 & \
+	sim=$$!; \
+	while [ ! -f $(LOOP_LOG) ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	if [ -f $(LOOP_LOG) ]; then tail --pid=$$sim -n +1 -f $(LOOP_LOG); fi; \
+	wait $$sim; status=$$?; \
+	echo; cat $(LOOP_OUT).txt; exit $$status
 
 check: test
 	signoff run signoff/barley.toml

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import resource
@@ -31,14 +32,15 @@ RATIO = 11.99
 LOGIC_DELAY = 300e-12
 CLOCK_LOAD = 100e-15
 
-# settling run
-CYCLES = 150
+# settling run, stopped once WINDOW conversions in a row are within Tc/16
+CYCLE_LIMIT = 80
 WINDOW = 20
+LOCK_FRACTION = 1 / 16
 PHASE_STEP = 0.25
 
-# transistor run: one discarded conversion, then the cycles that count
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP = 0.125
+SMALL_CORRECTION = 4
 
 BANDS = [f"band{k}" for k in range(4, -1, -1)]
 DACS = [f"dac{k}" for k in range(9, -1, -1)]
@@ -62,6 +64,7 @@ class BenchError(Exception):
 class Setup:
     corner: str
     vdd: float
+    temp: float
     header: Path
     netlist: Path | None
     folder: Path
@@ -125,7 +128,10 @@ def measure_dco(setup):
     kdco = (ends[1] - ends[0]) * 1e6 / (high - low)
     if kdco <= 0:
         raise BenchError(f"DAC gain {kdco:.3g} Hz a code is not positive")
-    return band, [table[band][c] * 1e6 for c in DCO_CODES], code, kdco
+
+    # the gain codes lie closer to the target than the table's, so they place the code better
+    code = int(round(low + (target - ends[0]) * 1e6 / kdco))
+    return band, [table[band][c] * 1e6 for c in DCO_CODES], min(max(code, 0), 1023), kdco
 
 
 def measure_blocks(setup):
@@ -304,9 +310,11 @@ def pulse_train(first, count):
     return (f"pulse(0 {{vdd}} {first:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} {count})")
 
 
-def write_deck(setup, name, title, body, control):
-    text = "\n".join([title, ""] + body + ["", ".option method=trap", ".control",
-                                          "set num_threads=1"] + control + [".endc", ".end", ""])
+def write_deck(setup, name, title, body, control=None):
+    lines = [title, ""] + body + ["", ".option method=trap"]
+    if control is not None:
+        lines += [".control", "set num_threads=1"] + control + [".endc"]
+    text = "\n".join(lines + [".end", ""])
     path = setup.folder / f"{name}.cir"
     path.write_text(text)
     return path
@@ -368,14 +376,14 @@ class Start:
 
 
 def prerun(setup, blocks, presets, name="prerun", length=60e-9, conditions=None, guess=None,
-           probe=False):
+           probe=False, pad=10e-9):
     """Blocks running at the preset words, the logic held by constant drivers.
     The last window keeps every node, for the loop's initial conditions.
     conditions start it from an earlier prerun. guess holds the conditions of an
     earlier prerun, given as node sets to help the operating point. A probe sends
     one reference pulse through ref_buf early in the window to time it."""
     window = 2.5 * (presets["n_integer"] + 2) * blocks.period
-    length = max(length, window + 10e-9)
+    length = max(length, window + pad)
     begin = length - window
     reference = f"pulse(0 {{vdd}} {begin + 1e-9:.4e} 100p 100p 3n 20n 1)" if probe else "0"
     body = includes(setup) + standin_parameters(setup, blocks) + [""]
@@ -455,19 +463,26 @@ def corrected_start(setup, blocks, presets, **options):
         presets = make_presets(setup, blocks)
         if "dco" in setup.behavioural:
             options["guess"] = start.conditions
+        elif abs(correction) <= SMALL_CORRECTION:
+            # A transistor prerun costs about 100 CPU-s, and the DAC settles a step of a
+            # few codes within a reference cycle, so the run starts from this state.
+            break
         else:
-            options.update(conditions=start.conditions, length=0)
+            # a prerun from an earlier one's state needs no time to start up
+            options.update(conditions=start.conditions, length=0, pad=5e-9)
         start, more = prerun(setup, blocks, presets, name=f"prerun{attempt + 1}", **options)
         cpu += more
     return start, presets, cpu
 
 
-def loop_deck(setup, blocks, presets, conditions, state, name, first, count, stop, saves):
+def loop_deck(setup, blocks, presets, conditions, state, name, first, count, stop, saves, stepped=False):
     body = includes(setup) + standin_parameters(setup, blocks)
     body += [f".param {key}={value:.6g}" for key, value in state.items()] + [""]
     body += analog_part(setup, blocks, pulse_train(first, count)) + [""] + logic_part(preset_levels(presets))
     body += ["", "* state from the prerun"] + ic_lines(conditions)
     body += ["", ".save " + " ".join(saves)]
+    if stepped:
+        return write_deck(setup, name, f"* loop {name} at {setup.corner}", body)
     step = time_step(blocks)
     control = [f"tran {step:.4e} {stop:.9e} 0 {step:.4e}", f"write {name}.raw"]
     return write_deck(setup, name, f"* loop {name} at {setup.corner}", body, control)
@@ -479,15 +494,115 @@ def lock_point(blocks):
     return 2 * blocks.period - blocks.latency * blocks.step
 
 
-LOOP_SAVES = (["v(ref)", "v(div)", "v(xpll.ck)", "v(lock)", "i(vana)"]
+LOOP_SAVES = (["v(ref)", "v(div)", "v(xpll.ck)", "i(vana)"]
               + [f"v({name})" for name in MODS + DITHERS])
+
+FAILURES = ("error", "aborted", "too small", "singular matrix", "fatal")
+
+
+class Session:
+    """ngspice on a pipe, so that a transient can pause between reference
+    cycles while the bench reads cosim.log."""
+
+    def __init__(self, setup, deck):
+        self.log = open(deck.with_suffix(".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=setup.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.marks = 0
+        self.run("set num_threads=1")
+
+    def run(self, *commands):
+        self.marks += 1
+        mark = f"bench_mark_{self.marks}"
+        self.process.stdin.write("\n".join(commands + (f"echo {mark}",)) + "\n")
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            text.append(line.lower())
+        else:
+            raise BenchError(f"ngspice ended early, see {self.log.name}")
+        for pattern in FAILURES:
+            if any(pattern in line for line in text):
+                raise BenchError(f"ngspice: {pattern}, see {self.log.name}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        self.process.wait()
+        self.log.close()
+
+    def kill(self):
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+
+
+def stepped_run(setup, deck, blocks, stop, pauses, visit, raw="loop.raw"):
+    """Transient of deck to stop, paused at each instant of pauses to call
+    visit(index), which returns True to end the run there. The waveforms up to
+    the last pause are written to raw."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    step = time_step(blocks)
+    session = Session(setup, deck)
+    try:
+        reached = None
+        for index, instant in enumerate(pauses):
+            if instant >= stop:
+                raise BenchError(f"pause at {instant:.4g} s after the end of the run at {stop:.4g} s")
+            start = f"tran {step:.4e} {stop:.9e} 0 {step:.4e}" if index == 0 else "resume"
+            session.run("delete all", f"stop when time > {instant:.6e}", start)
+            reached = instant
+            if visit(index):
+                break
+        session.run(f"write {raw}")
+    except BaseException:
+        session.kill()
+        raise
+    session.close()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    waves = meas.read_raw(setup.folder / raw)
+    if reached is None or waves["time"][-1] < reached - 1e-12:
+        raise BenchError(f"{deck.name} stopped before its last pause")
+    return waves, cpu
+
+
+def logged(setup):
+    """Conversions in cosim.log so far, in cycle order."""
+    path = setup.folder / "cosim.log"
+    if not path.exists() or not any(line.strip() and not line.startswith("#")
+                                    for line in path.read_text().splitlines()):
+        return []
+    entries = meas.read_cosim_log(path)
+    return [entries[cycle] for cycle in sorted(entries)]
+
+
+def show_conversions(entries, shown, tc):
+    for entry in entries:
+        if entry["cycle"] in shown:
+            continue
+        shown.add(entry["cycle"])
+        flag = "" if entry["done"] else "  missing stop"
+        say(f"  cycle {entry['cycle']:3d}  e {entry['e']:+8.2f} codes  {100 * entry['e'] / tc:+7.2f} % of T"
+            f"  dac {entry['dac']:4d}{flag}")
 
 
 def settling_run(setup, blocks, presets):
     """Stand-ins for DCO, divider and TDC fitted to their benches, from preset
-    codes with a phase error of T/4, CYCLES reference cycles."""
-    start, presets, cpu = corrected_start(setup, blocks, presets)
+    codes with a phase error of T/4, until WINDOW conversions in a row are
+    within Tc/16 or CYCLE_LIMIT conversions are logged."""
+    start, presets, cpu = corrected_start(setup, blocks, presets, length=40e-9)
     conditions = start.conditions
+    say(f"  prerun at {start.frequency / 1e6:.3f} MHz, DAC code {presets['dac_start']}")
 
     # dry run: first divided edge and the reference buffer's delay
     probe = 0.5e-9
@@ -506,34 +621,59 @@ def settling_run(setup, blocks, presets):
     first = divided[0] - lock_point(blocks) - PHASE_STEP * blocks.period - delay
     if first < 0.2e-9:
         raise BenchError(f"first divided edge at {divided[0]:.3g} s leaves no room for the reference")
-    stop = first + delay + CYCLES / REFERENCE_HZ + 1e-9
-    deck = loop_deck(setup, blocks, presets, conditions, start.state, "loop", first, CYCLES + 1, stop,
-                     LOOP_SAVES)
-    waves, more = run_ngspice(setup, deck, "loop.raw", stop)
-    return waves, presets, cpu + more
+    period = 1 / REFERENCE_HZ
+    stop = first + delay + (CYCLE_LIMIT + 2) * period + 1e-9
+    deck = loop_deck(setup, blocks, presets, conditions, start.state, "loop", first, CYCLE_LIMIT + 3, stop,
+                     LOOP_SAVES, stepped=True)
+
+    # conversion n is logged at reference edge n + 2
+    pauses = [first + delay + (cycle + 2) * period + 0.5e-9 for cycle in range(CYCLE_LIMIT)]
+    threshold = LOCK_FRACTION * blocks.tc
+    shown, found = set(), {}
+
+    def visit(index):
+        entries = logged(setup)
+        show_conversions(entries, shown, blocks.tc)
+        found["held"] = meas.held_window(entries, threshold, WINDOW) if entries else None
+        found["entries"] = entries
+        return found["held"] is not None
+
+    waves, more = stepped_run(setup, deck, blocks, stop, pauses, visit)
+    return waves, presets, cpu + more, found.get("entries", []), found.get("held")
 
 
 def tdc_rest(setup):
-    """Node voltages of the transistor TDC at rest, start and stop low, from an
-    operating point of the TDC alone."""
+    """Node voltages of the transistor TDC at rest after one stop edge, which
+    clears the state that power-up leaves in it."""
     body = [f".include {setup.header}", f".include {STANDARD_CELLS}", f".include {cell_netlist(setup)}",
             f".include {ROOT / 'spice' / 'tdc.spice'}", "", "vana vdd_ana 0 {vdd}", "vlog vdd_log 0 {vdd}"]
+    for name in ["ref"] + DITHERS + ["bank"]:
+        body.append(f"v_{name} a_{name} 0 0")
+    body.append(f"v_div a_div 0 pwl(0 0 {CLEAR_EDGE:.3e} 0 {CLEAR_EDGE + 100e-12:.3e} {{vdd}} "
+                f"{CLEAR_EDGE + 1e-9:.3e} {{vdd}} {CLEAR_EDGE + 1.1e-9:.3e} 0)")
     for name in ["ref", "div"] + DITHERS + ["bank"]:
-        body += [f"v_{name} a_{name} 0 0", f"xb_{name} a_{name} 0 0 vdd_log vdd_log {name} sky130_fd_sc_hd__buf_2"]
+        body.append(f"xb_{name} a_{name} 0 0 vdd_log vdd_log {name} sky130_fd_sc_hd__buf_2")
     body.append("xtdc vdd_ana 0 ref div " + " ".join(DITHERS + ["bank"] + TDC_OUTPUTS) + " tdc")
     body += [f"cin_{name} {name} 0 2f" for name in TDC_OUTPUTS]
-    deck = write_deck(setup, "tdc_rest", f"* tdc at rest at {setup.corner}", body,
-                      ["op", "write tdc_rest.raw"])
-    waves, cpu = run_ngspice(setup, deck, "tdc_rest.raw", None)
+    deck = write_deck(setup, "tdc_rest", f"* tdc cleared by a stop at {setup.corner}", body,
+                      [f"tran 5p {CLEAR_TIME:.3e} 0 10p", "write tdc_rest.raw"])
+    waves, cpu = run_ngspice(setup, deck, "tdc_rest.raw", CLEAR_TIME)
+    cleared = meas.crossings(waves["time"], meas.signal(waves, "xtdc.clear"), setup.vdd / 2, "fall")
+    if len(cleared) == 0 or cleared[-1] > CLEAR_TIME - 0.2e-9:
+        raise BenchError("the TDC's clear has not ended in its rest run")
     conditions = {}
-    for node, value in node_conditions(waves, 0).items():
+    for node, value in node_conditions(waves, -1).items():
         if node.startswith("xtdc."):
             conditions["xpll." + node] = value
         elif node in TDC_OUTPUTS:
             conditions[node] = value
     if len(conditions) < 100:
-        raise BenchError(f"only {len(conditions)} TDC nodes in the rest operating point")
+        raise BenchError(f"only {len(conditions)} TDC nodes in the rest state")
     return conditions, cpu
+
+
+CLEAR_EDGE = 0.3e-9
+CLEAR_TIME = 3.2e-9
 
 
 def transistor_start(setup, blocks, presets):
@@ -557,17 +697,26 @@ def transistor_start(setup, blocks, presets):
 
 def transistor_run(setup, blocks, presets, start):
     """Every analog block on transistors, started in lock with a phase step of
-    T/8, for the discarded first conversion and TRANSISTOR_CYCLES more."""
+    T/8, for TRANSISTOR_CYCLES conversions."""
     first = start.next_divided - lock_point(blocks) - TRANSISTOR_STEP * blocks.period - start.reference_delay
     if first < LOGIC_DELAY + 0.2e-9:
         raise BenchError(f"first divided edge at {start.next_divided:.3g} s leaves no room for the reference")
 
-    # the wrapper logs a conversion at the second reference edge after it
-    count = TRANSISTOR_CYCLES + 3
-    stop = first + start.reference_delay + (count - 1) / REFERENCE_HZ + 0.5e-9
-    deck = loop_deck(setup, blocks, presets, start.conditions, {}, "loop", first, count, stop, LOOP_SAVES)
+    # the wrapper logs a conversion at the second reference edge after its start
+    period = 1 / REFERENCE_HZ
+    count = TRANSISTOR_CYCLES + 2
+    stop = first + start.reference_delay + (count - 1) * period + 0.5e-9
+    deck = loop_deck(setup, blocks, presets, start.conditions, {}, "loop", first, count, stop, LOOP_SAVES,
+                     stepped=True)
     record(setup, [f"first_reference_ns {first * 1e9:.4f}"])
-    return run_ngspice(setup, deck, "loop.raw", stop)
+    pauses = [first + start.reference_delay + cycle * period + 0.4e-9 for cycle in range(2, count)]
+    shown = set()
+
+    def visit(index):
+        show_conversions(logged(setup), shown, blocks.tc)
+        return False
+
+    return stepped_run(setup, deck, blocks, stop + 1e-12, pauses, visit)
 
 
 def record(setup, lines):
@@ -598,72 +747,88 @@ def divider_counts(setup, waves, divided):
     return meas.count_error(meas.cycle_counts(clock, divided), words), words
 
 
-def code_check(setup, blocks, waves, pairs, reference, log, first, needed):
-    """Captured codes from cycle first on against the waveforms. The TDC bench
+def check_starts(log, reference):
+    for number, entry in log.items():
+        if number >= len(reference):
+            raise BenchError(f"cosim.log cycle {number} has no reference edge on the waveforms")
+        if abs(entry["start"] - reference[number]) > 1e-9:
+            raise BenchError(f"cosim.log cycle {number} starts at {entry['start']:.4g} s, "
+                             f"the waveform at {reference[number]:.4g} s")
+
+
+def code_check(setup, blocks, waves, pairs, log, cycles):
+    """Captured codes of the cycles given against the waveforms. The TDC bench
     drives start and stop with its own edges, and the latency moves by a
     fraction of a code with the edges of ref_buf and the divider. The check is
     aimed at wrong captures, which miss by many codes, so it is centred on the
     run's own median offset."""
     dithers = [meas.signal(waves, name) for name in DITHERS]
     codes, intervals, dither, failed = [], [], [], 0
-    for number, cycle in enumerate(pairs):
-        entry = log.get(number)
-        if entry is None or number < first:
-            continue
-        if abs(entry["start"] - reference[number]) > 1e-9:
-            raise BenchError(f"cosim.log cycle {number} starts at {entry['start']:.4g} s, "
-                             f"the waveform at {reference[number]:.4g} s")
+    for number in cycles:
+        entry, cycle = log[number], pairs[number]
         if cycle is None or not entry["done"]:
             failed += 1
             continue
         codes.append(entry["code"])
         intervals.append(cycle.divided - cycle.reference)
         dither.append(meas.word_at(waves["time"], dithers, [cycle.reference - 50e-12], setup.vdd / 2)[0])
-    if len(codes) < needed:
-        raise BenchError(f"only {len(codes)} conversions in cosim.log, {needed} needed")
+    if len(codes) < len(cycles) // 2:
+        raise BenchError(f"only {len(codes)} of {len(cycles)} conversions done")
     offsets = meas.code_offsets(codes, intervals, dither, blocks.step, blocks.dither_step)
     latency = float(np.median(offsets))
-    record(setup, [f"latency_in_loop_codes {latency:.3f}"])
+    record(setup, [f"latency_in_loop_codes {latency:.3f}",
+                   "code_offsets " + " ".join(f"{offset:.2f}" for offset in offsets)])
     return failed + meas.code_check_errors(offsets, latency)
 
 
-def analyse_settling(setup, waves, cycles=CYCLES):
-    vdd, threshold = setup.vdd, setup.vdd / 2
-    time = waves["time"]
-    reference = edges(setup, waves, "ref")[:cycles]
+@dataclass
+class Settling:
+    figures: dict
+    errors: np.ndarray | None
+
+
+def analyse_settling(setup, blocks, waves, entries, held):
+    reference = edges(setup, waves, "ref")
     divided = edges(setup, waves, "div")
     period = 1 / REFERENCE_HZ
-    if len(reference) < cycles:
-        raise BenchError(f"{len(reference)} reference edges, {cycles} expected")
-
-    # last reference cycles, each with its divided edge
+    log = {entry["cycle"]: entry for entry in entries}
+    if len(log) < WINDOW:
+        raise BenchError(f"{len(log)} conversions in cosim.log, at least {WINDOW} needed")
+    check_starts(log, reference)
     pairs = meas.pair_edges(reference, divided, period)
-    window = meas.last_cycles(pairs, WINDOW)
+
+    # the held cycles, or the last ones logged when none were held
+    last = max(log)
+    begin = held if held is not None else last - WINDOW + 1
+    window = [pairs[cycle] for cycle in range(begin, begin + WINDOW)]
     missing = sum(cycle is None for cycle in window)
+    figures = {"settle_cycles": begin + WINDOW}
+
     inside = np.array([cycle.divided for cycle in window if cycle is not None])
     if len(inside) < 2:
-        raise BenchError("fewer than two divided edges in the last cycles")
+        raise BenchError("fewer than two divided edges in the held cycles")
     index = np.searchsorted(divided, inside[0])
-    _, words = divider_counts(setup, waves, divided[max(index - 1, 0): index + len(inside)])
+    figures["count_error"], _ = divider_counts(setup, waves, divided[max(index - 1, 0): index + len(inside)])
+    figures["count_error"] += missing
 
-    # phase error and slips
-    figures, slips = {}, 0
-    if missing == 0:
-        inner = words[-(len(window) - 1):]
-        if np.any(inner < 0):
-            figures["phase_error_pct"] = 100.0
-            slips = 1
-        else:
-            errors = meas.phase_errors(window, inner, RATIO)
-            figures["phase_error_pct"] = 100 * meas.largest_magnitude(errors)
-            slips = meas.cycle_slips(errors)
-    else:
+    # phase error against the lock point, from cycle 0 to the end of the window
+    series = range(0, begin + WINDOW)
+    errors = None
+    if all(pairs[cycle] is not None for cycle in series) and all(cycle in log for cycle in series):
+        errors = meas.absolute_errors([pairs[cycle] for cycle in series], [log[cycle]["q"] for cycle in series],
+                                      lock_point(blocks), blocks.period)
+    if missing or errors is None:
         figures["phase_error_pct"] = 100.0
-
-    start, stop = window[0 if window[0] else 1].reference, reference[-1] + period
-    figures["lock_held"] = meas.lock_held(time, meas.signal(waves, "lock"), start, stop, threshold,
-                                          slips, missing)
-    return figures
+        slips = 1
+    else:
+        held_errors = errors[begin:]
+        figures["phase_error_pct"] = 100 * meas.largest_magnitude(held_errors) / blocks.period
+        slips = meas.cycle_slips(held_errors / blocks.period)
+        disagreement = max(abs(errors[cycle] / blocks.step - log[cycle]["e"]) for cycle in series)
+        record(setup, [f"held_from {begin}", f"waveform_against_logic_codes {disagreement:.2f}",
+                       "errors_ps " + " ".join(f"{value * 1e12:.1f}" for value in errors)])
+    figures["lock_held"] = int(held is not None and missing == 0 and slips == 0)
+    return Settling(figures, errors)
 
 
 def analyse_transistor(setup, blocks, waves, log, dac_start):
@@ -671,35 +836,87 @@ def analyse_transistor(setup, blocks, waves, log, dac_start):
     reference = edges(setup, waves, "ref")
     divided = edges(setup, waves, "div")
     period = 1 / REFERENCE_HZ
-    if len(reference) != TRANSISTOR_CYCLES + 3:
-        raise BenchError(f"{len(reference)} reference edges, {TRANSISTOR_CYCLES + 3} expected")
+    if len(reference) != TRANSISTOR_CYCLES + 2:
+        raise BenchError(f"{len(reference)} reference edges, {TRANSISTOR_CYCLES + 2} expected")
     pairs = meas.pair_edges(reference, divided, period)
+    check_starts(log, reference)
 
     # every divided interval from the first reference edge to the last
     counted = divided[(divided > reference[0]) & (divided < reference[-1])]
     if len(counted) < TRANSISTOR_CYCLES:
-        raise BenchError(f"{len(counted)} divided edges in {TRANSISTOR_CYCLES + 2} reference cycles")
+        raise BenchError(f"{len(counted)} divided edges in {TRANSISTOR_CYCLES + 1} reference cycles")
     figures = {}
     error, words = divider_counts(setup, waves, counted)
     missing = sum(cycle is None for cycle in pairs[:-1])
-    figures["count_error"] = error + missing
+    figures["transistor_count_error"] = error + missing
 
-    # conversions after the discarded first, in cycle order
-    after = [log[number] for number in range(1, TRANSISTOR_CYCLES + 1) if number in log]
-    if len(after) != TRANSISTOR_CYCLES:
-        raise BenchError(f"{len(after)} of {TRANSISTOR_CYCLES} conversions in cosim.log")
-    figures["correction_ok"] = meas.correction_ok(after, dac_start, sign=1)
-    figures["code_check_errors"] = code_check(setup, blocks, waves, pairs, reference, log, 1,
-                                              TRANSISTOR_CYCLES)
+    cycles = range(TRANSISTOR_CYCLES)
+    if any(number not in log for number in cycles):
+        raise BenchError(f"{sum(number in log for number in cycles)} of {TRANSISTOR_CYCLES} conversions in cosim.log")
+    conversions = [log[number] for number in cycles]
+    figures["correction_ok"] = meas.correction_ok(conversions, dac_start, sign=1)
+    figures["code_check_errors"] = code_check(setup, blocks, waves, pairs, log, cycles)
 
     figures["analog_power_mw"] = 1e3 * meas.supply_power(time, meas.signal(waves, "i(vana)"),
                                                          reference[0], reference[-1], setup.vdd)
-    record(setup, ["cycle e dac"] + [f"{entry['cycle']} {entry['e']:.3f} {entry['dac']}" for entry in after]
+    record(setup, ["cycle e dac"] + [f"{entry['cycle']} {entry['e']:.3f} {entry['dac']}" for entry in conversions]
            + ["words " + " ".join(str(word) for word in words)])
     return figures
 
 
+# model
+
+# The DCO stand-in follows the buffered DAC bits, whose edges take about 50 ps.
+# The stand-ins are noiseless, so the flicker corner only has to be a valid
+# number, and the settling run starts with the bias settled, so the bias time
+# only sets when the model's own start is over.
+STANDIN_STEP_TAU = 50e-12
+STANDIN_FLICKER_CORNER = 1.0
+STANDIN_BIAS_SETTLE = 50e-9
+
+
+def model_parameters(setup, blocks):
+    """The stand-ins' own parameters in the model's file format, for the
+    chosen band alone. The model adds latency_s to the interval, as the TDC
+    stand-in does with tdc_latency."""
+    latency = (blocks.latency + 0.5) * blocks.step
+    return {
+        "corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "netlist": "schematic",
+        "dco": {"bands": [blocks.band], "codes": list(DCO_CODES), "f_hz": [list(blocks.table_hz)],
+                "fitted": [], "step_tau_s": STANDIN_STEP_TAU, "period_jitter_s": 0.0,
+                "flicker_corner_hz": STANDIN_FLICKER_CORNER, "dac_freq_noise_hz2_per_hz": 0.0},
+        "divider": {"delay_s": blocks.divider_delay},
+        "tdc": {"step_s": blocks.step, "latency_s": latency,
+                "transitions_s": [position * blocks.step - latency for position in range(24)],
+                "dither_step_s": blocks.dither_step, "noise_s": 0.0, "range_s": 32 * 24 * blocks.step},
+        "bias": {"settle_s": STANDIN_BIAS_SETTLE},
+    }
+
+
+def model_comparison(setup, blocks, presets, errors):
+    """Settling time of the model on the settling run's own phase step against
+    that of the settling run, in percent, with both times in seconds."""
+    try:
+        import modelrun
+    except ImportError as error:
+        raise BenchError(f"the model runner is missing ({error})")
+    parameters = model_parameters(setup, blocks)
+    (setup.folder / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    model = modelrun.settle(parameters, presets, float(errors[0]), len(errors), str(setup.folder))
+    if len(model) != len(errors):
+        raise BenchError(f"the model gave {len(model)} cycles, {len(errors)} asked")
+    threshold = LOCK_FRACTION * blocks.period
+    measured = meas.settling_time(errors, threshold, 1 / REFERENCE_HZ)
+    modelled = meas.settling_time(model, threshold, 1 / REFERENCE_HZ)
+    record(setup, ["model_errors_ps " + " ".join(f"{value * 1e12:.1f}" for value in model)])
+    return measured, modelled, meas.difference_pct(modelled, measured)
+
+
 # bench
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
 
 def parse_arguments():
     parser = argparse.ArgumentParser()
@@ -718,6 +935,7 @@ def setup_from_environment():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return Setup(corner=os.environ.get("SIGNOFF_CORNER", "tt"), vdd=float(os.environ.get("SIGNOFF_VDD", 1.8)),
+                 temp=float(os.environ.get("SIGNOFF_TEMP", 27)),
                  header=Path(header).resolve(), netlist=Path(netlist).resolve(), folder=folder)
 
 
@@ -726,50 +944,104 @@ def cpu_seconds(began):
     return children.ru_utime + children.ru_stime + process_time() - began
 
 
+def summary(figures, notes):
+    say("")
+    say("loop bench summary")
+    for line in notes:
+        say(f"  {line}")
+
+
 def main():
     began = process_time()
     arguments = parse_arguments()
-    figures = {}
+    figures, notes = {}, []
     try:
         setup = setup_from_environment()
         if not VVP.exists():
             raise BenchError(f"{VVP} is missing, run make rtl")
+
+        say(f"blocks at {setup.corner}: DCO tuning and TDC converter")
         blocks = measure_blocks(setup)
         record_blocks(setup, blocks)
+        figures["blocks_cpu_s"] = cpu_seconds(began)
+        say(f"  band {blocks.band}, code {blocks.code}, Kdco {blocks.kdco / 1e3:.1f} kHz a code, "
+            f"TDC step {blocks.step * 1e12:.2f} ps, Tc {blocks.tc:.1f} codes "
+            f"({figures['blocks_cpu_s']:.0f} CPU-s)")
 
         # the transistor start also gives the divider's delay for its stand-in
+        say("prerun: DCO and divider on transistors at the preset code")
         transistors = setup.run("transistor")
         measured = replace(blocks)
         start, presets, start_cpu = transistor_start(transistors, measured, make_presets(transistors, measured))
+        say(f"  {start.frequency / 1e6:.3f} MHz at code {presets['dac_start']}, divider delay "
+            f"{start.divider_delay * 1e12:.0f} ps ({start_cpu:.0f} CPU-s)")
 
+        settled = None
         if arguments.only != "transistor":
+            say(f"settling run: DCO, divider and TDC as stand-ins, phase step of T/4, "
+                f"until {WINDOW} cycles within Tc/16 (at most {CYCLE_LIMIT})")
             settling = setup.run("settling", STAND_INS)
             fitted = replace(blocks, divider_delay=start.divider_delay)
-            waves, _, cpu = settling_run(settling, fitted, make_presets(settling, fitted))
+            waves, settling_presets, cpu, entries, held = settling_run(settling, fitted,
+                                                                        make_presets(settling, fitted))
             record_blocks(settling, fitted)
-            figures.update(analyse_settling(settling, waves))
+            settled = analyse_settling(settling, fitted, waves, entries, held)
+            figures.update(settled.figures)
             figures["settle_cpu_s"] = cpu
+            if figures["lock_held"]:
+                notes.append(f"settling run: held within Tc/16 for {WINDOW} cycles from cycle {held}, "
+                             f"largest error {figures['phase_error_pct']:.2f} % of T, "
+                             f"count error {figures['count_error']}")
+            else:
+                notes.append(f"settling run: not held within Tc/16 for {WINDOW} cycles in {CYCLE_LIMIT}")
+            say(f"  {notes[-1]} ({cpu:.0f} CPU-s)")
 
         if arguments.only != "settling":
+            say(f"transistor run: every analog block on transistors, {TRANSISTOR_CYCLES} cycles "
+                f"after a phase step of T/8")
             waves, cpu = transistor_run(transistors, measured, presets, start)
             log = meas.read_cosim_log(transistors.folder / "cosim.log")
             figures.update(analyse_transistor(transistors, measured, waves, log, presets["dac_start"]))
             figures["transistor_cpu_s"] = start_cpu + cpu
             record(transistors, [f"loop_cpu_s {cpu:.1f}"])
+            notes.append(f"transistor run: count error {figures['transistor_count_error']}, "
+                         f"correction {'of the right sign' if figures['correction_ok'] else 'wrong or too small'}, "
+                         f"{figures['code_check_errors']} codes off the waveforms, "
+                         f"analog power {figures['analog_power_mw']:.2f} mW")
+            say(f"  {notes[-1]} ({cpu:.0f} CPU-s)")
     except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        say(f"loop bench failed: {error}")
         return 1
+
+    if settled is not None:
+        say("model run: the same phase step on the model with the stand-ins' parameters")
+        before = cpu_seconds(began)
+        try:
+            if settled.errors is None:
+                raise BenchError("the settling run has no phase error on every cycle")
+            measured_time, model_time, difference = model_comparison(settling, fitted, settling_presets,
+                                                                     settled.errors)
+            figures["settle_time_ns"] = measured_time * 1e9
+            figures["model_settle_time_ns"] = model_time * 1e9
+            figures["model_error_pct"] = abs(difference)
+            notes.append(f"model run: settles in {model_time * 1e9:.1f} ns against {measured_time * 1e9:.1f} ns "
+                         f"in the settling run ({difference:+.1f} %)")
+        except (BenchError, meas.MeasurementError, OSError, ValueError, RuntimeError) as error:
+            notes.append(f"model run: no comparison, {error}")
+        figures["model_cpu_s"] = cpu_seconds(began) - before
+        say(f"  {notes[-1]}")
 
     figures["cpu_s"] = cpu_seconds(began)
     figures["mode"] = 2
+    notes.append(f"CPU time of the whole bench {figures['cpu_s']:.0f} s")
+    summary(figures, notes)
 
-    # lock_held and phase_error_pct come from the settling run on stand-ins,
-    # count_error, correction_ok, code_check_errors and analog_power_mw from the
-    # transistor run
-    for name in ("lock_held", "phase_error_pct", "settle_cpu_s", "count_error", "correction_ok",
-                 "code_check_errors", "analog_power_mw", "transistor_cpu_s", "cpu_s", "mode"):
+    for name in ("lock_held", "phase_error_pct", "count_error", "settle_cycles", "settle_time_ns",
+                 "model_settle_time_ns", "model_error_pct", "settle_cpu_s", "transistor_count_error",
+                 "correction_ok", "code_check_errors", "analog_power_mw", "transistor_cpu_s", "blocks_cpu_s",
+                 "model_cpu_s", "cpu_s", "mode"):
         if name in figures:
-            print(f"{name} = {figures[name]:.6g}")
+            print(f"{name} = {figures[name]:.6g}", flush=True)
     return 0
 
 

@@ -299,3 +299,94 @@ def test_correction_needs_every_conversion():
         loop.correction_ok(entries[:3], 300, 1)
     with pytest.raises(MeasurementError):
         loop.correction_ok(step_response(), 300, 0)
+
+
+# settling run
+
+def test_absolute_errors_known_answer():
+    words = mash_words(12)
+    reference, divided = locked_run(words, start=2.0)
+    q = np.concatenate(([0.0], np.cumsum(words - RATIO)))
+    late = divided.copy()
+    late[5] += 30e-12
+    cycles = loop.pair_edges(reference, late, REFERENCE)
+    errors = loop.absolute_errors(cycles, q, 2 * PERIOD, PERIOD)
+    assert errors[5] == pytest.approx(30e-12, abs=1e-15)
+    assert np.max(np.abs(np.delete(errors, 5))) < 1e-15
+    # a lock interval one step long shows on every cycle with the other sign
+    shifted = loop.absolute_errors(cycles, q, 2 * PERIOD + 20e-12, PERIOD)
+    assert shifted[0] == pytest.approx(-20e-12, abs=1e-15)
+    # q taken one cycle late
+    skewed = loop.absolute_errors(cycles, np.roll(q, 1), 2 * PERIOD, PERIOD)
+    assert np.max(np.abs(skewed)) > 0.5 * PERIOD
+
+
+def test_absolute_errors_bad_input():
+    words = mash_words(6)
+    reference, divided = locked_run(words)
+    cycles = loop.pair_edges(reference, divided, REFERENCE)
+    with pytest.raises(MeasurementError):
+        loop.absolute_errors(cycles, np.zeros(len(cycles) - 1), 2 * PERIOD, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop.absolute_errors(cycles + [None], np.zeros(len(cycles) + 1), 2 * PERIOD, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop.absolute_errors(cycles, np.full(len(cycles), np.nan), 2 * PERIOD, PERIOD)
+
+
+def log_entries(errors, done=None, first=0):
+    done = done or [1] * len(errors)
+    return [dict(cycle=first + k, e=e, done=d) for k, (e, d) in enumerate(zip(errors, done))]
+
+
+def test_held_window():
+    errors = [12, 8, 5, 2.9, -2.5, 1, 3.1, 2, -1, 0.5, 1]
+    assert loop.held_window(log_entries(errors, first=4), 3.0, 3) == 4 + 3
+    assert loop.held_window(log_entries(errors), 3.0, 4) == 7
+    assert loop.held_window(log_entries(errors), 3.0, 2) == 3
+    assert loop.held_window(log_entries(errors), 3.0, 5) is None
+    # a missing stop breaks the run even with a small error
+    done = [1] * len(errors)
+    done[8] = 0
+    assert loop.held_window(log_entries(errors, done), 3.0, 4) is None
+    gap = log_entries(errors)
+    del gap[5]
+    with pytest.raises(MeasurementError):
+        loop.held_window(gap, 3.0, 3)
+    with pytest.raises(MeasurementError):
+        loop.held_window(log_entries(errors), 0.0, 3)
+
+
+def test_settling_time_known_answer():
+    cycle = 10e-9
+    errors = 0.25 * 0.8 ** np.arange(20)
+    # 0.25 * 0.8 ** k falls to 1/16 at k = ln 4 / ln 1.25 = 6.21
+    exact = np.log(4) / np.log(1.25) * cycle
+    assert loop.settling_time(errors, 1 / 16, cycle) == pytest.approx(exact, rel=0.02)
+    assert loop.settling_time(-errors, 1 / 16, cycle) == pytest.approx(exact, rel=0.02)
+    assert loop.settling_time(errors, 1 / 16, 2 * cycle) == pytest.approx(2 * exact, rel=0.02)
+    # a late overshoot counts, an early one does not move the answer
+    ringing = errors.copy()
+    ringing[9] = -0.07
+    assert loop.settling_time(ringing, 1 / 16, cycle) > 9 * cycle
+    assert loop.settling_time(np.full(5, 0.01), 1 / 16, cycle) == 0.0
+
+
+def test_settling_time_fails_unsettled_or_garbled():
+    with pytest.raises(MeasurementError):
+        loop.settling_time([0.25, 0.2, 0.1], 1 / 16, 10e-9)
+    with pytest.raises(MeasurementError):
+        loop.settling_time([0.25], 1 / 16, 10e-9)
+    with pytest.raises(MeasurementError):
+        loop.settling_time([0.25, np.nan, 0.01], 1 / 16, 10e-9)
+    with pytest.raises(MeasurementError):
+        loop.settling_time([0.25, 0.01], 0, 10e-9)
+
+
+def test_difference_both_orders():
+    assert loop.difference_pct(110e-9, 100e-9) == pytest.approx(10.0)
+    assert loop.difference_pct(100e-9, 110e-9) == pytest.approx(-9.0909, rel=1e-4)
+    assert loop.difference_pct(200e-9, 100e-9) == pytest.approx(100.0)
+    with pytest.raises(MeasurementError):
+        loop.difference_pct(1e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        loop.difference_pct(np.nan, 1e-9)

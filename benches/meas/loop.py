@@ -331,3 +331,68 @@ def correction_ok(entries, dac_start, sign, visible=2.0, fall=1.0):
         return 0
     magnitude = np.abs(errors)
     return int(np.mean(magnitude[-3:]) <= np.mean(magnitude[:3]) - fall)
+
+
+# settling run
+
+def absolute_errors(cycles, phases, lock_interval, period):
+    """Phase error of each divided edge in seconds, its interval from the
+    reference edge less the lock interval and q[n] oscillator periods. A late
+    divided edge gives a positive error."""
+    if any(cycle is None for cycle in cycles):
+        raise MeasurementError("a reference edge has no divided edge")
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) != len(cycles) or len(cycles) == 0:
+        raise MeasurementError(f"{len(phases)} phase words for {len(cycles)} cycles")
+    if not np.all(np.isfinite(phases)) or not (np.isfinite(lock_interval) and period > 0):
+        raise MeasurementError("phase words, lock interval or period not usable")
+    intervals = np.array([cycle.divided - cycle.reference for cycle in cycles])
+    return intervals - lock_interval - phases * period
+
+
+def held_window(entries, threshold, needed):
+    """First cycle of the first run of needed successive conversions that are
+    done and within threshold codes, or None. entries are cosim.log entries in
+    cycle order."""
+    if threshold <= 0 or needed < 1:
+        raise MeasurementError("threshold and count must be positive")
+    run, first, previous = 0, None, None
+    for entry in entries:
+        if previous is not None and entry["cycle"] != previous + 1:
+            raise MeasurementError(f"cosim.log jumps from cycle {previous} to {entry['cycle']}")
+        previous = entry["cycle"]
+        if entry["done"] and abs(entry["e"]) <= threshold:
+            if run == 0:
+                first = entry["cycle"]
+            run += 1
+            if run == needed:
+                return first
+        else:
+            run = 0
+    return None
+
+
+def settling_time(errors, threshold, cycle_time):
+    """Time from the first error to the point where |error| last falls to the
+    threshold, interpolated linearly between reference cycles. Zero when no
+    error exceeds it. An error still above it at the last cycle fails."""
+    magnitude = np.abs(np.asarray(errors, dtype=float))
+    if len(magnitude) < 2 or not np.all(np.isfinite(magnitude)):
+        raise MeasurementError("at least two finite errors are needed")
+    if threshold <= 0 or cycle_time <= 0:
+        raise MeasurementError("threshold and cycle time must be positive")
+    above = np.nonzero(magnitude > threshold)[0]
+    if len(above) == 0:
+        return 0.0
+    last = above[-1]
+    if last == len(magnitude) - 1:
+        raise MeasurementError("the error is still above the threshold at the last cycle")
+    fraction = (magnitude[last] - threshold) / (magnitude[last] - magnitude[last + 1])
+    return float((last + fraction) * cycle_time)
+
+
+def difference_pct(value, reference):
+    """value less reference, as a percentage of reference."""
+    if not (np.isfinite(value) and np.isfinite(reference)) or reference <= 0:
+        raise MeasurementError(f"cannot compare {value} with {reference}")
+    return float(100 * (value - reference) / reference)

@@ -1,10 +1,10 @@
 * behavioural DCO, ports as the transistor DCO
 * dco_f0..dco_f4 are the tuning table of band dco_band_fit at codes 0, 128, 512, 895
 * and 1023. Other bands scale it by dco_band_ratio a band step, falling as the band
-* word rises. A bench fits the stand-in by redefining these after the include.
+* word rises. A bench fits the stand-in by defining the table and dco_band_fit,
+* which have no default.
 
-.param dco_f0=1.05e9 dco_f1=1.0875e9 dco_f2=1.2e9 dco_f3=1.3125e9 dco_f4=1.35e9
-.param dco_band_fit=16 dco_band_ratio=1.05 dco_phase_init=0
+.param dco_band_ratio=1.05 dco_phase_init=0
 
 .subckt dco vdd vss en ibias band4 band3 band2 band1 band0
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ck

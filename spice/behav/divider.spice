@@ -1,9 +1,9 @@
 * behavioural divider, ports as the transistor divider
 * div_delay is the delay from a rising edge of ck to the rising edge of div, of which
 * about 100 ps is in the bridges and the kit buffer. A bench fits the stand-in by
-* redefining these after the include.
+* defining div_delay, which has no default, and sets the state it starts in.
 
-.param div_delay=130p div_mod_init=12 div_count_init=0
+.param div_mod_init=12 div_count_init=0
 
 .subckt divider vdd vss ck mod3 mod2 mod1 mod0 div
 + tq={div_delay-100p} mod_init=div_mod_init count_init=div_count_init

@@ -2,11 +2,10 @@
 * The ring is a twisted chain of twelve delays of one step, so node k rises at
 * phase k and node k + 12 is its complement. The code is the interval plus
 * tdc_latency, less the dither delay, over the step, rounded down. A bench fits
-* the stand-in by redefining these after the include.
+* the stand-in by defining tdc_step, tdc_latency and tdc_dither_step. They have no
+* default, so a deck that leaves one out fails rather than running on a guess.
 * The bridges take start and stop at the analog time points, so a code can be up
 * to one time step late or early on top of its rounding.
-
-.param tdc_step=20p tdc_latency=40p tdc_dither_step=5p
 
 .subckt tdc_behav_hold d load0 load1 sel q
 .model hold_q d_dff clk_delay=5p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
