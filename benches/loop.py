@@ -15,6 +15,7 @@ import numpy as np
 import osc
 import tdc
 from meas import loop as meas
+from meas import tdc as tdc_meas
 from meas.presets import split_n, write_presets
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,8 +40,11 @@ LOCK_FRACTION = 1 / 16
 PHASE_STEP = 0.25
 
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_STEP = 0.125
+TRANSISTOR_STEP = 0.25
 SMALL_CORRECTION = 4
+
+# the wrapper logs conversion n with its DAC word at reference edge n + LOG_DELAY
+LOG_DELAY = 5
 
 BANDS = [f"band{k}" for k in range(4, -1, -1)]
 DACS = [f"dac{k}" for k in range(9, -1, -1)]
@@ -622,12 +626,10 @@ def settling_run(setup, blocks, presets):
     if first < 0.2e-9:
         raise BenchError(f"first divided edge at {divided[0]:.3g} s leaves no room for the reference")
     period = 1 / REFERENCE_HZ
-    stop = first + delay + (CYCLE_LIMIT + 2) * period + 1e-9
-    deck = loop_deck(setup, blocks, presets, conditions, start.state, "loop", first, CYCLE_LIMIT + 3, stop,
-                     LOOP_SAVES, stepped=True)
-
-    # conversion n is logged at reference edge n + 2
-    pauses = [first + delay + (cycle + 2) * period + 0.5e-9 for cycle in range(CYCLE_LIMIT)]
+    stop = first + delay + (CYCLE_LIMIT + LOG_DELAY) * period + 1e-9
+    deck = loop_deck(setup, blocks, presets, conditions, start.state, "loop", first, CYCLE_LIMIT + LOG_DELAY + 1,
+                     stop, LOOP_SAVES, stepped=True)
+    pauses = [first + delay + (cycle + LOG_DELAY) * period + 0.5e-9 for cycle in range(CYCLE_LIMIT)]
     threshold = LOCK_FRACTION * blocks.tc
     shown, found = set(), {}
 
@@ -697,19 +699,18 @@ def transistor_start(setup, blocks, presets):
 
 def transistor_run(setup, blocks, presets, start):
     """Every analog block on transistors, started in lock with a phase step of
-    T/8, for TRANSISTOR_CYCLES conversions."""
+    T/4, for TRANSISTOR_CYCLES reference cycles."""
     first = start.next_divided - lock_point(blocks) - TRANSISTOR_STEP * blocks.period - start.reference_delay
     if first < LOGIC_DELAY + 0.2e-9:
         raise BenchError(f"first divided edge at {start.next_divided:.3g} s leaves no room for the reference")
 
-    # the wrapper logs a conversion at the second reference edge after its start
     period = 1 / REFERENCE_HZ
-    count = TRANSISTOR_CYCLES + 2
-    stop = first + start.reference_delay + (count - 1) * period + 0.5e-9
-    deck = loop_deck(setup, blocks, presets, start.conditions, {}, "loop", first, count, stop, LOOP_SAVES,
-                     stepped=True)
+    count = TRANSISTOR_CYCLES + 1
+    stop = first + start.reference_delay + TRANSISTOR_CYCLES * period + 0.5e-9
+    deck = loop_deck(setup, blocks, presets, start.conditions, {}, "loop", first, count, stop,
+                     LOOP_SAVES + [f"v({name})" for name in TDC_OUTPUTS], stepped=True)
     record(setup, [f"first_reference_ns {first * 1e9:.4f}"])
-    pauses = [first + start.reference_delay + cycle * period + 0.4e-9 for cycle in range(2, count)]
+    pauses = [first + start.reference_delay + cycle * period + 0.4e-9 for cycle in range(LOG_DELAY, count)]
     shown = set()
 
     def visit(index):
@@ -756,29 +757,53 @@ def check_starts(log, reference):
                              f"the waveform at {reference[number]:.4g} s")
 
 
-def code_check(setup, blocks, waves, pairs, log, cycles):
-    """Captured codes of the cycles given against the waveforms. The TDC bench
-    drives start and stop with its own edges, and the latency moves by a
-    fraction of a code with the edges of ref_buf and the divider. The check is
+def captured(setup, waves, instants):
+    """Code and done flag on the TDC's outputs at each instant given."""
+    time, threshold = waves["time"], setup.vdd / 2
+
+    def levels(name):
+        return meas.level_at(time, meas.signal(waves, name), instants, threshold).astype(int)
+
+    fine = [levels(f"fine{k}") for k in range(12)]
+    coarse_a = sum(levels(f"coarse_a{k}") << k for k in range(5))
+    coarse_b = sum(levels(f"coarse_b{k}") << k for k in range(5))
+    codes = [tdc_meas.decode([int(bits[n]) for bits in fine], int(coarse_a[n]), int(coarse_b[n]))
+             for n in range(len(instants))]
+    return codes, levels("done")
+
+
+def code_check(setup, blocks, waves, pairs, reference, log):
+    """Codes on the TDC's outputs at each capture edge against the interval on
+    the waveforms, and against the logic's own capture where it is logged. The
+    TDC bench drives start and stop with its own edges, and the latency moves by
+    a fraction of a code with the edges of ref_buf and the divider. The check is
     aimed at wrong captures, which miss by many codes, so it is centred on the
     run's own median offset."""
+    cycles = range(TRANSISTOR_CYCLES)
+    codes, done = captured(setup, waves, reference[1:TRANSISTOR_CYCLES + 1] - CAPTURE_LEAD)
     dithers = [meas.signal(waves, name) for name in DITHERS]
-    codes, intervals, dither, failed = [], [], [], 0
+    kept, intervals, dither, failed = [], [], [], 0
     for number in cycles:
-        entry, cycle = log[number], pairs[number]
-        if cycle is None or not entry["done"]:
+        cycle = pairs[number]
+        if number in log and log[number]["code"] != codes[number]:
             failed += 1
-            continue
-        codes.append(entry["code"])
-        intervals.append(cycle.divided - cycle.reference)
-        dither.append(meas.word_at(waves["time"], dithers, [cycle.reference - 50e-12], setup.vdd / 2)[0])
-    if len(codes) < len(cycles) // 2:
-        raise BenchError(f"only {len(codes)} of {len(cycles)} conversions done")
-    offsets = meas.code_offsets(codes, intervals, dither, blocks.step, blocks.dither_step)
+        elif cycle is None or not done[number]:
+            failed += 1
+        else:
+            kept.append(codes[number])
+            intervals.append(cycle.divided - cycle.reference)
+            dither.append(meas.word_at(waves["time"], dithers, [cycle.reference - 50e-12], setup.vdd / 2)[0])
+    if len(kept) < len(cycles) // 2:
+        raise BenchError(f"only {len(kept)} of {len(cycles)} conversions captured cleanly")
+    offsets = meas.code_offsets(kept, intervals, dither, blocks.step, blocks.dither_step)
     latency = float(np.median(offsets))
-    record(setup, [f"latency_in_loop_codes {latency:.3f}",
+    record(setup, [f"latency_in_loop_codes {latency:.3f}", "codes " + " ".join(str(code) for code in codes),
                    "code_offsets " + " ".join(f"{offset:.2f}" for offset in offsets)])
     return failed + meas.code_check_errors(offsets, latency)
+
+
+# the TDC's outputs are read this long before the edge that captures them
+CAPTURE_LEAD = 100e-12
 
 
 @dataclass
@@ -836,26 +861,41 @@ def analyse_transistor(setup, blocks, waves, log, dac_start):
     reference = edges(setup, waves, "ref")
     divided = edges(setup, waves, "div")
     period = 1 / REFERENCE_HZ
-    if len(reference) != TRANSISTOR_CYCLES + 2:
-        raise BenchError(f"{len(reference)} reference edges, {TRANSISTOR_CYCLES + 2} expected")
+    if len(reference) != TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"{len(reference)} reference edges, {TRANSISTOR_CYCLES + 1} expected")
     pairs = meas.pair_edges(reference, divided, period)
     check_starts(log, reference)
 
     # every divided interval from the first reference edge to the last
     counted = divided[(divided > reference[0]) & (divided < reference[-1])]
-    if len(counted) < TRANSISTOR_CYCLES:
-        raise BenchError(f"{len(counted)} divided edges in {TRANSISTOR_CYCLES + 1} reference cycles")
+    if len(counted) < TRANSISTOR_CYCLES - 1:
+        raise BenchError(f"{len(counted)} divided edges in {TRANSISTOR_CYCLES} reference cycles")
     figures = {}
     error, words = divider_counts(setup, waves, counted)
     missing = sum(cycle is None for cycle in pairs[:-1])
     figures["transistor_count_error"] = error + missing
 
-    cycles = range(TRANSISTOR_CYCLES)
-    if any(number not in log for number in cycles):
-        raise BenchError(f"{sum(number in log for number in cycles)} of {TRANSISTOR_CYCLES} conversions in cosim.log")
-    conversions = [log[number] for number in cycles]
-    figures["correction_ok"] = meas.correction_ok(conversions, dac_start, sign=1)
-    figures["code_check_errors"] = code_check(setup, blocks, waves, pairs, log, cycles)
+    # conversions logged with their DAC words, the first TRANSISTOR_CYCLES - LOG_DELAY + 1
+    needed = TRANSISTOR_CYCLES - LOG_DELAY + 1
+    if any(number not in log for number in range(needed)):
+        raise BenchError(f"{sum(number in log for number in range(needed))} of {needed} conversions in cosim.log")
+    conversions = [log[number] for number in range(needed)]
+    figures["code_check_errors"] = code_check(setup, blocks, waves, pairs, reference, log)
+
+    # error of every conversion on the waveforms, referred to the logged ones
+    if missing:
+        figures["correction_ok"] = 0
+    else:
+        stops = [pairs[number].divided for number in range(TRANSISTOR_CYCLES)]
+        mods = [meas.signal(waves, name) for name in MODS]
+        phases = meas.running_phase(log[0]["q"], meas.modulus_words(time, mods, stops, setup.vdd / 2), RATIO)
+        drift = max(abs(phases[number] - log[number]["q"]) for number in range(needed))
+        record(setup, [f"phase_word_drift {drift:.4g}"])
+        intervals = [stop - pairs[number].reference for number, stop in enumerate(stops)]
+        errors = meas.referred_errors(intervals, phases, blocks.period, blocks.step,
+                                      [entry["e"] for entry in conversions])
+        figures["correction_ok"] = meas.correction_ok(conversions, errors, dac_start, sign=1)
+        record(setup, ["errors_codes " + " ".join(f"{value:.2f}" for value in errors)])
 
     figures["analog_power_mw"] = 1e3 * meas.supply_power(time, meas.signal(waves, "i(vana)"),
                                                          reference[0], reference[-1], setup.vdd)
@@ -975,8 +1015,14 @@ def main():
         start, presets, start_cpu = transistor_start(transistors, measured, make_presets(transistors, measured))
         say(f"  {start.frequency / 1e6:.3f} MHz at code {presets['dac_start']}, divider delay "
             f"{start.divider_delay * 1e12:.0f} ps ({start_cpu:.0f} CPU-s)")
+    except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
+        say(f"loop bench failed: {error}")
+        return 1
 
-        settled = None
+    # a failed run is reported and the other still made, so one rerun shows both
+    failed = False
+    settled = None
+    try:
         if arguments.only != "transistor":
             say(f"settling run: DCO, divider and TDC as stand-ins, phase step of T/4, "
                 f"until {WINDOW} cycles within Tc/16 (at most {CYCLE_LIMIT})")
@@ -995,10 +1041,15 @@ def main():
             else:
                 notes.append(f"settling run: not held within Tc/16 for {WINDOW} cycles in {CYCLE_LIMIT}")
             say(f"  {notes[-1]} ({cpu:.0f} CPU-s)")
+    except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
+        say(f"settling run failed: {error}")
+        notes.append(f"settling run failed: {error}")
+        failed = True
 
+    try:
         if arguments.only != "settling":
-            say(f"transistor run: every analog block on transistors, {TRANSISTOR_CYCLES} cycles "
-                f"after a phase step of T/8")
+            say(f"transistor run: every analog block on transistors, {TRANSISTOR_CYCLES} reference cycles "
+                f"after a phase step of T/4")
             waves, cpu = transistor_run(transistors, measured, presets, start)
             log = meas.read_cosim_log(transistors.folder / "cosim.log")
             figures.update(analyse_transistor(transistors, measured, waves, log, presets["dac_start"]))
@@ -1010,8 +1061,9 @@ def main():
                          f"analog power {figures['analog_power_mw']:.2f} mW")
             say(f"  {notes[-1]} ({cpu:.0f} CPU-s)")
     except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
-        say(f"loop bench failed: {error}")
-        return 1
+        say(f"transistor run failed: {error}")
+        notes.append(f"transistor run failed: {error}")
+        failed = True
 
     if settled is not None:
         say("model run: the same phase step on the model with the stand-ins' parameters")
@@ -1042,7 +1094,7 @@ def main():
                  "model_cpu_s", "cpu_s", "mode"):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}", flush=True)
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

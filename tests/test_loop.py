@@ -1,6 +1,10 @@
+import importlib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+import modelrun
 from meas import loop
 from meas.loop import MeasurementError
 
@@ -178,22 +182,6 @@ def test_largest_magnitude_either_order(values):
     assert loop.largest_magnitude(values) == pytest.approx(0.05)
 
 
-# lock
-
-def test_lock_held():
-    time = np.linspace(0, 1e-6, 1001)
-    lock = np.where(time > 0.2e-6, 1.8, 0.0)
-    assert loop.lock_held(time, lock, 0.8e-6, 1e-6, 0.9, 0, 0) == 1
-    assert loop.lock_held(time, lock, 0.8e-6, 1e-6, 0.9, 1, 0) == 0
-    assert loop.lock_held(time, lock, 0.8e-6, 1e-6, 0.9, 0, 1) == 0
-    dropped = lock.copy()
-    dropped[900] = 0.0
-    assert loop.lock_held(time, dropped, 0.8e-6, 1e-6, 0.9, 0, 0) == 0
-    assert loop.lock_held(time, lock, 0.1e-6, 1e-6, 0.9, 0, 0) == 0
-    with pytest.raises(MeasurementError):
-        loop.lock_held(time, lock, 0.8e-6, 1.2e-6, 0.9, 0, 0)
-
-
 # power
 
 def test_supply_power():
@@ -269,36 +257,73 @@ def test_cosim_log_missing(tmp_path):
         loop.read_cosim_log(tmp_path / "cosim.log")
 
 
+def errors_of(entries, more=(1.0, 0.8, 0.6, 0.5)):
+    return [entry["e"] for entry in entries] + [entries[-1]["e"] * factor for factor in more]
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_correction_right_sign(sign):
-    assert loop.correction_ok(step_response(sign), 300, sign) == 1
+    entries = step_response(sign, cycles=6, decay=1.0)
+    assert loop.correction_ok(entries, errors_of(entries), 300, sign) == 1
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_correction_swapped_sign(sign):
-    swapped = step_response(sign)
+    swapped = step_response(sign, cycles=6, decay=1.0)
     for entry in swapped:
         entry["dac"] = 600 - entry["dac"]
-    assert loop.correction_ok(swapped, 300, sign) == 0
+    assert loop.correction_ok(swapped, errors_of(swapped), 300, sign) == 0
     # an error of the wrong sign for the step
-    assert loop.correction_ok(step_response(-sign), 300, sign) == 0
+    wrong = step_response(-sign, cycles=6, decay=1.0)
+    assert loop.correction_ok(wrong, errors_of(wrong), 300, sign) == 0
 
 
 def test_correction_needs_a_fall_and_a_visible_step():
-    assert loop.correction_ok(step_response(decay=1.0), 300, 1) == 0
-    assert loop.correction_ok(step_response(start=1.5), 300, 1) == 0
-    growing = step_response(decay=1.05)
-    assert loop.correction_ok(growing, 300, 1) == 0
+    entries = step_response(cycles=6, decay=1.0)
+    assert loop.correction_ok(entries, errors_of(entries, (1.0, 1.0, 1.0, 1.0)), 300, 1) == 0
+    assert loop.correction_ok(entries, errors_of(entries, (1.0, 1.1, 1.2, 1.3)), 300, 1) == 0
+    small = step_response(start=1.5, cycles=6, decay=1.0)
+    assert loop.correction_ok(small, errors_of(small), 300, 1) == 0
+    # the fall is judged on every error, the unlogged ones included
+    assert loop.correction_ok(entries, errors_of(entries, (1.0, 0.9, 0.9, 0.9)), 300, 1) == 0
 
 
 def test_correction_needs_every_conversion():
-    entries = step_response()
+    entries = step_response(cycles=6, decay=1.0)
     entries[4]["done"] = 0
-    assert loop.correction_ok(entries, 300, 1) == 0
+    assert loop.correction_ok(entries, errors_of(entries), 300, 1) == 0
     with pytest.raises(MeasurementError):
-        loop.correction_ok(entries[:3], 300, 1)
+        loop.correction_ok(entries, errors_of(entries)[:5], 300, 1)
     with pytest.raises(MeasurementError):
-        loop.correction_ok(step_response(), 300, 0)
+        loop.correction_ok(entries, errors_of(entries), 300, 0)
+    with pytest.raises(MeasurementError):
+        loop.correction_ok([], [6.0] * 8, 300, 1)
+
+
+def test_referred_errors_follow_the_logged_ones():
+    step, period = 20e-12, 1e-9 / 1.2
+    q = np.array([0.0, -0.01, 0.98, 0.97, -0.04, 0.95, 0.94, -0.07])
+    error_codes = np.array([6.0, 5.9, 5.7, 5.3, 4.8, 4.2, 3.6, 3.0])
+    intervals = 2.3e-9 + q * period + error_codes * step
+    logged = error_codes[:5] + np.array([0.3, -0.2, 0.1, -0.4, 0.2])
+    errors = loop.referred_errors(intervals, q, period, step, logged)
+    assert np.allclose(errors, error_codes + 0.1, atol=1e-9)
+    # q left out shows as a jump of most of a period
+    assert np.max(np.abs(loop.referred_errors(intervals, 0 * q, period, step, logged) - error_codes)) > 20
+    with pytest.raises(MeasurementError):
+        loop.referred_errors(intervals, q[:-1], period, step, logged)
+    with pytest.raises(MeasurementError):
+        loop.referred_errors(intervals, q, period, step, [])
+
+
+def test_running_phase():
+    words = np.array([12, 12, 11, 12, 13, 12])
+    q = loop.running_phase(0.25, words, 11.99)
+    assert q[0] == pytest.approx(0.25)
+    assert q[3] == pytest.approx(0.25 + 0.01 + 0.01 - 0.99)
+    assert len(q) == len(words) + 1
+    with pytest.raises(MeasurementError):
+        loop.running_phase(0.0, [12, -1, 12], 11.99)
 
 
 # settling run
@@ -390,3 +415,35 @@ def test_difference_both_orders():
         loop.difference_pct(1e-9, 0.0)
     with pytest.raises(MeasurementError):
         loop.difference_pct(np.nan, 1e-9)
+
+
+# model parameters of the stand-ins
+
+def standin_blocks():
+    bench = importlib.import_module("loop")
+    blocks = bench.Blocks(band=3, table_hz=[1032.6e6, 1102.3e6, 1281.3e6, 1414.3e6, 1450.0e6], code=335,
+                          kdco=461.5e3, step=17.58e-12, latency=-39.11, dither_step=4.17e-12,
+                          divider_delay=86e-12)
+    setup = bench.Setup(corner="tt", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
+                        folder=Path("."))
+    return bench, setup, blocks
+
+
+def test_model_parameters_match_the_standins():
+    bench, setup, blocks = standin_blocks()
+    parameters = modelrun.load_params(bench.model_parameters(setup, blocks))
+    tdc = parameters["tdc"]
+    # the stand-in adds tdc_latency = (latency + 0.5) step to the interval, as the model does
+    assert tdc["latency_s"] == pytest.approx(-38.61 * 17.58e-12)
+    assert np.allclose(np.diff(tdc["transitions_s"]), 17.58e-12)
+    assert parameters["dco"]["bands"] == [3]
+    assert parameters["dco"]["f_hz"][0][2] == pytest.approx(1281.3e6)
+    assert parameters["divider"]["delay_s"] == pytest.approx(86e-12)
+
+
+def test_model_parameters_with_a_gap_fail():
+    bench, setup, blocks = standin_blocks()
+    parameters = bench.model_parameters(setup, blocks)
+    parameters["tdc"]["step_s"] = None
+    with pytest.raises(modelrun.ModelError):
+        modelrun.load_params(parameters)

@@ -212,18 +212,6 @@ def cycle_slips(errors, limit=0.5):
     return int(np.sum(np.abs(np.diff(errors)) > limit))
 
 
-def lock_held(time, lock, start, stop, threshold, slips, missing):
-    """1 when the lock flag stays asserted from start to stop and the window
-    has no slip and no missing divided edge."""
-    time = np.asarray(time, dtype=float)
-    if start >= stop or start < time[0] or stop > time[-1]:
-        raise MeasurementError("lock window outside the run")
-    inside = (time >= start) & (time <= stop)
-    samples = np.concatenate((np.interp([start, stop], time, lock), np.asarray(lock)[inside]))
-    asserted = bool(np.all(samples > threshold))
-    return int(asserted and slips == 0 and missing == 0)
-
-
 # supply power
 
 def supply_power(time, current, start, stop, voltage):
@@ -304,33 +292,62 @@ def read_cosim_log(path):
 
 # correction after a phase step
 
-def correction_ok(entries, dac_start, sign, visible=2.0, fall=1.0):
+def correction_ok(entries, errors, dac_start, sign, visible=2.0, fall=1.0):
     """1 when the loop answers a phase step of the given sign as its
     proportional path must, else 0.
 
-    entries are the conversions after the step in order, each with e (codes),
-    dac (the word after that conversion) and done. The run passes when every
-    conversion is done, the first error has the step's sign and at least
-    visible codes, every error of at least visible codes has the DAC word on
-    the side of dac_start that its sign asks for (a positive e, a late divided
-    edge, asks for a higher word), and the mean |e| of the last three
-    conversions lies at least fall codes below that of the first three.
+    entries are the logged conversions after the step in order, each with e
+    (codes), dac (the word after that conversion) and done. errors holds the
+    error in codes of every conversion of the run in order, the logged ones
+    first and then those whose DAC word came after the run ended. The run
+    passes when every logged conversion is done, the first error has the
+    step's sign and at least visible codes, every logged error of at least
+    visible codes has the DAC word on the side of dac_start that its sign asks
+    for (a positive e, a late divided edge, asks for a higher word), and the
+    mean |error| of the last three conversions lies at least fall codes below
+    that of the first three.
     """
     if sign not in (-1, 1):
         raise MeasurementError(f"step sign {sign} is not +1 or -1")
-    if len(entries) < 4:
-        raise MeasurementError(f"{len(entries)} conversions, at least 4 needed")
-    errors = np.array([entry["e"] for entry in entries], dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if len(entries) < 1 or len(errors) < 6 or len(errors) < len(entries) or not np.all(np.isfinite(errors)):
+        raise MeasurementError(f"{len(entries)} logged conversions and {len(errors)} errors, at least 1 and 6")
+    logged = np.array([entry["e"] for entry in entries], dtype=float)
     words = np.array([entry["dac"] for entry in entries], dtype=float)
     if not all(entry["done"] for entry in entries):
         return 0
-    if np.sign(errors[0]) != sign or abs(errors[0]) < visible:
+    if np.sign(logged[0]) != sign or abs(logged[0]) < visible:
         return 0
-    large = np.abs(errors) >= visible
-    if np.any(np.sign(words[large] - dac_start) != np.sign(errors[large])):
+    large = np.abs(logged) >= visible
+    if np.any(np.sign(words[large] - dac_start) != np.sign(logged[large])):
         return 0
     magnitude = np.abs(errors)
     return int(np.mean(magnitude[-3:]) <= np.mean(magnitude[:3]) - fall)
+
+
+def referred_errors(intervals, phases, period, step, logged):
+    """Phase error of every conversion in TDC codes from the waveforms: the
+    interval less q[n] periods over the step, moved by the median offset from
+    the logic's own errors of the conversions that were logged (the first
+    len(logged))."""
+    intervals = np.asarray(intervals, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    logged = np.asarray(logged, dtype=float)
+    if intervals.shape != phases.shape or len(logged) == 0 or len(logged) > len(intervals):
+        raise MeasurementError(f"{len(intervals)} intervals, {len(phases)} phase words, {len(logged)} logged errors")
+    if step <= 0 or period <= 0:
+        raise MeasurementError("step and period must be positive")
+    raw = (intervals - phases * period) / step
+    return raw + float(np.median(logged - raw[:len(logged)]))
+
+
+def running_phase(first, words, ratio):
+    """Phase word q of each divided edge in periods, from the first and the
+    modulus words of the intervals between them."""
+    words = np.asarray(words, dtype=float)
+    if np.any(words < 0):
+        raise MeasurementError("an unsettled modulus word")
+    return first + np.concatenate(([0.0], np.cumsum(words - ratio)))
 
 
 # settling run
