@@ -141,11 +141,12 @@ def measure_dco(setup):
 def measure_blocks(setup):
     """Tuning table, DAC gain and TDC step at the corner."""
     band, table, code, kdco = measure_dco(setup)
-    found = tdc.tdc_step(str(setup.folder / "tdc"), str(setup.header), str(setup.netlist))
+    found = tdc.converter(str(setup.header), str(setup.netlist), str(setup.folder / "tdc"), setup.vdd)
 
     # the TDC bench gives the latency of a rounding down, the loop uses the mean
-    return Blocks(band=band, table_hz=table, code=code, kdco=kdco, step=found["step_ps"] * 1e-12,
-                  latency=found["latency_codes"] - 0.5, dither_step=found["dither_step_ps"] * 1e-12)
+    step = found["step_s"]
+    return Blocks(band=band, table_hz=table, code=code, kdco=kdco, step=step,
+                  latency=found["latency_s"] / step - 0.5, dither_step=found["dither_step_s"])
 
 
 def make_presets(setup, blocks):
