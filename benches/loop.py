@@ -377,6 +377,7 @@ class Start:
     drift: float
     divider_delay: float
     next_divided: float
+    code: int
     reference_delay: float | None = None
 
 
@@ -446,7 +447,7 @@ def prerun(setup, blocks, presets, name="prerun", length=60e-9, conditions=None,
     delay = float(np.median(launched - clock[np.searchsorted(clock, launched) - 1]))
 
     start = Start(conditions=node_conditions(waves, index), state=state, frequency=frequency, drift=drift,
-                  divider_delay=delay, next_divided=divided[later] - instant)
+                  divider_delay=delay, next_divided=divided[later] - instant, code=presets["dac_start"])
     if probe:
         if len(references) != 1:
             raise BenchError(f"{len(references)} reference edges from one probe pulse")
@@ -607,7 +608,7 @@ def settling_run(setup, blocks, presets):
     within Tc/16 or CYCLE_LIMIT conversions are logged."""
     start, presets, cpu = corrected_start(setup, blocks, presets, length=40e-9)
     conditions = start.conditions
-    say(f"  prerun at {start.frequency / 1e6:.3f} MHz, DAC code {presets['dac_start']}")
+    say(f"  prerun at {start.frequency / 1e6:.3f} MHz at code {start.code}, preset code {presets['dac_start']}")
 
     # dry run: first divided edge and the reference buffer's delay
     probe = 0.5e-9
@@ -1014,8 +1015,8 @@ def main():
         transistors = setup.run("transistor")
         measured = replace(blocks)
         start, presets, start_cpu = transistor_start(transistors, measured, make_presets(transistors, measured))
-        say(f"  {start.frequency / 1e6:.3f} MHz at code {presets['dac_start']}, divider delay "
-            f"{start.divider_delay * 1e12:.0f} ps ({start_cpu:.0f} CPU-s)")
+        say(f"  {start.frequency / 1e6:.3f} MHz at code {start.code}, preset code {presets['dac_start']}, "
+            f"divider delay {start.divider_delay * 1e12:.0f} ps ({start_cpu:.0f} CPU-s)")
     except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
         say(f"loop bench failed: {error}")
         return 1
