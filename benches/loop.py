@@ -150,11 +150,14 @@ def measure_blocks(setup):
 
 
 def make_presets(setup, blocks):
+    """Presets for closed-loop tracking with Tc and Gd from the TDC bench. The
+    LMS trims are held, because the Gd trim walks away from the measured value
+    while the error is still large after the phase step."""
     n_integer, fraction = split_n(RATIO)
     return write_presets(setup.folder, band=blocks.band, dac_start=blocks.code,
                          n_int=n_integer, frac=fraction, tc_codes=blocks.tc,
                          kdco_hz_per_code=blocks.kdco,
-                         gd_codes_per_step=-blocks.dither_step / blocks.step)
+                         gd_codes_per_step=-blocks.dither_step / blocks.step, trims=False)
 
 
 # netlists
