@@ -9,22 +9,25 @@ Seen
   codes at tt and by 17 codes at ss (318 and 364 against presets of 326 and
   381). At ss the error of the following conversions then rose from 2.7 to
   5.0 codes before it fell, so the fall over the 10 counted conversions was
-  only about 1 code.
+  only about 1 code and ``loop_correction`` failed.
 
 Cause
-  The run starts the transistor TDC from its operating point at rest. Its
+  The run started the transistor TDC from its operating point at rest. Its
   state after power-up is undefined until a stop edge arrives with no
   conversion running (see the TDC design note), and the first divided edge of
-  the run comes after the first reference edge.
+  the run came after the first reference edge.
 
 Fix
-  The first conversion is discarded and not counted. The proper start is a
-  divided edge before the first reference edge, so that the TDC is cleared as
-  in the loop's normal running and the DAC is not kicked. This needs the quiet
-  instant of the prerun placed about 1 ns before a divided edge and the run
-  made about 5 ns longer. It has not been run yet.
+  The TDC's starting state is now taken at the end of a run of the TDC alone
+  (3.2 ns from its operating point at rest, one stop edge at 0.3 ns and no
+  start), after its ``clear`` pulse has ended, so the loop starts from a
+  cleared TDC as in normal running. The first conversion is no longer
+  discarded. A start of the loop run itself just before a divided edge would
+  do the same, but it adds most of a reference cycle with every block on
+  transistors and needs the modulus word that the logic issues after its
+  release.
 
 Run
-  ``signoff sim signoff/barley.toml loop`` at tt and ss, schematic
-  (transistors) for every block of the transistor run, ``cosim.log`` of the
-  transistor run.
+  ``signoff sim signoff/barley.toml loop`` at tt, ss and ff, schematic
+  (transistors) for every block of the transistor run, ``cosim.log`` and the
+  TDC's outputs in ``loop.raw`` of the transistor run.
