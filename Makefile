@@ -53,7 +53,7 @@ LOOP_LOG := $(LOOP_OUT)/spec/loop/tt/command.log
 
 loop: setup all
 	@rm -rf $(LOOP_OUT) $(LOOP_OUT).txt; mkdir -p $(dir $(LOOP_OUT))
-	@echo "loop bench at tt, about 25 CPU-minutes; signoff's own output goes to $(LOOP_OUT).txt"
+	@echo "loop bench at tt, progress below; signoff's own output follows at the end"
 	@signoff sim signoff/barley.toml loop --corner tt --out $(LOOP_OUT) > $(LOOP_OUT).txt 2>&1 & \
 	sim=$$!; \
 	while [ ! -f $(LOOP_LOG) ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \

@@ -151,3 +151,75 @@ Figures
        ``model_cpu_s``, ``cpu_s``
      - each run and the whole bench
      - CPU seconds, ngspice and the logic included
+
+Results
+-------
+
+Runs of ``signoff sim signoff/barley.toml loop`` at each corner with the
+sequencer logic, the TDC converter's fit and the trims held, on the
+schematic netlists. The settling run has the DCO, divider and TDC as
+stand-ins. The model figures come from the model comparison made on each
+settling run's own errors and fit. CPU seconds were taken while the machine
+ran about twelve other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - held from conversion
+     - 22
+     - 16
+     - 17
+   * - ``lock_held``
+     - 1
+     - 1
+     - 1
+   * - ``phase_error_pct``
+     - 5.15
+     - 6.73
+     - 5.18
+   * - ``count_error``
+     - 0
+     - 0
+     - 0
+   * - largest waveform error against the logic's (codes)
+     - 0.59
+     - 0.93
+     - 0.73
+   * - ``settle_time_ns``, settling run
+     - 205.2
+     - 165.2
+     - 166.2
+   * - ``model_settle_time_ns``, model
+     - 153.2
+     - 146.6
+     - 167.9
+   * - ``model_error_pct``
+     - 25.3
+     - 11.3
+     - 1.0
+   * - ``blocks_cpu_s`` (DCO table and TDC converter)
+     - 658
+     - 685
+     - 804
+   * - transistor prerun and TDC rest run (CPU-s)
+     - 232
+     - 257
+     - 316
+   * - ``settle_cpu_s``
+     - 479
+     - 394
+     - 430
+   * - model comparison, Verilator build included (CPU-s)
+     - 50
+     - 48
+     - 50
+
+At tt the band is 3, the code placed from the gain codes 328 and 326 after
+the transistor prerun (1199.95 MHz at 328), Kdco 461.5 kHz a code, the TDC
+step 17.58 ps with a latency of -38.84 codes (mean) and Tc 47.4 codes. The
+TDC converter's comb measurement costs about 400 CPU-s more a corner than
+the crossing-time measurement it replaced.
