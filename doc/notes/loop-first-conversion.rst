@@ -27,6 +27,13 @@ Fix
   transistors and needs the modulus word that the logic issues after its
   release.
 
+Result
+  At ss the first conversion from the cleared TDC read +8.10 codes of error
+  for a placed step of T/4 (9.2 codes), and the DAC moved to 386 against the
+  preset 381, on the right side. The run was ended by the bench time-out
+  before its tenth cycle, so ``loop_correction`` is not yet shown at any
+  corner.
+
 Run
   ``signoff sim signoff/barley.toml loop`` at tt, ss and ff, schematic
   (transistors) for every block of the transistor run, ``cosim.log`` and the

@@ -223,3 +223,13 @@ the transistor prerun (1199.95 MHz at 328), Kdco 461.5 kHz a code, the TDC
 step 17.58 ps with a latency of -38.84 codes (mean) and Tc 47.4 codes. The
 TDC converter's comb measurement costs about 400 CPU-s more a corner than
 the crossing-time measurement it replaced.
+
+The transistor runs of these three bench runs did not finish. Under that
+load the whole bench took more than an hour of wall time, and signoff ended
+each run at its bench time-out, then 60 minutes (now 100 again), with no
+figure recorded. At ss the transistor run had logged its first two
+conversions: errors of +8.10 and +7.68 codes for a placed step of T/4 (9.2
+codes at Tc 37.0), with the DAC word at 386 against the preset 381.
+``count_error``, ``correction_ok``, ``code_check_errors`` and
+``analog_power_mw`` of the transistor run are therefore not measured with
+this bench at any corner.
