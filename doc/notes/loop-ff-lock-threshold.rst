@@ -22,3 +22,7 @@ Fix
   with the sequencer logic (LMS trims on) the error fell from 16.1 codes to
   within 3.9 codes by cycle 16 and to -0.9 codes at cycle 21, where that run
   was stopped to restart with the trims held.
+  With the trims held the settling run at ff held 20 conversions within
+  3.9 codes from conversion 17, with a largest phase error of 5.18% of T on
+  the waveforms and no slip, missing stop or count error, so ``lock_held`` is
+  1 there.
