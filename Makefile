@@ -46,8 +46,20 @@ estimate: $(RTL_SOURCES) flow/estimate.synth.tcl flow/estimate.sta.tcl
 test: setup all
 	PYTHONPATH=benches $(PYTHON) -m pytest -q tests
 
+# The bench's progress goes to its command.log, which signoff keeps to itself
+# until the end, so it is followed here while the run lasts.
+LOOP_OUT := build/signoff/loop-tt
+LOOP_LOG := $(LOOP_OUT)/spec/loop/tt/command.log
+
 loop: setup all
-	signoff sim signoff/barley.toml loop --corner tt
+	@rm -rf $(LOOP_OUT) $(LOOP_OUT).txt; mkdir -p $(dir $(LOOP_OUT))
+	@echo "loop bench at tt, progress below; signoff's own output follows at the end"
+	@signoff sim signoff/barley.toml loop --corner tt --out $(LOOP_OUT) > $(LOOP_OUT).txt 2>&1 & \
+	sim=$$!; \
+	while [ ! -f $(LOOP_LOG) ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	if [ -f $(LOOP_LOG) ]; then tail --pid=$$sim -n +1 -f $(LOOP_LOG); fi; \
+	wait $$sim; status=$$?; \
+	echo; cat $(LOOP_OUT).txt; exit $$status
 
 model: setup
 	PYTHONPATH=benches $(PYTHON) benches/modelrun.py tests/cases/model/params_tt.json build/model
