@@ -13,9 +13,9 @@ BITS = 10
 
 # The code index is swept in one DC analysis, and each bit reaches the DAC through a
 # kit inverter as the logic drives it, so the sources carry the inverted level.
-def deck(header, netlist, vdd, prefix):
+def deck(header, netlist, vdd, prefix, codes):
     ports = ' '.join(f'dac{bit}' for bit in range(BITS - 1, -1, -1))
-    lines = ['dac bench, DC sweep over every code',
+    lines = ['dac bench, DC sweep over the carries',
              f'.include {header}',
              f'.include {netlist}',
              f'.include {STANDARD_CELLS}',
@@ -23,11 +23,12 @@ def deck(header, netlist, vdd, prefix):
              'vvss vss 0 0',
              f'ven_in en_in 0 {vdd}',
              'xen en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_2',
-             'vindex index 0 0']
+             'vindex index 0 0',
+             'bcode code 0 v=pwl(v(index), ' + ', '.join(f'{index}, {code}' for index, code in enumerate(codes)) + ')']
     for bit in range(BITS):
         weight, carry = 2 ** bit, 2 ** (bit + 1)
-        lines.append(f'bbit{bit} bit{bit} 0 v={vdd} * (1 - (floor(v(index) / {weight} + 1e-6)'
-                     f' - 2 * floor(v(index) / {carry} + 1e-6)))')
+        lines.append(f'bbit{bit} bit{bit} 0 v={vdd} * (1 - (floor(v(code) / {weight} + 1e-6)'
+                     f' - 2 * floor(v(code) / {carry} + 1e-6)))')
         lines.append(f'xbit{bit} bit{bit} vss vss vdd vdd dac{bit} sky130_fd_sc_hd__inv_1')
     lines += ['',
               'xbias vdd vss en ibias bias_core',
@@ -39,7 +40,7 @@ def deck(header, netlist, vdd, prefix):
               f'vhalf half 0 {vdd / 2}',
               '.control',
               'set num_threads=1',
-              'dc vindex 0 1023 1',
+              f'dc vindex 0 {len(codes) - 1} 1',
               f'wrdata {prefix}.txt i(vprobe)',
               '.endc',
               '.end',
@@ -50,9 +51,10 @@ def deck(header, netlist, vdd, prefix):
 def main():
     run_dir = os.environ['SIGNOFF_DIR']
     prefix = os.path.join(run_dir, 'sweep')
+    codes = meas.sweep_codes()
     with open(prefix + '.sp', 'w') as handle:
         handle.write(deck(os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST'],
-                          float(os.environ['SIGNOFF_VDD']), prefix))
+                          float(os.environ['SIGNOFF_VDD']), prefix, codes))
     if os.path.exists(prefix + '.txt'):
         os.remove(prefix + '.txt')
     done = subprocess.run(['ngspice', '-b', prefix + '.sp'], capture_output=True, text=True, cwd=run_dir)
@@ -61,13 +63,13 @@ def main():
     if done.returncode != 0 or 'rror' in done.stdout:
         raise RuntimeError(f'ngspice failed on {prefix}.sp, see {prefix}.log')
 
-    _, current = meas.read_sweep(prefix + '.txt')
-    backward, smallest = meas.monotonic_figures(current)
+    current = meas.read_sweep(prefix + '.txt', codes)
+    backward, smallest = meas.monotonic_figures(current, meas.carries())
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f'backward_steps = {backward}')
     print(f'smallest_step_lsb = {smallest:.6g}')
-    print(f'full_scale_ratio = {current[-1] / current[0]:.6g}')
+    print(f'full_scale_ratio = {current[meas.DAC_CODES - 1] / current[0]:.6g}')
     print(f'cpu_s = {usage.ru_utime + usage.ru_stime:.6g}')
 
 

@@ -19,11 +19,14 @@ SLOWEST = (31, 320)
 WORKERS = 2
 SKIP = 1
 PERIODS = 2
-STEPS_PER_PERIOD = 30
+START = 3
+STEPS_PER_PERIOD = 25
+GROUP = 8
 
 # Each run is sized from an estimate of its frequency. The window covers the estimate's
-# error, and a run that still ends too early is repeated once, three times as long.
-WINDOW = (0.8, 1.25)
+# error, and a band that still gets too few edges is repeated alone, three times as long.
+# The first START edges of a run are dropped as well, because the ring starts from .ic.
+WINDOW = (0.85, 1.2)
 PROCESS_SPEED = {'tt': 1.0, 'ss': 0.77, 'ff': 1.3}
 
 # dac step around mid-code at the band for 1200 MHz
@@ -42,7 +45,8 @@ cout clk_out vss 100f
 cwretime ck vss 6f
 """
 
-Run = namedtuple('Run', 'name band start end vdd temp step stop')
+# A run visits its bands in turn from the given times, at one code or one code step.
+Run = namedtuple('Run', 'name bands times start end vdd temp step stop')
 
 
 def bits(value, width, prefix):
@@ -50,13 +54,34 @@ def bits(value, width, prefix):
 
 
 def estimate_mhz(band, code, process):
-    return PROCESS_SPEED[process] * 1380 * (1 + 0.55 * code / 1023) / (1 + 0.11 * band)
+    return PROCESS_SPEED[process] * 1380 * (1 + 0.55 * code / 1023) / (1 + 0.14 * band)
 
 
-def sized(name, band, start, end, vdd, temp, mhz, length=SKIP + PERIODS + 1):
+def sized(name, band, start, end, vdd, temp, mhz, length=START + SKIP + PERIODS + 1):
     step = 1 / (mhz * 1e6 * WINDOW[1]) / STEPS_PER_PERIOD
     stop = length / (mhz * 1e6 * WINDOW[0])
-    return Run(name, band, start, end, vdd, temp, step, stop)
+    return Run(name, (band,), (0.0,), start, end, vdd, temp, step, stop)
+
+
+def gray(bands):
+    bands = list(bands)
+    order = [bands[0] ^ (index ^ index >> 1) for index in range(len(bands))]
+    if sorted(order) != sorted(bands):
+        raise ValueError(f'bands {bands} are not an aligned power-of-two group')
+    return order
+
+
+# Consecutive bands differ in one bit, so one bank group switches at each change. Each
+# band holds for the skipped edge, the measured periods and half a period to spare.
+def walk(name, bands, code, vdd, temp, process):
+    bands = gray(bands)
+    estimates = [estimate_mhz(band, code, process) for band in bands]
+    step = 1 / (max(estimates) * 1e6 * WINDOW[1]) / STEPS_PER_PERIOD
+    times = [START / (estimates[0] * 1e6 * WINDOW[0])]
+    for mhz in estimates:
+        times.append(times[-1] + (SKIP + PERIODS + 0.5) / (mhz * 1e6 * WINDOW[0]))
+    times[0] = 0.0
+    return Run(name, tuple(bands), tuple(times[:-1]), code, code, vdd, temp, step, times[-1])
 
 
 # The band and dac bits come through kit buffers as the logic drives them. A dac bit
@@ -89,10 +114,14 @@ def deck(header, netlist, runs, prefix, probe=()):
     for run in runs:
         lines += [f'option temp={run.temp:g}',
                   f'alter vvdd dc={run.vdd}', f'alter vvdco dc={run.vdd}', f'alter ven_in dc={run.vdd}']
-        levels = [(name, level, level) for name, level in bits(run.band, 5, 'band')]
-        levels += [(name, first, second) for (name, first), (_, second)
-                   in zip(bits(run.start, 10, 'dac'), bits(run.end, 10, 'dac'))]
-        for name, first, second in levels:
+        for bit in range(4, -1, -1):
+            levels = [run.vdd * (band >> bit & 1) for band in run.bands]
+            points = [f'0 {levels[0]}']
+            for time, before, after in zip(run.times[1:], levels, levels[1:]):
+                points.append(f'{time:.4g} {before} {time + EDGE_TIME:.4g} {after}')
+            points.append(f'{2 * run.stop:.4g} {levels[-1]}')
+            lines.append(f'alter @vband{bit}_in[pwl] = [ {" ".join(points)} ]')
+        for (name, first), (_, second) in zip(bits(run.start, 10, 'dac'), bits(run.end, 10, 'dac')):
             low, high = run.vdd * first, run.vdd * second
             lines.append(f'alter @v{name}_in[pwl] = [ 0 {low} {STEP_TIME:.4g} {low} '
                          f'{STEP_TIME + EDGE_TIME:.4g} {high} ]')
@@ -119,22 +148,29 @@ def run_ngspice(prefix, text, outputs):
 
 
 def simulate(prefix, header, netlist, runs, probe=()):
-    """Rising edges of ck and the DCO's mean power in mW for each run, by name."""
+    """Rising edges of ck and the DCO's mean power in mW for each band of each run."""
     outputs = [f'{prefix}_{run.name}.txt' for run in runs] + ([prefix + '_probe.txt'] if probe else [])
     run_ngspice(prefix, deck(header, netlist, runs, prefix, probe), outputs)
     result = {}
     for run in runs:
         time, (ck, current) = meas.read_wrdata(f'{prefix}_{run.name}.txt', 2)
-        edges = meas.rising_crossings(time, ck, run.vdd / 2)
-        power = None
-        if edges.size > SKIP + 1:
-            power = -run.vdd * meas.mean_over_periods(time, ck, run.vdd / 2, current, SKIP) * 1e3
-        result[run.name] = (edges, power)
+        ends = list(run.times[1:]) + [run.stop]
+        for band, begin, end in zip(run.bands, run.times, ends):
+            inside = (time >= begin) & (time <= end)
+            edges = meas.rising_crossings(time[inside], ck[inside], run.vdd / 2)
+            if begin == 0:
+                edges = edges[START:]
+            power = None
+            if edges.size > SKIP + 1:
+                after = inside & (time >= edges[0])
+                power = -run.vdd * meas.mean_over_periods(time[after], ck[after], run.vdd / 2,
+                                                          current[after], SKIP) * 1e3
+            result[run.name, band] = (edges, power)
     return result
 
 
-def frequencies(run_dir, tag, header, netlist, runs):
-    """Frequency in MHz and power in mW of static runs, spread over the workers."""
+def frequencies(run_dir, tag, header, netlist, runs, process):
+    """Frequency in MHz and power in mW of every band of static runs, by (band, code, vdd, temp)."""
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(simulate, os.path.join(run_dir, f'{tag}{worker}'), header, netlist,
                             runs[worker::WORKERS]) for worker in range(WORKERS)]
@@ -144,14 +180,18 @@ def frequencies(run_dir, tag, header, netlist, runs):
 
     result, short = {}, []
     for run in runs:
-        try:
-            result[run.name] = (meas.edges_mhz(edges[run.name][0], SKIP, PERIODS), edges[run.name][1])
-        except meas.TooFewEdges:
-            short.append(run._replace(stop=3 * run.stop))
+        for band in run.bands:
+            key = (band, run.start, run.vdd, run.temp)
+            try:
+                result[key] = (meas.edges_mhz(edges[run.name, band][0], SKIP, PERIODS), edges[run.name, band][1])
+            except meas.TooFewEdges:
+                retry = static_runs([(band, run.start)], run.vdd, run.temp, process)[0]
+                short.append(retry._replace(stop=3 * retry.stop))
     if short:
         again = simulate(os.path.join(run_dir, tag + '_long'), header, netlist, short)
         for run in short:
-            result[run.name] = (meas.edges_mhz(again[run.name][0], SKIP, PERIODS), again[run.name][1])
+            edges_long, power = again[run.name, run.bands[0]]
+            result[run.bands[0], run.start, run.vdd, run.temp] = (meas.edges_mhz(edges_long, SKIP, PERIODS), power)
     return result
 
 
@@ -166,9 +206,10 @@ def static_runs(points, vdd, temp, process, estimates=None):
 def tuning(run_dir, header, netlist, band, codes, vdd=None, temp=None):
     vdd = float(os.environ['SIGNOFF_VDD']) if vdd is None else vdd
     temp = float(os.environ['SIGNOFF_TEMP']) if temp is None else temp
-    runs = static_runs([(band, code) for code in codes], vdd, temp, os.environ['SIGNOFF_PROCESS'])
-    result = frequencies(run_dir, f'tuning{band}_', header, netlist, runs)
-    return [result[run.name][0] for run in runs]
+    process = os.environ['SIGNOFF_PROCESS']
+    runs = static_runs([(band, code) for code in codes], vdd, temp, process)
+    result = frequencies(run_dir, f'tuning{band}_', header, netlist, runs, process)
+    return [result[band, code, vdd, temp][0] for code in codes]
 
 
 def start_voltages(vdd, instance='xdco'):
@@ -176,15 +217,11 @@ def start_voltages(vdd, instance='xdco'):
 
 
 def sweep(run_dir, header, netlist, vdd, temp, process):
-    runs = static_runs([(band, code) for band in BANDS for code in CODES], vdd, temp, process)
-    result = frequencies(run_dir, 'table', header, netlist, runs)
-    named = {run.name: (run.band, run.start) for run in runs}
-    table = {band: {} for band in BANDS}
-    power = {band: {} for band in BANDS}
-    for name, (mhz, mw) in result.items():
-        band, code = named[name]
-        table[band][code] = mhz
-        power[band][code] = mw
+    runs = [walk(f'walk{first}_{code}', range(first, first + GROUP), code, vdd, temp, process)
+            for code in CODES for first in range(BANDS[0], BANDS[-1] + 1, GROUP)]
+    result = frequencies(run_dir, 'table', header, netlist, runs, process)
+    table = {band: {code: result[band, code, vdd, temp][0] for code in CODES} for band in BANDS}
+    power = {band: {code: result[band, code, vdd, temp][1] for code in CODES} for band in BANDS}
     return table, power
 
 
@@ -255,13 +292,14 @@ def run_corners(run_dir, header, netlist, band, code, temp, process, table):
 
     reach = {}
     for run in first[:-1] + [run for run in second if not run.name.startswith('step')]:
-        reach[run.vdd, run.temp, run.band, run.start] = meas.edges_mhz(edges[run.name][0], SKIP, PERIODS)
+        reach[run.vdd, run.temp, run.bands[0], run.start] = meas.edges_mhz(edges[run.name, run.bands[0]][0],
+                                                                           SKIP, PERIODS)
 
     # device voltage over the first whole cycle after the skipped edges
     stress = first[-1]
     prefix = os.path.join(run_dir, 'corners0')
     time, values = meas.read_wrdata(prefix + '_probe.txt', len(probe))
-    ck_edges = edges[stress.name][0]
+    ck_edges = edges[stress.name, stress.bands[0]][0]
     if ck_edges.size < SKIP + 2:
         raise RuntimeError('too few cycles for the device voltage')
     cycle = (time >= ck_edges[SKIP]) & (time <= ck_edges[SKIP + 1])
@@ -272,8 +310,8 @@ def run_corners(run_dir, header, netlist, band, code, temp, process, table):
     low, high = STEP_PAIR
     settle, overshoot = [], []
     for start, end in ((low, high), (high, low)):
-        stepped, held, old = (edges[f'step_{start}_{end}'][0], edges[f'step_{end}_{end}'][0],
-                              edges[f'step_{start}_{start}'][0])
+        stepped, held, old = (edges[f'step_{start}_{end}', band][0], edges[f'step_{end}_{end}', band][0],
+                              edges[f'step_{start}_{start}', band][0])
         settle.append(meas.settle_pct(stepped, held, STEP_TIME + SETTLE_DELAY, STEP_PERIODS))
         overshoot.append(meas.overshoot_ratio(stepped, held, old, STEP_TIME, STEP_TIME + SETTLE_DELAY, 2))
     return reach, (stress_v, stressed), settle, overshoot

@@ -9,7 +9,7 @@ T {beta multiplier, PTAT} 300 -160 0 0 0.4 0.4 {}
 T {CTAT share, Vgs over R} 900 -160 0 0 0.4 0.4 {}
 T {supply share, subtracted} 1500 -160 0 0 0.4 0.4 {}
 T {off clamps and start-up} 1900 -160 0 0 0.4 0.4 {}
-T {ibias_dco = PTAT x0.66 + CTAT x2.35 - supply x1.93} 300 420 0 0 0.3 0.3 {}
+T {ibias_dco = 0.48 PTAT + 3.5 CTAT - 2.69 supply} 300 420 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -60 0 0 {name=p3 lab=en}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 720 0 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l24 lab=vp}
 C {lab_pin.sym} 720 30 0 0 {name=l25 lab=ibias_dco}
-T {PTAT share, 0.66 of M4} 740 40 0 0 0.2 0.2 {}
+T {PTAT share, 0.48 of M4} 740 40 0 0 0.2 0.2 {}
 N 920 30 920 100 {lab=d6}
 N 920 100 920 170 {lab=d6}
 N 920 100 980 100 {lab=d6}
@@ -115,7 +115,7 @@ T {wide, weak inversion, so Vgs falls with temperature} 760 300 0 0 0.2 0.2 {}
 T {low Vt follower, headroom at 1.71 V and -40 C} 1140 190 0 0 0.2 0.2 {}
 T {about 70 kohm, Vgs of M6 across it} 1140 300 0 0 0.2 0.2 {}
 T {wide diode, headroom for M7} 1140 -60 0 0 0.2 0.2 {}
-T {CTAT share, 2.35 of MC} 1340 40 0 0 0.2 0.2 {}
+T {CTAT share, 3.5 of MC} 1340 40 0 0 0.2 0.2 {}
 N 1520 30 1520 70 {lab=r3}
 N 1520 130 1520 150 {lab=vs}
 N 1520 150 1520 170 {lab=vs}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1720 230 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1720 200 0 1 {name=l50 lab=vss}
 T {wide, small drop} 1540 -60 0 0 0.2 0.2 {}
 T {about 150 kohm} 1540 90 0 0 0.2 0.2 {}
-T {sinks 1.93 of MS, so ibias_dco falls with supply} 1740 230 0 0 0.2 0.2 {}
+T {sinks 2.69 of MS, so ibias_dco falls with supply} 1740 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MOFFP L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MOFFN L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 0 {name=l51 lab=vdd}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 2320 200 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 2520 170 0 0 {name=l68 lab=vp}
 C {lab_pin.sym} 2520 230 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 2520 200 0 1 {name=l70 lab=vss}
-T {very long, start-up leak; 8 um keeps the ss bin valid} 2140 -60 0 0 0.2 0.2 {}
+T {very long start-up leak, 8 um keeps the ss model bin valid} 2140 -60 0 0 0.2 0.2 {}
 T {senses a running core} 2140 240 0 0 0.2 0.2 {}
 T {start-up kick} 2540 160 0 0 0.2 0.2 {}
 C {capa.sym} 2700 80 0 0 {name=Cwlong[2:0] m=1 value=2f}

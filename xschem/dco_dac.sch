@@ -136,14 +136,14 @@ C {lab_pin.sym} 1660 50 0 1 {name=l48 lab=vbp}
 C {lab_pin.sym} 1580 100 0 0 {name=l49 lab=vcg}
 C {lab_pin.sym} 1620 100 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1620 130 0 0 {name=l51 lab=so}
-T {ring starve devices mirror it 5.3:1} 1640 -60 0 0 0.2 0.2 {}
+T {ring PMOS starve devices mirror it 4.5:1} 1640 -60 0 0 0.2 0.2 {}
 T {wide, weak inversion: so moves little with code} 1640 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=MCD L=0.5 W=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 1780 100 0 0 {name=l53 lab=vcg}
 C {lab_pin.sym} 1820 100 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 1820 130 0 0 {name=l55 lab=sd}
-T {replica of MCO; holds sd on so} 1840 140 0 0 0.2 0.2 {}
+T {replica of MCO, holds sd on so} 1840 140 0 0 0.2 0.2 {}
 N 2020 30 2020 50 {lab=vbn}
 N 2020 50 2020 70 {lab=vbn}
 N 1980 100 1980 50 {lab=vbn}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 2020 130 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 2020 100 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 2060 50 0 1 {name=l61 lab=vbn}
 T {1:1 copy of MPD} 2040 -60 0 0 0.2 0.2 {}
-T {ring NMOS starve 5.3:1} 2040 140 0 0 0.2 0.2 {}
+T {ring NMOS starve devices 4.5:1} 2040 140 0 0 0.2 0.2 {}
 N 2220 130 2220 170 {lab=dbase}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=MKB L=1 W=1.68 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=25 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MBASE L=2 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=800 model=nfet_01v8 spiceprefix=X}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2220 100 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 2180 200 0 0 {name=l65 lab=ibias}
 C {lab_pin.sym} 2220 230 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 2220 200 0 1 {name=l67 lab=vss}
-T {800 units of half the area; the base needs no matching} 2240 240 0 0 0.2 0.2 {}
+T {800 units of half the area, the base needs no matching} 2240 240 0 0 0.2 0.2 {}
 N 2420 130 2420 170 {lab=dbleed}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MKD L=1 W=1.68 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=25 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MBLD L=2 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=800 model=nfet_01v8 spiceprefix=X}

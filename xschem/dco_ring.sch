@@ -98,10 +98,10 @@ C {capa.sym} 900 80 0 0 {name=Cwtp3 m=1 value=0.5f}
 C {capa.sym} 900 280 0 0 {name=Cwtn3 m=1 value=0.5f}
 C {lab_pin.sym} 900 110 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 900 310 0 0 {name=l36 lab=vss}
-T {2x min length, flicker; sets current} 60 -20 0 0 0.2 0.2 {}
+T {2x min length for flicker, sets the current} 60 -20 0 0 0.2 0.2 {}
 T {min length, top band speed} 60 90 0 0 0.2 0.2 {}
 T {min length, top band speed} 60 190 0 0 0.2 0.2 {}
-T {2x min length, flicker; sets current} 60 290 0 0 0.2 0.2 {}
+T {2x min length for flicker, sets the current} 60 290 0 0 0.2 0.2 {}
 C {capa.sym} 1100 200 0 0 {name=Cwring[2:0] m=1 value=3f}
 C {lab_pin.sym} 1100 170 0 0 {name=l37 lab=osc,n2,n1}
 C {lab_pin.sym} 1100 230 0 0 {name=l38 lab=vss}
@@ -197,9 +197,9 @@ C {lab_pin.sym} 2780 110 0 0 {name=lhs4 lab=vmid}
 C {lab_pin.sym} 2780 80 0 1 {name=lhb4 lab=vss}
 C {capa.sym} 2880 80 0 0 {name=Cwcb4[2:0] m=1 value=4.5f}
 C {lab_pin.sym} 2880 110 0 0 {name=lw4 lab=vss}
-T {3.6 fF a unit at tt, binary weight} 1400 -80 0 0 0.2 0.2 {}
+T {1.45 um square units, binary weight, sized for the reach of bands 0 and 31} 1400 -80 0 0 0.2 0.2 {}
 T {switch 0.5 um a unit, min length for low ron} 1400 170 0 0 0.2 0.2 {}
-T {hold: long and weak, so an off plate rides the swing about vmid} 1400 200 0 0 0.2 0.2 {}
+T {hold 0.42/0.5 um, weak: an off plate rides the swing about vmid, and a longer gate would load it} 1400 200 0 0 0.2 0.2 {}
 N 3020 30 3020 50 {lab=bandb4,bandb3,bandb2,bandb1,bandb0}
 N 3020 50 3020 70 {lab=bandb4,bandb3,bandb2,bandb1,bandb0}
 N 3020 50 3100 50 {lab=bandb4,bandb3,bandb2,bandb1,bandb0}
@@ -246,3 +246,5 @@ C {ipin.sym} -400 40 0 0 {name=p8 lab=band2}
 C {ipin.sym} -400 60 0 0 {name=p9 lab=band1}
 C {ipin.sym} -400 80 0 0 {name=p10 lab=band0}
 C {opin.sym} -400 100 0 0 {name=p11 lab=osc}
+T {as stage 1} 460 -20 0 0 0.2 0.2 {}
+T {as stage 1} 860 -20 0 0 0.2 0.2 {}

@@ -1,10 +1,24 @@
 import numpy as np
 
 DAC_CODES = 1024
+SEGMENT = 32
 
 
-def read_sweep(path):
-    """Codes and output currents from a wrdata file of the DC sweep over the code index."""
+# A step that is not a carry adds one LSB unit to the same set, so only the carries can
+# go backwards: those inside the binary LSBs, the same at every segment, and the 31
+# segment carries, each onto its own segment.
+def carries():
+    inside = [(2 ** bit - 1, 2 ** bit) for bit in range(1, 5)]
+    segments = [(SEGMENT * (index + 1) - 1, SEGMENT * (index + 1)) for index in range(DAC_CODES // SEGMENT - 1)]
+    return inside + segments
+
+
+def sweep_codes():
+    return sorted({0, DAC_CODES - 1} | {code for pair in carries() for code in pair})
+
+
+def read_sweep(path, codes):
+    """Output current at each code from a wrdata file of the DC sweep over the index of codes."""
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -18,23 +32,25 @@ def read_sweep(path):
             except ValueError as error:
                 raise ValueError(f'{path}:{number}: {error}') from None
     data = np.array(rows)
-    if data.shape[0] != DAC_CODES:
-        raise ValueError(f'{path}: {data.shape[0]} codes, expected {DAC_CODES}')
-    codes = np.rint(data[:, 0])
-    if np.any(np.abs(data[:, 0] - codes) > 1e-6) or np.any(codes != np.arange(DAC_CODES)):
-        raise ValueError(f'{path}: codes are not 0 to {DAC_CODES - 1} in order')
+    if data.shape[0] != len(codes):
+        raise ValueError(f'{path}: {data.shape[0]} points, expected {len(codes)}')
+    index = np.rint(data[:, 0])
+    if np.any(np.abs(data[:, 0] - index) > 1e-6) or np.any(index != np.arange(len(codes))):
+        raise ValueError(f'{path}: the index is not 0 to {len(codes) - 1} in order')
     if not np.all(np.isfinite(data[:, 1])):
         raise ValueError(f'{path}: non-finite current')
-    return codes.astype(int), data[:, 1]
+    return dict(zip(codes, data[:, 1]))
 
 
-def monotonic_figures(current):
-    """Steps that do not rise, and the smallest step in mean LSBs."""
-    current = np.asarray(current, dtype=float)
-    if current.size != DAC_CODES:
-        raise ValueError(f'{current.size} codes, expected {DAC_CODES}')
-    lsb = (current[-1] - current[0]) / (DAC_CODES - 1)
+def monotonic_figures(current, pairs):
+    """Carries whose step does not rise, and the smallest carry step in mean LSBs."""
+    for code in [0, DAC_CODES - 1] + [code for pair in pairs for code in pair]:
+        if code not in current:
+            raise ValueError(f'code {code} missing')
+    if not pairs:
+        raise ValueError('no carry to judge')
+    lsb = (current[DAC_CODES - 1] - current[0]) / (DAC_CODES - 1)
     if not lsb > 0:
         raise ValueError('the current does not rise from code 0 to full scale')
-    steps = np.diff(current)
-    return int(np.sum(steps <= 0)), float(np.min(steps) / lsb)
+    steps = [current[high] - current[low] for low, high in pairs]
+    return sum(step <= 0 for step in steps), min(steps) / lsb

@@ -13,7 +13,7 @@ the note on drift of a fixed band and code).
   inversion. The low-threshold follower M7 holds the gate of M6 across R2
   (res_high_po, 0.35 x 75 um), so R2 carries the gate voltage of M6 over its
   resistance, a current that falls 27% from -40 to 125 °C. MC takes it and MOC
-  copies 3.55 of it to the output.
+  copies 3.5 of it to the output.
 * R3 (res_high_po, 0.35 x 150 um) from ``vdd`` into the diode MS carries a
   current that rises with supply, and MSO sinks 2.69 of it from the output,
   so the output falls as the supply rises.

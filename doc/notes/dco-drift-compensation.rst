@@ -53,7 +53,7 @@ Attempts
      * - same, new DAC and 4:1 ring mirrors for the reach
        - band 3, code 512, tt
        - 15.1%
-     * - 0.48, 3.55, -2.69
+     * - 0.48, 3.5, -2.69
        - tt band 3 and band 5 at code 512, ss band 1, ff band 8
        - 4.8%, 4.8%, 6.6%, 6.2%
 
