@@ -54,7 +54,8 @@ def bits(value, width, prefix):
 
 
 def estimate_mhz(band, code, process):
-    return PROCESS_SPEED[process] * 1380 * (1 + 0.55 * code / 1023) / (1 + 0.14 * band)
+    share = code / 1023
+    return PROCESS_SPEED[process] * 1370 * (1 + 0.59 * share) / (1 + max(0.12, 0.18 - 0.125 * share) * band)
 
 
 def sized(name, band, start, end, vdd, temp, mhz, length=START + SKIP + PERIODS + 1):
@@ -162,9 +163,7 @@ def simulate(prefix, header, netlist, runs, probe=()):
                 edges = edges[START:]
             power = None
             if edges.size > SKIP + 1:
-                after = inside & (time >= edges[0])
-                power = -run.vdd * meas.mean_over_periods(time[after], ck[after], run.vdd / 2,
-                                                          current[after], SKIP) * 1e3
+                power = -run.vdd * meas.mean_between(time, current, edges[SKIP], edges[-1]) * 1e3
             result[run.name, band] = (edges, power)
     return result
 
@@ -195,11 +194,12 @@ def frequencies(run_dir, tag, header, netlist, runs, process):
     return result
 
 
-def static_runs(points, vdd, temp, process, estimates=None):
+def static_runs(points, vdd, temp, process, estimates=None, spare=0):
     runs = []
     for band, code in points:
         mhz = estimates[band, code] if estimates else estimate_mhz(band, code, process)
-        runs.append(sized(f'{band}_{code}_{vdd:g}v_{temp:g}c', band, code, code, vdd, temp, mhz))
+        runs.append(sized(f'{band}_{code}_{vdd:g}v_{temp:g}c', band, code, code, vdd, temp, mhz,
+                          START + SKIP + PERIODS + 1 + spare))
     return runs
 
 
@@ -264,7 +264,8 @@ def corner_runs(band, code, temp, process, table):
     estimates = {(band, code): TARGET_MHZ, FASTEST: estimate_mhz(*FASTEST, process),
                  SLOWEST: estimate_mhz(*SLOWEST, process)}
     points = list(dict.fromkeys([(band, code), FASTEST, SLOWEST]))
-    extremes = [static_runs(points, vdd, level, process, estimates) for vdd, level in EXTREMES]
+    # The extremes have no second chance, so they run three periods longer.
+    extremes = [static_runs(points, vdd, level, process, estimates, 3) for vdd, level in EXTREMES]
 
     # All bank plates are off in the fastest band, and the highest supply gives the largest swing.
     stress = sized('stress', *FASTEST, FASTEST[1], max(vdd for vdd, _ in EXTREMES), temp,

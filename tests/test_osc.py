@@ -350,3 +350,14 @@ def test_edges_frequency():
     assert osc.edges_mhz(edges_of(625), 1, 2) == pytest.approx(625)
     with pytest.raises(osc.TooFewEdges):
         osc.edges_mhz(edges[:3], 1, 2)
+
+
+def test_mean_between():
+    time = np.linspace(0, 4e-9, 401)
+    current = np.where(time < 2e-9, -1e-3, -3e-3)
+    assert osc.mean_between(time, current, 1e-9, 3e-9) == pytest.approx(-2e-3, rel=1e-2)
+    assert osc.mean_between(time, current, 2.5e-9, 3.5e-9) == pytest.approx(-3e-3, rel=1e-6)
+    with pytest.raises(ValueError):
+        osc.mean_between(time, current, 3e-9, 1e-9)
+    with pytest.raises(ValueError):
+        osc.mean_between(time, current, 1e-9, 5e-9)

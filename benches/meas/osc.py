@@ -67,6 +67,17 @@ def mean_over_periods(time, value, level, signal, skip=3):
     return float(np.sum((s[1:] + s[:-1]) / 2 * np.diff(t)) / (stop - start))
 
 
+def mean_between(time, signal, start, stop):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise ValueError(f'no span from {start:.4g} to {stop:.4g} s in the waveform')
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    s = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.sum((s[1:] + s[:-1]) / 2 * np.diff(t)) / (stop - start))
+
+
 def band_range(points, low=0, high=DAC_CODES - 1):
     chosen = [mhz for code, mhz in points.items() if low <= code <= high]
     if not chosen:

@@ -31,3 +31,9 @@ Fix
   through kit inverters and reads the current of a ring starve device on
   ``vbp``. ``dac_monotonic`` holds every step positive over 20 mismatch
   samples at tt.
+
+Result
+  The dac bench without mismatch at tt (``signoff sim signoff/barley.toml dac
+  --corner tt --samples 0``) reads no backward carry, and the smallest carry
+  step is 0.70 of a mean LSB. The run over 20 mismatch samples did not finish
+  in the time this revision had.

@@ -141,3 +141,68 @@ given. ``choose_band(table, target_mhz)`` in ``benches/meas/osc.py`` picks the
 band from a table ``{band: {code: MHz}}`` as the bench does, and
 ``start_voltages(vdd, instance)`` gives the ``.ic`` values that start the ring
 at once.
+
+Results
+-------
+
+Schematic (transistors) with junction areas and wire estimates, at tt (1.8 V,
+27 °C). The band table comes from the walks of ``signoff sim
+signoff/barley.toml osc --corner tt``. That run stopped on a short extreme run
+before its figures were printed, so the extremes, stress and step figures are
+read by the bench's own functions from the waveforms it wrote (band 0 at code
+700, 1.71 V and -40 °C, held only two periods, and its figure is their mean).
+ss and ff have not been run with this design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - ``f_low_mhz`` (band 31, code 0)
+     - 216.6
+   * - ``f_high_mhz`` (band 0, code 1023)
+     - 1926.3
+   * - ``overlap_pct``
+     - 69.5
+   * - ``f_low_cal_mhz`` (band 31, code 320, highest of corner and extremes)
+     - 306.1
+   * - ``f_high_cal_mhz`` (band 0, code 700, lowest of corner and extremes)
+     - 1693.8
+   * - ``overlap_cal_pct``
+     - 16.6
+   * - DAC range of a band, f(1023) / f(0)
+     - 1.41 (band 0) to 1.83 (band 31)
+   * - band and code for 1200 MHz
+     - 4, 599
+   * - ``kdco_khz_per_code``
+     - 438
+   * - ``dco_power_mw``
+     - 1.47
+   * - band 4, code 599 at 1.71 V and -40 °C, 1.71 V and 125 °C, 1.89 V and -40 °C, 1.89 V and 125 °C (MHz)
+     - 1118.9, 1171.6, 1189.6, 1196.8
+   * - ``drift_pct``
+     - 7.0
+   * - ``room_up_pct``
+     - 6.5
+   * - ``room_down_pct``
+     - 20.2
+   * - ``device_v_max`` (``XMB4[0]`` of ``dco_ring``)
+     - 2.27 V
+   * - ``dac_step_settle_pct``
+     - 0.021
+   * - ``dac_step_overshoot_ratio``
+     - 3.5
+
+The band plan holds at tt, and so do drift, reach and the overlap over the
+accepted codes. Two figures miss. ``room_up_pct`` is 6.5% against 10%, because
+the frequency follows the control current more weakly near the top of the DAC
+(f(1023) / f(700) is 1.065 for a current ratio of 1.21), and band 0 spans only
+1.41:1. A smaller base, so that the DAC carries a larger share of the current,
+is the next step. ``device_v_max`` is 2.27 V against 1.95 V across the bit 4
+switch of an off unit. The hold NMOS passes a low plate better than a high one,
+so the plate's mean settles above ``vmid`` and its peaks rise above the supply
+(see the note on off bank plates above the supply).
+
+The osc run took 29 CPU-minutes for its band walks alone on a loaded machine,
+and the retries of 14 short bands and the extremes added about 18 CPU-minutes,
+against the budget of 8 (see the note on osc bench CPU time).

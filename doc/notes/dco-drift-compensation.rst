@@ -57,4 +57,7 @@ Attempts
        - tt band 3 and band 5 at code 512, ss band 1, ff band 8
        - 4.8%, 4.8%, 6.6%, 6.2%
 
-  The osc bench figures at each corner are in the DCO design note.
+  With the final ring (18 and 9 finger starve devices, 1.45 um bank units) the
+  osc bench at tt put the band for 1200 MHz at band 4, code 599, which ran at
+  1118.9, 1171.6, 1189.6 and 1196.8 MHz at the four extremes, a spread of
+  7.0%. The ss and ff corners have not been run with the final design.

@@ -23,3 +23,11 @@ Fix
   The osc bench reports the largest voltage between the terminals of any DCO
   transistor over a cycle (``device_v_max``), in the fastest band with every
   plate off, at 1.89 V.
+
+Open
+  The osc bench at tt reads 2.27 V across the bit 4 switch of an off unit
+  (``XMB4[0]``, band 0, code 700, 1.89 V). The hold NMOS conducts better when
+  the plate is below ``vmid`` than above it, so the plate's mean settles above
+  ``vmid`` and its peaks rise above the supply. A lower ``vmid`` or a hold
+  device that conducts both ways alike is the next step, and it has not been
+  simulated.
