@@ -199,7 +199,7 @@ C {capa.sym} 2880 80 0 0 {name=Cwcb4[2:0] m=1 value=4.5f}
 C {lab_pin.sym} 2880 110 0 0 {name=lw4 lab=vss}
 T {1.45 um square units, binary weight, sized for the reach of bands 0 and 31} 1400 -80 0 0 0.2 0.2 {}
 T {switch 0.5 um a unit, min length for low ron} 1400 170 0 0 0.2 0.2 {}
-T {hold 0.42/0.5 um, weak: an off plate rides the swing about vmid, and a longer gate would load it} 1400 200 0 0 0.2 0.2 {}
+T {hold pair 0.42/0.5 um, weak, one of each kind so an off plate centres on vmid, and a longer gate would load it} 1400 200 0 0 0.2 0.2 {}
 N 3020 30 3020 50 {lab=bandb4,bandb3,bandb2,bandb1,bandb0}
 N 3020 50 3020 70 {lab=bandb4,bandb3,bandb2,bandb1,bandb0}
 N 3020 50 3100 50 {lab=bandb4,bandb3,bandb2,bandb1,bandb0}
@@ -223,7 +223,7 @@ N 3420 50 3420 70 {lab=vmid}
 N 3420 50 3520 50 {lab=vmid}
 N 3520 50 3600 50 {lab=vmid}
 C {sky130_fd_pr/res_high_po.sym} 3420 0 0 0 {name=RM1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3420 100 0 0 {name=RM2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3420 100 0 0 {name=RM2 W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3420 -30 0 0 {name=lr1 lab=vdd}
 C {lab_pin.sym} 3400 0 0 0 {name=lr2 lab=vss}
 C {lab_pin.sym} 3400 100 0 0 {name=lr3 lab=vss}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 3520 110 0 0 {name=lr5 lab=vss}
 C {capa.sym} 3600 80 0 0 {name=Cwmid m=1 value=5f}
 C {lab_pin.sym} 3600 110 0 0 {name=lr6 lab=vss}
 C {lab_pin.sym} 3600 50 0 1 {name=lr7 lab=vmid}
-T {about 100 kohm each, matched halves} 3460 -20 0 0 0.2 0.2 {}
+T {100 and 90 kohm, so vmid sits a little below half the supply} 3460 -20 0 0 0.2 0.2 {}
 T {holds vmid against the plates' swing} 3560 130 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p2 lab=vss}
@@ -248,3 +248,28 @@ C {ipin.sym} -400 80 0 0 {name=p10 lab=band0}
 C {opin.sym} -400 100 0 0 {name=p11 lab=osc}
 T {as stage 1} 460 -20 0 0 0.2 0.2 {}
 T {as stage 1} 860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 180 0 0 {name=MHP0[2:0] L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 150 0 0 {name=lhps0 lab=vmid}
+C {lab_pin.sym} 1580 210 0 0 {name=lhpd0 lab=cb30,cb20,cb10}
+C {lab_pin.sym} 1540 180 0 0 {name=lhpg0 lab=band0}
+C {lab_pin.sym} 1580 180 0 1 {name=lhpb0 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 180 0 0 {name=MHP1[2:0] L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 150 0 0 {name=lhps1 lab=vmid}
+C {lab_pin.sym} 1900 210 0 0 {name=lhpd1 lab=cb31,cb21,cb11}
+C {lab_pin.sym} 1860 180 0 0 {name=lhpg1 lab=band1}
+C {lab_pin.sym} 1900 180 0 1 {name=lhpb1 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 180 0 0 {name=MHP2[2:0] L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 150 0 0 {name=lhps2 lab=vmid}
+C {lab_pin.sym} 2220 210 0 0 {name=lhpd2 lab=cb32,cb22,cb12}
+C {lab_pin.sym} 2180 180 0 0 {name=lhpg2 lab=band2}
+C {lab_pin.sym} 2220 180 0 1 {name=lhpb2 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 180 0 0 {name=MHP3[2:0] L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 150 0 0 {name=lhps3 lab=vmid}
+C {lab_pin.sym} 2540 210 0 0 {name=lhpd3 lab=cb33,cb23,cb13}
+C {lab_pin.sym} 2500 180 0 0 {name=lhpg3 lab=band3}
+C {lab_pin.sym} 2540 180 0 1 {name=lhpb3 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2840 180 0 0 {name=MHP4[2:0] L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2860 150 0 0 {name=lhps4 lab=vmid}
+C {lab_pin.sym} 2860 210 0 0 {name=lhpd4 lab=cb34,cb24,cb14}
+C {lab_pin.sym} 2820 180 0 0 {name=lhpg4 lab=band4}
+C {lab_pin.sym} 2860 180 0 1 {name=lhpb4 lab=vdd}

@@ -21,10 +21,10 @@ Every ring node carries a binary bank of cap_mim_m3_1 units (1.45 x 1.45 um)
 weighted 1, 2, 4, 8 and 16, each switched to ``vss`` by an NMOS of 0.5 um a
 unit. ``band4..band0`` is the number of units switched in, so band 0 is the
 fastest. An off unit's plate is held at ``vmid`` through an NMOS of
-0.42/0.5 um gated by the inverted band bit, so the plate swings about half the
-supply and no device sees more than the supply (see the note on off bank
-plates above the supply). ``vmid`` comes from two 100 kohm res_high_po
-resistors and holds a 200 fF MIM. Every plate net carries a wire estimate of
+0.42/0.5 um gated by the inverted band bit and a PMOS of the same size gated
+by the band bit, so the plate swings about ``vmid`` (see the note on off bank
+plates above the supply). ``vmid`` comes from res_high_po resistors of
+100 kohm above and 90 kohm below, and holds a 200 fF MIM. Every plate net carries a wire estimate of
 0.75 to 4.5 fF by its weight.
 
 When ``en`` is low, a small PMOS holds ``osc`` high, ``dco_dac`` turns the
@@ -186,7 +186,7 @@ ss and ff have not been run with this design.
      - 6.5
    * - ``room_down_pct``
      - 20.2
-   * - ``device_v_max`` (``XMB4[0]`` of ``dco_ring``)
+   * - ``device_v_max`` (``XMB4[0]`` of ``dco_ring``, NMOS hold alone)
      - 2.27 V
    * - ``dac_step_settle_pct``
      - 0.021
@@ -198,9 +198,11 @@ accepted codes. Two figures miss. ``room_up_pct`` is 6.5% against 10%, because
 the frequency follows the control current more weakly near the top of the DAC
 (f(1023) / f(700) is 1.065 for a current ratio of 1.21), and band 0 spans only
 1.41:1. A smaller base, so that the DAC carries a larger share of the current,
-is the next step. ``device_v_max`` is 2.27 V against 1.95 V across the bit 4
-switch of an off unit. The hold NMOS passes a low plate better than a high one,
-so the plate's mean settles above ``vmid`` and its peaks rise above the supply
+is the next step. ``device_v_max`` was 2.27 V against 1.95 V across the bit 4
+switch of an off unit, because the hold NMOS alone passes a low plate better
+than a high one. The hold is now a pair and ``vmid`` sits at 0.47 of the
+supply. The stress run alone then reads 1.951 V, across the last NMOS of
+``dco_buf``, and the rest of the table above has not been rerun with that ring
 (see the note on off bank plates above the supply).
 
 The osc run took 29 CPU-minutes for its band walks alone on a loaded machine,

@@ -24,10 +24,15 @@ Fix
   transistor over a cycle (``device_v_max``), in the fastest band with every
   plate off, at 1.89 V.
 
-Open
-  The osc bench at tt reads 2.27 V across the bit 4 switch of an off unit
-  (``XMB4[0]``, band 0, code 700, 1.89 V). The hold NMOS conducts better when
-  the plate is below ``vmid`` than above it, so the plate's mean settles above
-  ``vmid`` and its peaks rise above the supply. A lower ``vmid`` or a hold
-  device that conducts both ways alike is the next step, and it has not been
-  simulated.
+Attempts
+  The osc bench at tt read 2.27 V across the bit 4 switch of an off unit
+  (``XMB4[0]``, band 0, code 700, 1.89 V) with an NMOS hold alone. It conducts
+  better when the plate is below ``vmid`` than above it, so the plate's mean
+  settled above ``vmid`` and its peaks rose above the supply. A PMOS gated by
+  the band bit now sits beside each hold NMOS, so the pair passes both ways
+  alike, and the plate of ``cb14`` swings 0.53 to 1.90 V against 0.59 to 2.19 V
+  (design deck, band 0, code 700, 1.89 V, -40 °C). The stress run of the osc
+  bench then read 1.974 V across ``XMB4[2]``. With ``vmid`` lowered to 0.47 of
+  the supply (90 kohm below, 100 kohm above) it reads 1.951 V, now across the
+  last NMOS of ``dco_buf`` (``XMN3``), whose output ``ck`` overshoots the rails
+  (stress run alone at tt and 27 °C, not the whole bench).
