@@ -35,5 +35,7 @@ Fix
 Result
   The dac bench without mismatch at tt (``signoff sim signoff/barley.toml dac
   --corner tt --samples 0``) reads no backward carry, and the smallest carry
-  step is 0.70 of a mean LSB. The run over 20 mismatch samples did not finish
-  in the time this revision had.
+  step is 0.70 of a mean LSB. The run over 20 mismatch samples (``--samples
+  20``) was stopped after 8 samples for lack of time. None of them went
+  backwards, and the smallest carry step was 0.17 of a mean LSB (sample 3).
+  The row is not yet shown over all 20 samples.
