@@ -1,7 +1,22 @@
+import json
+import math
+
 import pytest
 
-from meas.logic import LogicError, reset_unknown
+from meas import logic
+from meas.logic import LogicError, ParamError, reset_unknown
 
+CODES = [0, 128, 320, 512, 700, 895, 1023]
+
+
+def linear_params(bands=range(32), step_s=20e-12):
+    """Band b runs from 1000 / (1 + 0.125 b) MHz at code 0, rising 0.5 MHz a code at band 0."""
+    rows = [[1e9 / (1 + 0.125 * band) * (1 + 0.5e-3 * code) for code in CODES] for band in bands]
+    return {"corner": "tt", "dco": {"bands": list(bands), "codes": CODES, "f_hz": rows},
+            "tdc": {"step_s": step_s}}
+
+
+# reset test
 
 def test_counts_unknown_bits():
     output = "unknown output bits after reset: 3\nreset: 2 passed, 6 failed\n"
@@ -24,3 +39,180 @@ def test_clean_reset():
 def test_garbled_output_fails(output):
     with pytest.raises(LogicError):
         reset_unknown(output)
+
+
+# parameters
+
+def test_load_params_reads_json(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(linear_params()))
+    assert logic.load_params(path)["corner"] == "tt"
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]"])
+def test_load_params_refuses_garbled(tmp_path, text):
+    path = tmp_path / "params.json"
+    path.write_text(text)
+    with pytest.raises(ParamError):
+        logic.load_params(path)
+
+
+def test_load_params_refuses_missing_file(tmp_path):
+    with pytest.raises(ParamError):
+        logic.load_params(tmp_path / "params.json")
+
+
+def test_null_parameter_is_missing():
+    params = linear_params()
+    params["tdc"]["step_s"] = None
+    with pytest.raises(ParamError):
+        logic.positive(params, "tdc", "step_s")
+    with pytest.raises(ParamError):
+        logic.need(params, "divider", "delay_s")
+
+
+@pytest.mark.parametrize("change", [
+    lambda params: params["dco"].update(codes=[0, 512, 512, 1023, 1023, 1023, 1023]),
+    lambda params: params["dco"].update(codes=[0]),
+    lambda params: params["dco"].update(codes=[0, 128, 320, 512, 700, 895, 1024]),
+    lambda params: params["dco"].update(bands=[0, 1]),
+    lambda params: params["dco"]["f_hz"][3].pop(),
+    lambda params: params["dco"]["f_hz"][3].__setitem__(2, None),
+    lambda params: params["dco"]["f_hz"][3].__setitem__(2, math.nan),
+    lambda params: params["dco"]["f_hz"][3].__setitem__(2, 1.0),
+    lambda params: params["dco"].pop("f_hz"),
+])
+def test_band_table_refuses_bad_tables(change):
+    params = linear_params()
+    change(params)
+    with pytest.raises(ParamError):
+        logic.band_table(params)
+
+
+# tuning tables
+
+def test_predicted_code_known_answer():
+    table = logic.band_table(linear_params())
+    assert logic.predicted_code(table, 0, 1.2e9) == pytest.approx(400)
+    assert logic.predicted_code(table, 8, 0.5e9 * 1.35) == pytest.approx(700)
+    assert logic.frequency_at(table, 0, 400) == pytest.approx(1.2e9)
+    assert logic.predicted_code(table, 0, 0.99e9) is None
+    assert logic.predicted_code(table, 0, 1.52e9) is None
+
+
+def test_holding_bands_follow_the_accepted_codes():
+    table = logic.band_table(linear_params())
+    # band 1 runs 888.9 MHz at code 0; 1.2 GHz is its code 700, band 0 its code 400
+    assert logic.holding_bands(table, 1.2e9) == [0, 1]
+    assert logic.holding_bands(table, 1.2e9 * 1.001) == [0]
+    assert logic.holds(table, 0, 1.16e9) and not logic.holds(table, 0, 1.155e9)
+    assert not logic.holds(table, 40, 1.2e9)
+
+
+def test_band_targets_sit_on_the_window_edges():
+    table = logic.band_table(linear_params())
+    targets = logic.band_targets(table)
+    assert targets["band0_code320"] == pytest.approx(1.16e9)
+    assert targets["band1_code700"] == pytest.approx(1.2e9)
+    assert targets["band0_below_code320"] == pytest.approx(1.16e9 * 0.998)
+    assert targets["band0_band1_overlap"] == pytest.approx(1.18e9)
+    assert logic.predicted_code(table, 0, targets["band0_above_code320"]) > 320
+    assert logic.predicted_code(table, 1, targets["band1_below_code700"]) < 700
+    assert all(600e6 <= f_hz <= 1200e6 for f_hz in targets.values())
+    assert "band1_above_code700" not in targets
+
+
+def test_band_targets_skip_missing_neighbours():
+    table = logic.band_table(linear_params(bands=[0, 2]))
+    assert logic.band_targets(table) == {}
+
+
+def test_split_n():
+    assert logic.split_n(1199e6) == (11, 0xFD71)
+    assert logic.split_n(600e6) == (6, 0)
+    with pytest.raises(ValueError):
+        logic.split_n(599.99e6)
+    with pytest.raises(ValueError):
+        logic.split_n(1200.01e6)
+
+
+# gains and period
+
+def test_expected_gains_known_answer():
+    gp, gi = logic.expected_gains(41.70, 230e3)
+    assert gp == pytest.approx(0.55 * 2 * math.pi * 2e6 / (41.70 * 230e3))
+    assert gp == pytest.approx(0.7206, abs=2e-4)
+    assert gi == pytest.approx(gp / 64)
+
+
+def test_expected_gains_scale_inversely():
+    gp, _ = logic.expected_gains(41.70, 230e3)
+    assert logic.expected_gains(83.40, 230e3)[0] == pytest.approx(gp / 2)
+    assert logic.expected_gains(41.70, 460e3)[0] == pytest.approx(gp / 2)
+
+
+def test_true_tc_and_kdco():
+    params = linear_params(step_s=20e-12)
+    assert logic.true_tc(params, 1.25e9) == pytest.approx(40.0)
+    table = logic.band_table(params)
+    assert logic.true_kdco(table, 0, 512) == pytest.approx(0.5e6)
+    assert logic.true_kdco(table, 8, 512) == pytest.approx(0.25e6)
+    assert logic.true_kdco(table, 0, 1000) == pytest.approx(0.5e6)
+
+
+def test_within_is_relative_and_two_sided():
+    assert logic.within(100.4, 100.0, 0.005)
+    assert logic.within(99.6, 100.0, 0.005)
+    assert not logic.within(100.6, 100.0, 0.005)
+    assert not logic.within(99.4, 100.0, 0.005)
+    assert not logic.within(-100.0, 100.0, 0.005)
+    assert not logic.within(1.0, 0.0, 0.005)
+
+
+def test_signed_words():
+    assert logic.signed(0xFFC0) == -64
+    assert logic.signed(0x0040) == 64
+
+
+# simulator output
+
+RUN = """VCD info: nothing
+until lock met 267
+read tc 273 12145
+watch illegal cycles 345 lock_rises 0 lock_falls 1 dac_min 436 dac_max 437 div_edges 345 missing 2
+until cal timeout 900
+end 961
+"""
+
+
+def test_parse_run_known_answer():
+    result = logic.parse_run(RUN)
+    assert logic.met(result, "lock")
+    assert not logic.met(result, "cal")
+    assert logic.value(result, "tc") == 12145
+    window = logic.watch(result, "illegal")
+    assert window["lock_falls"] == 1 and window["missing"] == 2
+    assert window["dac_min"] == 436 and window["dac_max"] == 437
+    assert result["end"] == 961
+
+
+def test_parse_run_refuses_absent_labels():
+    result = logic.parse_run(RUN)
+    for lookup in (logic.value, logic.met, logic.watch):
+        with pytest.raises(LogicError):
+            lookup(result, "gp")
+
+
+@pytest.mark.parametrize("output", [
+    RUN.replace("end 961\n", ""),
+    RUN.replace("read tc 273 12145", "read tc 273 x"),
+    RUN.replace("until lock met 267", "until lock maybe 267"),
+    RUN.replace("missing 2", "missing"),
+    RUN + "read gp 990 3\n",
+    RUN.replace("until cal", "until lock"),
+    RUN.replace("end 961", "end 961\nend 962"),
+    "",
+])
+def test_parse_run_refuses_garbled(output):
+    with pytest.raises(LogicError):
+        logic.parse_run(output)

@@ -1,0 +1,197 @@
+`timescale 1ps/1fs
+
+module logic_tb;
+
+    localparam real REF_PERIOD_PS = 10000.0;
+    localparam real FIRST_REF_PS  = 5000.0;
+
+    logic        clk_ref = 1'b0;
+    logic        clk_div;
+    logic        rst_n = 1'b1;
+    logic [5:0]  addr = 6'd0;
+    logic [15:0] wdata = 16'd0;
+    logic        write = 1'b0;
+    logic        read = 1'b0;
+    logic [15:0] rdata;
+    logic [11:0] fine;
+    logic [4:0]  coarse_a;
+    logic [4:0]  coarse_b;
+    logic        done;
+    logic        bank;
+    logic [2:0]  dith;
+    logic [4:0]  band;
+    logic [9:0]  dac;
+    logic [3:0]  mod;
+    logic        lock;
+
+    barley_core core (.*);
+
+    bench_dco_divider dco (
+        .band(band),
+        .dac (dac),
+        .mod (mod),
+        .div (clk_div)
+    );
+
+    bench_tdc tdc (
+        .start   (clk_ref),
+        .stop    (clk_div),
+        .dith    (dith),
+        .bank    (bank),
+        .fine    (fine),
+        .coarse_a(coarse_a),
+        .coarse_b(coarse_b),
+        .done    (done)
+    );
+
+    initial begin
+        #(FIRST_REF_PS);
+        forever begin
+            clk_ref = 1'b1;
+            #(REF_PERIOD_PS / 2.0);
+            clk_ref = 1'b0;
+            #(REF_PERIOD_PS / 2.0);
+        end
+    end
+
+    integer cycle = 0;
+
+    always @(posedge clk_ref)
+        cycle <= cycle + 1;
+
+    // watch window
+    logic   watching = 1'b0;
+    logic   lock_seen;
+    integer watch_start;
+    integer lock_rises;
+    integer lock_falls;
+    integer dac_min;
+    integer dac_max;
+    integer div_edges;
+    integer missing_start;
+
+    task automatic watch_begin();
+        watch_start   = cycle;
+        lock_seen     = lock;
+        lock_rises    = 0;
+        lock_falls    = 0;
+        dac_min       = dac;
+        dac_max       = dac;
+        div_edges     = 0;
+        missing_start = tdc.missing;
+        watching      = 1'b1;
+    endtask
+
+    always @(posedge clk_ref)
+        if (watching) begin
+            #1;
+            if (lock && !lock_seen)
+                lock_rises = lock_rises + 1;
+            if (!lock && lock_seen)
+                lock_falls = lock_falls + 1;
+            lock_seen = lock;
+            if (dac < dac_min)
+                dac_min = dac;
+            if (dac > dac_max)
+                dac_max = dac;
+        end
+
+    always @(posedge clk_div)
+        if (watching)
+            div_edges = div_edges + 1;
+
+    // register bus, driven between reference edges
+    task automatic bus_write(input integer address, input integer data);
+        @(negedge clk_ref);
+        addr  = address[5:0];
+        wdata = data[15:0];
+        write = 1'b1;
+        @(negedge clk_ref);
+        write = 1'b0;
+    endtask
+
+    task automatic bus_read(input integer address, output integer data);
+        @(negedge clk_ref);
+        addr = address[5:0];
+        read = 1'b1;
+        @(negedge clk_ref);
+        read = 1'b0;
+        data = rdata;
+    endtask
+
+    // case script
+    integer script;
+    integer status;
+    integer address;
+    integer data;
+    integer mask;
+    integer count;
+    integer limit;
+    string  line;
+    string  command;
+    string  label;
+    string  path;
+
+    initial begin
+        if (!$value$plusargs("case=%s", path))
+            $fatal(1, "no +case given");
+        script = $fopen(path, "r");
+        if (script == 0)
+            $fatal(1, "case %s not found", path);
+
+        rst_n = 1'b0;
+        #(FIRST_REF_PS / 2.0);
+        rst_n = 1'b1;
+
+        while ($fgets(line, script) > 0) begin
+            status = $sscanf(line, "%s", command);
+            if (status != 1 || command.substr(0, 0) == "#") begin
+            end else if (command == "write") begin
+                if ($sscanf(line, "%s %d %d", command, address, data) != 3)
+                    $fatal(1, "bad line: %s", line);
+                bus_write(address, data);
+            end else if (command == "read") begin
+                if ($sscanf(line, "%s %s %d", command, label, address) != 3)
+                    $fatal(1, "bad line: %s", line);
+                bus_read(address, data);
+                $display("read %0s %0d %0d", label, cycle, data);
+            end else if (command == "wait") begin
+                if ($sscanf(line, "%s %d", command, count) != 2)
+                    $fatal(1, "bad line: %s", line);
+                repeat (count) @(posedge clk_ref);
+            end else if (command == "until") begin
+                if ($sscanf(line, "%s %s %d %d %d %d", command, label, address, mask, data,
+                            limit) != 6)
+                    $fatal(1, "bad line: %s", line);
+                count = cycle;
+                bus_read(address, status);
+                while ((status & mask) != data && cycle - count < limit)
+                    bus_read(address, status);
+                $display("until %0s %0s %0d", label, (status & mask) == data ? "met" : "timeout",
+                         cycle);
+            end else if (command == "watch") begin
+                if ($sscanf(line, "%s %s", command, label) != 2)
+                    $fatal(1, "bad line: %s", line);
+                watch_begin();
+            end else if (command == "endwatch") begin
+                if ($sscanf(line, "%s %s", command, label) != 2 || !watching)
+                    $fatal(1, "bad line: %s", line);
+                watching = 1'b0;
+                $display("watch %s cycles %0d lock_rises %0d lock_falls %0d dac_min %0d dac_max %0d div_edges %0d missing %0d",
+                         label, cycle - watch_start, lock_rises, lock_falls, dac_min, dac_max,
+                         div_edges, tdc.missing - missing_start);
+            end else if (command == "reset") begin
+                @(negedge clk_ref);
+                rst_n = 1'b0;
+                @(negedge clk_ref);
+                rst_n = 1'b1;
+            end else begin
+                $fatal(1, "unknown command: %s", line);
+            end
+        end
+        $fclose(script);
+        $display("end %0d", cycle);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Writes params_tt.json, params_ss.json and params_ff.json in this folder.
+
+The band tables are a fit, not a simulation. Each corner's three osc figures from
+the CI run in the README (lowest frequency of band 31, highest of band 0, least
+overlap of adjacent bands) fix f(band, code) = f_top / (1 + a band) * (1 + (r - 1) code / 1023) / r,
+with the DAC span r and the band spacing a solved from them. The TDC step and
+dither step are the tdc bench's figures from the same run, and the start latency
+is the tdc bench's figure of about -0.9 ns.
+"""
+import json
+from pathlib import Path
+
+CODES = [0, 128, 320, 512, 700, 895, 1023]
+BANDS = list(range(32))
+SOURCE = ("fit to the osc and tdc figures of the CI run of signoff/barley.toml given in the "
+          "README (schematic); every table point is fitted")
+
+CORNERS = {
+    "tt": {"vdd": 1.8, "temp": 27, "low_mhz": 256.8, "high_mhz": 1822.3, "overlap_pct": 63.3,
+           "step_ps": 17.58, "dither_ps": 4.17},
+    "ss": {"vdd": 1.71, "temp": 125, "low_mhz": 203.8, "high_mhz": 1457.7, "overlap_pct": 51.6,
+           "step_ps": 22.57, "dither_ps": 7.27},
+    "ff": {"vdd": 1.89, "temp": -40, "low_mhz": 340.3, "high_mhz": 2290.5, "overlap_pct": 66.4,
+           "step_ps": 13.25, "dither_ps": 2.11},
+}
+
+
+def overlap_pct(span, spacing):
+    return 100 * (1 / (1 + spacing) - 1 / span) / (1 - 1 / span)
+
+
+def solve(low_mhz, high_mhz, target_pct):
+    ratio = high_mhz / low_mhz
+    low, high = 1.05, 3.0
+    for _ in range(100):
+        span = (low + high) / 2
+        spacing = (ratio / span - 1) / 31
+        if overlap_pct(span, spacing) < target_pct:
+            low = span
+        else:
+            high = span
+    return span, spacing
+
+
+def params(corner, figures):
+    span, spacing = solve(figures["low_mhz"], figures["high_mhz"], figures["overlap_pct"])
+    f_hz = [[figures["high_mhz"] * 1e6 / (1 + spacing * band) * (1 + (span - 1) * code / 1023) / span
+             for code in CODES] for band in BANDS]
+    step = figures["step_ps"] * 1e-12
+    return {
+        "corner": corner, "vdd": figures["vdd"], "temp": figures["temp"], "netlist": "schematic",
+        "source": SOURCE,
+        "dco": {
+            "bands": BANDS, "codes": CODES,
+            "f_hz": [[round(value, -3) for value in row] for row in f_hz],
+            "fitted": [[band, code] for band in BANDS for code in CODES],
+            "step_tau_s": None, "period_jitter_s": None, "flicker_corner_hz": None,
+            "dac_freq_noise_hz2_per_hz": None,
+        },
+        "divider": {"delay_s": None},
+        "tdc": {
+            "step_s": step, "latency_s": -9e-10,
+            "transitions_s": [round(position * step, 16) for position in range(24)],
+            "dither_step_s": figures["dither_ps"] * 1e-12, "noise_s": None, "range_s": 7.5e-9,
+        },
+        "bias": {"settle_s": None},
+    }
+
+
+if __name__ == "__main__":
+    folder = Path(__file__).resolve().parent
+    for corner, figures in CORNERS.items():
+        text = json.dumps(params(corner, figures), indent=1)
+        (folder / f"params_{corner}.json").write_text(text + "\n")
