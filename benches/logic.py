@@ -10,7 +10,8 @@ from meas.logic import LogicError, ParamError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
 CORNERS = ("tt", "ss", "ff")
-SOURCES = [ROOT / "benches" / "logic" / "logic_tb.sv", ROOT / "benches" / "logic" / "stand_ins.sv"]
+SOURCES = [ROOT / "benches" / "logic" / "logic_tb.sv", *(ROOT / "model" / f"barley_{block}_model.sv"
+                                                       for block in ("dco", "divider", "tdc"))]
 
 REGISTERS = {
     "control": 0x00, "n_integer": 0x01, "fraction": 0x02, "band": 0x03, "dac_start": 0x04,
@@ -86,8 +87,9 @@ class Bench:
             self.check(name, False, f"can't run: {error}")
             return None
         (folder / "case.txt").write_text(script.text())
-        run = subprocess.run(["vvp", "-n", str(self.image), "+case=case.txt"], cwd=folder,
-                             capture_output=True, text=True, timeout=900)
+        run = subprocess.run([str(self.image), "+verilator+rand+reset+1", "+verilator+seed+1",
+                              "+case=case.txt"], cwd=folder, capture_output=True, text=True,
+                             timeout=900)
         output = run.stdout + run.stderr
         (folder / "run.log").write_text(output)
         try:
@@ -101,27 +103,30 @@ class Bench:
 
 
 def write_model(folder, params):
+    """The model's parameters as name, count and values, for the bench's top."""
     table = meas.band_table(params)
     missing = [band for band in range(32) if band not in table]
     if missing:
         raise ParamError(f"dco.f_hz has no row for bands {missing}")
-    codes = table[0][0]
-    if codes[0] != 0 or codes[-1] != 1023:
-        raise ParamError("dco.codes must span 0 to 1023")
-    lines = [str(len(codes)), " ".join(str(code) for code in codes)]
-    lines += [f"{band} " + " ".join(f"{f_hz:.6e}" for f_hz in table[band][1]) for band in range(32)]
-    (folder / "dco.txt").write_text("\n".join(lines) + "\n")
-
-    step = meas.positive(params, "tdc", "step_s")
-    latency = meas.need(params, "tdc", "latency_s")
     transitions = meas.need(params, "tdc", "transitions_s")
     if not isinstance(transitions, list) or len(transitions) != 24:
         raise ParamError("tdc.transitions_s must hold 24 intervals")
-    first = [step * 1e12, latency * 1e12, meas.positive(params, "tdc", "dither_step_s") * 1e12,
-             meas.positive(params, "tdc", "range_s") * 1e12]
-    (folder / "tdc.txt").write_text(" ".join(f"{value:.6f}" for value in first) + "\n"
-                                    + " ".join(f"{value * 1e12:.6f}" for value in transitions)
-                                    + "\n")
+    entries = {
+        "bias_settle_s": [meas.positive(params, "bias", "settle_s")],
+        "dco_bands": list(range(32)),
+        "dco_codes": table[0][0],
+        "dco_f_hz": [f_hz for band in range(32) for f_hz in table[band][1]],
+        "dco_step_tau_s": [meas.positive(params, "dco", "step_tau_s")],
+        "divider_delay_s": [meas.positive(params, "divider", "delay_s")],
+        "tdc_step_s": [meas.positive(params, "tdc", "step_s")],
+        "tdc_latency_s": [float(meas.need(params, "tdc", "latency_s"))],
+        "tdc_dither_step_s": [meas.positive(params, "tdc", "dither_step_s")],
+        "tdc_range_s": [meas.positive(params, "tdc", "range_s")],
+        "tdc_transitions_s": [float(value) for value in transitions],
+    }
+    (folder / "model.txt").write_text("".join(
+        f"{key} {len(values)} " + " ".join(f"{value:.9g}" for value in values) + "\n"
+        for key, values in entries.items()))
 
 
 def fixed(value, scale, signed=False):
@@ -223,11 +228,17 @@ def build(folder):
     rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not rtl:
         sys.exit("no rtl sources")
-    image = folder / "logic_tb.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(image), *rtl,
-                             *map(str, SOURCES)], capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(result.stdout + result.stderr)
+    objects = folder / "obj"
+    # Every variable starts at ones, because a reset synchroniser whose output starts at zero
+    # never gives the flip-flops behind it a reset edge in a two-state simulator.
+    result = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal",
+                             "--x-initial", "unique", "--top-module", "logic_tb", "--Mdir",
+                             str(objects), "-o", "logic_tb", *rtl, *map(str, SOURCES)],
+                            capture_output=True, text=True)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    image = objects / "logic_tb"
+    if result.returncode != 0 or not image.exists():
+        sys.exit(f"verilator build failed, see {folder / 'build.log'}")
     return image
 
 

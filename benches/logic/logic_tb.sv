@@ -24,16 +24,27 @@ module logic_tb;
     logic [3:0]  mod;
     logic        lock;
 
+    logic run = 1'b0;
+    logic ck;
+
     barley_core core (.*);
 
-    bench_dco_divider dco (
+    barley_dco_model dco (
+        .run (run),
         .band(band),
         .dac (dac),
-        .mod (mod),
-        .div (clk_div)
+        .ck  (ck)
     );
 
-    bench_tdc tdc (
+    barley_divider_model divider (
+        .run(run),
+        .ck (ck),
+        .mod(mod),
+        .div(clk_div)
+    );
+
+    barley_tdc_model tdc (
+        .run     (run),
         .start   (clk_ref),
         .stop    (clk_div),
         .dith    (dith),
@@ -43,6 +54,72 @@ module logic_tb;
         .coarse_b(coarse_b),
         .done    (done)
     );
+
+    // model parameters, as name, count and values
+    real settle_s;
+
+    task automatic load_parameters(input string path);
+        integer file;
+        integer count;
+        integer codes;
+        integer bands;
+        integer found;
+        real    value;
+        string  key;
+
+        codes = 0;
+        bands = 0;
+        found = 0;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "%s not found", path);
+        while ($fscanf(file, "%s %d", key, count) == 2) begin
+            for (int i = 0; i < count; i++) begin
+                if ($fscanf(file, "%f", value) != 1)
+                    $fatal(1, "%s: value %0d of %s unreadable", path, i, key);
+                if (key == "bias_settle_s")
+                    settle_s = value;
+                else if (key == "dco_bands") begin
+                    dco.band_word[i] = $rtoi(value);
+                    bands = i + 1;
+                end else if (key == "dco_codes") begin
+                    dco.codes[i] = value;
+                    codes = i + 1;
+                end else if (key == "dco_f_hz") begin
+                    if (codes == 0 || i >= bands * codes)
+                        $fatal(1, "%s: dco_f_hz before its bands and codes, or too long", path);
+                    dco.f_hz[(i / codes) * dco.MAX_CODES + i % codes] = value;
+                end else if (key == "dco_step_tau_s")
+                    dco.step_tau_s = value;
+                else if (key == "divider_delay_s")
+                    divider.delay_s = value;
+                else if (key == "tdc_step_s")
+                    tdc.step_s = value;
+                else if (key == "tdc_latency_s")
+                    tdc.latency_s = value;
+                else if (key == "tdc_dither_step_s")
+                    tdc.dither_step_s = value;
+                else if (key == "tdc_range_s")
+                    tdc.range_s = value;
+                else if (key == "tdc_transitions_s")
+                    tdc.transitions_s[i] = value;
+                else
+                    $fatal(1, "%s: unknown key %s", path, key);
+            end
+            found = found + 1;
+        end
+        $fclose(file);
+        if (found != 11 || codes < 2 || bands < 1)
+            $fatal(1, "%s: %0d keys, %0d bands, %0d codes", path, found, bands, codes);
+        dco.band_count = bands;
+        dco.code_count = codes;
+        dco.white_on = 1'b0;
+        dco.flicker_on = 1'b0;
+        dco.dac_noise_on = 1'b0;
+        tdc.noise_on = 1'b0;
+        tdc.nonlinear_on = 1'b1;
+        tdc.prepare();
+    endtask
 
     initial begin
         #(FIRST_REF_PS);
@@ -78,7 +155,7 @@ module logic_tb;
         dac_min       = dac;
         dac_max       = dac;
         div_edges     = 0;
-        missing_start = tdc.missing;
+        missing_start = tdc.missing_stops;
         watching      = 1'b1;
     endtask
 
@@ -139,9 +216,19 @@ module logic_tb;
         if (script == 0)
             $fatal(1, "case %s not found", path);
 
+        load_parameters("model.txt");
+
+        // a reset edge after time zero, so that every simulator sees it
+        #1;
         rst_n = 1'b0;
         #(FIRST_REF_PS / 2.0);
         rst_n = 1'b1;
+        fork
+            begin
+                #(1e12 * settle_s);
+                run = 1'b1;
+            end
+        join_none
 
         while ($fgets(line, script) > 0) begin
             status = $sscanf(line, "%s", command);
@@ -179,7 +266,7 @@ module logic_tb;
                 watching = 1'b0;
                 $display("watch %s cycles %0d lock_rises %0d lock_falls %0d dac_min %0d dac_max %0d div_edges %0d missing %0d",
                          label, cycle - watch_start, lock_rises, lock_falls, dac_min, dac_max,
-                         div_edges, tdc.missing - missing_start);
+                         div_edges, tdc.missing_stops - missing_start);
             end else if (command == "reset") begin
                 @(negedge clk_ref);
                 rst_n = 1'b0;

@@ -4,11 +4,15 @@
 The band tables are a fit, not a simulation. Each corner's three osc figures from
 the CI run in the README (lowest frequency of band 31, highest of band 0, least
 overlap of adjacent bands) fix f(band, code) = f_top / (1 + a band) * (1 + (r - 1) code / 1023) / r,
-with the DAC span r and the band spacing a solved from them. The TDC step and
-dither step are the tdc bench's figures from the same run, and the start latency
-is the tdc bench's figure of about -0.9 ns.
+with the DAC span r and the band spacing a solved from them. The DAC step's time
+constant follows from the osc bench's step error 5 ns after a step. The TDC step
+and dither step are the tdc bench's figures from the same run, and the start
+latency is its figure of about -0.9 ns. The divider delay is the loop bench's
+stand-in value and the bias settling time the plan's budget, neither measured.
+Noise terms are left out, because the logic bench runs the model without noise.
 """
 import json
+import math
 from pathlib import Path
 
 CODES = [0, 128, 320, 512, 700, 895, 1023]
@@ -18,11 +22,11 @@ SOURCE = ("fit to the osc and tdc figures of the CI run of signoff/barley.toml g
 
 CORNERS = {
     "tt": {"vdd": 1.8, "temp": 27, "low_mhz": 256.8, "high_mhz": 1822.3, "overlap_pct": 63.3,
-           "step_ps": 17.58, "dither_ps": 4.17},
+           "step_ps": 17.58, "step_error_pct": 0.019, "dither_ps": 4.17},
     "ss": {"vdd": 1.71, "temp": 125, "low_mhz": 203.8, "high_mhz": 1457.7, "overlap_pct": 51.6,
-           "step_ps": 22.57, "dither_ps": 7.27},
+           "step_ps": 22.57, "step_error_pct": 0.123, "dither_ps": 7.27},
     "ff": {"vdd": 1.89, "temp": -40, "low_mhz": 340.3, "high_mhz": 2290.5, "overlap_pct": 66.4,
-           "step_ps": 13.25, "dither_ps": 2.11},
+           "step_ps": 13.25, "step_error_pct": 0.010, "dither_ps": 2.11},
 }
 
 
@@ -55,16 +59,16 @@ def params(corner, figures):
             "bands": BANDS, "codes": CODES,
             "f_hz": [[round(value, -3) for value in row] for row in f_hz],
             "fitted": [[band, code] for band in BANDS for code in CODES],
-            "step_tau_s": None, "period_jitter_s": None, "flicker_corner_hz": None,
+            "step_tau_s": round(5e-9 / math.log(100 / figures["step_error_pct"]), 13), "period_jitter_s": None, "flicker_corner_hz": None,
             "dac_freq_noise_hz2_per_hz": None,
         },
-        "divider": {"delay_s": None},
+        "divider": {"delay_s": 1.3e-10},
         "tdc": {
             "step_s": step, "latency_s": -9e-10,
             "transitions_s": [round(position * step, 16) for position in range(24)],
             "dither_step_s": figures["dither_ps"] * 1e-12, "noise_s": None, "range_s": 7.5e-9,
         },
-        "bias": {"settle_s": None},
+        "bias": {"settle_s": 2e-6},
     }
 
 
