@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import subprocess
 import sys
@@ -10,33 +11,56 @@ from meas.logic import LogicError, ParamError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
 CORNERS = ("tt", "ss", "ff")
-SOURCES = [ROOT / "benches" / "logic" / "logic_tb.sv", *(ROOT / "model" / f"barley_{block}_model.sv"
-                                                       for block in ("dco", "divider", "tdc"))]
+SOURCES = [ROOT / "benches" / "logic" / "logic_tb.sv",
+           *(ROOT / "model" / f"barley_{block}_model.sv" for block in ("dco", "divider", "tdc"))]
 
 REGISTERS = {
-    "control": 0x00, "n_integer": 0x01, "fraction": 0x02, "band": 0x03, "dac_start": 0x04,
-    "tc": 0x05, "gp": 0x06, "gi": 0x07, "gd": 0x08, "status": 0x09, "band_read": 0x0a,
-    "dac_read": 0x0b,
+    "control": 0x00, "n_integer": 0x01, "fraction": 0x02, "override": 0x03, "status": 0x04,
+    "state": 0x05, "band": 0x06, "dac": 0x07, "tc": 0x08, "kdco": 0x09, "c0": 0x0a, "gp": 0x0b,
+    "gd": 0x0c, "filter": 0x0d, "lock_thresholds": 0x0e, "lms": 0x0f, "calibration": 0x10,
+    "window_low": 0x11, "window_high": 0x12, "count_target": 0x13, "count_last": 0x14,
+    "bracket": 0x15, "bracket_count": 0x16, "predicted_low": 0x1a, "predicted_high": 0x1b,
+    "chosen_code": 0x1c, "table_low": 0x1d, "table_high": 0x1e, "tc_samples": 0x1f,
+    "inl_index": 0x20,
 }
-CONTROL_LOOP = 0x1
-CONTROL_DITHER = 0x2 | 0x4
-STATUS_LOCK = 0x1
-STATUS_N_REFUSED = 0x4
+WRITABLE = ("control", "n_integer", "fraction", "override", "filter", "lock_thresholds", "lms",
+            "calibration", "window_low", "window_high", "inl_index")
+READ_ONLY = ("state", "count_target", "count_last", "bracket", "predicted_low", "predicted_high",
+             "chosen_code", "table_low", "table_high", "tc_samples")
+OVERRIDDEN = {"band": 0x01, "dac": 0x02, "tc": 0x04, "kdco": 0x08, "c0": 0x08, "gp": 0x10,
+              "gd": 0x20}
+LIVE = ("dac", "tc", "gd")
+WIDTH = {"band": 5, "dac": 10}
+PROBE_WORD = 0x5a5a
+OVERRIDE_WORD = 0x0155
+
+CONTROL_RUN = 0x7f
+STATUS_LOCK = 0x01
+STATUS_N_REFUSED = 0x04
+STATUS_CAL_FAIL = 0x20
+STATE_ALIGN = 7
+STATE_FAIL = 15
+INTEGRAL_SHIFT = 6
+
 TC_SCALE = 256
 GP_SCALE = 4096
-GI_SCALE = 65536
-GD_SCALE = 256
+KDCO_SCALE = 256
+COUNT_LENGTH = 12
+COUNT_MODULUS = 12
 
-LOCK_CYCLES = 3000
+RESET_CYCLES = 4
+SEQUENCE_CYCLES = 80000
+TRIM_CYCLES = 4000
 HOLD_CYCLES = 300
 DAC_DISTURBANCE = 8
+FAIL_WATCH_CYCLES = 100000
+OFF_FACTORS = (0.93, 1.0, 1.07)
+TC_TARGETS_HZ = (1199e6, 602e6)
+RETUNE = 0.98
+WEAK_DCO = 0.55
 
 ILLEGAL_N = {"n_5.99998": (5, 0xFFFF), "n_4": (4, 0), "n_12.00002": (12, 1), "n_13": (13, 0),
              "n_15.5": (15, 0x8000)}
-
-
-class NotBuilt(LogicError):
-    pass
 
 
 class Script:
@@ -52,14 +76,18 @@ class Script:
     def wait(self, cycles):
         self.lines.append(f"wait {int(cycles)}")
 
-    def until(self, label, register, mask, word, cycles):
-        self.lines.append(f"until {label} {REGISTERS[register]} {mask} {word} {int(cycles)}")
+    def until(self, label, register, mask, relation, word, cycles):
+        self.lines.append(f"until {label} {REGISTERS[register]} {mask} {relation} {word} {int(cycles)}")
 
     def watch(self, label):
         self.lines.append(f"watch {label}")
 
     def end_watch(self, label):
         self.lines.append(f"endwatch {label}")
+
+    def reset(self):
+        self.lines.append("reset")
+        self.lines.append(f"wait {RESET_CYCLES}")
 
     def text(self):
         return "\n".join(self.lines) + "\n"
@@ -101,6 +129,13 @@ class Bench:
             self.check(name, False, f"{error}, see {folder / 'run.log'}")
             return None
 
+    def judge(self, name, checks):
+        """Run the checks of one case; a missing result fails the case by name."""
+        try:
+            checks()
+        except (LogicError, ParamError) as error:
+            self.check(name, False, str(error))
+
 
 def write_model(folder, params):
     """The model's parameters as name, count and values, for the bench's top."""
@@ -129,90 +164,286 @@ def write_model(folder, params):
         for key, values in entries.items()))
 
 
-def fixed(value, scale, signed=False):
-    word = round(value * scale)
-    low, high = (-0x8000, 0x7FFF) if signed else (0, 0xFFFF)
-    if not low <= word <= high:
-        raise ParamError(f"{value} does not fit its register")
-    return word & 0xFFFF
+def scaled(params, factor):
+    """The same corner with every band's frequency scaled by factor."""
+    copy = dict(params, dco=dict(params["dco"]))
+    copy["dco"]["f_hz"] = [[f_hz * factor for f_hz in row] for row in meas.need(params, "dco", "f_hz")]
+    return copy
+
+
+def kdco_word(kdco_hz):
+    """DAC gain in frequency-count steps a code, as the sequencer keeps it."""
+    return round(kdco_hz * KDCO_SCALE * 2 ** COUNT_LENGTH / (COUNT_MODULUS * meas.F_REF_HZ))
+
+
+def kdco_hz(word):
+    return word * COUNT_MODULUS * meas.F_REF_HZ / (KDCO_SCALE * 2 ** COUNT_LENGTH)
+
+
+def start(script, f_hz):
+    n_integer, fraction = meas.split_n(f_hz)
+    script.write("n_integer", n_integer)
+    script.write("fraction", fraction)
+    script.write("control", CONTROL_RUN)
+
+
+def settle(script, label, cycles=SEQUENCE_CYCLES):
+    script.until(label, "status", STATUS_LOCK | STATUS_CAL_FAIL, "ne", 0, cycles)
+
+
+def mhz(f_hz):
+    return f"{f_hz / 1e6:.3f}mhz"
+
+
+# band edges and overlaps
+
+def band_targets(table):
+    """The targets of the lowest, middle and highest pair of adjacent bands in range."""
+    targets = meas.band_targets(table)
+    by_pair = {}
+    for name, f_hz in targets.items():
+        by_pair.setdefault(pair_of(name), {})[name] = f_hz
+    chosen = sorted(by_pair)
+    if len(chosen) > 3:
+        chosen = [chosen[0], chosen[len(chosen) // 2], chosen[-1]]
+    return {name: f_hz for pair in chosen for name, f_hz in by_pair[pair].items()}
+
+
+def pair_of(name):
+    """Faster band of the adjacent pair a target name belongs to."""
+    first = name.split("_")[0]
+    band = int(first[4:])
+    return band - 1 if "code700" in name else band
+
+
+def band_case(bench, corner, params):
+    try:
+        table = meas.band_table(params)
+    except ParamError as error:
+        bench.check(f"band.{corner}", False, f"can't run: {error}")
+        return
+    targets = band_targets(table)
+    if not targets:
+        bench.check(f"band.{corner}", False, "no band edge lies within N = 6.0 to 12.0")
+        return
+    script = Script()
+    for name, f_hz in targets.items():
+        script.reset()
+        start(script, f_hz)
+        settle(script, f"{name}_settled")
+        for register in ("status", "state", "band", "chosen_code"):
+            script.read(f"{name}_{register}", register)
+    result = bench.run(f"band_{corner}", script, params)
+    if result is None:
+        return
+
+    for name, f_hz in targets.items():
+        check = f"band.{corner}.{name}"
+
+        def checks():
+            holding = meas.holding_bands(table, f_hz)
+            status = meas.value(result, f"{name}_status")
+            band = meas.value(result, f"{name}_band")
+            if not holding:
+                bench.check(check, status & STATUS_CAL_FAIL and not status & STATUS_LOCK,
+                            f"{mhz(f_hz)} no band holds it, status {status:#x}")
+                return
+            code = meas.predicted_code(table, band, f_hz) if band in table else None
+            detail = (f"{mhz(f_hz)} band {band}, code {'none' if code is None else f'{code:.1f}'}"
+                      f" (bands {holding} hold it), status {status:#x}")
+            bench.check(check, meas.met(result, f"{name}_settled") and band in holding
+                        and not status & STATUS_CAL_FAIL and status & STATUS_LOCK, detail)
+
+        bench.judge(check, checks)
+
+
+# gains
+
+def gains_case(bench, corner, params):
+    try:
+        table = meas.band_table(params)
+        f_hz = held_target(table, TC_TARGETS_HZ[0])
+        band = nearest_band(table, f_hz)
+        code = meas.predicted_code(table, band, f_hz)
+        tc = meas.true_tc(params, f_hz)
+        kdco = meas.true_kdco(table, band, round(code))
+    except ParamError as error:
+        bench.check(f"gains.{corner}", False, f"can't run: {error}")
+        return
+    combinations = {f"tc{round(100 * tc_factor)}_kdco{round(100 * kdco_factor)}": (tc_factor, kdco_factor)
+                    for tc_factor in OFF_FACTORS for kdco_factor in OFF_FACTORS}
+    words = {}
+    script = Script()
+    for name, (tc_factor, kdco_factor) in combinations.items():
+        words[name] = (round(tc * tc_factor * TC_SCALE), kdco_word(kdco * kdco_factor))
+        script.reset()
+        script.write("override", OVERRIDDEN["band"] | OVERRIDDEN["tc"] | OVERRIDDEN["kdco"])
+        script.write("band", band)
+        script.write("tc", words[name][0])
+        script.write("kdco", words[name][1])
+        start(script, f_hz)
+        script.until(f"{name}_gains", "state", 0xf, "ge", STATE_ALIGN, SEQUENCE_CYCLES)
+        for register in ("state", "tc", "kdco", "gp", "filter"):
+            script.read(f"{name}_{register}", register)
+    result = bench.run(f"gains_{corner}", script, params)
+    if result is None:
+        return
+
+    for name in combinations:
+        check = f"gains.{corner}.{name}"
+
+        def checks():
+            tc_word, kdco_written = words[name]
+            state = meas.value(result, f"{name}_state")
+            if state == STATE_FAIL or not meas.met(result, f"{name}_gains"):
+                bench.check(check, False, f"sequence ended in state {state}")
+                return
+            if meas.value(result, f"{name}_tc") != tc_word or meas.value(result, f"{name}_kdco") != kdco_written:
+                bench.check(check, False, "Tc or Kdco as written was not kept under override")
+                return
+            gp_expected, gi_expected = meas.expected_gains(tc_word / TC_SCALE, kdco_hz(kdco_written))
+            gp = meas.value(result, f"{name}_gp") / GP_SCALE
+            gi = gp / 2 ** meas.value(result, f"{name}_filter")
+            bench.check(check, meas.within(gp, gp_expected, meas.GAIN_TOLERANCE)
+                        and meas.within(gi, gi_expected, meas.GAIN_TOLERANCE),
+                        f"Gp {gp:.4f} against {gp_expected:.4f}, Gi {gi:.5f} against {gi_expected:.5f}")
+
+        bench.judge(check, checks)
+
+
+def held_target(table, f_hz):
+    """f_hz, or the nearest frequency toward mid-range that some band holds."""
+    step = 1e6 if f_hz < 900e6 else -1e6
+    for index in range(300):
+        if meas.holding_bands(table, f_hz + index * step):
+            return f_hz + index * step
+    raise ParamError(f"no band holds any frequency near {mhz(f_hz)}")
 
 
 def nearest_band(table, f_hz):
     bands = meas.holding_bands(table, f_hz)
     if not bands:
-        raise ParamError(f"no band holds {f_hz / 1e6:.3f} MHz")
+        raise ParamError(f"no band holds {mhz(f_hz)}")
     return min(bands, key=lambda band: abs(meas.predicted_code(table, band, f_hz) - 510))
 
 
-def preset_lock(script, params, f_hz):
-    """Loop closed from preset band, code and gains on a target some band holds."""
-    table = meas.band_table(params)
-    band = nearest_band(table, f_hz)
-    code = round(meas.predicted_code(table, band, f_hz))
-    tc = meas.true_tc(params, f_hz)
-    gp, gi = meas.expected_gains(tc, meas.true_kdco(table, band, code))
-    gd = -meas.positive(params, "tdc", "dither_step_s") / meas.positive(params, "tdc", "step_s")
-    n_integer, fraction = meas.split_n(f_hz)
-    script.write("control", 0)
-    script.write("n_integer", n_integer)
-    script.write("fraction", fraction)
-    script.write("band", band)
-    script.write("dac_start", code)
-    script.write("tc", fixed(tc, TC_SCALE))
-    script.write("gp", fixed(gp, GP_SCALE))
-    script.write("gi", fixed(gi, GI_SCALE))
-    script.write("gd", fixed(gd, GD_SCALE, signed=True))
-    script.wait(20)
-    script.write("control", CONTROL_LOOP | CONTROL_DITHER)
-    script.until("lock", "status", STATUS_LOCK, STATUS_LOCK, LOCK_CYCLES)
+# oscillator period
 
-
-def register_case(bench, params):
-    """Illegal N written to a locked loop, then writes to read-only words."""
-    f_hz = 1199e6
-    script = Script()
+def tc_case(bench, corner, params):
     try:
-        preset_lock(script, params, f_hz)
+        table = meas.band_table(params)
+        held = [held_target(table, f_hz) for f_hz in TC_TARGETS_HZ]
     except ParamError as error:
-        bench.check("registers", False, f"can't run: {error}")
+        bench.check(f"tc.{corner}", False, f"can't run: {error}")
         return
-    writable = ("band", "dac_start", "tc", "gp", "gi", "gd", "n_integer", "fraction")
-    for register in writable:
-        script.read(f"before_{register}", register)
-    script.wait(HOLD_CYCLES)
-    script.watch("illegal")
-    for name, (n_integer, fraction) in ILLEGAL_N.items():
+    script = Script()
+    targets = {}
+    for f_hz in held:
+        name = f"f{round(f_hz / 1e6)}"
+        retuned = f_hz * (RETUNE if f_hz > 900e6 else 2 - RETUNE)
+        targets[name] = (f_hz, retuned)
+        script.reset()
+        start(script, f_hz)
+        script.until(f"{name}_calibrated", "state", 0xf, "ge", STATE_ALIGN, SEQUENCE_CYCLES)
+        for register in ("tc", "kdco", "gp"):
+            script.read(f"{name}_{register}_calibrated", register)
+        settle(script, f"{name}_settled")
+        script.wait(TRIM_CYCLES)
+        for register in ("status", "tc"):
+            script.read(f"{name}_{register}", register)
+        n_integer, fraction = meas.split_n(retuned)
         script.write("n_integer", n_integer)
         script.write("fraction", fraction)
-        script.read(f"status_{name.replace('.', '_')}", "status")
+        script.wait(TRIM_CYCLES)
+        script.read(f"{name}_status_retuned", "status")
+        script.read(f"{name}_tc_retuned", "tc")
+    result = bench.run(f"tc_{corner}", script, params)
+    if result is None:
+        return
+
+    for name, (f_hz, retuned) in targets.items():
+        def compare(check, label, reference_hz, status_label=None):
+            def checks():
+                tc = meas.value(result, label) / TC_SCALE
+                truth = meas.true_tc(params, reference_hz)
+                locked = status_label is None or meas.value(result, status_label) & STATUS_LOCK
+                bench.check(check, bool(locked) and meas.within(tc, truth, meas.TC_TOLERANCE),
+                            f"Tc {tc:.3f} against {truth:.3f} codes ({100 * (tc / truth - 1):+.2f}%)"
+                            + ("" if locked else ", not locked"))
+            bench.judge(check, checks)
+
+        compare(f"tc.{corner}.{name}.calibrated", f"{name}_tc_calibrated", f_hz)
+        compare(f"tc.{corner}.{name}.trimmed", f"{name}_tc", f_hz, f"{name}_status")
+        compare(f"tc.{corner}.{name}.retuned", f"{name}_tc_retuned", retuned,
+                f"{name}_status_retuned")
+
+        check = f"gains.{corner}.{name}.calibrated"
+
+        def checks():
+            tc = meas.value(result, f"{name}_tc_calibrated") / TC_SCALE
+            kdco = kdco_hz(meas.value(result, f"{name}_kdco_calibrated"))
+            gp_expected, _ = meas.expected_gains(tc, kdco)
+            gp = meas.value(result, f"{name}_gp_calibrated") / GP_SCALE
+            bench.check(check, meas.within(gp, gp_expected, meas.GAIN_TOLERANCE),
+                        f"Gp {gp:.4f} against {gp_expected:.4f} from the logic's own Tc and Kdco")
+
+        bench.judge(check, checks)
+
+
+# register writes
+
+def register_case(bench, params):
+    f_hz = TC_TARGETS_HZ[0]
+    script = Script()
+    start(script, f_hz)
+    settle(script, "settled")
+    script.wait(HOLD_CYCLES)
+    for register in WRITABLE:
+        script.read(f"before_{register}", register)
+
+    script.watch("illegal")
+    for name, (n_integer, fraction) in ILLEGAL_N.items():
+        label = name.replace(".", "_")
+        script.write("n_integer", n_integer)
+        script.write("fraction", fraction)
+        script.read(f"status_{label}", "status")
         script.write("status", STATUS_N_REFUSED)
-        script.read(f"cleared_{name.replace('.', '_')}", "status")
+        script.read(f"cleared_{label}", "status")
         script.wait(HOLD_CYCLES // len(ILLEGAL_N))
     script.end_watch("illegal")
-    for register in writable:
+    for register in WRITABLE:
         script.read(f"after_{register}", register)
 
-    for register in ("band_read", "dac_read", "status"):
+    # read-only words, first without and then with their override bit
+    for register in READ_ONLY + tuple(OVERRIDDEN):
         script.read(f"ro_{register}_before", register)
-        script.write(register, 0x5a5a if register != "status" else 0)
+        script.write(register, PROBE_WORD)
+        script.wait(RESET_CYCLES)
         script.read(f"ro_{register}_after", register)
+    for register, bit in OVERRIDDEN.items():
+        script.write("override", bit)
+        script.write(register, OVERRIDE_WORD)
+        script.wait(RESET_CYCLES)
+        script.read(f"override_{register}", register)
+    script.write("override", 0)
 
     result = bench.run("registers", script, params)
     if result is None:
         return
-    try:
-        bench.check("registers.locked_before", meas.met(result, "lock"))
+
+    def checks():
+        bench.check("registers.locked", meas.met(result, "settled"))
         for name in ILLEGAL_N:
             label = name.replace(".", "_")
             bench.check(f"registers.{name}_refused_and_flagged",
                         meas.value(result, f"status_{label}") & STATUS_N_REFUSED != 0)
             bench.check(f"registers.{name}_flag_cleared",
                         meas.value(result, f"cleared_{label}") & STATUS_N_REFUSED == 0)
-        lost = [register for register in writable
+        lost = [register for register in WRITABLE
                 if meas.value(result, f"before_{register}") != meas.value(result, f"after_{register}")]
         bench.check("registers.nothing_lost", not lost, ", ".join(lost))
         window = meas.watch(result, "illegal")
-        bench.check("registers.lock_held", window["lock_falls"] == 0,
+        bench.check("registers.lock_held", window["lock_rises"] == 0 and window["lock_falls"] == 0,
                     f"{window['lock_falls']} losses of lock")
         swing = window["dac_max"] - window["dac_min"]
         bench.check("registers.dac_undisturbed", swing <= DAC_DISTURBANCE, f"dac swing {swing} codes")
@@ -220,8 +451,63 @@ def register_case(bench, params):
                     f"{window['missing']} missing stops")
         bench.check("registers.divided_edges", abs(window["div_edges"] - window["cycles"]) <= 1,
                     f"{window['div_edges']} divided edges in {window['cycles']} cycles")
-    except LogicError as error:
-        bench.check("registers", False, str(error))
+        # words the logic itself moves in lock need only refuse the written value
+        changed = [register for register in READ_ONLY + tuple(OVERRIDDEN)
+                   if meas.value(result, f"ro_{register}_after") == masked(register, PROBE_WORD)
+                   or register not in LIVE and meas.value(result, f"ro_{register}_after")
+                   != meas.value(result, f"ro_{register}_before")]
+        bench.check("registers.read_only_kept", not changed, ", ".join(changed))
+        refused = [register for register in OVERRIDDEN
+                   if meas.value(result, f"override_{register}") != masked(register, OVERRIDE_WORD)]
+        bench.check("registers.override_writes", not refused, ", ".join(refused))
+
+    bench.judge("registers", checks)
+
+
+def masked(register, word):
+    return word & ((1 << WIDTH.get(register, 16)) - 1)
+
+
+# calibration that can't succeed
+
+def cal_fail_case(bench, params):
+    """A DCO at 55% of its speed, as with a bias far below its design current, so no band
+    reaches 1199 MHz within the accepted codes. Returns 1 when the failure is flagged and
+    lock never comes."""
+    f_hz = TC_TARGETS_HZ[0]
+    weak = scaled(params, WEAK_DCO)
+    try:
+        holding = meas.holding_bands(meas.band_table(weak), f_hz)
+    except ParamError as error:
+        bench.check("cal_fail", False, f"can't run: {error}")
+        return 0
+    if holding:
+        bench.check("cal_fail", False, f"bands {holding} still hold {mhz(f_hz)}")
+        return 0
+    script = Script()
+    script.watch("whole")
+    start(script, f_hz)
+    script.until("flagged", "status", STATUS_CAL_FAIL, "ne", 0, SEQUENCE_CYCLES)
+    script.wait(FAIL_WATCH_CYCLES)
+    script.read("status", "status")
+    script.end_watch("whole")
+    result = bench.run("cal_fail", script, weak)
+    if result is None:
+        return 0
+    flagged = 0
+
+    def checks():
+        nonlocal flagged
+        window = meas.watch(result, "whole")
+        status = meas.value(result, "status")
+        flagged = int(meas.met(result, "flagged") and window["lock_rises"] == 0
+                      and not status & STATUS_LOCK)
+        bench.check("cal_fail.flagged", meas.met(result, "flagged"))
+        bench.check("cal_fail.never_locked", window["lock_rises"] == 0 and not status & STATUS_LOCK,
+                    f"{window['lock_rises']} lock events in {window['cycles']} cycles")
+
+    bench.judge("cal_fail", checks)
+    return flagged
 
 
 def build(folder):
@@ -232,7 +518,8 @@ def build(folder):
     # Every variable starts at ones, because a reset synchroniser whose output starts at zero
     # never gives the flip-flops behind it a reset edge in a two-state simulator.
     result = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal",
-                             "--x-initial", "unique", "--top-module", "logic_tb", "--Mdir",
+                             "--x-initial", "unique", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2",
+                             "--top-module", "logic_tb", "--Mdir",
                              str(objects), "-o", "logic_tb", *rtl, *map(str, SOURCES)],
                             capture_output=True, text=True)
     (folder / "build.log").write_text(result.stdout + result.stderr)
@@ -266,6 +553,7 @@ def reset_test(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
+    unknown = reset_test(folder)
     image = build(folder)
     bench = Bench(folder, image)
 
@@ -276,13 +564,19 @@ def main():
         except ParamError as error:
             bench.check(f"params.{corner}", False, str(error))
 
+    for corner, corner_params in params.items():
+        band_case(bench, corner, corner_params)
+        gains_case(bench, corner, corner_params)
+        tc_case(bench, corner, corner_params)
+    flagged = 0
     if "tt" in params:
         register_case(bench, params["tt"])
+        flagged = cal_fail_case(bench, params["tt"])
 
-    unknown = reset_test(folder)
     for name in bench.failed:
         print(f"failed: {name}")
     print(f"failures = {len(bench.failed)}")
+    print(f"cal_fail_flagged = {flagged}")
     print(f"reset_unknown = {unknown}")
     if bench.crashed:
         sys.exit(f"cases that did not run to their end: {', '.join(bench.crashed)}")

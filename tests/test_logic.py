@@ -216,3 +216,9 @@ def test_parse_run_refuses_absent_labels():
 def test_parse_run_refuses_garbled(output):
     with pytest.raises(LogicError):
         logic.parse_run(output)
+
+
+@pytest.mark.parametrize("tc, kdco", [(0.0, 230e3), (41.7, 0.0), (-41.7, 230e3)])
+def test_expected_gains_refuse_non_positive(tc, kdco):
+    with pytest.raises(LogicError):
+        logic.expected_gains(tc, kdco)

@@ -207,7 +207,19 @@ module logic_tb;
     string  line;
     string  command;
     string  label;
+    string  relation;
     string  path;
+
+    function automatic logic holds(input integer value, input string relation, input integer data);
+        if (relation == "eq")
+            return value == data;
+        else if (relation == "ne")
+            return value != data;
+        else if (relation == "ge")
+            return value >= data;
+        $fatal(1, "unknown relation %s", relation);
+        return 1'b0;
+    endfunction
 
     initial begin
         if (!$value$plusargs("case=%s", path))
@@ -247,15 +259,15 @@ module logic_tb;
                     $fatal(1, "bad line: %s", line);
                 repeat (count) @(posedge clk_ref);
             end else if (command == "until") begin
-                if ($sscanf(line, "%s %s %d %d %d %d", command, label, address, mask, data,
-                            limit) != 6)
+                if ($sscanf(line, "%s %s %d %d %s %d %d", command, label, address, mask, relation,
+                            data, limit) != 7)
                     $fatal(1, "bad line: %s", line);
                 count = cycle;
                 bus_read(address, status);
-                while ((status & mask) != data && cycle - count < limit)
+                while (!holds(status & mask, relation, data) && cycle - count < limit)
                     bus_read(address, status);
-                $display("until %0s %0s %0d", label, (status & mask) == data ? "met" : "timeout",
-                         cycle);
+                $display("until %0s %0s %0d", label, holds(status & mask, relation, data)
+                         ? "met" : "timeout", cycle);
             end else if (command == "watch") begin
                 if ($sscanf(line, "%s %s", command, label) != 2)
                     $fatal(1, "bad line: %s", line);

@@ -180,6 +180,8 @@ def true_kdco(table, band, code, span=128):
 
 
 def expected_gains(tc_codes, kdco_hz_per_code):
+    if not (tc_codes > 0 and kdco_hz_per_code > 0):
+        raise LogicError(f"Tc {tc_codes} or Kdco {kdco_hz_per_code} is not positive")
     gp = GAIN_FACTOR * 2 * math.pi * BANDWIDTH_HZ / (tc_codes * kdco_hz_per_code)
     return gp, gp / INTEGRAL_RATIO
 
