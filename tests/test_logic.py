@@ -222,3 +222,198 @@ def test_parse_run_refuses_garbled(output):
 def test_expected_gains_refuse_non_positive(tc, kdco):
     with pytest.raises(LogicError):
         logic.expected_gains(tc, kdco)
+
+
+# bench cases, judged on canned simulator output
+
+import logic as bench_logic  # noqa: E402
+
+
+class CannedBench(bench_logic.Bench):
+    """Answers each case script from a function of its labels instead of simulating."""
+
+    def __init__(self, tmp_path, answer):
+        super().__init__(tmp_path, None)
+        self.answer = answer
+        self.scripts = {}
+
+    def run(self, name, script, params):
+        self.scripts[name] = script.text()
+        lines = []
+        for line in script.lines:
+            fields = line.split()
+            if fields[0] in ("read", "until"):
+                lines.append(self.answer(fields[0], fields[1]))
+            elif fields[0] == "endwatch":
+                lines.append(self.answer("watch", fields[1]))
+        return logic.parse_run("\n".join(lines) + "\nend 1\n")
+
+
+def full_params(slope=0.5e-3):
+    params = linear_params()
+    params["dco"]["f_hz"] = [[1e9 / (1 + 0.125 * band) * (1 + slope * code) for code in CODES]
+                             for band in range(32)]
+    params["dco"]["step_tau_s"] = 5e-10
+    params["divider"] = {"delay_s": 1.3e-10}
+    params["tdc"].update(latency_s=-9e-10, transitions_s=[k * 20e-12 for k in range(24)],
+                         dither_step_s=4e-12, range_s=7.5e-9)
+    params["bias"] = {"settle_s": 2e-6}
+    return params
+
+
+def tt_params():
+    return full_params()
+
+
+def test_kdco_word_known_answer():
+    assert bench_logic.kdco_word(230e3) == 201
+    assert bench_logic.kdco_hz(201) == pytest.approx(230e3, rel=3e-3)
+
+
+def test_pair_of_target_names():
+    assert bench_logic.pair_of("band5_code320") == 5
+    assert bench_logic.pair_of("band6_above_code700") == 5
+    assert bench_logic.pair_of("band5_band6_overlap") == 5
+
+
+def test_band_targets_take_three_pairs():
+    table = logic.band_table(linear_params())
+    targets = bench_logic.band_targets(table)
+    pairs = sorted({bench_logic.pair_of(name) for name in targets})
+    every = sorted({bench_logic.pair_of(name) for name in logic.band_targets(table)})
+    assert len(pairs) == 3 and pairs[0] == every[0] and pairs[-1] == every[-1]
+
+
+def test_write_model_lists_every_key(tmp_path):
+    bench_logic.write_model(tmp_path, tt_params())
+    lines = (tmp_path / "model.txt").read_text().splitlines()
+    counts = {line.split()[0]: int(line.split()[1]) for line in lines}
+    assert counts["dco_f_hz"] == 32 * 7 and counts["tdc_transitions_s"] == 24
+    assert all(len(line.split()) == 2 + int(line.split()[1]) for line in lines)
+
+
+def test_write_model_refuses_a_null(tmp_path):
+    params = tt_params()
+    params["divider"]["delay_s"] = None
+    with pytest.raises(ParamError):
+        bench_logic.write_model(tmp_path, params)
+
+
+def test_cal_fail_flagged(tmp_path):
+    def answer(kind, label):
+        if kind == "until":
+            return f"until {label} met 900"
+        if kind == "read":
+            return f"read {label} 950 {bench_logic.STATUS_CAL_FAIL}"
+        return (f"watch {label} cycles 2000 lock_rises 0 lock_falls 0 dac_min 0 dac_max 1023 "
+                "div_edges 2000 missing 0")
+    bench = CannedBench(tmp_path, answer)
+    assert bench_logic.cal_fail_case(bench, tt_params()) == 1
+    assert bench.failed == []
+
+
+@pytest.mark.parametrize("flag, rises, status", [("timeout", 0, 0), ("met", 1, 0x20), ("met", 0, 0x21)])
+def test_cal_fail_missed(tmp_path, flag, rises, status):
+    def answer(kind, label):
+        if kind == "until":
+            return f"until {label} {flag} 900"
+        if kind == "read":
+            return f"read {label} 950 {status}"
+        return (f"watch {label} cycles 2000 lock_rises {rises} lock_falls 0 dac_min 0 "
+                "dac_max 1023 div_edges 2000 missing 0")
+    bench = CannedBench(tmp_path, answer)
+    assert bench_logic.cal_fail_case(bench, tt_params()) == 0
+    assert bench.failed
+
+
+def band_answer(table, band_of):
+    def answer(kind, label):
+        if kind == "until":
+            return f"until {label} met 100"
+        name, register = label.rsplit("_", 1)
+        if register == "code":
+            name, register = name.rsplit("_", 1)[0], "chosen_code"
+        targets = bench_logic.band_targets(table)
+        band = band_of(targets[name])
+        word = {"status": 0x41 if band is not None else 0x20, "state": 10,
+                "band": band if band is not None else 0, "chosen_code": 500}[register]
+        return f"read {label} 100 {word}"
+    return answer
+
+
+def test_band_case_passes_a_holding_band(tmp_path):
+    params = tt_params()
+    table = logic.band_table(params)
+    bench = CannedBench(tmp_path, band_answer(table, lambda f_hz: logic.holding_bands(table, f_hz)[0]))
+    bench_logic.band_case(bench, "tt", params)
+    assert bench.failed == []
+
+
+def test_band_case_fails_a_neighbour_that_misses(tmp_path):
+    params = tt_params()
+    table = logic.band_table(params)
+
+    def wrong(f_hz):
+        holding = logic.holding_bands(table, f_hz)
+        misses = [band for band in (holding[0] - 1, holding[-1] + 1)
+                  if 0 <= band <= 31 and band not in holding]
+        return misses[0]
+
+    bench = CannedBench(tmp_path, band_answer(table, wrong))
+    bench_logic.band_case(bench, "tt", params)
+    assert len(bench.failed) == len(bench_logic.band_targets(table))
+
+
+@pytest.mark.parametrize("flagged, fails", [(True, 0), (False, 1)])
+def test_band_case_needs_the_flag_where_no_band_holds(tmp_path, flagged, fails):
+    # a DAC span of 1.1 leaves gaps between the accepted windows of adjacent bands
+    params = full_params(slope=0.1e-3)
+    table = logic.band_table(params)
+    unheld = [f_hz for f_hz in bench_logic.band_targets(table).values()
+              if not logic.holding_bands(table, f_hz)]
+    assert unheld
+
+    def band_of(f_hz):
+        holding = logic.holding_bands(table, f_hz)
+        return holding[0] if holding else (None if flagged else 1)
+
+    bench = CannedBench(tmp_path, band_answer(table, band_of))
+    bench_logic.band_case(bench, "ss", params)
+    assert len(bench.failed) == fails * len(unheld)
+
+
+def gains_answer(factor):
+    def answer(kind, label):
+        if kind == "until":
+            return f"until {label} met 100"
+        name, register = label.rsplit("_", 1)
+        written = answer.words[name]
+        if register == "gp":
+            gp, _ = logic.expected_gains(written[0] / 256, bench_logic.kdco_hz(written[1]))
+            return f"read {label} 100 {round(gp * factor * 4096)}"
+        word = {"state": 7, "tc": written[0], "kdco": written[1], "filter": 6}[register]
+        return f"read {label} 100 {word}"
+    return answer
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0, 0), (2.0, 9), (0.73 / 0.55, 9), (0.5, 9)])
+def test_gains_case(tmp_path, monkeypatch, factor, fails):
+    answer = gains_answer(factor)
+    bench = CannedBench(tmp_path, answer)
+    original = bench.run
+
+    def run(name, script, params):
+        answer.words = {}
+        for line in script.lines:
+            fields = line.split()
+            if fields[0] == "write" and int(fields[1]) == bench_logic.REGISTERS["tc"]:
+                tc_word = int(fields[2])
+            if fields[0] == "write" and int(fields[1]) == bench_logic.REGISTERS["kdco"]:
+                kdco_word = int(fields[2])
+            if fields[0] == "until":
+                answer.words[fields[1].rsplit("_", 1)[0]] = (tc_word, kdco_word)
+        return original(name, script, params)
+
+    monkeypatch.setattr(bench, "run", run)
+    bench_logic.gains_case(bench, "tt", tt_params())
+    assert len(bench.failed) == fails
