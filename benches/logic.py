@@ -50,12 +50,13 @@ COUNT_MODULUS = 12
 
 RESET_CYCLES = 4
 SEQUENCE_CYCLES = 80000
-TRIM_CYCLES = 4000
+TRIM_READS = 16
+TRIM_INTERVAL = 500
 HOLD_CYCLES = 300
 DAC_DISTURBANCE = 8
 FAIL_WATCH_CYCLES = 100000
 OFF_FACTORS = (0.93, 1.0, 1.07)
-TC_TARGETS_HZ = (1199e6, 602e6)
+TC_TARGETS_HZ = (1199e6, 602e6, 900e6)
 RETUNE = 0.98
 WEAK_DCO = 0.55
 
@@ -65,7 +66,15 @@ ILLEGAL_N = {"n_5.99998": (5, 0xFFFF), "n_4": (4, 0), "n_12.00002": (12, 1), "n_
 
 class Script:
     def __init__(self):
-        self.lines = []
+        # the bus is ignored until the reset synchroniser lets go
+        self.lines = [f"wait {RESET_CYCLES}"]
+        self.expected = {}
+        self.starts = 0
+
+    def expect(self, label, register, word):
+        """A read whose word the case needs before its result means anything."""
+        self.read(label, register)
+        self.expected[label] = word
 
     def write(self, register, word):
         self.lines.append(f"write {REGISTERS[register]} {int(word) & 0xFFFF}")
@@ -123,11 +132,16 @@ class Bench:
         try:
             if run.returncode != 0:
                 raise LogicError(f"simulation stopped ({run.returncode})")
-            return meas.parse_run(output)
+            result = meas.parse_run(output)
         except LogicError as error:
             self.crashed.append(name)
             self.check(name, False, f"{error}, see {folder / 'run.log'}")
             return None
+        for label, word in script.expected.items():
+            found = result["read"].get(label, (0, None))[1]
+            if found != word:
+                self.check(f"{name}.{label}", False, f"read {found}, expected {word}")
+        return result
 
     def judge(self, name, checks):
         """Run the checks of one case; a missing result fails the case by name."""
@@ -184,6 +198,9 @@ def start(script, f_hz):
     n_integer, fraction = meas.split_n(f_hz)
     script.write("n_integer", n_integer)
     script.write("fraction", fraction)
+    script.starts += 1
+    script.expect(f"start{script.starts}_n_integer", "n_integer", n_integer)
+    script.expect(f"start{script.starts}_fraction", "fraction", fraction)
     script.write("control", CONTROL_RUN)
 
 
@@ -244,15 +261,16 @@ def band_case(bench, corner, params):
             holding = meas.holding_bands(table, f_hz)
             status = meas.value(result, f"{name}_status")
             band = meas.value(result, f"{name}_band")
-            if not holding:
-                bench.check(check, status & STATUS_CAL_FAIL and not status & STATUS_LOCK,
-                            f"{mhz(f_hz)} no band holds it, status {status:#x}")
+            settled = meas.met(result, f"{name}_settled")
+            if status & STATUS_CAL_FAIL and not status & STATUS_LOCK:
+                bench.check(check, settled and meas.band_choice_ok(table, f_hz, None),
+                            f"{mhz(f_hz)} flagged as out of reach (bands {holding} hold it)")
                 return
             code = meas.predicted_code(table, band, f_hz) if band in table else None
             detail = (f"{mhz(f_hz)} band {band}, code {'none' if code is None else f'{code:.1f}'}"
                       f" (bands {holding} hold it), status {status:#x}")
-            bench.check(check, meas.met(result, f"{name}_settled") and band in holding
-                        and not status & STATUS_CAL_FAIL and status & STATUS_LOCK, detail)
+            bench.check(check, settled and status & STATUS_LOCK and not status & STATUS_CAL_FAIL
+                        and meas.band_choice_ok(table, f_hz, band), detail)
 
         bench.judge(check, checks)
 
@@ -311,12 +329,15 @@ def gains_case(bench, corner, params):
         bench.judge(check, checks)
 
 
-def held_target(table, f_hz):
-    """f_hz, or the nearest frequency toward mid-range that some band holds."""
+def held_target(table, f_hz, margin=20):
+    """f_hz, or the nearest frequency toward mid-range that a band holds with margin codes to spare."""
     step = 1e6 if f_hz < 900e6 else -1e6
+    low, high = meas.ACCEPTED_CODES
     for index in range(300):
-        if meas.holding_bands(table, f_hz + index * step):
-            return f_hz + index * step
+        candidate = f_hz + index * step
+        for band in meas.holding_bands(table, candidate):
+            if low + margin <= meas.predicted_code(table, band, candidate) <= high - margin:
+                return candidate
     raise ParamError(f"no band holds any frequency near {mhz(f_hz)}")
 
 
@@ -338,44 +359,45 @@ def tc_case(bench, corner, params):
         return
     script = Script()
     targets = {}
-    for f_hz in held:
+    for index, f_hz in enumerate(held):
         name = f"f{round(f_hz / 1e6)}"
         retuned = f_hz * (RETUNE if f_hz > 900e6 else 2 - RETUNE)
         targets[name] = (f_hz, retuned)
-        script.reset()
+
+        # the first target starts from power-up, the others after a reset in operation
+        if index:
+            script.reset()
         start(script, f_hz)
         script.until(f"{name}_calibrated", "state", 0xf, "ge", STATE_ALIGN, SEQUENCE_CYCLES)
         for register in ("tc", "kdco", "gp"):
             script.read(f"{name}_{register}_calibrated", register)
         settle(script, f"{name}_settled")
-        script.wait(TRIM_CYCLES)
-        for register in ("status", "tc"):
-            script.read(f"{name}_{register}", register)
+        trim(script, f"{name}_trimmed")
         n_integer, fraction = meas.split_n(retuned)
         script.write("n_integer", n_integer)
         script.write("fraction", fraction)
-        script.wait(TRIM_CYCLES)
-        script.read(f"{name}_status_retuned", "status")
-        script.read(f"{name}_tc_retuned", "tc")
+        trim(script, f"{name}_retuned")
     result = bench.run(f"tc_{corner}", script, params)
     if result is None:
         return
 
     for name, (f_hz, retuned) in targets.items():
-        def compare(check, label, reference_hz, status_label=None):
+        def compare(check, label, reference_hz, reads=1):
             def checks():
-                tc = meas.value(result, label) / TC_SCALE
                 truth = meas.true_tc(params, reference_hz)
-                locked = status_label is None or meas.value(result, status_label) & STATUS_LOCK
-                bench.check(check, bool(locked) and meas.within(tc, truth, meas.TC_TOLERANCE),
-                            f"Tc {tc:.3f} against {truth:.3f} codes ({100 * (tc / truth - 1):+.2f}%)"
-                            + ("" if locked else ", not locked"))
+                labels = [label] if reads == 1 else [f"{label}_{index}" for index in range(reads)]
+                errors = [meas.value(result, one) / TC_SCALE / truth - 1 for one in labels]
+                worst = max(errors, key=abs)
+                unlocked = reads > 1 and not all(meas.value(result, f"{label}_status_{index}")
+                                                 & STATUS_LOCK for index in range(reads))
+                bench.check(check, abs(worst) <= meas.TC_TOLERANCE and not unlocked,
+                            f"largest Tc error {100 * worst:+.2f}% of {truth:.3f} codes"
+                            + (", lock not held" if unlocked else ""))
             bench.judge(check, checks)
 
         compare(f"tc.{corner}.{name}.calibrated", f"{name}_tc_calibrated", f_hz)
-        compare(f"tc.{corner}.{name}.trimmed", f"{name}_tc", f_hz, f"{name}_status")
-        compare(f"tc.{corner}.{name}.retuned", f"{name}_tc_retuned", retuned,
-                f"{name}_status_retuned")
+        compare(f"tc.{corner}.{name}.trimmed", f"{name}_trimmed", f_hz, TRIM_READS)
+        compare(f"tc.{corner}.{name}.retuned", f"{name}_retuned", retuned, TRIM_READS)
 
         check = f"gains.{corner}.{name}.calibrated"
 
@@ -388,6 +410,14 @@ def tc_case(bench, corner, params):
                         f"Gp {gp:.4f} against {gp_expected:.4f} from the logic's own Tc and Kdco")
 
         bench.judge(check, checks)
+
+
+def trim(script, label):
+    """Tc and status read at even steps while the background trim runs."""
+    for index in range(TRIM_READS):
+        script.wait(TRIM_INTERVAL)
+        script.read(f"{label}_{index}", "tc")
+        script.read(f"{label}_status_{index}", "status")
 
 
 # register writes

@@ -242,7 +242,9 @@ class CannedBench(bench_logic.Bench):
         lines = []
         for line in script.lines:
             fields = line.split()
-            if fields[0] in ("read", "until"):
+            if fields[0] == "read" and fields[1] in script.expected:
+                lines.append(f"read {fields[1]} 1 {script.expected[fields[1]]}")
+            elif fields[0] in ("read", "until"):
                 lines.append(self.answer(fields[0], fields[1]))
             elif fields[0] == "endwatch":
                 lines.append(self.answer("watch", fields[1]))
@@ -355,9 +357,8 @@ def test_band_case_fails_a_neighbour_that_misses(tmp_path):
 
     def wrong(f_hz):
         holding = logic.holding_bands(table, f_hz)
-        misses = [band for band in (holding[0] - 1, holding[-1] + 1)
-                  if 0 <= band <= 31 and band not in holding]
-        return misses[0]
+        return next(band for band in (holding[0] - 1, holding[-1] + 1, holding[0] + 3)
+                    if 0 <= band <= 31 and not logic.band_choice_ok(table, f_hz, band))
 
     bench = CannedBench(tmp_path, band_answer(table, wrong))
     bench_logic.band_case(bench, "tt", params)
@@ -417,3 +418,37 @@ def test_gains_case(tmp_path, monkeypatch, factor, fails):
     monkeypatch.setattr(bench, "run", run)
     bench_logic.gains_case(bench, "tt", tt_params())
     assert len(bench.failed) == fails
+
+
+def test_held_target_keeps_a_margin():
+    table = logic.band_table(linear_params())
+    assert bench_logic.held_target(table, 1199e6) == 1199e6
+    # a DAC span of 1.1 leaves 1199 MHz in a gap, so the target moves down to a held one
+    gapped = logic.band_table(full_params(slope=0.1e-3))
+    f_hz = bench_logic.held_target(gapped, 1199e6)
+    assert f_hz < 1199e6
+    codes = [logic.predicted_code(gapped, band, f_hz) for band in logic.holding_bands(gapped, f_hz)]
+    assert any(340 <= code <= 680 for code in codes)
+
+
+def test_band_choice_allows_a_code_of_count_resolution():
+    table = logic.band_table(linear_params())
+    # band 0 runs 1.16 GHz at code 320, band 1 reaches only 1.2 GHz at code 700
+    assert logic.band_choice_ok(table, 1.16e9, 0)
+    assert logic.band_choice_ok(table, 1.16e9 * (1 - 0.4e-3), 0)
+    assert not logic.band_choice_ok(table, 1.16e9 * (1 - 1.6e-3), 0)
+    assert not logic.band_choice_ok(table, 1.16e9, 2)
+    assert not logic.band_choice_ok(table, 1.16e9, 40)
+
+
+def test_band_choice_flag_only_where_no_band_holds_firmly():
+    table = logic.band_table(linear_params())
+    assert not logic.band_choice_ok(table, 1.18e9, None)
+    # 1.2 GHz sits at code 700 of band 1 and code 400 of band 0
+    assert not logic.band_choice_ok(table, 1.2e9, None)
+    gapped = logic.band_table(full_params(slope=0.1e-3))
+    edge = logic.frequency_at(gapped, 1, 700)
+    assert logic.holding_bands(gapped, edge) == [1]
+    assert logic.band_choice_ok(gapped, edge, None)
+    assert logic.band_choice_ok(gapped, edge, 1)
+    assert not logic.band_choice_ok(gapped, logic.frequency_at(gapped, 1, 600), None)

@@ -13,6 +13,7 @@ INTEGRAL_RATIO = 64
 GAIN_TOLERANCE = 0.01
 TC_TOLERANCE = 0.005
 NEAR_EDGE = 0.002
+EDGE_CODES = 2
 
 UNKNOWN = re.compile(r"^unknown output bits after reset: (\d+)$", re.MULTILINE)
 SUMMARY = re.compile(r"^reset: (\d+) passed, (\d+) failed$", re.MULTILINE)
@@ -131,6 +132,20 @@ def holds(table, band, f_hz):
 
 def holding_bands(table, f_hz):
     return sorted(band for band in table if holds(table, band, f_hz))
+
+
+def band_choice_ok(table, f_hz, band):
+    """Whether a band choice, or None for a flagged calibration failure, is right for f_hz.
+
+    The frequency count resolves about a code, so a choice may lie EDGE_CODES outside the
+    accepted window, and a failure is right only where no band holds f_hz that far inside it.
+    """
+    low, high = ACCEPTED_CODES
+    if band is None:
+        return not any(low + EDGE_CODES <= predicted_code(table, held, f_hz) <= high - EDGE_CODES
+                       for held in holding_bands(table, f_hz))
+    code = predicted_code(table, band, f_hz) if band in table else None
+    return code is not None and low - EDGE_CODES <= code <= high + EDGE_CODES
 
 
 def band_targets(table):
