@@ -1,0 +1,147 @@
+Logic bench
+===========
+
+The logic bench (``benches/logic.py``) runs the real RTL of ``rtl/`` inside the
+real-number model's DCO, divider and TDC blocks (``model/``) and checks the
+sequencer, the calibrations and the register block against the tuning tables
+of the three corners. It is a command bench with no corners of its own,
+because RTL does not change with process. The corners enter through the model
+parameter files.
+
+The top level (``benches/logic/logic_tb.sv``) holds ``barley_core``, the three
+block models and a register bus driver, and reads the model's parameters from
+``model.txt`` and a case script from ``+case=``. The bench is built once with
+Verilator (``--binary --timing``, one job, ``-O2``) and every case is a run of
+that binary in its own folder. The model runs without noise, with the TDC's
+nonlinearity on, so every run is repeatable. The reset test is the Icarus
+bench ``tests/rtl/reset_tb.sv`` and is run as it is.
+
+Case scripts
+------------
+
+A script is a list of bus operations, waits and watches. Every result line is
+labelled, and ``benches/meas/logic.py`` reads them back. A line that is
+garbled, a label that is missing or a run with no end line fails the case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Action
+     - Result line
+   * - ``write ADDR WORD``
+     - bus write between reference edges
+     -
+   * - ``read LABEL ADDR``
+     - bus read, data one cycle later
+     - ``read LABEL CYCLE WORD``
+   * - ``wait N``
+     - N reference cycles
+     -
+   * - ``until LABEL ADDR MASK eq|ne|ge WORD N``
+     - reads ADDR until the masked word meets the relation, at most N cycles
+     - ``until LABEL met|timeout CYCLE``
+   * - ``watch LABEL``, ``endwatch LABEL``
+     - counts lock edges, the DAC's range, divided edges and missing stops
+     - ``watch LABEL cycles ... missing N``
+   * - ``reset``
+     - ``rst_n`` low for one reference cycle
+     -
+
+Every script waits four reference cycles after power-up and after each reset,
+and reads N back after each start (see the note on bus writes lost to the
+reset synchroniser).
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corners
+     - Stimulus
+     - Passes when
+   * - band
+     - tt, ss, ff
+     - For the lowest, middle and highest pair of adjacent bands whose targets
+       lie within N = 6.0 to 12.0: the faster band's code 320, the slower
+       band's code 700, each 0.2% either side, and the middle of their
+       overlap. The sequencer runs from a reset.
+     - The loop locks in a band that holds the target with a predicted code
+       of 320 to 700, or the calibration fails with its flag where no band
+       holds the target at least 2 codes inside that window. A choice may lie
+       2 codes outside it, which is the resolution of the frequency count.
+   * - gains
+     - tt, ss, ff
+     - 1199 MHz, or the nearest frequency a band holds with 20 codes to spare.
+       Band, Tc and Kdco are written under their override bits, Tc and Kdco
+       each 0.93, 1.00 and 1.07 times the corner's value (nine runs).
+     - ``GP`` lies within 1% of 0.55 x 2 pi x 2 MHz / (Tc x Kdco) for the
+       words written, and ``GP`` / 2^``FILTER`` within 1% of Gp / 64.
+   * - tc
+     - tt, ss, ff
+     - 1199 MHz from power-up, 602 MHz and 900 MHz (integer N) after a reset.
+       After lock, a fraction change of 2% inside the band.
+     - Tc at the end of calibration, every 500 cycles over 8000 cycles of
+       trim in lock, and over 8000 cycles after the change lies within 0.5%
+       of the oscillator period over the TDC step. Lock holds over both
+       windows. ``GP`` agrees within 1% with the logic's own calibrated Tc
+       and Kdco.
+   * - registers
+     - tt
+     - Lock at 1199 MHz, then the pairs 5.99998, 4, 12.00002, 13 and 15.5
+       written as N, then every read-only and override word written.
+     - Each pair is refused and flagged, and the flag clears. The writable
+       words keep their values. Lock holds, the DAC stays within 8 codes, no
+       stop is missed and one divided edge comes each reference cycle.
+       Read-only words keep their value (words that the logic moves in lock
+       need only refuse the written one), and each override word takes a
+       written value under its bit.
+   * - cal_fail
+     - tt
+     - The tt table at 55% of its frequency, as with a bias far below its
+       design current, so no band reaches 1199 MHz at code 700.
+     - The calibration-fail flag is set within 80000 cycles, and lock is
+       never asserted over 100000 more.
+
+Every check that fails is printed by name, and so is a case that cannot run
+(a missing or null parameter it needs, a stopped simulation). The bench exits
+non-zero when the Verilator or Icarus build fails, or when a simulation stops
+before its end line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``failures``
+     - checks failed, cases that could not run included
+   * - ``cal_fail_flagged``
+     - 1 when the cal_fail case was flagged and never locked
+   * - ``reset_unknown``
+     - output bits left unknown after reset in the Icarus test
+
+Parameter files
+---------------
+
+The model parameter files are ``tests/cases/logic/params_{tt,ss,ff}.json``.
+No run has measured the blocks at every corner yet, so all three are stand-ins
+and each says where it comes from in its ``source`` field.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source
+   * - tt
+     - a copy of the model's example file, whose tuning table is a fit to
+       the osc figures of the CI run and whose TDC transitions carry a made-up
+       INL of 0.30 LSB
+   * - ss, ff
+     - ``tests/cases/logic/make_params.py``, a fit to the osc and tdc figures
+       of the same CI run (schematic) with an ideal line
+
+The ss fit leaves gaps between the accepted codes of adjacent bands near
+1200 MHz (band 0 starts at 1204 MHz at code 320, band 1 stops at 1176 MHz at
+code 700), so targets there expect the calibration to fail.
