@@ -137,6 +137,9 @@ class Bench:
             self.crashed.append(name)
             self.check(name, False, f"{error}, see {folder / 'run.log'}")
             return None
+        if result["hold_violations"]:
+            self.check(f"{name}.hold_window", False,
+                       f"{result['hold_violations']} captures inside a bank's write window")
         for label, word in script.expected.items():
             found = result["read"].get(label, (0, None))[1]
             if found != word:

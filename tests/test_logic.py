@@ -181,7 +181,7 @@ until lock met 267
 read tc 273 12145
 watch illegal cycles 345 lock_rises 0 lock_falls 1 dac_min 436 dac_max 437 div_edges 345 missing 2
 until cal timeout 900
-end 961
+end 961 hold_violations 0
 """
 
 
@@ -193,7 +193,7 @@ def test_parse_run_known_answer():
     window = logic.watch(result, "illegal")
     assert window["lock_falls"] == 1 and window["missing"] == 2
     assert window["dac_min"] == 436 and window["dac_max"] == 437
-    assert result["end"] == 961
+    assert result["end"] == 961 and result["hold_violations"] == 0
 
 
 def test_parse_run_refuses_absent_labels():
@@ -204,13 +204,14 @@ def test_parse_run_refuses_absent_labels():
 
 
 @pytest.mark.parametrize("output", [
-    RUN.replace("end 961\n", ""),
+    RUN.replace("end 961 hold_violations 0\n", ""),
+    RUN.replace("end 961 hold_violations 0", "end 961"),
     RUN.replace("read tc 273 12145", "read tc 273 x"),
     RUN.replace("until lock met 267", "until lock maybe 267"),
     RUN.replace("missing 2", "missing"),
     RUN + "read gp 990 3\n",
     RUN.replace("until cal", "until lock"),
-    RUN.replace("end 961", "end 961\nend 962"),
+    RUN.replace("end 961 hold_violations 0", "end 961 hold_violations 0\nend 962 hold_violations 0"),
     "",
 ])
 def test_parse_run_refuses_garbled(output):
@@ -248,7 +249,7 @@ class CannedBench(bench_logic.Bench):
                 lines.append(self.answer(fields[0], fields[1]))
             elif fields[0] == "endwatch":
                 lines.append(self.answer("watch", fields[1]))
-        return logic.parse_run("\n".join(lines) + "\nend 1\n")
+        return logic.parse_run("\n".join(lines) + "\nend 1 hold_violations 0\n")
 
 
 def full_params(slope=0.5e-3):
@@ -452,3 +453,47 @@ def test_band_choice_flag_only_where_no_band_holds_firmly():
     assert logic.band_choice_ok(gapped, edge, None)
     assert logic.band_choice_ok(gapped, edge, 1)
     assert not logic.band_choice_ok(gapped, logic.frequency_at(gapped, 1, 600), None)
+
+
+def fake_image(tmp_path, output, code=0):
+    image = tmp_path / "fake_tb"
+    image.write_text(f"#!/bin/sh\ncat <<'DONE'\n{output}DONE\nexit {code}\n")
+    image.chmod(0o755)
+    return image
+
+
+def started_script():
+    script = bench_logic.Script()
+    bench_logic.start(script, 1199e6)
+    return script
+
+
+def test_run_passes_a_clean_case(tmp_path):
+    output = "read start1_n_integer 9 11\nread start1_fraction 11 64881\nend 20 hold_violations 0\n"
+    bench = bench_logic.Bench(tmp_path, fake_image(tmp_path, output))
+    assert bench.run("case", started_script(), full_params()) is not None
+    assert bench.failed == [] and bench.crashed == []
+    assert (tmp_path / "case" / "model.txt").exists()
+
+
+@pytest.mark.parametrize("output, code, failed", [
+    ("read start1_n_integer 9 12\nread start1_fraction 11 64881\nend 20 hold_violations 0\n", 0,
+     ["case.start1_n_integer"]),
+    ("read start1_n_integer 9 11\nread start1_fraction 11 64881\nend 20 hold_violations 3\n", 0,
+     ["case.hold_window"]),
+    ("read start1_n_integer 9 11\nread start1_fraction 11 64881\nend 20 hold_violations 0\n", 1,
+     ["case"]),
+    ("read start1_n_integer 9 11\n", 0, ["case"]),
+])
+def test_run_fails_a_bad_case(tmp_path, output, code, failed):
+    bench = bench_logic.Bench(tmp_path, fake_image(tmp_path, output, code))
+    bench.run("case", started_script(), full_params())
+    assert bench.failed == failed
+
+
+def test_run_refuses_a_missing_parameter(tmp_path):
+    params = full_params()
+    params["bias"]["settle_s"] = None
+    bench = bench_logic.Bench(tmp_path, fake_image(tmp_path, "end 1 hold_violations 0\n"))
+    assert bench.run("case", started_script(), params) is None
+    assert bench.failed == ["case"]

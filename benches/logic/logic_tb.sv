@@ -289,7 +289,7 @@ module logic_tb;
             end
         end
         $fclose(script);
-        $display("end %0d", cycle);
+        $display("end %0d hold_violations %0d", cycle, tdc.hold_violations);
         $finish;
     end
 
