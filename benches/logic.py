@@ -137,9 +137,6 @@ class Bench:
             self.crashed.append(name)
             self.check(name, False, f"{error}, see {folder / 'run.log'}")
             return None
-        if result["hold_violations"]:
-            self.check(f"{name}.hold_window", False,
-                       f"{result['hold_violations']} captures inside a bank's write window")
         for label, word in script.expected.items():
             found = result["read"].get(label, (0, None))[1]
             if found != word:
@@ -402,6 +399,17 @@ def tc_case(bench, corner, params):
         compare(f"tc.{corner}.{name}.trimmed", f"{name}_trimmed", f_hz, TRIM_READS)
         compare(f"tc.{corner}.{name}.retuned", f"{name}_retuned", retuned, TRIM_READS)
 
+        check = f"tc.{corner}.{name}.captures"
+
+        def checks():
+            windows = [meas.watch(result, f"{name}_{window}") for window in ("trimmed", "retuned")]
+            missing = sum(window["missing"] for window in windows)
+            hold = sum(window["hold"] for window in windows)
+            bench.check(check, missing == 0 and hold == 0,
+                        f"{missing} missing stops, {hold} captures inside a bank's write window")
+
+        bench.judge(check, checks)
+
         check = f"gains.{corner}.{name}.calibrated"
 
         def checks():
@@ -417,10 +425,12 @@ def tc_case(bench, corner, params):
 
 def trim(script, label):
     """Tc and status read at even steps while the background trim runs."""
+    script.watch(label)
     for index in range(TRIM_READS):
         script.wait(TRIM_INTERVAL)
         script.read(f"{label}_{index}", "tc")
         script.read(f"{label}_status_{index}", "status")
+    script.end_watch(label)
 
 
 # register writes
@@ -480,8 +490,9 @@ def register_case(bench, params):
                     f"{window['lock_falls']} losses of lock")
         swing = window["dac_max"] - window["dac_min"]
         bench.check("registers.dac_undisturbed", swing <= DAC_DISTURBANCE, f"dac swing {swing} codes")
-        bench.check("registers.no_missing_stop", window["missing"] == 0,
-                    f"{window['missing']} missing stops")
+        bench.check("registers.captures", window["missing"] == 0 and window["hold"] == 0,
+                    f"{window['missing']} missing stops, {window['hold']} captures inside a bank's "
+                    "write window")
         bench.check("registers.divided_edges", abs(window["div_edges"] - window["cycles"]) <= 1,
                     f"{window['div_edges']} divided edges in {window['cycles']} cycles")
         # words the logic itself moves in lock need only refuse the written value

@@ -179,9 +179,9 @@ def test_signed_words():
 RUN = """VCD info: nothing
 until lock met 267
 read tc 273 12145
-watch illegal cycles 345 lock_rises 0 lock_falls 1 dac_min 436 dac_max 437 div_edges 345 missing 2
+watch illegal cycles 345 lock_rises 0 lock_falls 1 dac_min 436 dac_max 437 div_edges 345 missing 2 hold 0
 until cal timeout 900
-end 961 hold_violations 0
+end 961
 """
 
 
@@ -193,7 +193,7 @@ def test_parse_run_known_answer():
     window = logic.watch(result, "illegal")
     assert window["lock_falls"] == 1 and window["missing"] == 2
     assert window["dac_min"] == 436 and window["dac_max"] == 437
-    assert result["end"] == 961 and result["hold_violations"] == 0
+    assert result["end"] == 961 and window["hold"] == 0
 
 
 def test_parse_run_refuses_absent_labels():
@@ -204,14 +204,13 @@ def test_parse_run_refuses_absent_labels():
 
 
 @pytest.mark.parametrize("output", [
-    RUN.replace("end 961 hold_violations 0\n", ""),
-    RUN.replace("end 961 hold_violations 0", "end 961"),
+    RUN.replace("end 961\n", ""),
     RUN.replace("read tc 273 12145", "read tc 273 x"),
     RUN.replace("until lock met 267", "until lock maybe 267"),
     RUN.replace("missing 2", "missing"),
     RUN + "read gp 990 3\n",
     RUN.replace("until cal", "until lock"),
-    RUN.replace("end 961 hold_violations 0", "end 961 hold_violations 0\nend 962 hold_violations 0"),
+    RUN.replace("end 961", "end 961\nend 962"),
     "",
 ])
 def test_parse_run_refuses_garbled(output):
@@ -249,7 +248,7 @@ class CannedBench(bench_logic.Bench):
                 lines.append(self.answer(fields[0], fields[1]))
             elif fields[0] == "endwatch":
                 lines.append(self.answer("watch", fields[1]))
-        return logic.parse_run("\n".join(lines) + "\nend 1 hold_violations 0\n")
+        return logic.parse_run("\n".join(lines) + "\nend 1\n")
 
 
 def full_params(slope=0.5e-3):
@@ -309,7 +308,7 @@ def test_cal_fail_flagged(tmp_path):
         if kind == "read":
             return f"read {label} 950 {bench_logic.STATUS_CAL_FAIL}"
         return (f"watch {label} cycles 2000 lock_rises 0 lock_falls 0 dac_min 0 dac_max 1023 "
-                "div_edges 2000 missing 0")
+                "div_edges 2000 missing 0 hold 0")
     bench = CannedBench(tmp_path, answer)
     assert bench_logic.cal_fail_case(bench, tt_params()) == 1
     assert bench.failed == []
@@ -323,7 +322,7 @@ def test_cal_fail_missed(tmp_path, flag, rises, status):
         if kind == "read":
             return f"read {label} 950 {status}"
         return (f"watch {label} cycles 2000 lock_rises {rises} lock_falls 0 dac_min 0 "
-                "dac_max 1023 div_edges 2000 missing 0")
+                "dac_max 1023 div_edges 2000 missing 0 hold 0")
     bench = CannedBench(tmp_path, answer)
     assert bench_logic.cal_fail_case(bench, tt_params()) == 0
     assert bench.failed
@@ -469,7 +468,7 @@ def started_script():
 
 
 def test_run_passes_a_clean_case(tmp_path):
-    output = "read start1_n_integer 9 11\nread start1_fraction 11 64881\nend 20 hold_violations 0\n"
+    output = "read start1_n_integer 9 11\nread start1_fraction 11 64881\nend 20\n"
     bench = bench_logic.Bench(tmp_path, fake_image(tmp_path, output))
     assert bench.run("case", started_script(), full_params()) is not None
     assert bench.failed == [] and bench.crashed == []
@@ -477,11 +476,9 @@ def test_run_passes_a_clean_case(tmp_path):
 
 
 @pytest.mark.parametrize("output, code, failed", [
-    ("read start1_n_integer 9 12\nread start1_fraction 11 64881\nend 20 hold_violations 0\n", 0,
+    ("read start1_n_integer 9 12\nread start1_fraction 11 64881\nend 20\n", 0,
      ["case.start1_n_integer"]),
-    ("read start1_n_integer 9 11\nread start1_fraction 11 64881\nend 20 hold_violations 3\n", 0,
-     ["case.hold_window"]),
-    ("read start1_n_integer 9 11\nread start1_fraction 11 64881\nend 20 hold_violations 0\n", 1,
+    ("read start1_n_integer 9 11\nread start1_fraction 11 64881\nend 20\n", 1,
      ["case"]),
     ("read start1_n_integer 9 11\n", 0, ["case"]),
 ])
@@ -494,6 +491,6 @@ def test_run_fails_a_bad_case(tmp_path, output, code, failed):
 def test_run_refuses_a_missing_parameter(tmp_path):
     params = full_params()
     params["bias"]["settle_s"] = None
-    bench = bench_logic.Bench(tmp_path, fake_image(tmp_path, "end 1 hold_violations 0\n"))
+    bench = bench_logic.Bench(tmp_path, fake_image(tmp_path, "end 1\n"))
     assert bench.run("case", started_script(), params) is None
     assert bench.failed == ["case"]

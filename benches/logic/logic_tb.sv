@@ -146,6 +146,7 @@ module logic_tb;
     integer dac_max;
     integer div_edges;
     integer missing_start;
+    integer hold_start;
 
     task automatic watch_begin();
         watch_start   = cycle;
@@ -156,6 +157,7 @@ module logic_tb;
         dac_max       = dac;
         div_edges     = 0;
         missing_start = tdc.missing_stops;
+        hold_start    = tdc.hold_violations;
         watching      = 1'b1;
     endtask
 
@@ -276,9 +278,10 @@ module logic_tb;
                 if ($sscanf(line, "%s %s", command, label) != 2 || !watching)
                     $fatal(1, "bad line: %s", line);
                 watching = 1'b0;
-                $display("watch %s cycles %0d lock_rises %0d lock_falls %0d dac_min %0d dac_max %0d div_edges %0d missing %0d",
+                $display("watch %0s cycles %0d lock_rises %0d lock_falls %0d dac_min %0d dac_max %0d div_edges %0d missing %0d hold %0d",
                          label, cycle - watch_start, lock_rises, lock_falls, dac_min, dac_max,
-                         div_edges, tdc.missing_stops - missing_start);
+                         div_edges, tdc.missing_stops - missing_start,
+                         tdc.hold_violations - hold_start);
             end else if (command == "reset") begin
                 @(negedge clk_ref);
                 rst_n = 1'b0;
@@ -289,7 +292,7 @@ module logic_tb;
             end
         end
         $fclose(script);
-        $display("end %0d hold_violations %0d", cycle, tdc.hold_violations);
+        $display("end %0d", cycle);
         $finish;
     end
 

@@ -22,8 +22,8 @@ LINE_FORMS = {
     "read": re.compile(r"^read (\w+) (\d+) (\d+)$"),
     "until": re.compile(r"^until (\w+) (met|timeout) (\d+)$"),
     "watch": re.compile(r"^watch (\w+) cycles (\d+) lock_rises (\d+) lock_falls (\d+) "
-                        r"dac_min (\d+) dac_max (\d+) div_edges (\d+) missing (\d+)$"),
-    "end": re.compile(r"^end (\d+) hold_violations (\d+)$"),
+                        r"dac_min (\d+) dac_max (\d+) div_edges (\d+) missing (\d+) hold (\d+)$"),
+    "end": re.compile(r"^end (\d+)$"),
 }
 
 
@@ -213,7 +213,7 @@ def parse_run(output):
     Every line that starts with a result keyword must have its full form, and the
     run must end with its end line, or the run is garbled.
     """
-    result = {"read": {}, "until": {}, "watch": {}, "end": None, "hold_violations": None}
+    result = {"read": {}, "until": {}, "watch": {}, "end": None}
     for line in output.splitlines():
         line = line.strip()
         keyword = line.split(" ", 1)[0]
@@ -227,7 +227,6 @@ def parse_run(output):
         fields = match.groups()
         if keyword == "end":
             result["end"] = int(fields[0])
-            result["hold_violations"] = int(fields[1])
             continue
         label = fields[0]
         if label in result[keyword]:
@@ -238,7 +237,7 @@ def parse_run(output):
             result["until"][label] = (fields[1] == "met", int(fields[2]))
         else:
             names = ("cycles", "lock_rises", "lock_falls", "dac_min", "dac_max", "div_edges",
-                     "missing")
+                     "missing", "hold")
             result["watch"][label] = dict(zip(names, (int(value) for value in fields[1:])))
     if result["end"] is None:
         raise LogicError("run has no end line")

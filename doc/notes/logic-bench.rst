@@ -42,8 +42,9 @@ garbled, a label that is missing or a run with no end line fails the case.
      - reads ADDR until the masked word meets the relation, at most N cycles
      - ``until LABEL met|timeout CYCLE``
    * - ``watch LABEL``, ``endwatch LABEL``
-     - counts lock edges, the DAC's range, divided edges and missing stops
-     - ``watch LABEL cycles ... missing N``
+     - counts lock edges, the DAC's range, divided edges, missing stops and
+       the TDC model's captures inside a bank's write window
+     - ``watch LABEL cycles ... hold N``
    * - ``reset``
      - ``rst_n`` low for one reference cycle
      -
@@ -86,7 +87,8 @@ Cases
      - Tc at the end of calibration, every 500 cycles over 8000 cycles of
        trim in lock, and over 8000 cycles after the change lies within 0.5%
        of the oscillator period over the TDC step. Lock holds over both
-       windows. ``GP`` agrees within 1% with the logic's own calibrated Tc
+       windows, with no missing stop and no capture inside a bank's write
+       window. ``GP`` agrees within 1% with the logic's own calibrated Tc
        and Kdco.
    * - registers
      - tt
@@ -94,7 +96,8 @@ Cases
        written as N, then every read-only and override word written.
      - Each pair is refused and flagged, and the flag clears. The writable
        words keep their values. Lock holds, the DAC stays within 8 codes, no
-       stop is missed and one divided edge comes each reference cycle.
+       stop is missed, no capture falls inside a bank's write window and one
+       divided edge comes each reference cycle.
        Read-only words keep their value (words that the logic moves in lock
        need only refuse the written one), and each override word takes a
        written value under its bit.
@@ -104,6 +107,10 @@ Cases
        design current, so no band reaches 1199 MHz at code 700.
      - The calibration-fail flag is set within 80000 cycles, and lock is
        never asserted over 100000 more.
+
+Captures inside a write window are counted only in lock. In the open-loop
+steps the divided edge moves freely against the reference, so they are
+expected there and the logic does not use the codes.
 
 Every check that fails is printed by name, and so is a case that cannot run
 (a missing or null parameter it needs, a stopped simulation). The bench exits
