@@ -15,8 +15,8 @@ Cause
   42.0 codes (``0x2A00``). Every failing figure equals
   0.55 x 2 pi x 2 MHz / (42.0 x Kdco) within 0.1%. Under override the
   register already holds the written Tc, so those checks pass. The loop then
-  runs with its gain scaled by 42.0 / Tc, 2.2 times too high near 600 MHz at
-  tt and 0.9 times at 1.2 GHz at ss.
+  runs with its gain scaled by Tc / 42.0, 2.2 times too high near 600 MHz at
+  tt and 0.9 times its value at 1.17 GHz at ss.
 
 Fix
   Not done yet. The product must take the measured Tc, either one cycle
