@@ -25,6 +25,7 @@ ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "status": 0x04,
 CONTROL_ENABLE = 0x01
 CONTROL_START_DITHER = 0x02
 CONTROL_INL_TABLE = 0x08
+CONTROL_TRIMS = 0x60
 CONTROL_ALL = 0x7F
 
 # calibration stand-in, as the logic's band search and gain measurement choose
@@ -201,6 +202,7 @@ class Run:
     band: np.ndarray
     dac: np.ndarray
     missing: np.ndarray
+    interval_s: np.ndarray
     samples: np.ndarray
     reads: list
     assertions: list
@@ -224,7 +226,7 @@ def read_log(path):
         if not fields or fields[0] == "#":
             continue
         try:
-            if fields[0] == "c" and len(fields) == 7:
+            if fields[0] == "c" and len(fields) == 8:
                 cycles.append([float(f) for f in fields[1:]])
             elif fields[0] == "p" and len(fields) == 3:
                 samples.append(float(fields[2]))
@@ -246,9 +248,10 @@ def read_log(path):
         raise ModelError(f"{path}: the run did not reach its end")
     if end[1] != len(assertions):
         raise ModelError(f"{path}: {end[1]} assertions counted, {len(assertions)} logged")
-    table = np.array(cycles, dtype=float).reshape(-1, 6)
+    table = np.array(cycles, dtype=float).reshape(-1, 7)
     return Run(cycles=table[:, 0].astype(int), theta=table[:, 1], lock=table[:, 2].astype(int),
                band=table[:, 3].astype(int), dac=table[:, 4].astype(int), missing=table[:, 5].astype(int),
+               interval_s=table[:, 6] * 1e-12,
                samples=np.array(samples), reads=reads, assertions=assertions, tc_errors=tc_errors,
                locks=locks, end_cycle=end[0], holds=end[2], cpu_s=0.0)
 
@@ -411,14 +414,14 @@ def _name(value):
     return f"{value:g}".replace(".", "p").replace("-", "m")
 
 
-def cold_case(params, name, ratio, random_noise, dither=True, inl=True, seed=SEED):
+def cold_case(params, name, ratio, random_noise, dither=True, inl=True, seed=SEED, control=CONTROL_ALL):
     """Case from reset: N over the bus, then the sequencer enabled, waiting for its lock.
     Cycles added afterwards count from the lock."""
     case = Case(name)
     noise(case, 0, on=random_noise, seed=seed)
     case.add(0, "target", ratio)
     n_integer, fraction = split_n(ratio)
-    control = CONTROL_ALL & ~(0 if dither else CONTROL_START_DITHER) & ~(0 if inl else CONTROL_INL_TABLE)
+    control = control & ~(0 if dither else CONTROL_START_DITHER) & ~(0 if inl else CONTROL_INL_TABLE)
     case.add(BUS_START, "write", ADDRESS["n_integer"], n_integer)
     case.add(BUS_START + 1, "write", ADDRESS["fraction"], fraction)
     case.add(BUS_START + 2, "write", ADDRESS["control"], control)
@@ -449,6 +452,9 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     period = 1.0 / (ratio * REFERENCE_HZ)
     step = 0.5 * period
     case = cold_case(params, "bandwidth", ratio, random_noise=False)
+    # The background trims would answer the steps themselves and move the lock point, so they are
+    # frozen at their calibrated values while the steps are applied.
+    case.add(TRACK_CYCLES - 100, "write", ADDRESS["control"], CONTROL_ALL & ~CONTROL_TRIMS)
     first = TRACK_CYCLES
     for k in range(STEP_COUNT):
         case.add(first + k * STEP_CYCLES, "ref_step", step if k % 2 == 0 else -step)
@@ -471,9 +477,10 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     return run, found, peaking, (freq, transfer)
 
 
-def record_case(params, name, ratio, sources, dither=True, nonlinear=True, inl=True, seed=SEED):
+def record_case(params, name, ratio, sources, dither=True, nonlinear=True, inl=True, seed=SEED,
+                control=CONTROL_ALL):
     """Phase record of RECORD_CYCLES in lock with the named noise sources on."""
-    case = cold_case(params, name, ratio, random_noise=False, dither=dither, inl=inl, seed=seed)
+    case = cold_case(params, name, ratio, random_noise=False, dither=dither, inl=inl, seed=seed, control=control)
     for words in [("noise", source, 1) for source in sources] + [("nonlinear", 1 if nonlinear else 0)]:
         case.commands.append((0, 0, len(case.commands), words))
     start = TRACK_CYCLES
@@ -488,64 +495,52 @@ def phase_seconds(run, ratio):
     return run.samples / (ratio * REFERENCE_HZ)
 
 
-def analytic_jitter(params, ratio, freq, transfer, tc_error):
-    """Estimates of the TDC quantisation, DAC code step and cancellation residue through the loop."""
+def source_jitter(params, ratio, freq, transfer, tc_error):
+    """Each source's share of the integrated jitter, from its noise through the measured loop response.
+
+    The DCO and DAC sources pass through 1 - H, the TDC's through H. The DAC code step and the
+    cancellation residue are taken as white at the reference rate, which their patterns need not be.
+    """
     f0 = ratio * REFERENCE_HZ
-    step = params["tdc"]["step_s"]
-    calibration = calibrate(params, ratio)
-    kdco = calibration["kdco"]
-    s = 2j * np.pi * freq
-    z = np.exp(s / REFERENCE_HZ)
-    closed = np.abs(transfer) ** 2
-    open_share = np.abs(1.0 - transfer) ** 2
-    hold = np.abs(np.sinc(freq / REFERENCE_HZ)) ** 2
+    dco, tdc = params["dco"], params["tdc"]
+    kdco = calibrate(params, ratio)["kdco"]
+    omega = 2 * np.pi * freq
+    high_pass = np.abs(1.0 - transfer) ** 2
+    low_pass = np.abs(transfer) ** 2
+    hold = np.sinc(freq / REFERENCE_HZ) ** 2
 
-    # quantisation of the TDC, white at the reference rate, input referred
-    tdc = 2.0 * step ** 2 / 12.0 / REFERENCE_HZ * closed
-
-    # DAC code step: a uniform code error held each cycle, integrated to phase
-    dac = 2.0 * (kdco ** 2 / 12.0) / REFERENCE_HZ * hold / (f0 * 2 * np.pi * freq) ** 2 * open_share
-
-    # cancellation residue: the Tc error times the first-order shaped MASH phase
-    shaped = np.abs(1.0 - 1.0 / z) ** 2
-    cancel = 2.0 * (tc_error / f0) ** 2 / 12.0 / REFERENCE_HZ * shaped * closed
+    shares = {
+        "dco": 2 * dco["period_jitter_s"] ** 2 * f0 / omega ** 2 * (1 + dco["flicker_corner_hz"] / freq)
+               * high_pass,
+        "dac": dco["dac_freq_noise_hz2_per_hz"] / (f0 * omega) ** 2 * high_pass,
+        "tdc": 2 * (tdc["step_s"] ** 2 / 12 + tdc["noise_s"] ** 2) / REFERENCE_HZ * low_pass,
+        "dac_step": 2 * kdco ** 2 / 12 / REFERENCE_HZ * hold / (f0 * omega) ** 2 * high_pass,
+        "cancel": 2 * (tc_error / f0) ** 2 / 12 / REFERENCE_HZ * np.abs(1 - np.exp(-1j * omega / REFERENCE_HZ)) ** 2
+                  * low_pass,
+    }
+    band = (freq >= 10e3) & (freq <= 50e6)
+    width = np.diff(freq[band])
 
     def rms(psd):
-        band = (freq >= 10e3) & (freq <= 50e6)
-        width = np.diff(freq[band])
         return math.sqrt(float(np.sum(0.5 * (psd[band][1:] + psd[band][:-1]) * width)))
 
-    return rms(tdc), rms(dac), rms(cancel)
+    return {name: rms(psd) for name, psd in shares.items()}
 
 
 def jitter(params, folder, freq, transfer, ratio=JITTER_RATIO):
-    """Integrated jitter with every source on, and each source's share."""
-    runs = {}
-    for name, sources in (("all", ("white", "flicker", "dac", "tdc")), ("none", ()),
-                          ("dco", ("white", "flicker")), ("dac", ("dac",)), ("tdc", ("tdc",))):
+    """Integrated jitter with every source on, the deterministic part with none, and each source's share."""
+    found, runs = {}, []
+    for name, sources in (("all", ("white", "flicker", "dac", "tdc")), ("none", ())):
         run = run_case(folder, params, record_case(params, f"jitter_{name}", ratio, sources))
-        runs[name] = (run, meas.jitter_rms(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ))
-
-    floor = runs["none"][1]
-
-    def above_floor(name):
-        return math.sqrt(max(runs[name][1] ** 2 - floor ** 2, 0.0))
-
-    tc_errors = [error for _, error in runs["none"][0].tc_errors]
+        runs.append(run)
+        found[name] = meas.jitter_rms(phase_seconds(run, ratio), SAMPLES_A_CYCLE * REFERENCE_HZ)
+    tc_errors = [error for _, error in runs[0].tc_errors]
     if not tc_errors:
         raise ModelError("jitter: the Tc check never ran")
-    quantisation, dac_step, cancel = analytic_jitter(params, ratio, freq, transfer, tc_errors[-1])
-
-    # the noiseless run holds the TDC's quantisation and INL, the DAC code step and the residue
-    tdc_deterministic = math.sqrt(max(floor ** 2 - dac_step ** 2 - cancel ** 2, quantisation ** 2))
-    figures = dict(jitter_ps=runs["all"][1] * 1e12,
-                   jitter_dco_ps=above_floor("dco") * 1e12,
-                   jitter_tdc_ps=math.sqrt(tdc_deterministic ** 2 + above_floor("tdc") ** 2) * 1e12,
-                   jitter_dac_ps=above_floor("dac") * 1e12,
-                   jitter_dac_step_ps=dac_step * 1e12,
-                   jitter_cancel_ps=cancel * 1e12,
-                   jitter_floor_ps=floor * 1e12)
-    return [run for run, _ in runs.values()], figures
+    shares = source_jitter(params, ratio, freq, transfer, tc_errors[-1])
+    figures = dict(jitter_ps=found["all"] * 1e12, jitter_deterministic_ps=found["none"] * 1e12)
+    figures.update({f"jitter_{name}_ps": value * 1e12 for name, value in shares.items()})
+    return runs, figures
 
 
 def spur_level(params, folder, name, ratio, **options):
