@@ -17,13 +17,13 @@ SOURCES = [ROOT / "benches" / "logic" / "logic_tb.sv",
 REGISTERS = {
     "control": 0x00, "n_integer": 0x01, "fraction": 0x02, "override": 0x03, "status": 0x04,
     "state": 0x05, "band": 0x06, "dac": 0x07, "tc": 0x08, "kdco": 0x09, "c0": 0x0a, "gp": 0x0b,
-    "gd": 0x0c, "filter": 0x0d, "lock_thresholds": 0x0e, "lms": 0x0f, "calibration": 0x10,
+    "gd": 0x0c, "lock_thresholds": 0x0e, "lms": 0x0f, "calibration": 0x10,
     "window_low": 0x11, "window_high": 0x12, "count_target": 0x13, "count_last": 0x14,
     "bracket": 0x15, "bracket_count": 0x16, "predicted_low": 0x1a, "predicted_high": 0x1b,
     "chosen_code": 0x1c, "table_low": 0x1d, "table_high": 0x1e, "tc_samples": 0x1f,
     "inl_index": 0x20,
 }
-WRITABLE = ("control", "n_integer", "fraction", "override", "filter", "lock_thresholds", "lms",
+WRITABLE = ("control", "n_integer", "fraction", "override", "lock_thresholds", "lms",
             "calibration", "window_low", "window_high", "inl_index")
 READ_ONLY = ("state", "count_target", "count_last", "bracket", "predicted_low", "predicted_high",
              "chosen_code", "table_low", "table_high", "tc_samples")
@@ -40,7 +40,6 @@ STATUS_N_REFUSED = 0x04
 STATUS_CAL_FAIL = 0x20
 STATE_ALIGN = 7
 STATE_FAIL = 15
-INTEGRAL_SHIFT = 6
 
 TC_SCALE = 256
 GP_SCALE = 4096
@@ -301,7 +300,7 @@ def gains_case(bench, corner, params):
         script.write("kdco", words[name][1])
         start(script, f_hz)
         script.until(f"{name}_gains", "state", 0xf, "ge", STATE_ALIGN, SEQUENCE_CYCLES)
-        for register in ("state", "tc", "kdco", "gp", "filter"):
+        for register in ("state", "tc", "kdco", "gp"):
             script.read(f"{name}_{register}", register)
     result = bench.run(f"gains_{corner}", script, params)
     if result is None:
@@ -321,7 +320,7 @@ def gains_case(bench, corner, params):
                 return
             gp_expected, gi_expected = meas.expected_gains(tc_word / TC_SCALE, kdco_hz(kdco_written))
             gp = meas.value(result, f"{name}_gp") / GP_SCALE
-            gi = gp / 2 ** meas.value(result, f"{name}_filter")
+            gi = gp / 2 ** meas.constant(result, "integral_shift")
             bench.check(check, meas.within(gp, gp_expected, meas.GAIN_TOLERANCE)
                         and meas.within(gi, gi_expected, meas.GAIN_TOLERANCE),
                         f"Gp {gp:.4f} against {gp_expected:.4f}, Gi {gi:.5f} against {gi_expected:.5f}")

@@ -140,9 +140,9 @@ def test_split_n():
 
 def test_expected_gains_known_answer():
     gp, gi = logic.expected_gains(41.70, 230e3)
-    assert gp == pytest.approx(0.55 * 2 * math.pi * 2e6 / (41.70 * 230e3))
-    assert gp == pytest.approx(0.7206, abs=2e-4)
-    assert gi == pytest.approx(gp / 64)
+    assert gp == pytest.approx(0.52 * 2 * math.pi * 2e6 / (41.70 * 230e3))
+    assert gp == pytest.approx(0.6813, abs=2e-4)
+    assert gi == pytest.approx(gp / 128)
 
 
 def test_expected_gains_scale_inversely():
@@ -181,6 +181,7 @@ until lock met 267
 read tc 273 12145
 watch illegal cycles 345 lock_rises 0 lock_falls 1 dac_min 436 dac_max 437 div_edges 345 missing 2 hold 0
 until cal timeout 900
+constant integral_shift 7
 end 961
 """
 
@@ -194,11 +195,12 @@ def test_parse_run_known_answer():
     assert window["lock_falls"] == 1 and window["missing"] == 2
     assert window["dac_min"] == 436 and window["dac_max"] == 437
     assert result["end"] == 961 and window["hold"] == 0
+    assert logic.constant(result, "integral_shift") == 7
 
 
 def test_parse_run_refuses_absent_labels():
     result = logic.parse_run(RUN)
-    for lookup in (logic.value, logic.met, logic.watch):
+    for lookup in (logic.value, logic.met, logic.watch, logic.constant):
         with pytest.raises(LogicError):
             lookup(result, "gp")
 
@@ -208,6 +210,7 @@ def test_parse_run_refuses_absent_labels():
     RUN.replace("read tc 273 12145", "read tc 273 x"),
     RUN.replace("until lock met 267", "until lock maybe 267"),
     RUN.replace("missing 2", "missing"),
+    RUN.replace("integral_shift 7", "integral_shift seven"),
     RUN + "read gp 990 3\n",
     RUN.replace("until cal", "until lock"),
     RUN.replace("end 961", "end 961\nend 962"),
@@ -232,9 +235,10 @@ import logic as bench_logic  # noqa: E402
 class CannedBench(bench_logic.Bench):
     """Answers each case script from a function of its labels instead of simulating."""
 
-    def __init__(self, tmp_path, answer):
+    def __init__(self, tmp_path, answer, shift=7):
         super().__init__(tmp_path, None)
         self.answer = answer
+        self.shift = shift
         self.scripts = {}
 
     def run(self, name, script, params):
@@ -248,7 +252,7 @@ class CannedBench(bench_logic.Bench):
                 lines.append(self.answer(fields[0], fields[1]))
             elif fields[0] == "endwatch":
                 lines.append(self.answer("watch", fields[1]))
-        return logic.parse_run("\n".join(lines) + "\nend 1\n")
+        return logic.parse_run("\n".join(lines) + f"\nconstant integral_shift {self.shift}\nend 1\n")
 
 
 def full_params(slope=0.5e-3):
@@ -392,15 +396,16 @@ def gains_answer(factor):
         if register == "gp":
             gp, _ = logic.expected_gains(written[0] / 256, bench_logic.kdco_hz(written[1]))
             return f"read {label} 100 {round(gp * factor * 4096)}"
-        word = {"state": 7, "tc": written[0], "kdco": written[1], "filter": 6}[register]
+        word = {"state": 7, "tc": written[0], "kdco": written[1]}[register]
         return f"read {label} 100 {word}"
     return answer
 
 
-@pytest.mark.parametrize("factor, fails", [(1.0, 0), (2.0, 9), (0.73 / 0.55, 9), (0.5, 9)])
-def test_gains_case(tmp_path, monkeypatch, factor, fails):
+@pytest.mark.parametrize("factor, shift, fails", [(1.0, 7, 0), (2.0, 7, 9), (0.55 / 0.52, 7, 9),
+                                                  (0.5, 7, 9), (1.0, 6, 9)])
+def test_gains_case(tmp_path, monkeypatch, factor, shift, fails):
     answer = gains_answer(factor)
-    bench = CannedBench(tmp_path, answer)
+    bench = CannedBench(tmp_path, answer, shift)
     original = bench.run
 
     def run(name, script, params):

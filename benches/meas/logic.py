@@ -8,8 +8,10 @@ N_MIN = 6.0
 N_MAX = 12.0
 ACCEPTED_CODES = (320, 700)
 BANDWIDTH_HZ = 2e6
-GAIN_FACTOR = 0.55
-INTEGRAL_RATIO = 64
+# the sampled-loop factor and integral ratio that the sequencer documents for its four cycles
+# from capture to DAC, in place of the plan's 0.55 and 64 for three
+GAIN_FACTOR = 0.52
+INTEGRAL_RATIO = 128
 GAIN_TOLERANCE = 0.01
 TC_TOLERANCE = 0.005
 NEAR_EDGE = 0.002
@@ -23,6 +25,7 @@ LINE_FORMS = {
     "until": re.compile(r"^until (\w+) (met|timeout) (\d+)$"),
     "watch": re.compile(r"^watch (\w+) cycles (\d+) lock_rises (\d+) lock_falls (\d+) "
                         r"dac_min (\d+) dac_max (\d+) div_edges (\d+) missing (\d+) hold (\d+)$"),
+    "constant": re.compile(r"^constant (\w+) (-?\d+)$"),
     "end": re.compile(r"^end (\d+)$"),
 }
 
@@ -213,7 +216,7 @@ def parse_run(output):
     Every line that starts with a result keyword must have its full form, and the
     run must end with its end line, or the run is garbled.
     """
-    result = {"read": {}, "until": {}, "watch": {}, "end": None}
+    result = {"read": {}, "until": {}, "watch": {}, "constant": {}, "end": None}
     for line in output.splitlines():
         line = line.strip()
         keyword = line.split(" ", 1)[0]
@@ -235,6 +238,8 @@ def parse_run(output):
             result["read"][label] = (int(fields[1]), int(fields[2]))
         elif keyword == "until":
             result["until"][label] = (fields[1] == "met", int(fields[2]))
+        elif keyword == "constant":
+            result["constant"][label] = int(fields[1])
         else:
             names = ("cycles", "lock_rises", "lock_falls", "dac_min", "dac_max", "div_edges",
                      "missing", "hold")
@@ -249,6 +254,12 @@ def value(result, label):
     if label not in result["read"]:
         raise LogicError(f"no read {label}")
     return result["read"][label][1]
+
+
+def constant(result, label):
+    if label not in result["constant"]:
+        raise LogicError(f"no constant {label}")
+    return result["constant"][label]
 
 
 def met(result, label):
