@@ -22,7 +22,6 @@ SEED = 1
 
 # register map of barley_core
 ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "status": 0x04, "state": 0x05, "tc": 0x08}
-CONTROL_ENABLE = 0x01
 CONTROL_START_DITHER = 0x02
 CONTROL_INL_TABLE = 0x08
 CONTROL_TRIMS = 0x60
@@ -392,6 +391,8 @@ def _no_assertions(run, case):
 
 COLD_RATIOS = (6.02, 6.99, 11.02, 11.99)
 JITTER_RATIO = 11.99
+BANDWIDTH_RATIOS = (11.99, 6.02)
+BANDWIDTH_TARGET_HZ = 2e6
 LOCK_LIMIT_CYCLES = 200000
 TRACK_CYCLES = 400
 STEP_CYCLES = 500
@@ -402,7 +403,7 @@ SPUR_INTEGER = 11
 SPUR_FRACTIONS = (2 ** -12, 0.5 - 2 ** -12, 0.5 + 2 ** -12, 1 - 2 ** -12, 0.2, 0.37)
 SPUR_NEAR = (2 ** -12, 0.5 + 2 ** -12, 1 - 2 ** -12)
 RELOCK_STEPS_HZ = (1e6, -1e6, 50e6, -50e6, 100e6, -100e6)
-RELOCK_SEGMENT = 1500
+RELOCK_SEGMENT = 1200
 RELOCK_HOLD = 64
 RELOCK_GAINS = (1.0, 0.9, 1.1)
 GAIN_SETTLE = 1000
@@ -451,7 +452,7 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     """Closed-loop bandwidth and peaking from reference phase steps, noise off."""
     period = 1.0 / (ratio * REFERENCE_HZ)
     step = 0.5 * period
-    case = cold_case(params, "bandwidth", ratio, random_noise=False)
+    case = cold_case(params, f"bandwidth_{_name(ratio)}", ratio, random_noise=False)
     # The background trims would answer the steps themselves and move the lock point, so they are
     # frozen at their calibrated values while the steps are applied.
     case.add(TRACK_CYCLES - 100, "write", ADDRESS["control"], CONTROL_ALL & ~CONTROL_TRIMS)
@@ -583,43 +584,35 @@ def relock_base(params):
     return round(max(bases) / REFERENCE_HZ * 65536) / 65536
 
 
-def relock(params, folder, gain=1.0):
-    """Worst time in microseconds to settle within T/16 and hold it after each fraction step."""
+def relock(params, folder, step_hz, gain=1.0):
+    """Time in microseconds to settle within T/16 and hold it after a fraction step from lock,
+    None when the loop has not relocked by the end of the segment."""
     base = relock_base(params)
-    case = cold_case(params, f"relock_{_name(gain)}", base, random_noise=True)
+    case = cold_case(params, f"relock_{_name(step_hz / 1e6)}_{_name(gain)}", base, random_noise=True)
     at = TRACK_CYCLES
     if gain != 1.0:
         case.add(at, "dac_gain", float(gain))
         at += GAIN_SETTLE
-    segments = []
-    for step_hz in RELOCK_STEPS_HZ:
-        for ratio in (base + step_hz / REFERENCE_HZ, base):
-            n_integer, fraction = split_n(ratio)
-            case.add(at, "write", ADDRESS["n_integer"], n_integer)
-            case.add(at + 1, "write", ADDRESS["fraction"], fraction)
-            case.add(at + 1, "target", n_integer + fraction / 65536)
-            segments.append((at, n_integer + fraction / 65536))
-            at += RELOCK_SEGMENT
-    case.add(at, "finish")
+    n_integer, fraction = split_n(base + step_hz / REFERENCE_HZ)
+    case.add(at, "write", ADDRESS["n_integer"], n_integer)
+    case.add(at + 1, "write", ADDRESS["fraction"], fraction)
+    case.add(at + 1, "target", n_integer + fraction / 65536)
+    case.add(at + RELOCK_SEGMENT, "finish")
     run = run_case(folder, params, case)
     if not run.locks:
         raise ModelError(f"relock: no lock at N = {base}")
 
-    times = []
-    for begin, ratio in segments:
-        begin += run.locks[0]
-        inside = (run.cycles > begin) & (run.cycles <= begin + RELOCK_SEGMENT)
-        theta = run.theta[inside]
-        final = np.mean(theta[-RELOCK_HOLD:])
-        settled = meas.settled_after(theta - final, 1.0 / 16.0, RELOCK_HOLD)
-        if settled is None or not run.lock[inside][-1]:
-            times.append(None)
-        else:
-            times.append(settled / REFERENCE_HZ * 1e6)
-    return run, times
+    begin = run.locks[0] + at
+    inside = run.cycles > begin
+    theta = run.theta[inside]
+    final = np.mean(theta[-RELOCK_HOLD:])
+    settled = meas.settled_after(theta - final, 1.0 / 16.0, RELOCK_HOLD)
+    if settled is None or not run.lock[inside][-1]:
+        return run, None
+    return run, settled / REFERENCE_HZ * 1e6
 
 
-def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "relock")):
+def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "relock"), gains=RELOCK_GAINS):
     """Model figures at the parameter file's corner; builds the model into folder if needed."""
     params = load_params(params)
     folder = Path(folder).resolve()
@@ -638,12 +631,23 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
 
     transfer = None
     if "bandwidth" in cases or "jitter" in cases:
-        run, found["bandwidth_mhz"], found["peaking_db"], transfer = bandwidth(params, folder)
-        found["bandwidth_mhz"] /= 1e6
-        runs.append(run)
-        tc_errors = [error for _, error in run.tc_errors]
-        if tc_errors:
-            found["tc_error_pct"] = 100 * tc_errors[-1]
+        # the row takes the point farthest from its target, at both ends of the output range
+        spread, peaks = {}, {}
+        for ratio in BANDWIDTH_RATIOS:
+            run, bandwidth_hz, peaking, response = bandwidth(params, folder, ratio)
+            runs.append(run)
+            found[f"bandwidth_mhz_{_name(ratio)}"] = bandwidth_hz / 1e6
+            found[f"peaking_db_{_name(ratio)}"] = peaking
+            spread[ratio] = abs(math.log(bandwidth_hz / BANDWIDTH_TARGET_HZ))
+            peaks[ratio] = peaking
+            if ratio == JITTER_RATIO:
+                transfer = response
+                tc_errors = [error for _, error in run.tc_errors]
+                if tc_errors:
+                    found["tc_error_pct"] = 100 * tc_errors[-1]
+        farthest, _ = meas.worst_case(spread)
+        found["bandwidth_mhz"] = found[f"bandwidth_mhz_{_name(farthest)}"]
+        found["peaking_db"] = meas.worst_case(peaks)[1]
 
     if "jitter" in cases:
         more, figures_found = jitter(params, folder, *transfer)
@@ -656,14 +660,16 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
         found.update(figures_found)
 
     if "relock" in cases:
-        worst = []
-        for gain in RELOCK_GAINS:
-            run, times = relock(params, folder, gain)
-            runs.append(run)
-            value = None if any(t is None for t in times) else max(times)
-            found[f"relock_us_gain_{_name(gain)}"] = value
-            worst.append(value)
-        found["relock_us"] = None if any(v is None for v in worst) else max(worst)
+        times = []
+        for gain in gains:
+            for step_hz in RELOCK_STEPS_HZ:
+                run, time = relock(params, folder, step_hz, gain)
+                runs.append(run)
+                found[f"relock_us_{_name(step_hz / 1e6)}mhz_gain_{_name(gain)}"] = time
+                times.append(time)
+        # a step that never relocks leaves the row without a figure, so the row fails
+        found["relock_failures"] = sum(time is None for time in times)
+        found["relock_us"] = None if found["relock_failures"] else max(times)
 
     found["assertions"] = sum(len(run.assertions) for run in runs)
     found["model_cpu_s"] = sum(run.cpu_s for run in runs)
@@ -672,7 +678,7 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
 
 def short_figures(params, folder):
     """Bandwidth, peaking and relock alone, the short case for a planted DAC fault."""
-    return figures(params, folder, cases=("bandwidth", "relock"))
+    return figures(params, folder, cases=("bandwidth", "relock"), gains=(1.0,))
 
 
 def main():
