@@ -318,12 +318,10 @@ def gains_case(bench, corner, params):
             if meas.value(result, f"{name}_tc") != tc_word or meas.value(result, f"{name}_kdco") != kdco_written:
                 bench.check(check, False, "Tc or Kdco as written was not kept under override")
                 return
-            gp_expected, gi_expected = meas.expected_gains(tc_word / TC_SCALE, kdco_hz(kdco_written))
+            gp_expected, _ = meas.expected_gains(tc_word / TC_SCALE, kdco_hz(kdco_written))
             gp = meas.value(result, f"{name}_gp") / GP_SCALE
-            gi = gp / 2 ** meas.constant(result, "integral_shift")
-            bench.check(check, meas.within(gp, gp_expected, meas.GAIN_TOLERANCE)
-                        and meas.within(gi, gi_expected, meas.GAIN_TOLERANCE),
-                        f"Gp {gp:.4f} against {gp_expected:.4f}, Gi {gi:.5f} against {gi_expected:.5f}")
+            bench.check(check, meas.within(gp, gp_expected, meas.GAIN_TOLERANCE),
+                        f"Gp {gp:.4f} against {gp_expected:.4f}")
 
         bench.judge(check, checks)
 

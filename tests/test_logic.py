@@ -181,7 +181,6 @@ until lock met 267
 read tc 273 12145
 watch illegal cycles 345 lock_rises 0 lock_falls 1 dac_min 436 dac_max 437 div_edges 345 missing 2 hold 0
 until cal timeout 900
-constant integral_shift 7
 end 961
 """
 
@@ -195,12 +194,11 @@ def test_parse_run_known_answer():
     assert window["lock_falls"] == 1 and window["missing"] == 2
     assert window["dac_min"] == 436 and window["dac_max"] == 437
     assert result["end"] == 961 and window["hold"] == 0
-    assert logic.constant(result, "integral_shift") == 7
 
 
 def test_parse_run_refuses_absent_labels():
     result = logic.parse_run(RUN)
-    for lookup in (logic.value, logic.met, logic.watch, logic.constant):
+    for lookup in (logic.value, logic.met, logic.watch):
         with pytest.raises(LogicError):
             lookup(result, "gp")
 
@@ -210,7 +208,6 @@ def test_parse_run_refuses_absent_labels():
     RUN.replace("read tc 273 12145", "read tc 273 x"),
     RUN.replace("until lock met 267", "until lock maybe 267"),
     RUN.replace("missing 2", "missing"),
-    RUN.replace("integral_shift 7", "integral_shift seven"),
     RUN + "read gp 990 3\n",
     RUN.replace("until cal", "until lock"),
     RUN.replace("end 961", "end 961\nend 962"),
@@ -235,10 +232,9 @@ import logic as bench_logic  # noqa: E402
 class CannedBench(bench_logic.Bench):
     """Answers each case script from a function of its labels instead of simulating."""
 
-    def __init__(self, tmp_path, answer, shift=7):
+    def __init__(self, tmp_path, answer):
         super().__init__(tmp_path, None)
         self.answer = answer
-        self.shift = shift
         self.scripts = {}
 
     def run(self, name, script, params):
@@ -252,7 +248,7 @@ class CannedBench(bench_logic.Bench):
                 lines.append(self.answer(fields[0], fields[1]))
             elif fields[0] == "endwatch":
                 lines.append(self.answer("watch", fields[1]))
-        return logic.parse_run("\n".join(lines) + f"\nconstant integral_shift {self.shift}\nend 1\n")
+        return logic.parse_run("\n".join(lines) + "\nend 1\n")
 
 
 def full_params(slope=0.5e-3):
@@ -401,11 +397,10 @@ def gains_answer(factor):
     return answer
 
 
-@pytest.mark.parametrize("factor, shift, fails", [(1.0, 7, 0), (2.0, 7, 9), (0.55 / 0.52, 7, 9),
-                                                  (0.5, 7, 9), (1.0, 6, 9)])
-def test_gains_case(tmp_path, monkeypatch, factor, shift, fails):
+@pytest.mark.parametrize("factor, fails", [(1.0, 0), (2.0, 9), (0.55 / 0.52, 9), (0.5, 9)])
+def test_gains_case(tmp_path, monkeypatch, factor, fails):
     answer = gains_answer(factor)
-    bench = CannedBench(tmp_path, answer, shift)
+    bench = CannedBench(tmp_path, answer)
     original = bench.run
 
     def run(name, script, params):

@@ -292,8 +292,6 @@ module logic_tb;
             end
         end
         $fclose(script);
-        // the integral gain is Gp shifted by a fixed amount, which no register shows
-        $display("constant integral_shift %0d", core.loop.INTEGRAL_SHIFT);
         $display("end %0d", cycle);
         $finish;
     end

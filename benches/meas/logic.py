@@ -25,7 +25,6 @@ LINE_FORMS = {
     "until": re.compile(r"^until (\w+) (met|timeout) (\d+)$"),
     "watch": re.compile(r"^watch (\w+) cycles (\d+) lock_rises (\d+) lock_falls (\d+) "
                         r"dac_min (\d+) dac_max (\d+) div_edges (\d+) missing (\d+) hold (\d+)$"),
-    "constant": re.compile(r"^constant (\w+) (-?\d+)$"),
     "end": re.compile(r"^end (\d+)$"),
 }
 
@@ -216,7 +215,7 @@ def parse_run(output):
     Every line that starts with a result keyword must have its full form, and the
     run must end with its end line, or the run is garbled.
     """
-    result = {"read": {}, "until": {}, "watch": {}, "constant": {}, "end": None}
+    result = {"read": {}, "until": {}, "watch": {}, "end": None}
     for line in output.splitlines():
         line = line.strip()
         keyword = line.split(" ", 1)[0]
@@ -238,8 +237,6 @@ def parse_run(output):
             result["read"][label] = (int(fields[1]), int(fields[2]))
         elif keyword == "until":
             result["until"][label] = (fields[1] == "met", int(fields[2]))
-        elif keyword == "constant":
-            result["constant"][label] = int(fields[1])
         else:
             names = ("cycles", "lock_rises", "lock_falls", "dac_min", "dac_max", "div_edges",
                      "missing", "hold")
@@ -254,12 +251,6 @@ def value(result, label):
     if label not in result["read"]:
         raise LogicError(f"no read {label}")
     return result["read"][label][1]
-
-
-def constant(result, label):
-    if label not in result["constant"]:
-        raise LogicError(f"no constant {label}")
-    return result["constant"][label]
 
 
 def met(result, label):

@@ -78,8 +78,9 @@ Cases
      - 1199 MHz, or the nearest frequency a band holds with 20 codes to spare.
        Band, Tc and Kdco are written under their override bits, Tc and Kdco
        each 0.93, 1.00 and 1.07 times the corner's value (nine runs).
-     - ``GP`` lies within 1% of 0.55 x 2 pi x 2 MHz / (Tc x Kdco) for the
-       words written, and ``GP`` / 2^``FILTER`` within 1% of Gp / 64.
+     - ``GP`` lies within 1% of 0.52 x 2 pi x 2 MHz / (Tc x Kdco) for the
+       words written, the factor that the logic takes for its four cycles
+       from capture to DAC.
    * - tc
      - tt, ss, ff
      - 1199 MHz from power-up, 602 MHz and 900 MHz (integer N) after a reset.
@@ -111,6 +112,10 @@ Cases
 Captures inside a write window are counted only in lock. In the open-loop
 steps the divided edge moves freely against the reference, so they are
 expected there and the logic does not use the codes.
+
+The integral gain is Gp / 128 by construction, because the loop shifts the
+product P itself, and no register shows it. The bench therefore checks Gp
+alone, and the ratio is judged by the model's bandwidth and peaking rows.
 
 Every check that fails is printed by name, and so is a case that cannot run
 (a missing or null parameter it needs, a stopped simulation). The bench exits
