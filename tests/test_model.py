@@ -81,7 +81,7 @@ def write_log(path, lines):
 
 def test_log_parsing(tmp_path):
     lines = ["# header", "c 10 -1.5 0 3 400 0 2400.5", "c 11 -1.25 1 3 401 0 2410.0", "p 1 0.5", "r 5 12145", "t 11 0.00035",
-             "l 11", "a 11 dac_rail dac 0", "end 12 1 4"]
+             "l 11", "a 11 dac_rail dac 0", "end 12 1 4 2"]
     run = modelrun.read_log(write_log(tmp_path / "model.log", lines))
     assert list(run.cycles) == [10, 11]
     assert list(run.lock) == [0, 1]
@@ -89,14 +89,15 @@ def test_log_parsing(tmp_path):
     assert run.tc_errors == [(11, 0.00035)]
     assert run.locks == [11]
     assert run.holds == 4
+    assert run.out_of_range == 2
 
 
 @pytest.mark.parametrize("lines", [
     ["c 10 -1.5 0 3 400 0 2400.5"],
-    ["c 10 -1.5 0 3 400 0 2400.5", "x 1", "end 11 0 0"],
-    ["c 10 -1.5 0 3 400 0", "end 11 0 0"],
-    ["c 10 -1.5 0 3 400 0 2400.5", "a 10 dac_rail dac 0", "end 11 0 0"],
-    ["c 10 -1.5 0 3 400 0 2400.5", "end 11 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "x 1", "end 11 0 0 0"],
+    ["c 10 -1.5 0 3 400 0", "end 11 0 0 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "a 10 dac_rail dac 0", "end 11 0 0 0"],
+    ["c 10 -1.5 0 3 400 0 2400.5", "end 11 0 0"],
 ])
 def test_garbled_log_fails(tmp_path, lines):
     with pytest.raises(ModelError):
@@ -185,3 +186,26 @@ def test_cold_case_waits_for_lock(params):
     lines = case.text().splitlines()
     assert lines[-2].split()[1] == "wait_lock"
     assert lines[-1] == "100 finish"
+
+
+@pytest.mark.parametrize("step_s, name", [(9.9e-9, "missing_stop"), (7.3e-9, "hold_window")])
+def test_late_stop_in_lock_is_asserted(params, verilator, step_s, name):
+    # a DCO phase step that puts the stop after the next start, or into the capture of its bank
+    case = modelrun.Case(f"late_{name}", presets=modelrun.calibrated_words(params, 11.99))
+    case.add(0, "preset")
+    case.add(0, "target", 11.99)
+    case.add(400, "dco_step", step_s)
+    case.add(420, "finish")
+    run = modelrun.run_case(verilator, params, case)
+    assert name in {found for _, found, _ in run.assertions}
+    assert all(cycle > 400 for cycle, _, _ in run.assertions)
+
+
+def test_calibration_failure_ends_the_cold_start(params, verilator):
+    # every band at half its frequency leaves 1.2 GHz out of reach
+    slow = copy.deepcopy(params)
+    slow["dco"]["f_hz"] = [[value / 2 for value in row] for row in params["dco"]["f_hz"]]
+    run, cycles, held = modelrun.cold_start(slow, verilator, 11.99)
+    assert cycles is None and not held
+    assert run.assertions[-1][1:] == ("no_lock", "calibration failed")
+    assert run.end_cycle < modelrun.LOCK_LIMIT_CYCLES
