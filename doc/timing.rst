@@ -25,7 +25,8 @@ Conversion n starts at reference edge n. Every step below is a register on
        stops conversion n) and the dither word of conversion n are sampled
    * - n+1
      - capture of the bank loaded by conversion n, and Tc a1 as two partial
-       products (a1 bits 16:8 and 7:0)
+       products of six bits of a1 each (a1 bits 16:5, the five low bits are
+       not sampled and change the expected code by at most 0.03 codes)
    * - n+2
      - transition-encoder decode with the INL table entry, and the expected
        code Tc (2 + q) + Gd d
@@ -41,6 +42,11 @@ integral path act only after frequency lock (two successive counts of divided
 edges over 128 reference cycles within one count of 128). Until then the
 expected code is 2 Tc and the integrator holds, so a phase word sampled while
 the divided edge crosses the reference edge never reaches the DAC.
+
+The open-loop period measurement runs with the DAC a few MHz above the
+target (12 codes by default), so it reads Tc low by the same share, 0.57% in
+``sequencer_tb``, and the background trim removes the rest once the loop
+tracks.
 
 The lock detector and the trims of Tc and Gd work on e at edge n+3. Lock is
 set after 64 measured cycles in a row with ``|e|`` below Tc / 16, and cleared
@@ -90,7 +96,12 @@ integral shift were therefore chosen again for this latency.
      - 1.93 MHz, 0.86 dB
      - 2.40 MHz, 0.80 dB
 
-The RTL uses F = 0.52 and k = 7. The sequencer computes
+The RTL uses F = 0.52 and k = 7 by default. The integral path then settles a
+frequency error with a time constant of about 128 reference cycles, so
+``loop_tb`` (1.2 MHz of initial error) reaches lock at cycle 293. ``CONTROL``
+bit 7 selects k = 6 with F = 0.50 (1.63 to 2.38 MHz, at most 1.83 dB with
+the 7% errors, 1.96 MHz and 1.70 dB nominal), which halves that time constant
+and gives lock at cycle 188 in the same testbench, at the cost of peaking. The sequencer computes
 ``GP = 1461746 x 2^12 / (TC x KDCO)`` in its own register units, which is the
 rule above with Kdco in units of 1144.4 Hz a code. These figures come from the
 sampled-loop formula, not from a simulation, and the model shows the
@@ -159,38 +170,53 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 9.74 ns (limit 8 ns, missed)
-     - 4.49 ns (limit 4 ns, missed)
+     - 9.40 ns (limit 8 ns, missed)
+     - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 3.21 ns
+     - 3.06 ns
      - 1.36 ns
 
-The synthesised logic holds 25707 cells, 2378 of them flip-flops, and
-192600 um2 of cell area. At ss_100C_1v60 these paths exceed 8 ns and 4 ns:
+The synthesised logic holds 25567 cells, 2525 of them flip-flops, and
+193400 um2 of cell area. At ss_100C_1v60, 88 endpoints miss:
 
 .. list-table::
    :header-rows: 1
 
    * - Path
-     - Slack at ss (ns)
-   * - sampled a1 to the partial products of Tc a1
-     - -1.74
-   * - frequency-lock flag to the integrator
-     - -1.63
-   * - serial arithmetic, 48-bit shift and add, 33-bit trial subtraction
-     - -1.63
-   * - saturated e to the partial products of P
-     - -1.54
-   * - Tc to the expected code
-     - -1.06
-   * - integrator to the DAC word
-     - -0.85
+     - Endpoints
+     - Worst slack at ss (ns)
+   * - stage 2, cancellation flag (fan-out 37 from one flop) through Tc a1 to
+       the expected code
+     - 8
+     - -1.40
+   * - stage 4, saturated e to the partial products of P
+     - 11
+     - -1.17
+   * - stage 1, sampled a1 to the partial products of Tc a1
+     - 13
+     - -1.12
+   * - stage 5, integrator to the DAC word, the rail flags and itself
+     - 38
+     - -0.59
    * - e to the lock counters
-     - -0.80
-   * - MASH: dither bit to the first accumulator
-     - -0.49
-   * - MASH: first accumulator to the second
-     - -0.24
+     - 4
+     - -0.41
+   * - MASH, first accumulator to itself, to the second accumulator and to
+       the carries
+     - 8
+     - -0.35
+   * - sequencer, operand selection to its state
+     - 6
+     - -0.05
+
+Runs of the estimate on RTL that differs only in unrelated logic moved the
+worst reference-domain path between 8.9 and 9.7 ns, because ABC maps the
+multipliers differently each time.
+
+The estimate maps each module on its own and does not buffer across module
+ports or resize after mapping, so the fan-out in the first row is left as
+one minimum flop. The flow's repair steps are expected to take that path, but
+the estimate does not show it, and the 8 ns and 4 ns aims are not met here.
 
 The design review's estimate of the earlier RTL, with the capture, decode,
 cancellation, both filter products and the clamp in one cycle, gave 38.8 ns
