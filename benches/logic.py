@@ -34,6 +34,7 @@ PROBE_WORD = 0x5a5a
 OVERRIDE_WORD = 0x0155
 
 CONTROL_RUN = 0x7f
+CONTROL_FAST_INTEGRAL = 0x80
 STATUS_LOCK = 0x01
 STATUS_N_REFUSED = 0x04
 STATUS_CAL_FAIL = 0x20
@@ -192,14 +193,14 @@ def kdco_hz(word):
     return word * COUNT_MODULUS * meas.F_REF_HZ / (KDCO_SCALE * 2 ** COUNT_LENGTH)
 
 
-def start(script, f_hz):
+def start(script, f_hz, control=CONTROL_RUN):
     n_integer, fraction = meas.split_n(f_hz)
     script.write("n_integer", n_integer)
     script.write("fraction", fraction)
     script.starts += 1
     script.expect(f"start{script.starts}_n_integer", "n_integer", n_integer)
     script.expect(f"start{script.starts}_fraction", "fraction", fraction)
-    script.write("control", CONTROL_RUN)
+    script.write("control", control)
 
 
 def settle(script, label, cycles=SEQUENCE_CYCLES):
@@ -286,18 +287,19 @@ def gains_case(bench, corner, params):
     except ParamError as error:
         bench.check(f"gains.{corner}", False, f"can't run: {error}")
         return
-    combinations = {f"tc{round(100 * tc_factor)}_kdco{round(100 * kdco_factor)}": (tc_factor, kdco_factor)
-                    for tc_factor in OFF_FACTORS for kdco_factor in OFF_FACTORS}
+    combinations = {f"{mode}tc{round(100 * tc_factor)}_kdco{round(100 * kdco_factor)}":
+                    (tc_factor, kdco_factor, bool(mode))
+                    for mode in ("", "fast_") for tc_factor in OFF_FACTORS for kdco_factor in OFF_FACTORS}
     words = {}
     script = Script()
-    for name, (tc_factor, kdco_factor) in combinations.items():
+    for name, (tc_factor, kdco_factor, fast) in combinations.items():
         words[name] = (round(tc * tc_factor * TC_SCALE), kdco_word(kdco * kdco_factor))
         script.reset()
         script.write("override", OVERRIDDEN["band"] | OVERRIDDEN["tc"] | OVERRIDDEN["kdco"])
         script.write("band", band)
         script.write("tc", words[name][0])
         script.write("kdco", words[name][1])
-        start(script, f_hz)
+        start(script, f_hz, CONTROL_RUN | (CONTROL_FAST_INTEGRAL if fast else 0))
         script.until(f"{name}_gains", "state", 0xf, "ge", STATE_ALIGN, SEQUENCE_CYCLES)
         for register in ("state", "tc", "kdco", "gp"):
             script.read(f"{name}_{register}", register)
@@ -305,7 +307,7 @@ def gains_case(bench, corner, params):
     if result is None:
         return
 
-    for name in combinations:
+    for name, (_, _, fast) in combinations.items():
         check = f"gains.{corner}.{name}"
 
         def checks():
@@ -317,7 +319,7 @@ def gains_case(bench, corner, params):
             if meas.value(result, f"{name}_tc") != tc_word or meas.value(result, f"{name}_kdco") != kdco_written:
                 bench.check(check, False, "Tc or Kdco as written was not kept under override")
                 return
-            gp_expected, _ = meas.expected_gains(tc_word / TC_SCALE, kdco_hz(kdco_written))
+            gp_expected, _ = meas.expected_gains(tc_word / TC_SCALE, kdco_hz(kdco_written), fast)
             gp = meas.value(result, f"{name}_gp") / GP_SCALE
             bench.check(check, meas.within(gp, gp_expected, meas.GAIN_TOLERANCE),
                         f"Gp {gp:.4f} against {gp_expected:.4f}")

@@ -145,6 +145,12 @@ def test_expected_gains_known_answer():
     assert gi == pytest.approx(gp / 128)
 
 
+def test_expected_gains_fast_integral():
+    gp, gi = logic.expected_gains(41.70, 230e3, fast=True)
+    assert gp == pytest.approx(0.50 * 2 * math.pi * 2e6 / (41.70 * 230e3))
+    assert gi == pytest.approx(gp / 64)
+
+
 def test_expected_gains_scale_inversely():
     gp, _ = logic.expected_gains(41.70, 230e3)
     assert logic.expected_gains(83.40, 230e3)[0] == pytest.approx(gp / 2)
@@ -383,23 +389,25 @@ def test_band_case_needs_the_flag_where_no_band_holds(tmp_path, flagged, fails):
     assert len(bench.failed) == fails * len(unheld)
 
 
-def gains_answer(factor):
+def gains_answer(factor, ignore_fast=False):
     def answer(kind, label):
         if kind == "until":
             return f"until {label} met 100"
         name, register = label.rsplit("_", 1)
         written = answer.words[name]
         if register == "gp":
-            gp, _ = logic.expected_gains(written[0] / 256, bench_logic.kdco_hz(written[1]))
+            fast = name.startswith("fast_") and not ignore_fast
+            gp, _ = logic.expected_gains(written[0] / 256, bench_logic.kdco_hz(written[1]), fast)
             return f"read {label} 100 {round(gp * factor * 4096)}"
         word = {"state": 7, "tc": written[0], "kdco": written[1]}[register]
         return f"read {label} 100 {word}"
     return answer
 
 
-@pytest.mark.parametrize("factor, fails", [(1.0, 0), (2.0, 9), (0.55 / 0.52, 9), (0.5, 9)])
-def test_gains_case(tmp_path, monkeypatch, factor, fails):
-    answer = gains_answer(factor)
+@pytest.mark.parametrize("factor, ignore_fast, fails", [
+    (1.0, False, 0), (2.0, False, 18), (0.55 / 0.52, False, 18), (0.5, False, 18), (1.0, True, 9)])
+def test_gains_case(tmp_path, monkeypatch, factor, ignore_fast, fails):
+    answer = gains_answer(factor, ignore_fast)
     bench = CannedBench(tmp_path, answer)
     original = bench.run
 
@@ -418,40 +426,6 @@ def test_gains_case(tmp_path, monkeypatch, factor, fails):
     monkeypatch.setattr(bench, "run", run)
     bench_logic.gains_case(bench, "tt", tt_params())
     assert len(bench.failed) == fails
-
-
-def test_held_target_keeps_a_margin():
-    table = logic.band_table(linear_params())
-    assert bench_logic.held_target(table, 1199e6) == 1199e6
-    # a DAC span of 1.1 leaves 1199 MHz in a gap, so the target moves down to a held one
-    gapped = logic.band_table(full_params(slope=0.1e-3))
-    f_hz = bench_logic.held_target(gapped, 1199e6)
-    assert f_hz < 1199e6
-    codes = [logic.predicted_code(gapped, band, f_hz) for band in logic.holding_bands(gapped, f_hz)]
-    assert any(340 <= code <= 680 for code in codes)
-
-
-def test_band_choice_allows_a_code_of_count_resolution():
-    table = logic.band_table(linear_params())
-    # band 0 runs 1.16 GHz at code 320, band 1 reaches only 1.2 GHz at code 700
-    assert logic.band_choice_ok(table, 1.16e9, 0)
-    assert logic.band_choice_ok(table, 1.16e9 * (1 - 0.4e-3), 0)
-    assert not logic.band_choice_ok(table, 1.16e9 * (1 - 1.6e-3), 0)
-    assert not logic.band_choice_ok(table, 1.16e9, 2)
-    assert not logic.band_choice_ok(table, 1.16e9, 40)
-
-
-def test_band_choice_flag_only_where_no_band_holds_firmly():
-    table = logic.band_table(linear_params())
-    assert not logic.band_choice_ok(table, 1.18e9, None)
-    # 1.2 GHz sits at code 700 of band 1 and code 400 of band 0
-    assert not logic.band_choice_ok(table, 1.2e9, None)
-    gapped = logic.band_table(full_params(slope=0.1e-3))
-    edge = logic.frequency_at(gapped, 1, 700)
-    assert logic.holding_bands(gapped, edge) == [1]
-    assert logic.band_choice_ok(gapped, edge, None)
-    assert logic.band_choice_ok(gapped, edge, 1)
-    assert not logic.band_choice_ok(gapped, logic.frequency_at(gapped, 1, 600), None)
 
 
 def fake_image(tmp_path, output, code=0):

@@ -9,9 +9,12 @@ N_MAX = 12.0
 ACCEPTED_CODES = (320, 700)
 BANDWIDTH_HZ = 2e6
 # the sampled-loop factor and integral ratio that the sequencer documents for its four cycles
-# from capture to DAC, in place of the plan's 0.55 and 64 for three
+# from capture to DAC, in place of the plan's 0.55 and 64 for three, and for its faster
+# integral option
 GAIN_FACTOR = 0.52
 INTEGRAL_RATIO = 128
+FAST_GAIN_FACTOR = 0.50
+FAST_INTEGRAL_RATIO = 64
 GAIN_TOLERANCE = 0.01
 TC_TOLERANCE = 0.005
 NEAR_EDGE = 0.002
@@ -196,11 +199,12 @@ def true_kdco(table, band, code, span=128):
     return (frequency_at(table, band, high) - frequency_at(table, band, low)) / (high - low)
 
 
-def expected_gains(tc_codes, kdco_hz_per_code):
+def expected_gains(tc_codes, kdco_hz_per_code, fast=False):
     if not (tc_codes > 0 and kdco_hz_per_code > 0):
         raise LogicError(f"Tc {tc_codes} or Kdco {kdco_hz_per_code} is not positive")
-    gp = GAIN_FACTOR * 2 * math.pi * BANDWIDTH_HZ / (tc_codes * kdco_hz_per_code)
-    return gp, gp / INTEGRAL_RATIO
+    factor, ratio = (FAST_GAIN_FACTOR, FAST_INTEGRAL_RATIO) if fast else (GAIN_FACTOR, INTEGRAL_RATIO)
+    gp = factor * 2 * math.pi * BANDWIDTH_HZ / (tc_codes * kdco_hz_per_code)
+    return gp, gp / ratio
 
 
 def within(value, reference, tolerance):

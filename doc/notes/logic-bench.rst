@@ -77,10 +77,11 @@ Cases
      - tt, ss, ff
      - 1199 MHz, or the nearest frequency a band holds with 20 codes to spare.
        Band, Tc and Kdco are written under their override bits, Tc and Kdco
-       each 0.93, 1.00 and 1.07 times the corner's value (nine runs).
-     - ``GP`` lies within 1% of 0.52 x 2 pi x 2 MHz / (Tc x Kdco) for the
-       words written, the factor that the logic takes for its four cycles
-       from capture to DAC.
+       each 0.93, 1.00 and 1.07 times the corner's value, with ``CONTROL``
+       bit 7 clear and set (18 runs).
+     - ``GP`` lies within 1% of F x 2 pi x 2 MHz / (Tc x Kdco) for the words
+       written, with the factor F that the logic takes for its four cycles
+       from capture to DAC (0.52, or 0.50 with bit 7 set).
    * - tc
      - tt, ss, ff
      - 1199 MHz from power-up, 602 MHz and 900 MHz (integer N) after a reset.
@@ -113,8 +114,8 @@ Captures inside a write window are counted only in lock. In the open-loop
 steps the divided edge moves freely against the reference, so they are
 expected there and the logic does not use the codes.
 
-The integral gain is Gp / 128 by construction, because the loop shifts the
-product P itself, and no register shows it. The bench therefore checks Gp
+The integral gain is Gp / 128 (Gp / 64 with bit 7 set) by construction,
+because the loop shifts the product P itself, and no register shows it. The bench therefore checks Gp
 alone, and the ratio is judged by the model's bandwidth and peaking rows.
 
 Every check that fails is printed by name, and so is a case that cannot run
