@@ -28,7 +28,7 @@ CONTROL_INL_TABLE = 0x08
 CONTROL_TRIMS = 0x60
 CONTROL_ALL = 0x7F
 
-# calibration stand-in, as the logic's band search and gain measurement choose
+# ideal calibration, for presets and the jitter shares
 CODE_LOW, CODE_HIGH = 320, 700
 GAIN_SPAN = 128
 TC_LIMIT = 0.005
@@ -107,7 +107,7 @@ def _number(value, name, positive=False):
     if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ModelError(f"model parameters: {name} missing or not a number ({value!r})")
     value = float(value)
-    if not math.isfinite(value) or (positive and value <= 0) or value < 0 and positive:
+    if not math.isfinite(value) or (positive and value <= 0):
         raise ModelError(f"model parameters: {name} = {value} is not allowed")
     return value
 
@@ -272,8 +272,8 @@ def run_case(folder, params, case):
     log = work / "model.log"
     if log.exists():
         log.unlink()
-    # Verilator starts every flop at one, so the first fall of rst_n reaches both reset synchronisers
-    # as an edge, as it does from the unknown state in Icarus.
+    # Verilator starts every flop at one, so that the first fall of rst_n reaches both reset
+    # synchronisers as an edge, as it does from the unknown state in Icarus
     command = [str(target), "+verilator+rand+reset+1"] if simulator == "verilator" else ["vvp", "-n", str(target)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
@@ -291,7 +291,7 @@ def _last_line(result):
     return lines[-1] if lines else f"exit {result.returncode}"
 
 
-# calibration stand-in
+# ideal calibration
 
 def band_table(params):
     dco = params["dco"]
@@ -433,21 +433,16 @@ def cold_case(params, name, ratio, random_noise, dither=True, inl=True, seed=SEE
     return case
 
 
-def first_lock(run):
-    locked = np.nonzero(run.lock > 0)[0]
-    return int(run.cycles[locked[0]]) if locked.size else None
-
-
 def cold_start(params, folder, ratio):
     """Reference cycles from reset release to the lock flag, and whether lock held to the end."""
     case = cold_case(params, f"cold_{_name(ratio)}", ratio, random_noise=True)
     case.add(LOCK_HOLD_CYCLES, "finish")
     run = run_case(folder, params, case)
-    if not run.locks or run.assertions and run.assertions[0][1] == "no_lock":
+    if not run.locks or any(name == "no_lock" for _, name, _ in run.assertions):
         return run, None, False
-    locked = first_lock(run)
-    held = locked is not None and bool(np.all(run.lock[run.cycles >= locked]))
-    return run, (None if locked is None else locked - RESET_RELEASE), held
+    locked = run.locks[0]
+    held = bool(np.all(run.lock[run.cycles >= locked]))
+    return run, locked - RESET_RELEASE, held
 
 
 def bandwidth(params, folder, ratio=JITTER_RATIO):
@@ -455,8 +450,8 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     period = 1.0 / (ratio * REFERENCE_HZ)
     step = 0.5 * period
     case = cold_case(params, f"bandwidth_{_name(ratio)}", ratio, random_noise=False)
-    # The background trims would answer the steps themselves and move the lock point, so they are
-    # frozen at their calibrated values while the steps are applied.
+    # the background trims would answer the steps themselves and move the lock point, so they are
+    # frozen at their calibrated values while the steps are applied
     case.add(TRACK_CYCLES - 100, "write", ADDRESS["control"], CONTROL_ALL & ~CONTROL_TRIMS)
     first = TRACK_CYCLES
     for k in range(STEP_COUNT):
@@ -622,7 +617,7 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
         build(folder)
     found, runs = {}, []
 
-    # A case that fails leaves its own figures without a value and the others still run.
+    # a case that fails leaves its own figures without a value, and the others still run
     def attempt(names, work):
         try:
             work()

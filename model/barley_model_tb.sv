@@ -195,6 +195,7 @@ module barley_model_tb;
 
     // case file
     bit    preset_wanted;
+    bit    waits;
     int    command_count;
     int    command_cycle [MAX_COMMANDS];
     int    command_op [MAX_COMMANDS];
@@ -311,6 +312,7 @@ module barley_model_tb;
                 end
                 13: begin
                     command_op[command_count] = OP_WAIT_LOCK;
+                    waits = 1'b1;
                     fields = $fscanf(file, "%d", command_data[command_count]) - 1;
                     last_cycle = 0;
                 end
@@ -341,6 +343,7 @@ module barley_model_tb;
             core.registers.auto_relock         = word[4];
             core.registers.tc_trim_enable      = word[5];
             core.registers.gd_learn_enable     = word[6];
+            core.registers.integral_fast       = word[7];
             core.sequencer.divider_dither      = word[2];
             core.divider.dither_enable         = word[2];
             if (word[0]) begin
@@ -411,8 +414,8 @@ module barley_model_tb;
         $fclose(file);
     endtask
 
-    // The first divided edge is placed where conversion 1 meets its expected code (q = 0), by a
-    // preloaded divider count and a delayed first DCO edge.
+    // the first divided edge is placed where conversion 1 meets its expected code (q = 0), by a
+    // preloaded divider count and a delayed first DCO edge
     task automatic align_start();
         real period;
         real target;
@@ -439,6 +442,7 @@ module barley_model_tb;
     real    target_ratio;
     real    expected_periods;
     bit     recording;
+    bit     logging;
     bit     finishing;
     int     tc_address;
     real    tc_limit;
@@ -448,7 +452,6 @@ module barley_model_tb;
     bit     read_pending;
     int     missing_seen;
     int     holds_seen;
-    bit     lock_seen;
 
     task automatic fail(input string name, input string detail);
         failures++;
@@ -469,6 +472,7 @@ module barley_model_tb;
                 end
                 $fdisplay(log_file, "l %0d", cycle);
                 cycle_base = cycle;
+                logging    = 1'b1;
                 next_command++;
                 continue;
             end
@@ -530,7 +534,7 @@ module barley_model_tb;
         end
     endtask
 
-    // reference clock; bus inputs change on its falling edge
+    // reference clock, bus inputs on its falling edge
     initial begin
         clk_ref = 1'b0;
         rst_n   = 1'b1;
@@ -548,6 +552,7 @@ module barley_model_tb;
         target_ratio = 0.0;
         expected_periods = 0.0;
         recording = 1'b0;
+        logging = 1'b0;
         finishing = 1'b0;
         tc_address = -1;
         tc_checked = 1'b0;
@@ -555,7 +560,6 @@ module barley_model_tb;
         read_pending = 1'b0;
         missing_seen = 0;
         holds_seen = 0;
-        lock_seen = 1'b0;
         dco.white_on = 1'b0;
         dco.flicker_on = 1'b0;
         dco.dac_noise_on = 1'b0;
@@ -564,10 +568,12 @@ module barley_model_tb;
         tdc.nonlinear_on = 1'b1;
         tdc.seed = 7920;
         preset_wanted = 1'b0;
+        waits = 1'b0;
 
         load_parameters("model_params.txt");
         load_case("model_case.txt");
         tdc.prepare();
+        logging = !waits;
         log_file = $fopen("model.log", "w");
         $fdisplay(log_file, "# c cycle theta lock band dac missing interval_ps; p sample theta; r address data; a cycle name detail");
 
@@ -645,8 +651,8 @@ module barley_model_tb;
         else fail("tc_error", detail);
     endtask
 
-    // Phase is sampled four times a reference period, an eighth of a period after the nominal
-    // edges so that no sample shares a time step with a clock edge.
+    // phase is sampled four times a reference period, an eighth of a period after the nominal
+    // edges, so that no sample shares a time step with a clock edge
     int    sample;
     real   theta;
     string detail;
@@ -662,12 +668,12 @@ module barley_model_tb;
             if (recording)
                 $fdisplay(log_file, "p %0d %.9f", sample, theta);
             if (sample % 4 == 0) begin
-                $fdisplay(log_file, "c %0d %.9f %0d %0d %0d %0d %.2f", cycle, theta, lock, band, dac,
-                          tdc.missing_stops, 1e12 * tdc.last_interval_s);
+                if (logging)
+                    $fdisplay(log_file, "c %0d %.9f %0d %0d %0d %0d %.2f", cycle, theta, lock, band, dac,
+                              tdc.missing_stops, 1e12 * tdc.last_interval_s);
 
                 // checks in lock
                 if (lock) begin
-                    lock_seen = 1'b1;
                     assert (dac != 10'd0 && dac != 10'd1023)
                     else begin
                         $sformat(detail, "dac %0d", dac);

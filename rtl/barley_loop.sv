@@ -56,7 +56,7 @@ module barley_loop #(
     output logic               error_valid
 );
 
-    localparam logic signed [27:0] DAC_TOP = 28'sd1023 <<< 16;
+    localparam logic signed [27:0] INTEGRAL_TOP = (28'sd1024 <<< 16) - 28'sd1;
     localparam logic [15:0]        RESET_TC = 16'h2a00;
     localparam logic [15:0]        RESET_GD = 16'hffc0;
 
@@ -99,12 +99,31 @@ module barley_loop #(
             start_dither      <= dith;
         end
 
+    // local copies of the slowly changing words, a cycle late, so that each drives
+    // few loads
+    logic [15:0] tc_copy;
+    logic [15:0] gp_copy;
+    logic [15:0] lock_threshold;
+    logic [15:0] loss_threshold;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            tc_copy        <= RESET_TC;
+            gp_copy        <= 16'd0;
+            lock_threshold <= 16'd0;
+            loss_threshold <= 16'd0;
+        end else begin
+            tc_copy        <= tc;
+            gp_copy        <= gp;
+            lock_threshold <= tc >> lock_shift;
+            loss_threshold <= tc >> loss_shift;
+        end
+
     // stage 1: capture, and Tc a1 in two halves, with q = c2 - a1; the five low bits
     // of a1 are dropped, at most 0.03 codes with the longest period
     logic [21:0]        part_high;
     logic [21:0]        part_low;
-    logic signed [17:0] dither_low;
-    logic               dither_high;
+    logic signed [19:0] dither_codes;
     logic               carry_1;
     logic [11:0]        captured_fine;
     logic [4:0]         captured_coarse_a;
@@ -118,8 +137,7 @@ module barley_loop #(
         if (!rst_n) begin
             part_high         <= 22'd0;
             part_low          <= 22'd0;
-            dither_low        <= 18'sd0;
-            dither_high       <= 1'b0;
+            dither_codes      <= 20'sd0;
             carry_1           <= 1'b0;
             captured_fine     <= 12'd0;
             captured_coarse_a <= 5'd0;
@@ -129,10 +147,9 @@ module barley_loop #(
             cancel_1          <= 1'b0;
             dither_high_1     <= 1'b0;
         end else begin
-            part_high         <= tc * start_accumulator[11:6];
-            part_low          <= tc * start_accumulator[5:0];
-            dither_low        <= gd * $signed({1'b0, start_dither[1:0]});
-            dither_high       <= start_dither[2];
+            part_high         <= tc_copy * start_accumulator[11:6];
+            part_low          <= tc_copy * start_accumulator[5:0];
+            dither_codes      <= gd * $signed({1'b0, start_dither});
             carry_1           <= start_carry;
             captured_fine     <= fine;
             captured_coarse_a <= coarse_a;
@@ -152,7 +169,8 @@ module barley_loop #(
     logic [27:0] accumulator_product;
     logic [17:0] phase_base;
     logic [17:0] phase_correction;
-    logic signed [19:0] dither_codes;
+    logic signed [21:0] expected_cancelled;
+    logic signed [21:0] expected_plain;
 
     barley_tdc_decode decode (
         .fine    (captured_fine),
@@ -173,9 +191,11 @@ module barley_loop #(
     end
 
     assign accumulator_product = {part_high, 6'd0} + {6'd0, part_low};
-    assign phase_base          = cancel_1 && carry_1 ? {2'b00, tc} + {1'b0, tc, 1'b0} : {1'b0, tc, 1'b0};
-    assign phase_correction    = cancel_1 ? 18'((accumulator_product + 28'd2048) >> 12) : 18'd0;
-    assign dither_codes        = 20'(dither_low) + (dither_high ? 20'(gd) <<< 2 : 20'sd0);
+    assign phase_base          = carry_1 ? {2'b00, tc_copy} + {1'b0, tc_copy, 1'b0} : {1'b0, tc_copy, 1'b0};
+    assign phase_correction    = 18'((accumulator_product + 28'd2048) >> 12);
+    assign expected_cancelled  = $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
+                               + 22'(dither_codes);
+    assign expected_plain      = $signed({5'd0, tc_copy, 1'b0}) + 22'(dither_codes);
 
     logic [9:0]         measured_period;
     logic [12:0]        measured_entry;
@@ -203,8 +223,7 @@ module barley_loop #(
         end else begin
             measured_period      <= 10'(period * 5'd24);
             measured_entry       <= inl_enable ? table_entry : {position, 8'd128};
-            expected             <= $signed({4'd0, phase_base}) - $signed({4'd0, phase_correction})
-                                  + 22'(dither_codes);
+            expected             <= cancel_1 ? expected_cancelled : expected_plain;
             valid_2              <= valid_1;
             done_2               <= captured_done;
             cancel_2             <= cancel_1;
@@ -274,8 +293,8 @@ module barley_loop #(
             done_4       <= 1'b0;
             cancel_4     <= 1'b0;
         end else begin
-            product_high <= $signed({1'b0, gp}) * $signed(error_saturated[10:6]);
-            product_low  <= gp * error_saturated[5:0];
+            product_high <= $signed({1'b0, gp_copy}) * $signed(error_saturated[10:6]);
+            product_low  <= gp_copy * error_saturated[5:0];
             valid_4      <= valid_3;
             done_4       <= done_3;
             cancel_4     <= cancel_3;
@@ -283,7 +302,7 @@ module barley_loop #(
 
     // stage 5: integrate and clamp, integral with 16 fractional bits
     logic signed [27:0] integral;
-    logic signed [27:0] sum;
+    logic signed [11:0] sum;
     logic signed [27:0] integral_sum;
     logic signed [27:0] integral_next;
     logic [9:0]         dac_next;
@@ -292,25 +311,28 @@ module barley_loop #(
     logic               rail_low;
     logic               rising;
 
-    // both sums in one adder tree each; the increment is P shifted right by 7, or by 6
+    // both sums in one adder tree each, the DAC word rounded in the same tree; the
+    // increment is P shifted right by 7, or by 6; the clamps test the top bits alone,
+    // which holds the integrator below 1024 codes
     assign measured     = closed && valid_4 && done_4;
-    assign sum          = integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low});
+    assign sum          = 12'((integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low}) + 28'sd32768)
+                               >>> 16);
     assign integral_sum = integral_fast ? integral + 28'(product_high) + $signed({11'd0, product_low[22:6]})
                                         : integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
     assign rising       = !product_high[22];
 
     always_comb begin
-        if (sum < 0)
+        if (sum[11])
             dac_next = 10'd0;
-        else if (sum + 28'sd32768 > DAC_TOP)
+        else if (sum[10])
             dac_next = 10'd1023;
         else
-            dac_next = 10'((sum + 28'sd32768) >>> 16);
+            dac_next = sum[9:0];
 
-        if (integral_sum < 0)
+        if (integral_sum[27])
             integral_next = 28'sd0;
-        else if (integral_sum > DAC_TOP)
-            integral_next = DAC_TOP;
+        else if (integral_sum[26])
+            integral_next = INTEGRAL_TOP;
         else
             integral_next = integral_sum;
     end
@@ -331,8 +353,8 @@ module barley_loop #(
                 integral <= integral_next;
 
             if (measured) begin
-                rail_high <= sum > DAC_TOP;
-                rail_low  <= sum < 0;
+                rail_high <= !sum[11] && sum[10];
+                rail_low  <= sum[11];
             end
 
             if (!closed)
@@ -385,8 +407,8 @@ module barley_loop #(
     logic        missed_last;
 
     assign error_magnitude = error[21] ? 21'(-error) : 21'(error);
-    assign error_small     = error_magnitude < {5'd0, tc >> lock_shift};
-    assign error_large     = error_magnitude > {5'd0, tc >> loss_shift};
+    assign error_small     = error_magnitude < {5'd0, lock_threshold};
+    assign error_large     = error_magnitude > {5'd0, loss_threshold};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
