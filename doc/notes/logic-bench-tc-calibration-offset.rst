@@ -14,9 +14,8 @@ Cause
   0.42%, 0.32% and 0.44% of the three errors. The rest has not been analysed.
 
 Fix
-  Not done yet. The measured Tc can be scaled by the ratio of the counts at
-  the chosen code and at the offset code, which the tuning table already
-  holds, or the offset can be made smaller. The background trim brings Tc
+  Not done yet. The measured Tc can be corrected for the offset times Kdco,
+  which the tuning table already gives, or the offset can be made smaller. The background trim brings Tc
   within 0.5% at fractional N in lock, so the error lasts until then.
 
 Run
