@@ -158,3 +158,61 @@ and each says where it comes from in its ``source`` field.
 The ss fit leaves gaps between the accepted codes of adjacent bands near
 1200 MHz (band 0 starts at 1204 MHz at code 320, band 1 stops at 1176 MHz at
 code 700), so targets there expect the calibration to fail.
+
+Results
+-------
+
+Run of ``python3 benches/logic.py`` on the merged logic (gain operand fix
+included) and model, with the model's noise off and the stand-in parameter
+files above. Every figure comes from the model, not from transistors. The
+run took 115 CPU-seconds, 52 of them in the Verilator build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss
+     - ff
+   * - band
+     - 15 of 15
+     - 17 of 17 (1 target flagged as out of reach, as expected)
+     - 14 of 14
+   * - gains
+     - 21 of 21
+     - 21 of 21
+     - 21 of 21
+   * - tc
+     - 7 of 12
+     - 9 of 12
+     - 9 of 12
+   * - registers
+     - 18 of 18
+     -
+     -
+   * - cal_fail
+     - 2 of 2
+     -
+     -
+
+The figures are ``failures`` = 11, ``cal_fail_flagged`` = 1 and
+``reset_unknown`` = 0, so the specification's logic bench row is missed and
+the other two are met. The failing checks fall into three groups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Checks
+     - Largest error
+     - Cause
+   * - Tc trimmed and retuned at 900 MHz (N = 9.0), every corner
+     - +14.6% at ss
+     - the trim counts q = 0 as negative (note on the Tc trim at an integer N)
+   * - Tc calibrated at 602 MHz at tt, 1169 MHz at ss and 1199 MHz at ff
+     - -0.70% at ss
+     - mostly the DAC offset during the measurement (note on the calibrated Tc
+       short by the DAC offset)
+   * - Tc trimmed and retuned at 1199 MHz (N = 11.99) at tt
+     - +0.94%
+     - the trim follows the loop's residue while q keeps one sign, as in the
+       model note on fractional spurs from the Tc trim and the INL table
