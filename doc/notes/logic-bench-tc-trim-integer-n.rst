@@ -3,9 +3,10 @@ Tc trim runs away at an integer N
 
 Seen
   At 900 MHz (N = 9.0) the trimmed Tc leaves the 0.5% window within 8000
-  cycles in lock and reaches +13% at tt, +16% at ss and +202% at ff. After a
-  change to N = 9.18 it is still 8 to 49% off. Lock holds throughout. At
-  fractional N (1199 and 602 MHz) the same trim stays within 0.7%.
+  cycles in lock and reaches +12% at tt, +15% at ss and +7% at ff (an earlier
+  revision of the logic reached +202% at ff). After a change to N = 9.18 it
+  is still 4 to 9% off. Lock holds throughout. At fractional N (1199 and
+  602 MHz) the same trim stays within 1%.
 
 Cause
   The trim steps Tc by e / 256 with the sign of the phase word, and
