@@ -51,6 +51,7 @@ RESET_CYCLES = 4
 SEQUENCE_CYCLES = 80000
 TRIM_READS = 16
 TRIM_INTERVAL = 500
+TRIM_SETTLE = 36000
 HOLD_CYCLES = 300
 DAC_DISTURBANCE = 8
 FAIL_WATCH_CYCLES = 100000
@@ -370,6 +371,9 @@ def tc_case(bench, corner, params):
         for register in ("tc", "kdco", "gp"):
             script.read(f"{name}_{register}_calibrated", register)
         settle(script, f"{name}_settled")
+
+        # three time constants of the trim at its default step
+        script.wait(TRIM_SETTLE)
         trim(script, f"{name}_trimmed")
         n_integer, fraction = meas.split_n(retuned)
         script.write("n_integer", n_integer)

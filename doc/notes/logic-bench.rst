@@ -87,7 +87,8 @@ Cases
      - 1199 MHz from power-up, 602 MHz and 900 MHz (integer N) after a reset.
        After lock, a fraction change of 2% inside the band.
      - Tc at the end of calibration, every 500 cycles over 8000 cycles of
-       trim in lock, and over 8000 cycles after the change lies within 0.5%
+       lock that begin 36000 cycles after lock (three time constants of the
+       trim), and over 8000 cycles right after the change lies within 0.5%
        of the oscillator period over the TDC step. Lock holds over both
        windows, with no missing stop and no capture inside a bank's write
        window. ``GP`` agrees within 1% with the logic's own calibrated Tc
