@@ -14,9 +14,10 @@ Cause
   0.42%, 0.32% and 0.44% of the three errors. The rest has not been analysed.
 
 Fix
-  Not done yet. The measured Tc can be corrected for the offset times Kdco,
-  which the tuning table already gives, or the offset can be made smaller. The background trim brings Tc
-  within 0.5% at fractional N in lock, so the error lasts until then.
+  The calibration now measures for the same time with the DAC the offset
+  above and below the chosen code (see the logic's note on Tc low at first
+  lock and a Tc trim that limit-cycles). In the last run every calibrated Tc
+  lies within 0.33% of the period, and the calibrated checks pass.
 
 Run
   ``python3 benches/logic.py`` on the merged logic and model, tc case, model

@@ -17,8 +17,10 @@ Cause
   walks away.
 
 Fix
-  Not done yet. The trim must skip cycles with q = 0, or step by e times q
-  rather than by its sign.
+  The trim now steps Tc by e times q (see the logic's note on Tc low at first
+  lock and a Tc trim that limit-cycles). In the last run the trimmed Tc at
+  900 MHz lies within +0.12% at tt and +0.37% at ff, but reaches +0.61% at ss
+  between 36000 and 44000 cycles after lock, which is still a miss.
 
 Run
   ``python3 benches/logic.py`` on the merged logic and model, tc case at tt,

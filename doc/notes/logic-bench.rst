@@ -163,10 +163,11 @@ code 700), so targets there expect the calibration to fail.
 Results
 -------
 
-Run of ``python3 benches/logic.py`` on the merged logic (gain operand fix
-included) and model, with the model's noise off and the stand-in parameter
-files above. Every figure comes from the model, not from transistors. The
-run took 115 CPU-seconds, 52 of them in the Verilator build.
+Run of ``python3 benches/logic.py`` on the merged logic (two-sided TDC
+calibration and the Tc trim weighted by q included) and model, with the
+model's noise off and the stand-in parameter files above. Every figure comes
+from the model, not from transistors. The run took 129 CPU-seconds, about 52
+of them in the Verilator build.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +185,9 @@ run took 115 CPU-seconds, 52 of them in the Verilator build.
      - 21 of 21
      - 21 of 21
    * - tc
-     - 7 of 12
-     - 9 of 12
-     - 9 of 12
+     - 12 of 12
+     - 11 of 12
+     - 12 of 12
    * - registers
      - 18 of 18
      -
@@ -196,24 +197,16 @@ run took 115 CPU-seconds, 52 of them in the Verilator build.
      -
      -
 
-The figures are ``failures`` = 11, ``cal_fail_flagged`` = 1 and
+The figures are ``failures`` = 1, ``cal_fail_flagged`` = 1 and
 ``reset_unknown`` = 0, so the specification's logic bench row is missed and
-the other two are met. The failing checks fall into three groups.
+the other two are met. The one failing check is the trimmed Tc at 900 MHz
+(N = 9.0) at ss, which reads up to +0.61% between 36000 and 44000 cycles
+after lock. It has not been analysed. The largest Tc errors elsewhere are
+-0.33% after calibration (602 MHz at tt) and +0.47% right after the fraction
+change at ss.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Checks
-     - Largest error
-     - Cause
-   * - Tc trimmed and retuned at 900 MHz (N = 9.0), every corner
-     - +14.6% at ss
-     - the trim counts q = 0 as negative (note on the Tc trim at an integer N)
-   * - Tc calibrated at 602 MHz at tt, 1169 MHz at ss and 1199 MHz at ff
-     - -0.70% at ss
-     - mostly the DAC offset during the measurement (note on the calibrated Tc
-       short by the DAC offset)
-   * - Tc trimmed and retuned at 1199 MHz (N = 11.99) at tt
-     - +0.94%
-     - the trim follows the loop's residue while q keeps one sign, as in the
-       model note on fractional spurs from the Tc trim and the INL table
+With the planted fault (``tests/faults/logic_sign.patch``, which adds the
+accumulator's share of the phase word where it must be subtracted) the same
+bench gives ``failures`` = 67 and still runs to its end. Every band case loses
+its lock, and so do the register case and the fractional tc cases. That run
+took 166 CPU-seconds, because the cases wait out their limits.
