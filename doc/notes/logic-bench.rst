@@ -166,7 +166,7 @@ Results
 Run of ``python3 benches/logic.py`` on the merged logic (two-sided TDC
 calibration and the Tc trim weighted by q included) and model, with the
 model's noise off and the stand-in parameter files above. Every figure comes
-from the model, not from transistors. The run took about 130 CPU-seconds, about 52
+from the model, not from transistors. The run took about 125 CPU-seconds, about 52
 of them in the Verilator build.
 
 .. list-table::
@@ -210,4 +210,4 @@ accumulator's share of the phase word where it must be subtracted) the same
 bench gives ``failures`` = 67 and still runs to its end. Every band target
 that a band holds fails, and so do the register case and the tc cases at
 fractional N. That run
-took 166 CPU-seconds, because the cases wait out their limits.
+took about 160 CPU-seconds, because the cases wait out their limits.
