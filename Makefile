@@ -22,7 +22,7 @@ setup: tools
 	@mkdir -p $(HOME)/.xschem
 
 tools:
-	@for tool in ngspice xschem iverilog vvp signoff; do \
+	@for tool in ngspice xschem iverilog vvp verilator g++ signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 netlist: $(NETLISTS)
