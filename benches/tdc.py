@@ -20,21 +20,14 @@ TIME_STEP = '5p'
 MAX_STEP = '20p'
 RAMP = 0.5e-9
 CLEAR_STOP = 0.8e-9
-FORCE_ON = 3.0e-9
 FIRST_START = 3.5e-9
 GAP = 3.5e-9
-WARM_INTERVAL = 1.3e-9
+SETTLE = 0.3e-9
 DITHER_INTERVAL = 1.3e-9
 DITHER_WORD = 7
 LONG_INTERVAL = 3.0e-9
-STOP_FALL = 0.75e-9
-
-# A comparator clocked again within about 0.3 ns of its last decision read up
-# to four positions early at tt, so every stop of the comb follows a long low
-# sclk, as a plain conversion does.
-QUIET = 0.4e-9
-RESOLUTION = 0.2
-PASSES = 5
+RESOLUTION = 0.25
+PASSES = 6
 CHECKED = (0, 11, 12, 23)
 OUTPUT_LOAD = '2f'
 
@@ -45,7 +38,7 @@ OUTPUTS = FINE + COARSE_A + COARSE_B + ['done']
 NODES = ['xdut.node%d' % k for k in range(24)]
 COMPARATORS = ['xdut.sfine%d' % k for k in range(12)]
 PROBES = ['start', 'stop', 'xdut.sclk', 'xdut.en', 'xdut.clear'] + OUTPUTS + NODES + COMPARATORS
-SOURCES = ('vst', 'vsp', 'vbk', 'vd2', 'vd1', 'vd0', 'vtm')
+SOURCES = ('vst', 'vsp', 'vbk', 'vd2', 'vd1', 'vd0')
 
 
 class SimulationFailed(RuntimeError):
@@ -99,12 +92,7 @@ def deck(header, netlist, vdd):
               'xd2 d2_in vss vss vdb vdb dith2 sky130_fd_sc_hd__buf_2',
               'xd1 d1_in vss vss vdb vdb dith1 sky130_fd_sc_hd__buf_2',
               'xd0 d0_in vss vss vdb vdb dith0 sky130_fd_sc_hd__buf_2',
-              'xtm tm_in vss vss vdb vdb test sky130_fd_sc_hd__buf_2',
               'xdut vdd vss start stop dith2 dith1 dith0 bank %s tdc' % ' '.join(OUTPUTS)]
-
-    # The comb holds halt low through this kit device, so the ring keeps running
-    # through a train of stops. Load and clear then never fire.
-    lines.append('xforce xdut.xctrl.halt test vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15')
 
     # logic inputs as the next stage
     for name in OUTPUTS:
@@ -139,6 +127,11 @@ class Spice:
             raise SimulationFailed(''.join(bad[:10]))
         return text
 
+    def cpu(self):
+        with open('/proc/%d/stat' % self.process.pid) as handle:
+            fields = handle.read().rsplit(')', 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')
+
     def close(self):
         try:
             self.process.stdin.write('quit\n')
@@ -166,8 +159,8 @@ class Program:
                 for source in SOURCES]
 
 
-def conversions(program, first, items):
-    """Conversions of (interval, dither word), each started GAP after the last stop."""
+def conversions(program, first, items, gap=GAP):
+    """Conversions of (interval, dither word), each started a gap after the last stop."""
     spans, at, word = [], first, 0
     program.levels.update({'vd2': (items[0][1] >> 2) & 1, 'vd1': (items[0][1] >> 1) & 1, 'vd0': items[0][1] & 1})
     for index, (interval, dither) in enumerate(items):
@@ -179,8 +172,8 @@ def conversions(program, first, items):
         program.add('vst', at, interval + 0.3e-9)
         program.add('vsp', at + interval, 1e-9)
         program.edges['vbk'].append((at + 0.3e-9, (index + 1) % 2))
-        spans.append((at, at + interval + GAP))
-        at += interval + GAP
+        spans.append((at, at + interval + gap))
+        at += interval + gap
     return spans
 
 
@@ -254,6 +247,7 @@ def conversion(wave, span):
         raise SimulationFailed('ring did not start after %.4g s' % enable)
     code, clean, done = read_code(wave, end - 0.1e-9)
     return dict(source=at, start=port_start, stop=port_stop, interval=port_stop - port_start, enable=enable,
+                settle=cleared - port_stop,
                 laps=laps, time=time, pairs=pairs(wave, inside), code=code, clean=clean, done=done, end=end)
 
 
@@ -266,10 +260,10 @@ def energy(wave, begin, end):
 def characterise(spice, folder, vdd):
     """Line and ports of plain conversions: ring shape, buffer delays, dither step and power."""
     program = Program()
-    items = [(WARM_INTERVAL, 0), (DITHER_INTERVAL, DITHER_WORD), (LONG_INTERVAL, 0)]
+    items = [(DITHER_INTERVAL, DITHER_WORD), (LONG_INTERVAL, 0)]
     spans = conversions(program, FIRST_START, items)
     wave = transient(spice, program, spans[-1][1], os.path.join(folder, 'tdc_plain.txt'), vdd)
-    warm, dithered, plain = [conversion(wave, span) for span in spans]
+    dithered, plain = [conversion(wave, span) for span in spans]
     if not plain['clean'] or not plain['done']:
         raise SimulationFailed('3 ns conversion read code %d clean %d done %d'
                                % (plain['code'], plain['clean'], plain['done']))
@@ -286,85 +280,32 @@ def characterise(spice, folder, vdd):
     window = (reached[0] - plain['stop'], left[left > reached[0]][0] - plain['stop'])
     delay = 0.5 * (window[0] + window[1])
 
-    first = [run['laps'][0] - run['start'] for run in (warm, dithered, plain)]
+    first = [run['laps'][0] - run['start'] for run in (dithered, plain)]
     idle = vdd * np.mean(-wave['supply'][(wave['time'] > plain['end'] - 0.3e-9) & (wave['time'] <= plain['end'])])
     used = energy(wave, plain['source'], plain['end'])
     power = (used + idle * (10e-9 - (plain['end'] - plain['source']))) / 10e-9
-    print('plain: ring %.2f ps, comparators sample %.1f to %.1f ps after the stop port, first lap %.2f %.2f %.2f ps'
-          % (ring * 1e12, window[0] * 1e12, window[1] * 1e12, first[0] * 1e12, first[1] * 1e12, first[2] * 1e12),
-          file=sys.stderr)
+    print('plain: ring %.2f ps, comparators sample %.1f to %.1f ps after the stop port, first lap %.2f %.2f ps'
+          % (ring * 1e12, window[0] * 1e12, window[1] * 1e12, first[0] * 1e12, first[1] * 1e12), file=sys.stderr)
     return dict(shape=shape - plain['start'], ring=ring, lap0=plain['laps'][0] - plain['start'],
                 predicted=shape[:meas.POSITIONS] - plain['start'] - delay, delay=delay,
                 start_buffer=plain['start'] - plain['source'],
                 stop_buffer=plain['stop'] - (plain['source'] + LONG_INTERVAL),
-                dither_step=(first[1] - first[2]) / DITHER_WORD, power=power, plain=plain)
+                dither_step=(first[0] - first[1]) / DITHER_WORD, power=power,
+                gap=max(run['settle'] for run in (dithered, plain)) + SETTLE)
 
 
-def plan(targets, found, drift):
-    """Stop port times that read each target interval, spaced so that sclk stays low for QUIET."""
-    ring = found['ring']
-    spacing = found['delay'] + STOP_FALL
-    start = FIRST_START + found['start_buffer']
-    earliest = start + found['shape'][0] + 0.1e-9
-    pending = [(p, x) for p, x in enumerate(targets) if x is not None]
-    stops, last = [], earliest - spacing
-    while pending:
-        offset = drift[0] + drift[1] * len(stops)
-        best = None
-        for index, (p, x) in enumerate(pending):
-            at = start + offset + x
-            at += ring * np.ceil((last + spacing - at) / ring)
-            if best is None or at < best[0]:
-                best = (at, index)
-        stops.append((best[0], pending.pop(best[1])[0]))
-        last = best[0]
-    return stops
-
-
-def comb(spice, folder, vdd, found, targets, drift, tag):
-    """One run of the ring with halt held low and a stop at each planned time."""
-    stops = plan(targets, found, drift)
+def readings(spice, folder, vdd, found, targets, tag):
+    """Plain conversions at the target intervals, each read at its own comparators."""
+    items = [(target + found['start_buffer'] - found['stop_buffer'], 0) for target in targets]
     program = Program()
-    program.add('vtm', FORCE_ON)
-    program.add('vst', FIRST_START)
-    # each stop is held until its comparators have decided
-    for at, _ in stops:
-        program.add('vsp', at - found['stop_buffer'], found['delay'])
-    end = stops[-1][0] + found['delay'] + STOP_FALL
-    wave = transient(spice, program, end, os.path.join(folder, 'tdc_comb%s.txt' % tag), vdd)
-
-    start = edge_after(wave, 'start', FIRST_START - 0.1e-9)
-    enable = edge_after(wave, 'xdut.en', start)
-    laps = meas.lap_starts(wave['time'], pairs(wave), enable)
-    times, places = meas.line_events(wave['time'], pairs(wave))
-    ports = edges_of(wave, 'stop')
-    ports = ports[ports > FORCE_ON]
-    rising = edges_of(wave, 'xdut.sclk', 1, 0.1)
-    falling = edges_of(wave, 'xdut.sclk', -1, 0.1)
-    if len(ports) != len(stops) or len(laps) < 2:
-        raise SimulationFailed('comb %s: %d stops seen of %d, %d laps' % (tag, len(ports), len(stops), len(laps)))
-
-    reads, delays = [], []
-    reference = found['shape'][:meas.POSITIONS]
-    for index, port in enumerate(ports):
-        if not np.any(rising > port):
-            raise SimulationFailed('comb %s: no sclk edge after the stop at %.4g s' % (tag, port))
-        sclk = rising[rising > port][0]
-        quiet = falling[falling < sclk]
-        if len(quiet) and sclk - quiet[-1] < QUIET:
-            raise SimulationFailed('comb %s: sclk low for only %.0f ps before the stop at %.4g s'
-                                   % (tag, (sclk - quiet[-1]) * 1e12, port))
-        anchored, r = meas.anchor(times, places, laps[1], sclk - 5e-12)
-        interval = port - anchored + reference[r]
-        until = ports[index + 1] - 10e-12 if index + 1 < len(ports) else end - 10e-12
-        fine = [logic(wave, name, until, True) for name in COMPARATORS]
-        reads.append((interval, fine))
-        delays.append(anchored - meas.nearest(start + reference[r], anchored, found['ring']))
-    delays = np.array(delays)
-    slope, offset = np.polyfit(np.arange(len(delays)), delays, 1) if len(delays) > 1 else (0.0, delays[0])
-    print('comb %s: %d stops, ring delayed %.2f ps at the first stop and %.2f ps a stop'
-          % (tag, len(ports), offset * 1e12, slope * 1e12), file=sys.stderr)
-    return reads, (offset, slope)
+    spans = conversions(program, FIRST_START, items, found['gap'])
+    wave = transient(spice, program, spans[-1][1], os.path.join(folder, 'tdc_pass%s.txt' % tag), vdd)
+    reads = []
+    for span in spans:
+        run = conversion(wave, span)
+        fine = [logic(wave, name, span[1] - 0.1e-9, True) for name in COMPARATORS]
+        reads.append((run['interval'], fine))
+    return reads
 
 
 def converter(header, netlist, folder, vdd):
@@ -385,20 +326,22 @@ def locate(spice, folder, vdd, found):
     ring = found['ring']
     step = ring / meas.POSITIONS
     predicted = np.array(found['predicted'])
-    reads, stops = [], 0
+    walks = np.zeros(meas.POSITIONS, dtype=int)
+    reads = []
 
-    # Each pass reads every edge not yet located once and halves its bracket.
-    # The ring slows by a few ps at each stop, so a pass is planned with the
-    # delay the last pass measured.
-    drift = (0.0, 0.015 * ring)
+    # Every pass converts once at each edge not yet located, which halves its
+    # bracket. The first pass aims at the line's crossings less the common
+    # sampling delay, and later passes move unlocated edges by the median
+    # offset of those already bracketed.
     for number in range(PASSES):
         before, after = meas.brackets(reads, predicted, ring)
-        targets = meas.probes(before, after, predicted, step, RESOLUTION)
+        targets = meas.probes(before, after, predicted, step, RESOLUTION, walks)
         if all(target is None for target in targets):
             break
-        more, drift = comb(spice, folder, vdd, found, targets, drift, str(number))
-        reads += more
-        stops += len(more)
+        walks += np.isfinite(before) != np.isfinite(after)
+        print('pass %d: %d conversions, ngspice at %.0f CPU-s' % (number, sum(x is not None for x in targets),
+                                                                 spice.cpu()), file=sys.stderr)
+        reads += readings(spice, folder, vdd, found, [x for x in targets if x is not None], str(number))
         before, after = meas.brackets(reads, predicted, ring)
         both = np.isfinite(before) & np.isfinite(after)
         if np.any(both):
@@ -410,26 +353,25 @@ def locate(spice, folder, vdd, found):
     code0 = edges[0] - (found['shape'][0] - found['lap0'])
     return dict(step_s=step, ring_period_s=ring, transitions_s=[float(edge) for edge in edges],
                 code0_interval_s=code0, latency_s=-code0, dither_step_s=found['dither_step'],
-                dnl=dnl, missing=missing, uncertainty=float(np.max(np.abs(widths)) / step), stops=stops,
-                power_w=found['power'])
+                dnl=dnl, missing=missing, uncertainty=float(np.max(np.abs(widths)) / step),
+                conversions=len(reads), power_w=found['power'])
 
 
 def confirm(spice, folder, vdd, found, result):
-    """Plain conversions at code centres, read from the banks, against the comb's edges."""
+    """Conversions at code centres, read from the banks as the logic reads them, against the edges found."""
     ring, edges = result['ring_period_s'], np.array(result['transitions_s'])
     targets = [meas.centre(p, edges, ring) for p in CHECKED]
     long_code = meas.code_at(LONG_INTERVAL, edges, ring, 1)
     laps, p = divmod(long_code, meas.POSITIONS)
     targets.append(meas.centre(p, edges, ring) + (laps - 1) * ring)
 
-    # a warm conversion first, as after power-up
-    items = [(WARM_INTERVAL, 0)] + [(target + found['start_buffer'] - found['stop_buffer'], 0) for target in targets]
+    items = [(target + found['start_buffer'] - found['stop_buffer'], 0) for target in targets]
     program = Program()
-    spans = conversions(program, FIRST_START, items)
+    spans = conversions(program, FIRST_START, items, found['gap'])
     wave = transient(spice, program, spans[-1][1], os.path.join(folder, 'tdc_confirm.txt'), vdd)
     errors, margins = 0, []
     step = result['step_s']
-    for span in spans[1:]:
+    for span in spans:
         run = conversion(wave, span)
         want = meas.code_at(run['interval'], edges, ring, 1)
         local = meas.nearest(run['interval'], edges, ring)
@@ -482,8 +424,8 @@ def main():
                    missing_codes=result['missing'],
                    confirm_errors=errors,
                    confirm_margin_lsb=margin,
-                   comb_uncertainty_lsb=result['uncertainty'],
-                   comb_stops=result['stops'],
+                   edge_uncertainty_lsb=result['uncertainty'],
+                   edge_conversions=result['conversions'],
                    ring_period_ps=result['ring_period_s'] * 1e12,
                    dither_step_ps=result['dither_step_s'] * 1e12,
                    latency_ps=result['latency_s'] * 1e12,

@@ -75,7 +75,10 @@ is
 * ``coarse_b`` for ``p`` in 0 to 5,
 
 taken modulo 32, and the code is ``c = 24 m + p``. A constant latency between
-start and position 0 adds to every code and is left in it.
+start and position 0 adds to every code and is left in it. The tdc bench gives
+the interval at which each position of lap 1 begins, comparators included, and
+the latency as the negated interval at which code 0 begins, so that an even
+converter reads ``floor((t + latency) / step)`` for an interval ``t``.
 
 ``bank`` selects the hold bank that drives ``fine``, ``coarse_a``,
 ``coarse_b`` and ``done``. The TDC samples ``bank`` at the start edge and

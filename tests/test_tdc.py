@@ -148,7 +148,7 @@ def test_bisection_converges_from_a_shifted_guess():
     edges = converter_edges(widths)
     guess = edges + 0.4 * STEP
     reads = []
-    for _ in range(6):
+    for _ in range(10):
         before, after = tdc.brackets(reads, guess, RING)
         targets = tdc.probes(before, after, guess, STEP, 0.1)
         if all(target is None for target in targets):
@@ -214,3 +214,15 @@ def test_undecided_comparator_closes_its_own_edge():
     far[9] = None
     with pytest.raises(ValueError):
         tdc.brackets([(edges[4], far)], edges, RING)
+
+
+def test_open_bracket_reaches_further_each_pass():
+    before = np.full(24, -np.inf)
+    after = np.full(24, np.inf)
+    before[2], after[5] = 1.0e-9, 2.0e-9
+    walks = np.zeros(24, dtype=int)
+    walks[5] = 2
+    targets = tdc.probes(before, after, np.zeros(24), STEP, 0.25, walks)
+    assert targets[2] == pytest.approx(1.0e-9 + 0.25 * STEP)
+    assert targets[5] == pytest.approx(2.0e-9 - 1.0 * STEP)
+    assert targets[7] == 0.0
