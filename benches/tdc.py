@@ -22,10 +22,11 @@ RAMP = 0.5e-9
 CLEAR_STOP = 0.8e-9
 FIRST_START = 3.5e-9
 GAP = 3.5e-9
-SETTLE = 0.3e-9
+SETTLE = 0.7e-9
 DITHER_INTERVAL = 1.3e-9
 DITHER_WORD = 7
 LONG_INTERVAL = 3.0e-9
+LONG_OFFSETS = (0.0, 6e-12, 12e-12)
 RESOLUTION = 0.25
 PASSES = 6
 CHECKED = (0, 11, 12, 23)
@@ -260,24 +261,31 @@ def energy(wave, begin, end):
 def characterise(spice, folder, vdd):
     """Line and ports of plain conversions: ring shape, buffer delays, dither step and power."""
     program = Program()
-    items = [(DITHER_INTERVAL, DITHER_WORD), (LONG_INTERVAL, 0)]
+    items = [(DITHER_INTERVAL, DITHER_WORD)] + [(LONG_INTERVAL + offset, 0) for offset in LONG_OFFSETS]
     spans = conversions(program, FIRST_START, items)
     wave = transient(spice, program, spans[-1][1], os.path.join(folder, 'tdc_plain.txt'), vdd)
-    dithered, plain = [conversion(wave, span) for span in spans]
-    if not plain['clean'] or not plain['done']:
-        raise SimulationFailed('3 ns conversion read code %d clean %d done %d'
-                               % (plain['code'], plain['clean'], plain['done']))
+    runs = [conversion(wave, span) for span in spans]
+    dithered, plain = runs[0], runs[1]
 
-    # ring shape of lap 1 and where the comparators sample
+    # ring shape of lap 1, and the comparators' sampling delay from the
+    # positions that three conversions a third of a step apart read
     shape = meas.transitions(plain['time'], plain['pairs'], 1, plain['enable'])
     ring = shape[-1] - shape[0]
-    times, places = meas.line_events(plain['time'], plain['pairs'])
-    p = plain['code'] % meas.POSITIONS
-    reached = times[(places == p) & (times > plain['stop'])]
-    left = times[(places == (p + 1) % meas.POSITIONS) & (times > plain['stop'])]
-    if len(reached) == 0 or not np.any(left > reached[0]):
-        raise SimulationFailed('the line never shows position %d after the stop' % p)
-    window = (reached[0] - plain['stop'], left[left > reached[0]][0] - plain['stop'])
+    windows = []
+    for run in runs[1:]:
+        if not run['clean'] or not run['done']:
+            raise SimulationFailed('3 ns conversion read code %d clean %d done %d'
+                                   % (run['code'], run['clean'], run['done']))
+        times, places = meas.line_events(run['time'], run['pairs'])
+        p = run['code'] % meas.POSITIONS
+        reached = times[(places == p) & (times > run['stop'])]
+        left = times[(places == (p + 1) % meas.POSITIONS) & (times > run['stop'])]
+        if len(reached) == 0 or not np.any(left > reached[0]):
+            raise SimulationFailed('the line never shows position %d after the stop' % p)
+        windows.append((reached[0] - run['stop'], left[left > reached[0]][0] - run['stop']))
+    # The bounds come from different comparators, so they may cross by a
+    # comparator's own offset. The middle serves either way.
+    window = (max(low for low, _ in windows), min(high for _, high in windows))
     delay = 0.5 * (window[0] + window[1])
 
     first = [run['laps'][0] - run['start'] for run in (dithered, plain)]
@@ -291,7 +299,7 @@ def characterise(spice, folder, vdd):
                 start_buffer=plain['start'] - plain['source'],
                 stop_buffer=plain['stop'] - (plain['source'] + LONG_INTERVAL),
                 dither_step=(first[0] - first[1]) / DITHER_WORD, power=power,
-                gap=max(run['settle'] for run in (dithered, plain)) + SETTLE)
+                gap=max(run['settle'] for run in runs) + SETTLE)
 
 
 def readings(spice, folder, vdd, found, targets, tag):

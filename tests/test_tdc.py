@@ -223,6 +223,7 @@ def test_open_bracket_reaches_further_each_pass():
     walks = np.zeros(24, dtype=int)
     walks[5] = 2
     targets = tdc.probes(before, after, np.zeros(24), STEP, 0.25, walks)
-    assert targets[2] == pytest.approx(1.0e-9 + 0.25 * STEP)
-    assert targets[5] == pytest.approx(2.0e-9 - 1.0 * STEP)
+    assert targets[2] == pytest.approx(1.0e-9 + 0.225 * STEP)
+    assert targets[5] == pytest.approx(2.0e-9 - 0.9 * STEP)
     assert targets[7] == 0.0
+

@@ -219,14 +219,14 @@ def located(before, after):
 def probes(before, after, predicted, step, resolution, walks=None):
     """Next interval to read for each edge, None where the bracket is narrow enough.
 
-    An edge with a bound on one side only is read one resolution beyond it,
+    An edge with a bound on one side only is read 0.9 resolution beyond it,
     which closes the bracket at once when the prediction was close, and twice
     as far for every earlier pass that left it open (walks).
     """
     walks = np.zeros(POSITIONS, dtype=int) if walks is None else walks
     targets = []
     for low, high, guess, walk in zip(before, after, predicted, walks):
-        reach = resolution * step * 2 ** int(walk)
+        reach = 0.9 * resolution * step * 2 ** int(walk)
         if np.isfinite(low) and np.isfinite(high):
             targets.append(None if abs(high - low) <= resolution * step else 0.5 * (low + high))
         elif np.isfinite(low):
