@@ -93,86 +93,131 @@ must be discarded. A stop edge with no conversion running clears it.
 Results
 -------
 
-Figures from the tdc bench (``benches/tdc.py``) under
-``signoff sim signoff/barley.toml tdc --corner tt,ss,ff --samples 0``, on the
-schematic netlists with estimated wire loads, before any trim.
+Figures from the tdc bench (``benches/tdc.py``), run by hand with the headers
+and ngspice settings that ``signoff sim signoff/barley.toml tdc`` gives it, on
+the schematic netlists with estimated wire loads, before any trim. The
+mismatch column is one sample at ss (``MC_MM_SWITCH=1``, seed 1, as signoff's
+first sample), not the run of twenty that the rows ask for.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
      - ss
-     - ff
-   * - step_ps
-     - 17.58
+     - ss, sample 1
+   * - ``step_ps``
      - 22.57
-     - 13.25
-   * - dnl_lsb
-     - 0.30
-     - 0.30
-     - 0.33
-   * - missing_codes
+     - 22.59
+   * - ``dnl_lsb``
+     - 0.38
+     - 0.41
+   * - ``missing_codes``
      - 0
      - 0
+   * - ``confirm_errors``
      - 0
-   * - ring_period_ps
-     - 421.9
+     - 0
+   * - ``confirm_margin_lsb``
+     - 0.36
+     - 0.29
+   * - ``edge_uncertainty_lsb``
+     - 0.25
+     - 0.24
+   * - ``edge_conversions``
+     - 84
+     - 84
+   * - ``ring_period_ps``
      - 541.7
-     - 317.9
-   * - dither_step_ps
-     - 4.17
-     - 7.27
-     - 2.11
-   * - latency_codes
-     - -38.1
-     - -39.7
-     - -38.4
-   * - confirm_errors
-     - 0
-     - 2
-     - 0
-   * - tdc_power_mw
-     - 1.61
-     - 1.53
-     - 1.79
-   * - cpu_s
-     - 296
-     - 324
-     - 316
+     - 542.1
+   * - ``dither_step_ps``
+     - 6.86
+     - 6.97
+   * - ``latency_ps``
+     - -907
+     - -879
+   * - ``tdc_power_mw``
+     - 2.08
+     - 2.10
+   * - ``cpu_s``
+     - 1239
+     - 1242
 
-Two mismatch samples at ss were run by hand, with the ss header of signoff
-set to ``MC_MM_SWITCH=1``, seeds 11 and 12, and signoff's ngspice settings.
-They gave dnl_lsb 0.29 and 0.30, missing_codes 0 and 0, step_ps 22.59 in both
-and confirm_errors 2 and 19. The 19 errors of seed 12 all read one code low
-(see the known limits).
+Both ss runs used the bench before the three 3 ns conversions were added, with
+one 3 ns conversion for the sampling delay. The machine ran about twelve
+other simulations on eight cores at the time, so the CPU times are high.
 
-The step meets the 35 ps limit at every corner and the 22 ps stretch target
-at tt. The two ss errors are discussed under the known limits.
+The step meets the 35 ps limit, and DNL and missing codes meet their limits
+in both runs, with every edge known to a quarter of a step, so each DNL
+figure is good to about a quarter of a step as well.
 
 Bench
 -----
 
-The bench runs one ngspice session with two transients. The first holds a
-conversion with dither word 7 and a 1.6 ns interval, then three 3 ns
-conversions with dither word 0, stopped 8 ps apart. The transition times of
-lap 1 are the crossings of each node pair in the first 3 ns conversion, with
-comparators, counters and stop tree in place. The codes that the three 3 ns
-conversions read bound the comparators' sampling instant, and the first
-crossing of each conversion after its start gives the dither step. The
-second transient converts at the centre of each code of lap 1 and at
-position 0 of lap 2 (the wrap, where both counters step), with each stop
-placed from the sampling instant, and reads every result from the bank as the
-logic would. The centre conversions follow one conversion that is not
-checked, and each starts as soon as the control cell has cleared (the
-settling time found in the first transient plus 0.25 ns). ``tdc_step()`` runs
-the first transient alone.
+The tdc bench (``benches/tdc.py``) drives the whole TDC in one ngspice
+session. Every input comes through a kit buffer, every output is loaded with
+2 fF, and every transient starts from power-up, followed by a stop that clears
+the control cell (see the note on the operating point of the TDC deck).
 
-``latency_codes`` is the code at zero interval between the start and stop
-ports, rounded down by the conversion, so a port interval of ``t`` reads
-``floor(t / step + latency_codes)``. It is negative because the ring starts
-about 0.9 ns after the start edge at tt, so intervals below 0.67 ns at tt and
-0.90 ns at ss do not convert.
+An interval is the time from the start port to the stop port, both taken at
+mid-rail. Edge ``p`` is the interval at which fine position ``p`` of lap 1
+begins (codes 24 to 47), so position 23 ends at edge 0 plus one ring period.
+Every edge is found with plain conversions, one start and one stop each, as
+the converter runs in the loop, and each conversion is read at the twelve
+comparator outputs (``sfine``). Comparator ``p mod 12`` alone decides edge
+``p``, so a conversion near an edge bounds that edge from one side, with the
+comparator's own offset and sampling instant included.
+
+The first transient holds four conversions: 1.3 ns with dither word 7, then
+three with word 0, stopped 3 ns, 3.006 ns and 3.012 ns after their starts.
+The first 3 ns conversion gives the line's crossing times in lap 1, the ring
+period and the power. The positions that the three read bound the
+comparators' sampling delay after the stop port to about a third of a step,
+and the lap starts of the first two conversions give the dither step.
+
+Every further transient is one pass of conversions. The first pass converts at
+each line crossing less the sampling delay. A later pass converts at the middle
+of every bracket wider than a quarter step, and a quarter step beyond the bound
+of an edge that has a bound on one side only, twice as far for each pass that
+left it open. Edges still open move by the median offset of the bracketed ones.
+A run ends after six passes, and an edge that then lacks a bound on either
+side fails it. Each edge is the middle of its bracket.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``step_ps``
+     - ring period over 24
+   * - ``dnl_lsb``
+     - largest magnitude of a position's width over the step, less 1, over
+       the 24 positions of lap 1
+   * - ``missing_codes``
+     - positions of lap 1 whose width is zero or negative
+   * - ``edge_uncertainty_lsb``
+     - widest bracket left, in steps
+   * - ``edge_conversions``
+     - conversions spent on the edges
+   * - ``confirm_errors``
+     - conversions at the centres of positions 0, 11, 12 and 23 of lap 1 and
+       of the code nearest 3 ns, read from the hold banks as the logic reads
+       them, whose code differs from the one the edges give
+   * - ``confirm_margin_lsb``
+     - least distance of a confirming conversion from an edge, in steps
+   * - ``latency_ps``
+     - the interval at which code 0 begins, negated (edge 0 less the length of
+       lap 0 on the line), so that an even converter reads
+       ``floor((t + latency) / step)``
+   * - ``dither_step_ps``
+     - ring start with dither word 7 less that with word 0, over 7
+   * - ``tdc_power_mw``
+     - energy of the 3 ns conversion from its start to the end of its clear,
+       plus the idle power for the rest of 10 ns, at 100 MHz
+
+``converter(header, netlist, folder, vdd)`` runs the same measurement without
+the confirming conversions and returns the step, the latency, the dither step,
+the ring period and the 24 edges (``transitions_s``) in seconds, for the model
+and loop benches.
 
 Hand runs of the bench must use the ngspice settings that signoff gives it
 (``SPICE_USERINIT_DIR``, with ``ngbehavior=hsa``). Without them the ring
@@ -180,8 +225,9 @@ period came out 0.3 % shorter and the comparator sampled about 30 ps later at
 tt.
 
 The bench uses a 20 ps maximum step. In hand runs at tt, a 5 ps step moved
-the transition times of one ring period against each other by no more than
-0.3 ps, but gave a ring period 0.7 % shorter.
+the line's crossing times of one ring period against each other by no more
+than 0.3 ps but gave a ring period 0.7 % shorter, and a 40 ps step gave a ring
+period 2 % longer.
 
 Known limits
 ------------
@@ -195,25 +241,17 @@ inputs sit near mid-rail with little overdrive. This needs the low-threshold
 input pair and is part of the comparator's delay.
 
 The dither step follows the start inverter rather than the line, so the seven
-steps of the word cover 1.7 codes at tt, 2.3 at ss and 1.1 at ff.
+steps of the word cover about 1.6 codes at tt and 2.1 at ss.
 
-The transitions are taken from the crossing times of each node pair. The
-code edges that comparator 0 produces (positions 0 and 12, nodes 0 and 12,
-which also drive the counter taps) lag those crossings by at least 4 ps
-(0.18 LSB) at ss, which is why two ss centre conversions read one code low.
-The DNL of the codes on either side of those edges is larger than the
-crossing times show. The lag has not been measured more closely.
+The converter's edges do not follow the line's crossing times less one common
+sampling delay. Against that estimate they spread over about half a step, each
+comparator by its own amount (0.33 to 0.87 of a step late in the ss run, 0.11
+to 0.64 early in the mismatch sample). Comparator 0, on nodes 0 and 12 that
+also carry the counter taps, gives the two latest edges in the ss run.
 
-The crossing times hold the mismatch of the line and its loads but not the
-comparators' input offsets, which only the centre conversions see. The
-sampling instant is bounded by three conversions that read neighbouring codes,
-so it carries the offset of the one or two comparators at those codes. In the
-seed 12 sample this moved the centre conversions by more than half a code, and
-19 of 25 read one code low. A calibration over codes spread across the ring
-period would average the comparators, and the centre conversions would then
-show each comparator's own offset.
-
-The bench takes about 300 CPU-s a run, of which about 45 s is the setup of
-the netlist in ngspice (see the note on the setup time of the control cell)
-and most of the rest is the 26 conversions of the second transient at a 20 ps
-step.
+The bench takes about 80 conversions a run, each of which costs about 10 to
+15 CPU-s at ss, because the whole control cell is simulated through the 2.5 ns
+that it needs to clear before the next start. This is far over the one
+CPU-minute a run that the CI budget gives the bench. A comb of stops in one ring run would cost a fraction
+of it but does not agree with plain conversions (see the note on the comb of
+stops in one ring run).
