@@ -97,58 +97,90 @@ Figures from the tdc bench (``benches/tdc.py``), run by hand with the headers
 and ngspice settings that ``signoff sim signoff/barley.toml tdc`` gives it, on
 the schematic netlists with estimated wire loads, before any trim. The
 mismatch column is one sample at ss (``MC_MM_SWITCH=1``, seed 1, as signoff's
-first sample), not the run of twenty that the rows ask for.
+first sample), not the run of twenty that the rows ask for. signoff had not
+written an ff header, so the ff run used one made from the ss header by the
+same rules (ff models, low resistors and capacitors, 1.89 V, -40 C).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss
+     - ff
      - ss, sample 1
    * - ``step_ps``
+     - 17.58
      - 22.57
+     - 13.25
      - 22.59
    * - ``dnl_lsb``
+     - 0.46
      - 0.38
+     - 0.44
      - 0.41
    * - ``missing_codes``
+     - 0
+     - 0
      - 0
      - 0
    * - ``confirm_errors``
      - 0
      - 0
+     - 0
+     - 0
    * - ``confirm_margin_lsb``
+     - 0.27
      - 0.36
+     - 0.28
      - 0.29
    * - ``edge_uncertainty_lsb``
      - 0.25
+     - 0.25
+     - 0.25
      - 0.24
    * - ``edge_conversions``
+     - 85
      - 84
+     - 85
      - 84
    * - ``ring_period_ps``
+     - 421.9
      - 541.7
+     - 317.9
      - 542.1
    * - ``dither_step_ps``
+     - 4.08
      - 6.86
+     - 1.99
      - 6.97
    * - ``latency_ps``
+     - -678
      - -907
+     - -514
      - -879
    * - ``tdc_power_mw``
+     - 2.62
      - 2.08
+     - 3.40
      - 2.10
    * - ``cpu_s``
+     - 1093
      - 1239
+     - 972
      - 1242
 
-Both ss runs used the bench before the three 3 ns conversions were added, with
-one 3 ns conversion for the sampling delay. The machine ran about twelve
+The two ss runs used the bench before the three 3 ns conversions were added,
+with one 3 ns conversion for the sampling delay. The machine ran about twelve
 other simulations on eight cores at the time, so the CPU times are high.
 
-The step meets the 35 ps limit, and DNL and missing codes meet their limits
-in both runs, with every edge known to a quarter of a step, so each DNL
-figure is good to about a quarter of a step as well.
+The step meets the 35 ps limit at every corner and the 22 ps stretch target at
+tt. DNL and missing codes meet their limits in every run, and every
+confirming conversion read the code that the edges give. Every edge is known
+to a quarter of a step, so each DNL figure is good to about a quarter of a
+step as well. The power at 3 ns intervals exceeds the 2.0 mW budget at tt and
+ff, because the 0.8 kOhm strings draw cross current for as long as the ring
+runs.
 
 Bench
 -----
