@@ -208,7 +208,7 @@ and the lap starts of the first two conversions give the dither step.
 
 Every further transient is one pass of conversions. The first pass converts at
 each line crossing less the sampling delay. A later pass converts at the middle
-of every bracket wider than a quarter step, and a quarter step beyond the bound
+of every bracket wider than a quarter step, and 0.9 of a quarter step beyond the bound
 of an edge that has a bound on one side only, twice as far for each pass that
 left it open. Edges still open move by the median offset of the bracketed ones.
 A run ends after six passes, and an edge that then lacks a bound on either
