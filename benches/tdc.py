@@ -29,6 +29,7 @@ LONG_INTERVAL = 3.0e-9
 LONG_OFFSETS = (0.0, 6e-12, 12e-12)
 RESOLUTION = 0.25
 PASSES = 6
+QUICK_PASSES = 8
 CHECKED = (0, 11, 12, 23)
 OUTPUT_LOAD = '2f'
 
@@ -328,6 +329,43 @@ def converter(header, netlist, folder, vdd):
             handle.write(''.join(spice.log))
     result['cpu_s'] = cpu() - began
     return result
+
+
+def quick(header, netlist, folder, vdd):
+    """Step, latency, dither step and ring period from one plain run and edge 0 alone."""
+    spice, began = session(folder, header, netlist, vdd)
+    try:
+        found = characterise(spice, folder, vdd)
+        low, high, count = bisect_edge(spice, folder, vdd, found, 0)
+    finally:
+        spice.close()
+        with open(os.path.join(folder, 'tdc_spice.log'), 'w') as handle:
+            handle.write(''.join(spice.log))
+    result = meas.summary(found['ring'], 0.5 * (low + high), found['shape'][0] - found['lap0'], found['dither_step'])
+    result['uncertainty'] = (high - low) / result['step_s']
+    result['conversions'] = count
+    result['power_w'] = found['power']
+    result['cpu_s'] = cpu() - began
+    return result
+
+
+def bisect_edge(spice, folder, vdd, found, p):
+    """Bracket of edge p to RESOLUTION steps, from four plain conversions within a step of its prediction."""
+    ring = found['ring']
+    step = ring / meas.POSITIONS
+    predicted = np.array(found['predicted'])
+    targets = list(predicted[p] + step * np.array([-0.75, -0.25, 0.25, 0.75]))
+    reads, walk = [], 0
+    for number in range(QUICK_PASSES):
+        reads += readings(spice, folder, vdd, found, targets, 'q%d' % number)
+        before, after = meas.brackets(reads, predicted, ring)
+        low, high = before[p], after[p]
+        walk += np.isfinite(low) != np.isfinite(high)
+        target = meas.bisect_target(low, high, step, RESOLUTION, step * 2 ** walk)
+        if target is None:
+            return float(low), float(high), len(reads)
+        targets = [target]
+    raise SimulationFailed('edge %d not bracketed to %g steps after %d passes' % (p, RESOLUTION, QUICK_PASSES))
 
 
 def locate(spice, folder, vdd, found):

@@ -227,3 +227,58 @@ def test_open_bracket_reaches_further_each_pass():
     assert targets[5] == pytest.approx(2.0e-9 - 0.9 * STEP)
     assert targets[7] == 0.0
 
+
+
+def test_summary_negates_the_start_of_code_zero():
+    figures = tdc.summary(RING, 1.30e-9, 1.05 * RING, 3e-12)
+    assert figures['step_s'] == pytest.approx(STEP)
+    assert figures['ring_period_s'] == pytest.approx(RING)
+    assert figures['code0_interval_s'] == pytest.approx(1.30e-9 - 1.05 * RING)
+    assert figures['latency_s'] == pytest.approx(-(1.30e-9 - 1.05 * RING))
+    assert figures['latency_s'] < 0
+    assert figures['dither_step_s'] == pytest.approx(3e-12)
+    early = tdc.summary(RING, 0.2 * RING, 1.05 * RING, 3e-12)
+    assert early['latency_s'] > 0
+
+
+def test_summary_rejects_garbled_figures():
+    with pytest.raises(ValueError):
+        tdc.summary(-RING, 1.3e-9, RING, 3e-12)
+    with pytest.raises(ValueError):
+        tdc.summary(RING, float('nan'), RING, 3e-12)
+    with pytest.raises(ValueError):
+        tdc.summary(RING, 1.3e-9, 3 * RING, 3e-12)
+    with pytest.raises(ValueError):
+        tdc.summary(RING, None, RING, 3e-12)
+
+
+def test_single_edge_bisection_closes_from_either_side():
+    edge = 1.234e-9
+    for guess in (edge - 1.6 * STEP, edge + 0.1 * STEP, edge + 2.3 * STEP):
+        low, high, walk = -np.inf, np.inf, 0
+        targets = list(guess + STEP * np.array([-0.75, -0.25, 0.25, 0.75]))
+        for _ in range(8):
+            for target in targets:
+                if target < edge:
+                    low = max(low, target)
+                else:
+                    high = min(high, target)
+            walk += np.isfinite(low) != np.isfinite(high)
+            target = tdc.bisect_target(low, high, STEP, 0.25, STEP * 2 ** walk)
+            if target is None:
+                break
+            targets = [target]
+        assert low < edge <= high
+        assert high - low <= 0.25 * STEP
+
+
+def test_single_edge_bisection_rejects_an_empty_bracket():
+    assert tdc.bisect_target(1e-9, 1e-9 + 0.2 * STEP, STEP, 0.25, STEP) is None
+    assert tdc.bisect_target(1e-9, np.inf, STEP, 0.25, STEP) == pytest.approx(1e-9 + STEP)
+    assert tdc.bisect_target(-np.inf, 1e-9, STEP, 0.25, 2 * STEP) == pytest.approx(1e-9 - 2 * STEP)
+    with pytest.raises(ValueError):
+        tdc.bisect_target(-np.inf, np.inf, STEP, 0.25, STEP)
+    with pytest.raises(ValueError):
+        tdc.bisect_target(np.nan, 1e-9, STEP, 0.25, STEP)
+    with pytest.raises(ValueError):
+        tdc.bisect_target(0.0, 1e-9, -STEP, 0.25, STEP)

@@ -271,3 +271,39 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError('no finite values')
     return float(np.max(np.abs(values)))
+
+
+def bisect_target(low, high, step, resolution, reach):
+    """Next interval to read for one edge, None once its bracket is narrow enough.
+
+    An edge with a bound on one side only is read the given reach beyond it.
+    """
+    if not (step > 0 and resolution > 0 and reach > 0):
+        raise ValueError('step, resolution and reach must be positive')
+    if np.isnan(low) or np.isnan(high):
+        raise ValueError('bracket holds a NaN')
+    if np.isfinite(low) and np.isfinite(high):
+        return None if high - low <= resolution * step else 0.5 * (low + high)
+    if np.isfinite(low):
+        return low + reach
+    if np.isfinite(high):
+        return high - reach
+    raise ValueError('edge has no bound on either side')
+
+
+def summary(ring, edge, lap0, dither_step):
+    """Converter figures from the ring period, edge 0 of lap 1 and the length of lap 0 on the line.
+
+    Code 0 begins lap 0 earlier than edge 0, and the latency is that interval
+    negated, so that an even converter reads floor((t + latency) / step).
+    """
+    values = (ring, edge, lap0, dither_step)
+    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
+        raise ValueError(f'figures must be finite numbers, got {values!r}')
+    if not ring > 0:
+        raise ValueError('ring period is not positive')
+    if not 0.5 * ring < lap0 < 2 * ring:
+        raise ValueError(f'lap 0 of {lap0:.4g} s does not fit a ring period of {ring:.4g} s')
+    code0 = edge - lap0
+    return dict(step_s=ring / POSITIONS, ring_period_s=ring, code0_interval_s=code0,
+                latency_s=-code0, dither_step_s=dither_step)

@@ -251,6 +251,38 @@ the confirming conversions and returns the step, the latency, the dither step,
 the ring period and the 24 edges (``transitions_s``) in seconds, for the model
 and loop benches.
 
+``quick(header, netlist, folder, vdd)`` returns the same step, latency, dither
+step and ring period for the loop bench's TDC stand-in, without the edges. It
+runs the first transient above and then bisects edge 0 alone, from four
+conversions within a step of its prediction, to a quarter step. The latency is
+edge 0 less the length of lap 0 on the line, as in the full measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - ``latency_ps``, quick
+     - -675.5
+     - -908.2
+   * - ``latency_ps``, full
+     - -678.5
+     - -907.4
+   * - edge 0 bracket, steps
+     - 0.24
+     - 0.12
+   * - conversions on edge 0
+     - 5
+     - 6
+   * - ``cpu_s``, quick
+     - 145
+     - 170
+
+Both quick runs used the signoff headers and netlists of the full tt and ss
+runs above, on the schematic netlists. Step, ring period and dither step come
+from the same transient as in the full runs and agree with them exactly.
+
 Hand runs of the bench must use the ngspice settings that signoff gives it
 (``SPICE_USERINIT_DIR``, with ``ngbehavior=hsa``). Without them the ring
 period came out 0.3 % shorter and the comparator sampled about 30 ps later at
