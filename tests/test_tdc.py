@@ -282,3 +282,46 @@ def test_single_edge_bisection_rejects_an_empty_bracket():
         tdc.bisect_target(np.nan, 1e-9, STEP, 0.25, STEP)
     with pytest.raises(ValueError):
         tdc.bisect_target(0.0, 1e-9, -STEP, 0.25, STEP)
+
+
+RAW = """Title: * tdc bench
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xdut.node0)\tvoltage
+\t2\tv(m.xdut.m1.msky130_fd_pr__pfet_01v8#body)\tvoltage
+\t3\tvtdc#branch\tcurrent
+Values:
+ 0\t3.3e-09
+\t0.12
+\t1.8
+\t-1e-3
+ 1\t3.4e-09
+\t0.13
+\t1.79
+\t-2e-3
+"""
+
+
+def test_last_voltages_takes_the_last_point(tmp_path):
+    path = tmp_path / 'idle.raw'
+    path.write_text(RAW)
+    found = tdc.last_voltages(str(path))
+    assert found == {'xdut.node0': pytest.approx(0.13),
+                     'm.xdut.m1.msky130_fd_pr__pfet_01v8#body': pytest.approx(1.79)}
+
+
+def test_last_voltages_rejects_a_cut_or_foreign_file(tmp_path):
+    path = tmp_path / 'idle.raw'
+    path.write_text(RAW.rsplit('\n', 3)[0] + '\n')
+    with pytest.raises(ValueError):
+        tdc.last_voltages(str(path))
+    path.write_text('* not a raw file\n')
+    with pytest.raises(ValueError):
+        tdc.last_voltages(str(path))
+    path.write_text(RAW.replace('voltage', 'current'))
+    with pytest.raises(ValueError):
+        tdc.last_voltages(str(path))

@@ -206,7 +206,16 @@ period and the power. The positions that the three read bound the
 comparators' sampling delay after the stop port to about a third of a step,
 and the lap starts of the first two conversions give the dither step.
 
-Every further transient is one pass of conversions. The first pass converts at
+The same session then runs 3.4 ns from power-up with no conversion and stores
+every node voltage at its end, internal body nodes of the kit transistors
+included. Every edge conversion starts from this rest state in a transient of
+its own (``.ic`` with ``uic`` and constant supplies), with the start 0.2 ns in
+and the comparators read 0.9 ns after the stop. The rest state is the state
+that the first conversion after the clearing stop meets. Because no clear has
+to be simulated, a conversion costs about half as much as in a run of plain
+conversions with their gaps.
+
+The edge conversions run in passes. The first pass converts at
 each line crossing less the sampling delay. A later pass converts at the middle
 of every bracket wider than a quarter step, and 0.9 of a quarter step beyond the bound
 of an edge that has a bound on one side only, twice as far for each pass that
