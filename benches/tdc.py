@@ -30,9 +30,6 @@ LONG_OFFSETS = (0.0, 6e-12, 12e-12)
 RESOLUTION = 0.25
 PASSES = 6
 QUICK_PASSES = 8
-IDLE_END = 3.4e-9
-IDLE_LEAD = 0.2e-9
-IDLE_READ = 0.9e-9
 CHECKED = (0, 11, 12, 23)
 OUTPUT_LOAD = '2f'
 
@@ -75,7 +72,7 @@ def standard_cell(name):
     raise SimulationFailed('%s not found in %s' % (name, CELLS))
 
 
-def deck(header, netlist, vdd, idle=None):
+def deck(header, netlist, vdd):
     lines = ['* tdc bench',
              '.include %s' % header,
              '.include %s' % netlist,
@@ -87,7 +84,7 @@ def deck(header, netlist, vdd, idle=None):
     lines += ['.option method=trap klu bypass=1']
 
     # supplies ramp from zero, every transient starts with uic
-    ramp = 'pwl(0 0 %.4fn %g)' % (RAMP * 1e9, vdd) if idle is None else 'dc %g' % vdd
+    ramp = 'pwl(0 0 %.4fn %g)' % (RAMP * 1e9, vdd)
     lines += ['vtdc vdd 0 %s' % ramp, 'vbuf vdb 0 %s' % ramp, 'vss vss 0 0']
     for source in SOURCES:
         lines.append('%s %s_in 0 pwl(0 0 1n 0)' % (source, source[1:]))
@@ -102,8 +99,6 @@ def deck(header, netlist, vdd, idle=None):
     # logic inputs as the next stage
     for name in OUTPUTS:
         lines.append('cl_%s %s 0 %s' % (name, name, OUTPUT_LOAD))
-    if idle is not None:
-        lines += ['.ic v(%s)=%.9g' % (name, value) for name, value in sorted(idle.items())]
     lines.append('.end')
     return '\n'.join(lines) + '\n'
 
@@ -151,11 +146,10 @@ class Spice:
 class Program:
     """Source edges of one transient, which starts from power-up."""
 
-    def __init__(self, clear=True):
+    def __init__(self):
         self.edges = {source: [] for source in SOURCES}
         self.levels = {source: 0 for source in SOURCES}
-        if clear:
-            self.add('vsp', CLEAR_STOP, 0.4e-9)
+        self.add('vsp', CLEAR_STOP, 0.4e-9)
 
     def add(self, source, at, width=None):
         self.edges[source].append((at, 1))
@@ -323,63 +317,18 @@ def readings(spice, folder, vdd, found, targets, tag):
     return reads
 
 
-def idle_state(spice, folder, vdd):
-    """Node voltages of the powered-up TDC at rest, after the clearing stop."""
-    path = os.path.join(folder, 'tdc_idle.raw')
-    spice.run(*Program().commands(vdd))
-    spice.run('tran %s %.6fn %.6fn %s uic' % (TIME_STEP, IDLE_END * 1e9, (IDLE_END - 0.1e-9) * 1e9, MAX_STEP),
-              'set filetype=ascii', 'write %s' % path)
-    return meas.last_voltages(path)
-
-
-def idle_readings(spice, folder, vdd, found, targets, tag):
-    """Plain conversions from the rest state, one transient each, read at the comparators."""
-    reads = []
-    for index, target in enumerate(targets):
-        interval = target + found['start_buffer'] - found['stop_buffer']
-        program = Program(clear=False)
-        program.add('vst', IDLE_LEAD, interval + 0.3e-9)
-        program.add('vsp', IDLE_LEAD + interval, 1e-9)
-        end = IDLE_LEAD + interval + IDLE_READ
-        wave = transient(spice, program, end, os.path.join(folder, 'tdc_idle%s.txt' % tag), vdd)
-        port_start = edge_after(wave, 'start', 0.0)
-        port_stop = edge_after(wave, 'stop', port_start)
-        fine = [logic(wave, name, end - 0.05e-9, True) for name in COMPARATORS]
-        reads.append((port_stop - port_start, fine))
-    return reads
-
-
 def converter(header, netlist, folder, vdd):
     """Step, latency, dither step and the 24 edges of one ring period of the converter, comparators included."""
-    began = cpu()
-    found, result = measure(folder, header, netlist, vdd)
-    result['cpu_s'] = cpu() - began
-    return result
-
-
-def measure(folder, header, netlist, vdd):
-    """Plain run and rest state from power-up, then the edges from conversions that start at rest."""
-    spice, _ = session(folder, header, netlist, vdd)
+    spice, began = session(folder, header, netlist, vdd)
     try:
         found = characterise(spice, folder, vdd)
-        idle = idle_state(spice, folder, vdd)
+        result = locate(spice, folder, vdd, found)
     finally:
-        finish(spice, folder, 'tdc_spice.log')
-    path = os.path.join(folder, 'tdc_rest.sp')
-    with open(path, 'w') as handle:
-        handle.write(deck(header, netlist, vdd, idle))
-    rest = Spice(path, folder)
-    try:
-        result = locate(rest, folder, vdd, found, idle_readings)
-    finally:
-        finish(rest, folder, 'tdc_rest.log')
-    return found, result
-
-
-def finish(spice, folder, name):
-    spice.close()
-    with open(os.path.join(folder, name), 'w') as handle:
-        handle.write(''.join(spice.log))
+        spice.close()
+        with open(os.path.join(folder, 'tdc_spice.log'), 'w') as handle:
+            handle.write(''.join(spice.log))
+    result['cpu_s'] = cpu() - began
+    return result
 
 
 def quick(header, netlist, folder, vdd):
@@ -389,7 +338,9 @@ def quick(header, netlist, folder, vdd):
         found = characterise(spice, folder, vdd)
         low, high, count = bisect_edge(spice, folder, vdd, found, 0)
     finally:
-        finish(spice, folder, 'tdc_spice.log')
+        spice.close()
+        with open(os.path.join(folder, 'tdc_spice.log'), 'w') as handle:
+            handle.write(''.join(spice.log))
     result = meas.summary(found['ring'], 0.5 * (low + high), found['shape'][0] - found['lap0'], found['dither_step'])
     result['uncertainty'] = (high - low) / result['step_s']
     result['conversions'] = count
@@ -417,7 +368,7 @@ def bisect_edge(spice, folder, vdd, found, p):
     raise SimulationFailed('edge %d not bracketed to %g steps after %d passes' % (p, RESOLUTION, QUICK_PASSES))
 
 
-def locate(spice, folder, vdd, found, reader=readings):
+def locate(spice, folder, vdd, found):
     ring = found['ring']
     step = ring / meas.POSITIONS
     predicted = np.array(found['predicted'])
@@ -436,7 +387,7 @@ def locate(spice, folder, vdd, found, reader=readings):
         walks += np.isfinite(before) != np.isfinite(after)
         print('pass %d: %d conversions, ngspice at %.0f CPU-s' % (number, sum(x is not None for x in targets),
                                                                  spice.cpu()), file=sys.stderr)
-        reads += reader(spice, folder, vdd, found, [x for x in targets if x is not None], str(number))
+        reads += readings(spice, folder, vdd, found, [x for x in targets if x is not None], str(number))
         before, after = meas.brackets(reads, predicted, ring)
         both = np.isfinite(before) & np.isfinite(after)
         if np.any(both):
@@ -505,12 +456,15 @@ def main():
     header = os.environ['SIGNOFF_HEADER']
     netlist = os.environ['SIGNOFF_NETLIST']
     vdd = float(os.environ['SIGNOFF_VDD'])
-    found, result = measure(folder, header, netlist, vdd)
     spice, _ = session(folder, header, netlist, vdd)
     try:
+        found = characterise(spice, folder, vdd)
+        result = locate(spice, folder, vdd, found)
         errors, margin = confirm(spice, folder, vdd, found, result)
     finally:
-        finish(spice, folder, 'tdc_confirm.log')
+        spice.close()
+        with open(os.path.join(folder, 'tdc_spice.log'), 'w') as handle:
+            handle.write(''.join(spice.log))
     figures = dict(step_ps=result['step_s'] * 1e12,
                    dnl_lsb=meas.worst(result['dnl']),
                    missing_codes=result['missing'],

@@ -307,28 +307,3 @@ def summary(ring, edge, lap0, dither_step):
     code0 = edge - lap0
     return dict(step_s=ring / POSITIONS, ring_period_s=ring, code0_interval_s=code0,
                 latency_s=-code0, dither_step_s=dither_step)
-
-
-def last_voltages(path):
-    """Node voltages at the last point of an ASCII raw file, by node name."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    try:
-        count = int(next(line.split(':')[1] for line in lines if line.startswith('No. Variables:')))
-        points = int(next(line.split(':')[1] for line in lines if line.startswith('No. Points:')))
-        head = lines.index('Variables:')
-        body = lines.index('Values:')
-    except (StopIteration, ValueError, IndexError):
-        raise ValueError(f'{path} is not an ASCII raw file')
-    variables = [line.split() for line in lines[head + 1:head + 1 + count]]
-    values = ' '.join(lines[body + 1:]).split()
-    if points < 1 or len(values) != points * (count + 1) or len(variables) != count:
-        raise ValueError(f'{path} holds {len(values)} values for {points} points of {count} variables')
-    last = values[-count:]
-    found = {}
-    for (_, name, kind), value in zip(variables, last):
-        if kind == 'voltage' and name.startswith('v(') and name.endswith(')'):
-            found[name[2:-1]] = float(value)
-    if not found:
-        raise ValueError(f'{path} holds no node voltage')
-    return found

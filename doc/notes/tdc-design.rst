@@ -206,16 +206,7 @@ period and the power. The positions that the three read bound the
 comparators' sampling delay after the stop port to about a third of a step,
 and the lap starts of the first two conversions give the dither step.
 
-The same session then runs 3.4 ns from power-up with no conversion and stores
-every node voltage at its end, internal body nodes of the kit transistors
-included. Every edge conversion starts from this rest state in a transient of
-its own (``.ic`` with ``uic`` and constant supplies), with the start 0.2 ns in
-and the comparators read 0.9 ns after the stop. The rest state is the state
-that the first conversion after the clearing stop meets. Because no clear has
-to be simulated, a conversion costs about half as much as in a run of plain
-conversions with their gaps.
-
-The edge conversions run in passes. The first pass converts at
+Every further transient is one pass of conversions. The first pass converts at
 each line crossing less the sampling delay. A later pass converts at the middle
 of every bracket wider than a quarter step, and 0.9 of a quarter step beyond the bound
 of an edge that has a bound on one side only, twice as far for each pass that
@@ -327,4 +318,6 @@ The bench takes about 80 conversions a run, each of which costs about 10 to
 that it needs to clear before the next start. This is far over the one
 CPU-minute a run that the CI budget gives the bench. A comb of stops in one ring run would cost a fraction
 of it but does not agree with plain conversions (see the note on the comb of
-stops in one ring run).
+stops in one ring run). Conversions started one by one from a stored rest state cost
+about half as much, but moved the falling edges by up to half a step against conversions in
+sequence (see the note on edge conversions from a stored rest state).
