@@ -319,5 +319,5 @@ that it needs to clear before the next start. This is far over the one
 CPU-minute a run that the CI budget gives the bench. A comb of stops in one ring run would cost a fraction
 of it but does not agree with plain conversions (see the note on the comb of
 stops in one ring run). Conversions started one by one from a stored rest state cost
-about half as much, but moved the falling edges by up to half a step against conversions in
+about a third less, but moved the falling edges by up to half a step against conversions in
 sequence (see the note on edge conversions from a stored rest state).
