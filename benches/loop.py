@@ -139,9 +139,9 @@ def measure_dco(setup):
 
 
 def measure_blocks(setup):
-    """Tuning table, DAC gain and TDC step at the corner."""
+    """Tuning table, DAC gain and the TDC's step, latency and dither step at the corner."""
     band, table, code, kdco = measure_dco(setup)
-    found = tdc.converter(str(setup.header), str(setup.netlist), str(setup.folder / "tdc"), setup.vdd)
+    found = tdc.quick(str(setup.header), str(setup.netlist), str(setup.folder / "tdc"), setup.vdd)
 
     # the TDC bench gives the latency of a rounding down, the loop uses the mean
     step = found["step_s"]
@@ -1005,7 +1005,7 @@ def main():
         if not VVP.exists():
             raise BenchError(f"{VVP} is missing, run make rtl")
 
-        say(f"blocks at {setup.corner}: DCO tuning and TDC converter")
+        say(f"blocks at {setup.corner}: DCO tuning and TDC step, latency and dither step")
         blocks = measure_blocks(setup)
         record_blocks(setup, blocks)
         figures["blocks_cpu_s"] = cpu_seconds(began)
