@@ -176,7 +176,10 @@ are those of ``signoff/pending``.
      - Three cycles from capture to DAC, one product P = Gp sat(e) with Gi = Gp/64 taken as P shifted right by 6, and
        Gp = 0.55 × 2π × 2 MHz / (Tc × Kdco) as set in row 27.
      - Model rows loop_bandwidth and loop_peaking at every corner, and a logic bench case on the gains of three corners
-     - open: the RTL still has separate gp and gi products (logic-pipeline, model, logic-bench)
+     - open (barley:spec:loop_bandwidth, barley:spec:loop_peaking). The RTL has the single product, four cycles from
+       capture to DAC, a factor of 0.52 and Gi = Gp/128 (Logic timing, Filter gains). The logic bench's gains case
+       passes 21 of 21 at each corner (model). ``make model`` on the tt example file gives 1.95 MHz and 0.76 dB at N =
+       11.99 but 5.37 MHz and 3.52 dB at N = 6.02 (model).
    * - 13
      - Synthesised onto sky130_fd_sc_hd and timed at ss_100C_1v60, capture to DAC takes 18.8 ns at tt and 38.8 ns slow,
        start phase to Tc × (2 + q) 8.5 and 16.8 ns, and the divider domain's phase adder about 14 ns slow against 5 ns.
@@ -185,14 +188,18 @@ are those of ``signoff/pending``.
        built in the reference domain from the divider domain's registers, with two cycles for Tc × (2 + q).
      - A synthesis estimate as a make target (every path within 8 ns, 4 ns in the divider domain), then the flow's slack
        rows
-     - open (logic-pipeline, flow, barley:spec:flow_setup_slow)
+     - open (flow, barley:spec:flow_setup_slow). The five-register pipeline is in the RTL. ``make estimate`` at
+       ss_100C_1v60 gives a worst path of 8.19 ns in the reference domain and 4.35 ns in the divider domain, against 8
+       and 4 ns (Logic timing, Synthesis estimate).
    * - 14
      - A fraction step before the feed-forward exists lets the divided edge cross the reference edge. start_phase is then
        sampled while it changes, and the error is wrong by up to 2 Tc (84 codes at tt).
      - False loss of lock and longer relock
      - Cancellation and the integral path act only after frequency lock.
      - Model cold starts and relock cases, with an assertion on the settling time of the phase word
-     - waits for the model (model, logic-pipeline, barley:spec:relock)
+     - open (barley:spec:relock). Cancellation and the integral path wait for frequency lock in the RTL, and the model's
+       four cold starts lock and hold (``make model``, tt). The relock row has no value, because 5 of 18 steps do not
+       relock. The model has no assertion on the settling time of the phase word.
    * - 15
      - At tt, band 3 and code 337 run at 930 MHz at 1.71 V and -40 °C and at 1473 MHz at 1.89 V and 125 °C (58%). The
        osc bench's pair of opposite extremes cancels the two effects and shows 20%. The bias current rises 56% over
@@ -203,7 +210,10 @@ are those of ``signoff/pending``.
        DAC of at least 1.5:1, and accepted codes 320 to 700 with at least 10% of room above and below.
      - The osc bench's drift at the four supply and temperature extremes of each process corner, with room above and
        below as separate rows, and model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
-     - open: the revised DCO has the rows drift, room_up and room_down, which no CI run has judged yet
+     - open: the revised DCO has the rows drift, room_up and room_down, which no CI run has judged yet. The osc bench at
+       tt put 1200 MHz at band 4, code 599, with a spread of 7.0% over the four extremes (schematic, note on drift of a
+       fixed band and code). ss and ff were not run on the final design. The model's relock cases with the DAC scaled by
+       0.9 and 1.1 exist (barley:spec:relock).
    * - 16
      - At ss, 1.71 V and -40 °C, band 0 reaches 1155 MHz at code 895 and 1193 MHz at code 1023 on 7.35 µA of bias. The
        wire estimate is light (0.5 fF on a plate net of 16 MIM units).
@@ -218,8 +228,9 @@ are those of ``signoff/pending``.
      - Device reliability and latch-up
      - An off plate is held at about vdd/2 through a long NMOS gated by the inverted band bit.
      - The osc bench's largest device voltage over a cycle, held by a project row at the kit's 1.8 V device limit
-     - open: the revised DCO holds off plates at vdd/2 and has the row device_voltage, which no CI run has judged
-       yet (dco-plate-overstress)
+     - open (dco-plate-overstress): off plates are held at 0.47 of the supply by an NMOS and PMOS pair. The stress run
+       of the osc bench alone at tt and 27 °C read 1.951 V across the last NMOS of ``dco_buf`` against the 1.8 V of the
+       row device_voltage (schematic, note on off bank plates above the supply). No CI run has judged the row yet.
    * - 18
      - At ss, 125 °C, 1.71 V, band 0 and code 1023, vbp is 0.41 V and the PMOS starving device leaves saturation. Its
        peak current is 262 µA where its mirror asks for 479 µA, and the DAC gain halves across a band (0.54 to 0.28 MHz a
@@ -227,8 +238,10 @@ are those of ``signoff/pending``.
      - loop_bandwidth across a band, and error in the Kdco calibration
      - Saturated, cascoded starving sources, checked at ss and 1.71 V.
      - The DAC gain at codes 320 and 700 in the osc bench, and the model's bandwidth at both ends of the accepted codes
-     - open: the revised DCO has cascoded starving sources, and the osc bench reads codes 320 and 700, which no
-       CI run has judged yet (model)
+     - open (dco-starve-cascode): the starve devices are wider and fed through a common-gate device, but not cascoded,
+       because the cascodes tried raised the drift over temperature (note on starve devices out of saturation). The DAC
+       gain over a band is not yet checked at ss and 1.71 V, and the model's bandwidth has not been run at both ends of
+       the accepted codes.
    * - 19
      - Over 20 mismatch samples at tt (DC), the step from code 511 to 512 spreads by 2.35 LSB and goes backwards in 8
        samples. With the carries at 128, 256 and 768 counted too, 11 of 20 samples go backwards somewhere.
@@ -236,7 +249,9 @@ are those of ``signoff/pending``.
      - The five MSBs become 31 equal thermometer-decoded segments with larger units, and the reference node is held by a
        replica.
      - A project row of DAC monotonicity over 20 mismatch samples
-     - open: the revised DAC has the row dac_monotonic (dac bench), which no CI run has judged yet
+     - open: the revised DAC has the row dac_monotonic (dac bench). A run at tt was stopped after 8 of its 20 mismatch
+       samples, none of which stepped backwards (smallest carry step 0.17 LSB, schematic, note on DAC steps backwards
+       over mismatch). No CI run has judged the row over all 20 samples.
    * - 20
      - DNL and missing codes come from the crossing times of node pairs, which leave out the comparators' offsets and
        sampling instants. At ss 2 conversions read the wrong code, and over mismatch up to 19 of 26.
@@ -244,14 +259,16 @@ are those of ``signoff/pending``.
      - A comb of stops around each transition in one run of the ring, with the comparators read, gives each comparator's
        own transitions within 1 CPU-minute a sample.
      - tdc_dnl, tdc_missing and the confirm rows, on the converter
-     - open (barley:spec:tdc_confirm, barley:spec:tdc_confirm_mismatch, tdc-revision)
+     - open (barley:spec:tdc_confirm, barley:spec:tdc_confirm_mismatch, tdc-revision). The tdc bench now takes the
+       transitions from a comb of stops read at the comparators and confirms them by plain conversions at code centres
+       read from the banks. No CI run has judged the confirm rows with this method yet.
    * - 21
      - One stage of 4/8 µm drives twelve 6 µm tails and 48 precharge gates. sclk takes about 200 ps from 10 to 90% at
        tt and 270 ps at ss, which is eleven steps, so each comparator's threshold sets its own sampling instant.
      - DNL and missing codes over mismatch
      - A tapered clock tree with local drivers, 40 ps or less at every comparator.
      - The converter rows of row 20 at ss over mismatch
-     - open (barley:spec:tdc_confirm_mismatch, tdc-revision)
+     - open (barley:spec:tdc_confirm_mismatch, tdc-revision). ``sclk`` still comes from a two-inverter tree.
    * - 22
      - The decode takes the half from comparator 0 alone, on nodes 0 and 12, which also carry the enable devices and the
        counter taps. That pair crosses at the lowest common mode (0.71 V against 0.72 to 0.76 V at tt) and lags about
@@ -260,7 +277,8 @@ are those of ``signoff/pending``.
      - The same enable devices and loads on all six phase nodes, buffered counter taps, and the half decided by the
        first and last comparators together, with a flag when they disagree.
      - The confirm rows at ss over mismatch, and the transistor run's code check
-     - open (barley:spec:tdc_confirm, barley:spec:loop_code_check, tdc-revision)
+     - open (barley:spec:tdc_confirm, barley:spec:loop_code_check, tdc-revision). The transistor run of the last loop
+       bench runs did not finish at any corner, so the code check was not measured (note on the loop bench in two runs).
    * - 23
      - Strings of 0.8 kΩ have a time constant near 1.5 ps, far below what interpolation needs. Their cross current
        forced 28 µm inverters, 50 fF node capacitors, a supply header with 0.9 ns of start latency and 3.85 mA while
@@ -268,7 +286,8 @@ are those of ``signoff/pending``.
      - Power budget and start latency
      - Strings of 2.5 to 3.5 kΩ, with smaller inverters and capacitors.
      - The TDC's power at 3 ns intervals in the tdc bench, analog_power, and line_dnl on the extracted layout
-     - open (tdc-revision, layout, tdc_line:spec:line_dnl)
+     - open (tdc-revision, layout, tdc_line:spec:line_dnl). The configuration ``signoff/tdc_line.toml`` exists, and the
+       layout it needs does not.
    * - 24
      - The transistor TDC costs about 54 CPU-seconds a reference cycle in the loop (1181 devices, 714 of them in
        tdc_ctrl, and a step capped at T/50 for the whole cycle), so the settling run used a TDC stand-in. The
@@ -278,7 +297,7 @@ are those of ``signoff/pending``.
        banks can go, tdc_ctrl as a sequencer and a bit cell, and a step limit that follows the blocks on transistors. It
        runs on transistors in the settling run.
      - The loop bench's CPU figures and its settling run
-     - open (tdc-revision, loop-settling-tdc)
+     - open (tdc-revision, loop-settling-tdc). The settling run still has the TDC as a stand-in.
    * - 25
      - Every .sch carried a note that it was generated by a script under ``xschem/gen`` and was not to be edited, so the
        drawn schematic was not the source of the design.
@@ -294,14 +313,18 @@ are those of ``signoff/pending``.
      - No later part could land
      - The budget table of the plan, 200 CPU-minutes in all.
      - Each bench's CPU time and the CI wall time in the README
-     - open (ci-budget)
+     - open (ci-budget, tdc-bench-cpu, osc-bench-cpu, model-bench-cpu). The model bench's measurements take about 30
+       CPU-minutes at tt against the 7 planned (model bench note), and the loop bench's transistor runs did not finish
+       within the 60-minute bench time-out on a loaded machine (note on the loop bench in two runs).
    * - 27
      - With three cycles of latency and a factor of 0.565, Tc and Kdco both read 7% low raise the gain by 15.6% and the
        bandwidth to 2.5 to 2.6 MHz.
      - loop_bandwidth
      - A factor of 0.55, which gives 1.6 to 2.4 MHz and at most 1.7 dB with each estimate 7% off either way.
      - The model's bandwidth and peaking at every corner, and a logic bench case with the estimates 7% off
-     - open (logic-pipeline, model, logic-bench)
+     - open (barley:spec:loop_bandwidth, barley:spec:loop_peaking). The logic takes a factor of 0.52 for its four cycles
+       from capture to DAC. The logic bench's gains case with Tc and Kdco each 0.93, 1.00 and 1.07 times their value
+       passes at every corner (model). The model's bandwidth and peaking at N = 6.02 are missed (see row 12).
    * - 28
      - At 1.2 GHz, N moves 14% inside one band after the temperature has moved since calibration. A table slope 10% off
        leaves 1.4% of frequency error, the phase error peaks near 2 T and stays above Tc/4 for 16 cycles after the
@@ -309,7 +332,8 @@ are those of ``signoff/pending``.
      - relock
      - The move is scaled from the present code, c_new = (c_old + c0) × N_new / N_old - c0.
      - Model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
-     - waits for the sequencer and the model (sequencer, model, barley:spec:relock)
+     - open (barley:spec:relock). The sequencer's retune scales the code with c0 as planned. The model's relock row has
+       no value, because 5 of 18 steps do not relock (``make model``, tt).
    * - 29
      - A fastest band that reaches 1320 MHz at code 1023 gives 1181 MHz at code 700 with a linear 1.5:1 DAC. 1200 MHz
        then needs code 744, and calibration fails at the slow corner, where the jitter row is measured.
@@ -326,8 +350,7 @@ are those of ``signoff/pending``.
      - A regulated rail of about 1.5 V for the ring and DAC, or a share of the starving current in proportion to the
        supply.
      - The drift rows of row 15
-     - open: the revised bias takes a share of its current in proportion to the supply, judged by the rows of
-       row 15
+     - open: the revised bias takes a share of its current in proportion to the supply, judged by the rows of row 15.
    * - 31
      - Six benches at three corners, the flow, the faults (the DAC fault rerunning a 12-minute model bench at every
        corner) and a settling run of about 99 cycles come to about 270 CPU-minutes, 135 minutes on 2 cores.
@@ -337,7 +360,10 @@ are those of ``signoff/pending``.
        configuration's row runs without mismatch samples, which the TDC rows of the models configuration carry on the
        extracted line.
      - Each bench's CPU time in the README
-     - open (ci-budget). The configuration of kind analog (``signoff/tdc_line.toml``) has no mismatch samples.
+     - open (ci-budget, fault-dac-unit). The settling run stops after 20 conversions within Tc/16, at most 80, and the
+       model counts the detector's 64 cycles. The model has a short run of its bandwidth and relock cases for the DAC
+       fault, and ``tests/faults/dac_unit.patch`` exists, but no configuration runs that fault yet. The configuration of
+       kind analog (``signoff/tdc_line.toml``) has no mismatch samples.
    * - 32
      - The loop bench's stand-in took +50 ps where the TDC bench measures a start latency of about -0.9 ns, so on
        silicon the loop locks about 0.9 ns later. At 600 MHz with q = +1 the stop comes near 5.9 ns, and the phase word
@@ -346,5 +372,6 @@ are those of ``signoff/pending``.
      - The measured latency in every stand-in, a 600 MHz case in the model, and the phase word's path constrained with
        set_max_delay and set_min_delay in the flow.
      - The model's 600 MHz cold starts and the flow's timing rows
-     - waits for the model and the flow (model, flow). The loop bench's stand-in already takes the latency that the tdc
-       bench measures at its corner.
+     - open (flow). The loop bench's stand-in takes the latency that the tdc bench measures at its corner. The model's
+       cold starts at N = 6.02 and 6.99 lock and hold (``make model``, tt). The phase word's path is not yet
+       constrained, because the flow is not built.
