@@ -51,8 +51,7 @@ Control
 -------
 
 ``tdc_ctrl`` is built from its own transistors (see the note on the setup
-time of the control cell). The four schematics are written by
-``xschem/gen/tdc.py``, which holds every device size.
+time of the control cell).
 
 .. list-table::
    :header-rows: 1
