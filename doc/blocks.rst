@@ -44,20 +44,33 @@ into the diode-connected NMOS input of the DCO's mirrors.
 Bias
 ----
 
-``bias_core`` sources about 11 uA at tt into ``ibias``. The current falls with
-temperature and with supply by design, so that a fixed band and code of the DCO
-holds its frequency. It is not a reference for any other block.
+``bias_core`` sources ``ibias_dco`` into the DCO's reference diode, about
+11 uA at tt (design deck of the bias core alone, schematic). The current is the
+sum of a PTAT share, a share that falls with temperature and a share that falls
+as the supply rises. The three are set so that a fixed band and code of the DCO
+holds its frequency over supply and temperature. The current is not a reference
+for any other block.
 
 DCO
 ---
 
-``band4..band0`` chooses the number of bank units on each ring node, so band 0
-is the fastest and band 31 the slowest. ``dac9..dac0`` is the fine code, and
-the frequency rises with it. The five MSBs drive 31 equal segments and the five
-LSBs binary units, so the output is monotonic in the code. Calibration accepts
-a band only when its predicted code for the target lies within 320 to 700,
-which leaves DAC range above and below for drift. A new code takes effect
-within about 5 ns. ``ck`` rests low while ``en`` is low.
+The DCO is a single-ended ring of three current-starved inverters. It is
+built from three leaf cells: ``dco_ring`` (the stages, their band banks and the
+plate rail ``vmid``), ``dco_dac`` (the current DAC that sets the starve biases
+``vbp`` and ``vbn`` from ``ibias``) and ``dco_buf`` (the clock buffer that
+drives ``ck``).
+
+``band4..band0`` chooses the number of MIM bank units switched onto each ring
+node, so band 0 is the fastest and band 31 the slowest. The plate of a unit
+that is switched off is held at ``vmid``, about 0.47 of the supply, so it
+swings about mid-rail rather than above ``vdd``. ``dac9..dac0`` is the fine code,
+and the frequency rises with it. The five MSBs drive 31 thermometer-decoded
+segments of 32 units and the five LSBs binary units of 1 to 16. Every unit has
+its own cascode and steers its current either to the ring's bias or to a
+replica node, so its drain hardly moves when it switches. Calibration accepts a band only when its predicted code for the
+target lies within 320 to 700, which leaves DAC range above and below for
+drift. A code step settles with a time constant of about 2 ns at tt (model
+bench at tt, schematic). ``ck`` rests low while ``en`` is low.
 
 Divider
 -------
@@ -107,12 +120,25 @@ set when its stop arrives, so a missing stop reads as ``done = 0``.
 taken at the start edge, so the logic sets it for conversion ``n + 1`` right
 after edge ``n``.
 
+The state after power-up is undefined, so the first conversion after
+power-up must be discarded. A stop edge with no conversion running clears it.
+
+The tdc bench measures the converter as the logic reads it. Its transitions
+come from a comb of stop edges placed around each position in one run of the
+ring, with the comparators, stop tree and counters in place, so each
+comparator's own offset and sampling instant count. Step, DNL and missing
+codes are taken from these transitions. Plain conversions at the centres of
+chosen codes, read from the hold banks, must then give the codes that the
+transitions predict.
+
 Logic ports
 -----------
 
-The logic's top module is ``barley_core`` in ``rtl/``. In the transistor loop
-it runs in ngspice's ``d_cosim`` under Icarus, wrapped by
-``benches/cosim/pll_cosim.sv`` with one input vector and one output vector.
+The logic's top module is ``barley_core`` in ``rtl/``. In the loop bench it
+runs in ngspice's ``d_cosim`` under Icarus, wrapped by
+``benches/cosim/pll_cosim.sv`` with one input vector and one output vector. The
+logic bench and the real-number model run it under Verilator with the block
+models of ``model/``.
 
 .. list-table::
    :header-rows: 1
