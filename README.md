@@ -14,7 +14,8 @@ sequencer with the band search and the DAC gain and TDC period calibrations,
 the INL table, the cancellation of the MASH 1-1 phase error, the PI filter,
 the LMS trims of Tc and the dither gain, and the lock detector. Lock is taken
 after 64 cycles with the phase error within Tc/16. The DAC moves four
-reference cycles after a conversion is captured (doc/timing.rst).
+reference cycles after a conversion is captured (Logic timing, section Loop
+pipeline).
 
 ```
             +--------+ start  +----------------+ code  +-----------------------------+
@@ -41,7 +42,7 @@ reference cycles after a conversion is captured (doc/timing.rst).
 
 ## Results
 
-The figures below come from the CI run named under this heading.
+The figures come from the CI run named below.
 
 ## Closed loop
 
@@ -64,8 +65,8 @@ captured codes against the waveforms and the analog power. The stand-ins'
 fitted values are also written as a model parameter file, and the
 real-number model is run from the same presets and phase step for the
 comparison of settling times. The 64-cycle count of the lock detector is
-left to the model. `doc/notes/loop-two-runs.rst` gives the start sequence,
-the fits and the figures of each run.
+left to the model. The design note "Loop bench in two runs" gives the start
+sequence, the fits and the figures of each run.
 
 ## Tools
 
@@ -106,7 +107,7 @@ configuration fails or ends without a verdict.
 | `make test` | netlists, logic build and pytest tests only |
 | `make model` | the real-number model on `tests/cases/model/params_tt.json`, in `build/model` |
 | `make estimate` | Yosys synthesis onto sky130_fd_sc_hd and OpenSTA timing of the logic, in `build/estimate` |
-| `make crossings` | the div, tdc and reach benches at the four crossings of `doc/crossings.rst`, outside CI |
+| `make crossings` | the div, tdc and reach benches at the four crossings of the ranges (Crossings), outside CI |
 
 Every target installs the Python packages it needs.
 
