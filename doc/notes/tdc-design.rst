@@ -89,6 +89,26 @@ conversion into that bank runs and set by its load.
 The state after power-up is undefined, so the first conversion after power-up
 must be discarded. A stop edge with no conversion running clears it.
 
+The bench in CI
+---------------
+
+CI runs ``benches/tdc_crossing.py`` as the tdc bench, not the converter
+measurement described below. That bench takes the edges from the line's
+crossing times in one ring run and confirms them with conversions at code
+centres and across a wrap, at about 7 CPU-minutes a run. The converter
+measurement finds every edge from plain conversions read at the comparators,
+which is what the step, DNL and missing-code rows should judge, but it costs
+16 to 20 CPU-minutes a run, and the tdc bench runs 23 times (three corners and
+20 mismatch samples at ss), so CI would exceed its time limit. The converter
+measurement stays in ``benches/tdc.py``: the model bench calls its
+``converter()`` for the 24 transitions of the model's TDC, the loop bench
+calls its ``quick()`` for the stand-in's step, latency and dither step, and
+``python3 benches/tdc.py`` runs it alone with signoff's header and netlist. The
+rows tdc_confirm and tdc_confirm_mismatch therefore still judge the
+conversions against the crossing times, and both miss at ss as before (pending
+list). The TDC revision, with fewer devices, must bring the converter
+measurement within the budget so that CI can judge the converter.
+
 Results
 -------
 

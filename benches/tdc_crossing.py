@@ -1,0 +1,349 @@
+import os
+import resource
+import subprocess
+import sys
+import time as clock
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from meas import tdc_crossing as meas  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
+                     'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
+
+# A source edge of 50 ps let the steps after one corner add up to the next corner
+# within rounding, and ngspice then failed with a time step too small.
+EDGE = 45e-12
+TIME_STEP = '5p'
+MAX_STEP = '20p'
+WARM_STOP = 0.2e-9
+GAP = 3.0e-9
+FIRST_START = WARM_STOP + GAP
+MARGIN = 0.25e-9
+DITHER_STOP = 1.6e-9
+CROSSING_STOP = 3.0e-9
+APERTURE_OFFSETS = (0.0, 8e-12, 16e-12)
+LAP = 1
+DITHER_WORD = 7
+OUTPUT_LOAD = '2f'
+
+FINE = ['fine%d' % k for k in range(11, -1, -1)]
+COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
+COARSE_B = ['coarse_b%d' % k for k in range(4, -1, -1)]
+OUTPUTS = FINE + COARSE_A + COARSE_B + ['done']
+NODES = ['xdut.node%d' % k for k in range(24)]
+PROBES = ['start', 'stop', 'xdut.sclk', 'xdut.en', 'xdut.clear'] + OUTPUTS + NODES
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def pwl(edges, vdd, level=0):
+    points = [(0.0, level)]
+    for at, new in sorted(edges):
+        if at < points[-1][0] + EDGE:
+            raise ValueError('edges closer than %g s' % EDGE)
+        points.append((at, level))
+        points.append((at + EDGE, new))
+        level = new
+    points.append((1e-6, level))
+    return ' '.join('%.6fn %g' % (at * 1e9, vdd if value else 0) for at, value in points)
+
+
+def alter(source, edges, vdd, level=0):
+    return 'alter @%s[pwl] = [ %s ]' % (source, pwl(edges, vdd, level))
+
+
+def standard_cell(name):
+    lines, inside = [], False
+    with open(CELLS) as handle:
+        for line in handle:
+            if line.startswith('.subckt %s ' % name):
+                inside = True
+            if inside:
+                lines.append(line.rstrip('\n'))
+                if line.startswith('.ends'):
+                    return lines
+    raise SimulationFailed('%s not found in %s' % (name, CELLS))
+
+
+def deck(header, netlist):
+    lines = ['* tdc bench',
+             '.include %s' % header,
+             '.include %s' % netlist,
+             '.include %s' % os.path.join(ROOT, 'spice/tdc.spice')]
+    lines += standard_cell('sky130_fd_sc_hd__buf_2')
+    lines += ['.option method=trap klu',
+              'vtdc vdd 0 {vdd}',
+              'vbuf vdb 0 {vdd}',
+              'vss vss 0 0']
+    inputs = [('vst', 'st_in'), ('vsp', 'sp_in'), ('vbk', 'bk_in'), ('vd2', 'd2_in'), ('vd1', 'd1_in'),
+              ('vd0', 'd0_in')]
+    for source, net in inputs:
+        lines.append('%s %s 0 pwl(0 0 1n 0)' % (source, net))
+    lines += ['xref vdb vss st_in start ref_buf',
+              'xsp sp_in vss vss vdb vdb stop sky130_fd_sc_hd__buf_2',
+              'xbk bk_in vss vss vdb vdb bank sky130_fd_sc_hd__buf_2',
+              'xd2 d2_in vss vss vdb vdb dith2 sky130_fd_sc_hd__buf_2',
+              'xd1 d1_in vss vss vdb vdb dith1 sky130_fd_sc_hd__buf_2',
+              'xd0 d0_in vss vss vdb vdb dith0 sky130_fd_sc_hd__buf_2',
+              'xdut vdd vss start stop dith2 dith1 dith0 bank %s tdc' % ' '.join(OUTPUTS)]
+
+    # logic inputs as the next stage
+    for name in OUTPUTS:
+        lines.append('cl_%s %s 0 %s' % (name, name, OUTPUT_LOAD))
+    lines.append('.end')
+    return '\n'.join(lines) + '\n'
+
+
+class Spice:
+    def __init__(self, path, workdir):
+        self.process = subprocess.Popen(['ngspice', '-p', path], cwd=workdir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.marks = 0
+        self.log = []
+        self.run('set num_threads=1')
+
+    def run(self, *commands):
+        self.marks += 1
+        mark = 'bench_mark_%d' % self.marks
+        self.process.stdin.write('\n'.join(commands + ('echo %s' % mark,)) + '\n')
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            text.append(line)
+        else:
+            raise SimulationFailed('ngspice ended early:\n' + ''.join(text[-20:]))
+        self.log += text
+        bad = [line for line in text if 'rror' in line or 'aborted' in line or 'too small' in line]
+        if bad:
+            raise SimulationFailed(''.join(bad[:10]))
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write('quit\n')
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait(timeout=60)
+
+
+def transient(spice, stop, path, vdd):
+    spice.run('tran %s %.6fn 0 %s' % (TIME_STEP, stop * 1e9, MAX_STEP),
+              'wrdata %s %s i(vtdc)' % (path, ' '.join('v(%s)' % name for name in PROBES)))
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * (len(PROBES) + 1) or data.shape[0] < 100:
+        raise SimulationFailed('%s: unexpected shape %s' % (path, data.shape))
+    wave = {'time': data[:, 0]}
+    for k, name in enumerate(PROBES + ['supply']):
+        wave[name] = data[:, 2 * k + 1]
+    if data[-1, 0] < 0.99 * stop:
+        raise SimulationFailed('%s ends at %.4g s' % (path, data[-1, 0]))
+    wave['vdd'] = vdd
+    return wave
+
+
+def edge_after(wave, name, after, direction=1):
+    found = meas.crossings(wave['time'], wave[name] - wave['vdd'] / 2, direction)
+    found = found[found > after]
+    if len(found) == 0:
+        raise SimulationFailed('no edge on %s after %.4g s' % (name, after))
+    return found[0]
+
+
+def read_code(wave, at):
+    index = int(np.searchsorted(wave['time'], at))
+    bits = {name: int(wave[name][index] > wave['vdd'] / 2) for name in OUTPUTS}
+    fine = [bits['fine%d' % k] for k in range(12)]
+    coarse_a = sum(bits['coarse_a%d' % k] << k for k in range(5))
+    coarse_b = sum(bits['coarse_b%d' % k] << k for k in range(5))
+    return meas.decode(fine, coarse_a, coarse_b), meas.is_thermometer(fine), bits['done']
+
+
+def pairs(wave):
+    return [wave['xdut.node%d' % k] - wave['xdut.node%d' % (k + 12)] for k in range(12)]
+
+
+def schedule(intervals, gap):
+    """Source edges for conversions of the given intervals, one every interval plus gap."""
+    start, stop, bank, spans = [], [(WARM_STOP, 1), (WARM_STOP + 0.5e-9, 0)], [], []
+    at = FIRST_START
+    for index, interval in enumerate(intervals):
+        start += [(at, 1), (at + interval + 0.3e-9, 0)]
+        stop += [(at + interval, 1), (at + interval + 1e-9, 0)]
+        bank.append((at + 0.3e-9, (index + 1) % 2))
+        spans.append((at, at + interval + gap))
+        at += interval + gap
+    return start, stop, bank, spans
+
+
+def dither_edges(words, spans):
+    """Dither bits set before each start and held to 0.5 ns after it."""
+    bits = []
+    for bit in (2, 1, 0):
+        level = (words[0] >> bit) & 1
+        edges = []
+        for index in range(1, len(words)):
+            new = (words[index] >> bit) & 1
+            if new != level:
+                edges.append((spans[index - 1][0] + 0.5e-9, new))
+                level = new
+        bits.append((edges, (words[0] >> bit) & 1))
+    return bits
+
+
+def run_schedule(spice, path, vdd, intervals, gap, words):
+    start, stop, bank, spans = schedule(intervals, gap)
+    commands = [alter('vst', start, vdd), alter('vsp', stop, vdd), alter('vbk', bank, vdd)]
+    for source, (edges, level) in zip(('vd2', 'vd1', 'vd0'), dither_edges(words, spans)):
+        commands.append(alter(source, edges, vdd, level))
+    spice.run(*commands)
+    return transient(spice, spans[-1][1], path, vdd), spans
+
+
+def conversion(wave, span, interval):
+    """Port edges, ring start and code of the conversion started at span[0]."""
+    at, end = span
+    port_start = edge_after(wave, 'start', at - 0.1e-9)
+    port_stop = edge_after(wave, 'stop', at + interval - 0.1e-9)
+    enable = edge_after(wave, 'xdut.en', port_start)
+    inside = wave['time'] <= end
+    window = {name: wave[name][inside] for name in ['time'] + NODES}
+    laps = meas.lap_starts(window['time'], pairs(window), enable)
+    if len(laps) == 0:
+        raise SimulationFailed('ring did not start after %.4g s' % enable)
+    code, clean, done = read_code(wave, end - 0.1e-9)
+    return dict(at=at, stop=at + interval, port_start=port_start, port_stop=port_stop, enable=enable,
+                laps=laps, wave=window, code=code, clean=clean, done=done,
+                sclk=edge_after(wave, 'xdut.sclk', port_stop),
+                cleared=edge_after(wave, 'xdut.clear', port_stop, -1))
+
+
+def characterise(spice, workdir, vdd):
+    intervals = [DITHER_STOP] + [CROSSING_STOP + offset for offset in APERTURE_OFFSETS]
+    words = [DITHER_WORD] + [0] * len(APERTURE_OFFSETS)
+    wave, spans = run_schedule(spice, os.path.join(workdir, 'tdc_crossing.txt'), vdd, intervals, GAP, words)
+    runs = [conversion(wave, span, interval) for span, interval in zip(spans, intervals)]
+    crossing = runs[1]
+
+    # transitions from the line's crossings with everything in place
+    edges = meas.transitions(crossing['wave']['time'], pairs(crossing['wave']), LAP, crossing['enable'])
+    step, dnl, missing = meas.linearity(edges)
+    ring = step * meas.POSITIONS
+
+    # The comparators sample several codes after sclk, so the sampling instant is
+    # bounded by the codes that the crossing runs read, their stops a fraction of a code apart.
+    windows = []
+    for run in runs[1:]:
+        if not run['clean'] or not run['done']:
+            raise SimulationFailed('crossing run read code %d clean %d done %d'
+                                   % (run['code'], run['clean'], run['done']))
+        low, high = meas.code_window(run['wave']['time'], pairs(run['wave']), run['code'], run['enable'], ring)
+        windows.append((low - run['stop'], high - run['stop']))
+    low, high = meas.intersect(windows)
+    sample_delay = 0.5 * (low + high)
+
+    first = [run['laps'][0] - run['port_start'] for run in runs]
+    latency = ((crossing['stop'] + sample_delay - crossing['port_stop']) - first[1]) / step
+    settle = max(run['cleared'] - run['stop'] for run in runs)
+    return dict(step=step, dnl=dnl, missing=missing, edges=edges - crossing['at'],
+                sample_delay=sample_delay, sample_window=high - low,
+                aperture=crossing['stop'] + sample_delay - crossing['sclk'],
+                dither_step=(first[0] - first[1]) / DITHER_WORD, latency=latency, settle=settle)
+
+
+def confirm(spice, workdir, vdd, found):
+    targets = list(meas.centres(found['edges'])) + [found['edges'][-1] + found['step'] / 2]
+    expected = [meas.POSITIONS * LAP + p for p in range(meas.POSITIONS)] + [meas.POSITIONS * (LAP + 1)]
+    intervals = [target - found['sample_delay'] for target in targets]
+    gap = found['settle'] + MARGIN
+
+    # The first conversion of a transient starts the ring a few ps late, so a
+    # conversion like the crossing runs' first one leads and is not checked.
+    wave, spans = run_schedule(spice, os.path.join(workdir, 'tdc_confirm.txt'), vdd, [DITHER_STOP] + intervals,
+                               gap, [0] * (len(intervals) + 1))
+    spans = spans[1:]
+    errors = 0
+    for (at, end), want in zip(spans, expected):
+        code, clean, done = read_code(wave, end - 0.1e-9)
+        if code != want or not clean or not done:
+            errors += 1
+            print('confirm: expected %d, read %d clean %d done %d' % (want, code, clean, done),
+                  file=sys.stderr)
+
+    # energy of one conversion, with the idle floor spread over 10 ns
+    time, current = wave['time'], -wave['supply']
+    energies, idles = [], []
+    for begin, end in spans:
+        inside = (time >= begin) & (time <= end)
+        chunk, span = current[inside], time[inside]
+        energies.append(vdd * float(np.sum(0.5 * (chunk[1:] + chunk[:-1]) * np.diff(span))))
+        tail = (time >= end - 0.2e-9) & (time <= end)
+        idles.append(vdd * np.mean(current[tail]))
+    idle = float(np.median(idles))
+    cycle = float(np.median([end - begin for begin, end in spans]))
+    power = (float(np.median(energies)) + idle * (10e-9 - cycle)) / 10e-9
+    return errors, power
+
+
+def session(run_dir, header, netlist):
+    os.makedirs(run_dir, exist_ok=True)
+    vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
+    path = os.path.join(run_dir, 'tdc.sp')
+    with open(path, 'w') as handle:
+        handle.write(deck(header, netlist))
+    return Spice(path, run_dir), vdd
+
+
+def tdc_step(run_dir, header, netlist):
+    spice, vdd = session(run_dir, header, netlist)
+    try:
+        found = characterise(spice, run_dir, vdd)
+    finally:
+        spice.close()
+    return dict(step_ps=found['step'] * 1e12, ring_period_ps=found['step'] * 24e12,
+                dither_step_ps=found['dither_step'] * 1e12, latency_codes=found['latency'])
+
+
+def main():
+    began = clock.process_time()
+    run_dir = os.environ.get('SIGNOFF_DIR', os.getcwd())
+    header = os.environ['SIGNOFF_HEADER']
+    netlist = os.environ['SIGNOFF_NETLIST']
+    spice, vdd = session(run_dir, header, netlist)
+    try:
+        found = characterise(spice, run_dir, vdd)
+        print('sampling instant %.1f ps after sclk, window %.1f ps, settle %.2f ns'
+              % (found['aperture'] * 1e12, found['sample_window'] * 1e12, found['settle'] * 1e9), file=sys.stderr)
+        errors, power = confirm(spice, run_dir, vdd, found)
+    finally:
+        spice.close()
+        with open(os.path.join(run_dir, 'tdc_spice.log'), 'w') as handle:
+            handle.write(''.join(spice.log))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = dict(step_ps=found['step'] * 1e12,
+                   dnl_lsb=meas.worst(found['dnl']),
+                   missing_codes=found['missing'],
+                   dither_step_ps=found['dither_step'] * 1e12,
+                   ring_period_ps=found['step'] * 24e12,
+                   latency_codes=found['latency'],
+                   confirm_errors=errors,
+                   tdc_power_mw=power * 1e3,
+                   cpu_s=children.ru_utime + children.ru_stime + clock.process_time() - began)
+    print('dnl by code: ' + ' '.join('%.3f' % value for value in found['dnl']), file=sys.stderr)
+    for name, value in figures.items():
+        print('%s = %.6g' % (name, value))
+
+
+if __name__ == '__main__':
+    try:
+        main()
+    except (SimulationFailed, ValueError, OSError, KeyError) as error:
+        print('tdc bench failed: %s' % error, file=sys.stderr)
+        sys.exit(1)
