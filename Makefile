@@ -7,6 +7,8 @@ PYTHON ?= python3
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# twice the cores, so the long loop, model and osc runs start before the queue of TDC samples drains
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 2 )))
 
 .PHONY: all setup tools netlist rtl estimate test loop model check clean crossings
 
@@ -70,7 +72,7 @@ check: test
 	@mkdir -p build/check; status=0; \
 	for config in $(CONFIGS); do \
 	  log=build/check/$$(basename $$config .toml).log; \
-	  { signoff run $$config; echo "signoff exit $$?"; } 2>&1 | tee $$log; \
+	  { signoff run -j $(SIGNOFF_JOBS) $$config; echo "signoff exit $$?"; } 2>&1 | tee $$log; \
 	  verdict=$$(tail -n 2 $$log | head -n 1); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) grep -qx 'signoff exit 0' $$log || status=1 ;; \
