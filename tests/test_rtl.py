@@ -21,7 +21,8 @@ def compile_bench(folder, top, sources):
     assert RTL, "no rtl sources"
     image = folder / f"{top}.vvp"
     result = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, RTL), *map(str, sources)],
+        ["iverilog", "-g2012", "-I", str(BENCHES), "-s", top, "-o", str(image), *map(str, RTL),
+         *map(str, sources)],
         capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return image
@@ -57,6 +58,7 @@ def test_sequence_bench(tmp_path, top):
 def test_sequence_bench_in_verilator(tmp_path):
     build = subprocess.run(
         ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         f"-I{BENCHES}",
          "--top-module", "sequencer_tb", "--Mdir", str(tmp_path / "obj"), "-o", "sequencer",
          *map(str, RTL), str(BENCHES / "models.sv"), str(BENCHES / "sequencer_tb.sv")],
         capture_output=True, text=True, timeout=900)

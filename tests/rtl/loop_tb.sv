@@ -6,10 +6,6 @@ module loop_tb;
     localparam real    F_TARGET_HZ    = 1199.0e6;
     localparam real    KDCO_HZ        = 230.0e3;
     localparam real    LOCK_CODE      = 505.3;
-    localparam real    STEP_PS        = 20.0;
-    localparam real    LATENCY_PS     = 50.0;
-    localparam real    DITHER_STEP_PS = 5.0;
-    localparam real    RETIME_PS      = 80.0;
     localparam real    N_NOMINAL      = 11.0 + 64881.0 / 65536.0;
     localparam real    FIRST_REF_PS   = 5000.0;
     localparam real    PERIOD_PS      = 1.0e12 / F_TARGET_HZ;
@@ -38,6 +34,8 @@ module loop_tb;
 
     assign {band, dac, mod, dith, bank, lock} = dout;
 
+    `include "stand_ins.svh"
+
     dco_model #(
         .F_BAND_HZ    (F_TARGET_HZ - LOCK_CODE * KDCO_HZ),
         .KDCO_HZ      (KDCO_HZ),
@@ -45,29 +43,6 @@ module loop_tb;
     ) dco (
         .dac(dac),
         .ck (ck)
-    );
-
-    divider_model #(
-        .RETIME_PS(RETIME_PS)
-    ) divider (
-        .ck (ck),
-        .mod(mod),
-        .div(div)
-    );
-
-    tdc_model #(
-        .STEP_PS       (STEP_PS),
-        .LATENCY_PS    (LATENCY_PS),
-        .DITHER_STEP_PS(DITHER_STEP_PS)
-    ) tdc (
-        .start   (clk_ref),
-        .stop    (div),
-        .dith    (dith),
-        .bank    (bank),
-        .fine    (fine),
-        .coarse_a(coarse_a),
-        .coarse_b(coarse_b),
-        .done    (done)
     );
 
     initial begin
@@ -161,16 +136,7 @@ module loop_tb;
         cycle = cycle + 1;
     end
 
-    integer passed = 0;
-    integer failed = 0;
-
-    task automatic check(input string name, input logic ok);
-        if (ok)
-            passed = passed + 1;
-        else
-            failed = failed + 1;
-        $display("%s %s", ok ? "pass" : "FAIL", name);
-    endtask
+    `include "checks.svh"
 
     initial begin : finish
         real worst;
