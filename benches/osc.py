@@ -172,7 +172,7 @@ def frequencies(run_dir, tag, header, netlist, runs, process):
     """Frequency in MHz and power in mW of every band of static runs, by (band, code, vdd, temp)."""
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(simulate, os.path.join(run_dir, f'{tag}{worker}'), header, netlist,
-                            runs[worker::WORKERS]) for worker in range(WORKERS)]
+                            runs[worker::WORKERS]) for worker in range(min(WORKERS, len(runs)))]
         edges = {}
         for job in jobs:
             edges.update(job.result())

@@ -361,3 +361,21 @@ def test_mean_between():
         osc.mean_between(time, current, 3e-9, 1e-9)
     with pytest.raises(ValueError):
         osc.mean_between(time, current, 1e-9, 5e-9)
+
+
+def test_single_point_starts_no_empty_simulation(monkeypatch, tmp_path):
+    import osc as bench
+
+    groups = []
+
+    def fake(prefix, header, netlist, runs):
+        groups.append(len(runs))
+        period = 1.0 / (1e9)
+        edges = np.arange(0, (bench.START + bench.SKIP + bench.PERIODS + 4) * period, period)
+        return {(run.name, band): (edges, 1.0) for run in runs for band in run.bands}
+
+    monkeypatch.setattr(bench, 'simulate', fake)
+    runs = bench.static_runs([(15, 512)], 1.8, 27.0, 'tt')
+    result = bench.frequencies(str(tmp_path), 'one', 'header', 'netlist', runs, 'tt')
+    assert groups and min(groups) > 0
+    assert result[15, 512, 1.8, 27.0][0] == pytest.approx(1000.0, rel=1e-3)
