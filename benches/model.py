@@ -144,15 +144,16 @@ def table_runs(folder, header, netlist, corner, points, results, tag, wide=False
         found = osc.simulate(os.path.join(folder, tag + attempt), header, netlist, runs)
         short = []
         for run in runs:
-            point = (run.band, run.start)
+            band = run.bands[0]
+            point = (band, run.start)
             try:
-                results[point] = osc.meas.edges_mhz(found[run.name][0], osc.SKIP, osc.PERIODS)
+                results[point] = osc.meas.edges_mhz(found[run.name, band][0], osc.SKIP, osc.PERIODS)
             except osc.meas.TooFewEdges:
                 short.append(run._replace(stop=3 * run.stop))
         if not short:
             return
         runs = short
-    raise BenchError(f'{tag}: too few edges at {[(run.band, run.start) for run in runs]}')
+    raise BenchError(f'{tag}: too few edges at {[(run.bands[0], run.start) for run in runs]}')
 
 
 def dco_table(folder, header, netlist, corner):

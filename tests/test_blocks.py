@@ -299,3 +299,22 @@ def test_kick_pulses_carry_the_charge_and_spread_over_the_period():
     fields = [float(value) for value in model.kick_pwl(times[:1], 1e-15).split()]
     time, current = np.array(fields[0::2]), np.array(fields[1::2])
     assert float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time))) == pytest.approx(1e-15, rel=1e-9)
+
+
+def test_table_runs_read_the_oscillator_bench_by_band(monkeypatch, tmp_path):
+    import numpy
+    import model as bench
+
+    def fake(prefix, header, netlist, runs, probe=()):
+        found = {}
+        for run in runs:
+            period = 1e-6 / (500.0 + run.start)
+            edges = numpy.arange(0, (bench.osc.START + bench.osc.SKIP + bench.osc.PERIODS + 4) * period, period)
+            found[run.name, run.bands[0]] = (edges, 1.0)
+        return found
+
+    monkeypatch.setattr(bench.osc, 'simulate', fake)
+    results = {}
+    bench.table_runs(str(tmp_path), 'header', 'netlist', (1.8, 27.0, 'tt'), [(3, 100), (3, 700)], results, 'case')
+    assert results[3, 100] == pytest.approx(600.0, rel=1e-3)
+    assert results[3, 700] == pytest.approx(1200.0, rel=1e-3)
