@@ -42,13 +42,49 @@ pipeline).
 
 ## Results
 
-The figures come from the CI run named below.
+No whole CI run of this tree has been made yet: its benches together take
+far more than the 200 CPU-minutes that CI may use (CPU below), and the first
+whole run is the one that lands it. The figures below come from single-bench
+runs of this tree with `signoff sim` (schematic), each named in the last
+column, and from the last whole CI run of the previous tree where a block's
+netlists are unchanged (TDC and divider). Model figures come from the
+real-number model; every jitter figure is an estimate from simulated
+sensitivities and device noise.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+OSC_ROWS
+| TDC step (ps) | at most 35 | 17.58 | 22.57 | 13.25 | tdc bench (crossing times), tt this tree, ss and ff previous tree |
+| TDC DNL before trim (LSB) | under 1 | 0.30 | 0.30 (0.32 worst of 20 mismatch samples) | 0.33 | same |
+| TDC missing codes | 0 | 0 | 0 (20 samples) | 0 | same |
+| TDC conversions off the crossing times | 0 | 0 | 2 (up to 19 over the samples) | 0 | same (missed at ss) |
+| DAC backward steps, 20 mismatch samples | 0 | 0 | | | dac bench, tt, this tree |
+| divider count errors | 0 | 0 | 0 | 0 | div bench, previous tree |
+| loop holds 20 conversions within Tc/16 | at least 1 | 1 (from conversion 26) | 1 (from 13) | bench stopped | loop bench, settling run (DCO, divider and TDC stand-ins) |
+| phase error over those 20 conversions (% of T) | at most 10 | 5.65 | 6.28 | bench stopped | same |
+| divider count error in the settling run | 0 | 0 | 0 | bench stopped | same |
+LOOP_TT_ROWS
+| bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.66 (2.32 at N = 6.02) | no lock in the bandwidth case | 1.85 | model on a parameter file (tt: the model bench's tt file of an earlier DCO revision; ss, ff: fitted stand-in files of the logic bench) |
+| peaking (dB) | at most 2 | 0.97 | none | 0.85 | same |
+| jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 | 12.47 (DCO 8.73, DAC 3.55, DAC code step 3.06, TDC 1.20, cancellation 0.03) | | | same, tt |
+| worst fractional spur (dBc) | at most -35 | none (a case did not settle) | | | same, tt |
+| relock after a fraction step (us) | at most 5 | none | 5.9 | 5.05 | same |
+| logic bench failures | 0 | 1 | | | logic bench (model and RTL) |
+| calibration failure flagged | 1 | 1 | | | same |
+| outputs unknown after reset | 0 | 0 | | | Icarus reset test |
+
+At ff the loop bench stopped in its prerun (2 divided edges and 33 DCO edges
+in the prerun's window), so no loop figure exists there yet. The model bench,
+which measures the blocks at its corner for the model, was not run to its end
+on the merged tree (its runs ended with an error in its DCO table that is now
+mended), so the model figures above come from the stored parameter files
+named in the table, not from this tree's own block measurements.
 
 ## Closed loop
 
-The whole loop on transistors costs about 54 CPU-s a reference cycle, almost
-all of it in the TDC (a 12-cycle development run of the loop bench at tt,
-schematic, with the DCO as a stand-in). The loop bench therefore makes two
+A reference cycle with every analog block on transistors costs 50 to 90
+CPU-s, most of it in the TDC (loop bench note on its CPU time).
+The loop bench therefore makes two
 runs at every corner, as the specification allows where the whole run takes
 over 30 minutes. Both run the logic in `d_cosim` from the register presets
 of `benches/meas/presets.py`, at N = 11.99 with a phase error of a quarter
@@ -113,18 +149,26 @@ Every target installs the Python packages it needs.
 
 ## CPU
 
-| Bench | Runs in CI | CPU a run |
-|---|---|---|
-| loop | see below | see below |
-| model | see below | see below |
-| osc | see below | see below |
-| dac | see below | see below |
-| tdc | see below | see below |
-| div | see below | see below |
-| logic | see below | see below |
-| logic fault (`tests/faults/logic_sign.patch`) | see below | see below |
+CPU a run as measured in single runs of the benches on this machine, most of
+them on a loaded machine (so somewhat high). CI runs `signoff run` with twice
+the cores as jobs, so that the long loop, model and osc runs start before
+the queue of TDC samples drains.
 
-The runs and CPU seconds are those of the CI run named under Results.
+| Bench | Runs in CI | CPU a run | Source of the figure |
+|---|---|---|---|
+| loop | 3 | about 35 to 45 min (settling run 6 to 8 min, transistor run 15 to 25 min) | loop bench notes, runs at tt and ss |
+| model | 3 | about 45 min (block measurements about 30, TDC converter about 15, model 2) | model bench note on its CPU time, tt |
+| osc | 3 | about 47 min | osc bench note on its CPU time, tt |
+| dac | 20 | 0.5 to 5 min | dac bench, 20 samples at tt |
+| tdc | 23 | about 6 min | tdc bench at tt, 358 CPU-s |
+| div | 3 | about 5 min | crossing runs of the div bench |
+| logic | 1 | about 2 min | logic bench |
+| logic fault (`tests/faults/logic_sign.patch`) | 1 | about 3 min | logic bench on the patched copy |
+
+That is about 600 CPU-minutes in all, three times the 200 that would let CI
+pass on a 2-core machine (pending row ci-budget). The TDC converter
+measurement (about 17 CPU-minutes a run) is kept out of the tdc bench for
+that reason (TDC design note, section The bench in CI).
 
 ## Layout
 
