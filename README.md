@@ -73,8 +73,9 @@ LOOP_TT_ROWS
 | calibration failure flagged | 1 | 1 | | | same |
 | outputs unknown after reset | 0 | 0 | | | Icarus reset test |
 
-At ff the loop bench stopped in its prerun (2 divided edges and 33 DCO edges
-in the prerun's window), so no loop figure exists there yet. The model bench,
+At ff the loop bench stopped in its prerun, whose window holds only two
+divided edges there (design note "Prerun window at ff"), so no loop figure
+exists there yet. The model bench,
 which measures the blocks at its corner for the model, was not run to its end
 on the merged tree (its runs ended with an error in its DCO table that is now
 mended), so the model figures above come from the stored parameter files
