@@ -176,7 +176,7 @@ are those of ``signoff/pending``.
      - Three cycles from capture to DAC, one product P = Gp sat(e) with Gi = Gp/64 taken as P shifted right by 6, and
        Gp = 0.55 × 2π × 2 MHz / (Tc × Kdco) as set in row 27.
      - Model rows loop_bandwidth and loop_peaking at every corner, and a logic bench case on the gains of three corners
-     - open (barley:spec:loop_bandwidth, barley:spec:loop_peaking). The RTL has the single product, four cycles from
+     - open (barley:spec:loop_*). The RTL has the single product, four cycles from
        capture to DAC, a factor of 0.52 and Gi = Gp/128 (Logic timing, Filter gains). The logic bench's gains case
        passes 21 of 21 at each corner (model). ``make model`` on the tt example file, after the gain multiply
        was given the measured Tc, gives 1.75 MHz and 0.94 dB at the worse of N = 11.99 and 6.02 (model).
@@ -313,7 +313,7 @@ are those of ``signoff/pending``.
      - No later part could land
      - The budget table of the plan, 200 CPU-minutes in all.
      - Each bench's CPU time and the CI wall time in the README
-     - open (ci-budget, tdc-bench-cpu, osc-bench-cpu, model-bench-cpu). The model bench's measurements take about 30
+     - open (ci-budget, tdc-converter-in-ci, osc-bench-cpu, model-bench-cpu). The model bench's measurements take about 30
        CPU-minutes at tt against the 7 planned (model bench note), and the loop bench's transistor runs did not finish
        within the 60-minute bench time-out on a loaded machine (note on the loop bench in two runs).
    * - 27
@@ -322,9 +322,10 @@ are those of ``signoff/pending``.
      - loop_bandwidth
      - A factor of 0.55, which gives 1.6 to 2.4 MHz and at most 1.7 dB with each estimate 7% off either way.
      - The model's bandwidth and peaking at every corner, and a logic bench case with the estimates 7% off
-     - open (barley:spec:loop_bandwidth, barley:spec:loop_peaking). The logic takes a factor of 0.52 for its four cycles
+     - open (barley:spec:loop_*). The logic takes a factor of 0.52 for its four cycles
        from capture to DAC. The logic bench's gains case with Tc and Kdco each 0.93, 1.00 and 1.07 times their value
-       passes at every corner (model). The model's bandwidth and peaking at N = 6.02 are missed (see row 12).
+       passes at every corner (model). The model's bandwidth and peaking are met at tt (see row 12) and not yet shown
+       at ss (barley:spec:loop_*).
    * - 28
      - At 1.2 GHz, N moves 14% inside one band after the temperature has moved since calibration. A table slope 10% off
        leaves 1.4% of frequency error, the phase error peaks near 2 T and stays above Tc/4 for 16 cycles after the
