@@ -72,7 +72,11 @@ sensitivities and device noise.
 | loop holds 20 conversions within Tc/16 | at least 1 | 1 (from conversion 26) | 1 (from 13) | bench stopped | loop bench, settling run (DCO, divider and TDC stand-ins) |
 | phase error over those 20 conversions (% of T) | at most 10 | 5.65 | 6.28 | bench stopped | same |
 | divider count error in the settling run | 0 | 0 | 0 | bench stopped | same |
-LOOP_TT_ROWS
+| transistor run: correction of the right sign | 1 | 1 | 1 | bench stopped | loop bench, transistor run (every analog block on transistors) |
+| transistor run: cycles counted less the modulus words | 0 | 0 | 0 | bench stopped | same |
+| transistor run: captured codes off the waveforms | 0 | 0 | 0 | bench stopped | same |
+| analog power at 1.2 GHz (mW) | at most 14 | 4.97 | 4.20 | bench stopped | same |
+| model against the settling run, settling time (%) | at most 20 | 28.6 (missed) | 0.67 | bench stopped | loop bench, model run on the settling run's presets and phase step |
 | bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.66 (2.32 at N = 6.02) | no lock in the bandwidth case | 1.85 | model on a parameter file (tt: the model bench's tt file of an earlier DCO revision; ss, ff: fitted stand-in files of the logic bench) |
 | peaking (dB) | at most 2 | 0.97 | none | 0.85 | same |
 | jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 | 12.47 (DCO 8.73, DAC 3.55, DAC code step 3.06, TDC 1.20, cancellation 0.03) | | | same, tt |
@@ -166,9 +170,9 @@ the queue of TDC samples drains.
 
 | Bench | Runs in CI | CPU a run | Source of the figure |
 |---|---|---|---|
-| loop | 3 | about 35 to 45 min (settling run 6 to 8 min, transistor run 15 to 25 min) | loop bench notes, runs at tt and ss |
+| loop | 3 | about 52 min (blocks 14, settling run 6, transistor run 31) | loop bench at ss, 3094 CPU-s |
 | model | 3 | about 45 min (block measurements about 30, TDC converter about 15, model 2) | model bench note on its CPU time, tt |
-| osc | 3 | about 47 min | osc bench note on its CPU time, tt |
+| osc | 3 | about 52 min | osc bench at ff, 3095 CPU-s |
 | dac | 20 | 0.5 to 5 min | dac bench, 20 samples at tt |
 | tdc | 23 | about 6 min | tdc bench at tt, 358 CPU-s |
 | div | 3 | about 5 min | crossing runs of the div bench |
