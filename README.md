@@ -53,16 +53,16 @@ sensitivities and device noise.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (MHz) | at most 600 | 217.1 | SS_LOW | 314.8 | osc bench |
-| highest frequency, fastest band (MHz) | at least 1200 | 1903.7 | SS_HIGH | 2573.9 | osc bench |
-| least band overlap (%) | at least 10 | 64.5 | SS_OV | 67.0 | osc bench |
-| slowest band at code 320, worst extreme (MHz) | at most 540 | 305.1 | SS_LOWCAL | 484.3 | osc bench |
-| fastest band at code 700, worst extreme (MHz) | at least 1320 | 1671.5 | SS_HIGHCAL | 2127.4 | osc bench |
-| least band overlap over codes 320 to 700 (%) | at least 10 | 4.1 | SS_OVCAL | 18.7 | osc bench (missed at tt) |
-| drift of a fixed band and code over supply and temperature (%) | at most 8 | 10.5 | SS_DRIFT | 9.2 | osc bench (missed) |
-| room above code 700 (%) | at least 10 | 6.0 | SS_UP | 8.2 | osc bench (missed) |
-| room below code 320 (%) | at least 10 | 17.4 | SS_DOWN | 21.8 | osc bench |
-| largest DCO device voltage (V) | at most 1.95 | 1.951 | SS_DEV | 1.955 | osc bench (missed) |
+| lowest frequency, slowest band (MHz) | at most 600 | 217.1 | not ended | 314.8 | osc bench |
+| highest frequency, fastest band (MHz) | at least 1200 | 1903.7 | not ended | 2573.9 | osc bench |
+| least band overlap (%) | at least 10 | 64.5 | not ended | 67.0 | osc bench |
+| slowest band at code 320, worst extreme (MHz) | at most 540 | 305.1 | not ended | 484.3 | osc bench |
+| fastest band at code 700, worst extreme (MHz) | at least 1320 | 1671.5 | not ended | 2127.4 | osc bench |
+| least band overlap over codes 320 to 700 (%) | at least 10 | 4.1 | not ended | 18.7 | osc bench (missed at tt) |
+| drift of a fixed band and code over supply and temperature (%) | at most 8 | 10.5 | not ended | 9.2 | osc bench (missed) |
+| room above code 700 (%) | at least 10 | 6.0 | not ended | 8.2 | osc bench (missed) |
+| room below code 320 (%) | at least 10 | 17.4 | not ended | 21.8 | osc bench |
+| largest DCO device voltage (V) | at most 1.95 | 1.951 | not ended | 1.955 | osc bench (missed) |
 | TDC step (ps) | at most 35 | 17.58 | 22.57 | 13.25 | tdc bench (crossing times), tt this tree, ss and ff previous tree |
 | TDC DNL before trim (LSB) | under 1 | 0.30 | 0.30 (0.32 worst of 20 mismatch samples) | 0.33 | same |
 | TDC missing codes | 0 | 0 | 0 (20 samples) | 0 | same |
@@ -86,7 +86,8 @@ sensitivities and device noise.
 | calibration failure flagged | 1 | 1 | | | same |
 | outputs unknown after reset | 0 | 0 | | | Icarus reset test |
 
-At ff the loop bench stopped in its prerun, whose window holds only two
+The osc run at ss had not ended when this tree was submitted, so its ss
+column is empty. At ff the loop bench stopped in its prerun, whose window holds only two
 divided edges there (design note "Prerun window at ff"), so no loop figure
 exists there yet. The model bench,
 which measures the blocks at its corner for the model, was not run to its end
