@@ -77,7 +77,7 @@ sensitivities and device noise.
 | transistor run: captured codes off the waveforms | 0 | 0 | 0 | bench stopped | same |
 | analog power at 1.2 GHz (mW) | at most 14 | 4.97 | 4.20 | bench stopped | same |
 | model against the settling run, settling time (%) | at most 20 | 28.6 (missed) | 0.67 | bench stopped | loop bench, model run on the settling run's presets and phase step |
-| bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.66 (2.32 at N = 6.02) | no lock in the bandwidth case | 1.85 | model on a parameter file (tt: the model bench's tt file of an earlier DCO revision; ss, ff: fitted stand-in files of the logic bench) |
+| bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.66 (2.32 at N = 6.02) | no lock in the bandwidth case | 1.85 | model on a parameter file (tt: the model bench's tt file of an earlier DCO revision; ss, ff: the logic bench's fitted stand-in files with the tt noise figures added, short case) |
 | peaking (dB) | at most 2 | 0.97 | none | 0.85 | same |
 | jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 | 12.47 (DCO 8.73, DAC 3.55, DAC code step 3.06, TDC 1.20, cancellation 0.03) | | | same, tt |
 | worst fractional spur (dBc) | at most -35 | none (a case did not settle) | | | same, tt |
