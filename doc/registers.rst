@@ -33,7 +33,7 @@ Register map
      - bit 0 runs the start-up sequence, bit 1 enables the start dither
        (``dith``), bit 2 enables the LSB dither of the MASH, bit 3 enables
        the INL table, bit 4 enables auto-relock, bit 5 enables the background
-       trim of Tc, bit 6 enables the learning of Gd, bit 7 sets the integral
+       trim of Tc (held while the fraction lies within 2^-10 of an integer), bit 6 enables the learning of Gd, bit 7 sets the integral
        path to Gp/64 instead of Gp/128
    * - 0x01
      - ``N_INTEGER``
@@ -184,7 +184,7 @@ Register map
      - 9:0
      - 0
      - read
-     - predicted code of the band kept
+     - code of the band kept, predicted and then corrected from its own count
    * - 0x1D, 0x1E
      - ``TABLE_COUNT``
      - 13:0
@@ -234,7 +234,10 @@ Sequencer states
      - counts of both bracketing bands at codes 320 and 700, predicted codes
    * - 4
      - table
-     - counts at the chosen code less and plus 128, Kdco and c0
+     - counts at the chosen code less and plus 128, Kdco and c0, then a count
+       at the chosen code and a Newton step on the table's slope. A step of
+       more than 8 codes takes the table again around the new code, at most
+       twice
    * - 5
      - TDC
      - open-loop period measurement and code density, modulus alternating

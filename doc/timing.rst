@@ -65,6 +65,10 @@ bits than ``TC`` shows. The truncation of the step then biases Tc by about
 because near an integer or a half fraction q keeps one sign for about 2000
 cycles and a sign-weighted trim follows the loop's own residue into a limit
 cycle at the fractional rate.
+The Tc trim holds while the fraction lies within 2^-10 of an integer. There q
+ramps over more than 1024 cycles, far inside the loop bandwidth, so the loop
+takes the Tc residue out itself and the trim would follow the TDC's
+nonlinearity over the part of the range that q sweeps.
 
 Filter gains
 ------------
@@ -182,16 +186,19 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 8.19 ns (limit 8 ns, missed)
+     - 8.14 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 2.68 ns
+     - 2.63 ns
      - 1.36 ns
 
-The synthesised logic holds 26013 cells, 2678 of them flip-flops, and
-200300 um2 of cell area. The endpoint table below was taken on the revision
-before the Tc trim and the two-sided TDC calibration, and it has not been
-redone. At ss_100C_1v60, 47 endpoints missed:
+The synthesised logic holds 26492 cells, 2744 of them flip-flops, and
+202700 um2 of cell area. In this run the reference domain misses at five
+endpoints of the loop's pipeline (worst -0.14 ns) and the divider domain at
+five endpoints of the MASH (worst -0.35 ns). The endpoint table below was
+taken on the revision before the Tc trim, the two-sided TDC calibration and
+the code refinement, and it has not been redone. At ss_100C_1v60, 47
+endpoints missed then:
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +233,7 @@ after it was faster.
 
 The estimate maps each module on its own and does not buffer across module
 ports or resize after mapping. Whether the flow's buffering and resizing
-recover the remaining 0.19 ns and 0.35 ns is not shown here, and the 8 ns and
+recover the remaining 0.14 ns and 0.35 ns is not shown here, and the 8 ns and
 4 ns aims are not met by this estimate.
 
 The design review's estimate of the earlier RTL, with the capture, decode,

@@ -114,6 +114,7 @@ module barley_core (
     logic               sequencer_tc_load;
     logic [15:0]        sequencer_tc_value;
     logic               trims;
+    logic               fraction_moves;
     logic               conversion_valid;
     logic [9:0]         conversion_code;
     logic [4:0]         conversion_position;
@@ -313,6 +314,10 @@ module barley_core (
         .inl_table           (inl_table)
     );
 
+    // Within 2^-10 of an integer q ramps far inside the loop bandwidth, so the loop itself
+    // takes out the Tc residue and the trim would only follow the TDC's nonlinearity. Tc holds.
+    assign fraction_moves = |fraction[15:6] && !(&fraction[15:6]);
+
     barley_loop #(
         .RESET_DAC(RESET_DAC)
     ) loop (
@@ -326,7 +331,7 @@ module barley_core (
         .integral_load_value (integral_load_value),
         .tc_load             (sequencer_tc_load || tc_write),
         .tc_load_value       (tc_write ? wdata : sequencer_tc_value),
-        .tc_trim             (trims && tc_trim_enable && !override[OVERRIDE_TC]),
+        .tc_trim             (trims && tc_trim_enable && fraction_moves && !override[OVERRIDE_TC]),
         .tc_step_shift       (tc_step_shift),
         .gd_load             (gd_write),
         .gd_load_value       (wdata),

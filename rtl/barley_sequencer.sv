@@ -117,11 +117,14 @@ module barley_sequencer #(
     localparam logic [4:0] FREQUENCY_WINDOW = 5'd7;
     localparam logic [22:0] GAIN_CONSTANT   = 23'd1461746;
     localparam logic [22:0] GAIN_FAST       = 23'd1405525;
+    localparam integer      REFINE_LIMIT    = 96;
+    localparam integer      REFINE_SETTLED  = 8;
+    localparam integer      REFINE_PASSES   = 2;
 
     typedef enum logic [5:0] {
         IDLE, BIAS, TARGET, SEARCH_SET, SEARCH_WAIT, BRACKET_SET, BRACKET_WAIT,
-        PREDICT_MULTIPLY, PREDICT_DIVIDE, PREDICT_DONE, CHOOSE, TABLE_SET, TABLE_WAIT,
-        KDCO_DIVIDE, C0_DIVIDE, TDC_SET, TDC_SETTLE, TDC_RUN, TDC_COMPUTE, TDC_CHECK,
+        PREDICT_CHECK, PREDICT_MULTIPLY, PREDICT_DIVIDE, PREDICT_DONE, CHOOSE, TABLE_SET, TABLE_WAIT,
+        KDCO_DIVIDE, C0_DIVIDE, REFINE_SET, REFINE_WAIT, REFINE_MULTIPLY, REFINE_DIVIDE, TDC_SET, TDC_SETTLE, TDC_RUN, TDC_COMPUTE, TDC_CHECK,
         GAIN_MULTIPLY, GAIN_DIVIDE, ALIGN_SET, ALIGN_WAIT, ALIGN_MEASURE, ALIGN_DIVIDE,
         ALIGN_ADJUST, CLOSE_SET, CLOSE_WAIT, TRACK, LOCKED, RETUNE_MULTIPLY, RETUNE_DIVIDE,
         RETUNE_TC_MULTIPLY, RETUNE_TC_DIVIDE, RETUNE_SEND, RETUNE_LOAD, FAIL
@@ -245,6 +248,19 @@ module barley_sequencer #(
     logic [12:0] track_timer;
     logic [19:0] table_delta;
     logic [19:0] table_base;
+    logic        refine_down;
+    logic [20:0] refine_magnitude;
+    logic [17:0] table_span_count;
+    logic [1:0]  refine_passes;
+    logic [9:0]  refine_step;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            table_span_count <= 18'd0;
+        else
+            table_span_count <= {table_counts[1] - table_counts[0], 4'd0};
+
+    assign refine_step      = arith_result > 48'(REFINE_LIMIT) ? 10'(REFINE_LIMIT) : arith_result[9:0];
     logic        frequency_good;
     logic [19:0] retune_code;
     logic [15:0] retune_tc;
@@ -277,8 +293,15 @@ module barley_sequencer #(
     logic [20:0] side_high_scaled;
     logic        side_in_window;
 
-    assign side_low_count   = bracket_counts[{side, 1'b0}];
-    assign side_high_count  = bracket_counts[{side, 1'b1}];
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            side_low_count  <= 14'd0;
+            side_high_count <= 14'd0;
+        end else begin
+            side_low_count  <= bracket_counts[{side, 1'b0}];
+            side_high_count <= bracket_counts[{side, 1'b1}];
+        end
+
     assign side_low_scaled  = {3'd0, side_low_count, 4'd0};
     assign side_high_scaled = {3'd0, side_high_count, 4'd0};
     assign side_in_window   = side_high_count > side_low_count
@@ -325,6 +348,17 @@ module barley_sequencer #(
                     arith_start = 1'b1;
                     arith_a     = {16'd0, table_base, 12'd0};
                     arith_b     = {8'd0, kdco};
+                end
+                REFINE_MULTIPLY: begin
+                    arith_start  = 1'b1;
+                    arith_divide = 1'b0;
+                    arith_a      = {27'd0, refine_magnitude};
+                    arith_b      = {14'd0, table_high - table_low};
+                end
+                REFINE_DIVIDE: begin
+                    arith_start = 1'b1;
+                    arith_a     = arith_result;
+                    arith_b     = 24'(table_span_count);
                 end
                 // the loop's tc takes tc_measured a cycle after TDC_CHECK, too late for this operand
                 GAIN_MULTIPLY: begin
@@ -375,9 +409,11 @@ module barley_sequencer #(
             IDLE:                                           state = STATE_IDLE;
             BIAS:                                           state = STATE_BIAS;
             TARGET, SEARCH_SET, SEARCH_WAIT:                state = STATE_SEARCH;
-            BRACKET_SET, BRACKET_WAIT, PREDICT_MULTIPLY,
+            BRACKET_SET, BRACKET_WAIT, PREDICT_CHECK, PREDICT_MULTIPLY,
             PREDICT_DIVIDE, PREDICT_DONE, CHOOSE:           state = STATE_BRACKET;
-            TABLE_SET, TABLE_WAIT, KDCO_DIVIDE, C0_DIVIDE:  state = STATE_TABLE;
+            TABLE_SET, TABLE_WAIT, KDCO_DIVIDE, C0_DIVIDE,
+            REFINE_SET, REFINE_WAIT, REFINE_MULTIPLY,
+            REFINE_DIVIDE:                                  state = STATE_TABLE;
             TDC_SET, TDC_SETTLE, TDC_RUN, TDC_COMPUTE,
             TDC_CHECK:                                      state = STATE_TDC;
             GAIN_MULTIPLY, GAIN_DIVIDE:                     state = STATE_GAINS;
@@ -475,6 +511,9 @@ module barley_sequencer #(
             track_timer         <= 13'd0;
             table_delta         <= 20'd0;
             table_base          <= 20'd0;
+            refine_down         <= 1'b0;
+            refine_magnitude    <= 21'd0;
+            refine_passes       <= 2'd0;
             frequency_good      <= 1'b0;
             retune_code         <= 20'd0;
             retune_tc           <= 16'd0;
@@ -601,12 +640,16 @@ module barley_sequencer #(
                             if (measurement) begin
                                 measurement <= 1'b0;
                                 launched    <= 1'b0;
-                                step        <= PREDICT_MULTIPLY;
+                                step        <= PREDICT_CHECK;
                             end else begin
                                 measurement <= 1'b1;
                                 step        <= BRACKET_SET;
                             end
                         end
+
+                    // the side's counts are registered here, off the path from side
+                    PREDICT_CHECK:
+                        step <= PREDICT_MULTIPLY;
 
                     PREDICT_MULTIPLY:
                         if (!side_in_window) begin
@@ -639,7 +682,8 @@ module barley_sequencer #(
 
                     // the band whose predicted code is nearest mid-code
                     CHOOSE: begin
-                        side <= 1'b0;
+                        side          <= 1'b0;
+                        refine_passes <= 2'd0;
                         if (valid_side[0] && (!valid_side[1] || band_override || distance[0] <= distance[1])) begin
                             band        <= bracket_low;
                             chosen_code <= predicted[0];
@@ -699,7 +743,49 @@ module barley_sequencer #(
                             c0_fine       <= arith_result[19:0] > {6'd0, table_low, 4'd0} ? arith_result[19:0] - {6'd0, table_low, 4'd0}
                                       : 20'd0;
                             launched <= 1'b0;
-                            step     <= TDC_SET;
+                            step     <= REFINE_SET;
+                        end
+
+                    // The bands bend, so the chord between 320 and 700 misses the target's code by
+                    // up to 40 codes, more than the proportional closure pulls in. A Newton step
+                    // from a count at the predicted code, on the table's slope, corrects it.
+                    REFINE_SET: begin
+                        dac_open       <= chosen_code;
+                        count_exponent <= {1'b0, length};
+                        count_request  <= 1'b1;
+                        step           <= REFINE_WAIT;
+                    end
+
+                    REFINE_WAIT:
+                        if (count_done) begin
+                            refine_down      <= {3'd0, count_last, 4'd0} > target;
+                            refine_magnitude <= {3'd0, count_last, 4'd0} > target ? {3'd0, count_last, 4'd0} - target
+                                                                                 : target - {3'd0, count_last, 4'd0};
+                            launched         <= 1'b0;
+                            step             <= REFINE_MULTIPLY;
+                        end
+
+                    REFINE_MULTIPLY:
+                        if (arith_ready) begin
+                            launched <= 1'b0;
+                            step     <= REFINE_DIVIDE;
+                        end
+
+                    // a large step moves the code off the table's centre, so the table is taken
+                    // again around the new code and Kdco follows the slope where the loop runs
+                    REFINE_DIVIDE:
+                        if (arith_ready) begin
+                            if (refine_down)
+                                chosen_code <= chosen_code > refine_step ? chosen_code - refine_step : 10'd0;
+                            else
+                                chosen_code <= 10'd1023 - chosen_code > refine_step ? chosen_code + refine_step : 10'd1023;
+                            launched <= 1'b0;
+                            if (refine_step > 10'(REFINE_SETTLED) && refine_passes < 2'(REFINE_PASSES)) begin
+                                refine_passes <= refine_passes + 2'd1;
+                                measurement   <= 1'b0;
+                                step          <= TABLE_SET;
+                            end else
+                                step <= TDC_SET;
                         end
 
                     // open-loop TDC period and code density, with the DAC a few MHz above the

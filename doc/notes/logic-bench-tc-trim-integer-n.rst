@@ -17,10 +17,20 @@ Cause
   walks away.
 
 Fix
-  The trim now steps Tc by e times q (see the logic's note on Tc low at first
-  lock and a Tc trim that limit-cycles). In the last run the trimmed Tc at
-  900 MHz lies within +0.12% at tt and +0.37% at ff, but reaches +0.61% at ss
-  between 36000 and 44000 cycles after lock, which is still a miss.
+  The trim steps Tc by e times q (see the logic's note on Tc low at first
+  lock and a Tc trim that limit-cycles). With that alone the trimmed Tc at
+  900 MHz lay within +0.12% at tt and +0.37% at ff, but reached +0.61% at ss
+  between 36000 and 44000 cycles after lock. At N = 9.0 only the MASH's LSB
+  dither moves the accumulator, so q ramps from 0 to 1 over about 2^17
+  cycles. The loop follows a ramp that slow and removes the Tc residue
+  itself, so what the trim correlates with q is the TDC's nonlinearity over
+  the part of the range that q sweeps.
+
+  The Tc trim now holds while the fraction lies within 2^-10 of an integer
+  (``fraction_moves`` in ``barley_core``). There q ramps over more than 1024
+  cycles, and a Tc error leaves a residue that the loop removes. The trimmed
+  Tc at 900 MHz then stays at its calibrated value (-0.03% tt, -0.08% ss,
+  -0.01% ff), and the logic bench counts no failure.
 
 Run
   ``python3 benches/logic.py`` on the merged logic and model, tc case at tt,
