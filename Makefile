@@ -49,19 +49,21 @@ test: setup all
 	PYTHONPATH=benches $(PYTHON) -m pytest -q tests
 
 # The bench's progress goes to its command.log, which signoff keeps to itself
-# until the end, so it is followed here while the run lasts.
+# until the end, so it is followed here while the run lasts. The target fails
+# unless every loop row is met.
 LOOP_OUT := build/signoff/loop-tt
 LOOP_LOG := $(LOOP_OUT)/spec/loop/tt/command.log
 
 loop: setup all
 	@rm -rf $(LOOP_OUT) $(LOOP_OUT).txt; mkdir -p $(dir $(LOOP_OUT))
-	@echo "loop bench at tt, progress below; signoff's own output follows at the end"
+	@echo "loop bench at tt, about an hour on one core; each step prints when it begins and ends"
 	@signoff sim signoff/barley.toml loop --corner tt --out $(LOOP_OUT) > $(LOOP_OUT).txt 2>&1 & \
 	sim=$$!; \
 	while [ ! -f $(LOOP_LOG) ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
 	if [ -f $(LOOP_LOG) ]; then tail --pid=$$sim -n +1 -f $(LOOP_LOG); fi; \
 	wait $$sim; status=$$?; \
-	echo; cat $(LOOP_OUT).txt; exit $$status
+	echo; echo "signoff sim exit $$status, its output in $(LOOP_OUT).txt:"; cat $(LOOP_OUT).txt; \
+	echo; PYTHONPATH=benches $(PYTHON) benches/loop.py --summary $(LOOP_OUT).txt
 
 model: setup
 	PYTHONPATH=benches $(PYTHON) benches/modelrun.py tests/cases/model/params_tt.json build/model

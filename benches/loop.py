@@ -18,6 +18,9 @@ from meas import loop as meas
 from meas import tdc as tdc_meas
 from meas.presets import split_n, write_presets
 
+# one ngspice process at a time, so that corners can run side by side
+osc.WORKERS = 1
+
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "rtl" / "pll_cosim.vvp"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -26,7 +29,10 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 BLOCKS = ("bias_core", "ref_buf", "dco", "divider", "tdc", "out_buf")
 UPPER_LEVELS = ("dco", "divider", "tdc")
 STAND_INS = {"dco", "divider", "tdc"}
-DCO_CODES = (0, 128, 512, 895, 1023)
+# Codes 0 and 1023 are left out of the table, because every code the band choice
+# accepts (320 to 700) lies between 128 and 895 and the loop never leaves that span.
+DCO_CODES = (128, 512, 895)
+SEARCH_CODE = 512
 
 REFERENCE_HZ = 100e6
 RATIO = 11.99
@@ -117,14 +123,23 @@ def measure_dco(setup):
         return osc.tuning(str(folder), str(setup.header), str(setup.netlist), band, list(codes), setup.vdd)
 
     # frequency falls as the band word rises
+    searched = {}
     fast, slow = 0, 31
     while slow - fast > 1:
         middle = (fast + slow) // 2
-        if tuning(middle, [512])[0] >= target:
+        searched[middle] = tuning(middle, [SEARCH_CODE])[0]
+        if searched[middle] >= target:
             fast = middle
         else:
             slow = middle
-    table = {band: dict(zip(DCO_CODES, tuning(band, DCO_CODES))) for band in (fast, slow)}
+
+    # the search has run the mid-code point of one bracketing band at least
+    table = {}
+    for band in (fast, slow):
+        codes = [code for code in DCO_CODES if not (code == SEARCH_CODE and band in searched)]
+        table[band] = dict(zip(codes, tuning(band, codes)))
+        if band in searched:
+            table[band][SEARCH_CODE] = searched[band]
     band = osc.meas.choose_band(table, target)
     code = int(round(osc.meas.predicted_code(table[band], target)))
     low, high = gain_codes(code)
@@ -372,6 +387,12 @@ def ic_lines(conditions):
     return [f".ic v({node})={value:.6g}" for node, value in conditions.items()]
 
 
+# time before the prerun window, for the bias and the ring to start, and before the
+# window of a prerun that starts from an earlier prerun's state
+PRERUN_STARTUP = 13e-9
+RESTART = 5e-9
+
+
 @dataclass
 class Start:
     conditions: dict
@@ -384,16 +405,17 @@ class Start:
     reference_delay: float | None = None
 
 
-def prerun(setup, blocks, presets, name="prerun", length=60e-9, conditions=None, guess=None,
-           probe=False, pad=10e-9):
+def prerun(setup, blocks, presets, name="prerun", startup=PRERUN_STARTUP, conditions=None, guess=None,
+           probe=False):
     """Blocks running at the preset words, the logic held by constant drivers.
     The last window keeps every node, for the loop's initial conditions.
     conditions start it from an earlier prerun. guess holds the conditions of an
     earlier prerun, given as node sets to help the operating point. A probe sends
     one reference pulse through ref_buf early in the window to time it."""
-    window = 2.5 * (presets["n_integer"] + 2) * blocks.period
-    length = max(length, window + pad)
-    begin = length - window
+    # four divided periods, so that at least three divided edges fall in it at any phase
+    window = 4 * (presets["n_integer"] + 2) * blocks.period
+    begin = startup
+    length = startup + window
     reference = f"pulse(0 {{vdd}} {begin + 1e-9:.4e} 100p 100p 3n 20n 1)" if probe else "0"
     body = includes(setup) + standin_parameters(setup, blocks) + [""]
     body += analog_part(setup, blocks, reference) + [""] + constant_part(preset_levels(presets))
@@ -478,7 +500,7 @@ def corrected_start(setup, blocks, presets, **options):
             break
         else:
             # a prerun from an earlier one's state needs no time to start up
-            options.update(conditions=start.conditions, length=0, pad=5e-9)
+            options.update(conditions=start.conditions, startup=RESTART)
         start, more = prerun(setup, blocks, presets, name=f"prerun{attempt + 1}", **options)
         cpu += more
     return start, presets, cpu
@@ -609,7 +631,7 @@ def settling_run(setup, blocks, presets):
     """Stand-ins for DCO, divider and TDC fitted to their benches, from preset
     codes with a phase error of T/4, until WINDOW conversions in a row are
     within Tc/16 or CYCLE_LIMIT conversions are logged."""
-    start, presets, cpu = corrected_start(setup, blocks, presets, length=40e-9)
+    start, presets, cpu = corrected_start(setup, blocks, presets)
     conditions = start.conditions
     say(f"  prerun at {start.frequency / 1e6:.3f} MHz at code {start.code}, preset code {presets['dac_start']}")
 
@@ -690,7 +712,7 @@ def transistor_start(setup, blocks, presets):
     the TDC alone and that of the rest do. Returns the start, the presets with
     the corrected code and the CPU seconds."""
     standin = replace(setup, behavioural={"tdc"})
-    start, presets, cpu = corrected_start(standin, blocks, presets, length=40e-9, probe=True)
+    start, presets, cpu = corrected_start(standin, blocks, presets, probe=True)
     rest, more = tdc_rest(setup)
     start.conditions = {node: value for node, value in start.conditions.items()
                         if not node.startswith("xpll.xtdc.") and node not in TDC_OUTPUTS}
@@ -939,15 +961,25 @@ def model_parameters(setup, blocks):
 
 
 def model_comparison(setup, blocks, presets, errors):
-    """Settling time of the model on the settling run's own phase step against
-    that of the settling run, in percent, with both times in seconds."""
+    """Settling time of the model against that of the settling run, in percent,
+    with both times in seconds. The model starts from the settling run's preset
+    words, so at the same DAC code and frequency offset, and its first error is
+    the settling run's first."""
     try:
         import modelrun
     except ImportError as error:
         raise BenchError(f"the model runner is missing ({error})")
     parameters = model_parameters(setup, blocks)
     (setup.folder / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    model = modelrun.settle(parameters, presets, float(errors[0]), len(errors), str(setup.folder))
+
+    # Icarus keeps the model's femtosecond time precision. The Verilator build resolves
+    # time to a picosecond, which moved the drift at the preset code by a third at tt.
+    folder = setup.folder / "model"
+    try:
+        modelrun.build(folder, "icarus")
+        model = modelrun.settle_from_preset(parameters, presets, float(errors[0]), len(errors), folder)
+    except modelrun.ModelError as error:
+        raise BenchError(f"model run: {error}")
     if len(model) != len(errors):
         raise BenchError(f"the model gave {len(model)} cycles, {len(errors)} asked")
     threshold = LOCK_FRACTION * blocks.period
@@ -963,11 +995,43 @@ def say(text):
     print(text, file=sys.stderr, flush=True)
 
 
+STEPS = 5
+
+
+def begin_step(number, text):
+    say(f"step {number} of {STEPS} begins: {text}")
+
+
+def end_step(number, text):
+    say(f"step {number} of {STEPS} ends: {text}")
+
+
 def parse_arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--only", choices=("settling", "transistor"),
                         help="make one of the two runs alone")
+    parser.add_argument("--summary", metavar="OUTPUT",
+                        help="read the output of signoff sim for this bench, list the rows met and "
+                             "missed, and exit 0 only if every row is met")
     return parser.parse_args()
+
+
+# rows of the loop bench at tt
+ROWS = ("lock_tt", "lock", "lock_error", "lock_count", "model_agreement", "analog_power",
+        "loop_correction", "loop_transistor_count", "loop_code_check")
+
+
+def row_summary(path):
+    try:
+        rows = meas.signoff_rows(Path(path).read_text(), ROWS)
+    except (OSError, meas.MeasurementError) as error:
+        print(f"no summary: {error}")
+        return 1
+    met = [name for name, (state, _) in rows.items() if state == "met"]
+    print(f"{len(met)} of {len(rows)} loop rows met")
+    for name, (state, detail) in rows.items():
+        print(f"  {name:24s} {state:13s} {detail}")
+    return 0 if len(met) == len(rows) else 1
 
 
 def setup_from_environment():
@@ -999,29 +1063,31 @@ def summary(figures, notes):
 def main():
     began = process_time()
     arguments = parse_arguments()
+    if arguments.summary:
+        return row_summary(arguments.summary)
     figures, notes = {}, []
     try:
         setup = setup_from_environment()
         if not VVP.exists():
             raise BenchError(f"{VVP} is missing, run make rtl")
 
-        say(f"blocks at {setup.corner}: DCO tuning and TDC step, latency and dither step")
+        begin_step(1, f"blocks at {setup.corner}, DCO tuning and TDC step, latency and dither step")
         blocks = measure_blocks(setup)
         record_blocks(setup, blocks)
         figures["blocks_cpu_s"] = cpu_seconds(began)
-        say(f"  band {blocks.band}, code {blocks.code}, Kdco {blocks.kdco / 1e3:.1f} kHz a code, "
+        end_step(1, f"band {blocks.band}, code {blocks.code}, Kdco {blocks.kdco / 1e3:.1f} kHz a code, "
             f"TDC step {blocks.step * 1e12:.2f} ps, Tc {blocks.tc:.1f} codes "
             f"({figures['blocks_cpu_s']:.0f} CPU-s)")
 
         # the transistor start also gives the divider's delay for its stand-in
-        say("prerun: DCO and divider on transistors at the preset code")
+        begin_step(2, "prerun, DCO and divider on transistors at the preset code")
         transistors = setup.run("transistor")
         measured = replace(blocks)
         start, presets, start_cpu = transistor_start(transistors, measured, make_presets(transistors, measured))
-        say(f"  {start.frequency / 1e6:.3f} MHz at code {start.code}, preset code {presets['dac_start']}, "
+        end_step(2, f"{start.frequency / 1e6:.3f} MHz at code {start.code}, preset code {presets['dac_start']}, "
             f"divider delay {start.divider_delay * 1e12:.0f} ps ({start_cpu:.0f} CPU-s)")
     except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
-        say(f"loop bench failed: {error}")
+        say(f"loop bench stopped: {error}")
         return 1
 
     # a failed run is reported and the other still made, so one rerun shows both
@@ -1029,7 +1095,7 @@ def main():
     settled = None
     try:
         if arguments.only != "transistor":
-            say(f"settling run: DCO, divider and TDC as stand-ins, phase step of T/4, "
+            begin_step(3, f"settling run, DCO, divider and TDC as stand-ins, phase step of T/4, "
                 f"until {WINDOW} cycles within Tc/16 (at most {CYCLE_LIMIT})")
             settling = setup.run("settling", STAND_INS)
             fitted = replace(blocks, divider_delay=start.divider_delay)
@@ -1045,15 +1111,15 @@ def main():
                              f"count error {figures['count_error']}")
             else:
                 notes.append(f"settling run: not held within Tc/16 for {WINDOW} cycles in {CYCLE_LIMIT}")
-            say(f"  {notes[-1]} ({cpu:.0f} CPU-s)")
+            end_step(3, f"{notes[-1]} ({cpu:.0f} CPU-s)")
     except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
-        say(f"settling run failed: {error}")
+        end_step(3, f"failed, {error}")
         notes.append(f"settling run failed: {error}")
         failed = True
 
     try:
         if arguments.only != "settling":
-            say(f"transistor run: every analog block on transistors, {TRANSISTOR_CYCLES} reference cycles "
+            begin_step(4, f"transistor run, every analog block on transistors, {TRANSISTOR_CYCLES} reference cycles "
                 f"after a phase step of T/4")
             waves, cpu = transistor_run(transistors, measured, presets, start)
             log = meas.read_cosim_log(transistors.folder / "cosim.log")
@@ -1064,14 +1130,15 @@ def main():
                          f"correction {'of the right sign' if figures['correction_ok'] else 'wrong or too small'}, "
                          f"{figures['code_check_errors']} codes off the waveforms, "
                          f"analog power {figures['analog_power_mw']:.2f} mW")
-            say(f"  {notes[-1]} ({cpu:.0f} CPU-s)")
+            end_step(4, f"{notes[-1]} ({cpu:.0f} CPU-s)")
     except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
-        say(f"transistor run failed: {error}")
+        end_step(4, f"failed, {error}")
         notes.append(f"transistor run failed: {error}")
         failed = True
 
     if settled is not None:
-        say("model run: the same phase step on the model with the stand-ins' parameters")
+        begin_step(5, "model run, the settling run's preset words and first error on the model "
+                      "with the stand-ins' parameters")
         before = cpu_seconds(began)
         try:
             if settled.errors is None:
@@ -1086,7 +1153,10 @@ def main():
         except (BenchError, meas.MeasurementError, OSError, ValueError, RuntimeError) as error:
             notes.append(f"model run: no comparison, {error}")
         figures["model_cpu_s"] = cpu_seconds(began) - before
-        say(f"  {notes[-1]}")
+        end_step(5, f"{notes[-1]} ({figures['model_cpu_s']:.0f} CPU-s)")
+
+    else:
+        say(f"step 5 of {STEPS} skipped: no settling run to compare the model with")
 
     figures["cpu_s"] = cpu_seconds(began)
     figures["mode"] = 2

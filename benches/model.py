@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dac  # noqa: E402
 import osc  # noqa: E402
 import tdc  # noqa: E402
 from meas import blocks  # noqa: E402
@@ -22,7 +23,12 @@ REFERENCE_HZ = 100e6
 
 # dco table
 CODES = [0, 128, 320, 512, 700, 895, 1023]
-BIT_CODES = [0, 512, 1023]
+# The single bits at 512 as well cost five runs and moved no table entry by
+# more than 0.75 % at tt, so the bits are run at the ends of the code range.
+BIT_CODES = [0, 1023]
+# The oscillator bench's guess runs about 15 % fast at code 1023, which left the
+# first runs there too short and repeated them three times as long.
+FIRST_GUESS = 0.8
 EMPTY, FULL = 0, 31
 HELD_CODES = (320, 700)
 
@@ -53,6 +59,12 @@ BIAS_STOP = 6e-6
 BIAS_EN_AT = 20e-9
 BIAS_TOLERANCE = 0.01
 STARVE_GATES = (560e-15, 140e-15)
+
+# dac gain in lock, on the stored parameter file of the corner
+DAC_LOOP_RATIO = 8.3
+DAC_LOOP_SPAN = 128
+DAC_LOOP_LOCAL = 16
+STORED_PARAMS = os.path.join(ROOT, 'tests', 'cases', 'model', 'bench_{corner}.json')
 
 # A 5 x 5 um cap_mim_m3_1 (about 50 fF) sits on every phase node of the TDC
 # line, and the interpolated nodes lie between two of them.
@@ -136,7 +148,10 @@ def estimate(results, band, code, process):
 
 def table_runs(folder, header, netlist, corner, points, results, tag, wide=False):
     vdd, temp, process = corner
-    estimates = None if wide else {point: estimate(results, *point, process) for point in points}
+    if wide:
+        estimates = {point: FIRST_GUESS * osc.estimate_mhz(*point, process) for point in points}
+    else:
+        estimates = {point: estimate(results, *point, process) for point in points}
     runs = osc.static_runs(points, vdd, temp, process, estimates)
 
     # a run that ended before enough edges is repeated once, three times as long
@@ -414,6 +429,41 @@ def tdc_parameters(folder, header, netlist, vdd, temp):
                 range_s=tdc.meas.CODES * step_s - latency_s)
 
 
+# dac gain in lock
+
+def stored_params(corner):
+    path = STORED_PARAMS.format(corner=corner)
+    try:
+        with open(path) as handle:
+            params = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise BenchError(f'stored parameter file for corner {corner} unreadable: {error}') from None
+    blocks.check_params(params)
+    if params['corner'] != corner:
+        raise BenchError(f'{path} holds corner {params["corner"]}')
+    return params
+
+
+def dac_loop(folder, header, netlist, corner, vdd):
+    """DAC slope at the operating code against the secant that calibration takes, on
+    transistors, and the model's bandwidth with the DAC gain scaled by that ratio."""
+    import modelrun
+    params = stored_params(corner)
+    code = modelrun.calibrate(params, DAC_LOOP_RATIO)['code']
+    low, high = max(code - DAC_LOOP_SPAN, 0), min(code + DAC_LOOP_SPAN, 1023)
+    codes = sorted({low, high} | set(range(code - DAC_LOOP_LOCAL, code + DAC_LOOP_LOCAL + 1)))
+    prefix = os.path.join(folder, 'dac_sweep')
+    run_deck(prefix + '.sp', dac.deck(header, netlist, vdd, prefix, codes).splitlines(), [prefix + '.txt'])
+    ratio = blocks.local_gain_ratio(dac.meas.read_sweep(prefix + '.txt', codes), code, DAC_LOOP_SPAN,
+                                    DAC_LOOP_LOCAL)
+    step(f'dac sweep done: local gain {ratio:.3f} of the secant at code {code}')
+
+    model_folder = os.path.join(folder, 'model')
+    modelrun.build(model_folder)
+    _, bandwidth, peaking, _ = modelrun.bandwidth(params, model_folder, DAC_LOOP_RATIO, ratio)
+    return dict(dac_code=code, dac_local_gain_ratio=ratio, bandwidth_mhz=bandwidth / 1e6, peaking_db=peaking)
+
+
 # bench
 
 def cpu_seconds():
@@ -493,11 +543,21 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('--params', help='take the block parameters from this file instead of measuring them')
     parser.add_argument('--short', action='store_true', help='bandwidth, peaking and relock alone')
+    parser.add_argument('--dac-loop', action='store_true',
+                        help='DAC gain at the operating code and the bandwidth it gives, on the stored parameters')
     arguments = parser.parse_args()
     began = clock.time()
     env = environment()
     folder = os.path.abspath(env['SIGNOFF_DIR'])
     figures = {}
+
+    if arguments.dac_loop:
+        figures = dac_loop(folder, os.path.abspath(env['SIGNOFF_HEADER']), os.path.abspath(env['SIGNOFF_NETLIST']),
+                           env['SIGNOFF_CORNER'], float(env['SIGNOFF_VDD']))
+        figures['cpu_s'] = cpu_seconds()
+        figures['wall_s'] = clock.time() - began
+        report(figures)
+        return
 
     if arguments.params:
         with open(arguments.params) as handle:
@@ -529,9 +589,11 @@ def main():
     figures['cpu_s'] = cpu_seconds()
     figures['wall_s'] = clock.time() - began
     report(figures)
+    # A figure without a value is left unprinted, so its row fails as not measured while the
+    # rows that did get a value are still judged. An exit status would void them all.
     missing = [name for name, value in found.items() if value is None]
     if missing:
-        raise BenchError(f'the model gave no value for {", ".join(missing)}')
+        step(f'the model gave no value for {", ".join(missing)}')
 
 
 def report(figures):

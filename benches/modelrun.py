@@ -383,6 +383,89 @@ def settle(params, presets, phase_step_s, cycles, folder):
     return [float(e) for e in errors[:int(cycles)]]
 
 
+# settling from the preset words, for the loop bench's comparison with its settling run
+
+PRESET_STEP_CYCLE = 1
+FIRST_ERROR_TOLERANCE_S = 0.1e-12
+
+
+def settle_from_preset(params, presets, first_error_s, cycles, folder):
+    """Phase error in seconds at each divided edge after a DCO phase step, noise off, from the
+    preset words with no lock before it, so that the DAC code and the frequency left at it are
+    those of the presets. The model starts in phase, and the step follows its first conversion.
+    The step is sized by a first run so that the next conversion, the first value, has the error
+    first_error_s."""
+    params = load_params(params)
+    words = read_presets(presets) if isinstance(presets, (str, Path)) else dict(presets)
+    if int(cycles) < 2:
+        raise ModelError("settle_from_preset needs two or more cycles")
+    if built(folder) is None:
+        build(folder)
+    first_error_s = float(first_error_s)
+    errors = _preset_errors(params, words, first_error_s, int(cycles), folder, "settle_preset_trial")
+    step = 2 * first_error_s - errors[0]
+    errors = _preset_errors(params, words, step, int(cycles), folder, "settle_preset")
+    if abs(errors[0] - first_error_s) > FIRST_ERROR_TOLERANCE_S:
+        raise ModelError(f"settle_from_preset: first error {errors[0] * 1e12:.3f} ps, "
+                         f"{first_error_s * 1e12:.3f} ps asked")
+    return errors
+
+
+def _preset_errors(params, words, step, cycles, folder, name):
+    case = Case(name, presets=words)
+    case.add(0, "preset")
+    noise(case, 0, on=False)
+    ratio = ratio_of(words)
+    case.add(0, "target", ratio)
+    case.add(0, "record", 1)
+    case.add(PRESET_STEP_CYCLE, "dco_step", float(step))
+    case.add(PRESET_STEP_CYCLE + cycles + 2, "finish")
+    run = run_case(folder, params, case)
+    _no_assertions(run, case)
+    samples = _phase_samples(Path(folder).resolve() / name / "model.log")
+
+    # theta is sampled a quarter reference period apart from an eighth in, and each
+    # conversion's stop lies its interval after the reference edge of its cycle
+    reference_period = 1.0 / REFERENCE_HZ
+    times = (0.125 + 0.25 * samples[:, 0]) * reference_period
+    stops = {}
+    for cycle, interval in zip(run.cycles, run.interval_s):
+        if not 0 < interval < 0.6 * reference_period:
+            raise ModelError(f"{name}: interval {interval * 1e12:.1f} ps at cycle {cycle}")
+        stops[int(cycle)] = (cycle - 0.5) * reference_period + interval
+    wanted = range(PRESET_STEP_CYCLE, PRESET_STEP_CYCLE + cycles + 2)
+    if any(cycle not in stops for cycle in wanted):
+        raise ModelError(f"{name}: a conversion is missing from the log")
+    after = np.array([stops[cycle] for cycle in wanted[1:]])
+    if after[0] < times[0] or after[-1] > times[-1]:
+        raise ModelError(f"{name}: the phase samples do not span the conversions")
+    theta = np.interp(after, times, samples[:, 1])
+
+    # the first conversion is in phase; the DCO drifts at a constant rate until the DAC
+    # moves, so the two conversions after the step give the drift up to the first of them
+    period = 1.0 / (ratio * REFERENCE_HZ)
+    errors = -(theta - theta[0]) * period
+    rate = (errors[1] - errors[0]) / (after[1] - after[0])
+    errors += step + rate * (after[0] - stops[PRESET_STEP_CYCLE])
+    return [float(e) for e in errors[:cycles]]
+
+
+def _phase_samples(path):
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == "p":
+            rows.append((int(fields[1]), float(fields[2])))
+    if len(rows) < 8:
+        raise ModelError(f"{path}: {len(rows)} phase samples")
+    return np.array(rows, dtype=float)
+
+
+def locked(run):
+    """Whether the wait for lock ended in lock; the testbench logs the wait's end on a time-out too."""
+    return bool(run.locks) and not any(name == "no_lock" for _, name, _ in run.assertions)
+
+
 def _no_assertions(run, case):
     if run.assertions:
         cycle, name, detail = run.assertions[0]
@@ -409,6 +492,7 @@ RELOCK_SEGMENT = 1200
 RELOCK_HOLD = 64
 RELOCK_GAINS = (1.0, 0.9, 1.1)
 GAIN_SETTLE = 1000
+GAIN_SETTLE_BANDWIDTH = 100
 RESET_RELEASE = 2
 LOCK_HOLD_CYCLES = 200
 
@@ -438,18 +522,24 @@ def cold_start(params, folder, ratio):
     case = cold_case(params, f"cold_{_name(ratio)}", ratio, random_noise=True)
     case.add(LOCK_HOLD_CYCLES, "finish")
     run = run_case(folder, params, case)
-    if not run.locks or any(name == "no_lock" for _, name, _ in run.assertions):
+    if not locked(run):
         return run, None, False
-    locked = run.locks[0]
-    held = bool(np.all(run.lock[run.cycles >= locked]))
-    return run, locked - RESET_RELEASE, held
+    first = run.locks[0]
+    held = bool(np.all(run.lock[run.cycles >= first]))
+    return run, first - RESET_RELEASE, held
 
 
-def bandwidth(params, folder, ratio=JITTER_RATIO):
-    """Closed-loop bandwidth and peaking from reference phase steps, noise off."""
+def bandwidth(params, folder, ratio=JITTER_RATIO, gain=1.0):
+    """Closed-loop bandwidth and peaking from reference phase steps, noise off, with the DAC's
+    gain scaled by gain after lock."""
+    if not (math.isfinite(gain) and gain > 0):
+        raise ModelError(f"bandwidth: DAC gain {gain!r} is not positive")
     period = 1.0 / (ratio * REFERENCE_HZ)
     step = 0.5 * period
-    case = cold_case(params, f"bandwidth_{_name(ratio)}", ratio, random_noise=False)
+    name = f"bandwidth_{_name(ratio)}" + ("" if gain == 1.0 else f"_gain_{_name(round(gain, 4))}")
+    case = cold_case(params, name, ratio, random_noise=False)
+    if gain != 1.0:
+        case.add(GAIN_SETTLE_BANDWIDTH, "dac_gain", float(gain))
     # the background trims would answer the steps themselves and move the lock point, so they are
     # frozen at their calibrated values while the steps are applied
     case.add(TRACK_CYCLES - 100, "write", ADDRESS["control"], CONTROL_ALL & ~CONTROL_TRIMS)
@@ -459,8 +549,8 @@ def bandwidth(params, folder, ratio=JITTER_RATIO):
     case.add(first + STEP_COUNT * STEP_CYCLES + 1, "finish")
     run = run_case(folder, params, case)
 
-    if not run.locks:
-        raise ModelError("bandwidth: no lock")
+    if not locked(run):
+        raise ModelError(f"bandwidth: no lock at N = {ratio}")
     responses = []
     for k in range(STEP_COUNT):
         at = run.locks[0] + first + k * STEP_CYCLES
@@ -488,6 +578,8 @@ def record_case(params, name, ratio, sources, dither=True, nonlinear=True, inl=T
 
 
 def phase_seconds(run, ratio):
+    if not locked(run):
+        raise ModelError(f"no lock at N = {ratio:.6f}, so no phase record")
     if run.samples.size < RECORD_CYCLES * SAMPLES_A_CYCLE - 8:
         raise ModelError(f"phase record holds {run.samples.size} samples")
     return run.samples / (ratio * REFERENCE_HZ)
@@ -548,43 +640,52 @@ def spur_level(params, folder, name, ratio, **options):
 
 def spur_sweep(params, folder):
     """Worst spur over the fraction sweep, and without the INL table or the dither on the fractions
-    near 0, 1/2 and 1."""
-    levels, no_inl, no_dither, runs = {}, {}, {}, []
+    near 0, 1/2 and 1. A case that never locks leaves its worst without a value, and the sweep goes on."""
+    levels, no_inl, no_dither, runs, found = {}, {}, {}, [], {}
+
+    def level(table, fraction, name, **options):
+        try:
+            run, (_, table[fraction]) = spur_level(params, folder, name, SPUR_INTEGER + fraction, **options)
+            runs.append(run)
+        except ModelError as error:
+            print(f"model case failed: {error}", file=sys.stderr)
+            table[fraction] = None
+        found[name + "_dbc"] = table[fraction]
+
     for fraction in SPUR_FRACTIONS:
-        ratio = SPUR_INTEGER + fraction
-        run, (_, levels[fraction]) = spur_level(params, folder, f"spur_{_name(fraction)}", ratio)
-        runs.append(run)
+        level(levels, fraction, f"spur_{_name(fraction)}")
         if fraction in SPUR_NEAR:
-            run, (_, no_inl[fraction]) = spur_level(params, folder, f"spur_noinl_{_name(fraction)}", ratio,
-                                                    inl=False)
-            runs.append(run)
-            run, (_, no_dither[fraction]) = spur_level(params, folder, f"spur_nodither_{_name(fraction)}",
-                                                       ratio, dither=False)
-            runs.append(run)
-    worst_fraction, worst = meas.worst_case(levels)
-    return runs, dict(spur_dbc=worst, spur_fraction=worst_fraction,
-                      spur_no_inl_dbc=meas.worst_case(no_inl)[1],
-                      spur_no_dither_dbc=meas.worst_case(no_dither)[1])
+            level(no_inl, fraction, f"spur_noinl_{_name(fraction)}", inl=False)
+            level(no_dither, fraction, f"spur_nodither_{_name(fraction)}", dither=False)
+
+    def worst(table):
+        return (None, None) if None in table.values() else meas.worst_case(table)
+
+    found["spur_fraction"], found["spur_dbc"] = worst(levels)
+    found["spur_no_inl_dbc"] = worst(no_inl)[1]
+    found["spur_no_dither_dbc"] = worst(no_dither)[1]
+    return runs, found
 
 
-def relock_base(params):
-    """Highest N whose band holds every relock step between codes 128 and 895, from mid-code."""
-    span = max(abs(step) for step in RELOCK_STEPS_HZ)
+def relock_base(params, step_hz):
+    """N before a relock step: the step runs from half of it below mid-code to half of it above,
+    in the highest band that holds it between codes 128 and 895."""
+    half = 0.5 * abs(step_hz)
     bases = []
     for band, curve in band_table(params).items():
         middle = frequency_at(curve, 512)
-        if (frequency_at(curve, 128) <= middle - span and frequency_at(curve, 895) >= middle + span
-                and 6.0 * REFERENCE_HZ <= middle - span and middle + span <= 12.0 * REFERENCE_HZ):
+        if (frequency_at(curve, 128) <= middle - half and frequency_at(curve, 895) >= middle + half
+                and 6.0 * REFERENCE_HZ <= middle - half and middle + half <= 12.0 * REFERENCE_HZ):
             bases.append(middle)
     if not bases:
-        raise ModelError("no band holds the relock steps between codes 128 and 895")
-    return round(max(bases) / REFERENCE_HZ * 65536) / 65536
+        raise ModelError(f"no band holds a step of {step_hz / 1e6:g} MHz between codes 128 and 895")
+    return round((max(bases) - 0.5 * step_hz) / REFERENCE_HZ * 65536) / 65536
 
 
 def relock(params, folder, step_hz, gain=1.0):
     """Time in microseconds to settle within T/16 and hold it after a fraction step from lock,
     None when the loop has not relocked by the end of the segment."""
-    base = relock_base(params)
+    base = relock_base(params, step_hz)
     case = cold_case(params, f"relock_{_name(step_hz / 1e6)}_{_name(gain)}", base, random_noise=True)
     at = TRACK_CYCLES
     if gain != 1.0:
@@ -596,7 +697,7 @@ def relock(params, folder, step_hz, gain=1.0):
     case.add(at + 1, "target", n_integer + fraction / 65536)
     case.add(at + RELOCK_SEGMENT, "finish")
     run = run_case(folder, params, case)
-    if not run.locks:
+    if not locked(run):
         raise ModelError(f"relock: no lock at N = {base}")
 
     begin = run.locks[0] + at
@@ -627,13 +728,13 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
                 found.setdefault(name, None)
 
     def cold():
-        locked = 0
+        count = 0
         for ratio in COLD_RATIOS:
             run, cycles, held = cold_start(params, folder, ratio)
             runs.append(run)
             found[f"lock_us_{_name(ratio)}"] = None if cycles is None else cycles / REFERENCE_HZ * 1e6
-            locked += cycles is not None and held
-        found["cold_locks"] = locked
+            count += cycles is not None and held
+        found["cold_locks"] = count
 
     transfer = []
 
@@ -672,8 +773,12 @@ def figures(params, folder, cases=("cold", "bandwidth", "jitter", "spur", "reloc
         times = []
         for gain in gains:
             for step_hz in RELOCK_STEPS_HZ:
-                run, time = relock(params, folder, step_hz, gain)
-                runs.append(run)
+                try:
+                    run, time = relock(params, folder, step_hz, gain)
+                    runs.append(run)
+                except ModelError as error:
+                    print(f"model case failed: {error}", file=sys.stderr)
+                    time = None
                 found[f"relock_us_{_name(step_hz / 1e6)}mhz_gain_{_name(gain)}"] = time
                 times.append(time)
         # a step that never relocks leaves the row without a figure, so the row fails

@@ -20,13 +20,18 @@ WORKERS = 2
 SKIP = 1
 PERIODS = 2
 START = 3
-STEPS_PER_PERIOD = 25
+STEPS_PER_PERIOD = 30
+
+# A cycle's peak falls between time points. At ff the stress run read 1.9551 V at 25
+# points a period, 1.9498 at 30 and 1.9554 at 50.
+PEAK_STEPS_PER_PERIOD = 50
 GROUP = 8
 
 # Each run is sized from an estimate of its frequency. The window covers the estimate's
 # error, and a band that still gets too few edges is repeated alone, three times as long.
 # The first START edges of a run are dropped as well, because the ring starts from .ic.
 WINDOW = (0.85, 1.2)
+HOLD_SLOPE = 0.2
 PROCESS_SPEED = {'tt': 1.0, 'ss': 0.77, 'ff': 1.3}
 
 # dac step around mid-code at the band for 1200 MHz
@@ -64,6 +69,12 @@ def sized(name, band, start, end, vdd, temp, mhz, length=START + SKIP + PERIODS 
     return Run(name, (band,), (0.0,), start, end, vdd, temp, step, stop)
 
 
+# The estimate runs high towards the top codes, most at ss (0.70 of it at code 1023,
+# 1.71 V and 125 C), so the holds of a walk widen the window's lower end with the code.
+def lowest_share(code):
+    return WINDOW[0] * (1 - HOLD_SLOPE * code / (meas.DAC_CODES - 1))
+
+
 def gray(bands):
     bands = list(bands)
     order = [bands[0] ^ (index ^ index >> 1) for index in range(len(bands))]
@@ -72,15 +83,17 @@ def gray(bands):
     return order
 
 
-# Consecutive bands differ in one bit, so one bank group switches at each change. Each
-# band holds for the skipped edge, the measured periods and half a period to spare.
+# Consecutive bands differ in one bit, so one bank group switches at each change. A span
+# of n periods may hold only n edges, so each band holds one period beyond the skipped
+# and measured edges, and half a period to spare.
 def walk(name, bands, code, vdd, temp, process):
     bands = gray(bands)
     estimates = [estimate_mhz(band, code, process) for band in bands]
     step = 1 / (max(estimates) * 1e6 * WINDOW[1]) / STEPS_PER_PERIOD
-    times = [START / (estimates[0] * 1e6 * WINDOW[0])]
-    for mhz in estimates:
-        times.append(times[-1] + (SKIP + PERIODS + 0.5) / (mhz * 1e6 * WINDOW[0]))
+    floors = [mhz * 1e6 * lowest_share(code) for mhz in estimates]
+    times = [START / floors[0]]
+    for floor in floors:
+        times.append(times[-1] + (SKIP + PERIODS + 1.5) / floor)
     times[0] = 0.0
     return Run(name, tuple(bands), tuple(times[:-1]), code, code, vdd, temp, step, times[-1])
 
@@ -93,7 +106,7 @@ def deck(header, netlist, runs, prefix, probe=()):
              f'.include {netlist}',
              f'.include {STANDARD_CELLS}',
              f'.include {ROOT}/spice/dco.spice',
-             '.option method=trap',
+             '.option method=trap klu',
              'vvdd vdd 0 1.8',
              'vvdco vdco 0 1.8',
              'vvss vss 0 0',
@@ -112,14 +125,14 @@ def deck(header, netlist, runs, prefix, probe=()):
               '.control',
               'set num_threads=1',
               'save v(ck) i(vvdco) ' + ' '.join(f'v({node})' for node in probe)]
-    for run in runs:
+    for index, run in enumerate(runs):
         lines += [f'option temp={run.temp:g}',
                   f'alter vvdd dc={run.vdd}', f'alter vvdco dc={run.vdd}', f'alter ven_in dc={run.vdd}']
         for bit in range(4, -1, -1):
             levels = [run.vdd * (band >> bit & 1) for band in run.bands]
             points = [f'0 {levels[0]}']
             for time, before, after in zip(run.times[1:], levels, levels[1:]):
-                points.append(f'{time:.4g} {before} {time + EDGE_TIME:.4g} {after}')
+                points.append(f'{time:.6g} {before} {time + EDGE_TIME:.6g} {after}')
             points.append(f'{2 * run.stop:.4g} {levels[-1]}')
             lines.append(f'alter @vband{bit}_in[pwl] = [ {" ".join(points)} ]')
         for (name, first), (_, second) in zip(bits(run.start, 10, 'dac'), bits(run.end, 10, 'dac')):
@@ -128,8 +141,8 @@ def deck(header, netlist, runs, prefix, probe=()):
                          f'{STEP_TIME + EDGE_TIME:.4g} {high} ]')
         lines.append(f'tran {run.step:.4g} {run.stop:.4g} 0 {run.step:.4g}')
         lines.append(f'wrdata {prefix}_{run.name}.txt v(ck) i(vvdco)')
-    if probe:
-        lines.append(f'wrdata {prefix}_probe.txt ' + ' '.join(f'v({node})' for node in probe))
+        if probe and index == 0:
+            lines.append(f'wrdata {prefix}_probe.txt ' + ' '.join(f'v({node})' for node in probe))
     lines += ['.endc', '.end', '']
     return '\n'.join(lines)
 
@@ -161,6 +174,9 @@ def simulate(prefix, header, netlist, runs, probe=()):
             edges = meas.rising_crossings(time[inside], ck[inside], run.vdd / 2)
             if begin == 0:
                 edges = edges[START:]
+            # a walk's bands read the same periods after their change, however long they hold
+            if len(run.bands) > 1:
+                edges = edges[:SKIP + PERIODS + 1]
             power = None
             if edges.size > SKIP + 1:
                 power = -run.vdd * meas.mean_between(time, current, edges[SKIP], edges[-1]) * 1e3
@@ -270,6 +286,7 @@ def corner_runs(band, code, temp, process, table):
     # All bank plates are off in the fastest band, and the highest supply gives the largest swing.
     stress = sized('stress', *FASTEST, FASTEST[1], max(vdd for vdd, _ in EXTREMES), temp,
                    estimates[FASTEST])
+    stress = stress._replace(step=stress.step * STEPS_PER_PERIOD / PEAK_STEPS_PER_PERIOD)
 
     low, high = STEP_PAIR
     mhz = meas.interpolate(table, (low + high) / 2)
@@ -277,7 +294,8 @@ def corner_runs(band, code, temp, process, table):
     vdd = float(os.environ['SIGNOFF_VDD'])
     steps = [sized(f'step_{start}_{end}', band, start, end, vdd, temp, mhz, length)
              for start, end in ((low, low), (high, high), (low, high), (high, low))]
-    return extremes[0] + extremes[1] + [stress], extremes[2] + extremes[3] + steps
+    # the probe is written from the first run of its deck
+    return [stress] + extremes[0] + extremes[1] + extremes[2], extremes[3] + steps
 
 
 def run_corners(run_dir, header, netlist, band, code, temp, process, table):
@@ -292,12 +310,12 @@ def run_corners(run_dir, header, netlist, band, code, temp, process, table):
             edges.update(job.result())
 
     reach = {}
-    for run in first[:-1] + [run for run in second if not run.name.startswith('step')]:
+    for run in [run for run in first + second if not run.name.startswith(('step', 'stress'))]:
         reach[run.vdd, run.temp, run.bands[0], run.start] = meas.edges_mhz(edges[run.name, run.bands[0]][0],
                                                                            SKIP, PERIODS)
 
     # device voltage over the first whole cycle after the skipped edges
-    stress = first[-1]
+    stress = first[0]
     prefix = os.path.join(run_dir, 'corners0')
     time, values = meas.read_wrdata(prefix + '_probe.txt', len(probe))
     ck_edges = edges[stress.name, stress.bands[0]][0]
@@ -318,6 +336,12 @@ def run_corners(run_dir, header, netlist, band, code, temp, process, table):
     return reach, (stress_v, stressed), settle, overshoot
 
 
+def cpu_s():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     run_dir = os.environ['SIGNOFF_DIR']
     header = os.environ['SIGNOFF_HEADER']
@@ -327,6 +351,7 @@ def main():
     process = os.environ['SIGNOFF_PROCESS']
 
     table, power = sweep(run_dir, header, netlist, vdd, temp, process)
+    table_cpu = cpu_s()
     f_low, f_high, overlap = meas.plan_figures(table)
     cal = meas.plan_figures(table, meas.CAL_LOW, meas.CAL_HIGH)
 
@@ -349,9 +374,7 @@ def main():
     with open(os.path.join(run_dir, 'stress.txt'), 'w') as handle:
         handle.write(f'largest device voltage {stress:.4f} V across {stressed}\n')
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    cpu = cpu_s()
 
     figures = [('f_low_mhz', f_low), ('f_high_mhz', f_high), ('overlap_pct', overlap),
                ('f_low_cal_mhz', f_low_cal), ('f_high_cal_mhz', f_high_cal), ('overlap_cal_pct', cal[2]),
@@ -367,6 +390,8 @@ def main():
                 ('device_v_max', stress),
                 ('dac_step_settle_pct', meas.largest_magnitude(settle)),
                 ('dac_step_overshoot_ratio', max(overshoot)),
+                ('cpu_table_s', table_cpu),
+                ('cpu_corners_s', cpu - table_cpu),
                 ('cpu_s', cpu)]
     for name, value in figures:
         print(f'{name} = {value:.6g}')

@@ -16,8 +16,9 @@ def main():
     # only the two ends of the accepted codes, because a whole band sweep at ss cold outlasts a crossing run
     runs = osc.static_runs([osc.FASTEST, osc.SLOWEST], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
                            env["SIGNOFF_PROCESS"])
-    result = osc.frequencies(env["SIGNOFF_DIR"], "reach", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], runs)
-    fast, slow = (result[run.name][0] for run in runs)
+    result = osc.frequencies(env["SIGNOFF_DIR"], "reach", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], runs,
+                             env["SIGNOFF_PROCESS"])
+    fast, slow = (result[run.bands[0], run.start, run.vdd, run.temp][0] for run in runs)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

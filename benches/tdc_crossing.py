@@ -26,6 +26,8 @@ DITHER_STOP = 1.6e-9
 CROSSING_STOP = 3.0e-9
 APERTURE_OFFSETS = (0.0, 8e-12, 16e-12)
 LAP = 1
+HINGE = 0.1e-9
+LENGTH = 400e-9
 DITHER_WORD = 7
 OUTPUT_LOAD = '2f'
 
@@ -34,6 +36,7 @@ COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
 COARSE_B = ['coarse_b%d' % k for k in range(4, -1, -1)]
 OUTPUTS = FINE + COARSE_A + COARSE_B + ['done']
 NODES = ['xdut.node%d' % k for k in range(24)]
+SOURCES = ('vst', 'vsp', 'vbk', 'vd2', 'vd1', 'vd0')
 PROBES = ['start', 'stop', 'xdut.sclk', 'xdut.en', 'xdut.clear'] + OUTPUTS + NODES
 
 
@@ -76,7 +79,8 @@ def deck(header, netlist):
              '.include %s' % netlist,
              '.include %s' % os.path.join(ROOT, 'spice/tdc.spice')]
     lines += standard_cell('sky130_fd_sc_hd__buf_2')
-    lines += ['.option method=trap klu',
+    # device bypass moved the line's crossings by 0.05 ps (tt, ss)
+    lines += ['.option method=trap klu bypass=1',
               'vtdc vdd 0 {vdd}',
               'vbuf vdb 0 {vdd}',
               'vss vss 0 0']
@@ -105,6 +109,8 @@ class Spice:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.marks = 0
         self.log = []
+        self.stages = []
+        self.started = False
         self.run('set num_threads=1')
 
     def run(self, *commands):
@@ -125,6 +131,15 @@ class Spice:
             raise SimulationFailed(''.join(bad[:10]))
         return text
 
+    def cpu(self):
+        """CPU seconds that ngspice has used so far."""
+        with open('/proc/%d/stat' % self.process.pid) as handle:
+            fields = handle.read().rsplit(')', 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')
+
+    def mark(self, stage):
+        self.stages.append((stage, self.cpu()))
+
     def close(self):
         try:
             self.process.stdin.write('quit\n')
@@ -135,15 +150,22 @@ class Spice:
 
 
 def transient(spice, stop, path, vdd):
-    spice.run('tran %s %.6fn 0 %s' % (TIME_STEP, stop * 1e9, MAX_STEP),
-              'wrdata %s %s i(vtdc)' % (path, ' '.join('v(%s)' % name for name in PROBES)))
+    """Run or resume the transient to just past stop and read every probe from time 0."""
+    spice.run('delete all', 'stop when time > %.6fn' % (stop * 1e9))
+    if spice.started:
+        spice.run('resume')
+    else:
+        spice.run('save %s vtdc#branch' % ' '.join('v(%s)' % name for name in PROBES),
+                  'tran %s %.6fn 0 %s' % (TIME_STEP, LENGTH * 1e9, MAX_STEP))
+        spice.started = True
+    spice.run('wrdata %s %s i(vtdc)' % (path, ' '.join('v(%s)' % name for name in PROBES)))
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2 * (len(PROBES) + 1) or data.shape[0] < 100:
         raise SimulationFailed('%s: unexpected shape %s' % (path, data.shape))
     wave = {'time': data[:, 0]}
     for k, name in enumerate(PROBES + ['supply']):
         wave[name] = data[:, 2 * k + 1]
-    if data[-1, 0] < 0.99 * stop:
+    if data[-1, 0] < stop:
         raise SimulationFailed('%s ends at %.4g s' % (path, data[-1, 0]))
     wave['vdd'] = vdd
     return wave
@@ -170,40 +192,62 @@ def pairs(wave):
     return [wave['xdut.node%d' % k] - wave['xdut.node%d' % (k + 12)] for k in range(12)]
 
 
-def schedule(intervals, gap):
-    """Source edges for conversions of the given intervals, one every interval plus gap."""
-    start, stop, bank, spans = [], [(WARM_STOP, 1), (WARM_STOP + 0.5e-9, 0)], [], []
-    at = FIRST_START
-    for index, interval in enumerate(intervals):
-        start += [(at, 1), (at + interval + 0.3e-9, 0)]
-        stop += [(at + interval, 1), (at + interval + 1e-9, 0)]
-        bank.append((at + 0.3e-9, (index + 1) % 2))
-        spans.append((at, at + interval + gap))
-        at += interval + gap
-    return start, stop, bank, spans
+class Program:
+    """Source edges of the one transient of a run, added a stage at a time."""
+
+    def __init__(self):
+        self.edges = {source: [] for source in SOURCES}
+        self.levels = {source: 0 for source in SOURCES}
+        self.edges['vsp'] += [(WARM_STOP, 1), (WARM_STOP + 0.5e-9, 0)]
+        self.count = 0
+        self.word = None
+        self.hinge = 0.0
+
+    def level(self, source):
+        level = self.levels[source]
+        for _, new in sorted(self.edges[source]):
+            level = new
+        return level
+
+    def add(self, first, intervals, gap, words):
+        """Conversions from first, one every interval plus gap, with their dither words."""
+        if first < self.hinge + EDGE:
+            raise ValueError('stage starts at %.4g s, before its hinge at %.4g s' % (first, self.hinge))
+        if self.word is None:
+            self.levels.update({'vd2': (words[0] >> 2) & 1, 'vd1': (words[0] >> 1) & 1, 'vd0': words[0] & 1})
+        elif words[0] != self.word:
+            raise ValueError('a stage must start with the dither word that the last one ended with')
+        spans, at = [], first
+        for index, (interval, word) in enumerate(zip(intervals, words)):
+            self.count += 1
+            if index and word != words[index - 1]:
+                for bit, source in ((2, 'vd2'), (1, 'vd1'), (0, 'vd0')):
+                    if (word >> bit) & 1 != (words[index - 1] >> bit) & 1:
+                        self.edges[source].append((spans[-1][0] + 0.5e-9, (word >> bit) & 1))
+            self.edges['vst'] += [(at, 1), (at + interval + 0.3e-9, 0)]
+            self.edges['vsp'] += [(at + interval, 1), (at + interval + 1e-9, 0)]
+            self.edges['vbk'].append((at + 0.3e-9, self.count % 2))
+            spans.append((at, at + interval + gap))
+            at += interval + gap
+        self.word = words[-1]
+
+        # ngspice sets the next breakpoint of a pwl source only on one of its
+        # own corners, so every source holds a corner after the pause at which
+        # the next stage's edges take over.
+        self.hinge = spans[-1][1] + HINGE
+        for source in SOURCES:
+            self.edges[source].append((self.hinge, self.level(source)))
+        return spans
+
+    def commands(self, vdd):
+        return [alter(source, self.edges[source], vdd, self.levels[source]) for source in SOURCES]
 
 
-def dither_edges(words, spans):
-    """Dither bits set before each start and held to 0.5 ns after it."""
-    bits = []
-    for bit in (2, 1, 0):
-        level = (words[0] >> bit) & 1
-        edges = []
-        for index in range(1, len(words)):
-            new = (words[index] >> bit) & 1
-            if new != level:
-                edges.append((spans[index - 1][0] + 0.5e-9, new))
-                level = new
-        bits.append((edges, (words[0] >> bit) & 1))
-    return bits
-
-
-def run_schedule(spice, path, vdd, intervals, gap, words):
-    start, stop, bank, spans = schedule(intervals, gap)
-    commands = [alter('vst', start, vdd), alter('vsp', stop, vdd), alter('vbk', bank, vdd)]
-    for source, (edges, level) in zip(('vd2', 'vd1', 'vd0'), dither_edges(words, spans)):
-        commands.append(alter(source, edges, vdd, level))
-    spice.run(*commands)
+def run_stage(spice, program, path, vdd, first, intervals, gap, words):
+    spans = program.add(first, intervals, gap, words)
+    if spans[-1][1] > LENGTH - HINGE:
+        raise SimulationFailed('conversions run to %.4g s, past the transient' % spans[-1][1])
+    spice.run(*program.commands(vdd))
     return transient(spice, spans[-1][1], path, vdd), spans
 
 
@@ -225,10 +269,11 @@ def conversion(wave, span, interval):
                 cleared=edge_after(wave, 'xdut.clear', port_stop, -1))
 
 
-def characterise(spice, workdir, vdd):
+def characterise(spice, program, workdir, vdd):
     intervals = [DITHER_STOP] + [CROSSING_STOP + offset for offset in APERTURE_OFFSETS]
     words = [DITHER_WORD] + [0] * len(APERTURE_OFFSETS)
-    wave, spans = run_schedule(spice, os.path.join(workdir, 'tdc_crossing.txt'), vdd, intervals, GAP, words)
+    wave, spans = run_stage(spice, program, os.path.join(workdir, 'tdc_crossing.txt'), vdd, FIRST_START,
+                            intervals, GAP, words)
     runs = [conversion(wave, span, interval) for span, interval in zip(spans, intervals)]
     crossing = runs[1]
 
@@ -258,17 +303,15 @@ def characterise(spice, workdir, vdd):
                 dither_step=(first[0] - first[1]) / DITHER_WORD, latency=latency, settle=settle)
 
 
-def confirm(spice, workdir, vdd, found):
+def confirm(spice, program, workdir, vdd, found):
     targets = list(meas.centres(found['edges'])) + [found['edges'][-1] + found['step'] / 2]
     expected = [meas.POSITIONS * LAP + p for p in range(meas.POSITIONS)] + [meas.POSITIONS * (LAP + 1)]
     intervals = [target - found['sample_delay'] for target in targets]
     gap = found['settle'] + MARGIN
 
-    # The first conversion of a transient starts the ring a few ps late, so a
-    # conversion like the crossing runs' first one leads and is not checked.
-    wave, spans = run_schedule(spice, os.path.join(workdir, 'tdc_confirm.txt'), vdd, [DITHER_STOP] + intervals,
-                               gap, [0] * (len(intervals) + 1))
-    spans = spans[1:]
+    # the crossing runs lead, so the ring starts as it does in the loop
+    wave, spans = run_stage(spice, program, os.path.join(workdir, 'tdc_confirm.txt'), vdd, program.hinge + HINGE,
+                            intervals, gap, [0] * len(intervals))
     errors = 0
     for (at, end), want in zip(spans, expected):
         code, clean, done = read_code(wave, end - 0.1e-9)
@@ -304,7 +347,7 @@ def session(run_dir, header, netlist):
 def tdc_step(run_dir, header, netlist):
     spice, vdd = session(run_dir, header, netlist)
     try:
-        found = characterise(spice, run_dir, vdd)
+        found = characterise(spice, Program(), run_dir, vdd)
     finally:
         spice.close()
     return dict(step_ps=found['step'] * 1e12, ring_period_ps=found['step'] * 24e12,
@@ -317,11 +360,16 @@ def main():
     header = os.environ['SIGNOFF_HEADER']
     netlist = os.environ['SIGNOFF_NETLIST']
     spice, vdd = session(run_dir, header, netlist)
+    program = Program()
     try:
-        found = characterise(spice, run_dir, vdd)
+        spice.mark('load')
+        found = characterise(spice, program, run_dir, vdd)
+        spice.mark('crossings')
         print('sampling instant %.1f ps after sclk, window %.1f ps, settle %.2f ns'
               % (found['aperture'] * 1e12, found['sample_window'] * 1e12, found['settle'] * 1e9), file=sys.stderr)
-        errors, power = confirm(spice, run_dir, vdd, found)
+        errors, power = confirm(spice, program, run_dir, vdd, found)
+        spice.mark('confirm')
+        spice.run('rusage all')
     finally:
         spice.close()
         with open(os.path.join(run_dir, 'tdc_spice.log'), 'w') as handle:
@@ -337,6 +385,8 @@ def main():
                    tdc_power_mw=power * 1e3,
                    cpu_s=children.ru_utime + children.ru_stime + clock.process_time() - began)
     print('dnl by code: ' + ' '.join('%.3f' % value for value in found['dnl']), file=sys.stderr)
+    print('edges (ps): ' + ' '.join('%.2f' % (edge * 1e12) for edge in found['edges']), file=sys.stderr)
+    print('ngspice CPU-s: ' + ' '.join('%s %.1f' % (stage, used) for stage, used in spice.stages), file=sys.stderr)
     for name, value in figures.items():
         print('%s = %.6g' % (name, value))
 

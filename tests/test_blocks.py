@@ -108,6 +108,37 @@ def test_band_choice_and_secant():
         blocks.band_for(table, CODES, 5e9)
 
 
+# dac gain in lock
+
+def segmented_dac(segment_units=32, base=100.0):
+    """Current in units of a DAC with five binary LSBs and 31 thermometer segments."""
+    return {code: base + (code % 32) + segment_units * (code // 32) for code in range(1024)}
+
+
+def test_local_gain_of_a_true_dac_is_its_secant():
+    assert blocks.local_gain_ratio(segmented_dac(), 606) == pytest.approx(1.0, abs=1e-9)
+    assert blocks.local_gain_ratio(segmented_dac(), 60) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_local_gain_of_weak_segments():
+    # segments of 16 units rise 16 units every 32 codes, half the slope of the LSBs
+    weak = segmented_dac(16)
+    assert blocks.local_gain_ratio(weak, 606) == pytest.approx(2.0, rel=1e-6)
+    assert blocks.local_gain_ratio(weak, 608) == pytest.approx(2.0, rel=1e-6)
+    strong = segmented_dac(64)
+    assert blocks.local_gain_ratio(strong, 606) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_local_gain_needs_its_codes_and_a_rising_dac():
+    partial = segmented_dac()
+    del partial[610]
+    with pytest.raises(blocks.MeasurementError):
+        blocks.local_gain_ratio(partial, 606)
+    falling = {code: -value for code, value in segmented_dac().items()}
+    with pytest.raises(blocks.MeasurementError):
+        blocks.local_gain_ratio(falling, 606)
+
+
 # dac step
 
 def step_edges(f0, f1, tau, step_time, stop=40e-9):
@@ -318,3 +349,38 @@ def test_table_runs_read_the_oscillator_bench_by_band(monkeypatch, tmp_path):
     bench.table_runs(str(tmp_path), 'header', 'netlist', (1.8, 27.0, 'tt'), [(3, 100), (3, 700)], results, 'case')
     assert results[3, 100] == pytest.approx(600.0, rel=1e-3)
     assert results[3, 700] == pytest.approx(1200.0, rel=1e-3)
+
+
+def test_stored_parameters_must_match_the_corner(monkeypatch, tmp_path):
+    import model as bench
+
+    monkeypatch.setattr(bench, 'STORED_PARAMS', str(tmp_path / 'bench_{corner}.json'))
+    with pytest.raises(bench.BenchError):
+        bench.stored_params('tt')
+    params = json.loads((CASES / 'params_tt_schematic.json').read_text())
+    (tmp_path / 'bench_ss.json').write_text(json.dumps(params))
+    with pytest.raises(bench.BenchError):
+        bench.stored_params('ss')
+    (tmp_path / 'bench_tt.json').write_text(json.dumps(params))
+    assert bench.stored_params('tt')['corner'] == 'tt'
+    del params['dco']['step_tau_s']
+    (tmp_path / 'bench_tt.json').write_text(json.dumps(params))
+    with pytest.raises(blocks.MeasurementError):
+        bench.stored_params('tt')
+
+
+def test_bench_leaves_a_figure_without_value_unprinted(monkeypatch, tmp_path, capsys):
+    import sys
+    import model as bench
+    import modelrun
+
+    for name, value in dict(SIGNOFF_HEADER='header', SIGNOFF_NETLIST='netlist', SIGNOFF_DIR=str(tmp_path),
+                            SIGNOFF_CORNER='tt', SIGNOFF_PROCESS='tt', SIGNOFF_VDD='1.8', SIGNOFF_TEMP='27').items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, 'argv', ['model.py', '--params', str(CASES / 'params_tt_schematic.json')])
+    monkeypatch.setattr(modelrun, 'figures', lambda params, folder: {'bandwidth_mhz': 1.9, 'relock_us': None})
+    bench.main()
+    printed = capsys.readouterr()
+    assert 'bandwidth_mhz = 1.9' in printed.out
+    assert 'relock_us' not in printed.out
+    assert 'no value for relock_us' in printed.err

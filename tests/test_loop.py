@@ -421,7 +421,7 @@ def test_difference_both_orders():
 
 def standin_blocks():
     bench = importlib.import_module("loop")
-    blocks = bench.Blocks(band=3, table_hz=[1032.6e6, 1102.3e6, 1281.3e6, 1414.3e6, 1450.0e6], code=335,
+    blocks = bench.Blocks(band=3, table_hz=[1102.3e6, 1281.3e6, 1414.3e6], code=335,
                           kdco=461.5e3, step=17.58e-12, latency=-39.11, dither_step=4.17e-12,
                           divider_delay=86e-12)
     setup = bench.Setup(corner="tt", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
@@ -437,7 +437,8 @@ def test_model_parameters_match_the_standins():
     assert tdc["latency_s"] == pytest.approx(-38.61 * 17.58e-12)
     assert np.allclose(np.diff(tdc["transitions_s"]), 17.58e-12)
     assert parameters["dco"]["bands"] == [3]
-    assert parameters["dco"]["f_hz"][0][2] == pytest.approx(1281.3e6)
+    assert parameters["dco"]["codes"] == [128, 512, 895]
+    assert parameters["dco"]["f_hz"][0][1] == pytest.approx(1281.3e6)
     assert parameters["divider"]["delay_s"] == pytest.approx(86e-12)
 
 
@@ -447,3 +448,102 @@ def test_model_parameters_with_a_gap_fail():
     parameters["tdc"]["step_s"] = None
     with pytest.raises(modelrun.ModelError):
         modelrun.load_params(parameters)
+
+
+# model from the settling run's preset words
+
+TARGET_HZ = 11 * 100e6 + 64881 / 65536 * 100e6
+
+
+@pytest.fixture(scope="module")
+def preset_model(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("preset_model")
+    modelrun.build(folder, "icarus")
+    return folder
+
+
+def preset_case(tmp_path, offset_hz):
+    """Stand-in parameters whose band passes through the target at code 335, less offset_hz."""
+    bench, setup, blocks = standin_blocks()
+    slope = 466.1e3
+    blocks.table_hz = [TARGET_HZ + (code - 335) * slope - offset_hz for code in (128, 512, 895)]
+    blocks.kdco = slope
+    setup = bench.Setup(corner="tt", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
+                        folder=tmp_path)
+    return bench.model_parameters(setup, blocks), bench.make_presets(setup, blocks)
+
+
+def test_preset_start_without_offset(tmp_path, preset_model):
+    parameters, presets = preset_case(tmp_path, 0.0)
+    errors = modelrun.settle_from_preset(parameters, presets, 0.25 * PERIOD, 60, preset_model)
+    assert len(errors) == 60
+    assert errors[0] == pytest.approx(0.25 * PERIOD, abs=0.1e-12)
+    assert abs(errors[3] - errors[0]) < 0.1e-12
+    assert max(abs(e) for e in errors[-10:]) < PERIOD / 16
+
+
+def test_preset_start_keeps_the_frequency_offset(tmp_path, preset_model):
+    # a DCO 1 MHz slow falls behind by 1e6 / 1199e6 of each reference period
+    parameters, presets = preset_case(tmp_path, 1e6)
+    errors = modelrun.settle_from_preset(parameters, presets, 0.25 * PERIOD, 20, preset_model)
+    assert errors[0] == pytest.approx(0.25 * PERIOD, abs=0.1e-12)
+    assert (errors[4] - errors[0]) / 4 == pytest.approx(1e6 / TARGET_HZ * REFERENCE, rel=0.1)
+
+    falling = modelrun.settle_from_preset(parameters, presets, -0.25 * PERIOD, 20, preset_model)
+    assert falling[0] == pytest.approx(-0.25 * PERIOD, abs=0.1e-12)
+    assert falling[4] > falling[0]
+
+
+def test_preset_start_fails_on_bad_input(tmp_path, preset_model):
+    parameters, presets = preset_case(tmp_path, 0.0)
+    with pytest.raises(modelrun.ModelError):
+        modelrun.settle_from_preset(parameters, presets, 0.25 * PERIOD, 1, preset_model)
+    parameters["dco"]["f_hz"] = [[1.0e9, 1.1e9]]
+    with pytest.raises(modelrun.ModelError):
+        modelrun.settle_from_preset(parameters, presets, 0.25 * PERIOD, 20, preset_model)
+    with pytest.raises((modelrun.ModelError, OSError)):
+        modelrun.settle_from_preset(preset_case(tmp_path, 0.0)[0], tmp_path / "missing.txt", 0.25 * PERIOD, 20,
+                                    preset_model)
+
+
+# summary of the rows from signoff's output
+
+SIGNOFF_LINES = [
+    "loop tt: lock_held=1, phase_error_pct=5.6505",
+    "row lock, met on the schematic: 1 flag (at least 1) at tt",
+    "row lock_error, met on the schematic: 5.65053 % (at most 10) at tt",
+    "row model_agreement, missed on the schematic: 28.5913 % (at most 20) at tt",
+    "row analog_power, not measured: 1 of 1 runs gave no value: at tt, the command failed",
+    "Not a sign-off.",
+]
+
+
+def test_signoff_rows_by_state():
+    rows = loop.signoff_rows("\n".join(SIGNOFF_LINES), ["lock", "model_agreement"])
+    assert rows["lock"] == ("met", "1 flag (at least 1) at tt")
+    assert rows["lock_error"][0] == "met"
+    assert rows["model_agreement"][0] == "missed"
+    assert rows["analog_power"][0] == "not measured"
+    assert len(rows) == 4
+
+
+def test_signoff_rows_missing_or_garbled_fail():
+    with pytest.raises(MeasurementError):
+        loop.signoff_rows("\n".join(SIGNOFF_LINES), ["lock", "loop_code_check"])
+    with pytest.raises(MeasurementError):
+        loop.signoff_rows("\n".join(SIGNOFF_LINES + ["row lock_count, passed: 0 cycles"]), ["lock"])
+    with pytest.raises(MeasurementError):
+        loop.signoff_rows("", ["lock"])
+
+
+def test_row_summary_exit(tmp_path, capsys):
+    bench = importlib.import_module("loop")
+    output = tmp_path / "signoff.txt"
+    met = [f"row {name}, met on the schematic: 0 cycles (at most 0) at tt" for name in bench.ROWS]
+    output.write_text("\n".join(met) + "\n")
+    assert bench.row_summary(output) == 0
+    output.write_text("\n".join(met[:-1] + [met[-1].replace("met on", "missed on")]) + "\n")
+    assert bench.row_summary(output) == 1
+    output.write_text("\n".join(met[1:]) + "\n")
+    assert bench.row_summary(output) == 1
+    assert bench.row_summary(tmp_path / "missing.txt") == 1

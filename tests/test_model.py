@@ -92,6 +92,17 @@ def test_log_parsing(tmp_path):
     assert run.out_of_range == 2
 
 
+def test_time_out_is_no_lock(tmp_path):
+    # the testbench logs the end of the wait on a time-out as well, with its assertion
+    timed_out = ["l 150009", "a 150009 no_lock time-out", "end 150009 1 0 0"]
+    run = modelrun.read_log(write_log(tmp_path / "model.log", timed_out))
+    assert run.locks == [150009] and not modelrun.locked(run)
+    with pytest.raises(ModelError, match="no lock"):
+        modelrun.phase_seconds(run, 11.0)
+    in_lock = ["l 48727", "c 48728 -1.5 1 5 540 0 2400.5", "end 48728 0 0 0"]
+    assert modelrun.locked(modelrun.read_log(write_log(tmp_path / "lock.log", in_lock)))
+
+
 @pytest.mark.parametrize("lines", [
     ["c 10 -1.5 0 3 400 0 2400.5"],
     ["c 10 -1.5 0 3 400 0 2400.5", "x 1", "end 11 0 0 0"],
@@ -209,3 +220,56 @@ def test_calibration_failure_ends_the_cold_start(params, verilator):
     assert cycles is None and not held
     assert run.assertions[-1][1:] == ("no_lock", "calibration failed")
     assert run.end_cycle < modelrun.LOCK_LIMIT_CYCLES
+
+
+def one_band(row_mhz):
+    params = modelrun.load_params(PARAMS)
+    params = copy.deepcopy(params)
+    params["dco"]["bands"] = [7]
+    params["dco"]["f_hz"] = [[value * 1e6 for value in row_mhz]]
+    return params
+
+
+def test_relock_base_centres_each_step_on_mid_code():
+    # codes 0, 128, 320, 512, 700, 895, 1023
+    params = one_band([900, 950, 1000, 1040, 1070, 1100, 1110])
+    up = modelrun.relock_base(params, 100e6)
+    down = modelrun.relock_base(params, -100e6)
+    assert up * 100 == pytest.approx(990, abs=0.01)
+    assert down * 100 == pytest.approx(1090, abs=0.01)
+    assert modelrun.relock_base(params, 1e6) * 100 == pytest.approx(1039.5, abs=0.01)
+
+
+def test_relock_base_needs_a_band_that_holds_the_step():
+    narrow = one_band([900, 1000, 1020, 1040, 1060, 1080, 1110])
+    with pytest.raises(ModelError, match="100 MHz"):
+        modelrun.relock_base(narrow, 100e6)
+    assert modelrun.relock_base(narrow, 50e6) * 100 == pytest.approx(1015, abs=0.01)
+
+
+def test_spur_sweep_goes_on_past_a_case_without_lock(monkeypatch):
+    levels = {11 + f: -40.0 - 10 * f for f in modelrun.SPUR_FRACTIONS}
+
+    def fake(params, folder, name, ratio, **options):
+        if abs(ratio - 11.2) < 1e-9 and not options:
+            raise ModelError("no lock at N = 11.200000, so no phase record")
+        return None, (1e6, levels[ratio] - (5 if options.get("inl") is False else 0))
+
+    monkeypatch.setattr(modelrun, "spur_level", fake)
+    _, found = modelrun.spur_sweep(None, "unused")
+    assert found["spur_dbc"] is None and found["spur_fraction"] is None
+    assert found["spur_0p37_dbc"] == pytest.approx(-43.7)
+    assert found["spur_0p2_dbc"] is None
+    assert found["spur_no_inl_dbc"] == pytest.approx(-45 - 10 * 2 ** -12)
+
+    levels[11.2] = -20.0
+    monkeypatch.setattr(modelrun, "spur_level", lambda params, folder, name, ratio, **options:
+                        (None, (1e6, levels[ratio])))
+    _, found = modelrun.spur_sweep(None, "unused")
+    assert found["spur_dbc"] == pytest.approx(-20.0) and found["spur_fraction"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("gain", [0.0, -1.0, float("nan")])
+def test_bandwidth_rejects_a_dac_gain_that_is_not_positive(params, tmp_path, gain):
+    with pytest.raises(ModelError, match="not positive"):
+        modelrun.bandwidth(params, tmp_path, 8.3, gain)

@@ -379,3 +379,94 @@ def test_single_point_starts_no_empty_simulation(monkeypatch, tmp_path):
     result = bench.frequencies(str(tmp_path), 'one', 'header', 'netlist', runs, 'tt')
     assert groups and min(groups) > 0
     assert result[15, 512, 1.8, 27.0][0] == pytest.approx(1000.0, rel=1e-3)
+
+
+@pytest.mark.parametrize('code', [0, 320, 700, 1023])
+def test_walk_holds_enough_edges_at_the_window_floor(code):
+    import osc as bench
+
+    run = bench.walk('w', range(8), code, 1.8, 27.0, 'tt')
+    ends = list(run.times[1:]) + [run.stop]
+    needed = bench.SKIP + bench.PERIODS + 1
+    for band, begin, end in zip(run.bands, run.times, ends):
+        slowest = bench.estimate_mhz(band, code, 'tt') * 1e6 * bench.lowest_share(code)
+        periods = (end - begin) * slowest - (bench.START if begin == 0 else 0)
+        assert periods == pytest.approx(needed + 0.5)
+
+
+def test_window_floor_falls_with_code():
+    import osc as bench
+
+    assert bench.lowest_share(0) == pytest.approx(0.85)
+    assert bench.lowest_share(1023) == pytest.approx(0.68)
+    assert bench.lowest_share(320) > bench.lowest_share(700)
+
+
+def walk_wave(run, periods_ns, path):
+    time, value, now = [], [], 0.0
+    ends = list(run.times[1:]) + [run.stop]
+    for period, end in zip(periods_ns, ends):
+        while now < end:
+            for share, level in ((0.0, 0.0), (0.49, 0.0), (0.51, 1.8), (0.99, 1.8)):
+                time.append(now + share * period * 1e-9)
+                value.append(level)
+            now += period * 1e-9
+    with open(path, 'w') as handle:
+        for moment, level in zip(time, value):
+            handle.write(f'{moment:.12e} {level:.6e} {moment:.12e} -1e-3\n')
+
+
+def test_walk_band_reads_two_periods_after_its_change(monkeypatch, tmp_path):
+    import osc as bench
+
+    run = bench.walk('w', range(8), 0, 1.8, 27.0, 'tt')
+    periods = [1e3 / bench.estimate_mhz(band, 0, 'tt') * (1.05 - 0.02 * index) for index, band in enumerate(run.bands)]
+    monkeypatch.setattr(bench, 'run_ngspice',
+                        lambda prefix, text, outputs: walk_wave(run, periods, f'{prefix}_w.txt'))
+    result = bench.simulate(str(tmp_path / 'walk'), 'header', 'netlist', [run])
+    for band, period in zip(run.bands, periods):
+        edges, power = result['w', band]
+        assert edges.size == bench.SKIP + bench.PERIODS + 1
+        assert bench.meas.edges_mhz(edges, bench.SKIP, bench.PERIODS) == pytest.approx(1e3 / period, rel=1e-3)
+        assert power == pytest.approx(1.8, rel=1e-3)
+
+
+@pytest.mark.parametrize('process', ['tt', 'ss', 'ff'])
+def test_walk_band_inputs_rise_in_time(process):
+    import osc as bench
+
+    for code in bench.CODES:
+        for first in range(0, 32, bench.GROUP):
+            run = bench.walk('w', range(first, first + bench.GROUP), code, 1.8, 27.0, process)
+            for line in bench.deck('header', 'netlist', [run], 'x').splitlines():
+                if '[pwl]' in line:
+                    times = [float(value) for value in line.split('[')[2].split(']')[0].split()[0::2]]
+                    assert all(later > earlier for earlier, later in zip(times, times[1:])), line
+
+
+def test_probe_is_written_from_the_first_run(monkeypatch):
+    import osc as bench
+
+    monkeypatch.setenv('SIGNOFF_VDD', '1.8')
+    table = {0: 900.0, 320: 1100.0, 700: 1250.0, 1023: 1320.0}
+    first, second = bench.corner_runs(4, 580, 27.0, 'tt', table)
+    assert first[0].name == 'stress'
+    assert not any(run.name == 'stress' for run in first[1:] + second)
+    assert sum(run.name.startswith('step') for run in second) == 4
+
+    lines = bench.deck('header', 'netlist', first, 'x', probe=('ck', 'osc')).splitlines()
+    writes = [index for index, line in enumerate(lines) if line.startswith('wrdata')]
+    assert lines[writes[0]].startswith('wrdata x_stress.txt')
+    assert lines[writes[1]].startswith('wrdata x_probe.txt')
+    assert len([line for line in lines if '_probe.txt' in line]) == 1
+
+
+def test_stress_run_steps_finer(monkeypatch):
+    import osc as bench
+
+    monkeypatch.setenv('SIGNOFF_VDD', '1.8')
+    table = {0: 900.0, 320: 1100.0, 700: 1250.0, 1023: 1320.0}
+    first, _ = bench.corner_runs(4, 580, 27.0, 'tt', table)
+    reference = bench.sized('x', *bench.FASTEST, bench.FASTEST[1], 1.89, 27.0, bench.estimate_mhz(*bench.FASTEST, 'tt'))
+    assert first[0].step == pytest.approx(reference.step * bench.STEPS_PER_PERIOD / bench.PEAK_STEPS_PER_PERIOD)
+    assert first[0].stop == pytest.approx(reference.stop)

@@ -151,6 +151,27 @@ def slope_hz_per_code(row, codes, code, span=128):
     return float((np.interp(high, codes, row) - np.interp(low, codes, row)) / (high - low))
 
 
+# dac gain in lock
+
+def local_gain_ratio(current, code, span=128, local=16):
+    """Median one-code step of the DAC within local codes either side of code, over the
+    secant across span codes either side, the slope that calibration takes.
+
+    current maps each code to the DAC's output current. The median passes over a
+    segment carry or two, so a DAC whose segments are too weak shows the slope
+    of its binary LSBs against its smaller secant.
+    """
+    low, high = max(code - span, 0), min(code + span, 1023)
+    missing = [k for k in [low, high] + list(range(code - local, code + local + 1)) if k not in current]
+    if missing:
+        raise MeasurementError(f'DAC current missing at codes {missing[:4]}')
+    secant = (current[high] - current[low]) / (high - low)
+    if not secant > 0:
+        raise MeasurementError(f'the DAC current does not rise from code {low} to {high}')
+    steps = [current[k + 1] - current[k] for k in range(code - local, code + local)]
+    return float(np.median(steps) / secant)
+
+
 # dac step
 
 def step_tau(edges, step_time, before, after):

@@ -413,3 +413,26 @@ def difference_pct(value, reference):
     if not (np.isfinite(value) and np.isfinite(reference)) or reference <= 0:
         raise MeasurementError(f"cannot compare {value} with {reference}")
     return float(100 * (value - reference) / reference)
+
+
+# rows in the output of signoff sim
+
+ROW_STATES = ("met", "missed", "not measured")
+
+
+def signoff_rows(text, expected):
+    """Status and detail of each row that signoff printed, by row name. Every
+    expected row must be there, and a row line that can't be read fails."""
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        name, _, rest = line[4:].partition(", ")
+        state = next((state for state in ROW_STATES if rest.startswith(state)), None)
+        if not name or state is None or ": " not in rest:
+            raise MeasurementError(f"unread row line: {line}")
+        rows[name] = (state, rest.split(": ", 1)[1])
+    missing = [name for name in expected if name not in rows]
+    if missing:
+        raise MeasurementError(f"no result for row {', '.join(missing)}")
+    return rows

@@ -1,14 +1,14 @@
 * behavioural DCO, ports as the transistor DCO
-* dco_f0..dco_f4 are the tuning table of band dco_band_fit at codes 0, 128, 512, 895
-* and 1023. Other bands scale it by dco_band_ratio a band step, falling as the band
-* word rises. A bench fits the stand-in by defining the table and dco_band_fit,
-* which have no default.
+* dco_f0..dco_f2 are the tuning table of band dco_band_fit at codes 128, 512 and 895,
+* outside which a loop in lock never goes. Other bands scale it by dco_band_ratio a
+* band step, falling as the band word rises. A bench fits the stand-in by defining
+* the table and dco_band_fit, which have no default.
 
 .param dco_band_ratio=1.05 dco_phase_init=0
 
 .subckt dco vdd vss en ibias band4 band3 band2 band1 band0
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ck
-+ f0=dco_f0 f1=dco_f1 f2=dco_f2 f3=dco_f3 f4=dco_f4
++ f0=dco_f0 f1=dco_f1 f2=dco_f2
 + band_fit=dco_band_fit band_ratio=dco_band_ratio
 + phase_init=dco_phase_init
 
@@ -26,7 +26,7 @@ bcode code vss v = 512*u(v(dac9,vss)-v(vdd,vss)/2) + 256*u(v(dac8,vss)-v(vdd,vss
 bband band vss v = 16*u(v(band4,vss)-v(vdd,vss)/2) + 8*u(v(band3,vss)-v(vdd,vss)/2)
 + + 4*u(v(band2,vss)-v(vdd,vss)/2) + 2*u(v(band1,vss)-v(vdd,vss)/2)
 + + u(v(band0,vss)-v(vdd,vss)/2)
-bfreq freq vss v = 1 + 1e-9 * pwl(v(code,vss), 0, {f0}, 128, {f1}, 512, {f2}, 895, {f3}, 1023, {f4})
+bfreq freq vss v = 1 + 1e-9 * pwl(v(code,vss), 128, {f0}, 512, {f1}, 895, {f2})
 + * pow({band_ratio}, {band_fit} - v(band,vss)) * u(v(en,vss)-v(vdd,vss)/2) + 1e-6
 
 * oscillator and output driver
