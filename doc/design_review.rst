@@ -84,8 +84,9 @@ are those of ``signoff/pending``.
      - Misses osc_low, and band_overlap is at its limit
      - The bank has 5 bits and spans 390 to 1750 MHz at tt, with 40% overlap between adjacent bands at tt.
      - osc rows at every corner, and the crossing runs (ss cold, ff hot at low supply, passives against transistors)
-     - open: the crossing runs meet 1320 MHz at code 700 and 540 MHz at code 320 on the revised DCO, but band overlap
-       was not run at the crossings, and no CI run has judged the revised DCO's osc rows yet
+     - open (barley:spec:band_overlap_cal). In the CI run of this tree osc_low, osc_high and band_overlap are met at
+       every corner, and the overlap over codes 320 to 700 misses at tt (6.3%) and ss (-26.0%). Band overlap was not
+       run at the crossings (crossing-osc-overlap)
    * - 6
      - At tt, with adjacent bands of 1160 to 1450 MHz and 986 to 1232.5 MHz, the binary search for N = 11.20 keeps the
        upper band although the target lies 40 MHz below its code 0. For N = 11.80 the gain codes come out at -57 and
@@ -103,7 +104,9 @@ are those of ``signoff/pending``.
      - Misses lock at the operating point of the jitter row
      - The loop closes directly in fractional mode after the open-loop TDC calibration.
      - Model cold starts at N = 6.02, 6.99, 11.02 and 11.99 at every corner
-     - waits for the model and the sequencer
+     - covered by the project row cold_starts. The sequencer closes directly in fractional mode after the TDC
+       calibration, from a code corrected by its own count (design note on cold starts that slip), and the model
+       bench locks all four starts at tt, ss and ff in the CI run of this tree.
    * - 8
      - A 100 MHz step inside a band, with a Kdco secant 3 to 6% off the tuning curve, leaves 3 to 6 MHz of error, which
        stays above Tc/4 for 16 cycles. With t0 = 1.25 T a larger remainder also makes intervals negative and stops go
@@ -122,7 +125,8 @@ are those of ``signoff/pending``.
        and confirmed by one conversion at each code's centre and one wrap, within 2 CPU-minutes a sample. Faults are
        aimed at short benches.
      - Measured CPU time of each bench and the CI wall time, given in the README
-     - open (the tdc bench takes about 5 CPU-minutes a sample)
+     - open (tdc-bench-cpu). The tdc bench takes 4 to 5 CPU-minutes a sample with its crossing and confirming
+       conversions in one transient (note on the tdc bench's CPU time).
    * - 10
      - About 600 flip-flops at 100 MHz on sky130_fd_sc_hd draw 2.8 mW of clock power alone (0.046 pJ each a cycle).
        The logic then needs 4 to 5 mW instead of the 2 mW planned, and the total reaches 12.8 mW.
@@ -148,7 +152,8 @@ are those of ``signoff/pending``.
        process and band fixed while supply and temperature go from one end to the other.
      - osc bench figures drift_pct, room_up_pct and room_down_pct (project rows drift, room_up and room_down since
        the DCO revision, which replace drift_room)
-     - open: drift_room missed at every corner on the first-cut DCO, and no CI run has judged the new rows yet
+     - open (barley:spec:drift, barley:spec:room_up). In the CI run of this tree drift is 10.5, 14.4 and 9.2% and room
+       above code 700 5.9, 4.5 and 8.3% at tt, ss and ff, and room below code 320 is met at every corner
    * - P2
      - The osc rows are measured at the DAC ends, but calibration accepts codes 128 to 895 only. At ss the top band can
        need code 919 for 1200 MHz. The excluded codes take 12.5% from each end of a band, so adjacent bands need 25%
@@ -176,10 +181,10 @@ are those of ``signoff/pending``.
      - Three cycles from capture to DAC, one product P = Gp sat(e) with Gi = Gp/64 taken as P shifted right by 6, and
        Gp = 0.55 × 2π × 2 MHz / (Tc × Kdco) as set in row 27.
      - Model rows loop_bandwidth and loop_peaking at every corner, and a logic bench case on the gains of three corners
-     - open (barley:spec:loop_*). The RTL has the single product, four cycles from
+     - open (barley:spec:loop_bandwidth). The RTL has the single product, four cycles from
        capture to DAC, a factor of 0.52 and Gi = Gp/128 (Logic timing, Filter gains). The logic bench's gains case
-       passes 21 of 21 at each corner (model). ``make model`` on the tt example file, after the gain multiply
-       was given the measured Tc, gives 1.75 MHz and 0.94 dB at the worse of N = 11.99 and 6.02 (model).
+       passes 21 of 21 at each corner (model). The model bench in the CI run of this tree gives 1.43, 2.34 and 2.57 MHz at
+       tt, ss and ff, with peaking of 1.01 dB or less (model).
    * - 13
      - Synthesised onto sky130_fd_sc_hd and timed at ss_100C_1v60, capture to DAC takes 18.8 ns at tt and 38.8 ns slow,
        start phase to Tc × (2 + q) 8.5 and 16.8 ns, and the divider domain's phase adder about 14 ns slow against 5 ns.
@@ -189,7 +194,7 @@ are those of ``signoff/pending``.
      - A synthesis estimate as a make target (every path within 8 ns, 4 ns in the divider domain), then the flow's slack
        rows
      - open (flow, barley:spec:flow_setup_slow). The five-register pipeline is in the RTL. ``make estimate`` at
-       ss_100C_1v60 gives a worst path of 8.19 ns in the reference domain and 4.35 ns in the divider domain, against 8
+       ss_100C_1v60 gives a worst path of 8.14 ns in the reference domain and 4.35 ns in the divider domain, against 8
        and 4 ns (Logic timing, Synthesis estimate).
    * - 14
      - A fraction step before the feed-forward exists lets the divided edge cross the reference edge. start_phase is then
@@ -198,8 +203,9 @@ are those of ``signoff/pending``.
      - Cancellation and the integral path act only after frequency lock.
      - Model cold starts and relock cases, with an assertion on the settling time of the phase word
      - open (barley:spec:relock). Cancellation and the integral path wait for frequency lock in the RTL, and the model's
-       four cold starts lock and hold (``make model``, tt). The relock row has no value, because 5 of 18 steps do not
-       relock. The model has no assertion on the settling time of the phase word.
+       four cold starts lock and hold at tt, ss and ff (model bench, CI run of this tree). The relock
+       row has no value, because 9 or 10 of 18 steps do not relock. The model has no assertion on the settling time of
+       the phase word.
    * - 15
      - At tt, band 3 and code 337 run at 930 MHz at 1.71 V and -40 °C and at 1473 MHz at 1.89 V and 125 °C (58%). The
        osc bench's pair of opposite extremes cancels the two effects and shows 20%. The bias current rises 56% over
@@ -210,10 +216,9 @@ are those of ``signoff/pending``.
        DAC of at least 1.5:1, and accepted codes 320 to 700 with at least 10% of room above and below.
      - The osc bench's drift at the four supply and temperature extremes of each process corner, with room above and
        below as separate rows, and model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
-     - open: the revised DCO has the rows drift, room_up and room_down, which no CI run has judged yet. The osc bench at
-       tt put 1200 MHz at band 4, code 599, with a spread of 7.0% over the four extremes (schematic, note on drift of a
-       fixed band and code). ss and ff were not run on the final design. The model's relock cases with the DAC scaled by
-       0.9 and 1.1 exist (barley:spec:relock).
+     - open (barley:spec:drift, barley:spec:room_up, barley:spec:relock). In the CI run of this tree drift misses at
+       every corner (10.5, 14.4 and 9.2%), and so does the room above code 700. The model's relock cases with the DAC
+       scaled by 0.9 and 1.1 exist, and most of them lose lock.
    * - 16
      - At ss, 1.71 V and -40 °C, band 0 reaches 1155 MHz at code 895 and 1193 MHz at code 1023 on 7.35 µA of bias. The
        wire estimate is light (0.5 fF on a plate net of 16 MIM units).
@@ -277,8 +282,8 @@ are those of ``signoff/pending``.
      - The same enable devices and loads on all six phase nodes, buffered counter taps, and the half decided by the
        first and last comparators together, with a flag when they disagree.
      - The confirm rows at ss over mismatch, and the transistor run's code check
-     - open (barley:spec:tdc_confirm, barley:spec:loop_code_check, tdc-revision). The transistor run of the last loop
-       bench runs did not finish at any corner, so the code check was not measured (note on the loop bench in two runs).
+     - open (barley:spec:tdc_confirm, tdc-revision). The transistor run's code check is met at tt, ss and ff (loop bench,
+       schematic), and the confirming conversions at ss still miss (note on the tdc confirm margin).
    * - 23
      - Strings of 0.8 kΩ have a time constant near 1.5 ps, far below what interpolation needs. Their cross current
        forced 28 µm inverters, 50 fF node capacitors, a supply header with 0.9 ns of start latency and 3.85 mA while
@@ -313,19 +318,18 @@ are those of ``signoff/pending``.
      - No later part could land
      - The budget table of the plan, 200 CPU-minutes in all.
      - Each bench's CPU time and the CI wall time in the README
-     - open (ci-budget, tdc-converter-in-ci, osc-bench-cpu, model-bench-cpu). The model bench's measurements take about 30
-       CPU-minutes at tt against the 7 planned (model bench note), and the loop bench's transistor runs did not finish
-       within the 60-minute bench time-out on a loaded machine (note on the loop bench in two runs).
+     - open (ci-budget, tdc-converter-in-ci, osc-bench-cpu, model-bench-cpu, loop-bench-cpu, tdc-bench-cpu). In single
+       runs of this tree the loop bench takes 39 to 68 CPU-minutes a corner, the model bench 37 to 47, the osc bench 17
+       to 22 and the tdc bench 4 to 5 a run (README, CPU).
    * - 27
      - With three cycles of latency and a factor of 0.565, Tc and Kdco both read 7% low raise the gain by 15.6% and the
        bandwidth to 2.5 to 2.6 MHz.
      - loop_bandwidth
      - A factor of 0.55, which gives 1.6 to 2.4 MHz and at most 1.7 dB with each estimate 7% off either way.
      - The model's bandwidth and peaking at every corner, and a logic bench case with the estimates 7% off
-     - open (barley:spec:loop_*). The logic takes a factor of 0.52 for its four cycles
+     - open (barley:spec:loop_bandwidth). The logic takes a factor of 0.52 for its four cycles
        from capture to DAC. The logic bench's gains case with Tc and Kdco each 0.93, 1.00 and 1.07 times their value
-       passes at every corner (model). The model's bandwidth and peaking are met at tt (see row 12) and not yet shown
-       at ss (barley:spec:loop_*).
+       passes at every corner (model). The model's bandwidth misses at tt and ff (see row 12).
    * - 28
      - At 1.2 GHz, N moves 14% inside one band after the temperature has moved since calibration. A table slope 10% off
        leaves 1.4% of frequency error, the phase error peaks near 2 T and stays above Tc/4 for 16 cycles after the
@@ -334,7 +338,7 @@ are those of ``signoff/pending``.
      - The move is scaled from the present code, c_new = (c_old + c0) × N_new / N_old - c0.
      - Model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
      - open (barley:spec:relock). The sequencer's retune scales the code with c0 as planned. The model's relock row has
-       no value, because 5 of 18 steps do not relock (``make model``, tt).
+       no value, because 9 or 10 of 18 steps do not relock (model bench, CI run of this tree).
    * - 29
      - A fastest band that reaches 1320 MHz at code 1023 gives 1181 MHz at code 700 with a linear 1.5:1 DAC. 1200 MHz
        then needs code 744, and calibration fails at the slow corner, where the jitter row is measured.
@@ -342,8 +346,9 @@ are those of ``signoff/pending``.
      - The fastest band reaches 1320 MHz at code 700, and the slowest band 540 MHz at code 320, at the slowest and
        fastest conditions. The osc bench reads codes 320 and 700.
      - Project rows over the accepted codes at every corner, and the crossing runs
-     - open: the rows osc_low_cal and osc_high_cal hold 540 MHz at code 320 and 1320 MHz at code 700 at the corner
-       and its four extremes, which no CI run has judged yet. The crossing runs meet both (crossing-osc-overlap lists what they left out)
+     - covered by the rows osc_low_cal and osc_high_cal, which hold 540 MHz at code 320 and 1320 MHz at code 700 at
+       the corner and its four extremes and are met at every corner in the CI run of this tree (198.5 MHz and
+       1331.3 MHz at ss). The crossing runs meet both (crossing-osc-overlap lists what they left out)
    * - 30
      - A ring starved by a fixed current runs at about I / (3 C Vdd). Locked at code 700 at 1.71 V, it needs 10.5% more
        current at 1.89 V, which leaves 1.3% of room for temperature.
@@ -361,10 +366,10 @@ are those of ``signoff/pending``.
        configuration's row runs without mismatch samples, which the TDC rows of the models configuration carry on the
        extracted line.
      - Each bench's CPU time in the README
-     - open (ci-budget, fault-dac-unit). The settling run stops after 20 conversions within Tc/16, at most 80, and the
-       model counts the detector's 64 cycles. The model has a short run of its bandwidth and relock cases for the DAC
-       fault, and ``tests/faults/dac_unit.patch`` exists, but no configuration runs that fault yet. The configuration of
-       kind analog (``signoff/tdc_line.toml``) has no mismatch samples.
+     - open (ci-budget). The settling run stops after 20 conversions within Tc/16, at most 80, and the model counts the
+       detector's 64 cycles. The DAC fault (``tests/faults/dac_unit.patch``) aims at the row dac_loop_bandwidth of the
+       short dacloop bench (1 to 2 CPU-minutes a corner). The configuration of kind analog
+       (``signoff/tdc_line.toml``) has no mismatch samples.
    * - 32
      - The loop bench's stand-in took +50 ps where the TDC bench measures a start latency of about -0.9 ns, so on
        silicon the loop locks about 0.9 ns later. At 600 MHz with q = +1 the stop comes near 5.9 ns, and the phase word

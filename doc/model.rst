@@ -215,7 +215,10 @@ Cases and figures
 ``figures(params, folder)`` runs every case below at the corner of the
 parameter file, each from reset through the sequencer, and builds the model
 into ``folder`` when it is not built. ``short_figures`` runs the bandwidth
-case and the relock case with the DAC unscaled, for a planted DAC fault.
+case and the relock case with the DAC unscaled. ``bandwidth`` takes a DAC
+gain as well, applied 100 cycles after lock, which the ``dacloop`` bench
+uses. A case whose wait for lock ends on the time-out counts as no lock, even
+though the testbench logs the end of the wait as it does for a lock.
 ``settle(params, presets, phase_step_s, cycles, folder)`` starts from the
 presets, holds lock for 400 cycles, steps the DCO phase and returns the phase
 error of each following reference cycle in seconds, with the mean of the 20
@@ -251,10 +254,17 @@ cycles before the step taken off.
    * - ``spur_no_inl_dbc``, ``spur_no_dither_dbc``
      - the same over the three fractions near 0, 1/2 and 1, with the INL table
        or the start dither off
+   * - ``spur_FRACTION_dbc``, ``spur_noinl_FRACTION_dbc``,
+       ``spur_nodither_FRACTION_dbc``
+     - each case's own tone. A case that never locks has no value, and
+       neither has the worst over its set, but the other cases still run.
    * - ``relock_us``, ``relock_failures`` (and each step's own figure)
-     - A fraction step of 1, 50 and 100 MHz up and down from lock at
-       mid-code of the highest band that holds the steps between codes 128
-       and 895, with the DAC's gain scaled by 1, 0.9 and 1.1. The time runs
+     - A fraction step of 1, 50 and 100 MHz up and down from lock, from
+       half the step below mid-code to half above it (or the reverse) in the
+       highest band that holds the step between codes 128 and 895, with the
+       DAC's gain scaled by 1, 0.9 and 1.1. At ss no band holds 100 MHz
+       either side of mid-code within those codes, which a common start at
+       mid-code needed. The time runs
        from the write until the phase stays within T / 16 to the end of a
        12 us segment, and lock must be set at its end. A step that does not
        relock leaves ``relock_us`` without a value.

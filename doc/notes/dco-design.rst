@@ -95,8 +95,10 @@ on ``en`` and on every band and DAC bit, one ``div23_cell`` dividing by two on
 as a 6 fF wire estimate. The ring is started by ``.ic`` (``n1`` low, ``n2``
 high, ``osc`` low), the first rising crossing of ``ck`` at half the supply is
 skipped, and the frequency is the mean over the whole periods that follow (at
-least two), with about 30 time steps a period. All runs of a phase share two
-ngspice processes, one a worker.
+least two). The band table runs as walks of eight bands at one code, and there
+a band reads the two periods after the first edge that follows its bank
+change. The step is about 36 points a period at the estimated frequency. All
+runs of a phase share two ngspice processes, one a worker, and use KLU.
 
 Every band is run at codes 0, 320, 700 and 1023 at the corner's own supply and
 temperature. Overlap of two adjacent bands is the shared part of their
@@ -205,6 +207,9 @@ supply. The stress run alone then reads 1.951 V, across the last NMOS of
 ``dco_buf``, and the rest of the table above has not been rerun with that ring
 (see the note on off bank plates above the supply).
 
-The osc run took 29 CPU-minutes for its band walks alone on a loaded machine,
+That osc run took 29 CPU-minutes for its band walks alone on a loaded machine,
 and the retries of 14 short bands and the extremes added about 18 CPU-minutes,
-against the budget of 8 (see the note on osc bench CPU time).
+against the budget of 8. The bench now holds every band of a walk long enough
+for its edges and takes about 22 CPU-minutes a corner (see the note on osc
+bench CPU time, which also gives the tt, ss and ff figures of the bench as it
+stands).

@@ -3,29 +3,87 @@ Model against the settling run at tt
 
 Seen
   The model, run on the settling run's own phase step with the stand-ins'
-  parameters, settled to T/16 in 153.2 ns at tt against 205.2 ns in the
-  settling run, 25.3% short. At ss it was 146.6 against 165.2 ns (-11.3%) and
-  at ff 167.9 against 166.2 ns (+1.0%).
+  parameters, settled to T/16 in 177.5 ns at tt against 248.5 ns in the
+  settling run, 28.6% short (loop bench at tt on the merged tree, schematic).
+  At ss it was 131.1 against 130.2 ns (+0.7%). Its first error was 193.6 ps
+  where the settling run's was 208.6 ps.
 
 Cause
   The settling run starts from an integer DAC code, and the DCO stand-in's
   frequency at that code is off the target by what is left of a code: at tt
-  1198.79 MHz at code 335, 0.21 MHz (0.45 codes) low, against 0.03 MHz at
-  ss and 0.08 MHz at ff. The run therefore answers a small frequency step as
-  well as the phase step. Its error rose by 1.8 ps a cycle over the first five
-  cycles, and from cycle 21 it fell by only about 2 ps a cycle while the
-  integral path took up the offset, so it crossed T/16 (52 ps) late. The model
-  settles from its own lock, with no frequency offset. The model's first
-  error is also 195 ps against the step of 209 ps that it was given.
+  1198.87 MHz at code 578, 0.13 MHz (0.36 codes) low. The run therefore
+  answers a small frequency step as well as the phase step, and its error
+  rose by about 1.1 ps a reference cycle until the integral path took up the
+  offset. The model instead settled from 400 cycles of its own lock, in which
+  the integral path had already taken up the offset, and its first value was
+  read against the mean phase of the last 20 locked cycles, not at the first
+  divided edge after the step.
 
 Fix
-  Not made. The settling run must start in frequency lock, for example by
-  moving the DCO stand-in's table by the frequency left at the preset code,
-  so that both runs answer the phase step alone. The model's first value
-  should be the error at the first divided edge after the step, as the
-  settling run's is.
+  The model now starts as the settling run does (``settle_from_preset`` in
+  ``benches/modelrun.py``). It loads the settling run's preset words, so it
+  runs at the same DAC code on the same fitted table and keeps the same
+  frequency offset, and it has no lock before the step. Its first conversion
+  is in phase, the DCO step follows it, and the phase error is read at every
+  divided edge from the DCO phase, interpolated between the model's quarter
+  period samples. A first run sizes the step so that the conversion after it
+  has exactly the settling run's first error (within 0.1 ps), and a second
+  run gives the errors that are compared.
+
+  The loop bench builds the model with Icarus for this comparison. The
+  Verilator build gives every interval in whole picoseconds, and its drift at
+  code 578 was 0.147 ps/ns against 0.110 ps/ns in Icarus, where 0.110 ps/ns
+  is what the 0.13 MHz offset gives.
+
+  On the stored settling run at tt the model's errors lie within 0.4 ps of
+  the settling run's until the DAC first moves (cycle 6) and within 12 ps
+  after.
 
 Run
-  ``signoff sim signoff/barley.toml loop`` at tt, ss and ff, schematic, with
-  the model comparison of ``benches/loop.py`` (``model_comparison``) made on
-  each settling run's ``errors_ps``, ``presets.txt`` and fit.
+  ``signoff sim signoff/barley.toml loop --corner C -j 1 --samples 0``,
+  schematic, with the model comparison of ``benches/loop.py``:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Settling run (ns)
+       - Model (ns)
+       - Difference
+     * - tt
+       - 248.5
+       - 262.7
+       - +5.7%
+     * - ss
+       - 131.5
+       - 145.5
+       - +10.7%
+     * - ff
+       - 197.0
+       - 203.2
+       - +3.1%
+
+Miss at ss in the CI run
+  The whole CI run of the tree with the revised osc bench (30 points a
+  period, KLU) moved the fits slightly, and at ss the settling run then held
+  its 20 conversions within Tc/16 only from cycle 52 (513.6 ns) while the
+  model settled in 129.2 ns (-74.8%). From cycle 21 the settling run's error
+  stays between -1.2 and -3.0 codes, about -2.2 codes on average, against a
+  threshold of 2.3 codes (Tc 37 codes), with the DAC at 492. The integral
+  path (Gi = Gp/128) takes that offset out only over some hundreds of
+  cycles, so the crossing of the threshold is set by noise on an error
+  that sits at it. The model, started from the same preset words, shows no
+  such offset.
+
+  The DCO stand-in of that run holds band 1 at codes 128, 512 and 895 only
+  (1064.02, 1206.40 and 1288.51 MHz), and interpolates in straight lines.
+  At the preset code 478 that gives 1193.8 MHz, while the transistor prerun
+  read 1199.74 MHz at code 481, about 1198.9 MHz at 478. The stand-in is
+  therefore about 5 MHz slow at the preset code, some 14 of its codes, and
+  the settling run spends its cycles moving the integral path from 478 to
+  about 492. This is the likely cause, read from the run's own files; no run
+  with a stand-in that passes through the prerun's point was made. The fix
+  is a stand-in table that holds the prerun's code and frequency, or more
+  codes near the preset.
+  The same run gave +13.7% at tt (283.1 against 249.1 ns) and -3.2% at ff
+  (233.8 against 241.7 ns).

@@ -61,12 +61,15 @@ offset from the six logged errors.
 The start is made in three steps, because the operating point of the whole
 loop on transistors does not converge:
 
-#. A prerun of 40 ns with the TDC stand-in, the logic's outputs held by
-   constant sources at the preset words and the modulus at 11, and one
-   reference pulse to time ``ref_buf``. The DAC code is corrected from the
-   frequency measured over the last 27 ns. A correction of up to 4 codes is
+#. A prerun with the TDC stand-in, the logic's outputs held by constant
+   sources at the preset words and the modulus at 11, and one reference
+   pulse to time ``ref_buf``. It runs 13 ns for the bias and the ring to
+   start, then a window of 4 (N + 2) DCO periods (43.4 ns), which holds at
+   least three divided edges at any phase. The DAC code is corrected from
+   the frequency measured over the window. A correction of up to 4 codes is
    applied without a second prerun, because the DAC settles such a step
-   within a reference cycle.
+   within a reference cycle. A larger one is followed by a second prerun
+   from the first one's state, 5 ns and then the same window.
 #. A run of 3.2 ns of the TDC alone, from its operating point at rest, with
    one stop edge and no start. The stop clears the state that power-up leaves
    in the TDC (see the note on the first conversion).
@@ -81,9 +84,12 @@ Every fit is made at the bench's own corner before the runs:
 
 - DCO: the band is found as the logic finds it (a binary search at mid-code,
   then the better of the two bracketing bands), its tuning table is taken at
-  codes 0, 128, 512, 895 and 1023 with the oscillator bench's ``tuning``, and
-  Kdco from codes 128 either side of the predicted code. The preset code is
-  placed between those two codes.
+  codes 128, 512 and 895 with the oscillator bench's ``tuning``, and Kdco
+  from codes 128 either side of the predicted code. The preset code is placed
+  between those two codes. The search's own mid-code points are reused in the
+  table. Codes 0 and 1023 are not run, because every code that the band
+  choice accepts (320 to 700) lies between 128 and 895, and neither the band
+  choice nor the stand-in's frequency in that span depends on them.
 - TDC: step, latency and dither step from the TDC bench. The bench gives the
   latency of a rounding down, and the stand-in's ``tdc_latency`` is the
   latency of the mean, half a code lower.
@@ -99,12 +105,17 @@ Model comparison
 The stand-ins' fitted values are written as a model parameter file for the
 chosen band (``params.json`` in the settling run's folder). The model has no
 noise, as the stand-ins have none, and its DAC time constant is the 50 ps of
-the stand-in's buffered code bits. ``benches/modelrun.py`` runs the model
-from the same presets with the settling run's own first error as a phase step,
-for as many cycles as the settling run logged. The settling time of each is
-the time at which |error| last falls to T/16, interpolated between reference
+the stand-in's buffered code bits. ``settle_from_preset`` in
+``benches/modelrun.py`` runs the model, built with Icarus, from the settling
+run's own preset words, so at the same DAC code and with the same frequency
+left at it, and with no lock before the step. The model's first conversion
+is in phase and a DCO step follows it, sized so that the next conversion has
+the settling run's first error. The error is read at every divided edge, for
+as many cycles as the settling run logged. The settling time of each is the
+time at which |error| last falls to T/16, interpolated between reference
 cycles, and ``model_error_pct`` is the magnitude of their difference as a
-share of the settling run's time.
+share of the settling run's time (see the note on the model against the
+settling run).
 
 Figures
 -------
@@ -155,12 +166,12 @@ Figures
 Results
 -------
 
-Runs of ``signoff sim signoff/barley.toml loop`` at each corner with the
-sequencer logic, the TDC converter's fit and the trims held, on the
-schematic netlists. The settling run has the DCO, divider and TDC as
-stand-ins. The model figures come from the model comparison made on each
-settling run's own errors and fit. CPU seconds were taken while the machine
-ran about twelve other simulations.
+Runs of ``signoff sim signoff/barley.toml loop --corner C -j 1 --samples 0``
+at each corner on the schematic netlists, with the sequencer logic, the TDC
+converter's fit and the trims held. The settling run has the DCO, divider
+and TDC as stand-ins, and the model figures come from the model comparison
+on each settling run. CPU seconds were taken while the machine ran other
+simulations on every core, so they vary by a tenth or more with the load.
 
 .. list-table::
    :header-rows: 1
@@ -169,67 +180,98 @@ ran about twelve other simulations.
      - tt
      - ss
      - ff
+   * - band, code placed from the gain codes
+     - 4, 577
+     - 1, 501
+     - 9, 536
+   * - Kdco (kHz a code)
+     - 365.2
+     - 286.1
+     - 531.9
+   * - last transistor prerun (MHz), preset code
+     - 1198.767, 554
+     - 1199.744, 478
+     - 1198.853, 521
+   * - settling run preset code
+     - 578
+     - 495
+     - 532
    * - held from conversion
-     - 22
-     - 16
-     - 17
+     - 26
+     - 13
+     - 20
    * - ``lock_held``
      - 1
      - 1
      - 1
    * - ``phase_error_pct``
-     - 5.15
-     - 6.73
-     - 5.18
+     - 5.65
+     - 6.51
+     - 5.98
    * - ``count_error``
      - 0
      - 0
      - 0
    * - largest waveform error against the logic's (codes)
-     - 0.59
-     - 0.93
-     - 0.73
+     - 0.60
+     - 0.77
+     - 0.76
    * - ``settle_time_ns``, settling run
-     - 205.2
-     - 165.2
-     - 166.2
+     - 248.5
+     - 131.5
+     - 197.0
    * - ``model_settle_time_ns``, model
-     - 153.2
-     - 146.6
-     - 167.9
+     - 262.7
+     - 145.5
+     - 203.2
    * - ``model_error_pct``
-     - 25.3
-     - 11.3
-     - 1.0
-   * - ``blocks_cpu_s`` (DCO table and TDC converter)
-     - 658
-     - 685
-     - 804
-   * - transistor prerun and TDC rest run (CPU-s)
-     - 232
-     - 257
-     - 316
+     - 5.7
+     - 10.7
+     - 3.1
+   * - ``transistor_count_error``
+     - 0
+     - 0
+     - 0
+   * - ``correction_ok``
+     - 1
+     - 1
+     - 1
+   * - ``code_check_errors``
+     - 0
+     - 0
+     - 0
+   * - ``analog_power_mw``
+     - 4.97
+     - 4.21
+     - 5.97
+   * - ``blocks_cpu_s``
+     - 355
+     - 446
+     - 832
+   * - transistor preruns and TDC rest run (CPU-s)
+     - 604
+     - 476
+     - 915
    * - ``settle_cpu_s``
-     - 479
-     - 394
-     - 430
-   * - model comparison, Verilator build included (CPU-s)
-     - 50
-     - 48
-     - 50
+     - 290
+     - 220
+     - 383
+   * - transistor run (CPU-s)
+     - 1482
+     - 1212
+     - 1945
+   * - ``model_cpu_s``
+     - 0.4
+     - 0.3
+     - 0.3
+   * - ``cpu_s``, whole bench
+     - 2741
+     - 2363
+     - 4088
 
-At tt the band is 3, the code placed from the gain codes 328 and 326 after
-the transistor prerun (1199.95 MHz at 328), Kdco 461.5 kHz a code, the TDC
-step 17.58 ps with a latency of -38.84 codes (mean) and Tc 47.4 codes. The
-TDC converter's comb measurement costs about 400 CPU-s more a corner than
-the crossing-time measurement it replaced.
-
-The transistor runs of these three bench runs did not finish. Under that
-load the whole bench took more than an hour of wall time, and signoff ended
-each run at its bench time-out, then 60 minutes (now 100 again), with no
-figure recorded. At ss the transistor run had logged its first two
-conversions: errors of +8.10 and +7.68 codes for a placed step of T/4 (9.2
-codes at Tc 37.0), with the DAC word at 386 against the preset 381.
-``count_error``, ``correction_ok``, ``code_check_errors`` and
-``analog_power_mw`` of the transistor run are therefore not measured with
-this bench at any corner.
+Every loop row is met at every corner. The settling run at tt held from the
+same conversion with the same largest error as before the prerun window was
+lengthened. At ss the stand-in prerun's frequency at code 495 came out
+1199.060 MHz over the longer window against 1199.095 MHz before, so the
+settling run started from a slightly different state and its largest error
+is 6.51% of T against 6.28%.

@@ -2,22 +2,75 @@ Model bench over its CPU budget
 ===============================
 
 Seen
-  With the revised DCO the model bench's measurements took 1774 CPU-seconds
-  at tt (schematic), against about 7 CPU-minutes planned for a corner. The
-  31 DCO runs of the table took 1014 CPU-seconds, the impulse sensitivity
-  and the noise runs about 660, and the DAC step, divider and bias about
-  100. The TDC's comb of stops ran beside them. With the first-cut DCO the
-  same measurements took 954 CPU-seconds at ss.
+  With the revised DCO the model bench took 2840 CPU-seconds at tt
+  (``signoff sim signoff/barley.toml model --corner tt``, schematic, 36
+  minutes of wall time), against about 12 CPU-minutes planned for a corner.
+  The measurements took 2650 CPU-seconds and the model 190. The DCO table took
+  about 1020 CPU-seconds in 33 runs, the impulse sensitivity 553, the ring
+  and DAC noise 77, and the DAC step, divider and bias 100. The TDC's comb of
+  stops ran beside them and took about 900.
 
 Cause
   The revised ``dco_dac`` holds 519 devices against 119 before, and every
-  DCO run carries it, so a table run costs about 33 CPU-seconds and the two
-  transients of the impulse sensitivity (72 periods each, 100 steps a
-  period) several minutes.
+  DCO run carries it. A table run costs about 30 CPU-seconds, and the two
+  transients of the impulse sensitivity (72 periods each, 100 steps a period)
+  over nine minutes. Two of the 33 table runs were repeats at code 1023,
+  three times as long, because the oscillator bench's first guess of the
+  frequency there runs about 15% fast and the first runs ended too early.
 
 Fix
-  Not done yet. The table can drop to fewer codes for bands 0 and 31 and to
-  two codes for the single bits, and the impulse sensitivity to fewer steps
-  a period, once their effect on the fit error and on the sensitivity has
-  been measured. Until then the bench is too long for the planted DAC fault,
-  which would rerun it at every corner.
+  Each cut was measured against the full run at tt before it was taken.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Cut
+       - Before
+       - After
+       - Taken
+     * - single band bits at codes 0 and 1023, not 0, 512 and 1023
+       - 29 table runs and 2 held-out runs
+       - 24 and 2. Against the runs left out, the fit is off by -0.04,
+         0.10, 0.26, 0.05 and -0.75% for bands 1, 2, 4, 8 and 16 at code
+         512, and by 0.82 and 0.28% (0.78 and 0.24 before) at the held-out
+         band 3, codes 320 and 700. No entry of the 32 by 7 table moves by
+         more than 0.75% (rms 0.17%). The band for 1200 MHz stays band 4,
+         its code moves from 569 to 561, and Kdco from 377 to 375 kHz a code.
+         At ss (the bits at 512 run afterwards for the check) the runs left
+         out are off by 0.10, 0.10, 0.12, -0.11 and -0.76%, the held-out runs
+         by 1.70 and 1.18% against 1.57 and 1.07% with all 29, no entry moves
+         by more than 0.76% (rms 0.16%), and the code for 1200 MHz in band 1
+         moves from 488 to 484.
+       - yes
+     * - first guess at the two ends of the code range 0.8 of the
+         oscillator bench's
+       - two repeats at code 1023, three times as long
+       - none expected, each of the four first runs 25% longer
+       - yes
+     * - impulse sensitivity at 50 steps a period, not 100
+       - 553 CPU-seconds, period jitter 421.6 fs, flicker corner 1.53 MHz,
+         largest sensitivity 2.98 ps/fC, ring period 829.3 ps
+       - 219 CPU-seconds, 398.5 fs, 1.37 MHz, 3.03 ps/fC, 831.4 ps. At 70
+         steps: 267 CPU-seconds, 396.9 fs, 1.45 MHz, 2.72 ps/fC, 830.8 ps
+       - no
+     * - TDC transitions from the line's crossings less the common sampling
+         delay, placed on edge 0 by ``tdc.quick`` (184 CPU-seconds)
+       - the converter's comb, about 900 CPU-seconds
+       - after the common offset is taken out, the 24 transitions differ from
+         the comb's by up to 6.2 ps, and single steps by up to 7 ps
+       - no
+
+  The sensitivity cut lowered the period jitter by 5.5% and the flicker
+  corner by 10%. Part of that may come from where the 20 kicks land, since
+  the period moves with the time step and the kicks follow it, but the jitter
+  estimate must not fall with a cut, so 100 steps stay. The crossing times
+  cannot see the comparators' own offsets, which the comb measures. The model
+  keeps the comb's transitions, and the comb stays beside the other runs,
+  where it costs CPU but no wall time.
+
+  The table cut saves seven runs, about 230 CPU-seconds. With it the whole
+  bench took 2229 CPU-seconds at ss and 2515 at ff (26 table runs, no
+  repeat), still far over its plan. The ring's impulse sensitivity and the
+  TDC comb are the next parts to shorten.
+  The planted DAC fault is aimed at the short ``dacloop`` bench instead
+  (see the model bench note).

@@ -9,9 +9,11 @@ carry. It writes the model parameter file ``model_params_CORNER.json`` in
 the run folder, checks it (``blocks.check_params``), then runs the
 real-number model through ``benches/modelrun.py`` and prints every figure as
 ``name = number``. Each step is announced on stderr as it starts and ends,
-and the bench exits non-zero when a simulation, a fit or the model fails,
-or when a model figure has no value (a case that never locks). The figures
-that do have values are printed first.
+and the bench exits non-zero when a simulation, a fit or the model's build
+fails. A model figure without a value (a case that never locks) is named on
+stderr and left unprinted, so its row fails as not measured while the rows
+that did get a value are judged. An exit status would void every row of the
+bench.
 
 The TDC runs beside the other measurements, which take one ngspice at a
 time, so the bench never holds more than two simulators.
@@ -54,7 +56,10 @@ cell and ``out_buf`` with 100 fF on ``ck``. Its frequency is read as in the
 osc bench.
 
 Bands 0 and 31 are run at all seven codes, and each band bit alone (bands 1,
-2, 4, 8 and 16) at codes 0, 512 and 1023, which is 29 runs. A band's period
+2, 4, 8 and 16) at codes 0 and 1023, which is 24 runs. The first four runs
+(bands 0 and 31 at codes 0 and 1023) are sized from 0.8 of the oscillator
+bench's guess, which runs fast near code 1023, and the later runs from the
+table so far. A band's period
 is that of band 0 plus (1 - r) C + r C² times the step from band 0 to band
 31, where C is the sum of its bits' capacitances, scaled so that the five
 add up to one. At each bit code, r and the five capacitances are solved so
@@ -64,6 +69,8 @@ interpolated linearly in code in between. The bank is not quite additive
 0.03 to 0.08), and scaling the single bits' shares to one instead left an
 error of 0.9% at the held-out runs, with kinks in the bit bands' rows where
 runs and fitted points meet. Fitted points are listed in ``dco.fitted``.
+Running the bits at code 512 as well moved no table entry by more than 0.75%
+at tt (see the note on the bench's CPU time).
 
 The fit is checked against two held-out runs at codes 320 and 700 in the
 band for 1200 MHz (or the nearest band that was not run).
@@ -159,52 +166,108 @@ The bench can also take a stored parameter file (``--params FILE``) in
 place of the measurements, and ``--short`` runs the model's bandwidth,
 peaking and relock cases alone.
 
+DAC gain in lock
+----------------
+
+``python3 benches/model.py --dac-loop`` is the short command bench
+``dacloop``, which carries only ``bias_core`` and ``dco_dac``. It takes the
+corner's stored parameter file ``tests/cases/model/bench_CORNER.json``, which
+is a copy of the parameter file that the model bench wrote at that corner,
+and finds the operating code for N = 8.3 as calibration does. That ratio
+locks at every corner's file, which 9.3 and 10.7 do not at ff, and gives
+1.76, 1.74 and 1.80 MHz with the DAC unscaled at tt, ss and ff. A DC sweep of
+the DAC, read by a ring starve device as in the dac bench, gives the current
+at the codes 128 either side, which calibration uses for Kdco, and at every
+code within 16 of the operating code. The median one-code step over the
+secant is the DAC's gain in lock relative to what calibration assumed. The
+model's bandwidth case then runs at N = 8.3 with the DAC's gain scaled by
+that ratio 100 cycles after lock (``modelrun.bandwidth`` with ``gain``).
+
+The table's seven codes cannot show the DAC's structure within a segment, so
+a DAC whose segments are too weak or too strong for its binary LSBs would
+leave the model's own bandwidth unchanged. The ratio carries it into the loop.
+The median passes over one segment carry, so a weak segment reads as the LSB
+slope against a smaller secant. The row ``dac_loop_bandwidth`` holds the
+result to the bandwidth limits, and the planted fault ``dac_unit.patch``
+(every segment unit at half width) is aimed at it. The bench takes about
+55 to 106 CPU-seconds a corner, of which the Verilator build is about 50.
+
+The figures at each corner are under Results.
+
 Results
 -------
 
-Block figures from ``signoff sim signoff/barley.toml model --corner tt``, on
-the schematics with junction areas and estimated wire loads, with the
-revised DCO (CTAT bias, thermometer DAC). The parameter file of this run is
-kept as ``tests/cases/blocks/params_tt_schematic.json``. The noise figures
-are estimates from simulated sensitivities and device noise.
+Block figures from ``signoff sim signoff/barley.toml model --corner CORNER``,
+on the schematics with junction areas and estimated wire loads. The tt run
+was made before the table cut (31 runs and two repeats), the ss and ff runs
+after it (26 runs). The parameter files of these runs are kept as
+``tests/cases/model/bench_CORNER.json``. The noise figures are estimates from
+simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
+     - ff
    * - band and code for 1200 MHz
-     - 4, 606
+     - 4, 569
+     - 1, 484
+     - 9, 511
    * - ``kdco_khz_per_code``
-     - 382
-   * - ``dco_fit_error_pct`` (held-out band 5, codes 320 and 700)
-     - 0.38
+     - 377
+     - 287
+     - 536
+   * - ``dco_fit_error_pct`` (held-out band 3, codes 320 and 700)
+     - 0.78
+     - 1.70
+     - 1.14
    * - ``dco_period_jitter_fs`` (estimate)
-     - 406
+     - 422
+     - 508
+     - 433
    * - ``dco_flicker_corner_mhz`` (estimate)
-     - 1.69
+     - 1.53
+     - 0.81
+     - 2.41
    * - ``dco_isf_peak_ps_per_fc``
-     - 2.65
+     - 2.98
+     - 4.01
+     - 2.51
    * - ``dac_freq_noise_hz2_per_hz`` (estimate)
-     - 329
-   * - ``dac_freq_flicker_hz2`` (estimate)
-     - 5.3e10
+     - 315
+     - 416
+     - 258
    * - ``dco_step_tau_ps``
-     - 2010
+     - 2373
+     - 3085
+     - 1963
    * - ``divider_delay_ps``
      - 108.5
+     - 141.3
+     - 87.3
    * - ``bias_settle_us``
      - 2.49
-   * - ``tdc_step_ps``
-     - 17.58
-   * - ``tdc_latency_ps``
-     - -674
+     - 3.02
+     - 2.03
+   * - ``tdc_step_ps``, ``tdc_latency_ps``
+     - 17.58, -678
+     - 22.57, -908
+     - 13.25, -514
    * - ``measure_cpu_s``
-     - 1774
+     - 2650
+     - 2134
+     - 2287
+   * - whole bench, CPU-seconds and wall seconds
+     - 2840, 2165
+     - 2229, 1341
+     - 2515, 1896
 
-The same run gave these model figures from that parameter file (model,
-parameters from the schematic). The whole bench took 1905 CPU-seconds, of
-which the model took 131.
+The model figures below come from ``benches/model.py --params`` with the
+runner of this tree on each run's parameter file, because the relock and spur
+cases changed after the tt and ss runs (model, parameters from the
+schematic). The ff run had the same runner.
 
 .. list-table::
    :header-rows: 1
@@ -212,25 +275,86 @@ which the model took 131.
    * - Figure
      - Limit
      - tt
-   * - ``bandwidth_mhz`` (worst of N = 6.02 and 11.99)
+     - ss
+     - ff
+   * - ``cold_locks``
+     - 4
+     - 3 (11.02 never locks)
+     - 4
+     - 2 (11.02 and 11.99 never lock)
+   * - ``bandwidth_mhz`` (N = 11.99 and 6.02)
      - 1.5 to 2.5
-     - 5.72 (2.40 at N = 11.99)
+     - 1.71 (2.32)
+     - 2.35 (2.07)
+     - no value: 11.99 never locks (2.17 at 6.02 by hand)
    * - ``peaking_db``
      - at most 2
-     - 4.84 (1.20 at N = 11.99)
+     - 0.90
+     - 0.86
+     - no value (0.85 at 6.02 by hand)
    * - ``jitter_ps`` (estimate)
      - at most 12
-     - 12.68
+     - 15.60
+     - 12.31
+     - no value: 11.99 never locks
+   * - ``jitter_deterministic_ps``
+     -
+     - 8.03
+     - 8.97
+     - no value
+   * - DCO, DAC, TDC and DAC step shares (ps, estimates)
+     -
+     - 8.67, 3.54, 1.13, 3.07
+     - 7.99, 3.91, 1.60, 2.25
+     - no value
    * - ``spur_dbc``
      - at most -35
-     - -21.5
+     - -25.3 at 1 - 2^-12 (-37.6 with the INL table off)
+     - no value: 11.2 and 11.37 never lock; -23.1 at 2^-12 over the rest
+       (-34.0 with the INL table off)
+     - no value: only 1/2 - 2^-12 and 1/2 + 2^-12 lock (-41.9 and -47.8)
    * - ``relock_us``
      - at most 5
-     - no value (the model's relock case stopped with an empty error record)
-   * - ``cold_locks``
+     - no value: 9 of 18 steps never relock; 1.6 for 1 MHz, 3.61 and 5.52
+       for 50 MHz up and down
+     - no value: 11 of 18; the base for 100 MHz (N = 11.2044) never locks;
+       1.6 for 1 MHz, 3.22 for 50 MHz up at a gain of 1.1
+     - no value: 16 of 18; 4.07 and 4.45 for 50 MHz up at gains 1 and 1.1
+   * - ``model_cpu_s`` and the runner's CPU-seconds
      -
-     - 4 of 4
+     - 111, 161
+     - 82, 138
+     - 30, 228
 
-The measurements take about 30 CPU-minutes at tt against the 7 planned (see
-the note on the model bench's CPU time), so ss and ff have not been run with
-the revised DCO.
+The cold starts that never lock, and the relock and spur cases whose cold
+start never locks, slip on the proportional closure (see the note on cold
+starts that slip). The jitter is held up by a tone at twice the fractional
+offset (see the note on it), and the spur by the INL table's fill.
+
+.. list-table:: ``dacloop`` at each corner, N = 8.3 (schematic sweep, model on the stored file)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Local gain over the secant
+     - Bandwidth (MHz)
+     - CPU-seconds
+     - With the halved segment unit (by hand on the netlist)
+   * - tt
+     - 533
+     - 1.017
+     - 1.76
+     - 55
+     - 2.357, 5.17 MHz
+   * - ss
+     - 620
+     - 1.016
+     - 1.92
+     - 106
+     - 2.547, 5.62 MHz
+   * - ff
+     - 569
+     - 1.019
+     - 1.93
+     - 81
+     - 2.128, 5.07 MHz

@@ -94,19 +94,26 @@ The bench in CI
 
 CI runs ``benches/tdc_crossing.py`` as the tdc bench, not the converter
 measurement described below. That bench takes the edges from the line's
-crossing times in one ring run and confirms them with conversions at code
-centres and across a wrap, at about 7 CPU-minutes a run. The converter
-measurement finds every edge from plain conversions read at the comparators,
-which is what the step, DNL and missing-code rows should judge, but it costs
-16 to 20 CPU-minutes a run, and the tdc bench runs 23 times (three corners and
-20 mismatch samples at ss), so CI would exceed its time limit. The converter
-measurement stays in ``benches/tdc.py``: the model bench calls its
-``converter()`` for the 24 transitions of the model's TDC, the loop bench
-calls its ``quick()`` for the stand-in's step, latency and dither step, and
-``python3 benches/tdc.py`` runs it alone with signoff's header and netlist. The
-rows tdc_confirm and tdc_confirm_mismatch therefore still judge the
-conversions against the crossing times, and both miss at ss as before (pending
-list). The TDC revision, with fewer devices, must bring the converter
+crossing times and confirms them with conversions at code centres and across
+a wrap. Both kinds of conversion run in one transient from one operating
+point: the transient pauses after the crossing runs, the confirming edges are
+put into the sources, and it resumes (see the note on the tdc bench CPU
+time). A run costs about 4 to 5 CPU-minutes. A mismatch sample (``SIGNOFF_SEED``
+set, ``MC_MM_SWITCH=1`` in the header) runs the same bench and prints every
+figure, because its rows (tdc_dnl, tdc_missing, tdc_confirm_mismatch) need
+both the crossing runs and the confirming conversions.
+
+The converter measurement finds every edge from plain conversions read at the
+comparators, which is what the step, DNL and missing-code rows should judge,
+but it costs 16 to 20 CPU-minutes a run, and the tdc bench runs 23 times
+(three corners and 20 mismatch samples at ss), so CI would exceed its time
+limit. The converter measurement stays in ``benches/tdc.py``: the model bench
+calls its ``converter()`` for the 24 transitions of the model's TDC, the loop
+bench calls its ``quick()`` for the stand-in's step, latency and dither step,
+and ``python3 benches/tdc.py`` runs it alone with signoff's header and
+netlist. The rows tdc_confirm and tdc_confirm_mismatch therefore still judge
+the conversions against the crossing times, and both miss at ss as before
+(pending list). The TDC revision, with fewer devices, must bring the converter
 measurement within the budget so that CI can judge the converter.
 
 Results

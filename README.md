@@ -42,58 +42,71 @@ pipeline).
 
 ## Results
 
-No whole CI run of this tree has been made yet: its benches together take
-far more than the 200 CPU-minutes that CI may use (CPU below), and the first
-whole run is the one that lands it. The figures below come from single-bench
-runs of this tree with `signoff sim` (schematic), each named in the last
-column, and from the last whole CI run of the previous tree where a block's
-netlists are unchanged (TDC and divider). Model figures come from the
-real-number model; every jitter figure is an estimate from simulated
-sensitivities and device noise.
+The figures below come from one whole CI run (`.ci/run` on a clean clone,
+`signoff run signoff/barley.toml`) of a tree that differs from this one only
+in `signoff/pending`, this README and design notes. Each comes from the bench
+named in the last column, on the schematic netlists of every leaf cell. That
+run ended SIGNOFF FAIL on one row that was not yet listed (model_agreement at
+ss), which `signoff/pending` now carries. The loop
+bench's settling run has stand-ins for the DCO, divider and TDC, fitted to
+those blocks on transistors at the corner, and its transistor run has every
+analog block on transistors. Model figures come from the real-number model
+around the RTL, with the block parameters that the model bench measures at
+the corner. Every jitter figure is an estimate from simulated sensitivities
+and device noise. A miss is marked, and each stands in `signoff/pending` with
+its cause.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band (MHz) | at most 600 | 217.1 | not ended | 314.8 | osc bench |
-| highest frequency, fastest band (MHz) | at least 1200 | 1903.7 | not ended | 2573.9 | osc bench |
-| least band overlap (%) | at least 10 | 64.5 | not ended | 67.0 | osc bench |
-| slowest band at code 320, worst extreme (MHz) | at most 540 | 305.1 | not ended | 484.3 | osc bench |
-| fastest band at code 700, worst extreme (MHz) | at least 1320 | 1671.5 | not ended | 2127.4 | osc bench |
-| least band overlap over codes 320 to 700 (%) | at least 10 | 4.1 | not ended | 18.7 | osc bench (missed at tt) |
-| drift of a fixed band and code over supply and temperature (%) | at most 8 | 10.5 | not ended | 9.2 | osc bench (missed) |
-| room above code 700 (%) | at least 10 | 6.0 | not ended | 8.2 | osc bench (missed) |
-| room below code 320 (%) | at least 10 | 17.4 | not ended | 21.8 | osc bench |
-| largest DCO device voltage (V) | at most 1.95 | 1.951 | not ended | 1.955 | osc bench (missed) |
-| TDC step (ps) | at most 35 | 17.58 | 22.57 | 13.25 | tdc bench (crossing times), tt this tree, ss and ff previous tree |
-| TDC DNL before trim (LSB) | under 1 | 0.30 | 0.30 (0.32 worst of 20 mismatch samples) | 0.33 | same |
-| TDC missing codes | 0 | 0 | 0 (20 samples) | 0 | same |
-| TDC conversions off the crossing times | 0 | 0 | 2 (up to 19 over the samples) | 0 | same (missed at ss) |
-| DAC backward steps, 20 mismatch samples | 0 | 0 | | | dac bench, tt, this tree |
-| divider count errors | 0 | 0 | 0 | 0 | div bench, previous tree |
-| loop holds 20 conversions within Tc/16 | at least 1 | 1 (from conversion 26) | 1 (from 13) | bench stopped | loop bench, settling run (DCO, divider and TDC stand-ins) |
-| phase error over those 20 conversions (% of T) | at most 10 | 5.65 | 6.28 | bench stopped | same |
-| divider count error in the settling run | 0 | 0 | 0 | bench stopped | same |
-| transistor run: correction of the right sign | 1 | 1 | 1 | bench stopped | loop bench, transistor run (every analog block on transistors) |
-| transistor run: cycles counted less the modulus words | 0 | 0 | 0 | bench stopped | same |
-| transistor run: captured codes off the waveforms | 0 | 0 | 0 | bench stopped | same |
-| analog power at 1.2 GHz (mW) | at most 14 | 4.97 | 4.20 | bench stopped | same |
-| model against the settling run, settling time (%) | at most 20 | 28.6 (missed) | 0.67 | bench stopped | loop bench, model run on the settling run's presets and phase step |
-| bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.66 (2.32 at N = 6.02) | no lock in the bandwidth case | 1.85 | model on a parameter file (tt: the model bench's tt file of an earlier DCO revision; ss, ff: the logic bench's fitted stand-in files with the tt noise figures added, short case) |
-| peaking (dB) | at most 2 | 0.97 | none | 0.85 | same |
-| jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 | 12.47 (DCO 8.73, DAC 3.55, DAC code step 3.06, TDC 1.20, cancellation 0.03) | | | same, tt |
-| worst fractional spur (dBc) | at most -35 | none (a case did not settle) | | | same, tt |
-| relock after a fraction step (us) | at most 5 | none | 5.9 | 5.05 | same |
-| logic bench failures | 0 | 1 | | | logic bench (model and RTL) |
+| lowest frequency, slowest band (MHz) | at most 600 | 217.0 | 149.4 | 315.2 | osc bench |
+| highest frequency, fastest band (MHz) | at least 1200 | 1903.9 | 1436.8 | 2574.3 | osc bench |
+| least band overlap (%) | at least 10 | 64.7 | 54.6 | 66.9 | osc bench |
+| slowest band at code 320, worst extreme (MHz) | at most 540 | 305.5 | 198.5 | 484.8 | osc bench |
+| fastest band at code 700, worst extreme (MHz) | at least 1320 | 1672.8 | 1331.3 | 2128.8 | osc bench |
+| least band overlap over codes 320 to 700 (%) | at least 10 | 6.3 (missed) | -26.0 (missed) | 19.3 | osc bench |
+| drift of a fixed band and code over supply and temperature (%) | at most 8 | 10.5 (missed) | 14.4 (missed) | 9.2 (missed) | osc bench |
+| room above code 700 (%) | at least 10 | 5.9 (missed) | 4.5 (missed) | 8.3 (missed) | osc bench |
+| room below code 320 (%) | at least 10 | 17.7 | 12.4 | 21.9 | osc bench |
+| largest DCO device voltage (V) | at most 1.95 | 1.9549 (missed) | 1.9564 (missed) | 1.9545 (missed) | osc bench |
+| DAC backward steps, 20 mismatch samples | 0 | 0 | | | dac bench |
+| TDC step (ps) | at most 35 (22 stretch at tt) | 17.58 | 22.57 | 13.25 | tdc bench (crossing times) |
+| TDC DNL before trim, 20 mismatch samples (LSB) | under 1 | | 0.32 worst | | same |
+| TDC missing codes, 20 mismatch samples | 0 | | 0 | | same |
+| TDC conversions off the crossing times | 0 | 0 | 2 (missed) | 0 | same |
+| the same, 20 mismatch samples | 0 | | up to 19 (missed) | | same |
+| divider count errors | 0 | 0 | 0 | 0 | div bench |
+| divider, highest input frequency counted (MHz) | at least 1500 | 2400 | 2000 | 2800 | div bench |
+| loop holds 20 conversions within Tc/16 | at least 1 | 1 (from conversion 25) | 1 (from 52) | 1 (from 25) | loop bench, settling run |
+| phase error over those 20 conversions (% of T) | at most 10 | 6.21 | 5.92 | 4.60 | same |
+| divider count error in the settling run | 0 | 0 | 0 | 0 | same |
+| transistor run: correction of the right sign | 1 | 1 | 1 | 1 | loop bench, transistor run |
+| transistor run: cycles counted less the modulus words | 0 | 0 | 0 | 0 | same |
+| transistor run: captured codes off the waveforms | 0 | 0 | 0 | 0 | same |
+| analog power at 1.2 GHz (mW) | at most 14 | 4.97 | | | same |
+| model against the settling run, settling time (%) | at most 20 | 13.7 | 74.8 (missed) | 3.2 | loop bench, model run on the settling run's presets and phase step |
+| bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.43 (missed) | 2.34 | 2.57 (missed) | model bench |
+| peaking (dB) | at most 2 | 0.98 | 0.98 | 1.01 | model bench |
+| jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 (9 stretch) | 11.96 | 11.99 | 13.89 (missed) | model bench |
+| worst fractional spur (dBc) | at most -35 | -25.9 (missed) | none (missed) | -34.9 (missed) | model bench |
+| relock after a fraction step (us) | at most 5 | none (missed) | none (missed) | none (missed) | model bench |
+| cold starts that lock from the reset values | 4 | 4 | 4 | 4 | model bench |
+| bandwidth with the DAC's own slope, N = 8.3 (MHz) | 1.5 to 2.5 | 1.69 | 1.86 | 1.80 | dacloop bench |
+| logic bench failures | 0 | 0 | | | logic bench (model and RTL) |
 | calibration failure flagged | 1 | 1 | | | same |
 | outputs unknown after reset | 0 | 0 | | | Icarus reset test |
 
-The osc run at ss had not ended when this tree was submitted, so its ss
-column is empty. At ff the loop bench stopped in its prerun, whose window holds only two
-divided edges there (design note "Prerun window at ff"), so no loop figure
-exists there yet. The model bench,
-which measures the blocks at its corner for the model, was not run to its end
-on the merged tree (its runs ended with an error in its DCO table that is now
-mended), so the model figures above come from the stored parameter files
-named in the table, not from this tree's own block measurements.
+The jitter at tt splits into DCO 9.14, DAC 3.69, DAC code step 3.19 and TDC
+1.09 ps, and at ff into DCO 14.26, DAC code step 4.15, DAC 3.02 and TDC
+1.02 ps; the DCO share holds a deterministic tone near 2 MHz (9.1 ps at tt,
+9.4 ps at ff with no random source), which the design note on the jitter
+tone follows. Relock has no figure at any corner, because 9 to 10 of the 18
+fraction steps (50 and 100 MHz, and the DAC gain scaled by 0.9 and 1.1) lose
+lock. At ss the settling run's error sits near -2.2 codes, about its Tc/16
+threshold of 2.3 codes, for 30 cycles, so its settling time and the model
+comparison miss there (design note on the model against the settling run).
+The flow rows, the logic power and the total power goal wait for the
+OpenROAD flow. Both planted faults (the logic's sign slip and the halved DAC
+unit) were caught in the same run.
 
 ## Closed loop
 
@@ -139,10 +152,13 @@ The main job is the closed loop at tt:
     make loop
 
 It builds the netlists and the logic, runs the loop bench through `signoff
-sim` and prints the bench's progress as it goes: the fitted blocks (band,
-code, Kdco, TDC step), the prerun frequency, one line a conversion with its
-error in codes and in percent of T and its DAC word, the summary of each run,
-and then the output of `signoff sim`.
+sim` and prints the bench's progress as it goes: each of its five steps as it
+begins and ends (block fits, transistor preruns, settling run, transistor
+run, model comparison), one line a conversion with its error in codes and in
+percent of T and its DAC word, and the summary of each run. It ends with the
+output of `signoff sim` and a summary of the loop rows met and missed, and
+fails unless all of them are met. It took 34 CPU-minutes at tt in the CI
+run of this tree and 46 in a single run on a loaded machine.
 
 The tests, as CI runs them (`.ci/run` calls this target):
 
@@ -164,26 +180,27 @@ Every target installs the Python packages it needs.
 
 ## CPU
 
-CPU a run as measured in single runs of the benches on this machine, most of
-them on a loaded machine (so somewhat high). CI runs `signoff run` with twice
-the cores as jobs, so that the long loop, model and osc runs start before
-the queue of TDC samples drains.
+CPU a run as the benches print it (`cpu_s`) in the CI run of this tree, which
+ran `signoff run` with 16 jobs on 8 cores, so a run's CPU time includes some
+loss to the shared machine.
 
-| Bench | Runs in CI | CPU a run | Source of the figure |
+| Bench | Runs in CI | CPU a run (min) | Parts |
 |---|---|---|---|
-| loop | 3 | about 52 min (blocks 14, settling run 6, transistor run 31) | loop bench at ss, 3094 CPU-s |
-| model | 3 | about 45 min (block measurements about 30, TDC converter about 15, model 2) | model bench note on its CPU time, tt |
-| osc | 3 | about 52 min | osc bench at ff, 3095 CPU-s |
-| dac | 20 | 0.5 to 5 min | dac bench, 20 samples at tt |
-| tdc | 23 | about 6 min | tdc bench at tt, 358 CPU-s |
-| div | 3 | about 5 min | crossing runs of the div bench |
-| logic | 1 | about 2 min | logic bench |
-| logic fault (`tests/faults/logic_sign.patch`) | 1 | about 3 min | logic bench on the patched copy |
+| loop | 3 | 30 to 45 | block fits 4 to 6, settling run 4 to 5, transistor preruns and run 20 to 34 |
+| model | 3 | 26 to 29 | DCO table of 26 runs, impulse sensitivity and noise, TDC converter, model cases |
+| osc | 3 | 22 to 27 | band table walks about 17 to 22, four extremes and stress run about 5 |
+| tdc | 23 | 3.5 to 4.6 | crossing runs and 25 confirming conversions in one transient |
+| dac | 20 | 0.3 to 2.5 | one mismatch sample each |
+| div | 3 | about 4 | |
+| dacloop | 3, and 3 for the DAC fault | 0.8 to 1.8 | DC sweep of the DAC and one model case |
+| logic | 1, and 1 for the logic fault | about 3 | Verilator build and the model cases |
 
-That is about 600 CPU-minutes in all, three times the 200 that would let CI
-pass on a 2-core machine (pending row ci-budget). The TDC converter
-measurement (about 17 CPU-minutes a run) is kept out of the tdc bench for
-that reason (TDC design note, section The bench in CI).
+That is about 415 CPU-minutes in all, more than twice the 200 that would let
+CI pass on a 2-core machine (pending row ci-budget). The whole `.ci/run`
+took 80 minutes on 8 cores. Most of the loop and tdc benches' time goes
+into the transistor TDC, which the TDC revision must make cheaper, and the
+TDC converter measurement (about 14 CPU-minutes a run) is kept out of the
+tdc bench for the same reason (TDC design note, section The bench in CI).
 
 ## Layout
 
