@@ -1,6 +1,5 @@
 import os
 import resource
-import subprocess
 import sys
 import time as clock
 
@@ -8,16 +7,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from meas import tdc_crossing as meas  # noqa: E402
+from tdc import (  # noqa: E402
+    DITHER_WORD, EDGE, MAX_STEP, NODES, OUTPUT_LOAD, OUTPUTS, SOURCES, TIME_STEP,
+    SimulationFailed, pwl, standard_cell)
+from tdc import Spice as LineSpice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
-                     'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
-
-# A source edge of 50 ps let the steps after one corner add up to the next corner
-# within rounding, and ngspice then failed with a time step too small.
-EDGE = 45e-12
-TIME_STEP = '5p'
-MAX_STEP = '20p'
 WARM_STOP = 0.2e-9
 GAP = 3.0e-9
 FIRST_START = WARM_STOP + GAP
@@ -28,49 +23,11 @@ APERTURE_OFFSETS = (0.0, 8e-12, 16e-12)
 LAP = 1
 HINGE = 0.1e-9
 LENGTH = 400e-9
-DITHER_WORD = 7
-OUTPUT_LOAD = '2f'
-
-FINE = ['fine%d' % k for k in range(11, -1, -1)]
-COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
-COARSE_B = ['coarse_b%d' % k for k in range(4, -1, -1)]
-OUTPUTS = FINE + COARSE_A + COARSE_B + ['done']
-NODES = ['xdut.node%d' % k for k in range(24)]
-SOURCES = ('vst', 'vsp', 'vbk', 'vd2', 'vd1', 'vd0')
 PROBES = ['start', 'stop', 'xdut.sclk', 'xdut.en', 'xdut.clear'] + OUTPUTS + NODES
-
-
-class SimulationFailed(RuntimeError):
-    pass
-
-
-def pwl(edges, vdd, level=0):
-    points = [(0.0, level)]
-    for at, new in sorted(edges):
-        if at < points[-1][0] + EDGE:
-            raise ValueError('edges closer than %g s' % EDGE)
-        points.append((at, level))
-        points.append((at + EDGE, new))
-        level = new
-    points.append((1e-6, level))
-    return ' '.join('%.6fn %g' % (at * 1e9, vdd if value else 0) for at, value in points)
 
 
 def alter(source, edges, vdd, level=0):
     return 'alter @%s[pwl] = [ %s ]' % (source, pwl(edges, vdd, level))
-
-
-def standard_cell(name):
-    lines, inside = [], False
-    with open(CELLS) as handle:
-        for line in handle:
-            if line.startswith('.subckt %s ' % name):
-                inside = True
-            if inside:
-                lines.append(line.rstrip('\n'))
-                if line.startswith('.ends'):
-                    return lines
-    raise SimulationFailed('%s not found in %s' % (name, CELLS))
 
 
 def deck(header, netlist):
@@ -103,50 +60,14 @@ def deck(header, netlist):
     return '\n'.join(lines) + '\n'
 
 
-class Spice:
+class Spice(LineSpice):
     def __init__(self, path, workdir):
-        self.process = subprocess.Popen(['ngspice', '-p', path], cwd=workdir, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.marks = 0
-        self.log = []
+        super().__init__(path, workdir)
         self.stages = []
         self.started = False
-        self.run('set num_threads=1')
-
-    def run(self, *commands):
-        self.marks += 1
-        mark = 'bench_mark_%d' % self.marks
-        self.process.stdin.write('\n'.join(commands + ('echo %s' % mark,)) + '\n')
-        self.process.stdin.flush()
-        text = []
-        for line in self.process.stdout:
-            if line.strip() == mark:
-                break
-            text.append(line)
-        else:
-            raise SimulationFailed('ngspice ended early:\n' + ''.join(text[-20:]))
-        self.log += text
-        bad = [line for line in text if 'rror' in line or 'aborted' in line or 'too small' in line]
-        if bad:
-            raise SimulationFailed(''.join(bad[:10]))
-        return text
-
-    def cpu(self):
-        """CPU seconds that ngspice has used so far."""
-        with open('/proc/%d/stat' % self.process.pid) as handle:
-            fields = handle.read().rsplit(')', 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')
 
     def mark(self, stage):
         self.stages.append((stage, self.cpu()))
-
-    def close(self):
-        try:
-            self.process.stdin.write('quit\n')
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        self.process.wait(timeout=60)
 
 
 def transient(spice, stop, path, vdd):
