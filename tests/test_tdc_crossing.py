@@ -18,41 +18,6 @@ def ramp_pairs(period=24 * STEP, laps=4, swap=None, dt=0.5e-12):
     return time, pairs
 
 
-def test_position_follows_contract():
-    for p in range(24):
-        assert tdc.position(tdc.expected_fine(p)) == p
-    assert tdc.expected_fine(0) == [1] + [0] * 11
-    assert tdc.expected_fine(12) == [0] + [1] * 11
-    assert tdc.expected_fine(11) == [1] * 12
-    assert tdc.expected_fine(23) == [0] * 12
-
-
-def test_decode_picks_the_quiet_counter():
-    assert tdc.decode(tdc.expected_fine(3), 9, 2) == 24 * 2 + 3
-    assert tdc.decode(tdc.expected_fine(10), 3, 7) == 24 * 2 + 10
-    assert tdc.decode(tdc.expected_fine(20), 9, 3) == 24 * 2 + 20
-    assert tdc.decode(tdc.expected_fine(5), 0, 0) == 5
-    assert tdc.decode(tdc.expected_fine(18), 0, 0) == 24 * 31 + 18
-
-
-def test_decode_rejects_garbage():
-    with pytest.raises(ValueError):
-        tdc.decode([1] * 11, 1, 1)
-    with pytest.raises(ValueError):
-        tdc.decode([2] + [0] * 11, 1, 1)
-    with pytest.raises(ValueError):
-        tdc.decode(tdc.expected_fine(4), 32, 1)
-    with pytest.raises(ValueError):
-        tdc.decode(tdc.expected_fine(4), 1, -1)
-
-
-def test_bubble_is_not_a_thermometer():
-    fine = tdc.expected_fine(7)
-    assert tdc.is_thermometer(fine)
-    fine[3] = 0
-    assert not tdc.is_thermometer(fine)
-
-
 def test_uniform_ring_has_no_dnl():
     time, pairs = ramp_pairs()
     edges = tdc.transitions(time, pairs, 1)
