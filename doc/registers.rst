@@ -130,7 +130,7 @@ Register map
    * - 0x10
      - ``CALIBRATION``
      - 15:0
-     - 0x0C9C
+     - 0x0CCC
      - read, write
      - bits 3:0 frequency count of 2^L reference cycles (L from 6 to 12),
        bits 7:4 TDC calibration of 2^M cycles on each side of the target,
@@ -240,8 +240,8 @@ Sequencer states
        twice
    * - 5
      - TDC
-     - open-loop period measurement and code density, modulus alternating
-       about N
+     - open-loop period measurement and code density (laps 0 to 11),
+       modulus alternating about N
    * - 6
      - gains
      - Gp from Tc and Kdco
@@ -391,7 +391,9 @@ Icarus, runs ``sequencer_tb`` again in Verilator (``--timing``), and lints the
 RTL with Verilator (``-Wall``, no waiver file; two ``lint_off`` comments in the
 RTL give their reason). The DCO,
 divider and TDC in these testbenches are behavioural stand-ins, so the figures
-below come from behavioural models and not from transistors.
+below come from behavioural models and not from transistors. The TDC stand-in
+has a 20 ps step and starts its ring 300 ps after the start edge, and a stop
+inside that time leaves the rest code, as the converter does.
 
 .. list-table::
    :header-rows: 1
@@ -425,16 +427,17 @@ below come from behavioural models and not from transistors.
        cycles within 0.03 T
    * - ``sequencer_tb``
      - cold start at N = 11.99 through every state, band and predicted code,
-       open-loop Tc within 0.3%, INL table of an ideal converter, Tc within
-       0.5% after the trim, Gp within 3% of the rule, a 30 MHz fraction step
-       in lock, a refused N in lock, Tc within 0.3% for 12288 cycles at
-       N = 11.500244, a target no band reaches
-     - 16 of 16, lock after 15267 cycles with 1024-cycle counts, open-loop
-       Tc 0.02% low, table within 0.21 codes, Gp 0.1% low, no cycle without
-       lock and at most 4.0 codes of error after the fraction step, Tc from
-       0.06% to 0.04% low at N = 11.500244
+       open-loop Tc within 0.3%, INL table of an ideal converter within
+       0.25 codes, Tc within 0.5% after the trim, Gp within 3% of the rule,
+       a 30 MHz fraction step in lock, a refused N in lock, Tc within 0.3%
+       for 12288 cycles at N = 11.500244, the INL table within 0.25 codes
+       after a second cold start there, a target no band reaches
+     - 17 of 17, lock after 24310 cycles with 1024-cycle counts, open-loop
+       Tc 0.08% high, table within 0.07 codes (0.13 codes at N = 11.500244),
+       Gp 0.06% low, no cycle without lock and at most 2.4 codes of error
+       after the fraction step, Tc from 0.02% to 0.04% high at N = 11.500244
    * - ``gains_tb``
      - Gp from the sequencer against hand-worked words for the Tc and Kdco
        of tt, ss and ff, at tt with the integral path at Gp/64, and against
        the rule for the Tc that the calibration measures at N = 6.02
-     - 6 of 6, each within one LSB, measured Tc 82.6 codes
+     - 6 of 6, each within one LSB, measured Tc 82.9 codes

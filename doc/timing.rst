@@ -54,6 +54,18 @@ each after 64 cycles of settling. The mean of the two periods is the period at
 the target within 0.03% in ``sequencer_tb``. Conversions are not paired across
 the pause between the two runs.
 
+The same conversions fill the INL table by code density, lap 0 for the
+first-lap entries and laps 1 to 11 for the others. A stop that comes before
+the ring starts leaves the rest code (position 23 of lap 31), and beyond the
+shortest divided interval the stops thin out over part of a lap, so neither
+is counted. Lap 11 ends at 6.5 ns at ss, inside the 6.8 ns that stay evenly
+filled at N = 6.49. In open loop the stops walk through the ring in a pattern
+that nearly repeats at some N, and M is 12 by default (4096 cycles a side),
+which keeps the table within 0.13 codes of an ideal converter in
+``sequencer_tb`` near a half fraction. At M = 9 it was 0.97 codes there.
+The first-lap entries take their own count once it holds 64 conversions, and
+copy the later laps' entries otherwise.
+
 The lock detector and the trims of Tc and Gd work on e at edge n+3. Lock is
 set after 64 measured cycles in a row with ``|e|`` below Tc / 16, and cleared
 after 16 in a row above Tc / 4 or after two missing stops in a row. The trims
@@ -189,11 +201,11 @@ revision, taken from ``build/estimate/sta.log``.
      - 8.14 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 2.63 ns
+     - 2.64 ns
      - 1.36 ns
 
-The synthesised logic holds 26492 cells, 2744 of them flip-flops, and
-202700 um2 of cell area. In this run the reference domain misses at five
+The synthesised logic holds 26495 cells, 2752 of them flip-flops, and
+203300 um2 of cell area. In this run the reference domain misses at five
 endpoints of the loop's pipeline (worst -0.14 ns) and the divider domain at
 five endpoints of the MASH (worst -0.35 ns). The endpoint table below was
 taken on the revision before the Tc trim, the two-sided TDC calibration and

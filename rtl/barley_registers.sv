@@ -163,7 +163,7 @@ module barley_registers #(
             tc_step_shift       <= 4'd8;
             gd_step_shift       <= 4'd8;
             count_length        <= 4'd12;
-            calibration_length  <= 4'd9;
+            calibration_length  <= 4'd12;
             dac_offset          <= 8'd12;
             window_low          <= 10'd112;
             window_high         <= 10'd400;

@@ -25,6 +25,7 @@ module barley_tdc_calibration (
 );
 
     localparam integer FIRST_LAP_MINIMUM = 64;
+    localparam integer DENSITY_LAPS      = 11;
 
     // requests are taken a cycle late, from local flops that drive the whole table
     logic clear;
@@ -111,9 +112,29 @@ module barley_tdc_calibration (
     logic [15:0] lap_total;
     logic [5:0]  lap_base;
 
+    // only lap 0 and laps 1 to DENSITY_LAPS are counted, because a stop ahead of the ring's start
+    // leaves the rest code (position 23 of lap 31) and stops beyond the shortest divided interval
+    // thin out part of a lap, and either would tilt the table by up to 2 codes
+    logic [9:0] lap_start;
+    logic       density_lap;
+    logic       density_valid;
+    logic       density_first_lap;
     logic [5:0] density_slot;
 
-    assign density_slot = conversion_first_lap ? 6'd24 + {1'b0, conversion_position} : {1'b0, conversion_position};
+    assign lap_start   = conversion_code - {5'd0, conversion_position};
+    assign density_lap = lap_start <= 10'(24 * DENSITY_LAPS);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            density_valid     <= 1'b0;
+            density_first_lap <= 1'b0;
+            density_slot      <= 6'd0;
+        end else begin
+            density_valid     <= run && conversion_valid && density_lap && !table_override;
+            density_first_lap <= conversion_first_lap;
+            density_slot      <= conversion_first_lap ? 6'd24 + {1'b0, conversion_position} : {1'b0, conversion_position};
+        end
+
     assign lap_total = first_lap_table ? first_total : main_total;
     assign lap_base  = first_lap_table ? 6'd24 : 6'd0;
     assign busy      = step != IDLE || compute;
@@ -197,10 +218,10 @@ module barley_tdc_calibration (
             end
 
             for (int k = 0; k < 48; k++)
-                if (conversion_valid && !table_override && density_slot == 6'(k) && entry[k] != 13'h1fff)
+                if (density_valid && density_slot == 6'(k) && entry[k] != 13'h1fff)
                     entry[k] <= entry[k] + 13'd1;
-            if (conversion_valid && !table_override) begin
-                if (conversion_first_lap)
+            if (density_valid) begin
+                if (density_first_lap)
                     first_total <= first_total + 16'd1;
                 else
                     main_total <= main_total + 16'd1;

@@ -52,3 +52,7 @@ These are faults of the logic, which the model only shows. The Tc trim needs a
 much smaller step, or a correlation with the mean of q removed, and the INL
 table's fill needs checking against a known converter. The spur row stays
 missed until then.
+
+The fill has since been mended (design note on the INL table filled from a
+non-uniform sweep), and the spur sweep now gives -47.0 dBc at tt and
+-41.0 dBc at ff.

@@ -156,16 +156,30 @@ module tdc_model #(
         armed = 1'b1;
     end
 
+    // a stop ahead of the ring's start leaves the rest state, position 23 with both counters clear
     always @(posedge stop)
-        if (armed && $realtime > start_time) begin : convert
+        if (armed && $realtime > reference_time && $realtime - start_time + LATENCY_PS < 0.0) begin
+            bank_fine[target]     = 12'd0;
+            bank_coarse_a[target] = 5'd0;
+            bank_coarse_b[target] = 5'd0;
+            bank_done[target]     = 1'b1;
+            armed = 1'b0;
+
+            last_conversion = conversion;
+            last_code = 31 * 24 + 23;
+            last_interval = $realtime - reference_time;
+            last_reference = reference_time;
+            last_stop = $realtime;
+        end
+
+    always @(posedge stop)
+        if (armed && $realtime > reference_time && $realtime - start_time + LATENCY_PS >= 0.0) begin : convert
             integer total;
             integer period;
             integer position;
             integer count_a;
             integer count_b;
             total    = $rtoi(($realtime - start_time + LATENCY_PS) / STEP_PS);
-            if (total < 0)
-                total = 0;
             period   = total / 24;
             position = total % 24;
             for (int k = 0; k < 12; k++)

@@ -100,7 +100,7 @@ module registers_tb;
         expect_read(GD,              16'hffc0, "gd after reset");
         expect_read(LOCK_THRESHOLDS, 16'h0024, "lock thresholds after reset");
         expect_read(LMS,             16'h0088, "lms steps after reset");
-        expect_read(CALIBRATION,     16'h0c9c, "calibration settings after reset");
+        expect_read(CALIBRATION,     16'h0ccc, "calibration settings after reset");
         expect_read(WINDOW_LOW,      16'd112,  "window low after reset");
         expect_read(WINDOW_HIGH,     16'd400,  "window high after reset");
         expect_read(6'h3f,           16'd0,    "reserved address");

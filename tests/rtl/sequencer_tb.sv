@@ -58,6 +58,19 @@ module sequencer_tb;
         end
     endtask
 
+    task automatic table_error(output real worst);
+        logic [15:0] value;
+        worst = 0.0;
+        for (int position = 0; position < 24; position++) begin
+            bus_write(INL_INDEX, 16'(position));
+            bus_read(INL_DATA, value);
+            if (value / 256.0 - position - 0.5 > worst)
+                worst = value / 256.0 - position - 0.5;
+            if (position + 0.5 - value / 256.0 > worst)
+                worst = position + 0.5 - value / 256.0;
+        end
+    endtask
+
     task automatic wait_state(input logic [3:0] wanted, input integer cycles, output integer taken);
         taken = -1;
         for (int cycle = 0; cycle < cycles; cycle++) begin
@@ -83,6 +96,7 @@ module sequencer_tb;
         real         gp_rule;
         logic [3:0]  expected_order [0:10];
         logic        order_ok;
+        real         worst_entry;
 
         rst_n = 1'b0;
         #20000 rst_n = 1'b1;
@@ -90,7 +104,7 @@ module sequencer_tb;
 
         // cold start at N = 11.99
         target_hz = 11.99 * F_REF_HZ;
-        bus_write(CALIBRATION, {8'd12, 4'd9, 4'(COUNT_LENGTH)});
+        bus_write(CALIBRATION, {8'd12, 4'd12, 4'(COUNT_LENGTH)});
         write_n(11.99);
         bus_write(CONTROL, 16'h007f);
         wait_lock(40000, taken);
@@ -132,20 +146,9 @@ module sequencer_tb;
         // the open-loop measurement alone, and the code density of an ideal converter
         $display("tc %.3f codes from the open-loop measurement", tc_open_loop);
         check("open-loop tc within 0.3%", tc_open_loop / tc_true - 1.0 < 0.003 && 1.0 - tc_open_loop / tc_true < 0.003);
-        begin : table_check
-            real worst;
-            worst = 0.0;
-            for (int position = 0; position < 24; position++) begin
-                bus_write(INL_INDEX, 16'(position));
-                bus_read(INL_DATA, value);
-                if (value / 256.0 - position - 0.5 > worst)
-                    worst = value / 256.0 - position - 0.5;
-                if (position + 0.5 - value / 256.0 > worst)
-                    worst = position + 0.5 - value / 256.0;
-            end
-            $display("inl table within %.3f codes of an ideal converter", worst);
-            check("inl table of an ideal converter within 0.5 codes", worst < 0.5);
-        end
+        table_error(worst_entry);
+        $display("inl table within %.3f codes of an ideal converter", worst_entry);
+        check("inl table of an ideal converter within 0.25 codes", worst_entry < 0.25);
 
         // the proportional gain against the rule, with the secant between the table codes
         kdco_true = (true_frequency(chosen_band, chosen_code + 128)
@@ -201,6 +204,17 @@ module sequencer_tb;
             check("tc trim near the half fraction within 0.3% of the period",
                   lock && tc_highest / tc_half - 1.0 < 0.003 && 1.0 - tc_lowest / tc_half < 0.003);
         end
+
+        // cold start near the half fraction, where the open-loop stops walk through the ring
+        // in a pattern that repeats after a few hundred cycles
+        bus_write(CONTROL, 16'h007e);
+        repeat (4) @(posedge clk_ref);
+        bus_write(CONTROL, 16'h007f);
+        wait_lock(40000, taken);
+        table_error(worst_entry);
+        $display("cold start near the half fraction: lock after %0d cycles, inl table within %.3f codes",
+                 taken, worst_entry);
+        check("inl table near the half fraction within 0.25 codes", taken >= 0 && worst_entry < 0.25);
 
         // an oscillator too slow for the target: calibration fails, never locks
         dco.scale = 0.3;

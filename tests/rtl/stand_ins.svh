@@ -2,7 +2,7 @@
 // and done first, because an undeclared name here would become an implicit net
 
 localparam real STEP_PS        = 20.0;
-localparam real LATENCY_PS     = 50.0;
+localparam real LATENCY_PS     = -300.0;
 localparam real DITHER_STEP_PS = 5.0;
 localparam real RETIME_PS      = 80.0;
 
