@@ -160,3 +160,10 @@ Result
   figure there. The deterministic part of the jitter fell from 8.47 to
   3.95 ps at tt and from 7.07 to 3.91 ps at ss. One 50 MHz step more fails to
   relock at tt and at ff.
+
+  The bandwidth at N = 11.99 and tt fell from 1.93 to 1.74 MHz. The same
+  case with the INL table off gives 1.66 MHz before the change and 1.69 MHz
+  after it, so the higher figure came from the old table's error. At
+  N = 8.3 with the DAC gain unscaled (the dacloop case before its transistor
+  slope is applied) the bandwidth is 1.67, 1.85 and 1.77 MHz before and
+  1.71, 1.72 and 1.75 MHz after, at tt, ss and ff.
