@@ -48,7 +48,8 @@ Fix
   part of a lap. The count is taken from a register one cycle after the
   conversion, so the decode path gains no logic. ``CALIBRATION`` bits 7:4
   reset to 12 instead of 9 (4096 cycles a side), which adds 7168 reference
-  cycles, about 72 us, to every cold start. The stand-in converter of the RTL
+  cycles of calibration to every cold start. The model bench's cold starts
+  lock after 735 to 739 us instead of 657 to 666 us. The stand-in converter of the RTL
   testbenches now starts its ring 300 ps after its start edge and leaves the
   rest code for an earlier stop, and ``sequencer_tb`` checks the table after a
   second cold start at N = 11.500244.
