@@ -167,4 +167,7 @@ Result
   after it, so the higher figure came from the old table's error. At
   N = 8.3 with the DAC gain unscaled (the dacloop case before its transistor
   slope is applied) the bandwidth is 1.67, 1.85 and 1.77 MHz before and
-  1.71, 1.72 and 1.75 MHz after, at tt, ss and ff.
+  1.71, 1.72 and 1.75 MHz after, at tt, ss and ff. The dacloop bench itself
+  (``signoff sim signoff/barley.toml dacloop --corner C -j 1 --samples 0``,
+  DAC slope on the schematic) gives 1.68, 1.71 and 1.85 MHz after the change,
+  against 1.69, 1.86 and 1.80 MHz in the whole CI run before it.
