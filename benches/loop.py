@@ -29,7 +29,7 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 BLOCKS = ("bias_core", "ref_buf", "dco", "divider", "tdc", "out_buf")
 UPPER_LEVELS = ("dco", "divider", "tdc")
 STAND_INS = {"dco", "divider", "tdc"}
-# Codes 0 and 1023 are left out of the table, because every code the band choice
+# Codes 0 and 1023 are left out of the band table, because every code the band choice
 # accepts (320 to 700) lies between 128 and 895 and the loop never leaves that span.
 DCO_CODES = (128, 512, 895)
 SEARCH_CODE = 512
@@ -89,6 +89,7 @@ class Setup:
 @dataclass
 class Blocks:
     band: int
+    table_codes: list
     table_hz: list
     code: int
     kdco: float
@@ -150,18 +151,48 @@ def measure_dco(setup):
 
     # the gain codes lie closer to the target than the table's, so they place the code better
     code = int(round(low + (target - ends[0]) * 1e6 / kdco))
-    return band, [table[band][c] * 1e6 for c in DCO_CODES], min(max(code, 0), 1023), kdco
+    codes = [DCO_CODES[0], low, high, DCO_CODES[-1]]
+    hz = [table[band][DCO_CODES[0]] * 1e6, ends[0] * 1e6, ends[1] * 1e6, table[band][DCO_CODES[-1]] * 1e6]
+    return band, codes, hz, min(max(code, 0), 1023), kdco
 
 
 def measure_blocks(setup):
     """Tuning table, DAC gain and the TDC's step, latency and dither step at the corner."""
-    band, table, code, kdco = measure_dco(setup)
+    band, codes, table, code, kdco = measure_dco(setup)
     found = tdc.quick(str(setup.header), str(setup.netlist), str(setup.folder / "tdc"), setup.vdd)
 
     # the TDC bench gives the latency of a rounding down, the loop uses the mean
     step = found["step_s"]
-    return Blocks(band=band, table_hz=table, code=code, kdco=kdco, step=step,
+    return Blocks(band=band, table_codes=codes, table_hz=table, code=code, kdco=kdco, step=step,
                   latency=found["latency_s"] / step - 0.5, dither_step=found["dither_step_s"])
+
+
+# the DCO stand-in's table, as its pwl takes it
+STANDIN_CODES = 5
+
+
+def through_operating_point(blocks, code, frequency):
+    """Blocks whose tuning table also holds the transistor prerun's frequency at
+    its code. At ss the prerun ran 5.5 MHz, some 19 codes, above the straight
+    line between the gain codes, so the stand-in is pinned where the loop runs."""
+    codes, table = list(blocks.table_codes), list(blocks.table_hz)
+    try:
+        frequency = float(frequency)
+    except (TypeError, ValueError):
+        raise BenchError(f"prerun frequency {frequency!r} is not a number")
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise BenchError(f"prerun frequency {frequency:.4g} Hz is not a frequency")
+    if code in codes:
+        table[codes.index(code)] = frequency
+    else:
+        place = int(np.searchsorted(codes, code))
+        codes.insert(place, code)
+        table.insert(place, frequency)
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise BenchError("tuning table codes " + " ".join(str(c) for c in codes) + " do not rise")
+    if any(later <= earlier for earlier, later in zip(table, table[1:])):
+        raise BenchError("tuning table " + " ".join(f"{f / 1e6:.2f}" for f in table) + " MHz does not rise")
+    return replace(blocks, table_codes=codes, table_hz=table)
 
 
 def make_presets(setup, blocks):
@@ -235,7 +266,12 @@ def includes(setup):
 def standin_parameters(setup, blocks):
     lines = []
     if "dco" in setup.behavioural:
+        if len(blocks.table_codes) != STANDIN_CODES or len(blocks.table_hz) != STANDIN_CODES:
+            raise BenchError(f"the DCO stand-in takes {STANDIN_CODES} codes, the table has "
+                             f"{len(blocks.table_codes)}")
+        codes = " ".join(f"dco_c{k}={c}" for k, c in enumerate(blocks.table_codes))
         table = " ".join(f"dco_f{k}={f:.6e}" for k, f in enumerate(blocks.table_hz))
+        lines.append(f".param {codes}")
         lines.append(f".param {table} dco_band_fit={blocks.band}")
     if "divider" in setup.behavioural:
         lines.append(f".param div_delay={blocks.divider_delay:.4e} div_mod_init={int(RATIO)}")
@@ -754,7 +790,8 @@ def record(setup, lines):
 
 def record_blocks(setup, blocks):
     record(setup, [f"band {blocks.band}", f"dac_start {blocks.code}",
-                   "table_mhz " + " ".join(f"{f / 1e6:.2f}" for f in blocks.table_hz),
+                   "table_codes " + " ".join(str(code) for code in blocks.table_codes),
+                   "table_mhz " + " ".join(f"{f / 1e6:.3f}" for f in blocks.table_hz),
                    f"kdco_khz_per_code {blocks.kdco / 1e3:.2f}", f"step_ps {blocks.step * 1e12:.3f}",
                    f"latency_codes {blocks.latency:.3f}", f"dither_step_ps {blocks.dither_step * 1e12:.3f}",
                    f"tc_codes {blocks.tc:.3f}", f"divider_delay_ps {blocks.divider_delay * 1e12:.1f}"])
@@ -949,7 +986,7 @@ def model_parameters(setup, blocks):
     latency = (blocks.latency + 0.5) * blocks.step
     return {
         "corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "netlist": "schematic",
-        "dco": {"bands": [blocks.band], "codes": list(DCO_CODES), "f_hz": [list(blocks.table_hz)],
+        "dco": {"bands": [blocks.band], "codes": list(blocks.table_codes), "f_hz": [list(blocks.table_hz)],
                 "fitted": [], "step_tau_s": STANDIN_STEP_TAU, "period_jitter_s": 0.0,
                 "flicker_corner_hz": STANDIN_FLICKER_CORNER, "dac_freq_noise_hz2_per_hz": 0.0},
         "divider": {"delay_s": blocks.divider_delay},
@@ -1098,7 +1135,8 @@ def main():
             begin_step(3, f"settling run, DCO, divider and TDC as stand-ins, phase step of T/4, "
                 f"until {WINDOW} cycles within Tc/16 (at most {CYCLE_LIMIT})")
             settling = setup.run("settling", STAND_INS)
-            fitted = replace(blocks, divider_delay=start.divider_delay)
+            fitted = replace(through_operating_point(blocks, start.code, start.frequency),
+                             divider_delay=start.divider_delay)
             waves, settling_presets, cpu, entries, held = settling_run(settling, fitted,
                                                                         make_presets(settling, fitted))
             record_blocks(settling, fitted)

@@ -421,8 +421,8 @@ def test_difference_both_orders():
 
 def standin_blocks():
     bench = importlib.import_module("loop")
-    blocks = bench.Blocks(band=3, table_hz=[1102.3e6, 1281.3e6, 1414.3e6], code=335,
-                          kdco=461.5e3, step=17.58e-12, latency=-39.11, dither_step=4.17e-12,
+    blocks = bench.Blocks(band=3, table_codes=[128, 512, 895], table_hz=[1102.3e6, 1281.3e6, 1414.3e6],
+                          code=335, kdco=461.5e3, step=17.58e-12, latency=-39.11, dither_step=4.17e-12,
                           divider_delay=86e-12)
     setup = bench.Setup(corner="tt", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
                         folder=Path("."))
@@ -448,6 +448,101 @@ def test_model_parameters_with_a_gap_fail():
     parameters["tdc"]["step_s"] = None
     with pytest.raises(modelrun.ModelError):
         modelrun.load_params(parameters)
+
+
+# DCO stand-in table
+
+def curved_band(code, band=1):
+    """Band 1 at ss through 1064.02, 1206.40 and 1288.51 MHz at codes 128, 512 and 895."""
+    a, b, c = np.polyfit([128, 512, 895], [1064.02, 1206.40, 1288.51], 2)
+    return (a * code ** 2 + b * code + c) * 1.05 ** (1 - band)
+
+
+def gain_table(bench):
+    codes = [128, 350, 606, 895]
+    return bench.Blocks(band=1, table_codes=codes, table_hz=[curved_band(code) * 1e6 for code in codes],
+                        code=478, kdco=0.3e6, step=17.6e-12, latency=-39.0, dither_step=4.2e-12)
+
+
+def test_measure_dco_keeps_the_ends_and_gain_codes(monkeypatch):
+    bench = importlib.import_module("loop")
+    monkeypatch.setattr(bench.osc, "tuning",
+                        lambda folder, header, netlist, band, codes, vdd: [curved_band(c, band) for c in codes])
+    setup = bench.Setup(corner="ss", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
+                        folder=Path("/nonexistent"))
+    monkeypatch.setattr(Path, "mkdir", lambda *args, **kwargs: None)
+    band, codes, table, code, kdco = bench.measure_dco(setup)
+    assert band == 1
+    low, high = codes[1], codes[2]
+    assert codes == [128, low, high, 895] and high - low == 256
+    assert table == pytest.approx([curved_band(c) * 1e6 for c in codes])
+    assert kdco == pytest.approx((curved_band(high) - curved_band(low)) * 1e6 / 256)
+    # the chord between the gain codes runs below the curved band and places the code high
+    assert code == round(low + (1199.0 - curved_band(low)) * 1e6 / kdco)
+    assert 5 < code - np.interp(1199.0, [curved_band(c) for c in range(low, high)], range(low, high)) < 20
+
+
+def test_operating_point_pins_the_table():
+    bench = importlib.import_module("loop")
+    blocks = gain_table(bench)
+    pinned = bench.through_operating_point(blocks, 481, curved_band(481) * 1e6)
+    assert pinned.table_codes == [128, 350, 481, 606, 895]
+    assert pinned.table_hz[2] == pytest.approx(curved_band(481) * 1e6)
+    assert blocks.table_codes == [128, 350, 606, 895]
+
+    # straight gain codes sag at the operating code, the pinned table does not
+    sag = curved_band(478) - np.interp(478, blocks.table_codes, blocks.table_hz) / 1e6
+    assert 2.0 < sag < 5.0
+    assert abs(curved_band(478) - np.interp(478, pinned.table_codes, pinned.table_hz) / 1e6) < 0.15
+
+
+def test_operating_point_on_a_table_code_replaces_it():
+    bench = importlib.import_module("loop")
+    pinned = bench.through_operating_point(gain_table(bench), 350, 1156.0e6)
+    assert pinned.table_codes == [128, 350, 606, 895]
+    assert pinned.table_hz[1] == pytest.approx(1156.0e6)
+
+
+@pytest.mark.parametrize("code, frequency", [(481, float("nan")), (481, None), (481, "fast"), (481, -1.2e9),
+                                             (481, 1.30e9), (481, 1.10e9), (1000, 1.2e9), (100, 1.2e9)])
+def test_operating_point_garbled_fails(code, frequency):
+    bench = importlib.import_module("loop")
+    with pytest.raises(bench.BenchError):
+        bench.through_operating_point(gain_table(bench), code, frequency)
+
+
+def test_standin_parameters_match_the_standin_file():
+    bench = importlib.import_module("loop")
+    pinned = bench.through_operating_point(gain_table(bench), 481, 1199.737e6)
+    setup = bench.Setup(corner="ss", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
+                        folder=Path("."), behavioural={"dco"})
+    words = {}
+    for line in bench.standin_parameters(setup, pinned):
+        for pair in line.split()[1:]:
+            name, value = pair.split("=")
+            words[name] = float(value)
+    assert [words[f"dco_c{k}"] for k in range(5)] == [128, 350, 481, 606, 895]
+    assert words["dco_f2"] == pytest.approx(1199.737e6, rel=1e-6)
+    assert words["dco_band_fit"] == 1
+
+    text = (Path(bench.ROOT) / "spice" / "behav" / "dco.spice").read_text()
+    for k in range(bench.STANDIN_CODES):
+        assert f"c{k}=dco_c{k}" in text and f"f{k}=dco_f{k}" in text
+        assert f"{{c{k}}}, {{f{k}}}" in text
+    assert f"c{bench.STANDIN_CODES}=" not in text
+
+    with pytest.raises(bench.BenchError):
+        bench.standin_parameters(setup, gain_table(bench))
+
+
+def test_model_parameters_take_the_pinned_table():
+    bench = importlib.import_module("loop")
+    pinned = bench.through_operating_point(gain_table(bench), 481, 1199.737e6)
+    setup = bench.Setup(corner="ss", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
+                        folder=Path("."))
+    parameters = modelrun.load_params(bench.model_parameters(setup, pinned))
+    assert parameters["dco"]["codes"] == [128, 350, 481, 606, 895]
+    assert parameters["dco"]["f_hz"][0][2] == pytest.approx(1199.737e6)
 
 
 # model from the settling run's preset words

@@ -90,6 +90,13 @@ Every fit is made at the bench's own corner before the runs:
   table. Codes 0 and 1023 are not run, because every code that the band
   choice accepts (320 to 700) lies between 128 and 895, and neither the band
   choice nor the stand-in's frequency in that span depends on them.
+  The stand-in's table has five codes: 128 and 895, the two Kdco codes, and
+  the code of the transistor run's last prerun with the frequency that
+  prerun read. A band is curved enough that the straight line between the
+  Kdco codes runs about 3 MHz below it at mid-span (about 10 codes at ss), so
+  the stand-in is pinned to the transistor DCO where the loop runs. Code 512
+  is left out of the stand-in, because it lies between the Kdco codes or
+  next to one of them.
 - TDC: step, latency and dither step from the TDC bench. The bench gives the
   latency of a rounding down, and the stand-in's ``tdc_latency`` is the
   latency of the mean, half a code lower.
