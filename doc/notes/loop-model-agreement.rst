@@ -64,6 +64,9 @@ Run
        - +3.1%
 
 Miss at ss in the CI run
+------------------------
+
+Seen
   The whole CI run of the tree with the revised osc bench (30 points a
   period, KLU) moved the fits slightly, and at ss the settling run then held
   its 20 conversions within Tc/16 only from cycle 52 (513.6 ns) while the
@@ -73,17 +76,76 @@ Miss at ss in the CI run
   path (Gi = Gp/128) takes that offset out only over some hundreds of
   cycles, so the crossing of the threshold is set by noise on an error
   that sits at it. The model, started from the same preset words, shows no
-  such offset.
+  such offset. The same run gave +13.7% at tt (283.1 against 249.1 ns) and
+  -3.2% at ff (233.8 against 241.7 ns).
 
-  The DCO stand-in of that run holds band 1 at codes 128, 512 and 895 only
-  (1064.02, 1206.40 and 1288.51 MHz), and interpolates in straight lines.
-  At the preset code 478 that gives 1193.8 MHz, while the transistor prerun
-  read 1199.74 MHz at code 481, about 1198.9 MHz at 478. The stand-in is
-  therefore about 5 MHz slow at the preset code, some 14 of its codes, and
-  the settling run spends its cycles moving the integral path from 478 to
-  about 492. This is the likely cause, read from the run's own files; no run
-  with a stand-in that passes through the prerun's point was made. The fix
-  is a stand-in table that holds the prerun's code and frequency, or more
-  codes near the preset.
-  The same run gave +13.7% at tt (283.1 against 249.1 ns) and -3.2% at ff
-  (233.8 against 241.7 ns).
+Cause
+  The DCO stand-in of that run held band 1 at codes 128, 512 and 895 only
+  (1064.02, 1206.40 and 1288.51 MHz) and interpolated in straight lines. It
+  reached 1199 MHz only at code 492, on a slope of 0.371 MHz a code against
+  the preset Kdco of 0.289 MHz a code. The transistor DCO in the loop runs
+  much faster there: its prerun read 1199.737 MHz at code 481, and the
+  transistor run starts at code 478. The settling run therefore locked a
+  stand-in some 14 codes away from the transistor DCO's operating code, with
+  28% more loop gain than the presets assume, and its error sat at the lock
+  threshold. Which of the two held the error there was not isolated, since
+  the fix removes both.
+
+  The band is curved more than any straight line over a few hundred codes
+  follows. In the run below, the Kdco codes at ss were 364 and 620 (1160.368
+  and 1234.394 MHz), and the prerun's point at 481 lies 5.5 MHz, some 19
+  codes, above the line between them.
+
+Fix
+  The stand-in's table now has five codes (``spice/behav/dco.spice``): 128
+  and 895 from the band table, the two Kdco codes, and the code of the
+  transistor run's last prerun with the frequency that prerun read
+  (``through_operating_point`` in ``benches/loop.py``). Code 512 is left out.
+  The stand-in therefore runs at the transistor DCO's frequency where the
+  loop runs, and the settling run's own correction places its preset code
+  at the transistor run's. The model is given the same five-point table. No
+  run was added: the prerun is the one the transistor run already makes.
+
+Run
+  ``signoff sim signoff/barley.toml loop --corner C -j 1 --samples 0``,
+  schematic, every loop row met at each corner:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Preset code, transistor and settling run
+       - Stand-in prerun (MHz)
+       - Held from cycle
+       - Settling run (ns)
+       - Model (ns)
+       - Difference
+     * - tt
+       - 554, 554
+       - 1199.099
+       - 19
+       - 186.4
+       - 202.4
+       - +8.6%
+     * - ss
+       - 478, 478
+       - 1198.704
+       - 22
+       - 210.2
+       - 233.0
+       - +10.9%
+     * - ff
+       - 521, 521
+       - 1198.848
+       - 23
+       - 225.3
+       - 238.9
+       - +6.1%
+
+  At ss the model's error falls as fast as the settling run's for the first
+  20 cycles, and from cycle 31 it lingers between 27 and 22 ps (about one
+  code), while the settling run's DAC has come down from 484 to 479, one
+  above its preset, and its error is within 10 ps. The stand-in at the preset
+  code ran 0.30 MHz, about one code, below the target: the bench's correction
+  went from code 498 to 481 and then 478 in its two further preruns and
+  stopped there, so the integral path still has one code to take up.

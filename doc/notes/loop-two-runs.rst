@@ -92,11 +92,11 @@ Every fit is made at the bench's own corner before the runs:
   choice nor the stand-in's frequency in that span depends on them.
   The stand-in's table has five codes: 128 and 895, the two Kdco codes, and
   the code of the transistor run's last prerun with the frequency that
-  prerun read. A band is curved enough that the straight line between the
-  Kdco codes runs about 3 MHz below it at mid-span (about 10 codes at ss), so
-  the stand-in is pinned to the transistor DCO where the loop runs. Code 512
-  is left out of the stand-in, because it lies between the Kdco codes or
-  next to one of them.
+  prerun read. At ss that prerun read 1199.737 MHz at code 481, 5.5 MHz
+  (19 codes) above the straight line between the Kdco codes 364 and 620, so
+  without its point the stand-in would lock far from the transistor DCO's
+  code. Code 512 is left out of the stand-in, because for any accepted code
+  a Kdco code or the prerun's code lies within 64 codes of it.
 - TDC: step, latency and dither step from the TDC bench. The bench gives the
   latency of a rounding down, and the stand-in's ``tdc_latency`` is the
   latency of the mean, half a code lower.
@@ -119,10 +119,10 @@ left at it, and with no lock before the step. The model's first conversion
 is in phase and a DCO step follows it, sized so that the next conversion has
 the settling run's first error. The error is read at every divided edge, for
 as many cycles as the settling run logged. The settling time of each is the
-time at which |error| last falls to T/16, interpolated between reference
-cycles, and ``model_error_pct`` is the magnitude of their difference as a
-share of the settling run's time (see the note on the model against the
-settling run).
+time at which the error's magnitude last falls to T/16, interpolated between
+reference cycles, and ``model_error_pct`` is the magnitude of their
+difference as a share of the settling run's time (see the note on the model
+against the settling run).
 
 Figures
 -------
@@ -156,8 +156,8 @@ Figures
      - transistor
      - 1 when the first error has the step's sign and at least 2 codes, the
        DAC words of the logged conversions lie on the side that their errors
-       ask for, and the mean |error| of the last three conversions lies at
-       least 1 code below that of the first three
+       ask for, and the mean error magnitude of the last three conversions
+       lies at least 1 code below that of the first three
    * - ``code_check_errors``
      - transistor
      - conversions whose code is not done, differs from the logic's capture,
