@@ -83,9 +83,9 @@ Cause
   The DCO stand-in of that run held band 1 at codes 128, 512 and 895 only
   (1064.02, 1206.40 and 1288.51 MHz) and interpolated in straight lines. It
   reached 1199 MHz only at code 492, on a slope of 0.371 MHz a code against
-  the preset Kdco of 0.289 MHz a code. The transistor DCO in the loop runs
-  much faster there: its prerun read 1199.737 MHz at code 481, and the
-  transistor run starts at code 478. The settling run therefore locked a
+  the preset Kdco of 0.289 MHz a code. The transistor DCO in the loop
+  reaches that frequency 14 codes lower: its prerun read 1199.737 MHz at
+  code 481, and the transistor run starts at code 478. The settling run therefore locked a
   stand-in some 14 codes away from the transistor DCO's operating code, with
   28% more loop gain than the presets assume, and its error sat at the lock
   threshold. Which of the two held the error there was not isolated, since
