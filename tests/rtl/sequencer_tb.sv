@@ -134,6 +134,19 @@ module sequencer_tb;
               true_frequency(chosen_band, 320) <= target_hz && true_frequency(chosen_band, 700) >= target_hz);
         check("predicted code within 320 to 700", chosen_code >= 320 && chosen_code <= 700);
 
+        // refined code against the best code on the curved tuning
+        begin : refined
+            integer best_code;
+            best_code = 0;
+            for (int code = 1; code < 1024; code++)
+                if ((true_frequency(chosen_band, code) - target_hz) ** 2
+                    < (true_frequency(chosen_band, best_code) - target_hz) ** 2)
+                    best_code = code;
+            $display("refined code %0d, best code %0d", chosen_code, best_code);
+            check("refined code within one code of the best", chosen_code - best_code <= 1
+                                                            && best_code - chosen_code <= 1);
+        end
+
         // the tdc period against the oscillator period, after the trim has run
         repeat (2000) @(posedge clk_ref);
         tc_true = 1.0e12 / target_hz / STEP_PS;
