@@ -294,21 +294,29 @@ def _last_line(result):
 # ideal calibration
 
 def band_table(params):
+    """Each band's codes, frequencies and spline slopes, the curve of the model's DCO."""
     dco = params["dco"]
     codes = np.array(dco["codes"], dtype=float)
-    return {band: (codes, np.array(row, dtype=float)) for band, row in zip(dco["bands"], dco["f_hz"])}
+    table = {}
+    for band, row in zip(dco["bands"], dco["f_hz"]):
+        hz = np.array(row, dtype=float)
+        if np.any(np.diff(hz) <= 0):
+            raise ModelError(f"band {band}: the tuning curve does not rise with the code")
+        table[band] = (codes, hz, meas.tuning_slopes(codes, hz))
+    return table
 
 
 def frequency_at(curve, code):
-    codes, hz = curve
-    return float(np.interp(code, codes, hz))
+    return meas.tuning_at(*curve, code)
 
 
 def predicted_code(curve, target_hz):
-    codes, hz = curve
-    if np.any(np.diff(hz) <= 0):
-        raise ModelError("a band's tuning curve does not rise with the code")
-    return float(np.interp(target_hz, hz, codes, left=-1.0, right=2048.0))
+    codes, hz, slopes = curve
+    if target_hz < hz[0]:
+        return -1.0
+    if target_hz > hz[-1]:
+        return 2048.0
+    return meas.tuning_code(codes, hz, slopes, target_hz)
 
 
 def calibrate(params, ratio):

@@ -17,6 +17,8 @@ module barley_dco_model #(
     int  band_word [MAX_BANDS];
     real codes [MAX_CODES];
     real f_hz [MAX_BANDS * MAX_CODES];
+    real slope_hz [MAX_BANDS * MAX_CODES];
+    bit  prepared;
     real step_tau_s;
     real period_jitter_s;
     real flicker_corner_hz;
@@ -49,6 +51,7 @@ module barley_dco_model #(
         dac_pivot   = 0.0;
         offset_hz   = 0.0;
         started     = 1'b0;
+        prepared    = 1'b0;
         for (int k = 0; k < OCTAVES; k++)
             flicker[k] = 0.0;
     end
@@ -57,13 +60,80 @@ module barley_dco_model #(
         return $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
     endfunction
 
+    // A natural cubic spline through each row, so that the slope is continuous across the table's
+    // codes. Straight segments put a step in the slope at every table code, and the secant that
+    // calibration takes over 128 codes either side then misses the slope in lock by up to 13%.
+    real lower [MAX_CODES];
+    real diagonal [MAX_CODES];
+    real upper [MAX_CODES];
+    real right [MAX_CODES];
+
+    task automatic prepare();
+        int  base;
+        int  last;
+        real below;
+        real above;
+        real share;
+        last = code_count - 1;
+        for (int row = 0; row < band_count; row++) begin
+            base = row * MAX_CODES;
+
+            // slope equations, free curvature at both ends
+            for (int k = 0; k <= last; k++) begin
+                below = k > 0 ? (f_hz[base + k] - f_hz[base + k - 1]) / (codes[k] - codes[k - 1]) : 0.0;
+                above = k < last ? (f_hz[base + k + 1] - f_hz[base + k]) / (codes[k + 1] - codes[k]) : 0.0;
+                if (k == 0 || k == last) begin
+                    lower[k]    = 1.0;
+                    diagonal[k] = 2.0;
+                    upper[k]    = 1.0;
+                    right[k]    = 3.0 * (below + above);
+                end else begin
+                    lower[k]    = codes[k + 1] - codes[k];
+                    diagonal[k] = 2.0 * (codes[k + 1] - codes[k - 1]);
+                    upper[k]    = codes[k] - codes[k - 1];
+                    right[k]    = 3.0 * ((codes[k + 1] - codes[k]) * below + (codes[k] - codes[k - 1]) * above);
+                end
+            end
+
+            // tridiagonal elimination
+            for (int k = 1; k <= last; k++) begin
+                share        = lower[k] / diagonal[k - 1];
+                diagonal[k] -= share * upper[k - 1];
+                right[k]    -= share * right[k - 1];
+            end
+            slope_hz[base + last] = right[last] / diagonal[last];
+            for (int k = last - 1; k >= 0; k--)
+                slope_hz[base + k] = (right[k] - upper[k] * slope_hz[base + k + 1]) / diagonal[k];
+
+            for (int k = 0; k <= last; k++)
+                if (!(slope_hz[base + k] > 0.0))
+                    $fatal(1, "dco model: band %0d does not rise with the code at code %0.0f", band_word[row], codes[k]);
+        end
+        prepared = 1'b1;
+    endtask
+
+    // straight on beyond the end codes
     function automatic real table_at(int row, real code);
-        int k;
+        int  k;
+        int  base;
+        real width;
+        real t;
+        if (!prepared)
+            $fatal(1, "dco model: tuning table used before prepare");
+        base = row * MAX_CODES;
+        if (code <= codes[0])
+            return f_hz[base] + (code - codes[0]) * slope_hz[base];
+        if (code >= codes[code_count - 1])
+            return f_hz[base + code_count - 1] + (code - codes[code_count - 1]) * slope_hz[base + code_count - 1];
         k = 0;
         while (k < code_count - 2 && code > codes[k + 1])
             k++;
-        return f_hz[row * MAX_CODES + k] + (code - codes[k]) *
-               (f_hz[row * MAX_CODES + k + 1] - f_hz[row * MAX_CODES + k]) / (codes[k + 1] - codes[k]);
+        width = codes[k + 1] - codes[k];
+        t = (code - codes[k]) / width;
+        return (2.0 * t * t * t - 3.0 * t * t + 1.0) * f_hz[base + k]
+             + (t * t * t - 2.0 * t * t + t) * width * slope_hz[base + k]
+             + (3.0 * t * t - 2.0 * t * t * t) * f_hz[base + k + 1]
+             + (t * t * t - t * t) * width * slope_hz[base + k + 1];
     endfunction
 
     function automatic real tuned_hz(logic [4:0] word, logic [9:0] code);

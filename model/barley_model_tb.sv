@@ -191,6 +191,7 @@ module barley_model_tb;
             $fatal(1, "model parameters: the tuning table needs a band and two codes");
         dco.band_count = bands;
         dco.code_count = codes;
+        dco.prepare();
     endtask
 
     // case file

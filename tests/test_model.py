@@ -74,6 +74,56 @@ def test_calibration_fails_without_a_band(params):
         modelrun.calibrate(modelrun.load_params(changed), 6.02)
 
 
+def test_tuning_curve_known_answer():
+    codes, hz = [0, 100, 200], [1.0e9, 1.1e9, 1.15e9]
+    slopes = model.tuning_slopes(codes, hz)
+    assert slopes == pytest.approx([1.125e6, 0.75e6, 0.375e6])
+    assert model.tuning_at(codes, hz, slopes, 100) == pytest.approx(1.1e9)
+    assert model.tuning_at(codes, hz, slopes, 50) == pytest.approx(1.0546875e9)
+    assert model.tuning_at(codes, hz, slopes, 250) == pytest.approx(1.15e9 + 50 * 0.375e6)
+    assert model.tuning_code(codes, hz, slopes, 1.0546875e9) == pytest.approx(50)
+    assert model.tuning_code(codes, hz, slopes, 1.1e9) == 100
+    assert model.tuning_code(codes, hz, slopes, 0.99e9) is None
+
+
+def test_tuning_curve_keeps_a_line():
+    codes = [0, 128, 320, 512, 700, 895, 1023]
+    hz = [1e9 + 0.5e6 * code for code in codes]
+    slopes = model.tuning_slopes(codes, hz)
+    assert slopes == pytest.approx([0.5e6] * 7)
+    assert model.tuning_at(codes, hz, slopes, 600) == pytest.approx(1.3e9)
+    assert model.tuning_code(codes, hz, slopes, 1.3e9) == pytest.approx(600)
+
+
+def test_tuning_curve_slope_follows_a_bending_band():
+    # the secant over 128 codes either side meets the curve's slope in lock, where the chords of a
+    # straight-line table miss it by more than 10 %
+    codes = np.array([0, 128, 320, 512, 700, 895, 1023], dtype=float)
+    bend = lambda code: 0.9e9 * (1 + 0.9e-3 * code - 0.35e-6 * code ** 2)
+    slope = lambda code: 0.9e9 * (0.9e-3 - 0.7e-6 * code)
+    slopes = model.tuning_slopes(codes, bend(codes))
+    for code in (440, 500, 560, 640):
+        secant = (model.tuning_at(codes, bend(codes), slopes, code + 128)
+                  - model.tuning_at(codes, bend(codes), slopes, code - 128)) / 256
+        local = (model.tuning_at(codes, bend(codes), slopes, code + 0.5)
+                 - model.tuning_at(codes, bend(codes), slopes, code - 0.5))
+        assert local == pytest.approx(slope(code), rel=0.01)
+        assert secant == pytest.approx(local, rel=0.01)
+    chord = (bend(700) - bend(512)) / 188
+    assert abs(chord / slope(520) - 1) > 0.1
+
+
+@pytest.mark.parametrize("codes, hz", [
+    ([0, 100, 200], [1.0e9, 1.1e9]),
+    ([0, 200, 100], [1.0e9, 1.1e9, 1.15e9]),
+    ([0, 100, 200], [1.0e9, 1.1e9, 1.0e9]),
+    ([0, 100, 200], [1.0e9, math.nan, 1.15e9]),
+])
+def test_tuning_curve_rejects_bad_rows(codes, hz):
+    with pytest.raises(MeasurementError):
+        model.tuning_slopes(codes, hz)
+
+
 def write_log(path, lines):
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -166,6 +216,24 @@ def test_settle_from_a_phase_step(params, verilator):
     assert falling[0] == pytest.approx(-0.25 * period, rel=0.1)
 
 
+def test_model_dco_follows_the_tuning_curve(verilator):
+    # in lock the mean code is where the spline of the table meets the target, some codes away
+    # from where the straight lines of the stored tt table meet it
+    params = modelrun.load_params(CASES / "bench_tt.json")
+    ratio = 11.99
+    case = modelrun.Case("curve", presets=modelrun.calibrated_words(params, ratio))
+    case.add(0, "preset")
+    case.add(0, "target", ratio)
+    case.add(1200, "finish")
+    run = modelrun.run_case(verilator, params, case)
+    found = modelrun.calibrate(params, ratio)
+    curve = modelrun.band_table(params)[found["band"]]
+    expected = modelrun.predicted_code(curve, ratio * modelrun.REFERENCE_HZ)
+    assert np.mean(run.dac[-400:]) == pytest.approx(expected, abs=1.0)
+    line = np.interp(ratio * modelrun.REFERENCE_HZ, curve[1], curve[0])
+    assert abs(line - expected) > 3
+
+
 def test_settle_rejects_bad_presets(params, verilator, tmp_path):
     path = tmp_path / "presets.txt"
     path.write_text("control 7\nband 2\n")
@@ -241,7 +309,7 @@ def test_relock_base_centres_each_step_on_mid_code():
 
 
 def test_relock_base_needs_a_band_that_holds_the_step():
-    narrow = one_band([900, 1000, 1020, 1040, 1060, 1080, 1110])
+    narrow = one_band([960, 1000, 1020, 1040, 1060, 1080, 1090])
     with pytest.raises(ModelError, match="100 MHz"):
         modelrun.relock_base(narrow, 100e6)
     assert modelrun.relock_base(narrow, 50e6) * 100 == pytest.approx(1015, abs=0.01)

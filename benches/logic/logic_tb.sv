@@ -113,6 +113,7 @@ module logic_tb;
             $fatal(1, "%s: %0d keys, %0d bands, %0d codes", path, found, bands, codes);
         dco.band_count = bands;
         dco.code_count = codes;
+        dco.prepare();
         dco.white_on = 1'b0;
         dco.flicker_on = 1'b0;
         dco.dac_noise_on = 1'b0;

@@ -3,6 +3,8 @@ import math
 import re
 from pathlib import Path
 
+from meas.model import MeasurementError, tuning_at, tuning_code, tuning_slopes
+
 F_REF_HZ = 100e6
 N_MIN = 6.0
 N_MAX = 12.0
@@ -82,7 +84,7 @@ def positive(params, *keys):
 
 
 def band_table(params):
-    """Codes and frequencies of each band, checked to rise with the code."""
+    """Codes, frequencies and spline slopes of each band, checked to rise with the code."""
     bands = need(params, "dco", "bands")
     codes = need(params, "dco", "codes")
     rows = need(params, "dco", "f_hz")
@@ -101,31 +103,24 @@ def band_table(params):
             raise ParamError(f"dco.f_hz of band {band} is not {len(codes)} positive frequencies")
         if any(low >= high for low, high in zip(row, row[1:])):
             raise ParamError(f"dco.f_hz of band {band} does not rise with the code")
-        table[band] = (list(codes), [float(value) for value in row])
+        freqs = [float(value) for value in row]
+        try:
+            table[band] = (list(codes), freqs, tuning_slopes(codes, freqs))
+        except MeasurementError as error:
+            raise ParamError(f"dco.f_hz of band {band}: {error}") from error
     return table
 
 
 def frequency_at(table, band, code):
-    codes, freqs = table[band]
+    codes, freqs, slopes = table[band]
     if not codes[0] <= code <= codes[-1]:
         raise ParamError(f"code {code} is outside the table of band {band}")
-    for index in range(len(codes) - 1):
-        if code <= codes[index + 1]:
-            share = (code - codes[index]) / (codes[index + 1] - codes[index])
-            return freqs[index] + share * (freqs[index + 1] - freqs[index])
-    return freqs[-1]
+    return tuning_at(codes, freqs, slopes, code)
 
 
 def predicted_code(table, band, f_hz):
     """Code at which the band runs at f_hz, or None outside its table."""
-    codes, freqs = table[band]
-    if not freqs[0] <= f_hz <= freqs[-1]:
-        return None
-    for index in range(len(codes) - 1):
-        if f_hz <= freqs[index + 1]:
-            share = (f_hz - freqs[index]) / (freqs[index + 1] - freqs[index])
-            return codes[index] + share * (codes[index + 1] - codes[index])
-    return float(codes[-1])
+    return tuning_code(*table[band], f_hz)
 
 
 def holds(table, band, f_hz):

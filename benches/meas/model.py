@@ -26,6 +26,65 @@ def _rate(rate_hz):
     return rate
 
 
+def tuning_slopes(codes, hz):
+    """Slopes in Hz a code at the table's codes of the natural cubic spline through one band's row,
+    the curve that the model's DCO follows."""
+    codes = _series(codes, "table codes", least=2)
+    hz = _series(hz, "table frequencies", least=2)
+    if codes.size != hz.size or np.any(np.diff(codes) <= 0):
+        raise MeasurementError("table codes must rise and match the frequencies")
+    width = np.diff(codes)
+    chord = np.diff(hz) / width
+    last = codes.size - 1
+    matrix = np.zeros((codes.size, codes.size))
+    right = np.zeros(codes.size)
+    matrix[0, :2] = (2.0, 1.0)
+    right[0] = 3.0 * chord[0]
+    matrix[last, last - 1:] = (1.0, 2.0)
+    right[last] = 3.0 * chord[-1]
+    for k in range(1, last):
+        matrix[k, k - 1:k + 2] = (width[k], 2.0 * (width[k - 1] + width[k]), width[k - 1])
+        right[k] = 3.0 * (width[k] * chord[k - 1] + width[k - 1] * chord[k])
+    slopes = np.linalg.solve(matrix, right)
+    if np.any(slopes <= 0):
+        raise MeasurementError("a band's tuning curve does not rise with the code")
+    return slopes
+
+
+def tuning_at(codes, hz, slopes, code):
+    """Frequency of the spline at code, straight on beyond the end codes."""
+    codes, hz, slopes = (np.asarray(v, dtype=float) for v in (codes, hz, slopes))
+    code = float(code)
+    if code <= codes[0]:
+        return float(hz[0] + (code - codes[0]) * slopes[0])
+    if code >= codes[-1]:
+        return float(hz[-1] + (code - codes[-1]) * slopes[-1])
+    k = min(int(np.searchsorted(codes, code, side="right")) - 1, codes.size - 2)
+    width = codes[k + 1] - codes[k]
+    t = (code - codes[k]) / width
+    return float((2 * t ** 3 - 3 * t ** 2 + 1) * hz[k] + (t ** 3 - 2 * t ** 2 + t) * width * slopes[k]
+                 + (3 * t ** 2 - 2 * t ** 3) * hz[k + 1] + (t ** 3 - t ** 2) * width * slopes[k + 1])
+
+
+def tuning_code(codes, hz, slopes, target_hz):
+    """Code at which the spline meets target_hz, None outside the end codes. The rows rise, so the
+    segment is found from the table and the code by bisection within it."""
+    codes, hz = np.asarray(codes, dtype=float), np.asarray(hz, dtype=float)
+    if not hz[0] <= target_hz <= hz[-1]:
+        return None
+    k = int(np.searchsorted(hz, target_hz))
+    if hz[k] == target_hz:
+        return float(codes[k])
+    low, high = float(codes[k - 1]), float(codes[k])
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if tuning_at(codes, hz, slopes, middle) < target_hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def detrended(samples):
     """Samples less their straight-line fit, which takes out a constant frequency offset."""
     index = np.arange(samples.size, dtype=float)
