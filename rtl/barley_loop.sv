@@ -296,6 +296,8 @@ module barley_loop #(
 
     // stage 5: integrate and clamp, integral with 16 fractional bits
     logic signed [27:0] integral;
+    logic [5:0]         remainder;
+    logic signed [27:0] shaped;
     logic signed [11:0] sum;
     logic signed [27:0] integral_sum;
     logic signed [27:0] integral_next;
@@ -305,12 +307,17 @@ module barley_loop #(
     logic               rail_low;
     logic               rising;
 
-    // both sums in one adder tree each, the DAC word rounded in the same tree; the
-    // increment is P shifted right by 7, or by 6; the clamps test the top bits alone,
-    // which holds the integrator below 1024 codes
+    // both sums in one adder tree each; the increment is P shifted right by 7, or by 6; the
+    // clamps test the top bits alone, which holds the integrator below 1024 codes
     assign measured     = closed && valid_4 && done_4;
-    assign sum          = 12'((integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low}) + 28'sd32768)
-                               >>> 16);
+
+    // The DAC word carries the top six bits of the fraction that the previous word dropped,
+    // which shapes the code step's error to high offsets. A word rounded on its own sits on one
+    // code or toggles between two in a pattern locked to the fraction, a tone at a few MHz.
+    // Six bits are enough for that, and the full sixteen lengthen this stage's adder tree.
+    assign shaped       = integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low})
+                        + $signed({12'd0, remainder, 10'd0});
+    assign sum          = 12'(shaped >>> 16);
     assign integral_sum = integral_fast ? integral + 28'(product_high) + $signed({11'd0, product_low[22:6]})
                                         : integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
     assign rising       = !product_high[22];
@@ -336,6 +343,7 @@ module barley_loop #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             integral  <= $signed({2'd0, RESET_DAC, 16'd0});
+            remainder <= 6'h20;
             dac       <= RESET_DAC;
             rail_high <= 1'b0;
             rail_low  <= 1'b0;
@@ -347,6 +355,7 @@ module barley_loop #(
                 integral <= integral_next;
 
             if (measured) begin
+                remainder <= shaped[15:10];
                 rail_high <= !sum[11] && sum[10];
                 rail_low  <= sum[11];
             end
