@@ -189,9 +189,9 @@ def dco_table(folder, header, netlist, corner):
     table_runs(folder, header, netlist, corner, held, results, 'held')
     checks = {point: results[point] * 1e6 for point in held}
     error = blocks.fit_error_pct(table, CODES, checks)
-    for (held_band, code), hz in checks.items():
-        table[held_band][CODES.index(code)] = hz
-        fitted.remove([held_band, code])
+    table[check] = blocks.held_row(table[check], CODES, {code: hz for (_, code), hz in checks.items()})
+    for point in held:
+        fitted.remove(list(point))
     return table, fitted, error, len(results)
 
 

@@ -33,6 +33,9 @@ CODE_LOW, CODE_HIGH = 320, 700
 GAIN_SPAN = 128
 TC_LIMIT = 0.005
 
+# bits of the fraction that each DAC word hands to the next in barley_loop
+REMAINDER_BITS = 6
+
 SIMULATORS = ("verilator", "icarus")
 BUS_START = 6
 
@@ -596,8 +599,10 @@ def phase_seconds(run, ratio):
 def source_jitter(params, ratio, freq, transfer, tc_error):
     """Each source's share of the integrated jitter, from its noise through the measured loop response.
 
-    The DCO and DAC sources pass through 1 - H, the TDC's through H. The DAC code step and the
-    cancellation residue are taken as white at the reference rate, which their patterns need not be.
+    The DCO and DAC sources pass through 1 - H, the TDC's through H. The DAC code step is the
+    remainder that each word hands to the next, so its error is shaped by 1 - z^-1, plus the white
+    bits below the remainder. It and the cancellation residue are taken as white before their
+    shaping, which their patterns need not be.
     """
     f0 = ratio * REFERENCE_HZ
     dco, tdc = params["dco"], params["tdc"]
@@ -612,7 +617,8 @@ def source_jitter(params, ratio, freq, transfer, tc_error):
                * high_pass,
         "dac": dco["dac_freq_noise_hz2_per_hz"] / (f0 * omega) ** 2 * high_pass,
         "tdc": 2 * (tdc["step_s"] ** 2 / 12 + tdc["noise_s"] ** 2) / REFERENCE_HZ * low_pass,
-        "dac_step": 2 * kdco ** 2 / 12 / REFERENCE_HZ * hold / (f0 * omega) ** 2 * high_pass,
+        "dac_step": 2 * kdco ** 2 / 12 / REFERENCE_HZ * hold / (f0 * omega) ** 2 * high_pass * (
+            np.abs(1 - np.exp(-1j * omega / REFERENCE_HZ)) ** 2 + 2.0 ** (-2 * REMAINDER_BITS)),
         "cancel": 2 * (tc_error / f0) ** 2 / 12 / REFERENCE_HZ * np.abs(1 - np.exp(-1j * omega / REFERENCE_HZ)) ** 2
                   * low_pass,
     }

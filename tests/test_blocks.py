@@ -75,6 +75,32 @@ def test_fit_error_has_its_sign():
     assert blocks.fit_error_pct(table, CODES, both) == pytest.approx(-4.76, abs=0.05)
 
 
+def test_held_row_takes_the_fit_error_out_of_its_fitted_points():
+    row = [1.01 * ring_hz(21, code) for code in CODES]
+    checks = {320: ring_hz(21, 320), 700: ring_hz(21, 700)}
+    assert blocks.held_row(row, CODES, checks) == pytest.approx([ring_hz(21, code) for code in CODES], rel=1e-12)
+    # 1% fast at 320 and 2% slow at 700: the error runs linearly between them and holds beyond
+    row = [ring_hz(21, code) for code in CODES]
+    row[2], row[4] = 1.01 * row[2], 0.98 * row[4]
+    corrected = blocks.held_row(row, CODES, checks)
+    assert corrected[0] == pytest.approx(ring_hz(21, 0) / 1.01)
+    assert corrected[3] == pytest.approx(ring_hz(21, 512) / (1 + 0.01 - 0.03 * 192 / 380))
+    assert corrected[6] == pytest.approx(ring_hz(21, 1023) / 0.98)
+    assert corrected[2] == checks[320] and corrected[4] == checks[700]
+
+
+@pytest.mark.parametrize('row, checks', [
+    ([1e9] * 7, {}),
+    ([1e9] * 7, {300: 1e9}),
+    ([1e9] * 7, {320: 0.0}),
+    ([1e9] * 6, {320: 1e9}),
+    ([1e9] * 6 + [float('nan')], {320: 1e9}),
+])
+def test_held_row_refuses_bad_input(row, checks):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.held_row(row, CODES, checks)
+
+
 def test_bank_fit_needs_its_runs():
     partial = bank_runs()
     del partial[31, 320]

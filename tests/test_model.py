@@ -124,6 +124,21 @@ def test_tuning_curve_rejects_bad_rows(codes, hz):
         model.tuning_slopes(codes, hz)
 
 
+def test_dac_step_share_is_shaped_by_the_remainder(params):
+    # with H = 0 the share is the shaped white code step through the hold, integrated by hand
+    freq = np.logspace(4, math.log10(50e6), 4000)
+    shares = modelrun.source_jitter(params, 11.99, freq, np.zeros(freq.size), 0.0)
+    kdco = modelrun.calibrate(params, 11.99)["kdco"]
+    f0, rate = 11.99e8, modelrun.REFERENCE_HZ
+    shaping = 4 * np.sin(np.pi * freq / rate) ** 2 + 2.0 ** -12
+    psd = 2 * kdco ** 2 / 12 / rate * np.sinc(freq / rate) ** 2 * shaping / (2 * np.pi * freq * f0) ** 2
+    expected = math.sqrt(float(np.sum(0.5 * (psd[1:] + psd[:-1]) * np.diff(freq))))
+    assert shares["dac_step"] == pytest.approx(expected, rel=1e-6)
+    white = psd / shaping
+    unshaped = math.sqrt(float(np.sum(0.5 * (white[1:] + white[:-1]) * np.diff(freq))))
+    assert shares["dac_step"] < 0.2 * unshaped
+
+
 def write_log(path, lines):
     path.write_text("\n".join(lines) + "\n")
     return path

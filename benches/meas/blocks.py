@@ -126,6 +126,27 @@ def fit_error_pct(table, codes, checks):
     return max(errors, key=abs)
 
 
+def held_row(row, codes, checks):
+    """The held-out band's row with its runs in place and every fitted point divided by the fit's
+    error at the runs, taken linearly in code between them and held beyond. The fit misses a band
+    by about the same share at neighbouring codes, so runs dropped into a fitted row alone would
+    put kinks into its slope where the two meet.
+
+    checks maps each held-out code of the band to its run in Hz."""
+    row = _vector(row, 'fitted row', len(codes))
+    if not checks:
+        raise MeasurementError('no held-out run to correct the row with')
+    held = sorted(checks)
+    for code in held:
+        if code not in codes:
+            raise MeasurementError(f'held-out code {code} is not a table code')
+    errors = [row[list(codes).index(code)] / _positive(checks[code], 'held-out frequency') - 1 for code in held]
+    corrected = row / (1 + np.interp(codes, held, errors))
+    for code in held:
+        corrected[list(codes).index(code)] = checks[code]
+    return [float(value) for value in corrected]
+
+
 def band_for(table, codes, target_hz, low=320, high=700):
     """Band whose linear prediction of the target code lies nearest mid-code
     within the accepted codes, and that code."""
