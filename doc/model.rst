@@ -27,8 +27,9 @@ Blocks
      - Behaviour
    * - DCO
      - ``barley_dco_model.sv``
-     - Frequency from the band's row of the tuning table, linear in the DAC
-       code between the table's codes. The frequency follows a code step with
+     - Frequency from the band's row of the tuning table, on a natural cubic
+       spline through the table's codes, so that its slope has no step at a
+       table code. The frequency follows a code step with
        the time constant ``step_tau_s``. Each period takes the device noise
        below. The output ``ck`` is a stream of edges.
    * - divider
@@ -89,7 +90,8 @@ testbench as one key a line. Every key below is required.
      - Use in the model
    * - ``dco.bands``, ``dco.codes``, ``dco.f_hz``
      - Tuning table. A band that the sequencer selects and the table lacks
-       stops the run.
+       stops the run, and so does a row whose spline does not rise at every
+       table code.
    * - ``dco.step_tau_s``
      - first-order settling of the frequency after a code step
    * - ``dco.period_jitter_s``
@@ -246,7 +248,9 @@ cycles before the step taken off.
        ``jitter_dac_step_ps``, ``jitter_cancel_ps``
      - Each source's noise through the measured transfer (1 - H for the DCO
        and DAC, H for the TDC), integrated over the same band. The DAC step
-       and the cancellation residue are taken as white.
+       and the cancellation residue are taken as white before their shaping,
+       which is 1 - z^-1 for both, plus the white bits below the six that
+       each DAC word hands on.
    * - ``spur_dbc``, ``spur_fraction``
      - worst tone from 20 kHz to 50 MHz (flat-top window, 400 us, no random
        noise) over N = 11 plus 2^-12, 1/2 - 2^-12, 1/2 + 2^-12, 1 - 2^-12,

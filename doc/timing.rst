@@ -38,7 +38,8 @@ Conversion n starts at reference edge n. Every step below is a register on
    * - n+5
      - integrator (P shifted right by 7) and the clamped DAC word on ``dac``,
        both clamps on the top bits of their sums, which holds the integrator
-       below 1024 codes
+       below 1024 codes. The DAC word adds the top six bits of the fraction
+       that the previous word dropped and hands its own on to the next.
 
 The DAC therefore moves four cycles after the capture. Cancellation and the
 integral path act only after frequency lock (two successive counts of divided
@@ -186,16 +187,18 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 8.14 ns (limit 8 ns, missed)
+     - 8.11 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 2.63 ns
+     - 2.67 ns
      - 1.36 ns
 
-The synthesised logic holds 26492 cells, 2744 of them flip-flops, and
-202700 um2 of cell area. In this run the reference domain misses at five
-endpoints of the loop's pipeline (worst -0.14 ns) and the divider domain at
-five endpoints of the MASH (worst -0.35 ns). The endpoint table below was
+The synthesised logic holds 26515 cells, 2750 of them flip-flops, and
+204800 um2 of cell area. In this run the reference domain misses at four of
+the five endpoints listed, in stages 1, 2 and 4 of the loop's pipeline (worst
+-0.11 ns), and the divider domain at five endpoints of the MASH (worst
+-0.35 ns). With the whole 16-bit fraction carried into the DAC word, stage 5
+became the worst path at 8.28 ns, and with six bits it is not among the five. The endpoint table below was
 taken on the revision before the Tc trim, the two-sided TDC calibration and
 the code refinement, and it has not been redone. At ss_100C_1v60, 47
 endpoints missed then:

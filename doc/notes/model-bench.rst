@@ -75,7 +75,11 @@ at tt (see the note on the bench's CPU time).
 The fit is checked against two held-out runs at codes 320 and 700 in the
 band for 1200 MHz (or the nearest band that was not run).
 ``dco_fit_error_pct`` is the larger error of the fit against those runs, in
-percent, and the held-out runs then replace their fitted points. The band
+percent. The held-out runs then replace their fitted points, and the band's
+other fitted points are divided by the fit's error at the runs, taken
+linearly in code between them and held beyond, so that the row does not bend
+where runs and fitted points meet (see the note on the bandwidth spread from
+the straight-line tuning table). The band
 for 1200 MHz is the one whose linear prediction lies nearest mid-code within
 codes 320 to 700, and ``kdco_khz_per_code`` is the table's secant over
 128 codes either side of the predicted code.
@@ -174,8 +178,8 @@ DAC gain in lock
 corner's stored parameter file ``tests/cases/model/bench_CORNER.json``, which
 is a copy of the parameter file that the model bench wrote at that corner,
 and finds the operating code for N = 8.3 as calibration does. That ratio
-locks at every corner's file, which 9.3 and 10.7 do not at ff, and gives
-1.76, 1.74 and 1.80 MHz with the DAC unscaled at tt, ss and ff. A DC sweep of
+locks at every corner's file, which 9.3 and 10.7 did not at ff with the
+straight-line DCO. A DC sweep of
 the DAC, read by a ring starve device as in the dac bench, gives the current
 at the codes 128 either side, which calibration uses for Kdco, and at every
 code within 16 of the operating code. The median one-code step over the
@@ -264,10 +268,11 @@ simulated sensitivities and device noise.
      - 2229, 1341
      - 2515, 1896
 
-The model figures below come from ``benches/model.py --params`` with the
-runner of this tree on each run's parameter file, because the relock and spur
-cases changed after the tt and ss runs (model, parameters from the
-schematic). The ff run had the same runner.
+The model figures below come from ``benches/modelrun.py`` with the runner
+and RTL of this tree on each stored parameter file, after the held-out row
+correction (model, parameters from the schematic). The model's DCO follows
+a spline through the table, and the DAC word carries the previous word's
+remainder.
 
 .. list-table::
    :header-rows: 1
@@ -279,59 +284,59 @@ schematic). The ff run had the same runner.
      - ff
    * - ``cold_locks``
      - 4
-     - 3 (11.02 never locks)
      - 4
-     - 2 (11.02 and 11.99 never lock)
+     - 4
+     - 4
    * - ``bandwidth_mhz`` (N = 11.99 and 6.02)
      - 1.5 to 2.5
-     - 1.71 (2.32)
-     - 2.35 (2.07)
-     - no value: 11.99 never locks (2.17 at 6.02 by hand)
+     - 1.81 (1.83)
+     - 1.79 (1.91)
+     - 1.98 (1.98)
    * - ``peaking_db``
      - at most 2
+     - 0.96
+     - 0.88
      - 0.90
-     - 0.86
-     - no value (0.85 at 6.02 by hand)
    * - ``jitter_ps`` (estimate)
      - at most 12
-     - 15.60
-     - 12.31
-     - no value: 11.99 never locks
+     - 11.05
+     - 12.17 (missed)
+     - 11.10
    * - ``jitter_deterministic_ps``
      -
-     - 8.03
-     - 8.97
-     - no value
+     - 6.46
+     - 7.41
+     - 2.48
    * - DCO, DAC, TDC and DAC step shares (ps, estimates)
      -
-     - 8.67, 3.54, 1.13, 3.07
-     - 7.99, 3.91, 1.60, 2.25
-     - no value
+     - 8.87, 3.51, 1.17, 0.74
+     - 8.71, 4.02, 1.51, 0.58
+     - 10.09, 3.14, 0.88, 1.06
    * - ``spur_dbc``
      - at most -35
-     - -25.3 at 1 - 2^-12 (-37.6 with the INL table off)
-     - no value: 11.2 and 11.37 never lock; -23.1 at 2^-12 over the rest
-       (-34.0 with the INL table off)
-     - no value: only 1/2 - 2^-12 and 1/2 + 2^-12 lock (-41.9 and -47.8)
+     - -25.7 at 1 - 2^-12 (-38.5 with the INL table off)
+     - no value: 11.2 and 11.37 never lock; -27.5 at 1/2 - 2^-12 over the
+       rest (-34.6 with the INL table off)
+     - -34.4 at 2^-12 (-41.7 with the INL table off)
    * - ``relock_us``
      - at most 5
-     - no value: 9 of 18 steps never relock; 1.6 for 1 MHz, 3.61 and 5.52
+     - no value: 9 of 18 steps never relock; 1.6 for 1 MHz, 4.66 and 5.24
        for 50 MHz up and down
-     - no value: 11 of 18; the base for 100 MHz (N = 11.2044) never locks;
-       1.6 for 1 MHz, 3.22 for 50 MHz up at a gain of 1.1
-     - no value: 16 of 18; 4.07 and 4.45 for 50 MHz up at gains 1 and 1.1
+     - no value: 10 of 18; the base for 100 MHz (N = 11.2044) never locks;
+       1.6 for 1 MHz
+     - no value: 7 of 18; 3.87 and 4.06 for 50 MHz up and down
    * - ``model_cpu_s`` and the runner's CPU-seconds
      -
-     - 111, 161
-     - 82, 138
-     - 30, 228
+     - 93, 130
+     - 66, 108
+     - 102, 140
 
-The cold starts that never lock, and the relock and spur cases whose cold
-start never locks, slip on the proportional closure (see the note on cold
-starts that slip). The jitter is held up by a tone at twice the fractional
-offset (see the note on it), and the spur by the INL table's fill.
+The cases that never lock slip on the proportional closure (see the note on
+cold starts that slip). The jitter at ss is held up by the INL table's tones
+at 1 and 2 MHz (see the note on tones at harmonics of the fractional
+offset), and the spur by the INL table's fill.
 
-.. list-table:: ``dacloop`` at each corner, N = 8.3 (schematic sweep, model on the stored file)
+.. list-table:: ``dacloop`` at each corner, N = 8.3 (schematic sweep, model on the stored file, spline DCO and shaped DAC word)
    :header-rows: 1
 
    * - Corner
@@ -339,22 +344,23 @@ offset (see the note on it), and the spur by the INL table's fill.
      - Local gain over the secant
      - Bandwidth (MHz)
      - CPU-seconds
-     - With the halved segment unit (by hand on the netlist)
    * - tt
-     - 533
+     - 531
      - 1.017
-     - 1.76
-     - 55
-     - 2.357, 5.17 MHz
+     - 2.01
+     - 53
    * - ss
-     - 620
+     - 613
      - 1.016
-     - 1.92
-     - 106
-     - 2.547, 5.62 MHz
+     - 1.95
+     - 93
    * - ff
-     - 569
+     - 564
      - 1.019
-     - 1.93
-     - 81
-     - 2.128, 5.07 MHz
+     - 2.04
+     - 80
+
+With the halved segment unit (``dac_unit.patch`` on a copy of the tree) the
+bench at tt reads a local gain of 2.357 and 5.51 MHz with the spline DCO.
+With the straight-line DCO and the rounded DAC word, by hand on the netlist,
+it read 2.357, 2.547 and 2.128 and 5.17, 5.62 and 5.07 MHz at tt, ss and ff.
