@@ -280,7 +280,8 @@ Results
 -------
 
 From ``make model`` (``benches/modelrun.py`` on the example tt parameter file,
-Verilator), model, at the RTL of this tree.
+Verilator), model, at the RTL of this tree. The example file's rows are
+straight, so the spline DCO follows them as the straight-line one did.
 
 .. list-table::
    :header-rows: 1
@@ -290,41 +291,41 @@ Verilator), model, at the RTL of this tree.
      - Value
    * - ``lock_us_6p02`` / ``6p99`` / ``11p02`` / ``11p99``
      -
-     - 483.1 / 484.6 / 481.7 / 482.2 (all four hold lock)
+     - 530.5 / 530.5 / 530.6 / 530.5 (all four hold lock)
    * - ``bandwidth_mhz`` (N = 11.99, 6.02)
      - 1.5 to 2.5
-     - 1.95, 5.37 (missed, see the note on the loop gain set from the reset Tc)
+     - 1.83, 1.87
    * - ``peaking_db`` (N = 11.99, 6.02)
      - at most 2
-     - 0.76, 3.52 (missed)
+     - 0.88, 0.87
    * - ``tc_error_pct`` at the first lock (N = 11.99)
      - 0.5 (assertion)
-     - -0.71
+     - -0.09
    * - ``jitter_ps``, estimate
      - at most 12
-     - 10.04, of which 8.03 with no random source
+     - 8.34, of which 4.21 with no random source
    * - ``jitter_dco_ps`` / ``dac`` / ``tdc`` / ``dac_step`` / ``cancel``, estimates
      -
-     - 3.24 / 5.90 / 1.27 / 2.77 / 0.07
-   * - ``spur_dbc`` (worst at 11 + 1/2 + 2^-12)
+     - 3.52 / 6.20 / 1.19 / 0.73 / 0.01
+   * - ``spur_dbc`` (worst at 12 - 2^-12)
      - at most -35
-     - -20.3 (missed, see the note on fractional spurs)
+     - -25.6 (missed, see the note on the INL table filled from a
+       non-uniform sweep)
    * - ``spur_no_inl_dbc``, ``spur_no_dither_dbc``
      -
-     - -22.0, -19.0
+     - -36.1, -26.6
    * - ``relock_us``
      - at most 5
-     - no value: 5 of 18 steps do not relock (see the note on relock
-       failures). With the DAC unscaled, 1.6 for 1 MHz steps, 1.7 and 5.9
-       for 50 and 100 MHz up, 9.9 for 50 and 100 MHz down.
+     - no value: 5 of 18 steps do not relock (50 MHz up at a DAC gain of
+       0.9, 100 MHz either way at 0.9 and 1.1). With the DAC unscaled, 1.6 for
+       1 MHz steps, 1.65 for 50 MHz, 2.13 for 100 MHz up and 3.89 down.
    * - ``assertions``
      -
-     - 51: ``tc_error`` 29 times (the first lock reads Tc 0.3 to 1.0% low),
-       ``missing_stop`` 10 and ``hold_window`` 12 times in the steps that lose
-       lock
+     - 15: ``missing_stop`` 9 and ``hold_window`` 6 times, in the 100 MHz
+       steps that lose lock
    * - ``model_cpu_s``
      -
-     - 115, and about 30 for the Verilator build
+     - 69, and about 30 for the Verilator build
 
 .. list-table:: Worst tone of each spur case (dBc)
    :header-rows: 1
@@ -334,27 +335,27 @@ Verilator), model, at the RTL of this tree.
      - INL table off
      - dither off
    * - 2^-12
-     - -21.1
-     - -23.2
-     - -21.0
+     - -30.6
+     - -43.9
+     - -29.3
    * - 1/2 - 2^-12
-     - -36.8
+     - -26.8
      -
      -
    * - 1/2 + 2^-12
-     - -20.3
-     - -37.0
-     - -19.0
+     - -29.6
+     - -43.7
+     - -29.1
    * - 1 - 2^-12
-     - -22.2
-     - -22.0
-     - -22.1
+     - -25.6
+     - -36.1
+     - -26.6
    * - 0.2
-     - -47.9
+     - -47.8
      -
      -
    * - 0.37
-     - -48.7
+     - -51.7
      -
      -
 
