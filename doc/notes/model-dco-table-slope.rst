@@ -85,5 +85,14 @@ Fix
 
   The bandwidth still moves by about 10% between ratios with the slope
   matched. The sampled-loop formula gives 1.57 to 2.40 MHz for Tc and Kdco
-  7% off (Logic timing, Filter gains), so a 1% slope error
-  accounts for little of it, and the rest has not been traced.
+  7% off (Logic timing, Filter gains), so a 1% slope error accounts for
+  little of it. The rest is in the measurement. The closed-loop magnitude
+  from four steps falls slowly through -3 dB between 1.8 and 2.2 MHz and
+  carries a ripple of a few tenths of a dB, and the INL table's tone at
+  twice the fractional offset adds a bump of about 1 dB at 2.0 MHz (see the
+  note on tones at harmonics of the fractional offset). At tt and
+  N = 11.99, with the shaped DAC word, DAC gains of 0.98, 1.01 and 1.02
+  gave 1.80, 1.82 and 2.17 MHz, and 1.90, 1.94 and 1.98 MHz with the INL
+  table off. The row takes the point farther from 2 MHz, so this ripple
+  counts against it, and more steps or a fit of the sampled loop to the
+  response would steady it.
