@@ -377,6 +377,26 @@ def test_table_runs_read_the_oscillator_bench_by_band(monkeypatch, tmp_path):
     assert results[3, 700] == pytest.approx(1200.0, rel=1e-3)
 
 
+def test_dco_table_carries_the_held_out_error_into_its_band(monkeypatch, tmp_path):
+    import model as bench
+
+    # every run follows the bank, except the held-out runs, which come 1% slow
+    run_bands = {0, 31, *blocks.bit_bands()}
+
+    def fake(folder, header, netlist, corner, points, results, tag, wide=False):
+        for band, code in points:
+            results[band, code] = ring_hz(band, code) * (1 if band in run_bands else 0.99) / 1e6
+
+    monkeypatch.setattr(bench, 'table_runs', fake)
+    table, fitted, error, runs = bench.dco_table(str(tmp_path), 'header', 'netlist', (1.8, 27.0, 'tt'))
+    held = [band for band in range(32) if band not in run_bands and [band, 320] not in fitted]
+    assert len(held) == 1 and [held[0], 700] not in fitted and [held[0], 512] in fitted
+    assert error == pytest.approx(100 / 0.99 - 100)
+    assert table[held[0]] == pytest.approx([0.99 * ring_hz(held[0], code) for code in CODES], rel=1e-9)
+    others = [band for band in range(32) if band not in run_bands and band != held[0]]
+    assert table[others[0]] == pytest.approx([ring_hz(others[0], code) for code in CODES], rel=1e-9)
+
+
 def test_stored_parameters_must_match_the_corner(monkeypatch, tmp_path):
     import model as bench
 
