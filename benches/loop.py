@@ -945,12 +945,13 @@ STANDIN_BIAS_SETTLE = 50e-9
 def model_parameters(setup, blocks):
     """The stand-ins' own parameters in the model's file format, for the
     chosen band alone. The model adds latency_s to the interval, as the TDC
-    stand-in does with tdc_latency."""
+    stand-in does with tdc_latency, and draws the DCO stand-in's straight lines
+    between its three codes."""
     latency = (blocks.latency + 0.5) * blocks.step
     return {
         "corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "netlist": "schematic",
         "dco": {"bands": [blocks.band], "codes": list(DCO_CODES), "f_hz": [list(blocks.table_hz)],
-                "fitted": [], "step_tau_s": STANDIN_STEP_TAU, "period_jitter_s": 0.0,
+                "curve": "straight", "fitted": [], "step_tau_s": STANDIN_STEP_TAU, "period_jitter_s": 0.0,
                 "flicker_corner_hz": STANDIN_FLICKER_CORNER, "dac_freq_noise_hz2_per_hz": 0.0},
         "divider": {"delay_s": blocks.divider_delay},
         "tdc": {"step_s": blocks.step, "latency_s": latency,

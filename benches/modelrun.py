@@ -98,6 +98,9 @@ def load_params(params):
         for value in row:
             _number(value, "dco.f_hz", positive=True)
 
+    if dco.get("curve", "spline") not in ("spline", "straight"):
+        raise ModelError(f"model parameters: dco.curve {dco.get('curve')!r} is neither spline nor straight")
+
     transitions = params["tdc"].get("transitions_s")
     if not isinstance(transitions, list) or len(transitions) != 24:
         raise ModelError("model parameters: tdc.transitions_s needs 24 values")
@@ -127,6 +130,7 @@ def parameter_text(params):
     flat = [float(v) for row in dco["f_hz"] for v in row]
     lines.append(f"dco_f_hz {len(flat)} " + " ".join(f"{v:.17g}" for v in flat))
     lines.append("tdc_transitions_s 24 " + " ".join(f"{float(v):.17g}" for v in params["tdc"]["transitions_s"]))
+    lines.append(f"dco_curve 1 {1 if dco.get('curve', 'spline') == 'straight' else 0}")
     return "\n".join(lines) + "\n"
 
 
@@ -297,7 +301,8 @@ def _last_line(result):
 # ideal calibration
 
 def band_table(params):
-    """Each band's codes, frequencies and spline slopes, the curve of the model's DCO."""
+    """Each band's codes, frequencies and spline slopes, the curve of the model's DCO. A table
+    of straight lines carries no slopes."""
     dco = params["dco"]
     codes = np.array(dco["codes"], dtype=float)
     table = {}
@@ -305,12 +310,16 @@ def band_table(params):
         hz = np.array(row, dtype=float)
         if np.any(np.diff(hz) <= 0):
             raise ModelError(f"band {band}: the tuning curve does not rise with the code")
-        table[band] = (codes, hz, meas.tuning_slopes(codes, hz))
+        slopes = None if dco.get("curve", "spline") == "straight" else meas.tuning_slopes(codes, hz)
+        table[band] = (codes, hz, slopes)
     return table
 
 
 def frequency_at(curve, code):
-    return meas.tuning_at(*curve, code)
+    codes, hz, slopes = curve
+    if slopes is None:
+        return float(np.interp(code, codes, hz))
+    return meas.tuning_at(codes, hz, slopes, code)
 
 
 def predicted_code(curve, target_hz):
@@ -319,6 +328,8 @@ def predicted_code(curve, target_hz):
         return -1.0
     if target_hz > hz[-1]:
         return 2048.0
+    if slopes is None:
+        return float(np.interp(target_hz, hz, codes))
     return meas.tuning_code(codes, hz, slopes, target_hz)
 
 

@@ -81,7 +81,8 @@ Parameters
 ----------
 
 The runner takes the JSON parameter file of the corner and writes it for the
-testbench as one key a line. Every key below is required.
+testbench as one key a line. Every key below is required except
+``dco.curve``.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +93,9 @@ testbench as one key a line. Every key below is required.
      - Tuning table. A band that the sequencer selects and the table lacks
        stops the run, and so does a row whose spline does not rise at every
        table code.
+   * - ``dco.curve``
+     - ``spline`` (the default) or ``straight``, for straight lines between the
+       table's codes as the loop bench's DCO stand-in draws them
    * - ``dco.step_tau_s``
      - first-order settling of the frequency after a code step
    * - ``dco.period_jitter_s``

@@ -18,6 +18,7 @@ module barley_dco_model #(
     real codes [MAX_CODES];
     real f_hz [MAX_BANDS * MAX_CODES];
     real slope_hz [MAX_BANDS * MAX_CODES];
+    bit  straight;
     bit  prepared;
     real step_tau_s;
     real period_jitter_s;
@@ -51,6 +52,7 @@ module barley_dco_model #(
         dac_pivot   = 0.0;
         offset_hz   = 0.0;
         started     = 1'b0;
+        straight    = 1'b0;
         prepared    = 1'b0;
         for (int k = 0; k < OCTAVES; k++)
             flicker[k] = 0.0;
@@ -106,13 +108,13 @@ module barley_dco_model #(
                 slope_hz[base + k] = (right[k] - upper[k] * slope_hz[base + k + 1]) / diagonal[k];
 
             for (int k = 0; k <= last; k++)
-                if (!(slope_hz[base + k] > 0.0))
+                if (!straight && !(slope_hz[base + k] > 0.0))
                     $fatal(1, "dco model: band %0d does not rise with the code at code %0.0f", band_word[row], codes[k]);
         end
         prepared = 1'b1;
     endtask
 
-    // straight on beyond the end codes
+    // straight on beyond the end codes; straight lines throughout where a stand-in has them
     function automatic real table_at(int row, real code);
         int  k;
         int  base;
@@ -121,14 +123,16 @@ module barley_dco_model #(
         if (!prepared)
             $fatal(1, "dco model: tuning table used before prepare");
         base = row * MAX_CODES;
-        if (code <= codes[0])
-            return f_hz[base] + (code - codes[0]) * slope_hz[base];
-        if (code >= codes[code_count - 1])
-            return f_hz[base + code_count - 1] + (code - codes[code_count - 1]) * slope_hz[base + code_count - 1];
         k = 0;
         while (k < code_count - 2 && code > codes[k + 1])
             k++;
         width = codes[k + 1] - codes[k];
+        if (straight)
+            return f_hz[base + k] + (code - codes[k]) * (f_hz[base + k + 1] - f_hz[base + k]) / width;
+        if (code <= codes[0])
+            return f_hz[base] + (code - codes[0]) * slope_hz[base];
+        if (code >= codes[code_count - 1])
+            return f_hz[base + code_count - 1] + (code - codes[code_count - 1]) * slope_hz[base + code_count - 1];
         t = (code - codes[k]) / width;
         return (2.0 * t * t * t - 3.0 * t * t + 1.0) * f_hz[base + k]
              + (t * t * t - 2.0 * t * t + t) * width * slope_hz[base + k]

@@ -119,6 +119,7 @@ module barley_model_tb;
         if (key == "tdc_noise_s") return 13;
         if (key == "tdc_range_s") return 14;
         if (key == "tdc_transitions_s") return 15;
+        if (key == "dco_curve") return 16;
         return -1;
     endfunction
 
@@ -179,14 +180,15 @@ module barley_model_tb;
                         if (i >= 24) $fatal(1, "model parameters: more than 24 transitions");
                         tdc.transitions_s[i] = value;
                     end
+                    16:                   dco.straight = value != 0.0;
                     default: $fatal(1, "model parameters: unknown key %s", key);
                 endcase
             end
             parameters_found++;
         end
         $fclose(file);
-        if (parameters_found != 16)
-            $fatal(1, "model parameters: %0d keys, 16 expected", parameters_found);
+        if (parameters_found != 17)
+            $fatal(1, "model parameters: %0d keys, 17 expected", parameters_found);
         if (codes < 2 || bands < 1)
             $fatal(1, "model parameters: the tuning table needs a band and two codes");
         dco.band_count = bands;

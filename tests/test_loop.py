@@ -438,6 +438,7 @@ def test_model_parameters_match_the_standins():
     assert np.allclose(np.diff(tdc["transitions_s"]), 17.58e-12)
     assert parameters["dco"]["bands"] == [3]
     assert parameters["dco"]["codes"] == [128, 512, 895]
+    assert parameters["dco"]["curve"] == "straight"
     assert parameters["dco"]["f_hz"][0][1] == pytest.approx(1281.3e6)
     assert parameters["divider"]["delay_s"] == pytest.approx(86e-12)
 

@@ -25,7 +25,7 @@ def params():
 
 def test_example_parameters_load(params):
     text = modelrun.parameter_text(params)
-    assert len(text.splitlines()) == 16
+    assert len(text.splitlines()) == 17
     assert "dco_f_hz 224 " in text
 
 
@@ -40,6 +40,16 @@ def test_missing_or_null_parameter_fails(params, group, key):
             del changed[group][key]
         with pytest.raises(ModelError):
             modelrun.load_params(changed)
+
+
+def test_tuning_curve_is_spline_or_straight(params):
+    assert "dco_curve 1 0" in modelrun.parameter_text(params)
+    straight = copy.deepcopy(params)
+    straight["dco"]["curve"] = "straight"
+    assert "dco_curve 1 1" in modelrun.parameter_text(straight)
+    straight["dco"]["curve"] = "cubic"
+    with pytest.raises(ModelError):
+        modelrun.load_params(straight)
 
 
 def test_garbled_parameters_fail(params, tmp_path):
@@ -247,6 +257,13 @@ def test_model_dco_follows_the_tuning_curve(verilator):
     assert np.mean(run.dac[-400:]) == pytest.approx(expected, abs=1.0)
     line = np.interp(ratio * modelrun.REFERENCE_HZ, curve[1], curve[0])
     assert abs(line - expected) > 3
+
+    straight = copy.deepcopy(params)
+    straight["dco"]["curve"] = "straight"
+    case.name = "curve_straight"
+    run = modelrun.run_case(verilator, straight, case)
+    assert np.mean(run.dac[-400:]) == pytest.approx(line, abs=1.0)
+    assert modelrun.predicted_code(modelrun.band_table(straight)[found["band"]], ratio * 1e8) == pytest.approx(line)
 
 
 def test_settle_rejects_bad_presets(params, verilator, tmp_path):
