@@ -83,7 +83,25 @@ Fix
        - 1.00 to 1.01
        - 1.80 to 2.07
 
-  The bandwidth still moves by about 10% between ratios with the slope
+  .. list-table:: Spline, held-out row corrected, DAC word shaped (same ratios)
+     :header-rows: 1
+
+     * - Corner
+       - Local slope over the logic's Kdco
+       - Bandwidth (MHz)
+     * - tt
+       - 0.99 to 1.00
+       - 1.81 to 1.95
+     * - ss
+       - 0.98 to 1.00
+       - 1.79 to 1.95
+     * - ff
+       - 1.00 to 1.01
+       - 1.86 to 1.98
+
+  The DAC word's remainder (see the note on tones at harmonics of the
+  fractional offset) took out part of the ripple described below. Before it
+  the bandwidth still moved by about 10% between ratios with the slope
   matched. The sampled-loop formula gives 1.57 to 2.40 MHz for Tc and Kdco
   7% off (Logic timing, Filter gains), so a 1% slope error accounts for
   little of it. The rest is in the measurement. The closed-loop magnitude
