@@ -9,11 +9,11 @@ Seen
 
   The bandwidth case was run with ``Kdco`` (register ``0x09``) read after
   lock, on the three stored files and at nine ratios from 6.02 to 11.99
-  (``modelrun.bandwidth``, Verilator, no noise). The logic's ``Kdco``
-  matched the table's secant over 128 codes either side of the chosen code
-  within 1.5% in every case. The model's DCO then ran with the slope of the
-  table segment that held the lock code. That slope differed from the secant
-  by 0.87 to 1.34 times, and the bandwidth followed it.
+  (``modelrun.bandwidth``, Verilator, no noise). At N = 11.99 and 6.02 the
+  logic's ``Kdco`` matched the table's secant over 128 codes either side of
+  the chosen code within 0.9%. The model's DCO then ran with the slope of the
+  table segment that held the lock code. That slope was 0.89 to 1.34 times
+  the logic's ``Kdco``, and the bandwidth followed it.
 
   .. list-table:: Straight-line table, stored files before the held-out row correction
      :header-rows: 1
