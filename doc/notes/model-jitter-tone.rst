@@ -5,8 +5,8 @@ Seen
   The model bench at tt (schematic parameter file, model) gave
   ``jitter_ps`` = 15.6 ps at N = 11.99 against 12 ps, with a single tone
   near 2.0 MHz of 7.8 ps (5.4 ps with no random source). In the whole CI
-  run ff gave 13.89 ps, of which a tone near 2 MHz carried 9.4 ps with no
-  random source. The offset of N = 11.99 from 12 is 1 MHz, and every tone
+  run ff gave 13.89 ps, and its record with no random source held 9.4 ps in
+  a tone near 2 MHz. The offset of N = 11.99 from 12 is 1 MHz, and every tone
   seen since lies on a harmonic of it, at 1 to 3 MHz, where 1 - H peaks.
 
   The runs below are the jitter record of ``modelrun.record_case`` at
@@ -52,14 +52,15 @@ Cause
   and one code is 370 kHz at tt and 540 kHz at ff. The Tc trim has no part
   in it, since freezing the trims moves the tone by less than 0.1 ps.
 
-  The second is the INL table. With the DAC word mended (below), trims
-  frozen and the table off, tt fell from 5.30 to 1.88 ps and ss from 7.41 to
-  2.24 ps, and with the TDC's edges evenly spaced as well, tt held 1.37 ps
-  and no tone above 0.15 ps. The ring period of 24 steps is close to half a
-  DCO period at 1.2 GHz, so an error in the table that repeats every ring
-  period comes round twice as the fractional phase sweeps one period, which
-  puts it at twice the offset. The table's fill is the subject of the note on
-  the INL table filled from a non-uniform sweep.
+  The second is the INL table. With the DAC word mended (below) the records
+  held 5.30 ps at tt and 7.41 ps at ss. With the trims frozen and the table
+  off as well they held 1.88 and 2.24 ps, and with the TDC's edges evenly
+  spaced besides, tt held 1.37 ps and no tone above 0.15 ps. The ring period
+  of 24 steps is close to half a DCO period at 1.2 GHz, so an error in the
+  table that repeats every ring period comes round twice as the fractional
+  phase sweeps one period, which puts it at twice the offset. The table's
+  fill is the subject of the note on the INL table filled from a non-uniform
+  sweep.
 
 Fix
   Each DAC word now adds the top six bits of the fraction that the previous
