@@ -64,7 +64,7 @@ module barley_dco_model #(
 
     // A natural cubic spline through each row, so that the slope is continuous across the table's
     // codes. Straight segments put a step in the slope at every table code, and the secant that
-    // calibration takes over 128 codes either side then misses the slope in lock by up to 13%.
+    // calibration takes over 128 codes either side then misses the slope in lock by up to a third.
     real lower [MAX_CODES];
     real diagonal [MAX_CODES];
     real upper [MAX_CODES];
