@@ -71,8 +71,9 @@ Fix
   (ff 2.50 ps, tt 5.32 ps) but made stage 5 the worst path of the synthesis
   estimate at 8.28 ns against 8.14. With six bits the estimate is 8.11 ns
   and stage 5 is not among its five worst endpoints. Widths of 2, 4, 8, 10
-  and 12 bits gave 8.37, 8.27, 8.23, 8.20 and 8.36 ns, with the worst paths
-  in stages 1, 2 and 4, which the mapping changes on every edit of the
+  and 12 bits gave 8.37, 8.27, 8.23, 8.20 and 8.36 ns. Where the worst
+  paths were traced (2, 4, 6, 10 and 12 bits) they lay in stages 1, 2 and 4,
+  which the mapping changes on every edit of the
   module, so six bits were kept for the faster run as much as for the
   adder. ``jitter_dac_step_ps`` is now computed with the same shaping.
 
