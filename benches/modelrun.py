@@ -33,6 +33,9 @@ CODE_LOW, CODE_HIGH = 320, 700
 GAIN_SPAN = 128
 TC_LIMIT = 0.005
 
+# bits of the fraction that each DAC word hands to the next in barley_loop
+REMAINDER_BITS = 6
+
 SIMULATORS = ("verilator", "icarus")
 BUS_START = 6
 
@@ -95,6 +98,9 @@ def load_params(params):
         for value in row:
             _number(value, "dco.f_hz", positive=True)
 
+    if dco.get("curve", "spline") not in ("spline", "straight"):
+        raise ModelError(f"model parameters: dco.curve {dco.get('curve')!r} is neither spline nor straight")
+
     transitions = params["tdc"].get("transitions_s")
     if not isinstance(transitions, list) or len(transitions) != 24:
         raise ModelError("model parameters: tdc.transitions_s needs 24 values")
@@ -124,6 +130,7 @@ def parameter_text(params):
     flat = [float(v) for row in dco["f_hz"] for v in row]
     lines.append(f"dco_f_hz {len(flat)} " + " ".join(f"{v:.17g}" for v in flat))
     lines.append("tdc_transitions_s 24 " + " ".join(f"{float(v):.17g}" for v in params["tdc"]["transitions_s"]))
+    lines.append(f"dco_curve 1 {1 if dco.get('curve', 'spline') == 'straight' else 0}")
     return "\n".join(lines) + "\n"
 
 
@@ -294,21 +301,36 @@ def _last_line(result):
 # ideal calibration
 
 def band_table(params):
+    """Each band's codes, frequencies and spline slopes, the curve of the model's DCO. A table
+    of straight lines carries no slopes."""
     dco = params["dco"]
     codes = np.array(dco["codes"], dtype=float)
-    return {band: (codes, np.array(row, dtype=float)) for band, row in zip(dco["bands"], dco["f_hz"])}
+    table = {}
+    for band, row in zip(dco["bands"], dco["f_hz"]):
+        hz = np.array(row, dtype=float)
+        if np.any(np.diff(hz) <= 0):
+            raise ModelError(f"band {band}: the tuning curve does not rise with the code")
+        slopes = None if dco.get("curve", "spline") == "straight" else meas.tuning_slopes(codes, hz)
+        table[band] = (codes, hz, slopes)
+    return table
 
 
 def frequency_at(curve, code):
-    codes, hz = curve
-    return float(np.interp(code, codes, hz))
+    codes, hz, slopes = curve
+    if slopes is None:
+        return float(np.interp(code, codes, hz))
+    return meas.tuning_at(codes, hz, slopes, code)
 
 
 def predicted_code(curve, target_hz):
-    codes, hz = curve
-    if np.any(np.diff(hz) <= 0):
-        raise ModelError("a band's tuning curve does not rise with the code")
-    return float(np.interp(target_hz, hz, codes, left=-1.0, right=2048.0))
+    codes, hz, slopes = curve
+    if target_hz < hz[0]:
+        return -1.0
+    if target_hz > hz[-1]:
+        return 2048.0
+    if slopes is None:
+        return float(np.interp(target_hz, hz, codes))
+    return meas.tuning_code(codes, hz, slopes, target_hz)
 
 
 def calibrate(params, ratio):
@@ -588,8 +610,10 @@ def phase_seconds(run, ratio):
 def source_jitter(params, ratio, freq, transfer, tc_error):
     """Each source's share of the integrated jitter, from its noise through the measured loop response.
 
-    The DCO and DAC sources pass through 1 - H, the TDC's through H. The DAC code step and the
-    cancellation residue are taken as white at the reference rate, which their patterns need not be.
+    The DCO and DAC sources pass through 1 - H, the TDC's through H. The DAC code step is the
+    remainder that each word hands to the next, so its error is shaped by 1 - z^-1, plus the white
+    bits below the remainder. It and the cancellation residue are taken as white before their
+    shaping, which their patterns need not be.
     """
     f0 = ratio * REFERENCE_HZ
     dco, tdc = params["dco"], params["tdc"]
@@ -604,7 +628,8 @@ def source_jitter(params, ratio, freq, transfer, tc_error):
                * high_pass,
         "dac": dco["dac_freq_noise_hz2_per_hz"] / (f0 * omega) ** 2 * high_pass,
         "tdc": 2 * (tdc["step_s"] ** 2 / 12 + tdc["noise_s"] ** 2) / REFERENCE_HZ * low_pass,
-        "dac_step": 2 * kdco ** 2 / 12 / REFERENCE_HZ * hold / (f0 * omega) ** 2 * high_pass,
+        "dac_step": 2 * kdco ** 2 / 12 / REFERENCE_HZ * hold / (f0 * omega) ** 2 * high_pass * (
+            np.abs(1 - np.exp(-1j * omega / REFERENCE_HZ)) ** 2 + 2.0 ** (-2 * REMAINDER_BITS)),
         "cancel": 2 * (tc_error / f0) ** 2 / 12 / REFERENCE_HZ * np.abs(1 - np.exp(-1j * omega / REFERENCE_HZ)) ** 2
                   * low_pass,
     }

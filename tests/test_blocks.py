@@ -75,6 +75,32 @@ def test_fit_error_has_its_sign():
     assert blocks.fit_error_pct(table, CODES, both) == pytest.approx(-4.76, abs=0.05)
 
 
+def test_held_row_takes_the_fit_error_out_of_its_fitted_points():
+    row = [1.01 * ring_hz(21, code) for code in CODES]
+    checks = {320: ring_hz(21, 320), 700: ring_hz(21, 700)}
+    assert blocks.held_row(row, CODES, checks) == pytest.approx([ring_hz(21, code) for code in CODES], rel=1e-12)
+    # 1% fast at 320 and 2% slow at 700: the error runs linearly between them and holds beyond
+    row = [ring_hz(21, code) for code in CODES]
+    row[2], row[4] = 1.01 * row[2], 0.98 * row[4]
+    corrected = blocks.held_row(row, CODES, checks)
+    assert corrected[0] == pytest.approx(ring_hz(21, 0) / 1.01)
+    assert corrected[3] == pytest.approx(ring_hz(21, 512) / (1 + 0.01 - 0.03 * 192 / 380))
+    assert corrected[6] == pytest.approx(ring_hz(21, 1023) / 0.98)
+    assert corrected[2] == checks[320] and corrected[4] == checks[700]
+
+
+@pytest.mark.parametrize('row, checks', [
+    ([1e9] * 7, {}),
+    ([1e9] * 7, {300: 1e9}),
+    ([1e9] * 7, {320: 0.0}),
+    ([1e9] * 6, {320: 1e9}),
+    ([1e9] * 6 + [float('nan')], {320: 1e9}),
+])
+def test_held_row_refuses_bad_input(row, checks):
+    with pytest.raises(blocks.MeasurementError):
+        blocks.held_row(row, CODES, checks)
+
+
 def test_bank_fit_needs_its_runs():
     partial = bank_runs()
     del partial[31, 320]
@@ -349,6 +375,26 @@ def test_table_runs_read_the_oscillator_bench_by_band(monkeypatch, tmp_path):
     bench.table_runs(str(tmp_path), 'header', 'netlist', (1.8, 27.0, 'tt'), [(3, 100), (3, 700)], results, 'case')
     assert results[3, 100] == pytest.approx(600.0, rel=1e-3)
     assert results[3, 700] == pytest.approx(1200.0, rel=1e-3)
+
+
+def test_dco_table_carries_the_held_out_error_into_its_band(monkeypatch, tmp_path):
+    import model as bench
+
+    # every run follows the bank, except the held-out runs, which come 1% slow
+    run_bands = {0, 31, *blocks.bit_bands()}
+
+    def fake(folder, header, netlist, corner, points, results, tag, wide=False):
+        for band, code in points:
+            results[band, code] = ring_hz(band, code) * (1 if band in run_bands else 0.99) / 1e6
+
+    monkeypatch.setattr(bench, 'table_runs', fake)
+    table, fitted, error, runs = bench.dco_table(str(tmp_path), 'header', 'netlist', (1.8, 27.0, 'tt'))
+    held = [band for band in range(32) if band not in run_bands and [band, 320] not in fitted]
+    assert len(held) == 1 and [held[0], 700] not in fitted and [held[0], 512] in fitted
+    assert error == pytest.approx(100 / 0.99 - 100)
+    assert table[held[0]] == pytest.approx([0.99 * ring_hz(held[0], code) for code in CODES], rel=1e-9)
+    others = [band for band in range(32) if band not in run_bands and band != held[0]]
+    assert table[others[0]] == pytest.approx([ring_hz(others[0], code) for code in CODES], rel=1e-9)
 
 
 def test_stored_parameters_must_match_the_corner(monkeypatch, tmp_path):
