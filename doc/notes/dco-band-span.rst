@@ -126,6 +126,11 @@ Attempts
        - 1238
        - 11.6
        - 1425.8 (bench)
+     * - present ring, base 416
+       - 1112, 1262, 1330
+       - 1123
+       - 5.4
+       - not run
 
   Starve devices and diodes twice as wide ran band 1 faster at code 0 (1200
   MHz) and spanned only 1.18:1, because the drain capacitance of the starve
@@ -247,9 +252,21 @@ Attempts
   The stronger ring also raised the largest device voltage, now across
   ``XMB4[2]`` of ``dco_ring`` at tt and ss.
 
+  The loop bench at ss on the trial (``signoff sim signoff/barley.toml loop
+  --corner ss -j 1 --samples 0``) locked, and its settling run held within
+  Tc/16 from cycle 47 with a largest error of 3.74% of T (cycle 52 and 5.92%
+  in the CI run). The model run's error was 33.8% against at most 20 (74.8%
+  in the CI run), and the transistor run read one captured code off the
+  waveforms against none in the CI run, so ``loop_code_check`` would have
+  been lost. The analog power was 4.26 mW there.
+
   The dacloop bench on the trial's DAC (``signoff sim signoff/barley.toml
   dacloop --corner C -j 1 --samples 0``) read 1.71, 1.85 and 1.81 MHz at tt,
   ss and ff against 1.69, 1.86 and 1.80 in the CI run.
+
+  The present ring with the base of 416 units alone leaves bands 1 and 2
+  overlapping by 7% at ss, and at ff band 0 at code 0 it swings only from
+  0.46 to 1.44 V and drifts from 531 ps at 8.7 ns to 522 ps at 21 ns.
 
   A ring that meets both rows at every corner needs its inverters strong
   against the current at ss and code 700 to 1023 and weak against it at ff
