@@ -265,7 +265,7 @@ Attempts
   ss and ff against 1.69, 1.86 and 1.80 in the CI run.
 
   The present ring with the base of 416 units alone leaves bands 1 and 2
-  overlapping by 7% at ss, and at ff band 0 at code 0 it swings only from
+  overlapping by about 7% at ss (design deck), and at ff band 0 at code 0 it swings only from
   0.46 to 1.44 V and drifts from 531 ps at 8.7 ns to 522 ps at 21 ns.
 
   A ring that meets both rows at every corner needs its inverters strong
