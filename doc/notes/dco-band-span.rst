@@ -209,8 +209,8 @@ Attempts
 
   Other rings were tried on that point alone (band 0, code 0, ff, 1.89 V,
   -40 °C). Each swing is that of ``n1`` from about 8 ns on. All but the
-  first two have 1.5 um bank units, and none of them but the trial was run
-  at ss.
+  first two have 1.5 um bank units. The rings with bases of 608 and 704 and
+  the ring 1.6 times as wide were not run at ss.
 
   .. list-table::
      :header-rows: 1
