@@ -563,8 +563,8 @@ def build(folder):
     objects = folder / "obj"
     # Every variable starts at ones, because a reset synchroniser whose output starts at zero
     # never gives the flip-flops behind it a reset edge in a two-state simulator.
-    result = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal",
-                             "--x-initial", "unique", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2",
+    result = subprocess.run(["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-j", "1",
+                             "-Wno-fatal", "--x-initial", "unique", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2",
                              "--top-module", "logic_tb", "--Mdir",
                              str(objects), "-o", "logic_tb", *rtl, *map(str, SOURCES)],
                             capture_output=True, text=True)

@@ -145,7 +145,7 @@ def build(folder, simulator="verilator"):
     sources = [str(path) for path in RTL + MODEL]
     if simulator == "verilator":
         objects = folder / "obj_verilator"
-        command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--x-initial", "unique", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+        command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--x-initial", "unique", "--timescale", "1ps/1fs", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                    "--top-module", TOP, "--Mdir", str(objects), "-o", "barley_model"] + sources
         target = objects / "barley_model"
     else:

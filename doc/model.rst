@@ -5,7 +5,7 @@ The model is the real logic (``barley_core`` and everything below it in
 ``rtl``) closed around real-number models of the DCO, the divider and the
 TDC. The block models are in ``model``, and ``barley_model_tb`` joins them,
 drives the reference and the register bus, and checks the assertions. The
-model builds in Verilator 5.046 (``--binary --timing``) for the long runs and
+model builds in Verilator 5.046 (``--binary --timing --timescale 1ps/1fs``) for the long runs and
 in Icarus 13 for a check. ``benches/modelrun.py`` builds it, writes the cases
 and reduces the logs to figures, and ``benches/meas/model.py`` holds the
 spectral arithmetic.

@@ -31,9 +31,16 @@ Fix
   run gives the errors that are compared.
 
   The loop bench builds the model with Icarus for this comparison. The
-  Verilator build gives every interval in whole picoseconds, and its drift at
-  code 578 was 0.147 ps/ns against 0.110 ps/ns in Icarus, where 0.110 ps/ns
-  is what the 0.13 MHz offset gives.
+  Verilator build of that time gave every interval in whole picoseconds, and
+  its drift at code 578 was 0.147 ps/ns against 0.110 ps/ns in Icarus, where
+  0.110 ps/ns is what the 0.13 MHz offset gives. The RTL files carry no
+  timescale, and Verilator warned TIMESCALEMOD for each. Both Verilator builds
+  (the model and the logic bench) now pass ``--timescale 1ps/1fs``. With it
+  the model at tt on ``tests/cases/model/bench_tt.json`` gave the same
+  figures to the last digit as without it (bandwidth 1.86 MHz, jitter
+  9.50 ps, spur -46.6 dBc, ten relock failures), so the model bench's figures
+  did not depend on the resolution. The drift at code 578 was not measured
+  again.
 
   On the stored settling run at tt the model's errors lie within 0.4 ps of
   the settling run's until the DAC first moves (cycle 6) and within 12 ps
