@@ -330,14 +330,27 @@ it lies within 6.0 to 12.0, makes both words current in the same cycle. A
 refused pair sets ``STATUS`` bit 2 and leaves the current N, the divider and
 the loop as they were.
 
-In lock a committed pair is taken as a retune. The sequencer scales the
-integrator to ``(c_old + c0) N_new / N_old - c0`` and Tc to
-``Tc N_old / N_new``, sends the words to the divider, loads the integrator two
-cycles after the request, and holds off loss of lock for 100 cycles. Two
-cycles is the load that disturbs the phase least: in ``sequencer_tb`` a
-30 MHz step left at most 3.4 codes of error with the sign-weighted Tc trim,
-against 13 codes with one cycle more or fewer, and leaves 4.0 codes with the
-present trim. A code outside the DAC range restarts the sequence instead.
+In lock a committed pair is taken as a retune. The feed-forward works in a
+linearised code v, which is c + c0 on the line of slope Kdco through the two
+table codes and continues beyond each of them along the line through the
+bracket count at 320 or 700. Each outer line is kept as its slope over Kdco and
+the inverse, computed after the last tuning table, and is used only where the
+bracket count lies 24 or more counts beyond the table count. The sequencer
+takes v at the present code, scales it by ``N_new / N_old``, maps it back to a
+code and scales Tc by ``N_old / N_new``. A supply or temperature drift since
+calibration scales every frequency alike, so it does not enter the move. Where
+the new code lies on an outer line, Gp is scaled by the ratio of the two slopes
+so that the loop keeps its bandwidth there. With Kdco overridden the outer
+lines are not measured and the move follows the single line ``(c_old + c0)
+N_new / N_old - c0``. A code outside the DAC range restarts the sequence
+instead.
+
+The divider loads the words on its third edge after the request and runs the
+new modulus from its fourth. The integrator is loaded on the cycle after the
+request, so that the DAC steps on the reference edge just before that fourth
+divided edge. Loss of lock is held off for 100 cycles, and for 200 cycles the
+integral path takes ``GP / 64``, or ``GP / 16`` while the error is saturated and
+still growing, whatever ``CONTROL`` bit 7.
 
 The words reach the divider domain as held words with a toggle request, which
 the divider domain synchronises in two flip-flops before it loads them on its

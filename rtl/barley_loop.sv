@@ -58,6 +58,7 @@ module barley_loop #(
 
     localparam logic signed [27:0] INTEGRAL_TOP = (28'sd1024 <<< 16) - 28'sd1;
     localparam logic [15:0]        RESET_TC = 16'h2a00;
+    localparam integer             BOOST_CYCLES = 200;
     localparam logic [15:0]        RESET_GD = 16'hffc0;
 
     // conversion start: bank toggle, dither word, phase of the coming stop
@@ -278,6 +279,17 @@ module barley_loop #(
     logic               valid_4;
     logic               done_4;
     logic               cancel_4;
+    logic               saturated_4;
+    logic signed [13:0] error_previous;
+    logic               error_growing;
+
+    assign error_growing = error[21] ? error[21:8] < error_previous : error[21:8] > error_previous;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            error_previous <= 14'sd0;
+        else
+            error_previous <= error[21:8];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -286,12 +298,14 @@ module barley_loop #(
             valid_4      <= 1'b0;
             done_4       <= 1'b0;
             cancel_4     <= 1'b0;
+            saturated_4  <= 1'b0;
         end else begin
             product_high <= $signed({1'b0, gp_copy}) * $signed(error_saturated[10:6]);
             product_low  <= gp_copy * error_saturated[5:0];
             valid_4      <= valid_3;
             done_4       <= done_3;
             cancel_4     <= cancel_3;
+            saturated_4  <= error_growing && (error[21] ? error < -22'sd16383 : error > 22'sd16383);
         end
 
     // stage 5: integrate and clamp, integral with 16 fractional bits
@@ -311,7 +325,27 @@ module barley_loop #(
     assign measured     = closed && valid_4 && done_4;
     assign sum          = 12'((integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low}) + 28'sd32768)
                                >>> 16);
-    assign integral_sum = integral_fast ? integral + 28'(product_high) + $signed({11'd0, product_low[22:6]})
+    // For 200 cycles after a retune the integral path takes P / 64, and P / 16 while e is
+    // saturated and still growing, so that the residual of the feed-forward is pulled in
+    // before loss of lock is judged again. The faster step stops when e turns, which bounds
+    // its overshoot to the pipeline latency.
+    logic [7:0] boost_timer;
+    logic       boost;
+
+    assign boost = boost_timer != 8'd0;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            boost_timer <= 8'd0;
+        else if (integral_load && holdoff)
+            boost_timer <= 8'(BOOST_CYCLES);
+        else if (boost)
+            boost_timer <= boost_timer - 8'd1;
+
+    assign integral_sum = boost && saturated_4
+                                        ? integral + 28'(product_high <<< 2) + $signed({9'd0, product_low[22:4]})
+                        : boost || integral_fast
+                                        ? integral + 28'(product_high) + $signed({11'd0, product_low[22:6]})
                                         : integral + 28'(product_high >>> 1) + $signed({12'd0, product_low[22:7]});
     assign rising       = !product_high[22];
 

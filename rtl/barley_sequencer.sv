@@ -108,7 +108,7 @@ module barley_sequencer #(
     localparam integer     SETTLE_CYCLES    = 64;
     localparam integer     ALIGN_TRIES      = 6;
     localparam integer     HOLDOFF_CYCLES   = 100;
-    localparam integer     FEED_FORWARD_LAG = 2;
+    localparam integer     FEED_FORWARD_LAG = 0;
     localparam logic [9:0] WINDOW_LOW_CODE  = 10'd320;
     localparam logic [9:0] WINDOW_HIGH_CODE = 10'd700;
     localparam logic [9:0] MID_CODE         = 10'd510;
@@ -120,14 +120,18 @@ module barley_sequencer #(
     localparam integer      REFINE_LIMIT    = 96;
     localparam integer      REFINE_SETTLED  = 8;
     localparam integer      REFINE_PASSES   = 2;
+    localparam logic [13:0] SHAPE_COUNTS    = 14'd24;
+    localparam logic [15:0] SHAPE_UNITY     = 16'd4096;
 
     typedef enum logic [5:0] {
         IDLE, BIAS, TARGET, SEARCH_SET, SEARCH_WAIT, BRACKET_SET, BRACKET_WAIT,
         PREDICT_CHECK, PREDICT_MULTIPLY, PREDICT_DIVIDE, PREDICT_DONE, CHOOSE, TABLE_SET, TABLE_WAIT,
-        KDCO_DIVIDE, C0_DIVIDE, REFINE_SET, REFINE_WAIT, REFINE_MULTIPLY, REFINE_DIVIDE, TDC_SET, TDC_SETTLE, TDC_RUN, TDC_COMPUTE, TDC_CHECK,
+        KDCO_DIVIDE, C0_DIVIDE, REFINE_SET, REFINE_WAIT, REFINE_MULTIPLY, REFINE_DIVIDE,
+        SHAPE_SELECT, SHAPE_OUTER, SHAPE_MIDDLE, SHAPE_RATIO, SHAPE_INVERSE, TDC_SET, TDC_SETTLE, TDC_RUN, TDC_COMPUTE, TDC_CHECK,
         GAIN_MULTIPLY, GAIN_DIVIDE, ALIGN_SET, ALIGN_WAIT, ALIGN_MEASURE, ALIGN_DIVIDE,
-        ALIGN_ADJUST, CLOSE_SET, CLOSE_WAIT, TRACK, LOCKED, RETUNE_MULTIPLY, RETUNE_DIVIDE,
-        RETUNE_TC_MULTIPLY, RETUNE_TC_DIVIDE, RETUNE_SEND, RETUNE_LOAD, FAIL
+        ALIGN_ADJUST, CLOSE_SET, CLOSE_WAIT, TRACK, LOCKED, RETUNE_SELECT, RETUNE_ORIGIN, RETUNE_MULTIPLY,
+        RETUNE_DIVIDE, RETUNE_RANGE, RETUNE_DESTINATION, RETUNE_GAIN_ORIGIN, RETUNE_GAIN_DESTINATION, RETUNE_TC_MULTIPLY, RETUNE_TC_DIVIDE,
+        RETUNE_SEND, RETUNE_LOAD, FAIL
     } step_t;
 
     step_t step;
@@ -262,8 +266,14 @@ module barley_sequencer #(
 
     assign refine_step      = arith_result > 48'(REFINE_LIMIT) ? 10'(REFINE_LIMIT) : arith_result[9:0];
     logic        frequency_good;
-    logic [19:0] retune_code;
+    logic [13:0] retune_origin;
+    logic [19:0] retune_value;
+    logic signed [20:0] retune_code;
     logic [15:0] retune_tc;
+    logic [15:0] retune_gp;
+    logic        retune_origin_outer;
+    logic        retune_destination_outer;
+    logic        retune_destination_low;
     logic [1:0]  valid_side;
     logic [1:0][9:0] distance;
     logic signed [21:0] align_error;
@@ -307,12 +317,86 @@ module barley_sequencer #(
     assign side_in_window   = side_high_count > side_low_count
                            && target >= side_low_scaled && target <= side_high_scaled;
 
+    // tuning curve around the table: a line of slope Kdco through the table codes, and beyond
+    // each of them a line through the bracket count at 320 or 700, kept as its slope over
+    // Kdco and the inverse, with 12 fractional bits
+    logic        chosen_side;
+    logic        shape_upper;
+    logic        shape_low_valid;
+    logic        shape_high_valid;
+    logic [15:0] shape_low;
+    logic [15:0] shape_low_inverse;
+    logic [15:0] shape_high;
+    logic [15:0] shape_high_inverse;
+    logic [23:0] shape_outer_product;
+    logic [23:0] shape_middle_product;
+    logic [13:0] outer_count_low;
+    logic [13:0] outer_count_high;
+    logic        outer_usable;
+    logic [13:0] outer_count_delta;
+    logic [9:0]  outer_code_delta;
+
+    // registered a cycle ahead of their step, off the path into the arithmetic's start
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            outer_count_low   <= 14'd0;
+            outer_count_high  <= 14'd0;
+            outer_usable      <= 1'b0;
+            outer_count_delta <= 14'd0;
+            outer_code_delta  <= 10'd0;
+        end else begin
+            outer_count_low   <= bracket_counts[{chosen_side, 1'b0}];
+            outer_count_high  <= bracket_counts[{chosen_side, 1'b1}];
+            outer_count_delta <= shape_upper ? outer_count_high - table_counts[1] : table_counts[0] - outer_count_low;
+            outer_code_delta  <= shape_upper ? WINDOW_HIGH_CODE - table_high : table_low - WINDOW_LOW_CODE;
+            outer_usable      <= (shape_upper ? table_high < WINDOW_HIGH_CODE && outer_count_high > table_counts[1]
+                                              : table_low > WINDOW_LOW_CODE && table_counts[0] > outer_count_low)
+                                 && (shape_upper ? outer_count_high - table_counts[1] : table_counts[0] - outer_count_low)
+                                    >= SHAPE_COUNTS;
+        end
+
+    // the move is scaled from the present code: v = (c + c0) on the middle line, extended along
+    // the outer lines, goes to v N_new / N_old and back to a code
+    logic [19:0] anchor_low;
+    logic [19:0] anchor_high;
+    logic [19:0] value_low;
+    logic [19:0] value_high;
+    logic        origin_low;
+    logic        origin_high;
+    logic        destination_low;
+    logic        destination_high;
+    logic [13:0] origin_offset;
+    logic [19:0] destination_offset;
+
+    assign anchor_low  = {6'd0, table_low, 4'd0};
+    assign anchor_high = {6'd0, table_high, 4'd0};
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            value_low          <= 20'd0;
+            value_high         <= 20'd0;
+            origin_low         <= 1'b0;
+            origin_high        <= 1'b0;
+            origin_offset      <= 14'd0;
+            destination_low    <= 1'b0;
+            destination_high   <= 1'b0;
+            destination_offset <= 20'd0;
+        end else begin
+            value_low          <= anchor_low + c0_fine;
+            value_high         <= anchor_high + c0_fine;
+            origin_low         <= shape_low_valid && {6'd0, retune_origin} < anchor_low;
+            origin_high        <= shape_high_valid && {6'd0, retune_origin} > anchor_high;
+            origin_offset      <= {6'd0, retune_origin} < anchor_low ? 14'(anchor_low) - retune_origin
+                                                                     : retune_origin - 14'(anchor_high);
+            destination_low    <= shape_low_valid && retune_value < value_low;
+            destination_high   <= shape_high_valid && retune_value > value_high;
+            destination_offset <= retune_value < value_low ? value_low - retune_value : retune_value - value_high;
+        end
+
     // operands for each step
-    logic [19:0] c0_retune_sum;
     logic        align_negative;
     logic [21:0] align_magnitude;
 
-    assign c0_retune_sum   = {6'd0, integral_code} + c0_fine;
     assign align_negative  = align_error < 0;
     assign align_magnitude = align_negative ? 22'(-align_error) : 22'(align_error);
 
@@ -377,16 +461,62 @@ module barley_sequencer #(
                     arith_a     = {26'd0, align_magnitude} + {33'd0, tc[15:1]};
                     arith_b     = {8'd0, tc};
                 end
+                SHAPE_OUTER: begin
+                    arith_start  = outer_usable;
+                    arith_divide = 1'b0;
+                    arith_a      = {34'd0, outer_count_delta};
+                    arith_b      = {14'd0, table_high - table_low};
+                end
+                SHAPE_MIDDLE: begin
+                    arith_start  = 1'b1;
+                    arith_divide = 1'b0;
+                    arith_a      = {38'd0, outer_code_delta};
+                    arith_b      = {10'd0, table_counts[1] - table_counts[0]};
+                end
+                SHAPE_RATIO: begin
+                    arith_start = 1'b1;
+                    arith_a     = {12'd0, shape_outer_product, 12'd0};
+                    arith_b     = shape_middle_product;
+                end
+                SHAPE_INVERSE: begin
+                    arith_start = 1'b1;
+                    arith_a     = {12'd0, shape_middle_product, 12'd0};
+                    arith_b     = shape_outer_product;
+                end
+                RETUNE_ORIGIN: begin
+                    arith_start  = origin_low || origin_high;
+                    arith_divide = 1'b0;
+                    arith_a      = {34'd0, origin_offset};
+                    arith_b      = {8'd0, origin_low ? shape_low : shape_high};
+                end
                 RETUNE_MULTIPLY: begin
                     arith_start  = 1'b1;
                     arith_divide = 1'b0;
-                    arith_a      = {28'd0, c0_retune_sum};
+                    arith_a      = {28'd0, retune_value};
                     arith_b      = {4'd0, n_word};
                 end
                 RETUNE_DIVIDE: begin
                     arith_start = 1'b1;
                     arith_a     = arith_result;
                     arith_b     = {4'd0, n_running};
+                end
+                RETUNE_DESTINATION: begin
+                    arith_start  = destination_low || destination_high;
+                    arith_divide = 1'b0;
+                    arith_a      = {28'd0, destination_offset};
+                    arith_b      = {8'd0, destination_low ? shape_low_inverse : shape_high_inverse};
+                end
+                RETUNE_GAIN_ORIGIN: begin
+                    arith_start  = retune_origin_outer && !gain_override;
+                    arith_divide = 1'b0;
+                    arith_a      = {32'd0, gp};
+                    arith_b      = {8'd0, origin_low ? shape_low : shape_high};
+                end
+                RETUNE_GAIN_DESTINATION: begin
+                    arith_start  = retune_destination_outer && !gain_override;
+                    arith_divide = 1'b0;
+                    arith_a      = {32'd0, retune_gp};
+                    arith_b      = {8'd0, retune_destination_low ? shape_low_inverse : shape_high_inverse};
                 end
                 RETUNE_TC_MULTIPLY: begin
                     arith_start  = 1'b1;
@@ -413,7 +543,8 @@ module barley_sequencer #(
             PREDICT_DIVIDE, PREDICT_DONE, CHOOSE:           state = STATE_BRACKET;
             TABLE_SET, TABLE_WAIT, KDCO_DIVIDE, C0_DIVIDE,
             REFINE_SET, REFINE_WAIT, REFINE_MULTIPLY,
-            REFINE_DIVIDE:                                  state = STATE_TABLE;
+            REFINE_DIVIDE, SHAPE_SELECT, SHAPE_OUTER,
+            SHAPE_MIDDLE, SHAPE_RATIO, SHAPE_INVERSE:       state = STATE_TABLE;
             TDC_SET, TDC_SETTLE, TDC_RUN, TDC_COMPUTE,
             TDC_CHECK:                                      state = STATE_TDC;
             GAIN_MULTIPLY, GAIN_DIVIDE:                     state = STATE_GAINS;
@@ -422,7 +553,9 @@ module barley_sequencer #(
             CLOSE_SET, CLOSE_WAIT:                          state = STATE_CLOSE;
             TRACK:                                          state = STATE_TRACK;
             LOCKED:                                         state = STATE_LOCKED;
-            RETUNE_MULTIPLY, RETUNE_DIVIDE, RETUNE_TC_MULTIPLY,
+            RETUNE_SELECT, RETUNE_ORIGIN, RETUNE_MULTIPLY,
+            RETUNE_DIVIDE, RETUNE_RANGE, RETUNE_DESTINATION, RETUNE_GAIN_ORIGIN,
+            RETUNE_GAIN_DESTINATION, RETUNE_TC_MULTIPLY,
             RETUNE_TC_DIVIDE, RETUNE_SEND, RETUNE_LOAD:     state = STATE_RETUNE;
             default:                                        state = STATE_FAIL;
         endcase
@@ -515,8 +648,24 @@ module barley_sequencer #(
             refine_magnitude    <= 21'd0;
             refine_passes       <= 2'd0;
             frequency_good      <= 1'b0;
-            retune_code         <= 20'd0;
+            retune_origin       <= 14'd0;
+            retune_value        <= 20'd0;
+            retune_code         <= 21'sd0;
             retune_tc           <= 16'd0;
+            retune_gp           <= 16'd0;
+            retune_origin_outer      <= 1'b0;
+            retune_destination_outer <= 1'b0;
+            retune_destination_low   <= 1'b0;
+            chosen_side         <= 1'b0;
+            shape_upper         <= 1'b0;
+            shape_low_valid     <= 1'b0;
+            shape_high_valid    <= 1'b0;
+            shape_low           <= SHAPE_UNITY;
+            shape_low_inverse   <= SHAPE_UNITY;
+            shape_high          <= SHAPE_UNITY;
+            shape_high_inverse  <= SHAPE_UNITY;
+            shape_outer_product  <= 24'd0;
+            shape_middle_product <= 24'd0;
             align_error         <= 22'sd0;
             tdc_clear           <= 1'b0;
             tdc_run             <= 1'b0;
@@ -682,9 +831,12 @@ module barley_sequencer #(
 
                     // the band whose predicted code is nearest mid-code
                     CHOOSE: begin
-                        side          <= 1'b0;
-                        refine_passes <= 2'd0;
+                        side             <= 1'b0;
+                        refine_passes    <= 2'd0;
+                        shape_low_valid  <= 1'b0;
+                        shape_high_valid <= 1'b0;
                         if (valid_side[0] && (!valid_side[1] || band_override || distance[0] <= distance[1])) begin
+                            chosen_side <= 1'b0;
                             band        <= bracket_low;
                             chosen_code <= predicted[0];
                             if (kdco_override)
@@ -692,6 +844,7 @@ module barley_sequencer #(
                             else
                                 step <= TABLE_SET;
                         end else if (valid_side[1] && !band_override) begin
+                            chosen_side <= 1'b1;
                             band        <= bracket_high;
                             chosen_code <= predicted[1];
                             if (kdco_override)
@@ -784,8 +937,60 @@ module barley_sequencer #(
                                 refine_passes <= refine_passes + 2'd1;
                                 measurement   <= 1'b0;
                                 step          <= TABLE_SET;
-                            end else
+                            end else begin
+                                shape_upper <= 1'b0;
+                                step        <= SHAPE_SELECT;
+                            end
+                        end
+
+                    // outer slope over Kdco from (dcount_outer dcode_middle) / (dcode_outer dcount_middle),
+                    // used only where the bracket count lies SHAPE_COUNTS or more beyond the table's
+                    SHAPE_SELECT:
+                        step <= SHAPE_OUTER;
+
+                    SHAPE_OUTER:
+                        if (!outer_usable) begin
+                            shape_upper <= 1'b1;
+                            if (shape_upper)
                                 step <= TDC_SET;
+                            else
+                                step <= SHAPE_SELECT;
+                        end else if (arith_ready) begin
+                            shape_outer_product <= arith_result[23:0];
+                            launched            <= 1'b0;
+                            step                <= SHAPE_MIDDLE;
+                        end
+
+                    SHAPE_MIDDLE:
+                        if (arith_ready) begin
+                            shape_middle_product <= arith_result[23:0];
+                            launched             <= 1'b0;
+                            step                 <= SHAPE_RATIO;
+                        end
+
+                    SHAPE_RATIO:
+                        if (arith_ready) begin
+                            if (shape_upper)
+                                shape_high <= arith_result[47:16] != 32'd0 ? 16'hffff : arith_result[15:0];
+                            else
+                                shape_low  <= arith_result[47:16] != 32'd0 ? 16'hffff : arith_result[15:0];
+                            launched <= 1'b0;
+                            step     <= SHAPE_INVERSE;
+                        end
+
+                    SHAPE_INVERSE:
+                        if (arith_ready) begin
+                            if (shape_upper) begin
+                                shape_high_inverse <= arith_result[47:16] != 32'd0 ? 16'hffff : arith_result[15:0];
+                                shape_high_valid   <= 1'b1;
+                                step               <= TDC_SET;
+                            end else begin
+                                shape_low_inverse <= arith_result[47:16] != 32'd0 ? 16'hffff : arith_result[15:0];
+                                shape_low_valid   <= 1'b1;
+                                step              <= SHAPE_SELECT;
+                            end
+                            shape_upper <= 1'b1;
+                            launched    <= 1'b0;
                         end
 
                     // open-loop TDC period and code density, with the DAC a few MHz above the
@@ -931,8 +1136,9 @@ module barley_sequencer #(
                         if (!lock)
                             track_timer <= track_timer + 13'd1;
                         if (n_pending) begin
-                            launched <= 1'b0;
-                            step     <= RETUNE_MULTIPLY;
+                            retune_origin <= integral_code;
+                            launched      <= 1'b0;
+                            step          <= RETUNE_SELECT;
                         end else if (lock) begin
                             track_timer <= 13'd0;
                             step        <= LOCKED;
@@ -949,8 +1155,9 @@ module barley_sequencer #(
                         if (timer == 16'd0)
                             holdoff <= 1'b0;
                         if (n_pending) begin
-                            launched <= 1'b0;
-                            step     <= RETUNE_MULTIPLY;
+                            retune_origin <= integral_code;
+                            launched      <= 1'b0;
+                            step          <= RETUNE_SELECT;
                         end else if (lock_lost) begin
                             if (auto_relock) begin
                                 closed           <= 1'b0;
@@ -963,7 +1170,22 @@ module barley_sequencer #(
                         end
                     end
 
-                    // fraction write inside the band: c_new = (c_old + c0) N_new / N_old - c0
+                    // fraction write inside the band: c_new = (c_old + c0) N_new / N_old - c0 along the curve
+                    RETUNE_SELECT:
+                        step <= RETUNE_ORIGIN;
+
+                    RETUNE_ORIGIN:
+                        if (!origin_low && !origin_high) begin
+                            retune_value        <= {6'd0, retune_origin} + c0_fine;
+                            retune_origin_outer <= 1'b0;
+                            step                <= RETUNE_MULTIPLY;
+                        end else if (arith_ready) begin
+                            retune_origin_outer <= 1'b1;
+                            retune_value <= origin_low ? value_low - arith_result[31:12] : value_high + arith_result[31:12];
+                            launched     <= 1'b0;
+                            step         <= RETUNE_MULTIPLY;
+                        end
+
                     RETUNE_MULTIPLY:
                         if (arith_ready) begin
                             launched <= 1'b0;
@@ -972,13 +1194,49 @@ module barley_sequencer #(
 
                     RETUNE_DIVIDE:
                         if (arith_ready) begin
-                            retune_code <= arith_result[19:0];
-                            launched    <= 1'b0;
+                            retune_value <= arith_result[47:20] != 28'd0 ? 20'hfffff : arith_result[19:0];
+                            launched     <= 1'b0;
+                            step         <= RETUNE_RANGE;
+                        end
+
+                    RETUNE_RANGE:
+                        step <= RETUNE_DESTINATION;
+
+                    RETUNE_DESTINATION:
+                        if (!destination_low && !destination_high || arith_ready) begin
+                            if (destination_low)
+                                retune_code <= $signed({1'b0, anchor_low}) - $signed({1'b0, arith_result[31:12]});
+                            else if (destination_high)
+                                retune_code <= $signed({1'b0, anchor_high}) + $signed({1'b0, arith_result[31:12]});
+                            else
+                                retune_code <= $signed({1'b0, retune_value}) - $signed({1'b0, c0_fine});
+                            retune_destination_outer <= destination_low || destination_high;
+                            retune_destination_low   <= destination_low;
+                            retune_tc <= tc;
+                            launched  <= 1'b0;
+                            step      <= RETUNE_GAIN_ORIGIN;
+                        end
+
+                    // Gp follows the slope where the loop lands, by the ratio of the two lines
+                    RETUNE_GAIN_ORIGIN:
+                        if (!retune_origin_outer || gain_override) begin
+                            retune_gp <= gp;
+                            step      <= RETUNE_GAIN_DESTINATION;
+                        end else if (arith_ready) begin
+                            retune_gp <= arith_result[47:28] != 20'd0 ? 16'hffff : arith_result[27:12];
+                            launched  <= 1'b0;
+                            step      <= RETUNE_GAIN_DESTINATION;
+                        end
+
+                    RETUNE_GAIN_DESTINATION:
+                        if (!retune_destination_outer || gain_override || arith_ready) begin
+                            if (retune_destination_outer && !gain_override)
+                                retune_gp <= arith_result[47:28] != 20'd0 ? 16'hffff : arith_result[27:12];
+                            launched <= 1'b0;
                             if (tc_override)
                                 step <= RETUNE_SEND;
                             else
                                 step <= RETUNE_TC_MULTIPLY;
-                            retune_tc   <= tc;
                         end
 
                     RETUNE_TC_MULTIPLY:
@@ -994,7 +1252,7 @@ module barley_sequencer #(
                         end
 
                     RETUNE_SEND:
-                        if (retune_code < c0_fine || retune_code - c0_fine > 20'h3ff0) begin
+                        if (retune_code < 21'sd0 || retune_code > 21'sh3ff0) begin
                             closed           <= 1'b0;
                             cancel           <= 1'b0;
                             trims            <= 1'b0;
@@ -1009,15 +1267,18 @@ module barley_sequencer #(
                             step      <= RETUNE_LOAD;
                         end
 
-                    RETUNE_LOAD:
-                        if (timer == 16'd0) begin
-                            integral_load       <= 1'b1;
-                            integral_load_value <= 14'(retune_code - c0_fine);
-                            tc_load             <= !tc_override;
-                            tc_load_value       <= retune_tc;
-                            timer               <= 16'(HOLDOFF_CYCLES);
-                            step                <= TRACK;
-                        end
+                    // The divider loads the words on its third edge after the request and runs the
+                    // new modulus from its fourth. Loaded now, the integrator moves the DAC on the
+                    // reference edge just before that fourth edge.
+                    RETUNE_LOAD: if (timer == 16'd0) begin
+                        integral_load       <= 1'b1;
+                        integral_load_value <= 14'(retune_code);
+                        gp                  <= retune_gp;
+                        tc_load             <= !tc_override;
+                        tc_load_value       <= retune_tc;
+                        timer               <= 16'(HOLDOFF_CYCLES);
+                        step                <= TRACK;
+                    end
 
                     FAIL: begin
                         calibration_fail <= 1'b1;
@@ -1036,8 +1297,7 @@ module barley_sequencer #(
 
             // a new N during calibration restarts the sequence
             if (enable && !dac_override && n_pending && busy && step != BIAS
-                && !(step == RETUNE_MULTIPLY || step == RETUNE_DIVIDE || step == RETUNE_TC_MULTIPLY
-                     || step == RETUNE_TC_DIVIDE || step == RETUNE_SEND || step == RETUNE_LOAD)) begin
+                && state != STATE_RETUNE) begin
                 closed           <= 1'b0;
                 cancel           <= 1'b0;
                 trims            <= 1'b0;

@@ -1,15 +1,20 @@
-Relock after large fraction steps with the corrected gain
-=========================================================
+Relock after large fraction steps
+=================================
 
 Seen
-  The model's relock case (tt example parameters, each step from its own cold
-  start at N = 10.3966) was run before and after the gain and Tc mends.
+  The model's relock case (each step from its own cold start, parameter files
+  ``tests/cases/model/bench_{tt,ss,ff}.json``, model) relocked 9, 8 and 9 of
+  its 18 steps at tt, ss and ff in the last whole CI run. Steps of 1 MHz took
+  about 1.6 us, and most steps of 50 and 100 MHz lost lock, above all with the
+  DAC's gain scaled by 0.9 or 1.1 after calibration.
+
+  The earlier figures at tt with the example parameters are kept below.
 
   .. list-table::
      :header-rows: 1
 
      * - Step
-       - Before the mends
+       - Before the gain and Tc mends
        - Gain from the measured Tc
        - And the Tc mends
      * - 1 MHz up and down
@@ -29,20 +34,85 @@ Seen
        - 6
        - 8
 
-  The steps that never relock are all steps of 50 or 100 MHz with the DAC's
-  gain scaled by 0.9 or 1.1 after calibration. With the nominal gain every
-  step now relocks, but the steps down still take more than 5 us.
-
 Cause
-  The steps down still lose stops below the TDC's dead zone in the first
-  cycles after the retune, as before the mends. The gain that follows the
-  measured Tc is lower than the gain from the reset Tc (by 12% at 1.2 GHz),
-  so the loop pulls the residual frequency error of a mis-scaled DAC in more
-  slowly. This is the likely reason that more of those steps stay above
-  Tc / 4 for 16 cycles once the hold-off of 100 cycles ends, but it has not
-  been confirmed on a trace.
+  A trace of the logic inside the model (sequencer step, integrator, DAC,
+  phase error, divider words and TDC interval on every reference cycle, tt,
+  100 MHz down at gain 1.0) shows three causes.
+
+  The integrator was loaded three cycles after the divider request. The
+  divider takes the words on its third edge after the request and runs the
+  new modulus from its fourth, so the DAC moved three reference cycles after
+  the first interval with the new modulus. With the old frequency and the new
+  modulus each of those cycles moved the divided edge by N_new - N_old
+  periods. The TDC interval fell from 2.4 ns to 0.33 ns, below the dead zone
+  of 0.68 ns, and the following conversions read the rest state.
+
+  The move followed one line of slope Kdco through the two table codes. The
+  bands bend, and the codes that the steps reach lie up to 250 codes from the
+  table. At tt the 100 MHz step up went from code 398 to 614 against 660 on the
+  tuning curve, and the step down from 468 to 229 against 265, which leaves
+  15 to 21 MHz for the loop to pull in.
+
+  The residual of a step with the DAC's gain scaled by 0.9 or 1.1 (up to
+  10 MHz) is not known to the feed-forward at all. With the integral path at
+  Gp / 128 the phase error stayed above Tc / 4 when the hold-off of 100 cycles
+  ended, or the error saturated at 64 codes and the proportional path could
+  not stop the drift. Far from the table the slope is up to 35% lower than
+  Kdco, so the loop there is slower still.
 
 Fix
-  None yet. The divider restart against the integral load, the hold-off
-  length and the loss threshold while a step settles are the candidates. The
-  relock row stays missed.
+  Four changes in the sequencer and the loop, each tried in turn on all 18
+  steps at tt (model, ``build/relock_one.py``-style driver around
+  ``modelrun.relock``, seed 1).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Change
+       - Steps relocked at tt
+       - Slowest relock
+     * - 1
+       - integrator loaded on the cycle after the request
+       - 9 of 18
+       - 4.78 us
+     * - 2
+       - and the move along the four-point table, outer lines at 320 and 700
+       - 9 of 18
+       - 4.83 us
+     * - 3
+       - and the integral path at Gp / 64 during the retune, Gp / 16 while e is
+         saturated and growing
+       - 16 of 18
+       - 4.82 us
+     * - 4
+       - and Gp scaled by the slope ratio where the new code lands
+       - 18 of 18
+       - 3.74 us
+
+  The first attempt keeps every TDC interval above 2.2 ns after a 100 MHz
+  step down. The outer lines bring the 100 MHz step up to code 646 against 660.
+  The step down still lands at 229, because the bracket code 320 lies only
+  19 codes below the table there and its count is too close to the table's to
+  give a slope. An integral step of Gp / 8 while saturated overshot, and the
+  loop swung early by more than 1.1 periods into the dead zone, so the faster
+  step is limited to Gp / 16 and stops as soon as e turns.
+
+  The results of the final logic at the three corners are in the table of the
+  relock figures below, from ``modelrun.relock`` on each step.
+
+Open
+  The relock row stays missed. At ss no band holds 1120.4 MHz within codes
+  320 to 700 (band 2 ends at 1114.5 MHz at code 700, band 1 starts at
+  1147.9 MHz at code 320), so the three steps of 100 MHz down cannot lock
+  before the step. The remaining failures are steps of 50 and 100 MHz up at
+  gain 0.9 and steps into codes beyond 700, where the table has no point and
+  the slope falls by a third. At ff three steps of 1 MHz and 50 MHz settle
+  within T / 16 only after 7 to 10 us, because the locked phase wanders by
+  0.04 to 0.06 periods after the step, as much as the 0.06 periods before it.
+
+  The sequencer bench's check of the phase error after a 30 MHz step (below
+  Tc / 4) fails with the new load cycle, at 25.8 codes against 10.9, and passes
+  with the load three cycles after the request. Its stand-in divider and DCO
+  place the new modulus two reference cycles later than the model does. The
+  real divider's word timing decides which of the two is right.
