@@ -61,9 +61,9 @@ Cause
   Kdco, so the loop there is slower still.
 
 Fix
-  Four changes in the sequencer and the loop, each tried in turn on all 18
-  steps at tt (model, ``build/relock_one.py``-style driver around
-  ``modelrun.relock``, seed 1).
+  Four changes in the sequencer and the loop were tried in turn on all 18
+  steps at tt (model, ``modelrun.relock`` called for each step and gain on
+  ``bench_tt.json``, seed 1).
 
   .. list-table::
      :header-rows: 1
@@ -98,8 +98,51 @@ Fix
   loop swung early by more than 1.1 periods into the dead zone, so the faster
   step is limited to Gp / 16 and stops as soon as e turns.
 
-  The results of the final logic at the three corners are in the table of the
-  relock figures below, from ``modelrun.relock`` on each step.
+  The final logic registers the segment choices a cycle ahead of the
+  arithmetic, which moves every retune by two cycles and the noise with it.
+  Its figures (``modelrun.relock`` on each step, seed 1, model) are below, in
+  us, with the three DAC gains.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Step
+       - tt 1.0, 0.9, 1.1
+       - ss 1.0, 0.9, 1.1
+       - ff 1.0, 0.9, 1.1
+     * - 1 MHz up
+       - 1.63, 1.64, 1.64
+       - 1.65, 1.63, 1.62
+       - 1.62, 1.66, 1.64
+     * - 1 MHz down
+       - 1.67, 1.63, 1.62
+       - 1.64, 1.66, 1.66
+       - 1.67, 1.63, 1.64
+     * - 50 MHz up
+       - 2.40, 2.76, 3.03
+       - 3.80, none, 2.94
+       - 2.88, 3.67, 2.44
+     * - 50 MHz down
+       - 2.47, 2.24, 3.39
+       - 2.63, 3.38, 4.20
+       - 2.50, 3.29, 5.29
+     * - 100 MHz up
+       - 3.72, none, 3.61
+       - 9.31, none, 3.08
+       - 4.37, none, 3.52
+     * - 100 MHz down
+       - 3.27, 3.36, 5.74
+       - no lock before the step
+       - 3.37, 3.26, none
+     * - relocked (of 18)
+       - 17
+       - 12
+       - 16
+
+  In the attempts above, with the same logic but the segment choices taken in
+  the cycle they are used, the step of 100 MHz up at gain 0.9 relocked in
+  3.74 us and the step down at gain 1.1 in 3.57 us. These two steps are
+  marginal, and a shift of the step by two cycles decides them.
 
 Open
   The relock row stays missed. At ss no band holds 1120.4 MHz within codes
@@ -107,9 +150,10 @@ Open
   1147.9 MHz at code 320), so the three steps of 100 MHz down cannot lock
   before the step. The remaining failures are steps of 50 and 100 MHz up at
   gain 0.9 and steps into codes beyond 700, where the table has no point and
-  the slope falls by a third. At ff three steps of 1 MHz and 50 MHz settle
-  within T / 16 only after 7 to 10 us, because the locked phase wanders by
-  0.04 to 0.06 periods after the step, as much as the 0.06 periods before it.
+  the slope falls by a third. In some runs of the attempts at ff, steps of
+  1 MHz and 50 MHz settled within T / 16 only after 7 to 10 us, because the
+  locked phase wandered by 0.04 to 0.06 periods after the step, as much as the
+  0.06 periods peak to peak before it.
 
   The sequencer bench's check of the phase error after a 30 MHz step (below
   Tc / 4) fails with the new load cycle, at 25.8 codes against 10.9, and passes
