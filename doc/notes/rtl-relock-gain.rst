@@ -157,6 +157,10 @@ Open
 
   The sequencer bench's check of the phase error after a 30 MHz step (below
   Tc / 4) fails with the new load cycle, at 25.8 codes against 10.9, and passes
-  with the load three cycles after the request. Its stand-in divider and DCO
-  place the new modulus two reference cycles later than the model does. The
-  real divider's word timing decides which of the two is right.
+  with the load three cycles after the request. A trace of that bench shows
+  its divider taking the words on the third reference cycle after the request,
+  one cycle later than in the model, and the error rising to 25.8 codes four
+  cycles after the DAC step, which puts its new modulus about two cycles
+  behind the DAC. The two benches' stand-in divider timing differs, and the
+  divider's own word timing, from its transistor bench, decides which load
+  cycle is right. The logic bench reports no failure with the new load cycle.
