@@ -108,7 +108,7 @@ module barley_sequencer #(
     localparam integer     SETTLE_CYCLES    = 64;
     localparam integer     ALIGN_TRIES      = 6;
     localparam integer     HOLDOFF_CYCLES   = 100;
-    localparam integer     FEED_FORWARD_LAG = 0;
+    localparam integer     FRACTION_LAG     = 2;
     localparam logic [9:0] WINDOW_LOW_CODE  = 10'd320;
     localparam logic [9:0] WINDOW_HIGH_CODE = 10'd700;
     localparam logic [9:0] MID_CODE         = 10'd510;
@@ -1263,13 +1263,15 @@ module barley_sequencer #(
                             n_running <= n_word;
                             n_pending <= 1'b0;
                             holdoff   <= 1'b1;
-                            timer     <= 16'(FEED_FORWARD_LAG);
+                            timer     <= n_word[19:16] != n_running[19:16] ? 16'd0 : 16'(FRACTION_LAG);
                             step      <= RETUNE_LOAD;
                         end
 
                     // The divider loads the words on its third edge after the request and runs the
-                    // new modulus from its fourth. Loaded now, the integrator moves the DAC on the
-                    // reference edge just before that fourth edge.
+                    // new integer part from its fourth, and the MASH passes a new fraction on two
+                    // edges later. Loaded on the cycle after the request, the integrator moves the
+                    // DAC on the reference edge just before that fourth edge, which suits a change
+                    // of the integer part, and a change of the fraction alone waits two cycles more.
                     RETUNE_LOAD: if (timer == 16'd0) begin
                         integral_load       <= 1'b1;
                         integral_load_value <= 14'(retune_code);
