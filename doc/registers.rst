@@ -346,9 +346,11 @@ N_new / N_old - c0``. A code outside the DAC range restarts the sequence
 instead.
 
 The divider loads the words on its third edge after the request and runs the
-new modulus from its fourth. The integrator is loaded on the cycle after the
-request, so that the DAC steps on the reference edge just before that fourth
-divided edge. Loss of lock is held off for 100 cycles, and for 200 cycles the
+new integer part from its fourth, while the MASH passes a new fraction on two
+edges later. When the integer part changes, the integrator is loaded on the
+cycle after the request, so that the DAC steps on the reference edge just
+before that fourth divided edge. When only the fraction changes, the load
+waits two cycles more. Loss of lock is held off for 100 cycles, and for 200 cycles the
 integral path takes ``GP / 64``, or ``GP / 16`` while the error is saturated and
 still growing, whatever ``CONTROL`` bit 7.
 

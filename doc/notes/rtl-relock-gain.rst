@@ -74,17 +74,17 @@ Fix
        - Slowest relock
      * - 1
        - integrator loaded on the cycle after the request
-       - 9 of 18
+       - 10 of 18
        - 4.78 us
      * - 2
        - and the move along the four-point table, outer lines at 320 and 700
-       - 9 of 18
+       - 10 of 18
        - 4.83 us
      * - 3
-       - and the integral path at Gp / 64 during the retune, Gp / 16 while e is
-         saturated and growing
-       - 16 of 18
-       - 4.82 us
+       - and the integral path at Gp / 64 for 200 cycles after the retune,
+         Gp / 16 while e is saturated and growing
+       - 17 of 18
+       - 3.96 us
      * - 4
        - and Gp scaled by the slope ratio where the new code lands
        - 18 of 18
@@ -156,11 +156,14 @@ Open
   0.06 periods peak to peak before it.
 
   The sequencer bench's check of the phase error after a 30 MHz step (below
-  Tc / 4) fails with the new load cycle, at 25.8 codes against 10.9, and passes
-  with the load three cycles after the request. A trace of that bench shows
-  its divider taking the words on the third reference cycle after the request,
-  one cycle later than in the model, and the error rising to 25.8 codes four
-  cycles after the DAC step, which puts its new modulus about two cycles
-  behind the DAC. The two benches' stand-in divider timing differs, and the
-  divider's own word timing, from its transistor bench, decides which load
-  cycle is right. The logic bench reports no failure with the new load cycle.
+  Tc / 4) failed with the load on the cycle after the request, at 25.8 codes
+  against 10.9. A trace of that bench showed the divider loading the words and
+  the DAC stepping on the same cycles as in the model, and the error rising
+  two cycles' worth of the step later. Its step changes only the fraction,
+  which the MASH passes on two divided edges after the integer part, while the
+  model's steps of 50 and 100 MHz change the integer part. The load now waits
+  two cycles more when only the fraction changes. The sequencer bench then
+  leaves 2.43 codes after its step, and the model's relock figures above did
+  not change at tt. A step that changes both parts still leaves
+  2 |fraction change| periods of phase, because the load follows the integer
+  part alone.
