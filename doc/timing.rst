@@ -189,11 +189,11 @@ revision, taken from ``build/estimate/sta.log``.
      - 8.16 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 2.71 ns
+     - 2.70 ns
      - 1.36 ns
 
-The synthesised logic holds 29344 cells, 3064 of them flip-flops, and
-224679 um2 of cell area. In this run the reference domain misses at five
+The synthesised logic holds 29389 cells, 3064 of them flip-flops, and
+224732 um2 of cell area. In this run the reference domain misses at five
 endpoints of the loop's pipeline (worst -0.16 ns) and the divider domain at
 five endpoints of the MASH (worst -0.35 ns). The retune's segment choices are
 registered a cycle ahead of the serial arithmetic, because taken in the cycle

@@ -1275,7 +1275,8 @@ module barley_sequencer #(
                     RETUNE_LOAD: if (timer == 16'd0) begin
                         integral_load       <= 1'b1;
                         integral_load_value <= 14'(retune_code);
-                        gp                  <= retune_gp;
+                        if (!gain_override)
+                            gp <= retune_gp;
                         tc_load             <= !tc_override;
                         tc_load_value       <= retune_tc;
                         timer               <= 16'(HOLDOFF_CYCLES);

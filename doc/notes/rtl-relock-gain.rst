@@ -99,9 +99,10 @@ Fix
   step is limited to Gp / 16 and stops as soon as e turns.
 
   The final logic registers the segment choices a cycle ahead of the
-  arithmetic, which moves every retune by two cycles and the noise with it.
-  Its figures (``modelrun.relock`` on each step, seed 1, model) are below, in
-  us, with the three DAC gains.
+  arithmetic, which moves every retune by two cycles and the noise with it,
+  and waits two cycles more when only the fraction changes (see Open). Its
+  figures (``modelrun.relock`` on each step, seed 1, model) are below, in us,
+  with the three DAC gains.
 
   .. list-table::
      :header-rows: 1
@@ -111,21 +112,21 @@ Fix
        - ss 1.0, 0.9, 1.1
        - ff 1.0, 0.9, 1.1
      * - 1 MHz up
-       - 1.63, 1.64, 1.64
-       - 1.65, 1.63, 1.62
-       - 1.62, 1.66, 1.64
+       - 1.63, 1.63, 1.64
+       - 1.65, 1.63, 1.63
+       - 1.62, 1.66, 6.51
      * - 1 MHz down
        - 1.67, 1.63, 1.62
        - 1.64, 1.66, 1.66
        - 1.67, 1.63, 1.64
      * - 50 MHz up
        - 2.40, 2.76, 3.03
-       - 3.80, none, 2.94
-       - 2.88, 3.67, 2.44
+       - 3.42, 3.53, 3.10
+       - 2.75, 3.40, 2.63
      * - 50 MHz down
        - 2.47, 2.24, 3.39
-       - 2.63, 3.38, 4.20
-       - 2.50, 3.29, 5.29
+       - 3.36, 3.33, 3.91
+       - 3.67, 2.32, 5.31
      * - 100 MHz up
        - 3.72, none, 3.61
        - 9.31, none, 3.08
@@ -136,8 +137,21 @@ Fix
        - 3.37, 3.26, none
      * - relocked (of 18)
        - 17
-       - 12
+       - 14
        - 16
+     * - within 5 us
+       - 16
+       - 13
+       - 14
+
+  With the final logic the RTL benches pass (``tests/test_rtl.py``, 42
+  tests), the logic bench reports no failure, and with the planted sign fault
+  applied to a copy it reports 68. The full model run at tt
+  (``modelrun.py bench_tt.json``) keeps 4 cold locks, and its loop figures are
+  in the design note on loop figures that move with the start cycle. The
+  synthesis estimate gives 8.16 ns in the reference domain against 8.14 ns
+  before, on the loop's stage 4 multiplier, which the change does not touch,
+  and 4.35 ns in the divider domain as before.
 
   In the attempts above, with the same logic but the segment choices taken in
   the cycle they are used, the step of 100 MHz up at gain 0.9 relocked in
@@ -150,10 +164,10 @@ Open
   1147.9 MHz at code 320), so the three steps of 100 MHz down cannot lock
   before the step. The remaining failures are steps of 50 and 100 MHz up at
   gain 0.9 and steps into codes beyond 700, where the table has no point and
-  the slope falls by a third. In some runs of the attempts at ff, steps of
-  1 MHz and 50 MHz settled within T / 16 only after 7 to 10 us, because the
-  locked phase wandered by 0.04 to 0.06 periods after the step, as much as the
-  0.06 periods peak to peak before it.
+  the slope falls by a third. At ff steps of 1 MHz and 50 MHz settle within
+  T / 16 in some runs only after 5 to 10 us (6.51 us for 1 MHz up at gain 1.1
+  above), because the locked phase wanders by 0.04 to 0.06 periods after the
+  step, as much as the 0.06 periods peak to peak before it.
 
   The sequencer bench's check of the phase error after a 30 MHz step (below
   Tc / 4) failed with the load on the cycle after the request, at 25.8 codes
