@@ -162,9 +162,11 @@ Open
   The relock row stays missed. At ss no band holds 1120.4 MHz within codes
   320 to 700 (band 2 ends at 1114.5 MHz at code 700, band 1 starts at
   1147.9 MHz at code 320), so the three steps of 100 MHz down cannot lock
-  before the step. The remaining failures are steps of 50 and 100 MHz up at
-  gain 0.9 and steps into codes beyond 700, where the table has no point and
-  the slope falls by a third. At ff steps of 1 MHz and 50 MHz settle within
+  before the step. The step of 100 MHz up at gain 0.9 loses lock at every
+  corner, and at ff so does the step of 100 MHz down at gain 1.1. The 100 MHz
+  steps up land beyond code 700, where the table has no point and the slope
+  falls by a third, and at ss that step takes 9.31 us at gain 1.0. The step of
+  100 MHz down at gain 1.1 takes 5.74 us at tt. At ff steps of 1 MHz and 50 MHz settle within
   T / 16 in some runs only after 5 to 10 us (6.51 us for 1 MHz up at gain 1.1
   above), because the locked phase wanders by 0.04 to 0.06 periods after the
   step, as much as the 0.06 periods peak to peak before it.
