@@ -1,15 +1,20 @@
-Relock after large fraction steps with the corrected gain
-=========================================================
+Relock after large fraction steps
+=================================
 
 Seen
-  The model's relock case (tt example parameters, each step from its own cold
-  start at N = 10.3966) was run before and after the gain and Tc mends.
+  The model's relock case (each step from its own cold start, parameter files
+  ``tests/cases/model/bench_{tt,ss,ff}.json``, model) relocked 9, 8 and 9 of
+  its 18 steps at tt, ss and ff in the last whole CI run. Steps of 1 MHz took
+  about 1.6 us, and most steps of 50 and 100 MHz lost lock, above all with the
+  DAC's gain scaled by 0.9 or 1.1 after calibration.
+
+  The earlier figures at tt with the example parameters are kept below.
 
   .. list-table::
      :header-rows: 1
 
      * - Step
-       - Before the mends
+       - Before the gain and Tc mends
        - Gain from the measured Tc
        - And the Tc mends
      * - 1 MHz up and down
@@ -29,20 +34,152 @@ Seen
        - 6
        - 8
 
-  The steps that never relock are all steps of 50 or 100 MHz with the DAC's
-  gain scaled by 0.9 or 1.1 after calibration. With the nominal gain every
-  step now relocks, but the steps down still take more than 5 us.
-
 Cause
-  The steps down still lose stops below the TDC's dead zone in the first
-  cycles after the retune, as before the mends. The gain that follows the
-  measured Tc is lower than the gain from the reset Tc (by 12% at 1.2 GHz),
-  so the loop pulls the residual frequency error of a mis-scaled DAC in more
-  slowly. This is the likely reason that more of those steps stay above
-  Tc / 4 for 16 cycles once the hold-off of 100 cycles ends, but it has not
-  been confirmed on a trace.
+  A trace of the logic inside the model (sequencer step, integrator, DAC,
+  phase error, divider words and TDC interval on every reference cycle, tt,
+  100 MHz down at gain 1.0) shows three causes.
+
+  The integrator was loaded three cycles after the divider request. The
+  divider takes the words on its third edge after the request and runs the
+  new modulus from its fourth, so the DAC moved three reference cycles after
+  the first interval with the new modulus. With the old frequency and the new
+  modulus each of those cycles moved the divided edge by N_new - N_old
+  periods. The TDC interval fell from 2.4 ns to 0.33 ns, below the dead zone
+  of 0.68 ns, and the following conversions read the rest state.
+
+  The move followed one line of slope Kdco through the two table codes. The
+  bands bend, and the codes that the steps reach lie up to 250 codes from the
+  table. At tt the 100 MHz step up went from code 398 to 614 against 660 on the
+  tuning curve, and the step down from 468 to 229 against 265, which leaves
+  15 to 21 MHz for the loop to pull in.
+
+  The residual of a step with the DAC's gain scaled by 0.9 or 1.1 (up to
+  10 MHz) is not known to the feed-forward at all. With the integral path at
+  Gp / 128 the phase error stayed above Tc / 4 when the hold-off of 100 cycles
+  ended, or the error saturated at 64 codes and the proportional path could
+  not stop the drift. Far from the table the slope is up to 35% lower than
+  Kdco, so the loop there is slower still.
 
 Fix
-  None yet. The divider restart against the integral load, the hold-off
-  length and the loss threshold while a step settles are the candidates. The
-  relock row stays missed.
+  Four changes in the sequencer and the loop were tried in turn on all 18
+  steps at tt (model, ``modelrun.relock`` called for each step and gain on
+  ``bench_tt.json``, seed 1).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Change
+       - Steps relocked at tt
+       - Slowest relock
+     * - 1
+       - integrator loaded on the cycle after the request
+       - 10 of 18
+       - 4.78 us
+     * - 2
+       - and the move along the four-point table, outer lines at 320 and 700
+       - 10 of 18
+       - 4.83 us
+     * - 3
+       - and the integral path at Gp / 64 for 200 cycles after the retune,
+         Gp / 16 while e is saturated and growing
+       - 17 of 18
+       - 3.96 us
+     * - 4
+       - and Gp scaled by the slope ratio where the new code lands
+       - 18 of 18
+       - 3.74 us
+
+  The first attempt keeps every TDC interval above 2.2 ns after a 100 MHz
+  step down. The outer lines bring the 100 MHz step up to code 646 against 660.
+  The step down still lands at 229, because the bracket code 320 lies only
+  19 codes below the table there and its count is too close to the table's to
+  give a slope. An integral step of Gp / 8 while saturated overshot, and the
+  loop swung early by more than 1.1 periods into the dead zone, so the faster
+  step is limited to Gp / 16 and stops as soon as e turns.
+
+  The final logic registers the segment choices a cycle ahead of the
+  arithmetic, which moves every retune by two cycles and the noise with it,
+  and waits two cycles more when only the fraction changes (see Open). Its
+  figures (``modelrun.relock`` on each step, seed 1, model) are below, in us,
+  with the three DAC gains.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Step
+       - tt 1.0, 0.9, 1.1
+       - ss 1.0, 0.9, 1.1
+       - ff 1.0, 0.9, 1.1
+     * - 1 MHz up
+       - 1.63, 1.63, 1.64
+       - 1.65, 1.63, 1.63
+       - 1.62, 1.66, 6.51
+     * - 1 MHz down
+       - 1.67, 1.63, 1.62
+       - 1.64, 1.66, 1.66
+       - 1.67, 1.63, 1.64
+     * - 50 MHz up
+       - 2.40, 2.76, 3.03
+       - 3.42, 3.53, 3.10
+       - 2.75, 3.40, 2.63
+     * - 50 MHz down
+       - 2.47, 2.24, 3.39
+       - 3.36, 3.33, 3.91
+       - 3.67, 2.32, 5.31
+     * - 100 MHz up
+       - 3.72, none, 3.61
+       - 9.31, none, 3.08
+       - 4.37, none, 3.52
+     * - 100 MHz down
+       - 3.27, 3.36, 5.74
+       - no lock before the step
+       - 3.37, 3.26, none
+     * - relocked (of 18)
+       - 17
+       - 14
+       - 16
+     * - within 5 us
+       - 16
+       - 13
+       - 14
+
+  With the final logic the RTL benches pass (``tests/test_rtl.py``, 42
+  tests), the logic bench reports no failure, and with the planted sign fault
+  applied to a copy it reports 68. The full model run at tt
+  (``modelrun.py bench_tt.json``) keeps 4 cold locks, and its loop figures are
+  in the design note on loop figures that move with the start cycle. The
+  synthesis estimate gives 8.16 ns in the reference domain against 8.14 ns
+  before, on the loop's stage 4 multiplier, which the change does not touch,
+  and 4.35 ns in the divider domain as before.
+
+  In the attempts above, with the same logic but the segment choices taken in
+  the cycle they are used, the step of 100 MHz up at gain 0.9 relocked in
+  3.74 us and the step down at gain 1.1 in 3.57 us. These two steps are
+  marginal, and a shift of the step by two cycles decides them.
+
+Open
+  The relock row stays missed. At ss no band holds 1120.4 MHz within codes
+  320 to 700 (band 2 ends at 1114.5 MHz at code 700, band 1 starts at
+  1147.9 MHz at code 320), so the three steps of 100 MHz down cannot lock
+  before the step. The step of 100 MHz up at gain 0.9 loses lock at every
+  corner, and at ff so does the step of 100 MHz down at gain 1.1. The 100 MHz
+  steps up land beyond code 700, where the table has no point and the slope
+  falls by a third, and at ss that step takes 9.31 us at gain 1.0. The step of
+  100 MHz down at gain 1.1 takes 5.74 us at tt. At ff steps of 1 MHz and 50 MHz settle within
+  T / 16 in some runs only after 5 to 10 us (6.51 us for 1 MHz up at gain 1.1
+  above), because the locked phase wanders by 0.04 to 0.06 periods after the
+  step, as much as the 0.06 periods peak to peak before it.
+
+  The sequencer bench's check of the phase error after a 30 MHz step (below
+  Tc / 4) failed with the load on the cycle after the request, at 25.8 codes
+  against 10.9. A trace of that bench showed the divider loading the words and
+  the DAC stepping on the same cycles as in the model, and the error rising
+  two cycles' worth of the step later. Its step changes only the fraction,
+  which the MASH passes on two divided edges after the integer part, while the
+  model's steps of 50 and 100 MHz change the integer part. The load now waits
+  two cycles more when only the fraction changes. The sequencer bench then
+  leaves 2.43 codes after its step, and the model's relock figures above did
+  not change at tt. A step that changes both parts still leaves
+  2 |fraction change| periods of phase, because the load follows the integer
+  part alone.
