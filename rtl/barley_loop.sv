@@ -408,6 +408,15 @@ module barley_loop #(
     logic signed [15:0] gd_step;
     logic               trimmed;
 
+    // error against the lock and loss thresholds
+    logic [20:0] error_magnitude;
+    logic        error_small;
+    logic        error_large;
+
+    assign error_magnitude = error[21] ? 21'(-error) : 21'(error);
+    assign error_small     = error_magnitude < {5'd0, lock_threshold};
+    assign error_large     = error_magnitude > {5'd0, loss_threshold};
+
     barley_trim trim (
         .clk          (clk),
         .rst_n        (rst_n),
@@ -420,6 +429,7 @@ module barley_loop #(
         .phase_low    (start_accumulator),
         .phase_carry  (start_carry),
         .error        (error),
+        .error_large  (error_large),
         .dither_high  (dither_high_3),
         .tc_step_shift(tc_step_shift),
         .gd_step_shift(gd_step_shift),
@@ -445,16 +455,9 @@ module barley_loop #(
         end
 
     // lock detector, thresholds scaled by Tc
-    logic [20:0] error_magnitude;
-    logic        error_small;
-    logic        error_large;
     logic [5:0]  good_count;
     logic [3:0]  bad_count;
     logic        missed_last;
-
-    assign error_magnitude = error[21] ? 21'(-error) : 21'(error);
-    assign error_small     = error_magnitude < {5'd0, lock_threshold};
-    assign error_large     = error_magnitude > {5'd0, loss_threshold};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

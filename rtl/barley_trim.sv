@@ -12,6 +12,7 @@ module barley_trim (
     input  logic [11:0]        phase_low,
     input  logic               phase_carry,
     input  logic signed [21:0] error,
+    input  logic               error_large,
     input  logic               dither_high,
     input  logic [3:0]         tc_step_shift,
     input  logic [3:0]         gd_step_shift,
@@ -57,7 +58,12 @@ module barley_trim (
             trim_error <= error_limited;
             tc_product <= trim_error * $signed(phase_word[2]);
             tc_step    <= $signed({tc_product, 7'd0}) >>> tc_step_shift;
-            gd_term    <= dither_high ? 16'(error >>> gd_step_shift) : -16'(error >>> gd_step_shift);
+            // an error beyond the loss threshold is pull-in or a slip, and its steps walked Gd
+            // to -22 codes while a fractional closure pulled in, so the Gd trim skips it
+            if (error_large)
+                gd_term <= 16'sd0;
+            else
+                gd_term <= dither_high ? 16'(error >>> gd_step_shift) : -16'(error >>> gd_step_shift);
             gd_step    <= gd_term;
         end
 
