@@ -42,7 +42,8 @@ are those of ``signoff/pending``.
        stay within 20%.
      - Model rows loop_bandwidth and loop_peaking at every corner, and a logic bench case that checks the gains computed
        from the Tc and Kdco of all three corners
-     - waits for the model
+     - covered: loop_bandwidth and loop_peaking are met at tt, ss and ff with 1.87, 1.88 and 1.91 MHz and at most
+       0.92 dB (model bench on the block parameters it measures, single-corner runs of this tree, model), and the logic bench's gains case passes at every corner.
    * - 2
      - At ss and 1.2 GHz (28 ps step), with fractions of 0.0004, 0.5004 or 0.9995 and 0.5 to 0.8 LSB of INL, the part
        of the interval below one period is frac(-n x) for any modulus sequence. Modulus dither moved the spur by
@@ -53,7 +54,10 @@ are those of ``signoff/pending``.
        8 random steps over about 2 codes, with its gain learned by LMS, whitens the quantisation.
      - Model spur sweep with the extracted INL, including fractions within 2^-12 of 0, 1/2 and 1, with and without
        the table and the dither
-     - waits for the model, the INL table and the layout
+     - open (barley:spec:spur, layout). With the INL table's density taken from laps 0 to 11 alone and 4096 cycles a
+       side, the worst spur is -47.5 dBc at tt and -48.0 dBc at ff (-37.8 and -42.1 dBc with the table off). At ss two
+       fractions lie in the band gap of row 5 and give no figure (model bench on the block parameters it measures, single-corner runs of this tree, model). The extracted line's nonlinearity waits for the
+       layout.
    * - 3
      - Tc measured in closed loop by alternating the modulus at f_ref/2 is 6 to 7% off, because the proportional path
        answers within the cycle. Taken at integer N and used at fractional N it is 9% off at N = 11.99 and 16.5% at
@@ -64,7 +68,9 @@ are those of ``signoff/pending``.
        successive codes. A background LMS trim on the correlation of e with q then follows every fraction change.
      - A logic bench case that holds Tc within 0.5% for the parameters of all three corners, a model assertion on the
        Tc error, and the relock row
-     - waits for the calibrations, the LMS trims and the model
+     - open (barley:spec:relock). The open-loop Tc measurement and the background trim are in the RTL, the logic
+       bench holds Tc within 0.5% at every corner, and the model asserts on the Tc error after calibration. Relock is
+       met at tt and missed at ss and ff (row 8).
    * - 4
      - In lock at 1.2 GHz and ff, the reference edge that captures conversion n also starts conversion n+1, whose
        comparators and counters can switch within the clock-tree delay of the capture flops. A mixed code is wrong by
@@ -76,7 +82,9 @@ are those of ``signoff/pending``.
        and the model asserts on a capture inside a bank's write window.
      - Transistor loop run, which compares the captured code with the interval measured on the waveforms every cycle,
        and the model assertion
-     - waits for the model (the transistor run's code check passes at tt)
+     - open (tdc-revision, flow). tdc_ctrl holds the two banks, the model asserts on a capture inside a bank's write
+       window (``hold_window``), and the transistor run's code check is met at tt, ss and ff (loop bench, schematic).
+       The flow's constraint on the capture waits for the flow.
    * - 5
      - Loaded inverters run at 1.32 to 1.36 times their tt speed at ff and 0.70 to 0.75 at ss, and the MIM moves by up
        to 18% with the capacitor corner. A 4-bit bank then bottoms at 609 to 667 MHz at ff, and its top pair overlaps
@@ -97,7 +105,8 @@ are those of ``signoff/pending``.
        are clamped to the DAC and the slope is divided by the difference actually applied.
      - Logic bench cases at band edges and overlaps from the tuning tables of all three corners, and the case where
        calibration can't succeed (logic_cal_fail)
-     - waits for the band search and the logic bench
+     - covered by the logic bench's band cases and logic_cal_fail. Both bracketing bands are counted, and
+       calibration fails with its flag when no predicted code lies within the accepted codes 320 to 700 of row 15.
    * - 7
      - At tt and N = 11.99, closing first at N = 11 asks for 1100 MHz, 60 MHz below code 0 of the chosen band. The DAC
        rails, the codes wrap every second cycle, and each loss of lock repeats the same sequence.
@@ -116,7 +125,11 @@ are those of ``signoff/pending``.
        register moved along a four-point tuning table one filter latency ahead, and loss of lock is held off for
        100 cycles after a fraction write.
      - Model relock row with steps of 1, 50 and 100 MHz up and down inside a band at every corner
-     - waits for the model and the calibrations
+     - open (barley:spec:relock). The integrator is loaded on the cycle the new integer part takes effect, or two
+       cycles later for a fraction alone, along the four-point table, with Gp scaled by the table's slope ratio and a
+       faster integral path for 200 cycles. Every step relocks within 3.99 µs at tt. At ss the three 100 MHz steps
+       down start in the band gap of row 5, and at ff the 100 MHz step up with the DAC gain at 0.9 lands beyond code
+       700 and never relocks (model bench on the block parameters it measures, single-corner runs of this tree, model).
    * - 9
      - Placing 25 transitions to 0.1 LSB by bisecting conversions takes about 140 runs (6 CPU-minutes) a sample.
        Twenty samples, rerun by two faults, add up to about 660 CPU-minutes, 83 minutes on 8 cores.
@@ -181,10 +194,11 @@ are those of ``signoff/pending``.
      - Three cycles from capture to DAC, one product P = Gp sat(e) with Gi = Gp/64 taken as P shifted right by 6, and
        Gp = 0.55 × 2π × 2 MHz / (Tc × Kdco) as set in row 27.
      - Model rows loop_bandwidth and loop_peaking at every corner, and a logic bench case on the gains of three corners
-     - open (barley:spec:loop_bandwidth). The RTL has the single product, four cycles from
-       capture to DAC, a factor of 0.52 and Gi = Gp/128 (Logic timing, Filter gains). The logic bench's gains case
-       passes 21 of 21 at each corner (model). The model bench in the CI run of this tree gives 1.43, 2.34 and 2.57 MHz at
-       tt, ss and ff, with peaking of 1.01 dB or less (model).
+     - covered by loop_bandwidth and loop_peaking. The RTL has the single product, four cycles from capture to DAC, a
+       factor of 0.52 and Gi = Gp/128 (Logic timing, Filter gains). The logic bench's gains case passes 21 of 21 at
+       each corner (model). The model's DCO follows a spline through the measured table, and the bandwidth is 1.87,
+       1.88 and 1.91 MHz at tt, ss and ff (model bench on the block parameters it measures, single-corner runs of this tree, model). The earlier misses came from straight lines between the table codes
+       (design note on the bandwidth spread from the straight-line tuning table).
    * - 13
      - Synthesised onto sky130_fd_sc_hd and timed at ss_100C_1v60, capture to DAC takes 18.8 ns at tt and 38.8 ns slow,
        start phase to Tc × (2 + q) 8.5 and 16.8 ns, and the divider domain's phase adder about 14 ns slow against 5 ns.
@@ -194,7 +208,7 @@ are those of ``signoff/pending``.
      - A synthesis estimate as a make target (every path within 8 ns, 4 ns in the divider domain), then the flow's slack
        rows
      - open (flow, barley:spec:flow_setup_slow). The five-register pipeline is in the RTL. ``make estimate`` at
-       ss_100C_1v60 gives a worst path of 8.14 ns in the reference domain and 4.35 ns in the divider domain, against 8
+       ss_100C_1v60 gives a worst path of 8.71 ns in the reference domain and 4.35 ns in the divider domain, against 8
        and 4 ns (Logic timing, Synthesis estimate).
    * - 14
      - A fraction step before the feed-forward exists lets the divided edge cross the reference edge. start_phase is then
@@ -203,9 +217,8 @@ are those of ``signoff/pending``.
      - Cancellation and the integral path act only after frequency lock.
      - Model cold starts and relock cases, with an assertion on the settling time of the phase word
      - open (barley:spec:relock). Cancellation and the integral path wait for frequency lock in the RTL, and the model's
-       four cold starts lock and hold at tt, ss and ff (model bench, CI run of this tree). The relock
-       row has no value, because 9 or 10 of 18 steps do not relock. The model has no assertion on the settling time of
-       the phase word.
+       four cold starts lock and hold at tt, ss and ff (model bench on the block parameters it measures, single-corner runs of this tree, model). The relock row is met at tt and missed at ss and ff
+       (row 8). The model has no assertion on the settling time of the phase word.
    * - 15
      - At tt, band 3 and code 337 run at 930 MHz at 1.71 V and -40 °C and at 1473 MHz at 1.89 V and 125 °C (58%). The
        osc bench's pair of opposite extremes cancels the two effects and shows 20%. The bias current rises 56% over
@@ -327,9 +340,9 @@ are those of ``signoff/pending``.
      - loop_bandwidth
      - A factor of 0.55, which gives 1.6 to 2.4 MHz and at most 1.7 dB with each estimate 7% off either way.
      - The model's bandwidth and peaking at every corner, and a logic bench case with the estimates 7% off
-     - open (barley:spec:loop_bandwidth). The logic takes a factor of 0.52 for its four cycles
+     - covered by loop_bandwidth. The logic takes a factor of 0.52 for its four cycles
        from capture to DAC. The logic bench's gains case with Tc and Kdco each 0.93, 1.00 and 1.07 times their value
-       passes at every corner (model). The model's bandwidth misses at tt and ff (see row 12).
+       passes at every corner (model). The model's bandwidth is met at every corner (row 12).
    * - 28
      - At 1.2 GHz, N moves 14% inside one band after the temperature has moved since calibration. A table slope 10% off
        leaves 1.4% of frequency error, the phase error peaks near 2 T and stays above Tc/4 for 16 cycles after the
@@ -337,8 +350,9 @@ are those of ``signoff/pending``.
      - relock
      - The move is scaled from the present code, c_new = (c_old + c0) × N_new / N_old - c0.
      - Model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
-     - open (barley:spec:relock). The sequencer's retune scales the code with c0 as planned. The model's relock row has
-       no value, because 9 or 10 of 18 steps do not relock (model bench, CI run of this tree).
+     - open (barley:spec:relock). The retune scales the code with c0 along the four-point table, so drift since
+       calibration does not enter it. With the DAC gain scaled by 0.9 and 1.1 every step relocks at tt, and at ff the
+       100 MHz step up at 0.9 does not (row 8, model bench on the block parameters it measures, single-corner runs of this tree, model).
    * - 29
      - A fastest band that reaches 1320 MHz at code 1023 gives 1181 MHz at code 700 with a linear 1.5:1 DAC. 1200 MHz
        then needs code 744, and calibration fails at the slow corner, where the jitter row is measured.

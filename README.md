@@ -95,18 +95,19 @@ its cause.
 | calibration failure flagged | 1 | 1 | | | same |
 | outputs unknown after reset | 0 | 0 | | | Icarus reset test |
 
-The jitter at tt splits into DCO 9.14, DAC 3.69, DAC code step 3.19 and TDC
-1.09 ps, and at ff into DCO 14.26, DAC code step 4.15, DAC 3.02 and TDC
-1.02 ps; the DCO share holds a deterministic tone near 2 MHz (9.1 ps at tt,
-9.4 ps at ff with no random source), which the design note on the jitter
-tone follows. Relock has no figure at any corner, because 9 to 10 of the 18
-fraction steps (50 and 100 MHz, and the DAC gain scaled by 0.9 and 1.1) lose
-lock. At ss the settling run's error sits near -2.2 codes, about its Tc/16
-threshold of 2.3 codes, for 30 cycles, so its settling time and the model
-comparison miss there (design note on the model against the settling run).
-The flow rows, the logic power and the total power goal wait for the
-OpenROAD flow. Both planted faults (the logic's sign slip and the halved DAC
-unit) were caught in the same run.
+The jitter at tt splits into DCO 8.73, DAC 3.56, TDC 1.16 and DAC code step
+0.75 ps, and at ff into DCO 9.76, DAC 2.96, DAC code step 1.07 and TDC
+0.88 ps. Its deterministic part (2.0 ps at tt, 2.5 ps at ss) lies in tones at
+harmonics of the fractional offset. Those from the DAC word are removed by
+the word's remainder, and those from the INL table remain (design note on
+the jitter row and tones at harmonics of the fractional offset). At ss the calibrated bands
+leave a 28 MHz gap between bands 1 and 2 over codes 320 to 700, so the
+fractions of the spur sweep and the relock cases that start in it
+end with the calibration-fail flag, as specified, and give no figure (design
+note on spur cases at ss that never lock). At ff the 100 MHz step up with the DAC gain
+scaled by 0.9 lands beyond code 700 and never relocks (design note on relock
+after large fraction steps). The flow rows, the logic power and the total
+power goal wait for the OpenROAD flow.
 
 ## Closed loop
 
@@ -120,7 +121,7 @@ period.
 
 | Run | Blocks on transistors | Stand-ins | Length |
 |---|---|---|---|
-| settling | bias, `ref_buf`, `out_buf` | DCO, divider and TDC, fitted to their benches at the corner | until 20 conversions in a row lie within Tc/16, at most 80 |
+| settling | bias, `ref_buf`, `out_buf` | DCO, divider and TDC, fitted to their benches at the corner; the DCO's table also holds the transistor prerun's frequency at its code | until 20 conversions in a row lie within Tc/16, at most 80 |
 | transistor | every analog block | none | 10 reference cycles, starting in lock |
 
 The settling run judges lock, the phase error in lock and the divider count.
