@@ -352,7 +352,10 @@ cycle after the request, so that the DAC steps on the reference edge just
 before that fourth divided edge. When only the fraction changes, the load
 waits two cycles more. Loss of lock is held off for 100 cycles, and for 200 cycles the
 integral path takes ``GP / 64``, or ``GP / 16`` while the error is saturated and
-still growing, whatever ``CONTROL`` bit 7.
+still growing, whatever ``CONTROL`` bit 7. In those 200 cycles, the first time a
+saturated error stops growing the integrator takes the DAC word, and it holds
+while the error stays saturated. A conversion whose error is not growing then
+does not count toward loss of lock.
 
 The words reach the divider domain as held words with a toggle request, which
 the divider domain synchronises in two flip-flops before it loads them on its

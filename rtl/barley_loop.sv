@@ -280,6 +280,7 @@ module barley_loop #(
     logic               done_4;
     logic               cancel_4;
     logic               saturated_4;
+    logic               limited_4;
     logic signed [13:0] error_previous;
     logic               error_growing;
 
@@ -299,6 +300,7 @@ module barley_loop #(
             done_4       <= 1'b0;
             cancel_4     <= 1'b0;
             saturated_4  <= 1'b0;
+            limited_4    <= 1'b0;
         end else begin
             product_high <= $signed({1'b0, gp_copy}) * $signed(error_saturated[10:6]);
             product_low  <= gp_copy * error_saturated[5:0];
@@ -306,6 +308,7 @@ module barley_loop #(
             done_4       <= done_3;
             cancel_4     <= cancel_3;
             saturated_4  <= error_growing && (error[21] ? error < -22'sd16383 : error > 22'sd16383);
+            limited_4    <= error[21] ? error < -22'sd16383 : error > 22'sd16383;
         end
 
     // stage 5: integrate and clamp, integral with 16 fractional bits
@@ -339,6 +342,9 @@ module barley_loop #(
     // its overshoot to the pipeline latency.
     logic [7:0] boost_timer;
     logic       boost;
+    logic       snapped;
+    logic       snap;
+    logic       hold;
 
     assign boost = boost_timer != 8'd0;
 
@@ -349,6 +355,21 @@ module barley_loop #(
             boost_timer <= 8'(BOOST_CYCLES);
         else if (boost)
             boost_timer <= boost_timer - 8'd1;
+
+    // When the saturated error first turns during the boost, the DCO is at the new frequency, so
+    // the integral takes the DAC word once and then holds until e leaves saturation. The
+    // proportional path alone then pulls the phase in, without the windup that overshoots it.
+    // The registered word is taken rather than the sum, which keeps the snap off stage 5's adder.
+    assign snap = measured && cancel_4 && boost && limited_4 && !saturated_4 && !snapped;
+    assign hold = boost && limited_4 && snapped;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            snapped <= 1'b0;
+        else if (integral_load || !boost)
+            snapped <= 1'b0;
+        else if (snap)
+            snapped <= 1'b1;
 
     assign integral_sum = boost && saturated_4
                                         ? integral + 28'(product_high <<< 2) + $signed({9'd0, product_low[22:4]})
@@ -386,6 +407,10 @@ module barley_loop #(
             // no integration further into a rail, judged on the previous sum
             if (integral_load)
                 integral <= $signed({2'd0, integral_load_value, 12'd0});
+            else if (snap)
+                integral <= $signed({2'd0, dac, 16'd0});
+            else if (hold)
+                integral <= integral;
             else if (measured && cancel_4 && !(rail_high && rising) && !(rail_low && !rising))
                 integral <= integral_next;
 
@@ -494,7 +519,8 @@ module barley_loop #(
                 else
                     lock <= 1'b1;
 
-                if (!error_large || holdoff)
+                // a pull-in that is still closing during the boost does not count as a loss
+                if (!error_large || holdoff || boost && !error_growing)
                     bad_count <= 4'd0;
                 else if (bad_count != 4'd15)
                     bad_count <= bad_count + 4'd1;
