@@ -14,7 +14,7 @@ Cause
   Tc with no background trim.
 
 Fix
-  The logic's lock detector now compares |e| with Tc/16 (3.9 codes at ff).
+  The logic's lock detector now compares ``|e|`` with Tc/16 (3.9 codes at ff).
   The settling run no longer waits for the detector's own 64 cycles, which
   the model shows. It stops once 20 conversions in a row are within Tc/16 in
   the logic's arithmetic, and ``lock_held`` is 1 when the waveforms show no

@@ -1,5 +1,5 @@
 Cold starts that slip on the proportional closure
-================================================
+=================================================
 
 Seen
   On the model bench's tt parameter file (schematic), cold starts at some

@@ -1,5 +1,5 @@
 Jitter row held up by tones at harmonics of the fractional offset
-================================================================
+=================================================================
 
 Seen
   The model bench at tt (schematic parameter file, model) gave

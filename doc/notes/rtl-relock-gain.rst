@@ -175,9 +175,9 @@ Open
   model's steps of 50 and 100 MHz change the integer part. The load now waits
   two cycles more when only the fraction changes. The sequencer bench then
   leaves 2.43 codes after its step, and the model's relock figures above did
-  not change at tt. A step that changes both parts still leaves
-  2 |fraction change| periods of phase, because the load follows the integer
-  part alone.
+  not change at tt. A step that changes both parts still leaves a
+  phase of twice the fraction change in periods, because the load follows the
+  integer part alone.
 
 Windup after the 100 MHz step up
 --------------------------------
