@@ -70,7 +70,7 @@ are those of ``signoff/pending``.
        Tc error, and the relock row
      - open (barley:spec:relock). The open-loop Tc measurement and the background trim are in the RTL, the logic
        bench holds Tc within 0.5% at every corner, and the model asserts on the Tc error after calibration. Relock is
-       met at tt and missed at ss and ff (row 8).
+       met at tt and ff and missed at ss (row 8).
    * - 4
      - In lock at 1.2 GHz and ff, the reference edge that captures conversion n also starts conversion n+1, whose
        comparators and counters can switch within the clock-tree delay of the capture flops. A mixed code is wrong by
@@ -127,9 +127,10 @@ are those of ``signoff/pending``.
      - Model relock row with steps of 1, 50 and 100 MHz up and down inside a band at every corner
      - open (barley:spec:relock). The integrator is loaded on the cycle the new integer part takes effect, or two
        cycles later for a fraction alone, along the four-point table, with Gp scaled by the table's slope ratio and a
-       faster integral path for 200 cycles. Every step relocks within 3.99 µs at tt. At ss the three 100 MHz steps
-       down start in the band gap of row 5, and at ff the 100 MHz step up with the DAC gain at 0.9 lands beyond code
-       700 and never relocks (model bench on the block parameters it measures, single-corner runs of this tree, model).
+       faster integral path for 200 cycles. The first time a saturated error stops growing in those cycles, the
+       integrator takes the DAC word and holds while the error stays saturated, and a closing error does not count
+       toward loss of lock; the 100-cycle hold-off is unchanged. Every step relocks within 4.02 µs at tt and 4.77 µs
+       at ff. At ss the three 100 MHz steps down start in the band gap of row 5 (model bench on the block parameters it measures, single-corner runs of this tree, model).
    * - 9
      - Placing 25 transitions to 0.1 LSB by bisecting conversions takes about 140 runs (6 CPU-minutes) a sample.
        Twenty samples, rerun by two faults, add up to about 660 CPU-minutes, 83 minutes on 8 cores.
@@ -208,7 +209,7 @@ are those of ``signoff/pending``.
      - A synthesis estimate as a make target (every path within 8 ns, 4 ns in the divider domain), then the flow's slack
        rows
      - open (flow, barley:spec:flow_setup_slow). The five-register pipeline is in the RTL. ``make estimate`` at
-       ss_100C_1v60 gives a worst path of 8.71 ns in the reference domain and 4.35 ns in the divider domain, against 8
+       ss_100C_1v60 gives a worst path of 8.39 ns in the reference domain and 4.35 ns in the divider domain, against 8
        and 4 ns (Logic timing, Synthesis estimate).
    * - 14
      - A fraction step before the feed-forward exists lets the divided edge cross the reference edge. start_phase is then
@@ -217,7 +218,7 @@ are those of ``signoff/pending``.
      - Cancellation and the integral path act only after frequency lock.
      - Model cold starts and relock cases, with an assertion on the settling time of the phase word
      - open (barley:spec:relock). Cancellation and the integral path wait for frequency lock in the RTL, and the model's
-       four cold starts lock and hold at tt, ss and ff (model bench on the block parameters it measures, single-corner runs of this tree, model). The relock row is met at tt and missed at ss and ff
+       four cold starts lock and hold at tt, ss and ff (model bench on the block parameters it measures, single-corner runs of this tree, model). The relock row is met at tt and ff and missed at ss
        (row 8). The model has no assertion on the settling time of the phase word.
    * - 15
      - At tt, band 3 and code 337 run at 930 MHz at 1.71 V and -40 °C and at 1473 MHz at 1.89 V and 125 °C (58%). The
@@ -351,8 +352,7 @@ are those of ``signoff/pending``.
      - The move is scaled from the present code, c_new = (c_old + c0) × N_new / N_old - c0.
      - Model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
      - open (barley:spec:relock). The retune scales the code with c0 along the four-point table, so drift since
-       calibration does not enter it. With the DAC gain scaled by 0.9 and 1.1 every step relocks at tt, and at ff the
-       100 MHz step up at 0.9 does not (row 8, model bench on the block parameters it measures, single-corner runs of this tree, model).
+       calibration does not enter it. With the DAC gain scaled by 0.9 and 1.1 every step relocks at tt and ff (row 8, model bench on the block parameters it measures, single-corner runs of this tree, model).
    * - 29
      - A fastest band that reaches 1320 MHz at code 1023 gives 1181 MHz at code 700 with a linear 1.5:1 DAC. 1200 MHz
        then needs code 744, and calibration fails at the slow corner, where the jitter row is measured.

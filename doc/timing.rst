@@ -199,24 +199,23 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 8.71 ns (limit 8 ns, missed)
+     - 8.39 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 2.88 ns
+     - 2.72 ns
      - 1.36 ns
 
-The synthesised logic holds 29613 cells, 3078 of them flip-flops, and
-226833 um2 of cell area. In this run the reference domain misses at five
-endpoints of the loop's pipeline (worst -0.71 ns), on the path from the
-captured fine code through the decode and the INL table's 24-way select, and
-the divider domain at five endpoints of the MASH (worst -0.35 ns). The
-retune's segment choices are registered a cycle ahead of the serial
-arithmetic, because taken in the cycle of use they put 10.5 ns on the path
-into its start. The loop's worst path moves between its stages from one
-synthesis to the next. Each change of this revision was estimated alone at
-8.11 to 8.16 ns, the tree with all but the Gd trim's threshold at 8.43 ns,
-and the whole revision at 8.71 ns, although that change touches neither the
-decode nor the table. The endpoint table below was
+The synthesised logic holds 29671 cells, 3080 of them flip-flops, and
+227717 um2 of cell area. In this run the reference domain misses at five
+endpoints of the loop's pipeline (worst -0.39 ns) and the divider domain at
+five endpoints of the MASH (worst -0.35 ns). The retune's segment choices are
+registered a cycle ahead of the serial arithmetic, because taken in the cycle
+of use they put 10.5 ns on the path into its start. The loop's worst path
+moves between its stages from one synthesis to the next. Each change of this
+revision was estimated alone at 8.11 to 8.16 ns, and the whole revision
+before its last change (the integral snap after a saturated pull-in) at
+8.71 ns, with its worst path from the captured fine code through the decode
+and the INL table's 24-way select, which none of the changes touched. The endpoint table below was
 taken on the revision before the Tc trim, the two-sided TDC calibration and
 the code refinement, and it has not been redone. At ss_100C_1v60, 47
 endpoints missed then:

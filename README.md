@@ -104,9 +104,7 @@ the jitter row and tones at harmonics of the fractional offset). At ss the calib
 leave a 28 MHz gap between bands 1 and 2 over codes 320 to 700, so the
 fractions of the spur sweep and the relock cases that start in it
 end with the calibration-fail flag, as specified, and give no figure (design
-note on spur cases at ss that never lock). At ff the 100 MHz step up with the DAC gain
-scaled by 0.9 lands beyond code 700 and never relocks (design note on relock
-after large fraction steps). The flow rows, the logic power and the total
+note on spur cases at ss that never lock). The flow rows, the logic power and the total
 power goal wait for the OpenROAD flow.
 
 ## Closed loop
