@@ -43,7 +43,7 @@ are those of ``signoff/pending``.
      - Model rows loop_bandwidth and loop_peaking at every corner, and a logic bench case that checks the gains computed
        from the Tc and Kdco of all three corners
      - covered: loop_bandwidth and loop_peaking are met at tt, ss and ff with 1.87, 1.88 and 1.91 MHz and at most
-       0.92 dB (model bench on the block parameters it measures, single-corner runs of this tree, model), and the logic bench's gains case passes at every corner.
+       0.92 dB (model bench, CI run of this tree, model), and the logic bench's gains case passes at every corner.
    * - 2
      - At ss and 1.2 GHz (28 ps step), with fractions of 0.0004, 0.5004 or 0.9995 and 0.5 to 0.8 LSB of INL, the part
        of the interval below one period is frac(-n x) for any modulus sequence. Modulus dither moved the spur by
@@ -56,7 +56,7 @@ are those of ``signoff/pending``.
        the table and the dither
      - open (barley:spec:spur, layout). With the INL table's density taken from laps 0 to 11 alone and 4096 cycles a
        side, the worst spur is -47.5 dBc at tt and -48.0 dBc at ff (-37.8 and -42.1 dBc with the table off). At ss two
-       fractions lie in the band gap of row 5 and give no figure (model bench on the block parameters it measures, single-corner runs of this tree, model). The extracted line's nonlinearity waits for the
+       fractions lie in the band gap of row 5 and give no figure (model bench, CI run of this tree, model). The extracted line's nonlinearity waits for the
        layout.
    * - 3
      - Tc measured in closed loop by alternating the modulus at f_ref/2 is 6 to 7% off, because the proportional path
@@ -130,7 +130,7 @@ are those of ``signoff/pending``.
        faster integral path for 200 cycles. The first time a saturated error stops growing in those cycles, the
        integrator takes the DAC word and holds while the error stays saturated, and a closing error does not count
        toward loss of lock; the 100-cycle hold-off is unchanged. Every step relocks within 4.02 µs at tt and 4.77 µs
-       at ff. At ss the three 100 MHz steps down start in the band gap of row 5 (model bench on the block parameters it measures, single-corner runs of this tree, model).
+       at ff. At ss the three 100 MHz steps down start in the band gap of row 5 (model bench, CI run of this tree, model).
    * - 9
      - Placing 25 transitions to 0.1 LSB by bisecting conversions takes about 140 runs (6 CPU-minutes) a sample.
        Twenty samples, rerun by two faults, add up to about 660 CPU-minutes, 83 minutes on 8 cores.
@@ -139,7 +139,7 @@ are those of ``signoff/pending``.
        and confirmed by one conversion at each code's centre and one wrap, within 2 CPU-minutes a sample. Faults are
        aimed at short benches.
      - Measured CPU time of each bench and the CI wall time, given in the README
-     - open (tdc-bench-cpu). The tdc bench takes 4 to 5 CPU-minutes a sample with its crossing and confirming
+     - open (tdc-bench-cpu). The tdc bench takes 3.5 to 4.2 CPU-minutes a sample with its crossing and confirming
        conversions in one transient (note on the tdc bench's CPU time).
    * - 10
      - About 600 flip-flops at 100 MHz on sky130_fd_sc_hd draw 2.8 mW of clock power alone (0.046 pJ each a cycle).
@@ -198,7 +198,7 @@ are those of ``signoff/pending``.
      - covered by loop_bandwidth and loop_peaking. The RTL has the single product, four cycles from capture to DAC, a
        factor of 0.52 and Gi = Gp/128 (Logic timing, Filter gains). The logic bench's gains case passes 21 of 21 at
        each corner (model). The model's DCO follows a spline through the measured table, and the bandwidth is 1.87,
-       1.88 and 1.91 MHz at tt, ss and ff (model bench on the block parameters it measures, single-corner runs of this tree, model). The earlier misses came from straight lines between the table codes
+       1.88 and 1.91 MHz at tt, ss and ff (model bench, CI run of this tree, model). The earlier misses came from straight lines between the table codes
        (design note on the bandwidth spread from the straight-line tuning table).
    * - 13
      - Synthesised onto sky130_fd_sc_hd and timed at ss_100C_1v60, capture to DAC takes 18.8 ns at tt and 38.8 ns slow,
@@ -218,7 +218,7 @@ are those of ``signoff/pending``.
      - Cancellation and the integral path act only after frequency lock.
      - Model cold starts and relock cases, with an assertion on the settling time of the phase word
      - open (barley:spec:relock). Cancellation and the integral path wait for frequency lock in the RTL, and the model's
-       four cold starts lock and hold at tt, ss and ff (model bench on the block parameters it measures, single-corner runs of this tree, model). The relock row is met at tt and ff and missed at ss
+       four cold starts lock and hold at tt, ss and ff (model bench, CI run of this tree, model). The relock row is met at tt and ff and missed at ss
        (row 8). The model has no assertion on the settling time of the phase word.
    * - 15
      - At tt, band 3 and code 337 run at 930 MHz at 1.71 V and -40 °C and at 1473 MHz at 1.89 V and 125 °C (58%). The
@@ -332,9 +332,9 @@ are those of ``signoff/pending``.
      - No later part could land
      - The budget table of the plan, 200 CPU-minutes in all.
      - Each bench's CPU time and the CI wall time in the README
-     - open (ci-budget, tdc-converter-in-ci, osc-bench-cpu, model-bench-cpu, loop-bench-cpu, tdc-bench-cpu). In single
-       runs of this tree the loop bench takes 39 to 68 CPU-minutes a corner, the model bench 37 to 47, the osc bench 17
-       to 22 and the tdc bench 4 to 5 a run (README, CPU).
+     - open (ci-budget, tdc-converter-in-ci, osc-bench-cpu, model-bench-cpu, loop-bench-cpu, tdc-bench-cpu). In the CI
+       run of this tree the loop bench took 27 to 38 CPU-minutes a corner, the model bench 25 to 29, the osc bench 21
+       to 26 and the tdc bench 3.5 to 4.2 a run, about 385 CPU-minutes in all (README, CPU).
    * - 27
      - With three cycles of latency and a factor of 0.565, Tc and Kdco both read 7% low raise the gain by 15.6% and the
        bandwidth to 2.5 to 2.6 MHz.
@@ -352,7 +352,7 @@ are those of ``signoff/pending``.
      - The move is scaled from the present code, c_new = (c_old + c0) × N_new / N_old - c0.
      - Model relock cases with the DAC scaled by 0.9 and 1.1 after calibration
      - open (barley:spec:relock). The retune scales the code with c0 along the four-point table, so drift since
-       calibration does not enter it. With the DAC gain scaled by 0.9 and 1.1 every step relocks at tt and ff (row 8, model bench on the block parameters it measures, single-corner runs of this tree, model).
+       calibration does not enter it. With the DAC gain scaled by 0.9 and 1.1 every step relocks at tt and ff (row 8, model bench, CI run of this tree, model).
    * - 29
      - A fastest band that reaches 1320 MHz at code 1023 gives 1181 MHz at code 700 with a linear 1.5:1 DAC. 1200 MHz
        then needs code 744, and calibration fails at the slow corner, where the jitter row is measured.

@@ -44,10 +44,12 @@ pipeline).
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone,
 `signoff run signoff/barley.toml`) of a tree that differs from this one only
-in `signoff/pending`, this README and design notes. Each comes from the bench
-named in the last column, on the schematic netlists of every leaf cell. That
-run ended SIGNOFF FAIL on one row that was not yet listed (model_agreement at
-ss), which `signoff/pending` now carries. The loop
+in this README, `signoff/pending` and the design review's statuses, which
+then named single-corner runs with the same figures. Each comes from the bench named in the last
+column, on the schematic netlists of every leaf cell. That run ended
+SIGNOFF OPEN, with every miss on the pending list and both planted faults
+caught (the DAC unit by dac_loop_bandwidth, 5.18 to 5.66 MHz, and the
+logic's sign slip by logic_bench, 69 failed checks). The loop
 bench's settling run has stand-ins for the DCO, divider and TDC, fitted to
 those blocks on transistors at the corner, and its transistor run has every
 analog block on transistors. Model figures come from the real-number model
@@ -76,28 +78,28 @@ its cause.
 | the same, 20 mismatch samples | 0 | | up to 19 (missed) | | same |
 | divider count errors | 0 | 0 | 0 | 0 | div bench |
 | divider, highest input frequency counted (MHz) | at least 1500 | 2400 | 2000 | 2800 | div bench |
-| loop holds 20 conversions within Tc/16 | at least 1 | 1 (from conversion 25) | 1 (from 52) | 1 (from 25) | loop bench, settling run |
-| phase error over those 20 conversions (% of T) | at most 10 | 6.21 | 5.92 | 4.60 | same |
+| loop holds 20 conversions within Tc/16 | at least 1 | 1 (from conversion 19) | 1 (from 22) | 1 (from 24) | loop bench, settling run |
+| phase error over those 20 conversions (% of T) | at most 10 | 6.16 | 5.13 | 5.17 | same |
 | divider count error in the settling run | 0 | 0 | 0 | 0 | same |
 | transistor run: correction of the right sign | 1 | 1 | 1 | 1 | loop bench, transistor run |
 | transistor run: cycles counted less the modulus words | 0 | 0 | 0 | 0 | same |
 | transistor run: captured codes off the waveforms | 0 | 0 | 0 | 0 | same |
-| analog power at 1.2 GHz (mW) | at most 14 | 4.97 | | | same |
-| model against the settling run, settling time (%) | at most 20 | 13.7 | 74.8 (missed) | 3.2 | loop bench, model run on the settling run's presets and phase step |
-| bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.43 (missed) | 2.34 | 2.57 (missed) | model bench |
-| peaking (dB) | at most 2 | 0.98 | 0.98 | 1.01 | model bench |
-| jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 (9 stretch) | 11.96 | 11.99 | 13.89 (missed) | model bench |
-| worst fractional spur (dBc) | at most -35 | -25.9 (missed) | none (missed) | -34.9 (missed) | model bench |
-| relock after a fraction step (us) | at most 5 | none (missed) | none (missed) | none (missed) | model bench |
+| analog power at 1.2 GHz (mW) | at most 14 | 4.97 | 4.21 | 5.97 | same |
+| model against the settling run, settling time (%) | at most 20 | 7.2 | 12.3 | 3.9 | loop bench, model run on the settling run's presets and phase step |
+| bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.87 | 1.88 | 1.91 | model bench |
+| peaking (dB) | at most 2 | 0.91 | 0.92 | 0.88 | model bench |
+| jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 (9 stretch) | 9.73 | 10.13 | 10.46 | model bench |
+| worst fractional spur (dBc) | at most -35 | -47.5 | none (missed) | -48.0 | model bench |
+| relock after a fraction step (us) | at most 5 | 4.02 | none (missed) | 4.77 | model bench |
 | cold starts that lock from the reset values | 4 | 4 | 4 | 4 | model bench |
-| bandwidth with the DAC's own slope, N = 8.3 (MHz) | 1.5 to 2.5 | 1.69 | 1.86 | 1.80 | dacloop bench |
+| bandwidth with the DAC's own slope, N = 8.3 (MHz) | 1.5 to 2.5 | 1.96 | 1.93 | 2.01 | dacloop bench |
 | logic bench failures | 0 | 0 | | | logic bench (model and RTL) |
 | calibration failure flagged | 1 | 1 | | | same |
 | outputs unknown after reset | 0 | 0 | | | Icarus reset test |
 
 The jitter at tt splits into DCO 8.73, DAC 3.56, TDC 1.16 and DAC code step
 0.75 ps, and at ff into DCO 9.76, DAC 2.96, DAC code step 1.07 and TDC
-0.88 ps. Its deterministic part (2.0 ps at tt, 2.5 ps at ss) lies in tones at
+0.88 ps. It misses the 9 ps stretch target at every corner. Its deterministic part (2.0 ps at tt, 2.5 ps at ss) lies in tones at
 harmonics of the fractional offset. Those from the DAC word are removed by
 the word's remainder, and those from the INL table remain (design note on
 the jitter row and tones at harmonics of the fractional offset). At ss the calibrated bands
@@ -185,21 +187,22 @@ loss to the shared machine.
 
 | Bench | Runs in CI | CPU a run (min) | Parts |
 |---|---|---|---|
-| loop | 3 | 30 to 45 | block fits 4 to 6, settling run 4 to 5, transistor preruns and run 20 to 34 |
-| model | 3 | 26 to 29 | DCO table of 26 runs, impulse sensitivity and noise, TDC converter, model cases |
-| osc | 3 | 22 to 27 | band table walks about 17 to 22, four extremes and stress run about 5 |
-| tdc | 23 | 3.5 to 4.6 | crossing runs and 25 confirming conversions in one transient |
-| dac | 20 | 0.3 to 2.5 | one mismatch sample each |
-| div | 3 | about 4 | |
-| dacloop | 3, and 3 for the DAC fault | 0.8 to 1.8 | DC sweep of the DAC and one model case |
+| loop | 3 | 27 to 38 | block fits 4 to 6, settling run 3 to 4, transistor preruns and run 18 to 28 |
+| model | 3 | 25 to 29 | DCO table of 26 runs, impulse sensitivity and noise, TDC converter, model cases about 2 |
+| osc | 3 | 21 to 26 | band table walks, four extremes and stress run |
+| tdc | 23 | 3.5 to 4.2 | crossing runs and 25 confirming conversions in one transient |
+| dac | 20 | 0.3 to 2.7 | one mismatch sample each |
+| div | 3 | 3.1 to 3.6 | |
+| dacloop | 3, and 3 for the DAC fault | 1.0 to 2.0 | DC sweep of the DAC and one model case |
 | logic | 1, and 1 for the logic fault | about 3 | Verilator build and the model cases |
 
-That is about 415 CPU-minutes in all, more than twice the 200 that would let
-CI pass on a 2-core machine (pending row ci-budget). The whole `.ci/run`
-took 80 minutes on 8 cores. Most of the loop and tdc benches' time goes
-into the transistor TDC, which the TDC revision must make cheaper, and the
-TDC converter measurement (about 14 CPU-minutes a run) is kept out of the
-tdc bench for the same reason (TDC design note, section The bench in CI).
+The benches took about 372 CPU-minutes in that run, and with the fault
+reruns and the tests about 385, nearly twice the 200 that would let CI pass
+on a 2-core machine (pending row ci-budget). The whole `.ci/run` took 70
+minutes on 8 cores. Most of the loop and tdc benches' time goes into the
+transistor TDC, which the TDC revision must make cheaper, and the TDC
+converter measurement (about 14 CPU-minutes a run) is kept out of the tdc
+bench for the same reason (TDC design note, section The bench in CI).
 
 ## Layout
 
