@@ -328,18 +328,15 @@ module barley_loop #(
     // clamps test the top bits alone, which holds the integrator below 1024 codes
     assign measured     = closed && valid_4 && done_4;
 
-    // The DAC word carries the top six bits of the fraction that the previous word dropped,
-    // which shapes the code step's error to high offsets. A word rounded on its own sits on one
-    // code or toggles between two in a pattern locked to the fraction, a tone at a few MHz.
-    // Six bits are enough for that, and the full sixteen lengthen this stage's adder tree.
+    // the word carries the top six bits of the fraction the last word dropped, because a word
+    // rounded alone toggles in a pattern locked to the fraction, a tone of a few MHz; sixteen
+    // bits lengthen this adder tree
     assign shaped       = integral + (28'(product_high) <<< 6) + $signed({5'd0, product_low})
                         + $signed({12'd0, remainder, 10'd0});
     assign sum          = 12'(shaped >>> 16);
 
-    // For 200 cycles after a retune the integral path takes P / 64, and P / 16 while e is
-    // saturated and still growing, so that the residual of the feed-forward is pulled in
-    // before loss of lock is judged again. The faster step stops when e turns, which bounds
-    // its overshoot to the pipeline latency.
+    // for 200 cycles after a retune the integral takes P / 64, and P / 16 while e is saturated
+    // and growing, so the feed-forward's residual is pulled in before loss is judged again
     logic [7:0] boost_timer;
     logic       boost;
     logic       snapped;
@@ -356,10 +353,9 @@ module barley_loop #(
         else if (boost)
             boost_timer <= boost_timer - 8'd1;
 
-    // When the saturated error first turns during the boost, the DCO is at the new frequency, so
-    // the integral takes the DAC word once and then holds until e leaves saturation. The
-    // proportional path alone then pulls the phase in, without the windup that overshoots it.
-    // The registered word is taken rather than the sum, which keeps the snap off stage 5's adder.
+    // when a saturated e first turns in the boost the DCO is at the new frequency, so the
+    // integral takes the registered word once and holds while e stays saturated, to stop the
+    // windup that overshot
     assign snap = measured && cancel_4 && boost && limited_4 && !saturated_4 && !snapped;
     assign hold = boost && limited_4 && snapped;
 

@@ -1267,11 +1267,9 @@ module barley_sequencer #(
                             step      <= RETUNE_LOAD;
                         end
 
-                    // The divider loads the words on its third edge after the request and runs the
-                    // new integer part from its fourth, and the MASH passes a new fraction on two
-                    // edges later. Loaded on the cycle after the request, the integrator moves the
-                    // DAC on the reference edge just before that fourth edge, which suits a change
-                    // of the integer part, and a change of the fraction alone waits two cycles more.
+                    // the divider runs a new integer part from its fourth edge after the request
+                    // and the MASH a new fraction two edges later, so the load follows the request
+                    // by one cycle, or by three for a fraction alone
                     RETUNE_LOAD: if (timer == 16'd0) begin
                         integral_load       <= 1'b1;
                         integral_load_value <= 14'(retune_code);
