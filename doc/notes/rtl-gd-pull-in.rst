@@ -24,9 +24,11 @@ Fix
   trim no step (``barley_trim``). The lock detector's comparison moved ahead
   of the trim in ``barley_loop``, which feeds it. With the fix the cold start
   at N = 11.2 on the measured tt parameters locks at code 525 and the stored
-  file's start is unchanged. ``benches/modelrun.py`` on each corner's
-  measured parameters (``signoff sim signoff/barley.toml model --corner C``,
-  model):
+  file's start is unchanged. ``benches/modelrun.py`` on the parameters that
+  ``signoff sim signoff/barley.toml model --corner C`` measured at each corner
+  (schematic blocks, model), on the tree with this fix and before the
+  integral snap of the retune (design note on relock after large fraction
+  steps):
 
   .. list-table::
      :header-rows: 1
@@ -47,3 +49,6 @@ Fix
        - -48.0
        - 10.46
        - 1
+
+  In the whole CI run of the tree with the integral snap the figures were the
+  same, except relock failures of 0, 3 and 0 at tt, ss and ff.
