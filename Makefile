@@ -56,7 +56,7 @@ LOOP_LOG := $(LOOP_OUT)/spec/loop/tt/command.log
 
 loop: setup all
 	@rm -rf $(LOOP_OUT) $(LOOP_OUT).txt; mkdir -p $(dir $(LOOP_OUT))
-	@echo "loop bench at tt, about 27 CPU-minutes on one core; each step prints when it begins and ends"
+	@echo "loop bench at tt, about 30 CPU-minutes on one core; each step prints when it begins and ends"
 	@signoff sim signoff/barley.toml loop --corner tt --out $(LOOP_OUT) > $(LOOP_OUT).txt 2>&1 & \
 	sim=$$!; \
 	while [ ! -f $(LOOP_LOG) ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
