@@ -45,8 +45,9 @@ pipeline).
 The figures below come from one whole CI run (`.ci/run` on a clean clone,
 `signoff run signoff/barley.toml`) of a tree that differs from this one only
 in this README, `signoff/pending`, the design review's statuses, which
-then named single-corner runs with the same figures, and comments of
-`rtl/barley_loop.sv` and `rtl/barley_sequencer.sv`. Each comes from the bench named in the last
+then named single-corner runs with the same figures, comments of
+`rtl/barley_loop.sv` and `rtl/barley_sequencer.sv`, one design note and the
+message of `make loop`. Each comes from the bench named in the last
 column, on the schematic netlists of every leaf cell. That run ended
 SIGNOFF OPEN, with every miss on the pending list and both planted faults
 caught (the DAC unit by dac_loop_bandwidth, 5.18 to 5.66 MHz, and the
