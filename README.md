@@ -44,10 +44,9 @@ pipeline).
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone,
 `signoff run signoff/barley.toml`) of a tree that differs from this one only
-in this README, `signoff/pending`, the design review's statuses, which
-then named single-corner runs with the same figures, comments of
-`rtl/barley_loop.sv` and `rtl/barley_sequencer.sv`, one design note and the
-message of `make loop`. Each comes from the bench named in the last
+in this README's CPU section and the wording of some `signoff/pending` rows.
+The run before it, of the same design, gave the same figures. Each comes
+from the bench named in the last
 column, on the schematic netlists of every leaf cell. That run ended
 SIGNOFF OPEN, with every miss on the pending list and both planted faults
 caught (the DAC unit by dac_loop_bandwidth, 5.18 to 5.66 MHz, and the
@@ -160,7 +159,7 @@ begins and ends (block fits, transistor preruns, settling run, transistor
 run, model comparison), one line a conversion with its error in codes and in
 percent of T and its DAC word, and the summary of each run. It ends with the
 output of `signoff sim` and a summary of the loop rows met and missed, and
-fails unless all of them are met. It took 34 CPU-minutes at tt in the CI
+fails unless all of them are met. It took 16 CPU-minutes at tt in the CI
 run of this tree and 46 in a single run on a loaded machine.
 
 The tests, as CI runs them (`.ci/run` calls this target):
@@ -184,27 +183,28 @@ Every target installs the Python packages it needs.
 ## CPU
 
 CPU a run as the benches print it (`cpu_s`) in the CI run of this tree, which
-ran `signoff run` with 16 jobs on 8 cores, so a run's CPU time includes some
-loss to the shared machine.
+ran `signoff run` with 16 jobs on 8 cores. The same design took nearly twice
+as much CPU a run in the CI run before it, on a machine loaded with other
+simulations, so these figures move with the machine's load.
 
 | Bench | Runs in CI | CPU a run (min) | Parts |
 |---|---|---|---|
-| loop | 3 | 27 to 38 | block fits 4 to 6, settling run 3 to 4, transistor preruns and run 18 to 28 |
-| model | 3 | 25 to 29 | DCO table of 26 runs, impulse sensitivity and noise, TDC converter, model cases about 2 |
-| osc | 3 | 21 to 26 | band table walks, four extremes and stress run |
-| tdc | 23 | 3.5 to 4.2 | crossing runs and 25 confirming conversions in one transient |
-| dac | 20 | 0.3 to 2.7 | one mismatch sample each |
-| div | 3 | 3.1 to 3.6 | |
-| dacloop | 3, and 3 for the DAC fault | 1.0 to 2.0 | DC sweep of the DAC and one model case |
-| logic | 1, and 1 for the logic fault | about 3 | Verilator build and the model cases |
+| loop | 3 | 14 to 20 | block fits 2 to 3.3, transistor preruns 2.5 to 3.6, settling run 1.9 to 2.3, transistor run 7 to 10.7 |
+| model | 3 | 13 to 15 | DCO table of 26 runs, impulse sensitivity and noise, TDC converter, model cases about 1.6 |
+| osc | 3 | 10 to 13 | band table walks, four extremes and stress run |
+| tdc | 23 | 1.9 to 2.2 | crossing runs and 25 confirming conversions in one transient |
+| dac | 20 | 0.15 to 1.4 | one mismatch sample each |
+| div | 3 | 1.4 to 1.7 | |
+| dacloop | 3, and 3 for the DAC fault | 0.5 to 1.2 | DC sweep of the DAC and one model case |
+| logic | 1, and 1 for the logic fault | about 1.5 | Verilator build and the model cases |
 
-The benches took about 372 CPU-minutes in that run, and with the fault
-reruns and the tests about 385, nearly twice the 200 that would let CI pass
-on a 2-core machine (pending row ci-budget). The whole `.ci/run` took 70
-minutes on 8 cores. Most of the loop and tdc benches' time goes into the
-transistor TDC, which the TDC revision must make cheaper, and the TDC
-converter measurement (about 14 CPU-minutes a run) is kept out of the tdc
-bench for the same reason (TDC design note, section The bench in CI).
+The benches took about 195 CPU-minutes in that run, and with the fault
+reruns and the tests about 200, the most that lets CI pass on a 2-core
+machine (pending row ci-budget). The whole `.ci/run` took 40 minutes on 8
+cores. The osc, model and tdc benches still take more than their shares of
+that budget (8, 12 and 1 CPU-minutes a run), and the TDC converter
+measurement is kept out of the tdc bench until its edge brackets close at ss
+(TDC design note, section The bench in CI).
 
 ## Layout
 
