@@ -334,7 +334,7 @@ are those of ``signoff/pending``.
      - Each bench's CPU time and the CI wall time in the README
      - open (ci-budget, tdc-converter-in-ci, osc-bench-cpu, model-bench-cpu, tdc-bench-cpu). In the CI run of this
        tree the loop bench took 14 to 20 CPU-minutes a corner, the model bench 13 to 15, the osc bench 10 to 13 and
-       the tdc bench 1.9 to 2.2 a run, about 200 CPU-minutes in all with the tests and faults (README, CPU). The run
+       the tdc bench 1.9 to 2.2 a run, about 200 CPU-minutes in all with the tests and faults, estimated (README, CPU). The run
        before it, of the same design on a loaded machine, took about 385.
    * - 27
      - With three cycles of latency and a factor of 0.565, Tc and Kdco both read 7% low raise the gain by 15.6% and the

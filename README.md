@@ -44,7 +44,8 @@ pipeline).
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone,
 `signoff run signoff/barley.toml`) of a tree that differs from this one only
-in this README's CPU section and the wording of some `signoff/pending` rows.
+in this README's CPU section, the wording of some `signoff/pending` rows and
+the design review's row 26.
 The run before it, of the same design, gave the same figures. Each comes
 from the bench named in the last
 column, on the schematic netlists of every leaf cell. That run ended
@@ -196,15 +197,16 @@ simulations, so these figures move with the machine's load.
 | dac | 20 | 0.15 to 1.4 | one mismatch sample each |
 | div | 3 | 1.4 to 1.7 | |
 | dacloop | 3, and 3 for the DAC fault | 0.5 to 1.2 | DC sweep of the DAC and one model case |
-| logic | 1, and 1 for the logic fault | about 1.5 | Verilator build and the model cases |
+| logic | 1, and 1 for the logic fault | not printed | Verilator build and the model cases |
 
-The benches took about 195 CPU-minutes in that run, and with the fault
-reruns and the tests about 200, the most that lets CI pass on a 2-core
-machine (pending row ci-budget). The whole `.ci/run` took 40 minutes on 8
+The benches other than logic took about 195 CPU-minutes in that run. The
+logic bench, the fault reruns and the tests print no CPU time, and by their
+wall time they add a few CPU-minutes, so the whole is about 200, the most
+that lets CI pass on a 2-core machine (pending row ci-budget). The whole `.ci/run` took 40 minutes on 8
 cores. The osc, model and tdc benches still take more than their shares of
 that budget (8, 12 and 1 CPU-minutes a run), and the TDC converter
-measurement is kept out of the tdc bench until its edge brackets close at ss
-(TDC design note, section The bench in CI).
+measurement (about 14 CPU-minutes a run) is kept out of the tdc bench for its
+cost (TDC design note, section The bench in CI).
 
 ## Layout
 
