@@ -18,6 +18,14 @@ more against the requirements alone by a reviewer who had no part in it.
 The gain and latency figures of rows 12 and 27 were recomputed with a
 separate sampled-loop script. No requirement was eased.
 
+The calibrating loop, the model and the three corners were reviewed in a
+third round (rows 33 to 49) in the same way, from netlists, benches, notes,
+stored parameters and short model cases and design decks at one corner at a
+time. About 250 short design decks of other ring topologies with an ideal
+control current were run for the oscillator. The revised plan was read once
+more against the requirements alone (rows 45 to 49). No requirement was
+eased.
+
 A row is covered when its covering test or run exists in the project and
 passes. It is open when the part is built but the covering row is not met
 yet, and otherwise it waits for the part named. Keys in the status column
@@ -396,3 +404,140 @@ are those of ``signoff/pending``.
      - open (flow). The loop bench's stand-in takes the latency that the tdc bench measures at its corner. The model's
        cold starts at N = 6.02 and 6.99 lock and hold (``make model``, tt). The phase word's path is not yet
        constrained, because the flow is not built.
+   * - 33
+     - The lock rows (lock_tt, lock, lock_error, lock_count) were printed met from a settling run whose TDC was an ideal
+       ring of 12 XSPICE delays, with no DNL, no comparator offsets (0.33 to 0.87 of a step) and no metastability.
+     - The lock rows are not shown as the specification's two-run scheme asks
+     - The lock rows stand in ``signoff/pending`` until the settling run holds the TDC on transistors.
+     - The loop bench's settling run with the transistor TDC
+     - STATUS-33
+   * - 34
+     - DNL and missing codes took each position's crossing nearest its nominal time, so no comparator entered them. Over
+       the ss mismatch run they read 0.32 LSB and 0 codes while up to 19 of 26 confirming conversions disagreed, and the
+       converter's own 24 transitions gave 0.46 LSB at tt.
+     - tdc_dnl and tdc_missing judge the line, not the converter
+     - Step, DNL and missing codes from the converter, over the mismatch samples too.
+     - tdc_step, tdc_dnl and tdc_missing on the converter
+     - STATUS-34
+   * - 35
+     - The loop bench built the model's parameters from its own stand-ins (linear transitions, a straight five-point DCO
+       table, no noise) and compared the model with the settling run of those stand-ins. A Kdco or TDC step off by a
+       factor of 2 in the model bench's parameters left model_agreement unchanged.
+     - The specification's row on the model against transistors is not measured
+     - The model runs on the parameters that the model bench's own measurement gives at the corner, from the settling
+       run's start state and phase step, against the settling run with the transistor TDC, with the ten transistor
+       cycles beside it.
+     - model_agreement
+     - STATUS-35
+   * - 36
+     - The model's four assertions (capture inside the hold window, Tc error after calibration, DAC at a rail in lock,
+       missing stop) were counted but judged by no row, and a case counted even when one fired. 15 fired in the runs of
+       the model description, and a retune beyond the band fired 71 DAC-at-rail assertions unnoticed.
+     - The model's checks cannot fail
+     - A row that holds the count at zero over every model case and corner, and a case in which one fires gives no other
+       figure.
+     - That row
+     - waits for the model's assertion row (pending key model-assertions)
+   * - 37
+     - Locked at N = 9.72 (band 7, code 512), 10.95 is written and 9.73 fifty cycles later. The divider gets 9.73 while
+       the integrator is loaded for 10.95 (about 1078 MHz against 973 MHz), lock stays set for 220 cycles, a full
+       calibration follows and there is no lock 200 µs later.
+     - Relock, and a false lock flag
+     - The target is latched in the first retune state and the pending flag cleared there.
+     - A logic or model bench case with that sequence
+     - waits for the retune repair (pending key retune)
+   * - 38
+     - 9.72 to 10.95 settles at code 996 of band 7 while band 5 holds that frequency near code 470. 9.72 to 11.02
+       predicts code 958 beyond the band's top, and the DAC sits at 1023 with lock set.
+     - No room for drift after a retune, and a lock flag on a railed DAC
+     - A destination outside codes 320 to 700 starts a band search and calibration.
+     - A model case with each step
+     - waits for the retune repair (pending key retune)
+   * - 39
+     - After 9.72 to 10.95 the phase error reached 4.2 T with lock set, and in row 37's case lock was set for 2.2 µs with
+       the DCO 11% off, because the hold-off and the boost suppress the loss count.
+     - Firmware trusts a false lock
+     - Lock is cleared at the integrator load and set again after 64 cycles within Tc/16. Loss during the boost is judged
+       on the frequency count, a loss that arrives during a retune is kept, and every waiting state has a time-out.
+     - Model relock cases that record the lock flag
+     - waits for the retune repair (pending key retune)
+   * - 40
+     - In the fast bands the ring's inverters and not its starve devices set the current, so at ss band 1 spans 1.31:1
+       over the whole DAC and 1.095:1 over codes 320 to 700 while the bank's fast-end steps are about 13%. Bands 1 and 2
+       leave a 28 MHz gap, a fixed code drifts 9.2 to 14.4%, and room above code 700 is 4.5 to 8.3%.
+     - The spur and relock rows have no figure at ss
+     - A ring starved through its supply by the DAC's PMOS cells on its rail, with an AC-coupled, self-biased first
+       buffer stage.
+     - Every osc, dac and model row at tt, ss and ff, and the crossings
+     - waits for the DCO rebuild (barley:spec:band_overlap_cal, drift, room_up, device_voltage, spur, relock)
+   * - 41
+     - The sampled-loop calculation behind rows 12 and 27 delayed the DAC one edge less than it stated, so its factors
+       were for a shorter loop. At the RTL's edge n+5 the factor 0.52 gives 1.85 to 1.90 MHz and 0.87 dB.
+     - None in the product, whose factor was derived at its own latency
+     - The plan states the RTL's latency and factor.
+     - loop_bandwidth and loop_peaking at every corner
+     - covered: 1.87, 1.88 and 1.91 MHz and at most 0.92 dB at tt, ss and ff (model bench, model)
+   * - 42
+     - At ss, 1.71 V and -40 °C the first line's step was 40.5 ps against 22.6 ps at ss and 125 °C, and 24 of 25
+       confirming conversions read another code.
+     - The specification's 35 ps at a condition it allows
+     - The revised line holds 35 ps at that crossing on the extracted layout, kept as a row or listed.
+     - The crossing run of the tdc bench on the extracted line
+     - STATUS-42
+   * - 43
+     - Both TDC benches drove ref_buf straight from a pwl source with 45 ps edges, while the loop bench used 50 Ω and
+       100 ps, and ``sclk``, which runs along the whole line, carried only 0.5 fF.
+     - Start latency and sampling instants measured under easier conditions than the loop's
+     - 50 Ω and 100 ps edges at the TDC benches, and wire estimates on the nets along the line until it is drawn.
+     - The tdc bench
+     - STATUS-43
+   * - 44
+     - A 36 ns TDC deck took 115 CPU-s with the default solver, 65 with KLU and 55 with KLU and bypass, with every code
+       the same and crossings within 2 ps. The loop bench took about 51 CPU-minutes over three corners.
+     - The CI budget
+     - KLU and bypass where one corner gives the same figures with and without them.
+     - Each bench's CPU time in the README
+     - STATUS-44
+   * - 45
+     - Frequency follows the code to a power of 0.6 to 0.8. At ss on band 0, N from 11.9 to 11.0 moved linearly lands
+       17 to 35 MHz high, beyond the 1% frequency-lock window, stops go missing and a band search of at least 205 µs
+       follows, with Tc left 7.6% stale.
+     - Relock
+     - The retune follows the table's curve, scaled by the present frequency over the table's at the present code. Tc
+       is rescaled by N_old / N_new and Kdco taken from the table's local slope.
+     - Model relock cases of about 100 MHz up and down at ss and ff
+     - waits for the retune repair (pending key retune)
+   * - 46
+     - An 8:1 mirror between the DAC and the ring puts its diode's and the DAC's noise into the ring at 16 times the
+       source's own share (about 9 ps through the loop), and a source wide enough for the headroom puts a pole of 7 to
+       30 MHz inside the loop.
+     - Jitter and loop_bandwidth
+     - The DAC's PMOS cells feed the ring's rail directly from a filtered static bias, with low-threshold ring devices
+       where that keeps 0.35 V on the cells at code 1023 at ss, 1.71 V and -40 °C.
+     - The model's jitter by source and the bandwidth rows
+     - waits for the DCO rebuild
+   * - 47
+     - The design decks give 0.63 to 0.94 MHz a code over codes 320 to 700 at ss against 0.6, so the code step's error,
+       unshaped, would give about 5 ps.
+     - Jitter
+     - The window narrowed toward 1.2:1, or an eleventh DAC bit fixed before the RTL changes. Each word carries the
+       remainder the previous one dropped (in the RTL).
+     - The model's jitter split by source
+     - waits for the DCO rebuild
+   * - 48
+     - With the kit's mobility and res_high_po temperature terms a beta multiplier's current rises from -40 to 125 °C
+       (about 2.2 times with an NMOS pair, 1.56 in weak inversion), so it cannot fall by 400 ppm/K alone.
+     - Drift
+     - A CTAT leg (a gate voltage or the kit's pnp base-emitter voltage across a res_high_po) summed with the PTAT
+       current, fitted on the new ring at tt, ss and ff.
+     - The drift row at the four extremes of each corner
+     - waits for the DCO rebuild (barley:spec:drift)
+   * - 49
+     - 2 MHz off at 1.2 GHz the divided edge moves 16.7 ps a cycle, so over 8192 calibration cycles the interval sweeps
+       the reference period about 14 times. 17% of samples fall in the 1.7 ns hold window and 25% beyond the 7.5 ns
+       range.
+     - Tc and the INL table, and the assertion row of row 36
+     - Samples outside 1.7 to 7.5 ns are discarded and the divider restarted at t0 before the sweep leaves that window.
+       The hold-window and missing-stop assertions apply while the loop is closed.
+     - The model's cold starts with the assertion row at zero
+     - waits for the retune repair (pending key retune)
