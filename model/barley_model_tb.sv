@@ -35,7 +35,6 @@ module barley_model_tb;
     logic [4:0]  coarse_a;
     logic [4:0]  coarse_b;
     logic        done;
-    logic        bank;
     logic [2:0]  dith;
     logic [4:0]  band;
     logic [9:0]  dac;
@@ -57,7 +56,6 @@ module barley_model_tb;
         .coarse_a(coarse_a),
         .coarse_b(coarse_b),
         .done    (done),
-        .bank    (bank),
         .dith    (dith),
         .band    (band),
         .dac     (dac),
@@ -84,7 +82,6 @@ module barley_model_tb;
         .start   (clk_ref),
         .stop    (div),
         .dith    (dith),
-        .bank    (bank),
         .fine    (fine),
         .coarse_a(coarse_a),
         .coarse_b(coarse_b),
@@ -688,7 +685,7 @@ module barley_model_tb;
                 // outside lock the open loop lets stops fall anywhere, so those captures are only counted
                 if (lock)
                     assert (tdc.hold_violations == holds_seen)
-                    else fail("hold_window", "capture inside a bank write");
+                    else fail("hold_window", "capture before the outputs settled");
                 holds_seen   = tdc.hold_violations;
                 missing_seen = tdc.missing_stops;
             end

@@ -7,17 +7,15 @@ module barley_tdc_model #(
     input  logic        start,
     input  logic        stop,
     input  logic [2:0]  dith,
-    input  logic        bank,
     output logic [11:0] fine,
     output logic [4:0]  coarse_a,
     output logic [4:0]  coarse_b,
     output logic        done
 );
 
-    // the bank is written this long after the stop, and the capture edge must not come
-    // within CAPTURE_SETUP_S of that write
-    localparam real LOAD_DELAY_S    = 0.5e-9;
-    localparam real CAPTURE_SETUP_S = 0.1e-9;
+    // the outputs change this long after the stop and hold until this long after the next start
+    localparam real SETTLE_S = 1.0e-9;
+    localparam real HOLD_S   = 0.3e-9;
 
     real step_s;
     real latency_s;
@@ -34,16 +32,6 @@ module barley_tdc_model #(
     int  hold_violations;
     int  out_of_range;
     real last_interval_s;
-
-    logic [11:0] bank_fine [2];
-    logic [4:0]  bank_coarse_a [2];
-    logic [4:0]  bank_coarse_b [2];
-    logic        bank_done [2];
-
-    assign fine     = bank_fine[bank];
-    assign coarse_a = bank_coarse_a[bank];
-    assign coarse_b = bank_coarse_b[bank];
-    assign done     = bank_done[bank];
 
     // position edges within a ring period
     real edge_s [POSITIONS];
@@ -72,51 +60,54 @@ module barley_tdc_model #(
 
     // rest state, position 23 with both counters clear
     initial begin
-        for (int b = 0; b < 2; b++) begin
-            bank_fine[b]     = 12'd0;
-            bank_coarse_a[b] = 5'd0;
-            bank_coarse_b[b] = 5'd0;
-            bank_done[b]     = 1'b0;
-        end
+        fine            = 12'd0;
+        coarse_a        = 5'd0;
+        coarse_b        = 5'd0;
+        done            = 1'b0;
         missing_stops   = 0;
         hold_violations = 0;
         out_of_range    = 0;
     end
 
     bit  active;
-    int  write_bank;
     int  dither_word;
     real start_s;
+    bit  clear_pending;
     bit  load_pending;
-    int  load_bank;
-    real load_s [2];
     logic [11:0] load_fine;
     logic [4:0]  load_coarse_a;
     logic [4:0]  load_coarse_b;
 
     initial begin
-        active       = 1'b0;
-        load_pending = 1'b0;
-        load_s[0]    = -1.0;
-        load_s[1]    = -1.0;
+        active        = 1'b0;
+        clear_pending = 1'b0;
+        load_pending  = 1'b0;
     end
 
-    // conversion start, while this edge captures the previous conversion's bank
+    // conversion start, while this edge captures the previous conversion
     always @(posedge start)
         if (run) begin
-            if ((load_pending && load_bank == int'(bank))
-                || $realtime * 1e-12 - load_s[bank] < CAPTURE_SETUP_S)
+            if (load_pending)
                 hold_violations++;
 
             if (active)
                 missing_stops++;
 
-            active      = 1'b1;
-            write_bank  = bank ? 0 : 1;
-            dither_word = int'(dith);
-            start_s     = $realtime * 1e-12;
-            bank_done[write_bank] = 1'b0;
+            active        = 1'b1;
+            dither_word   = int'(dith);
+            start_s       = $realtime * 1e-12;
+            clear_pending = 1'b1;
         end
+
+    // the counters and done are cleared once the capture's hold time has passed
+    always begin
+        wait (clear_pending);
+        #(1e12 * HOLD_S);
+        coarse_a      = 5'd0;
+        coarse_b      = 5'd0;
+        done          = 1'b0;
+        clear_pending = 1'b0;
+    end
 
     real interval;
     real ring;
@@ -158,19 +149,17 @@ module barley_tdc_model #(
                 load_coarse_a = 5'(lap + 1);
                 load_coarse_b = position < 12 ? 5'(lap) : 5'(lap + 1);
             end
-            load_bank    = write_bank;
             load_pending = 1'b1;
         end
 
     always begin
         wait (load_pending);
-        #(1e12 * LOAD_DELAY_S);
-        bank_fine[load_bank]     = load_fine;
-        bank_coarse_a[load_bank] = load_coarse_a;
-        bank_coarse_b[load_bank] = load_coarse_b;
-        bank_done[load_bank]     = 1'b1;
-        load_s[load_bank]        = $realtime * 1e-12;
-        load_pending             = 1'b0;
+        #(1e12 * SETTLE_S);
+        fine         = load_fine;
+        coarse_a     = load_coarse_a;
+        coarse_b     = load_coarse_b;
+        done         = 1'b1;
+        load_pending = 1'b0;
     end
 
 endmodule

@@ -37,7 +37,6 @@ module barley_loop #(
     input  logic [4:0]         coarse_a,
     input  logic [4:0]         coarse_b,
     input  logic               done,
-    output logic               bank,
     output logic [2:0]         dith,
 
     output logic [9:0]         dac,
@@ -52,6 +51,7 @@ module barley_loop #(
     output logic [9:0]         conversion_code,
     output logic [4:0]         conversion_position,
     output logic               conversion_first_lap,
+    output logic               conversion_disagreement,
     output logic signed [21:0] error,
     output logic               error_valid
 );
@@ -61,7 +61,7 @@ module barley_loop #(
     localparam integer             BOOST_CYCLES = 200;
     localparam logic [15:0]        RESET_GD = 16'hffc0;
 
-    // conversion start: bank toggle, dither word, phase of the coming stop
+    // conversion start: dither word, phase of the coming stop
     logic [14:0]        dither_lfsr;
     logic [14:0]        dither_lfsr_next;
     logic               started;
@@ -81,7 +81,6 @@ module barley_loop #(
     // are sampled with no logic in front of the flops
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            bank           <= 1'b0;
             dither_lfsr    <= 15'd1;
             dith           <= 3'd0;
             started        <= 1'b0;
@@ -90,7 +89,6 @@ module barley_loop #(
             start_carry       <= 1'b0;
             start_dither      <= 3'd0;
         end else begin
-            bank           <= ~bank;
             dither_lfsr    <= dither_lfsr_next;
             dith           <= start_dither_enable ? dither_lfsr_next[2:0] : 3'd0;
             started        <= closed;
@@ -166,6 +164,9 @@ module barley_loop #(
     logic [4:0]  period;
     logic [9:0]  code;
     logic        first_lap;
+    logic        disagreement;
+    logic [12:0] later_entry;
+    logic [12:0] first_entry;
     logic [12:0] table_entry;
     logic [27:0] accumulator_product;
     logic [17:0] phase_base;
@@ -174,22 +175,29 @@ module barley_loop #(
     logic signed [21:0] expected_plain;
 
     barley_tdc_decode decode (
-        .fine    (captured_fine),
-        .coarse_a(captured_coarse_a),
-        .coarse_b(captured_coarse_b),
-        .position(position),
-        .period  (period),
-        .code    (code)
+        .fine        (captured_fine),
+        .coarse_a    (captured_coarse_a),
+        .coarse_b    (captured_coarse_b),
+        .position    (position),
+        .period      (period),
+        .code        (code),
+        .disagreement(disagreement)
     );
 
-    assign first_lap     = period == 5'd0;
+    assign first_lap = period == 5'd0;
+
     // one-hot select, which maps to a shallow and-or tree rather than a shifter
     always_comb begin
-        table_entry = 13'd0;
+        later_entry = 13'd0;
+        first_entry = 13'd0;
         for (int k = 0; k < 24; k++)
-            if (position == 5'(k))
-                table_entry = table_entry | (first_lap ? inl_table[k + 24] : inl_table[k]);
+            if (position == 5'(k)) begin
+                later_entry = later_entry | inl_table[k];
+                first_entry = first_entry | inl_table[k + 24];
+            end
     end
+
+    assign table_entry = first_lap ? first_entry : later_entry;
 
     assign accumulator_product = {part_high, 6'd0} + {6'd0, part_low};
     assign phase_base          = carry_1 ? {2'b00, tc_copy} + {1'b0, tc_copy, 1'b0} : {1'b0, tc_copy, 1'b0};
@@ -208,29 +216,31 @@ module barley_loop #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            measured_period      <= 10'd0;
-            measured_entry       <= 13'd0;
-            expected             <= 22'sd0;
-            valid_2              <= 1'b0;
-            done_2               <= 1'b0;
-            cancel_2             <= 1'b0;
-            dither_high_2        <= 1'b0;
-            conversion_valid     <= 1'b0;
-            conversion_code      <= 10'd0;
-            conversion_position  <= 5'd0;
-            conversion_first_lap <= 1'b0;
+            measured_period         <= 10'd0;
+            measured_entry          <= 13'd0;
+            expected                <= 22'sd0;
+            valid_2                 <= 1'b0;
+            done_2                  <= 1'b0;
+            cancel_2                <= 1'b0;
+            dither_high_2           <= 1'b0;
+            conversion_valid        <= 1'b0;
+            conversion_code         <= 10'd0;
+            conversion_position     <= 5'd0;
+            conversion_first_lap    <= 1'b0;
+            conversion_disagreement <= 1'b0;
         end else begin
-            measured_period      <= 10'(period * 5'd24);
-            measured_entry       <= inl_enable ? table_entry : {position, 8'd128};
-            expected             <= cancel_1 ? expected_cancelled : expected_plain;
-            valid_2              <= valid_1;
-            done_2               <= captured_done;
-            cancel_2             <= cancel_1;
-            dither_high_2        <= dither_high_1;
-            conversion_valid     <= captured_done;
-            conversion_code      <= code;
-            conversion_position  <= position;
-            conversion_first_lap <= first_lap;
+            measured_period         <= 10'(period * 5'd24);
+            measured_entry          <= inl_enable ? table_entry : {position, 8'd128};
+            expected                <= cancel_1 ? expected_cancelled : expected_plain;
+            valid_2                 <= valid_1;
+            done_2                  <= captured_done;
+            cancel_2                <= cancel_1;
+            dither_high_2           <= dither_high_1;
+            conversion_valid        <= captured_done;
+            conversion_code         <= code;
+            conversion_position     <= position;
+            conversion_first_lap    <= first_lap;
+            conversion_disagreement <= captured_done && disagreement;
         end
 
     // stage 3: error, saturated at 64 codes with 4 fractional bits for the product

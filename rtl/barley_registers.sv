@@ -49,6 +49,7 @@ module barley_registers #(
     // readback
     input  logic               lock,
     input  logic               missing_stop,
+    input  logic               disagreement,
     input  logic               lock_lost,
     input  logic               calibration_fail,
     input  logic               frequency_locked,
@@ -103,6 +104,7 @@ module barley_registers #(
     localparam logic [5:0] ADDR_TC_SAMPLES      = 6'h1f;
     localparam logic [5:0] ADDR_INL_INDEX       = 6'h20;
     localparam logic [5:0] ADDR_INL_DATA        = 6'h21;
+    localparam logic [5:0] ADDR_DISAGREEMENTS   = 6'h22;
 
     localparam integer OVERRIDE_BAND  = 0;
     localparam integer OVERRIDE_DAC   = 1;
@@ -112,12 +114,14 @@ module barley_registers #(
     localparam integer OVERRIDE_GD    = 5;
     localparam integer OVERRIDE_TABLE = 6;
 
-    logic [3:0] n_integer_staged;
-    logic       staged_too_large;
-    logic       n_refused;
-    logic       missing_stop_seen;
-    logic       lock_lost_seen;
-    logic       fraction_accepted;
+    logic [3:0]  n_integer_staged;
+    logic        staged_too_large;
+    logic        n_refused;
+    logic        missing_stop_seen;
+    logic        disagreement_seen;
+    logic [15:0] disagreements;
+    logic        lock_lost_seen;
+    logic        fraction_accepted;
 
     // N is 6.0 to 12.0 inclusive
     always_comb begin
@@ -170,11 +174,18 @@ module barley_registers #(
             inl_index           <= 6'd0;
             n_refused           <= 1'b0;
             missing_stop_seen   <= 1'b0;
+            disagreement_seen   <= 1'b0;
+            disagreements       <= 16'd0;
             lock_lost_seen      <= 1'b0;
         end else begin
             n_commit <= 1'b0;
             if (missing_stop)
                 missing_stop_seen <= 1'b1;
+            if (disagreement) begin
+                disagreement_seen <= 1'b1;
+                if (disagreements != 16'hffff)
+                    disagreements <= disagreements + 16'd1;
+            end
             if (lock_lost)
                 lock_lost_seen <= 1'b1;
 
@@ -231,6 +242,10 @@ module barley_registers #(
                         if (wdata[1]) missing_stop_seen <= missing_stop;
                         if (wdata[2]) n_refused         <= 1'b0;
                         if (wdata[3]) lock_lost_seen    <= lock_lost;
+                        if (wdata[4]) begin
+                            disagreement_seen <= disagreement;
+                            disagreements     <= {15'd0, disagreement};
+                        end
                     end
                     default: ;
                 endcase
@@ -254,7 +269,7 @@ module barley_registers #(
             ADDR_N_INTEGER:       read_word = {12'd0, n_integer};
             ADDR_FRACTION:        read_word = fraction;
             ADDR_OVERRIDE:        read_word = {9'd0, override};
-            ADDR_STATUS:          read_word = {8'd0, calibrating, frequency_locked, calibration_fail, 1'b0,
+            ADDR_STATUS:          read_word = {8'd0, calibrating, frequency_locked, calibration_fail, disagreement_seen,
                                                lock_lost_seen, n_refused, missing_stop_seen, lock};
             ADDR_STATE:           read_word = {12'd0, state};
             ADDR_BAND:            read_word = {11'd0, band};
@@ -284,6 +299,7 @@ module barley_registers #(
             ADDR_TC_SAMPLES:      read_word = tc_samples;
             ADDR_INL_INDEX:       read_word = {10'd0, inl_index};
             ADDR_INL_DATA:        read_word = {3'd0, inl_entry};
+            ADDR_DISAGREEMENTS:   read_word = disagreements;
             default:              read_word = 16'd0;
         endcase
 

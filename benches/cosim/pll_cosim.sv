@@ -2,12 +2,11 @@
 
 module pll_cosim (
     input  [24:0] din,
-    output [23:0] dout
+    output [22:0] dout
 );
 
     logic        rst_n;
     logic [15:0] rdata;
-    logic        bank;
     logic [2:0]  dith;
     logic [4:0]  band;
     logic [9:0]  dac;
@@ -27,7 +26,6 @@ module pll_cosim (
         .coarse_a(din[10:6]),
         .coarse_b(din[5:1]),
         .done    (din[0]),
-        .bank    (bank),
         .dith    (dith),
         .band    (band),
         .dac     (dac),
@@ -35,7 +33,7 @@ module pll_cosim (
         .lock    (lock)
     );
 
-    assign dout = {band, dac, mod, dith, bank, lock};
+    assign dout = {band, dac, mod, dith, lock};
 
     // preset
     integer file;

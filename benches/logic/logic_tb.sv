@@ -17,7 +17,6 @@ module logic_tb;
     logic [4:0]  coarse_a;
     logic [4:0]  coarse_b;
     logic        done;
-    logic        bank;
     logic [2:0]  dith;
     logic [4:0]  band;
     logic [9:0]  dac;
@@ -48,7 +47,6 @@ module logic_tb;
         .start   (clk_ref),
         .stop    (clk_div),
         .dith    (dith),
-        .bank    (bank),
         .fine    (fine),
         .coarse_a(coarse_a),
         .coarse_b(coarse_b),

@@ -20,17 +20,40 @@ def bits(fine):
     return fine
 
 
-def position(fine):
-    """Ring position 0..23 from fine[0..11], fine[k] being comparator k."""
+def _transitions(fine):
+    """Falling edges of the 24-node cyclic code, fall[k] at position k and rise[k] at k + 12."""
+    fall = [fine[k] & (1 - fine[k + 1]) for k in range(FINE_BITS - 1)] + [fine[11] & fine[0]]
+    rise = [(1 - fine[k]) & fine[k + 1] for k in range(FINE_BITS - 1)] + [(1 - fine[11]) & (1 - fine[0])]
+    return fall, rise
+
+
+def upper_half(fine):
+    """Half of the ring as barley_tdc_decode takes it: two of three votes from comparator 0,
+    comparator 11 and the pair of comparators 1 and 10, which abstains when they read alike."""
     fine = bits(fine)
-    ones = sum(fine)
-    return ones - 1 if fine[0] == 1 else POSITIONS - 1 - ones
+    votes = [1 - fine[0], fine[11], fine[10] if fine[1] != fine[10] else 1 - fine[0]]
+    return sum(votes) >= 2
+
+
+def disagreement(fine):
+    """True when fine is not the code of any position, which the logic flags."""
+    fall, rise = _transitions(bits(fine))
+    return sum(fall) + sum(rise) != 1
+
+
+def position(fine):
+    """Ring position 0..23 from fine[0..11], fine[k] being comparator k, as the logic decodes
+    it: the first falling edge of the cyclic code within the half that the votes give."""
+    fine = bits(fine)
+    fall, rise = _transitions(fine)
+    upper = upper_half(fine)
+    first = (rise if upper else fall).index(1)
+    return first + FINE_BITS * upper
 
 
 def is_thermometer(fine):
     """True when fine is exactly the pattern of some position, without bubbles."""
-    p = position(fine)
-    return list(fine) == expected_fine(p)
+    return not disagreement(fine)
 
 
 def expected_fine(p):

@@ -20,6 +20,7 @@ localparam logic [5:0] WINDOW_HIGH     = 6'h12;
 localparam logic [5:0] CHOSEN_CODE     = 6'h1c;
 localparam logic [5:0] INL_INDEX       = 6'h20;
 localparam logic [5:0] INL_DATA        = 6'h21;
+localparam logic [5:0] DISAGREEMENTS   = 6'h22;
 
 // bus cycles on the including module's clk_ref, addr, wdata, write, read and rdata
 task automatic bus_write(input logic [5:0] where, input logic [15:0] value);

@@ -16,7 +16,6 @@ logic [11:0] fine;
 logic [4:0]  coarse_a;
 logic [4:0]  coarse_b;
 logic        done;
-logic        bank;
 logic [2:0]  dith;
 logic [4:0]  band;
 logic [9:0]  dac;
@@ -36,7 +35,6 @@ barley_core core (
     .coarse_a(coarse_a),
     .coarse_b(coarse_b),
     .done    (done),
-    .bank    (bank),
     .dith    (dith),
     .band    (band),
     .dac     (dac),

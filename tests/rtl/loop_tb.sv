@@ -19,12 +19,11 @@ module loop_tb;
     logic [4:0]  coarse_a;
     logic [4:0]  coarse_b;
     logic        done;
-    logic [23:0] dout;
+    logic [22:0] dout;
     logic [4:0]  band;
     logic [9:0]  dac;
     logic [3:0]  mod;
     logic [2:0]  dith;
-    logic        bank;
     logic        lock;
 
     pll_cosim dut (
@@ -32,7 +31,7 @@ module loop_tb;
         .dout(dout)
     );
 
-    assign {band, dac, mod, dith, bank, lock} = dout;
+    assign {band, dac, mod, dith, lock} = dout;
 
     `include "stand_ins.svh"
 

@@ -101,27 +101,24 @@ module divider_model #(
 
 endmodule
 
-// conversions into two hold banks; the counter that is not read is left unsettled
+// outputs settle SETTLE_PS after the stop and hold until HOLD_PS after the next start; the
+// counter that is not read is left unsettled
 module tdc_model #(
     parameter real STEP_PS        = 20.0,
     parameter real LATENCY_PS     = 50.0,
-    parameter real DITHER_STEP_PS = 5.0
+    parameter real DITHER_STEP_PS = 5.0,
+    parameter real SETTLE_PS      = 1000.0,
+    parameter real HOLD_PS        = 300.0
 ) (
     input  logic        start,
     input  logic        stop,
     input  logic [2:0]  dith,
-    input  logic        bank,
     output logic [11:0] fine,
     output logic [4:0]  coarse_a,
     output logic [4:0]  coarse_b,
     output logic        done
 );
 
-    logic [11:0] bank_fine[0:1];
-    logic [4:0]  bank_coarse_a[0:1];
-    logic [4:0]  bank_coarse_b[0:1];
-    logic        bank_done[0:1];
-    logic        target;
     logic        armed = 1'b0;
     realtime     start_time;
     realtime     reference_time;
@@ -136,33 +133,29 @@ module tdc_model #(
     realtime     last_stop;
 
     initial begin
-        bank_fine[0] = 12'd0;   bank_fine[1] = 12'd0;
-        bank_coarse_a[0] = 5'd0; bank_coarse_a[1] = 5'd0;
-        bank_coarse_b[0] = 5'd0; bank_coarse_b[1] = 5'd0;
-        bank_done[0] = 1'b0;    bank_done[1] = 1'b0;
+        fine     = 12'd0;
+        coarse_a = 5'd0;
+        coarse_b = 5'd0;
+        done     = 1'b0;
     end
 
-    assign fine     = bank_fine[bank];
-    assign coarse_a = bank_coarse_a[bank];
-    assign coarse_b = bank_coarse_b[bank];
-    assign done     = bank_done[bank];
-
     always @(posedge start) begin
-        target = ~bank;
-        bank_done[target] = 1'b0;
         reference_time = $realtime;
         start_time = $realtime + dith * DITHER_STEP_PS;
         conversion = conversion + 1;
         armed = 1'b1;
+        coarse_a <= #(HOLD_PS) 5'd0;
+        coarse_b <= #(HOLD_PS) 5'd0;
+        done     <= #(HOLD_PS) 1'b0;
     end
 
     // a stop ahead of the ring's start leaves the rest state, position 23 with both counters clear
     always @(posedge stop)
         if (armed && $realtime > reference_time && $realtime - start_time + LATENCY_PS < 0.0) begin
-            bank_fine[target]     = 12'd0;
-            bank_coarse_a[target] = 5'd0;
-            bank_coarse_b[target] = 5'd0;
-            bank_done[target]     = 1'b1;
+            fine     <= #(SETTLE_PS) 12'd0;
+            coarse_a <= #(SETTLE_PS) 5'd0;
+            coarse_b <= #(SETTLE_PS) 5'd0;
+            done     <= #(SETTLE_PS) 1'b1;
             armed = 1'b0;
 
             last_conversion = conversion;
@@ -179,11 +172,12 @@ module tdc_model #(
             integer position;
             integer count_a;
             integer count_b;
+            logic [11:0] word;
             total    = $rtoi(($realtime - start_time + LATENCY_PS) / STEP_PS);
             period   = total / 24;
             position = total % 24;
             for (int k = 0; k < 12; k++)
-                bank_fine[target][k] = position >= k && position < k + 12;
+                word[k] = position >= k && position < k + 12;
 
             count_a = period + 1;
             count_b = position >= 12 ? period + 1 : period;
@@ -194,9 +188,10 @@ module tdc_model #(
             else
                 count_b = period + ($random(seed) & 1);
 
-            bank_coarse_a[target] = count_a[4:0];
-            bank_coarse_b[target] = count_b[4:0];
-            bank_done[target] = 1'b1;
+            fine     <= #(SETTLE_PS) word;
+            coarse_a <= #(SETTLE_PS) count_a[4:0];
+            coarse_b <= #(SETTLE_PS) count_b[4:0];
+            done     <= #(SETTLE_PS) 1'b1;
             armed = 1'b0;
 
             last_conversion = conversion;

@@ -10,7 +10,6 @@ module registers_tb;
     logic        write = 1'b0;
     logic        read = 1'b0;
     logic [15:0] rdata;
-    logic        bank;
     logic [2:0]  dith;
     logic [4:0]  band;
     logic [9:0]  dac;
@@ -30,7 +29,6 @@ module registers_tb;
         .coarse_a(5'd0),
         .coarse_b(5'd0),
         .done    (1'b0),
-        .bank    (bank),
         .dith    (dith),
         .band    (band),
         .dac     (dac),

@@ -15,7 +15,6 @@ module reset_tb;
     logic [4:0]  coarse_b = 5'd0;
     logic        done = 1'b0;
     logic [15:0] rdata;
-    logic        bank;
     logic [2:0]  dith;
     logic [4:0]  band;
     logic [9:0]  dac;
@@ -40,29 +39,29 @@ module reset_tb;
     endtask
 
     function automatic logic outputs_known();
-        return (^{rdata, bank, dith, band, dac, mod, lock}) !== 1'bx;
+        return (^{rdata, dith, band, dac, mod, lock}) !== 1'bx;
     endfunction
 
     function automatic logic outputs_at_reset();
-        return rdata == 16'd0 && bank == 1'b0 && dith == 3'd0 && band == 5'd16 && dac == 10'd512
+        return rdata == 16'd0 && dith == 3'd0 && band == 5'd16 && dac == 10'd512
             && mod == 4'd12 && lock == 1'b0;
     endfunction
 
     // every output known on every edge once reset has been applied
     integer unknown_edges = 0;
     logic   watching = 1'b0;
-    logic [39:0] unknown_bits = '0;
+    logic [38:0] unknown_bits = '0;
 
     always @(clk_ref or clk_div) begin
         #0.1;
         if (watching && !outputs_known())
             unknown_edges = unknown_edges + 1;
         if (watching)
-            mark_unknown({rdata, bank, dith, band, dac, mod, lock});
+            mark_unknown({rdata, dith, band, dac, mod, lock});
     end
 
-    task automatic mark_unknown(input logic [39:0] outputs);
-        for (int bit_index = 0; bit_index < 40; bit_index++)
+    task automatic mark_unknown(input logic [38:0] outputs);
+        for (int bit_index = 0; bit_index < 39; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown_bits[bit_index] = 1'b1;
     endtask
@@ -92,10 +91,10 @@ module reset_tb;
         @(posedge clk_ref);
         @(posedge clk_ref);
         #1;
-        check("bank held through the synchroniser", bank == 1'b0);
+        check("dither sequence held through the synchroniser", core.loop.dither_lfsr == 15'd1);
         @(posedge clk_ref);
         #1;
-        check("bank toggles once reset has been released", bank == 1'b1);
+        check("dither sequence runs once reset has been released", core.loop.dither_lfsr == 15'd8);
 
         // loop on, running on the stand-in codes
         @(negedge clk_ref);

@@ -1,4 +1,4 @@
-// the including module must declare clk_ref, ck, mod, div, dith, bank, fine, coarse_a, coarse_b
+// the including module must declare clk_ref, ck, mod, div, dith, fine, coarse_a, coarse_b
 // and done first, because an undeclared name here would become an implicit net
 
 localparam real STEP_PS        = 20.0;
@@ -22,7 +22,6 @@ tdc_model #(
     .start   (clk_ref),
     .stop    (div),
     .dith    (dith),
-    .bank    (bank),
     .fine    (fine),
     .coarse_a(coarse_a),
     .coarse_b(coarse_b),

@@ -5,7 +5,6 @@ module tdc_model_tb;
     logic        start;
     logic        stop;
     logic [2:0]  dith;
-    logic        bank;
     logic [11:0] fine;
     logic [4:0]  coarse_a;
     logic [4:0]  coarse_b;
@@ -18,7 +17,6 @@ module tdc_model_tb;
         .start   (start),
         .stop    (stop),
         .dith    (dith),
-        .bank    (bank),
         .fine    (fine),
         .coarse_a(coarse_a),
         .coarse_b(coarse_b),
@@ -36,8 +34,7 @@ module tdc_model_tb;
     task automatic convert(input real interval_ps, input int word, input int want, input bit stopped);
         dith = 3'(word);
         start = 1'b1;
-        #100 bank = ~bank;
-        #(interval_ps - 100.0);
+        #(interval_ps);
         if (stopped)
             stop = 1'b1;
         #200 stop = 1'b0;
@@ -59,7 +56,6 @@ module tdc_model_tb;
         start = 1'b0;
         stop  = 1'b0;
         dith  = 3'd0;
-        bank  = 1'b0;
         errors = 0;
         tdc.step_s        = 20e-12;
         tdc.latency_s     = -0.9e-9;
@@ -87,7 +83,7 @@ module tdc_model_tb;
             $display("missing stops counted %0d, expected 1", tdc.missing_stops);
         end
 
-        // a stop so late that its bank is written as the next start captures it
+        // a stop so late that its outputs are still settling when the next start captures them
         convert(9700.0, 0, -1, 1'b1);
         convert(1203.0, 0, 15, 1'b1);
         if (tdc.hold_violations != 1) begin
