@@ -408,7 +408,7 @@ def tc_case(bench, corner, params):
             missing = sum(window["missing"] for window in windows)
             hold = sum(window["hold"] for window in windows)
             bench.check(check, missing == 0 and hold == 0,
-                        f"{missing} missing stops, {hold} captures inside a bank's write window")
+                        f"{missing} missing stops, {hold} captures before the TDC outputs settled")
 
         bench.judge(check, checks)
 
@@ -493,8 +493,8 @@ def register_case(bench, params):
         swing = window["dac_max"] - window["dac_min"]
         bench.check("registers.dac_undisturbed", swing <= DAC_DISTURBANCE, f"dac swing {swing} codes")
         bench.check("registers.captures", window["missing"] == 0 and window["hold"] == 0,
-                    f"{window['missing']} missing stops, {window['hold']} captures inside a bank's "
-                    "write window")
+                    f"{window['missing']} missing stops, {window['hold']} captures before the TDC outputs "
+                    "settled")
         bench.check("registers.divided_edges", abs(window["div_edges"] - window["cycles"]) <= 1,
                     f"{window['div_edges']} divided edges in {window['cycles']} cycles")
         # words the logic itself moves in lock need only refuse the written value

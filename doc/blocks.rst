@@ -30,13 +30,13 @@ Subcircuits
      - ``vdd vss ck mod3..mod0 div``
    * - ``tdc``
      - spice/tdc.spice
-     - ``vdd vss start stop dith2..dith0 bank fine11..fine0 coarse_a4..coarse_a0 coarse_b4..coarse_b0 done``
+     - ``vdd vss start stop dith2..dith0 fine11..fine0 coarse_a4..coarse_a0 coarse_b4..coarse_b0 done``
    * - ``out_buf``
      - xschem/out_buf.sch
      - ``vdd vss ck clk_out``
    * - ``pll_analog``
      - spice/pll_analog.spice
-     - ``vdd vss en ref_in band4..band0 dac9..dac0 mod3..mod0 dith2..dith0 bank ref div fine11..fine0 coarse_a4..coarse_a0 coarse_b4..coarse_b0 done clk_out``
+     - ``vdd vss en ref_in band4..band0 dac9..dac0 mod3..mod0 dith2..dith0 ref div fine11..fine0 coarse_a4..coarse_a0 coarse_b4..coarse_b0 done clk_out``
 
 ``en`` is active high. ``ibias_dco`` is a current that ``bias_core`` sources
 into the diode-connected NMOS input of the DCO's mirrors.
@@ -96,6 +96,10 @@ its complement. Comparator ``k`` (0 to 11) gives ``fine[k] = 1`` when node
 * ``p = ones - 1`` when ``fine[0] = 1``, else ``p = 23 - ones``, where
   ``ones`` is the number of ones in ``fine``.
 
+Only these 24 codes are valid. The logic finds ``p`` as a transition encoder
+on the 24-node cyclic code that ``fine`` and its complement form. A valid code
+has exactly one falling edge in it, at ``p``.
+
 Counter A counts rising edges of node 0 and counter B rising edges of node 12,
 both from the start edge, five bits each and wrapping. The first rising edge
 of node 0 after start is position 0 of period 0 and counts. The period ``m``
@@ -111,13 +115,15 @@ the interval at which each position of lap 1 begins, comparators included, and
 the latency as the negated interval at which code 0 begins, so that an even
 converter reads ``floor((t + latency) / step)`` for an interval ``t``.
 
-``bank`` selects the hold bank that drives ``fine``, ``coarse_a``,
-``coarse_b`` and ``done``. The TDC samples ``bank`` at the start edge and
-writes that conversion into the other bank, so the logic, which toggles
-``bank`` on every reference edge, reads at reference edge ``n + 1`` the
-conversion started at edge ``n``. ``bank`` must hold for 100 ps after the
-start edge. ``done`` of a bank is cleared when a conversion into it starts and
-set when its stop arrives, so a missing stop reads as ``done = 0``.
+There are no hold banks. ``fine``, ``coarse_a``, ``coarse_b`` and ``done``
+are valid from 1.0 ns after the stop edge until at least 0.3 ns after the next
+start edge, so the logic captures conversion ``n`` directly on reference edge
+``n + 1``. The counters and ``done`` are cleared after that hold window and
+before the ring's first lap of the next conversion. ``done`` is 1 when the
+conversion's stop arrived and 0 when no stop came, so a missing stop reads as
+``done = 0``. A stop must therefore come at least 1.0 ns before the next
+reference edge, which leaves intervals up to 9.0 ns at 100 MHz against the
+7.5 ns range.
 
 ``dith2..dith0`` adds ``d`` steps of the dither delay to the start edge. It is
 taken at the start edge, so the logic sets it for conversion ``n + 1`` right
@@ -126,13 +132,97 @@ after edge ``n``.
 The state after power-up is undefined, so the first conversion after
 power-up must be discarded. A stop edge with no conversion running clears it.
 
+Half of the ring
+~~~~~~~~~~~~~~~~
+
+Comparators 0 and 11 decide the half together. On a valid code they read
+differently except at positions 11 (both 1) and 23 (both 0), where the code is
+flat and the half follows them. A code that is not valid, because one
+comparator is late or early near its own crossing or a comparator far from
+the transition is wrong, is decoded from three votes for the upper half
+(positions 12 to 23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vote
+     - Upper half
+     - Lower half
+   * - comparator 0
+     - ``fine[0] = 0``
+     - ``fine[0] = 1``
+   * - comparator 11
+     - ``fine[11] = 1``
+     - ``fine[11] = 0``
+   * - comparators 1 and 10
+     - ``fine[1] = 0`` and ``fine[10] = 1``
+     - ``fine[1] = 1`` and ``fine[10] = 0``
+
+The half is the one that two votes give. Comparators 1 and 10 abstain when
+they read alike, and comparator 0 then decides. The same vote on a valid code
+gives the half that the code implies, so the logic applies it to every code.
+Within the half, ``p`` is the first falling edge of the cyclic code from the
+start of the half (``p = k`` where ``fine[k] = 1`` and ``fine[k + 1] = 0`` in
+the lower half, ``p = k + 12`` where ``fine[k] = 0`` and ``fine[k + 1] = 1``
+in the upper half, and positions 11 and 23 at the seam). A bubble therefore
+moves ``p`` by the width of the bubble and never into the other half, and a
+single comparator that reads its old value up to two positions after its
+crossing moves ``p`` by at most that much. A code that is not valid sets the
+disagreement flag (``STATUS`` bit 4 and the ``DISAGREEMENTS`` count in the
+register reference).
+
+.. list-table:: Examples with ``coarse_a = 3`` and ``coarse_b = 2``
+   :header-rows: 1
+
+   * - ``fine[11:0]``
+     - Case
+     - ``p``
+     - Code
+     - Flag
+   * - ``0x01f``
+     - comparators 0 and 11 differ, valid
+     - 4
+     - 52
+     - 0
+   * - ``0xfff``
+     - both 1, flat
+     - 11
+     - 59
+     - 0
+   * - ``0x002``
+     - both 0, comparators 1 and 10 give the lower half
+     - 1
+     - 49
+     - 1
+   * - ``0xffd``
+     - both 1, comparators 1 and 10 give the upper half
+     - 13
+     - 61
+     - 1
+   * - ``0x7fe``
+     - both 0, comparators 1 and 10 abstain, comparator 0 decides
+     - 12
+     - 60
+     - 1
+   * - ``0x02f``
+     - bubble in the lower half
+     - 3
+     - 51
+     - 1
+
+The counter windows above leave three positions between the end of a
+counter's switching and the start of the window in which it is read, and
+seven at the other end. The buffered taps make each counter switch up to
+about three positions after its node's edge, so the windows still hold
+without moving.
+
 The tdc bench measures the converter as the logic reads it. Its transitions
 come from a comb of stop edges placed around each position in one run of the
 ring, with the comparators, stop tree and counters in place, so each
 comparator's own offset and sampling instant count. Step, DNL and missing
 codes are taken from these transitions. Plain conversions at the centres of
-chosen codes, read from the hold banks, must then give the codes that the
-transitions predict.
+chosen codes, read after the stop has settled and before the next start as the
+logic reads them, must then give the codes that the transitions predict.
 
 Logic ports
 -----------
@@ -173,11 +263,7 @@ models of ``model/``.
    * - ``fine[11:0] coarse_a[4:0] coarse_b[4:0] done``
      - in
      - reference
-     - TDC hold bank
-   * - ``bank``
-     - out
-     - reference
-     - TDC bank select
+     - TDC conversion, captured on the next reference edge
    * - ``dith[2:0]``
      - out
      - reference

@@ -41,8 +41,8 @@ Blocks
    * - TDC
      - ``barley_tdc_model.sv``
      - Starts at the reference edge, delayed by ``dith`` dither steps, and
-       stops at the next divided edge. Gives the same words and bank
-       behaviour as the transistor TDC (below).
+       stops at the next divided edge. Gives the same words and output
+       timing as the transistor TDC (below).
 
 A conversion of interval ``t`` with dither word ``d`` reads the ring time
 ``u = t + latency_s - d * dither_step_s``, plus comparator noise. The lap
@@ -64,18 +64,17 @@ inl[p]`` of one ring period of ``24 * step_s``, where ``inl`` is
    * - ``coarse_b``
      - ``m`` for ``p < 12``, ``m + 1`` otherwise, modulo 32
    * - ``done``
-     - cleared in the bank that a conversion writes when it starts, set when
-       that bank is written
-   * - bank
-     - The start edge samples ``bank``, and the conversion writes the other
-       bank 0.5 ns after its stop. The outputs show the bank that ``bank``
-       selects.
+     - set with the other outputs, cleared with the counters
+   * - timing
+     - The outputs change 1.0 ns after the stop. The counters and ``done``
+       clear 0.3 ns after the next start edge, after the logic has captured
+       them on that edge, and ``fine`` holds until the next stop's outputs.
    * - rest state
      - a conversion whose ``u`` is negative writes position 23 with both
        counters clear
 
 A start that finds the previous conversion without its stop counts a missing
-stop and leaves that bank's ``done`` low.
+stop, and the capture on that start reads ``done`` low.
 
 Parameters
 ----------
@@ -176,9 +175,9 @@ run, and the runner reports the count.
    * - Name
      - Fails when
    * - ``hold_window``
-     - in lock, a reference edge captures a bank that is being written or was
-       written less than 0.1 ns before it (captures outside lock are only
-       counted)
+     - in lock, a reference edge captures a conversion whose stop came less
+       than 1.0 ns before it, while the outputs are still changing (captures
+       outside lock are only counted)
    * - ``tc_error``
      - on the first lock, ``TC`` differs from the DCO period over
        ``tdc.step_s`` by more than 0.5%

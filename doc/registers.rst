@@ -60,10 +60,11 @@ Register map
      - ``STATUS``
      - 7:0
      - 0
-     - read, write 1 to clear bits 1 to 3
+     - read, write 1 to clear bits 1 to 4
      - bit 0 lock, bit 1 missing stop seen, bit 2 N refused, bit 3 lock lost
-       seen, bit 5 calibration failed, bit 6 frequency lock, bit 7
-       calibration running
+       seen, bit 4 disagreement seen (a TDC code that is not valid, see
+       ``DISAGREEMENTS``), bit 5 calibration failed, bit 6 frequency lock,
+       bit 7 calibration running
    * - 0x05
      - ``STATE``
      - 3:0
@@ -210,6 +211,14 @@ Register map
      - 256 p + 128
      - read, write under bit 6
      - centre of ring position p in codes, 8 fractional bits
+   * - 0x22
+     - ``DISAGREEMENTS``
+     - 15:0
+     - 0
+     - read
+     - conversions with a stop whose fine code was not valid, so that the
+       half of the ring came from the vote of comparators 0, 11, 1 and 10.
+       Saturates at 0xFFFF and clears with ``STATUS`` bit 4
 
 Sequencer states
 ----------------
@@ -380,8 +389,8 @@ nodes map to vector bits most significant bit first.
      - Bits, most significant first
    * - ``din[24:0]``
      - ``clk_ref clk_div fine[11:0] coarse_a[4:0] coarse_b[4:0] done``
-   * - ``dout[23:0]``
-     - ``band[4:0] dac[9:0] mod[3:0] dith[2:0] bank lock``
+   * - ``dout[22:0]``
+     - ``band[4:0] dac[9:0] mod[3:0] dith[2:0] lock``
 
 At time zero the wrapper pulses the reset, releases both reset synchronisers
 and loads ``presets.txt`` from the working folder by hierarchical assignment.
@@ -411,7 +420,9 @@ RTL give their reason). The DCO,
 divider and TDC in these testbenches are behavioural stand-ins, so the figures
 below come from behavioural models and not from transistors. The TDC stand-in
 has a 20 ps step and starts its ring 300 ps after the start edge, and a stop
-inside that time leaves the rest code, as the converter does.
+inside that time leaves the rest code, as the converter does. Its outputs
+change 1.0 ns after the stop, and the counters and ``done`` clear 0.3 ns after
+the next start.
 
 .. list-table::
    :header-rows: 1
@@ -421,18 +432,27 @@ inside that time leaves the rest code, as the converter does.
      - Result
    * - ``decode_tb``
      - code, position and period against the TDC contract for every period
-       and position, with the unread counter at both unsettled values
-     - 1544 of 1544
+       and position, with the unread counter at both unsettled values, each
+       branch of the half rule, the flag on all 4072 codes that are not
+       valid, and through the core the ``STATUS`` bit and the count (set,
+       kept after a read and a write, no count without a stop, cleared,
+       saturated)
+     - 1569 of 1569
+   * - ``decode_table_tb``
+     - position and flag of all 4096 fine codes against ``position`` and
+       ``disagreement`` in ``benches/meas/tdc.py``
+     - 4096 of 4096
    * - ``mash_tb``
      - phase step y - x on every edge from the third after a word change, y,
        q and ``mod`` in range, mean of y for seven words with and without
        dither, phase word against the divider's phase after three restarts
      - 49 of 49
    * - ``registers_tb``
-     - map and reset values, read-only words with and without override, N
-       staging, refused pairs at 5.99998, 12.00002 and 22, transfer to the
-       divider, status flags, DAC override, sequencer start and stop
-     - 60 of 60
+     - map and reset values (``DISAGREEMENTS`` included), read-only words
+       with and without override, N staging, refused pairs at 5.99998,
+       12.00002 and 22, transfer to the divider, status flags, DAC override,
+       sequencer start and stop
+     - 61 of 61
    * - ``reset_tb``
      - no unknown output with or without clocks, through release and a second
        reset

@@ -20,17 +20,17 @@ Conversion n starts at reference edge n. Every step below is a register on
    * - Edge
      - Registered
    * - n
-     - ``bank`` toggles, ``dith`` is set for conversion n+1, the divider's
+     - ``dith`` is set for conversion n+1, the divider's
        accumulator a1 and carry c2 (the phase q = c2 - a1 of the edge that
        stops conversion n) and the dither word of conversion n are sampled
    * - n+1
-     - capture of the bank loaded by conversion n, Tc a1 as two partial
+     - capture of the TDC outputs of conversion n, Tc a1 as two partial
        products of six bits of a1 each (a1 bits 16:5, the five low bits are
        not sampled and change the expected code by at most 0.03 codes), and
        the dither term Gd d
    * - n+2
-     - transition-encoder decode with the INL table entry, and the expected
-       code Tc (2 + q) + Gd d
+     - transition-encoder decode with the half vote and the disagreement
+       flag, the INL table entry, and the expected code Tc (2 + q) + Gd d
    * - n+3
      - phase error e, and e saturated at 64 codes with 4 fractional bits
    * - n+4
@@ -146,9 +146,11 @@ Clock-domain crossings
      - Scheme
      - Constraint for the flow
    * - TDC code to reference domain
-     - the bank loaded by the previous conversion, selected by ``bank``;
+     - captured directly on the edge after the conversion's stop, the outputs
+       being valid from 1.0 ns after the stop until 0.3 ns after that edge;
        ``done`` flags a missing stop
-     - input delay of the bank outputs against ``clk_ref``
+     - input delay of 8.5 ns on the TDC outputs against ``clk_ref`` (the
+       7.5 ns range plus 1.0 ns), and 0.3 ns of hold
    * - a1 and c2 to reference domain
      - raw register bits sampled with no logic in front, used only after
        frequency lock; in lock they change at least 3 ns before the sampling

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import presets
+from meas import presets, tdc
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -48,6 +48,17 @@ def check_summary(result):
 @pytest.mark.parametrize("top", ["decode_tb", "mash_tb", "registers_tb", "reset_tb"])
 def test_block_bench(tmp_path, top):
     check_summary(run_bench(tmp_path, top, [BENCHES / f"{top}.sv"]))
+
+
+def test_decode_matches_the_python_decode(tmp_path):
+    result = run_bench(tmp_path, "decode_table_tb", [BENCHES / "decode_table_tb.sv"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [line.split() for line in result.stdout.splitlines() if re.fullmatch(r"\d+ \d+ \d", line)]
+    assert len(rows) == 4096
+    for value, position, flagged in rows:
+        fine = [(int(value) >> k) & 1 for k in range(12)]
+        assert int(position) == tdc.position(fine), value
+        assert bool(int(flagged)) == tdc.disagreement(fine), value
 
 
 @pytest.mark.parametrize("top", ["sequencer_tb", "gains_tb"])

@@ -43,7 +43,8 @@ garbled, a label that is missing or a run with no end line fails the case.
      - ``until LABEL met|timeout CYCLE``
    * - ``watch LABEL``, ``endwatch LABEL``
      - counts lock edges, the DAC's range, divided edges, missing stops and
-       the TDC model's captures inside a bank's write window
+       the TDC model's captures that come less than 1.0 ns after their stop,
+       before the outputs have settled
      - ``watch LABEL cycles ... hold N``
    * - ``reset``
      - ``rst_n`` low for one reference cycle
@@ -90,8 +91,8 @@ Cases
        lock that begin 36000 cycles after lock (three time constants of the
        trim), and over 8000 cycles right after the change lies within 0.5%
        of the oscillator period over the TDC step. Lock holds over both
-       windows, with no missing stop and no capture inside a bank's write
-       window. ``GP`` agrees within 1% with the logic's own calibrated Tc
+       windows, with no missing stop and no capture before the TDC outputs
+       settled. ``GP`` agrees within 1% with the logic's own calibrated Tc
        and Kdco.
    * - registers
      - tt
@@ -99,7 +100,7 @@ Cases
        written as N, then every read-only and override word written.
      - Each pair is refused and flagged, and the flag clears. The writable
        words keep their values. Lock holds, the DAC stays within 8 codes, no
-       stop is missed, no capture falls inside a bank's write window and one
+       stop is missed, no capture comes before the TDC outputs settled and one
        divided edge comes each reference cycle.
        Read-only words keep their value (words that the logic moves in lock
        need only refuse the written one), and each override word takes a
@@ -111,7 +112,7 @@ Cases
      - The calibration-fail flag is set within 80000 cycles, and lock is
        never asserted over 100000 more.
 
-Captures inside a write window are counted only in lock. In the open-loop
+Early captures are counted only in lock. In the open-loop
 steps the divided edge moves freely against the reference, so they are
 expected there and the logic does not use the codes.
 

@@ -101,6 +101,7 @@ module registers_tb;
         expect_read(CALIBRATION,     16'h0ccc, "calibration settings after reset");
         expect_read(WINDOW_LOW,      16'd112,  "window low after reset");
         expect_read(WINDOW_HIGH,     16'd400,  "window high after reset");
+        expect_read(DISAGREEMENTS,   16'd0,    "disagreement count after reset");
         expect_read(6'h3f,           16'd0,    "reserved address");
 
         // words the logic writes are read-only without their override bit
