@@ -201,23 +201,27 @@ revision, taken from ``build/estimate/sta.log``.
      - Reference domain, worst path
      - Divider domain, worst path
    * - ss_100C_1v60
-     - 8.39 ns (limit 8 ns, missed)
+     - 8.20 ns (limit 8 ns, missed)
      - 4.35 ns (limit 4 ns, missed)
    * - ff_n40C_1v95
-     - 2.72 ns
+     - 2.69 ns
      - 1.36 ns
 
-The synthesised logic holds 29671 cells, 3080 of them flip-flops, and
-227717 um2 of cell area. In this run the reference domain misses at five
-endpoints of the loop's pipeline (worst -0.39 ns) and the divider domain at
-five endpoints of the MASH (worst -0.35 ns). The retune's segment choices are
-registered a cycle ahead of the serial arithmetic, because taken in the cycle
-of use they put 10.5 ns on the path into its start. The loop's worst path
-moves between its stages from one synthesis to the next. Each change of this
-revision was estimated alone at 8.11 to 8.16 ns, and the whole revision
-before its last change (the integral snap after a saturated pull-in) at
-8.71 ns, with its worst path from the captured fine code through the decode
-and the INL table's 24-way select, which none of the changes touched. The endpoint table below was
+The synthesised logic holds 29496 cells, 3097 of them flip-flops, and
+228787 um2 of cell area. In this run the reference domain misses at four
+endpoints of the loop (worst -0.20 ns, from the stage-3 error through its
+magnitude and the loss threshold) and the divider domain at endpoints of the
+MASH (worst -0.35 ns). The path from the captured fine code through the
+decode, with the half vote, and the INL table's 24-way select takes 7.80 ns.
+The revision before the capture without hold banks gave 8.39 ns, with its
+worst path from the sampled accumulator to the expected code. The retune's
+segment choices are registered a cycle ahead of the serial arithmetic, because
+taken in the cycle of use they put 10.5 ns on the path into its start. The
+loop's worst path moves between its stages from one synthesis to the next.
+Each change of an earlier revision was estimated alone at 8.11 to 8.16 ns,
+and that whole revision before its integral snap at 8.71 ns, with its worst
+path from the captured fine code through the decode and the INL table's
+24-way select. The endpoint table below was
 taken on the revision before the Tc trim, the two-sided TDC calibration and
 the code refinement, and it has not been redone. At ss_100C_1v60, 47
 endpoints missed then:
@@ -255,7 +259,7 @@ after it was faster.
 
 The estimate maps each module on its own and does not buffer across module
 ports or resize after mapping. Whether the flow's buffering and resizing
-recover the remaining 0.14 ns and 0.35 ns is not shown here, and the 8 ns and
+recover the remaining 0.20 ns and 0.35 ns is not shown here, and the 8 ns and
 4 ns aims are not met by this estimate.
 
 The design review's estimate of the earlier RTL, with the capture, decode,
