@@ -137,9 +137,8 @@ Half of the ring
 
 Comparators 0 and 11 decide the half together. On a valid code they read
 differently except at positions 11 (both 1) and 23 (both 0), where the code is
-flat and the half follows them. A code that is not valid, because one
-comparator is late or early near its own crossing or a comparator far from
-the transition is wrong, is decoded from three votes for the upper half
+flat and the half follows them. Any other code, left by a comparator that
+is late, early or wrong, is decoded from three votes for the upper half
 (positions 12 to 23):
 
 .. list-table::
@@ -162,11 +161,13 @@ The half is the one that two votes give. Comparators 1 and 10 abstain when
 they read alike, and comparator 0 then decides. The same vote on a valid code
 gives the half that the code implies, so the logic applies it to every code.
 Within the half, ``p`` is the first falling edge of the cyclic code from the
-start of the half (``p = k`` where ``fine[k] = 1`` and ``fine[k + 1] = 0`` in
-the lower half, ``p = k + 12`` where ``fine[k] = 0`` and ``fine[k + 1] = 1``
-in the upper half, and positions 11 and 23 at the seam). A bubble therefore
-moves ``p`` by the width of the bubble and never into the other half, and a
-single comparator that reads its old value up to two positions after its
+start of the half. In the lower half that is the lowest ``k`` with
+``fine[k] = 1`` and ``fine[k + 1] = 0``, or 11 where ``fine[11]`` and
+``fine[0]`` are both 1. In the upper half it is 12 plus the lowest ``k`` with
+``fine[k] = 0`` and ``fine[k + 1] = 1``, or 23 where ``fine[11]`` and
+``fine[0]`` are both 0. The first edge is taken because an or of the indices
+of all edges can point outside the half on a code with a bubble. A single
+comparator that reads its old value up to two positions after its own
 crossing moves ``p`` by at most that much. A code that is not valid sets the
 disagreement flag (``STATUS`` bit 4 and the ``DISAGREEMENTS`` count in the
 register reference).
