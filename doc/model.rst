@@ -283,8 +283,13 @@ Results
 -------
 
 From ``make model`` (``benches/modelrun.py`` on the example tt parameter file,
-Verilator), model, at the RTL of this tree. The example file's rows are
-straight, so the spline DCO follows them as the straight-line one did.
+Verilator), model, at the RTL of this tree, with the TDC captured without hold
+banks. The example file's rows are straight, so the spline DCO follows them
+as the straight-line one did. The same run on the tree before that change gave
+the same figures except a few of the spur and 100 MHz relock cases (worst spur
+-45.7 dBc, ``relock_us`` 3.88). A capture now needs its stop 1.0 ns ahead
+rather than 0.6 ns, so a few more conversions of the open-loop calibration and
+of the large relock steps read as missing.
 
 .. list-table::
    :header-rows: 1
@@ -294,41 +299,39 @@ straight, so the spline DCO follows them as the straight-line one did.
      - Value
    * - ``lock_us_6p02`` / ``6p99`` / ``11p02`` / ``11p99``
      -
-     - 530.5 / 530.5 / 530.6 / 530.5 (all four hold lock)
+     - 612.1 / 612.1 / 610.4 / 611.2 (all four hold lock)
    * - ``bandwidth_mhz`` (N = 11.99, 6.02)
      - 1.5 to 2.5
-     - 1.83, 1.87
+     - 1.88, 1.85
    * - ``peaking_db`` (N = 11.99, 6.02)
      - at most 2
-     - 0.88, 0.87
+     - 0.87, 0.87
    * - ``tc_error_pct`` at the first lock (N = 11.99)
      - 0.5 (assertion)
-     - -0.09
+     - -0.01
    * - ``jitter_ps``, estimate
      - at most 12
-     - 8.34, of which 4.21 with no random source
+     - 7.37, of which 2.00 with no random source
    * - ``jitter_dco_ps`` / ``dac`` / ``tdc`` / ``dac_step`` / ``cancel``, estimates
      -
-     - 3.52 / 6.20 / 1.19 / 0.73 / 0.01
-   * - ``spur_dbc`` (worst at 12 - 2^-12)
+     - 3.56 / 6.19 / 1.18 / 0.73 / 0.001
+   * - ``spur_dbc`` (worst at 11.5 - 2^-12)
      - at most -35
-     - -25.6 (missed, see the note on the INL table filled from a
-       non-uniform sweep)
+     - -45.6
    * - ``spur_no_inl_dbc``, ``spur_no_dither_dbc``
      -
-     - -36.1, -26.6
+     - -36.2, -46.3
    * - ``relock_us``
      - at most 5
-     - no value: 5 of 18 steps do not relock (50 MHz up at a DAC gain of
-       0.9, 100 MHz either way at 0.9 and 1.1). With the DAC unscaled, 1.6 for
-       1 MHz steps, 1.65 for 50 MHz, 2.13 for 100 MHz up and 3.89 down.
+     - 3.84, every one of the 18 steps relocks (1.64 to 1.66 for 1 MHz
+       steps, 2.23 to 2.33 for 50 and 100 MHz with the DAC unscaled, up to
+       3.84 with its gain at 0.9 or 1.1)
    * - ``assertions``
      -
-     - 15: ``missing_stop`` 9 and ``hold_window`` 6 times, in the 100 MHz
-       steps that lose lock
+     - 0
    * - ``model_cpu_s``
      -
-     - 69, and about 30 for the Verilator build
+     - 64, and about 25 for the Verilator build
 
 .. list-table:: Worst tone of each spur case (dBc)
    :header-rows: 1
@@ -338,27 +341,27 @@ straight, so the spline DCO follows them as the straight-line one did.
      - INL table off
      - dither off
    * - 2^-12
-     - -30.6
-     - -43.9
-     - -29.3
+     - -50.6
+     - -44.2
+     - -47.1
    * - 1/2 - 2^-12
-     - -26.8
+     - -45.6
      -
      -
    * - 1/2 + 2^-12
-     - -29.6
-     - -43.7
-     - -29.1
+     - -51.9
+     - -41.6
+     - -47.0
    * - 1 - 2^-12
-     - -25.6
-     - -36.1
-     - -26.6
+     - -50.3
+     - -36.2
+     - -46.3
    * - 0.2
-     - -47.8
+     - -53.8
      -
      -
    * - 0.37
-     - -51.7
+     - -51.6
      -
      -
 

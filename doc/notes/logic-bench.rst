@@ -164,11 +164,11 @@ code 700), so targets there expect the calibration to fail.
 Results
 -------
 
-Run of ``python3 benches/logic.py`` on the merged logic (two-sided TDC
-calibration and the Tc trim weighted by q included) and model, with the
-model's noise off and the stand-in parameter files above. Every figure comes
-from the model, not from transistors. The run took about 125 CPU-seconds, about 52
-of them in the Verilator build.
+Run of ``python3 benches/logic.py`` on the logic of the TDC revision (capture
+without hold banks, the half of the ring from the vote of comparators 0, 11, 1
+and 10) and the model with the matching TDC timing, with the model's noise off
+and the stand-in parameter files above. Every figure comes from the model, not
+from transistors. The run took CPU_CLEAN CPU-seconds, Verilator build included.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ of them in the Verilator build.
      - 21 of 21
    * - tc
      - 12 of 12
-     - 11 of 12
+     - 12 of 12
      - 12 of 12
    * - registers
      - 18 of 18
@@ -198,17 +198,16 @@ of them in the Verilator build.
      -
      -
 
-The figures are ``failures`` = 1, ``cal_fail_flagged`` = 1 and
-``reset_unknown`` = 0, so the specification's logic bench row is missed and
-the other two are met. The one failing check is the trimmed Tc at 900 MHz
-(N = 9.0) at ss, which reads up to +0.61% between 36000 and 44000 cycles
-after lock. It has not been analysed. The largest Tc errors elsewhere are
--0.33% after calibration (602 MHz at tt) and +0.47% right after the fraction
-change at ss.
+The figures are ``failures`` = 0, ``cal_fail_flagged`` = 1 and
+``reset_unknown`` = 0, so the three logic rows are met. The largest Tc errors
+are +0.13% after calibration (602 MHz at ss) and at most 0.03% over the
+trim and retune windows.
+The trimmed Tc at 900 MHz at ss, which an earlier revision of the logic read
+0.61% high, now lies within 0.03%.
 
 With the planted fault (``tests/faults/logic_sign.patch``, which adds the
 accumulator's share of the phase word where it must be subtracted) the same
-bench gives ``failures`` = 67 and still runs to its end. Every band target
-that a band holds fails, and so do the register case and the tc cases at
-fractional N. That run
-took about 160 CPU-seconds, because the cases wait out their limits.
+bench gives ``failures`` = 69 and still runs to its end. Every band target
+that a band holds fails (45 checks), and so do the register case's lock,
+captures and divided edges and 21 of the 36 tc checks. That run took 73
+CPU-seconds.
