@@ -168,7 +168,7 @@ Run of ``python3 benches/logic.py`` on the logic of the TDC revision (capture
 without hold banks, the half of the ring from the vote of comparators 0, 11, 1
 and 10) and the model with the matching TDC timing, with the model's noise off
 and the stand-in parameter files above. Every figure comes from the model, not
-from transistors. The run took CPU_CLEAN CPU-seconds, Verilator build included.
+from transistors. The run took about 63 CPU-seconds, Verilator build included.
 
 .. list-table::
    :header-rows: 1
@@ -209,5 +209,5 @@ With the planted fault (``tests/faults/logic_sign.patch``, which adds the
 accumulator's share of the phase word where it must be subtracted) the same
 bench gives ``failures`` = 69 and still runs to its end. Every band target
 that a band holds fails (45 checks), and so do the register case's lock,
-captures and divided edges and 21 of the 36 tc checks. That run took 73
+captures and divided edges and 21 of the 36 tc checks. That run took about 76
 CPU-seconds.
