@@ -461,8 +461,8 @@ the next start.
      - 1500 cycles at N = 11.99 from presets and a quarter-period phase
        error; phase and code pairing on every conversion, modulus timing,
        lock, final error
-     - 9 of 9, lock at cycle 293 (168 with ``CONTROL`` bit 7), last 20
-       cycles within 0.03 T
+     - 9 of 9, lock at cycle 273 (142 with ``CONTROL`` bit 7), last 20
+       cycles within 0.011 T
    * - ``sequencer_tb``
      - cold start at N = 11.99 through every state, band and predicted code,
        open-loop Tc within 0.3%, INL table of an ideal converter within
@@ -470,10 +470,10 @@ the next start.
        a 30 MHz fraction step in lock, a refused N in lock, Tc within 0.3%
        for 12288 cycles at N = 11.500244, the INL table within 0.25 codes
        after a second cold start there, a target no band reaches
-     - 17 of 17, lock after 24310 cycles with 1024-cycle counts, open-loop
-       Tc 0.08% high, table within 0.07 codes (0.13 codes at N = 11.500244),
-       Gp 0.06% low, no cycle without lock and at most 2.4 codes of error
-       after the fraction step, Tc from 0.02% to 0.04% high at N = 11.500244
+     - 18 of 18, lock after 24459 cycles with 1024-cycle counts, open-loop
+       Tc 0.05% low, table within 0.09 codes (0.06 codes at N = 11.500244),
+       Gp 0.09% high, no cycle without lock and at most 1.8 codes of error
+       after the fraction step, Tc from 0.05% to 0.06% low at N = 11.500244
    * - ``gains_tb``
      - Gp from the sequencer against hand-worked words for the Tc and Kdco
        of tt, ss and ff, at tt with the integral path at Gp/64, and against

@@ -52,7 +52,7 @@ so that each drives few loads.
 The open-loop period measurement runs for 2^M cycles with the DAC a few MHz
 above the target (12 codes by default) and then for 2^M cycles as far below,
 each after 64 cycles of settling. The mean of the two periods is the period at
-the target within 0.03% in ``sequencer_tb``. Conversions are not paired across
+the target within 0.05% in ``sequencer_tb``. Conversions are not paired across
 the pause between the two runs.
 
 The same conversions fill the INL table by code density, lap 0 for the
@@ -62,7 +62,7 @@ shortest divided interval the stops thin out over part of a lap, so neither
 is counted. Lap 11 ends at 6.5 ns at ss, inside the 6.8 ns that stay evenly
 filled at N = 6.49. In open loop the stops walk through the ring in a pattern
 that nearly repeats at some N, and M is 12 by default (4096 cycles a side),
-which keeps the table within 0.13 codes of an ideal converter in
+which keeps the table within 0.06 codes of an ideal converter in
 ``sequencer_tb`` near a half fraction. At M = 9 it was 0.97 codes there.
 The first-lap entries take their own count once it holds 64 conversions, and
 copy the later laps' entries otherwise.
@@ -127,10 +127,10 @@ integral shift were therefore chosen again for this latency.
 
 The RTL uses F = 0.52 and k = 7 by default. The integral path then settles a
 frequency error with a time constant of about 128 reference cycles, so
-``loop_tb`` (1.2 MHz of initial error) reaches lock at cycle 293. ``CONTROL``
+``loop_tb`` (1.2 MHz of initial error) reaches lock at cycle 273. ``CONTROL``
 bit 7 selects k = 6 with F = 0.50 (1.63 to 2.38 MHz, at most 1.83 dB with
 the 7% errors, 1.96 MHz and 1.70 dB nominal), which halves that time constant
-and gives lock at cycle 168 in the same testbench, at the cost of peaking. The sequencer computes
+and gives lock at cycle 142 in the same testbench, at the cost of peaking. The sequencer computes
 ``GP = 1461746 x 2^12 / (TC x KDCO)`` in its own register units, which is the
 rule above with Kdco in units of 1144.4 Hz a code. These figures come from the
 sampled-loop formula, not from a simulation, and the model shows the
