@@ -216,9 +216,10 @@ Register map
      - 15:0
      - 0
      - read
-     - conversions with a stop whose fine code was not valid, so that the
-       half of the ring came from the vote of comparators 0, 11, 1 and 10.
-       Saturates at 0xFFFF and clears with ``STATUS`` bit 4
+     - conversions with a stop whose fine code was none of the 24 valid
+       codes (see the TDC in the blocks reference), so that comparators 1
+       and 10 could outvote comparator 0 or 11 on the half. Saturates at 0xFFFF and clears with ``STATUS`` bit 4. The capture of
+       the undefined state that the TDC holds after power-up can count once
 
 Sequencer states
 ----------------
