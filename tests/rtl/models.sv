@@ -101,8 +101,8 @@ module divider_model #(
 
 endmodule
 
-// outputs settle SETTLE_PS after the stop and hold until HOLD_PS after the next start; the
-// counter that is not read is left unsettled
+// outputs settle SETTLE_PS after the stop and hold until HOLD_PS after the next start, with the
+// counter that is not read left unsettled
 module tdc_model #(
     parameter real STEP_PS        = 20.0,
     parameter real LATENCY_PS     = 50.0,
