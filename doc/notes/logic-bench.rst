@@ -43,7 +43,8 @@ garbled, a label that is missing or a run with no end line fails the case.
      - ``until LABEL met|timeout CYCLE``
    * - ``watch LABEL``, ``endwatch LABEL``
      - counts lock edges, the DAC's range, divided edges, missing stops and
-       the TDC model's captures inside a bank's write window
+       the TDC model's captures that come less than 1.0 ns after their stop,
+       before the outputs have settled
      - ``watch LABEL cycles ... hold N``
    * - ``reset``
      - ``rst_n`` low for one reference cycle
@@ -90,8 +91,8 @@ Cases
        lock that begin 36000 cycles after lock (three time constants of the
        trim), and over 8000 cycles right after the change lies within 0.5%
        of the oscillator period over the TDC step. Lock holds over both
-       windows, with no missing stop and no capture inside a bank's write
-       window. ``GP`` agrees within 1% with the logic's own calibrated Tc
+       windows, with no missing stop and no capture before the TDC outputs
+       settled. ``GP`` agrees within 1% with the logic's own calibrated Tc
        and Kdco.
    * - registers
      - tt
@@ -99,7 +100,7 @@ Cases
        written as N, then every read-only and override word written.
      - Each pair is refused and flagged, and the flag clears. The writable
        words keep their values. Lock holds, the DAC stays within 8 codes, no
-       stop is missed, no capture falls inside a bank's write window and one
+       stop is missed, no capture comes before the TDC outputs settled and one
        divided edge comes each reference cycle.
        Read-only words keep their value (words that the logic moves in lock
        need only refuse the written one), and each override word takes a
@@ -111,7 +112,7 @@ Cases
      - The calibration-fail flag is set within 80000 cycles, and lock is
        never asserted over 100000 more.
 
-Captures inside a write window are counted only in lock. In the open-loop
+Early captures are counted only in lock. In the open-loop
 steps the divided edge moves freely against the reference, so they are
 expected there and the logic does not use the codes.
 
@@ -163,11 +164,11 @@ code 700), so targets there expect the calibration to fail.
 Results
 -------
 
-Run of ``python3 benches/logic.py`` on the merged logic (two-sided TDC
-calibration and the Tc trim weighted by q included) and model, with the
-model's noise off and the stand-in parameter files above. Every figure comes
-from the model, not from transistors. The run took about 125 CPU-seconds, about 52
-of them in the Verilator build.
+Run of ``python3 benches/logic.py`` on the logic of the TDC revision (capture
+without hold banks, the half of the ring from the vote of comparators 0, 11, 1
+and 10) and the model with the matching TDC timing, with the model's noise off
+and the stand-in parameter files above. Every figure comes from the model, not
+from transistors. The run took about 63 CPU-seconds, Verilator build included.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +187,7 @@ of them in the Verilator build.
      - 21 of 21
    * - tc
      - 12 of 12
-     - 11 of 12
+     - 12 of 12
      - 12 of 12
    * - registers
      - 18 of 18
@@ -197,17 +198,16 @@ of them in the Verilator build.
      -
      -
 
-The figures are ``failures`` = 1, ``cal_fail_flagged`` = 1 and
-``reset_unknown`` = 0, so the specification's logic bench row is missed and
-the other two are met. The one failing check is the trimmed Tc at 900 MHz
-(N = 9.0) at ss, which reads up to +0.61% between 36000 and 44000 cycles
-after lock. It has not been analysed. The largest Tc errors elsewhere are
--0.33% after calibration (602 MHz at tt) and +0.47% right after the fraction
-change at ss.
+The figures are ``failures`` = 0, ``cal_fail_flagged`` = 1 and
+``reset_unknown`` = 0, so the three logic rows are met. The largest Tc errors
+are +0.13% after calibration (602 MHz at ss) and at most 0.03% over the
+trim and retune windows.
+The trimmed Tc at 900 MHz at ss, which an earlier revision of the logic read
+0.61% high, now lies within 0.03%.
 
 With the planted fault (``tests/faults/logic_sign.patch``, which adds the
 accumulator's share of the phase word where it must be subtracted) the same
-bench gives ``failures`` = 67 and still runs to its end. Every band target
-that a band holds fails, and so do the register case and the tc cases at
-fractional N. That run
-took about 160 CPU-seconds, because the cases wait out their limits.
+bench gives ``failures`` = 69 and still runs to its end. Every band target
+that a band holds fails (45 checks), and so do the register case's lock,
+captures and divided edges and 21 of the 36 tc checks. That run took about 76
+CPU-seconds.

@@ -10,7 +10,6 @@ module registers_tb;
     logic        write = 1'b0;
     logic        read = 1'b0;
     logic [15:0] rdata;
-    logic        bank;
     logic [2:0]  dith;
     logic [4:0]  band;
     logic [9:0]  dac;
@@ -30,7 +29,6 @@ module registers_tb;
         .coarse_a(5'd0),
         .coarse_b(5'd0),
         .done    (1'b0),
-        .bank    (bank),
         .dith    (dith),
         .band    (band),
         .dac     (dac),
@@ -103,6 +101,7 @@ module registers_tb;
         expect_read(CALIBRATION,     16'h0ccc, "calibration settings after reset");
         expect_read(WINDOW_LOW,      16'd112,  "window low after reset");
         expect_read(WINDOW_HIGH,     16'd400,  "window high after reset");
+        expect_read(DISAGREEMENTS,   16'd0,    "disagreement count after reset");
         expect_read(6'h3f,           16'd0,    "reserved address");
 
         // words the logic writes are read-only without their override bit
