@@ -13,20 +13,34 @@ the TDC section of the block interfaces.
 Line
 ----
 
-Two rails of three stages run side by side. Stage 0 is a NAND on rail a and a
-NOR on rail b, both gated by the enable, and stages 1 and 2 are inverters.
-Cross-coupled inverters of a quarter of the main width tie each stage of rail
-a to the same stage of rail b. The six rail nodes rise one stage delay apart
-and are nodes 0, 4, 8, 12, 16 and 20. A closed chain of 24 ``res_high_po``
-segments (2.85 x 0.5 um, about 200 Ohm each at tt) runs through nodes 0 to 23,
-so each string between neighbouring phases is about 0.8 kOhm. A 5 x 5 um MIM
-capacitor on every phase node sets the stage delay. Small inverters on the six
-phase nodes keep their loads equal, and those on nodes 0 and 12 clock the
-counters.
+``tdc_line`` is a three-stage differential inverter ring with ports ``vdd vss
+en enb node0 ... node23 tap0 tap12``. Rail b runs through nodes 0, 16 and 8,
+rail a through nodes 12, 4 and 20, and cross-coupled inverters of a quarter of
+the main width tie node ``k`` to node ``k + 12``. The six phase nodes rise one
+stage delay apart in the order 0, 4, 8, 12, 16, 20. A ``res_high_po`` string of
+four segments (2.95 kOhm at tt) joins each pair of neighbouring phases and
+gives the nodes between them. The segments are weighted toward the leading
+phase so that the interpolated nodes cross one step apart. There is no supply
+header and no node capacitor.
 
-The line is powered only during a conversion. A ring always has two strings
-whose ends sit at opposite rails, so an idle line would draw about 3 mA. At
-rest the gated stage holds node 12 high and node 0 low, which is position 23.
+Every phase node carries the same devices: a 2.2/6 um main inverter, a footer
+in series with its NMOS, a 1 um pull-up to vdd, the cross-coupled inverter and
+a two-stage tap buffer. ``tap0`` and ``tap12`` are buffered copies of nodes 0
+and 12 for the counters, and the other four tap buffers drive dummy loads
+equal to a counter's clock input.
+
+At rest (``en`` low, ``enb`` high) every node is held at vdd, so no string
+carries current and the line draws only leakage. ``en`` releases nodes 0, 16
+and 20, and ``enb`` through an inverter in the line releases nodes 4, 8 and
+12 about 70 ps later. Node 0 falls first and makes its first rise at position
+0, which is the first rising edge of ``tap0``. Node 12 stays high until
+position 0, so ``tap12`` gives no edge at the start. When ``en`` falls, every
+node returns to vdd within 1 ns, and a low node 0 or 12 then gives its counter
+one more rising edge, which the counters must ignore.
+
+The note on the TDC line revision gives the wire estimates, the deck and the
+line's figures at tt, ss, ff and ss at -40 °C, on the schematic netlist with
+its comparators.
 
 Comparators
 -----------
