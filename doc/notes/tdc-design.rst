@@ -18,16 +18,18 @@ en enb node0 ... node23 tap0 tap12``. Rail b runs through nodes 0, 16 and 8,
 rail a through nodes 12, 4 and 20, and cross-coupled inverters of a quarter of
 the main width tie node ``k`` to node ``k + 12``. The six phase nodes rise one
 stage delay apart in the order 0, 4, 8, 12, 16, 20. A ``res_high_po`` string of
-four segments (2.95 kOhm at tt) joins each pair of neighbouring phases and
+four segments (3.3 kOhm at tt) joins each pair of neighbouring phases and
 gives the nodes between them. The segments are weighted toward the leading
 phase so that the interpolated nodes cross one step apart. There is no supply
 header and no node capacitor.
 
-Every phase node carries the same devices: a 2.2/6 um main inverter, a footer
+Every phase node carries the same devices: a 2/6 um main inverter, a footer
 in series with its NMOS, a 1 um pull-up to vdd, the cross-coupled inverter and
-a two-stage tap buffer. ``tap0`` and ``tap12`` are buffered copies of nodes 0
-and 12 for the counters, and the other four tap buffers drive dummy loads
-equal to a counter's clock input.
+a two-stage tap buffer. The NMOS of both inverters and the cross-coupled PMOS
+are low-threshold devices, because at ss and -40 °C the regular thresholds
+add up to the supply and the ring then barely oscillates. ``tap0`` and
+``tap12`` are buffered copies of nodes 0 and 12 for the counters, and the
+other four tap buffers drive dummy loads equal to a counter's clock input.
 
 At rest (``en`` low, ``enb`` high) every node is held at vdd, so no string
 carries current and the line draws only leakage. ``en`` releases nodes 0, 16

@@ -13,8 +13,10 @@ Cause
 
 Fix
   Main inverters of 2.2/6 um (step 19.1 ps), both tap stages 0.42/0.84 um and
-  dummies of 0.84/1.26 um (about 3 fF). The line then takes 0.80 mW at tt, of
-  which the strings take 0.16 mW, the tap buffers 0.14 mW and the ring with
-  its node loads 0.51 mW. The wire estimates (138 fF on the 24 nodes) and the
-  comparator inputs (1.4 fF each while the comparator clock is low) set much
-  of the rest.
+  dummies of 0.84/1.26 um (about 3 fF) brought the line to 0.80 mW. The
+  low-threshold devices that the ss, -40 °C corner then needed (see the note
+  on the line close to collapse) add crossover current, and the final line
+  takes 0.86 mW at tt. Of that the strings take 0.16 mW, the tap buffers
+  0.14 mW and the ring with its node loads 0.57 mW. The wire estimates
+  (138 fF on the 24 nodes) and the comparator inputs (1.4 fF each while the
+  comparator clock is low) set much of the rest.

@@ -10,19 +10,25 @@ the main width tie node ``k`` to node ``k + 12``.
 
 Every phase node carries the same devices:
 
-* a main inverter of 2.2/6 um, with its NMOS and the cross-coupled NMOS on a
-  footer of 4.4 um,
-* a cross-coupled inverter of 0.55/1.5 um,
+* a main inverter of a 2 um low-threshold NMOS and a 6 um PMOS,
+* a 4 um footer under the main and cross-coupled NMOS,
+* a cross-coupled inverter of a 0.5 um low-threshold NMOS and a 1.5 um
+  low-threshold PMOS of 0.35 um length,
 * a 1 um PMOS that holds the node at vdd at rest,
 * a two-stage tap buffer of 0.42/0.84 um stages, whose output drives a
   counter (nodes 0 and 12) or an equal dummy load of 0.84/1.26 um gates
   (about 3 fF).
 
+The low-threshold devices keep the stage gain at the mid-rail point at 3.9
+at ss, 1.71 V and -40 °C, where regular devices gave 1.0 (see the note on the
+line close to collapse at ss and -40 °C). The footers and pull-ups are
+regular devices.
+
 A ``res_high_po`` string of four segments joins each pair of neighbouring
-phases, giving nodes 0 to 23. The segments are 1.41 um wide and 1.41, 1.41,
-1.81 and 3.35 um long from the leading phase, because equal segments left the
-taps lagging (see the note on uneven interpolated positions). A string is
-2.95 kOhm at tt, 3.46 at ss, 2.50 at ff and 3.25 at ss and -40 °C.
+phases, giving nodes 0 to 23. The segments are 1.41 um wide and 1.63, 1.63,
+2.15 and 4.08 um long from the leading phase, because equal segments left
+the taps lagging (see the note on uneven interpolated positions). A string
+is 3.30 kOhm at tt, 3.88 at ss, 2.79 at ff and 3.64 at ss and -40 °C.
 
 Rest and start
 --------------
@@ -40,8 +46,8 @@ position 0 from a full low level, and node 12 stays high until then, so the
 first rising edge of ``tap0`` is position 0 and ``tap12`` has no edge at the
 start (see the note on node 0 missing its first rise).
 
-When ``en`` falls, every node returns to vdd, within 50 mV in 0.67 ns at tt
-and 0.86 ns at ss and -40 °C. A low node 0 or node 12 therefore rises once
+When ``en`` falls, every node returns to vdd, within 50 mV in 0.66 ns at tt
+and 0.83 ns at ss and -40 °C. A low node 0 or node 12 therefore rises once
 more after the stop, and so does its tap, so the counters must ignore their
 clocks from the stop until they are cleared.
 
@@ -107,92 +113,96 @@ an indication of linearity from the line's crossings, not the converter's DNL.
      - ff
      - ss, 1.71 V, -40 °C
    * - ring period, ps
-     - 457.9
-     - 576.6
-     - 362.0
-     - 613.8
+     - 459.2
+     - 579.2
+     - 361.6
+     - 592.0
    * - step, ps
-     - 19.08
-     - 24.02
-     - 15.09
-     - 25.58
+     - 19.13
+     - 24.13
+     - 15.07
+     - 24.67
    * - phase node swing, V
-     - 0.21 to 1.58
-     - 0.28 to 1.51
-     - 0.17 to 1.65
-     - 0.20 to 1.40
+     - 0.18 to 1.60
+     - 0.25 to 1.52
+     - 0.15 to 1.67
+     - 0.14 to 1.48
    * - interpolated node swing, V
-     - 0.26 to 1.53
-     - 0.33 to 1.47
-     - 0.23 to 1.59
-     - 0.24 to 1.35
+     - 0.23 to 1.54
+     - 0.30 to 1.47
+     - 0.20 to 1.60
+     - 0.17 to 1.43
    * - spread of the 24 positions, lap 1, ps
-     - 0.39
-     - 0.42
+     - 0.23
      - 0.59
-     - 1.75
-   * - largest width error, lap 1, steps
-     - 0.020
-     - 0.016
-     - 0.027
-     - 0.060
-   * - spread of the 24 positions, lap 0, ps
-     - 1.8
-     - 5.3
-     - 1.1
-     - 4.4
-   * - start latency, ``en`` to the first rise of node 0, ps
-     - 268
-     - 322
-     - 216
-     - 380
-   * - ``en_late`` after ``en``, ps
-     - 67
-     - 72
-     - 58
-     - 94
-   * - ``tap0`` after node 0, ps
-     - 122
-     - 157
-     - 94
-     - 195
-   * - current while running, mA
+     - 0.12
      - 1.40
-     - 1.06
-     - 1.86
-     - 0.90
-   * - power, 3 ns runs every 10 ns, mW
-     - 0.80
-     - 0.58
+   * - largest width error, lap 1, steps
+     - 0.011
+     - 0.019
+     - 0.008
+     - 0.056
+   * - spread of the 24 positions, lap 0, ps
+     - 1.3
+     - 4.4
+     - 0.5
+     - 1.9
+   * - start latency, ``en`` to the first rise of node 0, ps
+     - 271
+     - 325
+     - 219
+     - 366
+   * - ``en_late`` after ``en``, ps
+     - 66
+     - 71
+     - 58
+     - 93
+   * - ``tap0`` after node 0, ps
+     - 121
+     - 159
+     - 94
+     - 179
+   * - current while running, mA
+     - 1.51
      - 1.11
-     - 0.50
+     - 2.04
+     - 1.06
+   * - power, 3 ns runs every 10 ns, mW
+     - 0.86
+     - 0.61
+     - 1.21
+     - 0.58
    * - current at rest, nA
-     - 151
-     - 249
-     - 108
-     - 141
+     - 142
+     - 240
+     - 99
+     - 124
    * - CPU time of the deck, s
-     - 54
-     - 53
-     - 55
-     - 52
+     - 60
+     - 60
+     - 62
+     - 64
 
-Two mismatch samples at ss (``MC_MM_SWITCH=1``, seeds 1 and 2) gave steps of
-23.97 and 24.40 ps, spreads of 3.2 and 4.2 ps, width errors of 0.031 and
-0.044 of a step and the same clean start. At tt the 0.80 mW divide into
-0.16 mW in the strings, 0.14 mW in the tap buffers and 0.51 mW in the ring
-and its node loads. The current at rest is device leakage in the models,
-taken from 6 to 7 ns after the third run.
+At tt the 0.86 mW divide into 0.16 mW in the strings, 0.14 mW in the tap
+buffers and 0.57 mW in the ring and its node loads. The current at rest is
+device leakage in the models, taken from 6 to 7 ns after the third run.
+
+Mismatch samples (``MC_MM_SWITCH=1``, seeds 1 and 2) gave steps of 24.00 and
+24.23 ps at ss and 24.50 and 24.80 ps at ss and -40 °C, spreads of 1.2 to
+3.7 ps, width errors of 0.020 to 0.073 of a step and the same clean start.
+With the supply lowered at ss and -40 °C the ring still ran at 1.62 V (step
+28.3 ps) and 1.55 V (34.6 ps).
 
 The line has 70 MOSFETs and 24 resistors. No extracted layout, converter
-bench, loop run or mismatch run beyond the two samples was made with it.
+bench, loop run or mismatch run beyond these samples was made with it.
 
 Design failures
 ---------------
 
-Three failures were met and fixed, each in its own note. The first start
+Four failures were met and fixed, each in its own note. The first start
 scheme left node 0 without a full first rise (node 0 missing its first rise
 after the start). Equal string segments made the positions 0.59 to 1.24
 steps wide (interpolated positions uneven with equal string segments). The
 first cut drew 0.92 mW at 3 ns runs every 10 ns (line power near 1 mW in the
-first cut).
+first cut). Regular-threshold devices left the ring barely oscillating at ss
+and -40 °C (line close to collapse at ss and -40 °C).

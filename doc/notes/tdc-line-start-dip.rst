@@ -19,4 +19,4 @@ Fix
   12. Nodes 0 and 20 fall fully while their inputs (8 and 4) are still held
   high. The short fall moves to node 16, which drives no counter, and node 12
   stays high until position 0, so neither tap gives a stray edge. Node 0 now
-  rises first from a full low level, 268 ps after ``en`` at tt.
+  rises first from a full low level, 271 ps after ``en`` at tt.

@@ -15,7 +15,7 @@ Cause
   either. The taps next to the later phase lag most.
 
 Fix
-  The segments are weighted toward the leading phase: 1.41, 1.41, 1.81 and
-  3.35 um long, with the string still 2.95 kOhm at tt. Every position is then
+  The segments are weighted toward the leading phase. With the final 3.3 kOhm
+  strings they are 1.63, 1.63, 2.15 and 4.08 um long. Every position is then
   within 0.06 of a step of the mean width at tt, ss, ff and ss at -40 °C, and
-  within 0.05 in two mismatch samples at ss.
+  within 0.08 in two mismatch samples at each of the two ss temperatures.
