@@ -8,6 +8,28 @@ supply header and no node capacitors. Its six stages are drawn in phase order
 one stage delay after node ``k - 4``. Cross-coupled inverters of a quarter of
 the main width tie node ``k`` to node ``k + 12``.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - supply and ground of every device in the line
+   * - ``en``
+     - input
+     - runs the ring while high, 42 to 48 fF of load
+   * - ``enb``
+     - input
+     - complement of ``en`` from a matched driver, 8 to 9 fF of load
+   * - ``node0`` to ``node23``
+     - output
+     - node ``k`` rises at position ``k`` and falls at position ``k + 12``
+   * - ``tap0``, ``tap12``
+     - output
+     - buffered copies of nodes 0 and 12, same polarity, for the counters
+
 Every phase node carries the same devices:
 
 * a main inverter of a 2 um low-threshold NMOS and a 6 um PMOS,
