@@ -5,8 +5,9 @@ Seen
   The line with regular-threshold devices (2.2/6 um main inverters,
   2.95 kOhm strings) ran at ss, 1.71 V and -40 °C with a step of 25.6 ps, but
   stopped oscillating at 1.68 V and settled with every node near 0.75 V
-  (line deck, ss at -40 °C with the supply lowered). A variant with
-  cross-coupled inverters of a fifth of the main width collapsed at 1.71 V.
+  (line deck, ss at -40 °C with the supply lowered). A smaller variant
+  (2/5.5 um, cross-coupled inverters of a fifth of the main width) collapsed
+  at 1.71 V.
   At its mid-rail operating point the stage gain was 1.0, where a three-stage
   ring needs 2.
 
