@@ -1,5 +1,5 @@
 CELLS := bias_core ref_buf dco_ring dco_dac dco_buf div23_cell div_retime \
-         tdc_line tdc_saff tdc_count tdc_ctrl out_buf
+         tdc_line tdc_saff tdc_count tdc_clock tdc_dith tdc_ctrl out_buf
 XSCHEM_RC := xschem/xschemrc
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
