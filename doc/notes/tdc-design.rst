@@ -46,62 +46,84 @@ Comparators
 -----------
 
 Comparator ``k`` is a StrongARM stage with a low-threshold input pair and a
-NAND set-reset latch, clocked by ``sclk``, with node ``k`` on its positive
-input and node ``k + 12`` on its negative input. Every node drives exactly one
-comparator input. The comparator samples its inputs 63 ps after ``sclk``
-crosses mid-rail at tt (39 ps at ff, 91 ps at ss), a constant that only adds
-to the latency.
+NAND set-reset latch, clocked by its own local clock ``sclk<k>``, with node
+``k`` on its positive input and node ``k + 12`` on its negative input. Every
+node drives exactly one comparator input. The latch holds the decision until
+the next rising edge of ``sclk``, so the comparator outputs are the ``fine``
+outputs of the TDC. The comparators sample their inputs 46 to 65 ps after
+``sclk`` crosses mid-rail at tt (29 to 44 ps at ff, 67 to 78 ps at ss), a
+constant that only adds to the latency.
+
+The clock comes from ``tdc_clock``, a tree of four inverting stages: a stop
+buffer, a trunk driver for the 140 um trunk along the line, four branch
+drivers and one local driver at each comparator. Every stage is skewed toward
+the rising edge of ``sclk``. The edge at every comparator is 20 to 32 ps from
+10 to 90 % at tt, ss, ff and ss at -40 °C, and ``sclk`` reaches mid-rail 128
+to 196 ps after ``stop``.
 
 Counters
 --------
 
 Each counter is a ripple of five TSPC toggle stages with a reset on every
-dynamic node. Counter A is clocked by node 0 and counter B by node 12, each
-through a NOR gate with ``hold``. ``hold`` rises two gates after the stop
-edge, so a counter's last lap is settled before the other counter is chosen by
-the decode, and it stays high until the line is powered down.
+dynamic node. Counter A is clocked by ``tap0`` and counter B by ``tap12``,
+each through a transmission gate that is on while ``en`` is high, with a
+pull-down on the clock while ``enb`` is high. A tap edge at power-up or while
+the line returns to rest therefore never reaches a counter. The first stage
+keeps minimum sizes because it is clocked by the tap buffer, and the later
+stages have wider carry devices so that a carry through all five stages
+settles within 0.7 ns at ss and -40 °C.
+
+The counters hold their count after the stop until ``clear``, which rises 0.5
+to 0.75 ns after the next start edge and ends before the first rising edge of
+``tap0``. The clock gates open while ``clear`` is still high, because both taps
+are high at rest and opening a gate on a high tap gives a rising edge.
+
+The freeze at the stop must fall between 6 positions before and 7 positions
+after the comparators' sampling instant, as the line sees it, because the
+decode takes counter A for positions 6 to 17 and counter B otherwise. It lies
+1.6 to 4.8 positions after it at tt, ss and ff and 0.1 to 1.0 before it at ss
+and -40 °C.
 
 Control
 -------
 
-``tdc_ctrl`` is built from its own transistors (see the note on the setup
-time of the control cell).
+``tdc_ctrl`` is a sequencer of 80 transistors and three MIM capacitors, with
+three ``tdc_dith`` bit cells beside it in ``spice/tdc.spice``. The note on the
+TDC control revision gives the circuit, the sequence and its figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Signal
      - Function
-   * - ``start_d``
-     - ``start`` through the dither delay, three switched MIM loads of 1, 2 and
-       4 units on a small inverter, set by ``dith`` held in latches that close
-       at the start edge (a load whose bit is 0 is shorted by a transmission
-       gate)
-   * - ``run``
-     - set by ``start_d``, turns the line header on (``power_n``)
+   * - ``start_n``
+     - ``start`` inverted, clocks the bit latches, which are open while
+       ``start`` is low
+   * - ``dly``
+     - ``start`` through the dither delay, three MIM loads of 1, 2 and 4 units
+       switched by the latched bits (a load whose bit is 0 is parked at vdd)
+   * - ``clear``, ``clear_n``
+     - a window from the fall of ``dly`` to seven gates later, resets both
+       counters and ``done``
+   * - ``go``
+     - run latch, reset at the start edge if still set, set in the middle of
+       the clear, reset by the stop pulse
    * - ``en``, ``enb``
-     - ``run`` after a two-stage delay and not ``halt``, starts the ring
-   * - ``sclk``
-     - ``stop`` through a two-inverter tree to the twelve comparators
-   * - ``halt``
-     - set by ``sclk``, powers the line down
-   * - ``hold``
-     - high from the stop edge (a pulse that outlasts ``halt``) or while
-       ``en`` is low
-   * - ``load0``, ``load1``
-     - a pulse about 0.5 ns after ``halt``, into the bank not selected at the
-       start edge
-   * - ``clear``
-     - after the load, resets ``run``, ``halt`` and both counters, and ends
-       as soon as ``halt`` has fallen
+     - ``go`` through matched drivers, start and halt the line and open the
+       counters' clock gates
+   * - ``stop_n``
+     - ``stop`` buffered, from the clock tree
+   * - ``hp``
+     - a pulse of about 120 ps from five gates after the stop edge, resets
+       ``go`` and sets ``done``
+   * - ``done``
+     - latch set by the stop pulse and reset by the clear
 
-``bank`` is sampled by a flop on the undelayed ``start``. Each bank is a row of
-static transmission-gate latches, and the outputs are selected by the live
-``bank`` input. ``done`` of a bank is a set-reset latch, reset while a
-conversion into that bank runs and set by its load.
-
-The state after power-up is undefined, so the first conversion after power-up
-must be discarded. A stop edge with no conversion running clears it.
+There are no hold banks. The outputs are valid from 1.0 ns after the stop
+edge until at least 0.3 ns after the next start edge (0.52 ns at ff), so the
+logic captures them directly on the next reference edge. The state after
+power-up is undefined until the first start or stop, and a stop with no
+conversion running leaves the control at rest with ``done`` set.
 
 The bench in CI
 ---------------
