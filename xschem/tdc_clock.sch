@@ -58,7 +58,7 @@ N 760 70 760 630 {lab=branch0}
 N 760 70 840 70 {lab=branch0}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Md0p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vdd}
-T {20/3, 25 to 38 ps rise at the tail, slow fall only precharges} 940 -40 0 0 0.2 0.2 {}
+T {20/3, 20 to 32 ps rise at the tail, slow fall only precharges} 940 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=Md0n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 140 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l17 lab=vdd}
@@ -76,6 +76,7 @@ T {5 um to the comparator} 1520 90 0 0 0.2 0.2 {}
 N 760 350 840 350 {lab=branch0}
 C {sky130_fd_pr/pfet_01v8.sym} 900 280 0 0 {name=Md1p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 280 0 1 {name=l21 lab=vdd}
+T {20/3, one comparator} 940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 420 0 0 {name=Md1n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 420 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 920 250 0 0 {name=l23 lab=vdd}
@@ -92,6 +93,7 @@ C {lab_pin.sym} 1500 410 0 0 {name=l26 lab=vss}
 N 760 630 840 630 {lab=branch0}
 C {sky130_fd_pr/pfet_01v8.sym} 900 560 0 0 {name=Md2p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 560 0 1 {name=l27 lab=vdd}
+T {20/3, one comparator} 940 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=Md2n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 700 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 920 530 0 0 {name=l29 lab=vdd}
@@ -112,6 +114,7 @@ T {35 um branch} 1220 610 0 0 0.2 0.2 {}
 N 400 970 540 970 {lab=trunk}
 C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=Mc1p L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 900 0 1 {name=l35 lab=vdd}
+T {8/12, as branch 0} 640 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=Mc1n L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1040 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 620 870 0 0 {name=l37 lab=vdd}
@@ -126,6 +129,7 @@ N 760 970 760 1530 {lab=branch1}
 N 760 970 840 970 {lab=branch1}
 C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=Md3p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 900 0 1 {name=l40 lab=vdd}
+T {20/3, one comparator} 940 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=Md3n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1040 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 920 870 0 0 {name=l42 lab=vdd}
@@ -142,6 +146,7 @@ C {lab_pin.sym} 1500 1030 0 0 {name=l45 lab=vss}
 N 760 1250 840 1250 {lab=branch1}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1180 0 0 {name=Md4p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1180 0 1 {name=l46 lab=vdd}
+T {20/3, one comparator} 940 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=Md4n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1320 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 920 1150 0 0 {name=l48 lab=vdd}
@@ -158,6 +163,7 @@ C {lab_pin.sym} 1500 1310 0 0 {name=l51 lab=vss}
 N 760 1530 840 1530 {lab=branch1}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1460 0 0 {name=Md5p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1460 0 1 {name=l52 lab=vdd}
+T {20/3, one comparator} 940 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=Md5n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1600 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 920 1430 0 0 {name=l54 lab=vdd}
@@ -177,6 +183,7 @@ C {lab_pin.sym} 1200 1550 0 0 {name=l59 lab=vss}
 N 400 1870 540 1870 {lab=trunk}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=Mc2p L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1800 0 1 {name=l60 lab=vdd}
+T {8/12, as branch 0} 640 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1940 0 0 {name=Mc2n L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1940 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 620 1770 0 0 {name=l62 lab=vdd}
@@ -191,6 +198,7 @@ N 760 1870 760 2430 {lab=branch2}
 N 760 1870 840 1870 {lab=branch2}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1800 0 0 {name=Md6p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1800 0 1 {name=l65 lab=vdd}
+T {20/3, one comparator} 940 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1940 0 0 {name=Md6n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1940 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 920 1770 0 0 {name=l67 lab=vdd}
@@ -207,6 +215,7 @@ C {lab_pin.sym} 1500 1930 0 0 {name=l70 lab=vss}
 N 760 2150 840 2150 {lab=branch2}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2080 0 0 {name=Md7p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2080 0 1 {name=l71 lab=vdd}
+T {20/3, one comparator} 940 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2220 0 0 {name=Md7n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2220 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 920 2050 0 0 {name=l73 lab=vdd}
@@ -223,6 +232,7 @@ C {lab_pin.sym} 1500 2210 0 0 {name=l76 lab=vss}
 N 760 2430 840 2430 {lab=branch2}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2360 0 0 {name=Md8p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2360 0 1 {name=l77 lab=vdd}
+T {20/3, one comparator} 940 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2500 0 0 {name=Md8n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2500 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 920 2330 0 0 {name=l79 lab=vdd}
@@ -242,6 +252,7 @@ C {lab_pin.sym} 1200 2450 0 0 {name=l84 lab=vss}
 N 400 2770 540 2770 {lab=trunk}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=Mc3p L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2700 0 1 {name=l85 lab=vdd}
+T {8/12, as branch 0} 640 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2840 0 0 {name=Mc3n L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2840 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 620 2670 0 0 {name=l87 lab=vdd}
@@ -256,6 +267,7 @@ N 760 2770 760 3330 {lab=branch3}
 N 760 2770 840 2770 {lab=branch3}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2700 0 0 {name=Md9p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2700 0 1 {name=l90 lab=vdd}
+T {20/3, one comparator} 940 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2840 0 0 {name=Md9n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2840 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 920 2670 0 0 {name=l92 lab=vdd}
@@ -272,6 +284,7 @@ C {lab_pin.sym} 1500 2830 0 0 {name=l95 lab=vss}
 N 760 3050 840 3050 {lab=branch3}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2980 0 0 {name=Md10p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2980 0 1 {name=l96 lab=vdd}
+T {20/3, one comparator} 940 2940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 3120 0 0 {name=Md10n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 3120 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 920 2950 0 0 {name=l98 lab=vdd}
@@ -288,6 +301,7 @@ C {lab_pin.sym} 1500 3110 0 0 {name=l101 lab=vss}
 N 760 3330 840 3330 {lab=branch3}
 C {sky130_fd_pr/pfet_01v8.sym} 900 3260 0 0 {name=Md11p L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 3260 0 1 {name=l102 lab=vdd}
+T {20/3, one comparator} 940 3220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 3400 0 0 {name=Md11n L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 3400 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 920 3230 0 0 {name=l104 lab=vdd}

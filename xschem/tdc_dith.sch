@@ -16,6 +16,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l1 lab=vss}
 T {min, the bit has 5 ns to settle} 40 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=Mtp L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 0 0 1 {name=l2 lab=vdd}
+T {min, passes the high level} 180 -60 0 0 0.2 0.2 {}
 N -240 -30 20 -30 {lab=d}
 N 20 -30 160 -30 {lab=d}
 N 20 30 20 70 {lab=q}
@@ -47,10 +48,13 @@ C {lab_pin.sym} 720 140 0 1 {name=l11 lab=vdd}
 T {min keeper} 740 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 260 0 0 {name=Mfp2 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 260 0 1 {name=l12 lab=vdd}
+T {min, off while open is high} 740 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=Mfn2 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 400 0 1 {name=l13 lab=vss}
+T {min, off while open is high} 740 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 520 0 0 {name=Mfn1 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 520 0 1 {name=l14 lab=vss}
+T {min keeper} 740 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 110 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 720 550 0 0 {name=l16 lab=vss}
 N 720 170 720 230 {lab=fs}
