@@ -70,11 +70,13 @@ each through a transmission gate that is on while ``en`` is high, with a
 pull-down on the clock while ``enb`` is high. A tap edge at power-up or while
 the line returns to rest therefore never reaches a counter. The first stage
 keeps minimum sizes because it is clocked by the tap buffer, and the later
-stages have wider carry devices so that a carry through all five stages
-settles within 0.7 ns at ss and -40 °C.
+stages have wider carry devices. A carry through all five stages (15 to 16)
+reaches the last output 0.58 ns after the first stage's clock at tt and
+0.74 ns at ss and -40 °C (a counter alone, clocked through a buffer like the
+line's tap).
 
-The counters hold their count after the stop until ``clear``, which rises 0.5
-to 0.75 ns after the next start edge and ends before the first rising edge of
+The counters hold their count after the stop until ``clear``, which rises 0.42
+to 0.76 ns after the next start edge and ends before the first rising edge of
 ``tap0``. The clock gates open while ``clear`` is still high, because both taps
 are high at rest and opening a gate on a high tap gives a rising edge.
 
