@@ -44,4 +44,11 @@ cw_enb enb vss 4f
 cw_clear clear vss 6f
 cw_clear_n clear_n vss 6f
 cw_start_n start_n vss 2f
+cw_stop_n stop_n vss 4f
+cw_dq2 dq2 vss 1f
+cw_dq2_n dq2_n vss 1f
+cw_dq1 dq1 vss 1f
+cw_dq1_n dq1_n vss 1f
+cw_dq0 dq0 vss 1f
+cw_dq0_n dq0_n vss 1f
 .ends tdc
