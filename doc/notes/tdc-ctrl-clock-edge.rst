@@ -14,7 +14,7 @@ Cause
 Fix
   Every stage is skewed toward the rising edge of ``sclk``: 3/3 um stop
   buffer, 24/8 um trunk, 8/12 um branches and 20/3 um local drivers. The edge
-  is now 30 to 37 ps at tt, ss, ff and ss at -40 °C in the same deck and 20
+  is now 30 to 37 ps at tt, ss, ff and ss at -40 °C in the same deck and 21
   to 32 ps at a 2 ps step, and it arrives 56 to 69 ps earlier at tt and ss at
   -40 °C. The falling edge, which only precharges the
   comparators, is slower.

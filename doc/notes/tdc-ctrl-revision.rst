@@ -107,13 +107,13 @@ tt, from the hand-run deck below with dither word 0 (word 7 delays ``en`` by
    * - first rising edge of ``tap0`` (position 0)
      - 1187 to 1234 after start
    * - ``sclk`` crosses mid-rail at every comparator
-     - 160 after stop
+     - 165 after stop
    * - comparators sample (middle of the code read)
-     - 46 to 65 after ``sclk``
+     - 41 to 61 after ``sclk``
    * - ``enb`` rises, counters frozen
-     - 445 to 466 after stop
+     - 450 to 471 after stop
    * - every output settled
-     - 444 to 829 after stop
+     - 830 after stop at most
 
 Interface timing
 ----------------
@@ -165,59 +165,60 @@ missing stop and 1 otherwise.
      - 516
      - 854
    * - outputs settled after the stop, ps
-     - 829
-     - 921
-     - 458
-     - 972
+     - 830
+     - 917
+     - 457
+     - 944
    * - ``sclk`` delay from the stop, ps
-     - 160
-     - 196
-     - 128
-     - 195
+     - 165
+     - 201
+     - 132
+     - 200
    * - ``sclk`` edge, 10 to 90 %, ps
      - 25.6
-     - 32.1
-     - 20.5
+     - 32.2
+     - 20.6
      - 27.2
    * - freeze against sampling, positions
-     - 1.6 to 3.1
-     - 2.2 to 3.7
-     - 2.1 to 4.8
-     - -1.0 to -0.1
+     - 1.8 to 3.3
+     - 2.4 to 3.9
+     - 2.1 to 3.9
+     - -0.7 to 0.3
    * - ``en`` after start, dither word 0, ps
      - 745
      - 958
      - 583
      - 990
    * - dither range, word 7 less word 0, ps
-     - 47
-     - 65
-     - 35
-     - 61
+     - 49
+     - 67
+     - 36
+     - 64
    * - power at 3 ns intervals, mW
-     - 1.4
-     - 1.1
-     - 1.7
-     - 0.9
+     - 1.38
+     - 1.06
+     - 1.75
+     - 0.94
    * - CPU a reference cycle, s
-     - 2.15
-     - 1.98
-     - 2.39
-     - 2.23
+     - 2.2
+     - 2.2
+     - 2.3
+     - 1.9
 
 The ``sclk`` figures come from a third deck with two conversions (3.0 and
-1.7 ns) at a 2 ps maximum step, the worst of the twelve comparators. At the
+1.7 ns) at a 2 ps maximum step and are the worst of the twelve comparators. At the
 20 ps step of the other decks the edges read 30 to 37 ps, because the steps
 are coarser than the edge. The dither range is the delay of ``en`` and
-covers 2.3 to 2.7 codes at the four corners. The CPU time is the
+covers 2.3 to 2.8 codes at the four corners. The CPU time is the
 transient analysis time of the first deck over its 7.45 reference periods, on
 a machine shared with other simulations. Without KLU and bypass the same tt
-deck took 27.1 CPU-s (3.6 s a cycle) against 16.1, with every code the same and
+deck took 26.1 CPU-s (3.5 s a cycle) against 16.5, with every code the same and
 the start and stop timings within 0.1 ps.
 
-At ss_cold one conversion at position 6, the edge of counter A's range, had
-one counter bit still moving 972 ps after the stop, because that counter's
-last clock edge came 5 positions before the freeze.
+The slowest output is a counter whose last clock edge came shortly before the
+freeze. At ss_cold a conversion at position 6, the edge of counter A's range,
+settled 944 ps after the stop, and an earlier version with the freeze 0.5
+positions earlier still had one counter bit moving at 972 ps.
 
 Known limits
 ------------

@@ -50,16 +50,16 @@ NAND set-reset latch, clocked by its own local clock ``sclk<k>``, with node
 ``k`` on its positive input and node ``k + 12`` on its negative input. Every
 node drives exactly one comparator input. The latch holds the decision until
 the next rising edge of ``sclk``, so the comparator outputs are the ``fine``
-outputs of the TDC. The comparators sample their inputs 46 to 65 ps after
-``sclk`` crosses mid-rail at tt (29 to 44 ps at ff, 67 to 78 ps at ss), a
+outputs of the TDC. The comparators sample their inputs 41 to 61 ps after
+``sclk`` crosses mid-rail at tt (41 to 48 ps at ff, 60 to 71 ps at ss), a
 constant that only adds to the latency.
 
 The clock comes from ``tdc_clock``, a tree of four inverting stages: a stop
 buffer, a trunk driver for the 140 um trunk along the line, four branch
 drivers and one local driver at each comparator. Every stage is skewed toward
-the rising edge of ``sclk``. The edge at every comparator is 20 to 32 ps from
-10 to 90 % at tt, ss, ff and ss at -40 °C, and ``sclk`` reaches mid-rail 128
-to 196 ps after ``stop``.
+the rising edge of ``sclk``. The edge at every comparator is 21 to 32 ps from
+10 to 90 % at tt, ss, ff and ss at -40 °C, and ``sclk`` reaches mid-rail 132
+to 201 ps after ``stop``.
 
 Counters
 --------
@@ -83,8 +83,8 @@ are high at rest and opening a gate on a high tap gives a rising edge.
 The freeze at the stop must fall between 6 positions before and 7 positions
 after the comparators' sampling instant, as the line sees it, because the
 decode takes counter A for positions 6 to 17 and counter B otherwise. It lies
-1.6 to 4.8 positions after it at tt, ss and ff and 0.1 to 1.0 before it at ss
-and -40 °C.
+1.8 to 3.9 positions after it at tt, ss and ff and from 0.7 before to 0.3
+after it at ss and -40 °C.
 
 Control
 -------
