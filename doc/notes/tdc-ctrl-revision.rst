@@ -63,8 +63,8 @@ Stop
 three inverters (``ga``, ``gb``, ``g1``) and two inverters of 0.3 um length,
 and a NOR of ``gb`` and ``g3`` gives a pulse ``hp`` of about 120 ps at tt. The
 pulse resets ``go`` through a single 3 um NMOS and sets ``done``. A stop with
-no conversion running only sets ``done`` again, so it leaves the control in a
-clean state.
+no conversion running finds ``go`` already reset, so it leaves the control
+ready for the next start.
 
 ``en`` falling freezes the counters. Their clock is the line's tap through a
 1/1 um transmission gate, with a pull-down while ``enb`` is high, so a tap
@@ -91,7 +91,7 @@ Sequence
 
 Times from the rising edge of ``start`` or ``stop`` at the TDC's ports, at
 tt, from the hand-run deck below with dither word 0 (word 7 delays ``en`` by
-47 ps).
+49 ps).
 
 .. list-table::
    :header-rows: 1
@@ -124,10 +124,13 @@ The logic may rely on the following.
   the rising edge of ``stop`` until at least 0.3 ns after the next rising edge
   of ``start``. The first output to change after the start edge is a counter
   bit or ``done``, 516 ps after it at ff and later at the other corners.
-* ``dith2..0`` must be stable from the falling edge of ``start`` to its next
-  rising edge. It may change at any time while ``start`` is high.
+* ``dith2..0`` is taken at the rising edge of ``start``. A change while
+  ``start`` is high acts at the next start edge, so the logic changes it right
+  after the reference edge, as before.
 * ``done`` is 1 when a stop arrived after the last start, and 0 otherwise.
-  A stop with no conversion running sets ``done`` and does nothing else.
+* A stop with no conversion running clocks the comparators on a line at rest,
+  so ``fine`` then holds no code, and it sets ``done``. The control is left
+  ready for the next start.
 * The state after power-up is undefined until the first stop or start.
 * ``stop`` may stay high across the next start edge. Only its rising edge acts.
 
