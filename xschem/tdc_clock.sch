@@ -8,12 +8,11 @@ C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -260 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 70 0 0 {name=p3 lab=stop}
 T {stop buffer} -200 -160 0 0 0.4 0.4 {}
-T {trunk along the line} 380 -160 0 0 0.4 0.4 {}
+T {trunk along the line} 200 -240 0 0 0.4 0.4 {}
 T {branches and local drivers, one for each comparator} 780 -160 0 0 0.4 0.4 {}
 N -200 70 -60 70 {lab=stop}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Map L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 0 0 1 {name=l1 lab=vdd}
-T {small load on stop, fast fall} 40 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=Man L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 140 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
@@ -22,6 +21,7 @@ N -20 0 -20 140 {lab=stop}
 N -60 70 -20 70 {lab=stop}
 N 20 30 20 110 {lab=stop_n}
 N 20 70 60 70 {lab=stop_n}
+T {3/3, small load on stop, fast fall} -40 190 0 0 0.2 0.2 {}
 N 60 70 140 70 {lab=stop_n}
 N 100 70 100 -100 {lab=stop_n}
 N 100 -100 1900 -100 {lab=stop_n}
@@ -29,7 +29,7 @@ C {opin.sym} 1900 -100 0 0 {name=p4 lab=stop_n}
 C {lab_pin.sym} 400 70 0 1 {name=l5 lab=trunk}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mbp L=0.15 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 0 0 1 {name=l6 lab=vdd}
-T {24/8, rising edge drives 140 um and four branch gates} 240 -40 0 0 0.2 0.2 {}
+T {24/8, drives the 140 um trunk} 240 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=Mbn L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 140 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 -30 0 0 {name=l8 lab=vdd}
@@ -43,7 +43,6 @@ N 400 70 400 2770 {lab=trunk}
 N 400 70 540 70 {lab=trunk}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mc0p L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 0 0 1 {name=l10 lab=vdd}
-T {8/12, falling edge turns the local PMOS on} 640 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=Mc0n L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 140 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l12 lab=vdd}
@@ -52,6 +51,7 @@ N 580 0 580 140 {lab=trunk}
 N 540 70 580 70 {lab=trunk}
 N 620 30 620 110 {lab=branch0}
 N 620 70 660 70 {lab=branch0}
+T {8/12, falling edge turns the local PMOS on} 560 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 70 0 1 {name=l14 lab=branch0}
 N 660 70 760 70 {lab=branch0}
 N 760 70 760 630 {lab=branch0}
@@ -114,7 +114,6 @@ T {35 um branch} 1220 610 0 0 0.2 0.2 {}
 N 400 970 540 970 {lab=trunk}
 C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=Mc1p L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 900 0 1 {name=l35 lab=vdd}
-T {8/12, as branch 0} 640 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=Mc1n L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1040 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 620 870 0 0 {name=l37 lab=vdd}
@@ -123,6 +122,7 @@ N 580 900 580 1040 {lab=trunk}
 N 540 970 580 970 {lab=trunk}
 N 620 930 620 1010 {lab=branch1}
 N 620 970 660 970 {lab=branch1}
+T {8/12, as branch 0} 560 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 970 0 1 {name=l39 lab=branch1}
 N 660 970 760 970 {lab=branch1}
 N 760 970 760 1530 {lab=branch1}
@@ -183,7 +183,6 @@ C {lab_pin.sym} 1200 1550 0 0 {name=l59 lab=vss}
 N 400 1870 540 1870 {lab=trunk}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=Mc2p L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1800 0 1 {name=l60 lab=vdd}
-T {8/12, as branch 0} 640 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1940 0 0 {name=Mc2n L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1940 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 620 1770 0 0 {name=l62 lab=vdd}
@@ -192,6 +191,7 @@ N 580 1800 580 1940 {lab=trunk}
 N 540 1870 580 1870 {lab=trunk}
 N 620 1830 620 1910 {lab=branch2}
 N 620 1870 660 1870 {lab=branch2}
+T {8/12, as branch 0} 560 1990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 1870 0 1 {name=l64 lab=branch2}
 N 660 1870 760 1870 {lab=branch2}
 N 760 1870 760 2430 {lab=branch2}
@@ -252,7 +252,6 @@ C {lab_pin.sym} 1200 2450 0 0 {name=l84 lab=vss}
 N 400 2770 540 2770 {lab=trunk}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=Mc3p L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2700 0 1 {name=l85 lab=vdd}
-T {8/12, as branch 0} 640 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2840 0 0 {name=Mc3n L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2840 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 620 2670 0 0 {name=l87 lab=vdd}
@@ -261,6 +260,7 @@ N 580 2700 580 2840 {lab=trunk}
 N 540 2770 580 2770 {lab=trunk}
 N 620 2730 620 2810 {lab=branch3}
 N 620 2770 660 2770 {lab=branch3}
+T {8/12, as branch 0} 560 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 2770 0 1 {name=l89 lab=branch3}
 N 660 2770 760 2770 {lab=branch3}
 N 760 2770 760 3330 {lab=branch3}
