@@ -28,8 +28,8 @@ xclock vdd vss stop stop_n
 + sclk0 sclk1 sclk2 sclk3 sclk4 sclk5 sclk6 sclk7 sclk8 sclk9 sclk10 sclk11 tdc_clock
 
 * period counters on nodes 0 and 12
-xcount_a vdd vss tap0 en enb clear clear_n coarse_a4 coarse_a3 coarse_a2 coarse_a1 coarse_a0 tdc_count
-xcount_b vdd vss tap12 en enb clear clear_n coarse_b4 coarse_b3 coarse_b2 coarse_b1 coarse_b0 tdc_count
+xcount_a vdd vss tap0 en clear clear_n coarse_a4 coarse_a3 coarse_a2 coarse_a1 coarse_a0 tdc_count
+xcount_b vdd vss tap12 en clear clear_n coarse_b4 coarse_b3 coarse_b2 coarse_b1 coarse_b0 tdc_count
 
 * dither bits, closed while start is high
 xdith2 vdd vss dith2 start_n start dq2 dq2_n tdc_dith
