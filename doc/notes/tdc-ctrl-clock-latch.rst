@@ -14,6 +14,6 @@ Cause
   counter.
 
 Fix
-  The gate is a plain gate on ``enb`` (see the note on the counter clock at
+  The gate is a plain gate on ``en`` (see the note on the counter clock at
   ss and -40 °C), and the freeze is placed against the sampling instant by
   the delay of the stop pulse (see the note on codes one period short).

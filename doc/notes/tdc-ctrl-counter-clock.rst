@@ -14,6 +14,8 @@ Cause
   NMOS hardly turned on.
 
 Fix
-  The clock gate is an inverter on the tap and a NOR with ``enb`` (3.36/1.26
-  um), which gives a full-swing clock. Every conversion then read the line's
-  code at every corner, and the freeze moved by less than a position.
+  The clock gate is a NAND of the tap and ``en`` (2 um series NMOS) and a
+  3/1.5 um inverter, which give a full-swing clock. A NOR of the inverted tap
+  and ``enb`` was tried first and still lost a count at that corner, because
+  its series PMOS rose too slowly on the tap's narrow high pulse. Every
+  conversion then read the line's code at every corner.

@@ -27,7 +27,7 @@ leaf cells make it up, all instantiated from ``spice/tdc.spice``.
      - 86 MOS
      - clock gate and five TSPC toggle stages with reset
 
-The whole TDC holds 604 MOS devices, 24 resistors and 3 MIM capacitors, against
+The whole TDC holds 610 MOS devices, 24 resistors and 3 MIM capacitors, against
 1181 devices before, 714 of them in the old ``tdc_ctrl``.
 
 Start
@@ -48,7 +48,7 @@ resets both counters and the ``done`` latch. A PMOS stack on ``q3`` and ``q6``
 sets the run latch ``go`` in the middle of the clear. ``go`` drives ``en``
 through two inverters and ``enb`` through an always-on transmission gate and
 one inverter, and a small cross-coupled pair ties the two outputs together.
-The counters' clock gates open with ``enb``, while ``clear`` still holds them,
+The counters' clock gates open with ``en``, while ``clear`` still holds them,
 and the clear ends before the first rising edge of ``tap0``.
 
 A line left running by a missing stop is halted by an NMOS stack on ``start``
@@ -66,10 +66,10 @@ pulse resets ``go`` through a single 3 um NMOS and sets ``done``. A stop with
 no conversion running finds ``go`` already reset, so it leaves the control
 ready for the next start.
 
-``enb`` rising freezes the counters. Their clock is a NOR of the inverted tap
-and ``enb``, which restores a full-swing clock from the tap buffer and holds
-it low while ``enb`` is high, so a tap edge from the line's return to rest or
-from power-up never reaches the counter. The delay of ``ga`` and ``gb`` is chosen so that the freeze, taken
+``en`` falling freezes the counters. Their clock is a NAND of the tap and
+``en`` followed by an inverter, which restores a full-swing clock from the tap
+buffer and holds it low while ``en`` is low, so a tap edge from the line's
+return to rest or from power-up never reaches the counter. The delay of ``ga`` and ``gb`` is chosen so that the freeze, taken
 back to the line through the tap delay, falls near the comparators' sampling
 instant. The decode uses counter A for positions 6 to 17 and counter B
 otherwise, so the freeze may lie from 6 positions before to 7 after the

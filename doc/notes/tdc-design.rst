@@ -68,8 +68,8 @@ Counters
 
 Each counter is a ripple of five TSPC toggle stages with a reset on every
 dynamic node. Counter A is clocked by ``tap0`` and counter B by ``tap12``,
-each through an inverter and a NOR gate with ``enb``, which gives a full-swing
-clock and holds it low while ``enb`` is high. A tap edge at power-up or while
+each through a NAND gate with ``en`` and an inverter, which give a full-swing
+clock and hold it low while ``en`` is low. A tap edge at power-up or while
 the line returns to rest therefore never reaches a counter. The first stage
 keeps minimum sizes because it is clocked by the tap buffer, and the later
 stages have wider carry devices. A carry through all five stages (15 to 16)
