@@ -18,7 +18,6 @@ Cause
 
 Fix
   The stop pulse passes two more inverters (``ga``, ``gb``) before the reset.
-  The freeze now lies 1.8 to 3.9 positions after the sampling instant at tt,
-  ss and ff and within 0.7 of it at ss and -40 °C, inside the range of 6
-  before to 7 after that the decode allows, and every conversion reads the
-  line's code.
+  The freeze now lies 0.3 to 4.1 positions after the sampling instant at tt,
+  ss, ff and ss at -40 °C, inside the range of 6 before to 7 after that the
+  decode allows, and every conversion reads the line's code.

@@ -101,19 +101,19 @@ tt, from the hand-run deck below with dither word 0 (word 7 delays ``en`` by
    * - ``clear`` rises, outputs of the last conversion still valid
      - 534 to 583 after start
    * - ``en`` rises, ``enb`` falls 6 ps earlier
-     - 745 after start
+     - 739 after start
    * - ``clear`` falls
-     - 1033 to 1082 after start
+     - 1033 to 1083 after start
    * - first rising edge of ``tap0`` (position 0)
-     - 1187 to 1234 after start
+     - 1160 to 1208 after start
    * - ``sclk`` crosses mid-rail at every comparator
      - 165 after stop
    * - comparators sample (middle of the code read)
-     - 41 to 61 after ``sclk``
-   * - ``enb`` rises, counters frozen
-     - 450 to 471 after stop
+     - 42 to 59 after ``sclk``
+   * - ``en`` falls, counters frozen
+     - 443 to 464 after stop
    * - every output settled
-     - 830 after stop at most
+     - 902 after stop at most
 
 Interface timing
 ----------------
@@ -165,13 +165,13 @@ missing stop and 1 otherwise.
    * - hold after the start edge, ps
      - 655
      - 833
-     - 516
+     - 518
      - 854
    * - outputs settled after the stop, ps
-     - 830
-     - 917
-     - 457
-     - 944
+     - 902
+     - 875
+     - 515
+     - 1196
    * - ``sclk`` delay from the stop, ps
      - 165
      - 201
@@ -183,30 +183,30 @@ missing stop and 1 otherwise.
      - 20.6
      - 27.2
    * - freeze against sampling, positions
-     - 1.8 to 3.3
-     - 2.4 to 3.9
-     - 2.1 to 3.9
-     - -0.7 to 0.3
+     - 1.0 to 2.9
+     - 0.9 to 2.7
+     - 2.4 to 4.1
+     - 0.3 to 1.9
    * - ``en`` after start, dither word 0, ps
-     - 745
-     - 958
-     - 583
-     - 990
+     - 739
+     - 949
+     - 579
+     - 981
    * - dither range, word 7 less word 0, ps
      - 49
-     - 67
+     - 68
      - 36
      - 64
    * - power at 3 ns intervals, mW
-     - 1.38
-     - 1.06
-     - 1.75
-     - 0.94
+     - 1.48
+     - 1.14
+     - 1.94
+     - 1.05
    * - CPU a reference cycle, s
-     - 2.2
-     - 2.2
+     - 3.2
      - 2.3
-     - 1.9
+     - 2.8
+     - 2.4
 
 The ``sclk`` figures come from a third deck with two conversions (3.0 and
 1.7 ns) at a 2 ps maximum step and are the worst of the twelve comparators. At the
@@ -214,25 +214,35 @@ The ``sclk`` figures come from a third deck with two conversions (3.0 and
 are coarser than the edge. The dither range is the delay of ``en`` and
 covers 2.3 to 2.8 codes at the four corners. The CPU time is the
 transient analysis time of the first deck over its 7.45 reference periods, on
-a machine shared with other simulations. Without KLU and bypass the same tt
-deck took 26.1 CPU-s (3.5 s a cycle) against 16.5, with every code the same and
-the start and stop timings within 0.1 ps.
+a machine shared with up to eight other simulations, so the figures vary by
+about a third from run to run (the tt deck took 16.5 CPU-s in a quieter
+run). Run side by side at tt, the deck took 21.5 CPU-s with KLU and bypass
+and 30.8 CPU-s without them, with every code the same and the start and stop
+timings within 0.1 ps.
 
 The slowest output is a counter whose last clock edge came shortly before the
-freeze. At ss_cold a conversion at position 6, the edge of counter A's range,
-settled 944 ps after the stop, and an earlier version with the freeze 0.5
-positions earlier still had one counter bit moving at 972 ps.
+freeze. At ss_cold the counter that the decode does not choose settled 1.2 ns
+after the stop in a conversion at position 11, where its edge at position 12
+came between the sampling instant and the freeze. The chosen counter and every
+other output settled within 0.9 ns there. The logic captures the outputs at
+the next start edge, at least 2.5 ns after the stop.
 
 Known limits
 ------------
 
-The freeze depends on the line's tap delay, which is 195 ps at tt and 323 ps
-at ss_cold, while the gates of the stop path slow down less. The freeze
-therefore moves by about 4 positions between ff and ss_cold, and a line with
-a faster or slower tap buffer needs ``ga`` and ``gb`` resized.
+The freeze depends on the delay from node 0 to the counter clock (the line's
+tap buffer and the counter's gate), which is 155 ps at ff, 200 ps at tt,
+260 ps at ss and 285 ps at ss_cold, while the gates of the stop path slow
+down less. The freeze therefore moves by about 2 positions between ss_cold and
+ff, and a line with a faster or slower tap buffer needs ``ga`` and ``gb``
+resized.
 
-``enb`` falls 6 to 8 ps before ``en`` rises at tt, ff and ss_cold and together
-with it at ss.
+``enb`` falls 6 to 8 ps before ``en`` rises at tt and ff, 3 ps before at
+ss_cold and together with it at ss.
 
-The tap buffers swing from about 0.14 to 1.53 V at tt while the ring runs, so
-the counters' first stage keeps its minimum sizes and sees a slow clock.
+The tap buffers reach only about 1.4 V at ss_cold while the ring runs, and
+their high pulse is narrow there, so each counter restores a full-swing clock
+with its own gate.
+
+The power at 3 ns intervals is 1.94 mW at ff, close to the 2.0 mW budget. Most
+of it is the line's, which runs from the start sequence to the stop pulse.

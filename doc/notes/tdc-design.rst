@@ -52,8 +52,8 @@ NAND set-reset latch, clocked by its own local clock ``sclk<k>``, with node
 ``k`` on its positive input and node ``k + 12`` on its negative input. Every
 node drives exactly one comparator input. The latch holds the decision until
 the next rising edge of ``sclk``, so the comparator outputs are the ``fine``
-outputs of the TDC. The comparators sample their inputs 41 to 61 ps after
-``sclk`` crosses mid-rail at tt (41 to 48 ps at ff, 60 to 71 ps at ss), a
+outputs of the TDC. The comparators sample their inputs 42 to 59 ps after
+``sclk`` crosses mid-rail at tt (32 to 36 ps at ff, 55 to 77 ps at ss), a
 constant that only adds to the latency.
 
 The clock comes from ``tdc_clock``, a tree of four inverting stages: a stop
@@ -85,8 +85,8 @@ are high at rest and opening a gate on a high tap gives a rising edge.
 The freeze at the stop must fall between 6 positions before and 7 positions
 after the comparators' sampling instant, as the line sees it, because the
 decode takes counter A for positions 6 to 17 and counter B otherwise. It lies
-1.8 to 3.9 positions after it at tt, ss and ff and from 0.7 before to 0.3
-after it at ss and -40 °C.
+0.9 to 4.1 positions after it at tt, ss and ff and 0.3 to 1.9 after it at
+ss and -40 °C.
 
 Control
 -------
