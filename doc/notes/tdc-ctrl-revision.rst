@@ -69,9 +69,9 @@ ready for the next start.
 ``en`` falling freezes the counters. Their clock is a NAND of the tap and
 ``en`` followed by an inverter, which restores a full-swing clock from the tap
 buffer and holds it low while ``en`` is low, so a tap edge from the line's
-return to rest or from power-up never reaches the counter. The delay of ``ga`` and ``gb`` is chosen so that the freeze, taken
-back to the line through the tap delay, falls near the comparators' sampling
-instant. The decode uses counter A for positions 6 to 17 and counter B
+return to rest or from power-up never reaches the counter. The delay of
+``ga`` and ``gb`` is chosen so that the freeze, taken back to the line through
+the tap delay, falls near the comparators' sampling instant. The decode uses counter A for positions 6 to 17 and counter B
 otherwise, so the freeze may lie from 6 positions before to 7 after the
 sampling instant, less the time a clock pulse needs to toggle the first
 stage.
