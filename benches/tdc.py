@@ -13,50 +13,47 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
                      'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 
-# A source edge of 50 ps let the steps after one corner add up to the next corner
-# within rounding, and ngspice then failed with a time step too small.
-EDGE = 45e-12
-TIME_STEP = '5p'
-MAX_STEP = '20p'
-RAMP = 0.5e-9
-CLEAR_STOP = 0.8e-9
-FIRST_START = 3.5e-9
-GAP = 3.5e-9
-SETTLE = 0.7e-9
-DITHER_INTERVAL = 1.3e-9
-DITHER_WORD = 7
-LONG_INTERVAL = 3.0e-9
-LONG_OFFSETS = (0.0, 6e-12, 12e-12)
-RESOLUTION = 0.25
-PASSES = 6
-QUICK_PASSES = 8
-CHECKED = (0, 11, 12, 23)
+SOURCE_OHMS = 50
+EDGE = 100e-12
 OUTPUT_LOAD = '2f'
+TAP_LOAD = '3f'
+STEPS_A_RING = 32
+PROBE_LENGTH = 6e-9
+PROBE_STEP = '10p'
+
+# comb
+ENABLE_AT = 0.2e-9
+FIRST_LAPS = 3
+SPACING = 1.0e-9
+STOP_WIDTH = 0.4e-9
+SWEEP = 48
+CHUNK = 12
+RESOLUTION = 0.125
+FILL_PASSES = 3
+QUICK_FILL_PASSES = 1
+QUIET = 30e-12
+
+# plain conversions
+FIRST_START = 1.0e-9
+SETTLE = 1.2e-9
+READ_BEFORE = 0.1e-9
+PLAIN_INTERVAL = 3.0e-9
+DITHER_WORD = 7
+CYCLE = 10e-9
+HINGE = 0.1e-9
+DITHER_SETUP = 0.5e-9
+CONFIRM = ((2.0e-9, 23), (2.0e-9, 24), (4.5e-9, 11), (4.5e-9, 12), (6.5e-9, 5), (6.5e-9, 18))
 
 FINE = ['fine%d' % k for k in range(11, -1, -1)]
 COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
 COARSE_B = ['coarse_b%d' % k for k in range(4, -1, -1)]
 OUTPUTS = FINE + COARSE_A + COARSE_B + ['done']
-NODES = ['xdut.node%d' % k for k in range(24)]
-COMPARATORS = ['xdut.sfine%d' % k for k in range(12)]
-PROBES = ['start', 'stop', 'xdut.sclk', 'xdut.en', 'xdut.clear'] + OUTPUTS + NODES + COMPARATORS
-SOURCES = ('vst', 'vsp', 'vbk', 'vd2', 'vd1', 'vd0')
+NODES = ['node%d' % k for k in range(24)]
+COMPARATORS = ['sfine%d' % k for k in range(12)]
 
 
 class SimulationFailed(RuntimeError):
     pass
-
-
-def pwl(edges, vdd, level=0):
-    points = [(0.0, level)]
-    for at, new in sorted(edges):
-        if at < points[-1][0] + EDGE:
-            raise ValueError('edges closer than %g s' % EDGE)
-        points.append((at, level))
-        points.append((at + EDGE, new))
-        level = new
-    points.append((1e-6, level))
-    return ' '.join('%.6fn %g' % (at * 1e9, vdd if value else 0) for at, value in points)
 
 
 def standard_cell(name):
@@ -72,44 +69,33 @@ def standard_cell(name):
     raise SimulationFailed('%s not found in %s' % (name, CELLS))
 
 
-def deck(header, netlist, vdd):
-    lines = ['* tdc bench',
-             '.include %s' % header,
-             '.include %s' % netlist,
-             '.include %s' % os.path.join(ROOT, 'spice/tdc.spice')]
-    lines += standard_cell('sky130_fd_sc_hd__buf_2')
-
-    # Device bypass cuts the run time by 40 %, and moved the line's crossings by
-    # 0.3 ps against a run without it (tt).
-    lines += ['.option method=trap klu bypass=1']
-
-    # supplies ramp from zero, every transient starts with uic
-    ramp = 'pwl(0 0 %.4fn %g)' % (RAMP * 1e9, vdd)
-    lines += ['vtdc vdd 0 %s' % ramp, 'vbuf vdb 0 %s' % ramp, 'vss vss 0 0']
-    for source in SOURCES:
-        lines.append('%s %s_in 0 pwl(0 0 1n 0)' % (source, source[1:]))
-    lines += ['xref vdb vss st_in start ref_buf',
-              'xsp sp_in vss vss vdb vdb stop sky130_fd_sc_hd__buf_2',
-              'xbk bk_in vss vss vdb vdb bank sky130_fd_sc_hd__buf_2',
-              'xd2 d2_in vss vss vdb vdb dith2 sky130_fd_sc_hd__buf_2',
-              'xd1 d1_in vss vss vdb vdb dith1 sky130_fd_sc_hd__buf_2',
-              'xd0 d0_in vss vss vdb vdb dith0 sky130_fd_sc_hd__buf_2',
-              'xdut vdd vss start stop dith2 dith1 dith0 bank %s tdc' % ' '.join(OUTPUTS)]
-
-    # logic inputs as the next stage
-    for name in OUTPUTS:
-        lines.append('cl_%s %s 0 %s' % (name, name, OUTPUT_LOAD))
-    lines.append('.end')
-    return '\n'.join(lines) + '\n'
+def pwl(edges, vdd, level=0):
+    """Corners of a pwl source from (time, level) pairs, each edge EDGE long."""
+    points = [(0.0, level)]
+    for at, new in sorted(edges):
+        if at < points[-1][0] + EDGE / 2:
+            raise ValueError('edges closer than %g s' % (EDGE / 2))
+        if new == 'hold':
+            points.append((at, level))
+            continue
+        points.append((at, level))
+        points.append((at + EDGE, new))
+        level = new
+    points.append((1e-6, level))
+    return ' '.join('%.6fn %g' % (at * 1e9, vdd if value else 0) for at, value in points)
 
 
 class Spice:
+    """One ngspice session on a deck, driven through its standard input."""
+
     def __init__(self, path, workdir):
+        self.workdir = workdir
         self.process = subprocess.Popen(['ngspice', '-p', path], cwd=workdir, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.marks = 0
         self.log = []
-        self.run('set num_threads=1')
+        self.started = False
+        self.run('set num_threads=1', 'set filetype=binary')
 
     def run(self, *commands):
         self.marks += 1
@@ -129,313 +115,79 @@ class Spice:
             raise SimulationFailed(''.join(bad[:10]))
         return text
 
+    def transient(self, step, until, probes, name):
+        """Run or resume the transient to until and read every probe from time 0."""
+        self.run('delete all', 'stop when time > %.6fn' % (until * 1e9))
+        if self.started:
+            self.run('resume')
+        else:
+            self.run('save %s' % ' '.join(probes), 'tran %s 1u 0 %s' % (step, step))
+            self.started = True
+        path = os.path.join(self.workdir, name)
+        self.run('write %s %s' % (path, ' '.join(probes)))
+        wave = read_raw(path, probes)
+        if wave['time'][-1] < until:
+            raise SimulationFailed('%s ends at %.4g s, before %.4g s' % (name, wave['time'][-1], until))
+        return wave
+
     def cpu(self):
         with open('/proc/%d/stat' % self.process.pid) as handle:
             fields = handle.read().rsplit(')', 1)[1].split()
         return (int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')
 
-    def close(self):
+    def close(self, folder, name):
         try:
             self.process.stdin.write('quit\n')
             self.process.stdin.flush()
         except BrokenPipeError:
             pass
         self.process.wait(timeout=60)
+        with open(os.path.join(folder, name), 'w') as handle:
+            handle.write(''.join(self.log))
 
 
-class Program:
-    """Source edges of one transient, which starts from power-up."""
-
-    def __init__(self):
-        self.edges = {source: [] for source in SOURCES}
-        self.levels = {source: 0 for source in SOURCES}
-        self.add('vsp', CLEAR_STOP, 0.4e-9)
-
-    def add(self, source, at, width=None):
-        self.edges[source].append((at, 1))
-        if width is not None:
-            self.edges[source].append((at + width, 0))
-
-    def commands(self, vdd):
-        return ['alter @%s[pwl] = [ %s ]' % (source, pwl(self.edges[source], vdd, self.levels[source]))
-                for source in SOURCES]
-
-
-def conversions(program, first, items, gap=GAP):
-    """Conversions of (interval, dither word), each started a gap after the last stop."""
-    spans, at, word = [], first, 0
-    program.levels.update({'vd2': (items[0][1] >> 2) & 1, 'vd1': (items[0][1] >> 1) & 1, 'vd0': items[0][1] & 1})
-    for index, (interval, dither) in enumerate(items):
-        if index and dither != word:
-            for bit, source in ((2, 'vd2'), (1, 'vd1'), (0, 'vd0')):
-                if (dither >> bit) & 1 != (word >> bit) & 1:
-                    program.edges[source].append((spans[-1][0] + 0.5e-9, (dither >> bit) & 1))
-        word = dither
-        program.add('vst', at, interval + 0.3e-9)
-        program.add('vsp', at + interval, 1e-9)
-        program.edges['vbk'].append((at + 0.3e-9, (index + 1) % 2))
-        spans.append((at, at + interval + gap))
-        at += interval + gap
-    return spans
-
-
-def transient(spice, program, stop, path, vdd):
-    spice.run(*program.commands(vdd))
-    spice.run('tran %s %.6fn 0 %s uic' % (TIME_STEP, stop * 1e9, MAX_STEP),
-              'wrdata %s %s i(vtdc)' % (path, ' '.join('v(%s)' % name for name in PROBES)))
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * (len(PROBES) + 1) or data.shape[0] < 100:
-        raise SimulationFailed('%s: unexpected shape %s' % (path, data.shape))
-    wave = {'time': data[:, 0]}
-    for k, name in enumerate(PROBES + ['supply']):
-        wave[name] = data[:, 2 * k + 1]
-    if data[-1, 0] < 0.99 * stop:
-        raise SimulationFailed('%s ends at %.4g s' % (path, data[-1, 0]))
-    wave['vdd'] = vdd
+def read_raw(path, probes):
+    """Vectors of an ngspice binary raw file, by the names they were written under."""
+    with open(path, 'rb') as handle:
+        data = handle.read()
+    marker = data.find(b'Binary:\n')
+    if marker < 0:
+        raise SimulationFailed('%s is not a binary raw file' % path)
+    header = data[:marker].decode('ascii', 'replace').splitlines()
+    count = points = None
+    names = []
+    for number, line in enumerate(header):
+        if line.startswith('No. Variables:'):
+            count = int(line.split(':')[1])
+        elif line.startswith('No. Points:'):
+            points = int(line.split(':')[1])
+        elif line.startswith('Variables:'):
+            names = [row.split()[1].lower() for row in header[number + 1:number + 1 + count]]
+    values = np.frombuffer(data, dtype='<f8', offset=marker + len(b'Binary:\n'))
+    if count is None or points is None or values.size != count * points:
+        raise SimulationFailed('%s holds %d values, not %s by %s' % (path, values.size, points, count))
+    values = values.reshape(points, count)
+    wave = {'time': values[:, 0]}
+    for probe in probes:
+        key = probe.lower()
+        if key not in names:
+            raise SimulationFailed('%s lacks %s' % (path, probe))
+        wave[probe] = values[:, names.index(key)]
+    if points < 100 or np.any(np.diff(wave['time']) <= 0):
+        raise SimulationFailed('%s holds %d points or a time that does not rise' % (path, points))
     return wave
 
 
-def edges_of(wave, name, direction=1, level=0.5):
-    return meas.crossings(wave['time'], wave[name] - level * wave['vdd'], direction)
+def edges_of(wave, name, vdd, direction=1):
+    return meas.crossings(wave['time'], wave[name] - 0.5 * vdd, direction)
 
 
-def edge_after(wave, name, after, direction=1):
-    found = edges_of(wave, name, direction)
+def edge_after(wave, name, vdd, after, direction=1):
+    found = edges_of(wave, name, vdd, direction)
     found = found[found > after]
     if len(found) == 0:
         raise SimulationFailed('no edge on %s after %.4g s' % (name, after))
-    return found[0]
-
-
-def sample(wave, name, at):
-    return float(np.interp(at, wave['time'], wave[name]))
-
-
-def logic(wave, name, at, undecided=False):
-    value = sample(wave, name, at) / wave['vdd']
-    if 0.2 < value < 0.8:
-        if undecided:
-            return None
-        raise SimulationFailed('%s at %.1f %% of vdd at %.4g s' % (name, 100 * value, at))
-    return int(value > 0.5)
-
-
-def read_code(wave, at):
-    bits = {name: logic(wave, name, at) for name in OUTPUTS}
-    fine = [bits['fine%d' % k] for k in range(12)]
-    coarse_a = sum(bits['coarse_a%d' % k] << k for k in range(5))
-    coarse_b = sum(bits['coarse_b%d' % k] << k for k in range(5))
-    return meas.decode(fine, coarse_a, coarse_b), meas.is_thermometer(fine), bits['done']
-
-
-def pairs(wave, inside=None):
-    inside = slice(None) if inside is None else inside
-    return [wave['xdut.node%d' % k][inside] - wave['xdut.node%d' % (k + 12)][inside] for k in range(12)]
-
-
-def conversion(wave, span):
-    """Port edges, lap starts and code of the conversion started at span[0]."""
-    at, end = span
-    port_start = edge_after(wave, 'start', at - 0.1e-9)
-    port_stop = edge_after(wave, 'stop', port_start)
-    enable = edge_after(wave, 'xdut.en', port_start)
-    cleared = edge_after(wave, 'xdut.clear', port_stop, -1)
-    if cleared > end - 0.2e-9:
-        raise SimulationFailed('clear ends %.3g s after the stop, too late for the next start' % (cleared - port_stop))
-    inside = wave['time'] <= end
-    time = wave['time'][inside]
-    laps = meas.lap_starts(time, pairs(wave, inside), enable)
-    if len(laps) == 0:
-        raise SimulationFailed('ring did not start after %.4g s' % enable)
-    code, clean, done = read_code(wave, end - 0.1e-9)
-    return dict(source=at, start=port_start, stop=port_stop, interval=port_stop - port_start, enable=enable,
-                settle=cleared - port_stop,
-                laps=laps, time=time, pairs=pairs(wave, inside), code=code, clean=clean, done=done, end=end)
-
-
-def energy(wave, begin, end):
-    inside = (wave['time'] >= begin) & (wave['time'] <= end)
-    time, current = wave['time'][inside], -wave['supply'][inside]
-    return wave['vdd'] * float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))
-
-
-def characterise(spice, folder, vdd):
-    """Line and ports of plain conversions: ring shape, buffer delays, dither step and power."""
-    program = Program()
-    items = [(DITHER_INTERVAL, DITHER_WORD)] + [(LONG_INTERVAL + offset, 0) for offset in LONG_OFFSETS]
-    spans = conversions(program, FIRST_START, items)
-    wave = transient(spice, program, spans[-1][1], os.path.join(folder, 'tdc_plain.txt'), vdd)
-    runs = [conversion(wave, span) for span in spans]
-    dithered, plain = runs[0], runs[1]
-
-    # ring shape of lap 1, and the comparators' sampling delay from the
-    # positions that three conversions a third of a step apart read
-    shape = meas.transitions(plain['time'], plain['pairs'], 1, plain['enable'])
-    ring = shape[-1] - shape[0]
-    windows = []
-    for run in runs[1:]:
-        if not run['clean'] or not run['done']:
-            raise SimulationFailed('3 ns conversion read code %d clean %d done %d'
-                                   % (run['code'], run['clean'], run['done']))
-        times, places = meas.line_events(run['time'], run['pairs'])
-        p = run['code'] % meas.POSITIONS
-        reached = times[(places == p) & (times > run['stop'])]
-        left = times[(places == (p + 1) % meas.POSITIONS) & (times > run['stop'])]
-        if len(reached) == 0 or not np.any(left > reached[0]):
-            raise SimulationFailed('the line never shows position %d after the stop' % p)
-        windows.append((reached[0] - run['stop'], left[left > reached[0]][0] - run['stop']))
-    # The bounds come from different comparators, so they may cross by a
-    # comparator's own offset. The middle serves either way.
-    window = (max(low for low, _ in windows), min(high for _, high in windows))
-    delay = 0.5 * (window[0] + window[1])
-
-    first = [run['laps'][0] - run['start'] for run in (dithered, plain)]
-    idle = vdd * np.mean(-wave['supply'][(wave['time'] > plain['end'] - 0.3e-9) & (wave['time'] <= plain['end'])])
-    used = energy(wave, plain['source'], plain['end'])
-    power = (used + idle * (10e-9 - (plain['end'] - plain['source']))) / 10e-9
-    print('plain: ring %.2f ps, comparators sample %.1f to %.1f ps after the stop port, first lap %.2f %.2f ps'
-          % (ring * 1e12, window[0] * 1e12, window[1] * 1e12, first[0] * 1e12, first[1] * 1e12), file=sys.stderr)
-    return dict(shape=shape - plain['start'], ring=ring, lap0=plain['laps'][0] - plain['start'],
-                predicted=shape[:meas.POSITIONS] - plain['start'] - delay, delay=delay,
-                start_buffer=plain['start'] - plain['source'],
-                stop_buffer=plain['stop'] - (plain['source'] + LONG_INTERVAL),
-                dither_step=(first[0] - first[1]) / DITHER_WORD, power=power,
-                gap=max(run['settle'] for run in runs) + SETTLE)
-
-
-def readings(spice, folder, vdd, found, targets, tag):
-    """Plain conversions at the target intervals, each read at its own comparators."""
-    items = [(target + found['start_buffer'] - found['stop_buffer'], 0) for target in targets]
-    program = Program()
-    spans = conversions(program, FIRST_START, items, found['gap'])
-    wave = transient(spice, program, spans[-1][1], os.path.join(folder, 'tdc_pass%s.txt' % tag), vdd)
-    reads = []
-    for span in spans:
-        run = conversion(wave, span)
-        fine = [logic(wave, name, span[1] - 0.1e-9, True) for name in COMPARATORS]
-        reads.append((run['interval'], fine))
-    return reads
-
-
-def converter(header, netlist, folder, vdd):
-    """Step, latency, dither step and the 24 edges of one ring period of the converter, comparators included."""
-    spice, began = session(folder, header, netlist, vdd)
-    try:
-        found = characterise(spice, folder, vdd)
-        result = locate(spice, folder, vdd, found)
-    finally:
-        spice.close()
-        with open(os.path.join(folder, 'tdc_spice.log'), 'w') as handle:
-            handle.write(''.join(spice.log))
-    result['cpu_s'] = cpu() - began
-    return result
-
-
-def quick(header, netlist, folder, vdd):
-    """Step, latency, dither step and ring period from one plain run and edge 0 alone."""
-    spice, began = session(folder, header, netlist, vdd)
-    try:
-        found = characterise(spice, folder, vdd)
-        low, high, count = bisect_edge(spice, folder, vdd, found, 0)
-    finally:
-        spice.close()
-        with open(os.path.join(folder, 'tdc_spice.log'), 'w') as handle:
-            handle.write(''.join(spice.log))
-    result = meas.summary(found['ring'], 0.5 * (low + high), found['shape'][0] - found['lap0'], found['dither_step'])
-    result['uncertainty'] = (high - low) / result['step_s']
-    result['conversions'] = count
-    result['power_w'] = found['power']
-    result['cpu_s'] = cpu() - began
-    return result
-
-
-def bisect_edge(spice, folder, vdd, found, p):
-    """Bracket of edge p to RESOLUTION steps, from four plain conversions within a step of its prediction."""
-    ring = found['ring']
-    step = ring / meas.POSITIONS
-    predicted = np.array(found['predicted'])
-    targets = list(predicted[p] + step * np.array([-0.75, -0.25, 0.25, 0.75]))
-    reads, walk = [], 0
-    for number in range(QUICK_PASSES):
-        reads += readings(spice, folder, vdd, found, targets, 'q%d' % number)
-        before, after = meas.brackets(reads, predicted, ring)
-        low, high = before[p], after[p]
-        walk += np.isfinite(low) != np.isfinite(high)
-        target = meas.bisect_target(low, high, step, RESOLUTION, step * 2 ** walk)
-        if target is None:
-            return float(low), float(high), len(reads)
-        targets = [target]
-    raise SimulationFailed('edge %d not bracketed to %g steps after %d passes' % (p, RESOLUTION, QUICK_PASSES))
-
-
-def locate(spice, folder, vdd, found):
-    ring = found['ring']
-    step = ring / meas.POSITIONS
-    predicted = np.array(found['predicted'])
-    walks = np.zeros(meas.POSITIONS, dtype=int)
-    reads = []
-
-    # Every pass converts once at each edge not yet located, which halves its
-    # bracket. The first pass aims at the line's crossings less the common
-    # sampling delay, and later passes move unlocated edges by the median
-    # offset of those already bracketed.
-    for number in range(PASSES):
-        before, after = meas.brackets(reads, predicted, ring)
-        targets = meas.probes(before, after, predicted, step, RESOLUTION, walks)
-        if all(target is None for target in targets):
-            break
-        walks += np.isfinite(before) != np.isfinite(after)
-        print('pass %d: %d conversions, ngspice at %.0f CPU-s' % (number, sum(x is not None for x in targets),
-                                                                 spice.cpu()), file=sys.stderr)
-        reads += readings(spice, folder, vdd, found, [x for x in targets if x is not None], str(number))
-        before, after = meas.brackets(reads, predicted, ring)
-        both = np.isfinite(before) & np.isfinite(after)
-        if np.any(both):
-            predicted = predicted + np.median(0.5 * (before + after)[both] - predicted[both])
-
-    before, after = meas.brackets(reads, predicted, ring)
-    edges, widths = meas.located(before, after)
-    step, dnl, missing = meas.linearity(edges, ring)
-    code0 = edges[0] - (found['shape'][0] - found['lap0'])
-    return dict(step_s=step, ring_period_s=ring, transitions_s=[float(edge) for edge in edges],
-                code0_interval_s=code0, latency_s=-code0, dither_step_s=found['dither_step'],
-                dnl=dnl, missing=missing, uncertainty=float(np.max(np.abs(widths)) / step),
-                conversions=len(reads), power_w=found['power'])
-
-
-def confirm(spice, folder, vdd, found, result):
-    """Conversions at code centres, read from the banks as the logic reads them, against the edges found."""
-    ring, edges = result['ring_period_s'], np.array(result['transitions_s'])
-    targets = [meas.centre(p, edges, ring) for p in CHECKED]
-    long_code = meas.code_at(LONG_INTERVAL, edges, ring, 1)
-    laps, p = divmod(long_code, meas.POSITIONS)
-    targets.append(meas.centre(p, edges, ring) + (laps - 1) * ring)
-
-    items = [(target + found['start_buffer'] - found['stop_buffer'], 0) for target in targets]
-    program = Program()
-    spans = conversions(program, FIRST_START, items, found['gap'])
-    wave = transient(spice, program, spans[-1][1], os.path.join(folder, 'tdc_confirm.txt'), vdd)
-    errors, margins = 0, []
-    step = result['step_s']
-    for span in spans:
-        run = conversion(wave, span)
-        want = meas.code_at(run['interval'], edges, ring, 1)
-        local = meas.nearest(run['interval'], edges, ring)
-        margins.append(float(np.min(np.abs(local - edges))) / step)
-        if run['code'] != want or not run['clean'] or not run['done']:
-            errors += 1
-            print('confirm: interval %.2f ps expected %d, read %d clean %d done %d'
-                  % (run['interval'] * 1e12, want, run['code'], run['clean'], run['done']), file=sys.stderr)
-    return errors, min(margins)
-
-
-def session(folder, header, netlist, vdd):
-    began = cpu()
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, 'tdc.sp')
-    with open(path, 'w') as handle:
-        handle.write(deck(header, netlist, vdd))
-    return Spice(path, folder), began
+    return float(found[0])
 
 
 def cpu():
@@ -443,40 +195,456 @@ def cpu():
     return children.ru_utime + children.ru_stime + clock.process_time()
 
 
-def tdc_step(run_dir, header, netlist):
-    """Older form of converter() for the loop bench."""
-    found = converter(header, netlist, run_dir, float(os.environ.get('SIGNOFF_VDD', '1.8')))
-    return dict(step_ps=found['step_s'] * 1e12, ring_period_ps=found['ring_period_s'] * 1e12,
-                dither_step_ps=found['dither_step_s'] * 1e12, latency_codes=found['latency_s'] / found['step_s'])
+# comb of stops
+
+def comb_deck(header, netlist, vdd):
+    lines = ['* tdc comb of stops in one ring run',
+             '.include %s' % header,
+             '.include %s' % netlist]
+    lines += standard_cell('sky130_fd_sc_hd__buf_4') + standard_cell('sky130_fd_sc_hd__buf_8')
+    lines += ['.option method=trap klu bypass=1',
+              'vtdc vdd 0 %g' % vdd,
+              'vss vss 0 0']
+
+    # enable through matched drivers, as the control drives it
+    lines += ['ven en_src 0 pwl(0 0 1n 0)', 'venb enb_src 0 pwl(0 %g 1n %g)' % (vdd, vdd),
+              'ren en_src en_in %d' % SOURCE_OHMS, 'renb enb_src enb_in %d' % SOURCE_OHMS,
+              'xen en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_4',
+              'xenb enb_in vss vss vdd vdd enb sky130_fd_sc_hd__buf_4']
+    lines += ['xline vdd vss en enb %s tap0 tap12 tdc_line' % ' '.join(NODES),
+              'ctap0 tap0 vss %s' % TAP_LOAD, 'ctap12 tap12 vss %s' % TAP_LOAD]
+
+    # stop through its source resistance into the clock tree
+    lines += ['vsp stop_src 0 pwl(0 0 1n 0)', 'rsp stop_src stop %d' % SOURCE_OHMS,
+              'xclock stop vss vss vdd vdd sclk sky130_fd_sc_hd__buf_8', 'cwsclk sclk vss 10f']
+    for k in range(12):
+        lines.append('xsaff%d vdd vss sclk node%d node%d sfine%d tdc_saff' % (k, k, k + 12, k))
+        lines.append('cl_sfine%d sfine%d vss %s' % (k, k, OUTPUT_LOAD))
+    lines.append('.end')
+    return '\n'.join(lines) + '\n'
+
+
+COMB_CLOCK = 'sclk'
+COMB_PROBES = ['v(%s)' % name for name in NODES + COMPARATORS + ['stop', COMB_CLOCK]]
+
+
+def pairs_of(wave, prefix=''):
+    return [wave['v(%snode%d)' % (prefix, k)] - wave['v(%snode%d)' % (prefix, k + 12)] for k in range(12)]
+
+
+class Comb:
+    """Stops into a ring that was started once, each placed at a ring phase, in chunks."""
+
+    def __init__(self, spice, vdd, ring, folder):
+        self.spice, self.vdd, self.ring, self.folder = spice, vdd, ring, folder
+        self.stops = []
+        self.hinge = 0.0
+        self.chunks = 0
+        self.drift = (0.0, 0.0)
+        self.delay = None
+        self.reads = []
+        self.targets = []
+        self.step_limit = '%.3gp' % (ring / STEPS_A_RING * 1e12)
+
+    def start(self):
+        """Ring started and run for its first laps with no stop."""
+        edges = [(ENABLE_AT, 1)]
+        self.spice.run('alter @ven[pwl] = [ %s ]' % pwl(edges, self.vdd),
+                       'alter @venb[pwl] = [ %s ]' % pwl([(ENABLE_AT, 0)], self.vdd, 1))
+        until = ENABLE_AT + (FIRST_LAPS + 1.5) * self.ring
+        self.run(until)
+
+    def run(self, until):
+        self.chunks += 1
+        self.wave = self.spice.transient(self.step_limit, until, COMB_PROBES, 'tdc_comb.raw')
+        self.hinge = until
+        wave = self.wave
+        self.times, self.places = meas.line_events(wave['time'], pairs_of(wave))
+        laps = meas.lap_starts(wave['time'], pairs_of(wave), ENABLE_AT)
+        first = self.stops[0] if self.stops else until
+        clean = laps[laps < first]
+        if len(clean) < FIRST_LAPS:
+            raise SimulationFailed('ring shows %d laps before the first stop' % len(clean))
+        self.phases = meas.lap_phases(self.times, self.places, clean[-2], clean[-1])
+        self.clean = clean[-1] - clean[-2]
+        self.read()
+
+    def read(self):
+        """Ring phase at each stop's clock edge and the comparators' levels just before the next."""
+        wave, vdd = self.wave, self.vdd
+        rising = edges_of(wave, 'v(%s)' % COMB_CLOCK, vdd, 1)
+        falling = edges_of(wave, 'v(%s)' % COMB_CLOCK, vdd, -1)
+        if len(rising) != len(self.stops):
+            raise SimulationFailed('%d stops gave %d clock edges' % (len(self.stops), len(rising)))
+        self.reads, self.clocks = [], rising
+        for number, edge in enumerate(rising):
+            until = rising[number + 1] if number + 1 < len(rising) else wave['time'][-1]
+            earlier = falling[falling < edge]
+            quiet = earlier[-1] + QUIET if len(earlier) else ENABLE_AT
+            phase = meas.clock_phase(self.times, self.places, self.phases, edge, quiet)
+            fine = [meas.level(float(np.interp(until - 5e-12, wave['time'], wave['v(%s)' % name])), vdd)
+                    for name in COMPARATORS]
+            self.reads.append((phase, fine))
+        if len(rising):
+            delays = rising - np.array(self.stops)
+            self.delay = float(np.median(delays))
+            if len(rising) > 2:
+                self.drift = drift_fit(rising, [phase for phase, _ in self.reads], self.clean)
+
+    def place(self, targets):
+        """Stops whose clock edges fall at the target phases, in order, SPACING or more apart."""
+        last = self.stops[-1] if self.stops else None
+        if self.reads:
+            origin, phase = self.clocks[-1], self.reads[-1][0]
+            delay = self.delay
+        else:
+            laps = meas.lap_starts(self.wave['time'], pairs_of(self.wave), ENABLE_AT)
+            origin, phase, delay = laps[-1], 0.0, 0.0
+        earliest = max(self.hinge + HINGE + EDGE, (last + SPACING) if last is not None else 0.0)
+        placed, order, left = [], [], list(targets)
+        while left:
+            edges = []
+            for target in left:
+                late = self.drift[0] + self.drift[1] * (earliest + delay - origin)
+                clock_edge = origin + late + (target - phase) % self.clean
+                clock_edge += self.clean * max(0, np.ceil((earliest + delay - clock_edge) / self.clean))
+                clock_edge += self.drift[1] * (clock_edge - earliest - delay)
+                edges.append(clock_edge)
+            pick = int(np.argmin(edges))
+            stop = edges[pick] - delay
+            placed.append(stop)
+            order.append(left.pop(pick))
+            earliest = stop + SPACING
+            origin, phase = edges[pick], order[-1]
+        self.stops += placed
+        self.targets += order
+
+        # ngspice takes the next breakpoint of a pwl source only from its own
+        # corners, so the source holds a corner just after every pause, and
+        # the stops of earlier chunks are left out to keep the line short.
+        edges = [(self.hinge + HINGE / 2, 'hold')] if self.hinge else []
+        for stop in placed:
+            edges += [(stop - EDGE / 2, 1), (stop - EDGE / 2 + STOP_WIDTH, 0)]
+        until = self.stops[-1] + SPACING
+        self.spice.run('alter @vsp[pwl] = [ %s ]' % pwl(edges + [(until + HINGE / 2, 'hold')], self.vdd))
+        self.run(until)
+
+    def edges(self, predicted=None):
+        predicted = meas.guesses(self.reads, self.clean) if predicted is None else predicted
+        before, after = meas.brackets(self.reads, predicted, self.clean)
+        return before, after
+
+
+def drift_fit(clocks, phases, ring):
+    """Delay that a stop leaves in the ring, as a straight line in the time to the next stop."""
+    walk = np.diff(clocks) - np.diff(phases)
+    late = walk - ring * np.round(walk / ring)
+    if len(late) < 4 or np.ptp(np.diff(clocks)) < 0.05 * ring:
+        return float(np.median(late)), 0.0
+    slope, offset = np.polyfit(np.diff(clocks), late, 1)
+    return float(offset), float(slope)
+
+
+def gaps(phases, ring, widest):
+    """Targets that split every gap between read phases wider than widest into even parts."""
+    ordered = np.sort(np.asarray(phases, dtype=float) % ring)
+    ends = np.append(ordered[1:], ordered[0] + ring)
+    targets = []
+    for low, high in zip(ordered, ends):
+        parts = int(np.ceil((high - low) / widest - 1e-9))
+        targets += [low + (high - low) * k / parts for k in range(1, parts)]
+    return sorted(target % ring for target in targets)
+
+
+def place_all(comb, targets):
+    for first in range(0, len(targets), CHUNK):
+        comb.place(targets[first:first + CHUNK])
+
+
+def sweep(comb, count):
+    """Stops until no two neighbouring phases lie more than a ring period over count apart."""
+    comb.place(list(np.arange(CHUNK) * comb.clean / CHUNK))
+    for _ in range(5):
+        targets = gaps([phase for phase, _ in comb.reads], comb.clean, comb.clean / count)
+        if not targets:
+            return
+        place_all(comb, targets)
+    raise SimulationFailed('the sweep leaves gaps wider than %d of a ring period' % count)
+
+
+def fill(comb, passes):
+    """Stops inside every bracket wider than the resolution, one for each edge that it holds."""
+    step = comb.clean / meas.POSITIONS
+    predicted = None
+    for _ in range(passes):
+        before, after = comb.edges(predicted)
+        middle, width = meas.located(before, after)
+        shared = {}
+        for p in range(meas.POSITIONS):
+            if width[p] > RESOLUTION * step:
+                shared.setdefault((before[p], after[p]), []).append(p)
+        if not shared:
+            break
+        targets = []
+        for (low, high), held in shared.items():
+            targets += [(low + (high - low) * k / (len(held) + 1)) % comb.clean for k in range(1, len(held) + 1)]
+        place_all(comb, sorted(targets))
+        predicted = middle
+    before, after = comb.edges(predicted)
+    return meas.located(before, after)
+
+
+def comb_edges(header, netlist, folder, vdd, passes):
+    """Comparator edges as ring phases at the clock edge, from one ring run."""
+    path = os.path.join(folder, 'tdc_comb.sp')
+    with open(path, 'w') as handle:
+        handle.write(comb_deck(header, netlist, vdd))
+    spice = Spice(path, folder)
+    try:
+        ring = probe_ring(spice, vdd)
+        spice.run('destroy all')
+        spice.started = False
+        comb = Comb(spice, vdd, ring, folder)
+        comb.start()
+        sweep(comb, SWEEP)
+        edges, widths = fill(comb, passes)
+        used = spice.cpu()
+        miss = [(t - p + comb.clean / 2) % comb.clean - comb.clean / 2 for t, (p, _) in zip(comb.targets, comb.reads)]
+        print('placement miss ps', np.round(np.array(miss) * 1e12, 1), file=sys.stderr)
+    finally:
+        spice.close(folder, 'tdc_comb.log')
+    print('comb: %d stops, ring %.2f ps free and %.2f ps probed, drift %.2f ps a stop, clock %.1f ps after the stop, '
+          'ngspice %.1f CPU-s' % (len(comb.stops), comb.clean * 1e12, ring * 1e12, comb.drift[0] * 1e12,
+                                  comb.delay * 1e12, used), file=sys.stderr)
+    return dict(edges=edges, widths=widths, ring=comb.clean, stops=len(comb.stops), delay=comb.delay)
+
+
+def probe_ring(spice, vdd):
+    """Ring period of a short free run, which sets the time step of the runs that follow."""
+    spice.run('alter @ven[pwl] = [ %s ]' % pwl([(ENABLE_AT, 1)], vdd),
+              'alter @venb[pwl] = [ %s ]' % pwl([(ENABLE_AT, 0)], vdd, 1))
+    wave = spice.transient(PROBE_STEP, PROBE_LENGTH, COMB_PROBES, 'tdc_probe.raw')
+    laps = meas.lap_starts(wave['time'], pairs_of(wave), ENABLE_AT)
+    if len(laps) < 5:
+        raise SimulationFailed('the ring shows %d laps in %.3g s' % (len(laps), PROBE_LENGTH))
+    return float(np.median(np.diff(laps[-4:])))
+
+
+# plain conversions through the whole converter
+
+PLAIN_CLOCK = 'v(xdut.sclk)'
+PLAIN_PROBES = (['v(start)', 'v(stop)', 'v(xdut.node0)', 'v(xdut.node12)', PLAIN_CLOCK]
+                + ['v(%s)' % name for name in OUTPUTS] + ['i(vtdc)'])
+SOURCES = ('vst', 'vsp', 'vd2', 'vd1', 'vd0')
+
+
+def plain_deck(header, netlist, vdd):
+    lines = ['* tdc plain conversions',
+             '.include %s' % header,
+             '.include %s' % netlist,
+             '.include %s' % os.path.join(ROOT, 'spice/tdc.spice')]
+    lines += standard_cell('sky130_fd_sc_hd__buf_2')
+    lines += ['.option method=trap klu bypass=1',
+              'vtdc vdd 0 %g' % vdd,
+              'vbuf vdb 0 %g' % vdd,
+              'vss vss 0 0']
+
+    # reference through ref_buf and stop, each from its source resistance
+    lines += ['vst st_src 0 pwl(0 0 1n 0)', 'rst st_src st_in %d' % SOURCE_OHMS,
+              'xref vdb vss st_in start ref_buf',
+              'vsp sp_src 0 pwl(0 0 1n 0)', 'rsp sp_src stop %d' % SOURCE_OHMS]
+
+    # dither word from logic buffers
+    for bit in (2, 1, 0):
+        lines += ['vd%d d%d_in 0 pwl(0 0 1n 0)' % (bit, bit),
+                  'xd%d d%d_in vss vss vdb vdb dith%d sky130_fd_sc_hd__buf_2' % (bit, bit, bit)]
+    lines.append('xdut vdd vss start stop dith2 dith1 dith0 %s tdc' % ' '.join(OUTPUTS))
+
+    # logic inputs as the next stage
+    for name in OUTPUTS:
+        lines.append('cl_%s %s vss %s' % (name, name, OUTPUT_LOAD))
+    lines.append('.end')
+    return '\n'.join(lines) + '\n'
+
+
+class Plain:
+    """Conversions through the whole TDC in one transient, added a group at a time."""
+
+    def __init__(self, spice, vdd, ring):
+        self.spice, self.vdd = spice, vdd
+        self.step_limit = '%.3gp' % (ring / STEPS_A_RING * 1e12)
+        self.hinge = 0.0
+        self.word = 0
+        self.start = FIRST_START
+
+    def convert(self, items, name):
+        """Conversions of (interval at the sources, dither word), each read just before the next start."""
+        edges = {source: ([(self.hinge + HINGE / 2, 'hold')] if self.hinge else []) for source in SOURCES}
+        spans, at = [], max(self.start, self.hinge + HINGE + DITHER_SETUP)
+        for interval, word in items:
+            if word != self.word:
+                for bit in (2, 1, 0):
+                    if (word >> bit) & 1 != (self.word >> bit) & 1:
+                        change = (spans[-1][0] + 0.3e-9) if spans else (self.hinge + HINGE)
+                        edges['vd%d' % bit].append((change, (word >> bit) & 1))
+                self.word = word
+            end = at + interval + SETTLE
+            edges['vst'] += [(at - EDGE / 2, 1), (at - EDGE / 2 + (end - at) / 2, 0)]
+            edges['vsp'] += [(at + interval - EDGE / 2, 1), (at + interval - EDGE / 2 + SETTLE / 2, 0)]
+            spans.append((at, at + interval, end))
+            at = end
+        until = spans[-1][2]
+        levels = self.levels
+        for source in SOURCES:
+            corners = sorted(edges[source]) + [(until + HINGE / 2, 'hold')]
+            self.spice.run('alter @%s[pwl] = [ %s ]' % (source, pwl(corners, self.vdd, levels[source])))
+            for _, level in corners:
+                if level != 'hold':
+                    levels[source] = level
+        self.hinge, self.start = until, until
+        wave = self.spice.transient(self.step_limit, until, PLAIN_PROBES, name)
+        return wave, spans
+
+    @property
+    def levels(self):
+        if not hasattr(self, '_levels'):
+            self._levels = {source: 0 for source in SOURCES}
+        return self._levels
+
+
+def record(wave, span, vdd):
+    """Port edges, clock edge, lap starts and code of the conversion of one span."""
+    at, stop, end = span
+    start = edge_after(wave, 'v(start)', vdd, at - 0.2e-9)
+    stop = edge_after(wave, 'v(stop)', vdd, start)
+    clock_edge = edge_after(wave, PLAIN_CLOCK, vdd, stop - 0.1e-9)
+    inside = (wave['time'] > start) & (wave['time'] < clock_edge)
+    pair = wave['v(xdut.node0)'][inside] - wave['v(xdut.node12)'][inside]
+    laps = meas.crossings(wave['time'][inside], pair, 1)
+    read = end - READ_BEFORE
+    bits = {}
+    for name in OUTPUTS:
+        bits[name] = meas.level(float(np.interp(read, wave['time'], wave['v(%s)' % name])), vdd)
+        if bits[name] is None:
+            raise SimulationFailed('%s undecided %.3g s after the stop' % (name, read - stop))
+    fine = [bits['fine%d' % k] for k in range(12)]
+    coarse_a = sum(bits['coarse_a%d' % k] << k for k in range(5))
+    coarse_b = sum(bits['coarse_b%d' % k] << k for k in range(5))
+    return dict(source=at, start=start, stop=stop, interval=stop - start, clock=clock_edge, laps=laps,
+                code=meas.decode(fine, coarse_a, coarse_b), clean=meas.is_thermometer(fine), done=bits['done'],
+                end=end, read=read)
+
+
+def steady_ring(laps):
+    if len(laps) < 4:
+        raise SimulationFailed('a plain conversion shows %d laps' % len(laps))
+    return float(np.median(np.diff(laps[2:])))
+
+
+def power(wave, run, vdd):
+    """Power of one conversion every CYCLE, from its start to the next start and idle after that."""
+    begin, end = run['start'] - 0.05e-9, run['end'] - 0.05e-9
+    used = vdd * meas.energy(wave['time'], -wave['i(vtdc)'], begin, end)
+    idle = vdd * meas.energy(wave['time'], -wave['i(vtdc)'], end - 0.1e-9, end) / 0.1e-9
+    return (used + idle * (CYCLE - (end - begin))) / CYCLE
+
+
+def confirm_codes(edges, ring):
+    codes = []
+    for near, p in CONFIRM:
+        base = meas.POSITIONS + p
+        codes.append(base + meas.POSITIONS * int(round((near - meas.centre(base, edges, ring)) / ring)))
+    return codes
+
+
+def measure(header, netlist, folder, vdd, passes, confirming):
+    began = cpu()
+    os.makedirs(folder, exist_ok=True)
+    comb = comb_edges(header, netlist, folder, vdd, passes)
+    ring = comb['ring']
+    step = ring / meas.POSITIONS
+
+    path = os.path.join(folder, 'tdc_plain.sp')
+    with open(path, 'w') as handle:
+        handle.write(plain_deck(header, netlist, vdd))
+    spice = Spice(path, folder)
+    try:
+        plain = Plain(spice, vdd, ring)
+        wave, spans = plain.convert([(PLAIN_INTERVAL, DITHER_WORD), (PLAIN_INTERVAL, 0)], 'tdc_plain.raw')
+        dithered, run = [record(wave, span, vdd) for span in spans]
+        plain_ring = steady_ring(run['laps'])
+        if abs(plain_ring / ring - 1) > 0.01:
+            raise SimulationFailed('the ring runs %.2f ps in the converter and %.2f ps in the comb'
+                                   % (plain_ring * 1e12, ring * 1e12))
+        try:
+            edges = meas.interval_edges(comb['edges'], ring, run['clock'] - run['laps'][-1], run['interval'],
+                                        run['code'])
+        except ValueError as error:
+            raise SimulationFailed('the 3 ns conversion does not fit the comb: %s' % error) from None
+        late = meas.nearest((dithered['laps'][-1] - dithered['start']) - (run['laps'][-1] - run['start']), 0.0, ring)
+        result = dict(step_s=step, ring_period_s=ring, transitions_s=[float(edge) for edge in edges],
+                      code0_interval_s=float(edges[0] - ring), latency_s=float(ring - edges[0]),
+                      dither_step_s=float(late) / DITHER_WORD, power_w=power(wave, run, vdd),
+                      uncertainty=float(np.max(np.abs(comb['widths'])) / step), conversions=comb['stops'],
+                      plain_ring_s=plain_ring, clock_delay_s=run['clock'] - run['stop'])
+        result['step_s'], result['dnl'], result['missing'] = meas.linearity(edges, ring)
+        print('plain: ring %.2f ps, 3 ns conversion read %d (clean %d, done %d), clock %.1f ps after the stop port'
+              % (plain_ring * 1e12, run['code'], run['clean'], run['done'], result['clock_delay_s'] * 1e12),
+              file=sys.stderr)
+
+        if confirming:
+            start_buffer = run['start'] - run['source']
+            stop_buffer = run['stop'] - (run['source'] + PLAIN_INTERVAL)
+            codes = confirm_codes(edges, ring)
+            items = [(meas.centre(code, edges, ring) + start_buffer - stop_buffer, 0) for code in codes]
+            wave, spans = plain.convert(items, 'tdc_confirm.raw')
+            errors, margins = 0, []
+            for code, span in zip(codes, spans):
+                check = record(wave, span, vdd)
+                want = meas.code_at(check['interval'], edges, ring, 1)
+                local = meas.nearest(check['interval'], edges, ring)
+                margins.append(float(np.min(np.abs(local - edges))) / step)
+                wrong = check['code'] != want or not check['clean'] or check['done'] != 1
+                errors += wrong
+                print('confirm: aimed at %d, interval %.2f ps gives %d, read %d clean %d done %d%s'
+                      % (code, check['interval'] * 1e12, want, check['code'], check['clean'], check['done'],
+                         '  (wrong)' if wrong else ''), file=sys.stderr)
+            result.update(confirm_errors=errors, confirm_margin=min(margins), confirms=len(codes))
+        spice.run('rusage all')
+    finally:
+        spice.close(folder, 'tdc_plain.log')
+    result['cpu_s'] = cpu() - began
+    return result
+
+
+def converter(header, netlist, folder, vdd):
+    """Step, latency, dither step and the 24 edges of one ring period of the converter, comparators included."""
+    return measure(header, netlist, folder, vdd, FILL_PASSES, False)
+
+
+def quick(header, netlist, folder, vdd):
+    """Step, latency, dither step and ring period from a coarser comb."""
+    return measure(header, netlist, folder, vdd, QUICK_FILL_PASSES, False)
 
 
 def main():
-    began = cpu()
     folder = os.environ.get('SIGNOFF_DIR', os.getcwd())
-    header = os.environ['SIGNOFF_HEADER']
-    netlist = os.environ['SIGNOFF_NETLIST']
-    vdd = float(os.environ['SIGNOFF_VDD'])
-    spice, _ = session(folder, header, netlist, vdd)
-    try:
-        found = characterise(spice, folder, vdd)
-        result = locate(spice, folder, vdd, found)
-        errors, margin = confirm(spice, folder, vdd, found, result)
-    finally:
-        spice.close()
-        with open(os.path.join(folder, 'tdc_spice.log'), 'w') as handle:
-            handle.write(''.join(spice.log))
-    figures = dict(step_ps=result['step_s'] * 1e12,
+    result = measure(os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST'], folder,
+                     float(os.environ['SIGNOFF_VDD']), FILL_PASSES, True)
+    step = result['step_s']
+    figures = dict(step_ps=step * 1e12,
                    dnl_lsb=meas.worst(result['dnl']),
                    missing_codes=result['missing'],
-                   confirm_errors=errors,
-                   confirm_margin_lsb=margin,
+                   confirm_errors=result['confirm_errors'],
+                   confirm_conversions=result['confirms'],
+                   confirm_margin_lsb=result['confirm_margin'],
                    edge_uncertainty_lsb=result['uncertainty'],
-                   edge_conversions=result['conversions'],
+                   comb_stops=result['conversions'],
                    ring_period_ps=result['ring_period_s'] * 1e12,
                    dither_step_ps=result['dither_step_s'] * 1e12,
                    latency_ps=result['latency_s'] * 1e12,
                    tdc_power_mw=result['power_w'] * 1e3,
-                   cpu_s=cpu() - began)
+                   cpu_s=result['cpu_s'])
     print('edges (ps): ' + ' '.join('%.2f' % (edge * 1e12) for edge in result['transitions_s']), file=sys.stderr)
     print('dnl by code: ' + ' '.join('%.3f' % value for value in result['dnl']), file=sys.stderr)
     for name, value in figures.items():

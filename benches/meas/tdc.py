@@ -76,6 +76,16 @@ def crossings(time, value, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def level(volts, vdd):
+    """Logic level of a comparator output, None while it lies between 20 and 80 % of vdd."""
+    if not (np.isfinite(volts) and vdd > 0):
+        raise ValueError(f'cannot read {volts!r} V against a supply of {vdd!r} V')
+    share = volts / vdd
+    if 0.2 < share < 0.8:
+        return None
+    return int(share > 0.5)
+
+
 def lap_starts(time, pairs, after=0.0):
     """Upward crossings of pair 0 after the time given, the start of each lap."""
     if len(pairs) != FINE_BITS:
@@ -100,39 +110,31 @@ def line_events(time, pairs):
             places.append(np.full(found.size, p))
     times = np.concatenate(times)
     places = np.concatenate(places)
-    order = np.argsort(times)
+    order = np.argsort(times, kind='stable')
     return times[order], places[order]
 
 
-def transition(time, pairs, p, lap_start, ring):
-    """Time at which the line reaches position p of the lap that starts at lap_start (p = 24 ends the lap)."""
-    if not 0 <= p <= POSITIONS:
-        raise ValueError(f'position {p} outside 0..24')
-    if ring <= 0:
-        raise ValueError('ring period is not positive')
-    k, direction = (p % POSITIONS, 1) if p % POSITIONS < FINE_BITS else (p - FINE_BITS, -1)
-    candidates = crossings(time, pairs[k], direction)
-    nominal = lap_start + p * ring / POSITIONS
-    if len(candidates) == 0:
-        raise ValueError(f'pair {k} never crosses')
-    nearest = candidates[np.argmin(np.abs(candidates - nominal))]
-    if abs(nearest - nominal) > ring / 4:
-        raise ValueError(f'position {p} has no crossing near {nominal:.4g} s')
-    return float(nearest)
+def lap_phases(times, places, begin, end):
+    """Time from the start of a lap of the line to each of its 24 positions.
 
-
-def transitions(time, pairs, lap, after=0.0):
-    """Line crossing times of positions 0..23 of the given lap and the start of the next.
-
-    pairs[k] is node k less node k + 12, and lap 0 begins at the first upward
-    crossing of pair 0 after the time given.
+    begin and end are successive upward crossings of pair 0, and every other
+    position must be crossed exactly once between them, in order.
     """
-    starts = lap_starts(time, pairs, after)
-    if len(starts) < lap + 2:
-        raise ValueError(f'ring shows {len(starts)} laps, lap {lap} needs {lap + 2}')
-    first, last = starts[lap], starts[lap + 1]
-    edges = [transition(time, pairs, p, first, last - first) for p in range(POSITIONS)]
-    return np.array(edges + [last])
+    times = np.asarray(times, dtype=float)
+    places = np.asarray(places)
+    if not end > begin:
+        raise ValueError('lap ends before it begins')
+    inside = (times >= begin) & (times < end)
+    phases = np.full(POSITIONS, np.nan)
+    for at, p in zip(times[inside], places[inside]):
+        if np.isfinite(phases[p]):
+            raise ValueError(f'position {p} crossed twice in one lap')
+        phases[p] = at - begin
+    if not np.all(np.isfinite(phases)):
+        raise ValueError(f'positions {[p for p in range(POSITIONS) if np.isnan(phases[p])]} not crossed in the lap')
+    if abs(phases[0]) > 1e-15 or np.any(np.diff(phases) <= 0):
+        raise ValueError('the lap does not cross its positions in order from position 0')
+    return phases
 
 
 def anchor(times, places, after, before):
@@ -145,6 +147,22 @@ def anchor(times, places, after, before):
     return float(times[last]), int(places[last])
 
 
+def clock_phase(times, places, phases, clock, after):
+    """Ring phase at a comparator clock edge.
+
+    The phase is taken from the last line crossing after the time given and
+    before the edge, and counts from the start of the lap whose shape phases
+    holds.
+    """
+    at, p = anchor(times, places, after, clock)
+    return float(phases[p] + clock - at)
+
+
+def nearest(value, centre, ring):
+    """value moved by whole ring periods to lie within half a period of centre."""
+    return value + ring * np.round((centre - value) / ring)
+
+
 def _check_edges(predicted, ring):
     predicted = np.asarray(predicted, dtype=float)
     if predicted.shape != (POSITIONS,) or not np.all(np.isfinite(predicted)):
@@ -154,34 +172,66 @@ def _check_edges(predicted, ring):
     return predicted
 
 
-def nearest(value, centre, ring):
-    """value moved by whole ring periods to lie within half a period of centre."""
-    return value + ring * np.round((centre - value) / ring)
+def _check_read(phase, fine):
+    if len(fine) != FINE_BITS:
+        raise ValueError(f'fine needs {FINE_BITS} bits, got {len(fine)}')
+    if not np.isfinite(phase):
+        raise ValueError('read at a non-finite phase')
+    return [None if bit is None else _bit(bit, 'fine') for bit in fine]
+
+
+def guesses(reads, ring):
+    """First guess of the 24 edges from the reads alone.
+
+    Comparator k is high from edge k to edge k + 12, half a ring period, so
+    each edge is guessed a quarter period either side of the circular mean of
+    the phases at which it read high. Edge 0 lies in the first ring period,
+    and every other edge within half a period of its place in an even ring.
+    """
+    if not ring > 0:
+        raise ValueError('ring period is not positive')
+    highs = [[] for _ in range(FINE_BITS)]
+    lows = [0] * FINE_BITS
+    for phase, fine in reads:
+        fine = _check_read(phase, fine)
+        for k, bit in enumerate(fine):
+            if bit == 1:
+                highs[k].append(phase)
+            elif bit == 0:
+                lows[k] += 1
+    edges = np.zeros(POSITIONS)
+    for k in range(FINE_BITS):
+        if not highs[k] or not lows[k]:
+            raise ValueError(f'comparator {k} never reads both levels')
+        angle = 2 * np.pi * np.asarray(highs[k]) / ring
+        middle = np.angle(np.mean(np.exp(1j * angle))) * ring / (2 * np.pi)
+        edges[k] = middle - ring / 4
+        edges[k + FINE_BITS] = middle + ring / 4
+    edges[0] %= ring
+    for p in range(1, POSITIONS):
+        edges[p] = nearest(edges[p], edges[0] + p * ring / POSITIONS, ring)
+    return edges
 
 
 def brackets(reads, predicted, ring):
     """Latest read before and earliest read after each of the 24 edges.
 
-    reads holds (interval, fine) pairs. Edge p is the interval at which
-    position p begins, so comparator p % 12 rises there for p < 12 and falls
-    for p >= 12. A read counts for an edge when it lies within a quarter of the
-    ring period of that edge's predicted interval, where the comparator's own
-    bit alone tells the side. A comparator still undecided at the read (None)
-    sampled at its own edge, so the read then closes that edge's bracket. It
-    must lie within two steps of the predicted edge.
+    reads holds (phase, fine) pairs. Edge p is the phase at which position p
+    begins, so comparator p % 12 rises there for p < 12 and falls for p >= 12.
+    A read counts for an edge when it lies within a quarter of the ring period
+    of that edge's prediction, where the comparator's own bit alone tells the
+    side. A comparator still undecided at the read (None) sampled at its own
+    edge, so the read then closes that edge's bracket. It must lie within two
+    steps of the predicted edge.
     """
     predicted = _check_edges(predicted, ring)
     before = np.full(POSITIONS, -np.inf)
     after = np.full(POSITIONS, np.inf)
-    for interval, fine in reads:
-        if len(fine) != FINE_BITS:
-            raise ValueError(f'fine needs {FINE_BITS} bits, got {len(fine)}')
-        fine = [None if bit is None else _bit(bit, 'fine') for bit in fine]
-        if not np.isfinite(interval):
-            raise ValueError('read at a non-finite interval')
+    for phase, fine in reads:
+        fine = _check_read(phase, fine)
         used = set()
         for p in range(POSITIONS):
-            moved = nearest(interval, predicted[p], ring)
+            moved = nearest(phase, predicted[p], ring)
             if abs(moved - predicted[p]) > ring / 4:
                 continue
             bit = fine[p % FINE_BITS]
@@ -202,7 +252,7 @@ def brackets(reads, predicted, ring):
 
 
 def located(before, after):
-    """Edge intervals as the middle of each bracket, and each bracket's width.
+    """Edges as the middle of each bracket, and each bracket's width.
 
     A width below zero means that reads on either side of an edge overlap.
     """
@@ -214,28 +264,6 @@ def located(before, after):
     if lost:
         raise ValueError(f'edges {lost} lack a read on one side')
     return 0.5 * (before + after), after - before
-
-
-def probes(before, after, predicted, step, resolution, walks=None):
-    """Next interval to read for each edge, None where the bracket is narrow enough.
-
-    An edge with a bound on one side only is read 0.9 resolution beyond it,
-    which closes the bracket at once when the prediction was close, and twice
-    as far for every earlier pass that left it open (walks).
-    """
-    walks = np.zeros(POSITIONS, dtype=int) if walks is None else walks
-    targets = []
-    for low, high, guess, walk in zip(before, after, predicted, walks):
-        reach = 0.9 * resolution * step * 2 ** int(walk)
-        if np.isfinite(low) and np.isfinite(high):
-            targets.append(None if abs(high - low) <= resolution * step else 0.5 * (low + high))
-        elif np.isfinite(low):
-            targets.append(low + reach)
-        elif np.isfinite(high):
-            targets.append(high - reach)
-        else:
-            targets.append(float(guess))
-    return targets
 
 
 def linearity(edges, ring):
@@ -260,10 +288,33 @@ def code_at(interval, edges, ring, lap):
     return POSITIONS * (lap + laps) + p
 
 
-def centre(p, edges, ring):
+def centre(code, edges, ring):
+    """Interval at the middle of a code, from the edges of lap 1."""
     edges = _check_edges(edges, ring)
+    lap, p = divmod(int(code), POSITIONS)
     ends = np.append(edges, edges[0] + ring)
-    return 0.5 * (ends[p] + ends[p + 1])
+    return float(0.5 * (ends[p] + ends[p + 1]) + (lap - 1) * ring)
+
+
+def interval_edges(edges, ring, phase, interval, code):
+    """Edges of lap 1 as intervals at the ports, from the comb's phases and one plain conversion.
+
+    The plain conversion's clock edge came phase after the start of its lap on
+    the line, which places the comb's edges against its interval, and its code
+    gives the lap. It must read the position that the comb gives at that
+    phase, or a neighbour of it.
+    """
+    edges = _check_edges(edges, ring)
+    if not (np.isfinite(phase) and np.isfinite(interval)):
+        raise ValueError('phase and interval must be finite')
+    if isinstance(code, (bool, np.bool_)) or int(code) != code or not 0 <= code < CODES:
+        raise ValueError(f'code must be 0..{CODES - 1}, got {code!r}')
+    p = code_at(phase, edges, ring, 0) % POSITIONS
+    lap = int(round((code - p) / POSITIONS))
+    if abs(POSITIONS * lap + p - code) > 1:
+        raise ValueError(f'code {code} read where the comb gives position {p}')
+    own = interval - (phase - edges[p]) % ring
+    return own + (edges - edges[p]) - (lap - 1) * ring
 
 
 def worst(values):
@@ -273,37 +324,12 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def bisect_target(low, high, step, resolution, reach):
-    """Next interval to read for one edge, None once its bracket is narrow enough.
-
-    An edge with a bound on one side only is read the given reach beyond it.
-    """
-    if not (step > 0 and resolution > 0 and reach > 0):
-        raise ValueError('step, resolution and reach must be positive')
-    if np.isnan(low) or np.isnan(high):
-        raise ValueError('bracket holds a NaN')
-    if np.isfinite(low) and np.isfinite(high):
-        return None if high - low <= resolution * step else 0.5 * (low + high)
-    if np.isfinite(low):
-        return low + reach
-    if np.isfinite(high):
-        return high - reach
-    raise ValueError('edge has no bound on either side')
-
-
-def summary(ring, edge, lap0, dither_step):
-    """Converter figures from the ring period, edge 0 of lap 1 and the length of lap 0 on the line.
-
-    Code 0 begins lap 0 earlier than edge 0, and the latency is that interval
-    negated, so that an even converter reads floor((t + latency) / step).
-    """
-    values = (ring, edge, lap0, dither_step)
-    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
-        raise ValueError(f'figures must be finite numbers, got {values!r}')
-    if not ring > 0:
-        raise ValueError('ring period is not positive')
-    if not 0.5 * ring < lap0 < 2 * ring:
-        raise ValueError(f'lap 0 of {lap0:.4g} s does not fit a ring period of {ring:.4g} s')
-    code0 = edge - lap0
-    return dict(step_s=ring / POSITIONS, ring_period_s=ring, code0_interval_s=code0,
-                latency_s=-code0, dither_step_s=dither_step)
+def energy(time, current, begin, end):
+    """Charge drawn from a supply between two times, trapezoidal, with current positive out of the supply."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(current[inside])):
+        raise ValueError(f'no current between {begin:.4g} and {end:.4g} s')
+    time, current = time[inside], current[inside]
+    return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))

@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+import tdc as bench
+
+RING = 480e-12
+VDD = 1.8
+
+
+def corners(text):
+    values = [float(word.rstrip('n')) for word in text.split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_pwl_holds_a_corner_and_ramps_each_edge():
+    text = bench.pwl([(2e-9, 1), (1e-9, 'hold'), (3e-9, 0)], VDD)
+    points = corners(text)
+    assert points[:2] == [(0.0, 0.0), pytest.approx((1.0, 0.0))]
+    assert points[2:6] == [pytest.approx((2.0, 0.0)), pytest.approx((2.1, VDD)), pytest.approx((3.0, VDD)),
+                           pytest.approx((3.1, 0.0))]
+    with pytest.raises(ValueError):
+        bench.pwl([(2e-9, 1), (2.01e-9, 0)], VDD)
+
+
+def test_gaps_split_only_wide_gaps():
+    phases = [0.0, 100e-12, 130e-12]
+    targets = bench.gaps(phases, RING, 60e-12)
+    assert targets == pytest.approx([50e-12] + [130e-12 + 350e-12 * k / 6 for k in range(1, 6)])
+    assert bench.gaps(np.arange(0, RING, 50e-12), RING, 60e-12) == []
+
+
+def test_drift_follows_the_time_between_stops():
+    gaps = np.array([1.0, 1.2, 1.4, 1.1, 1.3, 1.0]) * 1e-9
+    late = 40e-12 + 0.01 * (gaps - 1e-9)
+    phases = [0.0]
+    clocks = [0.0]
+    for gap, delay in zip(gaps, late):
+        clocks.append(clocks[-1] + gap)
+        phases.append((phases[-1] + gap - delay) % RING)
+    offset, slope = bench.drift_fit(np.array(clocks), np.array(phases), RING)
+    assert offset + slope * 1e-9 == pytest.approx(40e-12, abs=1e-15)
+    assert slope == pytest.approx(0.01, rel=1e-6)
+
+
+def test_read_raw_refuses_a_cut_file(tmp_path):
+    path = tmp_path / 'cut.raw'
+    header = ('Title: x\nNo. Variables: 2\nNo. Points: 200\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n'
+              'Binary:\n')
+    values = np.column_stack([np.arange(200) * 1e-12, np.ones(200)]).astype('<f8')
+    path.write_bytes(header.encode() + values.tobytes())
+    wave = bench.read_raw(str(path), ['v(a)'])
+    assert wave['time'][-1] == pytest.approx(199e-12)
+    with pytest.raises(bench.SimulationFailed):
+        bench.read_raw(str(path), ['v(b)'])
+    path.write_bytes(header.encode() + values.tobytes()[:-8])
+    with pytest.raises(bench.SimulationFailed):
+        bench.read_raw(str(path), ['v(a)'])
+
+
+def test_confirm_codes_sit_near_their_intervals():
+    step = RING / 24
+    edges = 1.1e-9 + np.arange(24) * step
+    codes = bench.confirm_codes(edges, RING)
+    assert [code % 24 for code in codes] == [23, 0, 11, 12, 5, 18]
+    assert codes[1] == codes[0] + 1
+    for code, (near, _) in zip(codes, bench.CONFIRM):
+        assert abs(bench.meas.centre(code, edges, RING) - near) <= RING / 2 + step
