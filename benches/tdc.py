@@ -17,7 +17,7 @@ SOURCE_OHMS = 50
 EDGE = 100e-12
 OUTPUT_LOAD = '2f'
 TAP_LOAD = '3f'
-STEPS_A_RING = 32
+STEPS_A_RING = 24
 PROBE_LENGTH = 6e-9
 PROBE_STEP = '10p'
 
@@ -26,12 +26,13 @@ ENABLE_AT = 0.2e-9
 FIRST_LAPS = 3
 SPACING = 1.0e-9
 STOP_WIDTH = 0.4e-9
-SWEEP = 48
+SWEEP = 24
 CHUNK = 12
-RESOLUTION = 0.125
+RESOLUTION = 0.25
 FILL_PASSES = 3
 QUICK_FILL_PASSES = 1
 QUIET = 30e-12
+ANCHORS = 1
 
 # plain conversions
 FIRST_START = 1.0e-9
@@ -42,6 +43,7 @@ DITHER_WORD = 7
 CYCLE = 10e-9
 HINGE = 0.1e-9
 DITHER_SETUP = 0.5e-9
+NARROWEST_NEAR = 3.0e-9
 CONFIRM = ((2.0e-9, 23), (2.0e-9, 24), (4.5e-9, 11), (4.5e-9, 12), (6.5e-9, 5), (6.5e-9, 18))
 
 FINE = ['fine%d' % k for k in range(11, -1, -1)]
@@ -281,7 +283,7 @@ class Comb:
             until = rising[number + 1] if number + 1 < len(rising) else wave['time'][-1]
             earlier = falling[falling < edge]
             quiet = earlier[-1] + QUIET if len(earlier) else ENABLE_AT
-            phase = meas.clock_phase(self.times, self.places, self.phases, edge, quiet)
+            phase = meas.clock_phase(self.times, self.places, self.phases, self.clean, edge, quiet, ANCHORS)
             fine = [meas.level(float(np.interp(until - 5e-12, wave['time'], wave['v(%s)' % name])), vdd)
                     for name in COMPARATORS]
             self.reads.append((phase, fine))
@@ -427,7 +429,11 @@ def probe_ring(spice, vdd):
     laps = meas.lap_starts(wave['time'], pairs_of(wave), ENABLE_AT)
     if len(laps) < 5:
         raise SimulationFailed('the ring shows %d laps in %.3g s' % (len(laps), PROBE_LENGTH))
-    return float(np.median(np.diff(laps[-4:])))
+    periods = np.diff(laps[-5:])
+    if np.ptp(periods) > 0.02 * np.median(periods):
+        raise SimulationFailed('the ring does not run steadily, its last laps take %s ps'
+                               % ' '.join('%.1f' % (period * 1e12) for period in periods))
+    return float(np.median(periods))
 
 
 # plain conversions through the whole converter
@@ -550,10 +556,15 @@ def power(wave, run, vdd):
 
 
 def confirm_codes(edges, ring):
+    """Codes at the counter hand-overs, the half change and a wrap, and the narrowest code of the comb."""
+    widths = np.diff(np.append(edges, edges[0] + ring))
+    places = list(CONFIRM) + [(NARROWEST_NEAR, int(np.argmin(widths)))]
     codes = []
-    for near, p in CONFIRM:
+    for near, p in places:
         base = meas.POSITIONS + p
-        codes.append(base + meas.POSITIONS * int(round((near - meas.centre(base, edges, ring)) / ring)))
+        code = base + meas.POSITIONS * int(round((near - meas.centre(base, edges, ring)) / ring))
+        if code not in codes:
+            codes.append(code)
     return codes
 
 

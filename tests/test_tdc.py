@@ -211,9 +211,9 @@ def test_lap_phases_and_clock_phase_of_an_uneven_line():
     phases = tdc.lap_phases(times, places, starts[0], starts[1])
     assert np.allclose(phases, shape, atol=0.05e-12)
     clock = starts[1] + shape[7] + 0.4 * STEP
-    assert tdc.clock_phase(times, places, phases, clock, starts[1]) == pytest.approx(shape[7] + 0.4 * STEP, abs=0.05e-12)
+    assert tdc.clock_phase(times, places, phases, RING, clock, starts[1]) == pytest.approx(shape[7] + 0.4 * STEP, abs=0.05e-12)
     with pytest.raises(ValueError):
-        tdc.clock_phase(times, places, phases, clock, clock - 0.1 * STEP)
+        tdc.clock_phase(times, places, phases, RING, clock, clock - 0.1 * STEP)
 
 
 def test_lap_phases_refuse_a_broken_lap():

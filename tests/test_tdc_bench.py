@@ -60,8 +60,12 @@ def test_read_raw_refuses_a_cut_file(tmp_path):
 def test_confirm_codes_sit_near_their_intervals():
     step = RING / 24
     edges = 1.1e-9 + np.arange(24) * step
+    edges[9] += 0.6 * step
     codes = bench.confirm_codes(edges, RING)
-    assert [code % 24 for code in codes] == [23, 0, 11, 12, 5, 18]
+    assert [code % 24 for code in codes] == [23, 0, 11, 12, 5, 18, 9]
     assert codes[1] == codes[0] + 1
-    for code, (near, _) in zip(codes, bench.CONFIRM):
+    for code, (near, _) in zip(codes, bench.CONFIRM + ((bench.NARROWEST_NEAR, 9),)):
         assert abs(bench.meas.centre(code, edges, RING) - near) <= RING / 2 + step
+    edges[9] -= 0.6 * step
+    edges[5] += 0.8 * step
+    assert [code % 24 for code in bench.confirm_codes(edges, RING)] == [23, 0, 11, 12, 5, 18, 5]

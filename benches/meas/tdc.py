@@ -147,15 +147,21 @@ def anchor(times, places, after, before):
     return float(times[last]), int(places[last])
 
 
-def clock_phase(times, places, phases, clock, after):
+def clock_phase(times, places, phases, ring, clock, after, count=1):
     """Ring phase at a comparator clock edge.
 
-    The phase is taken from the last line crossing after the time given and
-    before the edge, and counts from the start of the lap whose shape phases
-    holds.
+    The phase is the mean over the last count line crossings after the time
+    given and before the edge, each taken from the clean lap's shape, and
+    counts from the start of that lap.
     """
-    at, p = anchor(times, places, after, clock)
-    return float(phases[p] + clock - at)
+    times = np.asarray(times, dtype=float)
+    inside = np.nonzero((times > after) & (times < clock))[0]
+    if inside.size < count:
+        raise ValueError(f'{inside.size} line crossings between {after:.4g} and {clock:.4g} s, need {count}')
+    last = inside[-count:]
+    moved = [nearest(phases[places[k]] + clock - times[k], phases[places[last[-1]]] + clock - times[last[-1]],
+                     ring) for k in last]
+    return float(np.mean(moved))
 
 
 def nearest(value, centre, ring):
