@@ -32,6 +32,7 @@ RESOLUTION = 0.25
 FILL_PASSES = 3
 QUICK_FILL_PASSES = 1
 QUIET = 30e-12
+RING_AGREEMENT = 0.02
 ANCHORS = 1
 
 # plain conversions
@@ -51,7 +52,7 @@ COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
 COARSE_B = ['coarse_b%d' % k for k in range(4, -1, -1)]
 OUTPUTS = FINE + COARSE_A + COARSE_B + ['done']
 NODES = ['node%d' % k for k in range(24)]
-COMPARATORS = ['sfine%d' % k for k in range(12)]
+COMPARATORS = ['fine%d' % k for k in range(12)]
 
 
 class SimulationFailed(RuntimeError):
@@ -199,34 +200,49 @@ def cpu():
 
 # comb of stops
 
+def fet(name, drain, gate, source, kind, width):
+    """A kit transistor with its junction areas, as xschem writes it."""
+    body = 'vdd' if kind == 'pfet' else 'vss'
+    return ("%s %s %s %s %s sky130_fd_pr__%s_01v8 L=0.15 W=%g nf=1 ad='int((nf+1)/2) * W/nf * 0.29' "
+            "as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+            "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1"
+            % (name, drain, gate, source, body, kind, width))
+
+
 def comb_deck(header, netlist, vdd):
     lines = ['* tdc comb of stops in one ring run',
              '.include %s' % header,
              '.include %s' % netlist]
-    lines += standard_cell('sky130_fd_sc_hd__buf_4') + standard_cell('sky130_fd_sc_hd__buf_8')
     lines += ['.option method=trap klu bypass=1',
               'vtdc vdd 0 %g' % vdd,
               'vss vss 0 0']
 
-    # enable through matched drivers, as the control drives it
-    lines += ['ven en_src 0 pwl(0 0 1n 0)', 'venb enb_src 0 pwl(0 %g 1n %g)' % (vdd, vdd),
-              'ren en_src en_in %d' % SOURCE_OHMS, 'renb enb_src enb_in %d' % SOURCE_OHMS,
-              'xen en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_4',
-              'xenb enb_in vss vss vdd vdd enb sky130_fd_sc_hd__buf_4']
+    # enable through a copy of the control's output stage, from its source resistance
+    lines += ['ven en_src 0 pwl(0 0 1n 0)', 'ren en_src go %d' % SOURCE_OHMS,
+              fet('xmxp', 'x_n', 'go', 'vdd', 'pfet', 2), fet('xmxn', 'x_n', 'go', 'vss', 'nfet', 1),
+              fet('xmtgn', 'tg', 'vdd', 'go', 'nfet', 0.5), fet('xmtgp', 'tg', 'vss', 'go', 'pfet', 1),
+              fet('xmdep', 'en', 'x_n', 'vdd', 'pfet', 8), fet('xmden', 'en', 'x_n', 'vss', 'nfet', 4),
+              fet('xmdbp', 'enb', 'tg', 'vdd', 'pfet', 2), fet('xmdbn', 'enb', 'tg', 'vss', 'nfet', 1),
+              fet('xmk3p', 'enb', 'en', 'vdd', 'pfet', 0.84), fet('xmk3n', 'enb', 'en', 'vss', 'nfet', 0.42),
+              fet('xmk4p', 'en', 'enb', 'vdd', 'pfet', 0.84), fet('xmk4n', 'en', 'enb', 'vss', 'nfet', 0.42),
+              'cwx_n x_n vss 1f', 'cwtg tg vss 1f', 'cw_enb enb vss 4f', 'cw_en en vss 4f']
+
+    # the counters stand in as loads on the taps
     lines += ['xline vdd vss en enb %s tap0 tap12 tdc_line' % ' '.join(NODES),
               'ctap0 tap0 vss %s' % TAP_LOAD, 'ctap12 tap12 vss %s' % TAP_LOAD]
 
     # stop through its source resistance into the clock tree
     lines += ['vsp stop_src 0 pwl(0 0 1n 0)', 'rsp stop_src stop %d' % SOURCE_OHMS,
-              'xclock stop vss vss vdd vdd sclk sky130_fd_sc_hd__buf_8', 'cwsclk sclk vss 10f']
+              'xclock vdd vss stop stop_n %s tdc_clock' % ' '.join('sclk%d' % k for k in range(12)),
+              'cstop_n stop_n vss %s' % OUTPUT_LOAD]
     for k in range(12):
-        lines.append('xsaff%d vdd vss sclk node%d node%d sfine%d tdc_saff' % (k, k, k + 12, k))
-        lines.append('cl_sfine%d sfine%d vss %s' % (k, k, OUTPUT_LOAD))
+        lines.append('xsaff%d vdd vss sclk%d node%d node%d fine%d tdc_saff' % (k, k, k, k + 12, k))
+        lines.append('cl_fine%d fine%d vss %s' % (k, k, OUTPUT_LOAD))
     lines.append('.end')
     return '\n'.join(lines) + '\n'
 
 
-COMB_CLOCK = 'sclk'
+COMB_CLOCK = 'sclk0'
 COMB_PROBES = ['v(%s)' % name for name in NODES + COMPARATORS + ['stop', COMB_CLOCK]]
 
 
@@ -251,8 +267,7 @@ class Comb:
     def start(self):
         """Ring started and run for its first laps with no stop."""
         edges = [(ENABLE_AT, 1)]
-        self.spice.run('alter @ven[pwl] = [ %s ]' % pwl(edges, self.vdd),
-                       'alter @venb[pwl] = [ %s ]' % pwl([(ENABLE_AT, 0)], self.vdd, 1))
+        self.spice.run('alter @ven[pwl] = [ %s ]' % pwl(edges, self.vdd))
         until = ENABLE_AT + (FIRST_LAPS + 1.5) * self.ring
         self.run(until)
 
@@ -411,8 +426,6 @@ def comb_edges(header, netlist, folder, vdd, passes):
         sweep(comb, SWEEP)
         edges, widths = fill(comb, passes)
         used = spice.cpu()
-        miss = [(t - p + comb.clean / 2) % comb.clean - comb.clean / 2 for t, (p, _) in zip(comb.targets, comb.reads)]
-        print('placement miss ps', np.round(np.array(miss) * 1e12, 1), file=sys.stderr)
     finally:
         spice.close(folder, 'tdc_comb.log')
     print('comb: %d stops, ring %.2f ps free and %.2f ps probed, drift %.2f ps a stop, clock %.1f ps after the stop, '
@@ -423,8 +436,7 @@ def comb_edges(header, netlist, folder, vdd, passes):
 
 def probe_ring(spice, vdd):
     """Ring period of a short free run, which sets the time step of the runs that follow."""
-    spice.run('alter @ven[pwl] = [ %s ]' % pwl([(ENABLE_AT, 1)], vdd),
-              'alter @venb[pwl] = [ %s ]' % pwl([(ENABLE_AT, 0)], vdd, 1))
+    spice.run('alter @ven[pwl] = [ %s ]' % pwl([(ENABLE_AT, 1)], vdd))
     wave = spice.transient(PROBE_STEP, PROBE_LENGTH, COMB_PROBES, 'tdc_probe.raw')
     laps = meas.lap_starts(wave['time'], pairs_of(wave), ENABLE_AT)
     if len(laps) < 5:
@@ -438,7 +450,7 @@ def probe_ring(spice, vdd):
 
 # plain conversions through the whole converter
 
-PLAIN_CLOCK = 'v(xdut.sclk)'
+PLAIN_CLOCK = 'v(xdut.sclk0)'
 PLAIN_PROBES = (['v(start)', 'v(stop)', 'v(xdut.node0)', 'v(xdut.node12)', PLAIN_CLOCK]
                 + ['v(%s)' % name for name in OUTPUTS] + ['i(vtdc)'])
 SOURCES = ('vst', 'vsp', 'vd2', 'vd1', 'vd0')
@@ -572,23 +584,27 @@ def measure(header, netlist, folder, vdd, passes, confirming):
     began = cpu()
     os.makedirs(folder, exist_ok=True)
     comb = comb_edges(header, netlist, folder, vdd, passes)
-    ring = comb['ring']
-    step = ring / meas.POSITIONS
 
     path = os.path.join(folder, 'tdc_plain.sp')
     with open(path, 'w') as handle:
         handle.write(plain_deck(header, netlist, vdd))
     spice = Spice(path, folder)
     try:
-        plain = Plain(spice, vdd, ring)
+        plain = Plain(spice, vdd, comb['ring'])
         wave, spans = plain.convert([(PLAIN_INTERVAL, DITHER_WORD), (PLAIN_INTERVAL, 0)], 'tdc_plain.raw')
         dithered, run = [record(wave, span, vdd) for span in spans]
-        plain_ring = steady_ring(run['laps'])
-        if abs(plain_ring / ring - 1) > 0.01:
+
+        # The comb's phases are scaled to the converter's own ring, which its
+        # control and counters load a little differently, so that the edges
+        # hold over the laps between the 3 ns conversion and the confirming ones.
+        ring = steady_ring(run['laps'])
+        if abs(ring / comb['ring'] - 1) > RING_AGREEMENT:
             raise SimulationFailed('the ring runs %.2f ps in the converter and %.2f ps in the comb'
-                                   % (plain_ring * 1e12, ring * 1e12))
+                                   % (ring * 1e12, comb['ring'] * 1e12))
+        scale = ring / comb['ring']
+        step = ring / meas.POSITIONS
         try:
-            edges = meas.interval_edges(comb['edges'], ring, run['clock'] - run['laps'][-1], run['interval'],
+            edges = meas.interval_edges(comb['edges'] * scale, ring, run['clock'] - run['laps'][-1], run['interval'],
                                         run['code'])
         except ValueError as error:
             raise SimulationFailed('the 3 ns conversion does not fit the comb: %s' % error) from None
@@ -596,11 +612,11 @@ def measure(header, netlist, folder, vdd, passes, confirming):
         result = dict(step_s=step, ring_period_s=ring, transitions_s=[float(edge) for edge in edges],
                       code0_interval_s=float(edges[0] - ring), latency_s=float(ring - edges[0]),
                       dither_step_s=float(late) / DITHER_WORD, power_w=power(wave, run, vdd),
-                      uncertainty=float(np.max(np.abs(comb['widths'])) / step), conversions=comb['stops'],
-                      plain_ring_s=plain_ring, clock_delay_s=run['clock'] - run['stop'])
+                      uncertainty=float(np.max(np.abs(comb['widths'] * scale)) / step), conversions=comb['stops'],
+                      comb_ring_s=comb['ring'], clock_delay_s=run['clock'] - run['stop'])
         result['step_s'], result['dnl'], result['missing'] = meas.linearity(edges, ring)
         print('plain: ring %.2f ps, 3 ns conversion read %d (clean %d, done %d), clock %.1f ps after the stop port'
-              % (plain_ring * 1e12, run['code'], run['clean'], run['done'], result['clock_delay_s'] * 1e12),
+              % (ring * 1e12, run['code'], run['clean'], run['done'], result['clock_delay_s'] * 1e12),
               file=sys.stderr)
 
         if confirming:
