@@ -261,7 +261,6 @@ class Comb:
         self.drift = (0.0, 0.0)
         self.delay = None
         self.reads = []
-        self.targets = []
         self.step_limit = '%.3gp' % (ring / STEPS_A_RING * 1e12)
 
     def start(self):
@@ -334,7 +333,6 @@ class Comb:
             earliest = stop + SPACING
             origin, phase = edges[pick], order[-1]
         self.stops += placed
-        self.targets += order
 
         # ngspice takes the next breakpoint of a pwl source only from its own
         # corners, so the source holds a corner just after every pause, and
