@@ -538,17 +538,25 @@ def record(wave, span, vdd):
     pair = wave['v(xdut.node0)'][inside] - wave['v(xdut.node12)'][inside]
     laps = meas.crossings(wave['time'][inside], pair, 1)
     read = end - READ_BEFORE
+    inside = (wave['time'] > stop) & (wave['time'] < read)
+    settled = stop
     bits = {}
     for name in OUTPUTS:
-        bits[name] = meas.level(float(np.interp(read, wave['time'], wave['v(%s)' % name])), vdd)
-        if bits[name] is None:
-            raise SimulationFailed('%s undecided %.3g s after the stop' % (name, read - stop))
+        value = wave['v(%s)' % name]
+        changes = np.concatenate([meas.crossings(wave['time'][inside], value[inside] - 0.5 * vdd, direction)
+                                  for direction in (1, -1)])
+        settled = max([settled] + list(changes))
+        bits[name] = meas.level(float(np.interp(read, wave['time'], value)), vdd)
+    found = dict(source=at, start=start, stop=stop, interval=stop - start, clock=clock_edge, laps=laps,
+                 end=end, read=read, settle=settled - stop, done=bits['done'])
+    if None in bits.values():
+        print('conversion at %.3f ns: %s undecided %.3g s after the stop'
+              % (at * 1e9, ' '.join(name for name in OUTPUTS if bits[name] is None), read - stop), file=sys.stderr)
+        return dict(found, code=None, clean=False)
     fine = [bits['fine%d' % k] for k in range(12)]
     coarse_a = sum(bits['coarse_a%d' % k] << k for k in range(5))
     coarse_b = sum(bits['coarse_b%d' % k] << k for k in range(5))
-    return dict(source=at, start=start, stop=stop, interval=stop - start, clock=clock_edge, laps=laps,
-                code=meas.decode(fine, coarse_a, coarse_b), clean=meas.is_thermometer(fine), done=bits['done'],
-                end=end, read=read)
+    return dict(found, code=meas.decode(fine, coarse_a, coarse_b), clean=meas.is_thermometer(fine))
 
 
 def steady_ring(laps):
@@ -591,6 +599,9 @@ def measure(header, netlist, folder, vdd, passes, confirming):
         plain = Plain(spice, vdd, comb['ring'])
         wave, spans = plain.convert([(PLAIN_INTERVAL, DITHER_WORD), (PLAIN_INTERVAL, 0)], 'tdc_plain.raw')
         dithered, run = [record(wave, span, vdd) for span in spans]
+        if run['code'] is None:
+            raise SimulationFailed('the 3 ns conversion gave no code')
+        settles = [dithered['settle'], run['settle']]
 
         # The comb's phases are scaled to the converter's own ring, which its
         # control and counters load a little differently, so that the edges
@@ -626,15 +637,17 @@ def measure(header, netlist, folder, vdd, passes, confirming):
             errors, margins = 0, []
             for code, span in zip(codes, spans):
                 check = record(wave, span, vdd)
+                settles.append(check['settle'])
                 want = meas.code_at(check['interval'], edges, ring, 1)
                 local = meas.nearest(check['interval'], edges, ring)
                 margins.append(float(np.min(np.abs(local - edges))) / step)
                 wrong = check['code'] != want or not check['clean'] or check['done'] != 1
                 errors += wrong
-                print('confirm: aimed at %d, interval %.2f ps gives %d, read %d clean %d done %d%s'
+                print('confirm: aimed at %d, interval %.2f ps gives %d, read %s clean %d done %s%s'
                       % (code, check['interval'] * 1e12, want, check['code'], check['clean'], check['done'],
                          '  (wrong)' if wrong else ''), file=sys.stderr)
             result.update(confirm_errors=errors, confirm_margin=min(margins), confirms=len(codes))
+        result['settle_s'] = max(settles)
         spice.run('rusage all')
     finally:
         spice.close(folder, 'tdc_plain.log')
@@ -669,6 +682,7 @@ def main():
                    dither_step_ps=result['dither_step_s'] * 1e12,
                    latency_ps=result['latency_s'] * 1e12,
                    tdc_power_mw=result['power_w'] * 1e3,
+                   output_settle_ps=result['settle_s'] * 1e12,
                    cpu_s=result['cpu_s'])
     print('edges (ps): ' + ' '.join('%.2f' % (edge * 1e12) for edge in result['transitions_s']), file=sys.stderr)
     print('dnl by code: ' + ' '.join('%.3f' % value for value in result['dnl']), file=sys.stderr)
