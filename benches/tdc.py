@@ -17,15 +17,16 @@ SOURCE_OHMS = 50
 EDGE = 100e-12
 OUTPUT_LOAD = '2f'
 TAP_LOAD = '3f'
-STEPS_A_RING = 24
+STEPS_A_RING = 32
+PLAIN_STEPS_A_RING = 24
 PROBE_LENGTH = 6e-9
 PROBE_STEP = '10p'
 
 # comb
 ENABLE_AT = 0.2e-9
 FIRST_LAPS = 3
-SPACING = 0.8e-9
-STOP_WIDTH = 0.4e-9
+SPACING_LAPS = 2.0
+WIDTH_LAPS = 1.3
 SWEEP = 24
 CHUNK = 12
 RESOLUTION = 0.125
@@ -44,8 +45,8 @@ DITHER_WORD = 7
 CYCLE = 10e-9
 HINGE = 0.1e-9
 DITHER_SETUP = 0.5e-9
-NARROWEST_NEAR = 3.0e-9
-CONFIRM = ((2.0e-9, 23), (2.0e-9, 24), (4.5e-9, 11), (4.5e-9, 12), (6.5e-9, 5), (6.5e-9, 18))
+NARROWEST_NEAR = 2.5e-9
+CONFIRM = ((2.0e-9, 23), (2.0e-9, 24), (3.5e-9, 11), (3.5e-9, 12), (6.5e-9, 5), (6.5e-9, 18))
 
 FINE = ['fine%d' % k for k in range(11, -1, -1)]
 COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
@@ -263,6 +264,10 @@ class Comb:
         self.reads = []
         self.step_limit = '%.3gp' % (ring / STEPS_A_RING * 1e12)
 
+        # The comparators need the clock high for longer near an edge, and
+        # longer still when cold, so the stop's width and spacing follow the ring.
+        self.width, self.spacing = WIDTH_LAPS * ring, SPACING_LAPS * ring
+
     def start(self):
         """Ring started and run for its first laps with no stop."""
         edges = [(ENABLE_AT, 1)]
@@ -308,7 +313,7 @@ class Comb:
                 self.drift = drift_fit(rising, [phase for phase, _ in self.reads], self.clean)
 
     def place(self, targets):
-        """Stops whose clock edges fall at the target phases, in order, SPACING or more apart."""
+        """Stops whose clock edges fall at the target phases, each soonest after the last."""
         last = self.stops[-1] if self.stops else None
         if self.reads:
             origin, phase = self.clocks[-1], self.reads[-1][0]
@@ -316,7 +321,7 @@ class Comb:
         else:
             laps = meas.lap_starts(self.wave['time'], pairs_of(self.wave), ENABLE_AT)
             origin, phase, delay = laps[-1], 0.0, 0.0
-        earliest = max(self.hinge + HINGE + EDGE, (last + SPACING) if last is not None else 0.0)
+        earliest = max(self.hinge + HINGE + EDGE, (last + self.spacing) if last is not None else 0.0)
         placed, order, left = [], [], list(targets)
         while left:
             edges = []
@@ -330,7 +335,7 @@ class Comb:
             stop = edges[pick] - delay
             placed.append(stop)
             order.append(left.pop(pick))
-            earliest = stop + SPACING
+            earliest = stop + self.spacing
             origin, phase = edges[pick], order[-1]
         self.stops += placed
 
@@ -339,8 +344,8 @@ class Comb:
         # the stops of earlier chunks are left out to keep the line short.
         edges = [(self.hinge + HINGE / 2, 'hold')] if self.hinge else []
         for stop in placed:
-            edges += [(stop - EDGE / 2, 1), (stop - EDGE / 2 + STOP_WIDTH, 0)]
-        until = self.stops[-1] + SPACING
+            edges += [(stop - EDGE / 2, 1), (stop - EDGE / 2 + self.width, 0)]
+        until = self.stops[-1] + self.spacing
         self.spice.run('alter @vsp[pwl] = [ %s ]' % pwl(edges + [(until + HINGE / 2, 'hold')], self.vdd))
         self.run(until)
 
@@ -488,7 +493,7 @@ class Plain:
 
     def __init__(self, spice, vdd, ring):
         self.spice, self.vdd = spice, vdd
-        self.step_limit = '%.3gp' % (ring / STEPS_A_RING * 1e12)
+        self.step_limit = '%.3gp' % (ring / PLAIN_STEPS_A_RING * 1e12)
         self.hinge = 0.0
         self.word = 0
         self.start = FIRST_START
@@ -621,7 +626,8 @@ def measure(header, netlist, folder, vdd, passes, confirming):
         result = dict(step_s=step, ring_period_s=ring, transitions_s=[float(edge) for edge in edges],
                       code0_interval_s=float(edges[0] - ring), latency_s=float(ring - edges[0]),
                       dither_step_s=float(late) / DITHER_WORD, power_w=power(wave, run, vdd),
-                      uncertainty=float(np.max(np.abs(comb['widths'] * scale)) / step), conversions=comb['stops'],
+                      uncertainty=float(np.max(np.abs(comb['widths'] * scale)) / step),
+                      widths=comb['widths'] * scale / step, conversions=comb['stops'],
                       comb_ring_s=comb['ring'], clock_delay_s=run['clock'] - run['stop'])
         result['step_s'], result['dnl'], result['missing'] = meas.linearity(edges, ring)
         print('plain: ring %.2f ps, 3 ns conversion read %d (clean %d, done %d), clock %.1f ps after the stop port'
@@ -686,6 +692,7 @@ def main():
                    cpu_s=result['cpu_s'])
     print('edges (ps): ' + ' '.join('%.2f' % (edge * 1e12) for edge in result['transitions_s']), file=sys.stderr)
     print('dnl by code: ' + ' '.join('%.3f' % value for value in result['dnl']), file=sys.stderr)
+    print('brackets (steps): ' + ' '.join('%.2f' % value for value in result['widths']), file=sys.stderr)
     for name, value in figures.items():
         print('%s = %.6g' % (name, value))
 
