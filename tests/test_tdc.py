@@ -223,10 +223,19 @@ def test_lap_phases_refuse_a_broken_lap():
     keep = places != 9
     with pytest.raises(ValueError):
         tdc.lap_phases(times[keep], places[keep], starts[0], starts[1])
+    twice = places.copy()
+    twice[places == 10] = 9
+    with pytest.raises(ValueError):
+        tdc.lap_phases(times, twice, starts[0], starts[1])
+    with pytest.raises(ValueError):
+        tdc.lap_phases(times, places, starts[0] + 0.5 * STEP, starts[1] + 0.5 * STEP)
+
+    # a swapped tap crosses two positions out of turn, which the map keeps
     swapped = places.copy()
     swapped[places == 9], swapped[places == 10] = 10, 9
-    with pytest.raises(ValueError):
-        tdc.lap_phases(times, swapped, starts[0], starts[1])
+    phases = tdc.lap_phases(times, swapped, starts[0], starts[1])
+    assert phases[10] == pytest.approx(9 * STEP, abs=0.05e-12)
+    assert phases[9] == pytest.approx(10 * STEP, abs=0.05e-12)
 
 
 def test_interval_edges_place_the_comb_against_a_conversion():

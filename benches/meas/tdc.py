@@ -118,7 +118,8 @@ def lap_phases(times, places, begin, end):
     """Time from the start of a lap of the line to each of its 24 positions.
 
     begin and end are successive upward crossings of pair 0, and every other
-    position must be crossed exactly once between them, in order.
+    position must be crossed exactly once between them. The order is left
+    open, since a swapped tap crosses two positions out of turn.
     """
     times = np.asarray(times, dtype=float)
     places = np.asarray(places)
@@ -132,8 +133,8 @@ def lap_phases(times, places, begin, end):
         phases[p] = at - begin
     if not np.all(np.isfinite(phases)):
         raise ValueError(f'positions {[p for p in range(POSITIONS) if np.isnan(phases[p])]} not crossed in the lap')
-    if abs(phases[0]) > 1e-15 or np.any(np.diff(phases) <= 0):
-        raise ValueError('the lap does not cross its positions in order from position 0')
+    if abs(phases[0]) > 1e-15:
+        raise ValueError('the lap does not begin at position 0')
     return phases
 
 
