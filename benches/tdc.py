@@ -235,7 +235,7 @@ def comb_deck(header, netlist, vdd):
     # stop through its source resistance into the clock tree
     lines += ['vsp stop_src 0 pwl(0 0 1n 0)', 'rsp stop_src stop %d' % SOURCE_OHMS,
               'xclock vdd vss stop stop_n %s tdc_clock' % ' '.join('sclk%d' % k for k in range(12)),
-              'cstop_n stop_n vss %s' % OUTPUT_LOAD]
+              'cw_stop_n stop_n vss 4f', 'cstop_n stop_n vss %s' % OUTPUT_LOAD]
     for k in range(12):
         lines.append('xsaff%d vdd vss sclk%d node%d node%d fine%d tdc_saff' % (k, k, k, k + 12, k))
         lines.append('cl_fine%d fine%d vss %s' % (k, k, OUTPUT_LOAD))
