@@ -25,8 +25,8 @@ PROBE_STEP = '10p'
 # comb
 ENABLE_AT = 0.2e-9
 FIRST_LAPS = 3
-SPACING_LAPS = 2.0
-WIDTH_LAPS = 1.3
+SPACING_LAPS = 1.8
+WIDTH_LAPS = 0.7
 SWEEP = 24
 CHUNK = 12
 RESOLUTION = 0.125
@@ -42,11 +42,12 @@ SETTLE = 1.2e-9
 READ_BEFORE = 0.1e-9
 PLAIN_INTERVAL = 3.0e-9
 DITHER_WORD = 7
+DITHER_INTERVAL = 2.0e-9
 CYCLE = 10e-9
 HINGE = 0.1e-9
 DITHER_SETUP = 0.5e-9
 NARROWEST_NEAR = 2.5e-9
-CONFIRM = ((2.0e-9, 23), (2.0e-9, 24), (3.5e-9, 11), (3.5e-9, 12), (6.5e-9, 5), (6.5e-9, 18))
+CONFIRM = ((2.0e-9, 23), (2.0e-9, 24), (3.5e-9, 11), (3.5e-9, 12), (6.5e-9, 5), (3.0e-9, 18))
 
 FINE = ['fine%d' % k for k in range(11, -1, -1)]
 COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
@@ -264,8 +265,9 @@ class Comb:
         self.reads = []
         self.step_limit = '%.3gp' % (ring / STEPS_A_RING * 1e12)
 
-        # The comparators need the clock high for longer near an edge, and
-        # longer still when cold, so the stop's width and spacing follow the ring.
+        # The comparators need longer to decide and to precharge when cold, and
+        # the tree holds the clock high about 0.2 ns past the stop, so the
+        # stop's width and spacing follow the ring.
         self.width, self.spacing = WIDTH_LAPS * ring, SPACING_LAPS * ring
 
     def start(self):
@@ -602,7 +604,7 @@ def measure(header, netlist, folder, vdd, passes, confirming):
     spice = Spice(path, folder)
     try:
         plain = Plain(spice, vdd, comb['ring'])
-        wave, spans = plain.convert([(PLAIN_INTERVAL, DITHER_WORD), (PLAIN_INTERVAL, 0)], 'tdc_plain.raw')
+        wave, spans = plain.convert([(DITHER_INTERVAL, DITHER_WORD), (PLAIN_INTERVAL, 0)], 'tdc_plain.raw')
         dithered, run = [record(wave, span, vdd) for span in spans]
         if run['code'] is None:
             raise SimulationFailed('the 3 ns conversion gave no code')
