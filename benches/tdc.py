@@ -215,7 +215,7 @@ def comb_deck(header, netlist, vdd):
     lines = ['* tdc comb of stops in one ring run',
              '.include %s' % header,
              '.include %s' % netlist]
-    lines += ['.option method=trap klu bypass=1',
+    lines += ['.option method=trap klu',
               'vtdc vdd 0 %g' % vdd,
               'vss vss 0 0']
 
@@ -467,7 +467,7 @@ def plain_deck(header, netlist, vdd):
              '.include %s' % netlist,
              '.include %s' % os.path.join(ROOT, 'spice/tdc.spice')]
     lines += standard_cell('sky130_fd_sc_hd__buf_2')
-    lines += ['.option method=trap klu bypass=1',
+    lines += ['.option method=trap klu',
               'vtdc vdd 0 %g' % vdd,
               'vbuf vdb 0 %g' % vdd,
               'vss vss 0 0']

@@ -129,156 +129,47 @@ logic captures them directly on the next reference edge. The state after
 power-up is undefined until the first start or stop, and a stop with no
 conversion running leaves the control at rest with ``done`` set.
 
-The bench in CI
----------------
-
-CI runs ``benches/tdc_crossing.py`` as the tdc bench, not the converter
-measurement described below. That bench takes the edges from the line's
-crossing times and confirms them with conversions at code centres and across
-a wrap. Both kinds of conversion run in one transient from one operating
-point: the transient pauses after the crossing runs, the confirming edges are
-put into the sources, and it resumes (see the note on the tdc bench CPU
-time). A run costs about 4 to 5 CPU-minutes. A mismatch sample (``SIGNOFF_SEED``
-set, ``MC_MM_SWITCH=1`` in the header) runs the same bench and prints every
-figure, because its rows (tdc_dnl, tdc_missing, tdc_confirm_mismatch) need
-both the crossing runs and the confirming conversions.
-
-The converter measurement finds every edge from plain conversions read at the
-comparators, which is what the step, DNL and missing-code rows should judge,
-but it costs 16 to 20 CPU-minutes a run, and the tdc bench runs 23 times
-(three corners and 20 mismatch samples at ss), so CI would exceed its time
-limit. The converter measurement stays in ``benches/tdc.py``: the model bench
-calls its ``converter()`` for the 24 transitions of the model's TDC, the loop
-bench calls its ``quick()`` for the stand-in's step, latency and dither step,
-and ``python3 benches/tdc.py`` runs it alone with signoff's header and
-netlist. The rows tdc_confirm and tdc_confirm_mismatch therefore still judge
-the conversions against the crossing times, and both miss at ss as before
-(pending list). The TDC revision, with fewer devices, must bring the converter
-measurement within the budget so that CI can judge the converter.
-
-Results
--------
-
-Figures from the tdc bench (``benches/tdc.py``), run by hand with the headers
-and ngspice settings that ``signoff sim signoff/barley.toml tdc`` gives it, on
-the schematic netlists with estimated wire loads, before any trim. The
-mismatch column is one sample at ss (``MC_MM_SWITCH=1``, seed 1, as signoff's
-first sample), not the run of twenty that the rows ask for. signoff had not
-written an ff header, so the ff run used one made from the ss header by the
-same rules (ff models, low resistors and capacitors, 1.89 V, -40 C).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - ss, sample 1
-   * - ``step_ps``
-     - 17.58
-     - 22.57
-     - 13.25
-     - 22.59
-   * - ``dnl_lsb``
-     - 0.46
-     - 0.38
-     - 0.44
-     - 0.41
-   * - ``missing_codes``
-     - 0
-     - 0
-     - 0
-     - 0
-   * - ``confirm_errors``
-     - 0
-     - 0
-     - 0
-     - 0
-   * - ``confirm_margin_lsb``
-     - 0.27
-     - 0.36
-     - 0.28
-     - 0.29
-   * - ``edge_uncertainty_lsb``
-     - 0.25
-     - 0.25
-     - 0.25
-     - 0.24
-   * - ``edge_conversions``
-     - 85
-     - 84
-     - 85
-     - 84
-   * - ``ring_period_ps``
-     - 421.9
-     - 541.7
-     - 317.9
-     - 542.1
-   * - ``dither_step_ps``
-     - 4.08
-     - 6.86
-     - 1.99
-     - 6.97
-   * - ``latency_ps``
-     - -678
-     - -907
-     - -514
-     - -879
-   * - ``tdc_power_mw``
-     - 2.62
-     - 2.08
-     - 3.40
-     - 2.10
-   * - ``cpu_s``
-     - 1093
-     - 1239
-     - 972
-     - 1242
-
-The two ss runs used the bench before the three 3 ns conversions were added,
-with one 3 ns conversion for the sampling delay. The machine ran about twelve
-other simulations on eight cores at the time, so the CPU times are high.
-
-The step meets the 35 ps limit at every corner and the 22 ps stretch target at
-tt. DNL and missing codes meet their limits in every run, and every
-confirming conversion read the code that the edges give. Every edge is known
-to a quarter of a step, so each DNL figure is good to about a quarter of a
-step as well. The power at 3 ns intervals exceeds the 2.0 mW budget at tt and
-ff, because the 0.8 kOhm strings draw cross current for as long as the ring
-runs.
-
 Bench
 -----
 
-The tdc bench (``benches/tdc.py``) drives the whole TDC in one ngspice
-session. Every input comes through a kit buffer, every output is loaded with
-2 fF, and every transient starts from power-up, followed by a stop that clears
-the control cell (see the note on the operating point of the TDC deck).
+The tdc bench (``benches/tdc.py``, bench tdc of ``signoff/barley.toml``)
+measures the converter, comparators and clock tree included, in two decks that
+share signoff's header and netlist. The reference edge enters ``ref_buf`` and
+the stop enters ``stop``, each from a 50 Ohm source with 100 ps edges.
 
-An interval is the time from the start port to the stop port, both taken at
-mid-rail. Edge ``p`` is the interval at which fine position ``p`` of lap 1
-begins (codes 24 to 47), so position 23 ends at edge 0 plus one ring period.
-Every edge is found with plain conversions, one start and one stop each, as
-the converter runs in the loop, and each conversion is read at the twelve
-comparator outputs (``sfine``). Comparator ``p mod 12`` alone decides edge
-``p``, so a conversion near an edge bounds that edge from one side, with the
-comparator's own offset and sampling instant included.
+The comb deck holds ``tdc_line``, ``tdc_clock`` and the twelve ``tdc_saff``,
+with ``en`` and ``enb`` from a copy of the control's output stage (the
+``x_n`` inverter and transmission gate, the 8/4 and 2/1 um drivers and the
+keeper pair) and the counters' clock inputs as 3 fF on the taps. The ring is
+started once and is never halted. Stops then fire the clock tree, each placed
+so that the clock edge at comparator 0 falls at a chosen phase of the ring,
+and each is read at the twelve comparator outputs just before the next clock
+edge. A stop lasts 0.7 ring periods and the next follows 1.8 periods or more
+later. Each stop delays the ring by 35 to 90 ps, so the ring phase of a stop
+is taken from the last line crossing before its clock edge, with that
+crossing's place in a lap run before the first stop. The stops are placed in
+chunks of twelve, and the delay that a stop leaves, a straight line in the
+time to the next stop, is fitted from the chunks already run.
 
-The first transient holds four conversions: 1.3 ns with dither word 7, then
-three with word 0, stopped 3 ns, 3.006 ns and 3.012 ns after their starts.
-The first 3 ns conversion gives the line's crossing times in lap 1, the ring
-period and the power. The positions that the three read bound the
-comparators' sampling delay after the stop port to about a third of a step,
-and the lap starts of the first two conversions give the dither step.
+The first 24 stops spread over one ring period, with more wherever
+neighbouring phases lie more than a step apart. Each of up to four further
+passes places one stop inside every bracket wider than an eighth of a step
+(for each edge that the bracket holds). Comparator ``k`` rises at edge ``k``
+and falls at edge ``k + 12``, and each edge is the middle of its bracket.
 
-Every further transient is one pass of conversions. The first pass converts at
-each line crossing less the sampling delay. A later pass converts at the middle
-of every bracket wider than a quarter step, and 0.9 of a quarter step beyond the bound
-of an edge that has a bound on one side only, twice as far for each pass that
-left it open. Edges still open move by the median offset of the bracketed ones.
-A run ends after six passes, and an edge that then lacks a bound on either
-side fails it. Each edge is the middle of its bracket.
+The plain deck holds the whole TDC (``spice/tdc.spice``) with the dither bits
+from kit buffers and 2 fF on every output. A 2 ns conversion with dither word
+7 and a 3 ns conversion with word 0 come first. The 3 ns conversion places the
+comb against the ports: its clock edge lies a known time after the start of
+its lap on the line, which fixes the comb's edges as intervals, and its code
+gives the lap. The comb's phases are scaled to the converter's own ring
+period, which differs from the comb's by up to 0.5 %. Seven conversions then
+confirm the edges at code centres, each read 0.1 ns before the next start,
+1.2 ns after its stop. The transient pauses between the groups and resumes
+with the new source edges.
+
+The time step is limited to a 32nd of the ring period in the comb and a 24th
+in the plain deck, from a 6 ns free run of the ring before the comb.
 
 .. list-table::
    :header-rows: 1
@@ -286,78 +177,44 @@ side fails it. Each edge is the middle of its bracket.
    * - Figure
      - Definition
    * - ``step_ps``
-     - ring period over 24
+     - ring period of the whole TDC over 24
    * - ``dnl_lsb``
-     - largest magnitude of a position's width over the step, less 1, over
-       the 24 positions of lap 1
+     - largest magnitude of a code's width over the step, less 1, over the
+       24 codes of one ring period
    * - ``missing_codes``
-     - positions of lap 1 whose width is zero or negative
-   * - ``edge_uncertainty_lsb``
-     - widest bracket left, in steps
-   * - ``edge_conversions``
-     - conversions spent on the edges
+     - codes of one ring period whose width is zero or negative
    * - ``confirm_errors``
-     - conversions at the centres of positions 0, 11, 12 and 23 of lap 1 and
-       of the code nearest 3 ns, read from the hold banks as the logic reads
-       them, whose code differs from the one the edges give
+     - confirming conversions that read another code than the edges give,
+       a bubble, an output not settled at the read or no ``done``
+   * - ``confirm_conversions``
+     - conversions at the centres of positions 23 and 0 across a wrap near
+       2 ns, 11 and 12 near 3.5 ns, 18 near 3 ns, 5 near 6.5 ns and the
+       narrowest code near 2.5 ns
    * - ``confirm_margin_lsb``
-     - least distance of a confirming conversion from an edge, in steps
+     - least distance of a confirming interval from an edge, in steps
+   * - ``edge_uncertainty_lsb``
+     - widest bracket left, in steps (negative where reads overlap)
+   * - ``comb_stops``
+     - stops in the comb
    * - ``latency_ps``
-     - the interval at which code 0 begins, negated (edge 0 less the length of
-       lap 0 on the line), so that an even converter reads
-       ``floor((t + latency) / step)``
+     - the interval at which code 0 of a steadily running ring begins,
+       negated (one ring period less edge 0 of lap 1), so that an even
+       converter reads ``floor((t + latency) / step)``
    * - ``dither_step_ps``
-     - ring start with dither word 7 less that with word 0, over 7
+     - start of the ring with word 7 less that with word 0, over 7
    * - ``tdc_power_mw``
-     - energy of the 3 ns conversion from its start to the end of its clear,
-       plus the idle power for the rest of 10 ns, at 100 MHz
+     - energy from the start of the 3 ns conversion to the next start, with
+       the idle power for the rest of 10 ns, at 100 MHz
+   * - ``output_settle_ps``
+     - latest output edge after a stop, over every plain conversion
+   * - ``cpu_s``
+     - CPU time of the bench and its ngspice runs
 
 ``converter(header, netlist, folder, vdd)`` runs the same measurement without
-the confirming conversions and returns the step, the latency, the dither step,
-the ring period and the 24 edges (``transitions_s``) in seconds, for the model
-and loop benches.
-
-``quick(header, netlist, folder, vdd)`` returns the same step, latency, dither
-step and ring period for the loop bench's TDC stand-in, without the edges. It
-runs the first transient above and then bisects edge 0 alone, from four
-conversions within a step of its prediction, to a quarter step. The latency is
-edge 0 less the length of lap 0 on the line, as in the full measurement.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-   * - ``latency_ps``, quick
-     - -675.5
-     - -908.2
-   * - ``latency_ps``, full
-     - -678.5
-     - -907.4
-   * - edge 0 bracket, steps
-     - 0.24
-     - 0.12
-   * - conversions on edge 0
-     - 5
-     - 6
-   * - ``cpu_s``, quick
-     - 145
-     - 170
-
-Both quick runs used the signoff headers and netlists of the full tt and ss
-runs above, on the schematic netlists. Step, ring period and dither step come
-from the same transient as in the full runs and agree with them exactly.
-
-Hand runs of the bench must use the ngspice settings that signoff gives it
-(``SPICE_USERINIT_DIR``, with ``ngbehavior=hsa``). Without them the ring
-period came out 0.3 % shorter and the comparator sampled about 30 ps later at
-tt.
-
-The bench uses a 20 ps maximum step. In hand runs at tt, a 5 ps step moved
-the line's crossing times of one ring period against each other by no more
-than 0.3 ps but gave a ring period 0.7 % shorter, and a 40 ps step gave a ring
-period 2 % longer.
+the confirming conversions and returns the step, ring period, latency, dither
+step, power and the 24 edges of lap 1 as intervals (``transitions_s``), in
+seconds, for the model bench. ``quick(header, netlist, folder, vdd)`` stops
+after one further pass and returns the same fields for the loop bench.
 
 Known limits
 ------------
@@ -373,17 +230,9 @@ input pair and is part of the comparator's delay.
 The dither step follows the start inverter rather than the line, so the seven
 steps of the word cover about 1.6 codes at tt and 2.1 at ss.
 
-The converter's edges do not follow the line's crossing times less one common
-sampling delay. Against that estimate they spread over about half a step, each
-comparator by its own amount (0.33 to 0.87 of a step late in the ss run, 0.11
-to 0.64 early in the mismatch sample). Comparator 0, on nodes 0 and 12 that
-also carry the counter taps, gives the two latest edges in the ss run.
-
-The bench takes about 80 conversions a run, each of which costs about 10 to
-15 CPU-s at ss, because the whole control cell is simulated through the 2.5 ns
-that it needs to clear before the next start. This is far over the one
-CPU-minute a run that the CI budget gives the bench. A comb of stops in one ring run would cost a fraction
-of it but does not agree with plain conversions (see the note on the comb of
-stops in one ring run). Conversions started one by one from a stored rest state cost
-about a third less, but moved the falling edges by up to half a step against conversions in
-sequence (see the note on edge conversions from a stored rest state).
+The comb's comparators were clocked 1.8 ring periods before each stop, while
+a plain conversion follows a long rest, and each stop leaves the ring's shape
+disturbed for several nanoseconds. Runs that differed only in the spacing of
+the stops moved single edges by 1.3 to 3.5 ps rms (up to 8 ps at ss and
+-40 C). The confirming conversions check the edges at the code centres and at
+the narrowest code, so a comb that strays by half a code is caught.
