@@ -47,7 +47,7 @@ CYCLE = 10e-9
 HINGE = 0.1e-9
 DITHER_SETUP = 0.5e-9
 NARROWEST_NEAR = 2.5e-9
-CONFIRM = ((2.0e-9, 23), (2.0e-9, 24), (3.5e-9, 11), (3.5e-9, 12), (6.5e-9, 5), (3.0e-9, 18))
+CONFIRM = ((2.0e-9, (23, 24)), (3.5e-9, (11, 12)), (6.5e-9, (5,)), (3.0e-9, (18,)))
 
 FINE = ['fine%d' % k for k in range(11, -1, -1)]
 COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
@@ -581,15 +581,20 @@ def power(wave, run, vdd):
 
 
 def confirm_codes(edges, ring):
-    """Codes at the counter hand-overs, the half change and a wrap, and the narrowest code of the comb."""
+    """Codes across a wrap, the half change and the counter hand-overs, and the narrowest code of the comb.
+
+    Positions given together are taken as neighbouring codes, the first of
+    them at the centre nearest its interval.
+    """
     widths = np.diff(np.append(edges, edges[0] + ring))
-    places = list(CONFIRM) + [(NARROWEST_NEAR, int(np.argmin(widths)))]
+    groups = list(CONFIRM) + [(NARROWEST_NEAR, (int(np.argmin(widths)),))]
     codes = []
-    for near, p in places:
-        base = meas.POSITIONS + p
-        code = base + meas.POSITIONS * int(round((near - meas.centre(base, edges, ring)) / ring))
-        if code not in codes:
-            codes.append(code)
+    for near, places in groups:
+        base = meas.POSITIONS + places[0]
+        first = base + meas.POSITIONS * int(np.floor((near - meas.centre(base, edges, ring)) / ring + 0.5))
+        for code in (first + p - places[0] for p in places):
+            if code not in codes:
+                codes.append(code)
     return codes
 
 

@@ -63,9 +63,16 @@ def test_confirm_codes_sit_near_their_intervals():
     edges[9] += 0.6 * step
     codes = bench.confirm_codes(edges, RING)
     assert [code % 24 for code in codes] == [23, 0, 11, 12, 5, 18, 9]
-    assert codes[1] == codes[0] + 1
-    for code, (near, _) in zip(codes, bench.CONFIRM + ((bench.NARROWEST_NEAR, 9),)):
+    assert codes[1] == codes[0] + 1 and codes[3] == codes[2] + 1
+    nears = [2.0e-9, 2.0e-9, 3.5e-9, 3.5e-9, 6.5e-9, 3.0e-9, bench.NARROWEST_NEAR]
+    for code, near in zip(codes, nears):
         assert abs(bench.meas.centre(code, edges, RING) - near) <= RING / 2 + step
+
+    # a wrap whose first code lies half a period from its interval keeps its pair together
+    late = edges + 0.5 * RING - (bench.meas.centre(24 + 23, edges, RING) - 2.0e-9) % RING
+    codes = bench.confirm_codes(late, RING)
+    assert codes[1] == codes[0] + 1
+
     edges[9] -= 0.6 * step
     edges[5] += 0.8 * step
     assert [code % 24 for code in bench.confirm_codes(edges, RING)] == [23, 0, 11, 12, 5, 18, 5]
