@@ -456,7 +456,7 @@ def probe_ring(spice, vdd):
 # plain conversions through the whole converter
 
 PLAIN_CLOCK = 'v(xdut.sclk0)'
-PLAIN_PROBES = (['v(start)', 'v(stop)', 'v(xdut.node0)', 'v(xdut.node12)', PLAIN_CLOCK]
+PLAIN_PROBES = (['v(start)', 'v(stop)', 'v(xdut.node0)', 'v(xdut.node12)', 'v(xdut.en)', PLAIN_CLOCK]
                 + ['v(%s)' % name for name in OUTPUTS] + ['i(vtdc)'])
 SOURCES = ('vst', 'vsp', 'vd2', 'vd1', 'vd0')
 
@@ -554,8 +554,12 @@ def record(wave, span, vdd):
                                   for direction in (1, -1)])
         settled = max([settled] + list(changes))
         bits[name] = meas.level(float(np.interp(read, wave['time'], value)), vdd)
+    decided = max([stop] + [float(edge) for name in FINE for direction in (1, -1)
+                            for edge in meas.crossings(wave['time'][inside], wave['v(%s)' % name][inside] - 0.5 * vdd,
+                                                       direction)])
     found = dict(source=at, start=start, stop=stop, interval=stop - start, clock=clock_edge, laps=laps,
-                 end=end, read=read, settle=settled - stop, done=bits['done'])
+                 end=end, read=read, settle=settled - stop, done=bits['done'], decided=decided - stop,
+                 halt=edge_after(wave, 'v(xdut.en)', vdd, stop, -1) - stop)
     if None in bits.values():
         print('conversion at %.3f ns: %s undecided %.3g s after the stop'
               % (at * 1e9, ' '.join(name for name in OUTPUTS if bits[name] is None), read - stop), file=sys.stderr)
@@ -656,9 +660,10 @@ def measure(header, netlist, folder, vdd, passes, confirming):
                 margins.append(float(np.min(np.abs(local - edges))) / step)
                 wrong = check['code'] != want or not check['clean'] or check['done'] != 1
                 errors += wrong
-                print('confirm: aimed at %d, interval %.2f ps gives %d, read %s clean %d done %s%s'
+                print('confirm: aimed at %d, interval %.2f ps gives %d, read %s clean %d done %s, last comparator '
+                      'decided %.0f ps and en fell %.0f ps after the stop%s'
                       % (code, check['interval'] * 1e12, want, check['code'], check['clean'], check['done'],
-                         '  (wrong)' if wrong else ''), file=sys.stderr)
+                         check['decided'] * 1e12, check['halt'] * 1e12, '  (wrong)' if wrong else ''), file=sys.stderr)
             result.update(confirm_errors=errors, confirm_margin=min(margins), confirms=len(codes))
         result['settle_s'] = max(settles)
         spice.run('rusage all')
