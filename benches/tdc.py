@@ -248,18 +248,17 @@ COMB_CLOCK = 'sclk0'
 COMB_PROBES = ['v(%s)' % name for name in NODES + COMPARATORS + ['stop', COMB_CLOCK]]
 
 
-def pairs_of(wave, prefix=''):
-    return [wave['v(%snode%d)' % (prefix, k)] - wave['v(%snode%d)' % (prefix, k + 12)] for k in range(12)]
+def pairs_of(wave):
+    return [wave['v(node%d)' % k] - wave['v(node%d)' % (k + 12)] for k in range(12)]
 
 
 class Comb:
     """Stops into a ring that was started once, each placed at a ring phase, in chunks."""
 
-    def __init__(self, spice, vdd, ring, folder):
-        self.spice, self.vdd, self.ring, self.folder = spice, vdd, ring, folder
+    def __init__(self, spice, vdd, ring):
+        self.spice, self.vdd, self.ring = spice, vdd, ring
         self.stops = []
         self.hinge = 0.0
-        self.chunks = 0
         self.drift = (0.0, 0.0)
         self.delay = None
         self.reads = []
@@ -278,7 +277,6 @@ class Comb:
         self.run(until)
 
     def run(self, until):
-        self.chunks += 1
         self.wave = self.spice.transient(self.step_limit, until, COMB_PROBES, 'tdc_comb.raw')
         self.hinge = until
         wave = self.wave
@@ -426,7 +424,7 @@ def comb_edges(header, netlist, folder, vdd, passes):
         ring = probe_ring(spice, vdd)
         spice.run('destroy all')
         spice.started = False
-        comb = Comb(spice, vdd, ring, folder)
+        comb = Comb(spice, vdd, ring)
         comb.start()
         sweep(comb, SWEEP)
         edges, widths = fill(comb, passes)
@@ -436,7 +434,7 @@ def comb_edges(header, netlist, folder, vdd, passes):
     print('comb: %d stops, ring %.2f ps free and %.2f ps probed, drift %.2f ps a stop, clock %.1f ps after the stop, '
           'ngspice %.1f CPU-s' % (len(comb.stops), comb.clean * 1e12, ring * 1e12, comb.drift[0] * 1e12,
                                   comb.delay * 1e12, used), file=sys.stderr)
-    return dict(edges=edges, widths=widths, ring=comb.clean, stops=len(comb.stops), delay=comb.delay)
+    return dict(edges=edges, widths=widths, ring=comb.clean, stops=len(comb.stops))
 
 
 def probe_ring(spice, vdd):
