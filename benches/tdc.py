@@ -392,15 +392,15 @@ def sweep(comb, count):
     raise SimulationFailed('the sweep leaves gaps wider than %d of a ring period' % count)
 
 
-def fill(comb, passes):
-    """Stops inside every bracket wider than the resolution, one for each edge that it holds."""
+def fill(comb, passes, wanted=range(meas.POSITIONS)):
+    """Stops inside every bracket of the wanted edges wider than the resolution, one for each edge that it holds."""
     step = comb.clean / meas.POSITIONS
     predicted = None
     for _ in range(passes):
         before, after = comb.edges(predicted)
         middle, width = meas.located(before, after)
         shared = {}
-        for p in range(meas.POSITIONS):
+        for p in wanted:
             if width[p] > RESOLUTION * step:
                 shared.setdefault((before[p], after[p]), []).append(p)
         if not shared:
@@ -428,6 +428,10 @@ def comb_edges(header, netlist, folder, vdd, passes):
         comb.start()
         sweep(comb, SWEEP)
         edges, widths = fill(comb, passes)
+
+        # the latency rests on edge 0 alone
+        if passes < FILL_PASSES:
+            edges, widths = fill(comb, FILL_PASSES, [0])
         used = spice.cpu()
     finally:
         spice.close(folder, 'tdc_comb.log')
