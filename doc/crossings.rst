@@ -43,9 +43,10 @@ div, tdc and reach benches at every crossing, and
 ``make crossing-BENCH-CROSSING`` (for example ``crossing-tdc-ss_cold``) runs
 one, the osc bench included. Each run leaves its log in
 ``build/crossings/BENCH-CROSSING.log``. The TDC runs without mismatch samples.
-The div and tdc runs at ss_cold and ff_hot_low below were made from the ss
-and ff corners of ``signoff/barley.toml`` with supply and temperature set by
-``--at``, which gives the same models, supply and temperature.
+The div runs and the first TDC's runs at ss_cold and ff_hot_low below were
+made from the ss and ff corners of ``signoff/barley.toml`` with supply and
+temperature set by ``--at``, which gives the same models, supply and
+temperature. The revised TDC's run is ``make crossing-tdc-ss_cold`` itself.
 
 Divider and buffers
 -------------------
@@ -113,7 +114,21 @@ cases give the same figures.
 TDC
 ---
 
-Runs ``crossing-tdc-*`` of the tdc bench, one run each.
+Run ``crossing-tdc-ss_cold`` of the tdc bench on the revised TDC (line,
+comparators, clock tree, control and counters), one run, next to the same
+bench at the ss sign-off corner.
+
+CROSSING_TABLE
+
+The step holds the specification's 35 ps at ss_cold on the schematic, at
+CROSSING_STEP ps against the 28 ps that the schematic aims at, because the
+line's low-threshold devices keep it about as fast cold as hot. The drawn line
+runs slower than its schematic (an extracted ring runs at 0.45 to 0.8 of its
+bare schematic), so the row must be shown again on the extracted line, which
+is not drawn yet. CROSSING_CONFIRM
+
+The first TDC, before the revision, was run at all four crossings with the
+bench of that time, which took its edges from the line's crossing times.
 
 .. list-table::
    :header-rows: 1
@@ -179,20 +194,18 @@ Runs ``crossing-tdc-*`` of the tdc bench, one run each.
      - 440
      - 353
 
-The TDC stops working at ss_cold. The ring period is 972 ps against 542 ps at
-the ss sign-off corner, so the step misses its limit. The phase nodes swing
-only to 1.05 V there (1.31 V at ff_hot_low and 1.42 V at tt_rc_high), most
+The first TDC stopped working at ss_cold. Its ring period was 972 ps against
+542 ps at the ss sign-off corner, so the step missed its limit. The phase nodes
+swung only to 1.05 V there (1.31 V at ff_hot_low and 1.42 V at tt_rc_high), most
 likely because the line's supply header and the strings' cross current leave
-the inverters little overdrive at cold thresholds. The bench then places the comparators'
-sampling instant 774 ps before ``sclk`` (52 to 59 ps after it at the other
-crossings), most of a ring period away, and from expected code 34 on every
-confirming conversion reads code 33. The revised line (strings of 2.5 to
-3.5 kΩ with smaller inverters and node capacitors) draws far less cross
-current, so the crossing must be run again on it. The case stays listed in
-``signoff/pending`` until then.
+the inverters little overdrive at cold thresholds. The bench then placed the
+comparators' sampling instant 774 ps before ``sclk`` (52 to 59 ps after it at
+the other crossings), most of a ring period away, and from expected code 34 on
+every confirming conversion read code 33.
 
-The passives move the step by 16% between tt_rc_high and tt_rc_low, through
-the node capacitors and the strings, and the TDC holds its rows at both.
+The passives moved the first TDC's step by 16% between tt_rc_high and
+tt_rc_low, through the node capacitors and the strings, and it held its rows
+at both.
 
 Oscillator and bias
 -------------------
