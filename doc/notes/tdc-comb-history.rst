@@ -25,3 +25,7 @@ Fix
   The bench reads every edge with plain conversions, one start and one stop
   each, as the converter runs in the loop. This costs several times the CPU
   time that a comb would.
+
+  The bench of the revised TDC uses a comb again. It takes the ring phase
+  afresh at each stop and leaves the comparators time to precharge (see the
+  note on the converter measurement by a comb of stops).

@@ -210,6 +210,9 @@ in the plain deck, from a 6 ns free run of the ring before the comb.
    * - ``cpu_s``
      - CPU time of the bench and its ngspice runs
 
+The note on the converter measurement by a comb of stops gives the figures of
+every run, the checks of the method and its CPU time.
+
 ``converter(header, netlist, folder, vdd)`` runs the same measurement without
 the confirming conversions and returns the step, ring period, latency, dither
 step, power and the 24 edges of lap 1 as intervals (``transitions_s``), in
