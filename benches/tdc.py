@@ -18,7 +18,7 @@ EDGE = 100e-12
 OUTPUT_LOAD = '2f'
 TAP_LOAD = '3f'
 STEPS_A_RING = 32
-PLAIN_STEPS_A_RING = 24
+PLAIN_STEPS_A_RING = 20
 PROBE_LENGTH = 6e-9
 PROBE_STEP = '10p'
 
@@ -30,7 +30,7 @@ WIDTH_LAPS = 0.7
 SWEEP = 24
 CHUNK = 12
 RESOLUTION = 0.125
-FILL_PASSES = 4
+FILL_PASSES = 3
 QUICK_FILL_PASSES = 1
 QUIET = 30e-12
 RING_AGREEMENT = 0.02
@@ -47,7 +47,7 @@ CYCLE = 10e-9
 HINGE = 0.1e-9
 DITHER_SETUP = 0.5e-9
 NARROWEST_NEAR = 2.5e-9
-CONFIRM = ((2.0e-9, (23, 24)), (3.5e-9, (11, 12)), (6.5e-9, (5,)), (3.0e-9, (18,)))
+CONFIRM = ((2.0e-9, (23, 24)), (3.5e-9, (11, 12)), (5.5e-9, (5,)), (3.0e-9, (18,)))
 
 FINE = ['fine%d' % k for k in range(11, -1, -1)]
 COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
@@ -617,9 +617,18 @@ def measure(header, netlist, folder, vdd, passes, confirming):
         plain = Plain(spice, vdd, comb['ring'])
         wave, spans = plain.convert([(DITHER_INTERVAL, DITHER_WORD), (PLAIN_INTERVAL, 0)], 'tdc_plain.raw')
         dithered, run = [record(wave, span, vdd) for span in spans]
-        if run['code'] is None:
-            raise SimulationFailed('the 3 ns conversion gave no code')
         settles = [dithered['settle'], run['settle']]
+        used = power(wave, run, vdd)
+
+        # A conversion that ends on a comparator's edge reads no clean code, so
+        # the comb is then placed by one half a step later.
+        placing = run
+        if run['code'] is None or not run['clean']:
+            wave, spans = plain.convert([(PLAIN_INTERVAL + 0.5 * comb['ring'] / meas.POSITIONS, 0)], 'tdc_place.raw')
+            placing = record(wave, spans[0], vdd)
+            settles.append(placing['settle'])
+            if placing['code'] is None or not placing['clean']:
+                raise SimulationFailed('neither conversion near 3 ns read a clean code')
 
         # The comb's phases are scaled to the converter's own ring, which its
         # control and counters load a little differently, so that the edges
@@ -631,20 +640,21 @@ def measure(header, netlist, folder, vdd, passes, confirming):
         scale = ring / comb['ring']
         step = ring / meas.POSITIONS
         try:
-            edges = meas.interval_edges(comb['edges'] * scale, ring, run['clock'] - run['laps'][-1], run['interval'],
-                                        run['code'])
+            edges = meas.interval_edges(comb['edges'] * scale, ring, placing['clock'] - placing['laps'][-1],
+                                        placing['interval'], placing['code'])
         except ValueError as error:
-            raise SimulationFailed('the 3 ns conversion does not fit the comb: %s' % error) from None
+            raise SimulationFailed('the conversion near 3 ns does not fit the comb: %s' % error) from None
         late = meas.nearest((dithered['laps'][-1] - dithered['start']) - (run['laps'][-1] - run['start']), 0.0, ring)
         result = dict(step_s=step, ring_period_s=ring, transitions_s=[float(edge) for edge in edges],
                       code0_interval_s=float(edges[0] - ring), latency_s=float(ring - edges[0]),
-                      dither_step_s=float(late) / DITHER_WORD, power_w=power(wave, run, vdd),
+                      dither_step_s=float(late) / DITHER_WORD, power_w=used,
                       uncertainty=float(np.max(np.abs(comb['widths'] * scale)) / step),
                       widths=comb['widths'] * scale / step, conversions=comb['stops'],
-                      comb_ring_s=comb['ring'], clock_delay_s=run['clock'] - run['stop'])
+                      comb_ring_s=comb['ring'], clock_delay_s=placing['clock'] - placing['stop'])
         result['step_s'], result['dnl'], result['missing'] = meas.linearity(edges, ring)
-        print('plain: ring %.2f ps, 3 ns conversion read %d (clean %d, done %d), clock %.1f ps after the stop port'
-              % (ring * 1e12, run['code'], run['clean'], run['done'], result['clock_delay_s'] * 1e12),
+        print('plain: ring %.2f ps, placing conversion of %.2f ps read %d (clean %d, done %d), clock %.1f ps after '
+              'the stop port' % (ring * 1e12, placing['interval'] * 1e12, placing['code'], placing['clean'],
+                                 placing['done'], result['clock_delay_s'] * 1e12),
               file=sys.stderr)
 
         if confirming:
