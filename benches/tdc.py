@@ -18,9 +18,9 @@ EDGE = 100e-12
 OUTPUT_LOAD = '2f'
 TAP_LOAD = '3f'
 STEPS_A_RING = 32
-PLAIN_STEPS_A_RING = 20
-PROBE_LENGTH = 6e-9
-PROBE_STEP = '10p'
+PLAIN_STEPS_A_RING = 24
+PROBE_LENGTH = 5e-9
+PROBE_STEP = '15p'
 
 # comb
 ENABLE_AT = 0.2e-9
@@ -432,6 +432,7 @@ def comb_edges(header, netlist, folder, vdd, passes):
         # the latency rests on edge 0 alone
         if passes < FILL_PASSES:
             edges, widths = fill(comb, FILL_PASSES, [0])
+        spice.run('rusage all')
         used = spice.cpu()
     finally:
         spice.close(folder, 'tdc_comb.log')

@@ -152,7 +152,7 @@ chunks of twelve, and the delay that a stop leaves, a straight line in the
 time to the next stop, is fitted from the chunks already run.
 
 The first 24 stops spread over one ring period, with more wherever
-neighbouring phases lie more than a step apart. Each of up to four further
+neighbouring phases lie more than a step apart. Each of up to three further
 passes places one stop inside every bracket wider than an eighth of a step
 (for each edge that the bracket holds). Comparator ``k`` rises at edge ``k``
 and falls at edge ``k + 12``, and each edge is the middle of its bracket.
@@ -169,7 +169,7 @@ confirm the edges at code centres, each read 0.1 ns before the next start,
 with the new source edges.
 
 The time step is limited to a 32nd of the ring period in the comb and a 24th
-in the plain deck, from a 6 ns free run of the ring before the comb.
+in the plain deck, from a 5 ns free run of the ring before the comb.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ in the plain deck, from a 6 ns free run of the ring before the comb.
        a bubble, an output not settled at the read or no ``done``
    * - ``confirm_conversions``
      - conversions at the centres of positions 23 and 0 across a wrap near
-       2 ns, 11 and 12 near 3.5 ns, 18 near 3 ns, 5 near 6.5 ns and the
+       2 ns, 11 and 12 near 3.5 ns, 18 near 3 ns, 5 near 5.5 ns and the
        narrowest code near 2.5 ns
    * - ``confirm_margin_lsb``
      - least distance of a confirming interval from an edge, in steps
