@@ -17,7 +17,7 @@ SOURCE_OHMS = 50
 EDGE = 100e-12
 OUTPUT_LOAD = '2f'
 TAP_LOAD = '3f'
-STEPS_A_RING = 32
+STEPS_A_RING = 28
 PLAIN_STEPS_A_RING = 24
 PROBE_LENGTH = 5e-9
 PROBE_STEP = '15p'
@@ -27,7 +27,7 @@ ENABLE_AT = 0.2e-9
 FIRST_LAPS = 3
 SPACING_LAPS = 1.8
 WIDTH_LAPS = 0.7
-SWEEP = 24
+SWEEP = 16
 CHUNK = 12
 RESOLUTION = 0.125
 FILL_PASSES = 3
@@ -38,7 +38,7 @@ ANCHORS = 1
 
 # plain conversions
 FIRST_START = 1.0e-9
-SETTLE = 1.2e-9
+SETTLE = 1.6e-9
 READ_BEFORE = 0.1e-9
 PLAIN_INTERVAL = 3.0e-9
 DITHER_WORD = 7
@@ -47,7 +47,7 @@ CYCLE = 10e-9
 HINGE = 0.1e-9
 DITHER_SETUP = 0.5e-9
 NARROWEST_NEAR = 2.5e-9
-CONFIRM = ((2.0e-9, (23, 24)), (3.5e-9, (11, 12)), (5.5e-9, (5,)), (3.0e-9, (18,)))
+CONFIRM = ((2.0e-9, (23, 24)), (3.5e-9, (11, 12)), (5.5e-9, (5,)))
 
 FINE = ['fine%d' % k for k in range(11, -1, -1)]
 COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]

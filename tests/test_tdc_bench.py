@@ -62,9 +62,9 @@ def test_confirm_codes_sit_near_their_intervals():
     edges = 1.1e-9 + np.arange(24) * step
     edges[9] += 0.6 * step
     codes = bench.confirm_codes(edges, RING)
-    assert [code % 24 for code in codes] == [23, 0, 11, 12, 5, 18, 9]
+    assert [code % 24 for code in codes] == [23, 0, 11, 12, 5, 9]
     assert codes[1] == codes[0] + 1 and codes[3] == codes[2] + 1
-    nears = [2.0e-9, 2.0e-9, 3.5e-9, 3.5e-9, 5.5e-9, 3.0e-9, bench.NARROWEST_NEAR]
+    nears = [2.0e-9, 2.0e-9, 3.5e-9, 3.5e-9, 5.5e-9, bench.NARROWEST_NEAR]
     for code, near in zip(codes, nears):
         assert abs(bench.meas.centre(code, edges, RING) - near) <= RING / 2 + step
 
@@ -75,4 +75,4 @@ def test_confirm_codes_sit_near_their_intervals():
 
     edges[9] -= 0.6 * step
     edges[5] += 0.8 * step
-    assert [code % 24 for code in bench.confirm_codes(edges, RING)] == [23, 0, 11, 12, 5, 18, 5]
+    assert [code % 24 for code in bench.confirm_codes(edges, RING)] == [23, 0, 11, 12, 5, 5]

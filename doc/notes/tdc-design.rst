@@ -151,7 +151,7 @@ crossing's place in a lap run before the first stop. The stops are placed in
 chunks of twelve, and the delay that a stop leaves, a straight line in the
 time to the next stop, is fitted from the chunks already run.
 
-The first 24 stops spread over one ring period, with more wherever
+The first 16 stops spread over one ring period, with more wherever
 neighbouring phases lie more than a step apart. Each of up to three further
 passes places one stop inside every bracket wider than an eighth of a step
 (for each edge that the bracket holds). Comparator ``k`` rises at edge ``k``
@@ -163,12 +163,12 @@ from kit buffers and 2 fF on every output. A 2 ns conversion with dither word
 comb against the ports: its clock edge lies a known time after the start of
 its lap on the line, which fixes the comb's edges as intervals, and its code
 gives the lap. The comb's phases are scaled to the converter's own ring
-period, which differs from the comb's by up to 0.5 %. Seven conversions then
+period, which differs from the comb's by up to 0.5 %. Six conversions then
 confirm the edges at code centres, each read 0.1 ns before the next start,
-1.2 ns after its stop. The transient pauses between the groups and resumes
+1.5 ns after its stop. The transient pauses between the groups and resumes
 with the new source edges.
 
-The time step is limited to a 32nd of the ring period in the comb and a 24th
+The time step is limited to a 28th of the ring period in the comb and a 24th
 in the plain deck, from a 5 ns free run of the ring before the comb.
 
 .. list-table::
@@ -188,8 +188,8 @@ in the plain deck, from a 5 ns free run of the ring before the comb.
        a bubble, an output not settled at the read or no ``done``
    * - ``confirm_conversions``
      - conversions at the centres of positions 23 and 0 across a wrap near
-       2 ns, 11 and 12 near 3.5 ns, 18 near 3 ns, 5 near 5.5 ns and the
-       narrowest code near 2.5 ns
+       2 ns, 11 and 12 near 3.5 ns, 5 near 5.5 ns and the narrowest code
+       near 2.5 ns
    * - ``confirm_margin_lsb``
      - least distance of a confirming interval from an edge, in steps
    * - ``edge_uncertainty_lsb``
@@ -204,7 +204,8 @@ in the plain deck, from a 5 ns free run of the ring before the comb.
      - start of the ring with word 7 less that with word 0, over 7
    * - ``tdc_power_mw``
      - energy from the start of the 3 ns conversion to the next start, with
-       the idle power for the rest of 10 ns, at 100 MHz
+       the power of the last 0.1 ns before that start (1.5 ns after the stop)
+       for the rest of 10 ns, at 100 MHz
    * - ``output_settle_ps``
      - latest output edge after a stop, over every plain conversion
    * - ``cpu_s``
