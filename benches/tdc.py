@@ -40,6 +40,7 @@ ANCHORS = 1
 FIRST_START = 1.0e-9
 SETTLE = 1.6e-9
 READ_BEFORE = 0.1e-9
+STOP_LOW = 0.3e-9
 PLAIN_INTERVAL = 3.0e-9
 DITHER_WORD = 7
 DITHER_INTERVAL = 2.0e-9
@@ -507,6 +508,9 @@ class Plain:
         """Conversions of (interval at the sources, dither word), each read just before the next start."""
         edges = {source: ([(self.hinge + HINGE / 2, 'hold')] if self.hinge else []) for source in SOURCES}
         spans, at = [], max(self.start, self.hinge + HINGE + DITHER_SETUP)
+        # The stop stays high until shortly before the next start, as the
+        # divider's edge does in the loop, because a comparator near its edge
+        # can take most of a nanosecond to decide when cold.
         for interval, word in items:
             if word != self.word:
                 for bit in (2, 1, 0):
@@ -516,7 +520,7 @@ class Plain:
                 self.word = word
             end = at + interval + SETTLE
             edges['vst'] += [(at - EDGE / 2, 1), (at - EDGE / 2 + (end - at) / 2, 0)]
-            edges['vsp'] += [(at + interval - EDGE / 2, 1), (at + interval - EDGE / 2 + SETTLE / 2, 0)]
+            edges['vsp'] += [(at + interval - EDGE / 2, 1), (end - STOP_LOW, 0)]
             spans.append((at, at + interval, end))
             at = end
         until = spans[-1][2]
@@ -580,10 +584,15 @@ def steady_ring(laps):
 
 
 def power(wave, run, vdd):
-    """Power of one conversion every CYCLE, from its start to the next start and idle after that."""
+    """Power of one conversion every CYCLE, from its start to the next start and idle after that.
+
+    The idle current is taken before the stop falls, when the line is at rest
+    and the comparators hold their code.
+    """
     begin, end = run['start'] - 0.05e-9, run['end'] - 0.05e-9
+    quiet = run['end'] - STOP_LOW
     used = vdd * meas.energy(wave['time'], -wave['i(vtdc)'], begin, end)
-    idle = vdd * meas.energy(wave['time'], -wave['i(vtdc)'], end - 0.1e-9, end) / 0.1e-9
+    idle = vdd * meas.energy(wave['time'], -wave['i(vtdc)'], quiet - 0.2e-9, quiet) / 0.2e-9
     return (used + idle * (CYCLE - (end - begin))) / CYCLE
 
 

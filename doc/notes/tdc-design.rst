@@ -165,7 +165,8 @@ its lap on the line, which fixes the comb's edges as intervals, and its code
 gives the lap. The comb's phases are scaled to the converter's own ring
 period, which differs from the comb's by up to 0.5 %. Six conversions then
 confirm the edges at code centres, each read 0.1 ns before the next start,
-1.5 ns after its stop. The transient pauses between the groups and resumes
+1.5 ns after its stop. The stop stays high until 0.3 ns before the next
+start, as the divider's edge does in the loop. The transient pauses between the groups and resumes
 with the new source edges.
 
 The time step is limited to a 28th of the ring period in the comb and a 24th
@@ -204,8 +205,8 @@ in the plain deck, from a 5 ns free run of the ring before the comb.
      - start of the ring with word 7 less that with word 0, over 7
    * - ``tdc_power_mw``
      - energy from the start of the 3 ns conversion to the next start, with
-       the power of the last 0.1 ns before that start (1.5 ns after the stop)
-       for the rest of 10 ns, at 100 MHz
+       the power of the 0.2 ns before the stop falls (1.1 to 1.3 ns after it
+       rose) for the rest of 10 ns, at 100 MHz
    * - ``output_settle_ps``
      - latest output edge after a stop, over every plain conversion
    * - ``cpu_s``
