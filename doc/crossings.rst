@@ -118,14 +118,73 @@ Run ``crossing-tdc-ss_cold`` of the tdc bench on the revised TDC (line,
 comparators, clock tree, control and counters), one run, next to the same
 bench at the ss sign-off corner.
 
-CROSSING_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ss
+   * - step (ps)
+     - at most 35
+     - 24.84
+     - 24.33
+   * - DNL (LSB)
+     - under 1
+     - 0.75
+     - 0.29
+   * - missing codes
+     - 0
+     - 0
+     - 0
+   * - confirming conversions that read another code
+     - 0
+     - 4
+     - 0
+   * - confirming conversions
+     -
+     - 6
+     - 6
+   * - ring period (ps)
+     -
+     - 596.1
+     - 583.8
+   * - dither step (ps)
+     -
+     - 8.87
+     - 9.74
+   * - latency (ps)
+     -
+     - -1090
+     - -1056
+   * - power, a 3 ns conversion every 10 ns (mW)
+     -
+     - 1.16
+     - 1.18
+   * - latest output edge after the stop (ps)
+     -
+     - 1231
+     - 1081
+   * - bench CPU (s)
+     -
+     - 39
+     - 38
 
 The step holds the specification's 35 ps at ss_cold on the schematic, at
-CROSSING_STEP ps against the 28 ps that the schematic aims at, because the
+24.8 ps against the 28 ps that the schematic aims at, because the
 line's low-threshold devices keep it about as fast cold as hot. The drawn line
 runs slower than its schematic (an extracted ring runs at 0.45 to 0.8 of its
 bare schematic), so the row must be shown again on the extracted line, which
-is not drawn yet. CROSSING_CONFIRM
+is not drawn yet.
+
+Four of the six confirming conversions at ss_cold read one code above the
+comb's edges, so there the converter runs ahead of the comb by about half a
+step. Near an edge its comparators decided up to 0.93 ns after the stop,
+after the control had halted the line (0.57 ns after the stop), and a comb,
+whose ring keeps running, cannot show an effect of that halt. The cause was
+not separated further (note on the converter measurement by a comb of
+stops). The outputs settled 1.23 ns after the stop, later than the 1.0 ns that
+the interface gives.
 
 The first TDC, before the revision, was run at all four crossings with the
 bench of that time, which took its edges from the line's crossing times.

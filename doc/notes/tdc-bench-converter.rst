@@ -14,8 +14,8 @@ the time to the next start, 10 to 15 CPU-s each in the old bench, and 80 of
 them were needed to place 24 edges. The comb deck leaves the control and
 counters out and keeps the ring running, so one stop costs 1.8 ring periods
 of a deck of about 350 transistors. Each stop reads all twelve comparators,
-so the first 24 stops bracket every edge to about a step, and each later pass
-halves the brackets that are still wide.
+so the first 16 to 24 stops bracket every edge to a step and a half or less,
+and each later pass halves the brackets that are still wide.
 
 The ring phase of a stop is taken at the clock edge of comparator 0
 (``sclk0``), from the last line crossing before it. The place of that crossing
@@ -27,7 +27,7 @@ reference. Each edge is decided by its comparator's own reads.
 The plain deck gives what the comb cannot. Its 3 ns conversion places the
 comb against the ports and fixes the lap from the counters, and its ring
 period is the step's. Its 2 ns conversion with dither word 7 gives the dither
-step, and the seven confirming conversions judge the comb's edges through the
+step, and the six confirming conversions judge the comb's edges through the
 whole TDC. One of them sits at the centre of the narrowest code that the comb
 finds, where a comb that strays, or a code that is missing, shows first.
 
@@ -35,17 +35,169 @@ Results
 -------
 
 Figures of the tdc bench as ``signoff sim signoff/barley.toml tdc`` runs it
-(``--samples 0 -j 1``, or ``--samples 2`` for the mismatch sample, which is
-signoff's first sample at ss), on the schematic netlists with estimated wire
-loads. The ss and -40 C column is the crossing run ``make crossing-tdc-ss_cold``.
+(``--samples 0 -j 1``, and ``--samples 2`` for the two mismatch samples,
+signoff's first two at ss), on the schematic netlists with estimated wire
+loads, from the tree at the end of this work. Two runs went side by side. The ss and -40 C column is the crossing run ``make crossing-tdc-ss_cold``.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, sample 1
+     - ss, sample 2
+     - ss, 1.71 V, -40 C
+   * - ``step_ps``
+     - 19.29
+     - 24.33
+     - 15.17
+     - 24.42
+     - 24.32
+     - 24.84
+   * - ``dnl_lsb``
+     - 0.36
+     - 0.29
+     - 0.36
+     - 0.63
+     - 0.44
+     - 0.75
+   * - ``missing_codes``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``confirm_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 4
+   * - ``confirm_conversions``
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+   * - ``confirm_margin_lsb``
+     - 0.35
+     - 0.38
+     - 0.35
+     - 0.19
+     - 0.28
+     - 0.24
+   * - ``edge_uncertainty_lsb``
+     - 0.27
+     - 0.24
+     - 0.24
+     - 0.22
+     - 0.32
+     - 0.21
+   * - ``comb_stops``
+     - 94
+     - 94
+     - 91
+     - 91
+     - 93
+     - 90
+   * - ``ring_period_ps``
+     - 462.9
+     - 583.8
+     - 364.2
+     - 586.1
+     - 583.6
+     - 596.1
+   * - ``dither_step_ps``
+     - 6.82
+     - 9.74
+     - 4.86
+     - 9.91
+     - 8.92
+     - 8.87
+   * - ``latency_ps``
+     - -819
+     - -1056
+     - -637
+     - -1050
+     - -1027
+     - -1090
+   * - ``tdc_power_mw``
+     - 1.45
+     - 1.18
+     - 1.82
+     - 1.19
+     - 1.18
+     - 1.16
+   * - ``output_settle_ps``
+     - 829
+     - 1081
+     - 706
+     - 1101
+     - 1048
+     - 1231
+   * - ``cpu_s``
+     - 43
+     - 38
+     - 50
+     - 40
+     - 37
+     - 39
+
+Every row holds at tt, ss and ff and on both samples. The rows with samples
+(tdc_dnl, tdc_missing, tdc_confirm_mismatch) ask for twenty, and only the
+first two were run. The 3 ns conversion read codes 103, 71 and 146 at tt, ss
+and ff. The confirming margin is smallest at the narrowest code, as expected. The output edges come latest at ss and -40 C, 1.23 ns after the stop.
+
+With the swapped tap of ``tests/faults/tdc_tap.patch`` (a copy of the tree,
+``make netlist``, the same ``signoff sim`` runs) the bench gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``step_ps``
+     - 19.29
+     - 24.33
+     - 15.17
+   * - ``dnl_lsb``
+     - 1.55
+     - 1.97
+     - 1.68
+   * - ``missing_codes``
+     - 1
+     - 1
+     - 1
+   * - ``confirm_errors``
+     - 1
+     - 1
+     - 1
+   * - ``confirm_conversions``
+     - 6
+     - 6
+     - 6
+   * - ``cpu_s``
+     - 55
+     - 48
+     - 63
+
+The comb finds the missing code at every corner, and the conversion at the
+centre of the narrowest code reads another code, so the tdc_confirm row fails
+at each corner, which is the row the fault names.
 
 Checks
 ------
 
 KLU and bypass
-  At tt, a run without device bypass gave the same step (19.289 against
+  At tt, with the bench of an earlier state (a 32nd of a ring period as the
+  step limit and four passes), a run without device bypass gave the same step (19.289 against
   19.291 ps), latency (-822.6 against -822.8 ps), dither step, power and
   confirm count as a run with it, but single edges moved by up to 4.5 ps and
   the DNL read 0.28 against 0.41 LSB, while bypass saved only 5 % of the CPU
@@ -55,7 +207,9 @@ KLU and bypass
 Time step
   At tt, comb edges with a 24th of a ring period as the step limit differed
   from those with a 64th by 2.4 ps rms, and with a 40th by 1.3 ps rms. The
-  comb uses a 32nd. The plain deck, whose conversions only confirm, uses a 24th.
+  comb uses a 28th, for its CPU time. In the plain deck a 20th moved the
+  latency by 2.3 ps and the ring period by 0.2 % against a 24th and saved
+  only 9 % of its CPU time, so it keeps a 24th.
 
 Spacing of the stops
   At ss and -40 C, combs with stops 1.7 and 1.9 ring periods apart gave edges
@@ -145,7 +299,29 @@ Swapped tap hidden by the port order
     refused a lap whose positions are crossed out of order, and it now only
     asks that each is crossed once.
 
+Converter ahead of the comb at ss and -40 C
+  Seen
+    Four of six confirming conversions read one code above the comb's edges
+    at ss, 1.71 V and -40 C (``make crossing-tdc-ss_cold``), while every one
+    read right at tt, ss and ff.
+  Cause
+    Not separated. Near an edge the comparators decided 0.65 to 0.93 ns after
+    the stop, after the control had halted the line (0.57 ns after the stop),
+    and the comb's ring is never halted. A plain stop 0.8 ns long gave three
+    misses, and one of them kept the previous conversion's code in every
+    comparator, so a comparator that has not decided when its clock falls
+    keeps its last state.
+  Fix
+    None in the bench. The plain stop stays high until 0.3 ns before the next
+    start, as the divider's edge does in the loop. The case is the control's
+    and the comparators' (halt after the comparators have decided, or a
+    comparator that decides faster when cold).
+
 CPU time
 --------
 
-CPU_TEXT
+A run took 37 to 50 CPU-s in the runs above (comb deck and plain deck together), against the
+one CPU-minute that the CI budget gives a run. The comb took about 60 % of it. Two benches ran
+side by side, beside the simulations of other work on the eight cores, and the same run took
+between 31 and 61 CPU-s at ss at different times of the same hour, so CPU times of runs made at
+different times agree only to about a third. The 23 runs of CI take about 15 to 20 CPU-minutes.
