@@ -37,7 +37,8 @@ Results
 Figures of the tdc bench as ``signoff sim signoff/barley.toml tdc`` runs it
 (``--samples 0 -j 1``, and ``--samples 2`` for the two mismatch samples,
 signoff's first two at ss), on the schematic netlists with estimated wire
-loads, from the tree at the end of this work. Two runs went side by side. The ss and -40 C column is the crossing run ``make crossing-tdc-ss_cold``.
+loads. Two runs went side by side. The ss and -40 C column is the crossing run
+``make crossing-tdc-ss_cold``.
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +150,10 @@ loads, from the tree at the end of this work. Two runs went side by side. The ss
      - 39
 
 Every row holds at tt, ss and ff and on both samples. The rows with samples
-(tdc_dnl, tdc_missing, tdc_confirm_mismatch) ask for twenty, and only the
-first two were run. The 3 ns conversion read codes 103, 71 and 146 at tt, ss
-and ff. The confirming margin is smallest at the narrowest code, as expected. The output edges come latest at ss and -40 C, 1.23 ns after the stop.
+(tdc_dnl, tdc_missing, tdc_confirm_mismatch) ask for twenty, and only the first
+two were run. The 3 ns conversion read codes 103, 71 and 146 at tt, ss and ff.
+The confirming margin is smallest at the narrowest code, as expected. The
+output edges come latest at ss and -40 C, 1.23 ns after the stop.
 
 With the swapped tap of ``tests/faults/tdc_tap.patch`` (a copy of the tree,
 ``make netlist``, the same ``signoff sim`` runs) the bench gave these figures.
@@ -197,11 +199,11 @@ Checks
 
 KLU and bypass
   At tt, with the bench of an earlier state (a 32nd of a ring period as the
-  step limit and four passes), a run without device bypass gave the same step (19.289 against
-  19.291 ps), latency (-822.6 against -822.8 ps), dither step, power and
-  confirm count as a run with it, but single edges moved by up to 4.5 ps and
-  the DNL read 0.28 against 0.41 LSB, while bypass saved only 5 % of the CPU
-  time. Bypass is therefore off. Without KLU as well, every figure was the
+  step limit and four passes), a run without device bypass gave the same step
+  (19.289 against 19.291 ps), latency (-822.6 against -822.8 ps), dither step,
+  power and confirm count as a run with it, but single edges moved by up to 4.5
+  ps and the DNL read 0.28 against 0.41 LSB, while bypass saved only 5 % of the
+  CPU time. Bypass is therefore off. Without KLU as well, every figure was the
   same to the digits printed and the run took 56 CPU-s against 41.
 
 Time step
@@ -320,8 +322,10 @@ Converter ahead of the comb at ss and -40 C
 CPU time
 --------
 
-A run took 37 to 50 CPU-s in the runs above (comb deck and plain deck together), against the
-one CPU-minute that the CI budget gives a run. The comb took about 60 % of it. Two benches ran
-side by side, beside the simulations of other work on the eight cores, and the same run took
-between 31 and 61 CPU-s at ss at different times of the same hour, so CPU times of runs made at
-different times agree only to about a third. The 23 runs of CI take about 15 to 20 CPU-minutes.
+A run took 37 to 50 CPU-s in the runs above, and 48 to 63 CPU-s in the fault
+runs, comb and plain deck together, against the one CPU-minute that the CI
+budget gives a run. The comb takes about 60 % of it. Two benches ran side by
+side, beside other simulations on the eight cores. A time point of the comb
+at tt cost 3.2 ms in one run and 4.3 ms in another an hour later, so CPU times
+of runs made at different times agree only to about a third. The 23 runs of CI
+take about 15 to 20 CPU-minutes.

@@ -158,16 +158,17 @@ passes places one stop inside every bracket wider than an eighth of a step
 and falls at edge ``k + 12``, and each edge is the middle of its bracket.
 
 The plain deck holds the whole TDC (``spice/tdc.spice``) with the dither bits
-from kit buffers and 2 fF on every output. A 2 ns conversion with dither word
-7 and a 3 ns conversion with word 0 come first. The 3 ns conversion places the
-comb against the ports: its clock edge lies a known time after the start of
-its lap on the line, which fixes the comb's edges as intervals, and its code
-gives the lap. The comb's phases are scaled to the converter's own ring
-period, which differs from the comb's by up to 0.5 %. Six conversions then
-confirm the edges at code centres, each read 0.1 ns before the next start,
-1.5 ns after its stop. The stop stays high until 0.3 ns before the next
-start, as the divider's edge does in the loop. The transient pauses between the groups and resumes
-with the new source edges.
+from kit buffers and 2 fF on every output. A 2 ns conversion with dither word 7
+and a 3 ns conversion with word 0 come first. The 3 ns conversion places the
+comb against the ports. Its clock edge lies a known time after the start of its
+lap on the line, which fixes the comb's edges as intervals, and its code gives
+the lap. When it reads no clean code, a conversion half a step longer takes its
+place. The comb's phases are scaled to the converter's own ring period, which
+differs from the comb's by up to 0.5 %. Six conversions then confirm the edges
+at code centres, each read 0.1 ns before the next start, 1.5 ns after its stop.
+The stop stays high until 0.3 ns before the next start, as the divider's edge
+does in the loop. The transient pauses between the groups and resumes with the
+new source edges.
 
 The time step is limited to a 28th of the ring period in the comb and a 24th
 in the plain deck, from a 5 ns free run of the ring before the comb.
