@@ -34,7 +34,6 @@ FILL_PASSES = 3
 QUICK_FILL_PASSES = 1
 QUIET = 30e-12
 RING_AGREEMENT = 0.02
-ANCHORS = 1
 
 # plain conversions
 FIRST_START = 1.0e-9
@@ -303,7 +302,7 @@ class Comb:
             until = rising[number + 1] if number + 1 < len(rising) else wave['time'][-1]
             earlier = falling[falling < edge]
             quiet = earlier[-1] + QUIET if len(earlier) else ENABLE_AT
-            phase = meas.clock_phase(self.times, self.places, self.phases, self.clean, edge, quiet, ANCHORS)
+            phase = meas.clock_phase(self.times, self.places, self.phases, edge, quiet)
             fine = [meas.level(float(np.interp(until - 5e-12, wave['time'], wave['v(%s)' % name])), vdd)
                     for name in COMPARATORS]
             self.reads.append((phase, fine))
@@ -503,14 +502,12 @@ class Plain:
         self.hinge = 0.0
         self.word = 0
         self.start = FIRST_START
+        self.levels = {source: 0 for source in SOURCES}
 
     def convert(self, items, name):
         """Conversions of (interval at the sources, dither word), each read just before the next start."""
         edges = {source: ([(self.hinge + HINGE / 2, 'hold')] if self.hinge else []) for source in SOURCES}
         spans, at = [], max(self.start, self.hinge + HINGE + DITHER_SETUP)
-        # The stop stays high until shortly before the next start, as the
-        # divider's edge does in the loop, because a comparator near its edge
-        # can take most of a nanosecond to decide when cold.
         for interval, word in items:
             if word != self.word:
                 for bit in (2, 1, 0):
@@ -520,6 +517,10 @@ class Plain:
                 self.word = word
             end = at + interval + SETTLE
             edges['vst'] += [(at - EDGE / 2, 1), (at - EDGE / 2 + (end - at) / 2, 0)]
+
+            # The stop stays high until shortly before the next start, as the
+            # divider's edge does in the loop, because a comparator near its
+            # edge can take most of a nanosecond to decide when cold.
             edges['vsp'] += [(at + interval - EDGE / 2, 1), (end - STOP_LOW, 0)]
             spans.append((at, at + interval, end))
             at = end
@@ -534,12 +535,6 @@ class Plain:
         self.hinge, self.start = until, until
         wave = self.spice.transient(self.step_limit, until, PLAIN_PROBES, name)
         return wave, spans
-
-    @property
-    def levels(self):
-        if not hasattr(self, '_levels'):
-            self._levels = {source: 0 for source in SOURCES}
-        return self._levels
 
 
 def record(wave, span, vdd):

@@ -211,9 +211,9 @@ def test_lap_phases_and_clock_phase_of_an_uneven_line():
     phases = tdc.lap_phases(times, places, starts[0], starts[1])
     assert np.allclose(phases, shape, atol=0.05e-12)
     clock = starts[1] + shape[7] + 0.4 * STEP
-    assert tdc.clock_phase(times, places, phases, RING, clock, starts[1]) == pytest.approx(shape[7] + 0.4 * STEP, abs=0.05e-12)
+    assert tdc.clock_phase(times, places, phases, clock, starts[1]) == pytest.approx(shape[7] + 0.4 * STEP, abs=0.05e-12)
     with pytest.raises(ValueError):
-        tdc.clock_phase(times, places, phases, RING, clock, clock - 0.1 * STEP)
+        tdc.clock_phase(times, places, phases, clock, clock - 0.1 * STEP)
 
 
 def test_lap_phases_refuse_a_broken_lap():
@@ -279,3 +279,19 @@ def test_energy_of_a_known_current():
     assert tdc.energy(time, current, 6e-9, 8e-9) == pytest.approx(4e-12)
     with pytest.raises(ValueError):
         tdc.energy(time, current, 11e-9, 12e-9)
+
+
+def test_crossings_refuse_garbled_waveforms():
+    time = np.linspace(0.0, 1e-9, 101)
+    wave = np.sin(2 * np.pi * time / 0.4e-9)
+    up = tdc.crossings(time, wave, 1)
+    assert up == pytest.approx([0.4e-9, 0.8e-9], abs=1e-12)
+    assert tdc.crossings(time, wave, -1)[:2] == pytest.approx([0.2e-9, 0.6e-9], abs=1e-12)
+    with pytest.raises(ValueError):
+        tdc.crossings(time[::-1], wave, 1)
+    with pytest.raises(ValueError):
+        tdc.crossings(time, np.where(time > 0.5e-9, np.nan, wave), 1)
+    with pytest.raises(ValueError):
+        tdc.crossings(time, wave[:-1], 1)
+    with pytest.raises(ValueError):
+        tdc.crossings(time, wave, 0)

@@ -138,31 +138,19 @@ def lap_phases(times, places, begin, end):
     return phases
 
 
-def anchor(times, places, after, before):
-    """Last line crossing strictly between two times, as (time, position)."""
-    times = np.asarray(times, dtype=float)
-    inside = np.nonzero((times > after) & (times < before))[0]
-    if inside.size == 0:
-        raise ValueError(f'no line crossing between {after:.4g} and {before:.4g} s')
-    last = inside[-1]
-    return float(times[last]), int(places[last])
-
-
-def clock_phase(times, places, phases, ring, clock, after, count=1):
+def clock_phase(times, places, phases, clock, after):
     """Ring phase at a comparator clock edge.
 
-    The phase is the mean over the last count line crossings after the time
-    given and before the edge, each taken from the clean lap's shape, and
+    The phase is taken from the last line crossing after the time given and
+    before the edge, placed by the shape of the clean lap in phases, and
     counts from the start of that lap.
     """
     times = np.asarray(times, dtype=float)
     inside = np.nonzero((times > after) & (times < clock))[0]
-    if inside.size < count:
-        raise ValueError(f'{inside.size} line crossings between {after:.4g} and {clock:.4g} s, need {count}')
-    last = inside[-count:]
-    moved = [nearest(phases[places[k]] + clock - times[k], phases[places[last[-1]]] + clock - times[last[-1]],
-                     ring) for k in last]
-    return float(np.mean(moved))
+    if inside.size == 0:
+        raise ValueError(f'no line crossing between {after:.4g} and {clock:.4g} s')
+    last = inside[-1]
+    return float(phases[places[last]] + clock - times[last])
 
 
 def nearest(value, centre, ring):
