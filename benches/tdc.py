@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -55,6 +56,8 @@ COARSE_B = ['coarse_b%d' % k for k in range(4, -1, -1)]
 OUTPUTS = FINE + COARSE_A + COARSE_B + ['done']
 NODES = ['node%d' % k for k in range(24)]
 COMPARATORS = ['fine%d' % k for k in range(12)]
+COMB_CLOCK = 'sclk0'
+COMB_PROBES = ['v(%s)' % name for name in NODES + COMPARATORS + ['stop', COMB_CLOCK]]
 
 
 class SimulationFailed(RuntimeError):
@@ -211,13 +214,45 @@ def fet(name, drain, gate, source, kind, width):
             % (name, drain, gate, source, body, kind, width))
 
 
+def drivers(start_in, start, dither_in, dither):
+    """Reference buffer and dither buffers, the instances that come before the TDC in both decks.
+
+    The kit draws each device's mismatch in the order of instances, so both
+    decks place these first and the line, comparators and clock tree next,
+    which gives those the same draws in a mismatch sample.
+    """
+    lines = ['xref vdb vss %s %s ref_buf' % (start_in, start)]
+    for bit in (2, 1, 0):
+        lines.append('xd%d %s vss vss vdb vdb %s sky130_fd_sc_hd__buf_2' % (bit, dither_in[bit], dither[bit]))
+    return lines
+
+
+def comb_cell():
+    """Line, comparators and clock tree as spice/tdc.spice instantiates them, in its order."""
+    with open(os.path.join(ROOT, 'spice/tdc.spice')) as handle:
+        text = handle.read().replace('\n+', ' ')
+    body = text[text.index('.subckt tdc '):text.index('.ends')].split('\n')[1:]
+    instances = [line.split() for line in body if line[:1].lower() == 'x']
+    kept = [words for words in instances if re.fullmatch(r'x(line|saff\d+|clock)', words[0].lower())]
+    if len(kept) != 14 or instances[:len(kept)] != kept:
+        raise SimulationFailed('spice/tdc.spice does not begin with its line, twelve comparators and clock tree')
+    ports = ['vdd', 'vss', 'en', 'enb', 'stop', 'stop_n'] + NODES + COMPARATORS + ['tap0', 'tap12', COMB_CLOCK]
+    return ['.subckt tdc_comb %s' % ' '.join(ports)] + [' '.join(words) for words in kept] + ['.ends tdc_comb']
+
+
 def comb_deck(header, netlist, vdd):
     lines = ['* tdc comb of stops in one ring run',
              '.include %s' % header,
              '.include %s' % netlist]
+    lines += standard_cell('sky130_fd_sc_hd__buf_2') + comb_cell()
     lines += ['.option method=trap klu',
               'vtdc vdd 0 %g' % vdd,
+              'vbuf vdb 0 %g' % vdd,
               'vss vss 0 0']
+    lines += drivers('vss', 'ref_idle', {bit: 'vss' for bit in (2, 1, 0)},
+                     {bit: 'dith%d_idle' % bit for bit in (2, 1, 0)})
+    lines.append('xdut vdd vss en enb stop stop_n %s %s tap0 tap12 %s tdc_comb'
+                 % (' '.join(NODES), ' '.join(COMPARATORS), COMB_CLOCK))
 
     # enable through a copy of the control's output stage, from its source resistance
     lines += ['ven en_src 0 pwl(0 0 1n 0)', 'ren en_src go %d' % SOURCE_OHMS,
@@ -229,23 +264,16 @@ def comb_deck(header, netlist, vdd):
               fet('xmk4p', 'en', 'enb', 'vdd', 'pfet', 0.84), fet('xmk4n', 'en', 'enb', 'vss', 'nfet', 0.42),
               'cwx_n x_n vss 1f', 'cwtg tg vss 1f', 'cw_enb enb vss 4f', 'cw_en en vss 4f']
 
-    # the counters stand in as loads on the taps
-    lines += ['xline vdd vss en enb %s tap0 tap12 tdc_line' % ' '.join(NODES),
-              'ctap0 tap0 vss %s' % TAP_LOAD, 'ctap12 tap12 vss %s' % TAP_LOAD]
+    # the counters stand in as loads on the taps, the control as one on stop_n
+    lines += ['ctap0 tap0 vss %s' % TAP_LOAD, 'ctap12 tap12 vss %s' % TAP_LOAD,
+              'cw_stop_n stop_n vss 4f', 'cstop_n stop_n vss %s' % OUTPUT_LOAD]
 
     # stop through its source resistance into the clock tree
-    lines += ['vsp stop_src 0 pwl(0 0 1n 0)', 'rsp stop_src stop %d' % SOURCE_OHMS,
-              'xclock vdd vss stop stop_n %s tdc_clock' % ' '.join('sclk%d' % k for k in range(12)),
-              'cw_stop_n stop_n vss 4f', 'cstop_n stop_n vss %s' % OUTPUT_LOAD]
-    for k in range(12):
-        lines.append('xsaff%d vdd vss sclk%d node%d node%d fine%d tdc_saff' % (k, k, k, k + 12, k))
-        lines.append('cl_fine%d fine%d vss %s' % (k, k, OUTPUT_LOAD))
+    lines += ['vsp stop_src 0 pwl(0 0 1n 0)', 'rsp stop_src stop %d' % SOURCE_OHMS]
+    for name in COMPARATORS:
+        lines.append('cl_%s %s vss %s' % (name, name, OUTPUT_LOAD))
     lines.append('.end')
     return '\n'.join(lines) + '\n'
-
-
-COMB_CLOCK = 'sclk0'
-COMB_PROBES = ['v(%s)' % name for name in NODES + COMPARATORS + ['stop', COMB_CLOCK]]
 
 
 def pairs_of(wave):
@@ -475,15 +503,12 @@ def plain_deck(header, netlist, vdd):
               'vbuf vdb 0 %g' % vdd,
               'vss vss 0 0']
 
-    # reference through ref_buf and stop, each from its source resistance
+    # reference through ref_buf, stop and dither word, each from its source
     lines += ['vst st_src 0 pwl(0 0 1n 0)', 'rst st_src st_in %d' % SOURCE_OHMS,
-              'xref vdb vss st_in start ref_buf',
               'vsp sp_src 0 pwl(0 0 1n 0)', 'rsp sp_src stop %d' % SOURCE_OHMS]
-
-    # dither word from logic buffers
-    for bit in (2, 1, 0):
-        lines += ['vd%d d%d_in 0 pwl(0 0 1n 0)' % (bit, bit),
-                  'xd%d d%d_in vss vss vdb vdb dith%d sky130_fd_sc_hd__buf_2' % (bit, bit, bit)]
+    lines += ['vd%d d%d_in 0 pwl(0 0 1n 0)' % (bit, bit) for bit in (2, 1, 0)]
+    lines += drivers('st_in', 'start', {bit: 'd%d_in' % bit for bit in (2, 1, 0)},
+                     {bit: 'dith%d' % bit for bit in (2, 1, 0)})
     lines.append('xdut vdd vss start stop dith2 dith1 dith0 %s tdc' % ' '.join(OUTPUTS))
 
     # logic inputs as the next stage

@@ -137,19 +137,21 @@ measures the converter, comparators and clock tree included, in two decks that
 share signoff's header and netlist. The reference edge enters ``ref_buf`` and
 the stop enters ``stop``, each from a 50 Ohm source with 100 ps edges.
 
-The comb deck holds ``tdc_line``, ``tdc_clock`` and the twelve ``tdc_saff``,
-with ``en`` and ``enb`` from a copy of the control's output stage (the
-``x_n`` inverter and transmission gate, the 8/4 and 2/1 um drivers and the
-keeper pair) and the counters' clock inputs as 3 fF on the taps. The ring is
-started once and is never halted. Stops then fire the clock tree, each placed
-so that the clock edge at comparator 0 falls at a chosen phase of the ring,
-and each is read at the twelve comparator outputs just before the next clock
-edge. A stop lasts 0.7 ring periods and the next follows 1.8 periods or more
-later. Each stop delays the ring by 35 to 90 ps, so the ring phase of a stop
-is taken from the last line crossing before its clock edge, with that
-crossing's place in a lap run before the first stop. The stops are placed in
-chunks of twelve, and the delay that a stop leaves, a straight line in the
-time to the next stop, is fitted from the chunks already run.
+The comb deck holds ``tdc_line``, the twelve ``tdc_saff`` and ``tdc_clock``,
+instantiated as ``spice/tdc.spice`` does and after the same reference and
+dither buffers, so that a mismatch sample draws the same devices in both decks.
+``en`` and ``enb`` come from a copy of the control's output stage (the ``x_n``
+inverter and transmission gate, the 8/4 and 2/1 um drivers and the keeper pair)
+and the counters' clock inputs as 3 fF on the taps. The ring is started once
+and is never halted. Stops then fire the clock tree, each placed so that the
+clock edge at comparator 0 falls at a chosen phase of the ring, and each is
+read at the twelve comparator outputs just before the next clock edge. A stop
+lasts 0.7 ring periods and the next follows 1.8 periods or more later. Each
+stop delays the ring by 35 to 90 ps, so the ring phase of a stop is taken from
+the last line crossing before its clock edge, with that crossing's place in a
+lap run before the first stop. The stops are placed in chunks of twelve, and
+the delay that a stop leaves, a straight line in the time to the next stop, is
+fitted from the chunks already run.
 
 The first 16 stops spread over one ring period, with more wherever
 neighbouring phases lie more than a step apart. Each of up to three further
