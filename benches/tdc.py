@@ -227,15 +227,15 @@ def drivers(start_in, start, dither_in, dither):
     return lines
 
 
-def comb_cell():
-    """Line, comparators and clock tree as spice/tdc.spice instantiates them, in its order."""
-    with open(os.path.join(ROOT, 'spice/tdc.spice')) as handle:
+def comb_cell(path=os.path.join(ROOT, 'spice/tdc.spice')):
+    """Line, comparators and clock tree as the top level instantiates them, in its order."""
+    with open(path) as handle:
         text = handle.read().replace('\n+', ' ')
     body = text[text.index('.subckt tdc '):text.index('.ends')].split('\n')[1:]
     instances = [line.split() for line in body if line[:1].lower() == 'x']
     kept = [words for words in instances if re.fullmatch(r'x(line|saff\d+|clock)', words[0].lower())]
     if len(kept) != 14 or instances[:len(kept)] != kept:
-        raise SimulationFailed('spice/tdc.spice does not begin with its line, twelve comparators and clock tree')
+        raise SimulationFailed('%s does not begin with its line, twelve comparators and clock tree' % path)
     ports = ['vdd', 'vss', 'en', 'enb', 'stop', 'stop_n'] + NODES + COMPARATORS + ['tap0', 'tap12', COMB_CLOCK]
     return ['.subckt tdc_comb %s' % ' '.join(ports)] + [' '.join(words) for words in kept] + ['.ends tdc_comb']
 

@@ -76,3 +76,18 @@ def test_confirm_codes_sit_near_their_intervals():
     edges[9] -= 0.6 * step
     edges[5] += 0.8 * step
     assert [code % 24 for code in bench.confirm_codes(edges, RING)] == [23, 0, 11, 12, 5, 5]
+
+
+def test_comb_cell_follows_the_top_level_and_refuses_another_order(tmp_path):
+    cell = bench.comb_cell()
+    assert cell[0].startswith('.subckt tdc_comb ')
+    assert [line.split()[0] for line in cell[1:-1]] == ['xline'] + ['xsaff%d' % k for k in range(12)] + ['xclock']
+    with open(bench.os.path.join(bench.ROOT, 'spice/tdc.spice')) as handle:
+        text = handle.read()
+    moved = tmp_path / 'tdc.spice'
+    first = text.index('\nxsaff0 ')
+    moved.write_text(text[:first] + '\nxextra vdd vss tdc_count' + text[first:])
+    with pytest.raises(bench.SimulationFailed):
+        bench.comb_cell(str(moved))
+    with pytest.raises(OSError):
+        bench.comb_cell(str(tmp_path / 'missing.spice'))

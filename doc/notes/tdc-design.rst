@@ -139,7 +139,7 @@ the stop enters ``stop``, each from a 50 Ohm source with 100 ps edges.
 
 The comb deck holds ``tdc_line``, the twelve ``tdc_saff`` and ``tdc_clock``,
 instantiated as ``spice/tdc.spice`` does and after the same reference and
-dither buffers, so that a mismatch sample draws the same devices in both decks.
+dither buffers, so that a mismatch sample gives them the same draws in both decks.
 ``en`` and ``enb`` come from a copy of the control's output stage (the ``x_n``
 inverter and transmission gate, the 8/4 and 2/1 um drivers and the keeper pair)
 and the counters' clock inputs as 3 fF on the taps. The ring is started once
