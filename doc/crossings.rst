@@ -168,7 +168,7 @@ bench at the ss sign-off corner.
    * - bench CPU (s)
      -
      - 39
-     - 38
+     - 42
 
 The step holds the specification's 35 ps at ss_cold on the schematic, at
 24.8 ps against the 28 ps that the schematic aims at, because the

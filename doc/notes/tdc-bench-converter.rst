@@ -55,14 +55,14 @@ loads. Two runs went side by side. The ss and -40 C column is the crossing run
      - 24.33
      - 15.17
      - 24.42
-     - 24.32
+     - 24.31
      - 24.84
    * - ``dnl_lsb``
      - 0.36
      - 0.29
      - 0.36
-     - 0.63
-     - 0.44
+     - 0.39
+     - 0.50
      - 0.75
    * - ``missing_codes``
      - 0
@@ -89,42 +89,42 @@ loads. Two runs went side by side. The ss and -40 C column is the crossing run
      - 0.35
      - 0.38
      - 0.35
-     - 0.19
-     - 0.28
+     - 0.34
+     - 0.32
      - 0.24
    * - ``edge_uncertainty_lsb``
      - 0.27
      - 0.24
      - 0.24
-     - 0.22
-     - 0.32
+     - 0.21
+     - 0.31
      - 0.21
    * - ``comb_stops``
      - 94
      - 94
      - 91
      - 91
-     - 93
+     - 94
      - 90
    * - ``ring_period_ps``
      - 462.9
      - 583.8
      - 364.2
      - 586.1
-     - 583.6
+     - 583.5
      - 596.1
    * - ``dither_step_ps``
      - 6.82
      - 9.74
      - 4.86
      - 9.91
-     - 8.92
+     - 8.90
      - 8.87
    * - ``latency_ps``
      - -819
      - -1056
      - -637
-     - -1050
+     - -1052
      - -1027
      - -1090
    * - ``tdc_power_mw``
@@ -132,21 +132,21 @@ loads. Two runs went side by side. The ss and -40 C column is the crossing run
      - 1.18
      - 1.82
      - 1.19
-     - 1.18
+     - 1.17
      - 1.16
    * - ``output_settle_ps``
      - 829
      - 1081
      - 706
      - 1101
-     - 1048
+     - 1049
      - 1231
    * - ``cpu_s``
-     - 43
-     - 38
-     - 50
-     - 40
-     - 37
+     - 49
+     - 42
+     - 51
+     - 42
+     - 46
      - 39
 
 Every row holds at tt, ss and ff and on both samples. The rows with samples
@@ -186,9 +186,9 @@ With the swapped tap of ``tests/faults/tdc_tap.patch`` (a copy of the tree,
      - 6
      - 6
    * - ``cpu_s``
-     - 55
-     - 48
-     - 63
+     - 44
+     - 37
+     - 49
 
 The comb finds the missing code at every corner, and the conversion at the
 centre of the narrowest code reads another code, so the tdc_confirm row fails
@@ -301,6 +301,24 @@ Swapped tap hidden by the port order
     refused a lap whose positions are crossed out of order, and it now only
     asks that each is crossed once.
 
+Comb and converter on different mismatch
+  Seen
+    On the first mismatch sample at ss, the input device of comparator 0 had
+    a threshold of 684.6 mV in the comb deck and 697.0 mV in the plain deck at
+    the same bias.
+  Cause
+    The kit draws each device's mismatch in the order of the instances. The
+    comb deck placed the enable stage and its own cells in another order than
+    the plain deck, so its comparators, line and clock tree were another
+    sample than the converter that the confirming conversions test.
+  Fix
+    Both decks place the reference buffer and the three dither buffers first
+    and then the TDC's line, comparators and clock tree, which the comb deck
+    takes from ``spice/tdc.spice`` in its order. The thresholds then agree to
+    the last digit, and the bench fails if ``spice/tdc.spice`` no longer
+    begins with those fourteen instances. On that sample the DNL read 0.39
+    LSB, against 0.63 with the comb on its own draws.
+
 Converter ahead of the comb at ss and -40 C
   Seen
     Four of six confirming conversions read one code above the comb's edges
@@ -322,7 +340,7 @@ Converter ahead of the comb at ss and -40 C
 CPU time
 --------
 
-A run took 37 to 50 CPU-s in the runs above, and 48 to 63 CPU-s in the fault
+A run took 39 to 51 CPU-s in the runs above, and 37 to 49 CPU-s in the fault
 runs, comb and plain deck together, against the one CPU-minute that the CI
 budget gives a run. The comb takes about 60 % of it. Two benches ran side by
 side, beside other simulations on the eight cores. A time point of the comb
