@@ -179,11 +179,11 @@ is not drawn yet.
 
 Four of the six confirming conversions at ss_cold read one code above the
 comb's edges, so there the converter runs ahead of the comb by about half a
-step. Near an edge its comparators decided up to 0.93 ns after the stop,
-after the control had halted the line (0.57 ns after the stop), and a comb,
-whose ring keeps running, cannot show an effect of that halt. The cause was
-not separated further (note on the converter measurement by a comb of
-stops). The outputs settled 1.23 ns after the stop, later than the 1.0 ns that
+step. In three of the misses the last comparator decided 0.65 to 0.93 ns
+after the stop, after the control had halted the line (0.57 ns after the
+stop), and a comb, whose ring keeps running, cannot show an effect of that
+halt. The cause was not separated further (note on the converter
+measurement by a comb of stops). The outputs settled 1.23 ns after the stop, later than the 1.0 ns that
 the interface gives.
 
 The first TDC, before the revision, was run at all four crossings with the

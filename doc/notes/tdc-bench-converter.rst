@@ -325,9 +325,10 @@ Converter ahead of the comb at ss and -40 C
     at ss, 1.71 V and -40 C (``make crossing-tdc-ss_cold``), while every one
     read right at tt, ss and ff.
   Cause
-    Not separated. Near an edge the comparators decided 0.65 to 0.93 ns after
-    the stop, after the control had halted the line (0.57 ns after the stop),
-    and the comb's ring is never halted. A plain stop 0.8 ns long gave three
+    Not separated. In three of the four misses the last comparator decided
+    0.65 to 0.93 ns after the stop, after the control had halted the line
+    (0.57 ns after the stop), and the comb's ring is never halted. In the
+    fourth it decided 0.47 ns after the stop. A plain stop 0.8 ns long gave three
     misses, and one of them kept the previous conversion's code in every
     comparator, so a comparator that has not decided when its clock falls
     keeps its last state.
