@@ -6,9 +6,10 @@ Henzler et al., "A Local Passive Time Interpolation Concept for
 Variation-Tolerant High-Resolution Time-to-Digital Conversion" (IEEE JSSC,
 July 2008), Sections III and IV, with the line closed into a ring and a loop
 counter as in Section II-E. It contains the looped line ``tdc_line``, twelve
-comparators ``tdc_saff``, two period counters ``tdc_count`` and the control
-and hold banks ``tdc_ctrl``. The code format and bank protocol are those of
-the TDC section of the block interfaces.
+comparators ``tdc_saff`` clocked through the tree ``tdc_clock``, two period
+counters ``tdc_count``, the sequencer ``tdc_ctrl`` and three dither bit cells
+``tdc_dith``. There are no hold banks. The code format and capture timing are
+those of the TDC section of the block interfaces.
 
 Line
 ----
@@ -231,12 +232,14 @@ The comparator samples 39 to 91 ps after ``sclk``, three to four codes
 depending on the corner. This adds only to the latency, but the latency then
 follows the comparator's delay over corners.
 
-The line swings only from 0.13 to 1.38 V around 0.75 V, so the comparator
-inputs sit near mid-rail with little overdrive. This needs the low-threshold
-input pair and is part of the comparator's delay.
+The phase nodes swing from about 0.15 to 1.6 V (0.14 to 1.48 V at ss,
+1.71 V and -40 °C), so the comparator inputs still sit near mid-rail with
+little overdrive. This needs the low-threshold input pair and is part of the
+comparator's delay.
 
-The dither step follows the start inverter rather than the line, so the seven
-steps of the word cover about 1.6 codes at tt and 2.1 at ss.
+The dither step follows the start path in ``tdc_ctrl`` rather than the
+line, so the seven steps of the word cover 2.3 to 2.8 codes over the corners
+(control revision note).
 
 The comb's comparators were clocked 1.8 ring periods before each stop, while
 a plain conversion follows a long rest, and each stop leaves the ring's shape
