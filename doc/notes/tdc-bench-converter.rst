@@ -325,18 +325,18 @@ Converter ahead of the comb at ss and -40 C
     at ss, 1.71 V and -40 C (``make crossing-tdc-ss_cold``), while every one
     read right at tt, ss and ff.
   Cause
-    Not separated. In three of the four misses the last comparator decided
-    0.65 to 0.93 ns after the stop, after the control had halted the line
-    (0.57 ns after the stop), and the comb's ring is never halted. In the
-    fourth it decided 0.47 ns after the stop. A plain stop 0.8 ns long gave three
-    misses, and one of them kept the previous conversion's code in every
-    comparator, so a comparator that has not decided when its clock falls
-    keeps its last state.
+    The converter samples the ring up to 17 ps later than the comb's
+    comparators and so reads each edge at a shorter interval. A conversion
+    starts each comparator from a tail node charged by the resting line and
+    halts the line before a comparator near its edge has decided, while the
+    comb does neither. The note on confirming conversions a code above the
+    comb gives the waveforms.
   Fix
-    None in the bench. The plain stop stays high until 0.3 ns before the next
-    start, as the divider's edge does in the loop. The case is the control's
-    and the comparators' (halt after the comparators have decided, or a
-    comparator that decides faster when cold).
+    None in the bench. A plain stop 0.8 ns long gave three misses, one of
+    which kept the previous conversion's code in every comparator, so the
+    plain stop stays high until 0.3 ns before the next start, as the
+    divider's edge does in the loop. The same note gives the changes that
+    the comparators and the control need.
 
 CPU time
 --------

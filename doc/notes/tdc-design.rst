@@ -244,3 +244,9 @@ disturbed for several nanoseconds. Runs that differed only in the spacing of
 the stops moved single edges by 1.3 to 3.5 ps rms (up to 8 ps at ss and
 -40 C). The confirming conversions check the edges at the code centres and at
 the narrowest code, so a comb that strays by half a code is caught.
+
+The converter reads each edge at an interval up to 17 ps shorter than the
+comb gives, by an amount that differs from comparator to comparator and moves
+by 2 to 4 ps with the comparator's previous output. The comb's DNL therefore
+holds to about 0.4 LSB against the converter's. The note on confirming
+conversions a code above the comb gives the cause.
