@@ -99,7 +99,10 @@ Cause
   The last columns come from a sweep of plain conversions in 2 ps steps
   across the comb's edge, each preceded by a conversion that leaves the
   comparator at 0 or at 1, and give how far the converter's edge lies ahead
-  of the comb's (at a shorter interval).
+  of the comb's (at a shorter interval, negative behind it). The same sweep
+  ran once more on a copy of the netlist in which the run latch's reset
+  device had its gate tied to ground, so that the line ran on after the
+  stop until the next start.
 
   .. list-table::
      :header-rows: 1
@@ -110,6 +113,7 @@ Cause
        - Stops 8 periods apart, ps
        - Tail, V
        - Converter ahead, after 0 and after 1, ps
+       - Same, line not halted, ps
        - Tail, V
      * - ss, sample 7, 9 (21)
        - 65.5 to 67.7
@@ -117,6 +121,7 @@ Cause
        - 65.8 to 71.0
        - 0.93
        - 7.7 to 8.0 and 4 to 6
+       - 6 to 8 and 2 to 4
        - 1.07
      * - ss, sample 10, 10 (22)
        - 73.1 to 79.3
@@ -124,6 +129,7 @@ Cause
        - 76.0 to 81.0
        - 0.91
        - 4.6 to 6 and 0 to 2
+       - 2 to 4 and -2 to 0
        - 1.06
      * - ss_cold, 1 (13)
        - 73.1 to 79.6, mixed
@@ -131,9 +137,12 @@ Cause
        - 74.4 to 79.5
        - 0.75
        - 12 to 14 and 10 to 12
+       - 12 to 14 and 8 to 10, not monotonic
        - 0.91
 
-  Three effects add up, all in the same direction.
+  Three effects add up, all in the same direction. The comparator's start
+  from the rest gives the largest share, the halt about 2 ps and the
+  previous output 2 to 4 ps.
 
   * The tail node of the comparator floats while its clock is low and
     charges through the input pair toward the higher input less a threshold.
@@ -155,7 +164,10 @@ Cause
     leaned toward the comb's read and turned over after the halt, as the line
     returned to rest. In the comb the ring keeps running and brings the input
     back half a period later, which decides a stalled comparator toward the
-    read before the crossing.
+    read before the crossing. Without the halt the converter's edge moved
+    about 2 ps toward the comb's, and at ss_cold single conversions 4 ps
+    ahead of the comb's edge read the lower code again between conversions
+    that read the higher one.
   * The output latch keeps its last state while the stalled outputs sit near
     mid-rail, so the converter's edge moves by 2 to 4 ps with the
     comparator's previous output, toward the previous code. The comb's reads
@@ -205,16 +217,19 @@ Fix
   present run time. Bisecting every edge with plain conversions instead would
   take about 150 conversions a run.
 
-  The design should change first, because the converter's own edges depend
-  on its previous code and on the halt. The comparator should finish
-  its decision while its input keeps its sign, for example with a stronger
-  latch pair or with the input pair cut off once the outputs have split, so
-  that neither the running line nor the halt reaches a comparator that has
-  not decided. The control should halt the line only after the slowest
-  comparator has decided (1.0 ns after the stop at ss and -40 °C, against
-  0.57 ns now), with the counters frozen by a signal of their own, since
-  ``en`` now does both. A tail node that starts every decision from the same
-  voltage would remove the rest of the comb's offset.
+  The comb's error comes mostly from its comparators' start, which is the
+  bench's to correct. The converter's own edges also move by about 2 ps with
+  the halt and by 2 to 4 ps with the previous code, which is the design's.
+  The comparator should finish its decision while its input keeps its sign,
+  for example with a stronger latch pair or with the input pair cut off once
+  the outputs have split, so that neither the running line nor the halt
+  reaches a comparator that has not decided. Halting the line later alone
+  does not help, since a comparator left undecided on a running line reads
+  worse. Once the comparators decide in time, the control may halt the line
+  as now (0.57 ns after the stop at ss and -40 °C, against decisions up to
+  0.93 ns after it today). A tail node that starts every decision from the
+  same voltage, whatever the time since the last one, would also let the
+  comb measure the comparators as the converter uses them.
 
   The row tdc_confirm_mismatch keeps failing on samples 7 and 10, and the
   crossing at ss and -40 °C keeps its four misses, until then. The analysis
