@@ -79,8 +79,8 @@ Seen
 Cause
   The converter samples the ring up to 17 ps later than the comb's
   comparators do, depending on the comparator and its previous output, so it
-  reads each edge at a shorter interval than the comb gives. The comb measures each comparator in a state that a conversion never
-  leaves it in.
+  reads each edge at a shorter interval than the comb gives. The comb
+  measures each comparator in a state that a conversion never leaves it in.
 
   The line itself is not the cause. At the misread comparator's clock edge
   the difference of its two nodes falls at 10.8 mV/ps around 0.84 V common
