@@ -12,11 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
+import dac
+import model as model_bench
+import modelrun
 import osc
-import tdc
+from meas import blocks as block_meas
 from meas import loop as meas
 from meas import tdc as tdc_meas
-from meas.presets import split_n, write_presets
+from meas.presets import KDCO_SCALE, SAMPLED_LOOP_FACTOR, TC_SCALE, calibrated_words, loop_factor, split_n, write_words
 
 # one ngspice process at a time, so that corners can run side by side
 osc.WORKERS = 1
@@ -28,11 +31,15 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 BLOCKS = ("bias_core", "ref_buf", "dco", "divider", "tdc", "out_buf")
 UPPER_LEVELS = ("dco", "divider", "tdc")
-STAND_INS = {"dco", "divider", "tdc"}
-# Codes 0 and 1023 are left out of the band table, because every code the band choice
-# accepts (320 to 700) lies between 128 and 895 and the loop never leaves that span.
-DCO_CODES = (128, 512, 895)
+STAND_INS = {"dco", "divider"}
+PRERUN_STAND_INS = {"dco", "divider", "tdc"}
+
+# The table holds the codes at which the logic counts (320, 512 and 700) and 128 and 895,
+# which bound its gain codes for every accepted code.
+TABLE_CODES = (128, 320, 512, 700, 895)
 SEARCH_CODE = 512
+GAIN_SPAN = 128
+LOCAL_SPAN = 16
 
 REFERENCE_HZ = 100e6
 RATIO = 11.99
@@ -78,6 +85,7 @@ class Setup:
     header: Path
     netlist: Path | None
     folder: Path
+    process: str = "tt"
     behavioural: set = field(default_factory=set)
 
     def run(self, name, behavioural=()):
@@ -97,6 +105,7 @@ class Blocks:
     latency: float
     dither_step: float
     divider_delay: float = 130e-12
+    step_tau: float = 50e-12
 
     @property
     def period(self):
@@ -107,74 +116,193 @@ class Blocks:
         return self.period / self.step
 
 
-# blocks
+# blocks, measured as the model bench measures them
 
-def gain_codes(code, span=128):
-    return max(code - span, 0), min(code + span, 1023)
-
-
-def measure_dco(setup):
-    """Band whose table holds the target nearest mid-code, found as the logic
-    does it: a binary search at mid-code, then both bracketing bands."""
-    folder = setup.folder / "osc"
-    folder.mkdir(exist_ok=True)
+def dco_table(setup):
+    """The bands that the logic's search visits at code 512, and both bracketing bands at every
+    table code. Returns the model's dco group without its timing and noise, and the runs made."""
+    folder = str(setup.folder / "dco")
+    os.makedirs(folder, exist_ok=True)
+    corner = (setup.vdd, setup.temp, setup.process)
     target = RATIO * REFERENCE_HZ / 1e6
+    results = {}
 
-    def tuning(band, codes):
-        return osc.tuning(str(folder), str(setup.header), str(setup.netlist), band, list(codes), setup.vdd)
+    def runs(points, tag):
+        model_bench.table_runs(folder, str(setup.header), str(setup.netlist), corner, points, results, tag)
 
     # frequency falls as the band word rises
-    searched = {}
-    fast, slow = 0, 31
-    while slow - fast > 1:
-        middle = (fast + slow) // 2
-        searched[middle] = tuning(middle, [SEARCH_CODE])[0]
-        if searched[middle] >= target:
-            fast = middle
-        else:
-            slow = middle
+    candidate, searched = 0, []
+    for bit in range(4, -1, -1):
+        band = candidate | 1 << bit
+        runs([(band, SEARCH_CODE)], f"search{band}")
+        searched.append(band)
+        if results[band, SEARCH_CODE] >= target:
+            candidate = band
+    brackets = (30, 31) if candidate == 31 else (candidate, candidate + 1)
+    runs([(band, code) for band in brackets for code in TABLE_CODES if (band, code) not in results], "rows")
+    return table_from_runs(results, searched, brackets), len(results)
 
-    # the search has run the mid-code point of one bracketing band at least
-    table = {}
-    for band in (fast, slow):
-        codes = [code for code in DCO_CODES if not (code == SEARCH_CODE and band in searched)]
-        table[band] = dict(zip(codes, tuning(band, codes)))
-        if band in searched:
-            table[band][SEARCH_CODE] = searched[band]
-    band = osc.meas.choose_band(table, target)
-    code = int(round(osc.meas.predicted_code(table[band], target)))
-    low, high = gain_codes(code)
-    ends = tuning(band, [low, high])
-    kdco = (ends[1] - ends[0]) * 1e6 / (high - low)
-    if kdco <= 0:
-        raise BenchError(f"DAC gain {kdco:.3g} Hz a code is not positive")
 
-    # the gain codes lie closer to the target than the table's, so they place the code better
-    code = int(round(low + (target - ends[0]) * 1e6 / kdco))
-    codes = [DCO_CODES[0], low, high, DCO_CODES[-1]]
-    hz = [table[band][DCO_CODES[0]] * 1e6, ends[0] * 1e6, ends[1] * 1e6, table[band][DCO_CODES[-1]] * 1e6]
-    return band, codes, hz, min(max(code, 0), 1023), kdco
+def table_from_runs(results, searched, brackets):
+    """Rows of the model's table from runs in MHz by band and code. A band that the search alone
+    visited takes the row of the nearer bracketing band scaled to its own run at 512, which is
+    the only code at which the logic reads it, and its other points are listed as fitted."""
+    rows, fitted = {}, []
+    for band in brackets:
+        missing = [code for code in TABLE_CODES if (band, code) not in results]
+        if missing:
+            raise BenchError(f"band {band} not run at codes {missing}")
+        rows[band] = [float(results[band, code]) * 1e6 for code in TABLE_CODES]
+        if any(later <= earlier for earlier, later in zip(rows[band], rows[band][1:])):
+            raise BenchError(f"band {band} does not rise with the code: "
+                             + " ".join(f"{hz / 1e6:.2f}" for hz in rows[band]) + " MHz")
+    middle = TABLE_CODES.index(SEARCH_CODE)
+    for band in searched:
+        if band in rows:
+            continue
+        if (band, SEARCH_CODE) not in results:
+            raise BenchError(f"band {band} was not run at code {SEARCH_CODE}")
+        nearest = min(brackets, key=lambda bracket: (abs(bracket - band), bracket))
+        scale = float(results[band, SEARCH_CODE]) * 1e6 / rows[nearest][middle]
+        rows[band] = [hz * scale for hz in rows[nearest]]
+        fitted += [[band, code] for code in TABLE_CODES if code != SEARCH_CODE]
+    bands = sorted(rows)
+    return {"bands": bands, "codes": list(TABLE_CODES), "f_hz": [rows[band] for band in bands],
+            "fitted": fitted, "curve": "spline"}
+
+
+# The model's loop settles with its noise off, so the flicker corner only has to be
+# a valid number.
+NO_FLICKER_CORNER = 1.0
+
+
+@dataclass
+class Measured:
+    params: dict
+    dco_runs: int
 
 
 def measure_blocks(setup):
-    """Tuning table, DAC gain and the TDC's step, latency and dither step at the corner."""
-    band, codes, table, code, kdco = measure_dco(setup)
-    found = tdc.quick(str(setup.header), str(setup.netlist), str(setup.folder / "tdc"), setup.vdd)
+    """The model's parameter file at the corner from the model bench's own measurements, cut to
+    what a start and a settling run at RATIO need: the DCO around the operating band, the TDC
+    converter, the DAC step, the divider delay and the bias start-up. The loop settles without
+    noise, so the noise terms are left at zero."""
+    header, netlist = str(setup.header), str(setup.netlist)
+    folder = setup.folder / "blocks"
+    folder.mkdir(exist_ok=True)
+    dco, runs = dco_table(setup)
+    tdc = model_bench.tdc_parameters(str(folder / "tdc"), header, netlist, setup.vdd, setup.temp)
 
-    # the TDC bench gives the latency of a rounding down, the loop uses the mean
-    step = found["step_s"]
-    return Blocks(band=band, table_codes=codes, table_hz=table, code=code, kdco=kdco, step=step,
-                  latency=found["latency_s"] / step - 0.5, dither_step=found["dither_step_s"])
+    # band and code of an ideal calibration, for the DAC step and the bias run
+    params = {"dco": dco, "tdc": tdc}
+    ideal = modelrun.calibrate(params, RATIO)
+    period = 1 / (RATIO * REFERENCE_HZ)
+    tau = model_bench.dac_step(str(folder), header, netlist, setup.vdd, ideal["band"], ideal["code"], period)
+    delay = model_bench.divider_delay(str(folder), header, netlist, setup.vdd)
+    settle = model_bench.bias_settle(str(folder), header, netlist, setup.vdd, ideal["code"])
+
+    dco.update(step_tau_s=tau, period_jitter_s=0.0, flicker_corner_hz=NO_FLICKER_CORNER,
+               dac_freq_noise_hz2_per_hz=0.0)
+    params = {"corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "netlist": "schematic",
+              "source": f"loop bench at corner {setup.corner}, bands around N = {RATIO}, no noise",
+              "dco": dco, "divider": {"delay_s": delay}, "tdc": tdc, "bias": {"settle_s": settle}}
+    try:
+        modelrun.load_params(params)
+    except modelrun.ModelError as error:
+        raise BenchError(str(error))
+    return Measured(params=params, dco_runs=runs)
+
+
+def local_gain_ratio(setup, code):
+    """The DAC's own one-code step at code over the secant that calibration takes, from a DC sweep
+    on transistors as the dacloop bench makes it."""
+    folder = setup.folder / "blocks"
+    folder.mkdir(exist_ok=True)
+    low, high = max(code - GAIN_SPAN, 0), min(code + GAIN_SPAN, 1023)
+    codes = sorted({low, high} | set(range(code - LOCAL_SPAN, code + LOCAL_SPAN + 1)))
+    prefix = str(folder / "dac_sweep")
+    model_bench.run_deck(prefix + ".sp", dac.deck(str(setup.header), str(setup.netlist), setup.vdd, prefix,
+                                                  codes).splitlines(), [prefix + ".txt"])
+    return block_meas.local_gain_ratio(dac.meas.read_sweep(prefix + ".txt", codes), code, GAIN_SPAN, LOCAL_SPAN)
+
+
+def secant(params, band, code):
+    """Secant of the model's tuning curve over GAIN_SPAN codes either side of code, as
+    calibration takes it."""
+    curves = modelrun.band_table(params)
+    if band not in curves:
+        raise BenchError(f"band {band} is not in the measured table")
+    low, high = max(code - GAIN_SPAN, 0), min(code + GAIN_SPAN, 1023)
+    return (modelrun.frequency_at(curves[band], high) - modelrun.frequency_at(curves[band], low)) / (high - low)
+
+
+# start state from the model's own calibration
+
+@dataclass
+class Calibration:
+    presets: dict
+    registers: dict
+    gain_factor: float
+    local_ratio: float
+    kdco_local: float
+    cpu: float
+
+
+def calibrated_start(setup, measured):
+    """Preset words from the registers that the logic's own calibration reaches in the model at
+    RATIO, on the measured parameters, and the loop gain factor that they give with the true Tc
+    and the DAC's own slope at the code."""
+    try:
+        registers = modelrun.calibrated_registers(measured.params, RATIO, setup.folder / "calibration")
+    except modelrun.ModelError as error:
+        raise BenchError(f"model calibration: {error}")
+    n_integer, fraction = split_n(RATIO)
+    try:
+        presets = calibrated_words(registers, n_integer, fraction)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"calibrated registers: {error}")
+    before = cpu_of_children()
+    ratio = local_gain_ratio(setup, presets["dac_start"])
+    kdco_local = ratio * secant(measured.params, presets["band"], presets["dac_start"])
+    tc = 1 / (RATIO * REFERENCE_HZ * measured.params["tdc"]["step_s"])
+    factor = loop_factor(presets["gp"], tc, kdco_local)
+    record(setup, ["calibrated_registers " + " ".join(f"{name}={registers[name]}" for name in modelrun.CALIBRATED),
+                   f"calibrated_lock_cycle {registers['lock_cycle']}",
+                   f"tc_codes calibrated {presets['tc'] / TC_SCALE:.3f} true {tc:.3f}",
+                   f"kdco_khz_per_code calibrated {presets['kdco'] / KDCO_SCALE / 1e3:.2f} "
+                   f"secant {secant(measured.params, presets['band'], presets['dac_start']) / 1e3:.2f} "
+                   f"local {kdco_local / 1e3:.2f}",
+                   f"dac_local_gain_ratio {ratio:.4f}",
+                   f"gain_factor {factor:.4f} nominal {SAMPLED_LOOP_FACTOR}"])
+    return Calibration(presets=presets, registers=registers, gain_factor=factor, local_ratio=ratio,
+                 kdco_local=kdco_local, cpu=registers["cpu_s"] + cpu_of_children() - before)
+
+
+def blocks_from(measured, presets):
+    """Stand-in values at the start state: the measured row of the start band, the TDC
+    converter's step, latency and dither step, the divider delay and the DAC step."""
+    params = measured.params
+    dco, tdc = params["dco"], params["tdc"]
+    band = presets["band"]
+    if band not in dco["bands"] or any(point[0] == band for point in dco["fitted"]):
+        raise BenchError(f"the calibrated band {band} is not a measured row of the table")
+    step = float(tdc["step_s"])
+
+    # the converter gives the latency of a rounding down, the loop uses the mean
+    return Blocks(band=band, table_codes=list(dco["codes"]), table_hz=list(dco["f_hz"][dco["bands"].index(band)]),
+                  code=presets["dac_start"], kdco=secant(params, band, presets["dac_start"]), step=step,
+                  latency=float(tdc["latency_s"]) / step - 0.5, dither_step=float(tdc["dither_step_s"]),
+                  divider_delay=float(params["divider"]["delay_s"]), step_tau=float(dco["step_tau_s"]))
 
 
 # the DCO stand-in's table, as its pwl takes it
-STANDIN_CODES = 5
+STANDIN_CODES = 6
 
 
 def through_operating_point(blocks, code, frequency):
     """Blocks whose tuning table also holds the transistor prerun's frequency at
-    its code. At ss the prerun ran 5.5 MHz, some 19 codes, above the straight
-    line between the gain codes, so the stand-in is pinned where the loop runs."""
+    its code. At ss a prerun ran 5.5 MHz, some 19 codes, above the straight
+    line between codes 256 apart, so the stand-in is pinned where the loop runs."""
     codes, table = list(blocks.table_codes), list(blocks.table_hz)
     try:
         frequency = float(frequency)
@@ -195,15 +323,8 @@ def through_operating_point(blocks, code, frequency):
     return replace(blocks, table_codes=codes, table_hz=table)
 
 
-def make_presets(setup, blocks):
-    """Presets for closed-loop tracking with Tc and Gd from the TDC bench. The
-    LMS trims are held, because the Gd trim walks away from the measured value
-    while the error is still large after the phase step."""
-    n_integer, fraction = split_n(RATIO)
-    return write_presets(setup.folder, band=blocks.band, dac_start=blocks.code,
-                         n_int=n_integer, frac=fraction, tc_codes=blocks.tc,
-                         kdco_hz_per_code=blocks.kdco,
-                         gd_codes_per_step=-blocks.dither_step / blocks.step, trims=False)
+def write_presets(setup, presets):
+    return write_words(setup.folder, presets)
 
 
 # netlists
@@ -263,16 +384,31 @@ def includes(setup):
     return lines
 
 
+def standin_table(blocks):
+    """The table in STANDIN_CODES points. A shorter table gets points on the straight line in the
+    middle of its widest gaps, which the stand-in's own straight lines hold anyway."""
+    codes, table = list(blocks.table_codes), list(blocks.table_hz)
+    if len(codes) != len(table) or not 2 <= len(codes) <= STANDIN_CODES:
+        raise BenchError(f"the DCO stand-in takes up to {STANDIN_CODES} codes, the table has "
+                         f"{len(codes)} codes and {len(table)} frequencies")
+    while len(codes) < STANDIN_CODES:
+        widest = int(np.argmax(np.diff(codes)))
+        if codes[widest + 1] - codes[widest] < 2:
+            raise BenchError("the table has no gap left for a point")
+        middle = (codes[widest] + codes[widest + 1]) // 2
+        codes.insert(widest + 1, middle)
+        table.insert(widest + 1, float(np.interp(middle, [codes[widest], codes[widest + 2]],
+                                                 [table[widest], table[widest + 1]])))
+    return codes, table
+
+
 def standin_parameters(setup, blocks):
     lines = []
     if "dco" in setup.behavioural:
-        if len(blocks.table_codes) != STANDIN_CODES or len(blocks.table_hz) != STANDIN_CODES:
-            raise BenchError(f"the DCO stand-in takes {STANDIN_CODES} codes, the table has "
-                             f"{len(blocks.table_codes)}")
-        codes = " ".join(f"dco_c{k}={c}" for k, c in enumerate(blocks.table_codes))
-        table = " ".join(f"dco_f{k}={f:.6e}" for k, f in enumerate(blocks.table_hz))
-        lines.append(f".param {codes}")
-        lines.append(f".param {table} dco_band_fit={blocks.band}")
+        codes, table = standin_table(blocks)
+        lines.append(".param " + " ".join(f"dco_c{k}={c}" for k, c in enumerate(codes)))
+        lines.append(".param " + " ".join(f"dco_f{k}={f:.6e}" for k, f in enumerate(table))
+                     + f" dco_band_fit={blocks.band} dco_step_tau={blocks.step_tau:.4e}")
     if "divider" in setup.behavioural:
         lines.append(f".param div_delay={blocks.divider_delay:.4e} div_mod_init={int(RATIO)}")
     if "tdc" in setup.behavioural:
@@ -369,8 +505,16 @@ def pulse_train(first, count):
     return (f"pulse(0 {{vdd}} {first:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} {count})")
 
 
+# KLU gave the same figures as the default solver at tt. Device bypass moved the transistor
+# DCO by 19 %, so it is kept to the decks whose DCO is the stand-in (loop note on KLU and
+# bypass). The decks hold no .noise, which KLU breaks.
+SOLVER = ".option method=trap klu"
+STANDIN_SOLVER = ".option method=trap klu bypass=1"
+
+
 def write_deck(setup, name, title, body, control=None):
-    lines = [title, ""] + body + ["", ".option method=trap"]
+    solver = STANDIN_SOLVER if "dco" in setup.behavioural else SOLVER
+    lines = [title, ""] + body + ["", solver]
     if control is not None:
         lines += [".control", "set num_threads=1"] + control + [".endc"]
     text = "\n".join(lines + [".end", ""])
@@ -402,7 +546,14 @@ def run_ngspice(setup, deck, raw, stop):
 
 # runs
 
-def time_step(blocks):
+# The step limit follows the blocks on transistors: T/50 while the DCO is, and the TDC
+# bench's own limit in the settling run, where the TDC is the fastest block on transistors.
+SETTLING_STEP = 20e-12
+
+
+def time_step(setup, blocks):
+    if "dco" in setup.behavioural and "tdc" not in setup.behavioural:
+        return SETTLING_STEP
     return blocks.period / 50
 
 
@@ -439,6 +590,7 @@ class Start:
     next_divided: float
     code: int
     reference_delay: float | None = None
+    cpu_a_second: float = 0.0
 
 
 def prerun(setup, blocks, presets, name="prerun", startup=PRERUN_STARTUP, conditions=None, guess=None,
@@ -464,7 +616,7 @@ def prerun(setup, blocks, presets, name="prerun", startup=PRERUN_STARTUP, condit
         body += ["", "* operating point from the last prerun"]
         body += [f".nodeset v({node})={value:.6g}" for node, value in guess.items()
                  if "xpll.xdco.xring" not in node]
-    step = time_step(blocks)
+    step = time_step(setup, blocks)
     control = [f"tran {step:.4e} {length:.4e} {begin:.4e} {step:.4e}",
                f"write {name}.raw"]
     deck = write_deck(setup, name, f"* loop prerun at {setup.corner}", body, control)
@@ -508,7 +660,8 @@ def prerun(setup, blocks, presets, name="prerun", startup=PRERUN_STARTUP, condit
     delay = float(np.median(launched - clock[np.searchsorted(clock, launched) - 1]))
 
     start = Start(conditions=node_conditions(waves, index), state=state, frequency=frequency, drift=drift,
-                  divider_delay=delay, next_divided=divided[later] - instant, code=presets["dac_start"])
+                  divider_delay=delay, next_divided=divided[later] - instant, code=presets["dac_start"],
+                  cpu_a_second=cpu / length)
     if probe:
         if len(references) != 1:
             raise BenchError(f"{len(references)} reference edges from one probe pulse")
@@ -527,7 +680,7 @@ def corrected_start(setup, blocks, presets, **options):
         if correction == 0:
             break
         blocks.code = min(max(blocks.code + correction, 0), 1023)
-        presets = make_presets(setup, blocks)
+        presets = write_presets(setup, dict(presets, dac_start=blocks.code))
         if "dco" in setup.behavioural:
             options["guess"] = start.conditions
         elif abs(correction) <= SMALL_CORRECTION:
@@ -550,7 +703,7 @@ def loop_deck(setup, blocks, presets, conditions, state, name, first, count, sto
     body += ["", ".save " + " ".join(saves)]
     if stepped:
         return write_deck(setup, name, f"* loop {name} at {setup.corner}", body)
-    step = time_step(blocks)
+    step = time_step(setup, blocks)
     control = [f"tran {step:.4e} {stop:.9e} 0 {step:.4e}", f"write {name}.raw"]
     return write_deck(setup, name, f"* loop {name} at {setup.corner}", body, control)
 
@@ -617,7 +770,7 @@ def stepped_run(setup, deck, blocks, stop, pauses, visit, raw="loop.raw"):
     visit(index), which returns True to end the run there. The waveforms up to
     the last pause are written to raw."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    step = time_step(blocks)
+    step = time_step(setup, blocks)
     session = Session(setup, deck)
     try:
         reached = None
@@ -663,20 +816,27 @@ def show_conversions(entries, shown, tc):
             f"  dac {entry['dac']:4d}{flag}")
 
 
-def settling_run(setup, blocks, presets):
-    """Stand-ins for DCO, divider and TDC fitted to their benches, from preset
-    codes with a phase error of T/4, until WINDOW conversions in a row are
-    within Tc/16 or CYCLE_LIMIT conversions are logged."""
-    start, presets, cpu = corrected_start(setup, blocks, presets)
-    conditions = start.conditions
+def without_tdc(conditions):
+    return {node: value for node, value in conditions.items()
+            if not node.startswith("xpll.xtdc.") and node not in TDC_OUTPUTS}
+
+
+def settling_run(setup, blocks, presets, rest):
+    """DCO and divider stand-ins fitted to their benches, the TDC on transistors from its
+    rest state, from the preset words with a phase error of T/4, until WINDOW
+    conversions in a row are within Tc/16 or CYCLE_LIMIT conversions are logged. The
+    prerun and the dry run hold the TDC stand-in, because the logic is held and
+    the TDC converts nothing there."""
+    standin = replace(setup, behavioural=PRERUN_STAND_INS)
+    start, presets, cpu = corrected_start(standin, blocks, presets)
     say(f"  prerun at {start.frequency / 1e6:.3f} MHz at code {start.code}, preset code {presets['dac_start']}")
 
     # dry run: first divided edge and the reference buffer's delay
     probe = 0.5e-9
     stop = (presets["n_integer"] + 2) * blocks.period + 2e-9
-    deck = loop_deck(setup, blocks, presets, conditions, start.state, "dry", probe, 1, stop,
+    deck = loop_deck(standin, blocks, presets, start.conditions, start.state, "dry", probe, 1, stop,
                      ["v(ref)", "v(div)", "v(ref_in)"])
-    waves, more = run_ngspice(setup, deck, "dry.raw", stop)
+    waves, more = run_ngspice(standin, deck, "dry.raw", stop)
     cpu += more
     time = waves["time"]
     divided = meas.crossings(time, meas.signal(waves, "div"), setup.vdd / 2)
@@ -690,6 +850,8 @@ def settling_run(setup, blocks, presets):
         raise BenchError(f"first divided edge at {divided[0]:.3g} s leaves no room for the reference")
     period = 1 / REFERENCE_HZ
     stop = first + delay + (CYCLE_LIMIT + LOG_DELAY) * period + 1e-9
+    conditions = without_tdc(start.conditions)
+    conditions.update(rest)
     deck = loop_deck(setup, blocks, presets, conditions, start.state, "loop", first, CYCLE_LIMIT + LOG_DELAY + 1,
                      stop, LOOP_SAVES, stepped=True)
     pauses = [first + delay + (cycle + LOG_DELAY) * period + 0.5e-9 for cycle in range(CYCLE_LIMIT)]
@@ -701,10 +863,16 @@ def settling_run(setup, blocks, presets):
         show_conversions(entries, shown, blocks.tc)
         found["held"] = meas.held_window(entries, threshold, WINDOW) if entries else None
         found["entries"] = entries
+        found["pauses"] = index + 1
         return found["held"] is not None
 
+    record(setup, [f"standin_prerun_cpu_s {cpu:.1f}",
+                   f"standin_prerun_cpu_a_cycle_s {start.cpu_a_second / REFERENCE_HZ:.2f}"])
     waves, more = stepped_run(setup, deck, blocks, stop, pauses, visit)
-    return waves, presets, cpu + more, found.get("entries", []), found.get("held")
+    cycles = found.get("pauses", 0) + LOG_DELAY
+    record(setup, [f"loop_cpu_s {more:.1f}", f"reference_cycles {cycles}",
+                   f"cpu_a_cycle_s {more / max(cycles, 1):.2f}"])
+    return waves, presets, cpu + more, found.get("entries", []), found.get("held"), more / max(cycles, 1)
 
 
 def tdc_rest(setup):
@@ -750,14 +918,13 @@ def transistor_start(setup, blocks, presets):
     standin = replace(setup, behavioural={"tdc"})
     start, presets, cpu = corrected_start(standin, blocks, presets, probe=True)
     rest, more = tdc_rest(setup)
-    start.conditions = {node: value for node, value in start.conditions.items()
-                        if not node.startswith("xpll.xtdc.") and node not in TDC_OUTPUTS}
+    start.conditions = without_tdc(start.conditions)
     start.conditions.update(rest)
     record(setup, [f"prerun_mhz {start.frequency / 1e6:.3f}", f"prerun_drift_mhz {start.drift / 1e6:.3f}",
                    f"dac_start {presets['dac_start']}", f"divider_delay_ps {start.divider_delay * 1e12:.1f}",
                    f"reference_delay_ps {start.reference_delay * 1e12:.1f}",
                    f"prerun_cpu_s {cpu:.1f}", f"tdc_rest_cpu_s {more:.1f}"])
-    return start, presets, cpu + more
+    return start, presets, cpu + more, rest
 
 
 def transistor_run(setup, blocks, presets, start):
@@ -794,7 +961,8 @@ def record_blocks(setup, blocks):
                    "table_mhz " + " ".join(f"{f / 1e6:.3f}" for f in blocks.table_hz),
                    f"kdco_khz_per_code {blocks.kdco / 1e3:.2f}", f"step_ps {blocks.step * 1e12:.3f}",
                    f"latency_codes {blocks.latency:.3f}", f"dither_step_ps {blocks.dither_step * 1e12:.3f}",
-                   f"tc_codes {blocks.tc:.3f}", f"divider_delay_ps {blocks.divider_delay * 1e12:.1f}"])
+                   f"tc_codes {blocks.tc:.3f}", f"divider_delay_ps {blocks.divider_delay * 1e12:.1f}",
+                   f"step_tau_ps {blocks.step_tau * 1e12:.0f}"])
 
 
 # analysis
@@ -891,7 +1059,7 @@ def analyse_settling(setup, blocks, waves, entries, held):
     begin = held if held is not None else last - WINDOW + 1
     window = [pairs[cycle] for cycle in range(begin, begin + WINDOW)]
     missing = sum(cycle is None for cycle in window)
-    figures = {"settle_cycles": begin + WINDOW}
+    figures = {"settle_cycles": begin + WINDOW, "held_from": begin if held is not None else -1}
 
     inside = np.array([cycle.divided for cycle in window if cycle is not None])
     if len(inside) < 2:
@@ -965,57 +1133,25 @@ def analyse_transistor(setup, blocks, waves, log, dac_start):
                                                          reference[0], reference[-1], setup.vdd)
     record(setup, ["cycle e dac"] + [f"{entry['cycle']} {entry['e']:.3f} {entry['dac']}" for entry in conversions]
            + ["words " + " ".join(str(word) for word in words)])
-    return figures
+    return figures, None if missing else errors * blocks.step
 
 
 # model
 
-# The DCO stand-in follows the buffered DAC bits, whose edges take about 50 ps.
-# The stand-ins are noiseless, so the flicker corner only has to be a valid
-# number, and the settling run starts with the bias settled, so the bias time
-# only sets when the model's own start is over.
-STANDIN_STEP_TAU = 50e-12
-STANDIN_FLICKER_CORNER = 1.0
-STANDIN_BIAS_SETTLE = 50e-9
-
-
-def model_parameters(setup, blocks):
-    """The stand-ins' own parameters in the model's file format, for the
-    chosen band alone. The model adds latency_s to the interval, as the TDC
-    stand-in does with tdc_latency, and draws the DCO stand-in's straight lines
-    between its three codes."""
-    latency = (blocks.latency + 0.5) * blocks.step
-    return {
-        "corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp, "netlist": "schematic",
-        "dco": {"bands": [blocks.band], "codes": list(blocks.table_codes), "f_hz": [list(blocks.table_hz)],
-                "curve": "straight", "fitted": [], "step_tau_s": STANDIN_STEP_TAU, "period_jitter_s": 0.0,
-                "flicker_corner_hz": STANDIN_FLICKER_CORNER, "dac_freq_noise_hz2_per_hz": 0.0},
-        "divider": {"delay_s": blocks.divider_delay},
-        "tdc": {"step_s": blocks.step, "latency_s": latency,
-                "transitions_s": [position * blocks.step - latency for position in range(24)],
-                "dither_step_s": blocks.dither_step, "noise_s": 0.0, "range_s": 32 * 24 * blocks.step},
-        "bias": {"settle_s": STANDIN_BIAS_SETTLE},
-    }
-
-
-def model_comparison(setup, blocks, presets, errors):
+def model_comparison(setup, params, blocks, presets, errors, transistor_errors):
     """Settling time of the model against that of the settling run, in percent,
-    with both times in seconds. The model starts from the settling run's preset
-    words, so at the same DAC code and frequency offset, and its first error is
-    the settling run's first."""
-    try:
-        import modelrun
-    except ImportError as error:
-        raise BenchError(f"the model runner is missing ({error})")
-    parameters = model_parameters(setup, blocks)
-    (setup.folder / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    with both times in seconds. The model runs on the parameters that this bench
+    measured at the corner, from the settling run's preset words, so at the same
+    DAC code, and its first error is the settling run's first. The errors of the
+    transistor run, in seconds, are recorded beside the two."""
+    (setup.folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
-    # Icarus keeps the model's femtosecond time precision. The Verilator build resolves
-    # time to a picosecond, which moved the drift at the preset code by a third at tt.
+    # Icarus keeps the model's femtosecond time precision, which the drift at the
+    # preset code needs.
     folder = setup.folder / "model"
     try:
         modelrun.build(folder, "icarus")
-        model = modelrun.settle_from_preset(parameters, presets, float(errors[0]), len(errors), folder)
+        model = modelrun.settle_from_preset(params, presets, float(errors[0]), len(errors), folder)
     except modelrun.ModelError as error:
         raise BenchError(f"model run: {error}")
     if len(model) != len(errors):
@@ -1023,7 +1159,15 @@ def model_comparison(setup, blocks, presets, errors):
     threshold = LOCK_FRACTION * blocks.period
     measured = meas.settling_time(errors, threshold, 1 / REFERENCE_HZ)
     modelled = meas.settling_time(model, threshold, 1 / REFERENCE_HZ)
-    record(setup, ["model_errors_ps " + " ".join(f"{value * 1e12:.1f}" for value in model)])
+
+    rows = ["cycle settling_ps model_ps transistor_ps"]
+    for cycle in range(len(errors)):
+        beside = (f"{transistor_errors[cycle] * 1e12:.1f}" if transistor_errors is not None
+                  and cycle < len(transistor_errors) else "-")
+        rows.append(f"{cycle} {errors[cycle] * 1e12:.1f} {model[cycle] * 1e12:.1f} {beside}")
+    record(setup, ["model_errors_ps " + " ".join(f"{value * 1e12:.1f}" for value in model)] + rows)
+    for row in rows[:TRANSISTOR_CYCLES + 1]:
+        say("  " + "".join(f"{word:>16s}" for word in row.split()))
     return measured, modelled, meas.difference_pct(modelled, measured)
 
 
@@ -1033,7 +1177,7 @@ def say(text):
     print(text, file=sys.stderr, flush=True)
 
 
-STEPS = 5
+STEPS = 6
 
 
 def begin_step(number, text):
@@ -1082,8 +1226,13 @@ def setup_from_environment():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return Setup(corner=os.environ.get("SIGNOFF_CORNER", "tt"), vdd=float(os.environ.get("SIGNOFF_VDD", 1.8)),
-                 temp=float(os.environ.get("SIGNOFF_TEMP", 27)),
+                 temp=float(os.environ.get("SIGNOFF_TEMP", 27)), process=os.environ.get("SIGNOFF_PROCESS", "tt"),
                  header=Path(header).resolve(), netlist=Path(netlist).resolve(), folder=folder)
+
+
+def cpu_of_children():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
 
 
 def cpu_seconds(began):
@@ -1109,22 +1258,44 @@ def main():
         if not VVP.exists():
             raise BenchError(f"{VVP} is missing, run make rtl")
 
-        begin_step(1, f"blocks at {setup.corner}, DCO tuning and TDC step, latency and dither step")
-        blocks = measure_blocks(setup)
-        record_blocks(setup, blocks)
+        begin_step(1, f"blocks at {setup.corner} as the model bench measures them: DCO bands around "
+                      f"N = {RATIO}, TDC converter, DAC step, divider and bias")
+        measured = measure_blocks(setup)
+        (setup.folder / "params.json").write_text(json.dumps(measured.params, indent=1) + "\n")
         figures["blocks_cpu_s"] = cpu_seconds(began)
-        end_step(1, f"band {blocks.band}, code {blocks.code}, Kdco {blocks.kdco / 1e3:.1f} kHz a code, "
-            f"TDC step {blocks.step * 1e12:.2f} ps, Tc {blocks.tc:.1f} codes "
-            f"({figures['blocks_cpu_s']:.0f} CPU-s)")
+        tdc = measured.params["tdc"]
+        end_step(1, f"{measured.dco_runs} DCO runs, bands {measured.params['dco']['bands']}, "
+            f"TDC step {tdc['step_s'] * 1e12:.2f} ps, latency {tdc['latency_s'] * 1e12:.0f} ps, "
+            f"DAC step {measured.params['dco']['step_tau_s'] * 1e12:.0f} ps, "
+            f"divider {measured.params['divider']['delay_s'] * 1e12:.1f} ps ({figures['blocks_cpu_s']:.0f} CPU-s)")
+
+        begin_step(2, f"model cold start at N = {RATIO} on those parameters, the calibrated registers "
+                      f"as the start state")
+        before = cpu_seconds(began)
+        calibration = calibrated_start(setup, measured)
+        presets = calibration.presets
+        blocks = blocks_from(measured, presets)
+        record_blocks(setup, blocks)
+        figures["gain_factor"] = calibration.gain_factor
+        figures["calibration_cpu_s"] = cpu_seconds(began) - before
+        end_step(2, f"band {presets['band']}, code {presets['dac_start']}, Tc {presets['tc'] / TC_SCALE:.2f} "
+            f"codes (true {blocks.tc:.2f}), Kdco {presets['kdco'] / KDCO_SCALE / 1e3:.1f} kHz a code "
+            f"(secant {blocks.kdco / 1e3:.1f}, local {calibration.kdco_local / 1e3:.1f}), Gp {presets['gp'] / 4096:.4f}; "
+            f"gain factor {calibration.gain_factor:.3f} against {SAMPLED_LOOP_FACTOR} "
+            f"({calibration.gain_factor / SAMPLED_LOOP_FACTOR:.3f} of nominal) "
+            f"({figures['calibration_cpu_s']:.0f} CPU-s)")
 
         # the transistor start also gives the divider's delay for its stand-in
-        begin_step(2, "prerun, DCO and divider on transistors at the preset code")
+        begin_step(3, "prerun, DCO and divider on transistors at the calibrated code, and the TDC at rest")
         transistors = setup.run("transistor")
-        measured = replace(blocks)
-        start, presets, start_cpu = transistor_start(transistors, measured, make_presets(transistors, measured))
-        end_step(2, f"{start.frequency / 1e6:.3f} MHz at code {start.code}, preset code {presets['dac_start']}, "
-            f"divider delay {start.divider_delay * 1e12:.0f} ps ({start_cpu:.0f} CPU-s)")
-    except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
+        operating = replace(blocks)
+        start, transistor_presets, start_cpu, rest = transistor_start(transistors, operating,
+                                                                      write_presets(transistors, presets))
+        end_step(3, f"{start.frequency / 1e6:.3f} MHz at code {start.code}, preset code "
+            f"{transistor_presets['dac_start']}, divider delay {start.divider_delay * 1e12:.0f} ps "
+            f"({start_cpu:.0f} CPU-s)")
+    except (BenchError, meas.MeasurementError, modelrun.ModelError, OSError, ValueError,
+            block_meas.MeasurementError, model_bench.BenchError, RuntimeError) as error:
         say(f"loop bench stopped: {error}")
         return 1
 
@@ -1133,57 +1304,62 @@ def main():
     settled = None
     try:
         if arguments.only != "transistor":
-            begin_step(3, f"settling run, DCO, divider and TDC as stand-ins, phase step of T/4, "
+            begin_step(4, f"settling run, DCO and divider as stand-ins, TDC on transistors, phase step of T/4, "
                 f"until {WINDOW} cycles within Tc/16 (at most {CYCLE_LIMIT})")
             settling = setup.run("settling", STAND_INS)
             fitted = replace(through_operating_point(blocks, start.code, start.frequency),
                              divider_delay=start.divider_delay)
-            waves, settling_presets, cpu, entries, held = settling_run(settling, fitted,
-                                                                        make_presets(settling, fitted))
+            waves, settling_presets, cpu, entries, held, cycle_cpu = settling_run(
+                settling, fitted, write_presets(settling, presets), rest)
             record_blocks(settling, fitted)
             settled = analyse_settling(settling, fitted, waves, entries, held)
             figures.update(settled.figures)
             figures["settle_cpu_s"] = cpu
+            figures["settle_cycle_cpu_s"] = cycle_cpu
             if figures["lock_held"]:
                 notes.append(f"settling run: held within Tc/16 for {WINDOW} cycles from cycle {held}, "
                              f"largest error {figures['phase_error_pct']:.2f} % of T, "
                              f"count error {figures['count_error']}")
             else:
                 notes.append(f"settling run: not held within Tc/16 for {WINDOW} cycles in {CYCLE_LIMIT}")
-            end_step(3, f"{notes[-1]} ({cpu:.0f} CPU-s)")
+            notes.append(f"settling run: {cycle_cpu:.1f} CPU-s a reference cycle with the TDC on transistors")
+            end_step(4, f"{notes[-2]}, {notes[-1]} ({cpu:.0f} CPU-s)")
     except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
-        end_step(3, f"failed, {error}")
+        end_step(4, f"failed, {error}")
         notes.append(f"settling run failed: {error}")
         failed = True
 
+    transistor_errors = None
     try:
         if arguments.only != "settling":
-            begin_step(4, f"transistor run, every analog block on transistors, {TRANSISTOR_CYCLES} reference cycles "
+            begin_step(5, f"transistor run, every analog block on transistors, {TRANSISTOR_CYCLES} reference cycles "
                 f"after a phase step of T/4")
-            waves, cpu = transistor_run(transistors, measured, presets, start)
+            waves, cpu = transistor_run(transistors, operating, transistor_presets, start)
             log = meas.read_cosim_log(transistors.folder / "cosim.log")
-            figures.update(analyse_transistor(transistors, measured, waves, log, presets["dac_start"]))
+            found, transistor_errors = analyse_transistor(transistors, operating, waves, log,
+                                                          transistor_presets["dac_start"])
+            figures.update(found)
             figures["transistor_cpu_s"] = start_cpu + cpu
             record(transistors, [f"loop_cpu_s {cpu:.1f}"])
             notes.append(f"transistor run: count error {figures['transistor_count_error']}, "
                          f"correction {'of the right sign' if figures['correction_ok'] else 'wrong or too small'}, "
                          f"{figures['code_check_errors']} codes off the waveforms, "
                          f"analog power {figures['analog_power_mw']:.2f} mW")
-            end_step(4, f"{notes[-1]} ({cpu:.0f} CPU-s)")
+            end_step(5, f"{notes[-1]} ({cpu:.0f} CPU-s)")
     except (BenchError, meas.MeasurementError, OSError, ValueError) as error:
-        end_step(4, f"failed, {error}")
+        end_step(5, f"failed, {error}")
         notes.append(f"transistor run failed: {error}")
         failed = True
 
     if settled is not None:
-        begin_step(5, "model run, the settling run's preset words and first error on the model "
-                      "with the stand-ins' parameters")
+        begin_step(6, "model run on the measured parameters, from the settling run's preset words and first error")
         before = cpu_seconds(began)
         try:
             if settled.errors is None:
                 raise BenchError("the settling run has no phase error on every cycle")
-            measured_time, model_time, difference = model_comparison(settling, fitted, settling_presets,
-                                                                     settled.errors)
+            measured_time, model_time, difference = model_comparison(settling, measured.params, fitted,
+                                                                     settling_presets, settled.errors,
+                                                                     transistor_errors)
             figures["settle_time_ns"] = measured_time * 1e9
             figures["model_settle_time_ns"] = model_time * 1e9
             figures["model_error_pct"] = abs(difference)
@@ -1191,21 +1367,21 @@ def main():
                          f"in the settling run ({difference:+.1f} %)")
         except (BenchError, meas.MeasurementError, OSError, ValueError, RuntimeError) as error:
             notes.append(f"model run: no comparison, {error}")
-        figures["model_cpu_s"] = cpu_seconds(began) - before
-        end_step(5, f"{notes[-1]} ({figures['model_cpu_s']:.0f} CPU-s)")
-
+        figures["model_cpu_s"] = cpu_seconds(began) - before + figures["calibration_cpu_s"]
+        end_step(6, f"{notes[-1]} ({cpu_seconds(began) - before:.0f} CPU-s)")
     else:
-        say(f"step 5 of {STEPS} skipped: no settling run to compare the model with")
+        say(f"step 6 of {STEPS} skipped: no settling run to compare the model with")
 
     figures["cpu_s"] = cpu_seconds(began)
-    figures["mode"] = 2
+    figures["mode"] = 3
+    notes.append(f"gain factor of the start state {figures['gain_factor']:.3f} against {SAMPLED_LOOP_FACTOR}")
     notes.append(f"CPU time of the whole bench {figures['cpu_s']:.0f} s")
     summary(figures, notes)
 
-    for name in ("lock_held", "phase_error_pct", "count_error", "settle_cycles", "settle_time_ns",
-                 "model_settle_time_ns", "model_error_pct", "settle_cpu_s", "transistor_count_error",
-                 "correction_ok", "code_check_errors", "analog_power_mw", "transistor_cpu_s", "blocks_cpu_s",
-                 "model_cpu_s", "cpu_s", "mode"):
+    for name in ("lock_held", "phase_error_pct", "count_error", "held_from", "settle_cycles", "settle_time_ns",
+                 "model_settle_time_ns", "model_error_pct", "gain_factor", "settle_cpu_s", "settle_cycle_cpu_s",
+                 "transistor_count_error", "correction_ok", "code_check_errors", "analog_power_mw",
+                 "transistor_cpu_s", "blocks_cpu_s", "model_cpu_s", "cpu_s", "mode"):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}", flush=True)
     return 1 if failed else 0

@@ -71,6 +71,13 @@ STORED_PARAMS = os.path.join(ROOT, 'tests', 'cases', 'model', 'bench_{corner}.js
 TDC_NODE_CAPACITANCE = 50e-15
 
 
+# KLU in every transient deck, which gave the same figures as the default solver at tt. Device
+# bypass moved the ring's edges in the impulse sensitivity run, and KLU breaks .noise, so the
+# noise decks keep the default solver (model note on KLU and bypass).
+TRANSIENT = '.option method=trap klu'
+NOISE = '.option method=trap'
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -81,12 +88,12 @@ def step(name):
 
 # decks
 
-def dco_netlist(header, netlist, band, code, vdd, extra='', sources=None):
+def dco_netlist(header, netlist, band, code, vdd, extra='', sources=None, solver=None):
     lines = [f'.include {header}',
              f'.include {netlist}',
              f'.include {osc.STANDARD_CELLS}',
              f'.include {ROOT}/spice/dco.spice',
-             '.option method=trap',
+             solver or TRANSIENT,
              f'vvdd vdd 0 {vdd}',
              f'vvdco vdco 0 {vdd}',
              'vvss vss 0 0',
@@ -288,7 +295,7 @@ def ring_noise(folder, header, netlist, vdd, band, code, points):
              'vhp': 'xdco.vbp', 'vhn': 'xdco.vbn'}
     extra = '\n'.join([f'{source} {node} 0 0' for source, node in holds.items()] + ['hprobe probe 0 vh1 1'])
     lines = ['* model bench, ring device noise at the bias points of a period']
-    lines += dco_netlist(header, netlist, band, code, vdd, extra)
+    lines += dco_netlist(header, netlist, band, code, vdd, extra, solver=NOISE)
     lines += ['.control', 'set num_threads=1']
     outputs = []
     for index, point in enumerate(points):
@@ -311,7 +318,7 @@ def dac_noise(folder, header, netlist, vdd, band, code):
     """Noise of the starve biases referred to the DAC code, as the mean code
     that the PMOS and NMOS starve devices see."""
     low, high = max(code - 32, 0), min(code + 32, 1023)
-    lines = ['* model bench, dac noise'] + dco_netlist(header, netlist, band, code, vdd)
+    lines = ['* model bench, dac noise'] + dco_netlist(header, netlist, band, code, vdd, solver=NOISE)
     lines += ['.control', 'set num_threads=1']
     outputs = []
     for value in (low, high):
@@ -370,7 +377,7 @@ def divider_delay(folder, header, netlist, vdd):
               'cwire_div div vss 10f']
     stop = 0.5e-9 + (DIVIDER_PERIODS + 1) * DIVIDER_WORD * period
     data = os.path.join(folder, 'divider.txt')
-    lines += ['.option method=trap', '.control', 'set num_threads=1',
+    lines += [TRANSIENT, '.control', 'set num_threads=1',
               f'tran {period / 50:.4e} {stop:.4e}', f'wrdata {data} v(ck) v(div)', '.endc', '.end']
     run_deck(os.path.join(folder, 'divider.sp'), lines, [data])
     time, (ck, div) = read_columns(data, 2)
@@ -407,7 +414,7 @@ def bias_settle(folder, header, netlist, vdd, code):
               f'cgate_p vbp vss {STARVE_GATES[0]:.3g}', f'cgate_n vbn vss {STARVE_GATES[1]:.3g}',
               'cwbp vbp vss 10f', 'cwbn vbn vss 10f']
     data = os.path.join(folder, 'bias.txt')
-    lines += ['.option method=trap', '.control', 'set num_threads=1',
+    lines += [TRANSIENT, '.control', 'set num_threads=1',
               f'tran 1n {BIAS_STOP:.4e} 0 5n', f'wrdata {data} i(vibias) v(vbp) v(vbn)', '.endc', '.end']
     run_deck(os.path.join(folder, 'bias.sp'), lines, [data])
     time, (current, vbp, vbn) = read_columns(data, 3)

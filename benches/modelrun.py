@@ -22,7 +22,8 @@ REFERENCE_HZ = 100e6
 SEED = 1
 
 # register map of barley_core
-ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "status": 0x04, "state": 0x05, "tc": 0x08}
+ADDRESS = {"control": 0x00, "n_integer": 0x01, "fraction": 0x02, "status": 0x04, "state": 0x05, "band": 0x06,
+           "dac": 0x07, "tc": 0x08, "kdco": 0x09, "c0": 0x0A, "gp": 0x0B, "gd": 0x0C, "chosen_code": 0x1C}
 CONTROL_START_DITHER = 0x02
 CONTROL_INL_TABLE = 0x08
 CONTROL_TRIMS = 0x60
@@ -481,6 +482,49 @@ def _phase_samples(path):
     if len(rows) < 8:
         raise ModelError(f"{path}: {len(rows)} phase samples")
     return np.array(rows, dtype=float)
+
+
+# registers after the model's own calibration, for the loop bench's start state
+
+CALIBRATED = ("band", "dac", "tc", "kdco", "c0", "gp", "gd", "chosen_code")
+CALIBRATED_READ_AFTER = 2
+
+
+def calibrated_registers(params, ratio, folder, simulator="verilator"):
+    """Register words that the logic's own band search and calibrations reach in the model, noise
+    off, from reset at ratio. They are read from CALIBRATED_READ_AFTER cycles after the lock flag,
+    before the background trims can move them far."""
+    params = load_params(params)
+    found = built(folder)
+    if found is None or found[0] != simulator:
+        build(folder, simulator)
+    case = cold_case(params, f"calibrated_{_name(ratio)}", ratio, random_noise=False)
+    # the testbench logs a read with the address of the last read command, so reads go a cycle apart
+    for index, name in enumerate(CALIBRATED):
+        case.add(CALIBRATED_READ_AFTER + 2 * index, "read", ADDRESS[name])
+    case.add(CALIBRATED_READ_AFTER + 2 * len(CALIBRATED) + 2, "finish")
+    run = run_case(folder, params, case)
+    _no_assertions(run, case)
+    if not locked(run):
+        raise ModelError(f"calibrated_registers: no lock at N = {ratio}")
+    return registers_read(run.reads, run.locks[0], run.cpu_s)
+
+
+def registers_read(reads, lock_cycle, cpu_s=0.0):
+    """Words of CALIBRATED from the model's read log, the last read of each address. The Tc
+    check's own read at lock comes first and is overwritten."""
+    words = {}
+    for address, data in reads:
+        for name in CALIBRATED:
+            if ADDRESS[name] == address:
+                words[name] = int(data)
+    missing = [name for name in CALIBRATED if name not in words]
+    if missing:
+        raise ModelError(f"registers {', '.join(missing)} were not read")
+    if any(not 0 <= word <= 0xFFFF for word in words.values()):
+        raise ModelError(f"a register read lies outside 16 bits: {words}")
+    words.update(lock_cycle=int(lock_cycle), cpu_s=float(cpu_s))
+    return words
 
 
 def locked(run):

@@ -6,6 +6,7 @@ import pytest
 
 import modelrun
 from meas import loop
+from meas import presets
 from meas.loop import MeasurementError
 
 RATIO = 11.99
@@ -417,41 +418,7 @@ def test_difference_both_orders():
         loop.difference_pct(np.nan, 1e-9)
 
 
-# model parameters of the stand-ins
-
-def standin_blocks():
-    bench = importlib.import_module("loop")
-    blocks = bench.Blocks(band=3, table_codes=[128, 512, 895], table_hz=[1102.3e6, 1281.3e6, 1414.3e6],
-                          code=335, kdco=461.5e3, step=17.58e-12, latency=-39.11, dither_step=4.17e-12,
-                          divider_delay=86e-12)
-    setup = bench.Setup(corner="tt", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
-                        folder=Path("."))
-    return bench, setup, blocks
-
-
-def test_model_parameters_match_the_standins():
-    bench, setup, blocks = standin_blocks()
-    parameters = modelrun.load_params(bench.model_parameters(setup, blocks))
-    tdc = parameters["tdc"]
-    # the stand-in adds tdc_latency = (latency + 0.5) step to the interval, as the model does
-    assert tdc["latency_s"] == pytest.approx(-38.61 * 17.58e-12)
-    assert np.allclose(np.diff(tdc["transitions_s"]), 17.58e-12)
-    assert parameters["dco"]["bands"] == [3]
-    assert parameters["dco"]["codes"] == [128, 512, 895]
-    assert parameters["dco"]["curve"] == "straight"
-    assert parameters["dco"]["f_hz"][0][1] == pytest.approx(1281.3e6)
-    assert parameters["divider"]["delay_s"] == pytest.approx(86e-12)
-
-
-def test_model_parameters_with_a_gap_fail():
-    bench, setup, blocks = standin_blocks()
-    parameters = bench.model_parameters(setup, blocks)
-    parameters["tdc"]["step_s"] = None
-    with pytest.raises(modelrun.ModelError):
-        modelrun.load_params(parameters)
-
-
-# DCO stand-in table
+# table of the bands around the operating point
 
 def curved_band(code, band=1):
     """Band 1 at ss through 1064.02, 1206.40 and 1288.51 MHz at codes 128, 512 and 895."""
@@ -459,48 +426,114 @@ def curved_band(code, band=1):
     return (a * code ** 2 + b * code + c) * 1.05 ** (1 - band)
 
 
-def gain_table(bench):
-    codes = [128, 350, 606, 895]
-    return bench.Blocks(band=1, table_codes=codes, table_hz=[curved_band(code) * 1e6 for code in codes],
-                        code=478, kdco=0.3e6, step=17.6e-12, latency=-39.0, dither_step=4.2e-12)
-
-
-def test_measure_dco_keeps_the_ends_and_gain_codes(monkeypatch):
+def test_search_visits_the_bands_of_the_logic(monkeypatch):
     bench = importlib.import_module("loop")
-    monkeypatch.setattr(bench.osc, "tuning",
-                        lambda folder, header, netlist, band, codes, vdd: [curved_band(c, band) for c in codes])
-    setup = bench.Setup(corner="ss", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
-                        folder=Path("/nonexistent"))
+    calls = []
+
+    def runs(folder, header, netlist, corner, points, results, tag):
+        calls.append(list(points))
+        for band, code in points:
+            results[band, code] = curved_band(code, band)
+
+    monkeypatch.setattr(bench.model_bench, "table_runs", runs)
+    setup = bench.Setup(corner="ss", vdd=1.71, temp=125.0, header=Path("header.spice"), netlist=Path("cells.spice"),
+                        folder=Path("/nonexistent"), process="ss")
     monkeypatch.setattr(Path, "mkdir", lambda *args, **kwargs: None)
-    band, codes, table, code, kdco = bench.measure_dco(setup)
-    assert band == 1
-    low, high = codes[1], codes[2]
-    assert codes == [128, low, high, 895] and high - low == 256
-    assert table == pytest.approx([curved_band(c) * 1e6 for c in codes])
-    assert kdco == pytest.approx((curved_band(high) - curved_band(low)) * 1e6 / 256)
-    # the chord between the gain codes runs below the curved band and places the code high
-    assert code == round(low + (1199.0 - curved_band(low)) * 1e6 / kdco)
-    assert 5 < code - np.interp(1199.0, [curved_band(c) for c in range(low, high)], range(low, high)) < 20
+    monkeypatch.setattr(bench.os, "makedirs", lambda *args, **kwargs: None)
+    dco, count = bench.dco_table(setup)
+
+    # 1199 MHz is reached at 512 by band 1 (1206.4 MHz) and not by band 2, so the search keeps 1
+    assert [point[0][0] for point in calls[:5]] == [16, 8, 4, 2, 1]
+    assert dco["bands"] == [1, 2, 4, 8, 16]
+    assert dco["codes"] == [128, 320, 512, 700, 895]
+    assert sorted(set(band for band, _ in calls[5])) == [1, 2]
+    assert count == 5 + 8
+    row = dco["f_hz"][dco["bands"].index(1)]
+    assert row == pytest.approx([curved_band(code) * 1e6 for code in dco["codes"]])
+    # a band seen by the search alone keeps its run at 512 and is fitted elsewhere
+    row = dco["f_hz"][dco["bands"].index(8)]
+    assert row[2] == pytest.approx(curved_band(512, 8) * 1e6)
+    assert row[0] == pytest.approx(curved_band(128, 2) * 1e6 * curved_band(512, 8) / curved_band(512, 2))
+    assert [8, 128] in dco["fitted"] and [8, 512] not in dco["fitted"]
+    assert not any(band in (1, 2) for band, _ in dco["fitted"])
+    assert modelrun.calibrate({"dco": dco, "tdc": {"step_s": 20e-12, "dither_step_s": 4e-12}}, 11.99)["band"] == 1
+
+
+def test_table_from_runs_fails_on_a_gap_or_a_falling_band():
+    bench = importlib.import_module("loop")
+    results = {(band, code): curved_band(code, band) for band in (3, 4) for code in bench.TABLE_CODES}
+    del results[4, 700]
+    with pytest.raises(bench.BenchError):
+        bench.table_from_runs(results, [16, 8, 4, 2, 3], (3, 4))
+    results[4, 700] = 900.0
+    with pytest.raises(bench.BenchError):
+        bench.table_from_runs(results, [16, 8, 4, 2, 3], (3, 4))
+    results[4, 700] = curved_band(700, 4)
+    with pytest.raises(bench.BenchError):
+        bench.table_from_runs(results, [16, 8, 4, 2, 3], (3, 4))
+
+
+def measured_params(band=1, step=22.6e-12, latency=-908e-12):
+    codes = [128, 320, 512, 700, 895]
+    dco = {"bands": [band, band + 1], "codes": codes,
+           "f_hz": [[curved_band(c, b) * 1e6 for c in codes] for b in (band, band + 1)], "fitted": [],
+           "curve": "spline", "step_tau_s": 3.1e-9, "period_jitter_s": 0.0, "flicker_corner_hz": 1.0,
+           "dac_freq_noise_hz2_per_hz": 0.0}
+    tdc = {"step_s": step, "latency_s": latency, "transitions_s": [p * step + 5e-12 for p in range(24)],
+           "dither_step_s": 5.1e-12, "noise_s": 0.0, "range_s": 768 * step - latency}
+    params = {"corner": "ss", "vdd": 1.71, "temp": 125.0, "netlist": "schematic", "dco": dco,
+              "divider": {"delay_s": 141e-12}, "tdc": tdc, "bias": {"settle_s": 3e-6}}
+    return bench_module().Measured(params=modelrun.load_params(params), dco_runs=14)
+
+
+def bench_module():
+    return importlib.import_module("loop")
+
+
+def test_blocks_from_the_calibrated_band():
+    bench = bench_module()
+    measured = measured_params()
+    presets = {"band": 1, "dac_start": 478}
+    blocks = bench.blocks_from(measured, presets)
+    assert blocks.band == 1 and blocks.code == 478
+    assert blocks.table_codes == [128, 320, 512, 700, 895]
+    assert blocks.table_hz[2] == pytest.approx(1206.40e6, rel=1e-6)
+    # the converter's latency is that of a rounding down, the loop's that of the mean
+    assert blocks.latency == pytest.approx(-908 / 22.6 - 0.5)
+    assert blocks.step_tau == pytest.approx(3.1e-9)
+    assert blocks.divider_delay == pytest.approx(141e-12)
+    slope = (curved_band(606) - curved_band(350)) * 1e6 / 256
+    assert blocks.kdco == pytest.approx(slope, rel=0.01)
+
+    with pytest.raises(bench.BenchError):
+        bench.blocks_from(measured, {"band": 5, "dac_start": 478})
+    measured.params["dco"]["fitted"] = [[2, 128]]
+    with pytest.raises(bench.BenchError):
+        bench.blocks_from(measured, {"band": 2, "dac_start": 478})
+
+
+# DCO stand-in table
+
+def gain_table(bench):
+    codes = [128, 320, 512, 700, 895]
+    return bench.Blocks(band=1, table_codes=codes, table_hz=[curved_band(code) * 1e6 for code in codes],
+                        code=478, kdco=0.3e6, step=17.6e-12, latency=-39.0, dither_step=4.2e-12,
+                        step_tau=3.1e-9)
 
 
 def test_operating_point_pins_the_table():
     bench = importlib.import_module("loop")
     blocks = gain_table(bench)
     pinned = bench.through_operating_point(blocks, 481, curved_band(481) * 1e6)
-    assert pinned.table_codes == [128, 350, 481, 606, 895]
+    assert pinned.table_codes == [128, 320, 481, 512, 700, 895]
     assert pinned.table_hz[2] == pytest.approx(curved_band(481) * 1e6)
-    assert blocks.table_codes == [128, 350, 606, 895]
-
-    # straight gain codes sag at the operating code, the pinned table does not
-    sag = curved_band(478) - np.interp(478, blocks.table_codes, blocks.table_hz) / 1e6
-    assert 2.0 < sag < 5.0
-    assert abs(curved_band(478) - np.interp(478, pinned.table_codes, pinned.table_hz) / 1e6) < 0.15
+    assert blocks.table_codes == [128, 320, 512, 700, 895]
 
 
 def test_operating_point_on_a_table_code_replaces_it():
     bench = importlib.import_module("loop")
-    pinned = bench.through_operating_point(gain_table(bench), 350, 1156.0e6)
-    assert pinned.table_codes == [128, 350, 606, 895]
+    pinned = bench.through_operating_point(gain_table(bench), 320, 1156.0e6)
+    assert pinned.table_codes == [128, 320, 512, 700, 895]
     assert pinned.table_hz[1] == pytest.approx(1156.0e6)
 
 
@@ -512,38 +545,99 @@ def test_operating_point_garbled_fails(code, frequency):
         bench.through_operating_point(gain_table(bench), code, frequency)
 
 
+def standin_words(bench, setup, blocks):
+    words = {}
+    for line in bench.standin_parameters(setup, blocks):
+        for pair in line.split()[1:]:
+            name, value = pair.split("=")
+            words[name] = float(value)
+    return words
+
+
 def test_standin_parameters_match_the_standin_file():
     bench = importlib.import_module("loop")
     pinned = bench.through_operating_point(gain_table(bench), 481, 1199.737e6)
     setup = bench.Setup(corner="ss", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
                         folder=Path("."), behavioural={"dco"})
-    words = {}
-    for line in bench.standin_parameters(setup, pinned):
-        for pair in line.split()[1:]:
-            name, value = pair.split("=")
-            words[name] = float(value)
-    assert [words[f"dco_c{k}"] for k in range(5)] == [128, 350, 481, 606, 895]
+    words = standin_words(bench, setup, pinned)
+    assert [words[f"dco_c{k}"] for k in range(6)] == [128, 320, 481, 512, 700, 895]
     assert words["dco_f2"] == pytest.approx(1199.737e6, rel=1e-6)
     assert words["dco_band_fit"] == 1
+    assert words["dco_step_tau"] == pytest.approx(3.1e-9)
 
     text = (Path(bench.ROOT) / "spice" / "behav" / "dco.spice").read_text()
     for k in range(bench.STANDIN_CODES):
         assert f"c{k}=dco_c{k}" in text and f"f{k}=dco_f{k}" in text
         assert f"{{c{k}}}, {{f{k}}}" in text
     assert f"c{bench.STANDIN_CODES}=" not in text
-
-    with pytest.raises(bench.BenchError):
-        bench.standin_parameters(setup, gain_table(bench))
+    assert "tau=dco_step_tau" in text
 
 
-def test_model_parameters_take_the_pinned_table():
+def test_standin_table_pads_on_the_straight_line():
     bench = importlib.import_module("loop")
-    pinned = bench.through_operating_point(gain_table(bench), 481, 1199.737e6)
-    setup = bench.Setup(corner="ss", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
-                        folder=Path("."))
-    parameters = modelrun.load_params(bench.model_parameters(setup, pinned))
-    assert parameters["dco"]["codes"] == [128, 350, 481, 606, 895]
-    assert parameters["dco"]["f_hz"][0][2] == pytest.approx(1199.737e6)
+    blocks = gain_table(bench)
+    codes, table = bench.standin_table(blocks)
+    assert codes == [128, 320, 512, 700, 797, 895]
+    share = (797 - 700) / (895 - 700)
+    assert table[4] == pytest.approx(((1 - share) * curved_band(700) + share * curved_band(895)) * 1e6)
+    with pytest.raises(bench.BenchError):
+        bench.standin_table(replace_table(bench, blocks, [128, 320, 400, 481, 512, 700, 895]))
+    with pytest.raises(bench.BenchError):
+        bench.standin_table(replace_table(bench, blocks, [128, 320, 512], hz=[1.1e9, 1.2e9]))
+
+
+def replace_table(bench, blocks, codes, hz=None):
+    from dataclasses import replace
+    return replace(blocks, table_codes=codes, table_hz=hz or [curved_band(code) * 1e6 for code in codes])
+
+
+# start state from the registers of the model's calibration
+
+def test_registers_read_takes_the_last_of_each():
+    reads = [(0x08, 12137), (0x06, 4), (0x07, 561), (0x08, 12140), (0x09, 323), (0x0A, 2671), (0x0B, 1527),
+             (0x0C, 65495), (0x1C, 562)]
+    words = modelrun.registers_read(reads, 73813)
+    assert words["tc"] == 12140 and words["band"] == 4 and words["dac"] == 561 and words["gd"] == 65495
+    assert words["lock_cycle"] == 73813
+    with pytest.raises(modelrun.ModelError):
+        modelrun.registers_read(reads[:-1], 73813)
+    with pytest.raises(modelrun.ModelError):
+        modelrun.registers_read(reads + [(0x0B, 70000)], 73813)
+
+
+def test_calibrated_words_keep_the_registers():
+    registers = {"band": 4, "dac": 561, "tc": 12137, "kdco": 323, "c0": 2671, "gp": 1527, "gd": 65495}
+    words = presets.calibrated_words(registers, 11, 64881)
+    assert words["band"] == 4 and words["dac_start"] == 561 and words["gp"] == 1527 and words["gd"] == 65495
+    assert words["control"] & presets.CONTROL_ENABLE and not words["control"] & presets.CONTROL_TC_TRIM
+    assert words["n_integer"] == 11 and words["fraction"] == 64881
+    with pytest.raises(ValueError):
+        presets.calibrated_words(dict(registers, gp=0), 11, 64881)
+    with pytest.raises(ValueError):
+        presets.calibrated_words({k: v for k, v in registers.items() if k != "kdco"}, 11, 64881)
+    with pytest.raises(ValueError):
+        presets.calibrated_words(dict(registers, band=40), 11, 64881)
+
+
+def test_loop_factor_known_answer():
+    # a GP word set for Tc 47.4 codes and 365 kHz a code gives the nominal factor with those,
+    # and half of it with a DAC slope or a TDC period half as large
+    gp, _ = presets.loop_gains(47.4, 365e3)
+    word = round(gp * presets.GP_SCALE)
+    assert presets.loop_factor(word, 47.4, 365e3) == pytest.approx(presets.SAMPLED_LOOP_FACTOR, rel=1e-3)
+    assert presets.loop_factor(word, 47.4, 182.5e3) == pytest.approx(presets.SAMPLED_LOOP_FACTOR / 2, rel=1e-3)
+    assert presets.loop_factor(word, 23.7, 365e3) == pytest.approx(presets.SAMPLED_LOOP_FACTOR / 2, rel=1e-3)
+    with pytest.raises(ValueError):
+        presets.loop_factor(word, 0.0, 365e3)
+
+
+def test_write_words_needs_every_word(tmp_path):
+    registers = {"band": 4, "dac": 561, "tc": 12137, "kdco": 323, "c0": 2671, "gp": 1527, "gd": 65495}
+    words = presets.calibrated_words(registers, 11, 64881)
+    presets.write_words(tmp_path, words)
+    assert presets.read_presets(tmp_path / "presets.txt") == words
+    with pytest.raises(ValueError):
+        presets.write_words(tmp_path, {k: v for k, v in words.items() if k != "c0"})
 
 
 # model from the settling run's preset words
@@ -559,19 +653,21 @@ def preset_model(tmp_path_factory):
 
 
 def preset_case(tmp_path, offset_hz):
-    """Stand-in parameters whose band passes through the target at code 335, less offset_hz."""
-    bench, setup, blocks = standin_blocks()
+    """A band that passes through the target at code 335, less offset_hz, and the words of a
+    calibration on it."""
     slope = 466.1e3
-    blocks.table_hz = [TARGET_HZ + (code - 335) * slope - offset_hz for code in (128, 512, 895)]
-    blocks.kdco = slope
-    setup = bench.Setup(corner="tt", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
-                        folder=tmp_path)
-    return bench.model_parameters(setup, blocks), bench.make_presets(setup, blocks)
+    codes = [128, 320, 512, 700, 895]
+    params = measured_params().params
+    params["dco"].update(bands=[3], f_hz=[[TARGET_HZ + (code - 335) * slope - offset_hz for code in codes]],
+                         curve="straight")
+    params["tdc"].update(step_s=17.58e-12, latency_s=-678e-12, dither_step_s=4.17e-12)
+    words = presets.register_words(3, 335, 11, 64881, PERIOD / 17.58e-12, slope, -4.17 / 17.58, trims=False)
+    return params, words
 
 
 def test_preset_start_without_offset(tmp_path, preset_model):
-    parameters, presets = preset_case(tmp_path, 0.0)
-    errors = modelrun.settle_from_preset(parameters, presets, 0.25 * PERIOD, 60, preset_model)
+    parameters, words = preset_case(tmp_path, 0.0)
+    errors = modelrun.settle_from_preset(parameters, words, 0.25 * PERIOD, 60, preset_model)
     assert len(errors) == 60
     assert errors[0] == pytest.approx(0.25 * PERIOD, abs=0.1e-12)
     assert abs(errors[3] - errors[0]) < 0.1e-12
@@ -580,23 +676,23 @@ def test_preset_start_without_offset(tmp_path, preset_model):
 
 def test_preset_start_keeps_the_frequency_offset(tmp_path, preset_model):
     # a DCO 1 MHz slow falls behind by 1e6 / 1199e6 of each reference period
-    parameters, presets = preset_case(tmp_path, 1e6)
-    errors = modelrun.settle_from_preset(parameters, presets, 0.25 * PERIOD, 20, preset_model)
+    parameters, words = preset_case(tmp_path, 1e6)
+    errors = modelrun.settle_from_preset(parameters, words, 0.25 * PERIOD, 20, preset_model)
     assert errors[0] == pytest.approx(0.25 * PERIOD, abs=0.1e-12)
     assert (errors[4] - errors[0]) / 4 == pytest.approx(1e6 / TARGET_HZ * REFERENCE, rel=0.1)
 
-    falling = modelrun.settle_from_preset(parameters, presets, -0.25 * PERIOD, 20, preset_model)
+    falling = modelrun.settle_from_preset(parameters, words, -0.25 * PERIOD, 20, preset_model)
     assert falling[0] == pytest.approx(-0.25 * PERIOD, abs=0.1e-12)
     assert falling[4] > falling[0]
 
 
 def test_preset_start_fails_on_bad_input(tmp_path, preset_model):
-    parameters, presets = preset_case(tmp_path, 0.0)
+    parameters, words = preset_case(tmp_path, 0.0)
     with pytest.raises(modelrun.ModelError):
-        modelrun.settle_from_preset(parameters, presets, 0.25 * PERIOD, 1, preset_model)
+        modelrun.settle_from_preset(parameters, words, 0.25 * PERIOD, 1, preset_model)
     parameters["dco"]["f_hz"] = [[1.0e9, 1.1e9]]
     with pytest.raises(modelrun.ModelError):
-        modelrun.settle_from_preset(parameters, presets, 0.25 * PERIOD, 20, preset_model)
+        modelrun.settle_from_preset(parameters, words, 0.25 * PERIOD, 20, preset_model)
     with pytest.raises((modelrun.ModelError, OSError)):
         modelrun.settle_from_preset(preset_case(tmp_path, 0.0)[0], tmp_path / "missing.txt", 0.25 * PERIOD, 20,
                                     preset_model)

@@ -180,6 +180,59 @@ def write_presets(path, band, dac_start, n_int, frac, tc_codes, kdco_hz_per_code
     return words
 
 
+def calibrated_words(registers, n_int, frac, dither=True, mash_dither=True, trims=False, inl_table=True):
+    """Preset words for closed-loop tracking from the registers that a calibration left: band and
+    DAC code, Tc, Kdco, c0, Gp and Gd, each in its register encoding."""
+    n_int = _word(n_int, "n_int", 15)
+    frac = _word(frac, "frac", 0xFFFF)
+    _check_n(n_int, frac)
+    words = {name: registers.get(name) for name in ("band", "dac", "tc", "gp", "gd", "kdco", "c0")}
+    missing = [name for name, word in words.items() if word is None]
+    if missing:
+        raise ValueError(f"registers {', '.join(missing)} missing")
+    control = CONTROL_ENABLE
+    control |= CONTROL_START_DITHER if dither else 0
+    control |= CONTROL_MASH_DITHER if mash_dither else 0
+    control |= CONTROL_INL_TABLE if inl_table else 0
+    control |= (CONTROL_TC_TRIM | CONTROL_GD_LEARN) if trims else 0
+    for name in ("tc", "gp", "kdco"):
+        if _word(words[name], name, 0xFFFF) == 0:
+            raise ValueError(f"register {name} reads zero")
+    return {
+        "control": control,
+        "override": 0,
+        "n_integer": n_int,
+        "fraction": frac,
+        "band": _word(words["band"], "band", 31),
+        "dac_start": _word(words["dac"], "dac_start", 1023),
+        "tc": words["tc"],
+        "gp": words["gp"],
+        "gd": _word(words["gd"], "gd", 0xFFFF),
+        "kdco": words["kdco"],
+        "c0": _word(words["c0"], "c0", 0xFFFF),
+    }
+
+
+def write_words(path, words):
+    """Write preset words (into path when it is a folder) in the order the wrapper reads them."""
+    missing = [name for name in ORDER if name not in words]
+    if missing:
+        raise ValueError(f"preset words {', '.join(missing)} missing")
+    path = Path(path)
+    if path.is_dir():
+        path = path / "presets.txt"
+    path.write_text("".join(f"{name} {int(words[name])}\n" for name in ORDER))
+    return dict(words)
+
+
+def loop_factor(gp_word, tc_codes, kdco_hz_per_code):
+    """Factor of the loop gain that a GP word gives with the true Tc and DAC slope, to set beside
+    SAMPLED_LOOP_FACTOR."""
+    gp = _positive(gp_word, "gp_word") / GP_SCALE
+    return gp * _positive(tc_codes, "tc_codes") * _positive(kdco_hz_per_code, "kdco_hz_per_code") / (
+        2 * math.pi * BANDWIDTH_HZ)
+
+
 def read_presets(path):
     """Register words from a presets file, by name."""
     words = {}
