@@ -70,7 +70,7 @@ TDC_OUTPUTS = FINES + COARSE_A + COARSE_B + ["done"]
 
 # order of the wrapper's vectors, most significant bit first
 LOGIC_INPUTS = ["ref", "div"] + TDC_OUTPUTS
-LOGIC_OUTPUTS = BANDS + DACS + MODS + DITHERS + ["bank", "lock"]
+LOGIC_OUTPUTS = BANDS + DACS + MODS + DITHERS + ["lock"]
 
 
 class BenchError(Exception):
@@ -428,7 +428,7 @@ def preset_levels(presets):
     levels.update(zip(DACS, bits(presets["dac_start"], 10)))
     levels.update(zip(MODS, bits(presets["n_integer"], 4)))
     levels.update({name: 0 for name in DITHERS})
-    levels.update(bank=0, lock=0)
+    levels.update(lock=0)
     return levels
 
 
@@ -449,6 +449,7 @@ def analog_part(setup, blocks, reference):
         "rref ref_src ref_in 50",
         "",
         "xpll " + " ".join(pll_ports) + " pll_analog",
+        "vbank bank 0 0",
         "",
         "* loads: output pin, logic inputs",
         f"cclk_out clk_out 0 {CLOCK_LOAD:.3e}",
