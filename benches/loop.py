@@ -449,7 +449,8 @@ def analog_part(setup, blocks, reference):
         "rref ref_src ref_in 50",
         "",
         "xpll " + " ".join(pll_ports) + " pll_analog",
-        "vbank bank 0 0",
+        "vbank a_bank 0 0",
+        "xb_bank a_bank 0 0 vdd_log vdd_log bank sky130_fd_sc_hd__buf_2",
         "",
         "* loads: output pin, logic inputs",
         f"cclk_out clk_out 0 {CLOCK_LOAD:.3e}",
@@ -594,13 +595,11 @@ class Start:
     cpu_a_second: float = 0.0
 
 
-def prerun(setup, blocks, presets, name="prerun", startup=PRERUN_STARTUP, conditions=None, guess=None,
-           probe=False):
+def prerun(setup, blocks, presets, name="prerun", startup=PRERUN_STARTUP, conditions=None, probe=False):
     """Blocks running at the preset words, the logic held by constant drivers.
     The last window keeps every node, for the loop's initial conditions.
-    conditions start it from an earlier prerun. guess holds the conditions of an
-    earlier prerun, given as node sets to help the operating point. A probe sends
-    one reference pulse through ref_buf early in the window to time it."""
+    conditions start it from an earlier prerun. A probe sends one reference
+    pulse through ref_buf early in the window to time it."""
     # four divided periods, so that at least three divided edges fall in it at any phase
     window = 4 * (presets["n_integer"] + 2) * blocks.period
     begin = startup
@@ -613,10 +612,6 @@ def prerun(setup, blocks, presets, name="prerun", startup=PRERUN_STARTUP, condit
     elif "dco" not in setup.behavioural:
         body += ["", "* ring start"]
         body += [f".ic v(xpll.{node})={value:.4g}" for node, value in osc.start_voltages(setup.vdd).items()]
-    if guess:
-        body += ["", "* operating point from the last prerun"]
-        body += [f".nodeset v({node})={value:.6g}" for node, value in guess.items()
-                 if "xpll.xdco.xring" not in node]
     step = time_step(setup, blocks)
     control = [f"tran {step:.4e} {length:.4e} {begin:.4e} {step:.4e}",
                f"write {name}.raw"]
@@ -672,9 +667,9 @@ def prerun(setup, blocks, presets, name="prerun", startup=PRERUN_STARTUP, condit
 
 def corrected_start(setup, blocks, presets, **options):
     """Prerun, then the preset code corrected from the prerun's own frequency,
-    because the tuning table is linear between codes up to 384 apart and misses
-    a curved band by several MHz. Returns the start, the presets and the CPU
-    seconds."""
+    because the model's spline through codes about 190 apart misses the band
+    by a few codes. A stand-in prerun is cheap and is made again from its start.
+    Returns the start, the presets and the CPU seconds."""
     start, cpu = prerun(setup, blocks, presets, **options)
     for attempt in range(2):
         correction = int(round((RATIO * REFERENCE_HZ - start.frequency) / blocks.kdco))
@@ -682,13 +677,12 @@ def corrected_start(setup, blocks, presets, **options):
             break
         blocks.code = min(max(blocks.code + correction, 0), 1023)
         presets = write_presets(setup, dict(presets, dac_start=blocks.code))
-        if "dco" in setup.behavioural:
-            options["guess"] = start.conditions
-        elif abs(correction) <= SMALL_CORRECTION:
-            # A transistor prerun costs about 100 CPU-s, and the DAC settles a step of a
+        if "dco" not in setup.behavioural:
+            # A transistor prerun costs about 50 CPU-s, and the DAC settles a step of a
             # few codes within a reference cycle, so the run starts from this state.
-            break
-        else:
+            if abs(correction) <= SMALL_CORRECTION:
+                break
+
             # a prerun from an earlier one's state needs no time to start up
             options.update(conditions=start.conditions, startup=RESTART)
         start, more = prerun(setup, blocks, presets, name=f"prerun{attempt + 1}", **options)

@@ -1,0 +1,55 @@
+KLU and device bypass in the loop and model decks
+=================================================
+
+Seen
+  With ``.option klu bypass=1`` in every loop deck, the transistor prerun at
+  tt (band 4, code 559, schematic) read 1433.7 MHz where the same deck with
+  the default solver reads 1201.1 MHz, and the bench then corrected the code
+  to 0. In the model bench, the impulse sensitivity run with KLU and bypass
+  stopped with "the kicked run slipped a period against the reference".
+
+Cause
+  Device bypass keeps a device's last evaluation while its terminal voltages
+  move less than the tolerances. The starved ring's bias nodes and the DAC's
+  mirrors move slowly and by little within a period, so bypassed devices hold
+  stale currents and the ring runs at the wrong frequency. KLU alone changes
+  only the linear solver.
+
+Fix
+  KLU is used in every transient deck of both benches. Bypass is used only
+  in the decks whose DCO is the stand-in: the settling run, its prerun and
+  its dry run, where the transistors are the TDC, ``bias_core``,
+  ``ref_buf`` and ``out_buf``. The noise decks of the model bench keep the
+  default solver, because KLU breaks ``.noise``. Each choice was checked at
+  tt against the default solver on the same deck:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck (tt, schematic)
+       - Figures, default solver
+       - Figures, with the option
+       - CPU-s, default and with
+     * - loop prerun, every block but the TDC on transistors, 56.4 ns, KLU
+       - 1201.139 MHz, 52 clock and 5 divided edges
+       - every clock and divided edge within 0.001 ps
+       - 62.0, 50.7
+     * - loop prerun, the same, KLU and bypass
+       - 1201.139 MHz
+       - 1433.7 MHz
+       - 62.0, not kept
+     * - model bench impulse sensitivity, KLU
+       - period jitter 402.018 fs, flicker corner 1.5693 MHz, largest
+         sensitivity 2.9824 ps/fC, period 832.649 ps
+       - the same to the last digit shown
+       - 86.7, 70.6
+     * - model bench DAC step, divider and bias start-up, KLU
+       - 2374.58 ps, 108.535 ps, 2.4900 us
+       - the same
+       - 25.0, 25.0
+     * - model bench impulse sensitivity, KLU and bypass
+       - as above
+       - the kicked run slipped a period
+       - not kept
+
+  The settling run's decks are compared under Run below.
