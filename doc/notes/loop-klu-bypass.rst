@@ -53,3 +53,24 @@ Fix
        - not kept
 
   The settling run's decks are compared under Run below.
+
+Initial conditions under KLU
+----------------------------
+
+Seen
+  With KLU, the stand-in prerun that was started with ``.nodeset`` from the
+  last prerun, and a transistor prerun started with ``.ic`` from the last
+  one, both ended with "The needed element doesn't exist in the matrix, but
+  KLU mode cannot create a new element" and no transient.
+
+Cause
+  ``.ic`` and ``.nodeset`` add a conductance on the node's diagonal, which
+  KLU's fixed matrix must already hold. The nodes at fault, found by halving
+  the ``.ic`` lines, were ``bank``, then held by an ideal source alone, and
+  the DCO stand-in's ``code`` and ``band``, driven by B sources alone.
+
+Fix
+  The port is driven through a kit buffer like every logic output, and the
+  stand-in's two words carry 1 MOhm each, so every node has its diagonal. A
+  stand-in prerun after a code correction starts afresh instead of from node
+  sets, which it does not need.

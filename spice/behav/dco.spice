@@ -32,6 +32,11 @@ bcode code vss v = 512*u(v(dac9,vss)-v(vdd,vss)/2) + 256*u(v(dac8,vss)-v(vdd,vss
 bband band vss v = 16*u(v(band4,vss)-v(vdd,vss)/2) + 8*u(v(band3,vss)-v(vdd,vss)/2)
 + + 4*u(v(band2,vss)-v(vdd,vss)/2) + 2*u(v(band1,vss)-v(vdd,vss)/2)
 + + u(v(band0,vss)-v(vdd,vss)/2)
+
+* The loop bench sets every node by .ic, which KLU takes only on a node whose
+* diagonal is in the matrix, so the two words carry a load.
+rcode code vss 1meg
+rband band vss 1meg
 bfreq tuned vss v = 1 + 1e-9 * pwl(v(code,vss), {c0}, {f0}, {c1}, {f1}, {c2}, {f2}, {c3}, {f3}, {c4}, {f4},
 + {c5}, {f5}) * pow({band_ratio}, {band_fit} - v(band,vss)) * u(v(en,vss)-v(vdd,vss)/2) + 1e-6
 
