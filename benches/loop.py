@@ -1077,7 +1077,7 @@ def analyse_settling(setup, blocks, waves, entries, held):
         figures["phase_error_pct"] = 100 * meas.largest_magnitude(held_errors) / blocks.period
         slips = meas.cycle_slips(held_errors / blocks.period)
         disagreement = max(abs(errors[cycle] / blocks.step - log[cycle]["e"]) for cycle in series)
-        record(setup, [f"held_from {begin}", f"waveform_against_logic_codes {disagreement:.2f}",
+        record(setup, [f"window_from {begin}", f"waveform_against_logic_codes {disagreement:.2f}",
                        "errors_ps " + " ".join(f"{value * 1e12:.1f}" for value in errors)])
     figures["lock_held"] = int(held is not None and missing == 0 and slips == 0)
     return Settling(figures, errors)
