@@ -434,7 +434,7 @@ def preset_levels(presets):
 
 def analog_part(setup, blocks, reference):
     """Supplies, reference, the analog blocks and their loads."""
-    pll_ports = (["vdd_ana", "0", "en", "ref_in"] + BANDS + DACS + MODS + DITHERS + ["bank", "ref", "div"]
+    pll_ports = (["vdd_ana", "0", "en", "ref_in"] + BANDS + DACS + MODS + DITHERS + ["ref", "div"]
                  + FINES + COARSE_A + COARSE_B + ["done", "clk_out"])
     lines = [
         "vana vdd_ana 0 {vdd}",
@@ -449,8 +449,6 @@ def analog_part(setup, blocks, reference):
         "rref ref_src ref_in 50",
         "",
         "xpll " + " ".join(pll_ports) + " pll_analog",
-        "vbank a_bank 0 0",
-        "xb_bank a_bank 0 0 vdd_log vdd_log bank sky130_fd_sc_hd__buf_2",
         "",
         "* loads: output pin, logic inputs",
         f"cclk_out clk_out 0 {CLOCK_LOAD:.3e}",
@@ -872,23 +870,24 @@ def settling_run(setup, blocks, presets, rest):
 
 def tdc_rest(setup):
     """Node voltages of the transistor TDC at rest after one stop edge, which
-    clears the state that power-up leaves in it."""
+    clears the state that power-up leaves in it and sets done. The logic drops
+    its first capture after the presets, so the code held there never acts."""
     body = [f".include {setup.header}", f".include {STANDARD_CELLS}", f".include {cell_netlist(setup)}",
             f".include {ROOT / 'spice' / 'tdc.spice'}", "", "vana vdd_ana 0 {vdd}", "vlog vdd_log 0 {vdd}"]
-    for name in ["ref"] + DITHERS + ["bank"]:
+    for name in ["ref"] + DITHERS:
         body.append(f"v_{name} a_{name} 0 0")
     body.append(f"v_div a_div 0 pwl(0 0 {CLEAR_EDGE:.3e} 0 {CLEAR_EDGE + 100e-12:.3e} {{vdd}} "
                 f"{CLEAR_EDGE + 1e-9:.3e} {{vdd}} {CLEAR_EDGE + 1.1e-9:.3e} 0)")
-    for name in ["ref", "div"] + DITHERS + ["bank"]:
+    for name in ["ref", "div"] + DITHERS:
         body.append(f"xb_{name} a_{name} 0 0 vdd_log vdd_log {name} sky130_fd_sc_hd__buf_2")
-    body.append("xtdc vdd_ana 0 ref div " + " ".join(DITHERS + ["bank"] + TDC_OUTPUTS) + " tdc")
+    body.append("xtdc vdd_ana 0 ref div " + " ".join(DITHERS + TDC_OUTPUTS) + " tdc")
     body += [f"cin_{name} {name} 0 2f" for name in TDC_OUTPUTS]
     deck = write_deck(setup, "tdc_rest", f"* tdc cleared by a stop at {setup.corner}", body,
                       [f"tran 5p {CLEAR_TIME:.3e} 0 10p", "write tdc_rest.raw"])
     waves, cpu = run_ngspice(setup, deck, "tdc_rest.raw", CLEAR_TIME)
-    cleared = meas.crossings(waves["time"], meas.signal(waves, "xtdc.clear"), setup.vdd / 2, "fall")
-    if len(cleared) == 0 or cleared[-1] > CLEAR_TIME - 0.2e-9:
-        raise BenchError("the TDC's clear has not ended in its rest run")
+    ends = {name: meas.signal(waves, f"xtdc.{name}")[-1] > setup.vdd / 2 for name in ("en", "enb", "clear")}
+    if ends != {"en": False, "enb": True, "clear": False}:
+        raise BenchError(f"the TDC is not at rest at the end of its rest run ({ends})")
     conditions = {}
     for node, value in node_conditions(waves, -1).items():
         if node.startswith("xtdc."):

@@ -6,19 +6,10 @@
 * default, so a deck that leaves one out fails rather than running on a guess.
 * The bridges take start and stop at the analog time points, so a code can be up
 * to one time step late or early on top of its rounding.
+* The outputs are loaded on the delayed stop and held until the next one, and done
+* is cleared 0.5 ns after each start, so a conversion without a stop reads done = 0.
 
-.subckt tdc_behav_hold d load0 load1 sel q
-.model hold_q d_dff clk_delay=5p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
-.model hold_and d_and rise_delay=1p fall_delay=1p
-.model hold_or d_or rise_delay=1p fall_delay=1p
-abank0 d load0 null null q0 null hold_q
-abank1 d load1 null null q1 null hold_q
-apick0 [q0 ~sel] p0 hold_and
-apick1 [q1 sel] p1 hold_and
-aout [p0 p1] q hold_or
-.ends tdc_behav_hold
-
-.subckt tdc vdd vss start stop dith2 dith1 dith0 bank
+.subckt tdc vdd vss start stop dith2 dith1 dith0
 + fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse_a4 coarse_a3 coarse_a2 coarse_a1 coarse_a0
 + coarse_b4 coarse_b3 coarse_b2 coarse_b1 coarse_b0 done
@@ -35,11 +26,12 @@ aout [p0 p1] q hold_or
 .model tdc_sample d_buffer rise_delay={max(latency+step+12p, 0)+1p} fall_delay={max(latency+step+12p, 0)+1p}
 .model tdc_launch d_buffer rise_delay={max(-latency-step-12p, 0)+1p} fall_delay={max(-latency-step-12p, 0)+1p}
 .model tdc_wait d_buffer rise_delay=20p fall_delay=20p
+.model tdc_window d_buffer rise_delay=500p fall_delay=500p
 .model tdc_flop d_dff clk_delay=5p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
 .model tdc_enable d_dff clk_delay=10p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
 .model tdc_count d_tff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
 
-abridge [vdd start stop dith2 dith1 dith0 bank] [one dstart dstop d2 d1 d0 dbank] tdc_in
+abridge [vdd start stop dith2 dith1 dith0] [one dstart dstop d2 d1 d0] tdc_in
 
 * start dither, d steps of dither_step
 atap1 dstart s1 tdc_dither
@@ -87,51 +79,41 @@ acount_b2 one ~b1 null ~run b2 null tdc_count
 acount_b3 one ~b2 null ~run b3 null tdc_count
 acount_b4 one ~b3 null ~run b4 null tdc_count
 
-* bank written by this conversion, taken at the start edge
-awrite ~dbank dstart null null wbank null tdc_flop
-astart1 dstart dstart1 tdc_wait
-astart2 dstart1 dstart2 tdc_wait
-astart3 dstart2 dstart3 tdc_wait
-astarted [dstart2 ~dstart3] started tdc_and
-aclear0 [started ~wbank] clear0 tdc_and
-aclear1 [started wbank] clear1 tdc_and
-
 * store on the delayed stop, then stop the ring
 asample dstop strobe tdc_sample
-aload0 [strobe ~wbank] load0 tdc_and
-aload1 [strobe wbank] load1 tdc_and
 astrobe1 strobe strobe1 tdc_wait
 astrobe2 strobe1 strobe2 tdc_wait
 aclear [strobe1 ~strobe2] clear tdc_and
 
-* hold banks and readout
-adone0 one load0 null clear0 done0 null tdc_flop
-adone1 one load1 null clear1 done1 null tdc_flop
-adone_pick0 [done0 ~dbank] done_p0 tdc_and
-adone_pick1 [done1 dbank] done_p1 tdc_and
-adone [done_p0 done_p1] qdone tdc_or
-xf11 n11 load0 load1 dbank qf11 tdc_behav_hold
-xf10 n10 load0 load1 dbank qf10 tdc_behav_hold
-xf9 n9 load0 load1 dbank qf9 tdc_behav_hold
-xf8 n8 load0 load1 dbank qf8 tdc_behav_hold
-xf7 n7 load0 load1 dbank qf7 tdc_behav_hold
-xf6 n6 load0 load1 dbank qf6 tdc_behav_hold
-xf5 n5 load0 load1 dbank qf5 tdc_behav_hold
-xf4 n4 load0 load1 dbank qf4 tdc_behav_hold
-xf3 n3 load0 load1 dbank qf3 tdc_behav_hold
-xf2 n2 load0 load1 dbank qf2 tdc_behav_hold
-xf1 n1 load0 load1 dbank qf1 tdc_behav_hold
-xf0 n0 load0 load1 dbank qf0 tdc_behav_hold
-xa4 a4 load0 load1 dbank qa4 tdc_behav_hold
-xa3 a3 load0 load1 dbank qa3 tdc_behav_hold
-xa2 a2 load0 load1 dbank qa2 tdc_behav_hold
-xa1 a1 load0 load1 dbank qa1 tdc_behav_hold
-xa0 a0 load0 load1 dbank qa0 tdc_behav_hold
-xb4 b4 load0 load1 dbank qb4 tdc_behav_hold
-xb3 b3 load0 load1 dbank qb3 tdc_behav_hold
-xb2 b2 load0 load1 dbank qb2 tdc_behav_hold
-xb1 b1 load0 load1 dbank qb1 tdc_behav_hold
-xb0 b0 load0 load1 dbank qb0 tdc_behav_hold
+* done falls in the hold window after each start
+awindow dstart held tdc_window
+aheld held held1 tdc_wait
+aunload [held ~held1] unload tdc_and
+
+* outputs
+adone one strobe null unload qdone null tdc_flop
+af11 n11 strobe null null qf11 null tdc_flop
+af10 n10 strobe null null qf10 null tdc_flop
+af9 n9 strobe null null qf9 null tdc_flop
+af8 n8 strobe null null qf8 null tdc_flop
+af7 n7 strobe null null qf7 null tdc_flop
+af6 n6 strobe null null qf6 null tdc_flop
+af5 n5 strobe null null qf5 null tdc_flop
+af4 n4 strobe null null qf4 null tdc_flop
+af3 n3 strobe null null qf3 null tdc_flop
+af2 n2 strobe null null qf2 null tdc_flop
+af1 n1 strobe null null qf1 null tdc_flop
+af0 n0 strobe null null qf0 null tdc_flop
+aa4 a4 strobe null null qa4 null tdc_flop
+aa3 a3 strobe null null qa3 null tdc_flop
+aa2 a2 strobe null null qa2 null tdc_flop
+aa1 a1 strobe null null qa1 null tdc_flop
+aa0 a0 strobe null null qa0 null tdc_flop
+ab4 b4 strobe null null qb4 null tdc_flop
+ab3 b3 strobe null null qb3 null tdc_flop
+ab2 b2 strobe null null qb2 null tdc_flop
+ab1 b1 strobe null null qb1 null tdc_flop
+ab0 b0 strobe null null qb0 null tdc_flop
 
 aout [qf11 qf10 qf9 qf8 qf7 qf6 qf5 qf4 qf3 qf2 qf1 qf0 qa4 qa3 qa2 qa1 qa0 qb4 qb3 qb2 qb1 qb0 qdone]
 + [fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
