@@ -295,32 +295,47 @@ def blocks_from(measured, presets):
                   divider_delay=float(params["divider"]["delay_s"]), step_tau=float(dco["step_tau_s"]))
 
 
-# the DCO stand-in's table, as its pwl takes it
-STANDIN_CODES = 6
-
-
-def through_operating_point(blocks, code, frequency):
-    """Blocks whose tuning table also holds the transistor prerun's frequency at
-    its code. At ss a prerun ran 5.5 MHz, some 19 codes, above the straight
-    line between codes 256 apart, so the stand-in is pinned where the loop runs."""
-    codes, table = list(blocks.table_codes), list(blocks.table_hz)
+def pinned(params, band, code, frequency):
+    """The model's parameters with every row scaled so that the band runs at the
+    frequency that the transistor prerun measured at its code. At tt the table runs
+    of the model bench read 0.2 % below the loop's own DCO there, about 2 MHz or six
+    codes, and both the stand-in and the model must start the settling run at the
+    frequency that the loop has at its code. Returns the parameters and the scale."""
     try:
         frequency = float(frequency)
     except (TypeError, ValueError):
         raise BenchError(f"prerun frequency {frequency!r} is not a number")
-    if not np.isfinite(frequency) or frequency <= 0:
-        raise BenchError(f"prerun frequency {frequency:.4g} Hz is not a frequency")
-    if code in codes:
-        table[codes.index(code)] = frequency
-    else:
-        place = int(np.searchsorted(codes, code))
-        codes.insert(place, code)
-        table.insert(place, frequency)
-    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
-        raise BenchError("tuning table codes " + " ".join(str(c) for c in codes) + " do not rise")
+    curves = modelrun.band_table(params)
+    if band not in curves:
+        raise BenchError(f"band {band} is not in the measured table")
+    if not 0 <= code <= 1023 or not np.isfinite(frequency):
+        raise BenchError(f"prerun point {frequency!r} Hz at code {code} is not usable")
+    scale = frequency / modelrun.frequency_at(curves[band], code)
+    if abs(scale - 1) > PIN_LIMIT:
+        raise BenchError(f"the prerun reads {100 * (scale - 1):+.2f} % against the table at code {code}")
+    dco = params["dco"]
+    rows = [[hz * scale for hz in row] for row in dco["f_hz"]]
+    return dict(params, dco=dict(dco, f_hz=rows)), scale
+
+
+# a prerun further than this from the table is a fault, not an offset
+PIN_LIMIT = 0.02
+
+# the DCO stand-in's table, as its pwl takes it
+STANDIN_CODES = 7
+STANDIN_NEAR = (-64, -32, 0, 32, 64)
+
+
+def standin_table_of(blocks, params, code):
+    """Blocks whose stand-in table follows the model's curve of the band: codes 128 and
+    895 and points 32 codes apart around code, where the loop runs. Straight lines
+    between them then miss the curve by well under a code."""
+    curve = modelrun.band_table(params)[blocks.band]
+    codes = sorted({128, 895} | {code + offset for offset in STANDIN_NEAR if 128 < code + offset < 895})
+    table = [modelrun.frequency_at(curve, point) for point in codes]
     if any(later <= earlier for earlier, later in zip(table, table[1:])):
         raise BenchError("tuning table " + " ".join(f"{f / 1e6:.2f}" for f in table) + " MHz does not rise")
-    return replace(blocks, table_codes=codes, table_hz=table)
+    return replace(blocks, table_codes=codes, table_hz=table, kdco=secant(params, blocks.band, code))
 
 
 def write_presets(setup, presets):
@@ -1150,9 +1165,6 @@ def model_comparison(setup, params, blocks, presets, errors, transistor_errors):
         raise BenchError(f"model run: {error}")
     if len(model) != len(errors):
         raise BenchError(f"the model gave {len(model)} cycles, {len(errors)} asked")
-    threshold = LOCK_FRACTION * blocks.period
-    measured = meas.settling_time(errors, threshold, 1 / REFERENCE_HZ)
-    modelled = meas.settling_time(model, threshold, 1 / REFERENCE_HZ)
 
     rows = ["cycle settling_ps model_ps transistor_ps"]
     for cycle in range(len(errors)):
@@ -1162,6 +1174,10 @@ def model_comparison(setup, params, blocks, presets, errors, transistor_errors):
     record(setup, ["model_errors_ps " + " ".join(f"{value * 1e12:.1f}" for value in model)] + rows)
     for row in rows[:TRANSISTOR_CYCLES + 1]:
         say("  " + "".join(f"{word:>16s}" for word in row.split()))
+
+    threshold = LOCK_FRACTION * blocks.period
+    measured = meas.settling_time(errors, threshold, 1 / REFERENCE_HZ)
+    modelled = meas.settling_time(model, threshold, 1 / REFERENCE_HZ)
     return measured, modelled, meas.difference_pct(modelled, measured)
 
 
@@ -1301,8 +1317,9 @@ def main():
             begin_step(4, f"settling run, DCO and divider as stand-ins, TDC on transistors, phase step of T/4, "
                 f"until {WINDOW} cycles within Tc/16 (at most {CYCLE_LIMIT})")
             settling = setup.run("settling", STAND_INS)
-            fitted = replace(through_operating_point(blocks, start.code, start.frequency),
-                             divider_delay=start.divider_delay)
+            operating, scale = pinned(measured.params, presets["band"], start.code, start.frequency)
+            record(settling, [f"table_scale {scale:.5f}"])
+            fitted = replace(standin_table_of(blocks, operating, start.code), divider_delay=start.divider_delay)
             waves, settling_presets, cpu, entries, held, cycle_cpu = settling_run(
                 settling, fitted, write_presets(settling, presets), rest)
             record_blocks(settling, fitted)
@@ -1351,9 +1368,8 @@ def main():
         try:
             if settled.errors is None:
                 raise BenchError("the settling run has no phase error on every cycle")
-            measured_time, model_time, difference = model_comparison(settling, measured.params, fitted,
-                                                                     settling_presets, settled.errors,
-                                                                     transistor_errors)
+            measured_time, model_time, difference = model_comparison(settling, operating, fitted, settling_presets,
+                                                                     settled.errors, transistor_errors)
             figures["settle_time_ns"] = measured_time * 1e9
             figures["model_settle_time_ns"] = model_time * 1e9
             figures["model_error_pct"] = abs(difference)

@@ -521,28 +521,41 @@ def gain_table(bench):
                         step_tau=3.1e-9)
 
 
-def test_operating_point_pins_the_table():
-    bench = importlib.import_module("loop")
-    blocks = gain_table(bench)
-    pinned = bench.through_operating_point(blocks, 481, curved_band(481) * 1e6)
-    assert pinned.table_codes == [128, 320, 481, 512, 700, 895]
-    assert pinned.table_hz[2] == pytest.approx(curved_band(481) * 1e6)
-    assert blocks.table_codes == [128, 320, 512, 700, 895]
+def test_pinned_scales_every_row_to_the_prerun():
+    bench = bench_module()
+    params = measured_params().params
+    curve = modelrun.band_table(params)[1]
+    target = modelrun.frequency_at(curve, 481) * 1.002
+    scaled, scale = bench.pinned(params, 1, 481, target)
+    assert scale == pytest.approx(1.002)
+    assert modelrun.frequency_at(modelrun.band_table(scaled)[1], 481) == pytest.approx(target)
+    assert scaled["dco"]["f_hz"][1][2] == pytest.approx(params["dco"]["f_hz"][1][2] * 1.002)
+    assert params["dco"]["f_hz"][0][2] == pytest.approx(1206.40e6, rel=1e-6)
 
 
-def test_operating_point_on_a_table_code_replaces_it():
-    bench = importlib.import_module("loop")
-    pinned = bench.through_operating_point(gain_table(bench), 320, 1156.0e6)
-    assert pinned.table_codes == [128, 320, 512, 700, 895]
-    assert pinned.table_hz[1] == pytest.approx(1156.0e6)
-
-
-@pytest.mark.parametrize("code, frequency", [(481, float("nan")), (481, None), (481, "fast"), (481, -1.2e9),
-                                             (481, 1.30e9), (481, 1.10e9), (1000, 1.2e9), (100, 1.2e9)])
-def test_operating_point_garbled_fails(code, frequency):
-    bench = importlib.import_module("loop")
+@pytest.mark.parametrize("band, code, frequency", [(1, 481, float("nan")), (1, 481, None), (1, 481, "fast"),
+                                                   (1, 481, 1.30e9), (1, 481, 1.10e9), (5, 481, 1.2e9),
+                                                   (1, 1100, 1.2e9)])
+def test_pinned_garbled_fails(band, code, frequency):
+    bench = bench_module()
     with pytest.raises(bench.BenchError):
-        bench.through_operating_point(gain_table(bench), code, frequency)
+        bench.pinned(measured_params().params, band, code, frequency)
+
+
+def test_standin_table_follows_the_curve_near_the_code():
+    bench = bench_module()
+    params = measured_params().params
+    blocks = bench.standin_table_of(gain_table(bench), params, 481)
+    assert blocks.table_codes == [128, 417, 449, 481, 513, 545, 895]
+    curve = modelrun.band_table(params)[1]
+    assert blocks.table_hz[3] == pytest.approx(modelrun.frequency_at(curve, 481))
+    # 32 codes apart the straight lines stay within a fifth of a code of the curve
+    for code in range(417, 545):
+        line = np.interp(code, blocks.table_codes, blocks.table_hz)
+        assert abs(line - modelrun.frequency_at(curve, code)) < 0.2 * blocks.kdco
+    assert blocks.kdco == pytest.approx(bench.secant(params, 1, 481))
+    near_end = bench.standin_table_of(gain_table(bench), params, 170)
+    assert near_end.table_codes == [128, 138, 170, 202, 234, 895]
 
 
 def standin_words(bench, setup, blocks):
@@ -555,13 +568,13 @@ def standin_words(bench, setup, blocks):
 
 
 def test_standin_parameters_match_the_standin_file():
-    bench = importlib.import_module("loop")
-    pinned = bench.through_operating_point(gain_table(bench), 481, 1199.737e6)
+    bench = bench_module()
+    blocks = bench.standin_table_of(gain_table(bench), measured_params().params, 481)
     setup = bench.Setup(corner="ss", vdd=1.8, temp=27.0, header=Path("header.spice"), netlist=None,
                         folder=Path("."), behavioural={"dco"})
-    words = standin_words(bench, setup, pinned)
-    assert [words[f"dco_c{k}"] for k in range(6)] == [128, 320, 481, 512, 700, 895]
-    assert words["dco_f2"] == pytest.approx(1199.737e6, rel=1e-6)
+    words = standin_words(bench, setup, blocks)
+    assert [words[f"dco_c{k}"] for k in range(7)] == [128, 417, 449, 481, 513, 545, 895]
+    assert words["dco_f3"] == pytest.approx(blocks.table_hz[3], rel=1e-6)
     assert words["dco_band_fit"] == 1
     assert words["dco_step_tau"] == pytest.approx(3.1e-9)
 
@@ -574,14 +587,15 @@ def test_standin_parameters_match_the_standin_file():
 
 
 def test_standin_table_pads_on_the_straight_line():
-    bench = importlib.import_module("loop")
+    bench = bench_module()
     blocks = gain_table(bench)
     codes, table = bench.standin_table(blocks)
-    assert codes == [128, 320, 512, 700, 797, 895]
+    assert codes == [128, 224, 320, 512, 700, 797, 895]
     share = (797 - 700) / (895 - 700)
-    assert table[4] == pytest.approx(((1 - share) * curved_band(700) + share * curved_band(895)) * 1e6)
+    assert table[5] == pytest.approx(((1 - share) * curved_band(700) + share * curved_band(895)) * 1e6)
+    assert table[1] == pytest.approx(0.5 * (curved_band(128) + curved_band(320)) * 1e6)
     with pytest.raises(bench.BenchError):
-        bench.standin_table(replace_table(bench, blocks, [128, 320, 400, 481, 512, 700, 895]))
+        bench.standin_table(replace_table(bench, blocks, [128, 320, 400, 481, 512, 600, 700, 895]))
     with pytest.raises(bench.BenchError):
         bench.standin_table(replace_table(bench, blocks, [128, 320, 512], hz=[1.1e9, 1.2e9]))
 

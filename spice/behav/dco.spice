@@ -1,8 +1,8 @@
 * behavioural DCO, ports as the transistor DCO
-* dco_f0..dco_f5 are the tuning table of band dco_band_fit at the rising codes
-* dco_c0..dco_c5, between which the frequency runs in straight lines. The loop bench
-* places them at its table codes, from 128 to 895, and at the code of its transistor
-* prerun, where the curved band needs its own point.
+* dco_f0..dco_f6 are the tuning table of band dco_band_fit at the rising codes
+* dco_c0..dco_c6, between which the frequency runs in straight lines. The loop bench
+* places them at 128 and 895 and 32 codes apart around the code where the loop runs,
+* on the curve of the band that its model runs on.
 * Other bands scale it by dco_band_ratio a band step, falling as the band word rises.
 * The frequency follows a code change with the time constant dco_step_tau of the DAC
 * step measured on transistors.
@@ -13,8 +13,8 @@
 
 .subckt dco vdd vss en ibias band4 band3 band2 band1 band0
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ck
-+ c0=dco_c0 c1=dco_c1 c2=dco_c2 c3=dco_c3 c4=dco_c4 c5=dco_c5
-+ f0=dco_f0 f1=dco_f1 f2=dco_f2 f3=dco_f3 f4=dco_f4 f5=dco_f5
++ c0=dco_c0 c1=dco_c1 c2=dco_c2 c3=dco_c3 c4=dco_c4 c5=dco_c5 c6=dco_c6
++ f0=dco_f0 f1=dco_f1 f2=dco_f2 f3=dco_f3 f4=dco_f4 f5=dco_f5 f6=dco_f6
 + band_fit=dco_band_fit band_ratio=dco_band_ratio
 + phase_init=dco_phase_init tau=dco_step_tau
 
@@ -38,7 +38,7 @@ bband band vss v = 16*u(v(band4,vss)-v(vdd,vss)/2) + 8*u(v(band3,vss)-v(vdd,vss)
 rcode code vss 1meg
 rband band vss 1meg
 bfreq tuned vss v = 1 + 1e-9 * pwl(v(code,vss), {c0}, {f0}, {c1}, {f1}, {c2}, {f2}, {c3}, {f3}, {c4}, {f4},
-+ {c5}, {f5}) * pow({band_ratio}, {band_fit} - v(band,vss)) * u(v(en,vss)-v(vdd,vss)/2) + 1e-6
++ {c5}, {f5}, {c6}, {f6}) * pow({band_ratio}, {band_fit} - v(band,vss)) * u(v(en,vss)-v(vdd,vss)/2) + 1e-6
 
 * first-order lag of the DAC step
 rlag tuned freq 1k
