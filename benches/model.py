@@ -66,9 +66,9 @@ DAC_LOOP_SPAN = 128
 DAC_LOOP_LOCAL = 16
 STORED_PARAMS = os.path.join(ROOT, 'tests', 'cases', 'model', 'bench_{corner}.json')
 
-# A 5 x 5 um cap_mim_m3_1 (about 50 fF) sits on every phase node of the TDC
-# line, and the interpolated nodes lie between two of them.
-TDC_NODE_CAPACITANCE = 50e-15
+# The revised line has no node capacitor. An interpolated node carries its wire
+# estimate (3 fF), a comparator input (1.4 fF) and its string taps, about 5 fF.
+TDC_NODE_CAPACITANCE = 5e-15
 
 
 # KLU in every transient deck, which gave the same figures as the default solver at tt. Device

@@ -1,16 +1,16 @@
 Loop bench in two runs
 ======================
 
-The closed loop on transistors takes far more than 30 CPU-minutes a corner,
-so the loop bench replaces it with two runs at every corner, as the
-specification allows. The settling run judges lock, the phase error in lock
-and the divider count. The transistor run judges the count, the sign of the
-correction, the TDC captures and the analog power. Both run the real logic in
-``d_cosim`` (Icarus), with each logic output driven through a kit
-``sky130_fd_sc_hd__buf_2`` on its own supply, and both read their figures
-from their own waveforms and ``cosim.log``. The logic starts from the
-register presets of ``benches/meas/presets.py``, which put its sequencer
-straight into closed-loop tracking with frequency lock taken as reached.
+The closed loop with every analog block on transistors takes far more than
+30 CPU-minutes a corner, so the loop bench replaces it with two runs at every
+corner, as the specification allows. The settling run judges lock, the
+phase error in lock and the divider count. The transistor run judges the
+count, the sign of the correction, the TDC captures and the analog power.
+Both run the real logic in ``d_cosim`` (Icarus), with each logic output
+driven through a kit ``sky130_fd_sc_hd__buf_2`` on its own supply, and both
+read their figures from their own waveforms and ``cosim.log``. Both start
+from the register words that the logic's own calibration reaches in the
+model at the corner, on block parameters that the bench measures itself.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +20,9 @@ straight into closed-loop tracking with frequency lock taken as reached.
      - Start
      - Length
    * - settling
-     - ``bias_core``, ``ref_buf`` and ``out_buf`` on transistors, the DCO,
-       divider and TDC as stand-ins fitted at the corner
-     - preset codes, phase error of T/4, N = 11.99 (fraction word 0xFD71)
+     - ``bias_core``, ``ref_buf``, ``out_buf`` and ``tdc`` on transistors,
+       the DCO and divider as stand-ins fitted at the corner
+     - calibrated words, phase error of T/4, N = 11.99 (fraction word 0xFD71)
      - until 20 conversions in a row lie within Tc/16, at most 80
    * - transistor
      - ``bias_core``, ``ref_buf``, ``dco``, ``divider``, ``tdc`` and
@@ -30,33 +30,59 @@ straight into closed-loop tracking with frequency lock taken as reached.
      - in lock, phase error of T/4, N = 11.99
      - 10 reference cycles
 
-Settling run
-------------
+Block parameters
+----------------
 
-The run is paused after every reference cycle and the conversions in
-``cosim.log`` are printed with their error. It stops once 20 conversions in a
-row are done and have an error within Tc/16 in the logic's own arithmetic,
-which is the lock detector's threshold. The detector's count of 64 cycles is
-left to the model. A run that has not held 20 cycles after 80 conversions is
-judged on its last 20.
+The bench first writes a model parameter file (``params.json``) from the
+model bench's own measurement functions in ``benches/model.py``, cut to what a
+start and a settling run at N = 11.99 need. Benches share no results, so
+every value is measured again at the corner.
 
-The phase error of each cycle is read on the waveforms. It is the interval
-from ``ref`` to ``div`` at the TDC's inputs less the lock interval and q[n]
-oscillator periods, where q[n] is the logic's phase word of that conversion
-and the lock interval is the one at which the TDC stand-in gives 2 Tc. At tt
-it agrees with the logic's error within 0.6 codes over the run.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Measurement
+   * - ``dco.f_hz``
+     - the bands that the logic's band search visits, each at code 512, and
+       both bracketing bands at codes 128, 320, 512, 700 and 895, with
+       ``table_runs`` (13 runs at tt). A band that the search alone visits
+       takes the row of the nearer bracketing band, scaled to its own run at
+       512, and its other points are listed in ``dco.fitted``. The logic reads
+       such a band at code 512 only.
+   * - ``dco.step_tau_s``
+     - ``dac_step`` in the band and at the code of an ideal calibration
+   * - ``divider.delay_s``
+     - ``divider_delay``
+   * - ``bias.settle_s``
+     - ``bias_settle``
+   * - ``tdc.*``
+     - ``tdc_parameters``, the TDC converter of ``benches/tdc.py`` with its
+       own 24 transitions
+   * - noise terms
+     - zero, since both runs and the model cases here are noiseless
+
+Start state
+-----------
+
+The model then makes a cold start at N = 11.99 on those parameters, noise
+off, with the logic's own band search, DAC gain calibration and TDC period
+calibration (``calibrated_registers`` in ``benches/modelrun.py``, Verilator
+build). Two cycles after the lock flag it reads ``BAND``, ``DAC``, ``TC``,
+``KDCO``, ``C0``, ``GP`` and ``GD``, two cycles apart (see the note on
+register reads in the model). These words are the presets of both runs,
+with closed-loop tracking taken as reached and the LMS trims held. Only the
+DAC code is corrected afterwards, from each run's own prerun.
+
+The bench prints the loop gain factor that this start state gives,
+Gp Tc Kdco / (2 pi 2 MHz), against the nominal 0.52. Tc is the true
+oscillator period over the converter's step. Kdco is the DAC's local slope
+at the start code, the secant of the measured band over 128 codes either
+side times the DAC's own one-code step over its secant, from a DC sweep of
+``dco_dac`` as the ``dacloop`` bench makes it.
 
 Transistor run
 --------------
-
-The logic writes a conversion to ``cosim.log`` together with its DAC word,
-five reference edges after the conversion starts, so ten reference cycles
-log the first six conversions. The codes of all ten are read on the TDC's
-outputs 100 ps before each capture edge, and each of the six logged codes must
-equal the logic's own. The error of every conversion is read on the waveforms
-(interval less q[n] periods, with q[n] carried on from the logic's first
-phase word by the modulus words on the ``mod`` nets) and moved by the median
-offset from the six logged errors.
 
 The start is made in three steps, because the operating point of the whole
 loop on transistors does not converge:
@@ -64,65 +90,88 @@ loop on transistors does not converge:
 #. A prerun with the TDC stand-in, the logic's outputs held by constant
    sources at the preset words and the modulus at 11, and one reference
    pulse to time ``ref_buf``. It runs 13 ns for the bias and the ring to
-   start, then a window of 4 (N + 2) DCO periods (43.4 ns), which holds at
-   least three divided edges at any phase. The DAC code is corrected from
-   the frequency measured over the window. A correction of up to 4 codes is
-   applied without a second prerun, because the DAC settles such a step
-   within a reference cycle. A larger one is followed by a second prerun
-   from the first one's state, 5 ns and then the same window.
-#. A run of 3.2 ns of the TDC alone, from its operating point at rest, with
-   one stop edge and no start. The stop clears the state that power-up leaves
-   in the TDC (see the note on the first conversion).
+   start, then a window of 4 (N + 2) DCO periods (43.4 ns). The DAC code is
+   corrected from the frequency measured over the window. A correction of up
+   to 4 codes is applied without a second prerun, and a larger one is
+   followed by a second prerun from the first one's state.
+#. A run of 3.2 ns of the transistor TDC alone from its operating point at
+   rest, with one stop edge at 0.3 ns and no start, which clears the state
+   that power-up leaves in it and sets ``done``. The run must end with
+   ``en`` low, ``enb`` high and ``clear`` low. The logic drops its first
+   capture after the presets, so the code held there never acts.
 #. The loop starts from ``.ic`` on every node, the prerun's at an instant
    halfway between divided edges with ``ref`` and ``div`` low, and the TDC's
    from the end of its own run.
 
-Fitting the stand-ins
----------------------
+The logic writes a conversion to ``cosim.log`` with its DAC word five
+reference edges after the conversion starts, so ten reference cycles log
+the first six conversions. The codes of all ten are read on the TDC's
+outputs 100 ps before each capture edge, where the revised TDC holds the
+conversion directly (no hold banks), and each logged code must equal the
+logic's own. The error of every conversion is read on the waveforms and
+moved by the median offset from the six logged errors.
 
-Every fit is made at the bench's own corner before the runs:
+Settling run
+------------
 
-- DCO: the band is found as the logic finds it (a binary search at mid-code,
-  then the better of the two bracketing bands), its tuning table is taken at
-  codes 128, 512 and 895 with the oscillator bench's ``tuning``, and Kdco
-  from codes 128 either side of the predicted code. The preset code is placed
-  between those two codes. The search's own mid-code points are reused in the
-  table. Codes 0 and 1023 are not run, because every code that the band
-  choice accepts (320 to 700) lies between 128 and 895, and neither the band
-  choice nor the stand-in's frequency in that span depends on them.
-  The stand-in's table has five codes: 128 and 895, the two Kdco codes, and
-  the code of the transistor run's last prerun with the frequency that
-  prerun read. At ss that prerun read 1199.737 MHz at code 481, 5.5 MHz
-  (19 codes) above the straight line between the Kdco codes 364 and 620, so
-  without its point the stand-in would lock far from the transistor DCO's
-  code. Code 512 is left out of the stand-in, because for any accepted code
-  a Kdco code or the prerun's code lies within 64 codes of it.
-- TDC: step, latency and dither step from the TDC bench. The bench gives the
-  latency of a rounding down, and the stand-in's ``tdc_latency`` is the
-  latency of the mean, half a code lower.
+The DCO and divider stand-ins are fitted at the corner:
+
+- DCO: the band's measured row, scaled so that it passes through the
+  frequency that the transistor prerun measured at its code. The model
+  bench's table runs read about 0.2 % below the loop's own DCO there, some
+  2 MHz or six codes at tt, and both the stand-in and the model must start
+  at the frequency that the loop has at its code. The stand-in's seven
+  points lie at codes 128 and 895 and 32 codes apart around that code, on
+  the model's spline through the scaled row, and the frequency follows a
+  code change with the measured DAC step time constant.
 - Divider: the delay from the launching ``ck`` edge to ``div``, measured in
   the transistor run's prerun.
 
-The stand-ins have no default for any fitted value, so a deck that leaves one
-out fails.
+The stand-ins have no default for any fitted value, so a deck that leaves
+one out fails. A prerun with the stand-ins (and the TDC stand-in, since the
+logic is held) corrects the DAC code, a dry run with one reference pulse
+places the first divided edge, and the loop starts from the prerun's state
+with the transistor TDC's rest state from the transistor run's start.
+
+The run is paused after every reference cycle and the conversions in
+``cosim.log`` are printed with their error. It stops once 20 conversions in
+a row are done and have an error within Tc/16 in the logic's own
+arithmetic, which is the lock detector's threshold. The detector's count of
+64 cycles is left to the model. A run that has not held 20 cycles after 80
+conversions is judged on its last 20.
+
+The phase error of each cycle is read on the waveforms. It is the interval
+from ``ref`` to ``div`` at the TDC's inputs less the lock interval and q[n]
+oscillator periods, where q[n] is the logic's phase word of that conversion
+and the lock interval is 2 T less the converter's latency.
+
+The step limit follows the blocks on transistors. With the DCO on
+transistors it is T/50; in the settling run the fastest block on
+transistors is the TDC, and the limit is the 20 ps of the TDC bench. The
+settling run's decks use KLU with device bypass and the others KLU alone
+(see the note on KLU and bypass). The bench prints the settling run's CPU
+seconds a reference cycle, the TDC's share included.
 
 Model comparison
 ----------------
 
-The stand-ins' fitted values are written as a model parameter file for the
-chosen band (``params.json`` in the settling run's folder). The model has no
-noise, as the stand-ins have none, and its DAC time constant is the 50 ps of
-the stand-in's buffered code bits. ``settle_from_preset`` in
-``benches/modelrun.py`` runs the model, built with Icarus, from the settling
-run's own preset words, so at the same DAC code and with the same frequency
-left at it, and with no lock before the step. The model's first conversion
-is in phase and a DCO step follows it, sized so that the next conversion has
-the settling run's first error. The error is read at every divided edge, for
-as many cycles as the settling run logged. The settling time of each is the
-time at which the error's magnitude last falls to T/16, interpolated between
-reference cycles, and ``model_error_pct`` is the magnitude of their
-difference as a share of the settling run's time (see the note on the model
-against the settling run).
+The model runs on the bench's own parameter file, with the band scaled to
+the transistor prerun as for the stand-in (``params.json`` in the settling
+run's folder), never on the stand-ins' values. ``settle_from_preset`` in
+``benches/modelrun.py`` runs it, built with Icarus, from the settling run's
+own preset words and with no lock before the step. The model's first
+conversion is in phase and a DCO step follows it, sized so that the next
+conversion has the settling run's first error. The error is read at every
+divided edge, for as many cycles as the settling run logged. The settling
+time of each is the time at which the error's magnitude last falls to T/16,
+interpolated between reference cycles, and ``model_error_pct`` is the
+magnitude of their difference as a share of the settling run's time. The
+errors of the settling run, the model and the ten transistor cycles are
+written side by side to the settling run's ``blocks.txt``, and the first
+ten are printed.
+
+A Kdco or a TDC step off by a factor of 2 in the parameter file moves the
+row, as shown under Results.
 
 Figures
 -------
@@ -143,12 +192,18 @@ Figures
    * - ``count_error``
      - settling
      - oscillator cycles counted less the modulus words over those cycles
+   * - ``held_from``
+     - settling
+     - first conversion of the 20 held, -1 when none were held
    * - ``settle_cycles``
      - settling
      - conversions run until the stop
    * - ``settle_time_ns``, ``model_settle_time_ns``, ``model_error_pct``
      - settling and model
      - settling times to T/16 and their difference
+   * - ``gain_factor``
+     - start state
+     - Gp Tc Kdco / (2 pi 2 MHz) with the true Tc and the local DAC slope
    * - ``transistor_count_error``
      - transistor
      - oscillator cycles counted less the modulus words over the run
@@ -165,120 +220,11 @@ Figures
    * - ``analog_power_mw``
      - transistor
      - mean power of ``vdd_ana`` over the run
-   * - ``settle_cpu_s``, ``transistor_cpu_s``, ``blocks_cpu_s``,
+   * - ``settle_cycle_cpu_s``
+     - settling
+     - CPU seconds a reference cycle of the settling run's loop deck
+   * - ``blocks_cpu_s``, ``settle_cpu_s``, ``transistor_cpu_s``,
        ``model_cpu_s``, ``cpu_s``
-     - each run and the whole bench
-     - CPU seconds, ngspice and the logic included
-
-Results
--------
-
-Runs of ``signoff sim signoff/barley.toml loop --corner C -j 1 --samples 0``
-at each corner on the schematic netlists, with the sequencer logic, the TDC
-converter's fit and the trims held. The settling run has the DCO, divider
-and TDC as stand-ins, and the model figures come from the model comparison
-on each settling run. CPU seconds were taken while the machine ran other
-simulations on every core, so they vary by a tenth or more with the load.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - band, code placed from the gain codes
-     - 4, 577
-     - 1, 501
-     - 9, 536
-   * - Kdco (kHz a code)
-     - 365.2
-     - 286.1
-     - 531.9
-   * - last transistor prerun (MHz), preset code
-     - 1198.767, 554
-     - 1199.744, 478
-     - 1198.853, 521
-   * - settling run preset code
-     - 578
-     - 495
-     - 532
-   * - held from conversion
-     - 26
-     - 13
-     - 20
-   * - ``lock_held``
-     - 1
-     - 1
-     - 1
-   * - ``phase_error_pct``
-     - 5.65
-     - 6.51
-     - 5.98
-   * - ``count_error``
-     - 0
-     - 0
-     - 0
-   * - largest waveform error against the logic's (codes)
-     - 0.60
-     - 0.77
-     - 0.76
-   * - ``settle_time_ns``, settling run
-     - 248.5
-     - 131.5
-     - 197.0
-   * - ``model_settle_time_ns``, model
-     - 262.7
-     - 145.5
-     - 203.2
-   * - ``model_error_pct``
-     - 5.7
-     - 10.7
-     - 3.1
-   * - ``transistor_count_error``
-     - 0
-     - 0
-     - 0
-   * - ``correction_ok``
-     - 1
-     - 1
-     - 1
-   * - ``code_check_errors``
-     - 0
-     - 0
-     - 0
-   * - ``analog_power_mw``
-     - 4.97
-     - 4.21
-     - 5.97
-   * - ``blocks_cpu_s``
-     - 355
-     - 446
-     - 832
-   * - transistor preruns and TDC rest run (CPU-s)
-     - 604
-     - 476
-     - 915
-   * - ``settle_cpu_s``
-     - 290
-     - 220
-     - 383
-   * - transistor run (CPU-s)
-     - 1482
-     - 1212
-     - 1945
-   * - ``model_cpu_s``
-     - 0.4
-     - 0.3
-     - 0.3
-   * - ``cpu_s``, whole bench
-     - 2741
-     - 2363
-     - 4088
-
-Every loop row is met at every corner. The settling run at tt held from the
-same conversion with the same largest error as before the prerun window was
-lengthened. At ss the stand-in prerun's frequency at code 495 came out
-1199.060 MHz over the longer window against 1199.095 MHz before, so the
-settling run started from a slightly different state and its largest error
-is 6.51% of T against 6.28%.
+     - each part and the whole bench
+     - CPU seconds, ngspice and the logic included; ``model_cpu_s`` holds
+       the cold start, the DC sweep and the comparison

@@ -109,20 +109,23 @@ before each divided edge to that edge.
 TDC
 ---
 
-The TDC parameters come from the tdc bench's converter measurement
-(``tdc.converter``), a comb of stops around each transition read at the
-comparators, with the stop tree and counters in place. ``transitions_s``
-holds the interval at which each position of one ring period begins, so
-every comparator's own offset and sampling instant count. The latency
+The TDC parameters come from the tdc bench's converter measurement of the
+revised TDC (``tdc.converter``), a comb of stops around each transition read
+at the comparators, with the comparator clock tree, the control and the
+counters in place. ``transitions_s`` holds the interval at which each
+position of one ring period begins, so every comparator's own offset and
+sampling instant count, and the model's spur cases see the converter's own
+nonlinearity. The latency
 follows the convention of the TDC stand-in and the model: a conversion
 reads the interval plus ``latency_s``, over the step, rounded down.
 ``range_s`` is the longest interval before the 5-bit counters wrap, 768
 steps less the latency.
 
 ``tdc.noise_s`` is an estimate, not a simulation. The kT/C noise of the two
-nodes that a comparator compares (50 fF, the MIM on every phase node) is
-doubled in power for the comparator's own input pair and divided by the
-slope of the node pair, taken as vdd over four steps.
+nodes that a comparator compares (about 5 fF each, from the line's wire
+estimate, a comparator input and the string taps, since the revised line has
+no node capacitor) is doubled in power for the comparator's own input pair
+and divided by the slope of the node pair, taken as vdd over four steps.
 
 Bias start-up
 -------------
