@@ -52,7 +52,44 @@ Fix
        - the kicked run slipped a period
        - not kept
 
-  The settling run's decks are compared under Run below.
+
+Run
+  The settling run's loop deck at tt (schematic, TDC on transistors, DCO and
+  divider stand-ins, the run of ``signoff sim signoff/barley.toml loop
+  --corner tt``) was run again in batch for 460 ns, 41 conversions, once with
+  KLU, bypass and the 20 ps step limit of the bench and once with the default
+  solver and the former limit of T/50 (16.7 ps):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Default solver, T/50
+       - KLU, bypass, 20 ps
+     * - 20 conversions within Tc/16 from conversion
+       - 21
+       - 21
+     * - largest error in those 20 (codes, Tc 43.35)
+       - 2.16
+       - 2.16
+     * - codes that differ
+       -
+       - 13 of 41, each by one code
+     * - DAC words
+       -
+       - within one code
+     * - divided edges
+       -
+       - within 18.8 ps
+     * - CPU-s
+       - 391
+       - 256
+
+  The codes that differ lie on transitions that the start dither moves by a
+  fraction of a code, and any change of the time steps flips them. The same
+  deck run by the bench itself, paused after every reference cycle, held from
+  conversion 19 with a largest error of 5.65 % of T. The lock figures are the
+  same with and without the options, so the bench keeps them.
 
 Initial conditions under KLU
 ----------------------------
