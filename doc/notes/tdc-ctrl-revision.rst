@@ -24,10 +24,10 @@ leaf cells make it up, all instantiated from ``spice/tdc.spice``.
      - comparator clock tree: stop buffer, trunk, four branches and one local
        driver for each comparator
    * - ``tdc_count``
-     - 83 MOS
+     - 86 MOS
      - clock gate and five TSPC toggle stages with reset
 
-The whole TDC holds 604 MOS devices, 24 resistors and 3 MIM capacitors, against
+The whole TDC holds 610 MOS devices, 24 resistors and 3 MIM capacitors, against
 1181 devices before, 714 of them in the old ``tdc_ctrl``.
 
 Start
@@ -63,15 +63,15 @@ Stop
 three inverters (``ga``, ``gb``, ``g1``) and two inverters of 0.3 um length,
 and a NOR of ``gb`` and ``g3`` gives a pulse ``hp`` of about 120 ps at tt. The
 pulse resets ``go`` through a single 3 um NMOS and sets ``done``. A stop with
-no conversion running only sets ``done`` again, so it leaves the control in a
-clean state.
+no conversion running finds ``go`` already reset, so it leaves the control
+ready for the next start.
 
-``en`` falling freezes the counters. Their clock is the line's tap through a
-1/1 um transmission gate, with a pull-down while ``enb`` is high, so a tap
-edge from the line's return to rest or from power-up never reaches the
-counter. The delay of ``ga`` and ``gb`` is chosen so that the freeze, taken
-back to the line through the tap delay, falls near the comparators' sampling
-instant. The decode uses counter A for positions 6 to 17 and counter B
+``en`` falling freezes the counters. Their clock is a NAND of the tap and
+``en`` followed by an inverter, which restores a full-swing clock from the tap
+buffer and holds it low while ``en`` is low, so a tap edge from the line's
+return to rest or from power-up never reaches the counter. The delay of
+``ga`` and ``gb`` is chosen so that the freeze, taken back to the line through
+the tap delay, falls near the comparators' sampling instant. The decode uses counter A for positions 6 to 17 and counter B
 otherwise, so the freeze may lie from 6 positions before to 7 after the
 sampling instant, less the time a clock pulse needs to toggle the first
 stage.
@@ -91,7 +91,7 @@ Sequence
 
 Times from the rising edge of ``start`` or ``stop`` at the TDC's ports, at
 tt, from the hand-run deck below with dither word 0 (word 7 delays ``en`` by
-47 ps).
+49 ps).
 
 .. list-table::
    :header-rows: 1
@@ -101,19 +101,19 @@ tt, from the hand-run deck below with dither word 0 (word 7 delays ``en`` by
    * - ``clear`` rises, outputs of the last conversion still valid
      - 534 to 583 after start
    * - ``en`` rises, ``enb`` falls 6 ps earlier
-     - 745 after start
+     - 739 after start
    * - ``clear`` falls
-     - 1033 to 1082 after start
+     - 1033 to 1083 after start
    * - first rising edge of ``tap0`` (position 0)
-     - 1187 to 1234 after start
+     - 1160 to 1208 after start
    * - ``sclk`` crosses mid-rail at every comparator
-     - 160 after stop
+     - 165 after stop
    * - comparators sample (middle of the code read)
-     - 46 to 65 after ``sclk``
-   * - ``enb`` rises, counters frozen
-     - 445 to 466 after stop
+     - 42 to 59 after ``sclk``
+   * - ``en`` falls, counters frozen
+     - 443 to 464 after stop
    * - every output settled
-     - 444 to 829 after stop
+     - 902 after stop at most
 
 Interface timing
 ----------------
@@ -124,10 +124,13 @@ The logic may rely on the following.
   the rising edge of ``stop`` until at least 0.3 ns after the next rising edge
   of ``start``. The first output to change after the start edge is a counter
   bit or ``done``, 516 ps after it at ff and later at the other corners.
-* ``dith2..0`` must be stable from the falling edge of ``start`` to its next
-  rising edge. It may change at any time while ``start`` is high.
+* ``dith2..0`` is taken at the rising edge of ``start``. A change while
+  ``start`` is high acts at the next start edge, so the logic changes it right
+  after the reference edge, as before.
 * ``done`` is 1 when a stop arrived after the last start, and 0 otherwise.
-  A stop with no conversion running sets ``done`` and does nothing else.
+* A stop with no conversion running clocks the comparators on a line at rest,
+  so ``fine`` then holds no code, and it sets ``done``. The control is left
+  ready for the next start.
 * The state after power-up is undefined until the first stop or start.
 * ``stop`` may stay high across the next start edge. Only its rising edge acts.
 
@@ -162,73 +165,84 @@ missing stop and 1 otherwise.
    * - hold after the start edge, ps
      - 655
      - 833
-     - 516
+     - 518
      - 854
    * - outputs settled after the stop, ps
-     - 829
-     - 921
-     - 458
-     - 972
+     - 902
+     - 875
+     - 515
+     - 1196
    * - ``sclk`` delay from the stop, ps
-     - 160
-     - 196
-     - 128
-     - 195
+     - 165
+     - 201
+     - 132
+     - 200
    * - ``sclk`` edge, 10 to 90 %, ps
      - 25.6
-     - 32.1
-     - 20.5
+     - 32.2
+     - 20.6
      - 27.2
    * - freeze against sampling, positions
-     - 1.6 to 3.1
-     - 2.2 to 3.7
-     - 2.1 to 4.8
-     - -1.0 to -0.1
+     - 1.0 to 2.9
+     - 0.9 to 2.7
+     - 2.4 to 4.1
+     - 0.3 to 1.9
    * - ``en`` after start, dither word 0, ps
-     - 745
-     - 958
-     - 583
-     - 990
+     - 739
+     - 949
+     - 579
+     - 981
    * - dither range, word 7 less word 0, ps
-     - 47
-     - 65
-     - 35
-     - 61
+     - 49
+     - 68
+     - 36
+     - 64
    * - power at 3 ns intervals, mW
-     - 1.4
-     - 1.1
-     - 1.7
-     - 0.9
+     - 1.48
+     - 1.14
+     - 1.94
+     - 1.05
    * - CPU a reference cycle, s
-     - 2.15
-     - 1.98
-     - 2.39
-     - 2.23
+     - 3.2
+     - 2.3
+     - 2.8
+     - 2.4
 
 The ``sclk`` figures come from a third deck with two conversions (3.0 and
-1.7 ns) at a 2 ps maximum step, the worst of the twelve comparators. At the
+1.7 ns) at a 2 ps maximum step and are the worst of the twelve comparators. At the
 20 ps step of the other decks the edges read 30 to 37 ps, because the steps
 are coarser than the edge. The dither range is the delay of ``en`` and
-covers 2.3 to 2.7 codes at the four corners. The CPU time is the
+covers 2.3 to 2.8 codes at the four corners. The CPU time is the
 transient analysis time of the first deck over its 7.45 reference periods, on
-a machine shared with other simulations. Without KLU and bypass the same tt
-deck took 27.1 CPU-s (3.6 s a cycle) against 16.1, with every code the same and
-the start and stop timings within 0.1 ps.
+a machine shared with up to eight other simulations, so the figures vary by
+about a third from run to run (the tt deck took 16.5 CPU-s in a quieter
+run). Run side by side at tt, the deck took 21.5 CPU-s with KLU and bypass
+and 30.8 CPU-s without them, with every code the same and the start and stop
+timings within 0.1 ps.
 
-At ss_cold one conversion at position 6, the edge of counter A's range, had
-one counter bit still moving 972 ps after the stop, because that counter's
-last clock edge came 5 positions before the freeze.
+The slowest output is a counter whose last clock edge came shortly before the
+freeze. At ss_cold the counter that the decode does not choose settled 1.2 ns
+after the stop in a conversion at position 11, where its edge at position 12
+came between the sampling instant and the freeze. The chosen counter and every
+other output settled within 0.9 ns there. The logic captures the outputs at
+the next start edge, at least 2.5 ns after the stop.
 
 Known limits
 ------------
 
-The freeze depends on the line's tap delay, which is 195 ps at tt and 323 ps
-at ss_cold, while the gates of the stop path slow down less. The freeze
-therefore moves by about 4 positions between ff and ss_cold, and a line with
-a faster or slower tap buffer needs ``ga`` and ``gb`` resized.
+The freeze depends on the delay from node 0 to the counter clock (the line's
+tap buffer and the counter's gate), which is 155 ps at ff, 200 ps at tt,
+260 ps at ss and 285 ps at ss_cold, while the gates of the stop path slow
+down less. The freeze therefore moves by about 2 positions between ss_cold and
+ff, and a line with a faster or slower tap buffer needs ``ga`` and ``gb``
+resized.
 
-``enb`` falls 6 to 8 ps before ``en`` rises at tt, ff and ss_cold and together
-with it at ss.
+``enb`` falls 6 to 8 ps before ``en`` rises at tt and ff, 3 ps before at
+ss_cold and together with it at ss.
 
-The tap buffers swing from about 0.14 to 1.53 V at tt while the ring runs, so
-the counters' first stage keeps its minimum sizes and sees a slow clock.
+The tap buffers reach only about 1.4 V at ss_cold while the ring runs, and
+their high pulse is narrow there, so each counter restores a full-swing clock
+with its own gate.
+
+The power at 3 ns intervals is 1.94 mW at ff, close to the 2.0 mW budget. Most
+of it is the line's, which runs from the start sequence to the stop pulse.

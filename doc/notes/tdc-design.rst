@@ -18,16 +18,18 @@ en enb node0 ... node23 tap0 tap12``. Rail b runs through nodes 0, 16 and 8,
 rail a through nodes 12, 4 and 20, and cross-coupled inverters of a quarter of
 the main width tie node ``k`` to node ``k + 12``. The six phase nodes rise one
 stage delay apart in the order 0, 4, 8, 12, 16, 20. A ``res_high_po`` string of
-four segments (2.95 kOhm at tt) joins each pair of neighbouring phases and
+four segments (3.3 kOhm at tt) joins each pair of neighbouring phases and
 gives the nodes between them. The segments are weighted toward the leading
 phase so that the interpolated nodes cross one step apart. There is no supply
 header and no node capacitor.
 
-Every phase node carries the same devices: a 2.2/6 um main inverter, a footer
+Every phase node carries the same devices: a 2/6 um main inverter, a footer
 in series with its NMOS, a 1 um pull-up to vdd, the cross-coupled inverter and
-a two-stage tap buffer. ``tap0`` and ``tap12`` are buffered copies of nodes 0
-and 12 for the counters, and the other four tap buffers drive dummy loads
-equal to a counter's clock input.
+a two-stage tap buffer. The NMOS of both inverters and the cross-coupled PMOS
+are low-threshold devices, because at ss and -40 °C the regular thresholds
+add up to the supply and the ring then barely oscillates. ``tap0`` and
+``tap12`` are buffered copies of nodes 0 and 12 for the counters, and the
+other four tap buffers drive dummy loads equal to a counter's clock input.
 
 At rest (``en`` low, ``enb`` high) every node is held at vdd, so no string
 carries current and the line draws only leakage. ``en`` releases nodes 0, 16
@@ -50,39 +52,41 @@ NAND set-reset latch, clocked by its own local clock ``sclk<k>``, with node
 ``k`` on its positive input and node ``k + 12`` on its negative input. Every
 node drives exactly one comparator input. The latch holds the decision until
 the next rising edge of ``sclk``, so the comparator outputs are the ``fine``
-outputs of the TDC. The comparators sample their inputs 46 to 65 ps after
-``sclk`` crosses mid-rail at tt (29 to 44 ps at ff, 67 to 78 ps at ss), a
+outputs of the TDC. The comparators sample their inputs 42 to 59 ps after
+``sclk`` crosses mid-rail at tt (32 to 36 ps at ff, 55 to 77 ps at ss), a
 constant that only adds to the latency.
 
 The clock comes from ``tdc_clock``, a tree of four inverting stages: a stop
 buffer, a trunk driver for the 140 um trunk along the line, four branch
 drivers and one local driver at each comparator. Every stage is skewed toward
-the rising edge of ``sclk``. The edge at every comparator is 20 to 32 ps from
-10 to 90 % at tt, ss, ff and ss at -40 °C, and ``sclk`` reaches mid-rail 128
-to 196 ps after ``stop``.
+the rising edge of ``sclk``. The edge at every comparator is 21 to 32 ps from
+10 to 90 % at tt, ss, ff and ss at -40 °C, and ``sclk`` reaches mid-rail 132
+to 201 ps after ``stop``.
 
 Counters
 --------
 
 Each counter is a ripple of five TSPC toggle stages with a reset on every
 dynamic node. Counter A is clocked by ``tap0`` and counter B by ``tap12``,
-each through a transmission gate that is on while ``en`` is high, with a
-pull-down on the clock while ``enb`` is high. A tap edge at power-up or while
+each through a NAND gate with ``en`` and an inverter, which give a full-swing
+clock and hold it low while ``en`` is low. A tap edge at power-up or while
 the line returns to rest therefore never reaches a counter. The first stage
 keeps minimum sizes because it is clocked by the tap buffer, and the later
-stages have wider carry devices so that a carry through all five stages
-settles within 0.7 ns at ss and -40 °C.
+stages have wider carry devices. A carry through all five stages (15 to 16)
+reaches the last output 0.58 ns after the first stage's clock at tt and
+0.74 ns at ss and -40 °C (a counter alone, clocked through a buffer like the
+line's tap).
 
-The counters hold their count after the stop until ``clear``, which rises 0.5
-to 0.75 ns after the next start edge and ends before the first rising edge of
+The counters hold their count after the stop until ``clear``, which rises 0.42
+to 0.76 ns after the next start edge and ends before the first rising edge of
 ``tap0``. The clock gates open while ``clear`` is still high, because both taps
 are high at rest and opening a gate on a high tap gives a rising edge.
 
 The freeze at the stop must fall between 6 positions before and 7 positions
 after the comparators' sampling instant, as the line sees it, because the
 decode takes counter A for positions 6 to 17 and counter B otherwise. It lies
-1.6 to 4.8 positions after it at tt, ss and ff and 0.1 to 1.0 before it at ss
-and -40 °C.
+0.9 to 4.1 positions after it at tt, ss and ff and 0.3 to 1.9 after it at
+ss and -40 °C.
 
 Control
 -------
