@@ -17,15 +17,16 @@ SOURCE_OHMS = 50
 EDGE = 100e-12
 OUTPUT_LOAD = '2f'
 TAP_LOAD = '3f'
-STEPS_A_RING = 24
+STEPS_A_RING = 32
+PLAIN_STEPS_A_RING = 24
 PROBE_LENGTH = 6e-9
 PROBE_STEP = '10p'
 
 # comb
 ENABLE_AT = 0.2e-9
 FIRST_LAPS = 3
-SPACING = 0.8e-9
-STOP_WIDTH = 0.4e-9
+SPACING_LAPS = 1.8
+WIDTH_LAPS = 0.7
 SWEEP = 24
 CHUNK = 12
 RESOLUTION = 0.125
@@ -41,11 +42,12 @@ SETTLE = 1.2e-9
 READ_BEFORE = 0.1e-9
 PLAIN_INTERVAL = 3.0e-9
 DITHER_WORD = 7
+DITHER_INTERVAL = 2.0e-9
 CYCLE = 10e-9
 HINGE = 0.1e-9
 DITHER_SETUP = 0.5e-9
-NARROWEST_NEAR = 3.0e-9
-CONFIRM = ((2.0e-9, 23), (2.0e-9, 24), (4.5e-9, 11), (4.5e-9, 12), (6.5e-9, 5), (6.5e-9, 18))
+NARROWEST_NEAR = 2.5e-9
+CONFIRM = ((2.0e-9, (23, 24)), (3.5e-9, (11, 12)), (6.5e-9, (5,)), (3.0e-9, (18,)))
 
 FINE = ['fine%d' % k for k in range(11, -1, -1)]
 COARSE_A = ['coarse_a%d' % k for k in range(4, -1, -1)]
@@ -213,7 +215,7 @@ def comb_deck(header, netlist, vdd):
     lines = ['* tdc comb of stops in one ring run',
              '.include %s' % header,
              '.include %s' % netlist]
-    lines += ['.option method=trap klu bypass=1',
+    lines += ['.option method=trap klu',
               'vtdc vdd 0 %g' % vdd,
               'vss vss 0 0']
 
@@ -234,7 +236,7 @@ def comb_deck(header, netlist, vdd):
     # stop through its source resistance into the clock tree
     lines += ['vsp stop_src 0 pwl(0 0 1n 0)', 'rsp stop_src stop %d' % SOURCE_OHMS,
               'xclock vdd vss stop stop_n %s tdc_clock' % ' '.join('sclk%d' % k for k in range(12)),
-              'cstop_n stop_n vss %s' % OUTPUT_LOAD]
+              'cw_stop_n stop_n vss 4f', 'cstop_n stop_n vss %s' % OUTPUT_LOAD]
     for k in range(12):
         lines.append('xsaff%d vdd vss sclk%d node%d node%d fine%d tdc_saff' % (k, k, k, k + 12, k))
         lines.append('cl_fine%d fine%d vss %s' % (k, k, OUTPUT_LOAD))
@@ -246,22 +248,26 @@ COMB_CLOCK = 'sclk0'
 COMB_PROBES = ['v(%s)' % name for name in NODES + COMPARATORS + ['stop', COMB_CLOCK]]
 
 
-def pairs_of(wave, prefix=''):
-    return [wave['v(%snode%d)' % (prefix, k)] - wave['v(%snode%d)' % (prefix, k + 12)] for k in range(12)]
+def pairs_of(wave):
+    return [wave['v(node%d)' % k] - wave['v(node%d)' % (k + 12)] for k in range(12)]
 
 
 class Comb:
     """Stops into a ring that was started once, each placed at a ring phase, in chunks."""
 
-    def __init__(self, spice, vdd, ring, folder):
-        self.spice, self.vdd, self.ring, self.folder = spice, vdd, ring, folder
+    def __init__(self, spice, vdd, ring):
+        self.spice, self.vdd, self.ring = spice, vdd, ring
         self.stops = []
         self.hinge = 0.0
-        self.chunks = 0
         self.drift = (0.0, 0.0)
         self.delay = None
         self.reads = []
         self.step_limit = '%.3gp' % (ring / STEPS_A_RING * 1e12)
+
+        # The comparators need longer to decide and to precharge when cold, and
+        # the tree holds the clock high about 0.2 ns past the stop, so the
+        # stop's width and spacing follow the ring.
+        self.width, self.spacing = WIDTH_LAPS * ring, SPACING_LAPS * ring
 
     def start(self):
         """Ring started and run for its first laps with no stop."""
@@ -271,7 +277,6 @@ class Comb:
         self.run(until)
 
     def run(self, until):
-        self.chunks += 1
         self.wave = self.spice.transient(self.step_limit, until, COMB_PROBES, 'tdc_comb.raw')
         self.hinge = until
         wave = self.wave
@@ -308,7 +313,7 @@ class Comb:
                 self.drift = drift_fit(rising, [phase for phase, _ in self.reads], self.clean)
 
     def place(self, targets):
-        """Stops whose clock edges fall at the target phases, in order, SPACING or more apart."""
+        """Stops whose clock edges fall at the target phases, each soonest after the last."""
         last = self.stops[-1] if self.stops else None
         if self.reads:
             origin, phase = self.clocks[-1], self.reads[-1][0]
@@ -316,7 +321,7 @@ class Comb:
         else:
             laps = meas.lap_starts(self.wave['time'], pairs_of(self.wave), ENABLE_AT)
             origin, phase, delay = laps[-1], 0.0, 0.0
-        earliest = max(self.hinge + HINGE + EDGE, (last + SPACING) if last is not None else 0.0)
+        earliest = max(self.hinge + HINGE + EDGE, (last + self.spacing) if last is not None else 0.0)
         placed, order, left = [], [], list(targets)
         while left:
             edges = []
@@ -330,7 +335,7 @@ class Comb:
             stop = edges[pick] - delay
             placed.append(stop)
             order.append(left.pop(pick))
-            earliest = stop + SPACING
+            earliest = stop + self.spacing
             origin, phase = edges[pick], order[-1]
         self.stops += placed
 
@@ -339,8 +344,8 @@ class Comb:
         # the stops of earlier chunks are left out to keep the line short.
         edges = [(self.hinge + HINGE / 2, 'hold')] if self.hinge else []
         for stop in placed:
-            edges += [(stop - EDGE / 2, 1), (stop - EDGE / 2 + STOP_WIDTH, 0)]
-        until = self.stops[-1] + SPACING
+            edges += [(stop - EDGE / 2, 1), (stop - EDGE / 2 + self.width, 0)]
+        until = self.stops[-1] + self.spacing
         self.spice.run('alter @vsp[pwl] = [ %s ]' % pwl(edges + [(until + HINGE / 2, 'hold')], self.vdd))
         self.run(until)
 
@@ -387,15 +392,15 @@ def sweep(comb, count):
     raise SimulationFailed('the sweep leaves gaps wider than %d of a ring period' % count)
 
 
-def fill(comb, passes):
-    """Stops inside every bracket wider than the resolution, one for each edge that it holds."""
+def fill(comb, passes, wanted=range(meas.POSITIONS)):
+    """Stops inside every bracket of the wanted edges wider than the resolution, one for each edge that it holds."""
     step = comb.clean / meas.POSITIONS
     predicted = None
     for _ in range(passes):
         before, after = comb.edges(predicted)
         middle, width = meas.located(before, after)
         shared = {}
-        for p in range(meas.POSITIONS):
+        for p in wanted:
             if width[p] > RESOLUTION * step:
                 shared.setdefault((before[p], after[p]), []).append(p)
         if not shared:
@@ -419,17 +424,21 @@ def comb_edges(header, netlist, folder, vdd, passes):
         ring = probe_ring(spice, vdd)
         spice.run('destroy all')
         spice.started = False
-        comb = Comb(spice, vdd, ring, folder)
+        comb = Comb(spice, vdd, ring)
         comb.start()
         sweep(comb, SWEEP)
         edges, widths = fill(comb, passes)
+
+        # the latency rests on edge 0 alone
+        if passes < FILL_PASSES:
+            edges, widths = fill(comb, FILL_PASSES, [0])
         used = spice.cpu()
     finally:
         spice.close(folder, 'tdc_comb.log')
     print('comb: %d stops, ring %.2f ps free and %.2f ps probed, drift %.2f ps a stop, clock %.1f ps after the stop, '
           'ngspice %.1f CPU-s' % (len(comb.stops), comb.clean * 1e12, ring * 1e12, comb.drift[0] * 1e12,
                                   comb.delay * 1e12, used), file=sys.stderr)
-    return dict(edges=edges, widths=widths, ring=comb.clean, stops=len(comb.stops), delay=comb.delay)
+    return dict(edges=edges, widths=widths, ring=comb.clean, stops=len(comb.stops))
 
 
 def probe_ring(spice, vdd):
@@ -449,7 +458,7 @@ def probe_ring(spice, vdd):
 # plain conversions through the whole converter
 
 PLAIN_CLOCK = 'v(xdut.sclk0)'
-PLAIN_PROBES = (['v(start)', 'v(stop)', 'v(xdut.node0)', 'v(xdut.node12)', PLAIN_CLOCK]
+PLAIN_PROBES = (['v(start)', 'v(stop)', 'v(xdut.node0)', 'v(xdut.node12)', 'v(xdut.en)', PLAIN_CLOCK]
                 + ['v(%s)' % name for name in OUTPUTS] + ['i(vtdc)'])
 SOURCES = ('vst', 'vsp', 'vd2', 'vd1', 'vd0')
 
@@ -460,7 +469,7 @@ def plain_deck(header, netlist, vdd):
              '.include %s' % netlist,
              '.include %s' % os.path.join(ROOT, 'spice/tdc.spice')]
     lines += standard_cell('sky130_fd_sc_hd__buf_2')
-    lines += ['.option method=trap klu bypass=1',
+    lines += ['.option method=trap klu',
               'vtdc vdd 0 %g' % vdd,
               'vbuf vdb 0 %g' % vdd,
               'vss vss 0 0']
@@ -488,7 +497,7 @@ class Plain:
 
     def __init__(self, spice, vdd, ring):
         self.spice, self.vdd = spice, vdd
-        self.step_limit = '%.3gp' % (ring / STEPS_A_RING * 1e12)
+        self.step_limit = '%.3gp' % (ring / PLAIN_STEPS_A_RING * 1e12)
         self.hinge = 0.0
         self.word = 0
         self.start = FIRST_START
@@ -547,8 +556,12 @@ def record(wave, span, vdd):
                                   for direction in (1, -1)])
         settled = max([settled] + list(changes))
         bits[name] = meas.level(float(np.interp(read, wave['time'], value)), vdd)
+    decided = max([stop] + [float(edge) for name in FINE for direction in (1, -1)
+                            for edge in meas.crossings(wave['time'][inside], wave['v(%s)' % name][inside] - 0.5 * vdd,
+                                                       direction)])
     found = dict(source=at, start=start, stop=stop, interval=stop - start, clock=clock_edge, laps=laps,
-                 end=end, read=read, settle=settled - stop, done=bits['done'])
+                 end=end, read=read, settle=settled - stop, done=bits['done'], decided=decided - stop,
+                 halt=edge_after(wave, 'v(xdut.en)', vdd, stop, -1) - stop)
     if None in bits.values():
         print('conversion at %.3f ns: %s undecided %.3g s after the stop'
               % (at * 1e9, ' '.join(name for name in OUTPUTS if bits[name] is None), read - stop), file=sys.stderr)
@@ -574,15 +587,20 @@ def power(wave, run, vdd):
 
 
 def confirm_codes(edges, ring):
-    """Codes at the counter hand-overs, the half change and a wrap, and the narrowest code of the comb."""
+    """Codes across a wrap, the half change and the counter hand-overs, and the narrowest code of the comb.
+
+    Positions given together are taken as neighbouring codes, the first of
+    them at the centre nearest its interval.
+    """
     widths = np.diff(np.append(edges, edges[0] + ring))
-    places = list(CONFIRM) + [(NARROWEST_NEAR, int(np.argmin(widths)))]
+    groups = list(CONFIRM) + [(NARROWEST_NEAR, (int(np.argmin(widths)),))]
     codes = []
-    for near, p in places:
-        base = meas.POSITIONS + p
-        code = base + meas.POSITIONS * int(round((near - meas.centre(base, edges, ring)) / ring))
-        if code not in codes:
-            codes.append(code)
+    for near, places in groups:
+        base = meas.POSITIONS + places[0]
+        first = base + meas.POSITIONS * int(np.floor((near - meas.centre(base, edges, ring)) / ring + 0.5))
+        for code in (first + p - places[0] for p in places):
+            if code not in codes:
+                codes.append(code)
     return codes
 
 
@@ -597,7 +615,7 @@ def measure(header, netlist, folder, vdd, passes, confirming):
     spice = Spice(path, folder)
     try:
         plain = Plain(spice, vdd, comb['ring'])
-        wave, spans = plain.convert([(PLAIN_INTERVAL, DITHER_WORD), (PLAIN_INTERVAL, 0)], 'tdc_plain.raw')
+        wave, spans = plain.convert([(DITHER_INTERVAL, DITHER_WORD), (PLAIN_INTERVAL, 0)], 'tdc_plain.raw')
         dithered, run = [record(wave, span, vdd) for span in spans]
         if run['code'] is None:
             raise SimulationFailed('the 3 ns conversion gave no code')
@@ -621,7 +639,8 @@ def measure(header, netlist, folder, vdd, passes, confirming):
         result = dict(step_s=step, ring_period_s=ring, transitions_s=[float(edge) for edge in edges],
                       code0_interval_s=float(edges[0] - ring), latency_s=float(ring - edges[0]),
                       dither_step_s=float(late) / DITHER_WORD, power_w=power(wave, run, vdd),
-                      uncertainty=float(np.max(np.abs(comb['widths'] * scale)) / step), conversions=comb['stops'],
+                      uncertainty=float(np.max(np.abs(comb['widths'] * scale)) / step),
+                      widths=comb['widths'] * scale / step, conversions=comb['stops'],
                       comb_ring_s=comb['ring'], clock_delay_s=run['clock'] - run['stop'])
         result['step_s'], result['dnl'], result['missing'] = meas.linearity(edges, ring)
         print('plain: ring %.2f ps, 3 ns conversion read %d (clean %d, done %d), clock %.1f ps after the stop port'
@@ -643,9 +662,10 @@ def measure(header, netlist, folder, vdd, passes, confirming):
                 margins.append(float(np.min(np.abs(local - edges))) / step)
                 wrong = check['code'] != want or not check['clean'] or check['done'] != 1
                 errors += wrong
-                print('confirm: aimed at %d, interval %.2f ps gives %d, read %s clean %d done %s%s'
+                print('confirm: aimed at %d, interval %.2f ps gives %d, read %s clean %d done %s, last comparator '
+                      'decided %.0f ps and en fell %.0f ps after the stop%s'
                       % (code, check['interval'] * 1e12, want, check['code'], check['clean'], check['done'],
-                         '  (wrong)' if wrong else ''), file=sys.stderr)
+                         check['decided'] * 1e12, check['halt'] * 1e12, '  (wrong)' if wrong else ''), file=sys.stderr)
             result.update(confirm_errors=errors, confirm_margin=min(margins), confirms=len(codes))
         result['settle_s'] = max(settles)
         spice.run('rusage all')
@@ -686,6 +706,7 @@ def main():
                    cpu_s=result['cpu_s'])
     print('edges (ps): ' + ' '.join('%.2f' % (edge * 1e12) for edge in result['transitions_s']), file=sys.stderr)
     print('dnl by code: ' + ' '.join('%.3f' % value for value in result['dnl']), file=sys.stderr)
+    print('brackets (steps): ' + ' '.join('%.2f' % value for value in result['widths']), file=sys.stderr)
     for name, value in figures.items():
         print('%s = %.6g' % (name, value))
 
