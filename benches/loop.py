@@ -1317,9 +1317,9 @@ def main():
             begin_step(4, f"settling run, DCO and divider as stand-ins, TDC on transistors, phase step of T/4, "
                 f"until {WINDOW} cycles within Tc/16 (at most {CYCLE_LIMIT})")
             settling = setup.run("settling", STAND_INS)
-            operating, scale = pinned(measured.params, presets["band"], start.code, start.frequency)
+            model_params, scale = pinned(measured.params, presets["band"], start.code, start.frequency)
             record(settling, [f"table_scale {scale:.5f}"])
-            fitted = replace(standin_table_of(blocks, operating, start.code), divider_delay=start.divider_delay)
+            fitted = replace(standin_table_of(blocks, model_params, start.code), divider_delay=start.divider_delay)
             waves, settling_presets, cpu, entries, held, cycle_cpu = settling_run(
                 settling, fitted, write_presets(settling, presets), rest)
             record_blocks(settling, fitted)
@@ -1368,7 +1368,7 @@ def main():
         try:
             if settled.errors is None:
                 raise BenchError("the settling run has no phase error on every cycle")
-            measured_time, model_time, difference = model_comparison(settling, operating, fitted, settling_presets,
+            measured_time, model_time, difference = model_comparison(settling, model_params, fitted, settling_presets,
                                                                      settled.errors, transistor_errors)
             figures["settle_time_ns"] = measured_time * 1e9
             figures["model_settle_time_ns"] = model_time * 1e9
