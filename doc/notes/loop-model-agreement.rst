@@ -156,3 +156,68 @@ Run
   code ran 0.30 MHz, about one code, below the target: the bench's correction
   went from code 498 to 481 and then 478 in its two further preruns and
   stopped there, so the integral path still has one code to take up.
+
+Model on its own stand-ins
+--------------------------
+
+Seen
+  The design review's finding on the model's agreement: the loop bench built
+  the model's parameters from the stand-ins' fit (straight lines, a linear
+  TDC) and compared the model with a settling run of those same stand-ins,
+  so a Kdco or a TDC step off by a factor of 2 in the model bench's
+  parameters left ``model_agreement`` unchanged.
+
+Cause
+  The comparison held the model against a copy of itself. Neither the
+  transistor TDC nor any parameter that the model bench measures entered it.
+
+Fix
+  The loop bench now measures the model's parameters itself with the model
+  bench's functions (see the loop bench note), starts both runs from the
+  registers of the model's own calibration on them, and holds the model
+  against the settling run with the TDC on transistors. Two further steps
+  were needed:
+
+  - The model at the preset code 554 ran 2.1 MHz slow against the loop's
+    own DCO at tt, because the model bench's table runs read 0.18 % below
+    the transistor prerun there (1197.04 MHz against about 1199.1 MHz at code
+    554), and the error then ramped by 17 ps a cycle. Every row is now scaled
+    by the prerun's frequency over the table's at the prerun's code (1.0018
+    at tt), for the model and the DCO stand-in alike.
+  - With the prerun's point dropped into the stand-in's five table codes,
+    the straight line above it ran at 0.32 MHz a code against a local slope
+    of about 0.38, so the model settled 19 % faster than that stand-in. The
+    stand-in now takes seven points on the model's curve, 32 codes apart
+    around the code.
+
+Run
+  ``signoff sim signoff/barley.toml loop --corner tt`` (schematic), and the
+  model comparison made again by hand on the stored settling run with the
+  band, Kdco or TDC step of the parameter file changed and the settling
+  run's preset words and errors held:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Parameter file (tt)
+       - Model settling (ns)
+       - Against the settling run's 162.7 ns
+     * - as measured
+       - 174.4
+       - +7.2 %
+     * - Kdco times 2 (band's slope doubled about the preset code)
+       - 199.0
+       - +22.3 %
+     * - Kdco halved
+       - 306.9
+       - +88.6 %
+     * - TDC step times 2 (step, latency, dither step and transitions)
+       - never within T/16 in 38 cycles
+       - no figure, the row fails
+     * - TDC step halved
+       - never within T/16 in 38 cycles
+       - no figure, the row fails
+
+  The product has no switch for these cases. In the bench itself a wrong
+  parameter also changes the start state, because the model's calibration
+  runs on the same file, which moves the settling run as well.
