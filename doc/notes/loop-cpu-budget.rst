@@ -135,3 +135,55 @@ Run
 
   The whole bench still takes 39 to 68 CPU-minutes a corner against its
   share of about 23.
+
+With the revised TDC
+--------------------
+
+Seen
+  Before the TDC revision the loop bench took 14 to 20 CPU-minutes a corner
+  in the CI run of that tree, with the TDC as a stand-in in the settling run.
+  The transistor TDC cost 32 to 54 CPU-s a reference cycle in a loop deck, so
+  a settling run of about 40 cycles with it would have added about 25
+  CPU-minutes a corner.
+
+Cause
+  The first TDC held 1181 devices, 714 of them in its control, and every loop
+  deck ran with the default solver at a step limit of T/50.
+
+Fix
+  The revised TDC holds 604 MOS devices and idles between conversions. The
+  loop decks use KLU, and the settling run's decks also device bypass, with
+  the TDC bench's step limit of 20 ps (see the note on KLU and bypass). The
+  block measurements run 13 DCO points, the converter, the DAC step, the
+  divider and the bias, and the model's cold start (a Verilator build) and
+  the DC sweep of the DAC add about 40 CPU-s.
+
+Run
+  ``signoff sim signoff/barley.toml loop --corner tt`` on the schematic
+  netlists of this tree, CPU seconds as the bench prints them:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Part (CPU-s)
+       - tt
+     * - block measurements (``blocks_cpu_s``)
+       - 117
+     * - model cold start and DC sweep
+       - 38
+     * - transistor prerun and TDC rest run
+       - 144
+     * - settling run with its stand-in prerun and dry run (``settle_cpu_s``)
+       - 347, 8.1 a reference cycle over 40 cycles
+     * - transistor run, 10 cycles
+       - 264
+     * - model comparison
+       - 0.4
+     * - whole bench (``cpu_s``)
+       - 917
+
+  The TDC's share of a settling cycle is about 7 CPU-s, since the same deck
+  with the TDC stand-in (the settling run's prerun) costs about 1 CPU-s a
+  reference cycle. A reference cycle with every block on transistors now
+  costs about 26 CPU-s (the transistor run), so a settling run of about 40
+  cycles all on transistors would take about 18 CPU-minutes.
