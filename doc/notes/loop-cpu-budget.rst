@@ -182,8 +182,8 @@ Run
      * - whole bench (``cpu_s``)
        - 917
 
-  The TDC's share of a settling cycle is about 7 CPU-s, since the same deck
-  with the TDC stand-in (the settling run's prerun) costs about 1 CPU-s a
-  reference cycle. A reference cycle with every block on transistors now
+  The TDC's share of a settling cycle is about 6.4 CPU-s, since the same
+  blocks with the TDC stand-in (the settling run's prerun, operating point
+  included) cost 1.7 CPU-s a reference cycle. A reference cycle with every block on transistors now
   costs about 26 CPU-s (the transistor run), so a settling run of about 40
   cycles all on transistors would take about 18 CPU-minutes.
