@@ -1051,6 +1051,7 @@ CAPTURE_LEAD = 100e-12
 class Settling:
     figures: dict
     errors: np.ndarray | None
+    referred: np.ndarray | None = None
 
 
 def analyse_settling(setup, blocks, waves, entries, held):
@@ -1091,8 +1092,18 @@ def analyse_settling(setup, blocks, waves, entries, held):
         figures["phase_error_pct"] = 100 * meas.largest_magnitude(held_errors) / blocks.period
         slips = meas.cycle_slips(held_errors / blocks.period)
         disagreement = max(abs(errors[cycle] / blocks.step - log[cycle]["e"]) for cycle in series)
+
+        # The lock interval rests on the converter's latency, which the loop's own
+        # conversions miss by up to a code. The model's zero is the logic's, so the
+        # errors that it is held against are moved to where the logic reads zero.
+        offset = float(np.median([errors[cycle] / blocks.step - log[cycle]["e"] for cycle in series]))
+        referred = errors - offset * blocks.step
         record(setup, [f"window_from {begin}", f"waveform_against_logic_codes {disagreement:.2f}",
-                       "errors_ps " + " ".join(f"{value * 1e12:.1f}" for value in errors)])
+                       f"waveform_offset_codes {offset:.3f}",
+                       "errors_ps " + " ".join(f"{value * 1e12:.1f}" for value in errors),
+                       "referred_errors_ps " + " ".join(f"{value * 1e12:.1f}" for value in referred)])
+        figures["lock_held"] = int(held is not None and missing == 0 and slips == 0)
+        return Settling(figures, errors, referred)
     figures["lock_held"] = int(held is not None and missing == 0 and slips == 0)
     return Settling(figures, errors)
 
@@ -1366,10 +1377,10 @@ def main():
         begin_step(6, "model run on the measured parameters, from the settling run's preset words and first error")
         before = cpu_seconds(began)
         try:
-            if settled.errors is None:
+            if settled.referred is None:
                 raise BenchError("the settling run has no phase error on every cycle")
             measured_time, model_time, difference = model_comparison(settling, model_params, fitted, settling_presets,
-                                                                     settled.errors, transistor_errors)
+                                                                     settled.referred, transistor_errors)
             figures["settle_time_ns"] = measured_time * 1e9
             figures["model_settle_time_ns"] = model_time * 1e9
             figures["model_error_pct"] = abs(difference)

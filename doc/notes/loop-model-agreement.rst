@@ -189,34 +189,45 @@ Fix
     of about 0.38, so the model settled 19 % faster than that stand-in. The
     stand-in now takes seven points on the model's curve, 32 codes apart
     around the code.
+  - At ss the settling run's errors ended near -22 ps and the model's near
+    +20 ps, and the model read 26.5 % slow. The settling run's zero rests on
+    the converter's latency, which the loop's own conversions miss by 0.76
+    codes there, while the model's zero is where the logic reads zero. The
+    settling run's errors are now moved by the median of their difference
+    from the logic's own errors before the comparison (the lock figures keep
+    the converter's zero). The comparison then reads +9.4 % at tt, +17.2 % at
+    ss and +6.7 % at ff on the same runs.
 
 Run
-  ``signoff sim signoff/barley.toml loop --corner tt`` (schematic), and the
-  model comparison made again by hand on the stored settling run with the
-  band, Kdco or TDC step of the parameter file changed and the settling
-  run's preset words and errors held:
+  ``signoff sim signoff/barley.toml loop --corner tt`` and ``--corner ss``
+  (schematic), and the model comparison made again by hand on the stored
+  settling runs with the Kdco or the TDC step of the parameter file changed
+  and the settling run's preset words and errors held:
 
   .. list-table::
      :header-rows: 1
 
-     * - Parameter file (tt)
-       - Model settling (ns)
-       - Against the settling run's 162.7 ns
+     * - Parameter file
+       - tt, against 157.7 ns
+       - ss, against 203.3 ns
      * - as measured
-       - 174.4
-       - +7.2 %
+       - 172.5 ns, +9.4 %
+       - 238.2 ns, +17.2 %
      * - Kdco times 2 (band's slope doubled about the preset code)
-       - 199.0
-       - +22.3 %
+       - 208.4 ns, +32.1 %
+       - 120.1 ns, -40.9 %
      * - Kdco halved
-       - 306.9
-       - +88.6 %
+       - 306.1 ns, +94.1 %
+       - never within T/16, no figure
      * - TDC step times 2 (step, latency, dither step and transitions)
-       - never within T/16 in 38 cycles
-       - no figure, the row fails
+       - never within T/16, no figure
+       - never within T/16, no figure
      * - TDC step halved
-       - never within T/16 in 38 cycles
-       - no figure, the row fails
+       - never within T/16, no figure
+       - never within T/16, no figure
+
+  Each case moves the row past its limit of 20 % or leaves it without a
+  figure, which fails it.
 
   The product has no switch for these cases. In the bench itself a wrong
   parameter also changes the start state, because the model's calibration

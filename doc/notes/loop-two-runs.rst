@@ -143,7 +143,12 @@ conversions is judged on its last 20.
 The phase error of each cycle is read on the waveforms. It is the interval
 from ``ref`` to ``div`` at the TDC's inputs less the lock interval and q[n]
 oscillator periods, where q[n] is the logic's phase word of that conversion
-and the lock interval is 2 T less the converter's latency.
+and the lock interval is 2 T less the converter's latency. The lock figures
+are read on these errors. The loop's own conversions differ from the
+converter's latency by up to a code (0.3 codes at tt, 0.8 at ss), so for the
+model comparison the errors are moved by the median of their difference from
+the logic's own errors, which puts their zero where the logic reads zero, as
+the model's is.
 
 The step limit follows the blocks on transistors. With the DCO on
 transistors it is T/50; in the settling run the fastest block on
@@ -159,7 +164,8 @@ The model runs on the bench's own parameter file, with the band scaled to
 the transistor prerun as for the stand-in (``params.json`` in the settling
 run's folder), never on the stand-ins' values. ``settle_from_preset`` in
 ``benches/modelrun.py`` runs it, built with Icarus, from the settling run's
-own preset words and with no lock before the step. The model's first
+own preset words and with no lock before the step, against the settling
+run's errors moved to the logic's zero. The model's first
 conversion is in phase and a DCO step follows it, sized so that the next
 conversion has the settling run's first error. The error is read at every
 divided edge, for as many cycles as the settling run logged. The settling
