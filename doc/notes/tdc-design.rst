@@ -137,19 +137,21 @@ measures the converter, comparators and clock tree included, in two decks that
 share signoff's header and netlist. The reference edge enters ``ref_buf`` and
 the stop enters ``stop``, each from a 50 Ohm source with 100 ps edges.
 
-The comb deck holds ``tdc_line``, ``tdc_clock`` and the twelve ``tdc_saff``,
-with ``en`` and ``enb`` from a copy of the control's output stage (the
-``x_n`` inverter and transmission gate, the 8/4 and 2/1 um drivers and the
-keeper pair) and the counters' clock inputs as 3 fF on the taps. The ring is
-started once and is never halted. Stops then fire the clock tree, each placed
-so that the clock edge at comparator 0 falls at a chosen phase of the ring,
-and each is read at the twelve comparator outputs just before the next clock
-edge. A stop lasts 0.7 ring periods and the next follows 1.8 periods or more
-later. Each stop delays the ring by 35 to 90 ps, so the ring phase of a stop
-is taken from the last line crossing before its clock edge, with that
-crossing's place in a lap run before the first stop. The stops are placed in
-chunks of twelve, and the delay that a stop leaves, a straight line in the
-time to the next stop, is fitted from the chunks already run.
+The comb deck holds ``tdc_line``, the twelve ``tdc_saff`` and ``tdc_clock``,
+instantiated as ``spice/tdc.spice`` does and after the same reference and
+dither buffers, so that a mismatch sample gives them the same draws in both decks.
+``en`` and ``enb`` come from a copy of the control's output stage (the ``x_n``
+inverter and transmission gate, the 8/4 and 2/1 um drivers and the keeper pair)
+and the counters' clock inputs as 3 fF on the taps. The ring is started once
+and is never halted. Stops then fire the clock tree, each placed so that the
+clock edge at comparator 0 falls at a chosen phase of the ring, and each is
+read at the twelve comparator outputs just before the next clock edge. A stop
+lasts 0.7 ring periods and the next follows 1.8 periods or more later. Each
+stop delays the ring by 35 to 90 ps, so the ring phase of a stop is taken from
+the last line crossing before its clock edge, with that crossing's place in a
+lap run before the first stop. The stops are placed in chunks of twelve, and
+the delay that a stop leaves, a straight line in the time to the next stop, is
+fitted from the chunks already run.
 
 The first 16 stops spread over one ring period, with more wherever
 neighbouring phases lie more than a step apart. Each of up to three further
@@ -158,15 +160,17 @@ passes places one stop inside every bracket wider than an eighth of a step
 and falls at edge ``k + 12``, and each edge is the middle of its bracket.
 
 The plain deck holds the whole TDC (``spice/tdc.spice``) with the dither bits
-from kit buffers and 2 fF on every output. A 2 ns conversion with dither word
-7 and a 3 ns conversion with word 0 come first. The 3 ns conversion places the
-comb against the ports: its clock edge lies a known time after the start of
-its lap on the line, which fixes the comb's edges as intervals, and its code
-gives the lap. The comb's phases are scaled to the converter's own ring
-period, which differs from the comb's by up to 0.5 %. Six conversions then
-confirm the edges at code centres, each read 0.1 ns before the next start,
-1.5 ns after its stop. The transient pauses between the groups and resumes
-with the new source edges.
+from kit buffers and 2 fF on every output. A 2 ns conversion with dither word 7
+and a 3 ns conversion with word 0 come first. The 3 ns conversion places the
+comb against the ports. Its clock edge lies a known time after the start of its
+lap on the line, which fixes the comb's edges as intervals, and its code gives
+the lap. When it reads no clean code, a conversion half a step longer takes its
+place. The comb's phases are scaled to the converter's own ring period, which
+differs from the comb's by up to 0.5 %. Six conversions then confirm the edges
+at code centres, each read 0.1 ns before the next start, 1.5 ns after its stop.
+The stop stays high until 0.3 ns before the next start, as the divider's edge
+does in the loop. The transient pauses between the groups and resumes with the
+new source edges.
 
 The time step is limited to a 28th of the ring period in the comb and a 24th
 in the plain deck, from a 5 ns free run of the ring before the comb.
@@ -204,8 +208,8 @@ in the plain deck, from a 5 ns free run of the ring before the comb.
      - start of the ring with word 7 less that with word 0, over 7
    * - ``tdc_power_mw``
      - energy from the start of the 3 ns conversion to the next start, with
-       the power of the last 0.1 ns before that start (1.5 ns after the stop)
-       for the rest of 10 ns, at 100 MHz
+       the power of the 0.2 ns before the stop falls (1.1 to 1.3 ns after it
+       rose) for the rest of 10 ns, at 100 MHz
    * - ``output_settle_ps``
      - latest output edge after a stop, over every plain conversion
    * - ``cpu_s``
