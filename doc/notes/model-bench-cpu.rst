@@ -74,3 +74,49 @@ Fix
   TDC comb are the next parts to shorten.
   The planted DAC fault is aimed at the short ``dacloop`` bench instead
   (see the model bench note).
+
+With the revised TDC and KLU
+----------------------------
+
+Seen
+  In the CI run of the tree before the TDC revision the model bench took 13
+  to 15 CPU-minutes a corner against about 12, and the converter measurement
+  of the first TDC alone cost about 14 CPU-minutes when run by itself.
+
+Cause
+  The first TDC's comb of stops ran its 1181 devices over every ring lap at
+  a fine step, and every transient deck of the bench ran with the default
+  solver.
+
+Fix
+  The revised TDC's converter measurement (``tdc.converter``, 604 MOS
+  devices, a comb of about 94 stops and two plain conversions) runs beside the
+  DCO table as before. Every transient deck of the bench now uses KLU, which
+  gave the same figures at tt and cut the impulse sensitivity run from 86.7
+  to 70.6 CPU-s (see the note on KLU and bypass in the loop and model decks).
+  Device bypass was tried and not kept.
+
+Run
+  ``signoff sim signoff/barley.toml model --corner tt`` on the schematic
+  netlists of this tree:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Part
+       - CPU-s so far as the bench prints it
+     * - DCO table, 26 runs, with the TDC converter beside it
+       - 136
+     * - impulse sensitivity
+       - 234
+     * - ring and DAC noise
+       - 259
+     * - DAC step, divider and bias start-up
+       - 283 (``measure_cpu_s``)
+     * - model cases and the Verilator build
+       - 407 (``cpu_s``, wall 372 s)
+
+  The whole bench takes 6.8 CPU-minutes at tt. With the converter's own
+  transitions the model reads ``spur_dbc`` -46.9 dBc (at 1/2 + 2^-12),
+  ``jitter_ps`` 9.86 (estimate), ``bandwidth_mhz`` 1.87, ``peaking_db``
+  0.88, ``relock_us`` 3.84 and four cold starts, with no assertion.
