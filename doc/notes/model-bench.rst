@@ -16,7 +16,9 @@ that did get a value are judged. An exit status would void every row of the
 bench.
 
 The TDC runs beside the other measurements, which take one ngspice at a
-time, so the bench never holds more than two simulators.
+time, so the bench never holds more than two simulators. Every transient
+deck uses KLU, and the ``.noise`` decks, which KLU breaks, keep the default
+solver.
 
 Parameters
 ----------
