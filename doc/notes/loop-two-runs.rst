@@ -234,3 +234,133 @@ Figures
      - each part and the whole bench
      - CPU seconds, ngspice and the logic included; ``model_cpu_s`` holds
        the cold start, the DC sweep and the comparison
+
+Results
+-------
+
+Runs of ``signoff sim signoff/barley.toml loop --corner C`` at each corner on
+the schematic netlists of this tree (revised TDC, logic without hold banks),
+three corners side by side on one machine, so the CPU seconds vary with the
+load. The settling run has the DCO and divider as stand-ins and the TDC on
+transistors, the transistor run has no stand-in, and the model figures come
+from the model on the parameters that the bench measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bands run, TDC step (ps), DAC step (ps), divider (ps)
+     - 2, 3, 4, 8, 16; 19.29; 2390; 108.5
+     - 1, 2, 4, 8, 16; 24.33; 3085; 141.3
+     - 8, 9, 10, 12, 16; 15.17; 1965; 87.3
+   * - calibrated band and code, Tc (codes, true), Gp
+     - 4, 559; 43.21 (43.24); 0.4038
+     - 1, 486; 34.32 (34.28); 0.6497
+     - 9, 525; 54.96 (54.97); 0.2229
+   * - Kdco calibrated, secant, local (kHz a code)
+     - 374.2, 374.5, 380.9
+     - 293.0, 292.9, 297.7
+     - 533.3, 531.6, 541.6
+   * - ``gain_factor`` against 0.52
+     - 0.529 (1.018)
+     - 0.528 (1.015)
+     - 0.528 (1.015)
+   * - transistor prerun (MHz at code), preset code
+     - 1198.788 at 553, 554
+     - 1199.751 at 481, 478
+     - 1201.036 at 525, 521
+   * - table scale to the prerun
+     - 1.00180
+     - 1.00185
+     - 1.00143
+   * - settling run preset code
+     - 554
+     - 478
+     - 521
+   * - ``held_from``
+     - 19
+     - 22
+     - 19
+   * - ``lock_held``
+     - 1
+     - 1
+     - 1
+   * - ``phase_error_pct``
+     - 6.44
+     - 3.60
+     - 5.94
+   * - ``count_error``
+     - 0
+     - 0
+     - 0
+   * - waveform zero against the logic's (codes)
+     - -0.67
+     - -0.81
+     - -0.02
+   * - ``settle_time_ns``, settling run
+     - 156.9
+     - 204.4
+     - 187.4
+   * - ``model_settle_time_ns``, model
+     - 169.3
+     - 240.1
+     - 213.6
+   * - ``model_error_pct``
+     - 7.9
+     - 17.4
+     - 14.0
+   * - ``transistor_count_error``
+     - 0
+     - 0
+     - 0
+   * - ``correction_ok``
+     - 1
+     - 1
+     - 1
+   * - ``code_check_errors``
+     - 0
+     - 0
+     - 0
+   * - ``analog_power_mw``
+     - 4.14
+     - 3.45
+     - 4.95
+   * - ``settle_cycle_cpu_s``
+     - 9.1
+     - 6.1
+     - 11.2
+   * - ``blocks_cpu_s``
+     - 122
+     - 187
+     - 179
+   * - model cold start and DC sweep, comparison (``model_cpu_s``)
+     - 32
+     - 56
+     - 53
+   * - transistor prerun and TDC rest run
+     - 122
+     - 109
+     - 90
+   * - ``settle_cpu_s``
+     - 417
+     - 307
+     - 514
+   * - transistor run
+     - 253
+     - 204
+     - 299
+   * - ``cpu_s``, whole bench
+     - 952
+     - 869
+     - 1141
+
+Every loop row is met at every corner. The first ten errors of the settling
+run, the model and the transistor run lie within 16 ps of each other at tt
+and ff. At ss the transistor run's error falls faster than the other two
+from the fourth cycle (144.6 ps at cycle 9 against 188.4 and 196.3 ps). The
+transistor run's DCO answers the DAC through its own bias network, which
+the stand-in and the model take as one lag of 3.1 ns, so the difference is
+the DAC step's shape at ss and not yet explained further.
