@@ -360,7 +360,5 @@ from the model on the parameters that the bench measured.
 Every loop row is met at every corner. The first ten errors of the settling
 run, the model and the transistor run lie within 16 ps of each other at tt
 and ff. At ss the transistor run's error falls faster than the other two
-from the fourth cycle (144.6 ps at cycle 9 against 188.4 and 196.3 ps). The
-transistor run's DCO answers the DAC through its own bias network, which
-the stand-in and the model take as one lag of 3.1 ns, so the difference is
-the DAC step's shape at ss and not yet explained further.
+from the fourth cycle (144.6 ps at cycle 9 against 188.4 and 196.3 ps), and
+its first error was placed 13 ps lower. The cause was not looked into.
