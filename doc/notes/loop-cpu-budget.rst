@@ -159,31 +159,55 @@ Fix
   the DC sweep of the DAC add about 40 CPU-s.
 
 Run
-  ``signoff sim signoff/barley.toml loop --corner tt`` on the schematic
-  netlists of this tree, CPU seconds as the bench prints them:
+  ``signoff sim signoff/barley.toml loop --corner C`` on the schematic
+  netlists of this tree, the three corners side by side, CPU seconds as the
+  bench prints them:
 
   .. list-table::
      :header-rows: 1
 
      * - Part (CPU-s)
        - tt
+       - ss
+       - ff
      * - block measurements (``blocks_cpu_s``)
-       - 117
+       - 122
+       - 187
+       - 179
      * - model cold start and DC sweep
-       - 38
+       - 32
+       - 56
+       - 53
      * - transistor prerun and TDC rest run
-       - 144
+       - 122
+       - 109
+       - 90
      * - settling run with its stand-in prerun and dry run (``settle_cpu_s``)
-       - 347, 8.1 a reference cycle over 40 cycles
+       - 417
+       - 307
+       - 514
+     * - the same a reference cycle (``settle_cycle_cpu_s``)
+       - 9.1 over 44 cycles
+       - 6.1 over 47
+       - 11.2 over 44
      * - transistor run, 10 cycles
-       - 264
+       - 253
+       - 204
+       - 299
      * - model comparison
        - 0.4
+       - 0.3
+       - 0.4
      * - whole bench (``cpu_s``)
-       - 917
+       - 952
+       - 869
+       - 1141
 
-  The TDC's share of a settling cycle is about 6.4 CPU-s, since the same
-  blocks with the TDC stand-in (the settling run's prerun, operating point
-  included) cost 1.7 CPU-s a reference cycle. A reference cycle with every block on transistors now
-  costs about 26 CPU-s (the transistor run), so a settling run of about 40
-  cycles all on transistors would take about 18 CPU-minutes.
+  The whole bench takes 14.5 to 19 CPU-minutes a corner against its share of
+  about 23. The TDC's share of a settling cycle is 5 to 10 CPU-s, since the
+  same blocks with the TDC stand-in (the settling run's prerun, operating
+  point included) cost 1.0 to 1.4 CPU-s a reference cycle; an earlier tt run
+  with the machine less loaded read 8.1 CPU-s a settling cycle and 917 for
+  the whole bench. A reference cycle with every block on transistors now
+  costs 20 to 30 CPU-s (the transistor run), so a settling run of about 45
+  cycles all on transistors would take about 15 to 23 CPU-minutes.
