@@ -206,8 +206,8 @@ Run
   The whole bench takes 14.5 to 19 CPU-minutes a corner against its share of
   about 23. The TDC's share of a settling cycle is 5 to 10 CPU-s, since the
   same blocks with the TDC stand-in (the settling run's prerun, operating
-  point included) cost 1.0 to 1.4 CPU-s a reference cycle; an earlier tt run
-  with the machine less loaded read 8.1 CPU-s a settling cycle and 917 for
-  the whole bench. A reference cycle with every block on transistors now
+  point included) cost 1.0 to 1.4 CPU-s a reference cycle. An earlier tt run
+  on a less loaded machine read 8.1 CPU-s a settling cycle and 917 for the
+  whole bench. A reference cycle with every block on transistors now
   costs 20 to 30 CPU-s (the transistor run), so a settling run of about 45
   cycles all on transistors would take about 15 to 23 CPU-minutes.
