@@ -151,7 +151,7 @@ the logic's own errors, which puts their zero where the logic reads zero, as
 the model's is.
 
 The step limit follows the blocks on transistors. With the DCO on
-transistors it is T/50; in the settling run the fastest block on
+transistors it is T/50. In the settling run the fastest block on
 transistors is the TDC, and the limit is the 20 ps of the TDC bench. The
 settling run's decks use KLU with device bypass and the others KLU alone
 (see the note on KLU and bypass). The bench prints the settling run's CPU
@@ -232,8 +232,8 @@ Figures
    * - ``blocks_cpu_s``, ``settle_cpu_s``, ``transistor_cpu_s``,
        ``model_cpu_s``, ``cpu_s``
      - each part and the whole bench
-     - CPU seconds, ngspice and the logic included; ``model_cpu_s`` holds
-       the cold start, the DC sweep and the comparison
+     - CPU seconds, ngspice and the logic included, where ``model_cpu_s``
+       holds the cold start, the DC sweep and the comparison
 
 Results
 -------
@@ -252,14 +252,22 @@ from the model on the parameters that the bench measured.
      - tt
      - ss
      - ff
-   * - bands run, TDC step (ps), DAC step (ps), divider (ps)
-     - 2, 3, 4, 8, 16; 19.29; 2390; 108.5
-     - 1, 2, 4, 8, 16; 24.33; 3085; 141.3
-     - 8, 9, 10, 12, 16; 15.17; 1965; 87.3
-   * - calibrated band and code, Tc (codes, true), Gp
-     - 4, 559; 43.21 (43.24); 0.4038
-     - 1, 486; 34.32 (34.28); 0.6497
-     - 9, 525; 54.96 (54.97); 0.2229
+   * - bands run
+     - 2, 3, 4, 8, 16
+     - 1, 2, 4, 8, 16
+     - 8, 9, 10, 12, 16
+   * - TDC step, DAC step, divider delay (ps)
+     - 19.29, 2390, 108.5
+     - 24.33, 3085, 141.3
+     - 15.17, 1965, 87.3
+   * - calibrated band and code
+     - 4, 559
+     - 1, 486
+     - 9, 525
+   * - Tc calibrated and true (codes), Gp
+     - 43.21, 43.24, 0.4038
+     - 34.32, 34.28, 0.6497
+     - 54.96, 54.97, 0.2229
    * - Kdco calibrated, secant, local (kHz a code)
      - 374.2, 374.5, 380.9
      - 293.0, 292.9, 297.7
