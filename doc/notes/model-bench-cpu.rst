@@ -97,26 +97,42 @@ Fix
   Device bypass was tried and not kept.
 
 Run
-  ``signoff sim signoff/barley.toml model --corner tt`` on the schematic
-  netlists of this tree:
+  ``signoff sim signoff/barley.toml model --corner C`` on the schematic
+  netlists of this tree, one corner at a time:
 
   .. list-table::
      :header-rows: 1
 
-     * - Part
-       - CPU-s so far as the bench prints it
+     * - CPU-s so far as the bench prints it
+       - tt
+       - ss
+       - ff
      * - DCO table, 26 runs, with the TDC converter beside it
        - 136
+       - 149
+       - 217
      * - impulse sensitivity
        - 234
+       - 246
+       - 323
      * - ring and DAC noise
        - 259
-     * - DAC step, divider and bias start-up
-       - 283 (``measure_cpu_s``)
-     * - model cases and the Verilator build
-       - 407 (``cpu_s``, wall 372 s)
+       - 277
+       - 390
+     * - DAC step, divider and bias start-up (``measure_cpu_s``)
+       - 283
+       - 296
+       - 417
+     * - model cases and the Verilator build (``cpu_s``)
+       - 407
+       - 396
+       - 527
 
-  The whole bench takes 6.8 CPU-minutes at tt. With the converter's own
-  transitions the model reads ``spur_dbc`` -46.9 dBc (at 1/2 + 2^-12),
-  ``jitter_ps`` 9.86 (estimate), ``bandwidth_mhz`` 1.87, ``peaking_db``
-  0.88, ``relock_us`` 3.84 and four cold starts, with no assertion.
+  The whole bench takes 6.6 to 8.8 CPU-minutes a corner. With the
+  converter's own transitions the model reads ``spur_dbc`` -46.9 dBc at tt
+  (at 1/2 + 2^-12) and -52.2 dBc at ff, and at ss no value, as before,
+  because N = 11.2 and 11.37 lie in the gap between bands 1 and 2 there.
+  ``bandwidth_mhz`` reads 1.87, 1.87 and 1.89, ``peaking_db`` 0.88, 0.93 and
+  0.89, ``jitter_ps`` 9.86, 10.11 and 10.49 (estimates), and ``relock_us``
+  3.84 at tt and 4.32 at ff, with three steps at ss that never relock, as
+  before. Every corner makes four cold starts and no assertion.
