@@ -84,9 +84,9 @@ Seen
   of the first TDC alone cost about 14 CPU-minutes when run by itself.
 
 Cause
-  The first TDC's comb of stops ran its 1181 devices over every ring lap at
-  a fine step, and every transient deck of the bench ran with the default
-  solver.
+  The first TDC's converter measurement made plain conversions in up to six
+  bisecting passes on its 1181 devices, and every transient deck of the
+  bench ran with the default solver.
 
 Fix
   The revised TDC's converter measurement (``tdc.converter``, 604 MOS
