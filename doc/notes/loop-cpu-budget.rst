@@ -135,3 +135,79 @@ Run
 
   The whole bench still takes 39 to 68 CPU-minutes a corner against its
   share of about 23.
+
+With the revised TDC
+--------------------
+
+Seen
+  Before the TDC revision the loop bench took 14 to 20 CPU-minutes a corner
+  in the CI run of that tree, with the TDC as a stand-in in the settling run.
+  The transistor TDC cost 32 to 54 CPU-s a reference cycle in a loop deck, so
+  a settling run of about 40 cycles with it would have added about 25
+  CPU-minutes a corner.
+
+Cause
+  The first TDC held 1181 devices, 714 of them in its control, and every loop
+  deck ran with the default solver at a step limit of T/50.
+
+Fix
+  The revised TDC holds 604 MOS devices and idles between conversions. The
+  loop decks use KLU, and the settling run's decks also device bypass, with
+  the TDC bench's step limit of 20 ps (see the note on KLU and bypass). The
+  block measurements run 13 DCO points, the converter, the DAC step, the
+  divider and the bias, and the model's cold start (a Verilator build) and
+  the DC sweep of the DAC add about 40 CPU-s.
+
+Run
+  ``signoff sim signoff/barley.toml loop --corner C`` on the schematic
+  netlists of this tree, the three corners side by side, CPU seconds as the
+  bench prints them:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Part (CPU-s)
+       - tt
+       - ss
+       - ff
+     * - block measurements (``blocks_cpu_s``)
+       - 122
+       - 187
+       - 179
+     * - model cold start and DC sweep
+       - 32
+       - 56
+       - 53
+     * - transistor prerun and TDC rest run
+       - 122
+       - 109
+       - 90
+     * - settling run with its stand-in prerun and dry run (``settle_cpu_s``)
+       - 417
+       - 307
+       - 514
+     * - the same a reference cycle (``settle_cycle_cpu_s``)
+       - 9.1 over 44 cycles
+       - 6.1 over 47
+       - 11.2 over 44
+     * - transistor run, 10 cycles
+       - 253
+       - 204
+       - 299
+     * - model comparison
+       - 0.4
+       - 0.3
+       - 0.4
+     * - whole bench (``cpu_s``)
+       - 952
+       - 869
+       - 1141
+
+  The whole bench takes 14.5 to 19 CPU-minutes a corner against its share of
+  about 23. The TDC's share of a settling cycle is 5 to 10 CPU-s, since the
+  same blocks with the TDC stand-in (the settling run's prerun, operating
+  point included) cost 1.0 to 1.4 CPU-s a reference cycle. An earlier tt run
+  on a less loaded machine read 8.1 CPU-s a settling cycle and 917 for the
+  whole bench. A reference cycle with every block on transistors now
+  costs 20 to 30 CPU-s (the transistor run), so a settling run of about 45
+  cycles all on transistors would take about 15 to 23 CPU-minutes.

@@ -74,3 +74,65 @@ Fix
   TDC comb are the next parts to shorten.
   The planted DAC fault is aimed at the short ``dacloop`` bench instead
   (see the model bench note).
+
+With the revised TDC and KLU
+----------------------------
+
+Seen
+  In the CI run of the tree before the TDC revision the model bench took 13
+  to 15 CPU-minutes a corner against about 12, and the converter measurement
+  of the first TDC alone cost about 14 CPU-minutes when run by itself.
+
+Cause
+  The first TDC's converter measurement made plain conversions in up to six
+  bisecting passes on its 1181 devices, and every transient deck of the
+  bench ran with the default solver.
+
+Fix
+  The revised TDC's converter measurement (``tdc.converter``, 604 MOS
+  devices, a comb of about 94 stops and two plain conversions) runs beside the
+  DCO table as before. Every transient deck of the bench now uses KLU, which
+  gave the same figures at tt and cut the impulse sensitivity run from 86.7
+  to 70.6 CPU-s (see the note on KLU and bypass in the loop and model decks).
+  Device bypass was tried and not kept.
+
+Run
+  ``signoff sim signoff/barley.toml model --corner C`` on the schematic
+  netlists of this tree, one corner at a time:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - CPU-s so far as the bench prints it
+       - tt
+       - ss
+       - ff
+     * - DCO table, 26 runs, with the TDC converter beside it
+       - 136
+       - 149
+       - 217
+     * - impulse sensitivity
+       - 234
+       - 246
+       - 323
+     * - ring and DAC noise
+       - 259
+       - 277
+       - 390
+     * - DAC step, divider and bias start-up (``measure_cpu_s``)
+       - 283
+       - 296
+       - 417
+     * - model cases and the Verilator build (``cpu_s``)
+       - 407
+       - 396
+       - 527
+
+  The whole bench takes 6.6 to 8.8 CPU-minutes a corner. With the
+  converter's own transitions the model reads ``spur_dbc`` -46.9 dBc at tt
+  (at 1/2 + 2^-12) and -52.2 dBc at ff, and at ss no value, as before,
+  because N = 11.2 and 11.37 lie in the gap between bands 1 and 2 there.
+  ``bandwidth_mhz`` reads 1.87, 1.87 and 1.89, ``peaking_db`` 0.88, 0.93 and
+  0.89, ``jitter_ps`` 9.86, 10.11 and 10.49 (estimates), and ``relock_us``
+  3.84 at tt and 4.32 at ff, with three steps at ss that never relock, as
+  before. Every corner makes four cold starts and no assertion.
