@@ -90,9 +90,11 @@ are those of ``signoff/pending``.
        and the model asserts on a capture inside a bank's write window.
      - Transistor loop run, which compares the captured code with the interval measured on the waveforms every cycle,
        and the model assertion
-     - open (tdc-revision, flow). tdc_ctrl holds the two banks, the model asserts on a capture inside a bank's write
-       window (``hold_window``), and the transistor run's code check is met at tt, ss and ff (loop bench, schematic).
-       The flow's constraint on the capture waits for the flow.
+     - open (flow). The revised TDC has no banks: the comparators hold the fine code until the next stop and the
+       counters are cleared after a hold window of 518 to 854 ps after the start edge, so the logic captures on the
+       reference edge itself (design note on the TDC control revision). The model asserts on a capture less than
+       1.0 ns after its stop (``hold_window``), and the transistor run's code check is met at tt, ss and ff (loop
+       bench, CI run of this tree, schematic). The flow's constraint on the capture waits for the flow.
    * - 5
      - Loaded inverters run at 1.32 to 1.36 times their tt speed at ff and 0.70 to 0.75 at ss, and the MIM moves by up
        to 18% with the capacitor corner. A 4-bit bank then bottoms at 609 to 667 MHz at ff, and its top pair overlaps
@@ -286,16 +288,19 @@ are those of ``signoff/pending``.
      - A comb of stops around each transition in one run of the ring, with the comparators read, gives each comparator's
        own transitions within 1 CPU-minute a sample.
      - tdc_dnl, tdc_missing and the confirm rows, on the converter
-     - open (barley:spec:tdc_confirm, barley:spec:tdc_confirm_mismatch, tdc-revision). The tdc bench now takes the
-       transitions from a comb of stops read at the comparators and confirms them by plain conversions at code centres
-       read from the banks. No CI run has judged the confirm rows with this method yet.
+     - open (barley:spec:tdc_confirm_mismatch). The tdc bench takes each comparator's transitions from a comb of
+       stops in one run of the ring, 0.9 to 1.3 CPU-minutes a run, and six plain conversions through the whole TDC
+       confirm them: tdc_confirm is met at tt, ss and ff, and 2 of the 20 ss samples read one code above the comb (tdc
+       bench, CI run of this tree, schematic)
    * - 21
      - One stage of 4/8 µm drives twelve 6 µm tails and 48 precharge gates. sclk takes about 200 ps from 10 to 90% at
        tt and 270 ps at ss, which is eleven steps, so each comparator's threshold sets its own sampling instant.
      - DNL and missing codes over mismatch
      - A tapered clock tree with local drivers, 40 ps or less at every comparator.
      - The converter rows of row 20 at ss over mismatch
-     - open (barley:spec:tdc_confirm_mismatch, tdc-revision). ``sclk`` still comes from a two-inverter tree.
+     - covered on the schematic: ``tdc_clock`` is a tapered tree of four stages with twelve local drivers, with
+       edges of 21 to 32 ps at the comparators over the corners (design note on the TDC control revision). The
+       converter rows of row 20 are met but tdc_confirm_mismatch (barley:spec:tdc_confirm_mismatch)
    * - 22
      - The decode takes the half from comparator 0 alone, on nodes 0 and 12, which also carry the enable devices and the
        counter taps. That pair crosses at the lowest common mode (0.71 V against 0.72 to 0.76 V at tt) and lags about
@@ -304,8 +309,10 @@ are those of ``signoff/pending``.
      - The same enable devices and loads on all six phase nodes, buffered counter taps, and the half decided by the
        first and last comparators together, with a flag when they disagree.
      - The confirm rows at ss over mismatch, and the transistor run's code check
-     - open (barley:spec:tdc_confirm, tdc-revision). The transistor run's code check is met at tt, ss and ff (loop bench,
-       schematic), and the confirming conversions at ss still miss (note on the tdc confirm margin).
+     - covered on the schematic: all six phase nodes carry the same gating devices and the same tap buffer, the
+       counters take buffered taps, and the logic decides the half from comparators 0, 11 and the pair 1 and 10, with
+       STATUS bit 4 and the DISAGREEMENTS count (decode testbench over all 4096 codes). tdc_confirm and the transistor
+       run's code check are met at tt, ss and ff (CI run of this tree, schematic)
    * - 23
      - Strings of 0.8 kΩ have a time constant near 1.5 ps, far below what interpolation needs. Their cross current
        forced 28 µm inverters, 50 fF node capacitors, a supply header with 0.9 ns of start latency and 3.85 mA while
@@ -313,8 +320,9 @@ are those of ``signoff/pending``.
      - Power budget and start latency
      - Strings of 2.5 to 3.5 kΩ, with smaller inverters and capacitors.
      - The TDC's power at 3 ns intervals in the tdc bench, analog_power, and line_dnl on the extracted layout
-     - open (tdc-revision, layout, tdc_line:spec:line_dnl). The configuration ``signoff/tdc_line.toml`` exists, and the
-       layout it needs does not.
+     - open (layout, tdc_line:spec:line_dnl). Strings of 3.3 kΩ at tt, 2/6 µm main inverters, no node capacitor
+       and no supply header; the TDC draws 1.45, 1.18 and 1.82 mW at 3 ns intervals at tt, ss and ff (tdc bench, CI run
+       of this tree, schematic). The line row waits for the drawn line
    * - 24
      - The transistor TDC costs about 54 CPU-seconds a reference cycle in the loop (1181 devices, 714 of them in
        tdc_ctrl, and a step capped at T/50 for the whole cycle), so the settling run used a TDC stand-in. The
@@ -324,7 +332,9 @@ are those of ``signoff/pending``.
        banks can go, tdc_ctrl as a sequencer and a bit cell, and a step limit that follows the blocks on transistors. It
        runs on transistors in the settling run.
      - The loop bench's CPU figures and its settling run
-     - open (tdc-revision, loop-settling-tdc). The settling run still has the TDC as a stand-in.
+     - covered: no hold banks, ``tdc_ctrl`` a sequencer of 80 devices with three ``tdc_dith`` bit cells, and the
+       TDC on transistors in the settling run at 6.7 to 9.2 CPU-s a reference cycle for the whole settling deck (loop
+       bench, CI run of this tree, schematic)
    * - 25
      - Every .sch carried a note that it was generated by a script under ``xschem/gen`` and was not to be edited, so the
        drawn schematic was not the source of the design.
@@ -340,10 +350,8 @@ are those of ``signoff/pending``.
      - No later part could land
      - The budget table of the plan, 200 CPU-minutes in all.
      - Each bench's CPU time and the CI wall time in the README
-     - open (ci-budget, tdc-converter-in-ci, osc-bench-cpu, model-bench-cpu, tdc-bench-cpu). In the CI run of this
-       tree the loop bench took 14 to 20 CPU-minutes a corner, the model bench 13 to 15, the osc bench 10 to 13 and
-       the tdc bench 1.9 to 2.2 a run, about 200 CPU-minutes in all with the tests and faults, estimated (README, CPU). The run
-       before it, of the same design on a loaded machine, took about 385.
+     - open (ci-budget, osc-bench-cpu, tdc-bench-cpu). The CI run of this tree took 33 minutes on 8 cores and
+       182 CPU-minutes; the osc bench still takes 12.6 to 15.3 CPU-minutes a run (README, CPU)
    * - 27
      - With three cycles of latency and a factor of 0.565, Tc and Kdco both read 7% low raise the gain by 15.6% and the
        bandwidth to 2.5 to 2.6 MHz.
@@ -410,7 +418,9 @@ are those of ``signoff/pending``.
      - The lock rows are not shown as the specification's two-run scheme asks
      - The lock rows stand in ``signoff/pending`` until the settling run holds the TDC on transistors.
      - The loop bench's settling run with the transistor TDC
-     - STATUS-33
+     - covered: the settling run holds the revised TDC on transistors, with only the DCO and divider as stand-ins, and
+       lock_tt, lock, lock_error and lock_count are met at tt, ss and ff (held from conversion 19, 22 and 19, 6.44,
+       3.60 and 5.94 % of T, count error 0; loop bench, CI run of this tree, schematic)
    * - 34
      - DNL and missing codes took each position's crossing nearest its nominal time, so no comparator entered them. Over
        the ss mismatch run they read 0.32 LSB and 0 codes while up to 19 of 26 confirming conversions disagreed, and the
@@ -418,7 +428,11 @@ are those of ``signoff/pending``.
      - tdc_dnl and tdc_missing judge the line, not the converter
      - Step, DNL and missing codes from the converter, over the mismatch samples too.
      - tdc_step, tdc_dnl and tdc_missing on the converter
-     - STATUS-34
+     - open (barley:spec:tdc_confirm_mismatch). Step, DNL and missing codes come from a comb of stops read at the
+       comparators: 19.29, 24.33 and 15.17 ps, DNL at most 0.63 LSB and no missing code over the 20 ss samples. Plain
+       conversions through the whole TDC confirm the comb at tt, ss and ff, and read a code above it on 2 of the 20 ss
+       samples, because a comparator starts a conversion from another tail-node state than in the comb (tdc bench, CI
+       run of this tree, schematic)
    * - 35
      - The loop bench built the model's parameters from its own stand-ins (linear transitions, a straight five-point DCO
        table, no noise) and compared the model with the settling run of those stand-ins. A Kdco or TDC step off by a
@@ -428,7 +442,10 @@ are those of ``signoff/pending``.
        run's start state and phase step, against the settling run with the transistor TDC, with the ten transistor
        cycles beside it.
      - model_agreement
-     - STATUS-35
+     - covered: the model runs on the parameters that the loop bench measures with the model bench's own functions,
+       from the calibrated start state, against the settling run with the transistor TDC (7.9, 17.4 and 14.0 %, the ten
+       transistor cycles printed beside it; loop bench, CI run of this tree, schematic). A Kdco or TDC step off by a
+       factor of 2 failed the row in single runs at tt and ss (design note "Model against the settling run at tt")
    * - 36
      - The model's four assertions (capture inside the hold window, Tc error after calibration, DAC at a rail in lock,
        missing stop) were counted but judged by no row, and a case counted even when one fired. 15 fired in the runs of
@@ -483,21 +500,26 @@ are those of ``signoff/pending``.
      - The specification's 35 ps at a condition it allows
      - The revised line holds 35 ps at that crossing on the extracted layout, kept as a row or listed.
      - The crossing run of the tdc bench on the extracted line
-     - STATUS-42
+     - open (crossing-tdc-ss-cold, layout). The revised line's converter reads a step of 24.84 ps at ss, 1.71 V and
+       -40 °C (make crossing-tdc-ss_cold, schematic), within the schematic's 28 ps, and 4 of 6 confirming conversions
+       read a code above the comb for the comparator cause of row 34. The extracted line waits for the layout
    * - 43
      - Both TDC benches drove ref_buf straight from a pwl source with 45 ps edges, while the loop bench used 50 Ω and
        100 ps, and ``sclk``, which runs along the whole line, carried only 0.5 fF.
      - Start latency and sampling instants measured under easier conditions than the loop's
      - 50 Ω and 100 ps edges at the TDC benches, and wire estimates on the nets along the line until it is drawn.
      - The tdc bench
-     - STATUS-43
+     - covered on the schematic: the tdc bench drives start and stop through 50 Ω with 100 ps edges, and every net
+       along the line, the comparator clock tree included, carries a wire estimate from its length
    * - 44
      - A 36 ns TDC deck took 115 CPU-s with the default solver, 65 with KLU and 55 with KLU and bypass, with every code
        the same and crossings within 2 ps. The loop bench took about 51 CPU-minutes over three corners.
      - The CI budget
      - KLU and bypass where one corner gives the same figures with and without them.
      - Each bench's CPU time in the README
-     - STATUS-44
+     - covered: KLU in every transient deck of the loop, model and tdc benches, and bypass only in the loop decks
+       whose DCO is the stand-in, each checked at tt with and without (design note on KLU and device bypass). The loop
+       bench took 16.4 to 19.9 CPU-minutes a corner in the CI run of this tree
    * - 45
      - Frequency follows the code to a power of 0.6 to 0.8. At ss on band 0, N from 11.9 to 11.0 moved linearly lands
        17 to 35 MHz high, beyond the 1% frequency-lock window, stops go missing and a band search of at least 205 µs

@@ -23,8 +23,8 @@ pipeline).
  100 MHz    +--------+  clk   | diff ring, 4x  |       | sequencer, band search,     |
                  |            | res_high_po    |       | calibrations, INL table,    |
                  |            | interpolation, |       | decode, cancellation,       |
-                 |            | 12 SAFF, 2 TSPC|       | PI filter, LMS trims,       |
-                 |            | counters, banks|       | lock, registers             |
+                 |            | 12 SAFF, clock |       | PI filter, LMS trims,       |
+                 |            | tree, 2 TSPC   |       | lock, registers             |
                  +----------->|                |       +-----------------------------+
                               |                |           | band[4:0]  | dac[9:0]  ^ q
                               |                |           v            v           |
@@ -42,24 +42,6 @@ pipeline).
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone,
-`signoff run signoff/barley.toml`) of a tree that differs from this one only
-in this README's CPU section, the wording of some `signoff/pending` rows and
-the design review's row 26.
-The run before it, of the same design, gave the same figures. Each comes
-from the bench named in the last
-column, on the schematic netlists of every leaf cell. That run ended
-SIGNOFF OPEN, with every miss on the pending list and both planted faults
-caught (the DAC unit by dac_loop_bandwidth, 5.18 to 5.66 MHz, and the
-logic's sign slip by logic_bench, 69 failed checks). The loop
-bench's settling run has stand-ins for the DCO, divider and TDC, fitted to
-those blocks on transistors at the corner, and its transistor run has every
-analog block on transistors. Model figures come from the real-number model
-around the RTL, with the block parameters that the model bench measures at
-the corner. Every jitter figure is an estimate from simulated sensitivities
-and device noise. A miss is marked, and each stands in `signoff/pending` with
-its cause.
-
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | lowest frequency, slowest band (MHz) | at most 600 | 217.0 | 149.4 | 315.2 | osc bench |
@@ -73,67 +55,102 @@ its cause.
 | room below code 320 (%) | at least 10 | 17.7 | 12.4 | 21.9 | osc bench |
 | largest DCO device voltage (V) | at most 1.95 | 1.9549 (missed) | 1.9564 (missed) | 1.9545 (missed) | osc bench |
 | DAC backward steps, 20 mismatch samples | 0 | 0 | | | dac bench |
-| TDC step (ps) | at most 35 (22 stretch at tt) | 17.58 | 22.57 | 13.25 | tdc bench (crossing times) |
-| TDC DNL before trim, 20 mismatch samples (LSB) | under 1 | | 0.32 worst | | same |
-| TDC missing codes, 20 mismatch samples | 0 | | 0 | | same |
-| TDC conversions off the crossing times | 0 | 0 | 2 (missed) | 0 | same |
-| the same, 20 mismatch samples | 0 | | up to 19 (missed) | | same |
+| TDC step (ps) | at most 35 (22 stretch at tt) | 19.29 | 24.33 | 15.17 | tdc bench, converter (comb of stops read at the comparators) |
+| TDC DNL before trim (LSB) | under 1 | 0.36 | 0.29, 0.63 worst of 20 mismatch samples | 0.36 | same |
+| TDC missing codes | 0 | 0 | 0, and 0 in each of 20 mismatch samples | 0 | same |
+| plain conversions that read another code than the comb, of 6 | 0 | 0 | 0 | 0 | tdc bench, whole TDC |
+| the same, 20 mismatch samples | 0 | | 1 on samples 7 and 10 (missed) | | same |
 | divider count errors | 0 | 0 | 0 | 0 | div bench |
 | divider, highest input frequency counted (MHz) | at least 1500 | 2400 | 2000 | 2800 | div bench |
-| loop holds 20 conversions within Tc/16 | at least 1 | 1 (from conversion 19) | 1 (from 22) | 1 (from 24) | loop bench, settling run |
-| phase error over those 20 conversions (% of T) | at most 10 | 6.16 | 5.13 | 5.17 | same |
+| loop holds 20 conversions within Tc/16 | at least 1 | 1 (from conversion 19) | 1 (from 22) | 1 (from 19) | loop bench, settling run with the TDC on transistors |
+| phase error over those 20 conversions (% of T) | at most 10 | 6.44 | 3.60 | 5.94 | same |
 | divider count error in the settling run | 0 | 0 | 0 | 0 | same |
 | transistor run: correction of the right sign | 1 | 1 | 1 | 1 | loop bench, transistor run |
 | transistor run: cycles counted less the modulus words | 0 | 0 | 0 | 0 | same |
 | transistor run: captured codes off the waveforms | 0 | 0 | 0 | 0 | same |
-| analog power at 1.2 GHz (mW) | at most 14 | 4.97 | 4.21 | 5.97 | same |
-| model against the settling run, settling time (%) | at most 20 | 7.2 | 12.3 | 3.9 | loop bench, model run on the settling run's presets and phase step |
-| bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.87 | 1.88 | 1.91 | model bench |
-| peaking (dB) | at most 2 | 0.91 | 0.92 | 0.88 | model bench |
-| jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 (9 stretch) | 9.73 | 10.13 | 10.46 | model bench |
-| worst fractional spur (dBc) | at most -35 | -47.5 | none (missed) | -48.0 | model bench |
-| relock after a fraction step (us) | at most 5 | 4.02 | none (missed) | 4.77 | model bench |
+| analog power at 1.2 GHz (mW) | at most 14 | 4.14 | 3.45 | 4.95 | same |
+| model against the settling run, settling time (%) | at most 20 | 7.9 | 17.4 | 14.0 | loop bench, model on the parameters it measures, against the settling run |
+| bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.87 | 1.87 | 1.89 | model bench |
+| peaking (dB) | at most 2 | 0.88 | 0.93 | 0.89 | model bench |
+| jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 (9 stretch) | 9.86 | 10.11 | 10.49 | model bench |
+| worst fractional spur (dBc) | at most -35 | -46.9 | none (missed) | -52.2 | model bench, with the converter's transitions |
+| relock after a fraction step (us) | at most 5 | 3.84 | none (missed) | 4.32 | model bench |
 | cold starts that lock from the reset values | 4 | 4 | 4 | 4 | model bench |
-| bandwidth with the DAC's own slope, N = 8.3 (MHz) | 1.5 to 2.5 | 1.96 | 1.93 | 2.01 | dacloop bench |
+| bandwidth with the DAC's own slope, N = 8.3 (MHz) | 1.5 to 2.5 | 1.96 | 1.96 | 2.01 | dacloop bench |
 | logic bench failures | 0 | 0 | | | logic bench (model and RTL) |
 | calibration failure flagged | 1 | 1 | | | same |
 | outputs unknown after reset | 0 | 0 | | | Icarus reset test |
 
-The jitter at tt splits into DCO 8.73, DAC 3.56, TDC 1.16 and DAC code step
-0.75 ps, and at ff into DCO 9.76, DAC 2.96, DAC code step 1.07 and TDC
-0.88 ps. It misses the 9 ps stretch target at every corner. Its deterministic part (2.0 ps at tt, 2.5 ps at ss) lies in tones at
-harmonics of the fractional offset. Those from the DAC word are removed by
-the word's remainder, and those from the INL table remain (design note on
-the jitter row and tones at harmonics of the fractional offset). At ss the calibrated bands
+Every figure comes from one whole CI run (`.ci/run` on a clean clone with an
+empty HOME, `signoff run signoff/barley.toml`) of a tree that differs from
+this one only in this README, the wording of `signoff/pending` rows and the
+status column of the design review. Circuit figures come from the schematic
+netlists of every leaf cell with estimated wire loads, and no layout is
+extracted yet. The TDC figures come from the converter: step, DNL and
+missing codes from each comparator's own transitions, found by a comb of
+stops in one run of the ring, and the confirming conversions from the whole
+TDC with its control and counters (design note "Converter measurement
+by a comb of stops"). The loop bench's settling run has the TDC on transistors and
+behavioural stand-ins for the DCO and divider only. Model figures come from
+the real-number model around the RTL, with the block parameters that the
+model bench measures at the corner. Every jitter figure is an estimate from
+simulated sensitivities and device noise. The run ended SIGNOFF OPEN, with
+every miss on the pending list, and all three planted faults were caught:
+the swapped interpolation tap by tdc_confirm (1 conversion at each corner),
+the DAC unit by dac_loop_bandwidth (5.18 to 5.76 MHz) and the logic's sign
+slip by logic_bench (69 failed checks).
+
+The jitter at tt splits into DCO 8.85, DAC 3.57, TDC 1.27 and DAC code step
+0.75 ps, and at ff into DCO 9.84, DAC 2.98, DAC code step 1.07 and TDC
+1.01 ps. It misses the 9 ps stretch target at every corner. Its
+deterministic part (2.2 ps at tt, 2.6 ps at ss) lies in tones at harmonics
+of the fractional offset, from the INL table (design note on the jitter row
+and tones at harmonics of the fractional offset). At ss the calibrated bands
 leave a 28 MHz gap between bands 1 and 2 over codes 320 to 700, so the
-fractions of the spur sweep and the relock cases that start in it
-end with the calibration-fail flag, as specified, and give no figure (design
-note on spur cases at ss that never lock). The flow rows, the logic power and the total
-power goal wait for the OpenROAD flow.
+fractions of the spur sweep and the relock cases that start in it end with
+the calibration-fail flag, as specified, and give no figure (design note on
+spur cases at ss that never lock). Over the ss mismatch run two confirming
+conversions read a code above the comb, because a comparator starts a real
+conversion from another tail-node state than in the comb (design note
+"Confirming conversions a code above the comb"). The flow rows, the logic power and
+the total power goal wait for the OpenROAD flow.
 
 ## Closed loop
 
-A reference cycle with every analog block on transistors costs 50 to 90
-CPU-s, most of it in the TDC (loop bench note on its CPU time).
-The loop bench therefore makes two
-runs at every corner, as the specification allows where the whole run takes
-over 30 minutes. Both run the logic in `d_cosim` from the register presets
-of `benches/meas/presets.py`, at N = 11.99 with a phase error of a quarter
-period.
+A reference cycle with every analog block on transistors costs about 25 to
+30 CPU-s with the revised TDC (transistor run of the loop bench), and the
+TDC costs 5 to 10 CPU-s of each settling cycle. The loop
+bench makes two runs at every corner, as the specification allows where the
+whole run takes over 30 minutes. Both run the logic in `d_cosim` from the
+register words that the logic's own calibration reaches in the model at the
+corner, on block parameters that the bench measures itself with the model
+bench's functions, at N = 11.99 with a phase error of a quarter period.
 
 | Run | Blocks on transistors | Stand-ins | Length |
 |---|---|---|---|
-| settling | bias, `ref_buf`, `out_buf` | DCO, divider and TDC, fitted to their benches at the corner; the DCO's table also holds the transistor prerun's frequency at its code | until 20 conversions in a row lie within Tc/16, at most 80 |
+| settling | bias, `ref_buf`, `out_buf` and the TDC | DCO and divider, fitted at the corner; the DCO follows the measured band, scaled to the transistor prerun's frequency at its code | until 20 conversions in a row lie within Tc/16, at most 80 |
 | transistor | every analog block | none | 10 reference cycles, starting in lock |
 
 The settling run judges lock, the phase error in lock and the divider count.
 The transistor run judges the count, the sign of the correction, the
-captured codes against the waveforms and the analog power. The stand-ins'
-fitted values are also written as a model parameter file, and the
-real-number model is run from the same presets and phase step for the
-comparison of settling times. The 64-cycle count of the lock detector is
-left to the model. The design note "Loop bench in two runs" gives the start
-sequence, the fits and the figures of each run.
+captured codes against the waveforms and the analog power. The model runs on
+the bench's own parameters from the settling run's start state and phase
+step, and its settling time is held against the settling run's, with the
+ten transistor cycles' errors beside both. The settling run's errors are
+taken about the level at which the logic reads zero, because the converter's
+latency places the model's zero up to 0.8 codes away from the loop's own
+(design note "Model against the settling run at tt"). The 64-cycle count of
+the lock detector is left to the model. The design note "Loop bench in two
+runs" gives the start sequence, the measurements and the figures of each
+run.
+
+| Figure (CI run of this tree, schematic) | tt | ss | ff |
+|---|---|---|---|
+| settling run, cycles to hold 20 conversions within Tc/16 | 39 | 42 | 39 |
+| settling run, CPU-s a reference cycle | 8.7 | 6.7 | 9.2 |
+| gain factor of the calibrated start state (nominal 0.52) | 0.529 | 0.528 | 0.528 |
+| model against the settling run, settling time (%) | 7.9 | 17.4 | 14.0 |
+| analog power in the transistor run (mW) | 4.14 | 3.45 | 4.95 |
 
 ## Tools
 
@@ -160,7 +177,7 @@ begins and ends (block fits, transistor preruns, settling run, transistor
 run, model comparison), one line a conversion with its error in codes and in
 percent of T and its DAC word, and the summary of each run. It ends with the
 output of `signoff sim` and a summary of the loop rows met and missed, and
-fails unless all of them are met. It took 16 CPU-minutes at tt in the CI
+fails unless all of them are met. It took 17.4 CPU-minutes at tt in the CI
 run of this tree and 46 in a single run on a loaded machine.
 
 The tests, as CI runs them (`.ci/run` calls this target):
@@ -184,29 +201,26 @@ Every target installs the Python packages it needs.
 ## CPU
 
 CPU a run as the benches print it (`cpu_s`) in the CI run of this tree, which
-ran `signoff run` with 16 jobs on 8 cores. The same design took nearly twice
-as much CPU a run in the CI run before it, on a machine loaded with other
-simulations, so these figures move with the machine's load.
+ran `signoff run` with 16 jobs on 8 cores. Figures of one design have moved by
+up to twice with the machine's load in earlier runs.
 
 | Bench | Runs in CI | CPU a run (min) | Parts |
 |---|---|---|---|
-| loop | 3 | 14 to 20 | block fits 2 to 3.3, transistor preruns 2.5 to 3.6, settling run 1.9 to 2.3, transistor run 7 to 10.7 |
-| model | 3 | 13 to 15 | DCO table of 26 runs, impulse sensitivity and noise, TDC converter, model cases about 1.6 |
-| osc | 3 | 10 to 13 | band table walks, four extremes and stress run |
-| tdc | 23 | 1.9 to 2.2 | crossing runs and 25 confirming conversions in one transient |
-| dac | 20 | 0.15 to 1.4 | one mismatch sample each |
-| div | 3 | 1.4 to 1.7 | |
-| dacloop | 3, and 3 for the DAC fault | 0.5 to 1.2 | DC sweep of the DAC and one model case |
+| loop | 3 | 16.4 to 19.9 | block measurements 2.8 to 4.3, model cold start and comparison 0.7 to 1.1, settling run 5.7 to 7.1, transistor prerun and run 5.8 to 7.2 |
+| model | 3 | 8.8 to 11.8 | block measurements (DCO table of 26 runs, impulse sensitivity and noise, TDC converter) 6.8 to 9.6, model cases 1.3 to 1.7 |
+| osc | 3 | 12.6 to 15.3 | band table walks, four extremes and stress run |
+| tdc | 23, and 3 for the tap fault | 0.9 to 1.3 | comb of stops in one ring run, placing and six confirming conversions |
+| dac | 20 | 0.2 to 1.6 | one mismatch sample each |
+| div | 3 | 1.7 to 2.0 | |
+| dacloop | 3, and 3 for the DAC fault | 0.7 to 1.3 | DC sweep of the DAC and one model case |
 | logic | 1, and 1 for the logic fault | not printed | Verilator build and the model cases |
 
-The benches other than logic took about 195 CPU-minutes in that run. The
-logic bench, the fault reruns and the tests print no CPU time, and by their
-wall time they add a few CPU-minutes, so the whole is about 200, the most
-that lets CI pass on a 2-core machine (pending row ci-budget). The whole `.ci/run` took 40 minutes on 8
-cores. The osc, model and tdc benches still take more than their shares of
-that budget (8, 12 and 1 CPU-minutes a run), and the TDC converter
-measurement (about 14 CPU-minutes a run) is kept out of the tdc bench for its
-cost (TDC design note, section The bench in CI).
+The benches other than logic printed about 172 CPU-minutes in that run. The
+whole `.ci/run` took 33 minutes of wall time on 8 cores and 182 CPU-minutes
+(user and system time of the run, tests and fault reruns included), under
+the 200 that let CI pass on a 2-core machine. The osc bench still takes more
+than its share of that budget (8 CPU-minutes a run), and the tdc bench
+slightly more than its minute (pending rows osc-bench-cpu and tdc-bench-cpu).
 
 ## Layout
 
