@@ -200,7 +200,7 @@ Fix
 
 Run
   ``signoff sim signoff/barley.toml loop --corner tt`` and ``--corner ss``
-  (schematic), and the model comparison made again by hand on the stored
+  (schematic), and the model comparison made again outside signoff on the stored
   settling runs with the Kdco or the TDC step of the parameter file changed
   and the settling run's preset words and errors held:
 

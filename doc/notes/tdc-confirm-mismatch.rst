@@ -7,7 +7,7 @@ Seen
   10 each had one confirming conversion that read one code above the code
   that the comb predicts. In the crossing run at ss, 1.71 V and -40 °C
   (``make crossing-tdc-ss_cold``) four of six did. Every other sample read
-  right. The decks of the bench, rerun by hand with each run's header and
+  right. The decks of the bench, rerun outside signoff with each run's header and
   netlist and with the comparators' inner nodes saved, gave the same codes
   and times to the picosecond.
 
@@ -185,7 +185,7 @@ Fix
   None in the bench. A bench that moved the comb's edges onto the converter
   by one common offset, bisected with plain conversions at one edge, was
   tried and left misses where the offset of another comparator differs. The
-  trial ran the bench's decks by hand with the runs' headers (schematic).
+  trial ran the bench's decks outside signoff with the runs' headers (schematic).
 
   .. list-table::
      :header-rows: 1

@@ -108,7 +108,7 @@ The estimates take the drawn line as 70 x 140 um and 0.2 fF/um of metal 1 or
 Results
 -------
 
-The figures come from a design deck run by hand with ngspice, outside the
+The figures come from a design deck run with ngspice, outside the
 repository, on the schematic netlist ``build/netlist/tdc_line.spice`` (from
 ``make netlist``) with its estimated wire loads. Each corner used the SPICE
 header that ``signoff sim`` writes (the div bench of ``signoff/barley.toml``
