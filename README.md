@@ -117,9 +117,10 @@ the total power goal wait for the OpenROAD flow.
 
 ## Closed loop
 
-A reference cycle with every analog block on transistors costs about 25 to
-30 CPU-s with the revised TDC (transistor run of the loop bench), and the
-TDC costs 5 to 10 CPU-s of each settling cycle. The loop
+A reference cycle with every analog block on transistors costs about 25
+CPU-s with the revised TDC (253 CPU-s for the ten cycles of the transistor
+run in a single loop bench run at tt, schematic), and a settling cycle with
+the TDC on transistors 6.7 to 9.2 CPU-s (CI run of this tree). The loop
 bench makes two runs at every corner, as the specification allows where the
 whole run takes over 30 minutes. Both run the logic in `d_cosim` from the
 register words that the logic's own calibration reaches in the model at the
