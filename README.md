@@ -3,8 +3,11 @@
 Barley-synth is a fractional-N clock synthesiser IP on SKY130 for the PHY of a
 stacked-memory interface. It multiplies a 100 MHz reference by N = 6.0 to 12.0
 with a 16-bit fraction and delivers 600 to 1200 MHz into 100 fF, from 1.71 to
-1.89 V and -40 to 125 °C. Its phase detector is a looped time-to-digital
-converter with local passive interpolation (Henzler et al., "A Local Passive
+1.89 V and -40 to 125 °C. At ss the calibration finds no band for N = 11.2
+and 11.37, which lie in the 28 MHz gap between bands 1 and 2 over codes 320
+to 700, so it ends with its fail flag and the loop does not lock there. The
+phase detector is a looped time-to-digital converter with local passive
+interpolation (Henzler et al., "A Local Passive
 Time Interpolation Concept for Variation-Tolerant High-Resolution
 Time-to-Digital Conversion", IEEE Journal of Solid-State Circuits, 2008,
 Sections III and IV). The oscillator is a starved three-stage ring with 32
@@ -73,9 +76,9 @@ pipeline).
 | bandwidth after calibration (MHz) | 1.5 to 2.5 | 1.87 | 1.87 | 1.89 | model bench |
 | peaking (dB) | at most 2 | 0.88 | 0.93 | 0.89 | model bench |
 | jitter, 10 kHz to 50 MHz, 1.2 GHz (ps, estimate) | at most 12 (9 stretch) | 9.86 | 10.11 | 10.49 | model bench |
-| worst fractional spur (dBc) | at most -35 | -46.9 | none (missed) | -52.2 | model bench, with the converter's transitions |
+| worst fractional spur over the six swept fractions (dBc) | at most -35 | -46.9 | none (missed) | -52.2 | model bench, with the converter's transitions |
 | relock after a fraction step (us) | at most 5 | 3.84 | none (missed) | 4.32 | model bench |
-| cold starts that lock from the reset values | 4 | 4 | 4 | 4 | model bench |
+| cold starts at N = 6.02, 6.99, 11.02 and 11.99 that lock from the reset values | 4 | 4 | 4 | 4 | model bench |
 | bandwidth with the DAC's own slope, N = 8.3 (MHz) | 1.5 to 2.5 | 1.96 | 1.96 | 2.01 | dacloop bench |
 | logic bench failures | 0 | 0 | | | logic bench (model and RTL) |
 | calibration failure flagged | 1 | 1 | | | same |
@@ -105,10 +108,8 @@ The jitter at tt splits into DCO 8.85, DAC 3.57, TDC 1.27 and DAC code step
 1.01 ps. It misses the 9 ps stretch target at every corner. Its
 deterministic part (2.2 ps at tt, 2.6 ps at ss) lies in tones at harmonics
 of the fractional offset, from the INL table (design note on the jitter row
-and tones at harmonics of the fractional offset). At ss the calibrated bands
-leave a 28 MHz gap between bands 1 and 2 over codes 320 to 700, so the
-fractions of the spur sweep and the relock cases that start in it end with
-the calibration-fail flag, as specified, and give no figure (design note on
+and tones at harmonics of the fractional offset). The spur and relock cases
+that start in the band gap at ss named above give no figure (design note on
 spur cases at ss that never lock). Over the ss mismatch run two confirming
 conversions read a code above the comb, because a comparator starts a real
 conversion from another tail-node state than in the comb (design note
