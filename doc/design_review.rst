@@ -64,10 +64,10 @@ are those of ``signoff/pending``.
        the table and the dither
      - open (barley:spec:spur, layout). With the INL table's density taken from laps 0 to 11 alone and 4096 cycles a
        side, the worst of the six swept fractions is -46.9 dBc at tt and -52.2 dBc at ff with the converter's own
-       transitions (model bench, CI run of this tree, model); single-corner runs before the TDC revision read -37.8
-       and -42.1 dBc with the table off. At ss N = 11.2 and 11.37 lie in the band gap of row 5, where calibration ends
-       with its fail flag and the loop does not lock, so they give no figure. The extracted line's nonlinearity waits
-       for the layout.
+       transitions, and -49.0 and -44.2 dBc with the table off over the three fractions within 2^-12 of 0, 1/2 and 1
+       (model bench, CI run of this tree, model). At ss N = 11.2 and 11.37 lie in the band gap of row 5, where
+       calibration ends with its fail flag and the loop does not lock, so they give no figure. The extracted line's
+       nonlinearity waits for the layout.
    * - 3
      - Tc measured in closed loop by alternating the modulus at f_ref/2 is 6 to 7% off, because the proportional path
        answers within the cycle. Taken at integer N and used at fractional N it is 9% off at N = 11.99 and 16.5% at
