@@ -108,8 +108,12 @@ The jitter at tt splits into DCO 8.85, DAC 3.57, TDC 1.27 and DAC code step
 1.01 ps. It misses the 9 ps stretch target at every corner. Its
 deterministic part (2.2 ps at tt, 2.6 ps at ss) lies in tones at harmonics
 of the fractional offset, from the INL table (design note on the jitter row
-and tones at harmonics of the fractional offset). The spur and relock cases
-that start in the band gap at ss named above give no figure (design note on
+and tones at harmonics of the fractional offset). The 28 MHz band gap at ss
+named above, 1115.3 to 1143.6 MHz, comes from a single-corner osc bench run
+at ss on the schematic (design note "Osc bench CPU time"), whose overlap
+over codes 320 to 700, -26.0%, the CI run of this tree repeats; the failed
+calibrations at N = 11.2 and 11.37 are the model bench's in that CI run. The
+spur and relock cases that start in the gap give no figure (design note on
 spur cases at ss that never lock). Over the ss mismatch run two confirming
 conversions read a code above the comb, because a comparator starts a real
 conversion from another tail-node state than in the comb (design note
